@@ -1,0 +1,45 @@
+//! ovarray: tiles IHP SG13G2 npn13G2 unit cells into power transistors and sizes the
+//! two-stage 30 GHz driver rivals. One subcommand per job; one module per view.
+
+use anyhow::Result;
+use clap::{Parser, Subcommand};
+use std::path::PathBuf;
+
+use ovarray::tech;
+
+#[derive(Parser)]
+#[command(name = "ovarray", version, about = "SG13G2 npn13G2 power-cell compiler and PA sizing")]
+struct Cli {
+    /// Technology file (default: $OV_TECH or tech/sg13g2.toml)
+    #[arg(long, global = true)]
+    tech: Option<PathBuf>,
+    #[command(subcommand)]
+    cmd: Cmd,
+}
+
+#[derive(Subcommand)]
+enum Cmd {
+    /// Print the corners the technology file defines
+    Corners,
+}
+
+fn run(cli: Cli) -> Result<()> {
+    let tech = tech::Tech::load(&cli.tech.unwrap_or_else(tech::Tech::default_path))?;
+    match cli.cmd {
+        Cmd::Corners => {
+            for (name, c) in &tech.corners {
+                println!("{name}: {} {} {} {} {} C", c.hbt, c.mos, c.res, c.cap, c.temp_c);
+            }
+        }
+    }
+    Ok(())
+}
+
+fn main() {
+    if let Err(e) = run(Cli::parse()) {
+        // One line: the chain of causes joined, no backtrace.
+        let msg: Vec<String> = e.chain().map(|c| c.to_string()).collect();
+        eprintln!("error: {}", msg.join(": "));
+        std::process::exit(2);
+    }
+}

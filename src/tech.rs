@@ -1,0 +1,200 @@
+//! Technology facts, read from the same TOML file the Python scripts read
+//! (tech/sg13g2.toml). Generators take a `Tech`; none hard-codes a layer or model name.
+
+use anyhow::{Context, Result, bail};
+use serde::Deserialize;
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Tech {
+    pub kit: Kit,
+    pub models: Models,
+    pub corners: BTreeMap<String, Corner>,
+    pub mc: Mc,
+    #[serde(rename = "npn13G2")]
+    pub npn: Npn,
+    pub rppd: Rppd,
+    pub cmim: Cmim,
+    pub beol: Beol,
+    pub layers: BTreeMap<String, [i16; 2]>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Kit {
+    pub name: String,
+    pub pdk_env: String,
+    pub spiceinit: String,
+    pub klayout_path: String,
+    pub klayout_tech: String,
+    pub pcell_lib: String,
+    pub drc_runner: String,
+    pub lvs_runner: String,
+    pub dbu_nm: i64,
+    pub grid_nm: i64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Models {
+    pub hbt_lib: String,
+    pub mos_lib: String,
+    pub res_lib: String,
+    pub cap_lib: String,
+    pub npn: String,
+    pub npn_thermal: String,
+    pub rppd: String,
+    pub cmim: String,
+    pub nmos_lv: String,
+    pub pmos_lv: String,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Corner {
+    pub hbt: String,
+    pub mos: String,
+    pub res: String,
+    pub cap: String,
+    pub temp_c: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Mc {
+    pub hbt: String,
+    pub mos: String,
+    pub res: String,
+    pub cap: String,
+    pub seed: u64,
+    pub runs_long: u32,
+    pub runs_short: u32,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Npn {
+    pub nx_min: u32,
+    pub nx_max: u32,
+    pub le_um: f64,
+    pub we_um: f64,
+    pub icmax_per_emitter_ma: f64,
+    pub bvceo_v: f64,
+    pub bvceo_min_v: f64,
+    pub bvcbo_v: f64,
+    pub bvcbo_min_v: f64,
+    pub bvebo_v: f64,
+    pub bvebo_min_v: f64,
+    pub soa_vce_max_v: f64,
+    pub soa_vbc_max_v: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Rppd {
+    pub sheet_ohm_sq: f64,
+    pub sheet_min_ohm_sq: f64,
+    pub sheet_max_ohm_sq: f64,
+    pub end_res_ohm_um: f64,
+    pub tc1_ppm_k: f64,
+    pub match_nm: f64,
+    pub jmax_ma_per_um: f64,
+    pub w_min_um: f64,
+    pub l_min_um: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Cmim {
+    pub area_ff_um2: f64,
+    pub perim_af_um: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Beol {
+    pub er_ox: f64,
+    pub sub_er: f64,
+    pub sub_rho_ohm_cm: f64,
+    #[serde(flatten)]
+    pub metals: BTreeMap<String, Metal>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Metal {
+    pub gds: [i16; 2],
+    pub pin: [i16; 2],
+    pub label: [i16; 2],
+    pub thickness_um: f64,
+    pub sheet_ohm_sq: f64,
+    pub height_um: f64,
+    pub wmin_um: f64,
+    pub smin_um: f64,
+    pub jmax_ma_per_um: f64,
+}
+
+impl Tech {
+    pub fn load(path: &Path) -> Result<Tech> {
+        let text = std::fs::read_to_string(path)
+            .with_context(|| format!("technology file {} not readable", path.display()))?;
+        let t: Tech = toml::from_str(&text)
+            .with_context(|| format!("technology file {} malformed", path.display()))?;
+        Ok(t)
+    }
+
+    /// Default location: $OV_TECH, else tech/sg13g2.toml beside the crate.
+    pub fn default_path() -> PathBuf {
+        std::env::var_os("OV_TECH")
+            .map(PathBuf::from)
+            .unwrap_or_else(|| Path::new(env!("CARGO_MANIFEST_DIR")).join("tech/sg13g2.toml"))
+    }
+
+    pub fn corner(&self, name: &str) -> Result<&Corner> {
+        match self.corners.get(name) {
+            Some(c) => Ok(c),
+            None => bail!(
+                "unknown corner '{}' (known: {})",
+                name,
+                self.corners.keys().cloned().collect::<Vec<_>>().join(", ")
+            ),
+        }
+    }
+
+    pub fn metal(&self, name: &str) -> Result<&Metal> {
+        self.beol.metals.get(name).with_context(|| format!("unknown metal '{name}'"))
+    }
+
+    pub fn layer(&self, name: &str) -> Result<[i16; 2]> {
+        if let Some(m) = self.beol.metals.get(name) {
+            return Ok(m.gds);
+        }
+        self.layers.get(name).copied().with_context(|| format!("unknown layer '{name}'"))
+    }
+
+    /// The kit folder; a one-line error when it is missing.
+    pub fn pdk_dir(&self) -> Result<PathBuf> {
+        let root = std::env::var_os("PDK_ROOT").map(PathBuf::from).unwrap_or_else(|| "/opt/pdk".into());
+        let dir = root.join(&self.kit.name);
+        if !dir.join("libs.tech").is_dir() {
+            bail!("kit {} not found under PDK_ROOT={}", self.kit.name, root.display());
+        }
+        Ok(dir)
+    }
+
+    /// ngspice `.lib` lines and `.temp` for a corner.
+    pub fn corner_libs(&self, name: &str) -> Result<String> {
+        let c = self.corner(name)?;
+        let m = &self.models;
+        Ok(format!(
+            ".lib {} {}\n.lib {} {}\n.lib {} {}\n.lib {} {}\n.temp {}\n",
+            m.hbt_lib, c.hbt, m.mos_lib, c.mos, m.res_lib, c.res, m.cap_lib, c.cap, c.temp_c
+        ))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn loads_repo_tech() {
+        let t = Tech::load(&Tech::default_path()).unwrap();
+        assert_eq!(t.models.npn, "npn13G2");
+        assert_eq!(t.metal("Metal1").unwrap().gds, [8, 0]);
+        assert!(t.corners.contains_key("typ"));
+        assert!(t.corner("nonesuch").unwrap_err().to_string().contains("unknown corner"));
+    }
+}

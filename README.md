@@ -1,0 +1,38 @@
+# ovarray
+
+A Rust compiler that tiles IHP SG13G2 `npn13G2` unit cells into power transistors (per-unit
+`rppd` base ballast, shared emitter ground bus, substrate ring) and writes SPICE, CDL, GDS, LEF and
+a thermal netlist — and the design flow around it that sizes, simulates and compares three
+two-stage 30 GHz driver rivals (two-stage CE, two-stage cascode, differential CE).
+
+## Two commands
+
+On a fresh machine of the `chip` kind (ngspice 45, KLayout 0.30, Rust, Python 3.11, the kit under
+`PDK_ROOT=/opt/pdk`):
+
+```sh
+make        # set up (Python venv under build/, cargo fetch + build) and run the main job
+make test   # short form of every bench, cargo test, planted faults and the spec check (CI)
+```
+
+`.ci/run` calls `make test` and nothing else. `make help` lists every view target. All output
+lands under `build/` (git-ignored); the Makefile sets `PDK=ihp-sg13g2` itself.
+
+## Layout of the repository
+
+| path | what |
+|---|---|
+| `tech/sg13g2.toml` | every technology fact (models, corners, BEOL, layers), read by Rust and Python |
+| `spec/spec.toml` | the specification table: brief figure, limit in force, reason, bench |
+| `src/` | the Rust crate `ovarray` (one module per view) |
+| `scripts/` | Python: ngspice runners, plots, S-parameter checks, the spec checker |
+| `benches/` | ngspice decks and control scripts |
+| `klayout/` | KLayout Python run with `klayout -zz` (kit PCells, DRC/LVS drivers) |
+| `mk/` | Makefile fragments, one per view, included by the root Makefile |
+| `tests/cases/` | test inputs the project writes itself (golden views, planted figures) |
+| `docs/` | milestone reports and datasheets |
+
+## Python packages
+
+The venv (`build/venv`) installs `numpy`, `scikit-rf` and `matplotlib` from PyPI, as the brief
+names them.
