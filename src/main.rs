@@ -5,7 +5,7 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
-use ovarray::tech;
+use ovarray::{array, size, tech, thermal, tline};
 
 #[derive(Parser)]
 #[command(name = "ovarray", version, about = "SG13G2 npn13G2 power-cell compiler and PA sizing")]
@@ -21,6 +21,14 @@ struct Cli {
 enum Cmd {
     /// Print the corners the technology file defines
     Corners,
+    /// Tile npn13G2 unit cells into a power cell: GDS, LEF, SPICE, CDL, thermal views
+    Array(array::Args),
+    /// Size the unit cell, arrays and matching networks from the device sweeps
+    Size(size::Args),
+    /// Own lossy transmission-line / inductor model: R(f), L, C, loss, Q
+    Tline(tline::Args),
+    /// Distance-coupled thermal netlist of an array
+    Thermal(thermal::Args),
 }
 
 fn run(cli: Cli) -> Result<()> {
@@ -31,6 +39,10 @@ fn run(cli: Cli) -> Result<()> {
                 println!("{name}: {} {} {} {} {} C", c.hbt, c.mos, c.res, c.cap, c.temp_c);
             }
         }
+        Cmd::Array(a) => array::run(&tech, a)?,
+        Cmd::Size(a) => size::run(&tech, a)?,
+        Cmd::Tline(a) => tline::run(&tech, a)?,
+        Cmd::Thermal(a) => thermal::run(&tech, a)?,
     }
     Ok(())
 }
