@@ -108,7 +108,7 @@ def read_wrdata(path: Path):
 
 def soa_warnings(log_text: str) -> int:
     """Count ngspice's SOA (safe operating area) warnings in a run log."""
-    return sum(1 for l in log_text.splitlines() if "SOA" in l or "exceeds" in l.lower())
+    return sum(1 for l in log_text.splitlines() if "has exceeded" in l)
 
 
 def _subckts(text: str) -> dict:

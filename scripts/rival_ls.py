@@ -25,6 +25,7 @@ import numpy as np
 
 import ovtech
 import rival_bench as rb
+import rival_soa
 
 PERIODS, SETTLED, NS = 30, 10, 64
 PSAT_COMPRESSION_DB = 6.0  # Psat: Pout at 6-dB gain compression (see the doc above)  # cycles simulated, cycles used, samples per cycle
@@ -74,12 +75,28 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     fields.update(VCC=f"{vcc:g}", F0=f"{rb.F0:g}", AMP0=f"{amps[0]:.6g}", SOURCES=src,
                   AMPS=" ".join(f"{a:.6g}" for a in amps), TSTEP=f"{T / NS:.6g}",
                   TSTOP=f"{PERIODS * T:.6g}", TSTART=f"{(PERIODS - SETTLED) * T:.6g}",
-                  TMAX=f"{T / NS:.6g}", VECS=" ".join(vecs))
+                  TMAX=f"{T / NS:.6g}", VECS=" ".join(vecs),
+                  PRINTS="\n".join(f"print @q.{h['name']}.qnpn13g2[ic]" for h in devs))
     deck = rb.write_deck(d, "ls.cir", rb.fill(rb.ROOT / "benches" / "ls" / "ls.cir.in", fields))
     log = rb.run(deck, timeout=7200)
+    icq = {}
+    for h in devs:
+        key = f"@q.{h['name']}.qnpn13g2[ic]"
+        for l in log.splitlines():
+            if l.strip().lower().startswith(key + " "):
+                icq[h["name"]] = float(l.split("=")[1])
+    # the log holds one block per transient; SOA warnings are counted per drive level
+    blocks = log.split("No. of Data Rows")
+    warn_per_level = [rb.soa_warnings(b) for b in blocks[1:]]  # tran k warns before its marker k+1
+    soa = tech["soa"]
+    temp_c = tech["corners"][corner]["temp_c"]
+    diff = rb.is_diff(rival)
+    vbeq = {}
     iref = (siz["par"]["iref1_ma"] + siz["par"]["iref2_ma"]) * 1e-3
     levels = []
     for k, (pin, amp) in enumerate(zip(pins, amps)):
+        if not (d / f"ls_{k}.dat").is_file():
+            raise ovtech.OvError(f"transient {k} (Pin {pin} dBm) wrote no data (see {d / 'ls.log'})")
         a = rb.read_wrdata(d / f"ls_{k}.dat")
         hdr = (d / f"ls_{k}.dat").read_text().split("\n", 1)[0].split()
         col = {name: i for i, name in enumerate(hdr)}
@@ -102,14 +119,25 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
         stress = []
         for dv in devs:
             vc, vb, ve = v(dv["c"]), v(dv["b"]), v(dv["e"])
-            stress.append(dict(name=dv["name"], vce_pk=float(np.max(vc - ve)),
-                               vcb_pk=float(np.max(vc - vb)), veb_pk=float(np.max(ve - vb))))
+            if k == 0:  # lowest drive: the mean is the quiescent Vbe
+                vbeq[dv["name"]] = float(np.mean(vb - ve))
+            rbx = rival_soa.rb_ext(dv["name"], siz, temp_c, diff)
+            s = rival_soa.stress(vc, vb, ve, icq[dv["name"]], vbeq[dv["name"]], rbx, temp_c, soa)
+            stress.append(dict(name=dv["name"], **s))
         levels.append(dict(pin_dbm=pin, pout_dbm=10 * np.log10(pout / 1e-3),
                            gain_db=10 * np.log10(pout / pin_w), pdc_mw=pdc * 1e3,
                            idc_ma=idc * 1e3, pae_pct=100 * (pout - pin_w) / pdc,
                            settle_db=float(10 * np.log10(p2 / p1)) if p1 > 0 else 0.0,
+                           soa_warnings=warn_per_level[k] if k < len(warn_per_level) else 0,
                            stress=stress))
     res = summarise(levels)
+    upto = levels[:res["n_stress_levels"]]
+    worst = max(((s["ratio"], l["pin_dbm"], s) for l in upto for s in l["stress"]),
+                key=lambda x: x[0])
+    res.update(stress_ratio=worst[0], stress_pin_dbm=worst[1], stress_device=worst[2]["name"],
+               stress_worst=worst[2],
+               stress_ratio_static=max(s["ratio_static"] for l in upto for s in l["stress"]),
+               soa_warnings_to_psat=sum(l["soa_warnings"] for l in upto))
     res.update(iref_ma=iref * 1e3, rival=rival, corner=corner, vcc=vcc, tag=tag, levels=levels,
                soa_warnings=rb.soa_warnings(log), run_dir=str(d.relative_to(rb.ROOT)))
     tmp = d / "ls.json.tmp"
@@ -162,7 +190,8 @@ def main(argv=None) -> int:
     except ovtech.OvError as e:
         ovtech.die(str(e))
     figs = {k: r[k] for k in ("op1db_dbm", "psat_dbm", "pae_peak_pct", "gain_ss_db",
-                              "pin_sat_dbm")}
+                              "pin_sat_dbm", "stress_ratio", "stress_ratio_static",
+                              "soa_warnings_to_psat")}
     out = a.figures or rb.BUILD / a.rival / "figures" / f"ls_{a.corner}.json"
     ovtech.write_figures(out, a.rival, a.corner, "ls", figs, f"ngspice tran + FFT, {r['run_dir']}")
     print(f"{a.rival} {a.corner}: " + ", ".join(f"{k}={v:.3g}" for k, v in figs.items()) +

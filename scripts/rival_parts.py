@@ -4,9 +4,10 @@ stand-ins for the power arrays and the lossy inductors.
 Stand-ins (switched over when the compiler and sizing branches land on main):
 - array_subckt(): same interface as `ovarray array` writes (`.subckt <cell> C B E SUB`,
   `XQ<i> C b<i> E SUB npn13G2 Nx=<n>`, `XR<i> B b<i> SUB rppd ...`), no layout parasitics.
-- inductor_subckt(): own lossy inductor `.subckt <name> A B SUB`: series L with a series R set by
-  a stated Q at 30 GHz (frequency-independent R, so Q rises with f: pessimistic below 30 GHz,
-  optimistic above), plus the distributed line capacitance lumped half at each end to SUB.
+- inductor_subckt(): own lossy inductor `.subckt <name> A B SUB`: series L whose resistance
+  follows a skin-effect law (R_dc at DC, sqrt(f) between 10 and 30 GHz, Q = 15 at 30 GHz;
+  it levels off above ~40 GHz, so loss at 100 GHz is underestimated), plus the distributed
+  line capacitance lumped half at each end to SUB.
   Line inductors (TopMetal2 over Metal1, Z0 about 90 ohm) carry about 120 fF per nH.
 """
 from __future__ import annotations
@@ -17,6 +18,7 @@ F0 = 30e9
 # Provisional stand-in constants (see module doc); the sizing table replaces them.
 IND_Q30 = 15.0
 IND_CP_FF_PER_NH = 120.0
+IND_RDC_FRACTION = 0.125  # R_dc / R(30 GHz): 3 um top metal, skin depth ~0.5 um at 30 GHz
 
 
 def cmim_geom(c_ff: float, tech: dict) -> tuple[float, float, int]:
@@ -92,14 +94,28 @@ def inductor_name(key: str) -> str:
 
 def inductor_subckt(key: str, l_nh: float, tech: dict, q30: float = IND_Q30,
                     cp_ff_per_nh: float = IND_CP_FF_PER_NH) -> str:
-    """PROVISIONAL own lossy inductor (see module doc)."""
+    """PROVISIONAL own lossy inductor (see module doc).
+
+    Series branch R0 + jwL0 + (R1 || jwL1): R0 = R_dc, and R1, L1 chosen so that the series
+    resistance follows R_dc + (R30 - R_dc) sqrt(f / 30 GHz) at 10 and 30 GHz (skin effect),
+    with R30 = w L / Q30 and the total inductance at 30 GHz equal to L.
+    """
     if l_nh <= 0:
         raise ValueError(f"inductance must be positive, got {l_nh} nH")
-    r = 2 * math.pi * F0 * l_nh * 1e-9 / q30
+    w = 2 * math.pi * F0
+    l = l_nh * 1e-9
+    r30 = w * l / q30
+    rdc = r30 * IND_RDC_FRACTION
+    rho = 1 / math.sqrt(3)                      # R(10 GHz) share of the skin part
+    x2 = (9 * rho - 1) / (1 - rho)              # (30 GHz / branch corner)^2
+    r1 = (r30 - rdc) * (1 + x2) / x2
+    l1 = r1 / (w / math.sqrt(x2))
+    l0 = l - r1 * math.sqrt(x2) / (1 + x2) / w
     cp = cp_ff_per_nh * l_nh
     name = inductor_name(key)
     return (f"* PROVISIONAL lossy line inductor {key}: L={l_nh:.4g} nH, Q(30 GHz)={q30:g} "
-            f"(R={r:.3g} ohm), C={cp:.3g} fF split to the ends\n"
+            f"(R30={r30:.3g} ohm, Rdc={rdc:.3g} ohm), C={cp:.3g} fF split to the ends\n"
             f".subckt {name} A B SUB\n"
-            f"L1 A m {l_nh:.6g}n\nR1 m B {r:.6g}\n"
+            f"R0 A m1 {rdc:.6g}\nL0 m1 m2 {l0 * 1e9:.6g}n\n"
+            f"R1 m2 B {r1:.6g}\nL1 m2 B {l1 * 1e9:.6g}n\n"
             f"C1 A SUB {cp / 2:.6g}f\nC2 B SUB {cp / 2:.6g}f\n.ends {name}\n")

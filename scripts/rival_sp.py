@@ -85,6 +85,8 @@ def run_sp(rival: str, corner: str, tag: str = "", sets=(), scales=(), vcc: floa
     fields.update(PORTS=plines, NPTS=NPTS, FSTART=f"{FSTART:g}", FSTOP=f"{FSTOP:g}", SVECS=vecs)
     deck = rb.write_deck(d, "sp.cir", rb.fill(rb.ROOT / "benches" / "sp" / "sp.cir.in", fields))
     rb.run(deck)
+    if not (d / "sp.dat").is_file():
+        raise ovtech.OvError(f"sp analysis wrote no data (see {d / 'sp.log'})")
     diff = rb.is_diff(rival)
     net = read_network(d / "sp.dat", 4 if diff else 2)
     stem = f"{rival}_{corner}" + (f"_{tag}" if tag else "")

@@ -37,6 +37,7 @@ def main(argv=None) -> int:
     ap.add_argument("--psat", type=float, default=13.0)
     ap.add_argument("--pae", type=float, default=15.0)
     ap.add_argument("--iq", type=float, default=37.0)
+    ap.add_argument("--stress", type=float, default=0.9, help="max junction-stress ratio")
     a = ap.parse_args(argv)
     siz, _ = rival_netlist.load_sizing(a.rival)
     names = a.vars.split(",")
@@ -56,7 +57,7 @@ def main(argv=None) -> int:
         for c in corners:
             try:
                 figs, _, _ = rival_sp.run_sp(a.rival, c, "tune", sets=sets)
-            except ovtech.OvError:
+            except (ovtech.OvError, OSError, ValueError):
                 return 1e6
             if figs0 is None:
                 figs0 = figs
@@ -73,13 +74,15 @@ def main(argv=None) -> int:
         if a.ls and p < 50:
             try:
                 r = rival_ls.run_ls(a.rival, "typ", "short", "tune", sets=sets)
-            except ovtech.OvError:
+            except (ovtech.OvError, OSError, ValueError, KeyError):
                 return 1e6
             op1 = r["op1db_dbm"] if np.isfinite(r["op1db_dbm"]) else 0.0
             iq = r["levels"][0]["idc_ma"] + r["iref_ma"]
             figs0 = dict(figs0, op1db_dbm=op1, psat_dbm=r["psat_dbm"], pae_peak_pct=r["pae_peak_pct"], iq_ma=iq)
             p += 2 * max(0, a.op1db - op1) ** 2 + max(0, a.psat - r["psat_dbm"]) ** 2
             p += 0.1 * max(0, a.pae - r["pae_peak_pct"]) ** 2 + 2 * max(0, iq - a.iq) ** 2
+            p += 100 * max(0, r["stress_ratio"] - a.stress) ** 2
+            figs0["stress_ratio"] = r["stress_ratio"]
         elif a.ls:
             p += 100
         if p < best[0]:
@@ -87,8 +90,10 @@ def main(argv=None) -> int:
             print(f"cost {p:.4g}: " + ", ".join(f"{k}={v:.3g}" for k, v in figs0.items()
                                                  if k in ("gain_db", "bw3db_ghz", "s11_db",
                                                           "s22_db", "k_min", "kcc_min", "op1db_dbm",
-                                                          "psat_dbm", "pae_peak_pct", "iq_ma")),
+                                                          "psat_dbm", "pae_peak_pct", "iq_ma",
+                                                          "stress_ratio")),
                   flush=True)
+            print("  sets: " + " ".join(sets), flush=True)
         return p
 
     minimize(cost, np.array(x0), method="Nelder-Mead",

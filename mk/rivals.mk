@@ -1,0 +1,80 @@
+# The three two-stage 30 GHz driver rivals at schematic level (issues 4 and 6):
+# S-parameters, DC, drive sweep with junction stress, mismatch Monte Carlo, planted faults and
+# the comparison report. Every bench reruns on each call (phony): its figures are what ngspice
+# measured in this run, and the form (short/long) is not part of the file names.
+#   make rivals          long form (MAIN_TARGETS), regenerates docs/rivals.md
+#   make rivals-short    short form (TEST_TARGETS): sp+dc at 3 corners, ls at typ, MC x5, faults
+RIVALS        := ce2 cascode2 diff
+RIVAL_CORNERS := typ slow fast
+RIVAL_PY      := $(PY) -u
+
+# Planted faults. Base RF short cut to a tenth: the cascode's output-stage common-base short
+# must trip the K row; in the CE rivals the same cut on the output stage's base-feed short
+# (both caps of it) costs gain instead (resistive base termination) and must trip the gain row.
+FAULT_BASECAP_cascode2 := --scale cap.ccb2=0.1
+FAULT_BASECAP_ROW_cascode2 := kmin
+FAULT_BASECAP_ce2      := --scale cap.cf2=0.1 --scale cap.csf2=0.1
+FAULT_BASECAP_ROW_ce2  := gain
+FAULT_BASECAP_diff     := --scale cap.cf2=0.1 --scale cap.csf2=0.1
+FAULT_BASECAP_ROW_diff := gain
+# Supply fault for the stress row: VCC raised from 1.5 V to 2.5 V.
+FAULT_VCC := 2.5
+
+.PHONY: rivals rivals-short rivals-clean-figures rivals-report rivals-report-short \
+	rivals-faults rivals-check
+
+rv-sp-%:
+	$(RIVAL_PY) scripts/rival_sp.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
+rv-dc-%:
+	$(RIVAL_PY) scripts/rival_dc.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
+rv-ls-%:
+	$(RIVAL_PY) scripts/rival_ls.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --form $(FORM)
+rv-mc-%:
+	$(RIVAL_PY) scripts/rival_mc.py $* --form $(FORM)
+# faults write their figures outside any figures/ folder, so `make check` never reads them
+rv-fault-basecap-%:
+	$(RIVAL_PY) scripts/rival_sp.py $* --tag fault_basecap $(FAULT_BASECAP_$*) \
+	  --figures $(BUILD)/$*/faults/basecap/sp_typ.json
+	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)/$*/faults/basecap/sp_typ.json \
+	  --expect-fail $(FAULT_BASECAP_ROW_$*)
+rv-fault-vcc-%:
+	$(RIVAL_PY) scripts/rival_ls.py $* --tag fault_vcc --vcc $(FAULT_VCC) --form short \
+	  --figures $(BUILD)/$*/faults/vcc/ls_typ.json
+	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)/$*/faults/vcc/ls_typ.json \
+	  --expect-fail stress
+
+RV_SP  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-sp-$(r)@$(c)))
+RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
+RV_LS_LONG  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
+RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ)
+RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
+RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-vcc-$(r))
+# (not .PHONY: make skips pattern rules for phony targets; no such files exist, so they
+# always run)
+
+rivals-clean-figures:
+	rm -rf $(foreach r,$(RIVALS),$(BUILD)/$(r)/figures $(BUILD)/$(r)/faults)
+
+rivals-faults: $(RV_FAULTS)
+
+rivals: venv ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, docs/rivals.md
+	$(MAKE) rivals-clean-figures
+	$(MAKE) FORM=long $(RV_SP) $(RV_DC) $(RV_LS_LONG) $(RV_MC) rivals-faults
+	$(MAKE) FORM=long rivals-report
+
+rivals-short: venv ## short form: sp+dc x 3 corners, ls at typ, MC x5, planted faults, short report
+	$(MAKE) rivals-clean-figures
+	$(MAKE) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) rivals-faults
+	$(MAKE) FORM=short rivals-report-short
+
+rivals-report:
+	$(PY) scripts/rival_report.py --form long --out docs/rivals.md --img docs/img
+
+rivals-report-short:
+	$(PY) scripts/rival_report.py --form short --out $(BUILD)/rivals/rivals-short.md
+
+rivals-check: ## spec table of the three rivals from this run's figures
+	$(PY) scripts/check_spec.py --spec $(SPEC) $(foreach r,$(RIVALS),--design $(r)) --figures $(BUILD)
+
+MAIN_TARGETS += rivals
+TEST_TARGETS += rivals-short

@@ -1,0 +1,287 @@
+#!/usr/bin/env python3
+"""Comparison report of the three rivals from this run's figures: docs/rivals.md (long form)
+or build/rivals/rivals-short.md (short form), with plots (PNG under build/rivals/img; small
+copies under docs/img when under 100 kB, long form only).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+import check_spec
+import ovtech
+import rival_bench as rb
+import rival_netlist
+import rival_sp
+
+RIVALS = rival_netlist.RIVALS
+CORNERS = ("typ", "slow", "fast")
+NOTES = """
+## Topologies and decisions
+
+- **ce2**: two common-emitter stages. Each stage: tiled array (stand-in of `ovarray array`,
+  per-unit rppd base ballast), base fed through a lossy inductor whose cold end is RF-shorted
+  by MIM caps (one plain, one with a series rppd to de-Q), bias from a diode-connected
+  reference HBT through RB1, mirror RB2 ratioed (reference dissertation 2.6: low DC base
+  resistance raises BVCER; no beta helper, so the base can sink avalanche current). Interstage:
+  collector feed inductor de-Q'd by an rppd, series MIM, base feed inductor. Output: collector
+  feed inductor, series MIM, shunt inductor to ground (DC path, ESD). Emitters return through
+  a 10 pH lossy strap (via stack and ground-plane return).
+- **cascode2**: each CE array under an equal common-base array; the common-base base is tied
+  to VCC through 20 ohm (no divider current; low R_B for its BVCER, as it takes the whole
+  collector swing) and RF-shorted by a MIM cap through a 5 pH base-bus strap. At VCC 1.5 V the
+  lower device gets only about 0.6 V.
+- **diff**: two half-size CE halves per stage, emitters meeting at a common node (virtual
+  ground for the differential signal, 5 pH strap per half) returned through the common-mode
+  degeneration inductor. One mirror per stage feeds both halves.
+  **Differential test bench, no on-chip balun**: a balun would need a coupled lossy model
+  that the own line model does not provide, would cost about 1-2 dB at each port and a
+  sizeable share of the 0.5 mm^2 core, and a 30 GHz driver normally feeds a differential
+  mixer/PA/antenna on chip. The benches use four 50-ohm single-ended ports (S-parameters
+  converted to mixed mode with scikit-rf, 100 ohm differential = 50 ohm per side) and two
+  anti-phase 50-ohm sources/loads for the drive sweep: testbench elements only.
+
+## Definitions
+
+- Gain: |S21| at 30 GHz (diff: |Sdd21|). 3-dB bandwidth: contiguous band around the
+  20-40 GHz gain peak where |S21| >= peak - 3 dB (0 if 30 GHz is outside it). K, mu: Rollett
+  K and Edwards-Sinsky mu over 1-100 GHz, 0.25 GHz steps.
+- Pin: available source power. Pout: fundamental into the load (FFT of the last 10 of 30
+  cycles, 64 samples per cycle). PAE = (Pout - Pin)/Pdc, Pdc = VCC x (supply + reference
+  currents). OP1dB: Pout at 1 dB below the lowest-drive gain. **Psat: Pout at 6-dB gain
+  compression** (there the output grows < 0.2 dB per dB of drive). Peak PAE: maximum over the
+  sweep. Iq: supply current + reference currents at zero drive.
+- Stress: every HBT, every drive level up to the Psat drive: Vce/BVCER(R_B, Ic(t)),
+  Vcb/BVCBO(min 3.8 V), Veb/BVEBO(min 1.0 V); worst ratio must stay <= 1.
+"""
+
+NAMES = {"ce2": "two-stage CE", "cascode2": "two-stage cascode", "diff": "differential CE"}
+
+
+def load_json(p: Path):
+    return json.loads(p.read_text()) if p.is_file() else None
+
+
+def fnum(x, nd=3):
+    if x is None or (isinstance(x, float) and not math.isfinite(x)):
+        return "-"
+    return f"{x:.{nd}g}"
+
+
+def plots(img: Path, form: str) -> list[str]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import skrf
+    img.mkdir(parents=True, exist_ok=True)
+    made = []
+    # S-parameters and K/mu at typ
+    fig, ax = plt.subplots(1, 2, figsize=(10, 3.8))
+    for r in RIVALS:
+        d = rb.BUILD / r / "sp" / "typ"
+        stem = f"{r}_typ" + ("_dd" if rb.is_diff(r) else "")
+        f = d / f"{stem}.s2p"
+        if not f.is_file():
+            continue
+        n = skrf.Network(str(f))
+        fg = n.f / 1e9
+        l, = ax[0].plot(fg, 20 * np.log10(abs(n.s[:, 1, 0])), label=f"{r} S21")
+        ax[0].plot(fg, 20 * np.log10(abs(n.s[:, 0, 0])), "--", color=l.get_color(), lw=0.8)
+        ax[0].plot(fg, 20 * np.log10(abs(n.s[:, 1, 1])), ":", color=l.get_color(), lw=0.8)
+        k, mu = rival_sp.k_mu(n.s)
+        ax[1].semilogy(fg, np.clip(k, 1e-2, None), color=l.get_color(), label=f"{r} K")
+        ax[1].semilogy(fg, np.clip(mu, 1e-2, None), "--", color=l.get_color(), lw=0.8)
+    ax[0].set(xlabel="GHz", ylabel="dB", title="S21 (solid), S11 (dashed), S22 (dotted), typ",
+              ylim=(-40, 35))
+    ax[0].axvline(30, color="k", lw=0.5)
+    ax[0].legend(fontsize=7)
+    ax[0].grid(alpha=0.3)
+    ax[1].axhline(1, color="k", lw=0.5)
+    ax[1].set(xlabel="GHz", title="Rollett K (solid), mu (dashed), typ")
+    ax[1].legend(fontsize=7)
+    ax[1].grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(img / "rivals_sp.png", dpi=80)
+    plt.close(fig)
+    made.append("rivals_sp.png")
+    # drive sweep at typ
+    fig, ax = plt.subplots(1, 3, figsize=(12, 3.6))
+    for r in RIVALS:
+        ls = load_json(rb.BUILD / r / "ls" / "typ" / "ls.json")
+        if not ls:
+            continue
+        pin = [l["pin_dbm"] for l in ls["levels"]]
+        l, = ax[0].plot(pin, [l["pout_dbm"] for l in ls["levels"]], ".-", label=r)
+        ax[1].plot(pin, [l["gain_db"] for l in ls["levels"]], ".-", color=l.get_color())
+        ax[2].plot(pin, [l["pae_pct"] for l in ls["levels"]], ".-", color=l.get_color())
+    ax[0].axhline(9, color="k", lw=0.5, ls="--")
+    ax[0].axhline(12, color="k", lw=0.5, ls=":")
+    for a, t in zip(ax, ("Pout (dBm)", "gain (dB)", "PAE (%)")):
+        a.set(xlabel="available Pin (dBm)", title=t + ", typ")
+        a.grid(alpha=0.3)
+    ax[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(img / "rivals_ls.png", dpi=80)
+    plt.close(fig)
+    made.append("rivals_ls.png")
+    # stress vs drive, every corner that ran
+    fig, ax = plt.subplots(figsize=(6, 3.6))
+    for r in RIVALS:
+        for c, st in zip(CORNERS, ("-", "--", ":")):
+            ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
+            if not ls:
+                continue
+            pin = [l["pin_dbm"] for l in ls["levels"]]
+            ax.plot(pin, [max(s["ratio"] for s in l["stress"]) for l in ls["levels"]], st,
+                    label=f"{r} {c}")
+    ax.axhline(1, color="k", lw=0.7)
+    ax.set(xlabel="available Pin (dBm)", ylabel="worst stress / limit",
+           title="junction stress vs drive")
+    ax.legend(fontsize=6, ncol=3)
+    ax.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(img / "rivals_stress.png", dpi=80)
+    plt.close(fig)
+    made.append("rivals_stress.png")
+    return made
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--form", choices=("short", "long"), default="long")
+    ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--img", type=Path, help="folder for small committed plot copies")
+    a = ap.parse_args(argv)
+    root = rb.ROOT
+    rows = check_spec.load_rows(root / "spec" / "spec.toml")
+    paths = [rb.BUILD / r for r in RIVALS if (rb.BUILD / r / "figures").is_dir()]
+    if not paths:
+        ovtech.die("no rival figures found (run the benches first)")
+    figs = check_spec.load_figures(paths)
+    results = check_spec.evaluate(rows, figs)
+    by = {(x["design"], x["row"]["id"]): x for x in results}
+    img_build = rb.BUILD / "rivals" / "img"
+    made = plots(img_build, a.form)
+    if a.img:
+        a.img.mkdir(parents=True, exist_ok=True)
+        for m in made:
+            if (img_build / m).stat().st_size < 100_000:
+                shutil.copyfile(img_build / m, a.img / m)
+    L = []
+    w = L.append
+    w("# The three 30 GHz driver rivals: schematic-level comparison\n")
+    w(f"Generated by `scripts/rival_report.py` ({a.form} form, `make {'rivals' if a.form == 'long' else 'rivals-short'}`)"
+      " from the figures ngspice measured in that run. Do not edit by hand.\n")
+    w("**Status: PROVISIONAL sizing and stand-in parts.** Arrays are stand-ins with the "
+      "compiler's interface (no layout parasitics) and the lines/inductors use a provisional "
+      "own lossy model (Q = 15 at 30 GHz, skin-effect R, 120 fF/nH); both are replaced when "
+      "`sizing/sizing.toml`, `ovarray tline --spice` and `ovarray array` land on main. "
+      "Match values came from `scripts/rival_tune.py` (design aid) at typ.\n")
+    w("## Comparison (worst corner per row)\n")
+    hdr = "| row | limit | " + " | ".join(f"{r} ({NAMES[r]})" for r in RIVALS) + " |"
+    w(hdr)
+    w("|" + "---|" * (2 + len(RIVALS)))
+    for row in rows:
+        sign = {"min": ">=", "max": "<=", "absmax": "abs <="}[row["kind"]]
+        cells = []
+        for r in RIVALS:
+            x = by.get((r, row["id"]))
+            if not x or x["ok"] is None:
+                cells.append("not measured")
+                continue
+            v = x["vals"][x["worst"]]
+            cells.append(f"{fnum(v)} ({x['worst']}) **{'PASS' if x['ok'] else 'FAIL'}**"
+                         + ("" if x["ok"] else f" by {fnum(-x['margin'], 2)}"))
+        name = row["text"] + (" *(added)*" if row.get("added") else "")
+        w(f"| {name} | {sign} {fnum(row['limit'])} {row['unit']} | " + " | ".join(cells) + " |")
+    w("\nRows another bench owns (trim, spread, area) show *not measured* here.\n")
+    # per-corner detail
+    w("## Per corner\n")
+    keys = [("gain_db", "gain dB"), ("bw3db_ghz", "BW GHz"), ("s11_db", "S11 dB"),
+            ("s22_db", "S22 dB"), ("k_min", "K min"), ("mu_min", "mu min"),
+            ("kcc_min", "K cm"), ("iq_ma", "Iq mA"), ("iq_stage1_ma", "Iq1 mA"),
+            ("iq_stage2_ma", "Iq2 mA"), ("op1db_dbm", "OP1dB"), ("psat_dbm", "Psat"),
+            ("pae_peak_pct", "PAE %"), ("stress_ratio", "stress"),
+            ("soa_warnings_to_psat", "SOA warn")]
+    w("| rival | corner | " + " | ".join(k[1] for k in keys) + " |")
+    w("|" + "---|" * (2 + len(keys)))
+    for r in RIVALS:
+        for c in CORNERS:
+            fc = figs.get(r, {}).get(c)
+            if not fc:
+                continue
+            w(f"| {r} | {c} | " + " | ".join(fnum(fc[k][0]) if k in fc else "-" for k, _ in keys) + " |")
+    # Monte Carlo
+    w("\n## Monte Carlo (mismatch, typ, fixed seed)\n")
+    w("| rival | runs | Iq mean mA | Iq sigma mA | Iq 3-sigma % | gain mean dB | gain sigma dB |")
+    w("|---|---|---|---|---|---|---|")
+    for r in RIVALS:
+        m = load_json(rb.BUILD / r / "mc" / "mc" / "mc.json")
+        if m:
+            w(f"| {r} | {m['runs']} | {fnum(m['iq_mean_ma'])} | {fnum(m['iq_sigma_ma'])} | "
+              f"{fnum(m['iq_3sigma_pct'])} | {fnum(m['gain_mean_db'])} | {fnum(m['gain_sigma_db'])} |")
+    # stress detail
+    w("\n## Junction stress up to the Psat drive (issue 6)\n")
+    w("| rival | corner | Psat drive dBm | worst device | Vce pk | Vcb pk | Veb pk | BVCER there | "
+      "R_B ohm | ratio | static-BVCER ratio | SOA warnings (ngspice) |")
+    w("|" + "---|" * 12)
+    for r in RIVALS:
+        for c in CORNERS:
+            ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
+            if not ls:
+                continue
+            s = ls["stress_worst"]
+            w(f"| {r} | {c} | {fnum(ls['pin_sat_dbm'])} | {s['name']} | {fnum(s['vce_pk'])} | "
+              f"{fnum(s['vcb_pk'])} | {fnum(s['veb_pk'])} | {fnum(s['bvcer_at_worst'])} | "
+              f"{fnum(s['rb_ext'])} | {fnum(ls['stress_ratio'])} | {fnum(ls['stress_ratio_static'])} | "
+              f"{ls['soa_warnings_to_psat']} |")
+    w("\nngspice caps its SOA messages per device and run (`.option warn=1`); the count says "
+      "that the model card's vce_max = 1.6 V (BVCEO-like) is crossed, which a CE stage at "
+      "1.5 V does on every cycle. The stress row uses BVCER for each device's base resistance "
+      "instead (derivation in `scripts/rival_soa.py`, limits in tech `[soa]`).\n")
+    # faults
+    w("## Planted faults\n")
+    w("| fault | rival | row that must fail | measured | caught |")
+    w("|---|---|---|---|---|")
+    import re
+    mk = (root / "mk" / "rivals.mk").read_text()
+    for r in RIVALS:
+        for kind, fig, row in (("basecap", "sp_typ.json", None), ("vcc", "ls_typ.json", "stress")):
+            p = rb.BUILD / r / "faults" / kind / fig
+            if kind == "basecap":
+                m = re.search(rf"FAULT_BASECAP_ROW_{r}\s*:=\s*(\S+)", mk)
+                row = m.group(1) if m else "kmin"
+            f = load_json(p)
+            if not f:
+                w(f"| {kind} | {r} | {row} | not run | - |")
+                continue
+            res = check_spec.evaluate(rows, check_spec.load_figures([p]))
+            hit = [x for x in res if x["row"]["id"] == row][0]
+            desc = ("base RF short cut to 1/10" if kind == "basecap" else "VCC 1.5 -> 2.5 V")
+            w(f"| {desc} | {r} | {row} | {fnum(hit['vals'].get('typ'))} | "
+              f"{'yes' if hit['ok'] is False else '**NO**'} |")
+    # plots
+    w("\n## Plots\n")
+    for m in made:
+        if a.img and (a.img / m).is_file():
+            rel = Path(shutil.os.path.relpath(a.img / m, a.out.parent))
+            w(f"![{m}]({rel.as_posix()})\n")
+        else:
+            w(f"- `build/rivals/img/{m}`\n")
+    w(NOTES)
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = a.out.with_suffix(".tmp")
+    tmp.write_text("\n".join(L) + "\n")
+    tmp.replace(a.out)
+    print(f"wrote {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
