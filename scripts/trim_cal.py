@@ -157,7 +157,7 @@ def calibrate_combo(tech: dict, cfg: dict, combo: dict, run_dir: Path, fault: st
     sweep = [{s["name"]: c for s in stages} for c in range(NCODES)]
     rows = run_deck(tech, run_dir, f"sweep_{combo['name']}",
                     deck_text(cfg, combo["libs"], sweep, fault))
-    res = dict(combo=combo["name"], stages={})
+    res = dict(combo=combo["name"], libs=combo["libs"], stages={})
     codes = {}
     for s in stages:
         n, tgt = s["name"], s["target_ma"] * 1e-3

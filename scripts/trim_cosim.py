@@ -92,7 +92,7 @@ def main(argv=None) -> int:
     ap.add_argument("--config", type=Path, required=True)
     ap.add_argument("--so", type=Path, required=True, help="trim_reg.so built by vlnggen")
     ap.add_argument("--codes", type=Path, help="calibration result (default build/<design>/trim/codes_short.json)")
-    ap.add_argument("--combo", default="typ", help="calibration combination to load (a tech corner name)")
+    ap.add_argument("--combo", default="typ", help="calibration combination whose models and codes to use")
     a = ap.parse_args(argv)
     try:
         tech = ovtech.load_tech()
@@ -104,15 +104,15 @@ def main(argv=None) -> int:
         if not codes_path.is_file():
             raise OvError(f"calibration result {codes_path} not found (run trim_cal.py first)")
         cal = {r["combo"]: r for r in json.loads(codes_path.read_text())}
-        if a.combo not in cal or a.combo not in tech["corners"]:
-            raise OvError(f"combination '{a.combo}' not in {codes_path} or not a tech corner")
+        if a.combo not in cal:
+            raise OvError(f"combination '{a.combo}' not in {codes_path}")
         res = cal[a.combo]["stages"]
         codes = {n: d["code"] for n, d in res.items()}
         nbits_word = trim_cal.NBITS * len(cfg["stage"])
         t_load = T_SHIFT0 + nbits_word * T_CLK
         probes = {"reset": T_SHIFT0 - 20e-9, "shifting": T_SHIFT0 + nbits_word * T_CLK / 2,
                   "loaded": t_load + 200e-9}
-        text, _ = deck_text(cfg, ovtech.corner_libs(tech, a.combo), a.so, codes,
+        text, _ = deck_text(cfg, cal[a.combo]["libs"], a.so, codes,
                             t_load + 220e-9, probes)
         rows = trim_cal.run_deck(tech, out / "sim" / "cosim", f"cosim_{a.combo}", text)
         expect = {"reset": {n: d["curve_ma"][trim_cal.RESET_CODE] for n, d in res.items()},
