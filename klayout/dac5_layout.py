@@ -1,11 +1,11 @@
 # dac5 cell layout: kit PCells (SG13_dev pmos/nmos/rppd/ntap1/ptap1) placed and wired here.
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r klayout/dac5_layout.py \
-#        -rd out=build/dac5/dac5.gds -rd rl_um=8.2
+#        -rd out=build/dac5/dac5.gds -rd rl_um=18.8
 # Floorplan (y up), one vertical slice per weight, left to right b0 b1 b2 b3 b4 fixed master:
 #   VCC rail (M1, ntaps)          <- sources of the current-source row
-#   row A: unit current sources (pmos l=1u, 8u fingers), drain strap M2, gate bar -> pg trunk M2
+#   row A: unit current sources (pmos l=1u, 4u fingers), drain strap M2, gate bar -> pg trunk M2
 #   iout trunk (M2)
-#   row B: switches (pmos l=0.13u, 4u fingers), strap d_i (M2), strap iout (M2), gate bar bn_i
+#   row B: switches (pmos l=0.13u, 2u fingers), strap d_i (M2), strap iout (M2), gate bar bn_i
 #   VCC rail C (M1)
 #   row C: bit inverters (pmos over nmos, shared poly, input pad b_i on M1)
 #   GND rail (M1, ptaps)
@@ -17,7 +17,7 @@
 import pya
 
 out = globals().get("out", "dac5.gds")
-rl_um = float(globals().get("rl_um", "8.2"))
+rl_um = float(globals().get("rl_um", "18.8"))
 topname = globals().get("top", "dac5")
 
 ly = pya.Layout()
@@ -139,16 +139,16 @@ class Mos:
 
 
 # ---- vertical plan (nm) --------------------------------------------------------------------
-WF_A, L_A = 8000, 1000           # unit current source finger
-WF_B, L_B = 4000, 130            # switch finger (one per unit)
+WF_A, L_A = 4000, 1000           # unit current source finger
+WF_B, L_B = 2000, 130            # switch finger (one per unit)
 WF_P, WF_N, L_INV = 1000, 500, 130
 Y_A = 0
 RAIL_A = (Y_A + WF_A + 600, Y_A + WF_A + 1200)
 Y_PG = Y_A - 350                 # pg trunk (M2) over the row-A gate bars
 Y_IOUT = Y_A - 1150              # iout trunk (M2)
 Y_B = Y_A - 1900 - WF_B
-Y_B_D = Y_B + 1000               # switch strap to the source drain
-Y_B_O = Y_B + 3000               # switch strap to iout
+Y_B_D = Y_B + WF_B // 4          # switch strap to the source drain
+Y_B_O = Y_B + 3 * WF_B // 4      # switch strap to iout
 RAIL_C = (Y_B - 1400, Y_B - 800)
 Y_P = RAIL_C[0] - 600 - WF_P
 Y_N = Y_P - 1400 - WF_N

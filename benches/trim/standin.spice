@@ -19,18 +19,28 @@ XRB iref nb gnd rppd w=1e-6 l=1e-6 m=1 b=0
 XQ vcol nb gnd gnd npn13G2 Nx=4
 .ends standin_cell
 
-* output stage: 4 cells x Nx=4 = 16 emitters, target ~22 mA
+* Sizes follow docs/milestone-1.md (ce2): output 10 cells x Nx=4 = 40 emitters at 0.6 mA per
+* emitter (24 mA), driver 5 cells = 20 emitters (12 mA); one Nx=1 reference per stage, so the
+* reference branch is 1/40 (1/20) of the stage current, inside the 5 % bias-branch budget.
 .subckt standin_out vcol gnd iref
 XREF iref nb0 gnd standin_ref
 XC1 vcol iref gnd standin_cell
 XC2 vcol iref gnd standin_cell
 XC3 vcol iref gnd standin_cell
 XC4 vcol iref gnd standin_cell
+XC5 vcol iref gnd standin_cell
+XC6 vcol iref gnd standin_cell
+XC7 vcol iref gnd standin_cell
+XC8 vcol iref gnd standin_cell
+XC9 vcol iref gnd standin_cell
+XC10 vcol iref gnd standin_cell
 .ends standin_out
 
-* driver stage: 2 cells x Nx=4 = 8 emitters, target ~11 mA
 .subckt standin_drv vcol gnd iref
 XREF iref nb0 gnd standin_ref
 XC1 vcol iref gnd standin_cell
 XC2 vcol iref gnd standin_cell
+XC3 vcol iref gnd standin_cell
+XC4 vcol iref gnd standin_cell
+XC5 vcol iref gnd standin_cell
 .ends standin_drv
