@@ -18,6 +18,9 @@ pub struct Tech {
     pub cmim: Cmim,
     pub beol: Beol,
     pub layers: BTreeMap<String, [i16; 2]>,
+    /// Tables appended later (each with its source); read by the module that needs them.
+    #[serde(flatten)]
+    pub extra: BTreeMap<String, toml::Value>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
