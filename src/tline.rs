@@ -92,7 +92,10 @@ pub struct TlineFacts {
 
 impl TlineFacts {
     pub fn from_tech(tech: &Tech) -> Result<TlineFacts> {
-        let v = tech.extra.get("tline").context("technology file has no [tline] table")?;
+        let v = tech
+            .extra
+            .get("tline")
+            .context("technology file has no [tline] table")?;
         v.clone().try_into().context("technology file [tline] table malformed")
     }
 }
@@ -203,42 +206,71 @@ impl Line {
             bail!("strip width {width_um} um is not a positive number");
         }
         if width_um < m.wmin_um {
-            bail!("strip width {width_um} um is below the {metal} minimum {} um", m.wmin_um);
+            bail!(
+                "strip width {width_um} um is below the {metal} minimum {} um",
+                m.wmin_um
+            );
         }
         if width_um > MAX_SOLID_WIDTH_UM {
-            bail!("strip width {width_um} um exceeds {MAX_SOLID_WIDTH_UM} um: rule Slt.c needs slits, which this model does not cover");
+            bail!(
+                "strip width {width_um} um exceeds {MAX_SOLID_WIDTH_UM} um: rule Slt.c needs slits, which this model does not cover"
+            );
         }
         let g_top = g.height_um + g.thickness_um;
         if g_top >= m.height_um {
-            bail!("ground {ground} (top at {g_top} um) is not below strip metal {metal} (bottom at {} um)", m.height_um);
+            bail!(
+                "ground {ground} (top at {g_top} um) is not below strip metal {metal} (bottom at {} um)",
+                m.height_um
+            );
         }
         let tl = TlineFacts::from_tech(tech)?;
-        let (w, t, h) = (width_um * 1e-6, m.thickness_um * 1e-6, (m.height_um - g_top) * 1e-6);
-        let er = tech.beol.er_ox;
+        let base = Line {
+            metal: metal.into(),
+            ground: ground.into(),
+            w: 0.0,
+            t: m.thickness_um * 1e-6,
+            h: (m.height_um - g_top) * 1e-6,
+            er: tech.beol.er_ox,
+            rho_s: m.sheet_ohm_sq * m.thickness_um * 1e-6,
+            rho_g: g.sheet_ohm_sq * g.thickness_um * 1e-6,
+            t_g: g.thickness_um * 1e-6,
+            tan_d: tl.tan_delta_ox,
+            jmax_a_per_m: m.jmax_ma_per_um * 1e3, // mA/um -> A/m
+            z0_qs: 0.0,
+            eps_eff: 0.0,
+            l_ext: 0.0,
+            c: 0.0,
+            dl_dn_s: 0.0,
+            dl_dn_g: 0.0,
+        };
+        Ok(base.with_width_m(width_um * 1e-6))
+    }
+
+    /// The same cross-section with another strip width (um); width rules as in `new`.
+    pub fn with_width(&self, width_um: f64) -> Result<Line> {
+        if !(width_um.is_finite() && width_um > 0.0 && width_um <= MAX_SOLID_WIDTH_UM) {
+            bail!("strip width {width_um} um is outside 0..{MAX_SOLID_WIDTH_UM} um (rule Slt.c)");
+        }
+        Ok(self.with_width_m(width_um * 1e-6))
+    }
+
+    fn with_width_m(&self, w: f64) -> Line {
+        let (t, h, er) = (self.t, self.h, self.er);
         let (z0_qs, eps_eff) = hj_z0_eps(w, t, h, er);
         // Wheeler: L when the conductor walls recede by d (central difference).
         let d = 1e-4 * w.min(t).min(h);
         let dl_dn_s = (l_air(w - 2.0 * d, t - 2.0 * d, h + d) - l_air(w + 2.0 * d, t + 2.0 * d, h - d)) / (2.0 * d);
         let dl_dn_g = (l_air(w, t, h + d) - l_air(w, t, h - d)) / (2.0 * d);
-        Ok(Line {
-            metal: metal.into(),
-            ground: ground.into(),
+        Line {
             w,
-            t,
-            h,
-            er,
-            rho_s: m.sheet_ohm_sq * t,
-            rho_g: g.sheet_ohm_sq * g.thickness_um * 1e-6,
-            t_g: g.thickness_um * 1e-6,
-            tan_d: tl.tan_delta_ox,
-            jmax_a_per_m: m.jmax_ma_per_um * 1e3, // mA/um -> A/m
             z0_qs,
             eps_eff,
             l_ext: z0_qs * eps_eff.sqrt() / C0,
             c: eps_eff.sqrt() / (z0_qs * C0),
             dl_dn_s,
             dl_dn_g,
-        })
+            ..self.clone()
+        }
     }
 
     pub fn r_dc_strip(&self) -> f64 {
@@ -273,7 +305,15 @@ impl Line {
         let g = w * self.c * self.tan_d * q_fill;
         let zs = c(r, w * l);
         let yp = c(g, w * self.c);
-        LineAt { f, r, l, g, c: self.c, z0: (zs / yp).sqrt(), gamma: (zs * yp).sqrt() }
+        LineAt {
+            f,
+            r,
+            l,
+            g,
+            c: self.c,
+            z0: (zs / yp).sqrt(),
+            gamma: (zs * yp).sqrt(),
+        }
     }
 
     /// Exact ABCD of a length (m) of the lossy line.
@@ -288,15 +328,30 @@ impl Line {
         a.z0 * a.gamma.scale(len).tanh()
     }
 
+    /// Input impedance of a stub of length len (m) terminated in z_end.
+    pub fn stub_zin_term(&self, f: f64, len: f64, z_end: C64) -> C64 {
+        let a = self.at(f);
+        let t = a.gamma.scale(len).tanh();
+        a.z0 * (z_end + a.z0 * t) / (a.z0 + z_end * t)
+    }
+
     /// Shorted stub presenting inductance l_h at f: its length (bisection on Im Zin).
     pub fn stub_for_l(&self, l_h: f64, f: f64) -> Result<Stub> {
+        self.stub_for_l_term(l_h, f, r(0.0))
+    }
+
+    /// Stub terminated in z_end (e.g. a bypass capacitor) presenting inductance l_h at f.
+    pub fn stub_for_l_term(&self, l_h: f64, f: f64, z_end: C64) -> Result<Stub> {
         if !(l_h.is_finite() && l_h > 0.0) {
             bail!("stub inductance {} pH is not a positive number", l_h * 1e12);
         }
         let x = 2.0 * std::f64::consts::PI * f * l_h;
         let qw = self.at(f).wavelength() / 4.0;
         let (mut lo, mut hi) = (0.0, 0.95 * qw);
-        if self.stub_zin(f, hi).im < x {
+        if self.stub_zin_term(f, lo, z_end).im > x {
+            bail!("the stub termination alone is more inductive than {:.0} pH", l_h * 1e12);
+        }
+        if self.stub_zin_term(f, hi, z_end).im < x {
             bail!(
                 "a shorted stub cannot present {:.0} pH at {:.1} GHz on this line (needs > 0.95 quarter wave)",
                 l_h * 1e12,
@@ -305,15 +360,19 @@ impl Line {
         }
         for _ in 0..100 {
             let mid = 0.5 * (lo + hi);
-            if self.stub_zin(f, mid).im < x {
+            if self.stub_zin_term(f, mid, z_end).im < x {
                 lo = mid;
             } else {
                 hi = mid;
             }
         }
         let len = 0.5 * (lo + hi);
-        let z = self.stub_zin(f, len);
-        Ok(Stub { len, zin: z, q: z.im / z.re })
+        let z = self.stub_zin_term(f, len, z_end);
+        Ok(Stub {
+            len,
+            zin: z,
+            q: z.im / z.re,
+        })
     }
 
     /// Lumped series inductor made of a short piece of this line.
@@ -330,7 +389,13 @@ impl Line {
                 len * 1e6
             );
         }
-        Ok(SeriesL { len, l: l_h, r: a.r * len, c_end: a.c * len / 2.0, q: 2.0 * std::f64::consts::PI * f * l_h / (a.r * len) })
+        Ok(SeriesL {
+            len,
+            l: l_h,
+            r: a.r * len,
+            c_end: a.c * len / 2.0,
+            q: 2.0 * std::f64::consts::PI * f * l_h / (a.r * len),
+        })
     }
 
     /// Fit of the per-metre series impedance for the SPICE ladder.
@@ -445,7 +510,12 @@ fn fit_series(line: &Line) -> SeriesFit {
         }
         let x = solve(ata, atb).unwrap_or_else(|| vec![line.l_ext; n]);
         // Drop the most negative resistance and refit, so every element is passive.
-        if let Some((worst, _)) = x[1..].iter().enumerate().filter(|(_, v)| **v < 0.0).min_by(|a, b| a.1.total_cmp(b.1)) {
+        if let Some((worst, _)) = x[1..]
+            .iter()
+            .enumerate()
+            .filter(|(_, v)| **v < 0.0)
+            .min_by(|a, b| a.1.total_cmp(b.1))
+        {
             if poles.len() > 1 {
                 poles.remove(worst);
                 continue;
@@ -461,7 +531,9 @@ fn fit_series(line: &Line) -> SeriesFit {
         for &(f, rt, lt) in &target {
             let z = fit.z(f);
             fit.max_err_r = fit.max_err_r.max((z.re - rt).abs() / rt);
-            fit.max_err_l = fit.max_err_l.max((z.im / (2.0 * std::f64::consts::PI * f) - lt).abs() / lt);
+            fit.max_err_l = fit
+                .max_err_l
+                .max((z.im / (2.0 * std::f64::consts::PI * f) - lt).abs() / lt);
         }
         return fit;
     }
@@ -507,9 +579,26 @@ impl Ladder {
     }
     pub fn to_spice(&self, name: &str, line: &Line, len: f64) -> String {
         let mut s = String::new();
-        let _ = writeln!(s, "* {name}: lossy microstrip {} over {} ground, w={:.3}um, l={:.3}um", line.metal, line.ground, line.w * 1e6, len * 1e6);
-        let _ = writeln!(s, "* written by `ovarray tline`; own closed-form model, no field solver (see src/tline.rs)");
-        let _ = writeln!(s, "* Z0(30GHz)={:.2} ohm, eps_eff={:.3}, {} RLGC sections of {:.2} um", line.at(30e9).z0.re, line.eps_eff, self.sections, self.dx * 1e6);
+        let _ = writeln!(
+            s,
+            "* {name}: lossy microstrip {} over {} ground, w={:.3}um, l={:.3}um",
+            line.metal,
+            line.ground,
+            line.w * 1e6,
+            len * 1e6
+        );
+        let _ = writeln!(
+            s,
+            "* written by `ovarray tline`; own closed-form model, no field solver (see src/tline.rs)"
+        );
+        let _ = writeln!(
+            s,
+            "* Z0(30GHz)={:.2} ohm, eps_eff={:.3}, {} RLGC sections of {:.2} um",
+            line.at(30e9).z0.re,
+            line.eps_eff,
+            self.sections,
+            self.dx * 1e6
+        );
         let _ = writeln!(
             s,
             "* series branch R0+L0+sum(Rk||Lk) fitted to R(f), L(f) over 1-100 GHz: max error R {:.2} %, L {:.3} %",
@@ -521,7 +610,11 @@ impl Ladder {
         let e = |v: f64| format!("{v:.6e}");
         for i in 0..self.sections {
             let n_in = if i == 0 { "a".to_string() } else { format!("n{i}") };
-            let n_out = if i + 1 == self.sections { "b".to_string() } else { format!("n{}", i + 1) };
+            let n_out = if i + 1 == self.sections {
+                "b".to_string()
+            } else {
+                format!("n{}", i + 1)
+            };
             let cap = self.c * self.dx / 2.0;
             let rg = 2.0 / (self.g30 * self.dx);
             let _ = writeln!(s, "C{i}a {n_in} gnd {}", e(cap));
@@ -533,10 +626,19 @@ impl Ladder {
             let _ = writeln!(s, "L{i}_0 {prev} {last} {}", e(self.fit.l0 * self.dx));
             prev = last;
             for (k, &(rk, fk)) in self.fit.cells.iter().enumerate() {
-                let nxt = if k + 1 == nk { n_out.clone() } else { format!("s{i}_{k}") };
+                let nxt = if k + 1 == nk {
+                    n_out.clone()
+                } else {
+                    format!("s{i}_{k}")
+                };
                 let rr = rk * self.dx;
                 let _ = writeln!(s, "R{i}_{} {prev} {nxt} {}", k + 1, e(rr));
-                let _ = writeln!(s, "L{i}_{} {prev} {nxt} {}", k + 1, e(rr / (2.0 * std::f64::consts::PI * fk)));
+                let _ = writeln!(
+                    s,
+                    "L{i}_{} {prev} {nxt} {}",
+                    k + 1,
+                    e(rr / (2.0 * std::f64::consts::PI * fk))
+                );
                 prev = nxt;
             }
             let _ = writeln!(s, "C{i}b {n_out} gnd {}", e(cap));
@@ -586,7 +688,10 @@ pub fn run(tech: &Tech, args: Args) -> Result<()> {
     let f0 = args.freq * 1e9;
     let len = args.length * 1e-6;
     let a = line.at(f0);
-    println!("lossy microstrip: {} strip over {} ground (closed forms, no field solver)", line.metal, line.ground);
+    println!(
+        "lossy microstrip: {} strip over {} ground (closed forms, no field solver)",
+        line.metal, line.ground
+    );
     println!(
         "  w = {:.3} um, t = {:.2} um, h = {:.2} um (ground top to strip bottom), er = {}, tan_delta = {}",
         line.w * 1e6,
@@ -595,7 +700,10 @@ pub fn run(tech: &Tech, args: Args) -> Result<()> {
         line.er,
         line.tan_d
     );
-    println!("  quasi-static (Hammerstad-Jensen): Z0 = {:.2} ohm, eps_eff = {:.3}", line.z0_qs, line.eps_eff);
+    println!(
+        "  quasi-static (Hammerstad-Jensen): Z0 = {:.2} ohm, eps_eff = {:.3}",
+        line.z0_qs, line.eps_eff
+    );
     println!(
         "  R_dc strip = {:.3} ohm/mm (sheet*L/W), ground return width (Wheeler) = {:.1} um, EM limit {:.0} mA",
         line.r_dc_strip() * 1e-3,
@@ -679,7 +787,10 @@ pub fn default_name(line: &Line, len: f64) -> String {
 }
 
 fn fmt_um(v: f64) -> String {
-    format!("{:.2}", v * 1e6).trim_end_matches('0').trim_end_matches('.').replace('.', "p")
+    format!("{:.2}", v * 1e6)
+        .trim_end_matches('0')
+        .trim_end_matches('.')
+        .replace('.', "p")
 }
 
 #[cfg(test)]

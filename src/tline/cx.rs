@@ -108,20 +108,40 @@ pub struct Abcd {
 
 impl Abcd {
     pub fn series(z: C64) -> Abcd {
-        Abcd { a: ONE, b: z, c: ZERO, d: ONE }
+        Abcd {
+            a: ONE,
+            b: z,
+            c: ZERO,
+            d: ONE,
+        }
     }
     pub fn shunt(y: C64) -> Abcd {
-        Abcd { a: ONE, b: ZERO, c: y, d: ONE }
+        Abcd {
+            a: ONE,
+            b: ZERO,
+            c: y,
+            d: ONE,
+        }
     }
     /// Uniform line of characteristic impedance z0 and electrical length gamma*l.
     pub fn line(z0: C64, gl: C64) -> Abcd {
         let (ch, sh) = (gl.cosh(), gl.sinh());
-        Abcd { a: ch, b: z0 * sh, c: sh / z0, d: ch }
+        Abcd {
+            a: ch,
+            b: z0 * sh,
+            c: sh / z0,
+            d: ch,
+        }
     }
     /// From two-port admittance parameters.
     pub fn from_y(y11: C64, y12: C64, y21: C64, y22: C64) -> Abcd {
         let det = y11 * y22 - y12 * y21;
-        Abcd { a: -(y22 / y21), b: -(y21.inv()), c: -(det / y21), d: -(y11 / y21) }
+        Abcd {
+            a: -(y22 / y21),
+            b: -(y21.inv()),
+            c: -(det / y21),
+            d: -(y11 / y21),
+        }
     }
     pub fn then(self, o: Abcd) -> Abcd {
         Abcd {

@@ -56,7 +56,11 @@ fn z0_of_known_geometries() {
     assert!(line.z0_qs > 50.0 && line.z0_qs < 90.0, "{}", line.z0_qs);
     assert!(line.eps_eff > 2.5 && line.eps_eff < 4.1, "{}", line.eps_eff);
     let a = line.at(30e9);
-    assert!(a.alpha_db_per_mm() > 0.1 && a.alpha_db_per_mm() < 2.0, "{}", a.alpha_db_per_mm());
+    assert!(
+        a.alpha_db_per_mm() > 0.1 && a.alpha_db_per_mm() < 2.0,
+        "{}",
+        a.alpha_db_per_mm()
+    );
 }
 
 #[test]
@@ -72,8 +76,14 @@ fn ladder_matches_closed_form() {
             let f = k as f64 * 1e9;
             let (e11, _, e21, _) = line.abcd(f, len).s(50.0);
             let (l11, _, l21, _) = lad.abcd(f).s(50.0);
-            assert!((e21 - l21).abs() < 0.02, "w={w} l={len_um} f={k} GHz: S21 {e21:?} vs {l21:?}");
-            assert!((e11 - l11).abs() < 0.02, "w={w} l={len_um} f={k} GHz: S11 {e11:?} vs {l11:?}");
+            assert!(
+                (e21 - l21).abs() < 0.02,
+                "w={w} l={len_um} f={k} GHz: S21 {e21:?} vs {l21:?}"
+            );
+            assert!(
+                (e11 - l11).abs() < 0.02,
+                "w={w} l={len_um} f={k} GHz: S11 {e11:?} vs {l11:?}"
+            );
         }
         // Shorted stub reactance at 30 GHz (where the sizing uses it) within 2 %.
         let zl = lad.abcd(30e9).zin(r(0.0));
@@ -95,7 +105,12 @@ fn shorted_stub_and_series_inductor() {
     assert!(s.q > 5.0 && s.q < 100.0, "{}", s.q);
     // Short stub ~ lumped: length close to L / L'.
     assert!((s.len - 150e-12 / line.at(f).l).abs() < 0.15 * s.len);
-    assert!(line.stub_for_l(50e-9, f).unwrap_err().to_string().contains("cannot present"));
+    assert!(
+        line.stub_for_l(50e-9, f)
+            .unwrap_err()
+            .to_string()
+            .contains("cannot present")
+    );
     let si = line.series_inductor(100e-12, f).unwrap();
     assert!((si.len * line.at(f).l - 100e-12).abs() < 1e-18);
     assert!(si.r > 0.0 && si.c_end > 0.0);
@@ -112,3 +127,32 @@ fn bad_geometry_is_one_clear_error() {
     assert!(e("TopMetal2", "Metal1", f64::NAN).contains("not a positive number"));
 }
 
+#[test]
+fn case_bands() {
+    let text = std::fs::read_to_string("tests/cases/tline/cases.toml").unwrap();
+    let t: toml::Table = toml::from_str(&text).unwrap();
+    let tech = tech();
+    let band = |v: &toml::Value| -> (f64, f64) {
+        let a = v.as_array().unwrap();
+        (a[0].as_float().unwrap(), a[1].as_float().unwrap())
+    };
+    let cases = t["case"].as_array().unwrap();
+    assert!(cases.len() >= 3);
+    for c in cases {
+        let w = c["width_um"].as_float().unwrap();
+        let line = Line::new(&tech, c["metal"].as_str().unwrap(), c["ground"].as_str().unwrap(), w).unwrap();
+        let a = line.at(30e9);
+        for (name, v, key) in [
+            ("Z0", a.z0.re, "z0"),
+            ("eps_eff", line.eps_eff, "eps_eff"),
+            ("loss", a.alpha_db_per_mm(), "loss_db_mm_30ghz"),
+        ] {
+            let (lo, hi) = band(&c[key]);
+            assert!(
+                v >= lo && v <= hi,
+                "w={w} {}: {name} {v} outside {lo}..{hi}",
+                c["metal"]
+            );
+        }
+    }
+}

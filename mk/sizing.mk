@@ -1,0 +1,57 @@
+# Sizing of the three rivals (ovarray size) and the own lossy line model (ovarray tline).
+#   make sizing        long: snapshot the device bench's typ sweep into sizing/inputs/typ
+#                      (when it exists), regenerate the committed sizing/sizing.{toml,md},
+#                      the area estimate figure, and check the line model's SPICE view
+#   make sizing-check  short (CI): regenerate from the committed snapshot into build/ and
+#                      diff against the committed table; bad-input errors; line SPICE check
+SIZING_IN   := sizing/inputs
+SIZING_OUT  := $(BUILD)/sizing
+DEVICE_TYP  := $(BUILD)/device/typ
+SIZE_FIG    := $(SIZING_OUT)/figures/area_typ.json
+# The lines whose SPICE ladders ngspice checks against the closed form (tests/cases/tline).
+TLINE_CASES := 12:500 4:150 20:1400
+
+.PHONY: sizing sizing-check tline-check sizing-bad-input
+MAIN_TARGETS += sizing
+TEST_TARGETS += sizing-check
+
+# In the long form the device bench runs first when its fragment is present.
+ifneq ($(filter device,$(MAIN_TARGETS)),)
+sizing: device
+endif
+
+sizing: rust venv ## sizing table from the device sweep (long form), committed under sizing/
+	@if [ -f $(DEVICE_TYP)/sweep_ce.csv ] && [ -f $(DEVICE_TYP)/sweep_cascode.csv ] && [ -f $(DEVICE_TYP)/summary.toml ]; then \
+	  mkdir -p $(SIZING_IN)/typ && cp $(DEVICE_TYP)/sweep_ce.csv $(DEVICE_TYP)/sweep_cascode.csv $(DEVICE_TYP)/summary.toml $(SIZING_IN)/typ/ && \
+	  echo "sizing: inputs refreshed from $(DEVICE_TYP)"; \
+	else echo "sizing: NOTE no device sweep in $(DEVICE_TYP); using the committed snapshot $(SIZING_IN)/typ"; fi
+	$(OVARRAY) size --device $(SIZING_IN) --corner typ --out sizing --figures $(SIZE_FIG)
+	$(MAKE) --no-print-directory tline-check
+
+sizing-check: rust venv sizing-bad-input tline-check ## short: committed table reproduced (diff), bad input, line SPICE check
+	@mkdir -p $(SIZING_OUT)
+	$(OVARRAY) size --device $(SIZING_IN) --corner typ --out $(SIZING_OUT)/check --figures $(SIZE_FIG) > $(SIZING_OUT)/size.log
+	diff -u sizing/sizing.toml $(SIZING_OUT)/check/sizing.toml
+	diff -u sizing/sizing.md $(SIZING_OUT)/check/sizing.md
+	@echo "sizing-check: committed sizing table reproduced"
+
+# Bad input: exit code 2, one line on stderr, no output left behind.
+sizing-bad-input: rust
+	@set -e; d=$(SIZING_OUT)/bad; rm -rf $$d; mkdir -p $$d; \
+	for c in "size --device tests/cases/sizing/bad/bad_header --out $$d/o1" \
+	         "size --device tests/cases/sizing/device --corner nonesuch --out $$d/o2" \
+	         "size --device $$d/missing --out $$d/o3" \
+	         "tline --width 1 --spice $$d/o4.sp" \
+	         "tline --ground TopMetal2 --metal Metal1 --spice $$d/o5.sp"; do \
+	  if $(OVARRAY) $$c > /dev/null 2> $$d/err; then echo "FAIL: ovarray $$c accepted bad input" >&2; exit 1; fi; \
+	  test "$$(wc -l < $$d/err)" -eq 1 || { echo "FAIL: ovarray $$c: error is not one line" >&2; cat $$d/err >&2; exit 1; }; \
+	done; \
+	test -z "$$(ls $$d | grep -v '^err$$')" || { echo "FAIL: bad input left output: $$(ls $$d)" >&2; exit 1; }; \
+	echo "sizing-bad-input: 5 bad inputs refused with one-line errors, nothing written"
+
+tline-check: rust venv ## ngspice runs the line model's SPICE ladders against the closed form
+	@set -e; mkdir -p $(SIZING_OUT)/tline; for c in $(TLINE_CASES); do \
+	  w=$${c%%:*}; l=$${c##*:}; base=$(SIZING_OUT)/tline/w$${w}_l$${l}; \
+	  $(OVARRAY) tline --width $$w --length $$l --spice $$base.sp --touchstone $$base.s2p > $$base.txt; \
+	  $(PY) sizing/check_tline.py $$base.sp $$base.s2p $$base.run; \
+	done
