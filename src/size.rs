@@ -60,6 +60,9 @@ pub struct Args {
     /// Nx within this fraction of the best peak fMAX count as equal
     #[arg(long, default_value_t = 0.03)]
     pub fmax_tol: f64,
+    /// Unit cell: the largest Nx needing at most this fraction more emitters than the fewest
+    #[arg(long, default_value_t = 0.10)]
+    pub emitter_tol: f64,
     /// Rollett K each stage gets at the design frequency (series base resistor)
     #[arg(long, default_value_t = 1.1)]
     pub k_target: f64,
@@ -160,6 +163,9 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     pos("--bypass-pf", a.bypass_pf, 100.0)?;
     pos("--cm-reject-db", a.cm_reject_db, 60.0)?;
     pos("--fmax-tol", a.fmax_tol, 0.5)?;
+    if !(a.emitter_tol.is_finite() && (0.0..=1.0).contains(&a.emitter_tol)) {
+        bail!("--emitter-tol {} is out of range 0..1", a.emitter_tol);
+    }
     if !(a.margin_db.is_finite() && (0.0..=10.0).contains(&a.margin_db)) {
         bail!("--margin-db {} is out of range 0..10", a.margin_db);
     }
@@ -265,10 +271,21 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     }
     scored.sort_by(|x, y| x.0.cmp(&y.0).then(y.1.nx.cmp(&x.1.nx)));
     let candidates: Vec<(u32, u32)> = scored.iter().map(|(t, u)| (u.nx, *t)).collect();
-    let mut unit = scored[0].1.clone();
+    // Fewer, larger cells mean less inter-cell wiring: take the largest Nx whose emitter
+    // total is within emitter_tol of the fewest (rounding to whole cells costs current).
+    let fewest = scored[0].0 as f64;
+    let (tot, mut unit) = scored
+        .iter()
+        .filter(|(t, _)| *t as f64 <= fewest * (1.0 + a.emitter_tol) + 1e-9)
+        .max_by_key(|(_, u)| u.nx)
+        .cloned()
+        .expect("the fewest is within its own tolerance");
     unit.reason = format!(
-        "{}; of the near-best Nx it needs the fewest emitters over the three rivals ({} in all; larger Nx wins ties: fewer cells, less wiring)",
-        unit.reason, scored[0].0
+        "{}; the largest Nx whose emitter total over the three rivals ({tot}) is within {:.0} % of the fewest ({}): \
+         fewer cells, less wiring, for little extra array",
+        unit.reason,
+        a.emitter_tol * 100.0,
+        scored[0].0
     );
 
     // 2-4. Per rival: plan, stages, ideal match; then the unit line width; then realise.

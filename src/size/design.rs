@@ -423,7 +423,13 @@ fn ideal_network(
     } else {
         (false, r_b, r_a)
     };
-    let q = (rh / rl - 1.0).max(0.0).sqrt();
+    // Nearly equal resistances (reflection < 0.1, S11 < -20 dB): an L-match would need a
+    // huge, lossy shunt inductor for nothing; leave the small mismatch.
+    let q = if (rh - rl) / (rh + rl) < 0.1 {
+        0.0
+    } else {
+        (rh / rl - 1.0).sqrt()
+    };
     let b_match = if q > 0.0 { -q / rh } else { 0.0 };
     let x_series = -q * rl;
     let mut v = Vec::new();
