@@ -15,6 +15,9 @@ use anyhow::{Context, Result, bail};
 use design::*;
 use std::path::{Path, PathBuf};
 
+/// S11 the gain tilt may spend down to: 5 dB inside the -10 dB spec for process and model.
+const S11_TILT_DB: f64 = -15.0;
+
 #[derive(clap::Args, Debug)]
 #[command(
     about = "Size the unit cell, arrays, bias and matching networks of the three rivals",
@@ -343,16 +346,53 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
             best.0,
             ls.len()
         );
+        let best_w = best.1;
         let rl = Realiser {
             line: &line,
             o: &o,
-            width_um: best.1,
+            width_um: best_w,
         };
         rivals.clear();
         let mut changed = false;
-        for (i, (t, p, s1, s2, ideal)) in ideals.into_iter().enumerate() {
-            let mut nets = realise_networks(&rl, &ideal, &s1, &s2).with_context(|| t.name())?;
-            let ch = chain(&rl, &nets, &s1, &s2);
+        for (i, (t, p, s1, s2, _)) in ideals.into_iter().enumerate() {
+            // Gain tilt: try input/interstage match centres from f0 up; keep the one that puts
+            // f0 furthest inside the 3-dB band with S11(f0) <= S11_TILT_DB.
+            let mut best: Option<(f64, f64, Vec<Network>, Chain, (f64, f64, f64, f64))> = None;
+            for k in 0..=20 {
+                let fm = o.f * (1.0 + 0.01 * k as f64);
+                let ideal = ideal_match_tilt(&s1, &s2, o.f, fm);
+                let mut om = o.clone();
+                om.f = fm;
+                let rlm = Realiser {
+                    line: &line,
+                    o: &om,
+                    width_um: best_w,
+                };
+                let Ok(mut nets) = realise_networks(&rlm, &ideal, &s1, &s2) else {
+                    continue;
+                };
+                let Ok(out) = realise_networks(&rl, &ideal_match(&s1, &s2, o.f), &s1, &s2) else {
+                    continue;
+                };
+                nets[2] = out[2].clone();
+                refresh_stubs(&rl, &mut nets);
+                let ch = chain(&rl, &nets, &s1, &s2);
+                let band = band_3db(&rl, &nets, &s1, &s2);
+                if ch.s11_db > S11_TILT_DB {
+                    continue;
+                }
+                // Distance from f0 to the nearer band edge (negative when f0 is outside).
+                let off = -(o.f - band.0).min(band.1 - o.f);
+                if best.as_ref().is_none_or(|b| off < b.0 - 1e6) {
+                    best = Some((off, fm, nets, ch, band));
+                }
+            }
+            let Some((_, fm, mut nets, ch, band)) = best else {
+                bail!(
+                    "{}: no match centre within f0..1.2 f0 keeps S11 <= {S11_TILT_DB} dB",
+                    t.name()
+                );
+            };
             for (k, n) in nets.iter_mut().enumerate() {
                 n.loss_db = ch.net_loss_db[k];
             }
@@ -360,7 +400,10 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
                 changed = true;
                 out_loss[i] = ch.net_loss_db[2];
             }
-            rivals.push(finish(t, &p, vec![s1, s2], nets, &ch, &o, &rl, &unit, &summary)?);
+            let mut rv = finish(t, &p, vec![s1, s2], nets, &ch, &o, &rl, &unit, &summary)?;
+            rv.band = band;
+            rv.f_match = fm;
+            rivals.push(rv);
         }
         if !changed || pass == 2 {
             break;
@@ -530,6 +573,8 @@ fn finish(
         vce_peak,
         area,
         notes,
+        band: (0.0, 0.0, 0.0, 0.0),
+        f_match: o.f,
     })
 }
 

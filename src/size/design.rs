@@ -90,6 +90,8 @@ pub struct Stage {
     pub msg_db: f64,
     /// Stage two-port (array + series base resistor) as Y.
     pub y: [C64; 4],
+    /// The bare array's Y at the design frequency.
+    pub y_bare: [C64; 4],
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -194,6 +196,10 @@ pub struct Rival {
     pub vce_peak: f64,
     pub area: Area,
     pub notes: Vec<String>,
+    /// Centre frequency of the input and interstage matches (gain tilt), Hz.
+    pub f_match: f64,
+    /// Estimated 3-dB band (Hz, Hz), its peak gain (dB) and where it peaks (Hz).
+    pub band: (f64, f64, f64, f64),
 }
 
 #[derive(Debug, Clone, Default)]
@@ -388,6 +394,7 @@ pub fn stage(name: &'static str, sweep: &Sweep, u: &UnitCell, em: u32, p: &Plan,
         k_stab: device::k_factor(ys),
         msg_db: msg_db(y),
         y: ys,
+        y_bare: y,
     })
 }
 
@@ -468,7 +475,7 @@ pub struct Realiser<'a> {
 }
 
 impl Realiser<'_> {
-    fn mim_esr(&self, cap: f64) -> f64 {
+    pub fn mim_esr(&self, cap: f64) -> f64 {
         1.0 / (2.0 * PI * self.o.f * cap * self.o.q_mim)
     }
     pub fn bypass_z(&self) -> C64 {
@@ -554,6 +561,97 @@ impl Realiser<'_> {
             .iter()
             .fold(Abcd::series(r(0.0)), |m, e| m.then(self.abcd(e)))
     }
+    /// An element at another frequency: stubs from the line model, MIM with its 30 GHz ESR.
+    fn abcd_at(&self, e: &Element, f: f64) -> Abcd {
+        let w = 2.0 * PI * f;
+        match (&e.kind, &e.phys) {
+            (
+                Kind::ShuntL,
+                Phys::Stub {
+                    width_um,
+                    len_um,
+                    bypass,
+                    ..
+                },
+            ) => {
+                let line = self.line.with_width(*width_um).unwrap_or_else(|_| self.line.clone());
+                let cb = self.o.bypass_pf * 1e-12;
+                let zend = if *bypass {
+                    c(self.mim_esr(cb), -1.0 / (w * cb))
+                } else {
+                    r(0.0)
+                };
+                Abcd::shunt(line.stub_zin_term(f, len_um * 1e-6, zend).inv())
+            }
+            (Kind::SeriesC, Phys::Mim { esr, .. }) => Abcd::series(c(*esr, -1.0 / (w * e.value))),
+            (Kind::ShuntC, Phys::Mim { esr, .. }) => Abcd::shunt(c(*esr, -1.0 / (w * e.value)).inv()),
+            (Kind::SeriesL, Phys::Line { r: rr, .. }) => Abcd::series(c(*rr, w * e.value)),
+            _ => Abcd::series(r(0.0)),
+        }
+    }
+    pub fn network_abcd_at(&self, n: &Network, f: f64) -> Abcd {
+        n.elements
+            .iter()
+            .fold(Abcd::series(r(0.0)), |m, e| m.then(self.abcd_at(e, f)))
+    }
+}
+
+/// The stage two-port near the design frequency f0, to first order: conductances held,
+/// susceptances scaled with f, the transadmittance a fixed delay (|Y21| held, phase ~ f);
+/// the series base resistor added after. Good to about +-30 % around f0 (fT ~ 12 f0).
+pub fn stage_y_at(s: &Stage, f: f64, f0: f64) -> [C64; 4] {
+    let k = f / f0;
+    let yb = s.y_bare;
+    let sc = |y: C64| c(y.re, y.im * k);
+    let y21 = yb[2];
+    let y21f = c((y21.arg() * k).cos(), (y21.arg() * k).sin()).scale(y21.abs());
+    let y = [sc(yb[0]), sc(yb[1]), y21f, sc(yb[3])];
+    let mut z = device::inv2(y);
+    z[0] = z[0] + r(s.r_stab);
+    device::inv2(z)
+}
+
+/// Small-signal gain of the chain at f (first-order device scaling, see stage_y_at).
+pub fn gain_at(rl: &Realiser, nets: &[Network], s1: &Stage, s2: &Stage, f: f64) -> (f64, f64) {
+    let st = |s: &Stage| {
+        let y = stage_y_at(s, f, rl.o.f);
+        Abcd::from_y(y[0], y[1], y[2], y[3])
+    };
+    let m = rl
+        .network_abcd_at(&nets[0], f)
+        .then(st(s1))
+        .then(rl.network_abcd_at(&nets[1], f))
+        .then(st(s2))
+        .then(rl.network_abcd_at(&nets[2], f));
+    let (s11, _, s21, _) = m.s(50.0);
+    (20.0 * s21.abs().log10(), 20.0 * s11.abs().log10())
+}
+
+/// 3-dB band of the gain peak from gain_at on a 0.1 GHz grid over 0.5..1.5 f0:
+/// (lo, hi, peak dB, peak frequency). The device gain falls ~6 dB/octave, so with the
+/// matches centred on f0 the peak sits below f0 unless the matches tilt the gain.
+pub fn band_3db(rl: &Realiser, nets: &[Network], s1: &Stage, s2: &Stage) -> (f64, f64, f64, f64) {
+    let f0 = rl.o.f;
+    let n = (f0 * 1e-8).round() as i64; // steps of 0.1 GHz
+    let pts: Vec<(f64, f64)> = (n / 2..=n * 3 / 2)
+        .map(|k| {
+            let f = k as f64 * 1e8;
+            (f, gain_at(rl, nets, s1, s2, f).0)
+        })
+        .collect();
+    let ip = (0..pts.len())
+        .max_by(|&i, &j| pts[i].1.total_cmp(&pts[j].1))
+        .unwrap_or(0);
+    let peak = pts[ip].1;
+    let mut lo = ip;
+    while lo > 0 && pts[lo - 1].1 >= peak - 3.0 {
+        lo -= 1;
+    }
+    let mut hi = ip;
+    while hi + 1 < pts.len() && pts[hi + 1].1 >= peak - 3.0 {
+        hi += 1;
+    }
+    (pts[lo].0, pts[hi].0, peak, pts[ip].0)
 }
 
 /// Ideal matching of one rival (half circuit for the differential one).
@@ -580,6 +678,50 @@ pub fn ideal_match(s1: &Stage, s2: &Stage, f: f64) -> Ideal {
             ("interstage", s1.ropt, 1.0 / yin2.re, qs, es),
             ("output", s2.ropt, rz, qo, eo),
         ],
+    }
+}
+
+/// Gain tilt: input and interstage matched at fm (> f0) with the stages scaled there, so
+/// the falling device gain is levelled across the band; the output network stays at f0,
+/// where the load line must hold.
+pub fn ideal_match_tilt(s1: &Stage, s2: &Stage, f0: f64, fm: f64) -> Ideal {
+    let base = ideal_match(s1, s2, f0);
+    if fm == f0 {
+        return base;
+    }
+    let (mut s1m, mut s2m) = (s1.clone(), s2.clone());
+    s1m.y = stage_y_at(s1, fm, f0);
+    s2m.y = stage_y_at(s2, fm, f0);
+    let tilt = ideal_match(&s1m, &s2m, fm);
+    Ideal {
+        nets: vec![tilt.nets[0].clone(), tilt.nets[1].clone(), base.nets[2].clone()],
+    }
+}
+
+/// Stub impedances and Q at the realiser's frequency (after realising at another one).
+pub fn refresh_stubs(rl: &Realiser, nets: &mut [Network]) {
+    let cb = rl.o.bypass_pf * 1e-12;
+    let w = 2.0 * PI * rl.o.f;
+    for n in nets.iter_mut() {
+        for e in n.elements.iter_mut() {
+            if let Phys::Stub {
+                width_um,
+                len_um,
+                bypass,
+                q,
+                zin,
+            } = &mut e.phys
+            {
+                let line = rl.line.with_width(*width_um).unwrap_or_else(|_| rl.line.clone());
+                let zend = if *bypass {
+                    c(rl.mim_esr(cb), -1.0 / (w * cb))
+                } else {
+                    r(0.0)
+                };
+                *zin = line.stub_zin_term(rl.o.f, *len_um * 1e-6, zend);
+                *q = zin.im / zin.re;
+            }
+        }
     }
 }
 

@@ -220,7 +220,17 @@ pub fn to_toml(s: &Sized) -> String {
             "# hand estimate at {} GHz from the sweep two-ports and our lossy elements, not a simulation",
             g4(o.f * 1e-9)
         );
+        let _ = writeln!(w, "match_centre_in_mid_ghz = {}", g4(r.f_match * 1e-9));
         let _ = writeln!(w, "gain_db = {}\ns11_db = {}", g4(r.gain_db), g4(r.s11_db));
+        let _ = writeln!(
+            w,
+            "band_3db_ghz = [{}, {}]\nbw3db_ghz = {}\npeak_gain_db = {}\npeak_gain_ghz = {}",
+            g4(r.band.0 * 1e-9),
+            g4(r.band.1 * 1e-9),
+            g4((r.band.1 - r.band.0) * 1e-9),
+            g4(r.band.2),
+            g4(r.band.3 * 1e-9)
+        );
         let _ = writeln!(
             w,
             "stage_gain_db = [{}]",
@@ -367,7 +377,21 @@ pub fn to_md(s: &Sized) -> String {
     row(w, "network losses in/mid/out (dB)", &|r| {
         r.networks.iter().map(|x| g4(x.loss_db)).collect::<Vec<_>>().join(" / ")
     });
+    row(w, "input/interstage match centre (GHz)", &|r| g4(r.f_match * 1e-9));
     row(w, "S11 est. (dB)", &|r| g4(r.s11_db));
+    row(w, "3-dB band est. (GHz), peak at", &|r| {
+        let bw = (r.band.1 - r.band.0) * 1e-9;
+        let ok = bw >= 6.0 && r.band.0 <= o.f && r.band.1 >= o.f;
+        format!(
+            "{}-{} = {} ({}), {} dB at {}",
+            g4(r.band.0 * 1e-9),
+            g4(r.band.1 * 1e-9),
+            g4(bw),
+            yes(ok),
+            g4(r.band.2),
+            g4(r.band.3 * 1e-9)
+        )
+    });
     row(w, "Psat device / at output (dBm)", &|r| {
         format!("{} / {}", g4(r.psat_dev_dbm), g4(r.psat_out_dbm))
     });

@@ -60,7 +60,9 @@ fn sizing_invariants() {
             );
         }
         // Matched at 30 GHz by construction, with lossy elements.
-        assert!(r.s11_db < -15.0, "{name}: S11 {}", r.s11_db);
+        assert!(r.s11_db <= -15.0 + 1e-9, "{name}: S11 {}", r.s11_db);
+        // The gain tilt keeps f0 inside the estimated 3-dB band.
+        assert!(r.band.0 < s.opts.f && r.band.1 > s.opts.f, "{name}: band {:?}", r.band);
         for n in &r.networks {
             assert!(n.loss_db > 0.0 && n.loss_db < 3.0, "{name} {}: {}", n.name, n.loss_db);
         }

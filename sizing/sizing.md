@@ -30,29 +30,31 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 | series base R driver / output (ohm) | 16.03 / 8.015 | 18.64 / 9.319 | 38.17 / 19.09 |
 | MSG bare output stage (dB) | 15.64 | 33.36 | 16.14 |
 | peak VCE (V) | 2.611 | 2.223 | 2.611 |
-| gain est. (dB) | 22.44 (meets) | 25.63 (meets) | 24.35 (meets) |
-| stage gains (dB) | 12.99 / 12.84 | 13.70 / 14.22 | 13.52 / 13.41 |
-| network losses in/mid/out (dB) | 0.8669 / 1.431 / 1.076 | 0.6887 / 0.4018 / 1.188 | 0.6488 / 1.490 / 0.4338 |
-| S11 est. (dB) | -23.25 | -27.59 | -35.19 |
+| gain est. (dB) | 22.40 (meets) | 24.78 (meets) | 24.59 (meets) |
+| stage gains (dB) | 13.39 / 12.84 | 13.21 / 14.22 | 13.95 / 13.41 |
+| network losses in/mid/out (dB) | 1.013 / 1.619 / 1.076 | 0.8511 / 0.5064 / 1.188 | 0.5369 / 1.671 / 0.4338 |
+| input/interstage match centre (GHz) | 32.70 | 36.00 | 33.00 |
+| S11 est. (dB) | -15.62 | -16.25 | -15.12 |
+| 3-dB band est. (GHz), peak at | 18.90-32.50 = 13.60 (meets), 23.90 dB at 24.30 | 16.50-41.30 = 24.80 (meets), 26.05 dB at 17.80 | 19.90-32.10 = 12.20 (meets), 26.23 dB at 24.90 |
 | Psat device / at output (dBm) | 15.01 / 13.94 | 15.10 / 13.92 | 14.09 / 13.65 |
 | Psat after model margin (dBm) | 12.44 (meets) | 12.42 (meets) | 12.15 (meets) |
 | OP1dB est. (dBm) | 11.94 (meets) | 11.92 (meets) | 11.65 (meets) |
-| PDC at Psat (mW) | 79.04 | 111.2 | 68.18 |
-| drain eff. / PAE at Psat (%) | 53.03 / 30.96 | 35.97 / 22.04 | 51.14 / 33.75 |
+| PDC at Psat (mW) | 79.23 | 111.3 | 68.18 |
+| drain eff. / PAE at Psat (%) | 53.03 / 30.89 | 35.97 / 21.98 | 51.14 / 33.76 |
 | Psat if CM L blocks 2f0 (dBm) | - | - | 11.89 |
-| core area est. (mm^2) | 0.2025 (meets) | 0.2874 (meets) | 0.3750 (meets) |
-| with pads (mm^2) | 0.3025 | 0.3874 | 0.5350 |
+| core area est. (mm^2) | 0.1918 (meets) | 0.2459 (meets) | 0.3853 (meets) |
+| with pads (mm^2) | 0.2918 | 0.3459 | 0.5453 |
 
 ### ce2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 26.32 ohm, Q 0.9484) | in_shunt_a | shunt_l | 279.7 pH | shorted stub 12.00 x 652.5 um to ground | 11.89 |
-| input (R 50.00 -> 26.32 ohm, Q 0.9484) | in_series | series_c | 212.5 fF | cap_cmim 1 x 11.85 x 11.85 um | 20.00 |
-| input (R 50.00 -> 26.32 ohm, Q 0.9484) | in_shunt_b | shunt_l | 140.2 pH | shorted stub 12.00 x 389.0 um to bypass MIM | 12.72 |
-| interstage (R 38.94 -> 13.16 ohm, Q 1.399) | mid_shunt_a | shunt_l | 80.21 pH | shorted stub 12.00 x 237.4 um to bypass MIM | 12.65 |
-| interstage (R 38.94 -> 13.16 ohm, Q 1.399) | mid_series | series_c | 288.0 fF | cap_cmim 1 x 13.80 x 13.80 um | 20.00 |
-| interstage (R 38.94 -> 13.16 ohm, Q 1.399) | mid_shunt_b | shunt_l | 70.11 pH | shorted stub 12.00 x 210.3 um to bypass MIM | 12.52 |
+| input (R 50.00 -> 24.44 ohm, Q 1.023) | in_shunt_a | shunt_l | 238.0 pH | shorted stub 12.00 x 568.0 um to ground | 12.55 |
+| input (R 50.00 -> 24.44 ohm, Q 1.023) | in_series | series_c | 194.7 fF | cap_cmim 1 x 11.34 x 11.34 um | 20.00 |
+| input (R 50.00 -> 24.44 ohm, Q 1.023) | in_shunt_b | shunt_l | 130.3 pH | shorted stub 12.00 x 360.1 um to bypass MIM | 12.76 |
+| interstage (R 38.94 -> 12.22 ohm, Q 1.479) | mid_shunt_a | shunt_l | 69.51 pH | shorted stub 12.00 x 206.0 um to bypass MIM | 12.50 |
+| interstage (R 38.94 -> 12.22 ohm, Q 1.479) | mid_series | series_c | 269.4 fF | cap_cmim 1 x 13.35 x 13.35 um | 20.00 |
+| interstage (R 38.94 -> 12.22 ohm, Q 1.479) | mid_shunt_b | shunt_l | 65.13 pH | shorted stub 12.00 x 194.3 um to bypass MIM | 12.42 |
 | output (R 19.47 -> 50.00 ohm, Q 1.252) | out_shunt_a | shunt_l | 87.84 pH | shorted stub 12.00 x 257.5 um to bypass MIM | 12.71 |
 | output (R 19.47 -> 50.00 ohm, Q 1.252) | out_series | series_c | 217.6 fF | cap_cmim 1 x 11.99 x 11.99 um | 20.00 |
 | output (R 19.47 -> 50.00 ohm, Q 1.252) | out_shunt_b | shunt_l | 211.8 pH | shorted stub 12.00 x 529.8 um to ground | 12.82 |
@@ -65,12 +67,12 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 37.38 ohm, Q 0.5809) | in_shunt_a | shunt_l | 456.6 pH | shorted stub 12.00 x 876.7 um to ground | 9.559 |
-| input (R 50.00 -> 37.38 ohm, Q 0.5809) | in_series | series_c | 244.3 fF | cap_cmim 1 x 12.71 x 12.71 um | 20.00 |
-| input (R 50.00 -> 37.38 ohm, Q 0.5809) | in_shunt_b | shunt_l | 225.8 pH | shorted stub 12.00 x 573.0 um to bypass MIM | 11.97 |
-| interstage (R 16.12 -> 18.69 ohm, Q 0.0) | mid_shunt_a | shunt_l | 331.0 pH | shorted stub 12.00 x 746.1 um to bypass MIM | 10.68 |
-| interstage (R 16.12 -> 18.69 ohm, Q 0.0) | mid_series | series_c | 16451.0 fF | cap_cmim 2 x 74.00 x 74.00 um | 20.00 |
-| interstage (R 16.12 -> 18.69 ohm, Q 0.0) | mid_shunt_b | shunt_l | 112.9 pH | shorted stub 12.00 x 322.1 um to bypass MIM | 12.79 |
+| input (R 50.00 -> 32.21 ohm, Q 0.7433) | in_shunt_a | shunt_l | 297.4 pH | shorted stub 12.00 x 639.1 um to ground | 12.00 |
+| input (R 50.00 -> 32.21 ohm, Q 0.7433) | in_series | series_c | 184.7 fF | cap_cmim 1 x 11.04 x 11.04 um | 20.00 |
+| input (R 50.00 -> 32.21 ohm, Q 0.7433) | in_shunt_b | shunt_l | 186.8 pH | shorted stub 12.00 x 473.9 um to bypass MIM | 12.46 |
+| interstage (R 16.12 -> 16.10 ohm, Q 0.0) | mid_shunt_a | shunt_l | 231.1 pH | shorted stub 12.00 x 553.1 um to bypass MIM | 12.08 |
+| interstage (R 16.12 -> 16.10 ohm, Q 0.0) | mid_series | series_c | 13727.0 fF | cap_cmim 2 x 67.59 x 67.59 um | 20.00 |
+| interstage (R 16.12 -> 16.10 ohm, Q 0.0) | mid_shunt_b | shunt_l | 93.38 pH | shorted stub 12.00 x 265.3 um to bypass MIM | 12.73 |
 | output (R 8.062 -> 50.00 ohm, Q 2.281) | out_shunt_a | shunt_l | 165.5 pH | shorted stub 12.00 x 447.5 um to bypass MIM | 12.56 |
 | output (R 8.062 -> 50.00 ohm, Q 2.281) | out_series | series_c | 288.5 fF | cap_cmim 1 x 13.82 x 13.82 um | 20.00 |
 | output (R 8.062 -> 50.00 ohm, Q 2.281) | out_shunt_b | shunt_l | 116.3 pH | shorted stub 12.00 x 314.7 um to ground | 13.94 |
@@ -84,11 +86,11 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 61.15 ohm, Q 0.4722) | in_series | series_c | 224.7 fF | cap_cmim 1 x 12.19 x 12.19 um | 20.00 |
-| input (R 50.00 -> 61.15 ohm, Q 0.4722) | in_shunt_b | shunt_l | 222.6 pH | shorted stub 12.00 x 566.9 um to bypass MIM | 12.01 |
-| interstage (R 96.42 -> 30.57 ohm, Q 1.468) | mid_shunt_a | shunt_l | 189.9 pH | shorted stub 12.00 x 500.8 um to bypass MIM | 12.35 |
-| interstage (R 96.42 -> 30.57 ohm, Q 1.468) | mid_series | series_c | 118.2 fF | cap_cmim 1 x 8.825 x 8.825 um | 20.00 |
-| interstage (R 96.42 -> 30.57 ohm, Q 1.468) | mid_shunt_b | shunt_l | 164.7 pH | shorted stub 12.00 x 445.7 um to bypass MIM | 12.56 |
+| input (R 50.00 -> 56.46 ohm, Q 0.0) | in_series | series_c | 4823.0 fF | cap_cmim 1 x 56.65 x 56.65 um | 20.00 |
+| input (R 50.00 -> 56.46 ohm, Q 0.0) | in_shunt_b | shunt_l | 304.4 pH | shorted stub 12.00 x 682.7 um to bypass MIM | 11.22 |
+| interstage (R 96.42 -> 28.23 ohm, Q 1.554) | mid_shunt_a | shunt_l | 162.5 pH | shorted stub 12.00 x 432.8 um to bypass MIM | 12.60 |
+| interstage (R 96.42 -> 28.23 ohm, Q 1.554) | mid_series | series_c | 109.9 fF | cap_cmim 1 x 8.507 x 8.507 um | 20.00 |
+| interstage (R 96.42 -> 28.23 ohm, Q 1.554) | mid_shunt_b | shunt_l | 152.2 pH | shorted stub 12.00 x 410.1 um to bypass MIM | 12.67 |
 | output (R 48.21 -> 50.00 ohm, Q 0.0) | out_shunt_a | shunt_l | 208.7 pH | shorted stub 12.00 x 539.4 um to bypass MIM | 12.16 |
 | output (R 48.21 -> 50.00 ohm, Q 0.0) | out_series | series_c | 5502.0 fF | cap_cmim 1 x 60.51 x 60.51 um | 20.00 |
 | CM | driver stage | cm_inductor | 80.03 pH | shorted stub 12.00 x 221.0 um to ground (12.06 mA DC) | 10.00 dB CM rejection |
