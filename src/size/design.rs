@@ -458,8 +458,8 @@ fn ideal_network(
     if x_series < -1e-9 {
         v.push((side("series"), Kind::SeriesC, -1.0 / (w * x_series), false));
     } else {
-        // Equal resistances: still a DC block, large enough to be transparent (X = 2 % of R).
-        v.push((side("series"), Kind::SeriesC, 1.0 / (w * 0.02 * rl), false));
+        // Equal resistances: still a DC block, large enough to be nearly transparent (X = 10 % of R).
+        v.push((side("series"), Kind::SeriesC, 1.0 / (w * 0.1 * rl), false));
     }
     if let Some(e) = shunt(&side("shunt_b"), sb) {
         v.push(e);

@@ -30,20 +30,20 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 | series base R driver / output (ohm) | 16.03 / 8.015 | 18.64 / 9.319 | 38.17 / 19.09 |
 | MSG bare output stage (dB) | 15.64 | 33.36 | 16.14 |
 | peak VCE (V) | 2.611 | 2.223 | 2.611 |
-| gain est. (dB) | 22.40 (meets) | 24.78 (meets) | 24.59 (meets) |
-| stage gains (dB) | 13.39 / 12.84 | 13.21 / 14.22 | 13.95 / 13.41 |
-| network losses in/mid/out (dB) | 1.013 / 1.619 / 1.076 | 0.8511 / 0.5064 / 1.188 | 0.5369 / 1.671 / 0.4338 |
-| input/interstage match centre (GHz) | 32.70 | 36.00 | 33.00 |
-| S11 est. (dB) | -15.62 | -16.25 | -15.12 |
-| 3-dB band est. (GHz), peak at | 18.90-32.50 = 13.60 (meets), 23.90 dB at 24.30 | 16.50-41.30 = 24.80 (meets), 26.05 dB at 17.80 | 19.90-32.10 = 12.20 (meets), 26.23 dB at 24.90 |
-| Psat device / at output (dBm) | 15.01 / 13.94 | 15.10 / 13.92 | 14.09 / 13.65 |
-| Psat after model margin (dBm) | 12.44 (meets) | 12.42 (meets) | 12.15 (meets) |
-| OP1dB est. (dBm) | 11.94 (meets) | 11.92 (meets) | 11.65 (meets) |
-| PDC at Psat (mW) | 79.23 | 111.3 | 68.18 |
-| drain eff. / PAE at Psat (%) | 53.03 / 30.89 | 35.97 / 21.98 | 51.14 / 33.76 |
-| Psat if CM L blocks 2f0 (dBm) | - | - | 11.89 |
-| core area est. (mm^2) | 0.1918 (meets) | 0.2459 (meets) | 0.3853 (meets) |
-| with pads (mm^2) | 0.2918 | 0.3459 | 0.5453 |
+| gain est. (dB) | 22.40 (meets) | 24.87 (meets) | 24.44 (meets) |
+| stage gains (dB) | 13.39 / 12.84 | 13.32 / 14.22 | 13.97 / 13.31 |
+| network losses in/mid/out (dB) | 1.013 / 1.619 / 1.076 | 0.8508 / 0.5206 / 1.188 | 0.5585 / 1.685 / 0.4557 |
+| input/interstage match centre (GHz) | 32.70 | 36.00 | 33.30 |
+| S11 est. (dB) | -15.62 | -16.27 | -15.06 |
+| 3-dB band est. (GHz), peak at | 18.90-32.50 = 13.60 (meets), 23.90 dB at 24.30 | 16.40-38.40 = 22.00 (meets), 26.63 dB at 17.80 | 19.90-32.00 = 12.10 (meets), 26.19 dB at 24.60 |
+| Psat device / at output (dBm) | 15.01 / 13.94 | 15.10 / 13.92 | 14.09 / 13.63 |
+| Psat after model margin (dBm) | 12.44 (meets) | 12.42 (meets) | 12.13 (meets) |
+| OP1dB est. (dBm) | 11.94 (meets) | 11.92 (meets) | 11.63 (meets) |
+| PDC at Psat (mW) | 79.23 | 111.4 | 68.18 |
+| drain eff. / PAE at Psat (%) | 53.03 / 30.89 | 35.97 / 21.98 | 51.14 / 33.58 |
+| Psat if CM L blocks 2f0 (dBm) | - | - | 11.87 |
+| core area est. (mm^2) | 0.1918 (meets) | 0.2357 (meets) | 0.3680 (meets) |
+| with pads (mm^2) | 0.2918 | 0.3357 | 0.5280 |
 
 ### ce2 matching and feeds (per half circuit)
 
@@ -71,7 +71,7 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 | input (R 50.00 -> 32.21 ohm, Q 0.7433) | in_series | series_c | 184.7 fF | cap_cmim 1 x 11.04 x 11.04 um | 20.00 |
 | input (R 50.00 -> 32.21 ohm, Q 0.7433) | in_shunt_b | shunt_l | 186.8 pH | shorted stub 12.00 x 473.9 um to bypass MIM | 12.46 |
 | interstage (R 16.12 -> 16.10 ohm, Q 0.0) | mid_shunt_a | shunt_l | 231.1 pH | shorted stub 12.00 x 553.1 um to bypass MIM | 12.08 |
-| interstage (R 16.12 -> 16.10 ohm, Q 0.0) | mid_series | series_c | 13727.0 fF | cap_cmim 2 x 67.59 x 67.59 um | 20.00 |
+| interstage (R 16.12 -> 16.10 ohm, Q 0.0) | mid_series | series_c | 2745.0 fF | cap_cmim 1 x 42.73 x 42.73 um | 20.00 |
 | interstage (R 16.12 -> 16.10 ohm, Q 0.0) | mid_shunt_b | shunt_l | 93.38 pH | shorted stub 12.00 x 265.3 um to bypass MIM | 12.73 |
 | output (R 8.062 -> 50.00 ohm, Q 2.281) | out_shunt_a | shunt_l | 165.5 pH | shorted stub 12.00 x 447.5 um to bypass MIM | 12.56 |
 | output (R 8.062 -> 50.00 ohm, Q 2.281) | out_series | series_c | 288.5 fF | cap_cmim 1 x 13.82 x 13.82 um | 20.00 |
@@ -86,13 +86,13 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 56.46 ohm, Q 0.0) | in_series | series_c | 4823.0 fF | cap_cmim 1 x 56.65 x 56.65 um | 20.00 |
-| input (R 50.00 -> 56.46 ohm, Q 0.0) | in_shunt_b | shunt_l | 304.4 pH | shorted stub 12.00 x 682.7 um to bypass MIM | 11.22 |
-| interstage (R 96.42 -> 28.23 ohm, Q 1.554) | mid_shunt_a | shunt_l | 162.5 pH | shorted stub 12.00 x 432.8 um to bypass MIM | 12.60 |
-| interstage (R 96.42 -> 28.23 ohm, Q 1.554) | mid_series | series_c | 109.9 fF | cap_cmim 1 x 8.507 x 8.507 um | 20.00 |
-| interstage (R 96.42 -> 28.23 ohm, Q 1.554) | mid_shunt_b | shunt_l | 152.2 pH | shorted stub 12.00 x 410.1 um to bypass MIM | 12.67 |
+| input (R 50.00 -> 56.06 ohm, Q 0.0) | in_series | series_c | 955.9 fF | cap_cmim 1 x 25.19 x 25.19 um | 20.00 |
+| input (R 50.00 -> 56.06 ohm, Q 0.0) | in_shunt_b | shunt_l | 302.3 pH | shorted stub 12.00 x 677.5 um to bypass MIM | 11.26 |
+| interstage (R 96.42 -> 28.03 ohm, Q 1.562) | mid_shunt_a | shunt_l | 160.1 pH | shorted stub 12.00 x 426.9 um to bypass MIM | 12.62 |
+| interstage (R 96.42 -> 28.03 ohm, Q 1.562) | mid_series | series_c | 109.2 fF | cap_cmim 1 x 8.478 x 8.478 um | 20.00 |
+| interstage (R 96.42 -> 28.03 ohm, Q 1.562) | mid_shunt_b | shunt_l | 151.2 pH | shorted stub 12.00 x 407.1 um to bypass MIM | 12.68 |
 | output (R 48.21 -> 50.00 ohm, Q 0.0) | out_shunt_a | shunt_l | 208.7 pH | shorted stub 12.00 x 539.4 um to bypass MIM | 12.16 |
-| output (R 48.21 -> 50.00 ohm, Q 0.0) | out_series | series_c | 5502.0 fF | cap_cmim 1 x 60.51 x 60.51 um | 20.00 |
+| output (R 48.21 -> 50.00 ohm, Q 0.0) | out_series | series_c | 1100.0 fF | cap_cmim 1 x 27.03 x 27.03 um | 20.00 |
 | CM | driver stage | cm_inductor | 80.03 pH | shorted stub 12.00 x 221.0 um to ground (12.06 mA DC) | 10.00 dB CM rejection |
 | CM | output stage | cm_inductor | 40.03 pH | shorted stub 12.00 x 112.2 um to ground (24.13 mA DC) | 10.00 dB CM rejection |
 
