@@ -75,9 +75,10 @@ pub struct Args {
     /// Common-mode transadmittance reduction the CM inductor must give, dB
     #[arg(long, default_value_t = 10.0)]
     pub cm_reject_db: f64,
-    /// Line metal and ground for stubs
+    /// Strip metal of the stubs
     #[arg(long, default_value = "TopMetal2")]
     pub metal: String,
+    /// Ground-plane metal under the stubs
     #[arg(long, default_value = "Metal1")]
     pub ground: String,
 }
