@@ -18,6 +18,7 @@ pub struct Tech {
     pub cmim: Cmim,
     pub beol: Beol,
     pub layers: BTreeMap<String, [i16; 2]>,
+    pub thermal: ThermalTech,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -96,6 +97,15 @@ pub struct Rppd {
     pub jmax_ma_per_um: f64,
     pub w_min_um: f64,
     pub l_min_um: f64,
+}
+
+/// Thermal-coupling facts ([thermal] table); the model lives in src/thermal.rs.
+#[derive(Debug, Clone, Deserialize)]
+pub struct ThermalTech {
+    pub k_si_300_w_mk: f64,
+    pub k_si_exp: f64,
+    pub r_near_um: f64,
+    pub model_file: String,
 }
 
 #[derive(Debug, Clone, Deserialize)]
