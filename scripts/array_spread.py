@@ -29,7 +29,7 @@ from ovtech import OvError
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--cell", required=True, help="array cell (.subckt name)")
-    ap.add_argument("--sp", type=Path, required=True, help="pre-layout netlist <cell>.sp")
+    ap.add_argument("--sp", type=Path, help="pre-layout netlist <cell>.sp")
     ap.add_argument("--place", type=Path, required=True, help="<cell>.place.csv")
     ap.add_argument("--pex-sp", type=Path, help="extracted netlist in XQ<i> form (scripts/pex_array.py)")
     ap.add_argument("--out", type=Path, required=True, help="bench folder (build/<design>/array)")
@@ -55,7 +55,9 @@ def main(argv=None) -> int:
         raise OvError("--runs must be at least 2 for a spread")
     if not 0 < a.density <= 1:
         raise OvError(f"--density {a.density} outside (0, 1]")
-    for p in [a.sp, a.place] + ([a.pex_sp] if a.pex_sp else []):
+    if not (a.sp or a.pex_sp):
+        raise OvError("give --sp, --pex-sp or both")
+    for p in [x for x in (a.sp, a.place, a.pex_sp) if x]:
         if not p.is_file():
             raise OvError(f"{p} not found")
     design = a.design or a.cell
@@ -68,7 +70,9 @@ def main(argv=None) -> int:
     target = n_em * tech["npn13G2"]["icmax_per_emitter_ma"] * 1e-3 * a.density
     ovtech.prepare_rundir(tech, a.out)
 
-    views = ac.thermal_views(a.ovarray, a.cell, a.sp, a.place, a.out, "pre")
+    views = {}
+    if a.sp:
+        views |= ac.thermal_views(a.ovarray, a.cell, a.sp, a.place, a.out, "pre")
     if a.pex_sp:
         views |= ac.thermal_views(a.ovarray, a.cell, a.pex_sp, a.place, a.out, "post")
 

@@ -7,7 +7,7 @@ XR0 B b0 sub rppd w=1e-6 l=38e-6 m=1 b=0
 XQ1 c b1 e sub t1 npn13G2_5t Nx=1
 XR1 B b1 sub rppd w=1e-6 l=38e-6 m=1 b=0
 * mutual thermal coupling network (ohm = K/W)
-RTM0_1 t0 t1 5.985720e5
-RTG0 t0 0 -6.101392e5
-RTG1 t1 0 -6.101392e5
+RTM0_1 t0 t1 8.381484e5
+RTG0 t0 0 -8.496541e5
+RTG1 t1 0 -8.496541e5
 .ends arr1x2_th
