@@ -16,6 +16,9 @@ THERMAL_ARRAYS_short ?= arr1x8
 THERMAL_ARRAYS        = $(THERMAL_ARRAYS_$(FORM))
 THERMAL_FAULT_OF     ?= arr1x8
 FAULT_CELL           := $(THERMAL_FAULT_OF)_fault_short_ballast
+# Bias as a fraction of Icmax/emitter (3 mA): the brief's 0.8 until the sizing sets its density
+# (docs/device.md recommends 1.5-2.0 mA/emitter, i.e. 0.5-0.67).
+THERMAL_DENSITY      ?= 0.8
 
 VENV_PEX := $(BUILD)/venv-pex
 PY_PEX   := $(CURDIR)/$(VENV_PEX)/bin/python
@@ -61,7 +64,7 @@ $(BUILD)/$(1)/pex/$(1)_pex.sp: $(THERMAL_GDS)/$(1).gds $(THERMAL_SRC)/$(1).place
 	@mkdir -p $$(@D)
 	$(PY_PEX) scripts/pex_array.py --gds $$< --cell $(1) --place $(THERMAL_SRC)/$(1).place.csv --out $$@
 spread-$(1): $(BUILD)/$(1)/pex/$(1)_pex.sp rust venv
-	$(PY) scripts/array_spread.py --form $(FORM) --cell $(1) --ovarray $(OVARRAY) \
+	$(PY) scripts/array_spread.py --form $(FORM) --density $(THERMAL_DENSITY) --cell $(1) --ovarray $(OVARRAY) \
 	  --sp $(THERMAL_SRC)/$(1).sp --pex-sp $$< --place $(THERMAL_SRC)/$(1).place.csv \
 	  --out $(BUILD)/$(1)/array --figures $(BUILD)/$(1)/figures/spread_mc.json
 endef
@@ -73,7 +76,7 @@ $(BUILD)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp: $(THERMAL_GDS)/$(FAULT_CELL).gd
 	$(PY_PEX) scripts/pex_array.py --gds $< --cell $(THERMAL_FAULT_OF) \
 	  --place $(THERMAL_SRC)/$(THERMAL_FAULT_OF).place.csv --out $@
 spread-fault: spread-$(THERMAL_FAULT_OF) $(BUILD)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp
-	$(PY) scripts/array_spread.py --form $(FORM) --cell $(THERMAL_FAULT_OF) --design $(FAULT_CELL) \
+	$(PY) scripts/array_spread.py --form $(FORM) --density $(THERMAL_DENSITY) --cell $(THERMAL_FAULT_OF) --design $(FAULT_CELL) \
 	  --ovarray $(OVARRAY) --pex-sp $(BUILD)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp \
 	  --place $(THERMAL_SRC)/$(THERMAL_FAULT_OF).place.csv --out $(BUILD)/$(FAULT_CELL)/array \
 	  --figures $(BUILD)/$(FAULT_CELL)/fault/spread_mc.json \
