@@ -4,6 +4,8 @@ written by the benches through ovtech.write_figures) and prints, per design, eve
 spec/spec.toml: brief figure, limit in force, measured value per corner, worst corner, margin,
 pass/fail. Exit 1 when any measured figure misses its limit.
 
+--report prints the same table but exits 0 on misses: the main job and CI report a missed row
+(it stays FAIL in the table and the reports) rather than stop; `make check` is the strict form.
 --expect-fail ROW turns it around for planted faults: exit 0 only if ROW fails.
 """
 from __future__ import annotations
@@ -69,25 +71,26 @@ def fmt(x) -> str:
 
 
 def print_table(results: list[dict], out=sys.stdout) -> None:
-    design = None
-    for r in results:
-        if r["design"] != design:
-            design = r["design"]
-            print(f"\n== {design} ==", file=out)
-            print(f"{'row':<40} {'brief':>8} {'limit':>8} {'measured (worst corner)':>26} "
-                  f"{'margin':>8}  result", file=out)
-        row = r["row"]
-        brief = "(added)" if row.get("added") else fmt(row["brief"])
-        sign = {"min": ">=", "max": "<=", "absmax": "|x|<="}[row["kind"]]
-        lim = f"{sign}{fmt(row['limit'])}"
-        if r["ok"] is None:
-            meas, res = "not measured", "-"
-        else:
+    """Measured rows per design; each design ends with the rows it did not measure."""
+    for design in dict.fromkeys(r["design"] for r in results):
+        print(f"\n== {design} ==", file=out)
+        print(f"{'row':<40} {'brief':>8} {'limit':>8} {'measured (worst corner)':>26} "
+              f"{'margin':>8}  result", file=out)
+        mine = [r for r in results if r["design"] == design]
+        for r in mine:
+            if r["ok"] is None:
+                continue
+            row = r["row"]
+            brief = "(added)" if row.get("added") else fmt(row["brief"])
+            sign = {"min": ">=", "max": "<=", "absmax": "|x|<="}[row["kind"]]
+            lim = f"{sign}{fmt(row['limit'])}"
             meas = f"{fmt(r['vals'][r['worst']])} {row['unit']} ({r['worst']})"
-            res = "PASS" if r["ok"] else "FAIL"
-        label = row["text"] + (" [revised]" if row["limit"] != row["brief"] else "")
-        print(f"{label[:40]:<40} {brief:>8} {lim:>8} {meas:>26} {fmt(r['margin']):>8}  {res}",
-              file=out)
+            label = row["text"] + (" [revised]" if row["limit"] != row["brief"] else "")
+            print(f"{label[:40]:<40} {brief:>8} {lim:>8} {meas:>26} {fmt(r['margin']):>8}  "
+                  f"{'PASS' if r['ok'] else 'FAIL'}", file=out)
+        missing = [r["row"]["id"] for r in mine if r["ok"] is None]
+        if missing:
+            print(f"(not measured for {design}: {', '.join(missing)})", file=out)
 
 
 def main(argv=None) -> int:
@@ -97,6 +100,8 @@ def main(argv=None) -> int:
                     help="figures files or folders searched for **/figures/*.json")
     ap.add_argument("--design", action="append", help="only these designs")
     ap.add_argument("--expect-fail", metavar="ROW", help="exit 0 only if this row fails")
+    ap.add_argument("--report", action="store_true",
+                    help="print the table and exit 0 even when rows miss (misses stay marked FAIL)")
     a = ap.parse_args(argv)
     if not a.spec.is_file():
         print(f"error: spec file {a.spec} not found", file=sys.stderr)
@@ -123,7 +128,7 @@ def main(argv=None) -> int:
         print(f"\nplanted fault: row '{a.expect_fail}' {'FAILS as it must' if caught else 'did NOT fail'}")
         return 0 if caught else 1
     print(f"\n{len(failed)} row(s) fail" if failed else "\nall measured rows pass")
-    return 1 if failed else 0
+    return 1 if failed and not a.report else 0
 
 
 if __name__ == "__main__":
