@@ -19,6 +19,9 @@ pub struct Tech {
     pub beol: Beol,
     pub layers: BTreeMap<String, [i16; 2]>,
     pub thermal: ThermalTech,
+    /// Tables appended later (each with its source); read by the module that needs them.
+    #[serde(flatten)]
+    pub extra: BTreeMap<String, toml::Value>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
