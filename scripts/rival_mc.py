@@ -40,8 +40,8 @@ def run_mc(rival: str, runs: int, tag: str = "") -> dict:
         net = rival_sp.read_network(d / f"mc_{k}.dat", 4 if rb.is_diff(rival) else 2)
         s = net.s[1]
         if rb.is_diff(rival):
-            # differential gain Sdd21 = (S21 - S23 - S41 + S43) / 2 with ports inp outp inn outn
-            sdd21 = (s[1, 0] - s[1, 2] - s[3, 0] + s[3, 2]) / 2
+            # Sdd21 = (S31 - S32 - S41 + S42) / 2 with ports 1..4 = inp inn outp outn
+            sdd21 = (s[2, 0] - s[2, 1] - s[3, 0] + s[3, 1]) / 2
         else:
             sdd21 = s[1, 0]
         gains.append(20 * np.log10(abs(sdd21)))

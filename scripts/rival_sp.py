@@ -27,8 +27,8 @@ FSTART, FSTOP, NPTS = 1e9, 100e9, 397  # 0.25 GHz steps: 30 GHz is a grid point
 def ports(rival: str) -> tuple[str, str]:
     """(port source lines, S vectors to write)."""
     if rb.is_diff(rival):
-        # Single-ended ordering [inp, outp, inn, outn] is what skrf's se2gmm(p=2) wants.
-        nets = ["inp", "outp", "inn", "outn"]
+        # skrf's se2gmm(p=2) pairs ports (0,1) into d1 and (2,3) into d2.
+        nets = ["inp", "inn", "outp", "outn"]
     else:
         nets = ["in", "out"]
     lines = [f"VP{i + 1} {n} 0 dc 0 ac 1 portnum {i + 1} z0 {rb.Z0:g}" for i, n in enumerate(nets)]

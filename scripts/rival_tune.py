@@ -30,6 +30,7 @@ def main(argv=None) -> int:
     ap.add_argument("--k", type=float, default=1.15)
     ap.add_argument("--corners", default="typ", help="comma list; K is checked at each")
     ap.add_argument("--iters", type=int, default=300)
+    ap.add_argument("--step", type=float, default=0.25, help="initial simplex step (log)")
     ap.add_argument("--max-gain", type=float, default=24.0, help="penalise gain above this")
     ap.add_argument("--ls", action="store_true", help="add the short large-signal sweep at typ "
                     "(targets: --op1db, --psat, --pae, total quiescent current <= --iq)")
@@ -96,8 +97,12 @@ def main(argv=None) -> int:
             print("  sets: " + " ".join(sets), flush=True)
         return p
 
-    minimize(cost, np.array(x0), method="Nelder-Mead",
-             options=dict(maxfev=a.iters, xatol=0.01, fatol=1e-4, initial_simplex=None))
+    # initial simplex: each value stepped by --step (log scale), larger than scipy's 5 %
+    x0 = np.array(x0)
+    simplex = [x0] + [x0 + a.step * np.eye(len(x0))[i] for i in range(len(x0))]
+    minimize(cost, x0, method="Nelder-Mead",
+             options=dict(maxfev=a.iters, xatol=0.01, fatol=1e-4,
+                          initial_simplex=np.array(simplex)))
     print("\n# tuned values")
     for s in best[1]:
         print(s)
