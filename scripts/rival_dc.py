@@ -2,8 +2,8 @@
 """DC bench: quiescent current per stage and in total (figure iq_ma).
 
 iq_ma = supply current + both reference currents (the reference DAC draws them from the same
-supply). Per stage: the sum of the collector currents of the stage's lower (input) arrays plus
-its mirror reference device. Also records each HBT's Ic and gm (used by the SOA check).
+supply). Per stage: the sum of the collector currents of the stage's lower (input) arrays
+(what the trim sets; the references are counted in iq_ma through IREF). Also records each HBT's Ic and gm (used by the SOA check).
 """
 from __future__ import annotations
 
@@ -29,11 +29,9 @@ def device_id(name: str) -> str:
 
 
 def stage_of(name: str):
-    """Stage number of a lower (input) array device or a mirror reference, else None."""
-    m = re.match(r"xdut\.xq(r?)(\d)([pn]?)(c?)(\.|$)", name)
-    if not m or m.group(4) == "c":
-        return None
-    return int(m.group(2))
+    """Stage number of a lower (input) array device, else None (references, common-base)."""
+    m = re.match(r"xdut\.xq(\d)([pn]?)\.xq\d+$", name)
+    return int(m.group(1)) if m else None
 
 
 def run_dc(rival: str, corner: str, tag: str = "", vcc: float = rb.VCC, sets=(), scales=()):

@@ -32,8 +32,8 @@ PSAT_COMPRESSION_DB = 6.0  # Psat: Pout at 6-dB gain compression (see the doc ab
 
 FORMS = {
     # available input power per level (dBm, total)
-    "long": list(np.arange(-30.0, 8.01, 1.0)),
-    "short": [-30.0, -20.0, -16.0, -13.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0],
+    "long": list(np.arange(-30.0, 12.01, 1.0)),
+    "short": [-30.0, -20.0, -15.0, -10.0, -7.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0],
 }
 
 
@@ -121,7 +121,7 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
             vc, vb, ve = v(dv["c"]), v(dv["b"]), v(dv["e"])
             if k == 0:  # lowest drive: the mean is the quiescent Vbe
                 vbeq[dv["name"]] = float(np.mean(vb - ve))
-            rbx = rival_soa.rb_ext(dv["name"], siz, temp_c, diff)
+            rbx = rival_soa.rb_ext(dv["name"], siz, temp_c, diff, tech)
             s = rival_soa.stress(vc, vb, ve, icq[dv["name"]], vbeq[dv["name"]], rbx, temp_c, soa)
             stress.append(dict(name=dv["name"], **s))
         levels.append(dict(pin_dbm=pin, pout_dbm=10 * np.log10(pout / 1e-3),

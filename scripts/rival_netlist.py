@@ -1,17 +1,28 @@
 #!/usr/bin/env python3
-"""Render a rival's SPICE template (designs/<rival>/<rival>.sp.in) with its sizing into
-build/<rival>/netlist/: <rival>.sp (the block subckt) and parts.sp (arrays, inductors).
+"""Render a rival's SPICE template (designs/<rival>/<rival>.sp.in) into a run folder:
+<rival>.sp (the block subckt) and parts.sp (power arrays and lossy lines).
 
-Template tokens: $C{key} cap_cmim geometry for cap.key (fF), $R{key} rppd geometry for res.key
-(ohm), $L{key} lossy-inductor subckt name for ind.key (nH), $Q{key} array subckt name for
-arrays.key, $P{key} a raw value from par.key.
---set sec.key=value overrides one value (--scale sec.key=factor scales it): used for tuning
-and for planted faults, never to edit the committed sizing.
+Values come from two files:
+- sizing/sizing.toml (`ovarray size`, committed by the sizing helper): array cells and Nx, the
+  match elements by role (shunt stubs, series MIM caps), the series base stabilising resistors,
+  the differential rival's common-mode stubs, the bypass cap value and the line width;
+- designs/<rival>/bias.toml (this rival's own choices the sizing does not make): ballast per
+  unit, bias mirror, reference currents, base-feed resistors, straps, cascode base network.
+
+Template tokens: $S{key} lossy-line subckt name (stub.key, length um), $C{key} cap_cmim
+geometry (cap.key, fF), $R{key} rppd geometry (res.key, ohm), $Q{key} array subckt name
+(arrays.key), $P{key} raw value (par.key).
+Parts: lines from `ovarray tline --spice` (own lossy RLGC ladder); arrays from
+`ovarray array` when it is built, else a PROVISIONAL stand-in with the same interface.
+--set sec.key=value / --scale sec.key=factor override one value (tuning, planted faults).
 """
 from __future__ import annotations
 
 import argparse
+import hashlib
+import os
 import re
+import subprocess
 import sys
 import tomllib
 from pathlib import Path
@@ -21,79 +32,183 @@ import rival_parts as parts
 
 ROOT = Path(__file__).resolve().parent.parent
 RIVALS = ("ce2", "cascode2", "diff")
-TOKEN = re.compile(r"\$([CRLQP])\{([A-Za-z0-9_]+)\}")
+TOKEN = re.compile(r"\$([SCRQP])\{([A-Za-z0-9_]+)\}")
+SIZING = ROOT / "sizing" / "sizing.toml"
+PARTS_CACHE = ROOT / "build" / "rivals" / "parts"
+
+
+def ovarray_bin() -> Path:
+    return Path(os.environ.get("OVARRAY", ROOT / "build" / "cargo" / "release" / "ovarray"))
 
 
 def load_sizing(rival: str) -> tuple[dict, str]:
-    """The sizing of one rival and where it came from."""
+    """Flat value tables of one rival: {cap, res, stub, arrays, par, meta}, and the sources."""
     if rival not in RIVALS:
         raise ovtech.OvError(f"unknown rival '{rival}' (known: {', '.join(RIVALS)})")
-    p = ROOT / "designs" / rival / "provisional.toml"
-    if not p.is_file():
-        raise ovtech.OvError(f"sizing file {p} not found")
-    with open(p, "rb") as f:
-        return tomllib.load(f), str(p.relative_to(ROOT))
+    bias_p = ROOT / "designs" / rival / "bias.toml"
+    for p in (SIZING, bias_p):
+        if not p.is_file():
+            raise ovtech.OvError(f"sizing file {p} not found")
+    with open(SIZING, "rb") as f:
+        sz = tomllib.load(f)
+    with open(bias_p, "rb") as f:
+        bias = tomllib.load(f)
+    if rival not in sz.get("rival", {}):
+        raise ovtech.OvError(f"{SIZING} has no [rival.{rival}]")
+    rv = sz["rival"][rival]
+    width = sz["line"]["width_um"]
+    v = dict(cap=dict(bias.get("cap", {})), res=dict(bias.get("res", {})),
+             stub={}, arrays={}, par=dict(bias.get("par", {})),
+             meta=dict(width_um=width, metal=sz["line"]["metal"], ground=sz["line"]["ground"]))
+    # the sizing's bypass value for every feed end: the base-stub RF shorts of the driver
+    # (cf1) and output (cf2) stages, and the VCC bypass beside each collector feed (cvcc)
+    for k in ("cf1", "cf2", "cvcc"):
+        v["cap"][k] = sz["assumptions"]["bypass_pf"] * 1e3
+    for e in rv["element"]:
+        if e["kind"] == "series_c":
+            v["cap"][e["role"]] = e["value_ff"]
+        elif e["kind"] == "shunt_l":
+            v["stub"][e["role"]] = e["stub_len_um"]
+        else:
+            raise ovtech.OvError(f"sizing element kind {e['kind']} unknown to the rivals")
+    for e in rv.get("cm_inductor", []):
+        v["stub"][f"cm_{e['stage']}"] = e["stub_len_um"]
+    for st in rv["stage"]:
+        v["arrays"][st["name"]] = dict(units=st["cells"], nx=st["nx"],
+                                       ballast_ohm=bias["ballast"][st["name"]])
+        v["res"][f"stab_{st['name']}"] = st["r_base_stab_ohm"]
+        v["par"][f"iq_{st['name']}_ma"] = st["iq_ma"]
+    for k, length in bias.get("line", {}).items():
+        v["stub"][k] = length
+    return v, f"sizing/sizing.toml + designs/{rival}/bias.toml"
 
 
-def apply_overrides(siz: dict, sets: list[str], scales: list[str]) -> None:
+def apply_overrides(v: dict, sets: list[str], scales: list[str]) -> None:
     for item, scale in [(s, False) for s in sets] + [(s, True) for s in scales]:
         try:
             key, val = item.split("=", 1)
             sec, name = key.split(".", 1)
-            v = float(val)
+            x = float(val)
         except ValueError:
             raise ovtech.OvError(f"bad override '{item}' (want sec.key=number)")
-        if sec not in siz or name not in siz[sec]:
+        if sec not in ("cap", "res", "stub", "par") or name not in v[sec]:
             raise ovtech.OvError(f"override '{item}': no value {key} in the sizing")
-        siz[sec][name] = siz[sec][name] * v if scale else v
+        v[sec][name] = v[sec][name] * x if scale else x
 
 
-def render(rival: str, siz: dict, tech: dict) -> tuple[str, str]:
+def _cached(kind: str, key: str, make) -> str:
+    """Text of a generated part, cached under build/rivals/parts by its parameters."""
+    PARTS_CACHE.mkdir(parents=True, exist_ok=True)
+    p = PARTS_CACHE / f"{kind}_{hashlib.sha1(key.encode()).hexdigest()[:16]}.sp"
+    if not p.is_file():
+        text = make()
+        tmp = p.with_suffix(f".tmp{os.getpid()}")
+        tmp.write_text(text)
+        tmp.replace(p)
+    return p.read_text()
+
+
+def line_name(key: str) -> str:
+    return f"tl_{key}"
+
+
+def line_subckt(key: str, length_um: float, meta: dict) -> str:
+    """Own lossy line (ovarray tline --spice), renamed to tl_<key>; pins a b gnd."""
+    if length_um <= 0:
+        raise ovtech.OvError(f"line {key}: length must be positive, got {length_um} um")
+    args = ["tline", "--metal", meta["metal"], "--ground", meta["ground"], "--width",
+            f"{meta['width_um']:.4f}", "--length", f"{length_um:.4f}"]
+
+    def make():
+        tmpd = PARTS_CACHE / f"tline_{os.getpid()}"
+        tmpd.mkdir(parents=True, exist_ok=True)
+        out = tmpd / "l.sp"
+        r = subprocess.run([str(ovarray_bin()), *args, "--spice", str(out), "--name", "TLNAME"],
+                           capture_output=True, text=True)
+        if r.returncode != 0:
+            raise ovtech.OvError(f"ovarray tline failed: {r.stderr.strip()}")
+        text = out.read_text()
+        out.unlink()
+        tmpd.rmdir()
+        return text
+    text = _cached("tline", " ".join(args), make)
+    return text.replace("TLNAME", line_name(key))
+
+
+def compiler_ready() -> bool:
+    """True once `ovarray array` is the real compiler (its --help names --nx)."""
+    r = subprocess.run([str(ovarray_bin()), "array", "--help"], capture_output=True, text=True)
+    return r.returncode == 0 and "--nx" in r.stdout
+
+
+def array_views(units: int, nx: int, ballast: float, tech: dict) -> tuple[str, str]:
+    """(subckt name, SPICE text) of a 1-row array: `ovarray array` if built, else stand-in."""
+    name = f"npa_1x{units}_nx{nx}"
+    args = ["array", "--nx", str(nx), "--units", str(units), "--ballast-ohm", f"{ballast:g}"]
+    real = compiler_ready()
+
+    def make():
+        if not real:
+            return parts.array_subckt(1, units, nx, ballast, tech).replace(
+                parts.array_name(1, units, nx), name)
+        out = PARTS_CACHE / f"array_{name}_{ballast:g}_{os.getpid()}"
+        r = subprocess.run([str(ovarray_bin()), *args, "--out", str(out), "--name", name],
+                           capture_output=True, text=True)
+        if r.returncode != 0 or not (out / f"{name}.sp").is_file():
+            raise ovtech.OvError(f"ovarray array failed: {r.stderr.strip()}")
+        text = f"* from `ovarray {' '.join(args)}`\n" + (out / f"{name}.sp").read_text()
+        import shutil
+        shutil.rmtree(out)
+        return text
+    return name, _cached("array" if real else "array_standin", " ".join(args), make)
+
+
+def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
     """(block netlist, parts netlist)."""
     tmpl = (ROOT / "designs" / rival / f"{rival}.sp.in").read_text()
-    used: dict[str, set] = {"L": set(), "Q": set()}
+    used: dict[str, set] = {"S": set(), "Q": set()}
+    secs = dict(S="stub", C="cap", R="res", Q="arrays", P="par")
 
     def sub(m: re.Match) -> str:
         kind, key = m.group(1), m.group(2)
-        sec = dict(C="cap", R="res", L="ind", Q="arrays", P="par")[kind]
-        if key not in siz.get(sec, {}):
-            raise ovtech.OvError(f"{rival}: template needs {sec}.{key}, not in the sizing")
-        v = siz[sec][key]
+        if key not in v[secs[kind]]:
+            raise ovtech.OvError(f"{rival}: template needs {secs[kind]}.{key}, not in the sizing")
+        x = v[secs[kind]][key]
         if kind == "C":
-            return parts.fmt_cap(v, tech)
+            return parts.fmt_cap(x, tech)
         if kind == "R":
-            return parts.fmt_res(v, tech)
-        if kind == "L":
-            used["L"].add(key)
-            return parts.inductor_name(key)
-        if kind == "Q":
-            used["Q"].add(key)
-            return parts.array_name(v["rows"], v["cols"], v["nx"])
-        return str(v)
+            return parts.fmt_res(x, tech)
+        if kind in "SQ":
+            used[kind].add(key)
+            return line_name(key) if kind == "S" else f"npa_1x{x['units']}_nx{x['nx']}"
+        return str(x)
 
     try:
         block = TOKEN.sub(sub, tmpl)
-        out = [f"* parts for {rival}: PROVISIONAL stand-ins until sizing/compiler land\n"]
-        done = set()
+        out = [f"* parts for {rival}: lossy lines from `ovarray tline --spice`, power arrays\n"]
+        ballast_of: dict[str, float] = {}
         for key in sorted(used["Q"]):
-            a = siz["arrays"][key]
-            name = parts.array_name(a["rows"], a["cols"], a["nx"])
-            if name not in done:
-                out.append(parts.array_subckt(a["rows"], a["cols"], a["nx"], a["ballast_ohm"], tech))
-                done.add(name)
-        for key in sorted(used["L"]):
-            out.append(parts.inductor_subckt(key, siz["ind"][key], tech))
+            a = v["arrays"][key]
+            name, text = array_views(a["units"], a["nx"], a["ballast_ohm"], tech)
+            if name in ballast_of:
+                if a["ballast_ohm"] != ballast_of[name]:
+                    raise ovtech.OvError(f"{rival}: two ballasts for array {name}")
+                continue
+            ballast_of[name] = a["ballast_ohm"]
+            out.append(text)
+        for key in sorted(used["S"]):
+            out.append(line_subckt(key, v["stub"][key], v["meta"]))
     except ValueError as e:
         raise ovtech.OvError(f"{rival}: {e}")
     return block, "\n".join(out)
 
 
 def write_netlist(rival: str, out_dir: Path, sets=(), scales=()) -> Path:
-    """Write <rival>.sp (includes parts.sp) into out_dir; return its path."""
+    """Write <rival>.sp and parts.sp into out_dir; return the block's path."""
     tech = ovtech.load_tech()
-    siz, _ = load_sizing(rival)
-    apply_overrides(siz, list(sets), list(scales))
-    block, prt = render(rival, siz, tech)
+    v, _ = load_sizing(rival)
+    apply_overrides(v, list(sets), list(scales))
+    block, prt = render(rival, v, tech)
     out_dir.mkdir(parents=True, exist_ok=True)
     for name, text in (("parts.sp", prt), (f"{rival}.sp", block)):
         tmp = out_dir / (name + ".tmp")

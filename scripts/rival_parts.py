@@ -15,10 +15,6 @@ from __future__ import annotations
 import math
 
 F0 = 30e9
-# Provisional stand-in constants (see module doc); the sizing table replaces them.
-IND_Q30 = 15.0
-IND_CP_FF_PER_NH = 120.0
-IND_RDC_FRACTION = 0.125  # R_dc / R(30 GHz): 3 um top metal, skin depth ~0.5 um at 30 GHz
 
 
 def cmim_geom(c_ff: float, tech: dict) -> tuple[float, float, int]:
@@ -27,12 +23,14 @@ def cmim_geom(c_ff: float, tech: dict) -> tuple[float, float, int]:
         raise ValueError(f"capacitance must be positive, got {c_ff} fF")
     ca = tech["cmim"]["area_ff_um2"]
     cp = tech["cmim"]["perim_af_um"] * 1e-3
+    # largest plate: the MIM.g area limit of the layout rules (tech [sizing]) when known
+    smax = math.sqrt(tech.get("sizing", {}).get("mim_max_area_um2", 1600.0))
     m = 1
     while True:
         c1 = c_ff / m
         # ca*s^2 + 4*cp*s - c1 = 0
         s = (-4 * cp + math.sqrt(16 * cp * cp + 4 * ca * c1)) / (2 * ca)
-        if s <= 40.0:
+        if s <= smax:
             break
         m += 1
     s = max(round(s / 0.005) * 0.005, 1.14)  # kit minimum MIM side about 1.14 um
@@ -88,34 +86,3 @@ def array_subckt(rows: int, cols: int, nx: int, ballast_ohm: float, tech: dict) 
     return "\n".join(lines) + "\n"
 
 
-def inductor_name(key: str) -> str:
-    return f"lind_{key}"
-
-
-def inductor_subckt(key: str, l_nh: float, tech: dict, q30: float = IND_Q30,
-                    cp_ff_per_nh: float = IND_CP_FF_PER_NH) -> str:
-    """PROVISIONAL own lossy inductor (see module doc).
-
-    Series branch R0 + jwL0 + (R1 || jwL1): R0 = R_dc, and R1, L1 chosen so that the series
-    resistance follows R_dc + (R30 - R_dc) sqrt(f / 30 GHz) at 10 and 30 GHz (skin effect),
-    with R30 = w L / Q30 and the total inductance at 30 GHz equal to L.
-    """
-    if l_nh <= 0:
-        raise ValueError(f"inductance must be positive, got {l_nh} nH")
-    w = 2 * math.pi * F0
-    l = l_nh * 1e-9
-    r30 = w * l / q30
-    rdc = r30 * IND_RDC_FRACTION
-    rho = 1 / math.sqrt(3)                      # R(10 GHz) share of the skin part
-    x2 = (9 * rho - 1) / (1 - rho)              # (30 GHz / branch corner)^2
-    r1 = (r30 - rdc) * (1 + x2) / x2
-    l1 = r1 / (w / math.sqrt(x2))
-    l0 = l - r1 * math.sqrt(x2) / (1 + x2) / w
-    cp = cp_ff_per_nh * l_nh
-    name = inductor_name(key)
-    return (f"* PROVISIONAL lossy line inductor {key}: L={l_nh:.4g} nH, Q(30 GHz)={q30:g} "
-            f"(R30={r30:.3g} ohm, Rdc={rdc:.3g} ohm), C={cp:.3g} fF split to the ends\n"
-            f".subckt {name} A B SUB\n"
-            f"R0 A m1 {rdc:.6g}\nL0 m1 m2 {l0 * 1e9:.6g}n\n"
-            f"R1 m2 B {r1:.6g}\nL1 m2 B {l1 * 1e9:.6g}n\n"
-            f"C1 A SUB {cp / 2:.6g}f\nC2 B SUB {cp / 2:.6g}f\n.ends {name}\n")

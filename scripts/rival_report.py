@@ -25,40 +25,52 @@ CORNERS = ("typ", "slow", "fast")
 NOTES = """
 ## Topologies and decisions
 
-- **ce2**: two common-emitter stages. Each stage: tiled array (stand-in of `ovarray array`,
-  per-unit rppd base ballast), base fed through a lossy inductor whose cold end is RF-shorted
-  by MIM caps (one plain, one with a series rppd to de-Q), bias from a diode-connected
-  reference HBT through RB1, mirror RB2 ratioed (reference dissertation 2.6: low DC base
-  resistance raises BVCER; no beta helper, so the base can sink avalanche current). Interstage:
-  collector feed inductor de-Q'd by an rppd, series MIM, base feed inductor. Output: collector
-  feed inductor, series MIM, shunt inductor to ground (DC path, ESD). Emitters return through
-  a 10 pH lossy strap (via stack and ground-plane return).
+All three take their arrays (cells of npn13G2 Nx=4), match elements and series base
+stabilising resistors from `sizing/sizing.toml`; the stubs are the own lossy line of
+`ovarray tline --spice` (TopMetal2 12 um over Metal1, RLGC ladder). What the sizing does not
+fix is each rival's `designs/<rival>/bias.toml`: per-unit rppd ballast (80 ohm, provisional),
+bias mirror, reference currents (set at typ for the sizing's stage currents), base-feed rppd,
+emitter straps, the cascode's common-base base network.
+
+- **ce2**: two common-emitter stages. Input and interstage high-pass pi (shunt stub, series MIM,
+  shunt stub), output shunt stub / series MIM / shunt stub. The base-side stub of each stage
+  ends on a 5 pF MIM bypass (the stage's base RF short) that carries the bias: a diode-connected
+  reference HBT fed by IREF through RB1 (low DC base resistance raises BVCER, reference
+  dissertation 2.6; no beta helper, so the base can sink avalanche current). Series base
+  stabilising rppd between the match and the array. Collector stubs end on VCC (5 pF bypass).
+  Emitters return through a 20 um strap of the unit line.
 - **cascode2**: each CE array under an equal common-base array; the common-base base is tied
-  to VCC through 20 ohm (no divider current; low R_B for its BVCER, as it takes the whole
-  collector swing) and RF-shorted by a MIM cap through a 5 pH base-bus strap. At VCC 1.5 V the
-  lower device gets only about 0.6 V.
-- **diff**: two half-size CE halves per stage, emitters meeting at a common node (virtual
-  ground for the differential signal, 5 pH strap per half) returned through the common-mode
-  degeneration inductor. One mirror per stage feeds both halves.
-  **Differential test bench, no on-chip balun**: a balun would need a coupled lossy model
-  that the own line model does not provide, would cost about 1-2 dB at each port and a
-  sizeable share of the 0.5 mm^2 core, and a 30 GHz driver normally feeds a differential
-  mixer/PA/antenna on chip. The benches use four 50-ohm single-ended ports (S-parameters
-  converted to mixed mode with scikit-rf, 100 ohm differential = 50 ohm per side) and two
-  anti-phase 50-ohm sources/loads for the drive sweep: testbench elements only.
+  to VCC through 20 ohm (no divider current, low R_B for its BVCER since it takes the whole
+  collector swing) and RF-shorted by a 5 pF MIM through a 10 um base-bus strap. At VCC 1.5 V
+  the lower device gets about 0.6 V.
+- **diff**: two half circuits per stage (the sizing's half-circuit elements per side), emitters
+  meeting at a common node through 20 um straps (a virtual ground for the differential
+  signal), returned to GND through the sizing's common-mode stubs (80 / 40 pH). One mirror per
+  stage feeds both halves. **Differential test bench, no on-chip balun**: a balun needs a
+  coupled-line lossy model the own line model does not provide, would cost about 1-2 dB per
+  port and a large share of the 0.5 mm^2 core (the diff's lines are already 0.23 mm^2), and a
+  30 GHz driver normally feeds a differential mixer/PA/antenna on chip. The benches use four
+  50-ohm single-ended ports (S-parameters converted to mixed mode with scikit-rf: 100 ohm
+  differential = 50 ohm per side) and two anti-phase 50-ohm sources/loads for the drive
+  sweep: testbench elements only.
 
 ## Definitions
 
 - Gain: |S21| at 30 GHz (diff: |Sdd21|). 3-dB bandwidth: contiguous band around the
   20-40 GHz gain peak where |S21| >= peak - 3 dB (0 if 30 GHz is outside it). K, mu: Rollett
-  K and Edwards-Sinsky mu over 1-100 GHz, 0.25 GHz steps.
+  K and Edwards-Sinsky mu over 1-100 GHz, 0.25 GHz steps; the diff also records the
+  common-mode K (K cm).
 - Pin: available source power. Pout: fundamental into the load (FFT of the last 10 of 30
   cycles, 64 samples per cycle). PAE = (Pout - Pin)/Pdc, Pdc = VCC x (supply + reference
   currents). OP1dB: Pout at 1 dB below the lowest-drive gain. **Psat: Pout at 6-dB gain
   compression** (there the output grows < 0.2 dB per dB of drive). Peak PAE: maximum over the
   sweep. Iq: supply current + reference currents at zero drive.
 - Stress: every HBT, every drive level up to the Psat drive: Vce/BVCER(R_B, Ic(t)),
-  Vcb/BVCBO(min 3.8 V), Veb/BVEBO(min 1.0 V); worst ratio must stay <= 1.
+  Vcb/BVCBO (min 3.8 V), Veb/BVEBO (min 1.0 V); the worst ratio must stay <= 1. The static
+  ratio uses the quiescent gm instead of the instantaneous one (more conservative).
+- Monte Carlo: the kit's per-instance mismatch sections at typ (every HBT, rppd, MIM), fixed
+  seed; the kit's HBT mismatch (area sigma 10 % per instance, whatever its size) on the single
+  reference HBT of each mirror dominates the Iq spread: that is what the trim DAC removes.
 """
 
 NAMES = {"ce2": "two-stage CE", "cascode2": "two-stage cascode", "diff": "differential CE"}
@@ -103,7 +115,7 @@ def plots(img: Path, form: str) -> list[str]:
     ax[0].legend(fontsize=7)
     ax[0].grid(alpha=0.3)
     ax[1].axhline(1, color="k", lw=0.5)
-    ax[1].set(xlabel="GHz", title="Rollett K (solid), mu (dashed), typ")
+    ax[1].set(xlabel="GHz", title="Rollett K (solid), mu (dashed), typ", ylim=(0.3, 1e3))
     ax[1].legend(fontsize=7)
     ax[1].grid(alpha=0.3)
     fig.tight_layout()
@@ -178,11 +190,13 @@ def main(argv=None) -> int:
     w("# The three 30 GHz driver rivals: schematic-level comparison\n")
     w(f"Generated by `scripts/rival_report.py` ({a.form} form, `make {'rivals' if a.form == 'long' else 'rivals-short'}`)"
       " from the figures ngspice measured in that run. Do not edit by hand.\n")
-    w("**Status: PROVISIONAL sizing and stand-in parts.** Arrays are stand-ins with the "
-      "compiler's interface (no layout parasitics) and the lines/inductors use a provisional "
-      "own lossy model (Q = 15 at 30 GHz, skin-effect R, 120 fF/nH); both are replaced when "
-      "`sizing/sizing.toml`, `ovarray tline --spice` and `ovarray array` land on main. "
-      "Match values came from `scripts/rival_tune.py` (design aid) at typ.\n")
+    import rival_netlist as rn
+    arr = ("`ovarray array` views" if rn.compiler_ready() else
+           "PROVISIONAL stand-ins with the compiler's interface (no layout parasitics) until "
+           "`ovarray array` lands on main")
+    w(f"**Status:** schematic level. Sizing from `sizing/sizing.toml`, lines from "
+      f"`ovarray tline --spice`, arrays: {arr}. Ground, supply and ports are ideal testbench "
+      "elements; no layout parasitics beyond the lines and straps.\n")
     w("## Comparison (worst corner per row)\n")
     hdr = "| row | limit | " + " | ".join(f"{r} ({NAMES[r]})" for r in RIVALS) + " |"
     w(hdr)

@@ -16,8 +16,9 @@ minimum, which is why a CE stage swinging past BVCEO can still be inside BVCER; 
 quiescent gm instead the limit would be the DC (static) BVCER, also recorded.
 R_B per device is the DC resistance seen from its base terminal (structural, from the sizing):
 own ballast + n x the shared feed (the feed carries the avalanche current of all n units it
-biases): bias-feed rppd + feed-inductor series R (its 30 GHz value: conservative) + the
-diode-connected reference's 1/gm; cascode common-base devices: their feed rppd from VCC.
+biases): series stabilising rppd + base-feed stub (DC) + RB1 + the diode-connected
+reference's 1/gm (shared by both halves in the differential rival); cascode common-base
+devices: their feed rppd from VCC + base-bus strap.
 """
 from __future__ import annotations
 
@@ -26,7 +27,6 @@ import re
 
 import numpy as np
 
-import rival_parts as parts
 
 KB_Q = 8.617333e-5  # V/K
 NF = 1.018          # forward emission coefficient of the npn13G2 VBIC card
@@ -48,28 +48,33 @@ def bvcer(gm, rb, vbe, soa: dict):
     return soa["bvcbo_v"] * (x / (1 + x)) ** (1 / n) + vbe
 
 
-def _lr(siz: dict, key: str) -> float:
-    """Series R of the lossy inductor ind.key (30 GHz value of the stand-in model)."""
-    l = siz["ind"][key]
-    return 2 * math.pi * parts.F0 * l * 1e-9 / parts.IND_Q30
+STAGES = {"1": ("driver", "in_shunt_b"), "2": ("output", "mid_shunt_b")}
 
 
-def rb_ext(name: str, siz: dict, temp_c: float, diff: bool) -> float:
-    """External DC base resistance of HBT `name` (hierarchical ngspice name)."""
+def _line_rdc(v: dict, key: str, tech: dict) -> float:
+    """DC resistance of the unit-line stub v.stub[key] (sheet x length / width)."""
+    sheet = tech["beol"][v["meta"]["metal"]]["sheet_ohm_sq"]
+    return sheet * v["stub"][key] / v["meta"]["width_um"]
+
+
+def rb_ext(name: str, v: dict, temp_c: float, diff: bool, tech: dict) -> float:
+    """External DC base resistance of HBT `name` (hierarchical ngspice name), from the
+    rival's values v (scripts/rival_netlist.load_sizing)."""
     m = re.match(r"xdut\.xq(\d)([pn]?)(c?)\.xq\d+$", name)
     if m:
         k, cb = m.group(1), m.group(3) == "c"
-        arr = siz["arrays"][f"q{k}"]
-        n_side = arr["rows"] * arr["cols"]
+        stage, feed = STAGES[k]
+        arr = v["arrays"][stage]
+        n_side = arr["units"]
         if cb:
-            return arr["ballast_ohm"] + n_side * siz["res"][f"rt{k}"]
+            return arr["ballast_ohm"] + n_side * (v["res"][f"rt{k}"] + _line_rdc(v, "cb_strap", tech))
         n_all = n_side * (2 if diff else 1)
-        r_ref = vt(temp_c) / (siz["par"][f"iref{k}_ma"] * 1e-3)
-        return (arr["ballast_ohm"] + n_side * (siz["res"][f"rb{k}"] + _lr(siz, f"lb{k}"))
-                + n_all * r_ref)
+        r_ref = vt(temp_c) / (v["par"][f"iref{k}_ma"] * 1e-3)
+        return (arr["ballast_ohm"] + n_side * (v["res"][f"stab_{stage}"] + _line_rdc(v, feed, tech)
+                                               + v["res"][f"rb{k}"]) + n_all * r_ref)
     m = re.match(r"xdut\.xqr(\d)$", name)
     if m:
-        return siz["res"][f"rr{m.group(1)}"]
+        return v["res"][f"rr{m.group(1)}"]
     raise ValueError(f"no base-resistance rule for HBT {name}")
 
 
