@@ -20,7 +20,7 @@ FAULT_BASECAP_ROW_diff     := gain
 # Supply fault for the stress row: VCC raised from 1.5 V to 2.5 V.
 FAULT_VCC := 2.5
 
-.PHONY: rivals rivals-short rivals-clean-figures rivals-report rivals-report-short \
+.PHONY: rivals rivals-only rivals-short rivals-clean-figures rivals-report rivals-report-short \
 	rivals-faults rivals-check
 
 rv-sp-%:
@@ -57,12 +57,20 @@ rivals-clean-figures:
 
 rivals-faults: $(RV_FAULTS)
 
-rivals: venv ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, docs/rivals.md
+# The lines come from the release binary; in the main job the sizing table is regenerated
+# first (its target exists when mk/sizing.mk is present; second expansion sees all fragments).
+.SECONDEXPANSION:
+rivals: venv rust $$(filter sizing,$$(MAIN_TARGETS))
+rivals-short: venv rust
+rivals: ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, docs/rivals.md
+	$(MAKE) rivals-only
+
+rivals-only: venv rust ## the long form without regenerating the sizing table first
 	$(MAKE) rivals-clean-figures
 	$(MAKE) FORM=long $(RV_SP) $(RV_DC) $(RV_LS_LONG) $(RV_MC) rivals-faults
 	$(MAKE) FORM=long rivals-report
 
-rivals-short: venv ## short form: sp+dc x 3 corners, ls at typ, MC x5, planted faults, short report
+rivals-short: ## short form: sp+dc x 3 corners, ls at typ, MC x5, planted faults, short report
 	$(MAKE) rivals-clean-figures
 	$(MAKE) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) rivals-faults
 	$(MAKE) FORM=short rivals-report-short

@@ -17,8 +17,6 @@ import rival_netlist
 
 ROOT = Path(__file__).resolve().parent.parent
 BUILD = ROOT / "build"
-# ngspice's OpenMP device loop would take every core; the CI budget is 2 jobs of 1 thread.
-os.environ.setdefault("OMP_NUM_THREADS", "1")
 VCC = 1.5
 Z0 = 50.0
 F0 = 30e9
