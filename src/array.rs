@@ -1,10 +1,381 @@
-//! `ovarray array`: placeholder until its issue lands (see the open issues).
+//! `ovarray array`: tile npn13G2 unit cells with per-unit rppd base ballast into a power
+//! cell and write its views: GDS, LEF, SPICE, CDL and the placement file.
+//!
+//! Everything goes into a temporary folder first and is renamed into DIR at the end, so a
+//! bad input or a failure leaves no half-written view behind.
+
+pub mod plan;
+
+use crate::gds::{self, Rect};
+use crate::lef::{self, LefPinSpec};
+use crate::netlist::{self, Netlist};
+use crate::pcell::{self, NpnGeom, RppdGeom, Spec};
+use crate::place;
 use crate::tech::Tech;
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use std::time::Instant;
 
-#[derive(clap::Args, Debug)]
-pub struct Args {}
+/// Largest array side: beyond 16x16 the collector plate and emitter rails of a 3 mA/emitter
+/// array no longer fit a driver-sized block.
+pub const MAX_SIDE: u32 = 16;
+/// Longest ballast rppd body drawn (um): a longer one is a layout problem, not a ballast.
+pub const RPPD_L_MAX_UM: f64 = 100.0;
+/// Preferred ballast body width (um): wider than minimum for matching (proc MATRPPD).
+pub const RPPD_W_PREF_UM: f64 = 1.0;
 
-pub fn run(_tech: &Tech, _args: Args) -> Result<()> {
-    bail!("'ovarray array' is not built yet")
+#[derive(clap::Args, Debug, Clone)]
+#[command(about = "Tile npn13G2 unit cells with rppd base ballast: GDS, LEF, SPICE, CDL, placement")]
+pub struct Args {
+    /// Emitters per unit cell (npn13G2 Nx, 1..10; the model scales with Nx only)
+    #[arg(long)]
+    pub nx: u32,
+    /// Units in one row (1D array); or give --rows and --cols
+    #[arg(long, conflicts_with_all = ["rows", "cols"])]
+    pub units: Option<u32>,
+    /// Rows of units (2D array, with --cols)
+    #[arg(long, requires = "cols")]
+    pub rows: Option<u32>,
+    /// Columns of units (2D array, with --rows)
+    #[arg(long, requires = "rows")]
+    pub cols: Option<u32>,
+    /// Base ballast per unit in ohm, drawn as an rppd (the drawn value is reported)
+    #[arg(long)]
+    pub ballast_ohm: f64,
+    /// Output folder for the views
+    #[arg(long)]
+    pub out: PathBuf,
+    /// Cell name (default npa_<R>x<C>_nx<N>)
+    #[arg(long)]
+    pub name: Option<String>,
+    /// PCell cache folder (default $OV_PCELL_CACHE or build/pcells)
+    #[arg(long)]
+    pub pcell_cache: Option<PathBuf>,
+}
+
+/// Checked inputs.
+#[derive(Debug, Clone)]
+pub struct Params {
+    pub nx: u32,
+    pub rows: u32,
+    pub cols: u32,
+    pub ballast_ohm: f64,
+    pub name: String,
+    pub out: PathBuf,
+    pub cache: PathBuf,
+}
+
+impl Params {
+    pub fn from_args(tech: &Tech, a: &Args) -> Result<Params> {
+        let (rows, cols) = match (a.units, a.rows, a.cols) {
+            (Some(n), None, None) => (1, n),
+            (None, Some(r), Some(c)) => (r, c),
+            _ => bail!("give --units N, or --rows R and --cols C"),
+        };
+        if rows == 0 || cols == 0 {
+            bail!("array has 0 units ({rows}x{cols})");
+        }
+        if rows > MAX_SIDE || cols > MAX_SIDE {
+            bail!("array {rows}x{cols} is larger than {MAX_SIDE}x{MAX_SIDE} units");
+        }
+        let (lo, hi) = (tech.npn.nx_min, tech.npn.nx_max);
+        if a.nx < lo || a.nx > hi {
+            bail!("--nx {} outside the npn13G2 range {lo}..{hi}", a.nx);
+        }
+        if !a.ballast_ohm.is_finite() || a.ballast_ohm <= 0.0 {
+            bail!("--ballast-ohm {} is not a positive resistance", a.ballast_ohm);
+        }
+        let name = a
+            .name
+            .clone()
+            .unwrap_or_else(|| format!("npa_{rows}x{cols}_nx{}", a.nx));
+        if name.is_empty()
+            || !name.chars().all(|c| c.is_ascii_alphanumeric() || c == '_')
+            || name.starts_with(|c: char| c.is_ascii_digit())
+        {
+            bail!("cell name '{name}' must be letters, digits and '_', not starting with a digit");
+        }
+        Ok(Params {
+            nx: a.nx,
+            rows,
+            cols,
+            ballast_ohm: a.ballast_ohm,
+            name,
+            out: a.out.clone(),
+            cache: a.pcell_cache.clone().unwrap_or_else(pcell::default_cache),
+        })
+    }
+}
+
+/// Drawn rppd for a ballast value: R = Rsh * l / w + 2 * Rend / w (proc 2.8: Rsh from
+/// [rppd].sheet_ohm_sq, Rend from end_res_ohm_um per contact head).
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct Ballast {
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub r_ohm: f64,
+}
+
+pub fn rppd_ohm(tech: &Tech, w_nm: i64, l_nm: i64) -> f64 {
+    let (w, l) = (w_nm as f64 / 1000.0, l_nm as f64 / 1000.0);
+    tech.rppd.sheet_ohm_sq * l / w + 2.0 * tech.rppd.end_res_ohm_um / w
+}
+
+/// Choose w and l (10 nm / 5 nm steps) for `r_ohm`, with w at most `w_max_nm`.
+/// Prefer w = 1 um; narrow to the minimum width for large values, widen for small ones.
+pub fn ballast(tech: &Tech, r_ohm: f64, w_max_nm: i64) -> Result<Ballast> {
+    let rs = tech.rppd.sheet_ohm_sq;
+    let rend2 = 2.0 * tech.rppd.end_res_ohm_um;
+    let l_min = tech.rppd.l_min_um;
+    let w_min = tech.rppd.w_min_um;
+    let l_for = |w: f64| (r_ohm * w - rend2) / rs;
+    let mut w = RPPD_W_PREF_UM;
+    if l_for(w) > RPPD_L_MAX_UM {
+        w = w_min;
+    }
+    if l_for(w) < l_min {
+        w = (rs * l_min + rend2) / r_ohm;
+    }
+    let w_nm = (((w * 1000.0) / 10.0).ceil() as i64 * 10).max((w_min * 1000.0).round() as i64);
+    let r_lo = (rs * l_min + rend2) / (w_max_nm as f64 / 1000.0);
+    let r_hi = rs * RPPD_L_MAX_UM / w_min + rend2 / w_min;
+    if w_nm > w_max_nm {
+        bail!("ballast {r_ohm} ohm is impossible: an rppd in this unit pitch gives at least {r_lo:.1} ohm");
+    }
+    let l = l_for(w_nm as f64 / 1000.0);
+    if l > RPPD_L_MAX_UM {
+        bail!("ballast {r_ohm} ohm is impossible: an rppd up to {RPPD_L_MAX_UM} um long gives at most {r_hi:.0} ohm");
+    }
+    let l_nm = ((l * 1000.0 / 5.0).round() as i64 * 5).max((l_min * 1000.0).round() as i64);
+    Ok(Ballast {
+        w_nm,
+        l_nm,
+        r_ohm: rppd_ohm(tech, w_nm, l_nm),
+    })
+}
+
+/// What a compile produced (for the caller's report and for tests).
+pub struct Compiled {
+    pub name: String,
+    pub size_um: (f64, f64),
+    pub ballast: Ballast,
+    pub pcells_generated: usize,
+    pub files: Vec<PathBuf>,
+    pub report: Vec<String>,
+}
+
+pub fn run(tech: &Tech, args: Args) -> Result<()> {
+    let t0 = Instant::now();
+    let p = Params::from_args(tech, &args)?;
+    let c = compile(tech, &p)?;
+    let ms = t0.elapsed().as_secs_f64() * 1000.0;
+    println!(
+        "array {}: {}x{} units of npn13G2 Nx={}, size {:.2} x {:.2} um ({:.4} mm^2)",
+        c.name,
+        p.rows,
+        p.cols,
+        p.nx,
+        c.size_um.0,
+        c.size_um.1,
+        c.size_um.0 * c.size_um.1 * 1e-6
+    );
+    println!(
+        "ballast: asked {} ohm, drawn rppd w={:.3} um l={:.3} um = {:.1} ohm nominal",
+        p.ballast_ohm,
+        c.ballast.w_nm as f64 / 1000.0,
+        c.ballast.l_nm as f64 / 1000.0,
+        c.ballast.r_ohm
+    );
+    for l in &c.report {
+        println!("{l}");
+    }
+    println!(
+        "pcells: {} generated by KLayout, rest from cache {}",
+        c.pcells_generated,
+        p.cache.display()
+    );
+    println!(
+        "wrote {} in {}",
+        c.files
+            .iter()
+            .map(|f| f.file_name().unwrap().to_string_lossy().into_owned())
+            .collect::<Vec<_>>()
+            .join(", "),
+        p.out.display()
+    );
+    println!("compile time {ms:.0} ms");
+    Ok(())
+}
+
+/// Build every view of the array described by `p`.
+pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
+    tech.pdk_dir()?;
+    let npn_spec = Spec::npn(tech, p.nx);
+    let npn = pcell::fetch(tech, &p.cache, &npn_spec)?;
+    let npn_geom = NpnGeom::measure(tech, &npn.cell, p.nx)?;
+    // The rppd (with its pSD/SalBlock halo, 0.2 um a side) must leave a FEOL gap in the pitch.
+    let pitch_x = npn_geom.bbox.w() - npn_geom.ring_w;
+    let w_max = ((pitch_x - 400 - 600) / 10) * 10;
+    let b = ballast(tech, p.ballast_ohm, w_max)?;
+    let rppd_spec = Spec::rppd(tech, b.w_nm, b.l_nm);
+    let rppd = pcell::fetch(tech, &p.cache, &rppd_spec)?;
+    let rppd_geom = RppdGeom::measure(tech, &rppd.cell)?;
+    if rppd_geom.body.w() != b.w_nm || rppd_geom.body.h() != b.l_nm {
+        bail!(
+            "rppd PCell drew {}x{} nm, asked {}x{}",
+            rppd_geom.body.w(),
+            rppd_geom.body.h(),
+            b.w_nm,
+            b.l_nm
+        );
+    }
+    let (npn_cell, rppd_cell) = (npn_spec.name(), rppd_spec.name());
+    let inputs = plan::Inputs {
+        name: &p.name,
+        nx: p.nx,
+        rows: p.rows,
+        cols: p.cols,
+        npn: &npn_geom,
+        npn_cell: &npn_cell,
+        rppd: &rppd_geom,
+        rppd_cell: &rppd_cell,
+    };
+    let pl = plan::plan(tech, &inputs)?;
+
+    // Views, in memory first.
+    let lib = gds::to_library(&pl.top, &[npn.cell.clone(), rppd.cell.clone()])?;
+    let nl = Netlist {
+        cell: &p.name,
+        nx: p.nx,
+        rows: p.rows,
+        cols: p.cols,
+        units: &pl.units,
+        rppd_w_nm: b.w_nm,
+        rppd_l_nm: b.l_nm,
+        r_drawn_ohm: b.r_ohm,
+    };
+    let sp = netlist::spice(tech, &nl);
+    let cdl = netlist::cdl(tech, &nl);
+    let csv = place::to_csv(&pl.units);
+    let lef_text = lef::write(
+        &p.name,
+        &pl.boundary,
+        &lef_pins(&pl.pins),
+        &obstructions(tech, &pl, &[(&npn_cell, &npn.cell), (&rppd_cell, &rppd.cell)])?,
+    )?;
+
+    let names = ["gds", "sp", "cdl", "lef", "place.csv"].map(|e| format!("{}.{e}", p.name));
+    let files = write_atomically(&p.out, &names, |dir| {
+        gds::write(&dir.join(&names[0]), &lib)?;
+        std::fs::write(dir.join(&names[1]), &sp)?;
+        std::fs::write(dir.join(&names[2]), &cdl)?;
+        std::fs::write(dir.join(&names[3]), &lef_text)?;
+        std::fs::write(dir.join(&names[4]), &csv)?;
+        Ok(())
+    })?;
+    Ok(Compiled {
+        name: p.name.clone(),
+        size_um: (pl.boundary.w() as f64 / 1000.0, pl.boundary.h() as f64 / 1000.0),
+        ballast: b,
+        pcells_generated: npn.generated as usize + rppd.generated as usize,
+        files,
+        report: pl.report,
+    })
+}
+
+fn lef_pins(pins: &[plan::Pin]) -> Vec<LefPinSpec> {
+    use lef21::{LefPinDirection as D, LefPinUse as U};
+    pins.iter()
+        .map(|p| {
+            let (direction, use_) = match p.name.as_str() {
+                "C" => (D::Output { tristate: false }, U::Analog),
+                "B" => (D::Input, U::Analog),
+                _ => (D::Inout, U::Ground),
+            };
+            LefPinSpec {
+                name: p.name.clone(),
+                layer: p.metal.clone(),
+                rect: p.rect,
+                direction,
+                use_,
+            }
+        })
+        .collect()
+}
+
+/// Metal of the top cell and of the placed PCells, per LEF layer name.
+fn obstructions(
+    tech: &Tech,
+    pl: &plan::Plan,
+    leaves: &[(&String, &gds21::GdsStruct)],
+) -> Result<BTreeMap<String, Vec<Rect>>> {
+    let mut obs: BTreeMap<String, Vec<Rect>> = BTreeMap::new();
+    for (name, m) in &tech.beol.metals {
+        let v = obs.entry(name.clone()).or_default();
+        v.extend(pl.top.rects.iter().filter(|(l, _)| *l == m.gds).map(|(_, r)| *r));
+        for i in &pl.top.insts {
+            for (cell, st) in leaves {
+                if &i.cell == *cell {
+                    v.extend(gds::layer_boxes(st, m.gds).iter().map(|r| r.shift(i.x, i.y)));
+                }
+            }
+        }
+    }
+    obs.retain(|_, v| !v.is_empty());
+    Ok(obs)
+}
+
+/// Write files into a temporary folder beside/inside `out` and move them into `out` only
+/// when all are complete.
+fn write_atomically(out: &Path, names: &[String], f: impl FnOnce(&Path) -> Result<()>) -> Result<Vec<PathBuf>> {
+    let existed = out.is_dir();
+    let tmp = if existed {
+        out.join(format!(".ovarray-tmp-{}", std::process::id()))
+    } else {
+        let parent = out
+            .parent()
+            .filter(|p| !p.as_os_str().is_empty())
+            .unwrap_or(Path::new("."));
+        std::fs::create_dir_all(parent).with_context(|| format!("cannot create {}", parent.display()))?;
+        let base = out
+            .file_name()
+            .context("--out has no folder name")?
+            .to_string_lossy()
+            .into_owned();
+        parent.join(format!(".{base}.ovarray-tmp-{}", std::process::id()))
+    };
+    let _ = std::fs::remove_dir_all(&tmp);
+    std::fs::create_dir_all(&tmp).with_context(|| format!("cannot create {}", tmp.display()))?;
+    if let Err(e) = f(&tmp) {
+        let _ = std::fs::remove_dir_all(&tmp);
+        return Err(e);
+    }
+    if existed {
+        for n in names {
+            std::fs::rename(tmp.join(n), out.join(n))?;
+        }
+        std::fs::remove_dir_all(&tmp)?;
+    } else {
+        std::fs::rename(&tmp, out).with_context(|| format!("cannot create {}", out.display()))?;
+    }
+    Ok(names.iter().map(|n| out.join(n)).collect())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    #[test]
+    fn ballast_choice() {
+        let t = Tech::load(&Tech::default_path()).unwrap();
+        let b = ballast(&t, 500.0, 4800).unwrap();
+        assert_eq!(b.w_nm, 1000);
+        assert!((b.r_ohm - 500.0).abs() < 2.0, "{b:?}");
+        let b = ballast(&t, 60.0, 4800).unwrap();
+        assert!(b.w_nm > 1000 && b.l_nm >= 500 && (b.r_ohm - 60.0).abs() < 3.0, "{b:?}");
+        assert!(ballast(&t, 10.0, 4800).unwrap_err().to_string().contains("impossible"));
+        assert!(ballast(&t, 1e6, 4800).unwrap_err().to_string().contains("impossible"));
+        let b = ballast(&t, 20000.0, 4800).unwrap();
+        assert_eq!(b.w_nm, 500);
+    }
 }

@@ -18,6 +18,19 @@ pub struct Tech {
     pub cmim: Cmim,
     pub beol: Beol,
     pub layers: BTreeMap<String, [i16; 2]>,
+    /// Layers appended later in their own table (tech file: [layers_extra]).
+    #[serde(default)]
+    pub layers_extra: BTreeMap<String, [i16; 2]>,
+    /// Cut layers: size, spacing and EM limit per cut (tech file: [vias.*]).
+    #[serde(default)]
+    pub vias: BTreeMap<String, Via>,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+pub struct Via {
+    pub size_um: f64,
+    pub space_um: f64,
+    pub jmax_ma: f64,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -142,6 +155,10 @@ impl Tech {
             .unwrap_or_else(|| Path::new(env!("CARGO_MANIFEST_DIR")).join("tech/sg13g2.toml"))
     }
 
+    pub fn via(&self, name: &str) -> Result<&Via> {
+        self.vias.get(name).with_context(|| format!("no [vias.{name}] in the technology file"))
+    }
+
     pub fn corner(&self, name: &str) -> Result<&Corner> {
         match self.corners.get(name) {
             Some(c) => Ok(c),
@@ -161,7 +178,7 @@ impl Tech {
         if let Some(m) = self.beol.metals.get(name) {
             return Ok(m.gds);
         }
-        self.layers.get(name).copied().with_context(|| format!("unknown layer '{name}'"))
+        self.layers.get(name).or_else(|| self.layers_extra.get(name)).copied().with_context(|| format!("unknown layer '{name}'"))
     }
 
     /// The kit folder; a one-line error when it is missing.

@@ -1,0 +1,148 @@
+#!/usr/bin/env python3
+"""DRC and LVS sign-off with the kit's KLayout runners, judged from their real output.
+
+  signoff.py drc --gds X.gds --top T [--run-dir D] [--mp 2]
+  signoff.py lvs --gds X.gds --cdl X.cdl --top T [--run-dir D]
+
+DRC runs run_drc.py with --no_density only: the minimum-density rules (AFil.g, GFil.g,
+Mn.j, TMn.c ...) concern a finished, filled tile, not a block; every other rule, the
+recommended ones included, is checked. The verdict is counted from the result database
+(.lyrdb), not from the runner's exit code.
+LVS runs run_lvs.py --run_mode=deep; its exit code is 0 even when the netlists differ, so
+the verdict is read from the comparison log ("Congratulations! Netlists match.").
+Prints one result line with the time taken; exit 0 clean/match, 1 violation/mismatch,
+2 when the run itself could not be made.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+import ovtech
+
+
+def runner(tech: dict, key: str) -> Path:
+    p = ovtech.pdk_dir(tech) / tech["kit"][key]
+    if not p.is_file():
+        raise ovtech.OvError(f"kit runner {p} not found")
+    return p
+
+
+def tool_python() -> str:
+    exe = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    if not shutil.which(exe) and not Path(exe).is_file():
+        raise ovtech.OvError(f"PYTHON_EXE {exe} not found (the kit runners need it)")
+    return exe
+
+
+def fresh_dir(d: Path) -> Path:
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def kit_env(tech: dict) -> dict:
+    env = dict(os.environ)
+    env["PDK"] = tech["kit"]["pdk_env"]
+    env["KLAYOUT_PATH"] = str(ovtech.pdk_dir(tech) / tech["kit"]["klayout_path"])
+    return env
+
+
+def count_lyrdb(path: Path) -> Counter:
+    """Violations per rule name in a KLayout report database."""
+    root = ET.parse(path).getroot()
+    c: Counter = Counter()
+    items = root.find("items")
+    if items is None:
+        return c
+    for it in items.findall("item"):
+        cat = (it.findtext("category") or "?").strip().strip("'")
+        c[cat] += 1
+    return c
+
+
+def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> int:
+    fresh_dir(run_dir)
+    cmd = [tool_python(), str(runner(tech, "drc_runner")), f"--path={gds}", f"--topcell={top}",
+           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"]
+    t0 = time.time()
+    with open(run_dir / "signoff_drc.log", "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech), cwd=run_dir)
+    dt = time.time() - t0
+    dbs = sorted(run_dir.rglob("*.lyrdb"))
+    if not dbs:
+        print(f"DRC {top}: NO RESULT (no .lyrdb; see {run_dir}/signoff_drc.log) in {dt:.1f} s")
+        return 2
+    total: Counter = Counter()
+    for db in dbs:
+        total += count_lyrdb(db)
+    n = sum(total.values())
+    if n == 0:
+        print(f"DRC {top}: CLEAN (0 violations, density not checked) in {dt:.1f} s")
+        return 0
+    worst = ", ".join(f"{k} x{v}" for k, v in total.most_common(8))
+    print(f"DRC {top}: FAIL {n} violations ({worst}) in {dt:.1f} s")
+    return 1
+
+
+def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
+    fresh_dir(run_dir)
+    cmd = [tool_python(), str(runner(tech, "lvs_runner")), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"]
+    t0 = time.time()
+    with open(run_dir / "signoff_lvs.log", "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech), cwd=run_dir)
+    dt = time.time() - t0
+    log_path = run_dir / f"{gds.name.split('.')[0]}.log"
+    text = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    if "Congratulations! Netlists match." in text:
+        print(f"LVS {top}: MATCH in {dt:.1f} s")
+        return 0
+    if "Netlists don't match" in text:
+        why = [ln.strip() for ln in text.splitlines() if "ERROR" in ln or "mismatch" in ln.lower()]
+        print(f"LVS {top}: MISMATCH ({'; '.join(why[:2]) or 'see log'}; {log_path}) in {dt:.1f} s")
+        return 1
+    print(f"LVS {top}: NO RESULT (no verdict in {log_path}; see {run_dir}/signoff_lvs.log) in {dt:.1f} s")
+    return 2
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    for name in ("drc", "lvs"):
+        p = sub.add_parser(name)
+        p.add_argument("--gds", required=True, type=Path)
+        p.add_argument("--top", required=True)
+        p.add_argument("--run-dir", type=Path)
+        if name == "lvs":
+            p.add_argument("--cdl", required=True, type=Path)
+        else:
+            p.add_argument("--mp", type=int, default=2)
+    a = ap.parse_args()
+    try:
+        tech = ovtech.load_tech()
+        gds = a.gds.resolve()
+        if not gds.is_file():
+            raise ovtech.OvError(f"layout {gds} not found")
+        run_dir = (a.run_dir or gds.parent / f"{a.cmd}_{a.top}").resolve()
+        if a.cmd == "drc":
+            return drc(tech, gds, a.top, run_dir, a.mp)
+        cdl = a.cdl.resolve()
+        if not cdl.is_file():
+            raise ovtech.OvError(f"netlist {cdl} not found")
+        return lvs(tech, gds, cdl, a.top, run_dir)
+    except ovtech.OvError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,536 @@
+//! Floorplan of a tiled npn13G2 array: every shape of the top cell, the unit placement
+//! and the pins, computed from the measured kit PCells and the rules below.
+//!
+//! Tile (one unit, HBT origin at its first emitter):
+//! - npn13G2 PCell, unrotated. Neighbouring units in a row share the PCell's own
+//!   pSD/Activ substrate ring (pitch = PCell width - ring width).
+//! - Base: a Metal1 strip runs down from the PCell base bar, over the ring, to the upper
+//!   terminal of the unit's rppd ballast below the HBT; the lower terminals of a row sit on
+//!   one Metal1 base feed, joined on the left by a Metal2 trunk (pin B).
+//! - Collector: Metal1 extends the collector bar upward; a Via1..Via4 stack and Metal2..5
+//!   pads lead to a TopMetal1 collector strip per row, and TopVia2 to a TopMetal2 plate over
+//!   the whole array (pin C along its top edge).
+//! - Emitter: Via2..Via4 on the PCell's Metal2 emitter plate; Metal5 extends the plate
+//!   down, clear of the collector strip, to TopVia1s onto a TopMetal1 emitter strip per
+//!   row. Emitter strips run between the collector strips into TopMetal1 rails at both
+//!   sides and a band along the bottom edge (pin E).
+//! - A contacted ptap ring (Activ + pSD + Cont + Metal1) around everything (pin SUB).
+//!
+//! EM rule (proc 2.15, 11 years at 105 C, values in tech [beol.*].jmax_ma_per_um and
+//! [vias.*].jmax_ma): every conductor is sized for the current at the model limit,
+//! I_unit = Nx * icmax (3 mA per emitter), I_row = cols * I_unit, I_total = units * I_unit:
+//!   width >= I / jmax for each metal bus, and cuts >= I / jmax_per_cut for each via level.
+//! The TopMetal1 emitter strip of a row carries at most I_row (sized for all of it, though
+//! it feeds rails at both ends), each rail I_total / 2 (symmetric), the bottom band and the
+//! TopMetal2 collector plate I_total. The Metal5 emitter extension carries I_unit across the
+//! emitter plate width. When the rule needs more room the row pitch or the plate grows.
+
+use crate::gds::{Cell, Rect};
+use crate::pcell::{NpnGeom, RppdGeom};
+use crate::place::UnitPlace;
+use crate::tech::Tech;
+use anyhow::{Result, bail};
+
+// Layout rules used here (SG13G2 layout rules; named where used).
+const GRID: i64 = 5;
+/// FEOL gap between the HBT ring, the rppd and the ptap ring: EXTB.c 0.31, pSD.b 0.31, with margin.
+const GAP_FEOL: i64 = 600;
+/// Metal enclosure of lower-via cuts on every side (V1.c1 / Vn.c1 endcap 0.05).
+const ENC_VIA: i64 = 50;
+/// Collector/emitter pads on Metal2..Metal5 overhang the emitter plate by this in x.
+const PAD_OVERHANG: i64 = 400;
+/// Metal2..5 collector pad distance above the emitter plate (Mn.e 0.24, with margin).
+const CE_SPACE: i64 = 630;
+const C_PAD_H: i64 = 1600;
+const TV1_M5_ENC: i64 = 100; // TV1.c
+const TV1_TM1_ENC: i64 = 420; // TV1.d
+const TV2_ENC: i64 = 500; // TV2.c / TV2.d
+const TM1_SPACE: i64 = 1640; // TM1.b
+const TM1_WMIN: i64 = 1640; // TM1.a
+const TM2_WMIN: i64 = 2000; // TM2.a
+const RING_W: i64 = 620; // ptap ring Activ/Metal1 band
+const RING_PSD: i64 = 180; // pSD enclosure of the ring Activ
+const RING_CONT_ENC: i64 = 230;
+const TRUNK_W: i64 = 600; // Metal2 base trunk
+const M1_GAP: i64 = 600; // base feed to ring / trunk clearance
+const PIN_BAND: i64 = 2000; // height of the C and E pin bands
+const B_PIN_H: i64 = 1000;
+
+/// Everything one array needs from the kit PCells.
+pub struct Inputs<'a> {
+    pub name: &'a str,
+    pub nx: u32,
+    pub rows: u32,
+    pub cols: u32,
+    pub npn: &'a NpnGeom,
+    pub npn_cell: &'a str,
+    pub rppd: &'a RppdGeom,
+    pub rppd_cell: &'a str,
+}
+
+#[derive(Debug, Clone)]
+pub struct Pin {
+    pub name: String,
+    pub metal: String,
+    pub rect: Rect,
+}
+
+pub struct Plan {
+    pub top: Cell,
+    pub units: Vec<UnitPlace>,
+    pub pins: Vec<Pin>,
+    pub boundary: Rect,
+    pub pitch_x: i64,
+    pub pitch_y: i64,
+    /// Human-readable sizing lines (bus widths against the EM rule).
+    pub report: Vec<String>,
+}
+
+fn snap_up(v: i64, g: i64) -> i64 {
+    (v + g - 1).div_euclid(g) * g
+}
+
+/// Width in nm for current `i_ma` at `jmax` mA/um, on the grid.
+fn em_width(i_ma: f64, jmax: f64) -> i64 {
+    snap_up((i_ma / jmax * 1000.0).ceil() as i64, GRID)
+}
+
+/// Fill `region` with square cuts of `size` at `space`, `enc` from the region edge, at most
+/// `max_rows` rows (3: more rows and columns would need the larger b1 spacing), centred.
+fn fill(region: Rect, size: i64, space: i64, enc: i64, max_rows: i64) -> Vec<Rect> {
+    let pitch = size + space;
+    let (w, h) = (region.w() - 2 * enc, region.h() - 2 * enc);
+    if w < size || h < size {
+        return vec![];
+    }
+    let cols = (w + space) / pitch;
+    let rows = ((h + space) / pitch).min(max_rows);
+    let ox = ((w - (cols * pitch - space)) / 2 / GRID) * GRID;
+    let oy = ((h - (rows * pitch - space)) / 2 / GRID) * GRID;
+    let mut v = Vec::new();
+    for r in 0..rows {
+        for c in 0..cols {
+            let x = region.x0 + enc + ox + c * pitch;
+            let y = region.y0 + enc + oy + r * pitch;
+            v.push(Rect::new(x, y, x + size, y + size));
+        }
+    }
+    v
+}
+
+pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
+    let g = inp.npn;
+    let rp = inp.rppd;
+    let um = |v: f64| (v * 1000.0).round() as i64;
+    let lay = |n: &str| tech.layer(n);
+    let (m1, m2, m3, m4, m5) = (
+        lay("Metal1")?,
+        lay("Metal2")?,
+        lay("Metal3")?,
+        lay("Metal4")?,
+        lay("Metal5")?,
+    );
+    let (tm1, tm2) = (lay("TopMetal1")?, lay("TopMetal2")?);
+    let v_names = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"];
+    let mut vias = Vec::new();
+    for n in v_names {
+        let v = tech.via(n)?;
+        vias.push((lay(n)?, um(v.size_um), um(v.space_um), v.jmax_ma));
+    }
+    let [via1, via2, via3, via4, tv1, tv2] = [vias[0], vias[1], vias[2], vias[3], vias[4], vias[5]];
+
+    // Currents at the model limit.
+    let i_unit = inp.nx as f64 * tech.npn.icmax_per_emitter_ma;
+    let i_row = inp.cols as f64 * i_unit;
+    let i_total = (inp.rows * inp.cols) as f64 * i_unit;
+    let j_tm1 = tech.metal("TopMetal1")?.jmax_ma_per_um;
+    let j_tm2 = tech.metal("TopMetal2")?.jmax_ma_per_um;
+    let j_m5 = tech.metal("Metal5")?.jmax_ma_per_um;
+
+    // ---- unit-relative geometry (HBT origin) ----
+    let e = g.e_m2;
+    let pad_x = (e.x0 - PAD_OVERHANG, e.x1 + PAD_OVERHANG);
+    let c_y0 = e.y1 + CE_SPACE;
+    let c_pad = Rect::new(pad_x.0, c_y0, pad_x.1, c_y0 + C_PAD_H);
+    let c_m1 = Rect::new(g.c_bar.x0, g.c_bar.y0, g.c_bar.x1, c_pad.y1);
+    let c_tv1 = Rect::new(
+        pad_x.0 + TV1_TM1_ENC + 30,
+        c_pad.y0 + 120,
+        pad_x.1 - TV1_TM1_ENC - 30,
+        c_pad.y1 - 220,
+    );
+    let c_tm1 = Rect::new(pad_x.0, c_tv1.y0 - TV1_TM1_ENC, pad_x.1, c_tv1.y1 + TV1_TM1_ENC);
+    let e_tv1_top = c_tm1.y0 - TM1_SPACE - TV1_TM1_ENC;
+    let e_tv1 = Rect::new(
+        pad_x.0 + TV1_M5_ENC,
+        e_tv1_top - (2 * tv1.1 + tv1.2),
+        pad_x.1 - TV1_M5_ENC,
+        e_tv1_top,
+    );
+    let e_m5 = Rect::new(pad_x.0, e_tv1.y0 - TV1_M5_ENC, pad_x.1, e.y1);
+    let e_pad = Rect::new(pad_x.0, e.y0, pad_x.1, e.y1);
+    if c_tm1.y1 > g.bbox.y1 {
+        bail!("collector stack does not fit inside the npn13G2 cell height");
+    }
+    // Metal5 emitter extension: I_unit flows down through the pad width.
+    if (e_m5.w() as f64) / 1000.0 * j_m5 < i_unit {
+        bail!(
+            "Metal5 emitter extension {} um too narrow for {i_unit} mA",
+            e_m5.w() as f64 / 1000.0
+        );
+    }
+
+    // Cuts per unit, checked against the EM rule.
+    let cuts = |what: &str, v: &[Rect], j: f64| -> Result<()> {
+        let need = (i_unit / j).ceil() as usize;
+        if v.len() < need {
+            bail!(
+                "{what}: {} cuts per unit, EM rule needs {need} for {i_unit} mA",
+                v.len()
+            );
+        }
+        Ok(())
+    };
+    let c_v1 = fill(
+        Rect::new(c_m1.x0, c_pad.y0, c_m1.x1, c_pad.y1),
+        via1.1,
+        via1.2,
+        ENC_VIA,
+        3,
+    );
+    let c_vn = fill(c_pad, via2.1, via2.2, ENC_VIA, 3);
+    let e_vn = fill(e, via2.1, via2.2, ENC_VIA, 3);
+    let c_t1 = fill(c_tv1, tv1.1, tv1.2, 0, 3);
+    let e_t1 = fill(e_tv1, tv1.1, tv1.2, 0, 3);
+    cuts("collector Via1", &c_v1, via1.3)?;
+    cuts("collector Via2..4", &c_vn, via2.3)?;
+    cuts("emitter Via2..4", &e_vn, via2.3)?;
+    cuts("collector TopVia1", &c_t1, tv1.3)?;
+    cuts("emitter TopVia1", &e_t1, tv1.3)?;
+    let n_tv2 = (i_unit / tv2.3).ceil() as i64;
+    let tv2_pitch = tv2.1 + tv2.2;
+    let tv2_span = n_tv2 * tv2_pitch - tv2.2;
+    if tv2_span > c_tm1.w() - 2 * TV2_ENC {
+        bail!("collector TopVia2: {n_tv2} cuts do not fit the unit");
+    }
+    let xc = e.cx();
+    let tv2_y = (c_tv1.y0 + c_tv1.y1) / 2 - tv2.1 / 2;
+    let tv2_y = (tv2_y / GRID) * GRID;
+    let tv2_x0 = ((xc - tv2_span / 2) / GRID) * GRID;
+    let c_t2: Vec<Rect> = (0..n_tv2)
+        .map(|k| {
+            Rect::new(
+                tv2_x0 + k * tv2_pitch,
+                tv2_y,
+                tv2_x0 + k * tv2_pitch + tv2.1,
+                tv2_y + tv2.1,
+            )
+        })
+        .collect();
+
+    // Ballast: rppd centred under the emitters, its top GAP_FEOL below the HBT.
+    let rw = rp.body.w();
+    let r_org_x = xc - rw / 2 - rp.body.x0;
+    let r_org_y = g.bbox.y0 - GAP_FEOL - rp.bbox.y1;
+    let r_hi = rp.term_hi.shift(r_org_x, r_org_y);
+    let r_lo = rp.term_lo.shift(r_org_x, r_org_y);
+    let strip_w = (r_hi.w().min(1000) / (2 * GRID)) * 2 * GRID;
+    let b_strip = Rect::new(xc - strip_w / 2, r_hi.y0, xc + strip_w / 2, g.b_bar.y1);
+
+    // ---- pitches ----
+    let pitch_x = g.bbox.w() - g.ring_w;
+    if rp.bbox.w() + GAP_FEOL > pitch_x {
+        bail!(
+            "ballast rppd ({} nm wide) does not fit the unit pitch {pitch_x} nm",
+            rp.bbox.w()
+        );
+    }
+    let mut pitch_y = g.bbox.h() + GAP_FEOL + rp.bbox.h() + GAP_FEOL;
+    // Emitter strip between this row's collector strip and the next row's.
+    let h_e_need = em_width(i_row, j_tm1).max(TM1_WMIN);
+    let h_e = pitch_y - c_tm1.h() - 2 * TM1_SPACE;
+    if h_e < h_e_need {
+        pitch_y += snap_up(h_e_need - h_e, GRID);
+    }
+    let h_e = pitch_y - c_tm1.h() - 2 * TM1_SPACE;
+
+    // ---- draw units ----
+    let mut top = Cell::new(inp.name);
+    let mut units = Vec::new();
+    let (nr, nc) = (inp.rows as i64, inp.cols as i64);
+    let org = |r: i64, c: i64| (c * pitch_x, -r * pitch_y);
+    for r in 0..nr {
+        for c in 0..nc {
+            let (ox, oy) = org(r, c);
+            let s = |rect: &Rect| rect.shift(ox, oy);
+            top.inst(inp.npn_cell, ox, oy);
+            top.inst(inp.rppd_cell, ox + r_org_x, oy + r_org_y);
+            // base
+            top.rect(m1, s(&b_strip));
+            // collector stack
+            top.rect(m1, s(&c_m1));
+            for l in [m2, m3, m4, m5] {
+                top.rect(l, s(&c_pad));
+            }
+            for v in &c_v1 {
+                top.rect(via1.0, s(v));
+            }
+            for l in [via2.0, via3.0, via4.0] {
+                for v in &c_vn {
+                    top.rect(l, s(v));
+                }
+            }
+            for v in &c_t1 {
+                top.rect(tv1.0, s(v));
+            }
+            for v in &c_t2 {
+                top.rect(tv2.0, s(v));
+            }
+            // emitter stack
+            for l in [m3, m4] {
+                top.rect(l, s(&e_pad));
+            }
+            top.rect(m5, s(&e_m5));
+            for l in [via2.0, via3.0, via4.0] {
+                for v in &e_vn {
+                    top.rect(l, s(v));
+                }
+            }
+            for v in &e_t1 {
+                top.rect(tv1.0, s(v));
+            }
+            let emit_x: i64 = g.emitters.iter().map(|r| r.cx()).sum::<i64>() / g.emitters.len() as i64;
+            let emit_y: i64 = g.emitters.iter().map(|r| r.cy()).sum::<i64>() / g.emitters.len() as i64;
+            units.push(UnitPlace {
+                index: (r * nc + c) as usize,
+                row: r as u32,
+                col: c as u32,
+                x_nm: ox + emit_x,
+                y_nm: oy + emit_y,
+                nx: inp.nx,
+            });
+        }
+        // Row: collector strip (TopMetal1) and base feed (Metal1).
+        let (_, oy) = org(r, 0);
+        let (last_x, _) = org(r, nc - 1);
+        top.rect(
+            tm1,
+            Rect::new(c_tm1.x0, oy + c_tm1.y0, last_x + c_tm1.x1, oy + c_tm1.y1),
+        );
+    }
+
+    // ---- core extents ----
+    let (lx, _) = org(0, nc - 1);
+    let (_, by) = org(nr - 1, 0);
+    let core = Rect::new(
+        g.bbox.x0,
+        by + r_org_y + rp.bbox.y0,
+        lx + g.bbox.x1.max(r_org_x + rp.bbox.x1),
+        g.bbox.y1,
+    );
+    let pads_x = (pad_x.0, lx + pad_x.1);
+
+    // Base trunk on the left, then the ring; rails and pin bands may push the edge out.
+    let trunk = Rect::new(core.x0 - M1_GAP - TRUNK_W, by + r_lo.y0, core.x0 - M1_GAP, r_lo.y1);
+    let w_rail = em_width(i_total / 2.0, j_tm1).max(TM1_WMIN);
+    let mut bnd = Rect::new(
+        (trunk.x0 - M1_GAP - RING_W - RING_PSD).min(pads_x.0 - TM1_SPACE - w_rail),
+        core.y0 - GAP_FEOL - 2 * RING_PSD - RING_W,
+        (core.x1 + GAP_FEOL + 2 * RING_PSD + RING_W).max(pads_x.1 + TM1_SPACE + w_rail),
+        core.y1 + GAP_FEOL + 2 * RING_PSD + RING_W,
+    );
+    // Collector plate on TopMetal2 and the emitter band: both carry I_total across their width.
+    let w_c_need = em_width(i_total, j_tm2).max(TM2_WMIN);
+    let w_e_need = em_width(i_total, j_tm1).max(TM1_WMIN);
+    let mut plate_x = (pads_x.0 - TV2_ENC, pads_x.1 + TV2_ENC);
+    if plate_x.1 - plate_x.0 < w_c_need {
+        let extra = snap_up(w_c_need - (plate_x.1 - plate_x.0), 2 * GRID) / 2;
+        plate_x = (plate_x.0 - extra, plate_x.1 + extra);
+    }
+    bnd = Rect::new(bnd.x0.min(plate_x.0), bnd.y0, bnd.x1.max(plate_x.1), bnd.y1);
+    if bnd.w() < w_e_need {
+        let extra = snap_up(w_e_need - bnd.w(), 2 * GRID) / 2;
+        bnd = Rect::new(bnd.x0 - extra, bnd.y0, bnd.x1 + extra, bnd.y1);
+    }
+
+    // ---- base feed, trunk, pin B ----
+    for r in 0..nr {
+        let (_, oy) = org(r, 0);
+        let (last_x, _) = org(r, nc - 1);
+        let feed = Rect::new(trunk.x0, oy + r_lo.y0, last_x + r_lo.x1, oy + r_lo.y1);
+        top.rect(m1, feed);
+        for v in fill(
+            Rect::new(trunk.x0, feed.y0, trunk.x1, feed.y1),
+            via1.1,
+            via1.2,
+            ENC_VIA,
+            1,
+        ) {
+            top.rect(via1.0, v);
+        }
+    }
+    top.rect(m2, trunk);
+    let (_, oy0) = org(0, 0);
+    let b_y = oy0 + r_lo.cy();
+    let b_pin = Rect::new(bnd.x0, b_y - B_PIN_H / 2, trunk.x1, b_y + B_PIN_H / 2);
+    top.rect(m2, b_pin);
+
+    // ---- emitter: strips between collector strips, rails, bottom band ----
+    let rail_l = Rect::new(bnd.x0, bnd.y0, pads_x.0 - TM1_SPACE, oy0 + c_tm1.y0 - TM1_SPACE);
+    let rail_r = Rect::new(pads_x.1 + TM1_SPACE, bnd.y0, bnd.x1, oy0 + c_tm1.y0 - TM1_SPACE);
+    top.rect(tm1, rail_l);
+    top.rect(tm1, rail_r);
+    for r in 0..nr {
+        let (_, oy) = org(r, 0);
+        let y0 = if r == nr - 1 {
+            bnd.y0
+        } else {
+            oy - pitch_y + c_tm1.y1 + TM1_SPACE
+        };
+        top.rect(tm1, Rect::new(bnd.x0, y0, bnd.x1, oy + c_tm1.y0 - TM1_SPACE));
+    }
+    let e_pin = Rect::new(bnd.x0, bnd.y0, bnd.x1, bnd.y0 + PIN_BAND);
+    top.rect(tm1, e_pin);
+
+    // ---- collector plate and pin C ----
+    let plate = Rect::new(plate_x.0, by + c_tm1.y0, plate_x.1, bnd.y1);
+    top.rect(tm2, plate);
+    let c_pin = Rect::new(plate.x0, bnd.y1 - PIN_BAND, plate.x1, bnd.y1);
+
+    // ---- substrate ring ----
+    let activ = lay("Activ")?;
+    let psd = lay("pSD")?;
+    let cont = lay("Cont")?;
+    let cv = tech.via("Cont")?;
+    let (cs, csp) = (um(cv.size_um), um(cv.space_um) + 20);
+    // Activ/Metal1 band inset by the pSD enclosure; the pSD band's outer edge is the boundary.
+    let ra = bnd.grow(-RING_PSD);
+    let sides = [
+        Rect::new(ra.x0, ra.y0, ra.x1, ra.y0 + RING_W),
+        Rect::new(ra.x0, ra.y1 - RING_W, ra.x1, ra.y1),
+        Rect::new(ra.x0, ra.y0 + RING_W, ra.x0 + RING_W, ra.y1 - RING_W),
+        Rect::new(ra.x1 - RING_W, ra.y0 + RING_W, ra.x1, ra.y1 - RING_W),
+    ];
+    for (k, sd) in sides.iter().enumerate() {
+        top.rect(activ, *sd);
+        top.rect(m1, *sd);
+        top.rect(psd, sd.grow(RING_PSD));
+        // One row of contacts along the band's centre line.
+        let row = if k < 2 {
+            Rect::new(
+                sd.x0 + RING_CONT_ENC,
+                sd.cy() - cs / 2,
+                sd.x1 - RING_CONT_ENC,
+                sd.cy() + cs / 2,
+            )
+        } else {
+            Rect::new(sd.cx() - cs / 2, sd.y0 + csp, sd.cx() + cs / 2, sd.y1 - csp)
+        };
+        for v in fill(row, cs, csp, 0, 1) {
+            top.rect(cont, v);
+        }
+    }
+    let sub_pin = sides[0];
+    // The ring Activ must enclose contacts by Cnt.c; its pSD edge is inside the boundary,
+    // so the boundary itself is the ring's outer edge.
+    if bnd.x0 > trunk.x0 - M1_GAP - RING_W - RING_PSD {
+        bail!("internal: ring overlaps the base trunk");
+    }
+
+    // ---- pins, labels, boundary ----
+    let mut pins = Vec::new();
+    for (name, metal, rect) in [
+        ("C", "TopMetal2", c_pin),
+        ("B", "Metal2", b_pin),
+        ("E", "TopMetal1", e_pin),
+        ("SUB", "Metal1", sub_pin),
+    ] {
+        let mt = tech.metal(metal)?;
+        top.rect(mt.pin, rect);
+        top.text(mt.label, name, rect.cx(), rect.cy());
+        pins.push(Pin {
+            name: name.into(),
+            metal: metal.into(),
+            rect,
+        });
+    }
+    top.rect(lay("prBoundary")?, bnd);
+
+    // Shift so the boundary's lower-left corner is the origin (GDS = LEF coordinates).
+    let (dx, dy) = (-bnd.x0, -bnd.y0);
+    for (_, r) in top.rects.iter_mut() {
+        *r = r.shift(dx, dy);
+    }
+    for t in top.texts.iter_mut() {
+        t.x += dx;
+        t.y += dy;
+    }
+    for i in top.insts.iter_mut() {
+        i.x += dx;
+        i.y += dy;
+    }
+    for u in units.iter_mut() {
+        u.x_nm += dx;
+        u.y_nm += dy;
+    }
+    for p in pins.iter_mut() {
+        p.rect = p.rect.shift(dx, dy);
+    }
+    let boundary = bnd.shift(dx, dy);
+    for (l, r) in &top.rects {
+        if !r.on_grid(GRID) {
+            bail!("internal: shape {r:?} on layer {l:?} is off the {GRID} nm grid");
+        }
+    }
+
+    let umf = |v: i64| v as f64 / 1000.0;
+    let report = vec![
+        format!(
+            "EM rule: width >= I/jmax at Icmax {} mA/emitter: I_unit {i_unit} mA, I_row {i_row} mA, I_total {i_total} mA",
+            tech.npn.icmax_per_emitter_ma
+        ),
+        format!(
+            "pitch {:.3} x {:.3} um (x: shared HBT ring; y: HBT + rppd + emitter strip)",
+            umf(pitch_x),
+            umf(pitch_y)
+        ),
+        format!(
+            "emitter strip per row: TopMetal1 {:.2} um (needs {:.2} for I_row at {j_tm1} mA/um)",
+            umf(h_e),
+            umf(h_e_need)
+        ),
+        format!(
+            "emitter rails: 2 x TopMetal1 {:.2} um (needs {:.2} for I_total/2)",
+            umf(rail_l.w()),
+            umf(w_rail)
+        ),
+        format!(
+            "emitter band/pin E: TopMetal1 {:.2} um wide (needs {:.2} for I_total)",
+            umf(e_pin.w()),
+            umf(w_e_need)
+        ),
+        format!(
+            "collector plate/pin C: TopMetal2 {:.2} um wide (needs {:.2} for I_total at {j_tm2} mA/um)",
+            umf(plate.w()),
+            umf(w_c_need)
+        ),
+        format!(
+            "cuts per unit: C Via1 {}, C Via2-4 {}, E Via2-4 {}, C TopVia1 {}, E TopVia1 {}, C TopVia2 {}",
+            c_v1.len(),
+            c_vn.len(),
+            e_vn.len(),
+            c_t1.len(),
+            e_t1.len(),
+            c_t2.len()
+        ),
+    ];
+    Ok(Plan {
+        top,
+        units,
+        pins,
+        boundary,
+        pitch_x,
+        pitch_y,
+        report,
+    })
+}
