@@ -3,6 +3,7 @@
 
   signoff.py drc --gds X.gds --top T [--run-dir D] [--mp 2]
   signoff.py lvs --gds X.gds --cdl X.cdl --top T [--run-dir D]
+  add --expect-fail for a planted fault: exit 0 only if the check reports a violation/mismatch.
 
 DRC runs run_drc.py with --no_density only: the minimum-density rules (AFil.g, GFil.g,
 Mn.j, TMn.c ...) concern a finished, filled tile, not a block; every other rule, the
@@ -107,8 +108,7 @@ def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
         print(f"LVS {top}: MATCH in {dt:.1f} s")
         return 0
     if "Netlists don't match" in text:
-        why = [ln.strip() for ln in text.splitlines() if "ERROR" in ln or "mismatch" in ln.lower()]
-        print(f"LVS {top}: MISMATCH ({'; '.join(why[:2]) or 'see log'}; {log_path}) in {dt:.1f} s")
+        print(f"LVS {top}: MISMATCH (see {log_path}) in {dt:.1f} s")
         return 1
     print(f"LVS {top}: NO RESULT (no verdict in {log_path}; see {run_dir}/signoff_lvs.log) in {dt:.1f} s")
     return 2
@@ -122,10 +122,12 @@ def main() -> int:
         p.add_argument("--gds", required=True, type=Path)
         p.add_argument("--top", required=True)
         p.add_argument("--run-dir", type=Path)
+        p.add_argument("--expect-fail", action="store_true",
+                       help="planted fault: succeed only when the check finds it")
         if name == "lvs":
             p.add_argument("--cdl", required=True, type=Path)
         else:
-            p.add_argument("--mp", type=int, default=2)
+            p.add_argument("--mp", type=int, default=1)
     a = ap.parse_args()
     try:
         tech = ovtech.load_tech()
@@ -134,11 +136,16 @@ def main() -> int:
             raise ovtech.OvError(f"layout {gds} not found")
         run_dir = (a.run_dir or gds.parent / f"{a.cmd}_{a.top}").resolve()
         if a.cmd == "drc":
-            return drc(tech, gds, a.top, run_dir, a.mp)
-        cdl = a.cdl.resolve()
-        if not cdl.is_file():
-            raise ovtech.OvError(f"netlist {cdl} not found")
-        return lvs(tech, gds, cdl, a.top, run_dir)
+            rc = drc(tech, gds, a.top, run_dir, a.mp)
+        else:
+            cdl = a.cdl.resolve()
+            if not cdl.is_file():
+                raise ovtech.OvError(f"netlist {cdl} not found")
+            rc = lvs(tech, gds, cdl, a.top, run_dir)
+        if a.expect_fail:
+            print(f"planted fault {'CAUGHT' if rc == 1 else 'MISSED'} by {a.cmd.upper()}")
+            return 0 if rc == 1 else 1
+        return rc
     except ovtech.OvError as e:
         print(f"error: {e}", file=sys.stderr)
         return 2

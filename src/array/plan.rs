@@ -8,21 +8,24 @@
 //!   terminal of the unit's rppd ballast below the HBT; the lower terminals of a row sit on
 //!   one Metal1 base feed, joined on the left by a Metal2 trunk (pin B).
 //! - Collector: Metal1 extends the collector bar upward; a Via1..Via4 stack and Metal2..5
-//!   pads lead to a TopMetal1 collector strip per row, and TopVia2 to a TopMetal2 plate over
-//!   the whole array (pin C along its top edge).
+//!   pads lead to a TopMetal1 collector strip per row, and TopVia2 to a TopMetal2 strip over
+//!   it; the TopMetal2 strips run into TopMetal2 rails at both sides and a band along the
+//!   top edge (pin C).
 //! - Emitter: Via2..Via4 on the PCell's Metal2 emitter plate; Metal5 extends the plate
 //!   down, clear of the collector strip, to TopVia1s onto a TopMetal1 emitter strip per
 //!   row. Emitter strips run between the collector strips into TopMetal1 rails at both
-//!   sides and a band along the bottom edge (pin E).
+//!   sides (under the collector rails) and a band along the bottom edge (pin E).
+//! - No metal is wider than 29 um in both directions (Slt.c: wider needs slits); a rail
+//!   that must be wider is split into stripes.
 //! - A contacted ptap ring (Activ + pSD + Cont + Metal1) around everything (pin SUB).
 //!
 //! EM rule (proc 2.15, 11 years at 105 C, values in tech [beol.*].jmax_ma_per_um and
 //! [vias.*].jmax_ma): every conductor is sized for the current at the model limit,
 //! I_unit = Nx * icmax (3 mA per emitter), I_row = cols * I_unit, I_total = units * I_unit:
 //!   width >= I / jmax for each metal bus, and cuts >= I / jmax_per_cut for each via level.
-//! The TopMetal1 emitter strip of a row carries at most I_row (sized for all of it, though
-//! it feeds rails at both ends), each rail I_total / 2 (symmetric), the bottom band and the
-//! TopMetal2 collector plate I_total. The Metal5 emitter extension carries I_unit across the
+//! The emitter (TopMetal1) and collector (TopMetal2) strips of a row carry at most I_row
+//! (sized for all of it, though they feed rails at both ends), each rail I_total / 2
+//! (symmetric), the pin bands I_total across the block width. The Metal5 emitter extension carries I_unit across the
 //! emitter plate width. When the rule needs more room the row pitch or the plate grows.
 
 use crate::gds::{Cell, Rect};
@@ -55,6 +58,11 @@ const TRUNK_W: i64 = 600; // Metal2 base trunk
 const M1_GAP: i64 = 600; // base feed to ring / trunk clearance
 const PIN_BAND: i64 = 2000; // height of the C and E pin bands
 const B_PIN_H: i64 = 1000;
+/// Slt.c: metal wider than 30 um in both directions needs slits; stay below it.
+const SLIT_FREE: i64 = 29_000;
+const TM2_SPACE: i64 = 2000; // TM2.b
+/// Gap between stripes of a split rail (above TM1.b and TM2.b).
+const RAIL_GAP: i64 = 2000;
 
 /// Everything one array needs from the kit PCells.
 pub struct Inputs<'a> {
@@ -246,13 +254,27 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
         );
     }
     let mut pitch_y = g.bbox.h() + GAP_FEOL + rp.bbox.h() + GAP_FEOL;
-    // Emitter strip between this row's collector strip and the next row's.
-    let h_e_need = em_width(i_row, j_tm1).max(TM1_WMIN);
-    let h_e = pitch_y - c_tm1.h() - 2 * TM1_SPACE;
-    if h_e < h_e_need {
-        pitch_y += snap_up(h_e_need - h_e, GRID);
+    // Emitter strip (TopMetal1) below this row's collector strip: tall enough for I_row and
+    // for the emitter TopVia1s, and at most SLIT_FREE (Slt.c) tall.
+    let e_top_rel = c_tm1.y0 - TM1_SPACE;
+    let h_e_need = em_width(i_row, j_tm1)
+        .max(TM1_WMIN)
+        .max(e_top_rel - (e_tv1.y0 - TV1_TM1_ENC));
+    // Collector strip on TopMetal2 over the TopMetal1 one, carrying I_row to the rails.
+    let h_c_need = em_width(i_row, j_tm2).max(TM2_WMIN).max(c_tm1.h());
+    if h_e_need > SLIT_FREE || h_c_need > SLIT_FREE {
+        bail!(
+            "row current {i_row} mA needs a bus wider than {} um (slit-free limit, Slt.c): use fewer columns or emitters",
+            SLIT_FREE / 1000
+        );
     }
-    let h_e = pitch_y - c_tm1.h() - 2 * TM1_SPACE;
+    let h_e_avail = pitch_y - c_tm1.h() - 2 * TM1_SPACE;
+    if h_e_avail < h_e_need {
+        pitch_y += snap_up(h_e_need - h_e_avail, GRID);
+    }
+    pitch_y = pitch_y.max(h_c_need + TM2_SPACE);
+    let c_tm2_y0 = snap_up(c_tm1.cy() - h_c_need / 2, GRID).min(c_tm1.y0);
+    let c_tm2 = Rect::new(c_tm1.x0, c_tm2_y0, c_tm1.x1, (c_tm2_y0 + h_c_need).max(c_tm1.y1));
 
     // ---- draw units ----
     let mut top = Cell::new(inp.name);
@@ -330,28 +352,31 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     );
     let pads_x = (pad_x.0, lx + pad_x.1);
 
+    // Rails at both sides: TopMetal1 (emitter) and TopMetal2 (collector) in the same zone,
+    // each carrying I_total / 2, split into stripes of at most SLIT_FREE.
+    let w_rail = em_width(i_total / 2.0, j_tm1)
+        .max(em_width(i_total / 2.0, j_tm2))
+        .max(TM2_WMIN);
+    let n_stripes = (w_rail + SLIT_FREE - 1) / SLIT_FREE;
+    let w_stripe = snap_up((w_rail + n_stripes - 1) / n_stripes, GRID).max(TM2_WMIN);
+    let zone_w = n_stripes * w_stripe + (n_stripes - 1) * RAIL_GAP;
+
     // Base trunk on the left, then the ring; rails and pin bands may push the edge out.
     let trunk = Rect::new(core.x0 - M1_GAP - TRUNK_W, by + r_lo.y0, core.x0 - M1_GAP, r_lo.y1);
-    let w_rail = em_width(i_total / 2.0, j_tm1).max(TM1_WMIN);
     let mut bnd = Rect::new(
-        (trunk.x0 - M1_GAP - RING_W - RING_PSD).min(pads_x.0 - TM1_SPACE - w_rail),
+        (trunk.x0 - M1_GAP - RING_W - RING_PSD).min(pads_x.0 - TM1_SPACE - zone_w),
         core.y0 - GAP_FEOL - 2 * RING_PSD - RING_W,
-        (core.x1 + GAP_FEOL + 2 * RING_PSD + RING_W).max(pads_x.1 + TM1_SPACE + w_rail),
+        (core.x1 + GAP_FEOL + 2 * RING_PSD + RING_W).max(pads_x.1 + TM1_SPACE + zone_w),
         core.y1 + GAP_FEOL + 2 * RING_PSD + RING_W,
     );
-    // Collector plate on TopMetal2 and the emitter band: both carry I_total across their width.
-    let w_c_need = em_width(i_total, j_tm2).max(TM2_WMIN);
-    let w_e_need = em_width(i_total, j_tm1).max(TM1_WMIN);
-    let mut plate_x = (pads_x.0 - TV2_ENC, pads_x.1 + TV2_ENC);
-    if plate_x.1 - plate_x.0 < w_c_need {
-        let extra = snap_up(w_c_need - (plate_x.1 - plate_x.0), 2 * GRID) / 2;
-        plate_x = (plate_x.0 - extra, plate_x.1 + extra);
-    }
-    bnd = Rect::new(bnd.x0.min(plate_x.0), bnd.y0, bnd.x1.max(plate_x.1), bnd.y1);
-    if bnd.w() < w_e_need {
-        let extra = snap_up(w_e_need - bnd.w(), 2 * GRID) / 2;
+    // The pin bands (E at the bottom, C at the top) carry I_total across the block width.
+    let w_band_need = em_width(i_total, j_tm1).max(em_width(i_total, j_tm2));
+    if bnd.w() < w_band_need {
+        let extra = snap_up(w_band_need - bnd.w(), 2 * GRID) / 2;
         bnd = Rect::new(bnd.x0 - extra, bnd.y0, bnd.x1 + extra, bnd.y1);
     }
+    let zone_l = (pads_x.0 - TM1_SPACE - zone_w, pads_x.0 - TM1_SPACE);
+    let zone_r = (pads_x.1 + TM1_SPACE, pads_x.1 + TM1_SPACE + zone_w);
 
     // ---- base feed, trunk, pin B ----
     for r in 0..nr {
@@ -375,27 +400,51 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     let b_pin = Rect::new(bnd.x0, b_y - B_PIN_H / 2, trunk.x1, b_y + B_PIN_H / 2);
     top.rect(m2, b_pin);
 
-    // ---- emitter: strips between collector strips, rails, bottom band ----
-    let rail_l = Rect::new(bnd.x0, bnd.y0, pads_x.0 - TM1_SPACE, oy0 + c_tm1.y0 - TM1_SPACE);
-    let rail_r = Rect::new(pads_x.1 + TM1_SPACE, bnd.y0, bnd.x1, oy0 + c_tm1.y0 - TM1_SPACE);
-    top.rect(tm1, rail_l);
-    top.rect(tm1, rail_r);
-    for r in 0..nr {
-        let (_, oy) = org(r, 0);
-        let y0 = if r == nr - 1 {
-            bnd.y0
-        } else {
-            oy - pitch_y + c_tm1.y1 + TM1_SPACE
-        };
-        top.rect(tm1, Rect::new(bnd.x0, y0, bnd.x1, oy + c_tm1.y0 - TM1_SPACE));
-    }
+    // ---- emitter (TopMetal1): strips below the collector strips, rails, bottom band ----
     let e_pin = Rect::new(bnd.x0, bnd.y0, bnd.x1, bnd.y0 + PIN_BAND);
     top.rect(tm1, e_pin);
-
-    // ---- collector plate and pin C ----
-    let plate = Rect::new(plate_x.0, by + c_tm1.y0, plate_x.1, bnd.y1);
-    top.rect(tm2, plate);
-    let c_pin = Rect::new(plate.x0, bnd.y1 - PIN_BAND, plate.x1, bnd.y1);
+    let mut h_e_min = i64::MAX;
+    for r in 0..nr {
+        let (_, oy) = org(r, 0);
+        let top_y = oy + e_top_rel;
+        // Down to the spacing limit above the next collector strip, or to the bottom edge.
+        let (lim, gap_to_next) = if r == nr - 1 {
+            (bnd.y0, PIN_BAND + TM1_SPACE)
+        } else {
+            (oy - pitch_y + c_tm1.y1 + TM1_SPACE, TM1_SPACE)
+        };
+        let avail = top_y - lim;
+        let y0 = if avail <= SLIT_FREE {
+            lim
+        } else {
+            top_y - SLIT_FREE.min(avail - gap_to_next)
+        };
+        h_e_min = h_e_min.min(top_y - y0.max(bnd.y0 + PIN_BAND));
+        if top_y - y0 < h_e_need {
+            bail!("internal: emitter strip of row {r} below its EM width");
+        }
+        top.rect(tm1, Rect::new(bnd.x0, y0, bnd.x1, top_y));
+    }
+    // ---- collector (TopMetal2): strips over the TopMetal1 collector strips, rails, top band ----
+    let c_pin = Rect::new(bnd.x0, bnd.y1 - PIN_BAND, bnd.x1, bnd.y1);
+    top.rect(tm2, c_pin);
+    for r in 0..nr {
+        let (_, oy) = org(r, 0);
+        let mut st = Rect::new(bnd.x0, oy + c_tm2.y0, bnd.x1, oy + c_tm2.y1);
+        if r == 0 && c_pin.y0 - st.y1 < TM2_SPACE {
+            st = Rect::new(st.x0, st.y0, st.x1, c_pin.y0);
+        }
+        top.rect(tm2, st);
+    }
+    let e_rail_top = oy0 + e_top_rel;
+    let c_rail_bot = by + c_tm2.y0;
+    for zone in [zone_l, zone_r] {
+        for k in 0..n_stripes {
+            let x0 = zone.0 + k * (w_stripe + RAIL_GAP);
+            top.rect(tm1, Rect::new(x0, bnd.y0, x0 + w_stripe, e_rail_top));
+            top.rect(tm2, Rect::new(x0, c_rail_bot, x0 + w_stripe, bnd.y1));
+        }
+    }
 
     // ---- substrate ring ----
     let activ = lay("Activ")?;
@@ -426,7 +475,7 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
         } else {
             Rect::new(sd.cx() - cs / 2, sd.y0 + csp, sd.cx() + cs / 2, sd.y1 - csp)
         };
-        for v in fill(row, cs, csp, 0, 1) {
+        for v in fill(row, cs, csp, 0, i64::MAX) {
             top.rect(cont, v);
         }
     }
@@ -490,32 +539,32 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
             tech.npn.icmax_per_emitter_ma
         ),
         format!(
-            "pitch {:.3} x {:.3} um (x: shared HBT ring; y: HBT + rppd + emitter strip)",
+            "pitch {:.3} x {:.3} um (x: shared HBT ring; y: HBT + rppd + buses)",
             umf(pitch_x),
             umf(pitch_y)
         ),
         format!(
-            "emitter strip per row: TopMetal1 {:.2} um (needs {:.2} for I_row at {j_tm1} mA/um)",
-            umf(h_e),
+            "emitter strip per row: TopMetal1 >= {:.2} um tall (needs {:.2}: I_row at {j_tm1} mA/um, TopVia1 cover)",
+            umf(h_e_min),
             umf(h_e_need)
         ),
         format!(
-            "emitter rails: 2 x TopMetal1 {:.2} um (needs {:.2} for I_total/2)",
-            umf(rail_l.w()),
+            "collector strip per row: TopMetal2 {:.2} um tall (needs {:.2}: I_row at {j_tm2} mA/um)",
+            umf(c_tm2.h()),
+            umf(h_c_need)
+        ),
+        format!(
+            "rails: 2 x {n_stripes} stripe(s) of {:.2} um on TopMetal1 (E) and TopMetal2 (C) (need {:.2} um for I_total/2)",
+            umf(w_stripe),
             umf(w_rail)
         ),
         format!(
-            "emitter band/pin E: TopMetal1 {:.2} um wide (needs {:.2} for I_total)",
-            umf(e_pin.w()),
-            umf(w_e_need)
+            "pin bands E (TopMetal1, bottom) and C (TopMetal2, top): {:.2} um wide (need {:.2} for I_total)",
+            umf(bnd.w()),
+            umf(w_band_need)
         ),
         format!(
-            "collector plate/pin C: TopMetal2 {:.2} um wide (needs {:.2} for I_total at {j_tm2} mA/um)",
-            umf(plate.w()),
-            umf(w_c_need)
-        ),
-        format!(
-            "cuts per unit: C Via1 {}, C Via2-4 {}, E Via2-4 {}, C TopVia1 {}, E TopVia1 {}, C TopVia2 {}",
+            "cuts per unit: C Via1 {}, C Via2-4 {}, E Via2-4 {}, C TopVia1 {}, E TopVia1 {}, C TopVia2 {} (EM per cut, proc 2.15)",
             c_v1.len(),
             c_vn.len(),
             e_vn.len(),

@@ -1,0 +1,60 @@
+# Array compiler (issue 3): `ovarray array` views of each array size, DRC/LVS sign-off and
+# the planted faults. Output: build/arrays/<cell>/{<cell>.gds,.lef,.sp,.cdl,.place.csv},
+# sign-off verdicts and times in build/arrays/<cell>/signoff.txt.
+#   arrays        long form: the short set plus 16x16                         (MAIN_TARGETS)
+#   arrays-short  1x1 1x8 2x4 4x4: compile, DRC clean, LVS match             (TEST_TARGETS)
+#   array-faults  on copies of the 1x8 GDS: a dropped unit and a shorted ballast (LVS must
+#                 fail), emitter-bus spacing below TM1.b (DRC must fail)      (TEST_TARGETS)
+# Unit cell and ballast: Nx=1 and 10 kohm per unit (rppd w 1 um, l 38 um), the values the
+# thermal/spread benches use; override with ARRAY_NX= ARRAY_RB=.
+ARRAY_NX       ?= 1
+ARRAY_RB       ?= 10000
+ARRAY_OUT      := $(BUILD)/arrays
+ARRAYS_short   := 1x1 1x8 2x4 4x4
+ARRAYS_long    := $(ARRAYS_short) 16x16
+ARRAY_FAULT_OF ?= 1x8
+# run_drc.py --mp 1 measured 14 s on the 1x8, --mp 2 about 60 s (the split decks each reload).
+ARRAY_MP       ?= 1
+SIGNOFF        := $(PY) scripts/signoff.py
+export OV_PCELL_CACHE := $(CURDIR)/$(BUILD)/pcells
+
+.PHONY: arrays arrays-short array-faults
+MAIN_TARGETS += arrays
+TEST_TARGETS += arrays-short array-faults
+
+array_cell = npa_$(1)_nx$(ARRAY_NX)
+array_dir  = $(ARRAY_OUT)/$(call array_cell,$(1))
+array_rc   = --rows $(word 1,$(subst x, ,$(1))) --cols $(word 2,$(subst x, ,$(1)))
+
+# One rule pair per size: compile (all views), then sign-off (DRC + LVS) into signoff.txt.
+define ARRAY_SIZE
+$(call array_dir,$(1))/$(call array_cell,$(1)).gds: $(OVARRAY) $(TECH) | kit
+	@mkdir -p $(ARRAY_OUT)
+	$(OVARRAY) array --nx $(ARRAY_NX) $(call array_rc,$(1)) --ballast-ohm $(ARRAY_RB) \
+	  --out $(call array_dir,$(1)) > $(ARRAY_OUT)/$(call array_cell,$(1)).compile.txt
+	@cat $(ARRAY_OUT)/$(call array_cell,$(1)).compile.txt
+$(call array_dir,$(1))/signoff.txt: $(call array_dir,$(1))/$(call array_cell,$(1)).gds scripts/signoff.py | venv
+	@rm -f $$@
+	$(SIGNOFF) drc --gds $$< --top $(call array_cell,$(1)) --mp $(ARRAY_MP) > $$@.tmp || { cat $$@.tmp; exit 1; }
+	$(SIGNOFF) lvs --gds $$< --cdl $$(<:.gds=.cdl) --top $(call array_cell,$(1)) >> $$@.tmp || { cat $$@.tmp; exit 1; }
+	grep '^compile time' $(ARRAY_OUT)/$(call array_cell,$(1)).compile.txt >> $$@.tmp
+	@mv $$@.tmp $$@ && cat $$@
+endef
+$(foreach s,$(sort $(ARRAYS_long)),$(eval $(call ARRAY_SIZE,$(s))))
+
+arrays: $(foreach s,$(ARRAYS_long),$(call array_dir,$(s))/signoff.txt) ## array views, DRC + LVS (long)
+arrays-short: $(foreach s,$(ARRAYS_short),$(call array_dir,$(s))/signoff.txt) ## 1x1 1x8 2x4 4x4 views, DRC + LVS
+
+# Planted faults: copies named <cell>_fault_<kind>.gds beside the good views.
+FAULT_CELL := $(call array_cell,$(ARRAY_FAULT_OF))
+FAULT_DIR  := $(call array_dir,$(ARRAY_FAULT_OF))
+$(FAULT_DIR)/$(FAULT_CELL)_fault_%.gds: $(FAULT_DIR)/$(FAULT_CELL).gds klayout/plant_fault.py
+	klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(FAULT_CELL) -rd kind=$* \
+	  -rd place=$(FAULT_DIR)/$(FAULT_CELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
+array-faults: $(foreach k,drop_unit short_ballast bus_spacing,$(FAULT_DIR)/$(FAULT_CELL)_fault_$(k).gds) | venv ## planted faults must be caught
+	$(SIGNOFF) lvs --expect-fail --gds $(FAULT_DIR)/$(FAULT_CELL)_fault_drop_unit.gds \
+	  --cdl $(FAULT_DIR)/$(FAULT_CELL).cdl --top $(FAULT_CELL) --run-dir $(FAULT_DIR)/fault_drop_unit
+	$(SIGNOFF) lvs --expect-fail --gds $(FAULT_DIR)/$(FAULT_CELL)_fault_short_ballast.gds \
+	  --cdl $(FAULT_DIR)/$(FAULT_CELL).cdl --top $(FAULT_CELL) --run-dir $(FAULT_DIR)/fault_short_ballast
+	$(SIGNOFF) drc --expect-fail --gds $(FAULT_DIR)/$(FAULT_CELL)_fault_bus_spacing.gds \
+	  --top $(FAULT_CELL) --mp $(ARRAY_MP) --run-dir $(FAULT_DIR)/fault_bus_spacing
