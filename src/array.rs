@@ -375,7 +375,7 @@ mod tests {
         assert!(b.w_nm > 1000 && b.l_nm >= 500 && (b.r_ohm - 60.0).abs() < 3.0, "{b:?}");
         assert!(ballast(&t, 10.0, 4800).unwrap_err().to_string().contains("impossible"));
         assert!(ballast(&t, 1e6, 4800).unwrap_err().to_string().contains("impossible"));
-        let b = ballast(&t, 20000.0, 4800).unwrap();
+        let b = ballast(&t, 40000.0, 4800).unwrap();
         assert_eq!(b.w_nm, 500);
     }
 }

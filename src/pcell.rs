@@ -113,12 +113,15 @@ fn generate(tech: &Tech, cache: &Path, spec: &Spec, name: &str, file: &Path) -> 
     std::fs::create_dir_all(cache).with_context(|| format!("cannot create PCell cache {}", cache.display()))?;
     let script = cache.join(format!("pcell_{:08x}.py", fnv(SCRIPT)));
     if !script.is_file() {
-        let tmp = cache.join(format!(".pcell.py.{}", std::process::id()));
+        let tmp = cache.join(format!(".pcell.py.{}.{:?}", std::process::id(), std::thread::current().id()));
         std::fs::write(&tmp, SCRIPT)?;
         std::fs::rename(&tmp, &script)?;
     }
-    // Write to a temporary name; rename only a complete file (parallel runs share the cache).
-    let tmp = cache.join(format!(".{name}.{}.gds", std::process::id()));
+    // Write to a temporary name; rename only a complete file (parallel runs and threads share
+    // the cache).
+    static SEQ: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
+    let seq = SEQ.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
+    let tmp = cache.join(format!(".{name}.{}.{seq}.gds", std::process::id()));
     let klayout = std::env::var("OV_KLAYOUT").unwrap_or_else(|_| "klayout".into());
     let out = Command::new(&klayout)
         .env("KLAYOUT_PATH", kit.join(&tech.kit.klayout_path))

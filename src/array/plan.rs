@@ -496,7 +496,7 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     ] {
         let mt = tech.metal(metal)?;
         top.rect(mt.pin, rect);
-        top.text(mt.label, name, rect.cx(), rect.cy());
+        top.text(mt.label, name, rect.cx() / GRID * GRID, rect.cy() / GRID * GRID);
         pins.push(Pin {
             name: name.into(),
             metal: metal.into(),

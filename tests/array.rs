@@ -1,0 +1,237 @@
+//! Integration tests of `ovarray array`: view agreement, pin geometry, golden 1x2 views,
+//! the PCell cache and the error paths. They run the kit PCells through KLayout on a cold
+//! cache (klayout and the kit must be installed, as on CI).
+
+use ovarray::array::{self, Params};
+use ovarray::gds::{self, Rect};
+use ovarray::tech::Tech;
+use std::path::{Path, PathBuf};
+use std::process::Command;
+
+fn tech() -> Tech {
+    Tech::load(&Tech::default_path()).unwrap()
+}
+
+/// A fresh folder under cargo's per-test scratch area.
+fn scratch(name: &str) -> PathBuf {
+    let d = Path::new(env!("CARGO_TARGET_TMPDIR")).join(format!("array-{name}"));
+    let _ = std::fs::remove_dir_all(&d);
+    std::fs::create_dir_all(&d).unwrap();
+    d
+}
+
+/// The repo's shared PCell cache (what `make` uses too).
+fn cache() -> PathBuf {
+    Path::new(env!("CARGO_MANIFEST_DIR")).join("build/pcells")
+}
+
+fn params(nx: u32, rows: u32, cols: u32, ohm: f64, out: &Path) -> Params {
+    Params {
+        nx,
+        rows,
+        cols,
+        ballast_ohm: ohm,
+        name: format!("npa_{rows}x{cols}_nx{nx}"),
+        out: out.to_path_buf(),
+        cache: cache(),
+    }
+}
+
+fn count_lines(text: &str, prefix: &str) -> usize {
+    text.lines().filter(|l| l.starts_with(prefix)).count()
+}
+
+#[test]
+fn device_counts_agree_between_views() {
+    let t = tech();
+    for (nx, rows, cols, ohm) in [(1, 2, 3, 2000.0), (3, 1, 2, 150.0)] {
+        let out = scratch(&format!("counts{nx}{rows}{cols}"));
+        let p = params(nx, rows, cols, ohm, &out.join("v"));
+        array::compile(&t, &p).unwrap();
+        let stem = out.join("v").join(&p.name);
+        let sp = std::fs::read_to_string(stem.with_extension("sp")).unwrap();
+        let cdl = std::fs::read_to_string(stem.with_extension("cdl")).unwrap();
+        let csv = std::fs::read_to_string(out.join("v").join(format!("{}.place.csv", p.name))).unwrap();
+        let lib = gds::load(&stem.with_extension("gds")).unwrap();
+        let sum = gds::summarize(&lib, Some(&p.name)).unwrap();
+        let n = (rows * cols) as usize;
+        assert_eq!(count_lines(&sp, "XQ"), n, "SPICE HBTs");
+        assert_eq!(count_lines(&sp, "XR"), n, "SPICE ballasts");
+        assert_eq!(count_lines(&cdl, "Q"), n, "CDL HBTs");
+        assert_eq!(count_lines(&cdl, "R"), n, "CDL ballasts");
+        assert_eq!(csv.lines().count() - 1, n, "placement rows");
+        assert_eq!(sum.insts_of("npn13G2"), n, "GDS HBT instances");
+        assert_eq!(sum.insts_of("rppd"), n, "GDS rppd instances");
+        // Emitter windows over the whole hierarchy: Nx per unit.
+        assert_eq!(sum.count(t.layer("EmWind").unwrap()), n * nx as usize, "GDS emitter shapes");
+        assert_eq!(sum.count(t.layer("PolyRes").unwrap()), n, "GDS rppd bodies");
+        // Every SPICE HBT line carries the unit's Nx; every unit has its own base node.
+        for i in 0..n {
+            assert!(sp.contains(&format!("XQ{i} C b{i} E SUB npn13G2 Nx={nx}\n")), "unit {i}");
+            assert!(cdl.contains(&format!("Q{i} C b{i} E SUB npn13G2 ")), "unit {i}");
+        }
+        assert!(sp.contains(&format!(".subckt {} C B E SUB\n", p.name)));
+        assert!(cdl.contains(&format!(".SUBCKT {} C B E SUB\n", p.name)));
+        // Placement order is netlist order, and positions are distinct emitter centres.
+        let units = ovarray::place::from_csv(&csv).unwrap();
+        for (k, u) in units.iter().enumerate() {
+            assert_eq!(u.index, k);
+            assert_eq!((u.row as usize) * cols as usize + u.col as usize, k);
+            assert_eq!(u.nx, nx);
+        }
+        let bbox = sum.bbox.unwrap();
+        assert!(units.iter().all(|u| bbox.contains_pt(u.x_nm, u.y_nm)));
+    }
+}
+
+#[test]
+fn lef_pins_are_the_gds_label_shapes() {
+    let t = tech();
+    let out = scratch("pins");
+    let p = params(2, 2, 2, 800.0, &out.join("v"));
+    array::compile(&t, &p).unwrap();
+    let stem = out.join("v").join(&p.name);
+    let lib = gds::load(&stem.with_extension("gds")).unwrap();
+    let sum = gds::summarize(&lib, Some(&p.name)).unwrap();
+    let lef = ovarray::lef::read(&stem.with_extension("lef")).expect("lef21 reads our LEF back");
+    assert_eq!(lef.macros.len(), 1);
+    let m = &lef.macros[0];
+    assert_eq!(m.name, p.name);
+    let nm = |d: &lef21::LefDecimal| -> i64 {
+        let v = *d * lef21::LefDecimal::new(1000, 0);
+        assert!(v.fract().is_zero(), "LEF value {d} not on the nm grid");
+        v.trunc().to_string().parse().unwrap()
+    };
+    let (sw, sh) = m.size.as_ref().unwrap();
+    let boundary = Rect::new(0, 0, nm(sw), nm(sh));
+    assert_eq!(Some(boundary), sum.top_rects.get(&t.layer("prBoundary").unwrap()).map(|v| v[0]));
+    let names: Vec<&str> = m.pins.iter().map(|p| p.name.as_str()).collect();
+    assert_eq!(names, ["C", "B", "E", "SUB"]);
+    for pin in &m.pins {
+        assert_eq!(pin.ports.len(), 1);
+        let lg = &pin.ports[0].layers[0];
+        let metal = t.metal(&lg.layer_name).unwrap();
+        let lef21::LefGeometry::Shape(lef21::LefShape::Rect(a, b)) = &lg.geometries[0] else {
+            panic!("pin {} is not a rectangle", pin.name)
+        };
+        let r = Rect::new(nm(&a.x), nm(&a.y), nm(&b.x), nm(&b.y));
+        assert!(r.on_grid(5), "pin {} off the 5 nm grid", pin.name);
+        assert!(boundary.contains(&r), "pin {} outside the boundary", pin.name);
+        let pin_shapes = sum.top_rects.get(&metal.pin).cloned().unwrap_or_default();
+        assert!(pin_shapes.contains(&r), "pin {} {r:?} is not a GDS pin shape", pin.name);
+        let drawn = sum.top_rects.get(&metal.gds).cloned().unwrap_or_default();
+        assert!(drawn.iter().any(|d| d.contains(&r)), "pin {} not covered by drawing", pin.name);
+        let labels: Vec<_> = sum.labels.iter().filter(|l| l.1 == pin.name).collect();
+        assert_eq!(labels.len(), 1, "one label {}", pin.name);
+        let (ll, _, x, y) = labels[0];
+        assert_eq!(*ll, metal.label, "label {} layer", pin.name);
+        assert!(r.contains_pt(*x, *y), "label {} outside its pin shape", pin.name);
+    }
+}
+
+/// Golden views of a 1x2 array; regenerate with OV_BLESS=1 after a deliberate change.
+#[test]
+fn golden_1x2_views() {
+    let t = tech();
+    let out = scratch("golden");
+    let p = params(1, 1, 2, 500.0, &out.join("v"));
+    array::compile(&t, &p).unwrap();
+    let stem = out.join("v").join(&p.name);
+    let lib = gds::load(&stem.with_extension("gds")).unwrap();
+    let summary = gds::summarize(&lib, Some(&p.name)).unwrap().to_text();
+    let golden = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/array");
+    let views = [
+        ("sp", std::fs::read_to_string(stem.with_extension("sp")).unwrap()),
+        ("cdl", std::fs::read_to_string(stem.with_extension("cdl")).unwrap()),
+        ("lef", std::fs::read_to_string(stem.with_extension("lef")).unwrap()),
+        ("place.csv", std::fs::read_to_string(out.join("v").join(format!("{}.place.csv", p.name))).unwrap()),
+        ("gds.txt", summary),
+    ];
+    let bless = std::env::var_os("OV_BLESS").is_some();
+    for (ext, text) in views {
+        let g = golden.join(format!("{}.{ext}", p.name));
+        if bless {
+            std::fs::create_dir_all(&golden).unwrap();
+            std::fs::write(&g, &text).unwrap();
+            continue;
+        }
+        let want = std::fs::read_to_string(&g).unwrap_or_else(|_| panic!("missing golden {}", g.display()));
+        assert!(want == text, "{} differs from the golden view (OV_BLESS=1 to accept)", g.display());
+    }
+}
+
+#[test]
+fn pcell_cache_avoids_klayout() {
+    let t = tech();
+    let dir = scratch("cache");
+    let mut p = params(4, 1, 1, 300.0, &dir.join("a"));
+    p.cache = dir.join("pcells");
+    let c1 = array::compile(&t, &p).unwrap();
+    assert_eq!(c1.pcells_generated, 2, "cold cache: KLayout makes the HBT and the rppd");
+    // A second run with no usable KLayout must still work: it reads the cache only.
+    let out = Command::new(env!("CARGO_BIN_EXE_ovarray"))
+        .env("OV_KLAYOUT", dir.join("no-such-klayout"))
+        .args(["array", "--nx", "4", "--units", "1", "--ballast-ohm", "300"])
+        .arg("--out")
+        .arg(dir.join("b"))
+        .arg("--pcell-cache")
+        .arg(&p.cache)
+        .output()
+        .unwrap();
+    assert!(out.status.success(), "{}", String::from_utf8_lossy(&out.stderr));
+    let text = String::from_utf8_lossy(&out.stdout);
+    assert!(text.contains("pcells: 0 generated"), "{text}");
+    let a = std::fs::read(dir.join("a/npa_1x1_nx4.gds")).unwrap();
+    let b = std::fs::read(dir.join("b/npa_1x1_nx4.gds")).unwrap();
+    assert_eq!(a, b, "a cached rerun gives the same GDS");
+    // And a miss with no KLayout fails with one line, proving the first run did start it.
+    let out = Command::new(env!("CARGO_BIN_EXE_ovarray"))
+        .env("OV_KLAYOUT", dir.join("no-such-klayout"))
+        .args(["array", "--nx", "5", "--units", "1", "--ballast-ohm", "300"])
+        .arg("--out")
+        .arg(dir.join("c"))
+        .arg("--pcell-cache")
+        .arg(&p.cache)
+        .output()
+        .unwrap();
+    assert!(!out.status.success());
+    assert!(!dir.join("c").exists());
+}
+
+/// Bad inputs: one-line error, non-zero exit, and no output folder or file left behind.
+#[test]
+fn bad_inputs_fail_cleanly() {
+    let dir = scratch("errors");
+    let cases: &[(&[&str], &[(&str, &str)], &str)] = &[
+        (&["--nx", "1", "--units", "0"], &[], "0 units"),
+        (&["--nx", "1", "--rows", "2", "--cols", "0"], &[], "0 units"),
+        (&["--nx", "11", "--units", "2"], &[], "--nx 11"),
+        (&["--nx", "0", "--units", "2"], &[], "--nx 0"),
+        (&["--nx", "1", "--rows", "17", "--cols", "17"], &[], "larger than 16x16"),
+        (&["--nx", "1", "--rows", "1", "--cols", "17"], &[], "larger than 16x16"),
+        (&["--nx", "1", "--units", "2", "--ballast-ohm", "5"], &[], "impossible"),
+        (&["--nx", "1", "--units", "2", "--ballast-ohm", "1e7"], &[], "impossible"),
+        (&["--nx", "1", "--units", "2", "--ballast-ohm=-3"], &[], "not a positive"),
+        (&["--nx", "1", "--units", "2"], &[("PDK_ROOT", "/no/such/pdk")], "not found under PDK_ROOT"),
+    ];
+    for (k, (args, env, want)) in cases.iter().enumerate() {
+        let out_dir = dir.join(format!("case{k}"));
+        let mut cmd = Command::new(env!("CARGO_BIN_EXE_ovarray"));
+        cmd.arg("array").args(*args).arg("--out").arg(&out_dir).arg("--pcell-cache").arg(cache());
+        if !args.iter().any(|a| a.starts_with("--ballast-ohm")) {
+            cmd.args(["--ballast-ohm", "1000"]);
+        }
+        for (key, v) in *env {
+            cmd.env(key, v);
+        }
+        let out = cmd.output().unwrap();
+        let err = String::from_utf8_lossy(&out.stderr);
+        assert!(!out.status.success(), "case {args:?} should fail");
+        assert_eq!(err.trim_end().lines().count(), 1, "case {args:?}: one line, got:\n{err}");
+        assert!(err.starts_with("error: ") && err.contains(want), "case {args:?}: {err}");
+        assert!(!out_dir.exists(), "case {args:?} left {}", out_dir.display());
+    }
+    // Nothing half-written beside the outputs either (temporary folders are removed).
+    let left: Vec<_> = std::fs::read_dir(&dir).unwrap().collect();
+    assert!(left.is_empty(), "left behind: {left:?}");
+}
