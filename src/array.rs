@@ -4,6 +4,7 @@
 //! Everything goes into a temporary folder first and is renamed into DIR at the end, so a
 //! bad input or a failure leaves no half-written view behind.
 
+pub mod extra;
 pub mod plan;
 
 use crate::gds::{self, Rect};
@@ -26,7 +27,11 @@ pub const RPPD_L_MAX_UM: f64 = 100.0;
 pub const RPPD_W_PREF_UM: f64 = 1.0;
 
 #[derive(clap::Args, Debug, Clone)]
-#[command(about = "Tile npn13G2 unit cells with rppd base ballast: GDS, LEF, SPICE, CDL, placement")]
+#[command(after_help = "Writes into --out: <cell>.gds (kit PCells via KLayout, cached), <cell>.lef, \
+<cell>.sp (.subckt <cell> C B E SUB, XQ<i>/XR<i>, base node b<i>), <cell>.cdl (LVS netlist) and \
+<cell>.place.csv (unit i = netlist unit i, emitter centre in nm). Buses are sized for 3 mA per \
+emitter (EM rule, proc 2.15). Bad input leaves no files.\n\
+Environment: PDK_ROOT (kit), OV_PCELL_CACHE, OV_KLAYOUT (KLayout binary, default klayout).")]
 pub struct Args {
     /// Emitters per unit cell (npn13G2 Nx, 1..10; the model scales with Nx only)
     #[arg(long)]

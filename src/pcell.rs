@@ -161,7 +161,7 @@ pub struct NpnGeom {
 
 impl NpnGeom {
     pub fn measure(tech: &Tech, s: &GdsStruct, nx: u32) -> Result<NpnGeom> {
-        let l = |n: &str| tech.layer(n);
+        let l = |n: &str| crate::array::extra::layer(tech, n);
         let m1 = gds::layer_boxes(s, l("Metal1")?);
         let m2 = gds::layer_boxes(s, l("Metal2")?);
         let trans = gds::layer_boxes(s, l("TRANS")?);
@@ -208,7 +208,7 @@ pub struct RppdGeom {
 
 impl RppdGeom {
     pub fn measure(tech: &Tech, s: &GdsStruct) -> Result<RppdGeom> {
-        let body = gds::layer_boxes(s, tech.layer("PolyRes")?);
+        let body = gds::layer_boxes(s, crate::array::extra::layer(tech, "PolyRes")?);
         let mut m1 = gds::layer_boxes(s, tech.layer("Metal1")?);
         m1.sort_by_key(|r| r.y0);
         let mut bbox: Option<Rect> = None;

@@ -18,19 +18,10 @@ pub struct Tech {
     pub cmim: Cmim,
     pub beol: Beol,
     pub layers: BTreeMap<String, [i16; 2]>,
-    /// Layers appended later in their own table (tech file: [layers_extra]).
-    #[serde(default)]
-    pub layers_extra: BTreeMap<String, [i16; 2]>,
-    /// Cut layers: size, spacing and EM limit per cut (tech file: [vias.*]).
-    #[serde(default)]
-    pub vias: BTreeMap<String, Via>,
-}
-
-#[derive(Debug, Clone, Deserialize)]
-pub struct Via {
-    pub size_um: f64,
-    pub space_um: f64,
-    pub jmax_ma: f64,
+    pub thermal: ThermalTech,
+    /// Tables appended later (each with its source); read by the module that needs them.
+    #[serde(flatten)]
+    pub extra: BTreeMap<String, toml::Value>,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -111,6 +102,15 @@ pub struct Rppd {
     pub l_min_um: f64,
 }
 
+/// Thermal-coupling facts ([thermal] table); the model lives in src/thermal.rs.
+#[derive(Debug, Clone, Deserialize)]
+pub struct ThermalTech {
+    pub k_si_300_w_mk: f64,
+    pub k_si_exp: f64,
+    pub r_near_um: f64,
+    pub model_file: String,
+}
+
 #[derive(Debug, Clone, Deserialize)]
 pub struct Cmim {
     pub area_ff_um2: f64,
@@ -155,10 +155,6 @@ impl Tech {
             .unwrap_or_else(|| Path::new(env!("CARGO_MANIFEST_DIR")).join("tech/sg13g2.toml"))
     }
 
-    pub fn via(&self, name: &str) -> Result<&Via> {
-        self.vias.get(name).with_context(|| format!("no [vias.{name}] in the technology file"))
-    }
-
     pub fn corner(&self, name: &str) -> Result<&Corner> {
         match self.corners.get(name) {
             Some(c) => Ok(c),
@@ -178,7 +174,7 @@ impl Tech {
         if let Some(m) = self.beol.metals.get(name) {
             return Ok(m.gds);
         }
-        self.layers.get(name).or_else(|| self.layers_extra.get(name)).copied().with_context(|| format!("unknown layer '{name}'"))
+        self.layers.get(name).copied().with_context(|| format!("unknown layer '{name}'"))
     }
 
     /// The kit folder; a one-line error when it is missing.

@@ -63,8 +63,8 @@ fn device_counts_agree_between_views() {
         assert_eq!(sum.insts_of("npn13G2"), n, "GDS HBT instances");
         assert_eq!(sum.insts_of("rppd"), n, "GDS rppd instances");
         // Emitter windows over the whole hierarchy: Nx per unit.
-        assert_eq!(sum.count(t.layer("EmWind").unwrap()), n * nx as usize, "GDS emitter shapes");
-        assert_eq!(sum.count(t.layer("PolyRes").unwrap()), n, "GDS rppd bodies");
+        assert_eq!(sum.count(ovarray::array::extra::layer(&t, "EmWind").unwrap()), n * nx as usize, "GDS emitter shapes");
+        assert_eq!(sum.count(ovarray::array::extra::layer(&t, "PolyRes").unwrap()), n, "GDS rppd bodies");
         // Every SPICE HBT line carries the unit's Nx; every unit has its own base node.
         for i in 0..n {
             assert!(sp.contains(&format!("XQ{i} C b{i} E SUB npn13G2 Nx={nx}\n")), "unit {i}");

@@ -130,7 +130,7 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     let g = inp.npn;
     let rp = inp.rppd;
     let um = |v: f64| (v * 1000.0).round() as i64;
-    let lay = |n: &str| tech.layer(n);
+    let lay = |n: &str| super::extra::layer(tech, n);
     let (m1, m2, m3, m4, m5) = (
         lay("Metal1")?,
         lay("Metal2")?,
@@ -142,7 +142,7 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     let v_names = ["Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2"];
     let mut vias = Vec::new();
     for n in v_names {
-        let v = tech.via(n)?;
+        let v = super::extra::via(tech, n)?;
         vias.push((lay(n)?, um(v.size_um), um(v.space_um), v.jmax_ma));
     }
     let [via1, via2, via3, via4, tv1, tv2] = [vias[0], vias[1], vias[2], vias[3], vias[4], vias[5]];
@@ -450,7 +450,7 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     let activ = lay("Activ")?;
     let psd = lay("pSD")?;
     let cont = lay("Cont")?;
-    let cv = tech.via("Cont")?;
+    let cv = super::extra::via(tech, "Cont")?;
     let (cs, csp) = (um(cv.size_um), um(cv.space_um) + 20);
     // Activ/Metal1 band inset by the pSD enclosure; the pSD band's outer edge is the boundary.
     let ra = bnd.grow(-RING_PSD);
