@@ -1,7 +1,8 @@
 # Array compiler (issue 3): `ovarray array` views of each array size, DRC/LVS sign-off and
 # the planted faults. Output: build/arrays/<cell>/{<cell>.gds,.lef,.sp,.cdl,.place.csv},
 # sign-off verdicts and times in build/arrays/<cell>/signoff.txt.
-#   arrays        long form: the short set plus 16x16                         (MAIN_TARGETS)
+#   arrays        long form: the short set, 16x16 and the stage arrays of the sizing table
+#                 (scripts/array_sizing.py -> build/arrays/sizing_signoff.txt) (MAIN_TARGETS)
 #   arrays-short  1x1 1x8 2x4 4x4: compile, DRC clean, LVS match             (TEST_TARGETS)
 #   array-faults  on copies of the 1x8 GDS: a dropped unit and a shorted ballast (LVS must
 #                 fail), emitter-bus spacing below TM1.b (DRC must fail)      (TEST_TARGETS)
@@ -18,7 +19,7 @@ ARRAY_MP       ?= 1
 SIGNOFF        := $(PY) scripts/signoff.py
 export OV_PCELL_CACHE := $(CURDIR)/$(BUILD)/pcells
 
-.PHONY: arrays arrays-short array-faults
+.PHONY: arrays arrays-short array-faults arrays-sizing
 MAIN_TARGETS += arrays
 TEST_TARGETS += arrays-short array-faults
 
@@ -42,19 +43,21 @@ $(call array_dir,$(1))/signoff.txt: $(call array_dir,$(1))/$(call array_cell,$(1
 endef
 $(foreach s,$(sort $(ARRAYS_long)),$(eval $(call ARRAY_SIZE,$(s))))
 
-arrays: $(foreach s,$(ARRAYS_long),$(call array_dir,$(s))/signoff.txt) ## array views, DRC + LVS (long)
+arrays: $(foreach s,$(ARRAYS_long),$(call array_dir,$(s))/signoff.txt) arrays-sizing ## array views, DRC + LVS (long)
+arrays-sizing: $(OVARRAY) | venv kit ## the sizing table's stage arrays, DRC + LVS
+	$(PY) scripts/array_sizing.py --sizing sizing/sizing.toml --ovarray $(OVARRAY) --out $(ARRAY_OUT)
 arrays-short: $(foreach s,$(ARRAYS_short),$(call array_dir,$(s))/signoff.txt) ## 1x1 1x8 2x4 4x4 views, DRC + LVS
 
 # Planted faults: copies named <cell>_fault_<kind>.gds beside the good views.
-FAULT_CELL := $(call array_cell,$(ARRAY_FAULT_OF))
-FAULT_DIR  := $(call array_dir,$(ARRAY_FAULT_OF))
-$(FAULT_DIR)/$(FAULT_CELL)_fault_%.gds: $(FAULT_DIR)/$(FAULT_CELL).gds klayout/plant_fault.py
-	klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(FAULT_CELL) -rd kind=$* \
-	  -rd place=$(FAULT_DIR)/$(FAULT_CELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
-array-faults: $(foreach k,drop_unit short_ballast bus_spacing,$(FAULT_DIR)/$(FAULT_CELL)_fault_$(k).gds) | venv ## planted faults must be caught
-	$(SIGNOFF) lvs --expect-fail --gds $(FAULT_DIR)/$(FAULT_CELL)_fault_drop_unit.gds \
-	  --cdl $(FAULT_DIR)/$(FAULT_CELL).cdl --top $(FAULT_CELL) --run-dir $(FAULT_DIR)/fault_drop_unit
-	$(SIGNOFF) lvs --expect-fail --gds $(FAULT_DIR)/$(FAULT_CELL)_fault_short_ballast.gds \
-	  --cdl $(FAULT_DIR)/$(FAULT_CELL).cdl --top $(FAULT_CELL) --run-dir $(FAULT_DIR)/fault_short_ballast
-	$(SIGNOFF) drc --expect-fail --gds $(FAULT_DIR)/$(FAULT_CELL)_fault_bus_spacing.gds \
-	  --top $(FAULT_CELL) --mp $(ARRAY_MP) --run-dir $(FAULT_DIR)/fault_bus_spacing
+ARRAY_FCELL := $(call array_cell,$(ARRAY_FAULT_OF))
+ARRAY_FDIR  := $(call array_dir,$(ARRAY_FAULT_OF))
+$(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_%.gds: $(ARRAY_FDIR)/$(ARRAY_FCELL).gds klayout/plant_fault.py
+	klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(ARRAY_FCELL) -rd kind=$* \
+	  -rd place=$(ARRAY_FDIR)/$(ARRAY_FCELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
+array-faults: $(foreach k,drop_unit short_ballast bus_spacing,$(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_$(k).gds) | venv ## planted faults must be caught
+	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_drop_unit.gds \
+	  --cdl $(ARRAY_FDIR)/$(ARRAY_FCELL).cdl --top $(ARRAY_FCELL) --run-dir $(ARRAY_FDIR)/fault_drop_unit
+	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_short_ballast.gds \
+	  --cdl $(ARRAY_FDIR)/$(ARRAY_FCELL).cdl --top $(ARRAY_FCELL) --run-dir $(ARRAY_FDIR)/fault_short_ballast
+	$(SIGNOFF) drc --expect-fail --gds $(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_bus_spacing.gds \
+	  --top $(ARRAY_FCELL) --mp $(ARRAY_MP) --run-dir $(ARRAY_FDIR)/fault_bus_spacing

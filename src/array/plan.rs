@@ -375,6 +375,11 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
         let extra = snap_up(w_band_need - bnd.w(), 2 * GRID) / 2;
         bnd = Rect::new(bnd.x0 - extra, bnd.y0, bnd.x1 + extra, bnd.y1);
     }
+    // The bottom row's emitter strip runs down to the bottom edge: room for its EM width.
+    let e_bottom_top = by + e_top_rel;
+    if e_bottom_top - bnd.y0 < h_e_need {
+        bnd = Rect::new(bnd.x0, e_bottom_top - h_e_need, bnd.x1, bnd.y1);
+    }
     let zone_l = (pads_x.0 - TM1_SPACE - zone_w, pads_x.0 - TM1_SPACE);
     let zone_r = (pads_x.1 + TM1_SPACE, pads_x.1 + TM1_SPACE + zone_w);
 
@@ -419,7 +424,7 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
         } else {
             top_y - SLIT_FREE.min(avail - gap_to_next)
         };
-        h_e_min = h_e_min.min(top_y - y0.max(bnd.y0 + PIN_BAND));
+        h_e_min = h_e_min.min(top_y - y0);
         if top_y - y0 < h_e_need {
             bail!("internal: emitter strip of row {r} below its EM width");
         }
