@@ -100,7 +100,7 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
 | 1x1 | 10.9 x 50.3 | 0.0005 | 7 ms | 13.8 s | 4.4 s |
 | 1x8 | 51.5 x 50.3 | 0.0026 | 2 ms (4.9 s cold: KLayout makes 2 PCells) | 13.6 s | 4.3 s |
 | 2x4 | 28.3 x 98.0 | 0.0028 | 2 ms | 13.7 s | 4.2 s |
-| 4x4 | 51.5 x 193.4 | 0.0100 | 2 ms | 15.7 s | 4.7 s |
+| 4x4 | 28.3 x 193.4 | 0.0055 | 2 ms | 15.7 s | 4.7 s |
 | 16x16 | 144.1 x 766.1 | 0.110 | 20-29 ms | 19-31 s | 5.5-5.9 s |
 | ce2 output 1x10 Nx=4, 80 ohm | 121.6 x 13.9 | 0.0017 | | 15.7 s | 4.2 s |
 | cascode2 output 1x16 Nx=4, 149 ohm | 194.5 x 18.7 | 0.0036 | | 16.4 s | 4.4 s |
