@@ -123,7 +123,13 @@ fn generate(tech: &Tech, cache: &Path, spec: &Spec, name: &str, file: &Path) -> 
     let seq = SEQ.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
     let tmp = cache.join(format!(".{name}.{}.{seq}.gds", std::process::id()));
     let klayout = std::env::var("OV_KLAYOUT").unwrap_or_else(|_| "klayout".into());
+    // The kit's PCell library preprocesses its modules into $TMPDIR under fixed names and
+    // deletes them after import, so two KLayouts sharing a TMPDIR break each other
+    // ("PCell library SG13_dev not found"). Give every run its own.
+    let tmpdir = cache.join(format!(".tmp.{}.{seq}", std::process::id()));
+    std::fs::create_dir_all(&tmpdir)?;
     let out = Command::new(&klayout)
+        .env("TMPDIR", &tmpdir)
         .env("KLAYOUT_PATH", kit.join(&tech.kit.klayout_path))
         .args(["-zz", "-rd", &format!("lib={}", tech.kit.pcell_lib)])
         .args(["-rd", &format!("tech={}", tech.kit.klayout_tech)])
@@ -134,7 +140,9 @@ fn generate(tech: &Tech, cache: &Path, spec: &Spec, name: &str, file: &Path) -> 
         .arg("-r")
         .arg(&script)
         .output()
-        .with_context(|| format!("cannot run '{klayout}' to make PCell {name}"))?;
+        .with_context(|| format!("cannot run '{klayout}' to make PCell {name}"));
+    let _ = std::fs::remove_dir_all(&tmpdir);
+    let out = out?;
     if !out.status.success() || !tmp.is_file() {
         let _ = std::fs::remove_file(&tmp);
         let err = String::from_utf8_lossy(&out.stderr);
