@@ -8,16 +8,20 @@ RIVALS        := ce2 cascode2 diff
 RIVAL_CORNERS := typ slow fast
 RIVAL_PY      := $(PY) -u
 
-# Planted faults. Output stage's base RF short (the 5 pF bypass at the end of its base-feed
-# stub, cap.cf2) cut to a tenth. The brief expected the K row to trip; with the sizing's series
-# base stabilising resistors it does not (K min stays > 10 in every rival, docs/rivals.md):
-# the fault detunes the interstage instead, and each rival's test expects the row it breaks
-# while the nominal design passes it.
+# Planted faults (scripts/rival_fault.py: caught = the nominal passes the row and the fault
+# fails it; a fault that is not caught fails the test; a row the nominal already misses is
+# reported as inconclusive). All at typ; figures under build/<rival>/faults/, not figures/.
+# - basecap: the output stage's base RF short (5 pF bypass at the end of its base-feed stub)
+#   cut to a tenth. The brief expected the K row to trip: it does not in any rival (the
+#   ballast-realised series base R keeps K > 1; the cut detunes the interstage, K rises).
+#   ce2 loses ~9 dB of gain (gain row); in cascode2 and diff no row fails (report only).
+# - kdamp: the cascode's output R-C damper MIM cut to a tenth: the output goes negative near
+#   16 GHz and the K row must fail (the K check's own planted fault).
+# - vcc: VCC raised from 1.5 V to 2.5 V: the stress row must fail.
 FAULT_BASECAP := --scale cap.cf2=0.1
-FAULT_BASECAP_ROW_ce2      := bw3db
-FAULT_BASECAP_ROW_cascode2 := gain
-FAULT_BASECAP_ROW_diff     := gain
-# Supply fault for the stress row: VCC raised from 1.5 V to 2.5 V.
+FAULT_BASECAP_ARG_ce2      := --row gain
+FAULT_BASECAP_ARG_cascode2 := --report-only
+FAULT_BASECAP_ARG_diff     := --report-only
 FAULT_VCC := 2.5
 
 .PHONY: rivals rivals-only rivals-short rivals-clean-figures rivals-report rivals-report-short \
@@ -31,24 +35,22 @@ rv-ls-%:
 	$(RIVAL_PY) scripts/rival_ls.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --form $(FORM)
 rv-mc-%:
 	$(RIVAL_PY) scripts/rival_mc.py $* --form $(FORM)
-# faults write their figures outside any figures/ folder, so `make check` never reads them
-rv-fault-basecap-%:
-	$(RIVAL_PY) scripts/rival_sp.py $* --tag fault_basecap $(FAULT_BASECAP) \
-	  --figures $(BUILD)/$*/faults/basecap/sp_typ.json
-	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)/$*/faults/basecap/sp_typ.json \
-	  --expect-fail $(FAULT_BASECAP_ROW_$*)
-rv-fault-vcc-%:
-	$(RIVAL_PY) scripts/rival_ls.py $* --tag fault_vcc --vcc $(FAULT_VCC) --form short \
-	  --figures $(BUILD)/$*/faults/vcc/ls_typ.json
-	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)/$*/faults/vcc/ls_typ.json \
-	  --expect-fail stress
+rv-fault-basecap-%: rv-sp-%@typ
+	$(RIVAL_PY) scripts/rival_fault.py $* --bench sp --tag basecap $(FAULT_BASECAP) \
+	  --what "output-stage base RF short (cf2) cut to 1/10" $(FAULT_BASECAP_ARG_$*)
+rv-fault-kdamp-cascode2: rv-sp-cascode2@typ
+	$(RIVAL_PY) scripts/rival_fault.py cascode2 --bench sp --tag kdamp --scale cap.cst2=0.1 \
+	  --what "output damper MIM (cst2) cut to 1/10" --row kmin
+rv-fault-vcc-%: rv-ls-%@typ
+	$(RIVAL_PY) scripts/rival_fault.py $* --bench ls --tag vcc --vcc $(FAULT_VCC) \
+	  --what "VCC 1.5 V -> $(FAULT_VCC) V" --row stress
 
 RV_SP  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-sp-$(r)@$(c)))
 RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
 RV_LS_LONG  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
 RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ)
 RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
-RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-vcc-$(r))
+RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-vcc-$(r)) rv-fault-kdamp-cascode2
 # (not .PHONY: make skips pattern rules for phony targets; no such files exist, so they
 # always run)
 

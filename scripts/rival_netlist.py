@@ -6,8 +6,10 @@ Values come from two files:
 - sizing/sizing.toml (`ovarray size`, committed by the sizing helper): array cells and Nx, the
   match elements by role (shunt stubs, series MIM caps), the series base stabilising resistors,
   the differential rival's common-mode stubs, the bypass cap value and the line width;
-- designs/<rival>/bias.toml (this rival's own choices the sizing does not make): ballast per
-  unit, bias mirror, reference currents, base-feed resistors, straps, cascode base network.
+- designs/<rival>/bias.toml (this rival's own choices the sizing does not make): bias mirror,
+  reference currents, base-feed resistors, straps, cascode base network. The per-unit ballast
+  realises the sizing's series base stabilising resistor (cells x R_stab) unless bias.toml
+  [ballast] overrides it.
 
 Template tokens: $S{key} lossy-line subckt name (stub.key, length um), $C{key} cap_cmim
 geometry (cap.key, fF), $R{key} rppd geometry (res.key, ohm), $Q{key} array subckt name
@@ -74,9 +76,12 @@ def load_sizing(rival: str) -> tuple[dict, str]:
     for e in rv.get("cm_inductor", []):
         v["stub"][f"cm_{e['stage']}"] = e["stub_len_um"]
     for st in rv["stage"]:
-        v["arrays"][st["name"]] = dict(units=st["cells"], nx=st["nx"],
-                                       ballast_ohm=bias["ballast"][st["name"]])
-        v["res"][f"stab_{st['name']}"] = st["r_base_stab_ohm"]
+        # The series base stabilising resistor is realised by the per-unit ballast: N units of
+        # R in parallel = R/N in series with the base, so R = N x R_stab (rounded to 0.1 ohm)
+        # unless bias.toml [ballast] fixes a value.
+        ballast = bias.get("ballast", {}).get(st["name"],
+                                              round(st["cells"] * st["r_base_stab_ohm"], 1))
+        v["arrays"][st["name"]] = dict(units=st["cells"], nx=st["nx"], ballast_ohm=ballast)
         v["par"][f"iq_{st['name']}_ma"] = st["iq_ma"]
     for k, length in bias.get("line", {}).items():
         v["stub"][k] = length
@@ -91,6 +96,10 @@ def apply_overrides(v: dict, sets: list[str], scales: list[str]) -> None:
             x = float(val)
         except ValueError:
             raise ovtech.OvError(f"bad override '{item}' (want sec.key=number)")
+        if sec == "ballast" and name in v["arrays"]:
+            a = v["arrays"][name]
+            a["ballast_ohm"] = a["ballast_ohm"] * x if scale else x
+            continue
         if sec not in ("cap", "res", "stub", "par") or name not in v[sec]:
             raise ovtech.OvError(f"override '{item}': no value {key} in the sizing")
         v[sec][name] = v[sec][name] * x if scale else x

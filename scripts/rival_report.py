@@ -260,26 +260,20 @@ def main(argv=None) -> int:
       "1.5 V does on every cycle. The stress row uses BVCER for each device's base resistance "
       "instead (derivation in `scripts/rival_soa.py`, limits in tech `[soa]`).\n")
     # faults
-    w("## Planted faults\n")
-    w("| fault | rival | row that must fail | measured | caught |")
-    w("|---|---|---|---|---|")
-    import re
-    mk = (root / "mk" / "rivals.mk").read_text()
+    w("## Planted faults (typ)\n")
+    w("| rival | fault | row | nominal | with fault | verdict |")
+    w("|---|---|---|---|---|---|")
     for r in RIVALS:
-        for kind, fig, row in (("basecap", "sp_typ.json", None), ("vcc", "ls_typ.json", "stress")):
-            p = rb.BUILD / r / "faults" / kind / fig
-            if kind == "basecap":
-                m = re.search(rf"FAULT_BASECAP_ROW_{r}\s*:=\s*(\S+)", mk)
-                row = m.group(1) if m else "kmin"
+        fdir = rb.BUILD / r / "faults"
+        for p in sorted(fdir.glob("*/result.json")) if fdir.is_dir() else []:
             f = load_json(p)
-            if not f:
-                w(f"| {kind} | {r} | {row} | not run | - |")
-                continue
-            res = check_spec.evaluate(rows, check_spec.load_figures([p]))
-            hit = [x for x in res if x["row"]["id"] == row][0]
-            desc = ("base RF short cut to 1/10" if kind == "basecap" else "VCC 1.5 -> 2.5 V")
-            w(f"| {desc} | {r} | {row} | {fnum(hit['vals'].get('typ'))} | "
-              f"{'yes' if hit['ok'] is False else '**NO**'} |")
+            for c in f["checks"]:
+                if f["report_only"] and c["row"] not in ("gain", "kmin", "s11", "bw3db"):
+                    continue
+                v = c["verdict"] + (" (report only)" if f["report_only"] else "")
+                w(f"| {r} | {f['what']} | {c['row']} | {fnum(c['nominal'])} | "
+                  f"{fnum(c['fault'])} | {v} |")
+    w("")
     # plots
     w("\n## Plots\n")
     for m in made:

@@ -16,7 +16,7 @@ minimum, which is why a CE stage swinging past BVCEO can still be inside BVCER; 
 quiescent gm instead the limit would be the DC (static) BVCER, also recorded.
 R_B per device is the DC resistance seen from its base terminal (structural, from the sizing):
 own ballast + n x the shared feed (the feed carries the avalanche current of all n units it
-biases): series stabilising rppd + base-feed stub (DC) + RB1 + the diode-connected
+biases): base-feed stub (DC) + RB1 + the diode-connected
 reference's 1/gm (shared by both halves in the differential rival); cascode common-base
 devices: their feed rppd from VCC + base-bus strap.
 """
@@ -70,8 +70,8 @@ def rb_ext(name: str, v: dict, temp_c: float, diff: bool, tech: dict) -> float:
             return arr["ballast_ohm"] + n_side * (v["res"][f"rt{k}"] + _line_rdc(v, "cb_strap", tech))
         n_all = n_side * (2 if diff else 1)
         r_ref = vt(temp_c) / (v["par"][f"iref{k}_ma"] * 1e-3)
-        return (arr["ballast_ohm"] + n_side * (v["res"][f"stab_{stage}"] + _line_rdc(v, feed, tech)
-                                               + v["res"][f"rb{k}"]) + n_all * r_ref)
+        return (arr["ballast_ohm"] + n_side * (_line_rdc(v, feed, tech) + v["res"][f"rb{k}"])
+                + n_all * r_ref)
     m = re.match(r"xdut\.xqr(\d)$", name)
     if m:
         return v["res"][f"rr{m.group(1)}"]

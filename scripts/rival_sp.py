@@ -117,11 +117,12 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--tag", default="", help="run name suffix (faults)")
     ap.add_argument("--scale", action="append", default=[], metavar="SEC.KEY=F")
+    ap.add_argument("--set", action="append", default=[], metavar="SEC.KEY=V")
     ap.add_argument("--figures", type=Path, help="figures JSON (default build/<rival>/figures/"
                     "sp_<corner>.json; faults write elsewhere so `make check` never sees them)")
     a = ap.parse_args(argv)
     try:
-        figs, _, d = run_sp(a.rival, a.corner, a.tag, scales=a.scale)
+        figs, _, d = run_sp(a.rival, a.corner, a.tag, sets=a.set, scales=a.scale)
     except ovtech.OvError as e:
         ovtech.die(str(e))
     out = a.figures or rb.BUILD / a.rival / "figures" / f"sp_{a.corner}.json"
