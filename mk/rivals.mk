@@ -33,6 +33,11 @@ rv-dc-%:
 	$(RIVAL_PY) scripts/rival_dc.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
 rv-ls-%:
 	$(RIVAL_PY) scripts/rival_ls.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --form $(FORM)
+# the sizing table as is (no resize.toml), for the report's comparison
+rv-base-%:
+	OV_RIVAL_BASELINE=1 $(RIVAL_PY) scripts/rival_sp.py $(word 1,$(subst @, ,$*)) \
+	  --corner $(word 2,$(subst @, ,$*)) --tag baseline \
+	  --figures $(BUILD)/$(word 1,$(subst @, ,$*))/baseline/sp_$(word 2,$(subst @, ,$*)).json
 rv-mc-%:
 	$(RIVAL_PY) scripts/rival_mc.py $* --form $(FORM)
 rv-fault-basecap-%: rv-sp-%@typ
@@ -50,12 +55,13 @@ RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
 RV_LS_LONG  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
 RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ)
 RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
+RV_BASE := $(foreach r,$(RIVALS),rv-base-$(r)@typ rv-base-$(r)@fast)
 RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-vcc-$(r)) rv-fault-kdamp-cascode2
 # (not .PHONY: make skips pattern rules for phony targets; no such files exist, so they
 # always run)
 
 rivals-clean-figures:
-	rm -rf $(foreach r,$(RIVALS),$(BUILD)/$(r)/figures $(BUILD)/$(r)/faults)
+	rm -rf $(foreach r,$(RIVALS),$(BUILD)/$(r)/figures $(BUILD)/$(r)/faults $(BUILD)/$(r)/baseline)
 
 rivals-faults: $(RV_FAULTS)
 
@@ -69,12 +75,12 @@ rivals: ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, do
 
 rivals-only: venv rust ## the long form without regenerating the sizing table first
 	$(MAKE) rivals-clean-figures
-	$(MAKE) FORM=long $(RV_SP) $(RV_DC) $(RV_LS_LONG) $(RV_MC) rivals-faults
+	$(MAKE) FORM=long $(RV_SP) $(RV_DC) $(RV_LS_LONG) $(RV_MC) $(RV_BASE) rivals-faults
 	$(MAKE) FORM=long rivals-report
 
 rivals-short: ## short form: sp+dc x 3 corners, ls at typ, MC x5, planted faults, short report
 	$(MAKE) rivals-clean-figures
-	$(MAKE) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) rivals-faults
+	$(MAKE) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) $(RV_BASE) rivals-faults
 	$(MAKE) FORM=short rivals-report-short
 
 rivals-report:

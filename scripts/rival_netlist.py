@@ -9,7 +9,10 @@ Values come from two files:
 - designs/<rival>/bias.toml (this rival's own choices the sizing does not make): bias mirror,
   reference currents, base-feed resistors, straps, cascode base network. The per-unit ballast
   realises the sizing's series base stabilising resistor (cells x R_stab) unless bias.toml
-  [ballast] overrides it.
+  [ballast] overrides it;
+- designs/<rival>/resize.toml, if present: the re-sizing after the benches (values that replace
+  the sizing table's, with the reason; `OV_RIVAL_BASELINE=1` ignores it to simulate the sizing
+  table as is).
 
 Template tokens: $S{key} lossy-line subckt name (stub.key, length um), $C{key} cap_cmim
 geometry (cap.key, fF), $R{key} rppd geometry (res.key, ohm), $Q{key} array subckt name
@@ -85,6 +88,25 @@ def load_sizing(rival: str) -> tuple[dict, str]:
         v["par"][f"iq_{st['name']}_ma"] = st["iq_ma"]
     for k, length in bias.get("line", {}).items():
         v["stub"][k] = length
+    # Re-sizing after the benches (designs/<rival>/resize.toml): values that replace the
+    # sizing table's, each with its reason; OV_RIVAL_BASELINE=1 ignores them (the sizing as is).
+    v["meta"]["resized"] = []
+    rs_p = ROOT / "designs" / rival / "resize.toml"
+    if rs_p.is_file() and os.environ.get("OV_RIVAL_BASELINE") != "1":
+        with open(rs_p, "rb") as f:
+            rs = tomllib.load(f)
+        for sec in ("stub", "cap", "res"):
+            for k, val in rs.get(sec, {}).items():
+                if k not in v[sec]:
+                    raise ovtech.OvError(f"{rs_p}: {sec}.{k} is not a value of {rival}")
+                v["meta"]["resized"].append((f"{sec}.{k}", v[sec][k], val))
+                v[sec][k] = val
+        for k, val in rs.get("ballast", {}).items():
+            if k not in v["arrays"]:
+                raise ovtech.OvError(f"{rs_p}: ballast.{k} is not a stage of {rival}")
+            v["meta"]["resized"].append((f"ballast.{k}", v["arrays"][k]["ballast_ohm"], val))
+            v["arrays"][k]["ballast_ohm"] = val
+        return v, f"sizing/sizing.toml + designs/{rival}/bias.toml + resize.toml"
     return v, f"sizing/sizing.toml + designs/{rival}/bias.toml"
 
 

@@ -215,6 +215,36 @@ def main(argv=None) -> int:
         name = row["text"] + (" *(added)*" if row.get("added") else "")
         w(f"| {name} | {sign} {fnum(row['limit'])} {row['unit']} | " + " | ".join(cells) + " |")
     w("\nRows another bench owns (trim, spread, area) show *not measured* here.\n")
+    # re-sizing: what changed from the sizing table, why, and the sizing table as is
+    w("## Re-sizing on top of `sizing/sizing.toml`\n")
+    w("The sizing table was simulated as is first; where rows missed, the values below were "
+      "re-sized (`designs/<rival>/resize.toml`, found with `scripts/rival_tune.py` on the "
+      "S-parameter bench at slow/typ/fast) and the tables above use them. They are proposals "
+      "for the sizing helper, with the reason.\n")
+    import tomllib
+    for r in RIVALS:
+        p = root / "designs" / r / "resize.toml"
+        if not p.is_file():
+            w(f"- **{r}**: sizing table as is.")
+            continue
+        rs = tomllib.loads(p.read_text())
+        v, _ = rival_netlist.load_sizing(r)
+        w(f"- **{r}**: {rs.get('reason', '')}")
+        for name, old, new in v["meta"]["resized"]:
+            w(f"  - `{name}`: {fnum(old, 4)} -> {fnum(new, 4)}")
+    w("")
+    w("Sizing table as is (`OV_RIVAL_BASELINE=1`), typ:\n")
+    w("| rival | gain dB | BW GHz | S11 dB | K min (typ) | K min (fast) |")
+    w("|---|---|---|---|---|---|")
+    for r in RIVALS:
+        b = load_json(rb.BUILD / r / "baseline" / "sp_typ.json")
+        bf = load_json(rb.BUILD / r / "baseline" / "sp_fast.json")
+        if b:
+            g = b["figures"]
+            kf = bf["figures"]["k_min"] if bf else None
+            w(f"| {r} | {fnum(g['gain_db'])} | {fnum(g['bw3db_ghz'])} | {fnum(g['s11_db'])} | "
+              f"{fnum(g['k_min'])} | {fnum(kf)} |")
+    w("")
     # per-corner detail
     w("## Per corner\n")
     keys = [("gain_db", "gain dB"), ("bw3db_ghz", "BW GHz"), ("s11_db", "S11 dB"),

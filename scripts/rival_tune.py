@@ -62,13 +62,13 @@ def main(argv=None) -> int:
                 return 1e6
             if figs0 is None:
                 figs0 = figs
-                p += max(0, a.gain - figs["gain_db"]) ** 2
-                p += 0.3 * max(0, figs["gain_db"] - a.max_gain) ** 2
-                p += max(0, figs["s11_db"] - a.s11) ** 2
-                p += 0.3 * max(0, figs["s22_db"] - a.s22) ** 2
-                p += 0.5 * max(0, a.bw - figs["bw3db_ghz"]) ** 2
-                # smooth guide for the band: the passband peak near 30 GHz
-                p += 0.2 * (figs["f_peak_ghz"] - 30.0) ** 2
+            # every corner: gain floor and ceiling, S11, S22, band, and the band centred
+            p += max(0, a.gain - figs["gain_db"]) ** 2
+            p += 0.3 * max(0, figs["gain_db"] - a.max_gain) ** 2
+            p += max(0, figs["s11_db"] - a.s11) ** 2
+            p += 0.3 * max(0, figs["s22_db"] - a.s22) ** 2
+            p += 0.5 * max(0, a.bw - figs["bw3db_ghz"]) ** 2
+            p += 0.05 * (figs["f_peak_ghz"] - 30.0) ** 2
             p += 100 * max(0, a.k - figs["k_min"]) ** 2
             if "kcc_min" in figs:
                 p += 100 * max(0, a.k - figs["kcc_min"]) ** 2
