@@ -73,6 +73,49 @@ emitter straps, the cascode's common-base base network.
   reference HBT of each mirror dominates the Iq spread: that is what the trim DAC removes.
 """
 
+READING = """
+### Reading the table (what a designer would pick, and what the sizing needs)
+
+- **Pick: diff**, with ce2 as the fallback. Both pass every measured brief row at all three
+  corners once re-sized (`resize.toml`); diff has the lower junction stress of the two, the
+  higher PAE, a common-mode K > 1 of its own, and its emitters sit on a virtual ground, which
+  these schematic benches (ideal ground) cannot reward but a real ground return will. It pays
+  in area (sizing estimate 0.37 vs 0.19 mm^2 core, 0.53 vs 0.29 with pads) and its OP1dB margin
+  at slow is thin. The cascode is not viable at 1.5 V inside 40 mA: about 0.6 V across the
+  lower device and 0.38 mA/emitter leave it compressing from low drive (OP1dB misses by
+  several dB) and it loses most gain hot/slow; its one advantage is the stress row, which it
+  passes because the common-base device carries the swing with a low base resistance.
+- **Series base stabilising resistor.** The sizing's R_stab (K = 1.1 at 30 GHz) did not count
+  the per-unit ballast, which is in series with the base too: with both, the stages lost
+  ~8 dB. Here the ballast realises R_stab (ballast = cells x R_stab, 76-149 ohm per unit);
+  the thermal helper should confirm that ballast for the spread row.
+- **Band centre.** As sized, ce2's gain peaks near 21 GHz and 30 GHz falls out of its 3-dB
+  band at every corner; diff is unstable at fast (K < 0) and misses the band there. The
+  re-sized input/interstage values (and longer common-mode stubs for diff) are in
+  `designs/<rival>/resize.toml`, proposed for the sizing table.
+- **Cascode stability.** As sized, the cascode's output goes negative near 16 GHz (K = -20):
+  K = 1.1 at 30 GHz alone is not enough below the band. An output R-C damper (60 ohm + 300
+  fF) fixes it at ~1 dB of gain; its MIM cut to a tenth is the planted fault the K row
+  catches.
+- **Base RF short cut to a tenth** (the brief's planted fault) does not trip the K row in any
+  rival: the cut detunes the interstage and raises K. In ce2 it costs ~12 dB of gain (gain row
+  caught); in cascode2 and diff no row, or only S11, fails: reported, not asserted.
+- **Stress (added row).** The collector of every CE stage swings to 2.6-3.6 V, past BVCEO
+  (1.4 V min), with Vcb <= 2.8 V against BVCBO 3.8 V min. The row fails for ce2 and diff
+  because each unit's DC base resistance is ballast + N x (1/gm of the diode reference +
+  feed), 200-470 ohm, which puts BVCER at the instants of high Vce near 1.6-1.7 V. Passing
+  needs R_B below ~100-150 ohm per unit: a stiffer bias (a few mA of standing reference
+  current per stage, as the dissertation uses, or a low-impedance follower), which the 40 mA
+  budget does not leave at these array sizes. The criterion mixes the instantaneous current
+  with the DC base resistance and is conservative: within an RF cycle the avalanche current
+  sees the lower RF base impedance. Whether to judge the RF peaks by the RF impedance (and the
+  DC bias by the DC one) is a question for the lead; the limit itself is not moved here.
+- **Quiescent spread.** Untrimmed Iq 3-sigma is ~24 % (Monte Carlo): the kit's 10 %
+  per-instance HBT area mismatch on each mirror's single reference HBT dominates. The trim DAC
+  must cover at least that; a reference split into several HBT instances would shrink it at
+  the cost of reference current.
+"""
+
 NAMES = {"ce2": "two-stage CE", "cascode2": "two-stage cascode", "diff": "differential CE"}
 
 
@@ -215,6 +258,17 @@ def main(argv=None) -> int:
         name = row["text"] + (" *(added)*" if row.get("added") else "")
         w(f"| {name} | {sign} {fnum(row['limit'])} {row['unit']} | " + " | ".join(cells) + " |")
     w("\nRows another bench owns (trim, spread, area) show *not measured* here.\n")
+    w("### Misses (worst corner, by how much)\n")
+    for r in RIVALS:
+        miss = [x for x in results if x["design"] == r and x["ok"] is False]
+        if not miss:
+            w(f"- **{r}**: none of the measured rows.")
+            continue
+        w(f"- **{r}**: " + "; ".join(
+            f"{x['row']['id']} {fnum(x['vals'][x['worst']])} {x['row']['unit']} at {x['worst']} "
+            f"(limit {fnum(x['row']['limit'])}, short by {fnum(-x['margin'], 2)})" for x in miss))
+    w("")
+    w(READING)
     # re-sizing: what changed from the sizing table, why, and the sizing table as is
     w("## Re-sizing on top of `sizing/sizing.toml`\n")
     w("The sizing table was simulated as is first; where rows missed, the values below were "
