@@ -6,13 +6,15 @@
 
 pub mod extra;
 pub mod plan;
+pub mod rc;
 
 use crate::gds::{self, Rect};
 use crate::lef::{self, LefPinSpec};
 use crate::netlist::{self, Netlist};
-use crate::pcell::{self, NpnGeom, RppdGeom, Spec};
+use crate::pcell::{self, CmimGeom, NpnGeom, RppdGeom, Spec};
 use crate::place;
 use crate::tech::Tech;
+use crate::thermal;
 use anyhow::{Context, Result, bail};
 use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
@@ -29,7 +31,9 @@ pub const RPPD_W_PREF_UM: f64 = 1.0;
 #[derive(clap::Args, Debug, Clone)]
 #[command(after_help = "Writes into --out: <cell>.gds (kit PCells via KLayout, cached), <cell>.lef, \
 <cell>.sp (.subckt <cell> C B E SUB, XQ<i>/XR<i>, base node b<i>), <cell>.cdl (LVS netlist) and \
-<cell>.place.csv (unit i = netlist unit i, emitter centre in nm). Buses are sized for 3 mA per \
+<cell>.place.csv (unit i = netlist unit i, emitter centre in nm) and <cell>_th.sp (thermal view, \
+ovarray thermal). With --rf-cap-ff: RC ballast, pins C B E SUB BB (B: RF through a cap_cmim per \
+unit; BB: DC bias through the folded rppd per unit). Buses are sized for 3 mA per \
 emitter (EM rule, proc 2.15). Bad input leaves no files.\n\
 Environment: PDK_ROOT (kit), OV_PCELL_CACHE, OV_KLAYOUT (KLayout binary, default klayout).")]
 pub struct Args {
@@ -48,6 +52,10 @@ pub struct Args {
     /// Base ballast per unit in ohm, drawn as an rppd (the drawn value is reported)
     #[arg(long)]
     pub ballast_ohm: f64,
+    /// RC ballast: per-unit RF cap_cmim from pin B to the base, in fF (the ballast rppd then
+    /// comes from the bias pin BB, folded into series segments)
+    #[arg(long)]
+    pub rf_cap_ff: Option<f64>,
     /// Output folder for the views
     #[arg(long)]
     pub out: PathBuf,
@@ -66,6 +74,7 @@ pub struct Params {
     pub rows: u32,
     pub cols: u32,
     pub ballast_ohm: f64,
+    pub rf_cap_ff: Option<f64>,
     pub name: String,
     pub out: PathBuf,
     pub cache: PathBuf,
@@ -91,6 +100,11 @@ impl Params {
         if !a.ballast_ohm.is_finite() || a.ballast_ohm <= 0.0 {
             bail!("--ballast-ohm {} is not a positive resistance", a.ballast_ohm);
         }
+        if let Some(f) = a.rf_cap_ff {
+            if !f.is_finite() || f <= 0.0 {
+                bail!("--rf-cap-ff {f} is not a positive capacitance");
+            }
+        }
         let name = a
             .name
             .clone()
@@ -106,6 +120,7 @@ impl Params {
             rows,
             cols,
             ballast_ohm: a.ballast_ohm,
+            rf_cap_ff: a.rf_cap_ff,
             name,
             out: a.out.clone(),
             cache: a.pcell_cache.clone().unwrap_or_else(pcell::default_cache),
@@ -165,6 +180,8 @@ pub struct Compiled {
     pub name: String,
     pub size_um: (f64, f64),
     pub ballast: Ballast,
+    /// RC ballast: the per-unit cap and the number of rppd segments.
+    pub rf_cap: Option<(RfCap, u32)>,
     pub pcells_generated: usize,
     pub files: Vec<PathBuf>,
     pub report: Vec<String>,
@@ -185,13 +202,31 @@ pub fn run(tech: &Tech, args: Args) -> Result<()> {
         c.size_um.1,
         c.size_um.0 * c.size_um.1 * 1e-6
     );
-    println!(
-        "ballast: asked {} ohm, drawn rppd w={:.3} um l={:.3} um = {:.1} ohm nominal",
-        p.ballast_ohm,
-        c.ballast.w_nm as f64 / 1000.0,
-        c.ballast.l_nm as f64 / 1000.0,
-        c.ballast.r_ohm
-    );
+    match c.rf_cap {
+        None => println!(
+            "ballast: asked {} ohm, drawn rppd w={:.3} um l={:.3} um = {:.1} ohm nominal",
+            p.ballast_ohm,
+            c.ballast.w_nm as f64 / 1000.0,
+            c.ballast.l_nm as f64 / 1000.0,
+            c.ballast.r_ohm
+        ),
+        Some((cap, n)) => {
+            println!(
+                "RC ballast: DC from BB through {n} rppd w={:.3} um l={:.3} um in series = {:.1} ohm nominal (asked {} ohm)",
+                c.ballast.w_nm as f64 / 1000.0,
+                c.ballast.l_nm as f64 / 1000.0,
+                c.ballast.r_ohm,
+                p.ballast_ohm
+            );
+            println!(
+                "RC ballast: RF from B through cap_cmim w={:.2} um l={:.2} um = {:.1} fF nominal (asked {} fF)",
+                cap.w_nm as f64 / 1000.0,
+                cap.l_nm as f64 / 1000.0,
+                cap.c_ff,
+                p.rf_cap_ff.unwrap_or(0.0)
+            );
+        }
+    }
     for l in &c.report {
         println!("{l}");
     }
@@ -213,6 +248,83 @@ pub fn run(tech: &Tech, args: Args) -> Result<()> {
     Ok(())
 }
 
+/// Per-unit RF cap of the RC ballast: drawn MIM w (x) and l (y), nm, and its nominal fF.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct RfCap {
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub c_ff: f64,
+}
+
+fn cmim_rule(tech: &Tech, key: &str) -> Result<f64> {
+    tech.extra
+        .get("cmim_layout")
+        .and_then(|t| t.get(key))
+        .and_then(|v| v.as_float().or_else(|| v.as_integer().map(|i| i as f64)))
+        .with_context(|| format!("technology file has no [cmim_layout].{key}"))
+}
+
+/// C = area * w * l + perimeter * 2 (w + l) ([cmim], proc 2.10), in fF for nm sizes.
+pub fn cmim_ff(tech: &Tech, w_nm: i64, l_nm: i64) -> f64 {
+    let (w, l) = (w_nm as f64 / 1000.0, l_nm as f64 / 1000.0);
+    tech.cmim.area_ff_um2 * w * l + tech.cmim.perim_af_um * 1e-3 * 2.0 * (w + l)
+}
+
+/// MIM of `c_ff` at most `w_max_nm` wide: square when it fits, else full width and longer.
+/// Sides on 10 nm; MIM.a/f/g from [cmim_layout].
+pub fn rf_cap(tech: &Tech, c_ff: f64, w_max_nm: i64) -> Result<RfCap> {
+    let (a, p) = (tech.cmim.area_ff_um2, tech.cmim.perim_af_um * 1e-3);
+    let w_min = cmim_rule(tech, "min_w_um")?;
+    let a_min = cmim_rule(tech, "min_area_um2")?;
+    let a_max = cmim_rule(tech, "max_area_um2")?;
+    let side = (-4.0 * p + (16.0 * p * p + 4.0 * a * c_ff).sqrt()) / (2.0 * a);
+    let w = side.min(w_max_nm as f64 / 1000.0);
+    let l = (c_ff - 2.0 * p * w) / (a * w + 2.0 * p);
+    let r10 = |v: f64| ((v * 100.0).round() as i64) * 10;
+    let (w_nm, l_nm) = (r10(w), r10(l));
+    let (wu, lu) = (w_nm as f64 / 1000.0, l_nm as f64 / 1000.0);
+    if wu < w_min || lu < w_min || wu * lu < a_min {
+        bail!("--rf-cap-ff {c_ff} is below the smallest cap_cmim (MIM.a {w_min} um, MIM.f {a_min} um^2)");
+    }
+    if wu * lu > a_max || lu > RPPD_L_MAX_UM {
+        bail!(
+            "--rf-cap-ff {c_ff} needs a cap_cmim {wu:.2} x {lu:.2} um in this unit pitch (at most {a_max} um^2 and {RPPD_L_MAX_UM} um long)"
+        );
+    }
+    Ok(RfCap {
+        w_nm,
+        l_nm,
+        c_ff: cmim_ff(tech, w_nm, l_nm),
+    })
+}
+
+/// Fold the ballast into `n` (odd) equal segments: the fewest whose body is not longer
+/// than the MIM beside it (the rppd then hides under the cap), at most as many as the pitch
+/// holds (segment bbox = w + 2 x 0.2 um halo, rc::SEG_GAP apart). Returns (n, segment l, R).
+pub fn fold(tech: &Tech, b: &Ballast, cap_l_nm: i64, pitch_x: i64) -> Result<(u32, i64, f64)> {
+    let sp = b.w_nm + 400 + rc::SEG_GAP;
+    let mut n_max = (pitch_x / sp).max(1);
+    if n_max % 2 == 0 {
+        n_max -= 1;
+    }
+    let (rs, rend2) = (tech.rppd.sheet_ohm_sq, 2.0 * tech.rppd.end_res_ohm_um);
+    let w = b.w_nm as f64 / 1000.0;
+    let l_min = (tech.rppd.l_min_um * 1000.0).round() as i64;
+    let seg_l = |n: i64| -> i64 {
+        let l = (b.r_ohm / n as f64 * w - rend2) / rs;
+        ((l * 1000.0 / 5.0).round() as i64) * 5
+    };
+    let mut n = 1;
+    while n < n_max && seg_l(n) > cap_l_nm {
+        n += 2;
+    }
+    while n > 1 && seg_l(n) < l_min {
+        n -= 2;
+    }
+    let l = seg_l(n).max(l_min);
+    Ok((n as u32, l, n as f64 * rppd_ohm(tech, b.w_nm, l)))
+}
+
 /// Build every view of the array described by `p`.
 pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
     tech.pdk_dir()?;
@@ -222,7 +334,34 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
     // The rppd (with its pSD/SalBlock halo, 0.2 um a side) must leave a FEOL gap in the pitch.
     let pitch_x = npn_geom.bbox.w() - npn_geom.ring_w;
     let w_max = ((pitch_x - 400 - 600) / 10) * 10;
-    let b = ballast(tech, p.ballast_ohm, w_max)?;
+    let mut b = ballast(tech, p.ballast_ohm, w_max)?;
+    // RC: the cap first (its length sets how far the ballast folds), then the segments.
+    let mut rc_net = None;
+    let mut cmim = None;
+    if let Some(f) = p.rf_cap_ff {
+        let m5 = (cmim_rule(tech, "m5_enc_um")? * 1000.0).round() as i64;
+        let cap = rf_cap(tech, f, ((pitch_x - 3 * m5) / 10) * 10)?;
+        let (n, l_seg, r) = fold(tech, &b, cap.l_nm, pitch_x)?;
+        b = Ballast {
+            w_nm: b.w_nm,
+            l_nm: l_seg,
+            r_ohm: r,
+        };
+        let spec = Spec::cmim(tech, cap.w_nm, cap.l_nm)?;
+        let f = pcell::fetch(tech, &p.cache, &spec)?;
+        let geom = CmimGeom::measure(tech, &f.cell)?;
+        if geom.mim.w() != cap.w_nm || geom.mim.h() != cap.l_nm {
+            bail!(
+                "cap_cmim PCell drew {}x{} nm, asked {}x{}",
+                geom.mim.w(),
+                geom.mim.h(),
+                cap.w_nm,
+                cap.l_nm
+            );
+        }
+        rc_net = Some((cap, n));
+        cmim = Some((spec.name(), f, geom));
+    }
     let rppd_spec = Spec::rppd(tech, b.w_nm, b.l_nm);
     let rppd = pcell::fetch(tech, &p.cache, &rppd_spec)?;
     let rppd_geom = RppdGeom::measure(tech, &rppd.cell)?;
@@ -245,11 +384,25 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
         npn_cell: &npn_cell,
         rppd: &rppd_geom,
         rppd_cell: &rppd_cell,
+        rc: match (&cmim, &rc_net) {
+            (Some((name, _, geom)), Some((_, n))) => Some(rc::RcIn {
+                cmim: geom,
+                cmim_cell: name,
+                segments: *n,
+            }),
+            _ => None,
+        },
     };
     let pl = plan::plan(tech, &inputs)?;
 
     // Views, in memory first.
-    let lib = gds::to_library(&pl.top, &[npn.cell.clone(), rppd.cell.clone()])?;
+    let mut leaves = vec![npn.cell.clone(), rppd.cell.clone()];
+    let mut leaf_names = vec![(npn_cell.clone(), npn.cell.clone()), (rppd_cell.clone(), rppd.cell.clone())];
+    if let Some((name, f, _)) = &cmim {
+        leaves.push(f.cell.clone());
+        leaf_names.push((name.clone(), f.cell.clone()));
+    }
+    let lib = gds::to_library(&pl.top, &leaves)?;
     let nl = Netlist {
         cell: &p.name,
         nx: p.nx,
@@ -259,31 +412,56 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
         rppd_w_nm: b.w_nm,
         rppd_l_nm: b.l_nm,
         r_drawn_ohm: b.r_ohm,
+        rc: rc_net.map(|(cap, n)| netlist::Rc {
+            cap_w_nm: cap.w_nm,
+            cap_l_nm: cap.l_nm,
+            cap_ff: cap.c_ff,
+            segments: n,
+        }),
     };
     let sp = netlist::spice(tech, &nl);
     let cdl = netlist::cdl(tech, &nl);
     let csv = place::to_csv(&pl.units);
+    let leaf_refs: Vec<(&String, &gds21::GdsStruct)> = leaf_names.iter().map(|(n, c)| (n, c)).collect();
     let lef_text = lef::write(
         &p.name,
         &pl.boundary,
         &lef_pins(&pl.pins),
-        &obstructions(tech, &pl, &[(&npn_cell, &npn.cell), (&rppd_cell, &rppd.cell)])?,
+        &obstructions(tech, &pl, &leaf_refs)?,
     )?;
 
-    let names = ["gds", "sp", "cdl", "lef", "place.csv"].map(|e| format!("{}.{e}", p.name));
+    let names = ["gds", "sp", "cdl", "lef", "place.csv"]
+        .iter()
+        .map(|e| format!("{}.{e}", p.name))
+        .chain(std::iter::once(format!("{}_th.sp", p.name)))
+        .collect::<Vec<_>>();
+    let temp_c = tech.corner("typ")?.temp_c;
     let files = write_atomically(&p.out, &names, |dir| {
         gds::write(&dir.join(&names[0]), &lib)?;
         std::fs::write(dir.join(&names[1]), &sp)?;
         std::fs::write(dir.join(&names[2]), &cdl)?;
         std::fs::write(dir.join(&names[3]), &lef_text)?;
         std::fs::write(dir.join(&names[4]), &csv)?;
+        // Thermal view (ovarray thermal): every unit npn13G2_5t, distance-coupled; same pins.
+        thermal::write_thermal(
+            tech,
+            &p.name,
+            &pl.units,
+            &sp,
+            &thermal::Options { coupling: true },
+            temp_c,
+            &dir.join(&names[5]),
+        )?;
         Ok(())
     })?;
     Ok(Compiled {
         name: p.name.clone(),
         size_um: (pl.boundary.w() as f64 / 1000.0, pl.boundary.h() as f64 / 1000.0),
         ballast: b,
-        pcells_generated: npn.generated as usize + rppd.generated as usize,
+        rf_cap: rc_net.map(|(c, n)| (c, n)),
+        pcells_generated: npn.generated as usize
+            + rppd.generated as usize
+            + cmim.as_ref().map_or(0, |(_, f, _)| f.generated as usize),
         files,
         report: pl.report,
     })
@@ -295,7 +473,7 @@ fn lef_pins(pins: &[plan::Pin]) -> Vec<LefPinSpec> {
         .map(|p| {
             let (direction, use_) = match p.name.as_str() {
                 "C" => (D::Output { tristate: false }, U::Analog),
-                "B" => (D::Input, U::Analog),
+                "B" | "BB" => (D::Input, U::Analog),
                 _ => (D::Inout, U::Ground),
             };
             LefPinSpec {

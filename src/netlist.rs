@@ -2,11 +2,27 @@
 //! `<cell>.cdl` for the kit's KLayout LVS (Q/R elements, emitter count as `Nx=`, not `m=`:
 //! a multi-emitter device extracts as one device with Nx). Pin order in both:
 //! `C B E SUB`. Unit i (placement index i) has the internal base node `b<i>`.
+//!
+//! RC ballast (`rc`): pins `C B E SUB BB`; per unit a cap_cmim from the RF pin B to `b<i>`
+//! (top plate = PLUS = B) and the DC ballast rppd from the bias pin BB to `b<i>`, drawn as
+//! `segments` equal rppd in series (folded), each stated as its own device: the kit LVS does
+//! not combine devices unless asked, so every drawn segment is matched with its own w/l.
+//! Segment k of unit i runs from `b<i>_<k>` (k = 0: `b<i>`) to `b<i>_<k+1>` (last: BB).
 
 use crate::place::UnitPlace;
 use crate::tech::Tech;
 
 pub const PINS: [&str; 4] = ["C", "B", "E", "SUB"];
+pub const PINS_RC: [&str; 5] = ["C", "B", "E", "SUB", "BB"];
+
+/// RC ballast: the per-unit RF cap and the number of series rppd segments.
+#[derive(Debug, Clone, Copy)]
+pub struct Rc {
+    pub cap_w_nm: i64,
+    pub cap_l_nm: i64,
+    pub cap_ff: f64,
+    pub segments: u32,
+}
 
 /// What both netlists need.
 pub struct Netlist<'a> {
@@ -18,6 +34,7 @@ pub struct Netlist<'a> {
     pub rppd_w_nm: i64,
     pub rppd_l_nm: i64,
     pub r_drawn_ohm: f64,
+    pub rc: Option<Rc>,
 }
 
 /// nm -> metres in plain e-notation ("2.5e-6"), exact for grid values.
@@ -28,6 +45,25 @@ pub fn metres(nm: i64) -> String {
 }
 
 fn header(n: &Netlist, kind: &str) -> String {
+    if let Some(rc) = n.rc {
+        return format!(
+            "* {cell}: {kind} of a {r}x{c} array of npn13G2 Nx={nx} with RC base ballast: per unit\n\
+             * a DC ballast of {k} rppd w={w} l={l} in series from BB (drawn {rd:.1} ohm nominal)\n\
+             * and an RF cap_cmim w={cw} l={cl} ({cf:.1} fF nominal) from B; unit i = row-major\n\
+             * placement index i ({cell}.place.csv); its internal base node is b<i>. Written by ovarray array.\n",
+            cell = n.cell,
+            r = n.rows,
+            c = n.cols,
+            nx = n.nx,
+            k = rc.segments,
+            w = metres(n.rppd_w_nm),
+            l = metres(n.rppd_l_nm),
+            rd = n.r_drawn_ohm,
+            cw = metres(rc.cap_w_nm),
+            cl = metres(rc.cap_l_nm),
+            cf = rc.cap_ff
+        );
+    }
     format!(
         "* {cell}: {kind} of a {r}x{c} array of npn13G2 Nx={nx} with base ballast rppd\n\
          * w={w} l={l} (drawn {rd:.1} ohm nominal); unit i = row-major placement index i\n\
@@ -45,6 +81,29 @@ fn header(n: &Netlist, kind: &str) -> String {
 /// Simulation netlist: kit subcircuits by X-call.
 pub fn spice(tech: &Tech, n: &Netlist) -> String {
     let mut s = header(n, "ngspice subcircuit");
+    if let Some(rc) = n.rc {
+        s += &format!(".subckt {} {}\n", n.cell, PINS_RC.join(" "));
+        for u in n.units {
+            let i = u.index;
+            s += &format!("XQ{i} C b{i} E SUB {} Nx={}\n", tech.models.npn, u.nx);
+            s += &format!(
+                "XC{i} B b{i} {} w={} l={} m=1\n",
+                tech.models.cmim,
+                metres(rc.cap_w_nm),
+                metres(rc.cap_l_nm)
+            );
+            for (name, a, b) in segments(i, rc.segments) {
+                s += &format!(
+                    "X{name} {a} {b} SUB {} w={} l={} m=1 b=0\n",
+                    tech.models.rppd,
+                    metres(n.rppd_w_nm),
+                    metres(n.rppd_l_nm)
+                );
+            }
+        }
+        s += &format!(".ends {}\n", n.cell);
+        return s;
+    }
     s += &format!(".subckt {} {}\n", n.cell, PINS.join(" "));
     for u in n.units {
         let i = u.index;
@@ -63,9 +122,38 @@ pub fn spice(tech: &Tech, n: &Netlist) -> String {
 /// LVS netlist in the form the kit's LVS reader maps (Q with le/we/Nx, 3-terminal R).
 pub fn cdl(tech: &Tech, n: &Netlist) -> String {
     let mut s = header(n, "LVS netlist (CDL)");
-    s += &format!(".SUBCKT {} {}\n", n.cell, PINS.join(" "));
+    let pins = if n.rc.is_some() { &PINS_RC[..] } else { &PINS[..] };
+    s += &format!(".SUBCKT {} {}\n", n.cell, pins.join(" "));
     let le = (tech.npn.le_um * 1000.0).round() as i64;
     let we = (tech.npn.we_um * 1000.0).round() as i64;
+    if let Some(rc) = n.rc {
+        for u in n.units {
+            let i = u.index;
+            s += &format!(
+                "Q{i} C b{i} E SUB {} le={} we={} Nx={} m=1\n",
+                tech.models.npn,
+                metres(le),
+                metres(we),
+                u.nx
+            );
+            s += &format!(
+                "C{i} B b{i} {} w={} l={} m=1\n",
+                tech.models.cmim,
+                metres(rc.cap_w_nm),
+                metres(rc.cap_l_nm)
+            );
+            for (name, a, b) in segments(i, rc.segments) {
+                s += &format!(
+                    "{name} {a} {b} SUB {} w={} l={} b=0 m=1\n",
+                    tech.models.rppd,
+                    metres(n.rppd_w_nm),
+                    metres(n.rppd_l_nm)
+                );
+            }
+        }
+        s += &format!(".ENDS {}\n", n.cell);
+        return s;
+    }
     for u in n.units {
         let i = u.index;
         s += &format!(
@@ -84,6 +172,25 @@ pub fn cdl(tech: &Tech, n: &Netlist) -> String {
     }
     s += &format!(".ENDS {}\n", n.cell);
     s
+}
+
+/// Ballast segments of unit i as (device name, node a, node b); SPICE prefixes the name with X.
+/// One segment: `R<i>` from BB to b<i> (the plain form). Several: `R<i>_<k>` from `b<i>_<k+1>`
+/// (the last: BB) to `b<i>_<k>` (k = 0: b<i>), segment 0 touching the base.
+fn segments(i: usize, n: u32) -> Vec<(String, String, String)> {
+    if n <= 1 {
+        return vec![(format!("R{i}"), "BB".into(), format!("b{i}"))];
+    }
+    let node = |k: u32| {
+        if k == 0 {
+            format!("b{i}")
+        } else if k == n {
+            "BB".to_string()
+        } else {
+            format!("b{i}_{k}")
+        }
+    };
+    (0..n).map(|k| (format!("R{i}_{k}"), node(k + 1), node(k))).collect()
 }
 
 #[cfg(test)]

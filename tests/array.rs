@@ -31,6 +31,7 @@ fn params(nx: u32, rows: u32, cols: u32, ohm: f64, out: &Path) -> Params {
         rows,
         cols,
         ballast_ohm: ohm,
+        rf_cap_ff: None,
         name: format!("npa_{rows}x{cols}_nx{nx}"),
         out: out.to_path_buf(),
         cache: cache(),

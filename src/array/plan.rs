@@ -35,11 +35,11 @@ use crate::tech::Tech;
 use anyhow::{Result, bail};
 
 // Layout rules used here (SG13G2 layout rules; named where used).
-const GRID: i64 = 5;
+pub(super) const GRID: i64 = 5;
 /// FEOL gap between the HBT ring, the rppd and the ptap ring: EXTB.c 0.31, pSD.b 0.31, with margin.
-const GAP_FEOL: i64 = 600;
+pub(super) const GAP_FEOL: i64 = 600;
 /// Metal enclosure of lower-via cuts on every side (V1.c1 / Vn.c1 endcap 0.05).
-const ENC_VIA: i64 = 50;
+pub(super) const ENC_VIA: i64 = 50;
 /// Collector/emitter pads on Metal2..Metal5 overhang the emitter plate by this in x.
 const PAD_OVERHANG: i64 = 400;
 /// Metal2..5 collector pad distance above the emitter plate (Mn.e 0.24, with margin).
@@ -48,8 +48,8 @@ const C_PAD_H: i64 = 1600;
 const TV1_M5_ENC: i64 = 100; // TV1.c
 const TV1_TM1_ENC: i64 = 420; // TV1.d
 const TV2_ENC: i64 = 500; // TV2.c / TV2.d
-const TM1_SPACE: i64 = 1640; // TM1.b
-const TM1_WMIN: i64 = 1640; // TM1.a
+pub(super) const TM1_SPACE: i64 = 1640; // TM1.b
+pub(super) const TM1_WMIN: i64 = 1640; // TM1.a
 const TM2_WMIN: i64 = 2000; // TM2.a
 const RING_W: i64 = 620; // ptap ring Activ/Metal1 band
 const RING_PSD: i64 = 180; // pSD enclosure of the ring Activ
@@ -74,6 +74,8 @@ pub struct Inputs<'a> {
     pub npn_cell: &'a str,
     pub rppd: &'a RppdGeom,
     pub rppd_cell: &'a str,
+    /// RC ballast (cap_cmim from B, folded rppd from BB); None: the plain rppd ballast.
+    pub rc: Option<super::rc::RcIn<'a>>,
 }
 
 #[derive(Debug, Clone)]
@@ -94,7 +96,7 @@ pub struct Plan {
     pub report: Vec<String>,
 }
 
-fn snap_up(v: i64, g: i64) -> i64 {
+pub(super) fn snap_up(v: i64, g: i64) -> i64 {
     (v + g - 1).div_euclid(g) * g
 }
 
@@ -268,9 +270,36 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
             SLIT_FREE / 1000
         );
     }
-    let h_e_avail = pitch_y - c_tm1.h() - 2 * TM1_SPACE;
-    if h_e_avail < h_e_need {
-        pitch_y += snap_up(h_e_need - h_e_avail, GRID);
+    // RC ballast: the tile below the HBT (emitter strip just its EM height, then the MIM).
+    let j_m4 = tech.metal("Metal4")?.jmax_ma_per_um;
+    let rct = match &inp.rc {
+        Some(rc) => {
+            let layers = super::rc::Layers {
+                m1,
+                m2,
+                m3,
+                m4,
+                m5,
+                tm1,
+                vias: [via1, via2, via3, via4, tv1],
+            };
+            let mut t = super::rc::tile(g, rp, rc, pitch_x, e, e_m5, (e_top_rel - h_e_need, e_top_rel), i_unit, &layers)?;
+            // Metal4 RF bus of the row: the island's Via4s and the row's RF base current.
+            let h_bus = em_width(inp.cols as f64 * t.i_b_rf_ma, j_m4).max(t.bus_y.1 - t.bus_y.0);
+            t.bus_y.0 = t.bus_y.1 - h_bus;
+            t.y_min = t.y_min.min(t.bus_y.0);
+            Some(t)
+        }
+        None => None,
+    };
+    if let Some(t) = &rct {
+        // Next row's HBT (and its TopMetal1 collector strip) TM1.b below the lowest shape.
+        pitch_y = g.bbox.y1 - t.y_min + TM1_SPACE;
+    } else {
+        let h_e_avail = pitch_y - c_tm1.h() - 2 * TM1_SPACE;
+        if h_e_avail < h_e_need {
+            pitch_y += snap_up(h_e_need - h_e_avail, GRID);
+        }
     }
     pitch_y = pitch_y.max(h_c_need + TM2_SPACE);
     let c_tm2_y0 = snap_up(c_tm1.cy() - h_c_need / 2, GRID).min(c_tm1.y0);
@@ -286,9 +315,19 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
             let (ox, oy) = org(r, c);
             let s = |rect: &Rect| rect.shift(ox, oy);
             top.inst(inp.npn_cell, ox, oy);
-            top.inst(inp.rppd_cell, ox + r_org_x, oy + r_org_y);
-            // base
-            top.rect(m1, s(&b_strip));
+            if let (Some(t), Some(rc)) = (&rct, &inp.rc) {
+                for &(x, y) in &t.rppd_org {
+                    top.inst(inp.rppd_cell, ox + x, oy + y);
+                }
+                top.inst(rc.cmim_cell, ox + t.cmim_org.0, oy + t.cmim_org.1);
+                for (l, r) in &t.shapes {
+                    top.rect(*l, s(r));
+                }
+            } else {
+                top.inst(inp.rppd_cell, ox + r_org_x, oy + r_org_y);
+                // base
+                top.rect(m1, s(&b_strip));
+            }
             // collector stack
             top.rect(m1, s(&c_m1));
             for l in [m2, m3, m4, m5] {
@@ -344,13 +383,21 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     // ---- core extents ----
     let (lx, _) = org(0, nc - 1);
     let (_, by) = org(nr - 1, 0);
-    let core = Rect::new(
-        g.bbox.x0,
-        by + r_org_y + rp.bbox.y0,
-        lx + g.bbox.x1.max(r_org_x + rp.bbox.x1),
-        g.bbox.y1,
-    );
-    let pads_x = (pad_x.0, lx + pad_x.1);
+    let (core, pads_x) = match &rct {
+        Some(t) => (
+            Rect::new(g.bbox.x0, by + t.y_min, lx + g.bbox.x1.max(t.x_max), g.bbox.y1),
+            (pad_x.0.min(t.tm1_x.0), lx + pad_x.1.max(t.tm1_x.1)),
+        ),
+        None => (
+            Rect::new(
+                g.bbox.x0,
+                by + r_org_y + rp.bbox.y0,
+                lx + g.bbox.x1.max(r_org_x + rp.bbox.x1),
+                g.bbox.y1,
+            ),
+            (pad_x.0, lx + pad_x.1),
+        ),
+    };
 
     // Rails at both sides: TopMetal1 (emitter) and TopMetal2 (collector) in the same zone,
     // each carrying I_total / 2, split into stripes of at most SLIT_FREE.
@@ -362,9 +409,26 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     let zone_w = n_stripes * w_stripe + (n_stripes - 1) * RAIL_GAP;
 
     // Base trunk on the left, then the ring; rails and pin bands may push the edge out.
-    let trunk = Rect::new(core.x0 - M1_GAP - TRUNK_W, by + r_lo.y0, core.x0 - M1_GAP, r_lo.y1);
+    // RC: that trunk (Metal2) is the bias pin BB's; the RF pin B has a Metal4 trunk left of it.
+    let (feed_band, b_trunk) = match &rct {
+        Some(t) => {
+            let i_b_total = (inp.rows * inp.cols) as f64 * t.i_b_rf_ma;
+            let w = em_width(i_b_total, j_m4).max(TRUNK_W);
+            if w > SLIT_FREE {
+                bail!(
+                    "RF base current {i_b_total:.0} mA needs a Metal4 trunk wider than {} um: use fewer units",
+                    SLIT_FREE / 1000
+                );
+            }
+            let x1 = core.x0 - M1_GAP - TRUNK_W - M1_GAP;
+            (t.feed_y, Some(Rect::new(x1 - w, by + t.bus_y.0, x1, t.bus_y.1)))
+        }
+        None => ((r_lo.y0, r_lo.y1), None),
+    };
+    let trunk = Rect::new(core.x0 - M1_GAP - TRUNK_W, by + feed_band.0, core.x0 - M1_GAP, feed_band.1);
+    let left_x0 = b_trunk.map_or(trunk.x0, |b| b.x0);
     let mut bnd = Rect::new(
-        (trunk.x0 - M1_GAP - RING_W - RING_PSD).min(pads_x.0 - TM1_SPACE - zone_w),
+        (left_x0 - M1_GAP - RING_W - RING_PSD).min(pads_x.0 - TM1_SPACE - zone_w),
         core.y0 - GAP_FEOL - 2 * RING_PSD - RING_W,
         (core.x1 + GAP_FEOL + 2 * RING_PSD + RING_W).max(pads_x.1 + TM1_SPACE + zone_w),
         core.y1 + GAP_FEOL + 2 * RING_PSD + RING_W,
@@ -377,7 +441,14 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     }
     // The bottom row's emitter strip runs down to the bottom edge: room for its EM width.
     let e_bottom_top = by + e_top_rel;
-    if e_bottom_top - bnd.y0 < h_e_need {
+    if let Some(t) = &rct {
+        // RC: the bottom row's strip ends above its MIM; the E band keeps TM1.b from the
+        // lowest TopMetal1 of the row (the B island pad).
+        let need = by + t.tm1_y_min - TM1_SPACE - PIN_BAND;
+        if bnd.y0 > need {
+            bnd = Rect::new(bnd.x0, need, bnd.x1, bnd.y1);
+        }
+    } else if e_bottom_top - bnd.y0 < h_e_need {
         bnd = Rect::new(bnd.x0, e_bottom_top - h_e_need, bnd.x1, bnd.y1);
     }
     let zone_l = (pads_x.0 - TM1_SPACE - zone_w, pads_x.0 - TM1_SPACE);
@@ -387,7 +458,8 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     for r in 0..nr {
         let (_, oy) = org(r, 0);
         let (last_x, _) = org(r, nc - 1);
-        let feed = Rect::new(trunk.x0, oy + r_lo.y0, last_x + r_lo.x1, oy + r_lo.y1);
+        let feed_x1 = rct.as_ref().map_or(r_lo.x1, |t| t.feed_x1);
+        let feed = Rect::new(trunk.x0, oy + feed_band.0, last_x + feed_x1, oy + feed_band.1);
         top.rect(m1, feed);
         for v in fill(
             Rect::new(trunk.x0, feed.y0, trunk.x1, feed.y1),
@@ -401,9 +473,23 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     }
     top.rect(m2, trunk);
     let (_, oy0) = org(0, 0);
-    let b_y = oy0 + r_lo.cy();
+    let b_y = oy0 + (feed_band.0 + feed_band.1) / 2;
     let b_pin = Rect::new(bnd.x0, b_y - B_PIN_H / 2, trunk.x1, b_y + B_PIN_H / 2);
     top.rect(m2, b_pin);
+    // RC: the Metal4 RF bus of every row, its trunk and pin B; the Metal2 pin above is BB.
+    let mut rf_pin = None;
+    if let (Some(t), Some(bt)) = (&rct, b_trunk) {
+        for r in 0..nr {
+            let (_, oy) = org(r, 0);
+            let (last_x, _) = org(r, nc - 1);
+            top.rect(m4, Rect::new(bt.x0, oy + t.bus_y.0, last_x + t.bus_x1, oy + t.bus_y.1));
+        }
+        top.rect(m4, bt);
+        let y = oy0 + t.bus_y.1 - B_PIN_H / 2;
+        let p = Rect::new(bnd.x0, y - B_PIN_H / 2, bt.x1, y + B_PIN_H / 2);
+        top.rect(m4, p);
+        rf_pin = Some(p);
+    }
 
     // ---- emitter (TopMetal1): strips below the collector strips, rails, bottom band ----
     let e_pin = Rect::new(bnd.x0, bnd.y0, bnd.x1, bnd.y0 + PIN_BAND);
@@ -419,7 +505,10 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
             (oy - pitch_y + c_tm1.y1 + TM1_SPACE, TM1_SPACE)
         };
         let avail = top_y - lim;
-        let y0 = if avail <= SLIT_FREE {
+        let y0 = if rct.is_some() {
+            // RC: the MIM sits below; the strip is its EM height.
+            top_y - h_e_need
+        } else if avail <= SLIT_FREE {
             lim
         } else {
             top_y - SLIT_FREE.min(avail - gap_to_next)
@@ -487,18 +576,29 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     let sub_pin = sides[0];
     // The ring Activ must enclose contacts by Cnt.c; its pSD edge is inside the boundary,
     // so the boundary itself is the ring's outer edge.
-    if bnd.x0 > trunk.x0 - M1_GAP - RING_W - RING_PSD {
+    if bnd.x0 > left_x0 - M1_GAP - RING_W - RING_PSD {
         bail!("internal: ring overlaps the base trunk");
     }
 
     // ---- pins, labels, boundary ----
     let mut pins = Vec::new();
-    for (name, metal, rect) in [
-        ("C", "TopMetal2", c_pin),
-        ("B", "Metal2", b_pin),
-        ("E", "TopMetal1", e_pin),
-        ("SUB", "Metal1", sub_pin),
-    ] {
+    let pin_list: Vec<(&str, &str, Rect)> = match rf_pin {
+        // RC: B is the RF pin (Metal4, to the caps), BB the ballast bias (the Metal2 pin).
+        Some(rf) => vec![
+            ("C", "TopMetal2", c_pin),
+            ("B", "Metal4", rf),
+            ("E", "TopMetal1", e_pin),
+            ("SUB", "Metal1", sub_pin),
+            ("BB", "Metal2", b_pin),
+        ],
+        None => vec![
+            ("C", "TopMetal2", c_pin),
+            ("B", "Metal2", b_pin),
+            ("E", "TopMetal1", e_pin),
+            ("SUB", "Metal1", sub_pin),
+        ],
+    };
+    for (name, metal, rect) in pin_list {
         let mt = tech.metal(metal)?;
         top.rect(mt.pin, rect);
         top.text(mt.label, name, rect.cx() / GRID * GRID, rect.cy() / GRID * GRID);
@@ -538,7 +638,7 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     }
 
     let umf = |v: i64| v as f64 / 1000.0;
-    let report = vec![
+    let mut report = vec![
         format!(
             "EM rule: width >= I/jmax at Icmax {} mA/emitter: I_unit {i_unit} mA, I_row {i_row} mA, I_total {i_total} mA",
             tech.npn.icmax_per_emitter_ma
@@ -578,6 +678,19 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
             c_t2.len()
         ),
     ];
+    if let (Some(t), Some(bt)) = (&rct, b_trunk) {
+        report.push(format!(
+            "RC: RF base current {:.2} mA rms per unit at Icmax (|h21| {} at 30 GHz): Metal4 B bus {:.2} um per row, trunk {:.2} um; \
+             cuts per unit: base stack Via1-4 {}, B island TopVia1 {} Via4 {}",
+            t.i_b_rf_ma,
+            super::rc::RF_BETA,
+            umf(t.bus_y.1 - t.bus_y.0),
+            umf(bt.w()),
+            t.cuts_stack,
+            t.cuts_island.0,
+            t.cuts_island.1
+        ));
+    }
     Ok(Plan {
         top,
         units,
