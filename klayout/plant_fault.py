@@ -6,6 +6,8 @@
 #   short_ballast  Metal1 across unit N's rppd terminals (ballast shorted) -> LVS must fail
 #   bus_spacing    widen the emitter TopMetal1 next to unit N's collector strip so the
 #                  emitter-to-collector bus gap is below TM1.b (1.64 um)  -> DRC must fail
+#   short_cap      (RC arrays) a TopVia1 from unit N's cap top-plate tongue to its bottom
+#                  plate, beside the MIM (RF cap shorted: B on the base)  -> LVS must fail
 # unit defaults to the middle unit (count // 2) of the placement file.
 import sys
 import pya
@@ -92,8 +94,20 @@ elif kind == "bus_spacing":
     s = min(strips, key=lambda p: p.bbox().bottom - uy).bbox()
     gap = 1000  # nm, below TM1.b = 1640 nm
     top.shapes(TM1).insert(pya.Box(s.left, s.bottom - 1640, s.right, s.bottom - gap))
+elif kind == "short_cap":
+    caps = instances("cmim")
+    if not caps:
+        fail("no cap_cmim in this array (short_cap needs an RC array)")
+    c = nearest(caps)
+    MIM, M5, TV1 = layer(36, 0), layer(67, 0), layer(125, 0)
+    mim = next(c.cell.shapes(MIM).each()).bbox()
+    plate = next(c.cell.shapes(M5).each()).bbox()
+    # Between the MIM's lower edge and the plate's: under the TopMetal1 tongue, over Metal5.
+    y = (mim.bottom + plate.bottom) // 2
+    x = mim.center().x
+    top.shapes(TV1).insert(pya.Box(x - 210, y - 210, x + 210, y + 210).transformed(c.trans))
 else:
-    fail(f"unknown kind '{kind}' (drop_unit, short_ballast, bus_spacing)")
+    fail(f"unknown kind '{kind}' (drop_unit, short_ballast, bus_spacing, short_cap)")
 
 opt = pya.SaveLayoutOptions()
 opt.write_context_info = False

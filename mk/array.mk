@@ -4,15 +4,24 @@
 #   arrays        long form: the short set, 16x16 and the stage arrays of the sizing table
 #                 (scripts/array_sizing.py -> build/arrays/sizing_signoff.txt) (MAIN_TARGETS)
 #   arrays-short  1x1 1x8 2x4 4x4: compile, DRC clean, LVS match             (TEST_TARGETS)
+#                 and the same four sizes with RC ballast (--rf-cap-ff): 1x2 1x8 2x4 4x4
 #   array-faults  on copies of the 1x8 GDS: a dropped unit and a shorted ballast (LVS must
-#                 fail), emitter-bus spacing below TM1.b (DRC must fail)      (TEST_TARGETS)
+#                 fail), emitter-bus spacing below TM1.b (DRC must fail); on the RC 1x8:
+#                 a shorted RF cap and a shorted ballast segment (LVS must fail) (TEST_TARGETS)
 # Unit cell and ballast: Nx=1 and 10 kohm per unit (rppd w 1 um, l 38 um), the values the
 # thermal/spread benches use; override with ARRAY_NX= ARRAY_RB=.
+# RC arrays (cell npa_<R>x<C>_nx<N>_rc): DC ballast ARRAY_RC_RB from pin BB, RF cap
+# ARRAY_RC_CF from pin B per unit. 40 kohm / 80 fF: the ballast the spread formula asks for
+# at Nx=1 and 0.6 mA/emitter, and a cap of about 1/5 of the unit's input reactance at 30 GHz
+# (the sizing table's own values per stage are built by arrays-sizing).
 ARRAY_NX       ?= 1
 ARRAY_RB       ?= 10000
 ARRAY_OUT      := $(BUILD)/arrays
 ARRAYS_short   := 1x1 1x8 2x4 4x4
 ARRAYS_long    := $(ARRAYS_short) 16x16
+ARRAY_RC_RB    ?= 40000
+ARRAY_RC_CF    ?= 80
+ARRAYS_RC      := 1x2 1x8 2x4 4x4
 ARRAY_FAULT_OF ?= 1x8
 # run_drc.py --mp 1 measured 14 s on the 1x8, --mp 2 about 60 s (the split decks each reload).
 ARRAY_MP       ?= 1
@@ -43,10 +52,30 @@ $(call array_dir,$(1))/signoff.txt: $(call array_dir,$(1))/$(call array_cell,$(1
 endef
 $(foreach s,$(sort $(ARRAYS_long)),$(eval $(call ARRAY_SIZE,$(s))))
 
-arrays: $(foreach s,$(ARRAYS_long),$(call array_dir,$(s))/signoff.txt) arrays-sizing ## array views, DRC + LVS (long)
+# RC variants: the same rule pair with --rf-cap-ff (pins C B E SUB BB).
+array_rcell = npa_$(1)_nx$(ARRAY_NX)_rc
+array_rdir  = $(ARRAY_OUT)/$(call array_rcell,$(1))
+define ARRAY_RC_SIZE
+$(call array_rdir,$(1))/$(call array_rcell,$(1)).gds: $(OVARRAY) $(TECH) | kit
+	@mkdir -p $(ARRAY_OUT)
+	$(OVARRAY) array --nx $(ARRAY_NX) $(call array_rc,$(1)) --ballast-ohm $(ARRAY_RC_RB) --rf-cap-ff $(ARRAY_RC_CF) \
+	  --name $(call array_rcell,$(1)) --out $(call array_rdir,$(1)) > $(ARRAY_OUT)/$(call array_rcell,$(1)).compile.txt
+	@cat $(ARRAY_OUT)/$(call array_rcell,$(1)).compile.txt
+$(call array_rdir,$(1))/signoff.txt: $(call array_rdir,$(1))/$(call array_rcell,$(1)).gds scripts/signoff.py | venv
+	@rm -f $$@
+	$(SIGNOFF) drc --gds $$< --top $(call array_rcell,$(1)) --mp $(ARRAY_MP) > $$@.tmp || { cat $$@.tmp; exit 1; }
+	$(SIGNOFF) lvs --gds $$< --cdl $$(<:.gds=.cdl) --top $(call array_rcell,$(1)) >> $$@.tmp || { cat $$@.tmp; exit 1; }
+	grep '^compile time' $(ARRAY_OUT)/$(call array_rcell,$(1)).compile.txt >> $$@.tmp
+	@mv $$@.tmp $$@ && cat $$@
+endef
+$(foreach s,$(ARRAYS_RC),$(eval $(call ARRAY_RC_SIZE,$(s))))
+
+arrays: $(foreach s,$(ARRAYS_long),$(call array_dir,$(s))/signoff.txt) \
+        $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) arrays-sizing ## array views, DRC + LVS (long)
 arrays-sizing: $(OVARRAY) | venv kit ## the sizing table's stage arrays, DRC + LVS
 	$(PY) scripts/array_sizing.py --sizing sizing/sizing.toml --ovarray $(OVARRAY) --out $(ARRAY_OUT)
-arrays-short: $(foreach s,$(ARRAYS_short),$(call array_dir,$(s))/signoff.txt) ## 1x1 1x8 2x4 4x4 views, DRC + LVS
+arrays-short: $(foreach s,$(ARRAYS_short),$(call array_dir,$(s))/signoff.txt) \
+              $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) ## 1x1 1x8 2x4 4x4 (+ RC 1x2 1x8 2x4 4x4) views, DRC + LVS
 
 # Planted faults: copies named <cell>_fault_<kind>.gds beside the good views.
 ARRAY_FCELL := $(call array_cell,$(ARRAY_FAULT_OF))
@@ -54,7 +83,17 @@ ARRAY_FDIR  := $(call array_dir,$(ARRAY_FAULT_OF))
 $(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_%.gds: $(ARRAY_FDIR)/$(ARRAY_FCELL).gds klayout/plant_fault.py
 	klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(ARRAY_FCELL) -rd kind=$* \
 	  -rd place=$(ARRAY_FDIR)/$(ARRAY_FCELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
-array-faults: $(foreach k,drop_unit short_ballast bus_spacing,$(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_$(k).gds) | venv ## planted faults must be caught
+ARRAY_RFCELL := $(call array_rcell,$(ARRAY_FAULT_OF))
+ARRAY_RFDIR  := $(call array_rdir,$(ARRAY_FAULT_OF))
+$(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_%.gds: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds klayout/plant_fault.py
+	klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(ARRAY_RFCELL) -rd kind=$* \
+	  -rd place=$(ARRAY_RFDIR)/$(ARRAY_RFCELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
+array-faults: $(foreach k,drop_unit short_ballast bus_spacing,$(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_$(k).gds) \
+              $(foreach k,short_cap short_ballast,$(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_$(k).gds) | venv ## planted faults must be caught
+	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_short_cap.gds \
+	  --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --top $(ARRAY_RFCELL) --run-dir $(ARRAY_RFDIR)/fault_short_cap
+	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_short_ballast.gds \
+	  --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --top $(ARRAY_RFCELL) --run-dir $(ARRAY_RFDIR)/fault_short_ballast
 	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_drop_unit.gds \
 	  --cdl $(ARRAY_FDIR)/$(ARRAY_FCELL).cdl --top $(ARRAY_FCELL) --run-dir $(ARRAY_FDIR)/fault_drop_unit
 	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_short_ballast.gds \
