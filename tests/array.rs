@@ -161,6 +161,88 @@ fn golden_1x2_views() {
     }
 }
 
+/// RC ballast views: pins C B E SUB BB, a cap_cmim and the rppd segments per unit, in
+/// SPICE, CDL and GDS alike; LEF carries BB; the thermal view keeps the pins.
+#[test]
+fn rc_views_agree() {
+    let t = tech();
+    for (nx, rows, cols, ohm, cf) in [(1, 2, 2, 40000.0, 80.0), (4, 1, 3, 25000.0, 250.0)] {
+        let out = scratch(&format!("rc{nx}{rows}{cols}"));
+        let mut p = params(nx, rows, cols, ohm, &out.join("v"));
+        p.rf_cap_ff = Some(cf);
+        p.name = format!("{}_rc", p.name);
+        let c = array::compile(&t, &p).unwrap();
+        let (cap, segs) = c.rf_cap.expect("RC compile reports its cap");
+        assert!((cap.c_ff - cf).abs() < 0.01 * cf, "cap {} fF for {cf}", cap.c_ff);
+        assert!((c.ballast.r_ohm - ohm).abs() < 0.005 * ohm, "ballast {} for {ohm}", c.ballast.r_ohm);
+        assert!(segs % 2 == 1, "odd segment count");
+        let dir = out.join("v");
+        let rd = |ext: &str| std::fs::read_to_string(dir.join(format!("{}.{ext}", p.name))).unwrap();
+        let (sp, cdl, th) = (rd("sp"), rd("cdl"), std::fs::read_to_string(dir.join(format!("{}_th.sp", p.name))).unwrap());
+        let n = (rows * cols) as usize;
+        assert!(sp.contains(&format!(".subckt {} C B E SUB BB\n", p.name)));
+        assert!(cdl.contains(&format!(".SUBCKT {} C B E SUB BB\n", p.name)));
+        assert!(th.contains(&format!(".subckt {}_th C B E SUB BB\n", p.name)));
+        assert_eq!(count_lines(&sp, "XQ"), n);
+        assert_eq!(count_lines(&sp, "XC"), n);
+        assert_eq!(count_lines(&sp, "XR"), n * segs as usize);
+        assert_eq!(count_lines(&cdl, "C"), n);
+        assert_eq!(count_lines(&cdl, "R"), n * segs as usize);
+        for i in 0..n {
+            assert!(sp.contains(&format!("XC{i} B b{i} cap_cmim w=")), "unit {i}");
+            assert!(cdl.contains(&format!("C{i} B b{i} cap_cmim w=")), "unit {i}");
+            // The ballast chain runs from BB to b<i>: both ends appear on rppd lines.
+            let ends = |net: &str| sp.lines().filter(|l| l.starts_with(&format!("XR{i}")) && l.split_whitespace().any(|w| w == net)).count();
+            assert_eq!(ends(&format!("b{i}")), 1, "unit {i}: one segment on the base");
+            assert_eq!(ends("BB"), 1, "unit {i}: one segment on BB");
+        }
+        let lib = gds::load(&dir.join(format!("{}.gds", p.name))).unwrap();
+        let sum = gds::summarize(&lib, Some(&p.name)).unwrap();
+        assert_eq!(sum.insts_of("npn13G2"), n);
+        assert_eq!(sum.insts_of("cmim"), n);
+        assert_eq!(sum.insts_of("rppd"), n * segs as usize);
+        let lef = ovarray::lef::read(&dir.join(format!("{}.lef", p.name))).unwrap();
+        let names: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
+        assert_eq!(names, ["C", "B", "E", "SUB", "BB"]);
+        for pin in ["B", "BB"] {
+            assert_eq!(sum.labels.iter().filter(|l| l.1 == pin).count(), 1, "one label {pin}");
+        }
+    }
+}
+
+/// Golden RC 1x2 views (OV_BLESS=1 regenerates).
+#[test]
+fn golden_1x2_rc_views() {
+    let t = tech();
+    let out = scratch("golden_rc");
+    let mut p = params(1, 1, 2, 40000.0, &out.join("v"));
+    p.rf_cap_ff = Some(80.0);
+    p.name = "npa_1x2_nx1_rc".into();
+    array::compile(&t, &p).unwrap();
+    let dir = out.join("v");
+    let lib = gds::load(&dir.join(format!("{}.gds", p.name))).unwrap();
+    let summary = gds::summarize(&lib, Some(&p.name)).unwrap().to_text();
+    let golden = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/array");
+    let rd = |f: String| std::fs::read_to_string(dir.join(f)).unwrap();
+    let views = [
+        ("sp", rd(format!("{}.sp", p.name))),
+        ("cdl", rd(format!("{}.cdl", p.name))),
+        ("lef", rd(format!("{}.lef", p.name))),
+        ("place.csv", rd(format!("{}.place.csv", p.name))),
+        ("gds.txt", summary),
+    ];
+    let bless = std::env::var_os("OV_BLESS").is_some();
+    for (ext, text) in views {
+        let g = golden.join(format!("{}.{ext}", p.name));
+        if bless {
+            std::fs::write(&g, &text).unwrap();
+            continue;
+        }
+        let want = std::fs::read_to_string(&g).unwrap_or_else(|_| panic!("missing golden {}", g.display()));
+        assert!(want == text, "{} differs from the golden view (OV_BLESS=1 to accept)", g.display());
+    }
+}
+
 #[test]
 fn pcell_cache_avoids_klayout() {
     let t = tech();
@@ -214,6 +296,9 @@ fn bad_inputs_fail_cleanly() {
         (&["--nx", "1", "--units", "2", "--ballast-ohm", "1e7"], &[], "impossible"),
         (&["--nx", "1", "--units", "2", "--ballast-ohm=-3"], &[], "not a positive"),
         (&["--nx", "1", "--units", "2"], &[("PDK_ROOT", "/no/such/pdk")], "not found under PDK_ROOT"),
+        (&["--nx", "1", "--units", "2", "--rf-cap-ff", "0"], &[], "not a positive capacitance"),
+        (&["--nx", "1", "--units", "2", "--rf-cap-ff", "0.5"], &[], "below the smallest cap_cmim"),
+        (&["--nx", "1", "--units", "2", "--rf-cap-ff", "5000"], &[], "needs a cap_cmim"),
     ];
     for (k, (args, env, want)) in cases.iter().enumerate() {
         let out_dir = dir.join(format!("case{k}"));
