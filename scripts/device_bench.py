@@ -4,7 +4,10 @@
 For one corner: CE and cascode units, Nx emitters, swept over collector current density
 at VCC = 1.5 V. Per bias point ngspice gives the 50-ohm S-parameters from 10 to 60 GHz;
 from them: fT (|h21| at 40 GHz, -20 dB/dec, as the process spec A.s does), fMAX (sqrt(U)
-at 40 GHz), MAG/MSG and Rollett K at 30 GHz. Also output curves for the knee voltage, an
+at 40 GHz), MAG/MSG and Rollett K at 30 GHz; the base current (ib_ua, of the CE device) and
+the base-emitter voltage's temperature coefficient at constant IC (vbe_tc_mv_k, isothermal
+Gummels at +0/+10 K, self-heating off) and the isothermal slope dVBE/dln IC (vt_eff_mv, n VT
+with the series resistances) for the RC-ballast sizing. Also output curves for the knee voltage, an
 le/we probe and (long form) the npn13G2l / npn13G2v comparison.
 
 Usage: device_bench.py --corner typ --form long|short [--out build/device]
@@ -39,7 +42,8 @@ FORMS = {
                   vb_step=0.002, lv=False),
 }
 CSV_HEADER = ("topology,corner,nx,vbe_v,ic_ma,jc_ma_per_emitter,ft_ghz,fmax_ghz,mag_db,k,"
-              "s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im")
+              "s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv")
+TC_DT_K = 10.0            # temperature step of the isothermal Gummels for vbe_tc_mv_k
 
 
 def tmpl(name: str, **kw) -> str:
@@ -87,24 +91,69 @@ def read_wrdata(path: Path, ncol: int) -> np.ndarray:
 
 
 # ---------------------------------------------------------------- passes
-def gummel(tech, corner, topology, npn, nxs, run: Path, vb_step) -> dict:
-    """VBE -> IC per Nx at VCC (DC only, every unit side by side in one deck)."""
+def gummel(tech, corner, topology, npn, nxs, run: Path, vb_step, geom: str = "",
+           tag: str = "", with_ib: bool = False) -> dict:
+    """VBE -> IC per Nx at VCC (DC only, every unit side by side in one deck); with_ib also
+    the CE device's base current through its own ammeter (then values are (vb, ic, ib))."""
     units, amms = [], []
     for nx in nxs:
         units.append(f"VI{nx} nc c{nx} dc 0")
-        units.append(unit_netlist(topology, npn, nx, f"u{nx}", "nb", f"c{nx}"))
+        if with_ib:
+            units.append(f"VIB{nx} nb b{nx} dc 0")
+        units.append(unit_netlist(topology, npn, nx, f"u{nx}", f"b{nx}" if with_ib else "nb",
+                                  f"c{nx}", geom=geom))
         amms.append(f"i(VI{nx})")
-    out = f"gummel_{topology}.txt"
-    deck = run / f"gummel_{topology}.cir"
+        if with_ib:
+            amms.append(f"i(VIB{nx})")
+    out = f"gummel_{topology}{tag}.txt"
+    deck = run / f"gummel_{topology}{tag}.cir"
     deck.write_text(tmpl("gummel.cir.tmpl", libs=ovtech.corner_libs(tech, corner),
                          vb2_line=vb2_line(topology), vcc=VCC, units="\n".join(units),
                          vb_start=0.60, vb_stop=1.15, vb_step=vb_step, out=out,
                          ammeters=" ".join(amms)))
     (run / out).unlink(missing_ok=True)
     ovtech.run_ngspice(deck)
-    d = read_wrdata(run / out, 1 + len(nxs))
+    k = 2 if with_ib else 1
+    d = read_wrdata(run / out, 1 + k * len(nxs))
     vb = d[:, 0]
+    if with_ib:
+        return {nx: (vb, d[:, 1 + 2 * i], d[:, 2 + 2 * i]) for i, nx in enumerate(nxs)}
     return {nx: (vb, d[:, 1 + i]) for i, nx in enumerate(nxs)}
+
+
+def at_ic(vb, ic, y, target) -> float:
+    """y (any quantity of the same Gummel) at collector current `target`, log-interpolated."""
+    v = vbe_for(vb, ic, target)
+    return float(np.interp(v, vb, y))
+
+
+def ib_and_tc(tech, corner, topology, npn, nxs, run: Path, vb_step) -> dict:
+    """Per Nx: functions ic -> base current (A, self-heating on, as biased in the sweep),
+    ic -> dVBE/dT at constant IC (V/K; isothermal Gummels at +0 and +TC_DT_K, selft=0) and
+    ic -> isothermal dVBE/dln IC (V)."""
+    hot = gummel(tech, corner, topology, npn, nxs, run, vb_step, tag="_ib", with_ib=True)
+    t0 = gummel(tech, corner, topology, npn, nxs, run, vb_step, geom=" selft=0 dtemp=0", tag="_t0")
+    t1 = gummel(tech, corner, topology, npn, nxs, run, vb_step,
+                geom=f" selft=0 dtemp={TC_DT_K}", tag="_t1")
+    out = {}
+    for nx in nxs:
+        vb, ic, ib = hot[nx]
+
+        def ib_at(i, vb=vb, ic=ic, ib=ib):
+            # the base ammeter sits in series from the bias node into the base: +Ib
+            return at_ic(vb, ic, ib, i)
+
+        def tc_at(i, nx=nx):
+            return (vbe_for(*t1[nx], i) - vbe_for(*t0[nx], i)) / TC_DT_K
+
+        def vt_at(i, nx=nx):
+            vb0, ic0 = t0[nx]
+            ok = ic0 > 1e-12
+            slope = np.gradient(vb0[ok], np.log(ic0[ok]))
+            return at_ic(vb0[ok], ic0[ok], slope, i)
+
+        out[nx] = (ib_at, tc_at, vt_at)
+    return out
 
 
 def vbe_for(vb, ic, target) -> float:
@@ -171,6 +220,7 @@ def figures(f, s):
 def sweep_topology(tech, corner, topology, form, run: Path, npn: str) -> list[dict]:
     cfg = FORMS[form]
     gum = gummel(tech, corner, topology, npn, cfg["nx"], run, cfg["vb_step"])
+    extra = ib_and_tc(tech, corner, topology, npn, cfg["nx"], run, cfg["vb_step"])
     rows = []
     for nx in cfg["nx"]:
         vb, ic = gum[nx]
@@ -182,9 +232,12 @@ def sweep_topology(tech, corner, topology, form, run: Path, npn: str) -> list[di
             # 2(K|S21/S12| - Re S21/S12) a near-cancellation: U swings negative or to
             # 800+ GHz "fMAX" at 0.1 mA. Not a usable figure; nan rather than a false one.
             fig["fmax"] = np.full(len(vbes), np.nan)
+        ib_at, tc_at, vt_at = extra[nx]
         for i in range(len(vbes)):
             ic_ma = op[i, 1] * 1e3
             rows.append(dict(topology=topology, corner=corner, nx=nx, vbe_v=op[i, 0],
+                             ib_ua=ib_at(op[i, 1]) * 1e6, vbe_tc_mv_k=tc_at(op[i, 1]) * 1e3,
+                             vt_eff_mv=vt_at(op[i, 1]) * 1e3,
                              ic_ma=ic_ma, jc_ma_per_emitter=ic_ma / nx,
                              ft_ghz=fig["ft"][i], fmax_ghz=fig["fmax"][i],
                              mag_db=fig["mag"][i], k=fig["k"][i], s=fig["s30"][i],
@@ -200,7 +253,8 @@ def fmt_row(r: dict) -> str:
     vals = [r["topology"], r["corner"], str(r["nx"])] + [
         f"{r[k]:.6g}" for k in ("vbe_v", "ic_ma", "jc_ma_per_emitter", "ft_ghz", "fmax_ghz",
                                 "mag_db", "k")] + [
-        f"{x:.6g}" for z in (s[0, 0], s[0, 1], s[1, 0], s[1, 1]) for x in (z.real, z.imag)]
+        f"{x:.6g}" for z in (s[0, 0], s[0, 1], s[1, 0], s[1, 1]) for x in (z.real, z.imag)] + [
+        f"{r[k]:.6g}" for k in ("ib_ua", "vbe_tc_mv_k", "vt_eff_mv")]
     return ",".join(vals)
 
 

@@ -5,7 +5,7 @@ use anyhow::{Context, Result, bail};
 use std::path::Path;
 
 pub const HEADER: &str = "topology,corner,nx,vbe_v,ic_ma,jc_ma_per_emitter,ft_ghz,fmax_ghz,mag_db,k,\
-s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im";
+s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv";
 pub const Z0: f64 = 50.0;
 
 #[derive(Debug, Clone)]
@@ -18,6 +18,11 @@ pub struct Point {
     pub fmax_ghz: f64,
     pub mag_db: f64,
     pub k: f64,
+    /// Base current of the (CE) device, uA; dVBE/dT at constant IC, mV/K (negative);
+    /// isothermal dVBE/dln IC (n VT with the series resistances), mV.
+    pub ib_ua: f64,
+    pub vbe_tc_mv_k: f64,
+    pub vt_eff_mv: f64,
     /// Y-parameters (S), common emitter (or cascode), unit of nx emitters.
     pub y: [C64; 4],
 }
@@ -100,6 +105,9 @@ pub fn parse_sweep(text: &str, topology: &str, corner: &str, nx_range: (u32, u32
         if s.iter().any(|z| !(z.re.is_finite() && z.im.is_finite())) {
             bail!("line {ln}: S-parameters must be finite");
         }
+        if !(v[16].is_finite() && v[16] > 0.0 && v[17].is_finite() && v[17] < 0.0 && v[18].is_finite() && v[18] > 0.0) {
+            bail!("line {ln}: ib_ua and vt_eff_mv must be positive, vbe_tc_mv_k negative");
+        }
         points.push(Point {
             nx: nx as u32,
             vbe: v[1],
@@ -109,6 +117,9 @@ pub fn parse_sweep(text: &str, topology: &str, corner: &str, nx_range: (u32, u32
             fmax_ghz: v[5],
             mag_db: v[6],
             k: v[7],
+            ib_ua: v[16],
+            vbe_tc_mv_k: v[17],
+            vt_eff_mv: v[18],
             y: s_to_y(s),
         });
     }

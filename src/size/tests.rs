@@ -109,7 +109,7 @@ fn s_to_y_of_a_series_resistor() {
 #[test]
 fn bad_sweeps_are_one_line_errors() {
     let e = |t: &str| parse_sweep(t, "ce", "typ", (1, 10)).unwrap_err().to_string();
-    let row = "ce,typ,1,0.9,1.6,1.6,340,451,17.5,0.23,0.95,-0.19,0.006,0.03,-1.8,0.5,0.98,-0.1";
+    let row = "ce,typ,1,0.9,1.6,1.6,340,451,17.5,0.23,0.95,-0.19,0.006,0.03,-1.8,0.5,0.98,-0.1,3.2,-0.75,70";
     assert!(parse_sweep(&format!("{HEADER}\n{row}\n"), "ce", "typ", (1, 10)).is_ok());
     assert!(e("a,b,c\n").contains("header"));
     assert!(e(&format!("{HEADER}\n")).contains("no data rows"));
@@ -117,6 +117,7 @@ fn bad_sweeps_are_one_line_errors() {
     assert!(e(&format!("{HEADER}\n{}\n", row.replace("ce,typ", "cascode,typ"))).contains("cascode/typ"));
     assert!(e(&format!("{HEADER}\n{}\n", row.replace("0.9,", "x,"))).contains("bad number"));
     assert!(e(&format!("{HEADER}\n{},1\n", row)).contains("fields"));
+    assert!(e(&format!("{HEADER}\n{}\n", row.replace(",-0.75,", ",0.75,"))).contains("negative"));
     for m in [e("a\n"), e(&format!("{HEADER}\n{}\n", row.replace("0.9,", "x,")))] {
         assert!(!m.contains('\n'));
     }

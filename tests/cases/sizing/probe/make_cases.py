@@ -19,13 +19,15 @@ F = 30e9
 VCC = 1.5
 VCAS = 1.45   # cascode top-base bias: bottom VCE ~0.55 V, top ~0.95 V
 HEADER = ("topology,corner,nx,vbe_v,ic_ma,jc_ma_per_emitter,ft_ghz,fmax_ghz,mag_db,k,"
-          "s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im")
+          "s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv")
+DT = 10.0     # K: isothermal probes (selft=0) at +0 and +DT for the VBE temperature coefficient
+DV = 0.005    # V: isothermal probe at VBE + DV for the slope dVBE/dln IC
 
 
-def deck(tech: dict, topo: str, nx: int, vbe: float) -> str:
+def deck(tech: dict, topo: str, nx: int, vbe: float, geom: str = "") -> str:
     npn = tech["models"]["npn"]
-    core = (f"XQ1 c b 0 0 {npn} Nx={nx}\n" if topo == "ce" else
-            f"XQ1 m b 0 0 {npn} Nx={nx}\nXQ2 c cb m 0 {npn} Nx={nx}\nVCB cb 0 dc {VCAS}\n")
+    core = (f"XQ1 c b 0 0 {npn} Nx={nx}{geom}\n" if topo == "ce" else
+            f"XQ1 m b 0 0 {npn} Nx={nx}{geom}\nXQ2 c cb m 0 {npn} Nx={nx}{geom}\nVCB cb 0 dc {VCAS}\n")
     return f"""* probe {topo} Nx={nx} vbe={vbe}
 {ovtech.corner_libs(tech, 'typ')}
 VB vb 0 dc {vbe}
@@ -39,7 +41,8 @@ VP2 p2 0 dc 0 ac 1 portnum 2 z0 50
 {core}.control
 op
 let ic = -i(vc)
-print ic
+let ib = -i(vb)
+print ic ib
 sp lin 1 {F} {F}
 print S_1_1 S_1_2 S_2_1 S_2_2
 .endc
@@ -47,20 +50,22 @@ print S_1_1 S_1_2 S_2_1 S_2_2
 """
 
 
-def parse(out: str) -> tuple[float, np.ndarray]:
-    ic = None
+def parse(out: str) -> tuple[float, float, np.ndarray]:
+    ic = ib = None
     s = {}
     for line in out.splitlines():
         t = line.replace(",", " ").split()
         if len(t) >= 3 and t[0] == "ic" and t[1] == "=":
             ic = float(t[2])
+        if len(t) >= 3 and t[0] == "ib" and t[1] == "=":
+            ib = float(t[2])
         for name in ("s_1_1", "s_1_2", "s_2_1", "s_2_2"):
             if len(t) >= 4 and t[0].lower() == name and t[1] == "=":
                 s[name] = complex(float(t[2]), float(t[3]))
-    if ic is None or len(s) != 4:
+    if ic is None or ib is None or len(s) != 4:
         raise ovtech.OvError("probe output not understood")
     m = np.array([[s["s_1_1"], s["s_1_2"]], [s["s_2_1"], s["s_2_2"]]])
-    return ic, m
+    return ic, ib, m
 
 
 def figures(sm: np.ndarray) -> tuple[float, float, float, float]:
@@ -91,10 +96,20 @@ def main() -> None:
         for nx, vbe in pts:
             p = run / f"{topo}_{nx}_{int(vbe*1000)}.cir"
             p.write_text(deck(tech, topo, nx, vbe))
-            ic, sm = parse(ovtech.run_ngspice(p))
+            ic, ib, sm = parse(ovtech.run_ngspice(p))
             ft, fmax, mag, k = figures(sm)
+            # Isothermal slope n VT = DV / ln(IC(VBE+DV)/IC(VBE)); VBE tempco at constant IC
+            # from the IC ratio at fixed VBE through that slope.
+            ics = []
+            for dv, dt in ((0.0, 0.0), (DV, 0.0), (0.0, DT)):
+                q = run / f"{topo}_{nx}_{int(vbe*1000)}_v{int(dv*1000)}_t{int(dt)}.cir"
+                q.write_text(deck(tech, topo, nx, vbe + dv, f" selft=0 dtemp={dt}"))
+                ics.append(parse(ovtech.run_ngspice(q))[0])
+            vt_eff = DV / np.log(ics[1] / ics[0])
+            tc = -vt_eff * np.log(ics[2] / ics[0]) / DT
             vals = [topo, "typ", nx, vbe, ic * 1e3, ic * 1e3 / nx, ft, fmax, mag, k]
             vals += [x for z in (sm[0, 0], sm[0, 1], sm[1, 0], sm[1, 1]) for x in (z.real, z.imag)]
+            vals += [ib * 1e6, float(tc) * 1e3, float(vt_eff) * 1e3]
             rows.append(",".join(f"{v:.6g}" if isinstance(v, float) else str(v) for v in vals))
         (dest / f"sweep_{topo}.csv").write_text("\n".join(rows) + "\n")
         print(f"wrote {dest / f'sweep_{topo}.csv'} ({len(pts)} points)")
