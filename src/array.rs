@@ -145,13 +145,20 @@ pub fn rppd_ohm(tech: &Tech, w_nm: i64, l_nm: i64) -> f64 {
 /// Choose w and l (10 nm / 5 nm steps) for `r_ohm`, with w at most `w_max_nm`.
 /// Prefer w = 1 um; narrow to the minimum width for large values, widen for small ones.
 pub fn ballast(tech: &Tech, r_ohm: f64, w_max_nm: i64) -> Result<Ballast> {
+    ballast_upto(tech, r_ohm, w_max_nm, RPPD_L_MAX_UM, RPPD_W_PREF_UM)
+}
+
+/// As `ballast`, with the body allowed up to `l_max_um` (RC: the folded total) and the
+/// preferred width `w_pref_um` (RC: the minimum, so the fold stays short; the rppd's own
+/// mismatch, MATRPPD, is still negligible against the HBT's there).
+pub fn ballast_upto(tech: &Tech, r_ohm: f64, w_max_nm: i64, l_max_um: f64, w_pref_um: f64) -> Result<Ballast> {
     let rs = tech.rppd.sheet_ohm_sq;
     let rend2 = 2.0 * tech.rppd.end_res_ohm_um;
     let l_min = tech.rppd.l_min_um;
     let w_min = tech.rppd.w_min_um;
     let l_for = |w: f64| (r_ohm * w - rend2) / rs;
-    let mut w = RPPD_W_PREF_UM;
-    if l_for(w) > RPPD_L_MAX_UM {
+    let mut w = w_pref_um;
+    if l_for(w) > l_max_um {
         w = w_min;
     }
     if l_for(w) < l_min {
@@ -159,13 +166,13 @@ pub fn ballast(tech: &Tech, r_ohm: f64, w_max_nm: i64) -> Result<Ballast> {
     }
     let w_nm = (((w * 1000.0) / 10.0).ceil() as i64 * 10).max((w_min * 1000.0).round() as i64);
     let r_lo = (rs * l_min + rend2) / (w_max_nm as f64 / 1000.0);
-    let r_hi = rs * RPPD_L_MAX_UM / w_min + rend2 / w_min;
+    let r_hi = rs * l_max_um / w_min + rend2 / w_min;
     if w_nm > w_max_nm {
         bail!("ballast {r_ohm} ohm is impossible: an rppd in this unit pitch gives at least {r_lo:.1} ohm");
     }
     let l = l_for(w_nm as f64 / 1000.0);
-    if l > RPPD_L_MAX_UM {
-        bail!("ballast {r_ohm} ohm is impossible: an rppd up to {RPPD_L_MAX_UM} um long gives at most {r_hi:.0} ohm");
+    if l > l_max_um {
+        bail!("ballast {r_ohm} ohm is impossible: an rppd up to {l_max_um} um long gives at most {r_hi:.0} ohm");
     }
     let l_nm = ((l * 1000.0 / 5.0).round() as i64 * 5).max((l_min * 1000.0).round() as i64);
     Ok(Ballast {
@@ -334,7 +341,16 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
     // The rppd (with its pSD/SalBlock halo, 0.2 um a side) must leave a FEOL gap in the pitch.
     let pitch_x = npn_geom.bbox.w() - npn_geom.ring_w;
     let w_max = ((pitch_x - 400 - 600) / 10) * 10;
-    let mut b = ballast(tech, p.ballast_ohm, w_max)?;
+    // RC: the ballast may fill every segment the pitch holds (each up to RPPD_L_MAX_UM).
+    let l_max = match p.rf_cap_ff {
+        Some(_) => {
+            let n = (pitch_x / ((tech.rppd.w_min_um * 1000.0) as i64 + 400 + rc::SEG_GAP)).max(1);
+            (n - (1 - n % 2)).max(1) as f64 * RPPD_L_MAX_UM
+        }
+        None => RPPD_L_MAX_UM,
+    };
+    let w_pref = if p.rf_cap_ff.is_some() { tech.rppd.w_min_um } else { RPPD_W_PREF_UM };
+    let mut b = ballast_upto(tech, p.ballast_ohm, w_max, l_max, w_pref)?;
     // RC: the cap first (its length sets how far the ballast folds), then the segments.
     let mut rc_net = None;
     let mut cmim = None;

@@ -5,6 +5,7 @@
 //! with our own lossy line model, and a 30 GHz estimate of gain, S11, Psat, PAE and area.
 //! Writes sizing.toml (for the rival netlists) and sizing.md (for people).
 
+pub mod ballast;
 pub mod design;
 pub mod device;
 pub mod report;
@@ -81,6 +82,13 @@ pub struct Args {
     /// Ground-plane metal under the stubs
     #[arg(long, default_value = "Metal1")]
     pub ground: String,
+    /// RC base ballast: predicted 3-sigma unit-cell current spread to size the ballast for, %
+    /// (below the 10 % spec row, so the measured Monte Carlo has margin)
+    #[arg(long, default_value_t = 7.0)]
+    pub spread_target_pct: f64,
+    /// RC base ballast: per-unit RF cap reactance over the unit's |input reactance| at f
+    #[arg(long, default_value_t = 0.2)]
+    pub rf_cap_ratio: f64,
 }
 
 #[derive(Debug, Clone, serde::Deserialize)]
@@ -173,6 +181,8 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     if !(a.margin_db.is_finite() && (0.0..=10.0).contains(&a.margin_db)) {
         bail!("--margin-db {} is out of range 0..10", a.margin_db);
     }
+    pos("--spread-target-pct", a.spread_target_pct, 100.0)?;
+    pos("--rf-cap-ratio", a.rf_cap_ratio, 1.0)?;
     if !(a.bias_ref_pct.is_finite() && (0.0..50.0).contains(&a.bias_ref_pct)) {
         bail!("--bias-ref-pct {} is out of range 0..50", a.bias_ref_pct);
     }
@@ -214,6 +224,21 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
         mim_min_w_um: facts.mim_min_w_um,
         mim_max_area_um2: facts.mim_max_area_um2,
         pcell: (facts.pcell_w0_um, facts.pcell_dw_um, facts.pcell_h_um),
+        bal: ballast::BallastOpts {
+            target_pct: a.spread_target_pct,
+            area_sigma: tech
+                .extra
+                .get("hbt_mismatch")
+                .and_then(|t| t.get("area_sigma"))
+                .and_then(|v| v.as_float())
+                .context("technology file has no [hbt_mismatch].area_sigma")?,
+            cap_ratio: a.rf_cap_ratio,
+            rth: {
+                let m = crate::thermal::Model::from_kit(tech, tech.corner(&a.corner)?.temp_c)?;
+                (m.rth_coef, m.rth_nx_ref, m.rth_exp)
+            },
+            vce_cascode: 0.0, // from the device summary below
+        },
     };
     let dir = a.device.join(&a.corner);
     if !dir.is_dir() {
@@ -230,6 +255,8 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     let ce = device::read_sweep(&p_ce, "ce", &a.corner, nxr)?;
     let cas = device::read_sweep(&p_cas, "cascode", &a.corner, nxr)?;
     let summary = device::read_summary(&p_sum)?;
+    let mut o = o;
+    o.bal.vce_cascode = summary.vce_ce_cascode_v;
     let provenance = std::fs::read_to_string(&p_sum)
         .ok()
         .and_then(|t| toml::from_str::<toml::Table>(&t).ok())
@@ -499,13 +526,38 @@ fn finish(
         ));
     }
     let vce_peak = o.vcc + p.vp;
+    // Large-signal cost of the RC ballast: average base current up under drive, bias down.
+    let vbe_drop_mv = vec![
+        ballast::vbe_drop_mv(&s1.bal, s1.iq_ma / s1.cells as f64, idc_drv / s1.cells as f64),
+        ballast::vbe_drop_mv(&s2.bal, s2.iq_ma / s2.cells as f64, s2.idc_sat_ma / s2.cells as f64),
+    ];
     if vce_peak > summary.bvceo_v {
-        let rb = stages.iter().map(|s| s.r_stab).fold(0.0, f64::max);
+        let rb = stages.iter().map(|s| s.bal.rb_ohm).fold(0.0, f64::max);
         notes.push(format!(
             "peak VCE {vce_peak:.2} V > BVCEO {:.2} V (< BVCBO {:.2} V): relies on BVCER, i.e. a low DC base \
-             impedance; the base sees the series stabilising resistor (<= {rb:.1} ohm) plus a feed stub (< 1 ohm) \
-             from a low-impedance bias; the stress bench must confirm",
-            summary.bvceo_v, summary.bvcbo_v
+             impedance, but with the RC ballast each unit's base is fed through its ballast (<= {:.1} kohm): near \
+             open-base breakdown, an avalanche base current reverses through it and lifts VBE by {:.0} mV per uA; \
+             the stress bench must confirm (else: less ballast, more spread, or less swing)",
+            summary.bvceo_v,
+            summary.bvcbo_v,
+            rb * 1e-3,
+            rb * 1e-3
+        ));
+    }
+    for (s, d) in stages.iter().zip(&vbe_drop_mv) {
+        notes.push(format!(
+            "{} stage RC ballast: {:.1} kohm and {:.1} fF per unit (x {:.2}, g {:.2}, predicted 3-sigma spread {:.1} %, \
+             {:.1} % without ballast); at Psat the average base current rises and the ballast drops up to {:.0} mV \
+             ({:.1} VTeff) of base bias: self-bias toward class B, the large-signal bench decides",
+            s.name,
+            s.bal.rb_ohm * 1e-3,
+            s.bal.c_unit_f * 1e15,
+            s.bal.x,
+            s.bal.g,
+            s.bal.spread_pct,
+            s.bal.spread_bare_pct,
+            d,
+            d / s.bal.vt_mv
         ));
     }
     if t == Topo::Cascode {
@@ -518,8 +570,8 @@ fn finish(
     for s in &stages {
         if s.r_stab > 0.0 {
             notes.push(format!(
-                "{} stage: K {:.2} -> {:.2} at {:.0} GHz with a {:.2} ohm series base resistor (30 GHz only; \
-                 the sp bench checks 1-100 GHz)",
+                "{} stage: K {:.2} -> {:.2} at {:.0} GHz with a {:.2} ohm series base resistor, one lumped rppd in \
+                 the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)",
                 s.name,
                 s.k_bare,
                 s.k_stab,
@@ -533,7 +585,7 @@ fn finish(
             if e.kind == Kind::ShuntC
                 && matches!(
                     e.role.as_str(),
-                    "mid_shunt_a" | "out_shunt_a" | "in_shunt_b" | "mid_shunt_b"
+                    "mid_shunt_a" | "out_shunt_a"
                 )
             {
                 notes.push(format!(
@@ -574,6 +626,7 @@ fn finish(
         vce_peak,
         area,
         notes,
+        vbe_drop_mv,
         band: (0.0, 0.0, 0.0, 0.0),
         f_match: o.f,
     })

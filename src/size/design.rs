@@ -1,5 +1,6 @@
 //! The sizing itself: unit cell, load line, arrays, bias, matching networks, the lossy
 //! element realisation, a 30 GHz gain/S11 estimate of the whole chain, and the area budget.
+use super::ballast::{self, Ballast, BallastOpts};
 use super::device::{self, Summary, Sweep};
 use crate::tline::cx::{Abcd, C64, ONE, c, r};
 use crate::tline::{Line, Stub};
@@ -34,6 +35,8 @@ pub struct Opts {
     pub mim_min_w_um: f64,
     pub mim_max_area_um2: f64,
     pub pcell: (f64, f64, f64),
+    /// RC base ballast sizing (per-unit rppd and cap_cmim).
+    pub bal: BallastOpts,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -88,7 +91,12 @@ pub struct Stage {
     pub k_bare: f64,
     pub k_stab: f64,
     pub msg_db: f64,
-    /// Stage two-port (array + series base resistor) as Y.
+    /// RC base ballast per unit (DC rppd from BB, RF cap_cmim from B).
+    pub bal: Ballast,
+    /// All units' RF caps in parallel (F) and their ESR at f (ohm).
+    pub c_rf_f: f64,
+    pub c_rf_esr: f64,
+    /// Stage two-port (series base resistor + RF caps + ballast shunt + array) as Y.
     pub y: [C64; 4],
     /// The bare array's Y at the design frequency.
     pub y_bare: [C64; 4],
@@ -196,6 +204,8 @@ pub struct Rival {
     pub vce_peak: f64,
     pub area: Area,
     pub notes: Vec<String>,
+    /// Base-bias drop across each stage's ballast at Psat (driver, output), mV.
+    pub vbe_drop_mv: Vec<f64>,
     /// Centre frequency of the input and interstage matches (gain tilt), Hz.
     pub f_match: f64,
     /// Estimated 3-dB band (Hz, Hz), its peak gain (dB) and where it peaks (Hz).
@@ -374,10 +384,26 @@ fn msg_db(y: [C64; 4]) -> f64 {
     10.0 * (y[2].abs() / y[1].abs()).log10()
 }
 
+/// The array seen from pin B: each unit's base shunted to BB (AC ground) by its ballast,
+/// reached through its RF cap: y11 += cells / Rb, then z11 += ESR + 1/(j w C_total).
+pub fn embed_rc(y: [C64; 4], cells: u32, rb: f64, c_tot: f64, esr: f64, f: f64) -> [C64; 4] {
+    let mut y = y;
+    y[0] = y[0] + r(cells as f64 / rb);
+    let mut z = device::inv2(y);
+    z[0] = z[0] + c(esr, -1.0 / (2.0 * PI * f * c_tot));
+    device::inv2(z)
+}
+
 pub fn stage(name: &'static str, sweep: &Sweep, u: &UnitCell, em: u32, p: &Plan, o: &Opts) -> Result<Stage> {
     let cells = em / u.nx;
     let y = device::scale(sweep.y_at(u.nx, p.jq)?, cells as f64);
-    let (r_stab, ys) = stabilise(y, o.k_target)?;
+    // The ballasted device's VCE: the cascode's lower device sits at its bench VCE.
+    let vce = if sweep.topology == "cascode" { o.bal.vce_cascode } else { o.vcc };
+    let bal = ballast::size(sweep, u.nx, p.jq, vce, o.f, &o.bal)?;
+    let c_rf = cells as f64 * bal.c_unit_f;
+    let esr = 1.0 / (2.0 * PI * o.f * c_rf * o.q_mim);
+    let y_rc = embed_rc(y, cells, bal.rb_ohm, c_rf, esr, o.f);
+    let (r_stab, ys) = stabilise(y_rc, o.k_target)?;
     let imax = em as f64 * u.jmax;
     Ok(Stage {
         name,
@@ -393,6 +419,9 @@ pub fn stage(name: &'static str, sweep: &Sweep, u: &UnitCell, em: u32, p: &Plan,
         k_bare: device::k_factor(y),
         k_stab: device::k_factor(ys),
         msg_db: msg_db(y),
+        bal,
+        c_rf_f: c_rf,
+        c_rf_esr: esr,
         y: ys,
         y_bare: y,
     })
@@ -598,7 +627,8 @@ impl Realiser<'_> {
 
 /// The stage two-port near the design frequency f0, to first order: conductances held,
 /// susceptances scaled with f, the transadmittance a fixed delay (|Y21| held, phase ~ f);
-/// the series base resistor added after. Good to about +-30 % around f0 (fT ~ 12 f0).
+/// the RF caps, ballast shunt and series base resistor added after. Good to about +-30 %
+/// around f0 (fT ~ 12 f0).
 pub fn stage_y_at(s: &Stage, f: f64, f0: f64) -> [C64; 4] {
     let k = f / f0;
     let yb = s.y_bare;
@@ -606,6 +636,7 @@ pub fn stage_y_at(s: &Stage, f: f64, f0: f64) -> [C64; 4] {
     let y21 = yb[2];
     let y21f = c((y21.arg() * k).cos(), (y21.arg() * k).sin()).scale(y21.abs());
     let y = [sc(yb[0]), sc(yb[1]), y21f, sc(yb[3])];
+    let y = embed_rc(y, s.cells, s.bal.rb_ohm, s.c_rf_f, s.c_rf_esr, f);
     let mut z = device::inv2(y);
     z[0] = z[0] + r(s.r_stab);
     device::inv2(z)
@@ -725,10 +756,11 @@ pub fn refresh_stubs(rl: &Realiser, nets: &mut [Network]) {
     }
 }
 
-/// Which shunt elements feed DC: base and collector nodes go to a bias bypass MIM; the
-/// port-side stubs go straight to ground (a DC path for ESD on the pads).
+/// Which shunt elements feed DC: the collector nodes go to the VCC bypass MIM. The bases
+/// are biased through their ballasts (pin BB) and reached through the units' RF caps, so
+/// the base-side stubs carry no DC and, like the port-side stubs, go straight to ground.
 fn feeds_bias(role: &str) -> bool {
-    !(role == "in_shunt_a" || role == "out_shunt_b")
+    role == "mid_shunt_a" || role == "out_shunt_a"
 }
 
 pub struct Chain {
@@ -825,9 +857,18 @@ pub fn area(
     halves: u32,
 ) -> Area {
     let (w0, dw, h) = o.pcell;
-    // Array: PCell bbox + 2 um spacing, x2 for emitter bus, ballast rppd and wiring.
+    // Array: PCell bbox + 2 um spacing, x2 for emitter bus and wiring, plus the RF caps.
     let cell = (w0 + dw * nx as f64 + 2.0) * (h + 2.0) * 1e-6;
-    let arrays = stages.iter().map(|s| s.cells as f64 * cell * 2.0).sum::<f64>() * halves as f64;
+    // RC ballast: each unit also carries its RF cap_cmim (the folded rppd sits under it).
+    let unit_mim = |s: &Stage| {
+        let side = (s.bal.c_unit_f * 1e15 / o.cmim_ff_um2).sqrt();
+        (side + 2.0 * 1.6).powi(2) * 1e-6
+    };
+    let arrays = stages
+        .iter()
+        .map(|s| s.cells as f64 * (cell * 2.0 + unit_mim(s)))
+        .sum::<f64>()
+        * halves as f64;
     // Stubs: length x (width + 2 x keep-out of 2 h to neighbours), straight (no meander).
     let keep = 2.0 * line.h * 1e6;
     let mut stubs = 0.0;

@@ -40,6 +40,8 @@ pub struct Summary {
     pub icmax_per_emitter_ma: f64,
     pub bvceo_v: f64,
     pub bvcbo_v: f64,
+    /// VCE of the cascode's lower (CE) device in the bench, `[cascode].vce_ce_max_v`.
+    pub vce_ce_cascode_v: f64,
 }
 
 /// Two-port S (50 ohm) to Y.
@@ -213,6 +215,12 @@ pub fn read_summary(path: &Path) -> Result<Summary> {
         icmax_per_emitter_ma: get("icmax_per_emitter_ma")?,
         bvceo_v: get("bvceo_v")?,
         bvcbo_v: get("bvcbo_v")?,
+        vce_ce_cascode_v: v
+            .get("cascode")
+            .and_then(|c| c.get("vce_ce_max_v"))
+            .and_then(|x| x.as_float())
+            .filter(|x| x.is_finite() && *x > 0.0)
+            .with_context(|| format!("device summary {}: no positive [cascode].vce_ce_max_v", path.display()))?,
     })
 }
 

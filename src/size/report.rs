@@ -116,7 +116,7 @@ pub fn to_toml(s: &Sized) -> String {
             g4(r.iq_total_ma),
             g4(r.iq_core_budget_ma)
         );
-        for st in &r.stages {
+        for (si, st) in r.stages.iter().enumerate() {
             let _ = writeln!(w, "\n[[rival.{n}.stage]]");
             let _ = writeln!(w, "name = {}", q(st.name));
             let _ = writeln!(
@@ -133,7 +133,43 @@ pub fn to_toml(s: &Sized) -> String {
                 g4(st.idc_sat_ma)
             );
             let _ = writeln!(w, "ropt_ohm = {}", g4(st.ropt));
+            let _ = writeln!(
+                w,
+                "# series stabilising resistor: one lumped rppd per stage in the RF path (before pin B)"
+            );
             let _ = writeln!(w, "r_base_stab_ohm = {}", g4(st.r_stab));
+            let b = &st.bal;
+            let _ = writeln!(
+                w,
+                "# RC base ballast per unit: DC through ballast_ohm from pin BB, RF through rf_cap_ff from pin B"
+            );
+            let _ = writeln!(w, "ballast_ohm = {}\nrf_cap_ff = {}", g4(b.rb_ohm), g4(b.c_unit_f * 1e15));
+            let _ = writeln!(
+                w,
+                "ballast_x = {}\nthermal_g = {}\nspread_3sigma_pred_pct = {}\nspread_3sigma_unballasted_pct = {}",
+                g4(b.x),
+                g4(b.g),
+                g4(b.spread_pct),
+                g4(b.spread_bare_pct)
+            );
+            let _ = writeln!(
+                w,
+                "unit_ic_ma = {}\nunit_ib_ua = {}\nbeta = {}\nvt_eff_mv = {}\nphi_mv_per_k = {}\nrth_k_per_w = {}\nvce_v = {}",
+                g4(b.ic_ma),
+                g4(b.ib_ua),
+                g4(b.beta),
+                g4(b.vt_mv),
+                g4(b.phi_mv_k),
+                g4(b.rth_k_w),
+                g4(b.vce_v)
+            );
+            let _ = writeln!(
+                w,
+                "unit_x_in_ohm = {}\nrf_cap_x_ohm = {}",
+                g4(b.x_in_ohm),
+                g4(b.x_c_ohm)
+            );
+            let _ = writeln!(w, "vbe_drop_at_psat_mv = {}", g4(r.vbe_drop_mv[si]));
             let _ = writeln!(
                 w,
                 "k_bare = {}\nk_stab = {}\nmsg_db = {}",
@@ -363,8 +399,20 @@ pub fn to_md(s: &Sized) -> String {
     row(w, "Ropt driver / output (ohm)", &|r| {
         format!("{} / {}", g4(r.stages[0].ropt), g4(r.stages[1].ropt))
     });
-    row(w, "series base R driver / output (ohm)", &|r| {
+    row(w, "series base R driver / output (ohm, lumped rppd)", &|r| {
         format!("{} / {}", g4(r.stages[0].r_stab), g4(r.stages[1].r_stab))
+    });
+    row(w, "ballast per unit driver / output (kohm, from BB)", &|r| {
+        format!("{} / {}", g4(r.stages[0].bal.rb_ohm * 1e-3), g4(r.stages[1].bal.rb_ohm * 1e-3))
+    });
+    row(w, "RF cap per unit driver / output (fF, from B)", &|r| {
+        format!("{} / {}", g4(r.stages[0].bal.c_unit_f * 1e15), g4(r.stages[1].bal.c_unit_f * 1e15))
+    });
+    row(w, "spread 3-sigma predicted driver / output (%)", &|r| {
+        format!("{} / {}", g4(r.stages[0].bal.spread_pct), g4(r.stages[1].bal.spread_pct))
+    });
+    row(w, "ballast drop at Psat driver / output (mV)", &|r| {
+        format!("{} / {}", g4(r.vbe_drop_mv[0]), g4(r.vbe_drop_mv[1]))
     });
     row(w, "MSG bare output stage (dB)", &|r| g4(r.stages[1].msg_db));
     row(w, "peak VCE (V)", &|r| g4(r.vce_peak));
@@ -413,6 +461,49 @@ pub fn to_md(s: &Sized) -> String {
         format!("{} ({})", g4(r.area.core_mm2), yes(r.area.core_mm2 <= o.area_limit_mm2))
     });
     row(w, "with pads (mm^2)", &|r| g4(r.area.with_pads_mm2));
+    let b0 = &s.opts.bal;
+    let _ = writeln!(
+        w,
+        "\n## RC base ballast per unit\n\nDC bias through the ballast rppd from pin BB, RF through the unit's own cap_cmim \
+         from pin B (src/size/ballast.rs). Spread: d(ln Ic) = d(ln A) / (1 + x - g), x = Ib Rb / VTeff, \
+         g = phi Rth Vce Ic / VTeff; 3 sigma = 3 x {} / (1 + x - g), ballast sized for {} %. RF cap: X_C = {} x |X_in| \
+         of one unit at {} GHz.\n",
+        g4(b0.area_sigma),
+        g4(b0.target_pct),
+        g4(b0.cap_ratio),
+        g4(o.f * 1e-9)
+    );
+    let _ = writeln!(
+        w,
+        "| rival stage | Ic/unit mA | Ib uA | beta | VTeff mV | phi mV/K | Rth K/W | Vce V | g | x | ballast kohm | 3-sigma % (none) | X_in ohm | cap fF | drop at Psat mV |"
+    );
+    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    for r in &s.rivals {
+        for (st, d) in r.stages.iter().zip(&r.vbe_drop_mv) {
+            let b = &st.bal;
+            let _ = writeln!(
+                w,
+                "| {} {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} ({}) | {} | {} | {} |",
+                r.topo.name(),
+                st.name,
+                g4(b.ic_ma),
+                g4(b.ib_ua),
+                g4(b.beta),
+                g4(b.vt_mv),
+                g4(b.phi_mv_k),
+                g4(b.rth_k_w),
+                g4(b.vce_v),
+                g4(b.g),
+                g4(b.x),
+                g4(b.rb_ohm * 1e-3),
+                g4(b.spread_pct),
+                g4(b.spread_bare_pct),
+                g4(b.x_in_ohm),
+                g4(b.c_unit_f * 1e15),
+                g4(*d)
+            );
+        }
+    }
     for r in &s.rivals {
         let _ = writeln!(w, "\n### {} matching and feeds (per half circuit)\n", r.topo.name());
         let _ = writeln!(w, "| network | role | element | value | realised as | Q |");

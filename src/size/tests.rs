@@ -162,3 +162,41 @@ fn lossless_pi_network_matches() {
     let zin = m.zin(zl);
     assert!((zin - r(50.0)).abs() < 1e-9, "{zin:?}");
 }
+
+#[test]
+fn rc_ballast_meets_its_target() {
+    let s = size(&tech(), &args(&[])).unwrap();
+    let b0 = &s.opts.bal;
+    for r in &s.rivals {
+        for st in &r.stages {
+            let b = &st.bal;
+            assert!((b.spread_pct - b0.target_pct).abs() < 1e-9, "{}: {}", r.topo.name(), b.spread_pct);
+            assert!(b.spread_bare_pct > b.spread_pct, "ballast must lower the spread");
+            assert!((b.rb_ohm * b.ib_ua * 1e-6 / (b.vt_mv * 1e-3) - b.x).abs() < 1e-9);
+            assert!((b.x_c_ohm / b.x_in_ohm.abs() - b0.cap_ratio).abs() < 1e-12);
+            let xc = 1.0 / (2.0 * std::f64::consts::PI * s.opts.f * b.c_unit_f);
+            assert!((xc - b.x_c_ohm).abs() < 1e-9 * xc);
+            assert!(b.g > 0.0 && b.g < 1.0 && b.beta > 50.0);
+        }
+    }
+    // A tighter target needs more ballast; the formula inverts.
+    let t = size(&tech(), &args(&["--spread-target-pct", "5"])).unwrap();
+    assert!(t.rivals[0].stages[1].bal.rb_ohm > s.rivals[0].stages[1].bal.rb_ohm);
+    assert!((ballast::spread_pct(0.1, 2.0, 0.5) - 12.0).abs() < 1e-12);
+}
+
+#[test]
+fn lossless_series_cap_leaves_k() {
+    // Rollett K depends on Re z11 only through the port resistances: a lossless series C
+    // (and no ballast shunt) must not change it.
+    let sw = device::read_sweep(
+        std::path::Path::new("tests/cases/sizing/device/typ/sweep_ce.csv"),
+        "ce",
+        "typ",
+        (1, 10),
+    )
+    .unwrap();
+    let y = sw.y_at(10, 1.0).unwrap();
+    let e = embed_rc(y, 1, f64::INFINITY, 200e-15, 0.0, 30e9);
+    assert!((k_factor(y) - k_factor(e)).abs() < 1e-9, "{} vs {}", k_factor(y), k_factor(e));
+}

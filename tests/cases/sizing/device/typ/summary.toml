@@ -11,3 +11,7 @@ jc_peak_ft_ma = 2.75
 peak_fmax_ghz = 469.4
 jc_peak_fmax_ma = 2.48
 msg30_db_at_peak_fmax = 18.1
+
+[cascode]
+# The probe's cascode biases the upper base at 1.45 V: lower device at VCE ~0.55 V.
+vce_ce_max_v = 0.55
