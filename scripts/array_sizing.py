@@ -3,9 +3,10 @@
 
 For every stage of every rival in sizing/sizing.toml: `cells` unit cells of npn13G2 with the
 table's Nx, in one row when cells <= 16 (each unit then sits on the same feed), else the
-fewest rows that divide the cells into rows of at most 16. The stage's base stabilisation
-resistance r_base_stab_ohm is realised as the per-unit ballast: cells units of R each in
-parallel give R / cells = r_base_stab_ohm, so R = r_base_stab_ohm * cells.
+fewest rows that divide the cells into rows of at most 16, with the table's RC base ballast:
+per unit the DC ballast `ballast_ohm` from pin BB and the RF cap `rf_cap_ff` from pin B
+(`ovarray array --ballast-ohm --rf-cap-ff`). The stage's series stabilising resistor
+r_base_stab_ohm is a separate lumped element of the rival, not part of the array.
 Each array is written to <out>/pa_<rival>_<stage>/ and DRC/LVS-checked with signoff.py;
 verdict lines go to <out>/sizing_signoff.txt. Exit 1 if any array fails.
 """
@@ -49,18 +50,21 @@ def main() -> int:
     for rival, r in table.get("rival", {}).items():
         for st in r.get("stage", []):
             cells, nx = int(st["cells"]), int(st["nx"])
-            ohm = float(st["r_base_stab_ohm"]) * cells
+            ohm, cff = float(st["ballast_ohm"]), float(st["rf_cap_ff"])
             rows, cols = shape(cells)
             name = f"pa_{rival}_{st['name']}"
             d = a.out / name
             rc, text = run([a.ovarray, "array", "--nx", str(nx), "--rows", str(rows), "--cols", str(cols),
-                            "--ballast-ohm", f"{ohm:.2f}", "--name", name, "--out", str(d)])
+                            "--ballast-ohm", f"{ohm:.1f}", "--rf-cap-ff", f"{cff:.2f}",
+                            "--name", name, "--out", str(d)])
             if rc != 0:
                 lines.append(f"{name}: COMPILE FAILED: {text.splitlines()[-1]}")
                 bad += 1
                 continue
             size = next(ln for ln in text.splitlines() if ln.startswith("array "))
-            lines.append(f"{name}: {rows}x{cols} Nx={nx}, ballast {ohm:.1f} ohm/unit; {size.split(', ', 1)[1]}")
+            pitch = next(ln for ln in text.splitlines() if ln.startswith("pitch "))
+            lines.append(f"{name}: {rows}x{cols} Nx={nx}, RC ballast {ohm / 1e3:.2f} kohm + {cff:.1f} fF per unit; "
+                         f"{size.split(', ', 1)[1]}; {pitch.split(' (')[0]}")
             gds = d / f"{name}.gds"
             for check in (["drc", "--gds", str(gds), "--top", name],
                           ["lvs", "--gds", str(gds), "--cdl", str(d / f"{name}.cdl"), "--top", name]):
