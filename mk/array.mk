@@ -11,9 +11,9 @@
 # Unit cell and ballast: Nx=1 and 10 kohm per unit (rppd w 1 um, l 38 um), the values the
 # thermal/spread benches use; override with ARRAY_NX= ARRAY_RB=.
 # RC arrays (cell npa_<R>x<C>_nx<N>_rc): DC ballast ARRAY_RC_RB from pin BB, RF cap
-# ARRAY_RC_CF from pin B per unit. 40 kohm / 80 fF: the ballast the spread formula asks for
-# at Nx=1 and 0.6 mA/emitter, and a cap of about 1/5 of the unit's input reactance at 30 GHz
-# (the sizing table's own values per stage are built by arrays-sizing).
+# ARRAY_RC_CF from pin B per unit. 40 kohm / 80 fF are compiler test values (3 folded
+# segments, one MIM per Nx=1 unit), not a design point: the sizing table's own per-stage
+# values (Nx=4, 89-165 kohm, 145-178 fF) are built and signed off by arrays-sizing.
 ARRAY_NX       ?= 1
 ARRAY_RB       ?= 10000
 ARRAY_OUT      := $(BUILD)/arrays

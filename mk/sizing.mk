@@ -4,6 +4,9 @@
 #                      the area estimate figure, and check the line model's SPICE view
 #   make sizing-check  short (CI): regenerate from the committed snapshot into build/ and
 #                      diff against the committed table; bad-input errors; line SPICE check
+#   make sizing-ballast long: Monte Carlo unit-current spread of the sizing table's stage
+#                      arrays (RC ballast, thermal view) against the table's prediction
+#                      (sizing/check_ballast.py -> build/sizing/ballast/)
 SIZING_IN   := sizing/inputs
 SIZING_OUT  := $(BUILD)/sizing
 DEVICE_TYP  := $(BUILD)/device/typ
@@ -11,8 +14,8 @@ SIZE_FIG    := $(SIZING_OUT)/figures/area_typ.json
 # The lines whose SPICE ladders ngspice checks against the closed form (tests/cases/tline).
 TLINE_CASES := 12:500 4:150 20:1400
 
-.PHONY: sizing sizing-check tline-check sizing-bad-input
-MAIN_TARGETS += sizing
+.PHONY: sizing sizing-check tline-check sizing-bad-input sizing-ballast
+MAIN_TARGETS += sizing sizing-ballast
 TEST_TARGETS += sizing-check
 
 # In the long form the device bench runs first when its fragment is present.
@@ -55,3 +58,6 @@ tline-check: rust venv ## ngspice runs the line model's SPICE ladders against th
 	  $(OVARRAY) tline --width $$w --length $$l --spice $$base.sp --touchstone $$base.s2p > $$base.txt; \
 	  $(PY) sizing/check_tline.py $$base.sp $$base.s2p $$base.run; \
 	done
+
+sizing-ballast: arrays-sizing ## MC spread of the stage arrays vs the RC-ballast prediction (long)
+	$(PY) sizing/check_ballast.py --sizing sizing/sizing.toml --arrays $(ARRAY_OUT) --out $(SIZING_OUT)/ballast

@@ -6,8 +6,10 @@ at VCC = 1.5 V. Per bias point ngspice gives the 50-ohm S-parameters from 10 to 
 from them: fT (|h21| at 40 GHz, -20 dB/dec, as the process spec A.s does), fMAX (sqrt(U)
 at 40 GHz), MAG/MSG and Rollett K at 30 GHz; the base current (ib_ua, of the CE device) and
 the base-emitter voltage's temperature coefficient at constant IC (vbe_tc_mv_k, isothermal
-Gummels at +0/+10 K, self-heating off) and the isothermal slope dVBE/dln IC (vt_eff_mv, n VT
-with the series resistances) for the RC-ballast sizing. Also output curves for the knee voltage, an
+Gummels at +0/+10 K, self-heating off), the isothermal slope dVBE/dln IC (vt_eff_mv, n VT
+with the series resistances), and for the base current the same two at constant IB
+(vt_b_mv, vbe_tc_ib_mv_k) for the RC-ballast sizing (beta falls with density, so IB is
+steeper in VBE than IC: that sets how far a base ballast can equalise the units). Also output curves for the knee voltage, an
 le/we probe and (long form) the npn13G2l / npn13G2v comparison.
 
 Usage: device_bench.py --corner typ --form long|short [--out build/device]
@@ -42,7 +44,8 @@ FORMS = {
                   vb_step=0.002, lv=False),
 }
 CSV_HEADER = ("topology,corner,nx,vbe_v,ic_ma,jc_ma_per_emitter,ft_ghz,fmax_ghz,mag_db,k,"
-              "s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv")
+              "s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv,"
+              "vt_b_mv,vbe_tc_ib_mv_k")
 TC_DT_K = 10.0            # temperature step of the isothermal Gummels for vbe_tc_mv_k
 
 
@@ -132,9 +135,10 @@ def ib_and_tc(tech, corner, topology, npn, nxs, run: Path, vb_step) -> dict:
     ic -> dVBE/dT at constant IC (V/K; isothermal Gummels at +0 and +TC_DT_K, selft=0) and
     ic -> isothermal dVBE/dln IC (V)."""
     hot = gummel(tech, corner, topology, npn, nxs, run, vb_step, tag="_ib", with_ib=True)
-    t0 = gummel(tech, corner, topology, npn, nxs, run, vb_step, geom=" selft=0 dtemp=0", tag="_t0")
+    t0 = gummel(tech, corner, topology, npn, nxs, run, vb_step, geom=" selft=0 dtemp=0",
+                tag="_t0", with_ib=True)
     t1 = gummel(tech, corner, topology, npn, nxs, run, vb_step,
-                geom=f" selft=0 dtemp={TC_DT_K}", tag="_t1")
+                geom=f" selft=0 dtemp={TC_DT_K}", tag="_t1", with_ib=True)
     out = {}
     for nx in nxs:
         vb, ic, ib = hot[nx]
@@ -144,15 +148,29 @@ def ib_and_tc(tech, corner, topology, npn, nxs, run: Path, vb_step) -> dict:
             return at_ic(vb, ic, ib, i)
 
         def tc_at(i, nx=nx):
-            return (vbe_for(*t1[nx], i) - vbe_for(*t0[nx], i)) / TC_DT_K
+            return (vbe_for(*t1[nx][:2], i) - vbe_for(*t0[nx][:2], i)) / TC_DT_K
 
         def vt_at(i, nx=nx):
-            vb0, ic0 = t0[nx]
+            vb0, ic0, _ = t0[nx]
             ok = ic0 > 1e-12
             slope = np.gradient(vb0[ok], np.log(ic0[ok]))
             return at_ic(vb0[ok], ic0[ok], slope, i)
 
-        out[nx] = (ib_at, tc_at, vt_at)
+        def vtb_at(i, nx=nx):
+            # dVBE/dln IB (isothermal) at the bias where IC = i
+            vb0, ic0, ib0 = t0[nx]
+            ok = (ic0 > 1e-12) & (ib0 > 1e-15)
+            slope = np.gradient(vb0[ok], np.log(ib0[ok]))
+            return at_ic(vb0[ok], ic0[ok], slope, i)
+
+        def tcb_at(i, nx=nx):
+            # dVBE/dT at constant IB, at the IB that gives IC = i at +0 K
+            vb0, ic0, ib0 = t0[nx]
+            vb1, _, ib1 = t1[nx]
+            target = at_ic(vb0, ic0, ib0, i)
+            return (vbe_for(vb1, ib1, target) - vbe_for(vb0, ib0, target)) / TC_DT_K
+
+        out[nx] = (ib_at, tc_at, vt_at, vtb_at, tcb_at)
     return out
 
 
@@ -232,12 +250,13 @@ def sweep_topology(tech, corner, topology, form, run: Path, npn: str) -> list[di
             # 2(K|S21/S12| - Re S21/S12) a near-cancellation: U swings negative or to
             # 800+ GHz "fMAX" at 0.1 mA. Not a usable figure; nan rather than a false one.
             fig["fmax"] = np.full(len(vbes), np.nan)
-        ib_at, tc_at, vt_at = extra[nx]
+        ib_at, tc_at, vt_at, vtb_at, tcb_at = extra[nx]
         for i in range(len(vbes)):
             ic_ma = op[i, 1] * 1e3
             rows.append(dict(topology=topology, corner=corner, nx=nx, vbe_v=op[i, 0],
                              ib_ua=ib_at(op[i, 1]) * 1e6, vbe_tc_mv_k=tc_at(op[i, 1]) * 1e3,
-                             vt_eff_mv=vt_at(op[i, 1]) * 1e3,
+                             vt_eff_mv=vt_at(op[i, 1]) * 1e3, vt_b_mv=vtb_at(op[i, 1]) * 1e3,
+                             vbe_tc_ib_mv_k=tcb_at(op[i, 1]) * 1e3,
                              ic_ma=ic_ma, jc_ma_per_emitter=ic_ma / nx,
                              ft_ghz=fig["ft"][i], fmax_ghz=fig["fmax"][i],
                              mag_db=fig["mag"][i], k=fig["k"][i], s=fig["s30"][i],
@@ -254,7 +273,7 @@ def fmt_row(r: dict) -> str:
         f"{r[k]:.6g}" for k in ("vbe_v", "ic_ma", "jc_ma_per_emitter", "ft_ghz", "fmax_ghz",
                                 "mag_db", "k")] + [
         f"{x:.6g}" for z in (s[0, 0], s[0, 1], s[1, 0], s[1, 1]) for x in (z.real, z.imag)] + [
-        f"{r[k]:.6g}" for k in ("ib_ua", "vbe_tc_mv_k", "vt_eff_mv")]
+        f"{r[k]:.6g}" for k in ("ib_ua", "vbe_tc_mv_k", "vt_eff_mv", "vt_b_mv", "vbe_tc_ib_mv_k")]
     return ",".join(vals)
 
 

@@ -86,6 +86,9 @@ pub struct Args {
     /// (below the 10 % spec row, so the measured Monte Carlo has margin)
     #[arg(long, default_value_t = 7.0)]
     pub spread_target_pct: f64,
+    /// RC base ballast: never closer to the base ballast's spread floor (Rb -> infinity) than this factor
+    #[arg(long, default_value_t = 1.25)]
+    pub spread_floor_margin: f64,
     /// RC base ballast: per-unit RF cap reactance over the unit's |input reactance| at f
     #[arg(long, default_value_t = 0.2)]
     pub rf_cap_ratio: f64,
@@ -183,6 +186,9 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     }
     pos("--spread-target-pct", a.spread_target_pct, 100.0)?;
     pos("--rf-cap-ratio", a.rf_cap_ratio, 1.0)?;
+    if !(a.spread_floor_margin.is_finite() && a.spread_floor_margin > 1.0 && a.spread_floor_margin <= 10.0) {
+        bail!("--spread-floor-margin {} is out of range (1, 10]", a.spread_floor_margin);
+    }
     if !(a.bias_ref_pct.is_finite() && (0.0..50.0).contains(&a.bias_ref_pct)) {
         bail!("--bias-ref-pct {} is out of range 0..50", a.bias_ref_pct);
     }
@@ -226,6 +232,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
         pcell: (facts.pcell_w0_um, facts.pcell_dw_um, facts.pcell_h_um),
         bal: ballast::BallastOpts {
             target_pct: a.spread_target_pct,
+            floor_margin: a.spread_floor_margin,
             area_sigma: tech
                 .extra
                 .get("hbt_mismatch")
@@ -547,7 +554,7 @@ fn finish(
     for (s, d) in stages.iter().zip(&vbe_drop_mv) {
         notes.push(format!(
             "{} stage RC ballast: {:.1} kohm and {:.1} fF per unit (x {:.2}, g {:.2}, predicted 3-sigma spread {:.1} %, \
-             {:.1} % without ballast); at Psat the average base current rises and the ballast drops up to {:.0} mV \
+             {:.1} % without ballast, {:.1} % with an unbounded one); at Psat the average base current rises and the ballast drops up to {:.0} mV \
              ({:.1} VTeff) of base bias: self-bias toward class B, the large-signal bench decides",
             s.name,
             s.bal.rb_ohm * 1e-3,
@@ -556,6 +563,7 @@ fn finish(
             s.bal.g,
             s.bal.spread_pct,
             s.bal.spread_bare_pct,
+            s.bal.spread_floor_pct,
             d,
             d / s.bal.vt_mv
         ));

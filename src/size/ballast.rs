@@ -3,31 +3,40 @@
 //! (`rf_cap_ff`, pin B). Sizing from the unit-cell current spread and the unit's input.
 //!
 //! Spread. Each unit's emitter area has a per-instance mismatch sigma_A (kit: 10 %, any Nx);
-//! at a fixed terminal VBE the current scales exactly with the area factor (the area factor
-//! scales IS, the base currents and the series resistances alike). Small-signal, with the
-//! ballast drop Ib Rb (beta fixed) and self-heating (dT = Rth Vce Ic, VBE falls by phi per K
-//! at constant IC):
-//!     d(ln Ic) = d(ln A) / (1 + x - g),
-//!     x = Ib Rb / VTeff,   g = phi Rth Vce Ic / VTeff,
-//! with VTeff = dVBE/d(ln IC) isothermal (n VT plus the series resistances: about 49 mV at
-//! 0.6 mA/emitter, not 25.9), phi = -dVBE/dT at constant IC, Rth the kit's self thermal
-//! resistance (npn13G2_5t card), all from the device bench at the stage's density.
-//! Predicted 3 sigma = 3 sigma_A / (1 + x - g). The ballast solves it for the target:
-//! x = 3 sigma_A / target - 1 + g. Mutual heating between units is left out: for a random
-//! area pattern it mostly moves all units together; the spread bench measures it.
+//! at a fixed terminal VBE and temperature both IC and IB scale exactly with the area factor
+//! (it scales IS, the base currents and the series resistances alike). Small-signal, with the
+//! ballast drop IB Rb and self-heating (dT = Rth Vce IC):
+//!     d(ln IC) = F d(ln A),
+//!     F = (1 + yb - x) / ((1 + yb)(1 - g) + x gb),
+//!     x  = IB Rb / VTc,  yb = IB Rb / VTb,
+//!     g  = phic Rth Vce IC / VTc,  gb = phib Rth Vce IC / VTb,
+//! VTc = dVBE/dln IC and VTb = dVBE/dln IB (isothermal, with the series resistances), phic
+//! and phib = -dVBE/dT at constant IC and at constant IB, Rth the kit's self thermal
+//! resistance (npn13G2_5t card), all from the device bench at the stage's density. With a
+//! constant beta (VTb = VTc, phib = phic) this is the textbook 1 / (1 + x - g). It is not
+//! constant here: at 0.6 mA/emitter IB is steeper in VBE than IC (VTb 37 mV against VTc
+//! 49 mV: beta falls with density), so a large base ballast only holds IB, and a larger unit
+//! then runs at a lower density with a higher beta: F cannot fall below the floor
+//!     F_inf = (r - 1) / ((1 - g) r + gb),  r = VTc / VTb   (Rb -> infinity).
+//! Predicted 3 sigma = 300 sigma_A F %. The ballast is sized for max(target, floor_margin x
+//! floor): closer to the floor each point of spread costs several times more ballast (and
+//! base-bias drop at Psat). Mutual heating between units and the rppd's own mismatch are
+//! left out (the Monte Carlo check, sizing/check_ballast.py, has both).
 //!
 //! RF cap. Per unit, X_C = cap_ratio x |X_in|, X_in = Im(1 / y11) of one unit (output
 //! shorted) at the stage's density and f: small against the unit's input reactance; the
 //! matching networks are then designed with the caps (and the ballast's shunt) in the stage.
 
 use super::device::Sweep;
-use anyhow::{Result, bail};
+use anyhow::{Context, Result, bail};
 use std::f64::consts::PI;
 
 #[derive(Debug, Clone)]
 pub struct BallastOpts {
     /// Predicted 3-sigma unit current spread the ballast is sized for, %.
     pub target_pct: f64,
+    /// ...unless the base ballast's floor is near: then floor_margin x floor.
+    pub floor_margin: f64,
     /// Per-instance emitter-area sigma (tech [hbt_mismatch]).
     pub area_sigma: f64,
     /// X_C of the per-unit RF cap over the unit's |input reactance|.
@@ -52,6 +61,13 @@ pub struct Ballast {
     pub g: f64,
     pub spread_pct: f64,
     pub spread_bare_pct: f64,
+    /// Spread with an unbounded ballast (the floor) and the target actually used, %.
+    pub spread_floor_pct: f64,
+    pub target_pct: f64,
+    pub yb: f64,
+    pub gb: f64,
+    pub vtb_mv: f64,
+    pub phib_mv_k: f64,
     pub beta: f64,
     pub ib_ua: f64,
     pub ic_ma: f64,
@@ -64,22 +80,45 @@ pub struct Ballast {
     pub x_c_ohm: f64,
 }
 
-/// 3-sigma spread in % for area sigma `sa`, ballast term x and thermal loop gain g.
-pub fn spread_pct(sa: f64, x: f64, g: f64) -> f64 {
-    300.0 * sa / (1.0 + x - g)
+/// The spread factor F = d(ln IC)/d(ln A) for ballast term x (see the module doc).
+pub fn factor(x: f64, r: f64, g: f64, gb: f64) -> f64 {
+    (1.0 + (r - 1.0) * x) / ((1.0 - g) * (1.0 + r * x) + gb * x)
+}
+
+/// 3-sigma spread in % for area sigma `sa` and spread factor `f`.
+pub fn spread_pct(sa: f64, f: f64) -> f64 {
+    300.0 * sa * f
+}
+
+/// The x that gives factor `f` (None if f is at or below the floor).
+pub fn x_for(f: f64, r: f64, g: f64, gb: f64) -> Option<f64> {
+    let den = f * ((1.0 - g) * r + gb) - (r - 1.0);
+    if den <= 0.0 {
+        return None;
+    }
+    Some(((1.0 - f * (1.0 - g)) / den).max(0.0))
 }
 
 pub fn size(sweep: &Sweep, nx: u32, jq: f64, vce: f64, f: f64, o: &BallastOpts) -> Result<Ballast> {
-    let ib = sweep.field_at(nx, jq, |p| p.ib_ua)? * 1e-6;
-    let vt = sweep.field_at(nx, jq, |p| p.vt_eff_mv)? * 1e-3;
-    let phi = -sweep.field_at(nx, jq, |p| p.vbe_tc_mv_k)? * 1e-3;
+    let at = |get: fn(&super::device::Point) -> f64| sweep.field_at(nx, jq, get);
+    let ib = at(|p| p.ib_ua)? * 1e-6;
+    let vt = at(|p| p.vt_eff_mv)? * 1e-3;
+    let vtb = at(|p| p.vt_b_mv)? * 1e-3;
+    let phi = -at(|p| p.vbe_tc_mv_k)? * 1e-3;
+    let phib = -at(|p| p.vbe_tc_ib_mv_k)? * 1e-3;
     let ic = nx as f64 * jq * 1e-3;
     let rth = o.rth(nx);
-    let g = phi * rth * vce * ic / vt;
+    let theta = rth * vce * ic;
+    let (g, gb, r) = (phi * theta / vt, phib * theta / vtb, vt / vtb);
     if g >= 1.0 {
         bail!("thermal loop gain {g:.2} >= 1 at {jq:.3} mA/emitter: the unit runs away without ballast");
     }
-    let x = (3.0 * o.area_sigma * 100.0 / o.target_pct - 1.0 + g).max(0.0);
+    let sa = o.area_sigma;
+    let f_inf = if r > 1.0 { (r - 1.0) / ((1.0 - g) * r + gb) } else { 0.0 };
+    let floor = spread_pct(sa, f_inf);
+    let target = o.target_pct.max(o.floor_margin * floor);
+    let x = x_for(target / (300.0 * sa), r, g, gb)
+        .with_context(|| format!("spread target {target:.2} % at or below the base ballast's floor {floor:.2} %"))?;
     let rb = x * vt / ib;
     // Unit input reactance (output shorted) at the stage's density.
     let y11 = sweep.y_at(nx, jq)?[0];
@@ -94,8 +133,14 @@ pub fn size(sweep: &Sweep, nx: u32, jq: f64, vce: f64, f: f64, o: &BallastOpts) 
         c_unit_f: c,
         x,
         g,
-        spread_pct: spread_pct(o.area_sigma, x, g),
-        spread_bare_pct: spread_pct(o.area_sigma, 0.0, g),
+        spread_pct: spread_pct(sa, factor(x, r, g, gb)),
+        spread_bare_pct: spread_pct(sa, factor(0.0, r, g, gb)),
+        spread_floor_pct: floor,
+        target_pct: target,
+        yb: x * r,
+        gb,
+        vtb_mv: vtb * 1e3,
+        phib_mv_k: phib * 1e3,
         beta: ic / ib,
         ib_ua: ib * 1e6,
         ic_ma: ic * 1e3,

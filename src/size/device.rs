@@ -5,7 +5,7 @@ use anyhow::{Context, Result, bail};
 use std::path::Path;
 
 pub const HEADER: &str = "topology,corner,nx,vbe_v,ic_ma,jc_ma_per_emitter,ft_ghz,fmax_ghz,mag_db,k,\
-s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv";
+s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv,vt_b_mv,vbe_tc_ib_mv_k";
 pub const Z0: f64 = 50.0;
 
 #[derive(Debug, Clone)]
@@ -23,6 +23,10 @@ pub struct Point {
     pub ib_ua: f64,
     pub vbe_tc_mv_k: f64,
     pub vt_eff_mv: f64,
+    /// The same two for the base current: isothermal dVBE/dln IB, mV; dVBE/dT at constant
+    /// IB, mV/K (negative).
+    pub vt_b_mv: f64,
+    pub vbe_tc_ib_mv_k: f64,
     /// Y-parameters (S), common emitter (or cascode), unit of nx emitters.
     pub y: [C64; 4],
 }
@@ -107,8 +111,9 @@ pub fn parse_sweep(text: &str, topology: &str, corner: &str, nx_range: (u32, u32
         if s.iter().any(|z| !(z.re.is_finite() && z.im.is_finite())) {
             bail!("line {ln}: S-parameters must be finite");
         }
-        if !(v[16].is_finite() && v[16] > 0.0 && v[17].is_finite() && v[17] < 0.0 && v[18].is_finite() && v[18] > 0.0) {
-            bail!("line {ln}: ib_ua and vt_eff_mv must be positive, vbe_tc_mv_k negative");
+        let pos = |x: f64| x.is_finite() && x > 0.0;
+        if !(pos(v[16]) && pos(-v[17]) && pos(v[18]) && pos(v[19]) && pos(-v[20])) {
+            bail!("line {ln}: ib_ua, vt_eff_mv and vt_b_mv must be positive, vbe_tc_mv_k and vbe_tc_ib_mv_k negative");
         }
         points.push(Point {
             nx: nx as u32,
@@ -122,6 +127,8 @@ pub fn parse_sweep(text: &str, topology: &str, corner: &str, nx_range: (u32, u32
             ib_ua: v[16],
             vbe_tc_mv_k: v[17],
             vt_eff_mv: v[18],
+            vt_b_mv: v[19],
+            vbe_tc_ib_mv_k: v[20],
             y: s_to_y(s),
         });
     }

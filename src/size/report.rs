@@ -146,20 +146,30 @@ pub fn to_toml(s: &Sized) -> String {
             let _ = writeln!(w, "ballast_ohm = {}\nrf_cap_ff = {}", g4(b.rb_ohm), g4(b.c_unit_f * 1e15));
             let _ = writeln!(
                 w,
-                "ballast_x = {}\nthermal_g = {}\nspread_3sigma_pred_pct = {}\nspread_3sigma_unballasted_pct = {}",
+                "ballast_x = {}\nballast_yb = {}\nthermal_g = {}\nthermal_gb = {}",
                 g4(b.x),
+                g4(b.yb),
                 g4(b.g),
-                g4(b.spread_pct),
-                g4(b.spread_bare_pct)
+                g4(b.gb)
             );
             let _ = writeln!(
                 w,
-                "unit_ic_ma = {}\nunit_ib_ua = {}\nbeta = {}\nvt_eff_mv = {}\nphi_mv_per_k = {}\nrth_k_per_w = {}\nvce_v = {}",
+                "spread_3sigma_pred_pct = {}\nspread_3sigma_target_pct = {}\nspread_3sigma_unballasted_pct = {}\nspread_3sigma_floor_pct = {}",
+                g4(b.spread_pct),
+                g4(b.target_pct),
+                g4(b.spread_bare_pct),
+                g4(b.spread_floor_pct)
+            );
+            let _ = writeln!(
+                w,
+                "unit_ic_ma = {}\nunit_ib_ua = {}\nbeta = {}\nvt_eff_mv = {}\nvt_b_mv = {}\nphi_mv_per_k = {}\nphi_b_mv_per_k = {}\nrth_k_per_w = {}\nvce_v = {}",
                 g4(b.ic_ma),
                 g4(b.ib_ua),
                 g4(b.beta),
                 g4(b.vt_mv),
+                g4(b.vtb_mv),
                 g4(b.phi_mv_k),
+                g4(b.phib_mv_k),
                 g4(b.rth_k_w),
                 g4(b.vce_v)
             );
@@ -465,17 +475,19 @@ pub fn to_md(s: &Sized) -> String {
     let _ = writeln!(
         w,
         "\n## RC base ballast per unit\n\nDC bias through the ballast rppd from pin BB, RF through the unit's own cap_cmim \
-         from pin B (src/size/ballast.rs). Spread: d(ln Ic) = d(ln A) / (1 + x - g), x = Ib Rb / VTeff, \
-         g = phi Rth Vce Ic / VTeff; 3 sigma = 3 x {} / (1 + x - g), ballast sized for {} %. RF cap: X_C = {} x |X_in| \
-         of one unit at {} GHz.\n",
+         from pin B (src/size/ballast.rs). Spread: d(ln Ic) = F d(ln A), F = (1 + yb - x) / ((1 + yb)(1 - g) + x gb), \
+         x = Ib Rb / VTc, yb = Ib Rb / VTb, g = phic Rth Vce Ic / VTc, gb = phib Rth Vce Ic / VTb (c: at constant IC, \
+         b: at constant IB); 3 sigma = 3 x {} x F. Beta falls with density (VTb < VTc), so F has a floor as Rb grows: \
+         the ballast is sized for max({} %, {} x floor). RF cap: X_C = {} x |X_in| of one unit at {} GHz.\n",
         g4(b0.area_sigma),
         g4(b0.target_pct),
+        g4(b0.floor_margin),
         g4(b0.cap_ratio),
         g4(o.f * 1e-9)
     );
     let _ = writeln!(
         w,
-        "| rival stage | Ic/unit mA | Ib uA | beta | VTeff mV | phi mV/K | Rth K/W | Vce V | g | x | ballast kohm | 3-sigma % (none) | X_in ohm | cap fF | drop at Psat mV |"
+        "| rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce V | g / gb | x | ballast kohm | 3-sigma % pred. (none, floor) | X_in ohm | cap fF | drop at Psat mV |"
     );
     let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
     for r in &s.rivals {
@@ -483,21 +495,25 @@ pub fn to_md(s: &Sized) -> String {
             let b = &st.bal;
             let _ = writeln!(
                 w,
-                "| {} {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} | {} ({}) | {} | {} | {} |",
+                "| {} {} | {} | {} | {} | {} / {} | {} / {} | {} | {} | {} / {} | {} | {} | {} ({}, {}) | {} | {} | {} |",
                 r.topo.name(),
                 st.name,
                 g4(b.ic_ma),
                 g4(b.ib_ua),
                 g4(b.beta),
                 g4(b.vt_mv),
+                g4(b.vtb_mv),
                 g4(b.phi_mv_k),
+                g4(b.phib_mv_k),
                 g4(b.rth_k_w),
                 g4(b.vce_v),
                 g4(b.g),
+                g4(b.gb),
                 g4(b.x),
                 g4(b.rb_ohm * 1e-3),
                 g4(b.spread_pct),
                 g4(b.spread_bare_pct),
+                g4(b.spread_floor_pct),
                 g4(b.x_in_ohm),
                 g4(b.c_unit_f * 1e15),
                 g4(*d)

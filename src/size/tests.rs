@@ -109,7 +109,7 @@ fn s_to_y_of_a_series_resistor() {
 #[test]
 fn bad_sweeps_are_one_line_errors() {
     let e = |t: &str| parse_sweep(t, "ce", "typ", (1, 10)).unwrap_err().to_string();
-    let row = "ce,typ,1,0.9,1.6,1.6,340,451,17.5,0.23,0.95,-0.19,0.006,0.03,-1.8,0.5,0.98,-0.1,3.2,-0.75,70";
+    let row = "ce,typ,1,0.9,1.6,1.6,340,451,17.5,0.23,0.95,-0.19,0.006,0.03,-1.8,0.5,0.98,-0.1,3.2,-0.75,70,50,-1.1";
     assert!(parse_sweep(&format!("{HEADER}\n{row}\n"), "ce", "typ", (1, 10)).is_ok());
     assert!(e("a,b,c\n").contains("header"));
     assert!(e(&format!("{HEADER}\n")).contains("no data rows"));
@@ -170,8 +170,9 @@ fn rc_ballast_meets_its_target() {
     for r in &s.rivals {
         for st in &r.stages {
             let b = &st.bal;
-            assert!((b.spread_pct - b0.target_pct).abs() < 1e-9, "{}: {}", r.topo.name(), b.spread_pct);
-            assert!(b.spread_bare_pct > b.spread_pct, "ballast must lower the spread");
+            assert!((b.spread_pct - b.target_pct).abs() < 1e-9, "{}: {}", r.topo.name(), b.spread_pct);
+            assert!(b.target_pct >= b0.target_pct && b.target_pct >= b0.floor_margin * b.spread_floor_pct - 1e-9);
+            assert!(b.spread_bare_pct > b.spread_pct && b.spread_pct > b.spread_floor_pct, "ballast between none and the floor");
             assert!((b.rb_ohm * b.ib_ua * 1e-6 / (b.vt_mv * 1e-3) - b.x).abs() < 1e-9);
             assert!((b.x_c_ohm / b.x_in_ohm.abs() - b0.cap_ratio).abs() < 1e-12);
             let xc = 1.0 / (2.0 * std::f64::consts::PI * s.opts.f * b.c_unit_f);
@@ -179,10 +180,14 @@ fn rc_ballast_meets_its_target() {
             assert!(b.g > 0.0 && b.g < 1.0 && b.beta > 50.0);
         }
     }
-    // A tighter target needs more ballast; the formula inverts.
-    let t = size(&tech(), &args(&["--spread-target-pct", "5"])).unwrap();
+    // A looser floor margin allows more ballast; the formula inverts; constant beta gives
+    // the textbook 1 / (1 + x - g).
+    let t = size(&tech(), &args(&["--spread-floor-margin", "1.1"])).unwrap();
     assert!(t.rivals[0].stages[1].bal.rb_ohm > s.rivals[0].stages[1].bal.rb_ohm);
-    assert!((ballast::spread_pct(0.1, 2.0, 0.5) - 12.0).abs() < 1e-12);
+    assert!((ballast::spread_pct(0.1, ballast::factor(2.0, 1.0, 0.5, 0.5)) - 12.0).abs() < 1e-12);
+    let f = ballast::factor(3.0, 1.3, 0.2, 0.35);
+    assert!((ballast::x_for(f, 1.3, 0.2, 0.35).unwrap() - 3.0).abs() < 1e-9);
+    assert!(ballast::x_for(0.1, 1.3, 0.2, 0.35).is_none(), "below the floor");
 }
 
 #[test]

@@ -19,7 +19,7 @@ F = 30e9
 VCC = 1.5
 VCAS = 1.45   # cascode top-base bias: bottom VCE ~0.55 V, top ~0.95 V
 HEADER = ("topology,corner,nx,vbe_v,ic_ma,jc_ma_per_emitter,ft_ghz,fmax_ghz,mag_db,k,"
-          "s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv")
+          "s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv,vt_b_mv,vbe_tc_ib_mv_k")
 DT = 10.0     # K: isothermal probes (selft=0) at +0 and +DT for the VBE temperature coefficient
 DV = 0.005    # V: isothermal probe at VBE + DV for the slope dVBE/dln IC
 
@@ -100,16 +100,20 @@ def main() -> None:
             ft, fmax, mag, k = figures(sm)
             # Isothermal slope n VT = DV / ln(IC(VBE+DV)/IC(VBE)); VBE tempco at constant IC
             # from the IC ratio at fixed VBE through that slope.
-            ics = []
+            ics, ibs = [], []
             for dv, dt in ((0.0, 0.0), (DV, 0.0), (0.0, DT)):
                 q = run / f"{topo}_{nx}_{int(vbe*1000)}_v{int(dv*1000)}_t{int(dt)}.cir"
                 q.write_text(deck(tech, topo, nx, vbe + dv, f" selft=0 dtemp={dt}"))
-                ics.append(parse(ovtech.run_ngspice(q))[0])
+                o = parse(ovtech.run_ngspice(q))
+                ics.append(o[0])
+                ibs.append(o[1])
             vt_eff = DV / np.log(ics[1] / ics[0])
             tc = -vt_eff * np.log(ics[2] / ics[0]) / DT
+            vt_b = DV / np.log(ibs[1] / ibs[0])
+            tc_b = -vt_b * np.log(ibs[2] / ibs[0]) / DT
             vals = [topo, "typ", nx, vbe, ic * 1e3, ic * 1e3 / nx, ft, fmax, mag, k]
             vals += [x for z in (sm[0, 0], sm[0, 1], sm[1, 0], sm[1, 1]) for x in (z.real, z.imag)]
-            vals += [ib * 1e6, float(tc) * 1e3, float(vt_eff) * 1e3]
+            vals += [ib * 1e6, float(tc) * 1e3, float(vt_eff) * 1e3, float(vt_b) * 1e3, float(tc_b) * 1e3]
             rows.append(",".join(f"{v:.6g}" if isinstance(v, float) else str(v) for v in vals))
         (dest / f"sweep_{topo}.csv").write_text("\n".join(rows) + "\n")
         print(f"wrote {dest / f'sweep_{topo}.csv'} ({len(pts)} points)")

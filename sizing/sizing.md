@@ -27,19 +27,19 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 | Iq driver / output per half (mA) | 12.06 / 24.13 | 12.06 / 24.13 | 6.032 / 12.06 |
 | Iq total (mA) / core budget | 36.19 / 36.19 | 36.19 / 36.19 | 36.19 / 36.19 |
 | Ropt driver / output (ohm) | 38.94 / 19.47 | 16.12 / 8.062 | 96.42 / 48.21 |
-| series base R driver / output (ohm, lumped rppd) | 15.65 / 7.826 | 18.46 / 9.229 | 37.26 / 18.63 |
-| ballast per unit driver / output (kohm, from BB) | 54.96 / 54.96 | 68.13 / 68.13 | 44.69 / 44.69 |
+| series base R driver / output (ohm, lumped rppd) | 15.66 / 7.830 | 18.46 / 9.228 | 37.28 / 18.64 |
+| ballast per unit driver / output (kohm, from BB) | 164.7 / 164.7 | 89.50 / 89.50 | 123.8 / 123.8 |
 | RF cap per unit driver / output (fF, from B) | 145.1 / 145.1 | 178.4 / 178.4 | 152.0 / 152.0 |
-| spread 3-sigma predicted driver / output (%) | 7.000 / 7.000 | 7.000 / 7.000 | 7.000 / 7.000 |
-| ballast drop at Psat driver / output (mV) | 13.34 / 110.7 | 25.12 / 202.3 | 0.2273 / 72.64 |
+| spread 3-sigma predicted driver / output (%) | 8.110 / 8.110 | 7.000 / 7.000 | 8.423 / 8.423 |
+| ballast drop at Psat driver / output (mV) | 40.00 / 331.9 | 32.96 / 265.7 | 0.6320 / 201.3 |
 | MSG bare output stage (dB) | 15.64 | 33.36 | 16.14 |
 | peak VCE (V) | 2.611 | 2.223 | 2.611 |
 | gain est. (dB) | 22.21 (meets) | 25.33 (meets) | 23.42 (meets) |
 | stage gains (dB) | 13.15 / 12.49 | 13.83 / 14.21 | 13.81 / 12.95 |
-| network losses in/mid/out (dB) | 0.9526 / 1.355 / 0.9913 | 0.8141 / 0.5707 / 1.188 | 1.305 / 1.518 / 0.3859 |
+| network losses in/mid/out (dB) | 0.9527 / 1.355 / 0.9914 | 0.8143 / 0.5709 / 1.188 | 1.305 / 1.518 / 0.3859 |
 | input/interstage match centre (GHz) | 33.30 | 36.00 | 34.50 |
-| S11 est. (dB) | -15.33 | -15.22 | -15.13 |
-| 3-dB band est. (GHz), peak at | 18.30-32.60 = 14.30 (meets), 23.63 dB at 23.80 | 16.20-38.80 = 22.60 (meets), 27.07 dB at 17.50 | 21.40-34.20 = 12.80 (meets), 24.13 dB at 27.10 |
+| S11 est. (dB) | -15.34 | -15.22 | -15.14 |
+| 3-dB band est. (GHz), peak at | 18.20-32.60 = 14.40 (meets), 23.63 dB at 23.80 | 16.20-38.80 = 22.60 (meets), 27.08 dB at 17.50 | 21.40-34.20 = 12.80 (meets), 24.13 dB at 27.10 |
 | Psat device / at output (dBm) | 15.01 / 14.02 | 15.10 / 13.92 | 14.09 / 13.70 |
 | Psat after model margin (dBm) | 12.52 (meets) | 12.42 (meets) | 12.20 (meets) |
 | OP1dB est. (dBm) | 12.02 (meets) | 11.92 (meets) | 11.70 (meets) |
@@ -51,54 +51,54 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 
 ## RC base ballast per unit
 
-DC bias through the ballast rppd from pin BB, RF through the unit's own cap_cmim from pin B (src/size/ballast.rs). Spread: d(ln Ic) = d(ln A) / (1 + x - g), x = Ib Rb / VTeff, g = phi Rth Vce Ic / VTeff; 3 sigma = 3 x 0.1000 / (1 + x - g), ballast sized for 7.000 %. RF cap: X_C = 0.2000 x |X_in| of one unit at 30.00 GHz.
+DC bias through the ballast rppd from pin BB, RF through the unit's own cap_cmim from pin B (src/size/ballast.rs). Spread: d(ln Ic) = F d(ln A), F = (1 + yb - x) / ((1 + yb)(1 - g) + x gb), x = Ib Rb / VTc, yb = Ib Rb / VTb, g = phic Rth Vce Ic / VTc, gb = phib Rth Vce Ic / VTb (c: at constant IC, b: at constant IB); 3 sigma = 3 x 0.1000 x F. Beta falls with density (VTb < VTc), so F has a floor as Rb grows: the ballast is sized for max(7.000 %, 1.250 x floor). RF cap: X_C = 0.2000 x |X_in| of one unit at 30.00 GHz.
 
-| rival stage | Ic/unit mA | Ib uA | beta | VTeff mV | phi mV/K | Rth K/W | Vce V | g | x | ballast kohm | 3-sigma % (none) | X_in ohm | cap fF | drop at Psat mV |
+| rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce V | g / gb | x | ballast kohm | 3-sigma % pred. (none, floor) | X_in ohm | cap fF | drop at Psat mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ce2 driver | 2.413 | 3.087 | 781.5 | 48.69 | 0.8220 | 3260.0 | 1.500 | 0.1992 | 3.485 | 54.96 | 7.000 (37.46) | -182.8 | 145.1 | 13.34 |
-| ce2 output | 2.413 | 3.087 | 781.5 | 48.69 | 0.8220 | 3260.0 | 1.500 | 0.1992 | 3.485 | 54.96 | 7.000 (37.46) | -182.8 | 145.1 | 110.7 |
-| cascode2 driver | 1.508 | 1.996 | 755.5 | 40.60 | 0.8636 | 3260.0 | 0.6091 | 0.06369 | 3.349 | 68.13 | 7.000 (32.04) | -148.7 | 178.4 | 25.12 |
-| cascode2 output | 1.508 | 1.996 | 755.5 | 40.60 | 0.8636 | 3260.0 | 0.6091 | 0.06369 | 3.349 | 68.13 | 7.000 (32.04) | -148.7 | 178.4 | 202.3 |
-| diff driver | 3.016 | 4.232 | 712.6 | 53.96 | 0.8027 | 3260.0 | 1.500 | 0.2194 | 3.505 | 44.69 | 7.000 (38.43) | -174.5 | 152.0 | 0.2273 |
-| diff output | 3.016 | 4.232 | 712.6 | 53.96 | 0.8027 | 3260.0 | 1.500 | 0.2194 | 3.505 | 44.69 | 7.000 (38.43) | -174.5 | 152.0 | 72.64 |
+| ce2 driver | 2.413 | 3.087 | 781.5 | 48.69 / 37.45 | 0.8220 / 1.099 | 3260.0 | 1.500 | 0.1992 / 0.3463 | 10.44 | 164.7 | 8.110 (37.46, 6.488) | -182.8 | 145.1 | 40.00 |
+| ce2 output | 2.413 | 3.087 | 781.5 | 48.69 / 37.45 | 0.8220 / 1.099 | 3260.0 | 1.500 | 0.1992 / 0.3463 | 10.44 | 164.7 | 8.110 (37.46, 6.488) | -182.8 | 145.1 | 331.9 |
+| cascode2 driver | 1.508 | 1.996 | 755.5 | 40.60 / 37.61 | 0.8636 / 1.140 | 3260.0 | 0.6091 | 0.06369 / 0.09073 | 4.400 | 89.50 | 7.000 (32.04, 2.162) | -148.7 | 178.4 | 32.96 |
+| cascode2 output | 1.508 | 1.996 | 755.5 | 40.60 / 37.61 | 0.8636 / 1.140 | 3260.0 | 0.6091 | 0.06369 / 0.09073 | 4.400 | 89.50 | 7.000 (32.04, 2.162) | -148.7 | 178.4 | 265.7 |
+| diff driver | 3.016 | 4.232 | 712.6 | 53.96 / 40.83 | 0.8027 / 1.108 | 3260.0 | 1.500 | 0.2194 / 0.4000 | 9.713 | 123.8 | 8.423 (38.43, 6.738) | -174.5 | 152.0 | 0.6320 |
+| diff output | 3.016 | 4.232 | 712.6 | 53.96 / 40.83 | 0.8027 / 1.108 | 3260.0 | 1.500 | 0.2194 / 0.4000 | 9.713 | 123.8 | 8.423 (38.43, 6.738) | -174.5 | 152.0 | 201.3 |
 
 ### ce2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 36.12 ohm, Q 0.6199) | in_shunt_a | shunt_l | 385.5 pH | shorted stub 12.00 x 764.8 um to ground | 10.83 |
-| input (R 50.00 -> 36.12 ohm, Q 0.6199) | in_series | series_c | 213.5 fF | cap_cmim 1 x 11.88 x 11.88 um | 20.00 |
-| input (R 50.00 -> 36.12 ohm, Q 0.6199) | in_shunt_b | shunt_l | 143.5 pH | shorted stub 12.00 x 377.0 um to ground | 13.68 |
-| interstage (R 38.94 -> 18.06 ohm, Q 1.075) | mid_shunt_a | shunt_l | 89.17 pH | shorted stub 12.00 x 257.2 um to bypass MIM | 12.71 |
+| input (R 50.00 -> 36.12 ohm, Q 0.6200) | in_shunt_a | shunt_l | 385.4 pH | shorted stub 12.00 x 764.7 um to ground | 10.83 |
+| input (R 50.00 -> 36.12 ohm, Q 0.6200) | in_series | series_c | 213.4 fF | cap_cmim 1 x 11.88 x 11.88 um | 20.00 |
+| input (R 50.00 -> 36.12 ohm, Q 0.6200) | in_shunt_b | shunt_l | 143.5 pH | shorted stub 12.00 x 377.0 um to ground | 13.68 |
+| interstage (R 38.94 -> 18.06 ohm, Q 1.075) | mid_shunt_a | shunt_l | 89.16 pH | shorted stub 12.00 x 257.2 um to bypass MIM | 12.71 |
 | interstage (R 38.94 -> 18.06 ohm, Q 1.075) | mid_series | series_c | 246.1 fF | cap_cmim 1 x 12.76 x 12.76 um | 20.00 |
 | interstage (R 38.94 -> 18.06 ohm, Q 1.075) | mid_shunt_b | shunt_l | 71.77 pH | shorted stub 12.00 x 198.6 um to ground | 14.30 |
 | output (R 19.47 -> 50.00 ohm, Q 1.252) | out_shunt_a | shunt_l | 110.8 pH | shorted stub 12.00 x 316.8 um to bypass MIM | 12.79 |
 | output (R 19.47 -> 50.00 ohm, Q 1.252) | out_series | series_c | 217.6 fF | cap_cmim 1 x 11.99 x 11.99 um | 20.00 |
 | output (R 19.47 -> 50.00 ohm, Q 1.252) | out_shunt_b | shunt_l | 211.8 pH | shorted stub 12.00 x 529.8 um to ground | 12.82 |
 
-- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 55.0 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 55 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
-- driver stage RC ballast: 55.0 kohm and 145.1 fF per unit (x 3.48, g 0.20, predicted 3-sigma spread 7.0 %, 37.5 % without ballast); at Psat the average base current rises and the ballast drops up to 13 mV (0.3 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- output stage RC ballast: 55.0 kohm and 145.1 fF per unit (x 3.48, g 0.20, predicted 3-sigma spread 7.0 %, 37.5 % without ballast); at Psat the average base current rises and the ballast drops up to 111 mV (2.3 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 15.65 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 164.7 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 165 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
+- driver stage RC ballast: 164.7 kohm and 145.1 fF per unit (x 10.44, g 0.20, predicted 3-sigma spread 8.1 %, 37.5 % without ballast, 6.5 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 40 mV (0.8 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- output stage RC ballast: 164.7 kohm and 145.1 fF per unit (x 10.44, g 0.20, predicted 3-sigma spread 8.1 %, 37.5 % without ballast, 6.5 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 332 mV (6.8 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 15.66 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 - output stage: K 0.22 -> 1.10 at 30 GHz with a 7.83 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 
 ### cascode2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 37.40 ohm, Q 0.5806) | in_shunt_a | shunt_l | 380.7 pH | shorted stub 12.00 x 732.4 um to ground | 11.15 |
-| input (R 50.00 -> 37.40 ohm, Q 0.5806) | in_series | series_c | 203.6 fF | cap_cmim 1 x 11.60 x 11.60 um | 20.00 |
-| input (R 50.00 -> 37.40 ohm, Q 0.5806) | in_shunt_b | shunt_l | 181.2 pH | shorted stub 12.00 x 451.9 um to ground | 13.30 |
+| input (R 50.00 -> 37.40 ohm, Q 0.5805) | in_shunt_a | shunt_l | 380.8 pH | shorted stub 12.00 x 732.4 um to ground | 11.15 |
+| input (R 50.00 -> 37.40 ohm, Q 0.5805) | in_series | series_c | 203.6 fF | cap_cmim 1 x 11.60 x 11.60 um | 20.00 |
+| input (R 50.00 -> 37.40 ohm, Q 0.5805) | in_shunt_b | shunt_l | 181.1 pH | shorted stub 12.00 x 451.8 um to ground | 13.30 |
 | interstage (R 16.12 -> 18.70 ohm, Q 0.0) | mid_shunt_a | shunt_l | 231.4 pH | shorted stub 12.00 x 553.5 um to bypass MIM | 12.08 |
 | interstage (R 16.12 -> 18.70 ohm, Q 0.0) | mid_series | series_c | 2742.0 fF | cap_cmim 1 x 42.70 x 42.70 um | 20.00 |
-| interstage (R 16.12 -> 18.70 ohm, Q 0.0) | mid_shunt_b | shunt_l | 90.58 pH | shorted stub 12.00 x 247.1 um to ground | 14.17 |
+| interstage (R 16.12 -> 18.70 ohm, Q 0.0) | mid_shunt_b | shunt_l | 90.54 pH | shorted stub 12.00 x 247.0 um to ground | 14.17 |
 | output (R 8.062 -> 50.00 ohm, Q 2.281) | out_shunt_a | shunt_l | 165.7 pH | shorted stub 12.00 x 447.9 um to bypass MIM | 12.55 |
 | output (R 8.062 -> 50.00 ohm, Q 2.281) | out_series | series_c | 288.5 fF | cap_cmim 1 x 13.82 x 13.82 um | 20.00 |
 | output (R 8.062 -> 50.00 ohm, Q 2.281) | out_shunt_b | shunt_l | 116.3 pH | shorted stub 12.00 x 314.7 um to ground | 13.94 |
 
-- peak VCE 2.22 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 68.1 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 68 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
-- driver stage RC ballast: 68.1 kohm and 178.4 fF per unit (x 3.35, g 0.06, predicted 3-sigma spread 7.0 %, 32.0 % without ballast); at Psat the average base current rises and the ballast drops up to 25 mV (0.6 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- output stage RC ballast: 68.1 kohm and 178.4 fF per unit (x 3.35, g 0.06, predicted 3-sigma spread 7.0 %, 32.0 % without ballast); at Psat the average base current rises and the ballast drops up to 202 mV (5.0 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- peak VCE 2.22 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 89.5 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 90 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
+- driver stage RC ballast: 89.5 kohm and 178.4 fF per unit (x 4.40, g 0.06, predicted 3-sigma spread 7.0 %, 32.0 % without ballast, 2.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 33 mV (0.8 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- output stage RC ballast: 89.5 kohm and 178.4 fF per unit (x 4.40, g 0.06, predicted 3-sigma spread 7.0 %, 32.0 % without ballast, 2.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 266 mV (6.5 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
 - cascode at 1.5 V: two knees (0.78 V) leave 0.72 V swing, so more current and emitters for the same Psat; its breakdown advantage is unused at this VCC
 - driver stage: K -0.71 -> 1.10 at 30 GHz with a 18.46 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 - output stage: K -0.71 -> 1.10 at 30 GHz with a 9.23 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
@@ -107,19 +107,19 @@ DC bias through the ballast rppd from pin BB, RF through the unit's own cap_cmim
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 81.10 ohm, Q 0.7886) | in_series | series_c | 117.0 fF | cap_cmim 1 x 8.778 x 8.778 um | 20.00 |
-| input (R 50.00 -> 81.10 ohm, Q 0.7886) | in_shunt_b | shunt_l | 192.9 pH | shorted stub 12.00 x 478.7 um to ground | 13.14 |
-| interstage (R 96.42 -> 40.55 ohm, Q 1.174) | mid_shunt_a | shunt_l | 197.5 pH | shorted stub 12.00 x 499.8 um to bypass MIM | 12.35 |
-| interstage (R 96.42 -> 40.55 ohm, Q 1.174) | mid_series | series_c | 96.92 fF | cap_cmim 1 x 7.985 x 7.985 um | 20.00 |
-| interstage (R 96.42 -> 40.55 ohm, Q 1.174) | mid_shunt_b | shunt_l | 162.5 pH | shorted stub 12.00 x 417.0 um to ground | 13.49 |
-| output (R 48.21 -> 50.00 ohm, Q 0.0) | out_shunt_a | shunt_l | 264.4 pH | shorted stub 12.00 x 642.9 um to bypass MIM | 11.52 |
+| input (R 50.00 -> 81.09 ohm, Q 0.7885) | in_series | series_c | 117.0 fF | cap_cmim 1 x 8.779 x 8.779 um | 20.00 |
+| input (R 50.00 -> 81.09 ohm, Q 0.7885) | in_shunt_b | shunt_l | 192.9 pH | shorted stub 12.00 x 478.8 um to ground | 13.14 |
+| interstage (R 96.42 -> 40.54 ohm, Q 1.174) | mid_shunt_a | shunt_l | 197.5 pH | shorted stub 12.00 x 499.7 um to bypass MIM | 12.35 |
+| interstage (R 96.42 -> 40.54 ohm, Q 1.174) | mid_series | series_c | 96.92 fF | cap_cmim 1 x 7.985 x 7.985 um | 20.00 |
+| interstage (R 96.42 -> 40.54 ohm, Q 1.174) | mid_shunt_b | shunt_l | 162.5 pH | shorted stub 12.00 x 417.0 um to ground | 13.49 |
+| output (R 48.21 -> 50.00 ohm, Q 0.0) | out_shunt_a | shunt_l | 264.4 pH | shorted stub 12.00 x 642.8 um to bypass MIM | 11.52 |
 | output (R 48.21 -> 50.00 ohm, Q 0.0) | out_series | series_c | 1100.0 fF | cap_cmim 1 x 27.03 x 27.03 um | 20.00 |
-| CM | driver stage | cm_inductor | 91.38 pH | shorted stub 12.00 x 251.0 um to ground (12.06 mA DC) | 10.00 dB CM rejection |
-| CM | output stage | cm_inductor | 45.71 pH | shorted stub 12.00 x 127.9 um to ground (24.13 mA DC) | 10.00 dB CM rejection |
+| CM | driver stage | cm_inductor | 91.32 pH | shorted stub 12.00 x 250.8 um to ground (12.06 mA DC) | 10.00 dB CM rejection |
+| CM | output stage | cm_inductor | 45.69 pH | shorted stub 12.00 x 127.8 um to ground (24.13 mA DC) | 10.00 dB CM rejection |
 
 - CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 11.9 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
-- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 44.7 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 45 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
-- driver stage RC ballast: 44.7 kohm and 152.0 fF per unit (x 3.51, g 0.22, predicted 3-sigma spread 7.0 %, 38.4 % without ballast); at Psat the average base current rises and the ballast drops up to 0 mV (0.0 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- output stage RC ballast: 44.7 kohm and 152.0 fF per unit (x 3.51, g 0.22, predicted 3-sigma spread 7.0 %, 38.4 % without ballast); at Psat the average base current rises and the ballast drops up to 73 mV (1.3 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 37.26 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 18.63 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 123.8 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 124 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
+- driver stage RC ballast: 123.8 kohm and 152.0 fF per unit (x 9.71, g 0.22, predicted 3-sigma spread 8.4 %, 38.4 % without ballast, 6.7 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 1 mV (0.0 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- output stage RC ballast: 123.8 kohm and 152.0 fF per unit (x 9.71, g 0.22, predicted 3-sigma spread 8.4 %, 38.4 % without ballast, 6.7 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 201 mV (3.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 37.28 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 18.64 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
