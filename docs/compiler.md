@@ -1,8 +1,10 @@
 # ovarray array: the npn13G2 power-cell compiler (issue 3)
 
-`ovarray array` tiles IHP SG13G2 `npn13G2` unit cells, each with its own rppd base ballast,
-into a power transistor and writes every view the flow needs. Code: `src/array.rs`
-(CLI, checks, ballast choice, atomic write), `src/array/plan.rs` (floorplan, EM sizing),
+`ovarray array` tiles IHP SG13G2 `npn13G2` unit cells, each with its own rppd base ballast
+(or, with `--rf-cap-ff`, an RC ballast: DC through the rppd from pin BB, RF through a
+per-unit cap_cmim from pin B), into a power transistor and writes every view the flow
+needs. Code: `src/array.rs` (CLI, checks, ballast and cap choice, atomic write),
+`src/array/plan.rs` (floorplan, EM sizing), `src/array/rc.rs` (the RC tile),
 `src/pcell.rs` (kit PCells via KLayout + cache), `src/gds.rs`, `src/lef.rs`, `src/netlist.rs`,
 `klayout/pcell.py`, `klayout/plant_fault.py`, `scripts/signoff.py`, `mk/array.mk`.
 
@@ -10,13 +12,17 @@ into a power transistor and writes every view the flow needs. Code: `src/array.r
 
     ovarray array --nx 1 --rows 2 --cols 4 --ballast-ohm 10000 --out build/arrays/npa_2x4_nx1
     ovarray array --nx 4 --units 10 --ballast-ohm 80 --name pa_out --out DIR
+    ovarray array --nx 4 --units 10 --ballast-ohm 164720 --rf-cap-ff 145.1 --name pa_ce2_output --out DIR
 
 `--nx` 1..10 emitters per unit (the VBIC model scales with Nx only; le/we stay at the PCell's
 0.9 x 0.07 um), `--units N` (one row) or `--rows R --cols C` (at most 16 x 16),
-`--ballast-ohm` per unit, `--name` (default `npa_<R>x<C>_nx<N>`), `--pcell-cache`
-(default `$OV_PCELL_CACHE` or `build/pcells`). Bad input (0 units, Nx outside 1..10, more than
-16x16, a ballast no rppd in the pitch can draw, missing kit) gives one `error:` line, exit 2,
-and no files: views are written to a temporary folder and renamed at the end.
+`--ballast-ohm` per unit, `--rf-cap-ff` (RC ballast, below), `--name` (default
+`npa_<R>x<C>_nx<N>`), `--pcell-cache` (default `$OV_PCELL_CACHE` or `build/pcells`). Bad
+input (0 units, Nx outside 1..10, more than 16x16, a ballast no rppd in the pitch can draw,
+a cap below MIM.a/MIM.f or beyond MIM.g/100 um long in the pitch, missing kit) gives one
+`error:` line, exit 2, and no files: views are written to a temporary folder and renamed at
+the end. Without `--rf-cap-ff` the GDS, SPICE, CDL, LEF and placement views are
+byte-identical to those before the RC option (golden tests).
 
 stdout reports size and area, the drawn ballast (w, l, nominal R), pitch, every bus width
 next to what the EM rule needs, cuts per unit, how many PCells KLayout had to make, and the
@@ -31,10 +37,49 @@ compile time.
 | `<cell>.cdl` | LVS netlist: `Q<i> C b<i> E SUB npn13G2 le= we= Nx= m=1`, `R<i> B b<i> SUB rppd w= l= b=0 m=1` |
 | `<cell>.lef` | MACRO (lef21, `MACRO name ;` line fixed), CLASS BLOCK, SIZE = boundary, pins on the GDS pin shapes, OBS = drawn metal minus pins |
 | `<cell>.place.csv` | `ovarray::place` CSV; row `i` is netlist unit `i` (row-major), x/y = emitter centre in nm, GDS coordinates |
+| `<cell>_th.sp` | thermal view from `ovarray::thermal::write_thermal` (docs/thermal.md): `.subckt <cell>_th` with the same pins, every unit `npn13G2_5t`, distance-coupled thermal network, typ ambient |
 
 Pins: C = TopMetal2 band along the top edge, E = TopMetal1 band along the bottom edge,
 B = Metal2 stub at the left edge, SUB = Metal1 bottom side of the ptap ring. Each is a shape on
 the metal's pin layer (x/2) over drawing, with its label (x/25) inside.
+
+## RC ballast (`--rf-cap-ff F`)
+
+Why: the unit-cell spread row needs tens to hundreds of kohm of DC base ballast per unit
+(docs/milestone-1.md, unit-cell current spread), which cannot sit in the RF path. Per unit:
+
+- **DC**: the ballast rppd from pin **BB** to the unit base `b<i>`, folded into `n` (odd)
+  equal vertical segments at the minimum width 0.5 um (the rppd's own mismatch stays small
+  against the HBT's), `SEG_GAP` 0.42 um apart (Sal.b), joined by Metal1 jumpers; the fewest
+  segments whose body is not longer than the MIM beside it, at most what the pitch holds
+  (Nx=1: 3, Nx=4: 7, Nx=10: 17). Segment 0's top terminal is `b<i>` (Metal1 strip to the
+  PCell base bar, with a jog along the bar); the last one drops onto the row's Metal1 bias
+  feed, which joins the Metal2 trunk and pin BB (the plain array's B trunk and pin shape).
+- **RF**: a kit `cmim` PCell (same cached `klayout -zz` path) from pin **B** to `b<i>`:
+  top plate TopMetal1 = PLUS = B, bottom plate Metal5 = MINUS = `b<i>` (the kit LVS
+  extracts `cap_cmim` with w = x and l = y of MIM; a swapped C line fails LVS). MIM w x l
+  from F with tech `[cmim]` (1.5 fF/um^2 + 40 aF/um of perimeter): square when it fits,
+  else the width the pitch allows (pitch - 3 x MIM.c) and longer; 10 nm steps; MIM.a/f/g and
+  at most 100 um long, from tech `[cmim_layout]` (rules 6.11). It sits below the row's
+  emitter strip (TM1.b from it), over the folded rppd (poly/Metal1 below, Metal5/TopMetal1
+  above). The bottom plate reaches the base through a Metal5 tongue and a Via1..Via4
+  stack on the base strip; the top plate through a TopMetal1 tongue to a TopVia1 island and
+  Via4 onto the row's **Metal4 RF bus**, which passes under the TopMetal1/2 side rails to a
+  Metal4 trunk left of the BB trunk and pin B (Metal4). The emitter strip is then only its EM
+  height (it used to fill the row), and the side rails keep TM1.b from the caps.
+- EM on the RF side: the RF base current at full drive, I_b,rms = I_unit / (8 sqrt 2)
+  (|h21| ~ 8 at 30 GHz for fT >= 250 GHz), sizes the Metal4 bus per row, the trunk and the
+  cuts (base stack >= 2 cuts per level, island TopVia1/Via4).
+- Pins `C B E SUB BB`; SPICE `XC<i> B b<i> cap_cmim w= l= m=1`, `XR<i>_<k>` segments from
+  `b<i>` (k = 0) over `b<i>_<k>` to BB (one segment: `XR<i> BB b<i>`); CDL the same as
+  `C<i>`/`R<i>_<k>`. The kit LVS does not combine devices by default
+  (`combine_devices` off), so each segment is matched with its own w/l; a wrong segment l,
+  cap w or cap polarity in the CDL fails LVS (checked). LEF gets pin BB (Metal2) and B
+  (Metal4). The thermal view keeps the five pins.
+
+Pitch (RC): y = HBT + emitter strip + MIM + island, or HBT + folded rppd + feed, whichever
+is lower, + TM1.b. Sizing-table stage arrays (Nx=4): 35.5-56.2 um (the plain 10 kohm tile
+was 47.7 um at Nx=1, 67 um for 30 kohm at Nx=4).
 
 ## Tile, pitch and buses
 
@@ -80,18 +125,27 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
 
 - `make arrays-short` (CI): 1x1, 1x8, 2x4, 4x4 at Nx=1, 10 kohm ballast (the thermal benches'
   values): compile, DRC clean, LVS match -> `build/arrays/<cell>/signoff.txt`.
+- `make arrays-short` also builds the RC variants `npa_<R>x<C>_nx1_rc` (1x2, 1x8, 2x4, 4x4;
+  40 kohm, 80 fF: compiler test values, `ARRAY_RC_RB`, `ARRAY_RC_CF`): DRC clean, LVS match.
 - `make array-faults` (CI): copies of the 1x8 GDS edited by `klayout/plant_fault.py`, written as
   `build/arrays/npa_1x8_nx1/npa_1x8_nx1_fault_<kind>.gds`: `drop_unit` and `short_ballast`
   (Metal1 across the middle unit's rppd) must fail LVS, `bus_spacing` (emitter TopMetal1 1.0 um
-  from the collector strip, TM1.b is 1.64) must fail DRC. All three are caught.
+  from the collector strip, TM1.b is 1.64) must fail DRC. On the RC 1x8: `short_cap` (a
+  TopVia1 from the middle unit's top-plate tongue to its bottom plate: B on the base; the
+  extracted cap reads `C B B`) and `short_ballast` (one segment shorted) must fail LVS. All
+  five are caught.
 - `make arrays` (long): the above plus 16x16 and the six stage arrays of `sizing/sizing.toml`
-  (`scripts/array_sizing.py`: Nx=4, cells in one row, ballast per unit = r_base_stab_ohm x cells
-  so the parallel units give the table's stage resistance) -> `build/arrays/sizing_signoff.txt`.
+  (`scripts/array_sizing.py`: Nx=4, cells in one row, RC ballast per unit = the table's
+  `ballast_ohm` and `rf_cap_ff`; the stage's series stabilising resistor `r_base_stab_ohm` is
+  a lumped element of the rival, not in the array) -> `build/arrays/sizing_signoff.txt`.
 - `cargo test` (tests/array.rs): SPICE/CDL/GDS/placement device counts (HBT and rppd instances,
   EmWind shapes = units x Nx), LEF pins = GDS pin shapes with their labels, on grid, inside the
   boundary; golden 1x2 views in `tests/cases/array/` (SPICE, CDL, LEF, placement, GDS summary;
   `OV_BLESS=1` regenerates); PCell cache (a rerun with no KLayout works and gives the same GDS);
-  bad inputs (0 units, Nx 0/11, 17x17, 1x17, impossible or negative ballast, missing kit).
+  bad inputs (0 units, Nx 0/11, 17x17, 1x17, impossible or negative ballast, missing kit,
+  --rf-cap-ff 0 / 0.5 / 5000); RC views agree (pins C B E SUB BB in SPICE, CDL, LEF and the
+  thermal view; caps and segments per unit in SPICE, CDL and GDS; the ballast chain ends on
+  b<i> and BB); golden RC 1x2 views `tests/cases/array/npa_1x2_nx1_rc.*`.
 
 ## Measured (this machine, ballast 10 kohm, Nx=1 unless noted)
 
@@ -106,13 +160,39 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
 | cascode2 output 1x16 Nx=4, 149 ohm | 194.5 x 18.7 | 0.0036 | | 16.4 s | 4.4 s |
 
 Also DRC clean / LVS match: 2x2 Nx=3 60 ohm, 8x16 Nx=4 150 ohm (two-stripe rails), 3x3 Nx=10.
+
+RC ballast (this machine; compile 1-4 ms with a warm PCell cache, one more PCell cold):
+
+| array | ballast, cap | segments x l | size um | DRC | LVS |
+|---|---|---|---|---|---|
+| 1x2 Nx=1 | 40 kohm, 80 fF | 3 x 25.4 um | 19.6 x 38.1 | 16.3 s | 5.0 s |
+| 1x8 Nx=1 | same | | 54.9 x 38.1 | 16.9 s | 5.1 s |
+| 2x4 Nx=1 | same | | 31.7 x 74.6 | 17.2 s | 5.0 s |
+| 4x4 Nx=1 | same | | 32.8 x 147.8 | 17.5 s | 5.7 s |
+| 2x2 Nx=4 | 30 kohm, 200 fF | 5 x 11.3 um | 32.3 x 55.4 | 12.4 s | 3.7 s |
+| 3x3 Nx=10 | 8 kohm, 600 fF | 1 x 15.1 um (one segment) | 93.0 x 116.2 | 13.2 s | 3.7 s |
+| pa_ce2_driver 1x5 Nx=4 | 164.7 kohm, 145.1 fF | 7 | 66.8 x 57.7 | 17.5 s | 5.1 s |
+| pa_ce2_output 1x10 | same | 7 | 128.2 x 57.7 | 17.4 s | 4.8 s |
+| pa_cascode2_driver 1x8 | 89.5 kohm, 178.4 fF | 7 | 103.7 x 37.0 | 16.9 s | 4.9 s |
+| pa_cascode2_output 1x16 | same | 7 | 201.9 x 43.5 | 18.0 s | 5.0 s |
+| pa_diff_driver 1x2 | 123.8 kohm, 152.0 fF | 7 | 31.2 x 46.5 | 16.6 s | 4.4 s |
+| pa_diff_output 1x4 | same | 7 | 55.0 x 46.5 | 13.6 s | 5.0 s |
+
+Short form with the RC set
+(`make -j2 arrays-short array-faults`, cold): 2.3 min.
 run_drc.py `--mp 1` takes about 14 s on small arrays; `--mp 2` took about 60 s (split decks).
 Short form (`arrays-short` + `array-faults`): about 1.3 + 0.5 min; cargo tests about 6 s.
 
 ## Limits and doubts
 
-- The 10 kohm ballast is a 38 um rppd under every HBT: it sets the y pitch (47.7 um) and most of
-  the area. A folded (multi-segment) rppd would shrink it but its LVS extraction is untested.
+- The plain 10 kohm ballast is a 38 um rppd under every HBT: it sets the y pitch (47.7 um).
+  The RC option folds the rppd (LVS-checked segment by segment); the plain option is kept
+  unfolded so its views stay identical.
+- RC: the cap's bottom plate (b<i>) sits over the folded rppd (a few fF of poly-to-Metal5
+  coupling at the base node), and the Metal4 B bus and trunk run under the TopMetal1/2 side
+  rails (B-to-E/C overlap capacitance); to be seen in extraction (kpex).
+- RC EM sizing of the B side assumes |h21| >= 8 at 30 GHz and the DC jmax for the RF RMS
+  current (the kit gives no AC limits).
 - TopMetal2 collector rails run over the TopMetal1 emitter rails (and wide collector strips over
   emitter metal): C-E overlap capacitance of about 12 aF/um^2 (2.8 um oxide), a few fF on the
   small arrays, to be seen in extraction.
