@@ -20,7 +20,10 @@ benches measure.
 | Iq driver + output, mA | 12.1 + 24.1 = 36.2 | 12.1 + 24.1 = 36.2 | 2 x (6.0 + 12.1) = 36.2 |
 | Imax output (2.7 mA/em), mA | 108 | 173 | 43 per half |
 | Ropt driver / output, ohm | 38.9 / 19.5 | 16.1 / 8.1 | 96.4 / 48.2 |
-| series base R (K = 1.1 at 30 GHz), ohm | 16.0 / 8.0 | 18.6 / 9.3 | 38.2 / 19.1 |
+| series base R (K = 1.1 at 30 GHz), ohm: one lumped rppd per stage in the RF path | 15.7 / 7.8 | 18.5 / 9.2 | 37.3 / 18.6 |
+| RC base ballast per unit: DC rppd from BB / RF cap_cmim from B | 165 kohm / 145 fF | 90 kohm / 178 fF | 124 kohm / 152 fF |
+| unit-cell spread, 3 sigma: predicted / Monte Carlo (section 10) | 8.1 / 9.5-10.0 % | 7.0 / 7.7 % | 8.4 / 8.0-10.0 % |
+| base-bias drop across the ballast at Psat, driver / output | 40 / 332 mV | 33 / 266 mV | 1 / 201 mV |
 | networks | high-pass pi: shunt stub, series MIM, shunt stub | same | same; CM stubs 80 / 40 pH |
 | unit line | TopMetal2 12 um over Metal1, Z0 61.8 ohm, 0.33 dB/mm, Q 14 | | |
 
@@ -143,9 +146,47 @@ design needs its 2f0 current, so the CM inductor must stay small (as sized) or g
 | peak PAE ≥ 12 % | 12 | 22-34 % at Psat | confirmed |
 | Iq ≤ 40 mA | 40 | 36.2 mA nominal in the arrays; binding, forces class AB | confirmed |
 | trim ≤ ±5 % | 5 | reserved in the quiescent budget | confirmed |
-| spread ≤ 10 % 3σ | 10 | peak current derated 0.9 to match it | confirmed |
+| spread ≤ 10 % 3σ | 10 | RC base ballast: 7.0-8.4 % predicted, MC 7.7-10.0 % (section 10); peak current derated 0.9 | **risk**: ce2/diff at the limit; spread bench decides |
 | area ≤ 0.5 mm² | 0.5 | 0.19 / 0.24 / 0.37 core; diff 0.53 with pads | confirmed (core = pads excluded) |
 
 No row is physically unreachable at 1.5 V, so **no revision is proposed**. The rows to watch:
 Psat (12.1-12.4 dBm after the model margin), K over 1-100 GHz (cascode), Iq (it sets the class),
 diff area if pads count as core, and the diff 2f0 caution.
+
+## 10. Unit-cell current spread and the RC base ballast
+
+The kit gives every npn13G2 instance a 10 % emitter-area sigma whatever its Nx
+(`qarea = agauss(1, 0.1, 1)`), so without ballast the units of an array spread by 30 % (3σ)
+and self-heating adds to it; the spread bench measured 17-19 % with 10 kohm per unit
+(docs/thermal.md). At a fixed terminal VBE, IC and IB both scale with the area factor.
+With a base ballast Rb per unit and self-heating dT = Rth·Vce·IC, to first order
+d(ln IC) = F·d(ln A), F = (1 + yb - x) / ((1 + yb)(1 - g) + x·gb), x = IB·Rb/VTc,
+yb = IB·Rb/VTb, g = φc·Rth·Vce·IC/VTc, gb = φb·Rth·Vce·IC/VTb; VTc = dVBE/dln IC and
+VTb = dVBE/dln IB (isothermal, series resistances included), φ = -dVBE/dT at constant IC (c)
+or IB (b), all from the device bench at the stage's density; Rth = 3.26 kK/W at Nx=4 (kit
+card). With a constant beta it is the textbook 1/(1 + x - g); here beta falls with density
+(ce2 at 0.60 mA/emitter: VTc 48.7 mV, VTb 37.5 mV, β 782, φc 0.82, φb 1.10 mV/K, g 0.20,
+gb 0.35), so a large Rb holds IB, not IC, and the spread has a floor as Rb grows:
+3σ·(r - 1)/((1 - g)r + gb), r = VTc/VTb: 6.5 % (ce2), 2.2 % (cascode, lower device at
+0.6 V and 0.38 mA/emitter), 6.7 % (diff). The textbook form predicted 7 % for 55 kohm where
+the Monte Carlo gave 10.8 %; this form gives 10.9 % there (and 8.1 % vs 8.9 % MC at 165 kohm).
+The sizing asks max(7 %, 1.25 × floor): x = 10.4 → **165 kohm** per unit (ce2),
+89.5 kohm (cascode2, 7 %), 124 kohm (diff). Such a ballast cannot sit in the RF path (the
+stabilising resistor is 8-37 ohm per stage), hence the **RC ballast**: DC through the rppd
+from a bias pin BB, RF through each unit's own cap_cmim from pin B, X_C = 0.2·|X_in| of one
+unit at 30 GHz (145-178 fF, X_C 30-37 ohm against X_in -149 to -183 ohm), with the caps in
+the stage model so the input and interstage networks absorb them (not merged into their
+series MIM). `make sizing-ballast` runs the Monte Carlo (30 runs, all mismatch, coupled
+thermal view) on the six signed-off stage arrays: ce2 9.5 / 10.0 %, cascode2 7.7 / 7.8 %,
+diff 8.0 / 10.0 % (driver / output), 1-2 points above the prediction: the rppd's own
+mismatch (kit: 1.5 % sheet, 10 nm on w per segment) and mutual heating are not in the
+formula. Cost: the DC drop across the ballast is 0.51 V (ce2) at quiescence, so BB sits near
+1.3 V, and under drive the average base current rises: at Psat the output stage's ballast
+would drop another **332 mV (ce2), 266 mV (cascode2), 201 mV (diff)**, 4-7 VTc, if the stage
+kept its class-AB DC current; it cannot, so the stage self-biases toward class B/C and loses
+gain and Psat. This upper bound says the large-signal bench decides, and that an adaptive
+(drive-following) BB bias is probably needed. The base feed is now tens of kohm per unit,
+which also puts the 2.6 V collector peak near open-base breakdown (BVCEO 1.6 V): the stress
+bench must confirm BVCER with this feed. Levers if either fails: lower density (the floor
+falls with it), a wider rppd (half the w mismatch), or accepting more spread.
+
