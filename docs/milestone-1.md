@@ -180,8 +180,8 @@ series MIM). `make sizing-ballast` runs the Monte Carlo (30 runs, all mismatch, 
 thermal view) on the six signed-off stage arrays: ce2 9.5 / 10.0 %, cascode2 7.7 / 7.8 %,
 diff 8.0 / 10.0 % (driver / output), 1-2 points above the prediction: the rppd's own
 mismatch (kit: 1.5 % sheet, 10 nm on w per segment) and mutual heating are not in the
-formula. Cost: the DC drop across the ballast is 0.51 V (ce2) at quiescence, so BB sits near
-1.3 V, and under drive the average base current rises: at Psat the output stage's ballast
+formula. Cost: the DC drop across the ballast is 0.51 V (ce2) at quiescence, so BB sits at
+1.35 V (cascode2 1.01 V), and under drive the average base current rises: at Psat the output stage's ballast
 would drop another **332 mV (ce2), 266 mV (cascode2), 201 mV (diff)**, 4-7 VTc, if the stage
 kept its class-AB DC current; it cannot, so the stage self-biases toward class B/C and loses
 gain and Psat. This upper bound says the large-signal bench decides, and that an adaptive
