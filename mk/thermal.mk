@@ -1,24 +1,32 @@
-# Thermal view, extraction and unit-cell current spread of the tiled arrays (issue 3).
-#   thermal-views  <cell>_th.sp (coupled) of every array            build/<cell>/<cell>_th.sp
-#   pex            klayout-pex CC extraction -> bench netlist        build/<cell>/pex/<cell>_pex.sp
+# Thermal view, extraction and unit-cell current spread of the compiler's arrays (issue 3).
+#   thermal-views  <cell>_th.sp (coupled) of every benched array     build/spread/<cell>/<cell>_th.sp
+#   pex            klayout-pex CC extraction -> bench netlist        build/spread/<cell>/pex/<cell>_pex.sp
 #   spread         per-unit DC bench + fixed-seed MC spread, pre and post extraction, with and
-#                  without thermal coupling                          build/<cell>/figures/spread_mc.json
-#   spread-fault   ballast-shorted array, extracted from its GDS: the spread row must fail
-# Short form: runs_short MC runs, one array; long form: runs_long runs, every array.
+#                  without thermal coupling, at the sizing table's quiescent density
+#                  (figure)                                          build/spread/<cell>/figures/spread_mc.json
+#                  and at THERMAL_COMPARE_DENSITY (reported only)    build/spread/<cell>/array/spread.json
+#   spread-fault   the compiler's ballast-shorted GDS, extracted: the spread row must fail
+# Short form: tech [mc] runs_short MC runs, the ce2 output stage array + 1x8;
+# long form: runs_long, every stage array of the sizing table + 1x8, 2x4, 4x4.
+#
+# Arrays: npa_* are the compiler's own (mk/array.mk: build/arrays/<cell>/, Nx=1, 10 kohm);
+# pa_<rival>_<stage> are compiled here from sizing/sizing.toml (as scripts/array_sizing.py
+# does: per-unit ballast = r_base_stab_ohm x cells, or the table's ballast_ohm/rf_cap_ff when
+# it gives them) into build/spread/<cell>/, without the DRC/LVS that `make arrays` runs.
+SPREAD_OUT    := $(BUILD)/spread
+SIZING_TOML   := sizing/sizing.toml
+# cell:nx:rows:cols:ballast_ohm:rf_cap_ff:density per stage (system python, stdlib only).
+SPREAD_STAGES := $(shell python3 scripts/array_common.py stages $(SIZING_TOML))
+spread_stage_cells := $(foreach s,$(SPREAD_STAGES),$(word 1,$(subst :, ,$(s))))
 
-# Arrays: hand-written stand-ins (tests/cases/thermal: netlist + placement; GDS drawn by
-# scripts/pex_standin_gds.py) until `ovarray array` lands on main. To switch over, point
-# THERMAL_SRC/THERMAL_GDS at the compiler's out dir (see docs/thermal.md).
-THERMAL_SRC          ?= tests/cases/thermal
-THERMAL_GDS          ?= $(BUILD)/standin
-THERMAL_ARRAYS_long  ?= arr1x8 arr2x4 arr4x4
-THERMAL_ARRAYS_short ?= arr1x8
+THERMAL_ARRAYS_short ?= pa_ce2_output npa_1x8_nx1
+THERMAL_ARRAYS_long  ?= $(spread_stage_cells) npa_1x8_nx1 npa_2x4_nx1 npa_4x4_nx1
 THERMAL_ARRAYS        = $(THERMAL_ARRAYS_$(FORM))
-THERMAL_FAULT_OF     ?= arr1x8
+# Bias: a stage array at its own quiescent jq; the compiler's test arrays at the ce2 output's.
+THERMAL_STAGE_DEFAULT ?= ce2.output
+THERMAL_COMPARE_DENSITY ?= 0.8
+THERMAL_FAULT_OF     ?= npa_1x8_nx1
 FAULT_CELL           := $(THERMAL_FAULT_OF)_fault_short_ballast
-# Bias as a fraction of Icmax/emitter (3 mA): the brief's 0.8 until the sizing sets its density
-# (docs/device.md recommends 1.5-2.0 mA/emitter, i.e. 0.5-0.67).
-THERMAL_DENSITY      ?= 0.8
 
 VENV_PEX := $(BUILD)/venv-pex
 PY_PEX   := $(CURDIR)/$(VENV_PEX)/bin/python
@@ -31,55 +39,76 @@ TEST_TARGETS += thermal-views spread spread-fault
 setup: venv-pex
 
 # klayout-pex needs Python >= 3.12 (the project venv may be older).
-venv-pex: $(VENV_PEX)/.ok
-$(VENV_PEX)/.ok: mk/thermal.mk
+# The stamp names the version, so editing this file does not reinstall it.
+venv-pex: $(VENV_PEX)/.ok-$(KPEX_VERSION)
+$(VENV_PEX)/.ok-$(KPEX_VERSION):
 	@test -x $(PY312) || { echo "error: Python 3.12 for klayout-pex not found at $(PY312) (set PY312=)" >&2; exit 1; }
 	$(PY312) -m venv $(VENV_PEX)
 	$(VENV_PEX)/bin/pip install -q --upgrade pip
 	$(VENV_PEX)/bin/pip install -q klayout-pex==$(KPEX_VERSION)
 	touch $@
 
-thermal-views: rust
-	@for c in $(THERMAL_ARRAYS); do mkdir -p $(BUILD)/$$c && \
-	  $(OVARRAY) thermal --cell $$c --sp $(THERMAL_SRC)/$$c.sp --place $(THERMAL_SRC)/$$c.place.csv \
-	    --out $(BUILD)/$$c/$${c}_th.sp || exit 1; done
+# Where a cell's views are: the compiler's test arrays under build/arrays, stage arrays here.
+spread_src   = $(if $(filter npa_%,$(1)),$(BUILD)/arrays/$(1),$(SPREAD_OUT)/$(1))
+spread_stage = $(or $(patsubst pa_%,%,$(subst _driver,.driver,$(subst _output,.output,$(filter pa_%,$(1))))),$(THERMAL_STAGE_DEFAULT))
 
-# Stand-in layouts: arr<rows>x<cols>; the fault copy shorts the middle unit's ballast.
-standin_rc = -rd rows=$(word 1,$(subst x, ,$(patsubst arr%,%,$(1)))) -rd cols=$(word 2,$(subst x, ,$(patsubst arr%,%,$(1))))
-$(BUILD)/standin/%.gds: scripts/pex_standin_gds.py $(TECH)
-	@mkdir -p $(@D)
-	klayout -zz -rd cell=$* $(call standin_rc,$*) -rd tech=$(TECH) -rd out=$@.tmp.gds -r $< && mv $@.tmp.gds $@
-$(BUILD)/standin/%_fault_short_ballast.gds: scripts/pex_standin_gds.py $(TECH)
-	@mkdir -p $(@D)
-	klayout -zz -rd cell=$* $(call standin_rc,$*) -rd short=$$(( $$(sed 1d $(THERMAL_SRC)/$*.place.csv | wc -l) / 2 )) \
-	  -rd tech=$(TECH) -rd out=$@.tmp.gds -r $< && mv $@.tmp.gds $@
+# Stage arrays of the sizing table: $(1) cell, $(2) nx, $(3) rows, $(4) cols, $(5) ohm, $(6) rf cap fF.
+define STAGE_ARRAY
+$(SPREAD_OUT)/$(1)/$(1).gds: $(OVARRAY) $(TECH) $(SIZING_TOML) | kit
+	@mkdir -p $(SPREAD_OUT)
+	$(OVARRAY) array --nx $(2) --rows $(3) --cols $(4) --ballast-ohm $(5) \
+	  $(if $(filter-out 0 0.0 0.00,$(6)),--rf-cap-ff $(6)) --name $(1) --out $(SPREAD_OUT)/$(1) \
+	  > $(SPREAD_OUT)/$(1).compile.txt || { cat $(SPREAD_OUT)/$(1).compile.txt; exit 1; }
+	@grep -E '^(array|ballast|compile)' $(SPREAD_OUT)/$(1).compile.txt
+endef
+spread_f = $(word $(2),$(subst :, ,$(1)))
+$(foreach s,$(SPREAD_STAGES),$(eval $(call STAGE_ARRAY,$(call spread_f,$(s),1),$(call spread_f,$(s),2),$(call spread_f,$(s),3),$(call spread_f,$(s),4),$(call spread_f,$(s),5),$(call spread_f,$(s),6))))
 
-pex: $(foreach c,$(THERMAL_ARRAYS),$(BUILD)/$(c)/pex/$(c)_pex.sp)
+thermal-views: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/$(c)_th.sp)
+pex: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/pex/$(c)_pex.sp)
 spread: $(addprefix spread-,$(THERMAL_ARRAYS))
 
-# One rule pair per array (a pattern rule can name its stem only once per prerequisite).
+# One rule set per array (a pattern rule can name its stem only once per prerequisite).
+# pex: kpex's KLayout gets a private TMPDIR (pex_array.py), so two may run side by side.
 define ARRAY_RULES
 .PHONY: spread-$(1)
-$(BUILD)/$(1)/pex/$(1)_pex.sp: $(THERMAL_GDS)/$(1).gds $(THERMAL_SRC)/$(1).place.csv scripts/pex_array.py | venv-pex
+$(SPREAD_OUT)/$(1)/$(1)_th.sp: $(call spread_src,$(1))/$(1).gds $(OVARRAY)
 	@mkdir -p $$(@D)
-	$(PY_PEX) scripts/pex_array.py --gds $$< --cell $(1) --place $(THERMAL_SRC)/$(1).place.csv --out $$@
-spread-$(1): $(BUILD)/$(1)/pex/$(1)_pex.sp rust venv
-	$(PY) scripts/array_spread.py --form $(FORM) --density $(THERMAL_DENSITY) --cell $(1) --ovarray $(OVARRAY) \
-	  --sp $(THERMAL_SRC)/$(1).sp --pex-sp $$< --place $(THERMAL_SRC)/$(1).place.csv \
-	  --out $(BUILD)/$(1)/array --figures $(BUILD)/$(1)/figures/spread_mc.json
+	$(OVARRAY) thermal --cell $(1) --dir $(call spread_src,$(1)) --out $$@
+$(SPREAD_OUT)/$(1)/pex/$(1)_pex.sp: $(call spread_src,$(1))/$(1).gds scripts/pex_array.py | venv-pex
+	@mkdir -p $$(@D)
+	$(PY_PEX) scripts/pex_array.py --gds $$< --cell $(1) --place $(call spread_src,$(1))/$(1).place.csv --out $$@
+spread-$(1): $(SPREAD_OUT)/$(1)/pex/$(1)_pex.sp $(OVARRAY) | venv
+	$(PY) scripts/array_spread.py --form $(FORM) --sizing $(SIZING_TOML) --stage $(call spread_stage,$(1)) \
+	  --compare-density $(THERMAL_COMPARE_DENSITY) --cell $(1) --ovarray $(OVARRAY) \
+	  --sp $(call spread_src,$(1))/$(1).sp --pex-sp $$< --place $(call spread_src,$(1))/$(1).place.csv \
+	  --out $(SPREAD_OUT)/$(1)/array --figures $(SPREAD_OUT)/$(1)/figures/spread_mc.json
 endef
 $(foreach c,$(sort $(THERMAL_ARRAYS_long) $(THERMAL_ARRAYS_short)),$(eval $(call ARRAY_RULES,$(c))))
 
-# The fault's figures live outside any figures/ folder so `make check` does not count them.
-$(BUILD)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp: $(THERMAL_GDS)/$(FAULT_CELL).gds scripts/pex_array.py | venv-pex
+# Planted fault: a copy of the array's GDS with Metal1 across the middle unit's ballast
+# (klayout/plant_fault.py). The compiler plants it on its 1x8 (mk/array.mk); for a stage array
+# it is planted here. The fault's figures live outside any figures/ folder so `make check`
+# does not count them. The healthy array should pass the row for the fault to mean much: when
+# it does not, the paired comparison (--must-exceed, same MC draws) still has to see the fault.
+ifeq ($(filter npa_%,$(THERMAL_FAULT_OF)),)
+$(SPREAD_OUT)/$(THERMAL_FAULT_OF)/$(FAULT_CELL).gds: $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/$(THERMAL_FAULT_OF).gds klayout/plant_fault.py
+	d=$$(mktemp -d) && TMPDIR=$$d klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(THERMAL_FAULT_OF) -rd kind=short_ballast \
+	  -rd place=$(<:.gds=.place.csv) -r klayout/plant_fault.py; rc=$$?; rm -rf $$d; [ $$rc = 0 ] && mv $@.tmp.gds $@
+endif
+FAULT_SRC := $(call spread_src,$(THERMAL_FAULT_OF))
+$(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp: $(FAULT_SRC)/$(FAULT_CELL).gds scripts/pex_array.py | venv-pex
 	@mkdir -p $(@D)
 	$(PY_PEX) scripts/pex_array.py --gds $< --cell $(THERMAL_FAULT_OF) \
-	  --place $(THERMAL_SRC)/$(THERMAL_FAULT_OF).place.csv --out $@
-spread-fault: spread-$(THERMAL_FAULT_OF) $(BUILD)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp
-	$(PY) scripts/array_spread.py --form $(FORM) --density $(THERMAL_DENSITY) --cell $(THERMAL_FAULT_OF) --design $(FAULT_CELL) \
-	  --ovarray $(OVARRAY) --pex-sp $(BUILD)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp \
-	  --place $(THERMAL_SRC)/$(THERMAL_FAULT_OF).place.csv --out $(BUILD)/$(FAULT_CELL)/array \
-	  --figures $(BUILD)/$(FAULT_CELL)/fault/spread_mc.json \
-	  --must-exceed $(BUILD)/$(THERMAL_FAULT_OF)/figures/spread_mc.json
-	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)/$(FAULT_CELL)/fault/spread_mc.json \
+	  --place $(FAULT_SRC)/$(THERMAL_FAULT_OF).place.csv --out $@
+spread-fault: spread-$(THERMAL_FAULT_OF) $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp
+	$(PY) scripts/array_spread.py --form $(FORM) --sizing $(SIZING_TOML) --stage $(call spread_stage,$(THERMAL_FAULT_OF)) \
+	  --cell $(THERMAL_FAULT_OF) --design $(FAULT_CELL) \
+	  --ovarray $(OVARRAY) --pex-sp $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp \
+	  --place $(FAULT_SRC)/$(THERMAL_FAULT_OF).place.csv --out $(SPREAD_OUT)/$(FAULT_CELL)/array \
+	  --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
+	  --must-exceed $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json
+	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
 	  --expect-fail spread
+	@$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json \
+	  > /dev/null 2>&1 || echo "note: the healthy $(THERMAL_FAULT_OF) misses the spread row too; the fault is shown by the paired comparison above"

@@ -1,9 +1,16 @@
-"""Shared pieces of the array benches (scripts/array_dc.py, scripts/array_spread.py).
+"""Shared pieces of the array benches (scripts/array_spread.py).
 
-An array variant is a thermal view (`ovarray thermal`, subckt `<cell>_th C B E SUB`, one
+An array variant is a thermal view (`ovarray thermal`, subckt `<cell>_th C B E SUB [BB]`, one
 `XQ<i> ... t<i> npn13G2_5t` per unit) of either the pre-layout or the extracted netlist, with
 or without mutual coupling. The bench copies the view and puts a 0 V source in series with
 every unit's collector (`VM<i>`), so each unit's collector current is measured, not inferred.
+
+Pin sets: `C B E SUB` (plain base ballast: the bias goes on B) or `C B E SUB BB` (RC ballast:
+the DC bias goes on BB through the ballasts; B is the RF pin behind the cmim caps and gets
+only a 1 Gohm path to ground so the DC solution has no floating node).
+
+`python3 array_common.py stages sizing/sizing.toml` lists the sizing table's stage arrays
+for the Makefile (stdlib only: it runs at make parse time under the system python).
 """
 from __future__ import annotations
 
@@ -11,13 +18,21 @@ import csv
 import math
 import re
 import subprocess
+import sys
+import tomllib
 from dataclasses import dataclass
 from pathlib import Path
 
-import numpy as np
+try:
+    import numpy as np
+except ImportError:  # only the `stages` lister runs without the venv
+    np = None
 
 import ovtech
 from ovtech import OvError
+
+# Bench-side resistor that gives the RF pin B a DC path when the bias enters on BB.
+RF_PIN_DC_OHM = 1e9
 
 VCE_V = 1.5  # VCC of the spec: the bench holds C at VCC, E and SUB at ground
 
@@ -79,10 +94,35 @@ def probed_view(view_text: str, npn_thermal: str) -> tuple[str, list[int]]:
     return "\n".join(out) + "\n", sorted(units)
 
 
+def view_pins(view_text: str, cell: str) -> list[str]:
+    """Pins of `.subckt <cell>_th` in the view, upper case."""
+    for line in view_text.splitlines():
+        t = line.split()
+        if len(t) > 2 and t[0].lower() == ".subckt" and t[1].lower() == f"{cell}_th".lower():
+            pins = [p.upper() for p in t[2:]]
+            if pins not in (["C", "B", "E", "SUB"], ["C", "B", "E", "SUB", "BB"]):
+                raise OvError(f"{cell}_th pins {' '.join(t[2:])}: expected C B E SUB [BB]")
+            return pins
+    raise OvError(f"view has no .subckt {cell}_th")
+
+
+def bench_hookup(pins: list[str]) -> tuple[str, str]:
+    """(instance nodes, extra bench lines): C at VCC, E and SUB at ground, the bias source
+    node `bb` on B (plain) or on BB (RC ballast, B then 1 Gohm to ground)."""
+    node = dict(C="cc", E="0", SUB="0", B="bb")
+    extra = ""
+    if "BB" in pins:
+        node |= dict(B="brf", BB="bb")
+        extra = f"RBRF brf 0 {RF_PIN_DC_OHM:.0e}\n"
+    return " ".join(node[p] for p in pins), extra
+
+
 def write_deck(run_dir: Path, name: str, cell: str, view: Path, libs: str, vb: float | str,
                control: str, npn_thermal: str) -> tuple[Path, list[int]]:
-    """Deck `<name>.sp` in run_dir: probed copy of the view, VCC at C, base bus at VB."""
-    text, units = probed_view(view.read_text(), npn_thermal)
+    """Deck `<name>.sp` in run_dir: probed copy of the view, VCC at C, bias bus at VB."""
+    view_text = view.read_text()
+    text, units = probed_view(view_text, npn_thermal)
+    nodes, extra = bench_hookup(view_pins(view_text, cell))
     (run_dir / f"{name}_cell.sp").write_text(text)
     deck = run_dir / f"{name}.sp"
     tmp = deck.with_suffix(".tmp")
@@ -91,7 +131,7 @@ def write_deck(run_dir: Path, name: str, cell: str, view: Path, libs: str, vb: f
 .include {name}_cell.sp
 VCC cc 0 {VCE_V}
 VBB bb 0 {vb}
-X1 cc bb 0 0 {cell}_th
+{extra}X1 {nodes} {cell}_th
 .control
 {control}
 .endc
@@ -102,28 +142,35 @@ X1 cc bb 0 0 {cell}_th
 
 
 def solve_vb(tech: dict, run_dir: Path, name: str, cell: str, view: Path, target_a: float,
-             v_lo: float = 0.70, v_hi: float = 1.10, step: float = 0.002) -> float:
-    """Base-bus voltage at which the nominal (typ) array draws target_a in total: a DC sweep of
-    VB, interpolated in log(I). The bias source the MC then holds fixed."""
+             ranges=((0.70, 1.10, 0.002), (1.10, 2.50, 0.005))) -> float:
+    """Bias-bus voltage at which the nominal (typ) array draws target_a in total: a DC sweep of
+    VB, interpolated in log(I). The bias source the MC then holds fixed. A large ballast drops
+    a large I_B R_B, so the sweep goes on past 1.1 V (coarser) only when the target was not
+    reached below it (a small ballast would run away up there)."""
     libs = ovtech.corner_libs(tech, "typ")
-    out = f"{name}_sweep.txt"
-    control = f"dc VBB {v_lo} {v_hi} {step}\nwrdata {out} -i(VCC)"
-    deck, _ = write_deck(run_dir, f"{name}_sweep", cell, view, libs, v_lo, control,
-                         tech["models"]["npn_thermal"])
-    ovtech.run_ngspice(deck)
-    d = np.loadtxt(run_dir / out)
-    vb, ic = d[:, 0], d[:, 1]
-    ok = ic > 0
-    vb, ic = vb[ok], ic[ok]
-    if ic.size < 2 or ic.max() < target_a:
-        raise OvError(f"{name}: total collector current never reaches {target_a*1e3:.2f} mA "
-                      f"(max {ic.max()*1e3 if ic.size else 0:.2f} mA at VB <= {v_hi} V)")
-    k = int(np.argmax(ic >= target_a))
-    lo, hi = max(k - 1, 0), k
-    if lo == hi:
-        return float(vb[0])
-    f = (math.log(target_a) - math.log(ic[lo])) / (math.log(ic[hi]) - math.log(ic[lo]))
-    return float(vb[lo] + f * (vb[hi] - vb[lo]))
+    npn_t = tech["models"]["npn_thermal"]
+    best = 0.0
+    for k, (v_lo, v_hi, step) in enumerate(ranges):
+        out = f"{name}_sweep{k}.txt"
+        control = f"dc VBB {v_lo} {v_hi} {step}\nwrdata {out} -i(VCC)"
+        deck, _ = write_deck(run_dir, f"{name}_sweep{k}", cell, view, libs, v_lo, control, npn_t)
+        ovtech.run_ngspice(deck)
+        d = np.atleast_2d(np.loadtxt(run_dir / out))
+        vb, ic = d[:, 0], d[:, 1]
+        ok = ic > 0
+        vb, ic = vb[ok], ic[ok]
+        if ic.size:
+            best = max(best, float(ic.max()))
+        if ic.size < 2 or ic.max() < target_a:
+            continue
+        i = int(np.argmax(ic >= target_a))
+        if i == 0:
+            return float(vb[0])
+        lo, hi = i - 1, i
+        f = (math.log(target_a) - math.log(ic[lo])) / (math.log(ic[hi]) - math.log(ic[lo]))
+        return float(vb[lo] + f * (vb[hi] - vb[lo]))
+    raise OvError(f"{name}: total collector current never reaches {target_a*1e3:.2f} mA "
+                  f"(max {best*1e3:.2f} mA at VB <= {ranges[-1][1]} V)")
 
 
 def measure(tech: dict, run_dir: Path, name: str, cell: str, view: Path, vb: float, runs: int,
@@ -198,3 +245,48 @@ def mutual_r(tech: dict, units: list[Unit], temp_c: float) -> np.ndarray:
     rm = 1.0 / (2 * math.pi * k * np.maximum(d, th["r_near_um"] * 1e-6))
     np.fill_diagonal(rm, 0.0)
     return rm
+
+
+def sizing_stages(path: Path) -> list[dict]:
+    """The stage arrays of the sizing table, as scripts/array_sizing.py compiles them: cell
+    `pa_<rival>_<stage>`, `cells` units of Nx in the fewest rows of <= 16, per-unit ballast
+    `ballast_ohm` when the table gives one (RC ballast, with `rf_cap_ff`), else
+    r_base_stab_ohm x cells (the parallel units give the stage's stabilisation resistance);
+    bias density = jq_ma_per_emitter / icmax_per_emitter_ma."""
+    from array_sizing import shape
+    if not path.is_file():
+        raise OvError(f"sizing table {path} not found")
+    table = tomllib.loads(path.read_text())
+    icmax = float(table["assumptions"]["icmax_per_emitter_ma"])
+    out = []
+    for rival, r in table.get("rival", {}).items():
+        for st in r.get("stage", []):
+            cells, nx = int(st["cells"]), int(st["nx"])
+            rows, cols = shape(cells)
+            ohm = float(st.get("ballast_ohm", float(st["r_base_stab_ohm"]) * cells))
+            out.append(dict(cell=f"pa_{rival}_{st['name']}", key=f"{rival}.{st['name']}", nx=nx,
+                            rows=rows, cols=cols, ballast_ohm=ohm,
+                            rf_cap_ff=float(st.get("rf_cap_ff", 0.0)),
+                            density=float(st["jq_ma_per_emitter"]) / icmax))
+    return out
+
+
+def stage_density(path: Path, key: str) -> float:
+    """Quiescent bias density (fraction of Icmax per emitter) of sizing stage `rival.stage`."""
+    for s in sizing_stages(path):
+        if s["key"] == key:
+            return s["density"]
+    raise OvError(f"sizing table {path} has no stage {key}")
+
+
+if __name__ == "__main__":
+    # `stages SIZING`: one line per stage array for mk/thermal.mk:
+    # cell:nx:rows:cols:ballast_ohm:rf_cap_ff:density
+    if len(sys.argv) != 3 or sys.argv[1] != "stages":
+        ovtech.die("usage: array_common.py stages SIZING_TOML")
+    try:
+        for s in sizing_stages(Path(sys.argv[2])):
+            print(f"{s['cell']}:{s['nx']}:{s['rows']}:{s['cols']}:{s['ballast_ohm']:.2f}:"
+                  f"{s['rf_cap_ff']:.2f}:{s['density']:.4f}")
+    except OvError as e:
+        ovtech.die(str(e))

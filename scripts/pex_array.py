@@ -39,9 +39,14 @@ def run_kpex(kpex: Path, gds: Path, cell: str, run_dir: Path, schematic: Path | 
            "--2.5D", "--mode", "CC", "--out-dir", str(run_dir), "--cache-lvs", "False"]
     if schematic:
         cmd += ["--schematic", str(schematic)]
-    env = dict(os.environ, PDK="ihp-sg13g2")
+    # A private TMPDIR: the kit's SG13_dev PCell library preprocesses into $TMPDIR under fixed
+    # names, so KLayout processes running side by side must not share it.
+    tmpdir = run_dir / "tmp"
+    tmpdir.mkdir(parents=True)
+    env = dict(os.environ, PDK="ihp-sg13g2", TMPDIR=str(tmpdir))
     env.setdefault("PDK_ROOT", "/opt/pdk")
     r = subprocess.run(cmd, capture_output=True, text=True, env=env)
+    shutil.rmtree(tmpdir, ignore_errors=True)
     (run_dir / "kpex_stdout.log").parent.mkdir(parents=True, exist_ok=True)
     (run_dir / "kpex_stdout.log").write_text(r.stdout + r.stderr)
     nets = sorted(run_dir.glob(f"*/{cell}_k25d_pex_netlist.spice"))
