@@ -1,8 +1,9 @@
 //! `ovarray thermal`: the distance-coupled thermal view of a tiled npn13G2 array.
 //!
-//! Input: the array's netlist (`.subckt <cell> C B E SUB` with one `XQ<i> c b<i> e sub npn13G2
-//! Nx=<n>` per unit, ballasts and, after extraction, parasitic R/C lines) and its placement
-//! (`<cell>.place.csv`, emitter centres in nm). Output: `.subckt <cell>_th C B E SUB` in which
+//! Input: the array's netlist (`.subckt <cell> C B E SUB [BB]` with one `XQ<i> c b<i> e sub
+//! npn13G2 Nx=<n>` per unit, ballasts, RF caps and, after extraction, parasitic R/C lines) and
+//! its placement (`<cell>.place.csv`, emitter centres in nm). Output: `.subckt <cell>_th` with
+//! the same pins (C B E SUB, plus BB when the array has an RC ballast) in which
 //! every unit is the kit's `npn13G2_5t`, whose fifth pin `t` is the VBIC thermal node (node
 //! voltage = junction temperature rise in K, current = heat in W), plus a resistor network
 //! between the `t<i>` nodes that adds the mutual heating of the other units.
@@ -482,6 +483,20 @@ mod tests {
         let v = thermal_view(&t, &model(), "a1", &units, net, &Options { coupling: true }).unwrap();
         assert!(!v.contains("RTM") && !v.contains("RTG"));
         assert!(v.contains("XQ0 C b0 E SUB t0 npn13G2_5t Nx=2"));
+    }
+
+    #[test]
+    fn rc_ballast_pins_carried() {
+        // RC ballast (`ovarray array --rf-cap-ff`): cmim from B to b<i>, rppd from BB to b<i>.
+        let t = tech();
+        let net = ".subckt a2 C B E SUB BB\nXQ0 C b0 E SUB npn13G2 Nx=4\nXC0 B b0 cap_cmim w=5e-6 l=5e-6 m=1\n\
+                   XR0 BB b0 SUB rppd w=1e-6 l=20e-6 m=1 b=0\nXQ1 C b1 E SUB npn13G2 Nx=4\n\
+                   XC1 B b1 cap_cmim w=5e-6 l=5e-6 m=1\nXR1 BB b1 SUB rppd w=1e-6 l=20e-6 m=1 b=0\n.ends a2\n";
+        let units: Vec<UnitPlace> = (0..2).map(|i| UnitPlace { index: i, row: 0, col: i as u32, x_nm: i as i64 * 11350, y_nm: 0, nx: 4 }).collect();
+        let v = thermal_view(&t, &model(), "a2", &units, net, &Options { coupling: true }).unwrap();
+        assert!(v.contains(".subckt a2_th C B E SUB BB\n"), "{v}");
+        assert!(v.contains("XC1 B b1 cap_cmim") && v.contains("XR0 BB b0 SUB rppd"));
+        assert!(v.contains("XQ1 C b1 E SUB t1 npn13G2_5t Nx=4") && v.contains("RTM0_1 t0 t1"));
     }
 
     #[test]
