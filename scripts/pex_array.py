@@ -2,7 +2,7 @@
 """Post-layout netlist of a tiled npn13G2 array: klayout-pex (KPEX/2.5D, CC mode) on the GDS,
 then the extracted netlist rewritten into the form every array bench reads:
 
-  .subckt <cell> C B E SUB
+  .subckt <cell> C B E SUB [BB]            (BB: the RC-ballast arrays' DC bias pin)
   XQ<i> <c> <b> <e> SUB npn13G2 Nx=..   (i = placement unit whose emitter centre is nearest
                                          to the extracted device, from the LVS database)
   XP<k> ... rppd w=.. l=.. b=0 m=1      (ballasts as extracted from the layout)
@@ -91,14 +91,16 @@ def rewrite(netlist: str, cell: str, centres: dict, units: list, npn: str) -> tu
     if head is None:
         raise OvError("extracted netlist has no .subckt")
     pins = head.split()[2:]
-    others = [p for p in pins if p.upper() not in ("C", "B", "E")]
-    if len(pins) != 4 or len(others) != 1:
-        raise OvError(f"extracted top pins {pins}: expected C, B, E and the substrate (label C, B, E)")
-    sub_pin = others[0]  # kpex names it sub!; pins are reordered to C B E SUB below
+    named = [p.upper() for p in pins if p.upper() in ("C", "B", "E", "BB")]
+    others = [p for p in pins if p.upper() not in ("C", "B", "E", "BB")]
+    if len(others) != 1 or sorted(named) not in (["B", "C", "E"], ["B", "BB", "C", "E"]):
+        raise OvError(f"extracted top pins {pins}: expected C, B, E, [BB] and the substrate")
+    sub_pin = others[0]  # kpex names it sub!; pins are reordered to C B E SUB [BB] below
+    top_pins = "C B E SUB" + (" BB" if "BB" in named else "")
     pitch = min((math.hypot(a["x_nm"] - b["x_nm"], a["y_nm"] - b["y_nm"])
                  for i, a in enumerate(units) for b in units[i + 1:]), default=1e6)
     tol = max(pitch / 2, 500.0)
-    out = [f".subckt {cell} C B E SUB"]
+    out = [f".subckt {cell} {top_pins}"]
     taken, mapping = {}, {}
     for l in lines:
         t = l.split()
