@@ -1,6 +1,7 @@
 # Thermal view, extraction and unit-cell current spread of the compiler's arrays (issue 3).
 #   thermal-views  <cell>_th.sp (coupled) of every benched array     build/spread/<cell>/<cell>_th.sp
-#   pex            klayout-pex CC extraction -> bench netlist        build/spread/<cell>/pex/<cell>_pex.sp
+#   pex            klayout-pex CC extraction + wire R of C/E/B/BB (own rasterised solve on
+#                  kpex's net shapes) -> bench netlist               build/spread/<cell>/pex/<cell>_pex.sp
 #   spread         per-unit DC bench + fixed-seed MC spread, pre and post extraction, with and
 #                  without thermal coupling, at the sizing table's quiescent density
 #                  (figure)                                          build/spread/<cell>/figures/spread_mc.json
@@ -39,13 +40,15 @@ TEST_TARGETS += thermal-views spread spread-fault
 setup: venv-pex
 
 # klayout-pex needs Python >= 3.12 (the project venv may be older).
-# The stamp names the version, so editing this file does not reinstall it.
-venv-pex: $(VENV_PEX)/.ok-$(KPEX_VERSION)
-$(VENV_PEX)/.ok-$(KPEX_VERSION):
+# The stamp names the versions, so editing this file does not reinstall them. scipy: the
+# sparse solve of the wire-resistance extraction (scripts/pex_array.py).
+PEX_STAMP := $(VENV_PEX)/.ok-kpex$(KPEX_VERSION)-scipy
+venv-pex: $(PEX_STAMP)
+$(PEX_STAMP):
 	@test -x $(PY312) || { echo "error: Python 3.12 for klayout-pex not found at $(PY312) (set PY312=)" >&2; exit 1; }
 	$(PY312) -m venv $(VENV_PEX)
 	$(VENV_PEX)/bin/pip install -q --upgrade pip
-	$(VENV_PEX)/bin/pip install -q klayout-pex==$(KPEX_VERSION)
+	$(VENV_PEX)/bin/pip install -q klayout-pex==$(KPEX_VERSION) scipy
 	touch $@
 
 # Where a cell's views are: the compiler's test arrays under build/arrays, stage arrays here.
