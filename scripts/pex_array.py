@@ -114,7 +114,7 @@ def rewrite(netlist: str, cell: str, centres: dict, units: list, npn: str,
                  for i, a in enumerate(units) for b in units[i + 1:]), default=1e6)
     tol = max(pitch / 2, 500.0)
     out = [f".subckt {cell} {top_pins}"]
-    taken, mapping = {}, {}
+    taken, mapping, near = {}, {}, {}
     for l in lines:
         t = l.split()
         if not t or t[0].startswith("*") or t[0].startswith("."):
@@ -143,6 +143,10 @@ def rewrite(netlist: str, cell: str, centres: dict, units: list, npn: str,
             k = next(i for i, x in enumerate(t) if "=" in x) - 1 if any("=" in x for x in t) else len(t) - 1
             nodes = ported(name[1:].replace("\\", ""), [node(n, sub_pin) for n in t[1:k]])
             out.append(f"XP{re.sub(r'[^0-9]', '', name)} {' '.join(nodes)} {' '.join(t[k:])}")
+            dev = name[1:].replace("\\", "")
+            if dev in centres:  # nearest placed unit, for ordering a ballast its base no longer names
+                _, x, y, _ = centres[dev]
+                near[out[-1].split()[0]] = sorted(units, key=lambda u: math.hypot(u["x_nm"] - x, u["y_nm"] - y))
         elif name[0].upper() in "CR":
             out.append(f"{name} {node(t[1], sub_pin)} {node(t[2], sub_pin)} {' '.join(t[3:])}")
         else:
@@ -154,25 +158,37 @@ def rewrite(netlist: str, cell: str, centres: dict, units: list, npn: str,
     for net, (ports, g, _) in wire.items():
         wires += [f"* wire resistance of net {net}: {len(ports)} device terminals to the pin"]
         wires += wire_r_lines(net, ports, g, port_node[net])
-    return "\n".join([out[0], *pre_layout_order(out[1:]), *wires, f".ends {cell}"]) + "\n", mapping
+    return "\n".join([out[0], *pre_layout_order(out[1:], near), *wires, f".ends {cell}"]) + "\n", mapping
 
 
-def pre_layout_order(body: list[str]) -> list[str]:
+def pre_layout_order(body: list[str], near: dict | None = None) -> list[str]:
     """Unit i's device, then the ballast on its base, in unit order; other devices, then the
     parasitics. The Monte Carlo draws mismatch in netlist order, so the same order as the
     pre-layout netlist gives every unit the same draws: pre/post differences are then the
-    layout's, not resampling noise."""
+    layout's, not resampling noise. A ballast whose nodes name no unit's base (shorted: `XP
+    B B`) goes after the unit nearest to it (`near`: XP name -> units by distance) that has
+    none, so a planted fault keeps the healthy array's draws too."""
+    near = near or {}
     xq = sorted((l for l in body if l.startswith("XQ")), key=lambda l: int(l.split()[0][2:]))
     xp = [l for l in body if l.startswith("XP")]
     rest = [l for l in body if not l.startswith(("XQ", "XP"))]
-    ordered = []
+    own = {}
     for q in xq:
-        ordered.append(q)
         base = q.split()[2]
         mine = [r for r in xp if base in r.split()[1:3]]
         if len(mine) == 1:
-            ordered.append(mine[0])
+            own[q] = mine[0]
             xp.remove(mine[0])
+    for r in list(xp):
+        for u in near.get(r.split()[0], []):
+            q = next((q for q in xq if q.split()[0] == f"XQ{u['index']}"), None)
+            if q is not None and q not in own:
+                own[q] = r
+                xp.remove(r)
+                break
+    ordered = []
+    for q in xq:
+        ordered += [q] + ([own[q]] if q in own else [])
     return ordered + xp + rest
 
 

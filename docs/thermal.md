@@ -1,7 +1,8 @@
 # Thermal view, extraction and unit-cell current spread
 
 Owner files: `src/thermal.rs`, `scripts/array_common.py`, `scripts/array_spread.py`,
-`scripts/pex_array.py`, `scripts/pex_standin_gds.py`, `mk/thermal.mk`, `tests/cases/thermal/`.
+`scripts/pex_array.py`, `mk/thermal.mk`, `tests/cases/thermal/` (the golden 1x2 view only).
+The benches run on the compiler's arrays (`ovarray array`, docs/compiler.md).
 
 ## Thermal view (`ovarray thermal`)
 
@@ -10,9 +11,10 @@ ovarray thermal --cell arr1x8 --dir <out dir of ovarray array>        # -> <dir>
 ovarray thermal --cell arr1x8 --sp X_pex.sp --place X.place.csv -o Y.sp [--no-coupling] [--temp-c T]
 ```
 
-Input: `.subckt <cell> C B E SUB` with one `XQ<i> c b<i> e sub npn13G2 Nx=<n>` per unit (i =
+Input: `.subckt <cell> C B E SUB [BB]` with one `XQ<i> c b<i> e sub npn13G2 Nx=<n>` per unit (i =
 index in `<cell>.place.csv`; Nx must agree) plus any other lines (ballasts, extracted R/C),
-which are copied. Output: `.subckt <cell>_th C B E SUB`, every unit an `npn13G2_5t` with its
+which are copied. Output: `.subckt <cell>_th` with the input's pins (`BB` is the DC bias pin of
+an RC-ballast array, `ovarray array --rf-cap-ff`: cmim from B to b<i>, rppd from BB), every unit an `npn13G2_5t` with its
 thermal node `t<i>` (node voltage = temperature rise in K, current = heat in W), plus the
 coupling network. Library use: `thermal::write_thermal(tech, cell, units, netlist_text,
 &Options { coupling }, temp_c, out_path)` (temp name, then rename).
@@ -52,49 +54,126 @@ recomputed independently in Python (agrees to 0.003-0.02 %; the bench fails abov
 
 cargo tests (`cargo test thermal`): Rth from the kit card, symmetric Z and G_ext, R_m
 decreasing with distance and clamped, network reproduces Z (G_total Z = I), no coupling for 1
-unit, golden 1x2 view (`tests/cases/thermal/arr1x2_th.golden.sp`), bad inputs are errors.
+unit, golden 1x2 view (`tests/cases/thermal/arr1x2_th.golden.sp`), the RC-ballast pin set
+(C B E SUB BB) carried through, bad inputs are errors.
+
+
+## Arrays benched (mk/thermal.mk)
+| form | arrays | MC runs |
+|---|---|---|
+| short (`make test`) | `pa_ce2_output` (sizing table ce2 output: 1x10 Nx=4), `npa_1x8_nx1` | 10 |
+| long (`make`) | the six stage arrays `pa_<rival>_<stage>` of sizing/sizing.toml, `npa_1x8_nx1`, `npa_2x4_nx1`, `npa_4x4_nx1` | 30 |
+
+`npa_*` are the compiler's own arrays (mk/array.mk, build/arrays/<cell>/: Nx=1, 10 kohm
+rppd per unit). `pa_*` are compiled here into build/spread/<cell>/ as scripts/array_sizing.py
+does (cells in the fewest rows of <= 16; per-unit ballast = r_base_stab_ohm x cells, i.e. 76-149
+ohm; the table's `ballast_ohm` and `rf_cap_ff` take over, with `--rf-cap-ff`, once the sizing
+gives them), without the DRC/LVS of `make arrays`. The stage list is read from the sizing table
+at make parse time (`python3 scripts/array_common.py stages sizing/sizing.toml`, stdlib only).
+Bias: a stage array at its own quiescent jq_ma_per_emitter / 3 mA (ce2 0.201, cascode2 0.126,
+diff 0.251 x Icmax); the `npa_*` arrays at the ce2 output's (0.201). Every array is benched
+again at 0.8 x Icmax (`THERMAL_COMPARE_DENSITY`) for comparison: printed and in spread.json,
+not a spec figure.
 
 ## Extraction (`scripts/pex_array.py`, venv `build/venv-pex`, Python 3.12)
-`kpex extract --pdk ihp-sg13g2 --gds X.gds --cell T --2.5D --mode CC` (klayout-pex 0.6.12,
-installed by `make setup` through `venv-pex` in mk/thermal.mk). Then the netlist is put into
-the bench form: every extracted npn13G2 becomes `XQ<i>` where i is the placed unit nearest to
-the device's centre in kpex's LVS database (offset 225 nm on the stand-ins; error if no unit
-within half a pitch, two devices on one unit, or an Nx disagreement); `X$k` rppd ->
-`XP<k>`; nets `\$n` -> `n<n>`, `sub!` -> `SUB`. Device lines are emitted in unit order, each
-followed by its ballast, as in the pre-layout netlist, because the Monte Carlo draws mismatch
-in netlist order: pre and post then see the same draws and differ only by what the layout adds.
+**Capacitance and devices**: `kpex extract --pdk ihp-sg13g2 --gds X.gds --cell T --2.5D --mode
+CC` (klayout-pex 0.6.12, installed by `make setup` through `venv-pex`, with scipy). Every
+extracted npn13G2 becomes `XQ<i>`, i = the placed unit nearest to the device's centre in
+kpex's LVS database (offset 225 nm; error if no unit within half a pitch, two devices on one
+unit, or an Nx disagreement); `X$k` rppd -> `XP<k>`; nets `\$n` -> `n<n>`, `sub!` -> `SUB`;
+pins C B E SUB [BB]. Device lines in unit order, each followed by its ballast, as in the
+pre-layout netlist: the Monte Carlo draws mismatch in netlist order, so pre and post see the
+same draws and differ only by what the layout adds. Connectivity is the layout's: the shorted
+ballast comes out as `XP B B` with the unit's base on B.
 
-**What is extracted**: devices and their parameters from the layout (npn13G2 Nx, rppd w/l),
-the connectivity (a shorted ballast comes out as `XP B B` and the unit's base on B), and wire
-capacitance (KPEX/2.5D: area, fringe, side-wall, to substrate and net to net; 44-46 caps,
-45-53 fF on the 8-unit stand-ins). **Wire resistance is not extracted**: KPEX/2.5D `--mode RC`
-and `R` stop with "The tech info can't model these layers ... emwind_drw (33/0)" - the
-npn13G2 emitter window is in kpex's LVS connectivity but not in its ihp-sg13g2 tech info
-(also with `--blackbox`). Consequence: at DC the post-extraction spread equals the
-pre-extraction one; bus IR drop along the array is not in the figure yet.
+**Wire resistance** (own, `--no-wire-r` turns it off). kpex's own `--mode R`/`RC` still stops
+on "The tech info can't model these layers ... emwind_drw (33/0)" (the HBT emitter window is in
+its LVS connectivity, not in its ihp-sg13g2 tech info). So pex_array.py takes kpex's LVS
+database (same connectivity, same net shapes) and for each of the nets C, E, B, BB:
+rasterises the net's Metal1..TopMetal2 shapes on a 0.1 um grid (a pixel is metal if its
+centre is), joins neighbouring pixels with 1/R_sheet (tech `[beol.*].sheet_ohm_sq`), joins the
+layers through every via cut with 1/R_cut shared over the cut's pixels (new tech table
+`[cut_resistance]`, proc spec 2.14: Via1-4 9, TopVia1 2.2, TopVia2 1.1 ohm/cut). Ports: each
+device with a terminal on the net (its contact cuts, Cont or EmWind, assigned to the nearest
+such device within 2 um, tied together on Metal1: emitter, collector, ballast head) and the
+pin (the top cell's pin-layer shapes carrying the net's label), held at 0 V. 1 A into each
+port (sparse LU) gives the port resistance matrix; its inverse is written as resistors between
+every pair of ports and from each port to the pin (`RW<net>_<i>_<j>`): the exact DC equivalent.
+The device's terminal in the netlist moves to its own port node (`E_w<dev>`, ...).
+Left out: the device contact cuts themselves (the same for every unit; the emitter's is in the
+kit model) and everything below Metal1 inside the PCells (in the models). Time: 2-18 s per
+array (16 units). Measured port-to-pin R: emitter 0.91 ohm per Nx=4 unit (its Via1..TopVia1
+stack: 32 Via1, 54 Via2-4, 20 TopVia1 cuts), 3.9 ohm per Nx=1 unit; collector 0.85-0.95 ohm
+(Nx=4), 3.0-3.6 (Nx=1); base feed 10.4-53 ohm (one Via1 of 9 ohm at the B stub, then the thin
+Metal1 feed along the row). Hand check, 1x8 base feed: 19.8 - 10.1 ohm over 46 um of Metal1 at
+0.11 ohm/sq = 88 squares, i.e. a 0.5 um feed, as drawn. Not yet checked against a field
+solver; there is no automated test of the solver beyond the bench's pre/post comparison.
 
 ## Benches (`scripts/array_spread.py`)
 Per variant (`pre`/`post` x `cpl` (coupled)/`nc` (self-heating only)):
-1. base-bus voltage for the target total current (n_emitters x 3 mA x `--density` 0.8) from a
-   nominal (typ) DC sweep of VB, log-interpolated; VCE 1.5 V, E and SUB grounded;
+1. bias voltage for the target total current (n_emitters x 3 mA x density) from a nominal (typ)
+   DC sweep (0.70-1.10 V by 2 mV, then on to 2.5 V by 5 mV only if not reached: a large
+   ballast drops I_B R_B), log-interpolated; VCE 1.5 V, E and SUB grounded. Pins C B E SUB:
+   the bias goes on B. Pins C B E SUB BB: the bias goes on BB; B (RF, behind the cmim caps) gets
+   1 Gohm to ground so the DC solution has no floating node;
 2. DC bench: nominal op, every unit's collector current through its own 0 V source `VM<i>`
-   (inserted into a bench-side copy of the view), temperature rise `t<i>`, power;
+   (inserted into a bench-side copy of the view), temperature rise `t<i>`, power; with
+   coupling, dT = Rth P + Rm P is checked against the model recomputed in Python (< 1 %);
 3. MC: `setseed` (tech [mc] seed 12345) once, `mc_source` before every pass, per-instance
-   mismatch sections (`hbt_typ_mismatch`: emitter area agauss sigma 10 %; `res_typ_mismatch`:
-   rppd sheet/w/l), spread = 3 x std(Ic_i / run mean) pooled over runs and units, in %.
-The worst variant is the figure `spread_3sigma_pct` (design = cell, corner `mc`); all are
-printed and kept in `build/<cell>/array/spread.json` (+ `*_mc.npz` raw arrays).
+   mismatch sections (`hbt_typ_mismatch`: emitter area `agauss(1, 0.1, 1)`, i.e. 10 % 1-sigma
+   per instance whatever its Nx; `res_typ_mismatch`), spread = 3 x std(Ic_i / run mean) pooled
+   over runs and units, in %. (With few units the run mean follows the units: the 2-unit
+   pa_diff_driver reads lower for that reason.)
+The worst variant is the figure `spread_3sigma_pct` (design = cell, corner `mc`) in
+build/spread/<cell>/figures/spread_mc.json; all variants and the 0.8 comparison are printed and
+kept in build/spread/<cell>/array/spread.json (+ `*_mc.npz` raw arrays).
 
-Planted fault (`make test`): the ballast-shorted GDS (stand-in: `short=` option of the GDS
-script, middle unit) is extracted and benched; `--must-exceed` requires its spread to exceed
-the healthy array's, and `check_spec.py --expect-fail spread` requires the row to fail. Its
-figures go to `build/<cell>_fault_short_ballast/fault/` so `make check` does not count them.
+## Measured (long form, 30 runs, seed 12345; spread 3-sigma % pre_nc / pre_cpl / post_nc / post_cpl; peak dT nominal, no coupling / coupled)
+| array | density | spread at the sizing bias | dT K | spread at 0.8 x Icmax | dT K |
+|---|---|---|---|---|---|
+| pa_ce2_output 1x10 Nx4 80 ohm | 0.201 | 27.7 / 27.0 / 26.2 / 25.5 | 11.8 / 13.4 | 27.1 / 25.9 / 24.4 / 23.3 | 47.0 / 53.3 |
+| pa_ce2_driver 1x5 Nx4 80 ohm | 0.201 | 25.4 / 25.0 / 24.0 / 23.6 | 11.8 / 12.9 | 24.9 / 24.1 / 22.2 / 21.5 | 47.0 / 51.4 |
+| pa_cascode2_output 1x16 Nx4 149 ohm | 0.126 | 28.8 / 28.0 / 27.7 / 26.9 | 7.4 / 8.5 | 27.6 / 25.9 / 26.2 / 24.9 | 47.0 / 54.6 |
+| pa_cascode2_driver 1x8 Nx4 149 ohm | 0.126 | 26.7 / 26.3 / 25.7 / 25.3 | 7.4 / 8.2 | 25.7 / 24.7 / 23.1 / 22.3 | 47.0 / 52.6 |
+| pa_diff_output 1x4 Nx4 76 ohm | 0.251 | 23.6 / 23.4 / 22.2 / 22.0 | 14.8 / 15.9 | 23.2 / 22.9 / 20.8 / 20.5 | 47.0 / 50.6 |
+| pa_diff_driver 1x2 Nx4 76 ohm | 0.251 | 17.2 / 17.1 / 16.2 / 16.1 | 14.8 / 15.2 | 16.9 / 16.7 / 15.2 / 15.0 | 47.0 / 48.4 |
+| npa_1x8_nx1 10 kohm | 0.201 | 23.0 / 22.8 / 21.9 / 21.7 | 10.3 / 11.0 | 17.9 / 17.8 / 17.1 / 16.9 | 40.9 / 43.6 |
+| npa_2x4_nx1 10 kohm | 0.201 | 23.0 / 22.8 / 21.9 / 21.8 | 10.3 / 10.8 | 17.9 / 17.8 / 17.1 / 17.0 | 40.9 / 43.0 |
+| npa_4x4_nx1 10 kohm | 0.201 | 24.8 / 24.5 / 24.1 / 23.8 | 10.3 / 10.9 | 19.4 / 19.2 / 19.0 / 18.8 | 40.9 / 43.4 |
 
-## Switching to the compiler's arrays
-When `ovarray array` writes `<cell>.sp`, `<cell>.place.csv`, `<cell>.gds` and
-`<cell>_fault_short_ballast.gds` into `build/<cell>/`, set in mk/thermal.mk
-`THERMAL_SRC`/`THERMAL_GDS` to that folder (per-cell paths: replace `$(THERMAL_SRC)/$(1)` by
-`$(BUILD)/$(1)/$(1)`), make the spread/pex rules depend on the compiler's target, set
-`THERMAL_ARRAYS_*` to its cell names, and drop `$(BUILD)/standin`. If the faulty GDS's top
-cell is not `<cell>`, pass it to `pex_array.py --cell`. The thermal view should then come from
-`ovarray array` through `write_thermal`.
+**Every array misses the 10 % limit**; the worst variant is always pre-layout without
+coupling. Reading the numbers:
+* The kit's mismatch draws 10 % 1-sigma of emitter area per instance: unballasted, that is
+  30 % 3-sigma. The sizing's 76-149 ohm per unit (its stability resistance spread over the
+  units) is no ballast at these currents (I_B R_B < 1 mV): 25-29 %.
+* Even a base ballast that forces I_B does not get below about 10 %: a single Nx=4 unit with
+  its base current forced (4 uA, 40-run MC) still spreads 3.5 % 1-sigma (10.5 % 3-sigma),
+  because beta moves with the area draw at a forced I_B. 1x10 Nx=4 probes: 10 kohm/unit
+  17.6 %, 30 kohm 11.6-12.7 %, 50 kohm 11.1 % (10-run). A base-ballasted array can reach
+  the limit only near that floor; emitter degeneration or a replica-trim scheme is the lever.
+* Coupling lowers the spread slightly (a unit drawn strong heats its neighbours too, so part
+  of its extra heat becomes common-mode; the centre-hot gradient it adds, about 1 %, is
+  smaller); extraction lowers it 1-2 points (the 0.9-3.9 ohm per-unit via stack
+  degenerates each emitter; the bus IR drop along a row adds a 0.8 % end-to-end gradient,
+  e.g. post_nc nominal 2.426 -> 2.406 mA across pa_ce2_output).
+* Peak temperature rise at the sizing bias 7-15 K (coupling adds 0.5-1.6 K); at 0.8 x Icmax
+  41-47 K, 48-55 K coupled.
+
+## Planted fault (`make test`: spread-fault)
+The compiler's `npa_1x8_nx1_fault_short_ballast.gds` (mk/array.mk `array-faults` rule: Metal1
+across unit 4's rppd) is extracted (the fault comes out as `XP B B`, unit 4's base on B) and
+benched post-layout with the same MC draws as the healthy array; `--must-exceed` requires its
+spread to exceed the healthy one's (27.4 % post-layout > the healthy worst 22.2 %, healthy post_nc 21.2 %, 10 runs;
+unit 4 draws 0.696 mA against 0.590; the shorted `XP` is kept next to its unit so the draws
+stay paired), and `check_spec.py --expect-fail spread` requires the row to fail. Its figures go to
+build/spread/<cell>_fault_short_ballast/fault/ so `make check` does not count them.
+**Doubt**: the healthy 1x8 misses the row too (22.2 %), and so does every other array, so there
+is no passing array to plant the fault on; the expect-fail alone proves nothing and the
+paired `--must-exceed` comparison is what shows the fault. The target says so in a `note:`
+line. `THERMAL_FAULT_OF=pa_ce2_output` plants the same fault on a stage array instead
+(klayout/plant_fault.py, private TMPDIR).
+
+## Run times (this machine, other jobs running)
+Short form (`make FORM=short thermal-views spread spread-fault`, arrays already compiled):
+about 1 min (kpex + wire R 8-18 s per array, benches about 6 s per array incl. the 0.8
+comparison). Long form (`make -j2 FORM=long thermal-views spread`): 1 min 54 s.
