@@ -38,8 +38,11 @@ from ovtech import OvError
 def run_kpex(kpex: Path, gds: Path, cell: str, run_dir: Path, schematic: Path | None) -> Path:
     if run_dir.exists():
         shutil.rmtree(run_dir)
+    # --blackbox: MIM caps stay cap_cmim devices (their model, and their mismatch draw, as in
+    # the pre-layout netlist) instead of becoming plain parasitic capacitors.
     cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
-           "--2.5D", "--mode", "CC", "--out-dir", str(run_dir), "--cache-lvs", "False"]
+           "--2.5D", "--mode", "CC", "--out-dir", str(run_dir), "--cache-lvs", "False",
+           "--blackbox", "True"]
     if schematic:
         cmd += ["--schematic", str(schematic)]
     # A private TMPDIR: the kit's SG13_dev PCell library preprocesses into $TMPDIR under fixed
@@ -142,7 +145,8 @@ def rewrite(netlist: str, cell: str, centres: dict, units: list, npn: str,
         elif name.upper().startswith("X"):
             k = next(i for i, x in enumerate(t) if "=" in x) - 1 if any("=" in x for x in t) else len(t) - 1
             nodes = ported(name[1:].replace("\\", ""), [node(n, sub_pin) for n in t[1:k]])
-            out.append(f"XP{re.sub(r'[^0-9]', '', name)} {' '.join(nodes)} {' '.join(t[k:])}")
+            kind = "XC" if any(x.lower() == "cap_cmim" for x in t) else "XP"
+            out.append(f"{kind}{re.sub(r'[^0-9]', '', name)} {' '.join(nodes)} {' '.join(t[k:])}")
             dev = name[1:].replace("\\", "")
             if dev in centres:  # nearest placed unit, for ordering a ballast its base no longer names
                 _, x, y, _ = centres[dev]
@@ -161,35 +165,49 @@ def rewrite(netlist: str, cell: str, centres: dict, units: list, npn: str,
     return "\n".join([out[0], *pre_layout_order(out[1:], near), *wires, f".ends {cell}"]) + "\n", mapping
 
 
+_PIN_NODE = re.compile(r"^(C|B|E|BB|SUB)(_w\d+)?$")
+
+
 def pre_layout_order(body: list[str], near: dict | None = None) -> list[str]:
-    """Unit i's device, then the ballast on its base, in unit order; other devices, then the
-    parasitics. The Monte Carlo draws mismatch in netlist order, so the same order as the
-    pre-layout netlist gives every unit the same draws: pre/post differences are then the
-    layout's, not resampling noise. A ballast whose nodes name no unit's base (shorted: `XP
-    B B`) goes after the unit nearest to it (`near`: XP name -> units by distance) that has
-    none, so a planted fault keeps the healthy array's draws too."""
+    """Unit i's device, then what hangs on its base, in unit order; then the rest and the
+    parasitics. The Monte Carlo draws mismatch in netlist order, so the pre-layout netlist's
+    order gives every unit the same draws: pre/post differences are then the layout's, not
+    resampling noise. What hangs on a base: the devices reached from it through internal nodes
+    (stopping at pins and their port nodes), breadth first, the cmim before the rppd at each
+    node, as `ovarray array` writes them (RF cap, then the ballast segments from the base
+    outward). A device no base reaches (a shorted ballast, `XP B B`) goes after the unit
+    nearest to it (`near`: name -> units by distance), so a planted fault keeps the draws."""
     near = near or {}
     xq = sorted((l for l in body if l.startswith("XQ")), key=lambda l: int(l.split()[0][2:]))
-    xp = [l for l in body if l.startswith("XP")]
-    rest = [l for l in body if not l.startswith(("XQ", "XP"))]
-    own = {}
+    others = [l for l in body if l.startswith(("XP", "XC"))]
+    rest = [l for l in body if not l.startswith(("XQ", "XP", "XC"))]
+    ends = lambda l: l.split()[1:3]
+    own = {q: [] for q in xq}
     for q in xq:
         base = q.split()[2]
-        mine = [r for r in xp if base in r.split()[1:3]]
-        if len(mine) == 1:
-            own[q] = mine[0]
-            xp.remove(mine[0])
-    for r in list(xp):
-        for u in near.get(r.split()[0], []):
+        if _PIN_NODE.match(base):
+            continue
+        frontier, seen = [base], {base}
+        while frontier:
+            node = frontier.pop(0)
+            here = sorted((l for l in others if node in ends(l)), key=lambda l: "cap_cmim" not in l)
+            for l in here:
+                others.remove(l)
+                own[q].append(l)
+                for m in ends(l):
+                    if m not in seen and not _PIN_NODE.match(m):
+                        seen.add(m)
+                        frontier.append(m)
+    for l in list(others):
+        for u in near.get(l.split()[0], [])[:1]:
             q = next((q for q in xq if q.split()[0] == f"XQ{u['index']}"), None)
-            if q is not None and q not in own:
-                own[q] = r
-                xp.remove(r)
-                break
+            if q is not None:
+                own[q].append(l)
+                others.remove(l)
     ordered = []
     for q in xq:
-        ordered += [q] + ([own[q]] if q in own else [])
-    return ordered + xp + rest
+        ordered += [q] + own[q]
+    return ordered + others + rest
 
 
 # ---- wire resistance (--wire-r) ------------------------------------------------------------
