@@ -77,12 +77,14 @@ not a spec figure.
 
 ## Extraction (`scripts/pex_array.py`, venv `build/venv-pex`, Python 3.12)
 **Capacitance and devices**: `kpex extract --pdk ihp-sg13g2 --gds X.gds --cell T --2.5D --mode
-CC` (klayout-pex 0.6.12, installed by `make setup` through `venv-pex`, with scipy). Every
+CC --blackbox True` (klayout-pex 0.6.12, installed by `make setup` through `venv-pex`, with
+scipy; `--blackbox` keeps MIM caps as `cap_cmim` devices, `XC<k>`, instead of plain C). Every
 extracted npn13G2 becomes `XQ<i>`, i = the placed unit nearest to the device's centre in
 kpex's LVS database (offset 225 nm; error if no unit within half a pitch, two devices on one
 unit, or an Nx disagreement); `X$k` rppd -> `XP<k>`; nets `\$n` -> `n<n>`, `sub!` -> `SUB`;
-pins C B E SUB [BB]. Device lines in unit order, each followed by its ballast, as in the
-pre-layout netlist: the Monte Carlo draws mismatch in netlist order, so pre and post see the
+pins C B E SUB [BB]. Device lines in unit order, each followed by what hangs on its base
+(breadth first through internal nodes, cmim first: RF cap, then the ballast segments from the
+base outward), as in the pre-layout netlist: the Monte Carlo draws mismatch in netlist order, so pre and post see the
 same draws and differ only by what the layout adds. Connectivity is the layout's: the shorted
 ballast comes out as `XP B B` with the unit's base on B.
 
@@ -158,6 +160,12 @@ coupling. Reading the numbers:
   e.g. post_nc nominal 2.426 -> 2.406 mA across pa_ce2_output).
 * Peak temperature rise at the sizing bias 7-15 K (coupling adds 0.5-1.6 K); at 0.8 x Icmax
   41-47 K, 48-55 K coupled.
+
+**RC ballast preview** (rcballast branch, not yet on main: its binary, sizing and tech, these
+scripts; 10 runs): pa_ce2_output with 54.96 kohm (7 folded rppd) from BB and 145 fF cmim from
+B per unit: 11.9 / 11.9 / 11.7 / 11.7 % (pre_cpl worst, 11.94 %) at 0.201; 13.5-13.9 % at 0.8
+(VB on BB 2.30-2.36 V), peak dT 11.8 / 13.3 K and 47 / 53 K. Still above 10 %, at the forced-I_B
+floor above. Extraction: 10 cmim kept, 244 fF parasitic, BB feed 10.9-29.6 ohm.
 
 ## Planted fault (`make test`: spread-fault)
 The compiler's `npa_1x8_nx1_fault_short_ballast.gds` (mk/array.mk `array-faults` rule: Metal1
