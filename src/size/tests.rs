@@ -109,7 +109,7 @@ fn s_to_y_of_a_series_resistor() {
 #[test]
 fn bad_sweeps_are_one_line_errors() {
     let e = |t: &str| parse_sweep(t, "ce", "typ", (1, 10)).unwrap_err().to_string();
-    let row = "ce,typ,1,0.9,1.6,1.6,340,451,17.5,0.23,0.95,-0.19,0.006,0.03,-1.8,0.5,0.98,-0.1";
+    let row = "ce,typ,1,0.9,1.6,1.6,340,451,17.5,0.23,0.95,-0.19,0.006,0.03,-1.8,0.5,0.98,-0.1,3.2,-0.75,70,50,-1.1";
     assert!(parse_sweep(&format!("{HEADER}\n{row}\n"), "ce", "typ", (1, 10)).is_ok());
     assert!(e("a,b,c\n").contains("header"));
     assert!(e(&format!("{HEADER}\n")).contains("no data rows"));
@@ -117,6 +117,7 @@ fn bad_sweeps_are_one_line_errors() {
     assert!(e(&format!("{HEADER}\n{}\n", row.replace("ce,typ", "cascode,typ"))).contains("cascode/typ"));
     assert!(e(&format!("{HEADER}\n{}\n", row.replace("0.9,", "x,"))).contains("bad number"));
     assert!(e(&format!("{HEADER}\n{},1\n", row)).contains("fields"));
+    assert!(e(&format!("{HEADER}\n{}\n", row.replace(",-0.75,", ",0.75,"))).contains("negative"));
     for m in [e("a\n"), e(&format!("{HEADER}\n{}\n", row.replace("0.9,", "x,")))] {
         assert!(!m.contains('\n'));
     }
@@ -160,4 +161,47 @@ fn lossless_pi_network_matches() {
     let zl = c(1.0 / rb, bdev).inv();
     let zin = m.zin(zl);
     assert!((zin - r(50.0)).abs() < 1e-9, "{zin:?}");
+}
+
+#[test]
+fn rc_ballast_meets_its_target() {
+    let s = size(&tech(), &args(&[])).unwrap();
+    let b0 = &s.opts.bal;
+    for r in &s.rivals {
+        for st in &r.stages {
+            let b = &st.bal;
+            assert!((b.spread_pct - b.target_pct).abs() < 1e-9, "{}: {}", r.topo.name(), b.spread_pct);
+            assert!(b.target_pct >= b0.target_pct && b.target_pct >= b0.floor_margin * b.spread_floor_pct - 1e-9);
+            assert!(b.spread_bare_pct > b.spread_pct && b.spread_pct > b.spread_floor_pct, "ballast between none and the floor");
+            assert!((b.rb_ohm * b.ib_ua * 1e-6 / (b.vt_mv * 1e-3) - b.x).abs() < 1e-9);
+            assert!((b.x_c_ohm / b.x_in_ohm.abs() - b0.cap_ratio).abs() < 1e-12);
+            let xc = 1.0 / (2.0 * std::f64::consts::PI * s.opts.f * b.c_unit_f);
+            assert!((xc - b.x_c_ohm).abs() < 1e-9 * xc);
+            assert!(b.g > 0.0 && b.g < 1.0 && b.beta > 50.0);
+        }
+    }
+    // A looser floor margin allows more ballast; the formula inverts; constant beta gives
+    // the textbook 1 / (1 + x - g).
+    let t = size(&tech(), &args(&["--spread-floor-margin", "1.1"])).unwrap();
+    assert!(t.rivals[0].stages[1].bal.rb_ohm > s.rivals[0].stages[1].bal.rb_ohm);
+    assert!((ballast::spread_pct(0.1, ballast::factor(2.0, 1.0, 0.5, 0.5)) - 12.0).abs() < 1e-12);
+    let f = ballast::factor(3.0, 1.3, 0.2, 0.35);
+    assert!((ballast::x_for(f, 1.3, 0.2, 0.35).unwrap() - 3.0).abs() < 1e-9);
+    assert!(ballast::x_for(0.1, 1.3, 0.2, 0.35).is_none(), "below the floor");
+}
+
+#[test]
+fn lossless_series_cap_leaves_k() {
+    // Rollett K depends on Re z11 only through the port resistances: a lossless series C
+    // (and no ballast shunt) must not change it.
+    let sw = device::read_sweep(
+        std::path::Path::new("tests/cases/sizing/device/typ/sweep_ce.csv"),
+        "ce",
+        "typ",
+        (1, 10),
+    )
+    .unwrap();
+    let y = sw.y_at(10, 1.0).unwrap();
+    let e = embed_rc(y, 1, f64::INFINITY, 200e-15, 0.0, 30e9);
+    assert!((k_factor(y) - k_factor(e)).abs() < 1e-9, "{} vs {}", k_factor(y), k_factor(e));
 }
