@@ -5,7 +5,7 @@ use anyhow::{Context, Result, bail};
 use std::path::Path;
 
 pub const HEADER: &str = "topology,corner,nx,vbe_v,ic_ma,jc_ma_per_emitter,ft_ghz,fmax_ghz,mag_db,k,\
-s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im";
+s11_re,s11_im,s12_re,s12_im,s21_re,s21_im,s22_re,s22_im,ib_ua,vbe_tc_mv_k,vt_eff_mv,vt_b_mv,vbe_tc_ib_mv_k";
 pub const Z0: f64 = 50.0;
 
 #[derive(Debug, Clone)]
@@ -18,6 +18,15 @@ pub struct Point {
     pub fmax_ghz: f64,
     pub mag_db: f64,
     pub k: f64,
+    /// Base current of the (CE) device, uA; dVBE/dT at constant IC, mV/K (negative);
+    /// isothermal dVBE/dln IC (n VT with the series resistances), mV.
+    pub ib_ua: f64,
+    pub vbe_tc_mv_k: f64,
+    pub vt_eff_mv: f64,
+    /// The same two for the base current: isothermal dVBE/dln IB, mV; dVBE/dT at constant
+    /// IB, mV/K (negative).
+    pub vt_b_mv: f64,
+    pub vbe_tc_ib_mv_k: f64,
     /// Y-parameters (S), common emitter (or cascode), unit of nx emitters.
     pub y: [C64; 4],
 }
@@ -35,6 +44,8 @@ pub struct Summary {
     pub icmax_per_emitter_ma: f64,
     pub bvceo_v: f64,
     pub bvcbo_v: f64,
+    /// VCE of the cascode's lower (CE) device in the bench, `[cascode].vce_ce_max_v`.
+    pub vce_ce_cascode_v: f64,
 }
 
 /// Two-port S (50 ohm) to Y.
@@ -100,6 +111,10 @@ pub fn parse_sweep(text: &str, topology: &str, corner: &str, nx_range: (u32, u32
         if s.iter().any(|z| !(z.re.is_finite() && z.im.is_finite())) {
             bail!("line {ln}: S-parameters must be finite");
         }
+        let pos = |x: f64| x.is_finite() && x > 0.0;
+        if !(pos(v[16]) && pos(-v[17]) && pos(v[18]) && pos(v[19]) && pos(-v[20])) {
+            bail!("line {ln}: ib_ua, vt_eff_mv and vt_b_mv must be positive, vbe_tc_mv_k and vbe_tc_ib_mv_k negative");
+        }
         points.push(Point {
             nx: nx as u32,
             vbe: v[1],
@@ -109,6 +124,11 @@ pub fn parse_sweep(text: &str, topology: &str, corner: &str, nx_range: (u32, u32
             fmax_ghz: v[5],
             mag_db: v[6],
             k: v[7],
+            ib_ua: v[16],
+            vbe_tc_mv_k: v[17],
+            vt_eff_mv: v[18],
+            vt_b_mv: v[19],
+            vbe_tc_ib_mv_k: v[20],
             y: s_to_y(s),
         });
     }
@@ -202,6 +222,12 @@ pub fn read_summary(path: &Path) -> Result<Summary> {
         icmax_per_emitter_ma: get("icmax_per_emitter_ma")?,
         bvceo_v: get("bvceo_v")?,
         bvcbo_v: get("bvcbo_v")?,
+        vce_ce_cascode_v: v
+            .get("cascode")
+            .and_then(|c| c.get("vce_ce_max_v"))
+            .and_then(|x| x.as_float())
+            .filter(|x| x.is_finite() && *x > 0.0)
+            .with_context(|| format!("device summary {}: no positive [cascode].vce_ce_max_v", path.display()))?,
     })
 }
 
