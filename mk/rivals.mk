@@ -11,17 +11,20 @@ RIVAL_PY      := $(PY) -u
 # Planted faults (scripts/rival_fault.py: caught = the nominal passes the row and the fault
 # fails it; a fault that is not caught fails the test; a row the nominal already misses is
 # reported as inconclusive). All at typ; figures under build/<rival>/faults/, not figures/.
-# - basecap: the output stage's base RF short (5 pF bypass at the end of its base-feed stub)
-#   cut to a tenth. The brief expected the K row to trip: it does not in any rival (the
-#   ballast-realised series base R keeps K > 1; the cut detunes the interstage, K rises).
-#   ce2 loses ~9 dB of gain (gain row); in cascode2 and diff no row fails (report only).
-# - kdamp: the cascode's output R-C damper MIM cut to a tenth: the output goes negative near
-#   16 GHz and the K row must fail (the K check's own planted fault).
+# - basecap (the brief's fault): a stage's base RF short cut to a tenth. With the sizing's RC
+#   ballast the base-side stubs go straight to ground and B carries no DC, so the remaining
+#   base-side RF shorts are the output stage's BB bias decoupling (ce2, diff: cbb2) and the
+#   cascode's common-base base short (ccb2). Neither trips the K row (nor any row): the series
+#   stabilising resistor sets the stability. Run and reported, not asserted (docs/rivals.md).
+# - stab: the output stage's series stabilising rppd shorted (1.2 ohm left, the smallest rppd
+#   drawable): the K row must fail.
 # - vcc: VCC raised from 1.5 V to 2.5 V: the stress row must fail.
-FAULT_BASECAP := --scale cap.cf2=0.1
-FAULT_BASECAP_ARG_ce2      := --row gain
-FAULT_BASECAP_ARG_cascode2 := --report-only
-FAULT_BASECAP_ARG_diff     := --report-only
+FAULT_BASECAP_ce2      := --scale cap.cbb2=0.1
+FAULT_BASECAP_diff     := --scale cap.cbb2=0.1
+FAULT_BASECAP_cascode2 := --scale cap.ccb2=0.1
+FAULT_STAB_ARG_ce2      := --row kmin
+FAULT_STAB_ARG_diff     := --row kmin
+FAULT_STAB_ARG_cascode2 := --row kmin
 FAULT_VCC := 2.5
 
 .PHONY: rivals rivals-only rivals-short rivals-clean-figures rivals-report rivals-report-short \
@@ -41,11 +44,11 @@ rv-base-%:
 rv-mc-%:
 	$(RIVAL_PY) scripts/rival_mc.py $* --form $(FORM)
 rv-fault-basecap-%: rv-sp-%@typ
-	$(RIVAL_PY) scripts/rival_fault.py $* --bench sp --tag basecap $(FAULT_BASECAP) \
-	  --what "output-stage base RF short (cf2) cut to 1/10" $(FAULT_BASECAP_ARG_$*)
-rv-fault-kdamp-cascode2: rv-sp-cascode2@typ
-	$(RIVAL_PY) scripts/rival_fault.py cascode2 --bench sp --tag kdamp --scale cap.cst2=0.1 \
-	  --what "output damper MIM (cst2) cut to 1/10" --row kmin
+	$(RIVAL_PY) scripts/rival_fault.py $* --bench sp --tag basecap $(FAULT_BASECAP_$*) \
+	  --what "output-stage base-side RF short cut to 1/10" --report-only
+rv-fault-stab-%: rv-sp-%@typ
+	$(RIVAL_PY) scripts/rival_fault.py $* --bench sp --tag stab --set res.stab_output=1.2 \
+	  --what "output-stage series stabilising rppd shorted" $(FAULT_STAB_ARG_$*)
 rv-fault-vcc-%: rv-ls-%@typ
 	$(RIVAL_PY) scripts/rival_fault.py $* --bench ls --tag vcc --vcc $(FAULT_VCC) \
 	  --what "VCC 1.5 V -> $(FAULT_VCC) V" --row stress
@@ -55,8 +58,8 @@ RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
 RV_LS_LONG  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
 RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ)
 RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
-RV_BASE := $(foreach r,$(RIVALS),rv-base-$(r)@typ rv-base-$(r)@fast)
-RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-vcc-$(r)) rv-fault-kdamp-cascode2
+RV_BASE := $(foreach r,$(RIVALS),$(if $(wildcard designs/$(r)/resize.toml),rv-base-$(r)@typ rv-base-$(r)@fast))
+RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-vcc-$(r))
 # (not .PHONY: make skips pattern rules for phony targets; no such files exist, so they
 # always run)
 

@@ -30,6 +30,7 @@ def main(argv=None) -> int:
     ap.add_argument("--tag", required=True, help="fault name")
     ap.add_argument("--what", required=True, help="one-line description for the report")
     ap.add_argument("--scale", action="append", default=[], metavar="SEC.KEY=F")
+    ap.add_argument("--set", action="append", default=[], metavar="SEC.KEY=V")
     ap.add_argument("--vcc", type=float, default=rb.VCC)
     g = ap.add_mutually_exclusive_group(required=True)
     g.add_argument("--row", help="spec row the fault must fail")
@@ -41,11 +42,11 @@ def main(argv=None) -> int:
     out = rb.BUILD / a.rival / "faults" / a.tag
     try:
         if a.bench == "sp":
-            figs, _, d = rival_sp.run_sp(a.rival, "typ", f"fault_{a.tag}", scales=a.scale,
-                                         vcc=a.vcc)
+            figs, _, d = rival_sp.run_sp(a.rival, "typ", f"fault_{a.tag}", sets=a.set,
+                                         scales=a.scale, vcc=a.vcc)
         else:
             r = rival_ls.run_ls(a.rival, "typ", "short", f"fault_{a.tag}", vcc=a.vcc,
-                                scales=a.scale)
+                                sets=a.set, scales=a.scale)
             figs = {k: r[k] for k in ("op1db_dbm", "psat_dbm", "pae_peak_pct", "stress_ratio")}
     except ovtech.OvError as e:
         ovtech.die(str(e))

@@ -121,7 +121,7 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
             vc, vb, ve = v(dv["c"]), v(dv["b"]), v(dv["e"])
             if k == 0:  # lowest drive: the mean is the quiescent Vbe
                 vbeq[dv["name"]] = float(np.mean(vb - ve))
-            rbx = rival_soa.rb_ext(dv["name"], siz, temp_c, diff, tech)
+            rbx = rival_soa.rb_ext(dv["name"], siz, temp_c, diff, tech, soa)
             s = rival_soa.stress(vc, vb, ve, icq[dv["name"]], vbeq[dv["name"]], rbx, temp_c, soa)
             stress.append(dict(name=dv["name"], **s))
         levels.append(dict(pin_dbm=pin, pout_dbm=10 * np.log10(pout / 1e-3),

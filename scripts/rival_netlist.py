@@ -3,13 +3,13 @@
 <rival>.sp (the block subckt) and parts.sp (power arrays and lossy lines).
 
 Values come from two files:
-- sizing/sizing.toml (`ovarray size`, committed by the sizing helper): array cells and Nx, the
-  match elements by role (shunt stubs, series MIM caps), the series base stabilising resistors,
-  the differential rival's common-mode stubs, the bypass cap value and the line width;
-- designs/<rival>/bias.toml (this rival's own choices the sizing does not make): bias mirror,
-  reference currents, base-feed resistors, straps, cascode base network. The per-unit ballast
-  realises the sizing's series base stabilising resistor (cells x R_stab) unless bias.toml
-  [ballast] overrides it;
+- sizing/sizing.toml (`ovarray size`, committed by the sizing helper): array cells and Nx with
+  the RC base ballast (DC rppd from BB, RF MIM from B), the match elements by role (shunt
+  stubs, series MIM caps), the series base stabilising resistors, the differential rival's
+  common-mode stubs, the bypass cap value and the line width;
+- designs/<rival>/bias.toml (this rival's own choices the sizing does not make): replica bias
+  reference (its ballast is the unit's scaled by the emitter ratio), reference currents,
+  straps, the cascode's common-base arrays and base network;
 - designs/<rival>/resize.toml, if present: the re-sizing after the benches (values that replace
   the sizing table's, with the reason; `OV_RIVAL_BASELINE=1` ignores it to simulate the sizing
   table as is).
@@ -65,9 +65,9 @@ def load_sizing(rival: str) -> tuple[dict, str]:
     v = dict(cap=dict(bias.get("cap", {})), res=dict(bias.get("res", {})),
              stub={}, arrays={}, par=dict(bias.get("par", {})),
              meta=dict(width_um=width, metal=sz["line"]["metal"], ground=sz["line"]["ground"]))
-    # the sizing's bypass value for every feed end: the base-stub RF shorts of the driver
-    # (cf1) and output (cf2) stages, and the VCC bypass beside each collector feed (cvcc)
-    for k in ("cf1", "cf2", "cvcc"):
+    # the sizing's bypass value for the VCC bypass beside each collector feed (cvcc) and the
+    # BB bias-node decoupling of each stage (cbb1, cbb2: the stage's bias RF short)
+    for k in ("cvcc", "cbb1", "cbb2"):
         v["cap"][k] = sz["assumptions"]["bypass_pf"] * 1e3
     for e in rv["element"]:
         if e["kind"] == "series_c":
@@ -78,14 +78,20 @@ def load_sizing(rival: str) -> tuple[dict, str]:
             raise ovtech.OvError(f"sizing element kind {e['kind']} unknown to the rivals")
     for e in rv.get("cm_inductor", []):
         v["stub"][f"cm_{e['stage']}"] = e["stub_len_um"]
-    for st in rv["stage"]:
-        # The series base stabilising resistor is realised by the per-unit ballast: N units of
-        # R in parallel = R/N in series with the base, so R = N x R_stab (rounded to 0.1 ohm)
-        # unless bias.toml [ballast] fixes a value.
-        ballast = bias.get("ballast", {}).get(st["name"],
-                                              round(st["cells"] * st["r_base_stab_ohm"], 1))
-        v["arrays"][st["name"]] = dict(units=st["cells"], nx=st["nx"], ballast_ohm=ballast)
-        v["par"][f"iq_{st['name']}_ma"] = st["iq_ma"]
+    cb = bias.get("cb", {})
+    for k, st in enumerate(rv["stage"], start=1):
+        name = st["name"]
+        # RC base ballast per unit (sizing): DC rppd from BB, RF cap_cmim from B
+        v["arrays"][name] = dict(units=st["cells"], nx=st["nx"], ballast_ohm=st["ballast_ohm"],
+                                 rf_cap_ff=st.get("rf_cap_ff"))
+        if cb:  # the cascode's common-base arrays: plain, small ballast (bias.toml [cb])
+            v["arrays"][f"{name}_cb"] = dict(units=st["cells"], nx=st["nx"],
+                                             ballast_ohm=cb["ballast_ohm"], rf_cap_ff=None)
+        v["res"][f"stab_{name}"] = st["r_base_stab_ohm"]
+        # replica reference: one unit's ballast scaled by the emitter ratio unit/reference
+        nxr = v["par"][f"nxr{k}"]
+        v["res"][f"rref_{name}"] = st["ballast_ohm"] * st["nx"] / nxr
+        v["par"][f"iq_{name}_ma"] = st["iq_ma"]
     for k, length in bias.get("line", {}).items():
         v["stub"][k] = length
     # Re-sizing after the benches (designs/<rival>/resize.toml): values that replace the
@@ -172,17 +178,27 @@ def compiler_ready() -> bool:
     return r.returncode == 0 and "--nx" in r.stdout
 
 
-def array_views(units: int, nx: int, ballast: float, tech: dict) -> tuple[str, str]:
-    """(subckt name, SPICE text) of a 1-row array: `ovarray array` if built, else stand-in."""
-    name = f"npa_1x{units}_nx{nx}"
-    args = ["array", "--nx", str(nx), "--units", str(units), "--ballast-ohm", f"{ballast:g}"]
+def array_name(a: dict) -> str:
+    return f"npa_1x{a['units']}_nx{a['nx']}" + ("_rc" if a.get("rf_cap_ff") else "")
+
+
+def array_views(a: dict, tech: dict) -> tuple[str, str]:
+    """(subckt name, SPICE text) of a 1-row array from `ovarray array` (pins C B E SUB, and BB
+    with the RC ballast), else the stand-in (plain arrays only)."""
+    name = array_name(a)
+    args = ["array", "--nx", str(a["nx"]), "--units", str(a["units"]),
+            "--ballast-ohm", f"{a['ballast_ohm']:g}"]
+    if a.get("rf_cap_ff"):
+        args += ["--rf-cap-ff", f"{a['rf_cap_ff']:g}"]
     real = compiler_ready()
+    if not real and a.get("rf_cap_ff"):
+        raise ovtech.OvError("the RC-ballast arrays need `ovarray array --rf-cap-ff`")
 
     def make():
         if not real:
-            return parts.array_subckt(1, units, nx, ballast, tech).replace(
-                parts.array_name(1, units, nx), name)
-        out = PARTS_CACHE / f"array_{name}_{ballast:g}_{os.getpid()}"
+            return parts.array_subckt(1, a["units"], a["nx"], a["ballast_ohm"], tech).replace(
+                parts.array_name(1, a["units"], a["nx"]), name)
+        out = PARTS_CACHE / f"array_{name}_{os.getpid()}"
         r = subprocess.run([str(ovarray_bin()), *args, "--out", str(out), "--name", name],
                            capture_output=True, text=True)
         if r.returncode != 0 or not (out / f"{name}.sp").is_file():
@@ -211,21 +227,21 @@ def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
             return parts.fmt_res(x, tech)
         if kind in "SQ":
             used[kind].add(key)
-            return line_name(key) if kind == "S" else f"npa_1x{x['units']}_nx{x['nx']}"
+            return line_name(key) if kind == "S" else array_name(x)
         return str(x)
 
     try:
         block = TOKEN.sub(sub, tmpl)
         out = [f"* parts for {rival}: lossy lines from `ovarray tline --spice`, power arrays\n"]
-        ballast_of: dict[str, float] = {}
+        seen: dict[str, dict] = {}
         for key in sorted(used["Q"]):
             a = v["arrays"][key]
-            name, text = array_views(a["units"], a["nx"], a["ballast_ohm"], tech)
-            if name in ballast_of:
-                if a["ballast_ohm"] != ballast_of[name]:
-                    raise ovtech.OvError(f"{rival}: two ballasts for array {name}")
+            name, text = array_views(a, tech)
+            if name in seen:
+                if a != seen[name]:
+                    raise ovtech.OvError(f"{rival}: two different arrays named {name}")
                 continue
-            ballast_of[name] = a["ballast_ohm"]
+            seen[name] = a
             out.append(text)
         for key in sorted(used["S"]):
             out.append(line_subckt(key, v["stub"][key], v["meta"]))

@@ -15,10 +15,10 @@ current, i.e. errs toward a lower BVCER). At the peak of Vce the device current 
 minimum, which is why a CE stage swinging past BVCEO can still be inside BVCER; with the
 quiescent gm instead the limit would be the DC (static) BVCER, also recorded.
 R_B per device is the DC resistance seen from its base terminal (structural, from the sizing):
-own ballast + n x the shared feed (the feed carries the avalanche current of all n units it
-biases): base-feed stub (DC) + RB1 + the diode-connected
-reference's 1/gm (shared by both halves in the differential rival); cascode common-base
-devices: their feed rppd from VCC + base-bus strap.
+RC-ballasted units: own DC ballast to BB + n x the BB node's resistance (the node carries the
+avalanche current of all n units it biases: the replica reference's 1/gm + its base rppd /
+beta; both halves in the differential rival); cascode common-base devices: own ballast +
+n x (feed rppd from VCC + base-bus strap); references: their base rppd.
 """
 from __future__ import annotations
 
@@ -57,24 +57,27 @@ def _line_rdc(v: dict, key: str, tech: dict) -> float:
     return sheet * v["stub"][key] / v["meta"]["width_um"]
 
 
-def rb_ext(name: str, v: dict, temp_c: float, diff: bool, tech: dict) -> float:
+def rb_ext(name: str, v: dict, temp_c: float, diff: bool, tech: dict, soa: dict) -> float:
     """External DC base resistance of HBT `name` (hierarchical ngspice name), from the
     rival's values v (scripts/rival_netlist.load_sizing)."""
     m = re.match(r"xdut\.xq(\d)([pn]?)(c?)\.xq\d+$", name)
     if m:
         k, cb = m.group(1), m.group(3) == "c"
-        stage, feed = STAGES[k]
-        arr = v["arrays"][stage]
+        stage = STAGES[k][0]
+        arr = v["arrays"][f"{stage}_cb" if cb else stage]
         n_side = arr["units"]
         if cb:
             return arr["ballast_ohm"] + n_side * (v["res"][f"rt{k}"] + _line_rdc(v, "cb_strap", tech))
+        # RC ballast: each unit's DC base path is its own ballast to BB; BB is the replica
+        # reference's collector/base node: 1/gm + its base rppd / beta
         n_all = n_side * (2 if diff else 1)
-        r_ref = vt(temp_c) / (v["par"][f"iref{k}_ma"] * 1e-3)
-        return (arr["ballast_ohm"] + n_side * (_line_rdc(v, feed, tech) + v["res"][f"rb{k}"])
-                + n_all * r_ref)
+        iref = v["par"][f"iref{k}_ma"] * 1e-3
+        r_bb = vt(temp_c) / iref + v["res"][f"rref_{stage}"] / soa["beta"]
+        return arr["ballast_ohm"] + n_all * r_bb
     m = re.match(r"xdut\.xqr(\d)$", name)
     if m:
-        return v["res"][f"rr{m.group(1)}"]
+        stage = STAGES[m.group(1)][0]
+        return v["res"][f"rref_{stage}"]
     raise ValueError(f"no base-resistance rule for HBT {name}")
 
 
