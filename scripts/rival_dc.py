@@ -65,7 +65,8 @@ def run_dc(rival: str, corner: str, tag: str = "", vcc: float = rb.VCC, sets=(),
         if s is not None:
             stages[s] = stages.get(s, 0.0) + ic * 1e3
     res = dict(rival=rival, corner=corner, vcc=vcc, iq_ma=(isup + iref) * 1e3,
-               supply_ma=isup * 1e3, iref_ma=iref * 1e3,
+               supply_ma=isup * 1e3, iref_ma=iref * 1e3, iref1_ma=siz["par"]["iref1_ma"],
+               iref2_ma=siz["par"]["iref2_ma"],
                stage_ma={str(k): v for k, v in sorted(stages.items())},
                v_iref1=vals["v(iref1)"], v_iref2=vals["v(iref2)"], devices=devinfo,
                soa_warnings=rb.soa_warnings(out))
@@ -75,17 +76,51 @@ def run_dc(rival: str, corner: str, tag: str = "", vcc: float = rb.VCC, sets=(),
     return res
 
 
+def trim_sets(rival: str, corner: str, sets=(), scales=(), iters: int = 4) -> list[str]:
+    """Ideal trim: the reference currents that bring each stage's array current to the
+    sizing's Iq at this corner (what the trim DAC does, without its 5-bit steps; its residual
+    error is the trim bench's row). Returns --set items for par.iref1_ma / par.iref2_ma."""
+    siz, _ = rb.rival_netlist.load_sizing(rival)
+    rb.rival_netlist.apply_overrides(siz, list(sets), list(scales))
+    stages = {1: "driver", 2: "output"}
+    halves = 2 if rb.is_diff(rival) else 1
+    iref = {k: siz["par"][f"iref{k}_ma"] for k in stages}
+    for _ in range(iters):
+        extra = [f"par.iref{k}_ma={iref[k]:.6g}" for k in stages]
+        r = run_dc(rival, corner, "trim", sets=list(sets) + extra, scales=scales)
+        done = True
+        for k, name in stages.items():
+            target = siz["par"][f"iq_{name}_ma"] * halves
+            got = r["stage_ma"][str(k)]
+            if abs(got / target - 1) > 0.002:
+                done = False
+            iref[k] *= target / got
+        if done:
+            break
+    return [f"par.iref{k}_ma={iref[k]:.6g}" for k in stages]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
     ap.add_argument("--corner", default="typ")
     a = ap.parse_args(argv)
     try:
-        r = run_dc(a.rival, a.corner)
+        raw = run_dc(a.rival, a.corner, "untrimmed")
+        r = run_dc(a.rival, a.corner, sets=trim_sets(a.rival, a.corner))
     except ovtech.OvError as e:
         ovtech.die(str(e))
-    figs = dict(iq_ma=r["iq_ma"], supply_ma=r["supply_ma"],
-                **{f"iq_stage{k}_ma": v for k, v in r["stage_ma"].items()})
+    # iq_ma after the (ideal) trim: the figure of the quiescent row, whose trim residue is the
+    # trim bench's own row; the untrimmed value (references set at typ) is recorded beside it
+    figs = dict(iq_ma=r["iq_ma"], supply_ma=r["supply_ma"], iq_untrimmed_ma=raw["iq_ma"],
+                iref1_trim_ma=float(r["iref1_ma"]),
+                iref2_trim_ma=float(r["iref2_ma"]),
+                # BB bias nodes (= IREF pins) after the trim: a current DAC on the 1.5 V supply
+                # can only drive them up to about VCC - 0.2 V
+                bb1_v=r["v_iref1"], bb2_v=r["v_iref2"], bb1_untrimmed_v=raw["v_iref1"],
+                bb2_untrimmed_v=raw["v_iref2"],
+                **{f"iq_stage{k}_ma": v for k, v in r["stage_ma"].items()},
+                **{f"iq_untrimmed_stage{k}_ma": v for k, v in raw["stage_ma"].items()})
     ovtech.write_figures(rb.BUILD / a.rival / "figures" / f"dc_{a.corner}.json", a.rival,
                          a.corner, "dc", figs, f"ngspice op, build/{a.rival}/dc/{a.corner}")
     print(f"{a.rival} {a.corner}: " + ", ".join(f"{k}={v:.3g}" for k, v in figs.items()))

@@ -19,6 +19,7 @@ from pathlib import Path
 import check_spec
 import ovtech
 import rival_bench as rb
+import rival_dc
 import rival_ls
 import rival_sp
 
@@ -41,6 +42,8 @@ def main(argv=None) -> int:
         ovtech.die(f"unknown row '{a.row}'")
     out = rb.BUILD / a.rival / "faults" / a.tag
     try:
+        # the nominal benches run trimmed at typ; the fault sits on the trimmed chip
+        a.set = a.set + rival_dc.trim_sets(a.rival, "typ")
         if a.bench == "sp":
             figs, _, d = rival_sp.run_sp(a.rival, "typ", f"fault_{a.tag}", sets=a.set,
                                          scales=a.scale, vcc=a.vcc)

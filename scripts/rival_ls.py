@@ -25,6 +25,7 @@ import numpy as np
 
 import ovtech
 import rival_bench as rb
+import rival_dc
 import rival_soa
 
 PERIODS, SETTLED, NS = 30, 10, 64
@@ -183,10 +184,12 @@ def main(argv=None) -> int:
     ap.add_argument("--form", choices=FORMS, default="long")
     ap.add_argument("--vcc", type=float, default=rb.VCC)
     ap.add_argument("--tag", default="")
+    ap.add_argument("--untrimmed", action="store_true", help="keep the references set at typ")
     ap.add_argument("--figures", type=Path)
     a = ap.parse_args(argv)
     try:
-        r = run_ls(a.rival, a.corner, a.form, a.tag, a.vcc)
+        trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner)
+        r = run_ls(a.rival, a.corner, a.form, a.tag, a.vcc, sets=trim)
     except ovtech.OvError as e:
         ovtech.die(str(e))
     figs = {k: r[k] for k in ("op1db_dbm", "psat_dbm", "pae_peak_pct", "gain_ss_db",

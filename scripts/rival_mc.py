@@ -24,7 +24,9 @@ FORMS = {"long": 30, "short": 5}
 
 
 def run_mc(rival: str, runs: int, tag: str = "") -> dict:
-    d, siz, tech = rb.prepare(rival, "mc", "mc", tag)
+    # nominal references trimmed at typ; the mismatch then spreads around that
+    import rival_dc
+    d, siz, tech = rb.prepare(rival, "mc", "mc", tag, sets=rival_dc.trim_sets(rival, "typ"))
     plines, vecs = rival_sp.ports(rival)
     fields = rb.common_fields(rival, "mc", siz, tech)
     fields.update(SEED=tech["mc"]["seed"], RUNS=runs, PORTS=plines, SVECS=vecs)

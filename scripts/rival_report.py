@@ -25,32 +25,32 @@ CORNERS = ("typ", "slow", "fast")
 NOTES = """
 ## Topologies and decisions
 
-All three take their arrays (cells of npn13G2 Nx=4), match elements and series base
-stabilising resistors from `sizing/sizing.toml`; the stubs are the own lossy line of
-`ovarray tline --spice` (TopMetal2 12 um over Metal1, RLGC ladder). What the sizing does not
-fix is each rival's `designs/<rival>/bias.toml`: per-unit rppd ballast (80 ohm, provisional),
-bias mirror, reference currents (set at typ for the sizing's stage currents), base-feed rppd,
-emitter straps, the cascode's common-base base network.
+All three take their arrays (cells of npn13G2 Nx=4 with the RC base ballast of
+`ovarray array --rf-cap-ff`: DC per unit through a large rppd from pin BB, RF through a MIM
+from pin B), match elements and lumped series base stabilising resistors from
+`sizing/sizing.toml`; the stubs are the own lossy line of `ovarray tline --spice`
+(TopMetal2 12 um over Metal1, RLGC ladder). What the sizing does not fix is each rival's
+`designs/<rival>/bias.toml`: the bias reference and its current, emitter straps (5 um), the
+cascode's common-base arrays and base network.
 
-- **ce2**: two common-emitter stages. Input and interstage high-pass pi (shunt stub, series MIM,
-  shunt stub), output shunt stub / series MIM / shunt stub. The base-side stub of each stage
-  ends on a 5 pF MIM bypass (the stage's base RF short) that carries the bias: a diode-connected
-  reference HBT fed by IREF through RB1 (low DC base resistance raises BVCER, reference
-  dissertation 2.6; no beta helper, so the base can sink avalanche current). Series base
-  stabilising rppd between the match and the array. Collector stubs end on VCC (5 pF bypass).
-  Emitters return through a 20 um strap of the unit line.
-- **cascode2**: each CE array under an equal common-base array; the common-base base is tied
-  to VCC through 20 ohm (no divider current, low R_B for its BVCER since it takes the whole
-  collector swing) and RF-shorted by a 5 pF MIM through a 10 um base-bus strap. At VCC 1.5 V
-  the lower device gets about 0.6 V.
-- **diff**: two half circuits per stage (the sizing's half-circuit elements per side), emitters
-  meeting at a common node through 20 um straps (a virtual ground for the differential
-  signal), returned to GND through the sizing's common-mode stubs (80 / 40 pH). One mirror per
-  stage feeds both halves. **Differential test bench, no on-chip balun**: a balun needs a
-  coupled-line lossy model the own line model does not provide, would cost about 1-2 dB per
-  port and a large share of the 0.5 mm^2 core (the diff's lines are already 0.23 mm^2), and a
-  30 GHz driver normally feeds a differential mixer/PA/antenna on chip. The benches use four
-  50-ohm single-ended ports (S-parameters converted to mixed mode with scikit-rf: 100 ohm
+- **ce2**: two common-emitter stages. Input and interstage high-pass pi (shunt stub, series
+  MIM, shunt stub), output shunt stub / series MIM / shunt stub; base-side stubs to ground (B
+  carries no DC), collector stubs to VCC with 5 pF bypasses. Bias per stage: a replica
+  reference (npn13G2 Nx=1 whose base is fed from BB through the unit ballast x 4, collector on
+  BB), so the arrays mirror it by emitter count; IREF flows into BB, which a 5 pF MIM
+  decouples (the stage's bias RF short).
+- **cascode2**: each CE array under a common-base array of the same cells, built as a plain
+  array (20 ohm base ballast: its current is set by the device below, and its base must be
+  stiff); the common-base base is tied to VCC through 20 ohm and RF-shorted by a 5 pF MIM at
+  the end of a 10 um base-bus strap. At VCC 1.5 V the lower device gets about 0.6 V.
+- **diff**: two half circuits per stage (the sizing's half-circuit elements per side),
+  emitters meeting at a common node through 5 um straps (a virtual ground for the
+  differential signal), returned to GND through the sizing's common-mode stubs. One replica
+  reference per stage feeds both halves' BB. **Differential test bench, no on-chip balun**: a
+  balun needs a coupled-line lossy model the own line model does not provide, would cost about
+  1-2 dB per port and a large share of the 0.5 mm^2 core (the diff's lines are already the
+  largest), and a 30 GHz driver normally feeds a differential mixer/PA/antenna on chip. The
+  benches use four 50-ohm single-ended ports (mixed-mode S-parameters with scikit-rf: 100 ohm
   differential = 50 ohm per side) and two anti-phase 50-ohm sources/loads for the drive
   sweep: testbench elements only.
 
@@ -65,12 +65,18 @@ emitter straps, the cascode's common-base base network.
   currents). OP1dB: Pout at 1 dB below the lowest-drive gain. **Psat: Pout at 6-dB gain
   compression** (there the output grows < 0.2 dB per dB of drive). Peak PAE: maximum over the
   sweep. Iq: supply current + reference currents at zero drive.
+- **Trim**: every bench runs with the reference currents trimmed at its corner so that each
+  stage's array current is the sizing's Iq (an ideal trim: the DAC's 5-bit residue is the
+  trim bench's row). The untrimmed Iq (references set at typ) and the BB node voltage the
+  trim needs are listed per corner: a current DAC on the 1.5 V supply cannot drive BB above
+  about 1.3 V, so a corner whose trim needs more is not realisable as sized.
 - Stress: every HBT, every drive level up to the Psat drive: Vce/BVCER(R_B, Ic(t)),
   Vcb/BVCBO (min 3.8 V), Veb/BVEBO (min 1.0 V); the worst ratio must stay <= 1. The static
   ratio uses the quiescent gm instead of the instantaneous one (more conservative).
 - Monte Carlo: the kit's per-instance mismatch sections at typ (every HBT, rppd, MIM), fixed
   seed; the kit's HBT mismatch (area sigma 10 % per instance, whatever its size) on the single
-  reference HBT of each mirror dominates the Iq spread: that is what the trim DAC removes.
+  reference HBT of each stage dominates the untrimmed Iq spread: that is what the trim DAC
+  removes. Corners run with the reference currents set at typ (untrimmed).
 """
 
 READING = """
@@ -304,7 +310,8 @@ def main(argv=None) -> int:
     keys = [("gain_db", "gain dB"), ("bw3db_ghz", "BW GHz"), ("s11_db", "S11 dB"),
             ("s22_db", "S22 dB"), ("k_min", "K min"), ("mu_min", "mu min"),
             ("kcc_min", "K cm"), ("iq_ma", "Iq mA"), ("iq_stage1_ma", "Iq1 mA"),
-            ("iq_stage2_ma", "Iq2 mA"), ("op1db_dbm", "OP1dB"), ("psat_dbm", "Psat"),
+            ("iq_stage2_ma", "Iq2 mA"), ("iq_untrimmed_ma", "Iq untrim."),
+            ("iref1_trim_ma", "IREF1 mA"), ("iref2_trim_ma", "IREF2 mA"), ("bb2_v", "BB2 V"), ("op1db_dbm", "OP1dB"), ("psat_dbm", "Psat"),
             ("pae_peak_pct", "PAE %"), ("stress_ratio", "stress"),
             ("soa_warnings_to_psat", "SOA warn")]
     w("| rival | corner | " + " | ".join(k[1] for k in keys) + " |")

@@ -20,6 +20,7 @@ import numpy as np
 
 import ovtech
 import rival_bench as rb
+import rival_dc
 
 FSTART, FSTOP, NPTS = 1e9, 100e9, 397  # 0.25 GHz steps: 30 GHz is a grid point
 
@@ -118,11 +119,14 @@ def main(argv=None) -> int:
     ap.add_argument("--tag", default="", help="run name suffix (faults)")
     ap.add_argument("--scale", action="append", default=[], metavar="SEC.KEY=F")
     ap.add_argument("--set", action="append", default=[], metavar="SEC.KEY=V")
+    ap.add_argument("--untrimmed", action="store_true", help="keep the references set at typ")
     ap.add_argument("--figures", type=Path, help="figures JSON (default build/<rival>/figures/"
                     "sp_<corner>.json; faults write elsewhere so `make check` never sees them)")
     a = ap.parse_args(argv)
     try:
-        figs, _, d = run_sp(a.rival, a.corner, a.tag, sets=a.set, scales=a.scale)
+        # the references trimmed at this corner (ideal trim, scripts/rival_dc.py)
+        trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner, a.set, a.scale)
+        figs, _, d = run_sp(a.rival, a.corner, a.tag, sets=a.set + trim, scales=a.scale)
     except ovtech.OvError as e:
         ovtech.die(str(e))
     out = a.figures or rb.BUILD / a.rival / "figures" / f"sp_{a.corner}.json"
