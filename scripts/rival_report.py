@@ -82,44 +82,40 @@ cascode's common-base arrays and base network.
 READING = """
 ### Reading the table (what a designer would pick, and what the sizing needs)
 
-- **Pick: diff**, with ce2 as the fallback. Both pass every measured brief row at all three
-  corners once re-sized (`resize.toml`); diff has the lower junction stress of the two, the
-  higher PAE, a common-mode K > 1 of its own, and its emitters sit on a virtual ground, which
-  these schematic benches (ideal ground) cannot reward but a real ground return will. It pays
-  in area (sizing estimate 0.37 vs 0.19 mm^2 core, 0.53 vs 0.29 with pads) and its OP1dB margin
-  at slow is thin. The cascode is not viable at 1.5 V inside 40 mA: about 0.6 V across the
-  lower device and 0.38 mA/emitter leave it compressing from low drive (OP1dB misses by
-  several dB) and it loses most gain hot/slow; its one advantage is the stress row, which it
-  passes because the common-base device carries the swing with a low base resistance.
-- **Series base stabilising resistor.** The sizing's R_stab (K = 1.1 at 30 GHz) did not count
-  the per-unit ballast, which is in series with the base too: with both, the stages lost
-  ~8 dB. Here the ballast realises R_stab (ballast = cells x R_stab, 76-149 ohm per unit);
-  the thermal helper should confirm that ballast for the spread row.
-- **Band centre.** As sized, ce2's gain peaks near 21 GHz and 30 GHz falls out of its 3-dB
-  band at every corner; diff is unstable at fast (K < 0) and misses the band there. The
-  re-sized input/interstage values (and longer common-mode stubs for diff) are in
-  `designs/<rival>/resize.toml`, proposed for the sizing table.
-- **Cascode stability.** As sized, the cascode's output goes negative near 16 GHz (K = -20):
-  K = 1.1 at 30 GHz alone is not enough below the band. An output R-C damper (60 ohm + 300
-  fF) fixes it at ~1 dB of gain; its MIM cut to a tenth is the planted fault the K row
-  catches.
-- **Base RF short cut to a tenth** (the brief's planted fault) does not trip the K row in any
-  rival: the cut detunes the interstage and raises K. In ce2 it costs ~12 dB of gain (gain row
-  caught); in cascode2 and diff no row, or only S11, fails: reported, not asserted.
-- **Stress (added row).** The collector of every CE stage swings to 2.6-3.6 V, past BVCEO
-  (1.4 V min), with Vcb <= 2.8 V against BVCBO 3.8 V min. The row fails for ce2 and diff
-  because each unit's DC base resistance is ballast + N x (1/gm of the diode reference +
-  feed), 200-470 ohm, which puts BVCER at the instants of high Vce near 1.6-1.7 V. Passing
-  needs R_B below ~100-150 ohm per unit: a stiffer bias (a few mA of standing reference
-  current per stage, as the dissertation uses, or a low-impedance follower), which the 40 mA
-  budget does not leave at these array sizes. The criterion mixes the instantaneous current
-  with the DC base resistance and is conservative: within an RF cycle the avalanche current
-  sees the lower RF base impedance. Whether to judge the RF peaks by the RF impedance (and the
-  DC bias by the DC one) is a question for the lead; the limit itself is not moved here.
-- **Quiescent spread.** Untrimmed Iq 3-sigma is ~24 % (Monte Carlo): the kit's 10 %
-  per-instance HBT area mismatch on each mirror's single reference HBT dominates. The trim DAC
-  must cover at least that; a reference split into several HBT instances would shrink it at
-  the cost of reference current.
+- **All three meet the small-signal rows at every corner** with the sizing table as is (gain,
+  3-dB band, S11, K over 1-100 GHz); no re-sizing of the matches was needed with the current
+  table (the tooling for it stays: `designs/<rival>/resize.toml`, `scripts/rival_tune.py`).
+- **Pick: diff, with ce2 close behind; not the cascode.** diff and ce2 pass every measured
+  brief row at typ and fast; at slow both miss OP1dB (diff by ~1 dB, ce2 by ~2 dB) and diff
+  misses Psat by 0.05 dB, for the bias reason below, which the sizing can fix for both. diff
+  has the better OP1dB and stress figures of the two, a common-mode K > 1 of its own, and a
+  virtual-ground emitter node that these ideal-ground benches cannot reward; it costs area
+  (sizing estimate 0.37 vs 0.19 mm^2 core) and a differential interface. The cascode misses
+  OP1dB even at typ (about 7 dBm): with ~0.6 V across the lower device and 0.38 mA/emitter it
+  compresses from low drive; its one advantage is the stress row (common-base device with a
+  stiff base), which it passes at typ/slow and misses at fast by ~9 %.
+- **RC base ballast vs the slow corner (sizing needs).** Each unit's 124-165 kohm DC ballast
+  drops ~0.5 V at typ (BB at 1.36-1.39 V). Hot and slow, beta falls and the drop grows: the
+  trim needs BB at ~2.1 V and 3x the reference current to restore the stage currents and
+  still leaves them ~11 % low; a current DAC on the 1.5 V supply stops near 1.3 V, so the real
+  chip sits ~30 % low (untrimmed Iq 26-27 mA) and loses OP1dB and Psat there. Needed: much
+  less DC ballast (the spread row's other levers: lower density, wider rppd, accept more
+  spread) or a bias that does not pass the base current through the ballast.
+- **Stress (added row) vs the same ballast.** With 130-175 kohm per unit in the DC base path,
+  BVCER is back at BVCEO (1.4-1.5 V) while the collectors swing to 2.4-3.4 V (Vcb <= 2.8 V,
+  inside BVCBO 3.8 V): the CE rivals fail the row by 60-100 %, as the sizing's own note
+  feared. The criterion is conservative (instantaneous current with the DC base resistance;
+  within an RF cycle the avalanche current sees the low RF base impedance through the unit's
+  MIM); whether RF peaks should be judged by the RF impedance, with the DC bias judged by the
+  DC one, is a question for the lead. The limit is not moved here.
+- **Planted faults.** Shorting a stage's series stabilising rppd makes K < 1 in all three (the
+  K row catches it). The brief's base RF-short cut no longer applies as written: with the RC
+  ballast the base-side stubs go to ground, and cutting the remaining base-side shorts (BB
+  decoupling, the cascode's common-base base MIM) leaves K > 1 and every row passing, so it is
+  run and reported, not asserted. Raising VCC to 2.5 V trips the stress row (asserted where
+  the nominal passes it: cascode2).
+- **Quiescent spread.** With the references trimmed at typ, mismatch Monte Carlo gives Iq
+  3-sigma 4.5-6.3 % (30 runs): inside what the trim DAC must absorb per part.
 """
 
 NAMES = {"ce2": "two-stage CE", "cascode2": "two-stage cascode", "diff": "differential CE"}
