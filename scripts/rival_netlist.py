@@ -34,6 +34,7 @@ from pathlib import Path
 
 import ovtech
 import rival_parts as parts
+from array_sizing import shape
 
 ROOT = Path(__file__).resolve().parent.parent
 RIVALS = ("ce2", "cascode2", "diff")
@@ -179,14 +180,17 @@ def compiler_ready() -> bool:
 
 
 def array_name(a: dict) -> str:
-    return f"npa_1x{a['units']}_nx{a['nx']}" + ("_rc" if a.get("rf_cap_ff") else "")
+    rows, cols = shape(a["units"])
+    return f"npa_{rows}x{cols}_nx{a['nx']}" + ("_rc" if a.get("rf_cap_ff") else "")
 
 
 def array_views(a: dict, tech: dict) -> tuple[str, str]:
-    """(subckt name, SPICE text) of a 1-row array from `ovarray array` (pins C B E SUB, and BB
-    with the RC ballast), else the stand-in (plain arrays only)."""
+    """(subckt name, SPICE text) of an array from `ovarray array` in the fewest rows of <= 16
+    units (as the stage arrays of `make arrays-sizing`; pins C B E SUB, and BB with the RC
+    ballast), else the stand-in (plain arrays only)."""
     name = array_name(a)
-    args = ["array", "--nx", str(a["nx"]), "--units", str(a["units"]),
+    rows, cols = shape(a["units"])
+    args = ["array", "--nx", str(a["nx"]), "--rows", str(rows), "--cols", str(cols),
             "--ballast-ohm", f"{a['ballast_ohm']:g}"]
     if a.get("rf_cap_ff"):
         args += ["--rf-cap-ff", f"{a['rf_cap_ff']:g}"]
@@ -196,8 +200,8 @@ def array_views(a: dict, tech: dict) -> tuple[str, str]:
 
     def make():
         if not real:
-            return parts.array_subckt(1, a["units"], a["nx"], a["ballast_ohm"], tech).replace(
-                parts.array_name(1, a["units"], a["nx"]), name)
+            return parts.array_subckt(rows, cols, a["nx"], a["ballast_ohm"], tech).replace(
+                parts.array_name(rows, cols, a["nx"]), name)
         out = PARTS_CACHE / f"array_{name}_{os.getpid()}"
         r = subprocess.run([str(ovarray_bin()), *args, "--out", str(out), "--name", name],
                            capture_output=True, text=True)

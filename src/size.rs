@@ -52,8 +52,9 @@ pub struct Args {
     /// Supply, V
     #[arg(long, default_value_t = 1.5)]
     pub vcc: f64,
-    /// Psat margin at the device (dB): VBIC is 1-2 dB optimistic at saturation (dissertation 3.2.7)
-    #[arg(long, default_value_t = 1.5)]
+    /// Psat margin at the device (dB): VBIC is 1-2 dB optimistic at saturation (dissertation 3.2.7),
+    /// plus 1 dB for the slow corner (the rivals' benches: Psat 2.3 dB and OP1dB 3-4 dB below typ there)
+    #[arg(long, default_value_t = 2.5)]
     pub margin_db: f64,
     /// Peak instantaneous current per emitter as a fraction of Icmax
     #[arg(long, default_value_t = 0.9)]
@@ -92,6 +93,12 @@ pub struct Args {
     /// RC base ballast: per-unit RF cap reactance over the unit's |input reactance| at f
     #[arg(long, default_value_t = 0.2)]
     pub rf_cap_ratio: f64,
+    /// RC base ballast: largest quiescent DC drop across a unit's ballast at typ, mV. The trim
+    /// DAC sources the bias node BB = VBE + drop from VCC and is linear up to about 1.2 V; the
+    /// slow corner has about 3x the typ drop at 0.81 V VBE (rivals' DC bench), so
+    /// (1.2 - 0.81) / 3 = 130 mV
+    #[arg(long, default_value_t = 130.0)]
+    pub ballast_drop_max_mv: f64,
 }
 
 #[derive(Debug, Clone, serde::Deserialize)]
@@ -186,6 +193,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     }
     pos("--spread-target-pct", a.spread_target_pct, 100.0)?;
     pos("--rf-cap-ratio", a.rf_cap_ratio, 1.0)?;
+    pos("--ballast-drop-max-mv", a.ballast_drop_max_mv, 1000.0)?;
     if !(a.spread_floor_margin.is_finite() && a.spread_floor_margin > 1.0 && a.spread_floor_margin <= 10.0) {
         bail!("--spread-floor-margin {} is out of range (1, 10]", a.spread_floor_margin);
     }
@@ -213,6 +221,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
         iq_limit_ma: spec_limit(&spec, "iq")?,
         trim_pct: spec_limit(&spec, "trim")?,
         area_limit_mm2: spec_limit(&spec, "area")?,
+        spread_limit_pct: spec_limit(&spec, "spread")?,
         margin_db: a.margin_db,
         jmax_derate: a.jmax_derate,
         bias_ref_pct: a.bias_ref_pct,
@@ -245,6 +254,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
                 (m.rth_coef, m.rth_nx_ref, m.rth_exp)
             },
             vce_cascode: 0.0, // from the device summary below
+            drop_max_mv: a.ballast_drop_max_mv,
         },
     };
     let dir = a.device.join(&a.corner);
@@ -566,6 +576,20 @@ fn finish(
             s.bal.spread_floor_pct,
             d,
             d / s.bal.vt_mv
+        ));
+    }
+    for s in stages.iter().filter(|s| s.bal.capped) {
+        notes.push(format!(
+            "{} stage RC ballast capped by the bias compliance: {:.0} mV quiescent drop (the spread target needs more); \
+             predicted 3-sigma spread {:.1} %{}",
+            s.name,
+            s.bal.drop_mv,
+            s.bal.spread_pct,
+            if s.bal.spread_pct > o.spread_limit_pct {
+                format!(", above the {} % spec row: a miss the spread bench will report", o.spread_limit_pct)
+            } else {
+                String::new()
+            }
         ));
     }
     if t == Topo::Cascode {

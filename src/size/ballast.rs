@@ -23,6 +23,12 @@
 //! base-bias drop at Psat). Mutual heating between units and the rppd's own mismatch are
 //! left out (the Monte Carlo check, sizing/check_ballast.py, has both).
 //!
+//! Bias compliance. The ballast's quiescent drop IB Rb = x VTc lifts the bias node BB above
+//! the unit's VBE, and BB is driven by the trim DAC from VCC, which stays a current source only
+//! up to its compliance. The slow corner (lower beta, hot) multiplies the drop, so the ballast
+//! is capped at a typ drop of `drop_max_mv`; a capped ballast predicts more spread than the
+//! target, and the table says so (a spec miss is reported, never hidden by the sizing).
+//!
 //! RF cap. Per unit, X_C = cap_ratio x |X_in|, X_in = Im(1 / y11) of one unit (output
 //! shorted) at the stage's density and f: small against the unit's input reactance; the
 //! matching networks are then designed with the caps (and the ballast's shunt) in the stage.
@@ -45,6 +51,8 @@ pub struct BallastOpts {
     pub rth: (f64, f64, f64),
     /// VCE of the ballasted (lower) device of the cascode, V (device bench summary).
     pub vce_cascode: f64,
+    /// Largest quiescent DC drop across a unit's ballast at typ, mV (bias compliance).
+    pub drop_max_mv: f64,
 }
 
 impl BallastOpts {
@@ -78,6 +86,9 @@ pub struct Ballast {
     /// Unit input reactance and the cap's reactance at f, ohm.
     pub x_in_ohm: f64,
     pub x_c_ohm: f64,
+    /// Quiescent DC drop across the ballast, mV, and whether the compliance cap set it.
+    pub drop_mv: f64,
+    pub capped: bool,
 }
 
 /// The spread factor F = d(ln IC)/d(ln A) for ballast term x (see the module doc).
@@ -117,8 +128,12 @@ pub fn size(sweep: &Sweep, nx: u32, jq: f64, vce: f64, f: f64, o: &BallastOpts) 
     let f_inf = if r > 1.0 { (r - 1.0) / ((1.0 - g) * r + gb) } else { 0.0 };
     let floor = spread_pct(sa, f_inf);
     let target = o.target_pct.max(o.floor_margin * floor);
-    let x = x_for(target / (300.0 * sa), r, g, gb)
+    let x_spread = x_for(target / (300.0 * sa), r, g, gb)
         .with_context(|| format!("spread target {target:.2} % at or below the base ballast's floor {floor:.2} %"))?;
+    // drop = IB Rb = x VTc: the compliance cap in the same terms
+    let x_cap = o.drop_max_mv * 1e-3 / vt;
+    let capped = x_spread > x_cap;
+    let x = x_spread.min(x_cap);
     let rb = x * vt / ib;
     // Unit input reactance (output shorted) at the stage's density.
     let y11 = sweep.y_at(nx, jq)?[0];
@@ -150,6 +165,8 @@ pub fn size(sweep: &Sweep, nx: u32, jq: f64, vce: f64, f: f64, o: &BallastOpts) 
         vce_v: vce,
         x_in_ohm: x_in,
         x_c_ohm: x_c,
+        drop_mv: x * vt * 1e3,
+        capped,
     })
 }
 

@@ -18,6 +18,7 @@ pub struct Opts {
     pub iq_limit_ma: f64,
     pub trim_pct: f64,
     pub area_limit_mm2: f64,
+    pub spread_limit_pct: f64,
     pub margin_db: f64,
     pub jmax_derate: f64,
     pub bias_ref_pct: f64,

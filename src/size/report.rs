@@ -63,6 +63,7 @@ pub fn to_toml(s: &Sized) -> String {
         ("mim_q", o.q_mim),
         ("bypass_pf", o.bypass_pf),
         ("cm_reject_db", o.cm_reject_db),
+        ("ballast_drop_max_mv", o.bal.drop_max_mv),
         ("vknee_v", s.summary.vknee_v),
         ("icmax_per_emitter_ma", s.summary.icmax_per_emitter_ma),
         ("bvceo_v", s.summary.bvceo_v),
@@ -159,6 +160,12 @@ pub fn to_toml(s: &Sized) -> String {
                 g4(b.target_pct),
                 g4(b.spread_bare_pct),
                 g4(b.spread_floor_pct)
+            );
+            let _ = writeln!(
+                w,
+                "# quiescent DC drop across the ballast; capped = the bias-compliance cap set the ballast, not the spread target\nballast_drop_mv = {}\nballast_capped = {}",
+                g4(b.drop_mv),
+                b.capped
             );
             let _ = writeln!(
                 w,
@@ -478,10 +485,12 @@ pub fn to_md(s: &Sized) -> String {
          from pin B (src/size/ballast.rs). Spread: d(ln Ic) = F d(ln A), F = (1 + yb - x) / ((1 + yb)(1 - g) + x gb), \
          x = Ib Rb / VTc, yb = Ib Rb / VTb, g = phic Rth Vce Ic / VTc, gb = phib Rth Vce Ic / VTb (c: at constant IC, \
          b: at constant IB); 3 sigma = 3 x {} x F. Beta falls with density (VTb < VTc), so F has a floor as Rb grows: \
-         the ballast is sized for max({} %, {} x floor). RF cap: X_C = {} x |X_in| of one unit at {} GHz.\n",
+         the ballast is sized for max({} %, {} x floor), but its quiescent drop Ib Rb is capped at {} mV (the trim DAC's \
+         compliance at the slow corner); a capped stage (*) predicts more spread than the target. RF cap: X_C = {} x |X_in| of one unit at {} GHz.\n",
         g4(b0.area_sigma),
         g4(b0.target_pct),
         g4(b0.floor_margin),
+        g4(b0.drop_max_mv),
         g4(b0.cap_ratio),
         g4(o.f * 1e-9)
     );
@@ -510,7 +519,7 @@ pub fn to_md(s: &Sized) -> String {
                 g4(b.g),
                 g4(b.gb),
                 g4(b.x),
-                g4(b.rb_ohm * 1e-3),
+                format!("{}{}", g4(b.rb_ohm * 1e-3), if b.capped { "*" } else { "" }),
                 g4(b.spread_pct),
                 g4(b.spread_bare_pct),
                 g4(b.spread_floor_pct),

@@ -11,7 +11,12 @@ struct T {
 }
 
 fn args(extra: &[&str]) -> Args {
+    // The hand-probe sweep covers densities down to what the 1.5 dB Psat margin needs; the
+    // project default (2.5 dB) would bias ce2 below its lowest point.
     let mut v = vec!["t", "--device", "tests/cases/sizing/device"];
+    if !extra.contains(&"--margin-db") {
+        v.extend_from_slice(&["--margin-db", "1.5"]);
+    }
     v.extend_from_slice(extra);
     T::parse_from(v).a
 }
@@ -165,11 +170,13 @@ fn lossless_pi_network_matches() {
 
 #[test]
 fn rc_ballast_meets_its_target() {
-    let s = size(&tech(), &args(&[])).unwrap();
+    // Without the compliance cap (a drop far above any stage's need) the ballast meets its target.
+    let s = size(&tech(), &args(&["--ballast-drop-max-mv", "1000"])).unwrap();
     let b0 = &s.opts.bal;
     for r in &s.rivals {
         for st in &r.stages {
             let b = &st.bal;
+            assert!(!b.capped);
             assert!((b.spread_pct - b.target_pct).abs() < 1e-9, "{}: {}", r.topo.name(), b.spread_pct);
             assert!(b.target_pct >= b0.target_pct && b.target_pct >= b0.floor_margin * b.spread_floor_pct - 1e-9);
             assert!(b.spread_bare_pct > b.spread_pct && b.spread_pct > b.spread_floor_pct, "ballast between none and the floor");
@@ -182,12 +189,33 @@ fn rc_ballast_meets_its_target() {
     }
     // A looser floor margin allows more ballast; the formula inverts; constant beta gives
     // the textbook 1 / (1 + x - g).
-    let t = size(&tech(), &args(&["--spread-floor-margin", "1.1"])).unwrap();
+    let t = size(&tech(), &args(&["--spread-floor-margin", "1.1", "--ballast-drop-max-mv", "1000"])).unwrap();
     assert!(t.rivals[0].stages[1].bal.rb_ohm > s.rivals[0].stages[1].bal.rb_ohm);
     assert!((ballast::spread_pct(0.1, ballast::factor(2.0, 1.0, 0.5, 0.5)) - 12.0).abs() < 1e-12);
     let f = ballast::factor(3.0, 1.3, 0.2, 0.35);
     assert!((ballast::x_for(f, 1.3, 0.2, 0.35).unwrap() - 3.0).abs() < 1e-9);
     assert!(ballast::x_for(0.1, 1.3, 0.2, 0.35).is_none(), "below the floor");
+}
+
+#[test]
+fn rc_ballast_compliance_cap() {
+    // A tight drop cap sets the ballast: drop = Ib Rb = cap, the predicted spread rises above
+    // the target, the stage says it is capped, and the table notes it.
+    let free = size(&tech(), &args(&["--ballast-drop-max-mv", "1000"])).unwrap();
+    let s = size(&tech(), &args(&["--ballast-drop-max-mv", "40"])).unwrap();
+    for (r, rf) in s.rivals.iter().zip(&free.rivals) {
+        for (st, sf) in r.stages.iter().zip(&rf.stages) {
+            let b = &st.bal;
+            assert!(b.capped, "{} {}", r.topo.name(), st.name);
+            assert!((b.drop_mv - 40.0).abs() < 1e-6);
+            assert!((b.rb_ohm * b.ib_ua * 1e-3 - 40.0).abs() < 1e-6, "drop = Ib Rb");
+            assert!(b.rb_ohm < sf.bal.rb_ohm && b.spread_pct > b.target_pct);
+        }
+    }
+    let text = report::to_toml(&s);
+    assert!(text.contains("ballast_capped = true") && text.contains("capped by the bias compliance"));
+    let msg = size(&tech(), &args(&["--ballast-drop-max-mv", "0"])).err().unwrap();
+    assert!(format!("{msg:#}").contains("--ballast-drop-max-mv"));
 }
 
 #[test]

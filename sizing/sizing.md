@@ -6,13 +6,13 @@ Source: `sizing/inputs` corner `typ` (device bench sweep). Method and hand analy
 
 npn13G2 Nx = **4**, highest quiescent density allowed 2.700 mA/emitter (peak fMAX density, capped at the ceiling), peak-current ceiling 2.700 mA/emitter.
 
-Reason: Nx=4: peak fmax_ghz 467.6 at 2.80 mA/emitter, within 3 % of the best Nx (471.9); peak-current ceiling 2.70 mA/emitter = 0.90 x Icmax 3.00 mA (the worst unit at the +10 % spread limit stays inside the model's validity); the largest Nx whose emitter total over the three rivals (180) is within 10 % of the fewest (171): fewer cells, less wiring, for little extra array.
+Reason: Nx=4: peak fmax_ghz 467.6 at 2.80 mA/emitter, within 3 % of the best Nx (471.9); peak-current ceiling 2.70 mA/emitter = 0.90 x Icmax 3.00 mA (the worst unit at the +10 % spread limit stays inside the model's validity); the largest Nx whose emitter total over the three rivals (240) is within 10 % of the fewest (222): fewer cells, less wiring, for little extra array.
 
-Candidates (Nx: emitters over the three rivals): 1: 171, 2: 174, 4: 180, 9: 189, 3: 189, 5: 195, 10: 210, 6: 216, 7: 231, 8: 240.
+Candidates (Nx: emitters over the three rivals): 1: 222, 3: 234, 2: 234, 4: 240, 7: 252, 6: 252, 8: 264, 5: 270, 9: 297, 10: 330.
 
 ## Unit line
 
-TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.3317 dB/mm and line Q 14.20 at 30.00 GHz, quarter wave 1449.0 um. 12 um: best mean shorted-stub Q (11.9) over the 15 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
+TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.3317 dB/mm and line Q 14.20 at 30.00 GHz, quarter wave 1449.0 um. 12 um: best mean shorted-stub Q (12.0) over the 17 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
 
 ## Rivals
 
@@ -20,106 +20,113 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 |---|---|---|---|
 | half circuits | 1 | 1 | 2 |
 | swing VCC-knee (V) | 1.111 | 0.7226 | 1.111 |
-| class | AB (Iq = 22 % of Imax) | AB (Iq = 14 % of Imax) | AB (Iq = 28 % of Imax) |
-| driver cells x Nx (per half) | 5 x 4 | 8 x 4 | 2 x 4 |
-| output cells x Nx (per half) | 10 x 4 | 16 x 4 | 4 x 4 |
-| Iq density (mA/emitter) | 0.6032 | 0.3770 | 0.7540 |
+| class | AB (Iq = 19 % of Imax) | AB (Iq = 11 % of Imax) | AB (Iq = 19 % of Imax) |
+| driver cells x Nx (per half) | 6 x 4 | 10 x 4 | 3 x 4 |
+| output cells x Nx (per half) | 12 x 4 | 20 x 4 | 6 x 4 |
+| Iq density (mA/emitter) | 0.5026 | 0.3016 | 0.5026 |
 | Iq driver / output per half (mA) | 12.06 / 24.13 | 12.06 / 24.13 | 6.032 / 12.06 |
 | Iq total (mA) / core budget | 36.19 / 36.19 | 36.19 / 36.19 | 36.19 / 36.19 |
-| Ropt driver / output (ohm) | 38.94 / 19.47 | 16.12 / 8.062 | 96.42 / 48.21 |
-| series base R driver / output (ohm, lumped rppd) | 15.66 / 7.830 | 18.46 / 9.228 | 37.28 / 18.64 |
-| ballast per unit driver / output (kohm, from BB) | 164.7 / 164.7 | 89.50 / 89.50 | 123.8 / 123.8 |
-| RF cap per unit driver / output (fF, from B) | 145.1 / 145.1 | 178.4 / 178.4 | 152.0 / 152.0 |
-| spread 3-sigma predicted driver / output (%) | 8.110 / 8.110 | 7.000 / 7.000 | 8.423 / 8.423 |
-| ballast drop at Psat driver / output (mV) | 40.00 / 331.9 | 32.96 / 265.7 | 0.6320 / 201.3 |
-| MSG bare output stage (dB) | 15.64 | 33.36 | 16.14 |
+| Ropt driver / output (ohm) | 32.70 / 16.35 | 12.99 / 6.495 | 65.41 / 32.70 |
+| series base R driver / output (ohm, lumped rppd) | 13.57 / 6.785 | 13.59 / 6.793 | 27.14 / 13.57 |
+| ballast per unit driver / output (kohm, from BB) | 54.07 / 54.07 | 83.14 / 83.14 | 54.07 / 54.07 |
+| RF cap per unit driver / output (fF, from B) | 139.7 / 139.7 | 171.9 / 171.9 | 139.7 / 139.7 |
+| spread 3-sigma predicted driver / output (%) | 11.52 / 11.52 | 7.752 / 7.752 | 11.52 / 11.52 |
+| ballast drop at Psat driver / output (mV) | 30.04 / 120.7 | 60.03 / 266.7 | 29.62 / 120.7 |
+| MSG bare output stage (dB) | 15.19 | 32.70 | 15.19 |
 | peak VCE (V) | 2.611 | 2.223 | 2.611 |
-| gain est. (dB) | 22.21 (meets) | 25.33 (meets) | 23.42 (meets) |
-| stage gains (dB) | 13.15 / 12.49 | 13.83 / 14.21 | 13.81 / 12.95 |
-| network losses in/mid/out (dB) | 0.9527 / 1.355 / 0.9914 | 0.8143 / 0.5709 / 1.188 | 1.305 / 1.518 / 0.3859 |
-| input/interstage match centre (GHz) | 33.30 | 36.00 | 34.50 |
-| S11 est. (dB) | -15.34 | -15.22 | -15.14 |
-| 3-dB band est. (GHz), peak at | 18.20-32.60 = 14.40 (meets), 23.63 dB at 23.80 | 16.20-38.80 = 22.60 (meets), 27.08 dB at 17.50 | 21.40-34.20 = 12.80 (meets), 24.13 dB at 27.10 |
-| Psat device / at output (dBm) | 15.01 / 14.02 | 15.10 / 13.92 | 14.09 / 13.70 |
-| Psat after model margin (dBm) | 12.52 (meets) | 12.42 (meets) | 12.20 (meets) |
-| OP1dB est. (dBm) | 12.02 (meets) | 11.92 (meets) | 11.70 (meets) |
-| PDC at Psat (mW) | 79.33 | 111.5 | 68.21 |
-| drain eff. / PAE at Psat (%) | 53.03 / 31.44 | 35.97 / 21.97 | 51.14 / 34.05 |
-| Psat if CM L blocks 2f0 (dBm) | - | - | 11.94 |
-| core area est. (mm^2) | 0.2073 (meets) | 0.2358 (meets) | 0.3510 (meets) |
-| with pads (mm^2) | 0.3073 | 0.3358 | 0.5110 |
+| gain est. (dB) | 21.27 (meets) | 24.04 (meets) | 21.76 (meets) |
+| stage gains (dB) | 12.71 / 12.06 | 13.30 / 13.67 | 12.87 / 12.17 |
+| network losses in/mid/out (dB) | 0.9910 / 1.323 / 1.065 | 0.9089 / 0.5950 / 1.309 | 1.010 / 1.393 / 0.7518 |
+| input/interstage match centre (GHz) | 33.30 | 35.40 | 34.50 |
+| S11 est. (dB) | -15.25 | -15.94 | -15.72 |
+| 3-dB band est. (GHz), peak at | 18.10-32.70 = 14.60 (meets), 22.70 dB at 23.30 | 17.00-43.60 = 26.60 (meets), 24.67 dB at 18.40 | 20.70-33.60 = 12.90 (meets), 22.68 dB at 26.20 |
+| Psat device / at output (dBm) | 15.77 / 14.71 | 16.04 / 14.73 | 15.77 / 15.02 |
+| Psat after model margin (dBm) | 12.21 (meets) | 12.23 (meets) | 12.52 (meets) |
+| OP1dB est. (dBm) | 12.71 (meets) | 12.73 (meets) | 13.02 (meets) |
+| PDC at Psat (mW) | 92.05 | 136.9 | 92.00 |
+| drain eff. / PAE at Psat (%) | 54.12 / 31.63 | 36.40 / 21.55 | 54.12 / 34.06 |
+| Psat if CM L blocks 2f0 (dBm) | - | - | 11.57 |
+| core area est. (mm^2) | 0.1912 (meets) | 0.2119 (meets) | 0.4016 (meets) |
+| with pads (mm^2) | 0.2912 | 0.3119 | 0.5616 |
 
 ## RC base ballast per unit
 
-DC bias through the ballast rppd from pin BB, RF through the unit's own cap_cmim from pin B (src/size/ballast.rs). Spread: d(ln Ic) = F d(ln A), F = (1 + yb - x) / ((1 + yb)(1 - g) + x gb), x = Ib Rb / VTc, yb = Ib Rb / VTb, g = phic Rth Vce Ic / VTc, gb = phib Rth Vce Ic / VTb (c: at constant IC, b: at constant IB); 3 sigma = 3 x 0.1000 x F. Beta falls with density (VTb < VTc), so F has a floor as Rb grows: the ballast is sized for max(7.000 %, 1.250 x floor). RF cap: X_C = 0.2000 x |X_in| of one unit at 30.00 GHz.
+DC bias through the ballast rppd from pin BB, RF through the unit's own cap_cmim from pin B (src/size/ballast.rs). Spread: d(ln Ic) = F d(ln A), F = (1 + yb - x) / ((1 + yb)(1 - g) + x gb), x = Ib Rb / VTc, yb = Ib Rb / VTb, g = phic Rth Vce Ic / VTc, gb = phib Rth Vce Ic / VTb (c: at constant IC, b: at constant IB); 3 sigma = 3 x 0.1000 x F. Beta falls with density (VTb < VTc), so F has a floor as Rb grows: the ballast is sized for max(7.000 %, 1.250 x floor), but its quiescent drop Ib Rb is capped at 130.0 mV (the trim DAC's compliance at the slow corner); a capped stage (*) predicts more spread than the target. RF cap: X_C = 0.2000 x |X_in| of one unit at 30.00 GHz.
 
 | rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce V | g / gb | x | ballast kohm | 3-sigma % pred. (none, floor) | X_in ohm | cap fF | drop at Psat mV |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ce2 driver | 2.413 | 3.087 | 781.5 | 48.69 / 37.45 | 0.8220 / 1.099 | 3260.0 | 1.500 | 0.1992 / 0.3463 | 10.44 | 164.7 | 8.110 (37.46, 6.488) | -182.8 | 145.1 | 40.00 |
-| ce2 output | 2.413 | 3.087 | 781.5 | 48.69 / 37.45 | 0.8220 / 1.099 | 3260.0 | 1.500 | 0.1992 / 0.3463 | 10.44 | 164.7 | 8.110 (37.46, 6.488) | -182.8 | 145.1 | 331.9 |
-| cascode2 driver | 1.508 | 1.996 | 755.5 | 40.60 / 37.61 | 0.8636 / 1.140 | 3260.0 | 0.6091 | 0.06369 / 0.09073 | 4.400 | 89.50 | 7.000 (32.04, 2.162) | -148.7 | 178.4 | 32.96 |
-| cascode2 output | 1.508 | 1.996 | 755.5 | 40.60 / 37.61 | 0.8636 / 1.140 | 3260.0 | 0.6091 | 0.06369 / 0.09073 | 4.400 | 89.50 | 7.000 (32.04, 2.162) | -148.7 | 178.4 | 265.7 |
-| diff driver | 3.016 | 4.232 | 712.6 | 53.96 / 40.83 | 0.8027 / 1.108 | 3260.0 | 1.500 | 0.2194 / 0.4000 | 9.713 | 123.8 | 8.423 (38.43, 6.738) | -174.5 | 152.0 | 0.6320 |
-| diff output | 3.016 | 4.232 | 712.6 | 53.96 / 40.83 | 0.8027 / 1.108 | 3260.0 | 1.500 | 0.2194 / 0.4000 | 9.713 | 123.8 | 8.423 (38.43, 6.738) | -174.5 | 152.0 | 201.3 |
+| ce2 driver | 2.011 | 2.404 | 836.2 | 45.12 / 35.20 | 0.8381 / 1.097 | 3260.0 | 1.500 | 0.1826 / 0.3063 | 2.881 | 54.07* | 11.52 (36.70, 6.244) | -189.8 | 139.7 | 30.04 |
+| ce2 output | 2.011 | 2.404 | 836.2 | 45.12 / 35.20 | 0.8381 / 1.097 | 3260.0 | 1.500 | 0.1826 / 0.3063 | 2.881 | 54.07* | 11.52 (36.70, 6.244) | -189.8 | 139.7 | 120.7 |
+| cascode2 driver | 1.206 | 1.564 | 771.5 | 37.85 / 35.78 | 0.8834 / 1.145 | 3260.0 | 0.6091 | 0.05591 / 0.07667 | 3.435 | 83.14* | 7.752 (31.78, 1.612) | -154.3 | 171.9 | 60.03 |
+| cascode2 output | 1.206 | 1.564 | 771.5 | 37.85 / 35.78 | 0.8834 / 1.145 | 3260.0 | 0.6091 | 0.05591 / 0.07667 | 3.435 | 83.14* | 7.752 (31.78, 1.612) | -154.3 | 171.9 | 266.7 |
+| diff driver | 2.011 | 2.404 | 836.2 | 45.12 / 35.20 | 0.8381 / 1.097 | 3260.0 | 1.500 | 0.1826 / 0.3063 | 2.881 | 54.07* | 11.52 (36.70, 6.244) | -189.8 | 139.7 | 29.62 |
+| diff output | 2.011 | 2.404 | 836.2 | 45.12 / 35.20 | 0.8381 / 1.097 | 3260.0 | 1.500 | 0.1826 / 0.3063 | 2.881 | 54.07* | 11.52 (36.70, 6.244) | -189.8 | 139.7 | 120.7 |
 
 ### ce2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 36.12 ohm, Q 0.6200) | in_shunt_a | shunt_l | 385.4 pH | shorted stub 12.00 x 764.7 um to ground | 10.83 |
-| input (R 50.00 -> 36.12 ohm, Q 0.6200) | in_series | series_c | 213.4 fF | cap_cmim 1 x 11.88 x 11.88 um | 20.00 |
-| input (R 50.00 -> 36.12 ohm, Q 0.6200) | in_shunt_b | shunt_l | 143.5 pH | shorted stub 12.00 x 377.0 um to ground | 13.68 |
-| interstage (R 38.94 -> 18.06 ohm, Q 1.075) | mid_shunt_a | shunt_l | 89.16 pH | shorted stub 12.00 x 257.2 um to bypass MIM | 12.71 |
-| interstage (R 38.94 -> 18.06 ohm, Q 1.075) | mid_series | series_c | 246.1 fF | cap_cmim 1 x 12.76 x 12.76 um | 20.00 |
-| interstage (R 38.94 -> 18.06 ohm, Q 1.075) | mid_shunt_b | shunt_l | 71.77 pH | shorted stub 12.00 x 198.6 um to ground | 14.30 |
-| output (R 19.47 -> 50.00 ohm, Q 1.252) | out_shunt_a | shunt_l | 110.8 pH | shorted stub 12.00 x 316.8 um to bypass MIM | 12.79 |
-| output (R 19.47 -> 50.00 ohm, Q 1.252) | out_series | series_c | 217.6 fF | cap_cmim 1 x 11.99 x 11.99 um | 20.00 |
-| output (R 19.47 -> 50.00 ohm, Q 1.252) | out_shunt_b | shunt_l | 211.8 pH | shorted stub 12.00 x 529.8 um to ground | 12.82 |
+| input (R 50.00 -> 31.93 ohm, Q 0.7523) | in_shunt_a | shunt_l | 317.6 pH | shorted stub 12.00 x 685.1 um to ground | 11.60 |
+| input (R 50.00 -> 31.93 ohm, Q 0.7523) | in_series | series_c | 199.0 fF | cap_cmim 1 x 11.46 x 11.46 um | 20.00 |
+| input (R 50.00 -> 31.93 ohm, Q 0.7523) | in_shunt_b | shunt_l | 125.8 pH | shorted stub 12.00 x 335.5 um to ground | 13.86 |
+| interstage (R 32.70 -> 15.96 ohm, Q 1.024) | mid_shunt_a | shunt_l | 78.08 pH | shorted stub 12.00 x 228.3 um to bypass MIM | 12.61 |
+| interstage (R 32.70 -> 15.96 ohm, Q 1.024) | mid_series | series_c | 292.4 fF | cap_cmim 1 x 13.91 x 13.91 um | 20.00 |
+| interstage (R 32.70 -> 15.96 ohm, Q 1.024) | mid_shunt_b | shunt_l | 62.89 pH | shorted stub 12.00 x 174.8 um to ground | 14.35 |
+| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_a | shunt_l | 96.34 pH | shorted stub 12.00 x 279.7 um to bypass MIM | 12.76 |
+| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_series | series_c | 226.2 fF | cap_cmim 1 x 12.23 x 12.23 um | 20.00 |
+| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_b | shunt_l | 184.9 pH | shorted stub 12.00 x 474.2 um to ground | 13.17 |
 
-- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 164.7 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 165 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
-- driver stage RC ballast: 164.7 kohm and 145.1 fF per unit (x 10.44, g 0.20, predicted 3-sigma spread 8.1 %, 37.5 % without ballast, 6.5 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 40 mV (0.8 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- output stage RC ballast: 164.7 kohm and 145.1 fF per unit (x 10.44, g 0.20, predicted 3-sigma spread 8.1 %, 37.5 % without ballast, 6.5 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 332 mV (6.8 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 15.66 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 7.83 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 54.1 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 54 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
+- driver stage RC ballast: 54.1 kohm and 139.7 fF per unit (x 2.88, g 0.18, predicted 3-sigma spread 11.5 %, 36.7 % without ballast, 6.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 30 mV (0.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- output stage RC ballast: 54.1 kohm and 139.7 fF per unit (x 2.88, g 0.18, predicted 3-sigma spread 11.5 %, 36.7 % without ballast, 6.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 121 mV (2.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- driver stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 11.5 %, above the 10 % spec row: a miss the spread bench will report
+- output stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 11.5 %, above the 10 % spec row: a miss the spread bench will report
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 13.57 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 6.78 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 
 ### cascode2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 37.40 ohm, Q 0.5805) | in_shunt_a | shunt_l | 380.8 pH | shorted stub 12.00 x 732.4 um to ground | 11.15 |
-| input (R 50.00 -> 37.40 ohm, Q 0.5805) | in_series | series_c | 203.6 fF | cap_cmim 1 x 11.60 x 11.60 um | 20.00 |
-| input (R 50.00 -> 37.40 ohm, Q 0.5805) | in_shunt_b | shunt_l | 181.1 pH | shorted stub 12.00 x 451.8 um to ground | 13.30 |
-| interstage (R 16.12 -> 18.70 ohm, Q 0.0) | mid_shunt_a | shunt_l | 231.4 pH | shorted stub 12.00 x 553.5 um to bypass MIM | 12.08 |
-| interstage (R 16.12 -> 18.70 ohm, Q 0.0) | mid_series | series_c | 2742.0 fF | cap_cmim 1 x 42.70 x 42.70 um | 20.00 |
-| interstage (R 16.12 -> 18.70 ohm, Q 0.0) | mid_shunt_b | shunt_l | 90.54 pH | shorted stub 12.00 x 247.0 um to ground | 14.17 |
-| output (R 8.062 -> 50.00 ohm, Q 2.281) | out_shunt_a | shunt_l | 165.7 pH | shorted stub 12.00 x 447.9 um to bypass MIM | 12.55 |
-| output (R 8.062 -> 50.00 ohm, Q 2.281) | out_series | series_c | 288.5 fF | cap_cmim 1 x 13.82 x 13.82 um | 20.00 |
-| output (R 8.062 -> 50.00 ohm, Q 2.281) | out_shunt_b | shunt_l | 116.3 pH | shorted stub 12.00 x 314.7 um to ground | 13.94 |
+| input (R 50.00 -> 31.45 ohm, Q 0.7681) | in_shunt_a | shunt_l | 292.7 pH | shorted stub 12.00 x 636.9 um to ground | 12.02 |
+| input (R 50.00 -> 31.45 ohm, Q 0.7681) | in_series | series_c | 186.1 fF | cap_cmim 1 x 11.09 x 11.09 um | 20.00 |
+| input (R 50.00 -> 31.45 ohm, Q 0.7681) | in_shunt_b | shunt_l | 137.4 pH | shorted stub 12.00 x 360.4 um to ground | 13.76 |
+| interstage (R 12.99 -> 15.72 ohm, Q 0.0) | mid_shunt_a | shunt_l | 192.3 pH | shorted stub 12.00 x 486.6 um to bypass MIM | 12.41 |
+| interstage (R 12.99 -> 15.72 ohm, Q 0.0) | mid_series | series_c | 3461.0 fF | cap_cmim 1 x 47.98 x 47.98 um | 20.00 |
+| interstage (R 12.99 -> 15.72 ohm, Q 0.0) | mid_shunt_b | shunt_l | 68.71 pH | shorted stub 12.00 x 190.2 um to ground | 14.32 |
+| output (R 6.495 -> 50.00 ohm, Q 2.588) | out_shunt_a | shunt_l | 133.3 pH | shorted stub 12.00 x 372.5 um to bypass MIM | 12.75 |
+| output (R 6.495 -> 50.00 ohm, Q 2.588) | out_series | series_c | 315.6 fF | cap_cmim 1 x 14.45 x 14.45 um | 20.00 |
+| output (R 6.495 -> 50.00 ohm, Q 2.588) | out_shunt_b | shunt_l | 102.5 pH | shorted stub 12.00 x 279.7 um to ground | 14.07 |
 
-- peak VCE 2.22 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 89.5 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 90 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
-- driver stage RC ballast: 89.5 kohm and 178.4 fF per unit (x 4.40, g 0.06, predicted 3-sigma spread 7.0 %, 32.0 % without ballast, 2.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 33 mV (0.8 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- output stage RC ballast: 89.5 kohm and 178.4 fF per unit (x 4.40, g 0.06, predicted 3-sigma spread 7.0 %, 32.0 % without ballast, 2.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 266 mV (6.5 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- peak VCE 2.22 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 83.1 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 83 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
+- driver stage RC ballast: 83.1 kohm and 171.9 fF per unit (x 3.43, g 0.06, predicted 3-sigma spread 7.8 %, 31.8 % without ballast, 1.6 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 60 mV (1.6 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- output stage RC ballast: 83.1 kohm and 171.9 fF per unit (x 3.43, g 0.06, predicted 3-sigma spread 7.8 %, 31.8 % without ballast, 1.6 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 267 mV (7.0 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- driver stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 7.8 %
+- output stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 7.8 %
 - cascode at 1.5 V: two knees (0.78 V) leave 0.72 V swing, so more current and emitters for the same Psat; its breakdown advantage is unused at this VCC
-- driver stage: K -0.71 -> 1.10 at 30 GHz with a 18.46 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K -0.71 -> 1.10 at 30 GHz with a 9.23 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- driver stage: K -0.68 -> 1.10 at 30 GHz with a 13.59 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K -0.68 -> 1.10 at 30 GHz with a 6.79 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 
 ### diff matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 81.09 ohm, Q 0.7885) | in_series | series_c | 117.0 fF | cap_cmim 1 x 8.779 x 8.779 um | 20.00 |
-| input (R 50.00 -> 81.09 ohm, Q 0.7885) | in_shunt_b | shunt_l | 192.9 pH | shorted stub 12.00 x 478.8 um to ground | 13.14 |
-| interstage (R 96.42 -> 40.54 ohm, Q 1.174) | mid_shunt_a | shunt_l | 197.5 pH | shorted stub 12.00 x 499.7 um to bypass MIM | 12.35 |
-| interstage (R 96.42 -> 40.54 ohm, Q 1.174) | mid_series | series_c | 96.92 fF | cap_cmim 1 x 7.985 x 7.985 um | 20.00 |
-| interstage (R 96.42 -> 40.54 ohm, Q 1.174) | mid_shunt_b | shunt_l | 162.5 pH | shorted stub 12.00 x 417.0 um to ground | 13.49 |
-| output (R 48.21 -> 50.00 ohm, Q 0.0) | out_shunt_a | shunt_l | 264.4 pH | shorted stub 12.00 x 642.8 um to bypass MIM | 11.52 |
-| output (R 48.21 -> 50.00 ohm, Q 0.0) | out_series | series_c | 1100.0 fF | cap_cmim 1 x 27.03 x 27.03 um | 20.00 |
-| CM | driver stage | cm_inductor | 91.32 pH | shorted stub 12.00 x 250.8 um to ground (12.06 mA DC) | 10.00 dB CM rejection |
-| CM | output stage | cm_inductor | 45.69 pH | shorted stub 12.00 x 127.8 um to ground (24.13 mA DC) | 10.00 dB CM rejection |
+| input (R 50.00 -> 61.34 ohm, Q 0.4761) | in_series | series_c | 193.8 fF | cap_cmim 1 x 11.31 x 11.31 um | 20.00 |
+| input (R 50.00 -> 61.34 ohm, Q 0.4761) | in_shunt_b | shunt_l | 171.7 pH | shorted stub 12.00 x 436.4 um to ground | 13.39 |
+| interstage (R 65.41 -> 30.67 ohm, Q 1.064) | mid_shunt_a | shunt_l | 145.9 pH | shorted stub 12.00 x 392.7 um to bypass MIM | 12.71 |
+| interstage (R 65.41 -> 30.67 ohm, Q 1.064) | mid_series | series_c | 141.3 fF | cap_cmim 1 x 9.654 x 9.654 um | 20.00 |
+| interstage (R 65.41 -> 30.67 ohm, Q 1.064) | mid_shunt_b | shunt_l | 120.8 pH | shorted stub 12.00 x 322.5 um to ground | 13.91 |
+| output (R 32.70 -> 50.00 ohm, Q 0.7272) | out_shunt_a | shunt_l | 192.7 pH | shorted stub 12.00 x 506.6 um to bypass MIM | 12.32 |
+| output (R 32.70 -> 50.00 ohm, Q 0.7272) | out_series | series_c | 223.1 fF | cap_cmim 1 x 12.14 x 12.14 um | 20.00 |
+| output (R 32.70 -> 50.00 ohm, Q 0.7272) | out_shunt_b | shunt_l | 364.8 pH | shorted stub 12.00 x 775.1 um to ground | 10.72 |
+| CM | driver stage | cm_inductor | 78.07 pH | shorted stub 12.00 x 215.8 um to ground (12.06 mA DC) | 10.00 dB CM rejection |
+| CM | output stage | cm_inductor | 39.05 pH | shorted stub 12.00 x 109.4 um to ground (24.13 mA DC) | 10.00 dB CM rejection |
 
-- CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 11.9 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
-- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 123.8 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 124 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
-- driver stage RC ballast: 123.8 kohm and 152.0 fF per unit (x 9.71, g 0.22, predicted 3-sigma spread 8.4 %, 38.4 % without ballast, 6.7 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 1 mV (0.0 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- output stage RC ballast: 123.8 kohm and 152.0 fF per unit (x 9.71, g 0.22, predicted 3-sigma spread 8.4 %, 38.4 % without ballast, 6.7 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 201 mV (3.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 37.28 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 18.64 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 11.6 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
+- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 54.1 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 54 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
+- driver stage RC ballast: 54.1 kohm and 139.7 fF per unit (x 2.88, g 0.18, predicted 3-sigma spread 11.5 %, 36.7 % without ballast, 6.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 30 mV (0.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- output stage RC ballast: 54.1 kohm and 139.7 fF per unit (x 2.88, g 0.18, predicted 3-sigma spread 11.5 %, 36.7 % without ballast, 6.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 121 mV (2.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
+- driver stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 11.5 %, above the 10 % spec row: a miss the spread bench will report
+- output stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 11.5 %, above the 10 % spec row: a miss the spread bench will report
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 27.14 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 13.57 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
