@@ -18,7 +18,10 @@ RIVAL_PY      := $(PY) -u
 #   stabilising resistor sets the stability. Run and reported, not asserted (docs/rivals.md).
 # - stab: the output stage's series stabilising rppd shorted (1.2 ohm left, the smallest rppd
 #   drawable): the K row must fail.
-# - vcc: VCC raised from 1.5 V to 2.5 V: the stress row must fail.
+# - vcc: VCC raised from 1.5 V to 2.5 V: the stress row must fail. Asserted where the nominal
+#   passes the row: cascode2 at slow (its common-base devices have a stiff base); the CE rivals
+#   miss the row already at 1.5 V (their ballasted bases), so there it runs at typ and is
+#   reported as inconclusive.
 FAULT_BASECAP_ce2      := --scale cap.cbb2=0.1
 FAULT_BASECAP_diff     := --scale cap.cbb2=0.1
 FAULT_BASECAP_cascode2 := --scale cap.ccb2=0.1
@@ -26,8 +29,13 @@ FAULT_STAB_ARG_ce2      := --row kmin
 FAULT_STAB_ARG_diff     := --row kmin
 FAULT_STAB_ARG_cascode2 := --row kmin
 FAULT_VCC := 2.5
+FAULT_VCC_CORNER_ce2      := typ
+FAULT_VCC_CORNER_diff     := typ
+FAULT_VCC_CORNER_cascode2 := slow
+FAULT_VCC_ARG_ce2         := --allow-inconclusive
+FAULT_VCC_ARG_diff        := --allow-inconclusive
 
-.PHONY: rivals rivals-only rivals-short rivals-clean-figures rivals-report rivals-report-short \
+.PHONY: rivals rivals-only rivals-short rivals-clean-figures rivals-rows rivals-report rivals-report-short \
 	rivals-faults rivals-check
 
 rv-sp-%:
@@ -49,30 +57,36 @@ rv-fault-basecap-%: rv-sp-%@typ
 rv-fault-stab-%: rv-sp-%@typ
 	$(RIVAL_PY) scripts/rival_fault.py $* --bench sp --tag stab --set res.stab_output=1.2 \
 	  --what "output-stage series stabilising rppd shorted" $(FAULT_STAB_ARG_$*)
-rv-fault-vcc-%: rv-ls-%@typ
+# (the nominal drive sweep at the fault's corner runs first: a prerequisite line per rival)
+$(foreach r,$(RIVALS),$(eval rv-fault-vcc-$(r): rv-ls-$(r)@$(FAULT_VCC_CORNER_$(r))))
+rv-fault-vcc-%:
 	$(RIVAL_PY) scripts/rival_fault.py $* --bench ls --tag vcc --vcc $(FAULT_VCC) \
-	  --what "VCC 1.5 V -> $(FAULT_VCC) V" --row stress
+	  --corner $(FAULT_VCC_CORNER_$*) --what "VCC 1.5 V -> $(FAULT_VCC) V" --row stress \
+	  $(FAULT_VCC_ARG_$*)
 
 RV_SP  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-sp-$(r)@$(c)))
 RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
 RV_LS_LONG  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
-RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ)
+RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ) rv-ls-cascode2@slow
 RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
 RV_BASE := $(foreach r,$(RIVALS),$(if $(wildcard designs/$(r)/resize.toml),rv-base-$(r)@typ rv-base-$(r)@fast))
 RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-vcc-$(r))
 # (not .PHONY: make skips pattern rules for phony targets; no such files exist, so they
 # always run)
 
+# Only the figures these benches write: build/<rival>/figures also holds the trim bench's.
 rivals-clean-figures:
-	rm -rf $(foreach r,$(RIVALS),$(BUILD)/$(r)/figures $(BUILD)/$(r)/faults $(BUILD)/$(r)/baseline)
+	rm -rf $(foreach r,$(RIVALS),$(BUILD)/$(r)/faults $(BUILD)/$(r)/baseline \
+	  $(foreach k,sp dc ls mc spread area,$(BUILD)/$(r)/figures/$(k)_*.json))
 
 rivals-faults: $(RV_FAULTS)
 
 # The lines come from the release binary; in the main job the sizing table is regenerated
 # first (its target exists when mk/sizing.mk is present; second expansion sees all fragments).
 .SECONDEXPANSION:
-rivals: venv rust $$(filter sizing,$$(MAIN_TARGETS))
-rivals-short: venv rust
+# The spread row of each rival comes from its stage arrays' spread bench (mk/thermal.mk).
+rivals: venv rust $$(filter sizing spread,$$(MAIN_TARGETS))
+rivals-short: venv rust $$(filter spread,$$(TEST_TARGETS))
 rivals: ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, docs/rivals.md
 	$(MAKE) rivals-only
 
@@ -86,10 +100,13 @@ rivals-short: ## short form: sp+dc x 3 corners, ls at typ, MC x5, planted faults
 	$(MAKE) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) $(RV_BASE) rivals-faults
 	$(MAKE) FORM=short rivals-report-short
 
-rivals-report:
+rivals-rows:
+	$(PY) scripts/rival_rows.py
+
+rivals-report: rivals-rows
 	$(PY) scripts/rival_report.py --form long --out docs/rivals.md --img docs/img
 
-rivals-report-short:
+rivals-report-short: rivals-rows
 	$(PY) scripts/rival_report.py --form short --out $(BUILD)/rivals/rivals-short.md
 
 rivals-check: ## spec table of the three rivals from this run's figures

@@ -1,11 +1,14 @@
 #!/usr/bin/env python3
-"""Planted fault: run one bench at typ with a fault applied (scaled element or raised VCC),
-compare the spec row against this run's nominal figure, and write the verdict.
+"""Planted fault: run one bench at a corner (default typ) with a fault applied (scaled element
+or raised VCC), compare the spec row against this run's nominal figure at the same corner, and
+write the verdict.
 
 Verdicts: caught (nominal passes the row, the fault fails it), not caught (the fault passes
-the row: exit 1 when the row is expected), inconclusive (the nominal already fails the row:
-reported, exit 0, and counted as nothing). --report-only runs a fault that the design is known
-not to fail on any row, to record what it does (docs/rivals.md).
+the row), inconclusive (the nominal already fails the row, so the fault proves nothing). With
+--row anything but "caught" exits 1: an asserted fault must be shown caught. A fault run where
+the nominal is known to miss the row (--allow-inconclusive) exits 0 on "inconclusive" and is
+reported, not counted. --report-only runs a fault that the design is known not to fail on any
+row, to record what it does (docs/rivals.md).
 Figures go to build/<rival>/faults/<tag>/, outside any figures/ folder, so `make check` never
 counts them.
 """
@@ -33,6 +36,9 @@ def main(argv=None) -> int:
     ap.add_argument("--scale", action="append", default=[], metavar="SEC.KEY=F")
     ap.add_argument("--set", action="append", default=[], metavar="SEC.KEY=V")
     ap.add_argument("--vcc", type=float, default=rb.VCC)
+    ap.add_argument("--corner", default="typ")
+    ap.add_argument("--allow-inconclusive", action="store_true",
+                    help="exit 0 when the nominal already fails the row (reported, not counted)")
     g = ap.add_mutually_exclusive_group(required=True)
     g.add_argument("--row", help="spec row the fault must fail")
     g.add_argument("--report-only", action="store_true")
@@ -42,20 +48,20 @@ def main(argv=None) -> int:
         ovtech.die(f"unknown row '{a.row}'")
     out = rb.BUILD / a.rival / "faults" / a.tag
     try:
-        # the nominal benches run trimmed at typ; the fault sits on the trimmed chip
-        a.set = a.set + rival_dc.trim_sets(a.rival, "typ")
+        # the nominal benches run trimmed at their corner; the fault sits on the trimmed chip
+        a.set = a.set + rival_dc.trim_sets(a.rival, a.corner)
         if a.bench == "sp":
-            figs, _, d = rival_sp.run_sp(a.rival, "typ", f"fault_{a.tag}", sets=a.set,
+            figs, _, d = rival_sp.run_sp(a.rival, a.corner, f"fault_{a.tag}", sets=a.set,
                                          scales=a.scale, vcc=a.vcc)
         else:
-            r = rival_ls.run_ls(a.rival, "typ", "short", f"fault_{a.tag}", vcc=a.vcc,
+            r = rival_ls.run_ls(a.rival, a.corner, "short", f"fault_{a.tag}", vcc=a.vcc,
                                 sets=a.set, scales=a.scale)
             figs = {k: r[k] for k in ("op1db_dbm", "psat_dbm", "pae_peak_pct", "stress_ratio")}
     except ovtech.OvError as e:
         ovtech.die(str(e))
-    ovtech.write_figures(out / f"{a.bench}_typ.json", a.rival, "typ", a.bench, figs,
+    ovtech.write_figures(out / f"{a.bench}_{a.corner}.json", a.rival, a.corner, a.bench, figs,
                          f"planted fault {a.tag}")
-    nominal_p = rb.BUILD / a.rival / "figures" / f"{a.bench}_typ.json"
+    nominal_p = rb.BUILD / a.rival / "figures" / f"{a.bench}_{a.corner}.json"
     nominal = json.loads(nominal_p.read_text())["figures"] if nominal_p.is_file() else {}
     check = [a.row] if a.row else [k for k, r in rows.items() if r["figure"] in figs]
     res = []
@@ -74,15 +80,18 @@ def main(argv=None) -> int:
         else:
             verdict = "not caught"
         res.append(dict(row=rid, nominal=nv, fault=fv, verdict=verdict))
-    result = dict(rival=a.rival, tag=a.tag, what=a.what, bench=a.bench, expected=a.row,
+    result = dict(rival=a.rival, tag=a.tag, what=a.what, bench=a.bench, corner=a.corner,
+                  expected=a.row,
                   report_only=a.report_only, checks=res,
                   figures={k: float(v) for k, v in figs.items()})
     (out / "result.json").write_text(json.dumps(result, indent=1))
     for c in res:
-        print(f"fault {a.tag} on {a.rival}: row {c['row']}: nominal "
+        print(f"fault {a.tag} on {a.rival} ({a.corner}): row {c['row']}: nominal "
               f"{check_spec.fmt(c['nominal'])}, fault {check_spec.fmt(c['fault'])} -> {c['verdict']}")
-    if a.row and res[0]["verdict"] == "not caught":
-        print(f"planted fault {a.tag} on {a.rival} NOT caught by row {a.row}", file=sys.stderr)
+    v = res[0]["verdict"] if a.row else None
+    if a.row and v != "caught" and not (a.allow_inconclusive and v.startswith("inconclusive")):
+        print(f"planted fault {a.tag} on {a.rival} ({a.corner}) NOT shown caught by row {a.row}: {v}",
+              file=sys.stderr)
         return 1
     return 0
 

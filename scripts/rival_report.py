@@ -66,10 +66,15 @@ cascode's common-base arrays and base network.
   compression** (there the output grows < 0.2 dB per dB of drive). Peak PAE: maximum over the
   sweep. Iq: supply current + reference currents at zero drive.
 - **Trim**: every bench runs with the reference currents trimmed at its corner so that each
-  stage's array current is the sizing's Iq (an ideal trim: the DAC's 5-bit residue is the
-  trim bench's row). The untrimmed Iq (references set at typ) and the BB node voltage the
-  trim needs are listed per corner: a current DAC on the 1.5 V supply cannot drive BB above
-  about 1.3 V, so a corner whose trim needs more is not realisable as sized.
+  stage's array current is the sizing's Iq (an ideal trim: the DAC's 5-bit residue and its
+  compliance are the trim bench's row, docs/trim.md). The untrimmed Iq (references set at
+  typ) and the BB node voltage the trim needs are listed per corner: the DAC on the 1.5 V
+  supply stays a current source up to about 1.2 V, which the sizing's ballast cap keeps BB
+  under.
+- **Spread** (row of each rival): the worst of its two stage arrays `pa_<rival>_<stage>` in
+  the spread bench (`scripts/array_spread.py`: 30-run fixed-seed MC, pre/post extraction,
+  with/without thermal coupling, worst variant; `scripts/rival_rows.py` files it under the
+  rival). **Area**: the sizing's core estimate until the rivals have a layout.
 - Stress: every HBT, every drive level up to the Psat drive: Vce/BVCER(R_B, Ic(t)),
   Vcb/BVCBO (min 3.8 V), Veb/BVEBO (min 1.0 V); the worst ratio must stay <= 1. The static
   ratio uses the quiescent gm instead of the instantaneous one (more conservative).
@@ -82,40 +87,48 @@ cascode's common-base arrays and base network.
 READING = """
 ### Reading the table (what a designer would pick, and what the sizing needs)
 
-- **All three meet the small-signal rows at every corner** with the sizing table as is (gain,
-  3-dB band, S11, K over 1-100 GHz); no re-sizing of the matches was needed with the current
-  table (the tooling for it stays: `designs/<rival>/resize.toml`, `scripts/rival_tune.py`).
-- **Pick: diff, with ce2 close behind; not the cascode.** diff and ce2 pass every measured
-  brief row at typ and fast; at slow both miss OP1dB (diff by ~1 dB, ce2 by ~2 dB) and diff
-  misses Psat by 0.05 dB, for the bias reason below, which the sizing can fix for both. diff
-  has the better OP1dB and stress figures of the two, a common-mode K > 1 of its own, and a
-  virtual-ground emitter node that these ideal-ground benches cannot reward; it costs area
-  (sizing estimate 0.37 vs 0.19 mm^2 core) and a differential interface. The cascode misses
-  OP1dB even at typ (about 7 dBm): with ~0.6 V across the lower device and 0.38 mA/emitter it
-  compresses from low drive; its one advantage is the stress row (common-base device with a
-  stiff base), which it passes at typ/slow and misses at fast by ~9 %.
-- **RC base ballast vs the slow corner (sizing needs).** Each unit's 124-165 kohm DC ballast
-  drops ~0.5 V at typ (BB at 1.36-1.39 V). Hot and slow, beta falls and the drop grows: the
-  trim needs BB at ~2.1 V and 3x the reference current to restore the stage currents and
-  still leaves them ~11 % low; a current DAC on the 1.5 V supply stops near 1.3 V, so the real
-  chip sits ~30 % low (untrimmed Iq 26-27 mA) and loses OP1dB and Psat there. Needed: much
-  less DC ballast (the spread row's other levers: lower density, wider rppd, accept more
-  spread) or a bias that does not pass the base current through the ballast.
-- **Stress (added row) vs the same ballast.** With 130-175 kohm per unit in the DC base path,
-  BVCER is back at BVCEO (1.4-1.5 V) while the collectors swing to 2.4-3.4 V (Vcb <= 2.8 V,
-  inside BVCBO 3.8 V): the CE rivals fail the row by 60-100 %, as the sizing's own note
-  feared. The criterion is conservative (instantaneous current with the DC base resistance;
-  within an RF cycle the avalanche current sees the low RF base impedance through the unit's
-  MIM); whether RF peaks should be judged by the RF impedance, with the DC bias judged by the
-  DC one, is a question for the lead. The limit is not moved here.
+Figures quoted here are from the long-form run that regenerated this file; the tables above
+are the record.
+
+- **Pick: diff.** It is the only rival that passes every brief RF row (gain, 3-dB band, S11,
+  K over 1-100 GHz, OP1dB, Psat, PAE) and the quiescent row at all three corners; its thinnest
+  margins are OP1dB at slow (~0.4 dB) and K at fast (1.5). It costs area (sizing estimate
+  0.40 against 0.19 mm^2 core, inside 0.5) and a differential interface. ce2 misses the 3-dB
+  band at slow (its gain peak slides to ~20 GHz and 30 GHz drops out of the band) and OP1dB at
+  slow by ~1.5 dB. The cascode misses OP1dB at every corner (3.5-7 dBm at slow/typ: two knees
+  leave 0.72 V of swing at 1.5 V and it runs at 0.30 mA/emitter).
+- **What the re-size did (sizing/sizing.toml, 2026-12-16).** The first sizing put 165 kohm of
+  DC ballast per unit: the spread row passed (MC 9.5-10 %), but the bias node BB needed 1.36 V
+  at typ and 2.1 V at slow, which no current DAC on the 1.5 V supply can source, and OP1dB and
+  Psat missed at slow. The sizing now caps the ballast's quiescent drop at 130 mV (BB <= 1.2 V
+  at slow, the DAC's compliance) and carries 1 dB more Psat margin for the slow corner (more,
+  lower-density cells: ce2 6/12, diff 3/6 per half, cascode 10/20). Measured: BB 0.91-1.2 V over
+  the corners, diff OP1dB at slow 7.9 -> 9.4 dBm, Psat 11.9 -> 13.2 dBm.
+- **Spread (miss, all three).** The price of that cap: 11.7-12.0 % 3-sigma (30-run MC on the
+  stage arrays, pre/post extraction, with/without coupling; worst variant) against the 10 %
+  row. The kit draws a 10 % 1-sigma emitter-area mismatch per instance whatever its size; a
+  base ballast reaches 10 % only with x = Ib Rb / VTc near 10, i.e. about 0.5 V of drop at typ
+  and 1.5 V at slow: the spread row and a biasable slow corner exclude each other at 1.5 V
+  with a base ballast. The levers left are an emitter ballast (costs swing: ~0.2 V at Psat) or
+  a per-unit replica trim; neither is sized here.
+- **Stress (added row, miss for all three).** The CE rivals' collectors swing to 2.6-3.3 V
+  (Vcb <= 2.6 V, inside BVCBO 3.8 V) while each unit's base sees ~59 kohm of DC ballast: BVCER
+  is back at BVCEO (1.4-1.5 V), ratio 1.6-2.0. The physics is not a criterion artefact: VCC
+  1.5 V is itself above the minimum BVCEO (1.4 V), so any base fed through more than a few
+  hundred ohms per unit is near open-base breakdown even at DC, and the spread row needs tens
+  of kohm. The cascode passes at slow (0.84), misses at typ (1.02) and fast (1.24): its
+  common-base devices (stiff base) take the swing. So at 1.5 V the row favours the cascode,
+  which cannot deliver OP1dB; the CE rivals deliver RF but not this row.
 - **Planted faults.** Shorting a stage's series stabilising rppd makes K < 1 in all three (the
-  K row catches it). The brief's base RF-short cut no longer applies as written: with the RC
-  ballast the base-side stubs go to ground, and cutting the remaining base-side shorts (BB
-  decoupling, the cascode's common-base base MIM) leaves K > 1 and every row passing, so it is
-  run and reported, not asserted. Raising VCC to 2.5 V trips the stress row (asserted where
-  the nominal passes it: cascode2).
-- **Quiescent spread.** With the references trimmed at typ, mismatch Monte Carlo gives Iq
-  3-sigma 4.5-6.3 % (30 runs): inside what the trim DAC must absorb per part.
+  K row catches it). The brief's base RF-short cut does not apply to this topology: the
+  base-side stubs go straight to ground, and the remaining base-side shorts (BB decoupling
+  behind 54-83 kohm per unit, the cascode's common-base base MIM) leave K > 1 and every row
+  passing when cut to a tenth; it is run and reported, not asserted. VCC 2.5 V trips the
+  stress row; asserted on cascode2 at slow, where the nominal passes it (the CE rivals miss the
+  row already at 1.5 V: reported as inconclusive).
+- **Quiescent spread per part.** Mismatch Monte Carlo with the references trimmed at typ:
+  Iq 3-sigma 5.5-6.8 % (30 runs), mostly the single reference HBT of each stage: what the
+  trim DAC removes per part (docs/trim.md).
 """
 
 NAMES = {"ce2": "two-stage CE", "cascode2": "two-stage cascode", "diff": "differential CE"}
@@ -259,7 +272,9 @@ def main(argv=None) -> int:
                          + ("" if x["ok"] else f" by {fnum(-x['margin'], 2)}"))
         name = row["text"] + (" *(added)*" if row.get("added") else "")
         w(f"| {name} | {sign} {fnum(row['limit'])} {row['unit']} | " + " | ".join(cells) + " |")
-    w("\nRows another bench owns (trim, spread, area) show *not measured* here.\n")
+    w("\nSpread: worst stage array of the spread bench; area: the sizing's estimate (no layout "
+      "yet); trim: the trim bench (docs/trim.md). A row shows *not measured* when its bench "
+      "did not run.\n")
     w("### Misses (worst corner, by how much)\n")
     for r in RIVALS:
         miss = [x for x in results if x["design"] == r and x["ok"] is False]
@@ -289,10 +304,12 @@ def main(argv=None) -> int:
         for name, old, new in v["meta"]["resized"]:
             w(f"  - `{name}`: {fnum(old, 4)} -> {fnum(new, 4)}")
     w("")
-    w("Sizing table as is (`OV_RIVAL_BASELINE=1`), typ:\n")
-    w("| rival | gain dB | BW GHz | S11 dB | K min (typ) | K min (fast) |")
-    w("|---|---|---|---|---|---|")
-    for r in RIVALS:
+    based = [r for r in RIVALS if (rb.BUILD / r / "baseline" / "sp_typ.json").is_file()]
+    if based:
+        w("Sizing table as is (`OV_RIVAL_BASELINE=1`), typ:\n")
+        w("| rival | gain dB | BW GHz | S11 dB | K min (typ) | K min (fast) |")
+        w("|---|---|---|---|---|---|")
+    for r in based:
         b = load_json(rb.BUILD / r / "baseline" / "sp_typ.json")
         bf = load_json(rb.BUILD / r / "baseline" / "sp_fast.json")
         if b:
@@ -347,9 +364,9 @@ def main(argv=None) -> int:
       "1.5 V does on every cycle. The stress row uses BVCER for each device's base resistance "
       "instead (derivation in `scripts/rival_soa.py`, limits in tech `[soa]`).\n")
     # faults
-    w("## Planted faults (typ)\n")
-    w("| rival | fault | row | nominal | with fault | verdict |")
-    w("|---|---|---|---|---|---|")
+    w("## Planted faults\n")
+    w("| rival | fault | corner | row | nominal | with fault | verdict |")
+    w("|---|---|---|---|---|---|---|")
     for r in RIVALS:
         fdir = rb.BUILD / r / "faults"
         for p in sorted(fdir.glob("*/result.json")) if fdir.is_dir() else []:
@@ -358,7 +375,7 @@ def main(argv=None) -> int:
                 if f["report_only"] and c["row"] not in ("gain", "kmin", "s11", "bw3db"):
                     continue
                 v = c["verdict"] + (" (report only)" if f["report_only"] else "")
-                w(f"| {r} | {f['what']} | {c['row']} | {fnum(c['nominal'])} | "
+                w(f"| {r} | {f['what']} | {f.get('corner', 'typ')} | {c['row']} | {fnum(c['nominal'])} | "
                   f"{fnum(c['fault'])} | {v} |")
     w("")
     # plots

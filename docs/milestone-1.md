@@ -12,19 +12,24 @@ benches measure.
 
 ## 1. Sizing table (summary; full table in sizing/sizing.md)
 
+As re-sized on 2026-12-16 after the rivals' benches (section 11: ballast drop capped for the
+bias compliance, 1 dB more Psat margin for the slow corner). The first sizing's figures are
+kept in sections 2-10 where they explain the method; section 11 lists what changed.
+
 | | ce2 | cascode2 | diff (per half; 2 halves) |
 |---|---|---|---|
 | unit cell | npn13G2 Nx=4 | same | same |
-| driver / output cells | 5 / 10 (20 / 40 emitters) | 8 / 16 (32 / 64) | 2 / 4 (8 / 16) |
-| Iq density, mA/emitter | 0.60 | 0.38 | 0.75 |
+| driver / output cells | 6 / 12 (24 / 48 emitters) | 10 / 20 (40 / 80; output 2x10) | 3 / 6 (12 / 24) |
+| Iq density, mA/emitter | 0.50 | 0.30 | 0.50 |
 | Iq driver + output, mA | 12.1 + 24.1 = 36.2 | 12.1 + 24.1 = 36.2 | 2 x (6.0 + 12.1) = 36.2 |
-| Imax output (2.7 mA/em), mA | 108 | 173 | 43 per half |
-| Ropt driver / output, ohm | 38.9 / 19.5 | 16.1 / 8.1 | 96.4 / 48.2 |
-| series base R (K = 1.1 at 30 GHz), ohm: one lumped rppd per stage in the RF path | 15.7 / 7.8 | 18.5 / 9.2 | 37.3 / 18.6 |
-| RC base ballast per unit: DC rppd from BB / RF cap_cmim from B | 165 kohm / 145 fF | 90 kohm / 178 fF | 124 kohm / 152 fF |
-| unit-cell spread, 3 sigma: predicted / Monte Carlo (section 10) | 8.1 / 9.5-10.0 % | 7.0 / 7.7 % | 8.4 / 8.0-10.0 % |
-| base-bias drop across the ballast at Psat, driver / output | 40 / 332 mV | 33 / 266 mV | 1 / 201 mV |
-| networks | high-pass pi: shunt stub, series MIM, shunt stub | same | same; CM stubs 80 / 40 pH |
+| Imax output (2.7 mA/em), mA | 130 | 216 | 65 per half |
+| Ropt driver / output, ohm | 32.7 / 16.4 | 13.0 / 6.5 | 65.4 / 32.7 |
+| series base R (K = 1.1 at 30 GHz), ohm: one lumped rppd per stage in the RF path | 13.6 / 6.8 | 13.6 / 6.8 | 27.1 / 13.6 |
+| RC base ballast per unit: DC rppd from BB / RF cap_cmim from B | 54.1 kohm / 140 fF (capped) | 83.1 kohm / 172 fF (capped) | 54.1 kohm / 140 fF (capped) |
+| unit-cell spread, 3 sigma: predicted / Monte Carlo (spread bench, worst variant) | 11.5 / 11.9 % | 7.8 / 11.8 % | 11.5 / 11.9 % |
+| quiescent drop across the ballast (typ) / at Psat, output | 130 / 121 mV more | 130 / 267 mV more | 130 / 121 mV more |
+| networks | high-pass pi: shunt stub, series MIM, shunt stub | same | same; CM stubs |
+| core area estimate | 0.19 mm^2 | 0.21 mm^2 | 0.40 mm^2 |
 | unit line | TopMetal2 12 um over Metal1, Z0 61.8 ohm, 0.33 dB/mm, Q 14 | | |
 
 Unit cell: Nx within 3 % of the best peak fMAX (all Nx: 466-472 GHz, the model scales with Nx
@@ -190,3 +195,33 @@ which also puts the 2.6 V collector peak near open-base breakdown (BVCEO 1.6 V):
 bench must confirm BVCER with this feed. Levers if either fails: lower density (the floor
 falls with it), a wider rppd (half the w mismatch), or accepting more spread.
 
+
+## 11. Re-size after the rivals' benches (2026-12-16)
+
+The rivals' benches (docs/rivals.md) on the first sizing showed two things the typ sweep could
+not: (1) with 124-165 kohm of DC ballast per unit the bias node BB sits at 1.36-1.39 V at typ
+and needs 2.1 V at the slow corner (hbt_wcs, 85 C: beta about 3x lower, so 3x the drop); the
+trim DAC sources BB from VCC = 1.5 V and stays a current source only up to about 1.2 V
+(measured: -5 % at 1.2 V, -10 % at 1.3 V output), so that chip cannot be biased at slow, nor
+at typ without losing the DAC's linearity; (2) at slow, OP1dB sat 3-5 dB below Psat (not the
+2 dB of section 2) and Psat 2.3 dB below typ, so OP1dB (ce2 7.0, diff 7.9 dBm) and the diff's
+Psat (11.9 dBm) missed.
+
+Changes (`ovarray size`, both stated in the table's [assumptions]):
+- **Ballast drop cap** `--ballast-drop-max-mv 130`: the ballast is the spread target's unless
+  its quiescent drop Ib Rb exceeds (1.2 V - 0.81 V slow VBE) / 3 = 130 mV. Every stage is now
+  capped: 54 kohm (ce2, diff), 83 kohm (cascode). Measured BB: 0.91-0.98 V at typ/fast,
+  1.14-1.20 V at slow.
+- **Psat margin 2.5 dB** (was 1.5): more cells at lower density (ce2 6/12, diff 3/6 per half,
+  cascode 10/20). A bench sweep of the alternatives on the old table (driver/output current
+  split 16-52 %, +4 % Iq, larger driver or output alone) found the split already optimal and
+  only larger devices moving OP1dB at slow.
+
+Result (long form): the diff passes every brief RF row and Iq at all three corners (OP1dB at
+slow 9.4 dBm, Psat 13.2 dBm); ce2 misses the 3-dB band at slow and OP1dB at slow; the cascode
+misses OP1dB everywhere. **The spread row now misses for every rival (11.7-12.0 %)**: with the
+kit's 10 % per-instance area mismatch a base ballast needs about 0.5 V of drop at typ (1.5 V
+at slow) to reach 10 %, which the 1.5 V supply cannot bias. The limit is not revised (the
+revision window was this milestone, and a miss is reported, not hidden): the row is a miss of
+the architecture, and the levers left (an emitter ballast, a per-unit replica trim) are
+written down in docs/rivals.md.
