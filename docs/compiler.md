@@ -12,7 +12,7 @@ needs. Code: `src/array.rs` (CLI, checks, ballast and cap choice, atomic write),
 
     ovarray array --nx 1 --rows 2 --cols 4 --ballast-ohm 10000 --out build/arrays/npa_2x4_nx1
     ovarray array --nx 4 --units 10 --ballast-ohm 80 --name pa_out --out DIR
-    ovarray array --nx 4 --units 10 --ballast-ohm 164720 --rf-cap-ff 145.1 --name pa_ce2_output --out DIR
+    ovarray array --nx 4 --units 12 --ballast-ohm 54067 --rf-cap-ff 139.7 --name pa_ce2_output --out DIR
 
 `--nx` 1..10 emitters per unit (the VBIC model scales with Nx only; le/we stay at the PCell's
 0.9 x 0.07 um), `--units N` (one row) or `--rows R --cols C` (at most 16 x 16),
@@ -135,7 +135,7 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
   extracted cap reads `C B B`) and `short_ballast` (one segment shorted) must fail LVS. All
   five are caught.
 - `make arrays` (long): the above plus 16x16 and the six stage arrays of `sizing/sizing.toml`
-  (`scripts/array_sizing.py`: Nx=4, cells in one row, RC ballast per unit = the table's
+  (`scripts/array_sizing.py`: Nx=4, cells in the fewest rows of <= 16, RC ballast per unit = the table's
   `ballast_ohm` and `rf_cap_ff`; the stage's series stabilising resistor `r_base_stab_ohm` is
   a lumped element of the rival, not in the array) -> `build/arrays/sizing_signoff.txt`.
 - `cargo test` (tests/array.rs): SPICE/CDL/GDS/placement device counts (HBT and rppd instances,
@@ -161,7 +161,8 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
 
 Also DRC clean / LVS match: 2x2 Nx=3 60 ohm, 8x16 Nx=4 150 ohm (two-stripe rails), 3x3 Nx=10.
 
-RC ballast (this machine; compile 1-4 ms with a warm PCell cache, one more PCell cold):
+RC ballast (this machine; compile 1-4 ms with a warm PCell cache, one more PCell cold; the
+stage arrays as of the 2026-12-16 sizing, DRC/LVS run six at a time):
 
 | array | ballast, cap | segments x l | size um | DRC | LVS |
 |---|---|---|---|---|---|
@@ -171,12 +172,12 @@ RC ballast (this machine; compile 1-4 ms with a warm PCell cache, one more PCell
 | 4x4 Nx=1 | same | | 32.8 x 147.8 | 17.5 s | 5.7 s |
 | 2x2 Nx=4 | 30 kohm, 200 fF | 5 x 11.3 um | 32.3 x 55.4 | 12.4 s | 3.7 s |
 | 3x3 Nx=10 | 8 kohm, 600 fF | 1 x 15.1 um (one segment) | 93.0 x 116.2 | 13.2 s | 3.7 s |
-| pa_ce2_driver 1x5 Nx=4 | 164.7 kohm, 145.1 fF | 7 | 66.8 x 57.7 | 17.5 s | 5.1 s |
-| pa_ce2_output 1x10 | same | 7 | 128.2 x 57.7 | 17.4 s | 4.8 s |
-| pa_cascode2_driver 1x8 | 89.5 kohm, 178.4 fF | 7 | 103.7 x 37.0 | 16.9 s | 4.9 s |
-| pa_cascode2_output 1x16 | same | 7 | 201.9 x 43.5 | 18.0 s | 5.0 s |
-| pa_diff_driver 1x2 | 123.8 kohm, 152.0 fF | 7 | 31.2 x 46.5 | 16.6 s | 4.4 s |
-| pa_diff_output 1x4 | same | 7 | 55.0 x 46.5 | 13.6 s | 5.0 s |
+| pa_ce2_driver 1x6 Nx=4 | 54.07 kohm, 139.7 fF | 7 | 79.1 x 27.6 | 80.8 s | 20.5 s |
+| pa_ce2_output 1x12 | same | 7 | 152.8 x 35.5 | 103.7 s | 23.1 s |
+| pa_cascode2_driver 1x10 | 83.14 kohm, 171.9 fF | 7 | 128.2 x 35.3 | 66.4 s | 11.5 s |
+| pa_cascode2_output 2x10 | same | 7 | 137.5 x 69.0 | 55.2 s | 12.9 s |
+| pa_diff_driver 1x3 | 54.07 kohm, 139.7 fF | 7 | 43.1 x 27.3 | 49.5 s | 9.1 s |
+| pa_diff_output 1x6 | same | 7 | 79.1 x 27.6 | 40.5 s | 10.5 s |
 
 Short form with the RC set
 (`make -j2 arrays-short array-faults`, cold): 2.3 min.

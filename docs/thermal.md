@@ -130,42 +130,43 @@ The worst variant is the figure `spread_3sigma_pct` (design = cell, corner `mc`)
 build/spread/<cell>/figures/spread_mc.json; all variants and the 0.8 comparison are printed and
 kept in build/spread/<cell>/array/spread.json (+ `*_mc.npz` raw arrays).
 
-## Measured (long form, 30 runs, seed 12345; spread 3-sigma % pre_nc / pre_cpl / post_nc / post_cpl; peak dT nominal, no coupling / coupled)
+## Measured (long form, 30 runs, seed 12345, sizing of 2026-12-16; spread 3-sigma % pre_nc / pre_cpl / post_nc / post_cpl; peak dT nominal, no coupling / coupled)
+Stage arrays with the RC ballast (54.1 kohm + 140 fF per unit for ce2/diff, 83.1 kohm + 172 fF
+for the cascode; docs/milestone-1.md section 11); the compiler's own Nx=1 arrays with 10 kohm,
+biased at the ce2 output's density.
+
 | array | density | spread at the sizing bias | dT K | spread at 0.8 x Icmax | dT K |
 |---|---|---|---|---|---|
-| pa_ce2_output 1x10 Nx4 80 ohm | 0.201 | 27.7 / 27.0 / 26.2 / 25.5 | 11.8 / 13.4 | 27.1 / 25.9 / 24.4 / 23.3 | 47.0 / 53.3 |
-| pa_ce2_driver 1x5 Nx4 80 ohm | 0.201 | 25.4 / 25.0 / 24.0 / 23.6 | 11.8 / 12.9 | 24.9 / 24.1 / 22.2 / 21.5 | 47.0 / 51.4 |
-| pa_cascode2_output 1x16 Nx4 149 ohm | 0.126 | 28.8 / 28.0 / 27.7 / 26.9 | 7.4 / 8.5 | 27.6 / 25.9 / 26.2 / 24.9 | 47.0 / 54.6 |
-| pa_cascode2_driver 1x8 Nx4 149 ohm | 0.126 | 26.7 / 26.3 / 25.7 / 25.3 | 7.4 / 8.2 | 25.7 / 24.7 / 23.1 / 22.3 | 47.0 / 52.6 |
-| pa_diff_output 1x4 Nx4 76 ohm | 0.251 | 23.6 / 23.4 / 22.2 / 22.0 | 14.8 / 15.9 | 23.2 / 22.9 / 20.8 / 20.5 | 47.0 / 50.6 |
-| pa_diff_driver 1x2 Nx4 76 ohm | 0.251 | 17.2 / 17.1 / 16.2 / 16.1 | 14.8 / 15.2 | 16.9 / 16.7 / 15.2 / 15.0 | 47.0 / 48.4 |
-| npa_1x8_nx1 10 kohm | 0.201 | 23.0 / 22.8 / 21.9 / 21.7 | 10.3 / 11.0 | 17.9 / 17.8 / 17.1 / 16.9 | 40.9 / 43.6 |
-| npa_2x4_nx1 10 kohm | 0.201 | 23.0 / 22.8 / 21.9 / 21.8 | 10.3 / 10.8 | 17.9 / 17.8 / 17.1 / 17.0 | 40.9 / 43.0 |
-| npa_4x4_nx1 10 kohm | 0.201 | 24.8 / 24.5 / 24.1 / 23.8 | 10.3 / 10.9 | 19.4 / 19.2 / 19.0 / 18.8 | 40.9 / 43.4 |
+| pa_ce2_output 1x12 Nx4 | 0.168 | 11.95 / 11.94 / 11.72 / 11.71 | 9.8 / 11.2 | 13.2 / 13.7 / 13.1 / 13.6 | 47.0 / 53.4 |
+| pa_ce2_driver 1x6 Nx4 | 0.168 | 11.88 / 11.87 / 11.63 / 11.62 | 9.8 / 10.8 | 13.2 / 13.4 / 13.1 / 13.3 | 47.0 / 51.5 |
+| pa_cascode2_output 2x10 Nx4 | 0.101 | 11.81 / 11.75 / 11.62 / 11.57 | 5.9 / 7.1 | - | - |
+| pa_cascode2_driver 1x10 Nx4 | 0.101 | 11.65 / 11.62 / 11.47 / 11.44 | 5.9 / 6.7 | - | - |
+| pa_diff_output 1x6 Nx4 | 0.168 | 11.88 / 11.87 / 11.63 / 11.62 | 9.8 / 10.8 | 13.2 / 13.4 / 13.1 / 13.3 | 47.0 / 51.5 |
+| pa_diff_driver 1x3 Nx4 | 0.168 | 10.41 / 10.41 / 10.21 / 10.20 | 9.8 / 10.4 | 11.5 / 11.6 / 11.4 / 11.5 | 47.0 / 49.7 |
+| npa_1x8_nx1 10 kohm | 0.168 | 23.5 / 23.3 / 22.5 / 22.3 | 8.6 / 9.1 | 18.0 / 17.8 / 17.1 / 16.9 | 40.9 / 43.6 |
+| npa_2x4_nx1 10 kohm | 0.168 | 23.5 / 23.3 / 22.5 / 22.4 | 8.6 / 9.0 | 18.0 / 17.8 / 17.1 / 17.0 | 40.9 / 43.0 |
+| npa_4x4_nx1 10 kohm | 0.168 | 25.3 / 25.1 / 24.7 / 24.4 | 8.6 / 9.1 | 19.4 / 19.2 / 19.0 / 18.8 | 40.9 / 43.4 |
 
-**Every array misses the 10 % limit**; the worst variant is always pre-layout without
-coupling. Reading the numbers:
-* The kit's mismatch draws 10 % 1-sigma of emitter area per instance: unballasted, that is
-  30 % 3-sigma. The sizing's 76-149 ohm per unit (its stability resistance spread over the
-  units) is no ballast at these currents (I_B R_B < 1 mV): 25-29 %.
-* Even a base ballast that forces I_B does not get below about 10 %: a single Nx=4 unit with
-  its base current forced (4 uA, 40-run MC) still spreads 3.5 % 1-sigma (10.5 % 3-sigma),
-  because beta moves with the area draw at a forced I_B. 1x10 Nx=4 probes: 10 kohm/unit
-  17.6 %, 30 kohm 11.6-12.7 %, 50 kohm 11.1 % (10-run). A base-ballasted array can reach
-  the limit only near that floor; emitter degeneration or a replica-trim scheme is the lever.
-* Coupling lowers the spread slightly (a unit drawn strong heats its neighbours too, so part
-  of its extra heat becomes common-mode; the centre-hot gradient it adds, about 1 %, is
-  smaller); extraction lowers it 1-2 points (the 0.9-3.9 ohm per-unit via stack
-  degenerates each emitter; the bus IR drop along a row adds a 0.8 % end-to-end gradient,
-  e.g. post_nc nominal 2.426 -> 2.406 mA across pa_ce2_output).
-* Peak temperature rise at the sizing bias 7-15 K (coupling adds 0.5-1.6 K); at 0.8 x Icmax
-  41-47 K, 48-55 K coupled.
+(The cascode arrays' 0.8 x Icmax comparison needs BB beyond the bias sweep at their ballast and
+is not run.)
 
-**RC ballast preview** (rcballast branch, not yet on main: its binary, sizing and tech, these
-scripts; 10 runs): pa_ce2_output with 54.96 kohm (7 folded rppd) from BB and 145 fF cmim from
-B per unit: 11.9 / 11.9 / 11.7 / 11.7 % (pre_cpl worst, 11.94 %) at 0.201; 13.5-13.9 % at 0.8
-(VB on BB 2.30-2.36 V), peak dT 11.8 / 13.3 K and 47 / 53 K. Still above 10 %, at the forced-I_B
-floor above. Extraction: 10 cmim kept, 244 fF parasitic, BB feed 10.9-29.6 ohm.
+**Every stage array misses the 10 % row by 0.4-2 points** (worst: pa_ce2_output 11.95 %).
+Reading the numbers:
+* The kit draws 10 % 1-sigma of emitter area per instance whatever its Nx: unballasted, 30 %
+  3-sigma plus self-heating (the 10 kohm Nx=1 arrays, I_B R_B about 5 mV: 22-25 %).
+* The RC ballast is capped at 130 mV of quiescent drop (the trim DAC's compliance at the slow
+  corner, docs/milestone-1.md section 11): x = I_B R_B / VTc = 2.9, predicted 11.5 %, measured
+  11.6-11.95 %. The first sizing's 165 kohm (x = 10.4) measured 9.5-10.0 % but needed BB at
+  2.1 V at the slow corner. A base ballast reaches 10 % only near x = 10 (its floor is 6.2 %
+  with beta falling with density), and a 1.5 V supply cannot bias that drop at the slow corner.
+* The cascode's lower devices run at 0.30 mA/emitter and 0.6 V: less self-heating (g 0.06), so
+  its 83 kohm lands at the same ~11.7 %; the formula's 7.8 % leaves out the rppd's own
+  mismatch and the BB-node sharing that the MC has.
+* Coupling changes the spread by < 0.1 point at the sizing bias (a strong unit heats its
+  neighbours too: part of its extra heat is common-mode); extraction lowers it 0.2-1 point
+  (the 0.9-3.9 ohm per-unit via stacks degenerate each emitter).
+* Peak temperature rise at the sizing bias 5.9-9.8 K (coupling adds 0.6-1.4 K); at 0.8 x
+  Icmax 41-47 K, 43-53 K coupled.
 
 ## Planted fault (`make test`: spread-fault)
 The compiler's `npa_1x8_nx1_fault_short_ballast.gds` (mk/array.mk `array-faults` rule: Metal1
