@@ -271,6 +271,18 @@ def sizing_stages(path: Path) -> list[dict]:
     return out
 
 
+def stage_vce(path: Path, key: str) -> float:
+    """VCE of the ballasted device of sizing stage `rival.stage` (the table's vce_v: VCC for
+    a CE stage, the lower device's bench VCE in the cascode)."""
+    if not path.is_file():
+        raise OvError(f"sizing table {path} not found")
+    rival, name = key.split(".", 1)
+    for st in tomllib.loads(path.read_text())["rival"][rival]["stage"]:
+        if st["name"] == name:
+            return float(st["vce_v"])
+    raise OvError(f"sizing table {path} has no stage {key}")
+
+
 def stage_density(path: Path, key: str) -> float:
     """Quiescent bias density (fraction of Icmax per emitter) of sizing stage `rival.stage`."""
     for s in sizing_stages(path):

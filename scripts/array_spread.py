@@ -64,6 +64,8 @@ def main(argv=None) -> int:
     if a.density is None:
         a.density = ac.stage_density(a.sizing, a.stage)
         bias_src = f"sizing {a.stage} jq"
+        # the ballasted device's own VCE: the cascode's lower device sits at about 0.6 V
+        ac.VCE_V = ac.stage_vce(a.sizing, a.stage)
     else:
         bias_src = "--density"
     for d in [a.density, *a.compare_density]:
@@ -113,7 +115,7 @@ def main(argv=None) -> int:
     tmp.replace(rep)
     ovtech.write_figures(figures, design, "mc", "array_spread",
                          {"spread_3sigma_pct": results[worst]["spread_3sigma_pct"]},
-                         f"scripts/array_spread.py {runs}-run MC at density {a.density:.3f} "
+                         f"scripts/array_spread.py {runs}-run MC at density {a.density:.3f}, VCE {ac.VCE_V:g} V "
                          f"({bias_src}), worst of {', '.join(results)}: {rep}")
     if a.must_exceed:
         good = json.loads(a.must_exceed.read_text())["figures"]["spread_3sigma_pct"]

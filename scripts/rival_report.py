@@ -104,13 +104,15 @@ are the record.
   at slow, the DAC's compliance) and carries 1 dB more Psat margin for the slow corner (more,
   lower-density cells: ce2 6/12, diff 3/6 per half, cascode 10/20). Measured: BB 0.91-1.2 V over
   the corners, diff OP1dB at slow 7.9 -> 9.4 dBm, Psat 11.9 -> 13.2 dBm.
-- **Spread (miss, all three).** The price of that cap: 11.7-12.0 % 3-sigma (30-run MC on the
-  stage arrays, pre/post extraction, with/without coupling; worst variant) against the 10 %
-  row. The kit draws a 10 % 1-sigma emitter-area mismatch per instance whatever its size; a
-  base ballast reaches 10 % only with x = Ib Rb / VTc near 10, i.e. about 0.5 V of drop at typ
-  and 1.5 V at slow: the spread row and a biasable slow corner exclude each other at 1.5 V
-  with a base ballast. The levers left are an emitter ballast (costs swing: ~0.2 V at Psat) or
-  a per-unit replica trim; neither is sized here.
+- **Spread (miss for ce2 and diff, pass for the cascode).** The price of that cap: 11.9 %
+  3-sigma for the CE stage arrays (30-run MC, pre/post extraction, with/without coupling,
+  worst variant) against the 10 % row; the cascode's lower arrays, at 0.6 V and 0.30
+  mA/emitter (little self-heating, beta flat in density), reach 8.3 % with the same cap. The
+  kit draws a 10 % 1-sigma emitter-area mismatch per instance whatever its size; a CE base
+  ballast reaches 10 % only with x = Ib Rb / VTc near 10, i.e. about 0.5 V of drop at typ and
+  1.5 V at slow: for a CE stage the spread row and a biasable slow corner exclude each other at
+  1.5 V. The levers left are an emitter ballast (costs swing: ~0.2 V at Psat) or a per-unit
+  replica trim; neither is sized here.
 - **Stress (added row, miss for all three).** The CE rivals' collectors swing to 2.6-3.3 V
   (Vcb <= 2.6 V, inside BVCBO 3.8 V) while each unit's base sees ~59 kohm of DC ballast: BVCER
   is back at BVCEO (1.4-1.5 V), ratio 1.6-2.0. The physics is not a criterion artefact: VCC

@@ -26,7 +26,7 @@ kept in sections 2-10 where they explain the method; section 11 lists what chang
 | Ropt driver / output, ohm | 32.7 / 16.4 | 13.0 / 6.5 | 65.4 / 32.7 |
 | series base R (K = 1.1 at 30 GHz), ohm: one lumped rppd per stage in the RF path | 13.6 / 6.8 | 13.6 / 6.8 | 27.1 / 13.6 |
 | RC base ballast per unit: DC rppd from BB / RF cap_cmim from B | 54.1 kohm / 140 fF (capped) | 83.1 kohm / 172 fF (capped) | 54.1 kohm / 140 fF (capped) |
-| unit-cell spread, 3 sigma: predicted / Monte Carlo (spread bench, worst variant) | 11.5 / 11.9 % | 7.8 / 11.8 % | 11.5 / 11.9 % |
+| unit-cell spread, 3 sigma: predicted / Monte Carlo (spread bench, worst variant) | 11.5 / 11.9 % | 7.8 / 8.3 % | 11.5 / 11.9 % |
 | quiescent drop across the ballast (typ) / at Psat, output | 130 / 121 mV more | 130 / 267 mV more | 130 / 121 mV more |
 | networks | high-pass pi: shunt stub, series MIM, shunt stub | same | same; CM stubs |
 | core area estimate | 0.19 mm^2 | 0.21 mm^2 | 0.40 mm^2 |
@@ -219,9 +219,10 @@ Changes (`ovarray size`, both stated in the table's [assumptions]):
 
 Result (long form): the diff passes every brief RF row and Iq at all three corners (OP1dB at
 slow 9.4 dBm, Psat 13.2 dBm); ce2 misses the 3-dB band at slow and OP1dB at slow; the cascode
-misses OP1dB everywhere. **The spread row now misses for every rival (11.7-12.0 %)**: with the
-kit's 10 % per-instance area mismatch a base ballast needs about 0.5 V of drop at typ (1.5 V
-at slow) to reach 10 %, which the 1.5 V supply cannot bias. The limit is not revised (the
+misses OP1dB everywhere. **The spread row now misses for ce2 and diff (11.9 %)** and passes
+for the cascode (8.3 %, its lower device at 0.6 V): with the kit's 10 % per-instance area
+mismatch a CE base ballast needs about 0.5 V of drop at typ (1.5 V at slow) to reach 10 %,
+which the 1.5 V supply cannot bias. The limit is not revised (the
 revision window was this milestone, and a miss is reported, not hidden): the row is a miss of
 the architecture, and the levers left (an emitter ballast, a per-unit replica trim) are
 written down in docs/rivals.md.

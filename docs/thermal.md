@@ -139,18 +139,20 @@ biased at the ce2 output's density.
 |---|---|---|---|---|---|
 | pa_ce2_output 1x12 Nx4 | 0.168 | 11.95 / 11.94 / 11.72 / 11.71 | 9.8 / 11.2 | 13.2 / 13.7 / 13.1 / 13.6 | 47.0 / 53.4 |
 | pa_ce2_driver 1x6 Nx4 | 0.168 | 11.88 / 11.87 / 11.63 / 11.62 | 9.8 / 10.8 | 13.2 / 13.4 / 13.1 / 13.3 | 47.0 / 51.5 |
-| pa_cascode2_output 2x10 Nx4 | 0.101 | 11.81 / 11.75 / 11.62 / 11.57 | 5.9 / 7.1 | - | - |
-| pa_cascode2_driver 1x10 Nx4 | 0.101 | 11.65 / 11.62 / 11.47 / 11.44 | 5.9 / 6.7 | - | - |
+| pa_cascode2_output 2x10 Nx4, VCE 0.61 V | 0.101 | 8.31 / 8.31 / 8.29 / 8.29 | 2.4 / 2.9 | - | - |
+| pa_cascode2_driver 1x10 Nx4, VCE 0.61 V | 0.101 | 8.22 / 8.21 / 8.18 / 8.18 | 2.4 / 2.7 | - | - |
 | pa_diff_output 1x6 Nx4 | 0.168 | 11.88 / 11.87 / 11.63 / 11.62 | 9.8 / 10.8 | 13.2 / 13.4 / 13.1 / 13.3 | 47.0 / 51.5 |
 | pa_diff_driver 1x3 Nx4 | 0.168 | 10.41 / 10.41 / 10.21 / 10.20 | 9.8 / 10.4 | 11.5 / 11.6 / 11.4 / 11.5 | 47.0 / 49.7 |
 | npa_1x8_nx1 10 kohm | 0.168 | 23.5 / 23.3 / 22.5 / 22.3 | 8.6 / 9.1 | 18.0 / 17.8 / 17.1 / 16.9 | 40.9 / 43.6 |
 | npa_2x4_nx1 10 kohm | 0.168 | 23.5 / 23.3 / 22.5 / 22.4 | 8.6 / 9.0 | 18.0 / 17.8 / 17.1 / 17.0 | 40.9 / 43.0 |
 | npa_4x4_nx1 10 kohm | 0.168 | 25.3 / 25.1 / 24.7 / 24.4 | 8.6 / 9.1 | 19.4 / 19.2 / 19.0 / 18.8 | 40.9 / 43.4 |
 
-(The cascode arrays' 0.8 x Icmax comparison needs BB beyond the bias sweep at their ballast and
-is not run.)
+Each stage array is benched at its own device's VCE (sizing `vce_v`): 1.5 V for the CE stages,
+0.61 V for the cascode's lower device (at 1.5 V it would read 11.7 %: self-heating). (The
+cascode arrays' 0.8 x Icmax comparison needs BB beyond the bias sweep and is not run.)
 
-**Every stage array misses the 10 % row by 0.4-2 points** (worst: pa_ce2_output 11.95 %).
+**The CE stage arrays miss the 10 % row by 0.4-2 points** (worst: pa_ce2_output 11.95 %); the
+cascode's pass (8.2-8.3 %).
 Reading the numbers:
 * The kit draws 10 % 1-sigma of emitter area per instance whatever its Nx: unballasted, 30 %
   3-sigma plus self-heating (the 10 kohm Nx=1 arrays, I_B R_B about 5 mV: 22-25 %).
@@ -159,13 +161,13 @@ Reading the numbers:
   11.6-11.95 %. The first sizing's 165 kohm (x = 10.4) measured 9.5-10.0 % but needed BB at
   2.1 V at the slow corner. A base ballast reaches 10 % only near x = 10 (its floor is 6.2 %
   with beta falling with density), and a 1.5 V supply cannot bias that drop at the slow corner.
-* The cascode's lower devices run at 0.30 mA/emitter and 0.6 V: less self-heating (g 0.06), so
-  its 83 kohm lands at the same ~11.7 %; the formula's 7.8 % leaves out the rppd's own
-  mismatch and the BB-node sharing that the MC has.
+* The cascode's lower devices run at 0.30 mA/emitter and 0.6 V: little self-heating (g 0.06)
+  and beta nearly flat in density (floor 1.6 %), so the same 130 mV cap gives 8.2-8.3 %
+  (predicted 7.8 %; the rppd's own mismatch is the difference).
 * Coupling changes the spread by < 0.1 point at the sizing bias (a strong unit heats its
   neighbours too: part of its extra heat is common-mode); extraction lowers it 0.2-1 point
   (the 0.9-3.9 ohm per-unit via stacks degenerate each emitter).
-* Peak temperature rise at the sizing bias 5.9-9.8 K (coupling adds 0.6-1.4 K); at 0.8 x
+* Peak temperature rise at the sizing bias 2.4-9.8 K (coupling adds 0.3-1.4 K); at 0.8 x
   Icmax 41-47 K, 43-53 K coupled.
 
 ## Planted fault (`make test`: spread-fault)
