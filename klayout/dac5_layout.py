@@ -1,11 +1,11 @@
 # dac5 cell layout: kit PCells (SG13_dev pmos/nmos/rppd/ntap1/ptap1) placed and wired here.
 # Run: KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -zz -r klayout/dac5_layout.py \
-#        -rd out=build/dac5/dac5.gds -rd rl_um=18.8
+#        -rd out=build/dac5/dac5.gds -rd rl_um=25
 # Floorplan (y up), one vertical slice per weight, left to right b0 b1 b2 b3 b4 fixed master:
 #   VCC rail (M1, ntaps)          <- sources of the current-source row
-#   row A: unit current sources (pmos l=1u, 4u fingers), drain strap M2, gate bar -> pg trunk M2
+#   row A: unit current sources (pmos l=1u, 8u fingers), drain strap M2, gate bar -> pg trunk M2
 #   iout trunk (M2)
-#   row B: switches (pmos l=0.13u, 2u fingers), strap d_i (M2), strap iout (M2), gate bar bn_i
+#   row B: switches (pmos l=0.13u, 4u fingers), strap d_i (M2), strap iout (M2), gate bar bn_i
 #   VCC rail C (M1)
 #   row C: bit inverters (pmos over nmos, shared poly, input pad b_i on M1)
 #   GND rail (M1, ptaps)
@@ -17,7 +17,7 @@
 import pya
 
 out = globals().get("out", "dac5.gds")
-rl_um = float(globals().get("rl_um", "18.8"))
+rl_um = float(globals().get("rl_um", "25"))
 topname = globals().get("top", "dac5")
 
 ly = pya.Layout()
@@ -139,8 +139,8 @@ class Mos:
 
 
 # ---- vertical plan (nm) --------------------------------------------------------------------
-WF_A, L_A = 4000, 1000           # unit current source finger
-WF_B, L_B = 2000, 130            # switch finger (one per unit)
+WF_A, L_A = 8000, 1000           # unit current source finger (designs/dac5/dac5.spice)
+WF_B, L_B = 4000, 130            # switch finger (one per unit)
 WF_P, WF_N, L_INV = 1000, 500, 130
 Y_A = 0
 RAIL_A = (Y_A + WF_A + 600, Y_A + WF_A + 1200)

@@ -1,45 +1,60 @@
-# Bias trim: dac5 current DAC, trim register (Verilog, d_cosim), corner calibration, MC,
-# planted MSB fault, dac5 layout DRC/LVS. Stages come from TRIM_CFG (stand-in until the
-# rivals expose IREF1/IREF2; then point TRIM_CFG at a rival's config).
-TRIM_CFG    ?= benches/trim/standin.toml
-TRIM_DESIGN := $(shell sed -n 's/^design *= *"\(.*\)"/\1/p' $(TRIM_CFG))
-TRIM_RL     := $(shell sed -n 's/^dac_rl_um *= *//p' $(TRIM_CFG) | head -1)
-TRIM_OUT    := $(BUILD)/$(TRIM_DESIGN)/trim
-TRIM_FIGS   := $(BUILD)/$(TRIM_DESIGN)/figures
-TRIM_SO     := $(BUILD)/dac5/trim_reg/trim_reg.so
-TRIM_JOBS   := 2
-TRIM_ENV    := OMP_NUM_THREADS=1
+# Bias trim (issue 5): one dac5 current DAC per stage into each rival's IREF pins, trim register
+# (Verilog, d_cosim), calibration over the corners, mismatch MC, planted MSB fault, dac5 layout
+# DRC/LVS. Configs: benches/trim/<rival>.toml (the rival's netlist comes from
+# scripts/rival_netlist.py). Output: build/<rival>/trim/, build/<rival>/figures/trim_*.json,
+# build/dac5/.
+#   make trim         long (MAIN_TARGETS): 15 model sets per rival, 30-run MC, fault on every
+#                     rival, co-simulation on every rival, layout at every master length used
+#   make trim-short   short (TEST_TARGETS): typ/slow/fast per rival, 10-run MC, fault on
+#                     TRIM_FAULT_RIVAL, co-simulation on TRIM_COSIM_RIVAL, layout at the
+#                     longest master length
+TRIM_RIVALS       := ce2 cascode2 diff
+TRIM_FAULT_RIVAL  := ce2
+TRIM_COSIM_RIVAL  := ce2
+TRIM_CFG_OF        = benches/trim/$(1).toml
+TRIM_SO           := $(BUILD)/dac5/trim_reg/trim_reg.so
+TRIM_JOBS         := 2
+TRIM_ENV          := OMP_NUM_THREADS=1
+# every DAC master length (um) the configs use, numerically sorted
+TRIM_RLS          := $(shell sed -n 's/^dac_rl_um *= *//p' $(foreach r,$(TRIM_RIVALS),$(call TRIM_CFG_OF,$(r))) | sort -gu)
+# short form: the longest (the cell differs only in the rppd length; the longest is the tallest)
+TRIM_RLS_SHORT    := $(lastword $(TRIM_RLS))
 
-.PHONY: trim trim-short trim-cal-long trim-cal-short trim-mc30 trim-mc10 trim-fault trim-cosim-long trim-cosim-short trim-layout trim-so
+.PHONY: trim trim-short trim-so trim-layout trim-layout-short
 
 MAIN_TARGETS += trim
 TEST_TARGETS += trim-short
 
-trim: trim-cal-long trim-mc30 trim-fault trim-cosim-long trim-layout ## trim bench, long: 15 model sets x 3 temps, 30-run MC
-trim-short: trim-cal-short trim-mc10 trim-fault trim-cosim-short trim-layout ## trim bench, short: typ/slow/fast, 10-run MC, fault, DRC/LVS
+TRIM_LONG_STEPS  := $(foreach r,$(TRIM_RIVALS),trim-cal-long@$(r) trim-mc30@$(r) trim-fault@$(r) \
+                      trim-cosim-long@$(r)) trim-layout
+TRIM_SHORT_STEPS := $(foreach r,$(TRIM_RIVALS),trim-cal-short@$(r) trim-mc10@$(r)) \
+                    trim-fault@$(TRIM_FAULT_RIVAL) trim-cosim-short@$(TRIM_COSIM_RIVAL) trim-layout-short
+
+trim: $(TRIM_LONG_STEPS) ## trim bench, long: 15 model sets + 30-run MC per rival, faults, co-sim, layouts
+trim-short: $(TRIM_SHORT_STEPS) ## trim bench, short: typ/slow/fast, 10-run MC, fault, co-sim, DRC/LVS
 
 # Old trim figures go first, so the table only shows what this run measured.
-trim-cal-long: venv
-	rm -f $(TRIM_FIGS)/trim_*.json
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(TRIM_CFG) --form long --jobs $(TRIM_JOBS)
+trim-cal-long@%: venv rust
+	rm -f $(BUILD)/$*/figures/trim_*.json
+	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --form long --jobs $(TRIM_JOBS)
 
-trim-cal-short: venv
-	rm -f $(TRIM_FIGS)/trim_*.json
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(TRIM_CFG) --form short --jobs $(TRIM_JOBS)
+trim-cal-short@%: venv rust
+	rm -f $(BUILD)/$*/figures/trim_*.json
+	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --form short --jobs $(TRIM_JOBS)
 
-trim-mc30: venv trim-cal-long
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(TRIM_CFG) --mc 30 --jobs $(TRIM_JOBS)
+trim-mc30@%: venv rust trim-cal-long@%
+	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --mc 30 --jobs $(TRIM_JOBS)
 
-trim-mc10: venv trim-cal-short
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(TRIM_CFG) --mc 10 --jobs $(TRIM_JOBS)
+trim-mc10@%: venv rust trim-cal-short@%
+	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --mc 10 --jobs $(TRIM_JOBS)
 
 # Planted fault: every DAC's MSB tied low; the post-trim error row must fail somewhere.
 # Its figures stay out of build/**/figures so `make check` does not see them.
-trim-fault: venv
-	rm -rf $(TRIM_OUT)/fault_figures
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(TRIM_CFG) --form short --fault msb-low \
-	  --figures $(TRIM_OUT)/fault_figures --jobs $(TRIM_JOBS)
-	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(TRIM_OUT)/fault_figures/*.json --expect-fail trim
+trim-fault@%: venv rust
+	rm -rf $(BUILD)/$*/trim/fault_figures
+	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --form short --fault msb-low \
+	  --figures $(BUILD)/$*/trim/fault_figures --jobs $(TRIM_JOBS)
+	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)/$*/trim/fault_figures/*.json --expect-fail trim
 
 # Verilator model of the register for d_cosim; built under build/, never committed.
 trim-so: $(TRIM_SO)
@@ -50,13 +65,16 @@ $(TRIM_SO): rtl/trim_reg.v
 	test -f $@ || { echo "error: vlnggen did not produce $@ (see $(@D)/vlnggen.log)" >&2; exit 1; }
 
 # Loads the typical-corner codes the calibration chose and checks reset / shift / load.
-trim-cosim-long: venv $(TRIM_SO) trim-cal-long
-	$(TRIM_ENV) $(PY) scripts/trim_cosim.py --config $(TRIM_CFG) --so $(TRIM_SO) \
-	  --codes $(TRIM_OUT)/codes_long.json --combo hbt_typ-mos_tt-T27
+trim-cosim-long@%: venv rust $(TRIM_SO) trim-cal-long@%
+	$(TRIM_ENV) $(PY) scripts/trim_cosim.py --config $(call TRIM_CFG_OF,$*) --so $(TRIM_SO) \
+	  --codes $(BUILD)/$*/trim/codes_long.json --combo hbt_typ-mos_tt-T27
 
-trim-cosim-short: venv $(TRIM_SO) trim-cal-short
-	$(TRIM_ENV) $(PY) scripts/trim_cosim.py --config $(TRIM_CFG) --so $(TRIM_SO) \
-	  --codes $(TRIM_OUT)/codes_short.json --combo typ
+trim-cosim-short@%: venv rust $(TRIM_SO) trim-cal-short@%
+	$(TRIM_ENV) $(PY) scripts/trim_cosim.py --config $(call TRIM_CFG_OF,$*) --so $(TRIM_SO) \
+	  --codes $(BUILD)/$*/trim/codes_short.json --combo typ
 
-trim-layout: venv
-	$(PY) scripts/trim_layout.py --rl-um $(TRIM_RL) --out $(BUILD)/dac5 --jobs $(TRIM_JOBS)
+# The cell differs between stages only in the master rppd length.
+trim-layout: $(foreach l,$(TRIM_RLS),trim-layout@$(l))
+trim-layout-short: $(foreach l,$(TRIM_RLS_SHORT),trim-layout@$(l))
+trim-layout@%: venv
+	$(PY) scripts/trim_layout.py --rl-um $* --out $(BUILD)/dac5/rl$* --jobs $(TRIM_JOBS)

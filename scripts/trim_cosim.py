@@ -6,7 +6,7 @@ stage currents are (a) the DC mid-code currents after reset, (b) unchanged while
 (double buffer), (c) the DC post-trim currents after load. Tolerance 0.5 % (transient end
 point against DC operating point of the same circuit).
 
-  trim_cosim.py --config benches/trim/standin.toml --so build/.../trim_reg.so
+  trim_cosim.py --config benches/trim/ce2.toml --so build/.../trim_reg.so
                 [--codes build/<design>/trim/codes_short.json] [--combo typ]
 """
 from __future__ import annotations
@@ -50,7 +50,7 @@ def deck_text(cfg: dict, libs: str, so: Path, codes: dict, t_end: float, probes:
     sdi = [(0.0, 0.0)] + [(T_SHIFT0 + i * T_CLK, b * vcc) for i, b in enumerate(word)] \
         + [(t_load, 0.0)]
     lines = [f"* trim register co-simulation for {cfg['design']} (scripts/trim_cosim.py)", libs]
-    lines += [f".include {(ovtech.ROOT / inc).resolve()}" for inc in cfg["includes"]]
+    lines += [f".include {inc}" for inc in cfg["includes"]]
     lines += [f"VCC_DAC vcc_dac 0 {vcc}", cfg["dut"].strip()]
     lines += [
         f"VCLK clk_a 0 PULSE(0 {vcc} 0 0.1n 0.1n {T_CLK / 2 - 0.1e-9:.4g} {T_CLK:.4g})",
@@ -77,13 +77,16 @@ def deck_text(cfg: dict, libs: str, so: Path, codes: dict, t_end: float, probes:
         lines.append(f"XDAC_{n} vcc_dac 0 iref_{n} {pins} dac5 rl={s['dac_rl_um']}")
     lines.append(f".model dac_out dac_bridge(out_low=0 out_high={vcc} out_undef={vcc / 2} "
                  f"t_rise=0.2n t_fall=0.2n)")
-    ctl = [".control", f"tran 0.1n {t_end:.4g}"]
+    ctl = [".control", "set num_threads=1",
+           "save " + " ".join(v for s in stages for v in s["meter_vecs"]), f"tran 0.1n {t_end:.4g}"]
+    for s in stages:   # stage current: the collector currents of its lower arrays (trim_cal)
+        ctl.append(f"let i_{s['name']} = {s['meter_expr']}")
     for label, t in probes.items():
         for s in stages:
             n = s["name"]
-            ctl.append(f"meas tran i_{n}_{label} find i({s['meter'].lower()}) at={t:.4g}")
+            ctl.append(f"meas tran i_{n}_{label} find i_{n} at={t:.4g}")
             ctl.append(f'echo "ROW {label} {n} $&i_{n}_{label}"')
-    ctl += [".endc", ".end"]
+    ctl += ["quit", ".endc", ".end"]
     return "\n".join(lines + ctl) + "\n", t_load
 
 
@@ -97,9 +100,10 @@ def main(argv=None) -> int:
     try:
         tech = ovtech.load_tech()
         cfg = trim_cal.load_config(a.config)
+        out = ovtech.ROOT / "build" / cfg["design"] / "trim"
+        trim_cal.prepare_bench(cfg, out / "cosim")
         if not a.so.is_file():
             raise OvError(f"register library {a.so} not found (build it with vlnggen)")
-        out = ovtech.ROOT / "build" / cfg["design"] / "trim"
         codes_path = a.codes or out / "codes_short.json"
         if not codes_path.is_file():
             raise OvError(f"calibration result {codes_path} not found (run trim_cal.py first)")
@@ -124,7 +128,7 @@ def main(argv=None) -> int:
         ok = True
         for label in probes:
             for n in codes:
-                got = -rows[label][n] * 1e3   # meter current flows into the V source
+                got = rows[label][n] * 1e3
                 want = expect[label][n]
                 dev = 100 * (got - want) / want
                 good = abs(dev) <= TOL_PCT

@@ -4,7 +4,7 @@ LVS netlist from the simulated netlist designs/dac5/dac5.spice (so the two canno
 the kit DRC (--no_density: a block, not a finished tile) and LVS (deep), and parse both
 outcomes (the LVS runner exits 0 even on a mismatch).
 
-  trim_layout.py --rl-um 8.2 --out build/dac5 [--jobs 2]
+  trim_layout.py --rl-um 24.8 --out build/dac5/rl24.8 [--jobs 2]
 """
 from __future__ import annotations
 

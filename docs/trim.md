@@ -1,146 +1,217 @@
-# Bias trim: dac5 current DAC, trim register, calibration (issue 5)
+# Bias trim: dac5 current DAC, trim register, calibration on the three rivals (issue 5)
 
-`make trim` (long) / `make trim-short` (CI). Views: `designs/dac5/dac5.spice` (the DAC),
-`benches/trim/standin.{spice,toml}` (the stages it biases until the rivals land),
-`rtl/trim_reg.v` (register), `scripts/trim_cal.py` (code search, MC, planted fault),
+`make trim` (long, in `make`) / `make trim-short` (in `make test`). Views:
+`designs/dac5/dac5.spice` (the DAC), `benches/trim/{ce2,cascode2,diff}.toml` (one config per
+rival), `rtl/trim_reg.v` (register), `scripts/trim_cal.py` (code search, MC, planted fault),
 `scripts/trim_cosim.py` (Verilator/d_cosim co-simulation), `klayout/dac5_layout.py` +
-`scripts/trim_layout.py` (layout, DRC, LVS). Output under `build/standin/` and `build/dac5/`.
+`scripts/trim_layout.py` (layout, DRC, LVS). Output under `build/<rival>/trim/`,
+`build/<rival>/figures/trim_*.json` and `build/dac5/`. The stand-in stages of the first
+version are gone (no target uses them any more).
+
+All numbers below are from `make trim` on this tree (sizing of commit 593bfc9); the tables it
+writes are `build/<rival>/trim/codes_long.txt`, `mc30.txt`, `codes_short_fault_msb-low.txt`,
+`cosim_*.txt` and `build/dac5/rl*/dac5_signoff.txt`.
 
 ## 1. What is trimmed
 
-Each power stage is biased by an HBT mirror: the reference current goes into a diode-connected
-npn13G2 (Nx=1) whose base is fed through 4 unit rppd (w=1u, l=1u, ~330 ohm each) in series;
-every RF cell (npn13G2 Nx=4) takes its base through one unit rppd from the same node. Per
-emitter the base-resistor drop is then the same, so Ic = 4·ncell·Iref up to beta, Vce and
-self-heating differences. The stand-in stages are sized like `docs/milestone-1.md` (ce2):
-output 10 cells = 40 emitters at 0.6 mA/emitter (**target 24 mA**), driver 5 cells = 20 emitters
-(**target 12 mA**). The stage current is the collector current of its array (metered by the
-V source that stands for the choke).
+Each stage of each rival is biased by a replica mirror (designs/<rival>/<rival>.sp.in): the
+reference current flows into the stage's BB node (pin IREF1 = driver, IREF2 = output), where a
+reference npn13G2 (Nx=1), its base fed through the unit ballast scaled by the emitter ratio and
+its collector on BB, sets the voltage from which every array unit takes its DC base current
+through its own ballast rppd. The trim bench drives each IREF pin with one dac5 (the
+differential rival has one IREF per stage feeding both halves: one DAC per stage).
 
-The dac5 sources Iref from VCC = 1.5 V. What moves the stage current (stand-in, mid code 16):
+- Netlist: `scripts/rival_netlist.write_netlist(rival, build/<rival>/trim/netlist)`, the same
+  rendering the rival benches use (sizing/sizing.toml + designs/<rival>/bias.toml +
+  resize.toml); nothing is copied or edited. The bench around it is the DC bench's: VCC 1.5 V,
+  50-ohm terminations on the RF pins.
+- Target per stage: the sizing's `iq_ma` (ce2, cascode2: 12.06 / 24.13 mA; diff: the
+  half-circuit value x 2 = 12.06 / 24.12 mA).
+- Stage current: the sum of the collector currents of the stage's lower arrays
+  (`@q.<path>.qnpn13g2[ic]`, the devices `rival_dc.stage_of` assigns to the stage), as the rival
+  DC bench measures it.
 
-| source of spread | measured |
-|---|---|
-| DAC unit current Iu (rppd ±, PMOS Vsg, temperature) | 17.9 µA (wcs/ss/85 C) .. 23.8 µA (bcs/ff/-40 C), typ 20.4 µA |
-| mirror ratio Ic/Iref (beta, self-heating: 1.5 V Vce on the array, ~0.85 V on the reference) | 38.0 .. 46.9, typ 42.5 (design 40) |
-| both, pre-trim error of the stage current at reset code, 45 model sets | -9.3 % .. +50.1 % |
-| HBT area mismatch (kit: `qarea = agauss(1, 0.1)` per instance, independent of Nx) | σ ≈ 13-14 % at typ (one reference device per stage dominates) |
-| DAC + rppd mismatch alone (HBT mismatch off) | σ ≈ 0.55 % |
+The reference current the stages need (ideal sources, probe on this sizing): 0.39-0.55 mA
+(ce2), 0.31-0.38 mA (cascode2), 0.44-0.56 mA (diff) from the fast to the slow corner. BB sits
+at 0.91 V (fast), 0.97 V (typ) and 1.14-1.21 V (slow, hbt_wcs at 85 C).
 
-## 2. DAC: range and LSB arithmetic
+## 2. DAC
 
-I(iout) = Iu·(K0 + code), code 0..31, K0 = 16 fixed units, reset (mid) code 16 → 32 Iu.
+I(iout) = Iu·(K0 + code), code 0..31, K0 = 16 fixed units, reset (mid) code 16 -> 32 Iu.
+Range ×2.94 (47/16); relative step 1/(K0 + code) = 6.25 % at code 0, so the residue after a
+code search is at most ±3.1 % (half a step), ±2.3 % at code 6.
 
-- **Range.** The code search must reach the target at every corner *and* on a chip whose
-  reference HBT is off by its mismatch. Corners alone need Iref from 0.666× (bcs/ff/-40 C,
-  +50 % pre-trim) to 1.10× (wcs/ss/85 C, -9.3 %) of the reset value: a ratio of 1.65. The
-  kit's HBT mismatch, 3σ ≈ ±40 % on the stage current, alone needs 1/1.4 .. 1/0.6 = ×2.3;
-  stacked worst-case on the extreme corners that would be ×3.8. A linear DAC spans
-  (K0+31)/K0; K0 = 16 gives 47/16 = **×2.94**. Centred on the corner spread (codes 6 (fast) ..
-  19 (slow)), the headroom is (16+6)/16 = +37 % above the fast corner and 47/(16+19) = +34 %
-  below the slow corner: about 2.5σ of the kit's HBT mismatch on top of the worst corners,
-  more than 3σ at typ.
-- **LSB.** After a code search the error is at most half a step. The relative step is
-  1/(K0+code): 6.25 % at code 0, 4.5 % at code 6 (fastest corner), 2.9 % at code 19.
-  Half-step bound: **±3.1 %** anywhere in range, ±2.3 % at the corners used, inside ±5 % with
-  1.9 points left for DAC nonlinearity (measured worst DNL 0.49 LSB in the MC, monotonic) and
-  the test's current measurement. (The brief's rule "LSB ≤ 2×5 % of target" is met with margin:
-  worst LSB = 6.25 % of the current at that code.)
-- K0 = 12 would reach ×3.6 but its first steps are 8.3 % (±4.2 % bound): too close to 5 %.
-  A sixth bit is the way to get more range at this resolution.
-- Iu is set by a master: 4 unit PMOS in diode connection into an rppd (w=0.5u, l=**18.8 um**
-  for the stand-in stages, ~37 kohm); Iu ≈ (VCC − Vsg)/(4R), 20.4 µA typ. That length is the only
-  per-stage parameter (`dac_rl_um` in the bench config); it was set so that the corner codes
-  sit symmetrically in the range ((16+c_slow)(16+c_fast) ≈ 47·16).
-- Devices: unit source = one sg13_lv_pmos finger w=4u l=1u (long L: output resistance and Vt
-  matching, 4 µm² per unit); each weight 2^i is 2^i unit fingers; its series switch is 2^i
-  fingers of w=2u l=0.13u so every unit sees the same switch drop; an always-on 16-finger
-  switch sits in series with the fixed part for the same reason. Bit high = current on
-  (a minimum inverter per bit drives the PMOS switch gate).
-- **No cascode.** The reference node sits at Vbe + drop = 0.81 V (85 C) .. 0.90 V (-40 C), which
-  leaves 0.6-0.69 V across source + switch; a cascode needs another ~0.2-0.3 V of Vds,sat and
-  would starve the cold corner. The unit's output resistance is ~18 kohm at mid code
-  (ΔI/I ≈ 0.8 % per 100 mV), and the code search absorbs it, since it runs at the real node
-  voltage.
-- Supply cost: 28·Iu + 4·Iu ≈ 0.65 mA per stage at typ, 1.3 mA for both: inside the 5 %
-  bias-branch allowance (1.9 mA) of the milestone-1 quiescent budget.
+**Devices.** Unit source: one sg13_lv_pmos finger **w=8u** l=1u; each weight 2^i is 2^i unit
+fingers behind a series switch of 2^i fingers of **w=4u** l=0.13u; the 16-unit fixed part
+behind an always-on 16-finger switch; master 4 units diode-connected into an rppd (w=0.5u,
+length `dac_rl_um`); a minimum inverter per bit drives its switch. No cascode (no headroom for
+one, see compliance).
+
+**Compliance (changed in this version).** The output is the stage's BB node, up to 1.21 V at
+the slow corner, which leaves 0.3 V across source and switch. The first version's units
+(w=4u source, w=2u switch) were measured (probe deck, dac5 alone into a voltage source at
+mos_ss / res_wcs / 85 C, code 31, relative to its current at 0.9 V) at 0.945 at 1.2 V,
+0.902 at 1.25 V and 0.823 at 1.3 V. Doubling both widths (lower overdrive, lower switch drop)
+gives 0.964 / 0.944 / 0.900 at the same voltages: the knee moves up by about 50 mV. Cost:
+the source and switch rows are 4 + 2 um taller (cell 93.5 x 26.9 um at rl 24.8 um, was
+93.5 x 20.9 um), the DAC current is unchanged (it is set by the master).
+
+What that buys at the slowest set (hbt_wcs-mos_ss-T85), measured in the calibration with the
+DAC in place: the chosen codes hold BB at 1.19-1.21 V and the stage within ±1 %; the top
+code 31 still reaches **1.154 x target** (ce2 output, BB 1.284 V), 1.174 x (diff output,
+BB 1.304 V), 1.271 x (cascode2 output, BB 1.262 V). That is 15-27 % of current in reserve
+above the slowest corner, against a part-to-part spread of the pre-trim current of σ ≈ 3 %
+(MC below). The slow corner is reached with margin; the limit is not moved anywhere.
+
+**Centring (`dac_rl_um`).** Iu ≈ (VCC − Vsg)/(4 R), so the codes in units scale with the
+master length. The rule: the slowest and fastest set's (fractional) codes symmetric in the
+range, (K0 + c_slow)(K0 + c_fast) = 47·16. `trim_cal.py --form long` prints this advice per
+stage. Both stages of a rival share one length (their optima differ by ~7 %, ~3 points of
+±30 % headroom), so there is one dac5 cell per rival:
+
+| rival | dac_rl_um | advice drv / out | codes used drv / out (15 sets) | headroom above fastest / beyond slowest (units) |
+|---|---|---|---|---|
+| ce2 | 26.6 | 27.5 / 26.0 | 4..19 / 5..22 | +25..29 % / +23..33 % |
+| cascode2 | 38.6 | 40.1 / 37.6 | 6..16 / 6..20 | +36..38 % / +32..47 % |
+| diff | 24.8 | 25.5 / 24.2 | 5..18 / 5..21 | +31..34 % / +28..39 % |
+
+(The cascode's stages need ~2/3 of the others' reference current: its lower arrays have more
+emitters at lower current density, hence the longer master.)
+
+Supply cost: (K0 + code + 4)·Iu per stage, the reference current plus the master's 4 units.
+Measured (both DACs of a rival, post-trim, `-i(VCC_DAC)`): ce2 1.063 mA at typ (0.935 ..
+1.202 mA over the 15 sets), cascode2 0.743 mA (0.714 .. 0.809), diff 1.129 mA (1.034 ..
+1.223). The rivals' quiescent figure (rival_dc: supply + ideal reference currents) already
+counts the reference part; the masters add about 0.1 mA to it.
 
 ## 3. Register and co-simulation
 
-`rtl/trim_reg.v`: NSTAGE × 5 bits, three-wire serial load (clk, sdi, shift) into a staging
-register, `load` copies it to the DAC codes (double buffer: no bias glitch while shifting);
+`rtl/trim_reg.v`: NSTAGE × 5 bits (NSTAGE = 2 for every rival), three-wire serial load (clk,
+sdi, shift) into a staging register, `load` copies it to the DAC codes (double buffer);
 asynchronous `rst` sets every code to mid (16). Verilator model built by `vlnggen` under
-`build/dac5/trim_reg/` (never committed); in ngspice it is a `d_cosim` with adc_bridge inputs and
-dac_bridge outputs, bridge and d_cosim delays 10 ps (the 1 ns defaults would add a cycle).
-`trim_cosim.py` resets, shifts the typ codes in at 50 MHz, loads, and checks the stage
-currents against the DC code sweep at three instants: after reset (mid code), mid-shift
-(unchanged), after load (post-trim). Measured: all six within **0.01 %** (tolerance 0.5 %).
+`build/dac5/trim_reg/`; in ngspice a `d_cosim` with adc_bridge inputs and dac_bridge outputs
+(delays 10 ps). `trim_cosim.py` renders the rival the same way, resets, shifts the typ codes in
+at 50 MHz, loads, and compares the stage currents (same collector-current meter, in transient)
+with the DC code sweep after reset (mid code), mid-shift (unchanged) and after load.
+
+Measured (long: every rival at hbt_typ-mos_tt-T27; short: ce2 at typ): all six currents per
+rival within **0.00 %** of the DC values (tolerance 0.5 %): ce2 codes 11/12 -> 11.963 /
+23.819 mA after load, cascode2 10/11 -> 12.157 / 24.038 mA, diff 11/12 -> 12.205 / 24.340 mA.
 
 ## 4. Calibration (trim_cal.py)
 
-Generic over stages: a config names the netlists, the DUT lines and per stage its target,
-meter and DAC master length; the script adds one dac5 per stage on node `iref_<stage>`. Per
-model set: one deck sweeps all 32 codes (all stages at once), the code closest to target is
-picked per stage, then a second deck runs all stages at their chosen codes together (the
-post-trim figure, and a check that stages do not interact). Model sets: each tech corner's
-hbt/res/cap set × the five `cornerMOSlv` sections listed in the new `[mos_lv_corners]` table
-of tech/sg13g2.toml; long form at each of the three corner temperatures (-40/27/85 C,
-45 sets), short form the three tech corners as they stand (typ, slow, fast).
+Per model set, one deck runs one operating point per code (the same code in both stages),
+from code 0 up to the first code past the reset code at which every stage is above 1.6 x
+its target; the code closest to target is picked per stage; a second deck runs both stages at
+their codes together (the post-trim figure, and a check that the stages do not interact). The
+code reaches the DAC bits through testbench B sources (PWL of a code voltage).
 
-Long form, stand-in stages (build/standin/trim/codes_long.txt):
+Why one op per code: a dc sweep over the code (each point starting from the last) converges
+only through gmin stepping at the hot sets and stops at some points (hbt_bcs/hbt_typ at 85 C:
+"timestep too small" inside the driver array), after which ngspice spends minutes on the
+transient op; each code's operating point on its own converges directly. An operating point
+that fails is detected (its rows are dropped); a sweep may end early only above 1.2 x target,
+else the run fails.
 
-| | codes used | pre-trim error (reset code) | worst post-trim |
-|---|---|---|---|
-| output, 24 mA | 6 .. 19 | -9.3 % .. +48.8 % | 2.16 % |
-| driver, 12 mA | 6 .. 17 | -3.1 % .. +50.1 % | **2.23 %** (hbt_bcs/mos_sf/-40 C) |
+Model sets. Long: each tech corner's hbt/res/cap set at its own temperature × the five
+`cornerMOSlv` sections (`[mos_lv_corners]`): **15 sets per rival**. The first version also
+stepped every set through -40/27/85 C (45 sets); with the rivals that is not cheap and not
+robust (the hot hbt_typ/hbt_bcs sets do not converge reliably, see above), so it was dropped.
+Short: the three tech corners as they stand (typ, slow, fast) — the same three sets as the
+long form's hbt_typ-mos_tt-T27, hbt_wcs-mos_ss-T85 and hbt_bcs-mos_ff-T-40, with the same
+codes.
 
-Selected rows (codes out/drv): typ 12/11; hbt_wcs-mos_ss 85 C 19/17; hbt_bcs-mos_ff -40 C 6/6.
-`trim_err_pct` per set goes to build/standin/figures/trim_<set>.json (spec row "trim", PASS,
-margin 2.8 points).
+### Code table (long form, codes drv/out and post-trim error %)
 
-The reset (mid) code leaves the typical chip 16-19 % above target and the fast corner 50 %
-above until the register is loaded; the reset is mid-code as asked. If power-up current
-matters, a reset code of 12 (or K0 = 20) would centre it at typ at the cost of range.
+| model set | ce2 codes | ce2 post % | cascode2 codes | cascode2 post % | diff codes | diff post % |
+|---|---|---|---|---|---|---|
+| hbt_typ-mos_tt-T27 (**typ**) | 11/12 | -0.80/-1.29 | 10/11 | +0.81/-0.38 | 11/12 | +1.17/+0.91 |
+| hbt_typ-mos_ss-T27 | 13/14 | +1.03/+0.31 | 11/12 | -0.34/-1.64 | 12/13 | -0.06/-0.41 |
+| hbt_typ-mos_ff-T27 | 10/11 | +0.34/-0.04 | 9/10 | +1.89/+0.84 | 9/10 | -1.06/-1.06 |
+| hbt_typ-mos_sf-T27 | 11/12 | +1.42/+0.91 | 9/10 | -0.57/-1.60 | 10/11 | +0.13/-0.00 |
+| hbt_typ-mos_fs-T27 | 12/13 | +0.18/-0.42 | 10/12 | -1.60/+0.79 | 11/12 | -1.00/-1.23 |
+| hbt_wcs-mos_tt-T85 | 18/20 | +0.92/-1.07 | 14/18 | -1.30/-0.08 | 16/19 | -0.50/+0.26 |
+| hbt_wcs-mos_ss-T85 (**slow**) | 19/22 | -0.74/-0.73 | 16/20 | +0.15/+0.70 | 18/21 | +0.34/+0.70 |
+| hbt_wcs-mos_ff-T85 | 16/19 | +0.13/+0.71 | 13/16 | +0.16/-1.09 | 15/17 | +1.01/-0.36 |
+| hbt_wcs-mos_sf-T85 | 17/20 | +0.57/+0.95 | 14/17 | +1.02/-0.53 | 15/18 | -0.98/-0.00 |
+| hbt_wcs-mos_fs-T85 | 18/21 | -1.05/-0.85 | 15/19 | -0.51/+0.37 | 17/20 | -0.03/+0.53 |
+| hbt_bcs-mos_tt-T-40 | 5/6 | -0.09/+1.35 | 7/7 | +0.50/-1.20 | 6/7 | -0.25/+1.40 |
+| hbt_bcs-mos_ss-T-40 | 6/7 | -0.39/+0.87 | 8/8 | -0.19/-1.87 | 7/8 | -0.74/+0.75 |
+| hbt_bcs-mos_ff-T-40 (**fast**) | 4/5 | +0.11/+1.75 | 6/6 | +1.10/-0.61 | 5/5 | +0.15/-1.97 |
+| hbt_bcs-mos_sf-T-40 | 4/5 | -2.07/-0.43 | 6/7 | -1.38/+1.33 | 6/6 | +1.99/-0.19 |
+| hbt_bcs-mos_fs-T-40 | 6/6 | +1.81/-0.77 | 7/8 | -1.92/+0.60 | 7/7 | +1.45/-0.71 |
 
-**Monte Carlo** (tech [mc] mismatch sections at typ, seed 12345 + job index, per-sample
-recalibration, as each chip is trimmed): 30 runs: pre-trim σ 14.2 % (out) / 13.9 % (drv),
-codes 4..18, **post-trim worst 1.98 %** (σ 1.0 %), worst DNL 0.49 LSB, all monotonic.
-Figure `trim_err_pct` at corner `mc30_typ`. Short form: 10 runs (same seeds, first 10 samples
-per job). Not done: mismatch at the slow/fast corners (the kit has HBT mismatch only at typ).
+| rival | pre-trim error at the reset code (15 sets) | worst post-trim | where | spec row "trim" (±5 %) |
+|---|---|---|---|---|
+| ce2 | -13.8 % .. +48.2 % | **2.07 %** | drv, hbt_bcs-mos_sf-T-40 | PASS, margin 2.9 |
+| cascode2 | -9.8 % .. +46.9 % | **1.92 %** | drv, hbt_bcs-mos_fs-T-40 | PASS, margin 3.1 |
+| diff | -10.5 % .. +42.6 % | **1.99 %** | drv, hbt_bcs-mos_sf-T-40 | PASS, margin 3.0 |
 
-**Planted fault** (`make trim-fault`, in both forms): every DAC's MSB tied low; the search
-can then reach only code 15: slow corner post-trim -12.1 % (out), row "trim" FAILS, which
-`check_spec.py --expect-fail trim` requires. The fault figures stay in
-build/standin/trim/fault_figures/, outside the tree `make check` reads.
+`trim_err_pct` (the worst stage's post-trim error) per set is written with design = the
+rival into build/<rival>/figures/trim_<set>.json; `scripts/check_spec.py` shows the trim row
+per rival.
+
+The reset (mid) code leaves the typical part 11-24 % above target (pre-trim at typ: ce2
++14.8/+10.6 %, cascode2 +23.7/+17.7 %, diff +17.1/+13.2 %) and the fast corner up to +48 %
+until the register is loaded: the range is centred on the corner spread, not on typ. If the
+power-up current matters, a reset code of ~12 would centre it at typ.
+
+### Monte Carlo
+
+Tech `[mc]` mismatch sections at typ (HBT, MOS, rppd, MIM per instance: the DAC units and
+master, the replica reference and every array unit), seed 12345 + job index (2 decks), the trim
+redone per sample as on every part. 30 runs (long), 10 runs (short: the first 5 of each deck,
+same seeds):
+
+| rival | pre-trim σ drv / out | codes drv / out | post-trim worst (σ) | worst DNL | monotonic |
+|---|---|---|---|---|---|
+| ce2 | 3.30 / 3.13 % | 10..14 / 10..14 | **1.58 %** (0.99 / 0.94 %) | 0.18 LSB | yes |
+| cascode2 | 2.48 / 2.87 % | 9..11 / 10..12 | **1.86 %** (1.20 / 1.13 %) | 0.19 LSB | yes |
+| diff | 3.23 / 2.95 % | 9..12 / 11..14 | **1.57 %** (0.95 / 0.73 %) | 0.17 LSB | yes |
+
+Figure `trim_err_pct` at corner `mc30_typ` (`mc10_typ` in the short form). Not done:
+mismatch at the slow/fast sets (the kit has mismatch sections only at typ); the slow-corner
+reserve of 15-27 % above covers about 5σ of the typ spread.
+
+### Planted fault
+
+`--fault msb-low`: every DAC's MSB input tied low, so only codes 0..15 exist; the search then
+cannot reach the slow corner. Run on every rival in the long form, on ce2 in the short form;
+`check_spec.py --expect-fail trim` on its figures (kept in build/<rival>/trim/fault_figures/,
+outside the tree `make check` reads) must see the row fail, or the target fails. Measured at
+slow: ce2 -10.2 / **-16.1 %** (codes 15/15), cascode2 -2.8 / -12.5 %, diff -6.9 / -12.8 %:
+the row FAILS for all three, as it must; typ and fast stay within ±2 %.
 
 ## 5. Layout (klayout/dac5_layout.py)
 
-Kit PCells only (SG13_dev pmos, nmos, rppd, ntap1, ptap1), wired in M1 (local), M2 (horizontal
-trunks/straps), M3 (verticals). One slice per weight, left to right b0..b4, fixed, master; the
-source row, switches and the inverters' PMOS share one NWell tied by 15 ntap1 on the VCC rail;
-6 ptap1 on the GND rail; master rppd at the right end outside the well. Cell 93.5 × 20.9 µm
-(0.002 mm²). DRC (kit run_drc.py --no_density): **clean**. LVS (run_lvs.py deep) against a CDL
-generated from dac5.spice (so they cannot drift; bulk nodes go to the tap devices the kit LVS
-extracts): **match**, and a planted mismatch (MS0 gate moved to bn1) is reported as a mismatch,
-so the pass is not an exit-code artefact.
+Kit PCells only (SG13_dev pmos, nmos, rppd, ntap1, ptap1), wired in M1/M2/M3; one slice per
+weight, left to right b0..b4, fixed, master; source row, switches and the inverters' PMOS in
+one NWell tied by ntap1 on the VCC rail; ptap1 on the GND rail; master rppd at the right end
+outside the well. Rows now 8 um (sources) and 4 um (switches) high. One cell per master
+length: 93.5 × 26.9 um (rl 24.8, diff), × 28.7 (26.6, ce2), × 40.7 (38.6, cascode2: the
+vertical master resistor sets the height; a folded resistor would bring it back to ~27 um).
+DRC (kit run_drc.py --no_density): **clean** at all three lengths. LVS (run_lvs.py deep)
+against a CDL generated from dac5.spice: **match** at all three, and a planted mismatch (MS0
+gate moved to bn1) is reported as a mismatch. The long form checks every length the configs
+use, the short form the longest.
 
-Matching: each weight is a contiguous finger block (gradient-minded: the fixed block and MSB
-next to the master). A true common-centroid split (MSB and fixed block halved either side of
-the master) would cut the gradient error; the measured DAC mismatch (0.55 % σ of the total)
-is already small next to the HBT mirror's.
+## 6. Times and targets
 
-## 6. Hooking up the rivals (not done: no rival netlists on main yet)
+This machine (8 cores; the scripts at 2 jobs and the DRC at --mp 2, as in CI), from an empty
+build/dac5 and build/<rival>/trim: `make trim` 9 min 40 s (three layouts with DRC about
+1-1.3 min each; calibration, MC, faults and co-simulation the rest); `make trim-short`
+2 min 30 s .. 3 min 33 s over three runs (the one layout with DRC 1-1.5 min of it).
 
-1. A config per rival, like benches/trim/standin.toml: `includes` = the rival netlist,
-   `dut` = its instance with `IREF1`/`IREF2` tied to `iref_drv`/`iref_out` and a V source per
-   stage that meters the stage's collector current, `[[stage]]` targets from the sizing
-   (ce2: 12/24 mA), and `dac_rl_um` per stage.
-2. Re-centre `dac_rl_um`: run `trim_cal.py --form long`, then scale rl so that
-   (16 + code_slowest)(16 + code_fastest) ≈ 752 (symmetric headroom).
-3. `make trim TRIM_CFG=benches/trim/<rival>.toml` (mk/trim.mk takes the design name and the
-   layout's rl from the config); if the stages' rl differ, run trim_layout.py once per value.
-4. The register's NSTAGE is 2 (both rivals have two stages; the differential rival needs one
-   DAC per stage, feeding both halves' mirror).
+Targets: `trim` (MAIN_TARGETS), `trim-short` (TEST_TARGETS), per rival
+`trim-cal-long@<rival>`, `trim-cal-short@<rival>`, `trim-mc30@<rival>`, `trim-mc10@<rival>`,
+`trim-fault@<rival>`, `trim-cosim-long@<rival>`, `trim-cosim-short@<rival>`; `trim-layout`,
+`trim-layout-short`, `trim-layout@<rl>`, `trim-so`.
 
-Times on this machine (2 jobs): `make trim-short` about 1 min 50 s (layout DRC ~60 s of it),
-`make trim` about 3 min 40 s.
+## 7. Notes
+
+- `rivals-clean-figures` (mk/rivals.mk) deletes build/<rival>/figures as a whole, the trim
+  figures with it; in `make`/`make test` the trim targets come after the rivals' (fragments
+  are included in name order and run without -j), so the spec table has both. Run in parallel
+  (`make -j`), the order would not hold.
+- The rival benches still bias with an ideal trim (`rival_dc.trim_sets`); this bench is where
+  the DAC's 5-bit residue and compliance are measured.
