@@ -84,9 +84,10 @@ rivals-faults: $(RV_FAULTS)
 # The lines come from the release binary; in the main job the sizing table is regenerated
 # first (its target exists when mk/sizing.mk is present; second expansion sees all fragments).
 .SECONDEXPANSION:
-# The spread row of each rival comes from its stage arrays' spread bench (mk/thermal.mk).
-rivals: venv rust $$(filter sizing spread,$$(MAIN_TARGETS))
-rivals-short: venv rust $$(filter spread,$$(TEST_TARGETS))
+# The spread row of each rival comes from its stage arrays' spread bench (mk/thermal.mk), the
+# post-trim row from the trim bench (mk/trim.mk): both run before the report.
+rivals: venv rust $$(filter sizing spread trim,$$(MAIN_TARGETS))
+rivals-short: venv rust $$(filter spread trim-short,$$(TEST_TARGETS))
 rivals: ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, docs/rivals.md
 	$(MAKE) rivals-only
 

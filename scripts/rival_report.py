@@ -128,6 +128,10 @@ are the record.
   passing when cut to a tenth; it is run and reported, not asserted. VCC 2.5 V trips the
   stress row; asserted on cascode2 at slow, where the nominal passes it (the CE rivals miss the
   row already at 1.5 V: reported as inconclusive).
+- **Trim (post-trim row, all three pass).** One dac5 per stage on IREF1/IREF2 brings every
+  stage within about 2 % of its target over the 15 HBT x MOS model sets (worst 1.9-2.1 %),
+  and within 1.9 % over a 30-run mismatch MC; with the ballast cap the slowest set trims with
+  BB at 1.19-1.21 V, inside the DAC's compliance (docs/trim.md).
 - **Quiescent spread per part.** Mismatch Monte Carlo with the references trimmed at typ:
   Iq 3-sigma 5.5-6.8 % (30 runs), mostly the single reference HBT of each stage: what the
   trim DAC removes per part (docs/trim.md).
