@@ -18,6 +18,8 @@ RIVAL_PY      := $(PY) -u
 #   stabilising resistor sets the stability. Run and reported, not asserted (docs/rivals.md).
 # - stab: the output stage's series stabilising rppd shorted (1.2 ohm left, the smallest rppd
 #   drawable): the K row must fail.
+# - drop: the output array one cell short (the compiler's drop_unit fault, which LVS catches in
+#   mk/array.mk): the output-power bench must see Psat fall (scripts/rival_fault.py --drop-unit).
 # - vcc: VCC raised from 1.5 V to 2.5 V: the stress row must fail. Asserted where the nominal
 #   passes the row: cascode2 at slow (its common-base devices have a stiff base); the CE rivals
 #   miss the row already at 1.5 V (their ballasted bases), so there it runs at typ and is
@@ -59,6 +61,9 @@ rv-fault-stab-%: rv-sp-%@typ
 	  --what "output-stage series stabilising rppd shorted" $(FAULT_STAB_ARG_$*)
 # (the nominal drive sweep at the fault's corner runs first: a prerequisite line per rival)
 $(foreach r,$(RIVALS),$(eval rv-fault-vcc-$(r): rv-ls-$(r)@$(FAULT_VCC_CORNER_$(r))))
+rv-fault-drop-%: rv-ls-%@typ
+	$(RIVAL_PY) scripts/rival_fault.py $* --bench ls --tag drop --drop-unit output --row psat \
+	  --what "output array one cell short (the compiler's dropped-unit fault)"
 rv-fault-vcc-%:
 	$(RIVAL_PY) scripts/rival_fault.py $* --bench ls --tag vcc --vcc $(FAULT_VCC) \
 	  --corner $(FAULT_VCC_CORNER_$*) --what "VCC 1.5 V -> $(FAULT_VCC) V" --row stress \
@@ -71,6 +76,9 @@ RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ) rv-ls-cascode2@slow
 RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
 RV_BASE := $(foreach r,$(RIVALS),$(if $(wildcard designs/$(r)/resize.toml),rv-base-$(r)@typ rv-base-$(r)@fast))
 RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-vcc-$(r))
+# dropped unit: the cascode's 20-cell output would leave 19, which no rows x cols tiles
+RV_FAULTS_LONG  := $(RV_FAULTS) rv-fault-drop-ce2 rv-fault-drop-diff
+RV_FAULTS_SHORT := $(RV_FAULTS) rv-fault-drop-ce2
 # (not .PHONY: make skips pattern rules for phony targets; no such files exist, so they
 # always run)
 
@@ -79,7 +87,7 @@ rivals-clean-figures:
 	rm -rf $(foreach r,$(RIVALS),$(BUILD)/$(r)/faults $(BUILD)/$(r)/baseline \
 	  $(foreach k,sp dc ls mc spread area,$(BUILD)/$(r)/figures/$(k)_*.json))
 
-rivals-faults: $(RV_FAULTS)
+rivals-faults: $(RV_FAULTS_LONG)
 
 # The lines come from the release binary; in the main job the sizing table is regenerated
 # first (its target exists when mk/sizing.mk is present; second expansion sees all fragments).
@@ -93,12 +101,12 @@ rivals: ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, do
 
 rivals-only: venv rust ## the long form without regenerating the sizing table first
 	$(MAKE) rivals-clean-figures
-	$(MAKE) FORM=long $(RV_SP) $(RV_DC) $(RV_LS_LONG) $(RV_MC) $(RV_BASE) rivals-faults
+	$(MAKE) FORM=long $(RV_SP) $(RV_DC) $(RV_LS_LONG) $(RV_MC) $(RV_BASE) $(RV_FAULTS_LONG)
 	$(MAKE) FORM=long rivals-report
 
 rivals-short: ## short form: sp+dc x 3 corners, ls at typ, MC x5, planted faults, short report
 	$(MAKE) rivals-clean-figures
-	$(MAKE) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) $(RV_BASE) rivals-faults
+	$(MAKE) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) $(RV_BASE) $(RV_FAULTS_SHORT)
 	$(MAKE) FORM=short rivals-report-short
 
 rivals-rows:

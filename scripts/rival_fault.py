@@ -9,6 +9,13 @@ the row), inconclusive (the nominal already fails the row, so the fault proves n
 the nominal is known to miss the row (--allow-inconclusive) exits 0 on "inconclusive" and is
 reported, not counted. --report-only runs a fault that the design is known not to fail on any
 row, to record what it does (docs/rivals.md).
+
+--drop-unit STAGE (the compiler's planted fault seen by the output-power bench, issue 3): the
+stage array one cell short. An array of N cells then offers 10 log10(N/(N-1)) dB less device
+power; the untouched output network and the compression shape pass on only part of it
+(measured 40-85 %), so the fault counts as caught when Psat falls by at least a quarter of that
+below this run's nominal (the benches are deterministic: the nominal repeats to < 0.01 dB). The
+Psat row itself keeps margin after one lost cell, which is the sizing's intent.
 Figures go to build/<rival>/faults/<tag>/, outside any figures/ folder, so `make check` never
 counts them.
 """
@@ -16,6 +23,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 from pathlib import Path
 
@@ -39,6 +47,8 @@ def main(argv=None) -> int:
     ap.add_argument("--corner", default="typ")
     ap.add_argument("--allow-inconclusive", action="store_true",
                     help="exit 0 when the nominal already fails the row (reported, not counted)")
+    ap.add_argument("--drop-unit", metavar="STAGE",
+                    help="the stage array one cell short; caught by the drop of Psat (see above)")
     g = ap.add_mutually_exclusive_group(required=True)
     g.add_argument("--row", help="spec row the fault must fail")
     g.add_argument("--report-only", action="store_true")
@@ -47,6 +57,18 @@ def main(argv=None) -> int:
     if a.row and a.row not in rows:
         ovtech.die(f"unknown row '{a.row}'")
     out = rb.BUILD / a.rival / "faults" / a.tag
+    min_drop = None
+    if a.drop_unit:
+        if a.bench != "ls" or a.row != "psat":
+            ovtech.die("--drop-unit needs --bench ls --row psat")
+        v, _ = rb.rival_netlist.load_sizing(a.rival)
+        if a.drop_unit not in v["arrays"]:
+            ovtech.die(f"{a.rival} has no stage array '{a.drop_unit}'")
+        n = v["arrays"][a.drop_unit]["units"]
+        if n < 2:
+            ovtech.die(f"{a.rival} {a.drop_unit}: one cell, nothing to drop")
+        a.set = a.set + [f"units.{a.drop_unit}={n - 1}"]
+        min_drop = 0.25 * 10 * math.log10(n / (n - 1))
     try:
         # the nominal benches run trimmed at their corner; the fault sits on the trimmed chip
         a.set = a.set + rival_dc.trim_sets(a.rival, a.corner)
@@ -71,6 +93,10 @@ def main(argv=None) -> int:
         nv = nominal.get(row["figure"])
         f_ok = check_spec.margin(row, fv) >= 0 if fv is not None else None
         n_ok = check_spec.margin(row, nv) >= 0 if nv is not None else None
+        if min_drop is not None and fv is not None and nv is not None:
+            # caught by the power the missing cell takes away, not by the row's limit
+            f_ok = fv > nv - min_drop
+            n_ok = True
         if f_ok is None:
             verdict = "not measured"
         elif n_ok is False:
@@ -81,10 +107,12 @@ def main(argv=None) -> int:
             verdict = "not caught"
         res.append(dict(row=rid, nominal=nv, fault=fv, verdict=verdict))
     result = dict(rival=a.rival, tag=a.tag, what=a.what, bench=a.bench, corner=a.corner,
-                  expected=a.row,
+                  expected=a.row, min_drop_db=min_drop,
                   report_only=a.report_only, checks=res,
                   figures={k: float(v) for k, v in figs.items()})
     (out / "result.json").write_text(json.dumps(result, indent=1))
+    if min_drop is not None:
+        print(f"fault {a.tag} on {a.rival}: caught if Psat falls by >= {min_drop:.3f} dB")
     for c in res:
         print(f"fault {a.tag} on {a.rival} ({a.corner}): row {c['row']}: nominal "
               f"{check_spec.fmt(c['nominal'])}, fault {check_spec.fmt(c['fault'])} -> {c['verdict']}")

@@ -19,7 +19,8 @@ geometry (cap.key, fF), $R{key} rppd geometry (res.key, ohm), $Q{key} array subc
 (arrays.key), $P{key} raw value (par.key).
 Parts: lines from `ovarray tline --spice` (own lossy RLGC ladder); arrays from
 `ovarray array` when it is built, else a PROVISIONAL stand-in with the same interface.
---set sec.key=value / --scale sec.key=factor override one value (tuning, planted faults).
+--set sec.key=value / --scale sec.key=factor override one value (tuning, planted faults);
+sec is cap, res, stub, par, ballast (a stage array's ohm per unit) or units (its cell count).
 """
 from __future__ import annotations
 
@@ -128,6 +129,14 @@ def apply_overrides(v: dict, sets: list[str], scales: list[str]) -> None:
         if sec == "ballast" and name in v["arrays"]:
             a = v["arrays"][name]
             a["ballast_ohm"] = a["ballast_ohm"] * x if scale else x
+            continue
+        if sec == "units" and name in v["arrays"]:
+            # cells of a stage array (planted fault: a unit dropped from the array)
+            a = v["arrays"][name]
+            n = round(a["units"] * x if scale else x)
+            if n < 1:
+                raise ovtech.OvError(f"override '{item}': an array needs at least one unit")
+            a["units"] = n
             continue
         if sec not in ("cap", "res", "stub", "par") or name not in v[sec]:
             raise ovtech.OvError(f"override '{item}': no value {key} in the sizing")

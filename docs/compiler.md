@@ -133,7 +133,9 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
   from the collector strip, TM1.b is 1.64) must fail DRC. On the RC 1x8: `short_cap` (a
   TopVia1 from the middle unit's top-plate tongue to its bottom plate: B on the base; the
   extracted cap reads `C B B`) and `short_ballast` (one segment shorted) must fail LVS. All
-  five are caught.
+  five are caught. The dropped unit is also planted in the rivals' output arrays (one cell
+  short, `rv-fault-drop-<rival>` in mk/rivals.mk): the output-power bench must see Psat fall
+  by at least a quarter of 10 log(N/(N-1)) (ce2: 15.83 -> 15.52 dBm, caught).
 - `make arrays` (long): the above plus 16x16 and the six stage arrays of `sizing/sizing.toml`
   (`scripts/array_sizing.py`: Nx=4, cells in the fewest rows of <= 16, RC ballast per unit = the table's
   `ballast_ohm` and `rf_cap_ff`; the stage's series stabilising resistor `r_base_stab_ohm` is
