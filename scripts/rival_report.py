@@ -127,7 +127,9 @@ are the record.
   behind 54-83 kohm per unit, the cascode's common-base base MIM) leave K > 1 and every row
   passing when cut to a tenth; it is run and reported, not asserted. VCC 2.5 V trips the
   stress row; asserted on cascode2 at slow, where the nominal passes it (the CE rivals miss the
-  row already at 1.5 V: reported as inconclusive).
+  row already at 1.5 V: reported as inconclusive). The compiler's dropped-unit fault, the
+  output array one cell short, lowers Psat by 0.3-0.4 dB (ce2, diff: caught; the cascode's 19
+  cells do not tile) while the Psat row keeps its margin.
 - **Trim (post-trim row, all three pass).** One dac5 per stage on IREF1/IREF2 brings every
   stage within about 2 % of its target over the 15 HBT x MOS model sets (worst 1.9-2.1 %),
   and within 1.9 % over a 30-run mismatch MC; with the ballast cap the slowest set trims with

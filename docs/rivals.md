@@ -72,7 +72,9 @@ are the record.
   behind 54-83 kohm per unit, the cascode's common-base base MIM) leave K > 1 and every row
   passing when cut to a tenth; it is run and reported, not asserted. VCC 2.5 V trips the
   stress row; asserted on cascode2 at slow, where the nominal passes it (the CE rivals miss the
-  row already at 1.5 V: reported as inconclusive).
+  row already at 1.5 V: reported as inconclusive). The compiler's dropped-unit fault, the
+  output array one cell short, lowers Psat by 0.3-0.4 dB (ce2, diff: caught; the cascode's 19
+  cells do not tile) while the Psat row keeps its margin.
 - **Trim (post-trim row, all three pass).** One dac5 per stage on IREF1/IREF2 brings every
   stage within about 2 % of its target over the 15 HBT x MOS model sets (worst 1.9-2.1 %),
   and within 1.9 % over a 30-run mismatch MC; with the ballast cap the slowest set trims with
@@ -136,6 +138,7 @@ ngspice caps its SOA messages per device and run (`.option warn=1`); the count s
 | ce2 | output-stage base-side RF short cut to 1/10 | typ | bw3db | 13.2 | 13.2 | not caught (report only) |
 | ce2 | output-stage base-side RF short cut to 1/10 | typ | s11 | -15.7 | -15.7 | not caught (report only) |
 | ce2 | output-stage base-side RF short cut to 1/10 | typ | kmin | 2.98 | 2.98 | not caught (report only) |
+| ce2 | output array one cell short (the compiler's dropped-unit fault) | typ | psat | 15.9 | 15.5 | caught |
 | ce2 | output-stage series stabilising rppd shorted | typ | kmin | 2.98 | -0.338 | caught |
 | ce2 | VCC 1.5 V -> 2.5 V | typ | stress | 1.8 | 2.36 | inconclusive (nominal already fails) |
 | cascode2 | output-stage base-side RF short cut to 1/10 | typ | gain | 22.7 | 20.3 | not caught (report only) |
@@ -148,6 +151,7 @@ ngspice caps its SOA messages per device and run (`.option warn=1`); the count s
 | diff | output-stage base-side RF short cut to 1/10 | typ | bw3db | 12.2 | 12.2 | not caught (report only) |
 | diff | output-stage base-side RF short cut to 1/10 | typ | s11 | -16.2 | -16.2 | not caught (report only) |
 | diff | output-stage base-side RF short cut to 1/10 | typ | kmin | 2.33 | 2.33 | not caught (report only) |
+| diff | output array one cell short (the compiler's dropped-unit fault) | typ | psat | 14.9 | 14.5 | caught |
 | diff | output-stage series stabilising rppd shorted | typ | kmin | 2.33 | -1.46 | caught |
 | diff | VCC 1.5 V -> 2.5 V | typ | stress | 1.72 | 2.31 | inconclusive (nominal already fails) |
 
