@@ -267,19 +267,17 @@ def sizing_stages(path: Path) -> list[dict]:
             out.append(dict(cell=f"pa_{rival}_{st['name']}", key=f"{rival}.{st['name']}", nx=nx,
                             rows=rows, cols=cols, ballast_ohm=ohm,
                             rf_cap_ff=float(st.get("rf_cap_ff", 0.0)),
-                            density=float(st["jq_ma_per_emitter"]) / icmax))
+                            density=float(st["jq_ma_per_emitter"]) / icmax,
+                            vce=float(st.get("vce_v", VCE_V))))
     return out
 
 
 def stage_vce(path: Path, key: str) -> float:
     """VCE of the ballasted device of sizing stage `rival.stage` (the table's vce_v: VCC for
     a CE stage, the lower device's bench VCE in the cascode)."""
-    if not path.is_file():
-        raise OvError(f"sizing table {path} not found")
-    rival, name = key.split(".", 1)
-    for st in tomllib.loads(path.read_text())["rival"][rival]["stage"]:
-        if st["name"] == name:
-            return float(st["vce_v"])
+    for s in sizing_stages(path):
+        if s["key"] == key:
+            return s["vce"]
     raise OvError(f"sizing table {path} has no stage {key}")
 
 
