@@ -74,8 +74,11 @@ def prepare_rundir(tech: dict, run_dir: Path) -> Path:
     return run_dir
 
 
-def run_ngspice(deck: Path, log: Path | None = None, timeout: int = 3600) -> str:
-    """Run one deck in batch mode from its own folder; raise with the log tail on failure."""
+def run_ngspice(deck: Path, log: Path | None = None, timeout: int = 3600,
+                benign: tuple[str, ...] = ()) -> str:
+    """Run one deck in batch mode from its own folder; raise with the log tail on failure.
+    `benign`: substrings of error lines the caller judges itself (e.g. a non-converging point
+    whose rows it drops)."""
     deck = Path(deck)
     tech = load_tech()
     env = dict(os.environ, PDK=tech["kit"]["pdk_env"])
@@ -86,7 +89,8 @@ def run_ngspice(deck: Path, log: Path | None = None, timeout: int = 3600) -> str
     out = r.stdout + r.stderr
     log.write_text(out)
     bad = [l for l in out.splitlines()
-           if l.lower().startswith(("error", "fatal")) or "could not find" in l.lower()]
+           if (l.lower().startswith(("error", "fatal")) or "could not find" in l.lower())
+           and not any(b in l.lower() for b in benign)]
     if r.returncode != 0 or bad:
         tail = "\n".join(out.splitlines()[-15:])
         raise OvError(f"ngspice failed on {deck} (see {log}):\n{tail}")

@@ -19,9 +19,7 @@ from __future__ import annotations
 
 import argparse
 import json
-import os
 import re
-import subprocess
 import sys
 import threading
 import tomllib
@@ -225,24 +223,14 @@ ROW = re.compile(r"^(V?)ROW (\S+) (\S+) (\S+)\s*$")
 
 
 def run_ngspice(tech: dict, deck: Path, timeout: int = 3600) -> str:
-    """ngspice -b in the deck's folder (as ovtech.run_ngspice), except that an analysis error
-    is not fatal here: run_deck drops the rows of an operating point that failed and
-    curve_of judges what is left (every code needed must be there). A non-zero exit, any other
-    error line, a missing library or no rows at all still fail."""
-    env = dict(os.environ, PDK=tech["kit"]["pdk_env"])
-    env.setdefault("PDK_ROOT", "/opt/pdk")
-    log = deck.with_suffix(".log")
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
-                       capture_output=True, text=True, timeout=timeout)
-    out = r.stdout + r.stderr
-    log.write_text(out)
-    low = out.lower()
-    # the errors a non-converging point prints; any other error line fails the run
-    benign = ("operating point could not", "transient op failed", "timestep too small")
-    bad = [l for l in low.splitlines() if l.startswith("error") and not any(b in l for b in benign)]
-    if r.returncode != 0 or bad or "could not find" in low or "fatal" in low:
-        tail = "\n".join(out.splitlines()[-15:])
-        raise OvError(f"ngspice failed on {deck} (see {log}):\n{tail}")
+    """ovtech.run_ngspice, except that an analysis error is not fatal here: run_deck drops the
+    rows of an operating point that failed and curve_of judges what is left (every code needed
+    must be there). A non-zero exit, any other error line, a missing library, a fatal message
+    or no rows at all still fail."""
+    out = ovtech.run_ngspice(deck, timeout=timeout, benign=(
+        "operating point could not", "transient op failed", "timestep too small"))
+    if "fatal" in out.lower():
+        raise OvError(f"ngspice failed on {deck} (see {deck.with_suffix('.log')})")
     return out
 
 
