@@ -7,6 +7,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -98,11 +99,88 @@ def run_ngspice(deck: Path, log: Path | None = None, timeout: int = 3600,
 
 
 def write_figures(path: Path, design: str, corner_name: str, bench: str,
-                  figures: dict, source: str) -> None:
-    """One figures file per bench run; scripts/check_spec.py reads these."""
+                  figures: dict, source: str, invalid: dict | None = None) -> None:
+    """One figures file per bench run; scripts/check_spec.py reads these. `invalid` maps a
+    figure to the reason it cannot count (shown, never passes its row)."""
     path.parent.mkdir(parents=True, exist_ok=True)
     data = dict(design=design, corner=corner_name, bench=bench,
-                figures={k: float(v) for k, v in figures.items()}, source=source)
+                figures={k: float(v) for k, v in figures.items()}, source=source,
+                invalid=dict(invalid or {}))
     tmp = path.with_suffix(".tmp")
     tmp.write_text(json.dumps(data, indent=1))
     tmp.replace(path)
+
+
+class NgSession:
+    """ngspice in pipe mode, for benches that steer a transient themselves (stop, alter,
+    resume) instead of running a fixed control script. One command batch at a time: each
+    batch ends with an echo marker, and its output is returned once the marker comes back.
+    Every line ngspice prints goes to `log`; a line that starts with "error" fails the batch."""
+
+    MARK = "@@OV_DONE@@"
+    PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+    def __init__(self, deck: Path, log: Path | None = None, timeout: int = 3600):
+        import queue
+        import threading
+        deck = Path(deck)
+        tech = load_tech()
+        env = dict(os.environ, PDK=tech["kit"]["pdk_env"])
+        env.setdefault("PDK_ROOT", "/opt/pdk")
+        self.deck, self.timeout = deck, timeout
+        self.log = open(log or deck.with_suffix(".log"), "w")
+        self.p = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, env=env,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.q: queue.Queue = queue.Queue()
+
+        def pump():
+            for line in self.p.stdout:
+                self.q.put(line)
+            self.q.put(None)
+        threading.Thread(target=pump, daemon=True).start()
+        self.cmd("")  # the deck's own load messages
+
+    def cmd(self, text: str, timeout: int | None = None, benign: tuple[str, ...] = ()) -> str:
+        import queue
+        self.p.stdin.write(text + f"\necho {self.MARK}\n")
+        self.p.stdin.flush()
+        out: list[str] = []
+        while True:
+            try:
+                line = self.q.get(timeout=timeout or self.timeout)
+            except queue.Empty:
+                self.close()
+                raise OvError(f"ngspice on {self.deck} did not answer in "
+                              f"{timeout or self.timeout} s (see {self.log.name})")
+            if line is None:
+                self.log.flush()
+                raise OvError(f"ngspice on {self.deck} ended (see {self.log.name}):\n"
+                              + "".join(out[-15:]))
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            if not self.PROMPT.match(line):
+                out.append(line)
+        bad = [l for l in out if l.strip().lower().startswith(("error", "fatal"))
+               and not any(b in l.lower() for b in benign)]
+        if bad:
+            self.log.flush()
+            raise OvError(f"ngspice on {self.deck}: {bad[0].strip()} (see {self.log.name})")
+        return "".join(out)
+
+    def close(self) -> None:
+        if self.p.poll() is None:
+            try:
+                self.p.stdin.write("quit\n")
+                self.p.stdin.flush()
+                self.p.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.p.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

@@ -129,33 +129,33 @@ def _subckts(text: str) -> dict:
     return out
 
 
-def hbts(rival: str, d: Path, tech: dict) -> list[dict]:
-    """Every HBT in the rival (arrays expanded): hierarchical name and the bench-level node
-    names of its c, b, e terminals ('0' for ground). ngspice names a subckt's internal node
-    <instance path>.<net>, all lower case."""
+def _instances(rival: str, d: Path) -> list[tuple[str, str, list[str]]]:
+    """Every X instance of the rival, subckts expanded: (hierarchical name, model, bench-level
+    nets). ngspice names a subckt's internal node <instance path>.<net>, all lower case."""
     subs = _subckts((d / "parts.sp").read_text() + "\n" + (d / f"{rival}.sp").read_text())
-    npn = tech["models"]["npn"].lower()
-    top_pins = subs[rival][0]
-    top_map = {p: ("0" if p == "gnd" else p) for p in top_pins}
+    top_map = {p: ("0" if p == "gnd" else p) for p in subs[rival][0]}
     found = []
 
     def walk(sub: str, path: str, netmap: dict):
-        pins, insts = subs[sub]
-
         def net(n):
             if n in netmap:
                 return netmap[n]
             return "0" if n == "0" else f"{path}.{n}"
-        for t in insts:
+        for t in subs[sub][1]:
             args = [x for x in t[1:] if "=" not in x]
-            model = args[-1]
-            nets = args[:-1]
+            model, nets = args[-1], [net(n) for n in args[:-1]]
             name = f"{path}.{t[0]}"
-            if model == npn:
-                c, b, e = (net(n) for n in nets[:3])
-                found.append(dict(name=name, c=c, b=b, e=e))
-            elif model in subs:
-                walk(model, name, {p: net(n) for p, n in zip(subs[model][0], nets)})
+            found.append((name, model, nets))
+            if model in subs and not model.startswith("tl_"):
+                walk(model, name, dict(zip(subs[model][0], nets)))
 
     walk(rival, "xdut", top_map)
     return found
+
+
+def hbts(rival: str, d: Path, tech: dict) -> list[dict]:
+    """Every HBT in the rival (arrays expanded): hierarchical name and the bench-level node
+    names of its c, b, e terminals ('0' for ground)."""
+    npn = tech["models"]["npn"].lower()
+    return [dict(name=name, c=nets[0], b=nets[1], e=nets[2])
+            for name, model, nets in _instances(rival, d) if model == npn]
