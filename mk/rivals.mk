@@ -3,7 +3,8 @@
 # the comparison report. Every bench reruns on each call (phony): its figures are what ngspice
 # measured in this run, and the form (short/long) is not part of the file names.
 #   make rivals          long form (MAIN_TARGETS), regenerates docs/rivals.md
-#   make rivals-short    short form (TEST_TARGETS): sp+dc at 3 corners, ls at typ, MC x5, faults
+#   make rivals-short    short form (TEST_TARGETS): sp+dc at 3 corners, settled ls at typ and
+#                        the time-step check at slow/fast, MC x5, faults
 RIVALS        := ce2 cascode2 diff
 RIVAL_CORNERS := typ slow fast
 RIVAL_PY      := $(PY) -u
@@ -20,22 +21,24 @@ RIVAL_PY      := $(PY) -u
 #   drawable): the K row must fail.
 # - drop: the output array one cell short (the compiler's drop_unit fault, which LVS catches in
 #   mk/array.mk): the output-power bench must see Psat fall (scripts/rival_fault.py --drop-unit).
-# - vcc: VCC raised from 1.5 V to 2.5 V: the stress row must fail. Asserted where the nominal
-#   passes the row: cascode2 at slow (its common-base devices have a stiff base); the CE rivals
-#   miss the row already at 1.5 V (their ballasted bases), so there it runs at typ and is
-#   reported as inconclusive.
-FAULT_BASECAP_ce2      := --scale cap.cbb2=0.1
-FAULT_BASECAP_diff     := --scale cap.cbb2=0.1
-FAULT_BASECAP_cascode2 := --scale cap.ccb2=0.1
+# - aval (issue 7, stress item 1): the output stage's base feed made larger: the DC-avalanche
+#   ratio (Iq at 1.1 VCC over Iq at VCC) must trip the stress row where the nominal passes item
+#   1. CE rivals: the output array's DC ballast x 6 (the compiler draws at most 364 kohm per
+#   unit, so not the x 10 the issue names); their 54 kohm feeds already fail item 1 at every
+#   corner, so the verdict is inconclusive there (--allow-inconclusive). cascode2: the
+#   common-base array's ballast and feed rppd x 10; it passes item 1 and stays passing with the
+#   fault, because the lower device sets the current and the avalanche loop has no gain:
+#   report only (docs/rivals.md).
 FAULT_STAB_ARG_ce2      := --row kmin
 FAULT_STAB_ARG_diff     := --row kmin
 FAULT_STAB_ARG_cascode2 := --row kmin
-FAULT_VCC := 2.5
-FAULT_VCC_CORNER_ce2      := typ
-FAULT_VCC_CORNER_diff     := typ
-FAULT_VCC_CORNER_cascode2 := slow
-FAULT_VCC_ARG_ce2         := --allow-inconclusive
-FAULT_VCC_ARG_diff        := --allow-inconclusive
+FAULT_AVAL_ce2      := --scale ballast.output=6
+FAULT_AVAL_diff     := --scale ballast.output=6
+FAULT_AVAL_cascode2 := --scale ballast.output_cb=10 --scale res.rt2=10
+FAULT_AVAL_CORNER   := slow
+FAULT_AVAL_ARG_ce2  := --allow-inconclusive
+FAULT_AVAL_ARG_diff := --allow-inconclusive
+FAULT_AVAL_ARG_cascode2 := --report-only
 
 .PHONY: rivals rivals-only rivals-short rivals-clean-figures rivals-rows rivals-report rivals-report-short \
 	rivals-faults rivals-check
@@ -46,6 +49,10 @@ rv-dc-%:
 	$(RIVAL_PY) scripts/rival_dc.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
 rv-ls-%:
 	$(RIVAL_PY) scripts/rival_ls.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --form $(FORM)
+# short form at slow/fast: the time-step check alone, at the typ sweep's Psat drive
+rv-lscheck-%:
+	$(RIVAL_PY) scripts/rival_ls.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
+	  --check-only build/$(word 1,$(subst @, ,$*))/ls/typ/ls.json
 # the sizing table as is (no resize.toml), for the report's comparison
 rv-base-%:
 	OV_RIVAL_BASELINE=1 $(RIVAL_PY) scripts/rival_sp.py $(word 1,$(subst @, ,$*)) \
@@ -59,33 +66,34 @@ rv-fault-basecap-%: rv-sp-%@typ
 rv-fault-stab-%: rv-sp-%@typ
 	$(RIVAL_PY) scripts/rival_fault.py $* --bench sp --tag stab --set res.stab_output=1.2 \
 	  --what "output-stage series stabilising rppd shorted" $(FAULT_STAB_ARG_$*)
-# (the nominal drive sweep at the fault's corner runs first: a prerequisite line per rival)
-$(foreach r,$(RIVALS),$(eval rv-fault-vcc-$(r): rv-ls-$(r)@$(FAULT_VCC_CORNER_$(r))))
+$(foreach r,$(RIVALS),$(eval rv-lscheck-$(r)@slow rv-lscheck-$(r)@fast: rv-ls-$(r)@typ))
 rv-fault-drop-%: rv-ls-%@typ
 	$(RIVAL_PY) scripts/rival_fault.py $* --bench ls --tag drop --drop-unit output --row psat \
 	  --what "output array one cell short (the compiler's dropped-unit fault)"
-rv-fault-vcc-%:
-	$(RIVAL_PY) scripts/rival_fault.py $* --bench ls --tag vcc --vcc $(FAULT_VCC) \
-	  --corner $(FAULT_VCC_CORNER_$*) --what "VCC 1.5 V -> $(FAULT_VCC) V" --row stress \
-	  $(FAULT_VCC_ARG_$*)
+rv-fault-aval-%:
+	$(RIVAL_PY) scripts/rival_fault.py $* --bench aval --tag aval $(FAULT_AVAL_$*) \
+	  --corner $(FAULT_AVAL_CORNER) --what "output-stage base feed larger ($(FAULT_AVAL_$*))" \
+	  $(if $(filter --report-only,$(FAULT_AVAL_ARG_$*)),,--row stress) $(FAULT_AVAL_ARG_$*)
 
 RV_SP  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-sp-$(r)@$(c)))
 RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
 RV_LS_LONG  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
-RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ) rv-ls-cascode2@slow
+RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ rv-lscheck-$(r)@slow rv-lscheck-$(r)@fast)
 RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
 RV_BASE := $(foreach r,$(RIVALS),$(if $(wildcard designs/$(r)/resize.toml),rv-base-$(r)@typ rv-base-$(r)@fast))
-RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-vcc-$(r))
-# dropped unit: the cascode's 20-cell output would leave 19, which no rows x cols tiles
+RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-aval-$(r))
+# dropped unit: the cascode's 20-cell output would leave 19, which no rows x cols tiles. A
+# settled drive sweep costs ~10 CPU minutes a rival, so the short form leaves the dropped unit
+# to the array's LVS (mk/array.mk), which catches it there.
 RV_FAULTS_LONG  := $(RV_FAULTS) rv-fault-drop-ce2 rv-fault-drop-diff
-RV_FAULTS_SHORT := $(RV_FAULTS) rv-fault-drop-ce2
+RV_FAULTS_SHORT := $(RV_FAULTS)
 # (not .PHONY: make skips pattern rules for phony targets; no such files exist, so they
 # always run)
 
 # Only the figures these benches write: build/<rival>/figures also holds the trim bench's.
 rivals-clean-figures:
 	rm -rf $(foreach r,$(RIVALS),$(BUILD)/$(r)/faults $(BUILD)/$(r)/baseline \
-	  $(foreach k,sp dc ls mc spread area,$(BUILD)/$(r)/figures/$(k)_*.json))
+	  $(foreach k,sp dc ls lscheck mc spread area,$(BUILD)/$(r)/figures/$(k)_*.json))
 
 rivals-faults: $(RV_FAULTS_LONG)
 
@@ -101,12 +109,12 @@ rivals: ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, do
 
 rivals-only: venv rust ## the long form without regenerating the sizing table first
 	$(MAKE) rivals-clean-figures
-	$(MAKE) FORM=long $(RV_SP) $(RV_DC) $(RV_LS_LONG) $(RV_MC) $(RV_BASE) $(RV_FAULTS_LONG)
+	$(MAKE) -j$(JOBS) FORM=long $(RV_SP) $(RV_DC) $(RV_LS_LONG) $(RV_MC) $(RV_BASE) $(RV_FAULTS_LONG)
 	$(MAKE) FORM=long rivals-report
 
 rivals-short: ## short form: sp+dc x 3 corners, ls at typ, MC x5, planted faults, short report
 	$(MAKE) rivals-clean-figures
-	$(MAKE) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) $(RV_BASE) $(RV_FAULTS_SHORT)
+	$(MAKE) -j$(JOBS) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) $(RV_BASE) $(RV_FAULTS_SHORT)
 	$(MAKE) FORM=short rivals-report-short
 
 rivals-rows:

@@ -27,7 +27,9 @@ def load_rows(spec_path: Path) -> list[dict]:
 
 
 def load_figures(paths: list[Path]) -> dict:
-    """{design: {corner: {figure: (value, source)}}}"""
+    """{design: {corner: {figure: (value, source)}}}. A figure the bench flagged invalid
+    (its "invalid" map: figure -> reason, e.g. a large-signal point that failed its time-step
+    check) is kept as (value, source, reason): it is shown but never passes a row."""
     out: dict = {}
     files = []
     for p in paths:
@@ -35,8 +37,9 @@ def load_figures(paths: list[Path]) -> dict:
     for fp in files:
         d = json.loads(fp.read_text())
         slot = out.setdefault(d["design"], {}).setdefault(d["corner"], {})
+        bad = d.get("invalid", {})
         for k, v in d["figures"].items():
-            slot[k] = (float(v), str(fp))
+            slot[k] = (float(v), str(fp)) + ((bad[k],) if k in bad else ())
     return out
 
 
@@ -56,13 +59,16 @@ def evaluate(rows: list[dict], figs: dict) -> list[dict]:
         corners = figs[design]
         for row in rows:
             vals = {c: corners[c][row["figure"]][0] for c in corners if row["figure"] in corners[c]}
+            invalid = {c: corners[c][row["figure"]][2] for c in vals
+                       if len(corners[c][row["figure"]]) > 2}
             if not vals:
-                results.append(dict(design=design, row=row, vals={}, worst=None, margin=None, ok=None))
+                results.append(dict(design=design, row=row, vals={}, worst=None, margin=None,
+                                    ok=None, invalid={}))
                 continue
             worst_c = min(vals, key=lambda c: margin(row, vals[c]))
             m = margin(row, vals[worst_c])
             results.append(dict(design=design, row=row, vals=vals, worst=worst_c,
-                                margin=m, ok=m >= 0))
+                                margin=m, ok=m >= 0 and not invalid, invalid=invalid))
     return results
 
 
@@ -86,8 +92,12 @@ def print_table(results: list[dict], out=sys.stdout) -> None:
             lim = f"{sign}{fmt(row['limit'])}"
             meas = f"{fmt(r['vals'][r['worst']])} {row['unit']} ({r['worst']})"
             label = row["text"] + (" [revised]" if row["limit"] != row["brief"] else "")
+            verdict = "PASS" if r["ok"] else "FAIL"
+            if r["invalid"]:
+                verdict += " (bench failure: " + "; ".join(
+                    f"{c}: {why}" for c, why in sorted(r["invalid"].items())) + ")"
             print(f"{label[:40]:<40} {brief:>8} {lim:>8} {meas:>26} {fmt(r['margin']):>8}  "
-                  f"{'PASS' if r['ok'] else 'FAIL'}", file=out)
+                  f"{verdict}", file=out)
         missing = [r["row"]["id"] for r in mine if r["ok"] is None]
         if missing:
             print(f"(not measured for {design}: {', '.join(missing)})", file=out)

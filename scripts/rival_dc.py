@@ -76,7 +76,8 @@ def run_dc(rival: str, corner: str, tag: str = "", vcc: float = rb.VCC, sets=(),
     return res
 
 
-def trim_sets(rival: str, corner: str, sets=(), scales=(), iters: int = 4) -> list[str]:
+def trim_sets(rival: str, corner: str, sets=(), scales=(), iters: int = 4,
+              tag: str = "trim") -> list[str]:
     """Ideal trim: the reference currents that bring each stage's array current to the
     sizing's Iq at this corner (what the trim DAC does, without its 5-bit steps; its residual
     error is the trim bench's row). Returns --set items for par.iref1_ma / par.iref2_ma."""
@@ -87,7 +88,8 @@ def trim_sets(rival: str, corner: str, sets=(), scales=(), iters: int = 4) -> li
     iref = {k: siz["par"][f"iref{k}_ma"] for k in stages}
     for _ in range(iters):
         extra = [f"par.iref{k}_ma={iref[k]:.6g}" for k in stages]
-        r = run_dc(rival, corner, "trim", sets=list(sets) + extra, scales=scales)
+        # each caller its own run folder (tag): benches of one rival run side by side
+        r = run_dc(rival, corner, tag, sets=list(sets) + extra, scales=scales)
         done = True
         for k, name in stages.items():
             target = siz["par"][f"iq_{name}_ma"] * halves
@@ -107,7 +109,7 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         raw = run_dc(a.rival, a.corner, "untrimmed")
-        r = run_dc(a.rival, a.corner, sets=trim_sets(a.rival, a.corner))
+        r = run_dc(a.rival, a.corner, sets=trim_sets(a.rival, a.corner, tag="trim_dc"))
     except ovtech.OvError as e:
         ovtech.die(str(e))
     # iq_ma after the (ideal) trim: the figure of the quiescent row, whose trim residue is the

@@ -10,6 +10,10 @@ the nominal is known to miss the row (--allow-inconclusive) exits 0 on "inconclu
 reported, not counted. --report-only runs a fault that the design is known not to fail on any
 row, to record what it does (docs/rivals.md).
 
+--bench aval (issue 7, stress item 1): the DC avalanche ratio alone, (Iq at 1.1 VCC / Iq at VCC -
+1) / 10 %, for the nominal and the faulted netlist at the same corner, both with the references
+trimmed for the nominal; the verdict compares that ratio with the stress row's limit.
+
 --drop-unit STAGE (the compiler's planted fault seen by the output-power bench, issue 3): the
 stage array one cell short. An array of N cells then offers 10 log10(N/(N-1)) dB less device
 power; the untouched output network and the compression shape pass on only part of it
@@ -38,7 +42,7 @@ import rival_sp
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
-    ap.add_argument("--bench", choices=("sp", "ls"), required=True)
+    ap.add_argument("--bench", choices=("sp", "ls", "aval"), required=True)
     ap.add_argument("--tag", required=True, help="fault name")
     ap.add_argument("--what", required=True, help="one-line description for the report")
     ap.add_argument("--scale", action="append", default=[], metavar="SEC.KEY=F")
@@ -71,8 +75,17 @@ def main(argv=None) -> int:
         min_drop = 0.25 * 10 * math.log10(n / (n - 1))
     try:
         # the nominal benches run trimmed at their corner; the fault sits on the trimmed chip
-        a.set = a.set + rival_dc.trim_sets(a.rival, a.corner)
-        if a.bench == "sp":
+        trim = rival_dc.trim_sets(a.rival, a.corner, tag=f"trim_fault_{a.tag}")
+        a.set = a.set + trim
+        nominal = None
+        if a.bench == "aval":
+            nom = rival_ls.avalanche_item(a.rival, a.corner, f"fault_{a.tag}_nom", a.vcc, trim, [])
+            flt = rival_ls.avalanche_item(a.rival, a.corner, f"fault_{a.tag}", a.vcc, a.set,
+                                          a.scale)
+            # the row's figure is the worst of three items; this fault is judged on item 1
+            figs = {rows["stress"]["figure"]: flt["stress_avalanche_ratio"]}
+            nominal = {rows["stress"]["figure"]: nom["stress_avalanche_ratio"]}
+        elif a.bench == "sp":
             figs, _, d = rival_sp.run_sp(a.rival, a.corner, f"fault_{a.tag}", sets=a.set,
                                          scales=a.scale, vcc=a.vcc)
         else:
@@ -83,8 +96,9 @@ def main(argv=None) -> int:
         ovtech.die(str(e))
     ovtech.write_figures(out / f"{a.bench}_{a.corner}.json", a.rival, a.corner, a.bench, figs,
                          f"planted fault {a.tag}")
-    nominal_p = rb.BUILD / a.rival / "figures" / f"{a.bench}_{a.corner}.json"
-    nominal = json.loads(nominal_p.read_text())["figures"] if nominal_p.is_file() else {}
+    if nominal is None:
+        nominal_p = rb.BUILD / a.rival / "figures" / f"{a.bench}_{a.corner}.json"
+        nominal = json.loads(nominal_p.read_text())["figures"] if nominal_p.is_file() else {}
     check = [a.row] if a.row else [k for k, r in rows.items() if r["figure"] in figs]
     res = []
     for rid in check:

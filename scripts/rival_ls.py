@@ -1,24 +1,53 @@
 #!/usr/bin/env python3
-"""Large-signal bench: 30 GHz transient per drive level, numpy FFT of settled cycles.
+"""Large-signal bench: 30 GHz drive sweep measured in the settled steady state.
+
+How a point is measured (issue 7):
+- One transient per sweep, steered through ngspice's pipe mode (ovtech.NgSession). The drive
+  is a sine whose amplitude is the DC value of VAMP; a level starts from the previous level's
+  final state (continuation: `alter VAMP`, `resume`), the first from the quiescent point.
+- The transient advances in windows of WINDOW cycles. A level is settled when the last two
+  windows agree within SETTLE_DB in Pout and SETTLE_REL in every DC current (supply current,
+  average collector and base current of every HBT), and the geometric trend of three windows
+  SPAN apart says the drift still to come is inside the same limits (the first test alone
+  passes a slow exponential). A level that does not settle within MAX_LEVEL_CYCLES cycles
+  fails the bench. Every figure of a level comes from its last window; cycles-to-settle is
+  recorded per level.
+- Base-current tolerance: 1 % of the larger of the window's and the quiescent average base
+  current, but not below IB_FLOOR_REL x the window's peak |ib(t)|: the average of a current
+  that swings by milliamperes is known to about that from the simulator's own steps.
+- Time step: T/NS throughout (see OPTIONS). Check: the Psat drive is run twice from the
+  quiescent point to the settled state, at T/NS and at T/(2 NS), both settled to TSTEP_TIGHT
+  of the limits above; its figures must move less than TSTEP_DB (dB) and TSTEP_REL (the rest:
+  supply current, PAE, every HBT's average base current, peak junction voltages). Otherwise
+  the sweep's figures are written as invalid: shown, never passing a row. The short form runs
+  the check alone at slow and fast (--check-only, at the typ sweep's Psat drive).
 
 Definitions (also in docs/rivals.md):
 - Pin: available power of the 50-ohm source(s) (differential rival: both anti-phase sources
-  together). Using available rather than absorbed power is the conservative choice for PAE.
-- Pout: fundamental power into the 50-ohm load(s) (differential: into 100 ohm between OUTP/OUTN).
-- Pdc: VCC x mean supply current + VCC x the reference currents (the reference DAC draws them
-  from the same supply).  PAE = (Pout - Pin) / Pdc.
+  together). Pout: fundamental power into the 50-ohm load(s) (differential: into 100 ohm
+  between OUTP/OUTN). Pdc: VCC x mean supply current + VCC x the reference currents.
+  PAE = (Pout - Pin) / Pdc.
 - Small-signal gain: gain at the lowest drive. OP1dB: Pout where gain first falls 1 dB below it
-  (linear interpolation in dB). Psat: Pout at 6-dB gain compression (interpolated), where the
-  output has stopped growing (< 0.2 dB per dB of drive); if the sweep ends before 6 dB the
-  largest Pout seen is used and flagged (sat_reached = false). Peak PAE: maximum over the sweep.
-- Stress (issue 6): for every HBT and drive level up to the Psat drive, peak Vce, peak Vcb and
-  peak reverse Veb over the settled cycles, checked by scripts/rival_soa.py.
+  (linear interpolation in dB). Psat: Pout at 6-dB gain compression (interpolated); if the
+  sweep ends before 6 dB the largest Pout seen is used and flagged (sat_reached = false).
+  Peak PAE: maximum over the sweep. The sweep runs at least 3 dB past the Psat drive (the
+  stress row's range).
+- Stress (issue 7), every HBT, every level up to the Psat drive + 3 dB:
+  2. average base current >= 0: ratio 1 - Ib_avg / |Ib_q| (worst device and level; > 1 when
+     the average base current reverses);
+  3. peak Vcb / BVCBO min and peak reverse Veb / BVEBO min;
+  1. (DC avalanche) Iq(VCC + 10 %) / Iq(VCC) - 1, no drive, references as trimmed at VCC,
+     over 10 %: two operating points (scripts/rival_dc.py).
+  The row is the worst of the three. The former figure (Vce against the BVCER of each
+  device's base resistance, scripts/rival_soa.py) is kept as a reported column.
 """
 from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
+import time
 from pathlib import Path
 
 import numpy as np
@@ -28,25 +57,47 @@ import rival_bench as rb
 import rival_dc
 import rival_soa
 
-PERIODS, SETTLED, NS = 30, 10, 64
-PSAT_COMPRESSION_DB = 6.0  # Psat: Pout at 6-dB gain compression (see the doc above)  # cycles simulated, cycles used, samples per cycle
+NS = 128                   # time step T/NS (the check reruns at T/(2 NS))
+# Numerics. The step is T/NS throughout: the truncation-error test is relaxed (trtol 1000) so
+# that it never shortens the step, which makes the check's halving a real halving (with
+# ngspice's default trtol 7 the error test sets 300-450 points per cycle here, and halving
+# T/NS changes nothing while the figures still move with the step). reltol 1e-5: with the
+# default 1e-3 a stage whose base is fed through tens of kohm drifts with the number of steps
+# (its bias rides on the average of a base current that swings by milliamperes); measured on
+# ce2 at typ, -4 dBm: 1e-4, 1e-5, 1e-6 agree within 0.02 dB, 1e-3 moves by 0.5 dB per halving.
+OPTIONS = "option reltol=1e-5 trtol=1000"
+WINDOW = 10                # cycles per window
+SPAN = 3                   # windows between the trend test's samples
+SETTLE_DB = 0.05
+SETTLE_REL = 0.01
+IB_FLOOR_REL = 2e-5
+MAX_LEVEL_CYCLES = 4000
+TSTEP_DB = 0.1
+TSTEP_REL = 0.01
+TSTEP_TIGHT = 0.25         # the check's runs settle to a quarter of the sweep's limits
+TSTEP_MIN_RATIO = 1.8      # the check's points per cycle over the sweep's (a halved step: 2)
+PSAT_COMPRESSION_DB = 6.0
+STRESS_PAST_PSAT_DB = 3.0
+AVALANCHE_VCC_STEP = 0.10  # stress item 1: Iq at VCC x 1.10
+AVALANCHE_LIMIT = 0.10     # ... may rise by at most 10 %
 
 FORMS = {
-    # available input power per level (dBm, total)
-    "long": list(np.arange(-30.0, 12.01, 1.0)),
-    "short": [-30.0, -20.0, -15.0, -10.0, -7.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0, 10.0],
+    # available input power per level (dBm, total); extended past the Psat drive as needed
+    "long": [-30.0, -20.0, -16.0, -13.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0,
+             10.0],
+    "short": [-30.0, -20.0, -15.0, -10.0, -5.0, 0.0, 5.0],
 }
+PIN_MAX_DBM = 20.0
 
 
 def sources(rival: str) -> tuple[str, list[str]]:
-    """Source lines (amplitude {amp} = open-circuit peak volts per source) and output nets."""
+    """Source lines (amplitude = v(amp), open-circuit peak volts per source) and output nets."""
+    w = f"6.283185307179586*{rb.F0:g}*time"
     if rb.is_diff(rival):
-        return ("VSP sp 0 dc 0 sin(0 {amp} %g 0 0 0)\nRSP sp inp %g\n"
-                "VSN sn 0 dc 0 sin(0 {amp} %g 0 0 180)\nRSN sn inn %g\n"
-                "RLP outp 0 %g\nRLN outn 0 %g" % (rb.F0, rb.Z0, rb.F0, rb.Z0, rb.Z0, rb.Z0),
-                ["outp", "outn"])
-    return ("VS s 0 dc 0 sin(0 {amp} %g)\nRS s in %g\nRL out 0 %g" % (rb.F0, rb.Z0, rb.Z0),
-            ["out"])
+        return (f"BSP sp 0 v=v(amp)*sin({w})\nRSP sp inp {rb.Z0:g}\n"
+                f"BSN sn 0 v=-v(amp)*sin({w})\nRSN sn inn {rb.Z0:g}\n"
+                f"RLP outp 0 {rb.Z0:g}\nRLN outn 0 {rb.Z0:g}", ["outp", "outn"])
+    return (f"BS s 0 v=v(amp)*sin({w})\nRS s in {rb.Z0:g}\nRL out 0 {rb.Z0:g}", ["out"])
 
 
 def amp_for(pin_dbm: float, rival: str) -> float:
@@ -56,95 +107,320 @@ def amp_for(pin_dbm: float, rival: str) -> float:
     return float(np.sqrt(8 * rb.Z0 * p))
 
 
-def fundamental(x: np.ndarray) -> complex:
-    """Complex amplitude of the 30 GHz component of SETTLED*NS uniform samples."""
-    spec = np.fft.rfft(x) / len(x) * 2
-    return spec[SETTLED]
+def _q(name: str, what: str) -> str:
+    return f"@q.{name}.qnpn13g2[{what}]"
+
+
+class Sweep:
+    """One steered transient: drive levels in order, each run window by window until settled
+    (continuation: a level starts from the previous level's final state, the first from the
+    quiescent point)."""
+
+    def __init__(self, rival, corner, d, devs, outs, fields, name, ns=None, options=OPTIONS):
+        self.rival, self.corner, self.d, self.devs, self.outs = rival, corner, d, devs, outs
+        self.T, self.name, self.ns = 1 / rb.F0, name, ns or NS
+        nodes = sorted({n for h in devs for n in (h["c"], h["b"], h["e"]) if n != "0"} | set(outs))
+        self.vecs = ([f"v({n})" for n in nodes] + ["i(vcc)"] +
+                     [_q(h["name"], k) for h in devs for k in ("ib", "ic")])
+        self.col = {v: i + 1 for i, v in enumerate(self.vecs)}
+        saves = ".save " + "\n+ ".join(self.vecs)
+        deck = rb.write_deck(d, f"{name}.cir", rb.fill(
+            rb.ROOT / "benches" / "ls" / "ls.cir.in", dict(fields, SAVES=saves)))
+        self.s = ovtech.NgSession(deck, d / f"{name}.log", timeout=3600)
+        self.s.cmd("set num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + options)
+        out = self.s.cmd("op\n" + "\n".join(f"print {_q(h['name'], 'ib')} {_q(h['name'], 'ic')}"
+                                           for h in devs))
+        vals = _printed(out)
+        self.ibq = np.array([vals[_q(h["name"], "ib").lower()] for h in devs])
+        self.icq = np.array([vals[_q(h["name"], "ic").lower()] for h in devs])
+        self.t_now, self.plot, self.cycles = 0.0, None, 0
+        # one line per window: amplitude, window, Pout dBm, Idc mA, min/max Ib uA, points/cycle
+        self.trace = open(d / f"{name}_trace.txt", "w")
+
+    def _advance(self, amp: float | None) -> np.ndarray:
+        """Run one more window (at a new amplitude if given) and return its samples."""
+        t_stop = self.t_now + WINDOW * self.T
+        if self.plot is None:
+            out = self.s.cmd(f"alter VAMP dc={amp:.9g}\nstop when time > {t_stop:.12g}\n"
+                             f"tran {self.T / self.ns:.6g} 1 0 {self.T / self.ns:.6g}")
+            self.plot = self.s.cmd("echo $curplot").split()[-1]
+        else:
+            pre = f"alter VAMP dc={amp:.9g}\n" if amp is not None else ""
+            out = self.s.cmd(pre + f"delete all\nstop when time > {t_stop:.12g}\nresume")
+        if "interrupted" not in out:  # the stop was not reached: the transient ended or failed
+            raise ovtech.OvError(f"{self.rival} {self.corner}: transient stopped before "
+                                 f"{t_stop * 1e9:.3f} ns (see {self.s.log.name}):\n{out[-600:]}")
+        p = self.plot
+        c = [f"let ov_i1 = mean(time lt {self.t_now:.12g})*length(time) - 1",
+             "let ov_i2 = length(time) - 1", "setplot new",
+             f"let w0 = {p}.time[{p}.ov_i1,{p}.ov_i2]"]
+        c += [f"let w{i + 1} = {p}.{v}[{p}.ov_i1,{p}.ov_i2]" for i, v in enumerate(self.vecs)]
+        c += ["setscale w0", "wrdata ov_window.dat " + " ".join(f"w{i + 1}" for i in range(len(self.vecs))),
+              "echo $curplot"]
+        scratch = self.s.cmd("\n".join(c)).split()[-1]
+        self.s.cmd(f"setplot {p}\ndestroy {scratch}")
+        a = np.loadtxt(self.d / "ov_window.dat", ndmin=2, skiprows=1)
+        t0 = self.t_now
+        self.t_now = t_stop
+        self.cycles += WINDOW
+        return _clip(a, t0, t_stop)
+
+    def level(self, amp: float | None, tight: float = 1.0) -> tuple[dict, np.ndarray, int]:
+        """Drive at `amp` (None: keep the drive) until settled within `tight` x the settle
+        limits: (last window's stats, its samples, cycles taken)."""
+        hist, c0 = [], self.cycles
+        first = True
+        while True:
+            a = self._advance(amp if first else None)
+            first = False
+            hist.append(self.window_stats(a))
+            h = hist[-1]
+            self.trace.write(f"{amp} {len(hist)} {h['pout_dbm']:.5f} {h['idc'] * 1e3:.5f} "
+                             f"{h['ib'].min() * 1e6:.5f} {h['ib'].max() * 1e6:.5f} {h['ppc']:.0f}\n")
+            self.trace.flush()
+            if settled(hist, tight):
+                return h, a, self.cycles - c0
+            if self.cycles - c0 >= MAX_LEVEL_CYCLES:
+                raise ovtech.OvError(
+                    f"{self.rival} {self.corner}: drive amplitude {amp} V did not settle in "
+                    f"{MAX_LEVEL_CYCLES} cycles (last windows: Pout {hist[-2]['pout_dbm']:.3f} -> "
+                    f"{hist[-1]['pout_dbm']:.3f} dBm); see {self.trace.name}")
+
+    def close(self):
+        self.trace.close()
+        self.s.close()
+
+    def window_stats(self, a: np.ndarray) -> dict:
+        t = a[:, 0]
+        span = t[-1] - t[0]
+
+        def v(node):
+            return np.zeros(len(t)) if node == "0" else a[:, self.col[f"v({node})"]]
+
+        def avg(x):
+            return float(np.trapezoid(x, t) / span)
+        vout = v(self.outs[0]) - (v(self.outs[1]) if len(self.outs) > 1 else 0)
+        ph = np.exp(-2j * np.pi * rb.F0 * t)
+        v1 = 2 * np.trapezoid(vout * ph, t) / span
+        rload = rb.Z0 * len(self.outs)
+        pout = abs(v1) ** 2 / (2 * rload)
+        ib = np.array([avg(a[:, self.col[_q(h["name"], "ib")]]) for h in self.devs])
+        ic = np.array([avg(a[:, self.col[_q(h["name"], "ic")]]) for h in self.devs])
+        ib_pk = np.array([np.max(np.abs(a[:, self.col[_q(h["name"], "ib")]])) for h in self.devs])
+        idc = -avg(a[:, self.col["i(vcc)"]])
+        cur = np.concatenate([[idc], ib, ic])
+        tol = np.concatenate([[SETTLE_REL * abs(idc)],
+                              np.maximum(SETTLE_REL * np.maximum(abs(ib), abs(self.ibq)),
+                                         IB_FLOOR_REL * ib_pk),
+                              SETTLE_REL * np.maximum(abs(ic), abs(self.icq))])
+        peaks = []
+        for h in self.devs:
+            vc, vb, ve = v(h["c"]), v(h["b"]), v(h["e"])
+            peaks.append(dict(vce_pk=float(np.max(vc - ve)), vcb_pk=float(np.max(vc - vb)),
+                              veb_pk=float(np.max(ve - vb)), vbe_avg=avg(vb - ve)))
+        return dict(pout_w=pout, ppc=(len(t) - 1) / WINDOW, pout_dbm=10 * np.log10(max(pout, 1e-30) / 1e-3), idc=idc,
+                    ib=ib, ic=ic, cur=cur, tol=tol, peaks=peaks)
+
+
+def _clip(a: np.ndarray, t0: float, t1: float) -> np.ndarray:
+    """Samples in [t0, t1] with both ends interpolated onto the bounds."""
+    t = a[:, 0]
+    inner = a[(t > t0) & (t < t1)]
+    ends = [np.array([np.interp(x, t, a[:, j]) for j in range(a.shape[1])]) for x in (t0, t1)]
+    return np.vstack([ends[0], inner, ends[1]])
+
+
+def _printed(out: str) -> dict:
+    vals = {}
+    for l in out.splitlines():
+        if "=" in l and not l.startswith("ngspice"):
+            k, _, v = l.partition("=")
+            try:
+                vals[k.strip().lower()] = float(v.split()[0])
+            except (ValueError, IndexError):
+                pass
+    return vals
+
+
+def settled(hist: list[dict], tight: float = 1.0) -> bool:
+    """The last two windows agree, and the trend over three windows SPAN apart says the
+    remaining drift is inside the same limits (geometric extrapolation)."""
+    if len(hist) < 1 + 2 * SPAN:
+        return False
+    x = [np.concatenate([[h["pout_dbm"]], h["cur"]]) for h in hist]
+    tol = tight * np.concatenate([[SETTLE_DB], hist[-1]["tol"]])
+    if np.any(np.abs(x[-1] - x[-2]) > tol):
+        return False
+    d1 = x[-1 - SPAN] - x[-1 - 2 * SPAN]
+    d2 = x[-1] - x[-1 - SPAN]
+    rest = np.abs(d2).copy()          # opposite signs: an oscillation no larger than its step
+    same = (d1 * d2 > 0)
+    r = np.where(same, d2 / np.where(d1 == 0, 1, d1), 0.0)
+    geo = same & (r < 1)
+    rest[geo] = np.abs(d2[geo]) * r[geo] / (1 - r[geo])
+    rest[same & (r >= 1)] = np.inf    # growing: not settling
+    noise = (np.abs(d1) <= tol / 50) & (np.abs(d2) <= tol / 50)
+    return bool(np.all((rest <= tol) | noise))
+
+
+def level_record(sw: Sweep, st: dict, pin: float, vcc: float, iref: float, cycles: int) -> dict:
+    pin_w = 10 ** (pin / 10) * 1e-3
+    pdc = vcc * (st["idc"] + iref)
+    return dict(pin_dbm=pin, pout_dbm=st["pout_dbm"],
+                gain_db=st["pout_dbm"] - pin, idc_ma=st["idc"] * 1e3, pdc_mw=pdc * 1e3,
+                pae_pct=100 * (st["pout_w"] - pin_w) / pdc, cycles_to_settle=cycles,
+                points_per_cycle=st["ppc"],
+                devices=[dict(name=h["name"], ib_ua=float(st["ib"][i] * 1e6),
+                              ic_ma=float(st["ic"][i] * 1e3), **st["peaks"][i])
+                         for i, h in enumerate(sw.devs)])
 
 
 def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: float = rb.VCC,
-           sets=(), scales=(), pins=None) -> dict:
+           sets=(), scales=(), pins=None, tstep_check: bool = True, avalanche: bool = True) -> dict:
     d, siz, tech = rb.prepare(rival, "ls", corner, tag, sets, scales)
     devs = rb.hbts(rival, d, tech)
     src, outs = sources(rival)
-    nodes = sorted({n for h in devs for n in (h["c"], h["b"], h["e"]) if n != "0"} | set(outs))
-    vecs = [f"v({n})" for n in nodes] + ["i(vcc)"]
-    pins = pins if pins is not None else FORMS[form]
-    amps = [amp_for(p, rival) for p in pins]
-    T = 1 / rb.F0
+    pins = list(pins if pins is not None else FORMS[form])
     fields = rb.common_fields(rival, corner, siz, tech, vcc)
-    fields.update(VCC=f"{vcc:g}", F0=f"{rb.F0:g}", AMP0=f"{amps[0]:.6g}", SOURCES=src,
-                  AMPS=" ".join(f"{a:.6g}" for a in amps), TSTEP=f"{T / NS:.6g}",
-                  TSTOP=f"{PERIODS * T:.6g}", TSTART=f"{(PERIODS - SETTLED) * T:.6g}",
-                  TMAX=f"{T / NS:.6g}", VECS=" ".join(vecs),
-                  PRINTS="\n".join(f"print @q.{h['name']}.qnpn13g2[ic]" for h in devs))
-    deck = rb.write_deck(d, "ls.cir", rb.fill(rb.ROOT / "benches" / "ls" / "ls.cir.in", fields))
-    log = rb.run(deck, timeout=7200)
-    icq = {}
-    for h in devs:
-        key = f"@q.{h['name']}.qnpn13g2[ic]"
-        for l in log.splitlines():
-            if l.strip().lower().startswith(key + " "):
-                icq[h["name"]] = float(l.split("=")[1])
-    # the log holds one block per transient; SOA warnings are counted per drive level
-    blocks = log.split("No. of Data Rows")
-    warn_per_level = [rb.soa_warnings(b) for b in blocks[1:]]  # tran k warns before its marker k+1
+    fields.update(VCC=f"{vcc:g}", F0=f"{rb.F0:g}", AMP0=f"{amp_for(pins[0], rival):.6g}",
+                  SOURCES=src)
     soa = tech["soa"]
     temp_c = tech["corners"][corner]["temp_c"]
-    diff = rb.is_diff(rival)
-    vbeq = {}
     iref = (siz["par"]["iref1_ma"] + siz["par"]["iref2_ma"]) * 1e-3
-    levels = []
-    for k, (pin, amp) in enumerate(zip(pins, amps)):
-        if not (d / f"ls_{k}.dat").is_file():
-            raise ovtech.OvError(f"transient {k} (Pin {pin} dBm) wrote no data (see {d / 'ls.log'})")
-        a = rb.read_wrdata(d / f"ls_{k}.dat")
-        hdr = (d / f"ls_{k}.dat").read_text().split("\n", 1)[0].split()
-        col = {name: i for i, name in enumerate(hdr)}
-        t = a[:, 0]
-        n = SETTLED * NS
-        sel = slice(len(t) - n, len(t))   # last SETTLED cycles on the linearized grid
-
-        def v(node):
-            return np.zeros(n) if node == "0" else a[sel, col[f"v({node})"]]
-        vout = v(outs[0]) - (v(outs[1]) if len(outs) > 1 else 0)
-        rload = rb.Z0 * len(outs)
-        pout = abs(fundamental(vout)) ** 2 / (2 * rload)
-        idc = -np.mean(a[sel, col["i(vcc)"]])
-        pdc = vcc * (idc + iref)
-        pin_w = 10 ** (pin / 10) * 1e-3
-        # settling check: the first and second half of the settled window agree
-        h = n // 2
-        p1 = abs(np.fft.rfft(vout[:h])[SETTLED // 2] / h * 2) ** 2
-        p2 = abs(np.fft.rfft(vout[h:])[SETTLED // 2] / h * 2) ** 2
-        stress = []
-        for dv in devs:
-            vc, vb, ve = v(dv["c"]), v(dv["b"]), v(dv["e"])
-            if k == 0:  # lowest drive: the mean is the quiescent Vbe
-                vbeq[dv["name"]] = float(np.mean(vb - ve))
-            rbx = rival_soa.rb_ext(dv["name"], siz, temp_c, diff, tech, soa)
-            s = rival_soa.stress(vc, vb, ve, icq[dv["name"]], vbeq[dv["name"]], rbx, temp_c, soa)
-            stress.append(dict(name=dv["name"], **s))
-        levels.append(dict(pin_dbm=pin, pout_dbm=10 * np.log10(pout / 1e-3),
-                           gain_db=10 * np.log10(pout / pin_w), pdc_mw=pdc * 1e3,
-                           idc_ma=idc * 1e3, pae_pct=100 * (pout - pin_w) / pdc,
-                           settle_db=float(10 * np.log10(p2 / p1)) if p1 > 0 else 0.0,
-                           soa_warnings=warn_per_level[k] if k < len(warn_per_level) else 0,
-                           stress=stress))
+    name = f"{rival} {corner}{' ' + tag if tag else ''}"
+    t_start = time.time()
+    sw = Sweep(rival, corner, d, devs, outs, fields, "ls")
+    levels, windows = [], []
+    try:
+        k = 0
+        while k < len(pins):
+            st, a, cyc = sw.level(amp_for(pins[k], rival))
+            levels.append(level_record(sw, st, pins[k], vcc, iref, cyc))
+            windows.append(a)
+            np.savetxt(d / f"ls_{k}.dat", a, header=" ".join(["time"] + sw.vecs))
+            l = levels[-1]
+            k += 1
+            if k == len(pins):  # run past the Psat drive by the stress row's margin
+                s = summarise(levels)
+                target = s["pin_sat_dbm"] + STRESS_PAST_PSAT_DB
+                if s["sat_reached"] and pins[-1] < target - 1e-6:
+                    pins.append(round(min(target, PIN_MAX_DBM), 2))
+                elif not s["sat_reached"] and pins[-1] < PIN_MAX_DBM:
+                    pins.append(min(pins[-1] + 2.0, PIN_MAX_DBM))
+            print(f"  {name} [{k}/{len(pins)}] Pin {l['pin_dbm']:6.2f} dBm: Pout {l['pout_dbm']:6.2f} "
+                  f"dBm, G {l['gain_db']:5.2f} dB, Idc {l['idc_ma']:6.1f} mA, PAE {l['pae_pct']:5.1f} %,"
+                  f" settled in {cyc} cycles ({time.time() - t_start:.0f} s)", flush=True)
+    finally:
+        sw.close()
     res = summarise(levels)
-    upto = levels[:res["n_stress_levels"]]
-    worst = max(((s["ratio"], l["pin_dbm"], s) for l in upto for s in l["stress"]),
-                key=lambda x: x[0])
-    res.update(stress_ratio=worst[0], stress_pin_dbm=worst[1], stress_device=worst[2]["name"],
-               stress_worst=worst[2],
-               stress_ratio_static=max(s["ratio_static"] for l in upto for s in l["stress"]),
-               soa_warnings_to_psat=sum(l["soa_warnings"] for l in upto))
+    tstep = None
+    if tstep_check:
+        tstep = check_tstep(rival, corner, d, devs, outs, fields, round(res["pin_sat_dbm"], 2),
+                            vcc, iref, name)
+    res.update(stress_items(levels, sw, res, siz, tech, soa, temp_c, windows, rival))
+    if avalanche:
+        res.update(avalanche_item(rival, corner, tag, vcc, sets, scales))
+    res["stress_ratio"] = max(res["stress_ib_ratio"], res["stress_junction_ratio"],
+                              res.get("stress_avalanche_ratio", 0.0))
     res.update(iref_ma=iref * 1e3, rival=rival, corner=corner, vcc=vcc, tag=tag, levels=levels,
-               soa_warnings=rb.soa_warnings(log), run_dir=str(d.relative_to(rb.ROOT)))
+               ns=NS, options=OPTIONS, window_cycles=WINDOW,
+               max_cycles_to_settle=max(l["cycles_to_settle"] for l in levels),
+               total_cycles=sw.cycles, tstep=tstep,
+               soa_warnings=rb.soa_warnings((d / "ls.log").read_text()),
+               run_dir=str(d.relative_to(rb.ROOT)), seconds=time.time() - t_start)
     tmp = d / "ls.json.tmp"
     tmp.write_text(json.dumps(res, indent=1))
     tmp.replace(d / "ls.json")
     return res
+
+
+def check_tstep(rival, corner, d, devs, outs, fields, pin, vcc, iref, name) -> dict:
+    """Time-step check at the Psat drive: the drive run from the quiescent point to the
+    settled state twice, at T/NS and at T/(2 NS), both settled to TSTEP_TIGHT x the sweep's
+    limits (so that what is left of the settling cannot pass for a time-step effect); every
+    figure of the two is compared. The points per cycle of both runs are recorded."""
+    t0 = time.time()
+    runs = []
+    for ns, tag in ((NS, "ls_check"), (2 * NS, "ls_halfstep")):
+        sw = Sweep(rival, corner, d, devs, outs, fields, tag, ns=ns)
+        try:
+            st, _, cyc = sw.level(amp_for(pin, rival), tight=TSTEP_TIGHT)
+        finally:
+            sw.close()
+        runs.append(level_record(sw, st, pin, vcc, iref, cyc))
+    ref, fine = runs
+    moves = dict(pout_db=abs(fine["pout_dbm"] - ref["pout_dbm"]),
+                 idc_rel=abs(fine["idc_ma"] / ref["idc_ma"] - 1),
+                 pae_rel=abs(fine["pae_pct"] / ref["pae_pct"] - 1),
+                 step_ratio=fine["points_per_cycle"] / ref["points_per_cycle"])
+    worst_ib, worst_v = (0.0, ""), (0.0, "")
+    for a, b, ibq in zip(ref["devices"], fine["devices"], sw.ibq):
+        # base currents: relative to the larger of the value and the quiescent base current
+        r = abs(a["ib_ua"] - b["ib_ua"]) / max(abs(a["ib_ua"]), abs(ibq) * 1e6)
+        worst_ib = max(worst_ib, (r, a["name"]))
+        for key in ("vcb_pk", "veb_pk", "vce_pk"):
+            rv = abs(a[key] - b[key]) / max(abs(a[key]), 0.1)
+            worst_v = max(worst_v, (rv, f"{a['name']} {key}"))
+    moves.update(ib_rel=worst_ib[0], ib_device=worst_ib[1], vpk_rel=worst_v[0],
+                 vpk_what=worst_v[1])
+    ok = (moves["pout_db"] < TSTEP_DB and max(moves["idc_rel"], moves["pae_rel"], moves["ib_rel"],
+                                             moves["vpk_rel"]) < TSTEP_REL
+          and moves["step_ratio"] >= TSTEP_MIN_RATIO)
+    print(f"  {name} time-step check at Pin {ref['pin_dbm']:.2f} dBm ({ref['points_per_cycle']:.0f} -> "
+          f"{fine['points_per_cycle']:.0f} points/cycle): Pout {moves['pout_db']:.3f} dB, Idc "
+          f"{100 * moves['idc_rel']:.2f} %, PAE {100 * moves['pae_rel']:.2f} %, Ib "
+          f"{100 * moves['ib_rel']:.2f} % ({moves['ib_device']}), peak V {100 * moves['vpk_rel']:.2f} %"
+          f" -> {'ok' if ok else 'FAILED'} ({ref['cycles_to_settle']} + {fine['cycles_to_settle']} "
+          f"cycles, {time.time() - t0:.0f} s)", flush=True)
+    return dict(pin_dbm=pin, ok=bool(ok), ref=ref, fine=fine, **moves)
+
+
+def stress_items(levels, sw, res, siz, tech, soa, temp_c, windows, rival) -> dict:
+    """Items 2 and 3 of the stress row over every level up to the Psat drive + 3 dB, and the
+    former BVCER column up to the Psat drive."""
+    lim = res["pin_sat_dbm"] + STRESS_PAST_PSAT_DB + 1e-6
+    upto = [l for l in levels if l["pin_dbm"] <= lim]
+    ib_w, jn_w = (-np.inf, None), (-np.inf, None)
+    for l in upto:
+        for dv, ibq in zip(l["devices"], sw.ibq):
+            r_ib = 1 - dv["ib_ua"] / (abs(ibq) * 1e6)
+            ib_w = max(ib_w, (r_ib, (l["pin_dbm"], dv["name"], dv["ib_ua"], ibq * 1e6)), key=lambda x: x[0])
+            r_j = max(dv["vcb_pk"] / soa["bvcbo_v"], dv["veb_pk"] / soa["bvebo_v"])
+            jn_w = max(jn_w, (r_j, (l["pin_dbm"], dv["name"], dv["vcb_pk"], dv["veb_pk"])),
+                       key=lambda x: x[0])
+    # former criterion: Vce against BVCER(R_B, Ic(t)), levels up to the Psat drive
+    diff = rb.is_diff(rival)
+    bv = (-np.inf, None)
+    for l, a in zip(levels, windows):
+        if l["pin_dbm"] > res["pin_sat_dbm"] + 1e-6 and bv[1] is not None:
+            break
+        t_col = sw.col
+        for i, h in enumerate(sw.devs):
+            def v(node):
+                return np.zeros(len(a)) if node == "0" else a[:, t_col[f"v({node})"]]
+            vbeq = levels[0]["devices"][i]["vbe_avg"]
+            rbx = rival_soa.rb_ext(h["name"], siz, temp_c, diff, tech, soa)
+            s = rival_soa.stress(v(h["c"]), v(h["b"]), v(h["e"]), float(sw.icq[i]), vbeq, rbx,
+                                 temp_c, soa)
+            if s["ratio"] > bv[0]:
+                bv = (s["ratio"], dict(pin_dbm=l["pin_dbm"], name=h["name"], **s))
+    return dict(stress_ib_ratio=float(ib_w[0]),
+                stress_ib_worst=dict(zip(("pin_dbm", "name", "ib_ua", "ibq_ua"), ib_w[1])),
+                stress_junction_ratio=float(jn_w[0]),
+                stress_junction_worst=dict(zip(("pin_dbm", "name", "vcb_pk", "veb_pk"), jn_w[1])),
+                stress_pin_max_dbm=float(upto[-1]["pin_dbm"]),
+                stress_bvcer_ratio=float(bv[0]), stress_bvcer_worst=bv[1])
+
+
+def avalanche_item(rival, corner, tag, vcc, sets, scales) -> dict:
+    """Item 1: Iq at VCC x 1.10 over Iq at VCC, no drive, same reference currents."""
+    lo = rival_dc.run_dc(rival, corner, f"{tag}aval_lo" if tag else "aval_lo", vcc=vcc,
+                         sets=sets, scales=scales)
+    hi = rival_dc.run_dc(rival, corner, f"{tag}aval_hi" if tag else "aval_hi",
+                         vcc=vcc * (1 + AVALANCHE_VCC_STEP), sets=sets, scales=scales)
+    rise = hi["iq_ma"] / lo["iq_ma"] - 1
+    return dict(stress_avalanche_ratio=rise / AVALANCHE_LIMIT, iq_vcc_ma=lo["iq_ma"],
+                iq_vcc_hi_ma=hi["iq_ma"], vcc_hi=vcc * (1 + AVALANCHE_VCC_STEP))
 
 
 def _at_compression(pin, pout, g, drop):
@@ -163,18 +439,49 @@ def summarise(levels: list[dict]) -> dict:
     g = np.array([l["gain_db"] for l in levels])
     c1 = _at_compression(pin, pout, g, 1.0)
     csat = _at_compression(pin, pout, g, PSAT_COMPRESSION_DB)
+    sat = csat is not None
     if csat is None:  # sweep too short: the largest Pout seen, flagged
         isat = int(np.argmax(pout))
         csat = (float(pin[isat]), float(pout[isat]))
-    # the stress record covers every level up to and including the first one at/after Psat drive
-    n_stress = int(np.searchsorted(pin, csat[0] - 1e-9)) + 1
+    ipae = int(np.argmax([l["pae_pct"] for l in levels]))
     return dict(gain_ss_db=float(g[0]), op1db_dbm=c1[1] if c1 else float("nan"),
-                psat_dbm=csat[1], pin_sat_dbm=csat[0],
-                sat_reached=_at_compression(pin, pout, g, PSAT_COMPRESSION_DB) is not None,
-                n_stress_levels=min(n_stress, len(levels)),
+                psat_dbm=csat[1], pin_sat_dbm=csat[0], sat_reached=sat,
                 pout_max_dbm=float(np.max(pout)),
-                pae_peak_pct=float(max(l["pae_pct"] for l in levels)),
-                max_settle_db=float(max(abs(l["settle_db"]) for l in levels)))
+                pae_peak_pct=float(levels[ipae]["pae_pct"]),
+                idc_at_pae_peak_ma=float(levels[ipae]["idc_ma"]),
+                idc_max_ma=float(max(l["idc_ma"] for l in levels)))
+
+
+FIGURES = ("op1db_dbm", "psat_dbm", "pae_peak_pct", "gain_ss_db", "pin_sat_dbm", "stress_ratio",
+           "stress_avalanche_ratio", "stress_ib_ratio", "stress_junction_ratio",
+           "stress_bvcer_ratio", "idc_max_ma", "max_cycles_to_settle")
+
+
+def check_only(a, trim) -> int:
+    """The time-step check of one corner at another sweep's Psat drive (short form): the
+    drive run from the quiescent point to the settled state at T/NS, then at T/(2 NS)."""
+    if not a.check_only.is_file():
+        raise ovtech.OvError(f"{a.check_only} not found (run that drive sweep first)")
+    pin = round(json.loads(a.check_only.read_text())["pin_sat_dbm"], 2)
+    d, siz, tech = rb.prepare(a.rival, "ls", a.corner, "check", trim, ())
+    devs = rb.hbts(a.rival, d, tech)
+    src, outs = sources(a.rival)
+    fields = rb.common_fields(a.rival, a.corner, siz, tech, a.vcc)
+    fields.update(VCC=f"{a.vcc:g}", F0=f"{rb.F0:g}", AMP0=f"{amp_for(pin, a.rival):.6g}",
+                  SOURCES=src)
+    iref = (siz["par"]["iref1_ma"] + siz["par"]["iref2_ma"]) * 1e-3
+    name = f"{a.rival} {a.corner}"
+    ts = check_tstep(a.rival, a.corner, d, devs, outs, fields, pin, a.vcc, iref, name)
+    cyc = ts["ref"]["cycles_to_settle"]
+    figs = dict(tstep_pin_dbm=pin, tstep_pout_db=ts["pout_db"], tstep_idc_rel=ts["idc_rel"],
+                tstep_pae_rel=ts["pae_rel"], tstep_ib_rel=ts["ib_rel"],
+                tstep_vpk_rel=ts["vpk_rel"], tstep_ok=float(ts["ok"]),
+                tstep_cycles_to_settle=float(cyc))
+    (d / "check.json").write_text(json.dumps(dict(ref=ts["ref"], tstep=ts), indent=1))
+    ovtech.write_figures(rb.BUILD / a.rival / "figures" / f"lscheck_{a.corner}.json", a.rival,
+                         a.corner, "ls-check", figs, f"time-step check at {pin} dBm, "
+                         f"{d.relative_to(rb.ROOT)}")
+    return 0
 
 
 def main(argv=None) -> int:
@@ -186,23 +493,39 @@ def main(argv=None) -> int:
     ap.add_argument("--tag", default="")
     ap.add_argument("--untrimmed", action="store_true", help="keep the references set at typ")
     ap.add_argument("--figures", type=Path)
+    ap.add_argument("--check-only", type=Path, metavar="LS_JSON",
+                    help="only the time-step check, at the Psat drive of that sweep (ls.json)")
     a = ap.parse_args(argv)
     try:
-        trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner)
+        trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner, tag="trim_ls")
+        if a.check_only:
+            return check_only(a, trim)
         r = run_ls(a.rival, a.corner, a.form, a.tag, a.vcc, sets=trim)
+        ts = r["tstep"]
     except ovtech.OvError as e:
         ovtech.die(str(e))
-    figs = {k: r[k] for k in ("op1db_dbm", "psat_dbm", "pae_peak_pct", "gain_ss_db",
-                              "pin_sat_dbm", "stress_ratio", "stress_ratio_static",
-                              "soa_warnings_to_psat")}
+    figs = {k: r[k] for k in FIGURES}
+    figs.update(tstep_pout_db=ts["pout_db"], tstep_idc_rel=ts["idc_rel"],
+                tstep_pae_rel=ts["pae_rel"], tstep_ib_rel=ts["ib_rel"], tstep_vpk_rel=ts["vpk_rel"],
+                tstep_ok=float(ts["ok"]))
+    invalid = {}
+    if not ts["ok"]:
+        # the sweep's figures are not time-step converged: shown, never passing a row (the DC
+        # avalanche item does not come from the transient and stays valid on its own)
+        why = (f"time step not converged: at Pin {ts['pin_dbm']:.1f} dBm halving the step moved "
+               f"Pout {ts['pout_db']:.2f} dB, Idc {100 * ts['idc_rel']:.1f} %, Ib "
+               f"{100 * ts['ib_rel']:.1f} %")
+        invalid = {k: why for k in figs if k not in ("stress_avalanche_ratio",) and
+                   not k.startswith("tstep_")}
     out = a.figures or rb.BUILD / a.rival / "figures" / f"ls_{a.corner}.json"
-    ovtech.write_figures(out, a.rival, a.corner, "ls", figs, f"ngspice tran + FFT, {r['run_dir']}")
+    ovtech.write_figures(out, a.rival, a.corner, "ls", figs,
+                         f"ngspice tran to the settled state (continuation), {r['run_dir']}",
+                         invalid=invalid)
     print(f"{a.rival} {a.corner}: " + ", ".join(f"{k}={v:.3g}" for k, v in figs.items()) +
-          f", sat_reached={r['sat_reached']}, settle={r['max_settle_db']:.2g} dB, "
-          f"SOA warnings={r['soa_warnings']}")
-    for l in r["levels"]:
-        print(f"  Pin {l['pin_dbm']:6.1f}  Pout {l['pout_dbm']:6.2f}  G {l['gain_db']:5.2f}  "
-              f"Idc {l['idc_ma']:5.1f} mA  PAE {l['pae_pct']:5.1f} %")
+          f", sat_reached={r['sat_reached']}, {r['total_cycles']} cycles in {r['seconds']:.0f} s")
+    if invalid:
+        print(f"{a.rival} {a.corner}: time-step check FAILED: {why}; the large-signal rows "
+              "count as failed", file=sys.stderr)
     return 0
 
 

@@ -26,7 +26,7 @@ FORMS = {"long": 30, "short": 5}
 def run_mc(rival: str, runs: int, tag: str = "") -> dict:
     # nominal references trimmed at typ; the mismatch then spreads around that
     import rival_dc
-    d, siz, tech = rb.prepare(rival, "mc", "mc", tag, sets=rival_dc.trim_sets(rival, "typ"))
+    d, siz, tech = rb.prepare(rival, "mc", "mc", tag, sets=rival_dc.trim_sets(rival, "typ", tag="trim_mc"))
     plines, vecs = rival_sp.ports(rival)
     fields = rb.common_fields(rival, "mc", siz, tech)
     fields.update(SEED=tech["mc"]["seed"], RUNS=runs, PORTS=plines, SVECS=vecs)

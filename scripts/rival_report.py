@@ -60,11 +60,12 @@ cascode's common-base arrays and base network.
   20-40 GHz gain peak where |S21| >= peak - 3 dB (0 if 30 GHz is outside it). K, mu: Rollett
   K and Edwards-Sinsky mu over 1-100 GHz, 0.25 GHz steps; the diff also records the
   common-mode K (K cm).
-- Pin: available source power. Pout: fundamental into the load (FFT of the last 10 of 30
-  cycles, 64 samples per cycle). PAE = (Pout - Pin)/Pdc, Pdc = VCC x (supply + reference
+- Pin: available source power. Pout: fundamental into the load, from the last 10-cycle
+  window of a level that has settled (continuation sweep in one transient, fixed step T/128,
+  ngspice reltol 1e-5; see "Drive sweeps" above). PAE = (Pout - Pin)/Pdc, Pdc = VCC x (supply + reference
   currents). OP1dB: Pout at 1 dB below the lowest-drive gain. **Psat: Pout at 6-dB gain
-  compression** (there the output grows < 0.2 dB per dB of drive). Peak PAE: maximum over the
-  sweep. Iq: supply current + reference currents at zero drive.
+  compression**. Peak PAE: maximum over the sweep. Iq: supply current + reference currents
+  at zero drive. The sweep runs to the Psat drive + 3 dB (the stress row's range).
 - **Trim**: every bench runs with the reference currents trimmed at its corner so that each
   stage's array current is the sizing's Iq (an ideal trim: the DAC's 5-bit residue and its
   compliance are the trim bench's row, docs/trim.md). The untrimmed Iq (references set at
@@ -75,68 +76,12 @@ cascode's common-base arrays and base network.
   the spread bench (`scripts/array_spread.py`: 30-run fixed-seed MC, pre/post extraction,
   with/without thermal coupling, worst variant; `scripts/rival_rows.py` files it under the
   rival). **Area**: the sizing's core estimate until the rivals have a layout.
-- Stress: every HBT, every drive level up to the Psat drive: Vce/BVCER(R_B, Ic(t)),
-  Vcb/BVCBO (min 3.8 V), Veb/BVEBO (min 1.0 V); the worst ratio must stay <= 1. The static
-  ratio uses the quiescent gm instead of the instantaneous one (more conservative).
+- Stress: see the stress section: the worst of the DC-avalanche ratio, the average-base-
+  current reversal ratio and the junction peak ratios; <= 1 passes.
 - Monte Carlo: the kit's per-instance mismatch sections at typ (every HBT, rppd, MIM), fixed
   seed; the kit's HBT mismatch (area sigma 10 % per instance, whatever its size) on the single
   reference HBT of each stage dominates the untrimmed Iq spread: that is what the trim DAC
   removes. Corners run with the reference currents set at typ (untrimmed).
-"""
-
-READING = """
-### Reading the table (what a designer would pick, and what the sizing needs)
-
-Figures quoted here are from the long-form run that regenerated this file; the tables above
-are the record.
-
-- **Pick: diff.** It is the only rival that passes every brief RF row (gain, 3-dB band, S11,
-  K over 1-100 GHz, OP1dB, Psat, PAE) and the quiescent row at all three corners; its thinnest
-  margins are OP1dB at slow (~0.4 dB) and K at fast (1.5). It costs area (sizing estimate
-  0.40 against 0.19 mm^2 core, inside 0.5) and a differential interface. ce2 misses the 3-dB
-  band at slow (its gain peak slides to ~20 GHz and 30 GHz drops out of the band) and OP1dB at
-  slow by ~1.5 dB. The cascode misses OP1dB at every corner (3.5-7 dBm at slow/typ: two knees
-  leave 0.72 V of swing at 1.5 V and it runs at 0.30 mA/emitter).
-- **What the re-size did (sizing/sizing.toml, 2026-12-16).** The first sizing put 165 kohm of
-  DC ballast per unit: the spread row passed (MC 9.5-10 %), but the bias node BB needed 1.36 V
-  at typ and 2.1 V at slow, which no current DAC on the 1.5 V supply can source, and OP1dB and
-  Psat missed at slow. The sizing now caps the ballast's quiescent drop at 130 mV (BB <= 1.2 V
-  at slow, the DAC's compliance) and carries 1 dB more Psat margin for the slow corner (more,
-  lower-density cells: ce2 6/12, diff 3/6 per half, cascode 10/20). Measured: BB 0.91-1.2 V over
-  the corners, diff OP1dB at slow 7.9 -> 9.4 dBm, Psat 11.9 -> 13.2 dBm.
-- **Spread (miss for ce2 and diff, pass for the cascode).** The price of that cap: 11.9 %
-  3-sigma for the CE stage arrays (30-run MC, pre/post extraction, with/without coupling,
-  worst variant) against the 10 % row; the cascode's lower arrays, at 0.6 V and 0.30
-  mA/emitter (little self-heating, beta flat in density), reach 8.3 % with the same cap. The
-  kit draws a 10 % 1-sigma emitter-area mismatch per instance whatever its size; a CE base
-  ballast reaches 10 % only with x = Ib Rb / VTc near 10, i.e. about 0.5 V of drop at typ and
-  1.5 V at slow: for a CE stage the spread row and a biasable slow corner exclude each other at
-  1.5 V. The levers left are an emitter ballast (costs swing: ~0.2 V at Psat) or a per-unit
-  replica trim; neither is sized here.
-- **Stress (added row, miss for all three).** The CE rivals' collectors swing to 2.6-3.3 V
-  (Vcb <= 2.6 V, inside BVCBO 3.8 V) while each unit's base sees ~59 kohm of DC ballast: BVCER
-  is back at BVCEO (1.4-1.5 V), ratio 1.6-2.0. The physics is not a criterion artefact: VCC
-  1.5 V is itself above the minimum BVCEO (1.4 V), so any base fed through more than a few
-  hundred ohms per unit is near open-base breakdown even at DC, and the spread row needs tens
-  of kohm. The cascode passes at slow (0.84), misses at typ (1.02) and fast (1.24): its
-  common-base devices (stiff base) take the swing. So at 1.5 V the row favours the cascode,
-  which cannot deliver OP1dB; the CE rivals deliver RF but not this row.
-- **Planted faults.** Shorting a stage's series stabilising rppd makes K < 1 in all three (the
-  K row catches it). The brief's base RF-short cut does not apply to this topology: the
-  base-side stubs go straight to ground, and the remaining base-side shorts (BB decoupling
-  behind 54-83 kohm per unit, the cascode's common-base base MIM) leave K > 1 and every row
-  passing when cut to a tenth; it is run and reported, not asserted. VCC 2.5 V trips the
-  stress row; asserted on cascode2 at slow, where the nominal passes it (the CE rivals miss the
-  row already at 1.5 V: reported as inconclusive). The compiler's dropped-unit fault, the
-  output array one cell short, lowers Psat by 0.3-0.4 dB (ce2, diff: caught; the cascode's 19
-  cells do not tile) while the Psat row keeps its margin.
-- **Trim (post-trim row, all three pass).** One dac5 per stage on IREF1/IREF2 brings every
-  stage within about 2 % of its target over the 15 HBT x MOS model sets (worst 1.9-2.1 %),
-  and within 1.9 % over a 30-run mismatch MC; with the ballast cap the slowest set trims with
-  BB at 1.19-1.21 V, inside the DAC's compliance (docs/trim.md).
-- **Quiescent spread per part.** Mismatch Monte Carlo with the references trimmed at typ:
-  Iq 3-sigma 5.5-6.8 % (30 runs), mostly the single reference HBT of each stage: what the
-  trim DAC removes per part (docs/trim.md).
 """
 
 NAMES = {"ce2": "two-stage CE", "cascode2": "two-stage cascode", "diff": "differential CE"}
@@ -158,6 +103,7 @@ def plots(img: Path, form: str) -> list[str]:
     import matplotlib.pyplot as plt
     import skrf
     img.mkdir(parents=True, exist_ok=True)
+    soa = ovtech.load_tech()["soa"]
     made = []
     # S-parameters and K/mu at typ
     fig, ax = plt.subplots(1, 2, figsize=(10, 3.8))
@@ -208,26 +154,125 @@ def plots(img: Path, form: str) -> list[str]:
     fig.savefig(img / "rivals_ls.png", dpi=80)
     plt.close(fig)
     made.append("rivals_ls.png")
-    # stress vs drive, every corner that ran
-    fig, ax = plt.subplots(figsize=(6, 3.6))
+    # stress items 2 and 3 vs drive, every corner that ran
+    fig, ax = plt.subplots(1, 2, figsize=(11, 3.6))
     for r in RIVALS:
         for c, st in zip(CORNERS, ("-", "--", ":")):
             ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
             if not ls:
                 continue
             pin = [l["pin_dbm"] for l in ls["levels"]]
-            ax.plot(pin, [max(s["ratio"] for s in l["stress"]) for l in ls["levels"]], st,
-                    label=f"{r} {c}")
-    ax.axhline(1, color="k", lw=0.7)
-    ax.set(xlabel="available Pin (dBm)", ylabel="worst stress / limit",
-           title="junction stress vs drive")
-    ax.legend(fontsize=6, ncol=3)
-    ax.grid(alpha=0.3)
+            ax[0].plot(pin, [min(dv["ib_ua"] for dv in l["devices"]) for l in ls["levels"]], st,
+                       label=f"{r} {c}")
+            ax[1].plot(pin, [max(max(dv["vcb_pk"] / soa["bvcbo_v"], dv["veb_pk"] / soa["bvebo_v"])
+                                 for dv in l["devices"]) for l in ls["levels"]], st, label=f"{r} {c}")
+    ax[0].axhline(0, color="k", lw=0.7)
+    ax[0].set(xlabel="available Pin (dBm)", ylabel="uA", title="lowest average base current (any HBT)")
+    ax[1].axhline(1, color="k", lw=0.7)
+    ax[1].set(xlabel="available Pin (dBm)", ylabel="ratio",
+              title="peak Vcb/BVCBO, reverse Veb/BVEBO (worst HBT)")
+    for x in ax:
+        x.legend(fontsize=6, ncol=3)
+        x.grid(alpha=0.3)
     fig.tight_layout()
     fig.savefig(img / "rivals_stress.png", dpi=80)
     plt.close(fig)
     made.append("rivals_stress.png")
     return made
+
+
+def settled_section() -> str:
+    """How each drive sweep settled: levels, cycles per level, the time-step check."""
+    L = ["\n## Drive sweeps: settling and time step (issue 7)\n",
+         "Every level runs until its last two 10-cycle windows agree (0.05 dB in Pout, 1 % in "
+         "the supply current and in every HBT's average collector and base current) and the "
+         "trend of three windows says no more drift is to come (scripts/rival_ls.py). Time-step "
+         "check: the Psat drive runs twice from the quiescent point to the settled state (to a "
+         "quarter of those limits), at the sweep's step and at half of it; its figures must "
+         "move < 0.1 dB and < 1 %, or the sweep's "
+         "figures count as failed rows. In the short form slow and fast run the check alone, "
+         "at the typ sweep's Psat drive (their other large-signal rows: long form).\n",
+         "| rival | corner | levels | cycles to settle per level | total cycles | time-step check "
+         "at dBm | points/cycle | dPout dB | dIdc % | dPAE % | dIb % | dVpk % | check |",
+         "|" + "---|" * 13]
+    for r in RIVALS:
+        for c in CORNERS:
+            ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
+            chk = load_json(rb.BUILD / r / "ls" / f"{c}_check" / "check.json")
+            if not ls and chk:  # short form: the check alone at this corner
+                ls = dict(levels=[chk["ref"]], total_cycles="-", tstep=chk["tstep"])
+            if not ls:
+                continue
+            t = ls.get("tstep") or {}
+            cyc = " ".join(str(l["cycles_to_settle"]) for l in ls["levels"])
+            ppc = (f"{t['fine']['points_per_cycle'] / t['step_ratio']:.0f} -> "
+                   f"{t['fine']['points_per_cycle']:.0f}") if t else "-"
+            L.append(f"| {r} | {c} | {len(ls['levels'])} | {cyc} | {ls['total_cycles']} | "
+                     f"{fnum(t.get('pin_dbm'))} | {ppc} | {fnum(t.get('pout_db'), 2)} | "
+                     f"{fnum(100 * t['idc_rel'], 2) if t else '-'} | "
+                     f"{fnum(100 * t['pae_rel'], 2) if t else '-'} | "
+                     f"{fnum(100 * t['ib_rel'], 2) if t else '-'} | "
+                     f"{fnum(100 * t['vpk_rel'], 2) if t else '-'} | "
+                     f"{('ok' if t['ok'] else '**FAILED**') if t else 'not run'} |")
+    return "\n".join(L) + "\n"
+
+
+def stress_section() -> str:
+    """The stress row's three items per rival and corner, and the former BVCER figure."""
+    soa = ovtech.load_tech()["soa"]
+    L = ["\n## Stress row (issue 7): DC avalanche, base-current reversal, junction peaks\n",
+         "Row figure = the worst of: (1) DC avalanche, (Iq(1.1 VCC)/Iq(VCC) - 1) / 10 %, no "
+         "drive, references as trimmed at VCC; (2) 1 - Ib_avg/|Ib_q| of the worst HBT over the "
+         "settled levels up to the Psat drive + 3 dB (> 1: the average base current reverses); "
+         f"(3) peak Vcb / {fnum(soa['bvcbo_v'])} V (BVCBO min) and peak reverse Veb / "
+         f"{fnum(soa['bvebo_v'])} V (BVEBO min), same levels. The former figure, Vce against the "
+         "BVCER of each device's DC base resistance (scripts/rival_soa.py), compares a DC "
+         "breakdown with an RF peak at which the collector current is near zero; it is kept as "
+         "a column, not the row.\n",
+         "| rival | corner | Iq mA | Iq at 1.1 VCC mA | (1) avalanche | worst Ib device | its Ib / Ib_q uA "
+         "| at dBm | (2) Ib | worst junction device | Vcb pk V | Veb pk V | (3) junction | "
+         "row | former BVCER ratio |",
+         "|" + "---|" * 15]
+    for r in RIVALS:
+        for c in CORNERS:
+            ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
+            if not ls:
+                continue
+            ib, jn = ls["stress_ib_worst"], ls["stress_junction_worst"]
+            L.append(f"| {r} | {c} | {fnum(ls.get('iq_vcc_ma'))} | {fnum(ls.get('iq_vcc_hi_ma'))} | "
+                     f"{fnum(ls.get('stress_avalanche_ratio'))} | {ib['name']} | "
+                     f"{fnum(ib['ib_ua'])} / {fnum(ib['ibq_ua'])} | {fnum(ib['pin_dbm'])} | "
+                     f"{fnum(ls['stress_ib_ratio'])} | {jn['name']} | {fnum(jn['vcb_pk'])} | "
+                     f"{fnum(jn['veb_pk'])} | {fnum(ls['stress_junction_ratio'])} | "
+                     f"**{fnum(ls['stress_ratio'])}** | {fnum(ls['stress_bvcer_ratio'])} |")
+    return "\n".join(L) + "\n"
+
+
+def reading(rows, results) -> str:
+    """The reading of the comparison, every figure taken from this run's results."""
+    L = ["### Reading the table (generated from the figures above)\n"]
+    fails = {r: [x for x in results if x["design"] == r and x["ok"] is False] for r in RIVALS}
+    measured = {r: [x for x in results if x["design"] == r and x["ok"] is not None] for r in RIVALS}
+    clean = [r for r in RIVALS if len(measured[r]) == len(rows) and not fails[r]]
+    order = sorted(RIVALS, key=lambda r: (len(fails[r]), sum(max(-x["margin"], 0) for x in fails[r])))
+    if clean:
+        L.append(f"- Rivals that pass every row at every corner measured: "
+                 f"{', '.join(clean)}.")
+    else:
+        L.append("- No rival passes every row. Fewest misses first: " + "; ".join(
+            f"**{r}** {len(fails[r])} ({', '.join(x['row']['id'] for x in fails[r]) or 'none'}"
+            f"{'; %d row(s) not measured' % (len(rows) - len(measured[r])) if len(measured[r]) < len(rows) else ''})"
+            for r in order) + ".")
+    for r in RIVALS:
+        ok = [x for x in results if x["design"] == r and x["ok"]]
+        if ok:
+            thin = min(ok, key=lambda x: x["margin"] / max(abs(x["row"]["limit"]), 1e-9))
+            L.append(f"- {r}: thinnest passing row {thin['row']['id']} "
+                     f"{fnum(thin['vals'][thin['worst']])} {thin['row']['unit']} at "
+                     f"{thin['worst']} (margin {fnum(thin['margin'], 2)}).")
+    L.append("- The pick is made after the bias redesign (issue 8) and extraction (issue 10); "
+             "this table is the honest schematic-level state of the present bias network.")
+    return "\n".join(L) + "\n"
 
 
 def main(argv=None) -> int:
@@ -276,6 +321,10 @@ def main(argv=None) -> int:
                 cells.append("not measured")
                 continue
             v = x["vals"][x["worst"]]
+            if x["invalid"]:
+                cells.append(f"{fnum(v)} ({x['worst']}) **FAIL**: not time-step converged at "
+                             + ", ".join(sorted(x["invalid"])))
+                continue
             cells.append(f"{fnum(v)} ({x['worst']}) **{'PASS' if x['ok'] else 'FAIL'}**"
                          + ("" if x["ok"] else f" by {fnum(-x['margin'], 2)}"))
         name = row["text"] + (" *(added)*" if row.get("added") else "")
@@ -291,9 +340,10 @@ def main(argv=None) -> int:
             continue
         w(f"- **{r}**: " + "; ".join(
             f"{x['row']['id']} {fnum(x['vals'][x['worst']])} {x['row']['unit']} at {x['worst']} "
-            f"(limit {fnum(x['row']['limit'])}, short by {fnum(-x['margin'], 2)})" for x in miss))
+            + (f"(not time-step converged at {', '.join(sorted(x['invalid']))})" if x["invalid"] else
+               f"(limit {fnum(x['row']['limit'])}, short by {fnum(-x['margin'], 2)})") for x in miss))
     w("")
-    w(READING)
+    w(reading(rows, results))
     # re-sizing: what changed from the sizing table, why, and the sizing table as is
     w("## Re-sizing on top of `sizing/sizing.toml`\n")
     w("The sizing table was simulated as is first; where rows missed, the values below were "
@@ -333,8 +383,8 @@ def main(argv=None) -> int:
             ("kcc_min", "K cm"), ("iq_ma", "Iq mA"), ("iq_stage1_ma", "Iq1 mA"),
             ("iq_stage2_ma", "Iq2 mA"), ("iq_untrimmed_ma", "Iq untrim."),
             ("iref1_trim_ma", "IREF1 mA"), ("iref2_trim_ma", "IREF2 mA"), ("bb2_v", "BB2 V"), ("op1db_dbm", "OP1dB"), ("psat_dbm", "Psat"),
-            ("pae_peak_pct", "PAE %"), ("stress_ratio", "stress"),
-            ("soa_warnings_to_psat", "SOA warn")]
+            ("pae_peak_pct", "PAE %"), ("idc_max_ma", "Idc max mA"), ("stress_ratio", "stress"),
+            ("max_cycles_to_settle", "max cycles to settle")]
     w("| rival | corner | " + " | ".join(k[1] for k in keys) + " |")
     w("|" + "---|" * (2 + len(keys)))
     for r in RIVALS:
@@ -352,25 +402,8 @@ def main(argv=None) -> int:
         if m:
             w(f"| {r} | {m['runs']} | {fnum(m['iq_mean_ma'])} | {fnum(m['iq_sigma_ma'])} | "
               f"{fnum(m['iq_3sigma_pct'])} | {fnum(m['gain_mean_db'])} | {fnum(m['gain_sigma_db'])} |")
-    # stress detail
-    w("\n## Junction stress up to the Psat drive (issue 6)\n")
-    w("| rival | corner | Psat drive dBm | worst device | Vce pk | Vcb pk | Veb pk | BVCER there | "
-      "R_B ohm | ratio | static-BVCER ratio | SOA warnings (ngspice) |")
-    w("|" + "---|" * 12)
-    for r in RIVALS:
-        for c in CORNERS:
-            ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
-            if not ls:
-                continue
-            s = ls["stress_worst"]
-            w(f"| {r} | {c} | {fnum(ls['pin_sat_dbm'])} | {s['name']} | {fnum(s['vce_pk'])} | "
-              f"{fnum(s['vcb_pk'])} | {fnum(s['veb_pk'])} | {fnum(s['bvcer_at_worst'])} | "
-              f"{fnum(s['rb_ext'])} | {fnum(ls['stress_ratio'])} | {fnum(ls['stress_ratio_static'])} | "
-              f"{ls['soa_warnings_to_psat']} |")
-    w("\nngspice caps its SOA messages per device and run (`.option warn=1`); the count says "
-      "that the model card's vce_max = 1.6 V (BVCEO-like) is crossed, which a CE stage at "
-      "1.5 V does on every cycle. The stress row uses BVCER for each device's base resistance "
-      "instead (derivation in `scripts/rival_soa.py`, limits in tech `[soa]`).\n")
+    w(settled_section())
+    w(stress_section())
     # faults
     w("## Planted faults\n")
     w("| rival | fault | corner | row | nominal | with fault | verdict |")

@@ -125,7 +125,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         # the references trimmed at this corner (ideal trim, scripts/rival_dc.py)
-        trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner, a.set, a.scale)
+        trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner, a.set, a.scale,
+                                                       tag=f"trim_sp{'_' + a.tag if a.tag else ''}")
         figs, _, d = run_sp(a.rival, a.corner, a.tag, sets=a.set + trim, scales=a.scale)
     except ovtech.OvError as e:
         ovtech.die(str(e))
