@@ -48,7 +48,8 @@ $(OVARRAY): Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 	cargo build --release --locked
 	@touch $@
 
-cargo-test: ## Rust unit and golden-view tests
+cargo-test: ## Rust unit and golden-view tests, debug (overflow checks on) and release
+	cargo test --locked
 	cargo test --release --locked
 
 # View fragments: each owns its targets and appends to MAIN_TARGETS / TEST_TARGETS.

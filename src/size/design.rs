@@ -320,15 +320,18 @@ pub fn plan(topo: Topo, u: &UnitCell, o: &Opts, s: &Summary, sweep: &Sweep, out_
     let core_budget = o.iq_limit_ma / (1.0 + o.trim_pct / 100.0) * (1.0 - o.bias_ref_pct / 100.0);
     let (jlo, _) = sweep.jc_range(u.nx);
     let mut jq = u.jpk;
-    let mut last = (0, 0.0);
+    let mut last = (0u64, 0.0);
     for _ in 0..50 {
         let r_q = jq / u.jmax;
         let (_, i1n, _) = class_ab(r_q);
         let i1_need_ma = 2.0 * p_half / vp * 1e3;
+        // At a density with no fundamental current left (class_ab gives i1 = 0 at r = 1) the
+        // need is infinite: saturate, so the next pass starts from a near-zero density
+        // instead of wrapping around (debug builds trap on the overflow).
         let em_need = i1_need_ma / (u.jmax * i1n);
-        let k = (em_need / (2.0 * u.nx as f64)).ceil().max(1.0) as u32;
-        let em_out = 2 * k * u.nx;
-        let em_total = (em_out + em_out / 2) * halves;
+        let k = (em_need / (2.0 * u.nx as f64)).ceil().max(1.0) as u64; // saturating cast
+        let em_out = k.saturating_mul(2 * u.nx as u64);
+        let em_total = em_out.saturating_add(em_out / 2).saturating_mul(halves as u64);
         let jq_new = u.jpk.min(core_budget / em_total as f64);
         if (em_out, jq_new) == last {
             break;
@@ -336,7 +339,9 @@ pub fn plan(topo: Topo, u: &UnitCell, o: &Opts, s: &Summary, sweep: &Sweep, out_
         last = (em_out, jq_new);
         jq = jq_new;
     }
-    let em_out = last.0;
+    let em_out = u32::try_from(last.0).map_err(|_| {
+        anyhow::anyhow!("{}: the output stage needs {} emitters, beyond any array", topo.name(), last.0)
+    })?;
     let mut notes = Vec::new();
     if jq < jlo {
         // Cannot look the device up below the sweep: bias at its lowest density and say
