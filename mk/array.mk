@@ -7,7 +7,9 @@
 #                 and the same four sizes with RC ballast (--rf-cap-ff): 1x2 1x8 2x4 4x4
 #   array-faults  on copies of the 1x8 GDS: a dropped unit and a shorted ballast (LVS must
 #                 fail), emitter-bus spacing below TM1.b (DRC must fail); on the RC 1x8:
-#                 a shorted RF cap and a shorted ballast segment (LVS must fail) (TEST_TARGETS)
+#                 a shorted RF cap and a shorted ballast segment (LVS must fail), and a CDL
+#                 with 1 um of length moved between two ballast segments (LVS, which keeps
+#                 series resistors apart, must fail) (TEST_TARGETS)
 # Unit cell and ballast: Nx=1 and 10 kohm per unit (rppd w 1 um, l 38 um), the values the
 # thermal/spread benches use; override with ARRAY_NX= ARRAY_RB=.
 # RC arrays (cell npa_<R>x<C>_nx<N>_rc): DC ballast ARRAY_RC_RB from pin BB, RF cap
@@ -88,8 +90,14 @@ ARRAY_RFDIR  := $(call array_rdir,$(ARRAY_FAULT_OF))
 $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_%.gds: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds klayout/plant_fault.py
 	klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(ARRAY_RFCELL) -rd kind=$* \
 	  -rd place=$(ARRAY_RFDIR)/$(ARRAY_RFCELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
+$(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds scripts/signoff.py | venv
+	$(SIGNOFF) cdl-fault --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --out $@
 array-faults: $(foreach k,drop_unit short_ballast bus_spacing,$(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_$(k).gds) \
-              $(foreach k,short_cap short_ballast,$(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_$(k).gds) | venv ## planted faults must be caught
+              $(foreach k,short_cap short_ballast,$(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_$(k).gds) \
+              $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl | venv ## planted faults must be caught
+	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds \
+	  --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl --top $(ARRAY_RFCELL) \
+	  --run-dir $(ARRAY_RFDIR)/fault_moved_length
 	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_short_cap.gds \
 	  --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --top $(ARRAY_RFCELL) --run-dir $(ARRAY_RFDIR)/fault_short_cap
 	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_short_ballast.gds \

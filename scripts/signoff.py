@@ -9,8 +9,13 @@ DRC runs run_drc.py with --no_density only: the minimum-density rules (AFil.g, G
 Mn.j, TMn.c ...) concern a finished, filled tile, not a block; every other rule, the
 recommended ones included, is checked. The verdict is counted from the result database
 (.lyrdb), not from the runner's exit code.
-LVS runs run_lvs.py --run_mode=deep; its exit code is 0 even when the netlists differ, so
-the verdict is read from the comparison log ("Congratulations! Netlists match.").
+LVS runs run_lvs.py --run_mode=deep --no_series_res: the kit's own switch that keeps series
+resistors apart, so each segment of a folded ballast is compared with its own w/l (by default
+the deck merges them into one resistor per unit and a length moved between segments passes).
+Its exit code is 0 even when the netlists differ, so the verdict is read from the comparison
+log ("Congratulations! Netlists match.").
+  signoff.py cdl-fault --cdl X.cdl --out Y.cdl: a copy of X.cdl with 1 um of rppd length moved
+  from one ballast segment to the next in the first unit that has two (LVS must fail).
 Prints one result line with the time taken; exit 0 clean/match, 1 violation/mismatch,
 2 when the run itself could not be made.
 """
@@ -97,7 +102,7 @@ def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> int:
 def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
     fresh_dir(run_dir)
     cmd = [tool_python(), str(runner(tech, "lvs_runner")), f"--layout={gds}", f"--netlist={cdl}",
-           f"--topcell={top}", "--run_mode=deep", f"--run_dir={run_dir}"]
+           f"--topcell={top}", "--run_mode=deep", "--no_series_res", f"--run_dir={run_dir}"]
     t0 = time.time()
     with open(run_dir / "signoff_lvs.log", "w") as log:
         subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech), cwd=run_dir)
@@ -114,9 +119,37 @@ def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
     return 2
 
 
+def moved_length_cdl(cdl: Path, out: Path, shift_um: float = 1.0) -> str:
+    """Copy of `cdl` with shift_um of length moved from segment 0 to segment 1 of the first
+    unit whose ballast has two segments (total length, hence the merged value, unchanged)."""
+    import re
+    lines = cdl.read_text().splitlines()
+    pat = re.compile(r"^(R(\d+)_([01]) .*\bl=)([0-9.eE+-]+)(u?)(\b.*)$")
+    found: dict = {}
+    for i, l in enumerate(lines):
+        m = pat.match(l)
+        if m:
+            found.setdefault(m.group(2), {})[m.group(3)] = (i, m)
+    unit = next((u for u, segs in found.items() if len(segs) == 2), None)
+    if unit is None:
+        raise ovtech.OvError(f"{cdl}: no unit with two ballast segments (R<i>_0, R<i>_1)")
+    for k, sign in (("0", 1), ("1", -1)):
+        i, m = found[unit][k]
+        scale = 1.0 if m.group(5) == "u" else 1e-6
+        val = float(m.group(4)) + sign * shift_um * scale
+        lines[i] = f"{m.group(1)}{val:.6g}{m.group(5)}{m.group(6)}"
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    tmp.replace(out)
+    return f"R{unit}_0 +{shift_um} um, R{unit}_1 -{shift_um} um"
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     sub = ap.add_subparsers(dest="cmd", required=True)
+    pf = sub.add_parser("cdl-fault")
+    pf.add_argument("--cdl", required=True, type=Path)
+    pf.add_argument("--out", required=True, type=Path)
     for name in ("drc", "lvs"):
         p = sub.add_parser(name)
         p.add_argument("--gds", required=True, type=Path)
@@ -130,6 +163,9 @@ def main() -> int:
             p.add_argument("--mp", type=int, default=1)
     a = ap.parse_args()
     try:
+        if a.cmd == "cdl-fault":
+            print(f"planted CDL fault {a.out.name}: {moved_length_cdl(a.cdl, a.out)}")
+            return 0
         tech = ovtech.load_tech()
         gds = a.gds.resolve()
         if not gds.is_file():

@@ -72,9 +72,11 @@ Why: the unit-cell spread row needs tens to hundreds of kohm of DC base ballast 
   cuts (base stack >= 2 cuts per level, island TopVia1/Via4).
 - Pins `C B E SUB BB`; SPICE `XC<i> B b<i> cap_cmim w= l= m=1`, `XR<i>_<k>` segments from
   `b<i>` (k = 0) over `b<i>_<k>` to BB (one segment: `XR<i> BB b<i>`); CDL the same as
-  `C<i>`/`R<i>_<k>`. The kit LVS does not combine devices by default
-  (`combine_devices` off), so each segment is matched with its own w/l; a wrong segment l,
-  cap w or cap polarity in the CDL fails LVS (checked). LEF gets pin BB (Metal2) and B
+  `C<i>`/`R<i>_<k>`. The kit LVS merges series resistors by default (a length moved
+  from one segment to the next then passes, checked); `scripts/signoff.py` runs it with the
+  kit's own `--no_series_res` (and `combine_devices` off, its default), so each segment is
+  matched with its own w/l: a length moved between segments (planted CDL fault
+  `moved_length`), a wrong segment l, cap w or cap polarity in the CDL fails LVS. LEF gets pin BB (Metal2) and B
   (Metal4). The thermal view keeps the five pins.
 
 Pitch (RC): y = HBT + emitter strip + MIM + island, or HBT + folded rppd + feed, whichever
@@ -189,7 +191,7 @@ Short form (`arrays-short` + `array-faults`): about 1.3 + 0.5 min; cargo tests a
 ## Limits and doubts
 
 - The plain 10 kohm ballast is a 38 um rppd under every HBT: it sets the y pitch (47.7 um).
-  The RC option folds the rppd (LVS-checked segment by segment); the plain option is kept
+  The RC option folds the rppd (LVS-checked segment by segment, `--no_series_res`); the plain option is kept
   unfolded so its views stay identical.
 - RC: the cap's bottom plate (b<i>) sits over the folded rppd (a few fF of poly-to-Metal5
   coupling at the base node), and the Metal4 B bus and trunk run under the TopMetal1/2 side
