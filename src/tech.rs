@@ -95,11 +95,35 @@ pub struct Rppd {
     pub sheet_min_ohm_sq: f64,
     pub sheet_max_ohm_sq: f64,
     pub end_res_ohm_um: f64,
+    pub width_delta_um: f64,
     pub tc1_ppm_k: f64,
     pub match_nm: f64,
     pub jmax_ma_per_um: f64,
     pub w_min_um: f64,
     pub l_min_um: f64,
+}
+
+/// The kit PCell's resistance of an unbent rppd (b = 0), from the [rppd] constants:
+/// R = Rsh l / (w + dw) + 2 Rz / w (w, l in um; CbResCalc in the kit's utility_functions.py).
+impl Rppd {
+    /// Resistance (ohm) of a body `w_um` wide and `l_um` long.
+    pub fn ohm(&self, w_um: f64, l_um: f64) -> f64 {
+        self.sheet_ohm_sq * l_um / (w_um + self.width_delta_um) + 2.0 * self.end_res_ohm_um / w_um
+    }
+
+    /// Body length (um) that gives `r_ohm` at width `w_um` (negative when the heads alone
+    /// exceed `r_ohm`).
+    pub fn l_um_for(&self, r_ohm: f64, w_um: f64) -> f64 {
+        (r_ohm - 2.0 * self.end_res_ohm_um / w_um) * (w_um + self.width_delta_um) / self.sheet_ohm_sq
+    }
+
+    /// Width (um) that gives `r_ohm` at length `l_um`: the positive root of
+    /// R w^2 + (R dw - Rsh l - 2 Rz) w - 2 Rz dw = 0 (the kit's CbResCalc('w')).
+    pub fn w_um_for(&self, r_ohm: f64, l_um: f64) -> f64 {
+        let (rs, rz, dw) = (self.sheet_ohm_sq, self.end_res_ohm_um, self.width_delta_um);
+        let b = r_ohm * dw - rs * l_um - 2.0 * rz;
+        (-b + (b * b + 8.0 * r_ohm * rz * dw).sqrt()) / (2.0 * r_ohm)
+    }
 }
 
 /// Thermal-coupling facts ([thermal] table); the model lives in src/thermal.rs.
