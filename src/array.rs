@@ -128,8 +128,9 @@ impl Params {
     }
 }
 
-/// Drawn rppd for a ballast value: R = Rsh * l / w + 2 * Rend / w (proc 2.8: Rsh from
-/// [rppd].sheet_ohm_sq, Rend from end_res_ohm_um per contact head).
+/// Drawn rppd for a ballast value, valued with the kit PCell's formula
+/// R = Rsh * l / (w + dw) + 2 * Rz / w ([rppd] sheet_ohm_sq, width_delta_um, end_res_ohm_um;
+/// `tech::Rppd::ohm`).
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct Ballast {
     pub w_nm: i64,
@@ -137,9 +138,9 @@ pub struct Ballast {
     pub r_ohm: f64,
 }
 
+/// Nominal resistance (ohm) of a drawn rppd body, w and l in nm (the kit PCell's value).
 pub fn rppd_ohm(tech: &Tech, w_nm: i64, l_nm: i64) -> f64 {
-    let (w, l) = (w_nm as f64 / 1000.0, l_nm as f64 / 1000.0);
-    tech.rppd.sheet_ohm_sq * l / w + 2.0 * tech.rppd.end_res_ohm_um / w
+    tech.rppd.ohm(w_nm as f64 / 1000.0, l_nm as f64 / 1000.0)
 }
 
 /// Choose w and l (10 nm / 5 nm steps) for `r_ohm`, with w at most `w_max_nm`.
@@ -152,21 +153,20 @@ pub fn ballast(tech: &Tech, r_ohm: f64, w_max_nm: i64) -> Result<Ballast> {
 /// preferred width `w_pref_um` (RC: the minimum, so the fold stays short; the rppd's own
 /// mismatch, MATRPPD, is still negligible against the HBT's there).
 pub fn ballast_upto(tech: &Tech, r_ohm: f64, w_max_nm: i64, l_max_um: f64, w_pref_um: f64) -> Result<Ballast> {
-    let rs = tech.rppd.sheet_ohm_sq;
-    let rend2 = 2.0 * tech.rppd.end_res_ohm_um;
-    let l_min = tech.rppd.l_min_um;
-    let w_min = tech.rppd.w_min_um;
-    let l_for = |w: f64| (r_ohm * w - rend2) / rs;
+    let rp = &tech.rppd;
+    let l_min = rp.l_min_um;
+    let w_min = rp.w_min_um;
+    let l_for = |w: f64| rp.l_um_for(r_ohm, w);
     let mut w = w_pref_um;
     if l_for(w) > l_max_um {
         w = w_min;
     }
     if l_for(w) < l_min {
-        w = (rs * l_min + rend2) / r_ohm;
+        w = rp.w_um_for(r_ohm, l_min);
     }
     let w_nm = (((w * 1000.0) / 10.0).ceil() as i64 * 10).max((w_min * 1000.0).round() as i64);
-    let r_lo = (rs * l_min + rend2) / (w_max_nm as f64 / 1000.0);
-    let r_hi = rs * l_max_um / w_min + rend2 / w_min;
+    let r_lo = rp.ohm(w_max_nm as f64 / 1000.0, l_min);
+    let r_hi = rp.ohm(w_min, l_max_um);
     if w_nm > w_max_nm {
         bail!("ballast {r_ohm} ohm is impossible: an rppd in this unit pitch gives at least {r_lo:.1} ohm");
     }
@@ -314,11 +314,10 @@ pub fn fold(tech: &Tech, b: &Ballast, cap_l_nm: i64, pitch_x: i64) -> Result<(u3
     if n_max % 2 == 0 {
         n_max -= 1;
     }
-    let (rs, rend2) = (tech.rppd.sheet_ohm_sq, 2.0 * tech.rppd.end_res_ohm_um);
     let w = b.w_nm as f64 / 1000.0;
     let l_min = (tech.rppd.l_min_um * 1000.0).round() as i64;
     let seg_l = |n: i64| -> i64 {
-        let l = (b.r_ohm / n as f64 * w - rend2) / rs;
+        let l = tech.rppd.l_um_for(b.r_ohm / n as f64, w);
         ((l * 1000.0 / 5.0).round() as i64) * 5
     };
     let mut n = 1;
@@ -576,5 +575,60 @@ mod tests {
         assert!(ballast(&t, 1e6, 4800).unwrap_err().to_string().contains("impossible"));
         let b = ballast(&t, 40000.0, 4800).unwrap();
         assert_eq!(b.w_nm, 500);
+    }
+
+    /// The kit rppd PCell's own values (the `rppd r=` label KLayout draws from CbResCalc,
+    /// b = 0), issue 15: the compiler's value must agree to < 0.05 %.
+    #[test]
+    fn rppd_matches_kit_pcell() {
+        let t = Tech::load(&Tech::default_path()).unwrap();
+        let kit = [
+            (1000, 38190, 9940.179),
+            (500, 14585, 7634.269),
+            (500, 500, 396.917),
+            (500, 2000, 1167.668),
+            (1000, 2000, 586.899),
+            (2000, 10000, 1331.112),
+            (2000, 100000, 12996.117),
+            (500, 100000, 51523.399),
+            (1500, 7300, 1306.959),
+            (750, 50000, 17289.101),
+        ];
+        for (w, l, r_kit) in kit {
+            let r = rppd_ohm(&t, w, l);
+            assert!(((r - r_kit) / r_kit).abs() < 5e-4, "w {w} l {l} nm: {r:.3} ohm, kit PCell {r_kit}");
+        }
+    }
+
+    /// Length and width for a resistance invert the formula; the chosen ballast and its
+    /// folded segments come back to the asked value within the 5 nm length grid.
+    #[test]
+    fn rppd_inverse_round_trips() {
+        let t = Tech::load(&Tech::default_path()).unwrap();
+        let rp = &t.rppd;
+        for w in [0.5, 0.75, 1.0, 2.0, 4.8] {
+            for l in [0.5, 2.0, 14.585, 38.19, 100.0] {
+                let r = rp.ohm(w, l);
+                assert!((rp.l_um_for(r, w) - l).abs() < 1e-9, "l for w {w} l {l}");
+                assert!((rp.w_um_for(r, l) - w).abs() < 1e-9, "w for w {w} l {l}");
+            }
+        }
+        for r in [60.0, 80.0, 149.0, 500.0, 2000.0, 9999.0, 10000.0, 25000.0, 40000.0] {
+            let b = ballast(&t, r, 4800).unwrap();
+            assert_eq!(b.r_ohm, rppd_ohm(&t, b.w_nm, b.l_nm));
+            let w = b.w_nm as f64 / 1000.0;
+            let l_exact = rp.l_um_for(r, w) * 1000.0;
+            assert!(b.l_nm >= 500 && (b.l_nm as f64 - l_exact).abs() <= 2.5 + 1e-6, "{r} ohm: {b:?}, exact l {l_exact:.2} nm");
+            // Half a 5 nm step of body at this width is the most the value can be off.
+            let half_step = rp.sheet_ohm_sq * 0.0025 / (w + rp.width_delta_um);
+            assert!((b.r_ohm - r).abs() <= half_step + 1e-9, "{r} ohm: {b:?}");
+        }
+        // RC: 54067 ohm in 7 segments of w 0.5 um (the ce2 driver's ballast).
+        let b = ballast_upto(&t, 54067.0, 9000, 700.0, rp.w_min_um).unwrap();
+        let (n, l_seg, r) = fold(&t, &b, 9640, 11350).unwrap();
+        assert_eq!(n, 7);
+        assert!((rp.l_um_for(b.r_ohm / 7.0, 0.5) * 1000.0 - l_seg as f64).abs() <= 2.5 + 1e-6);
+        assert!((r - 54067.0).abs() <= 7.0 * 260.0 * 0.0025 / 0.506 + 2.0, "{r}");
+        assert_eq!(r, 7.0 * rppd_ohm(&t, 500, l_seg));
     }
 }
