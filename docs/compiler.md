@@ -80,8 +80,8 @@ Why: the unit-cell spread row needs tens to hundreds of kohm of DC base ballast 
   (Metal4). The thermal view keeps the five pins.
 
 Pitch (RC): y = HBT + emitter strip + MIM + island, or HBT + folded rppd + feed, whichever
-is lower, + TM1.b. Sizing-table stage arrays (Nx=4): 35.5-56.2 um (the plain 10 kohm tile
-was 47.7 um at Nx=1, 67 um for 30 kohm at Nx=4).
+is lower, + TM1.b. Sizing-table stage arrays (Nx=4): 26.0-34.0 um (the plain 10 kohm tile
+is 48.0 um at Nx=1, 67.6 um for 30 kohm at Nx=4).
 
 ## Tile, pitch and buses
 
@@ -110,9 +110,16 @@ I_unit across the plate width (2 mA/um). No metal is wider than 29 um in both di
 (Slt.c: over 30 um needs slits); a wider rail is split into stripes; a row current needing a
 strip over 29 um (16 columns of Nx=10) is refused with an error.
 
-Ballast: R = Rsh l/w + 2 Rend/w (`[rppd]`: 260 ohm/sq, 35 ohm um per head); w = 1 um unless
-l would exceed 100 um (then 0.5 um) or fall below 0.5 um (then wider, up to the pitch);
-w on 10 nm, l on 5 nm. The drawn nominal R is reported and written in the netlist headers.
+Ballast: R = Rsh l/(w + dw) + 2 Rz/w, the kit rppd PCell's own formula (CbResCalc in the
+kit's `sg13g2_pycell_lib/ihp/utility_functions.py`, b = 0; `[rppd]`: Rsh 260 ohm/sq, dw
+0.006 um, Rz 35 ohm um per head): 10 kohm at w 1 um is l 38.42 um (9999.6 ohm; the PCell's
+label says the same). w = 1 um unless l would exceed 100 um (then 0.5 um) or fall below
+0.5 um (then wider, up to the pitch); w on 10 nm, l on 5 nm; the RC fold splits the drawn
+value into equal segments with the same formula. The drawn nominal R is reported and
+written in the netlist headers. The kit's SPICE `rppd` subcircuit puts the 6 nm in twice
+(weff = w + 6 nm, then the r3_cmc card's xw 0.006): simulation sees 0.6 % (w 1 um) to 1.2 %
+(w 0.5 um) less than this nominal on long bodies (9881.7 vs 9940.2 ohm at w 1 / l 38.19 um,
+ngspice 45, res_typ, 27 C).
 
 ## Sign-off (scripts/signoff.py)
 
@@ -155,33 +162,40 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
 
 | array | size um | area mm^2 | compile | DRC | LVS |
 |---|---|---|---|---|---|
-| 1x1 | 10.9 x 50.3 | 0.0005 | 7 ms | 13.8 s | 4.4 s |
-| 1x8 | 51.5 x 50.3 | 0.0026 | 2 ms (4.9 s cold: KLayout makes 2 PCells) | 13.6 s | 4.3 s |
-| 2x4 | 28.3 x 98.0 | 0.0028 | 2 ms | 13.7 s | 4.2 s |
-| 4x4 | 28.3 x 193.4 | 0.0055 | 2 ms | 15.7 s | 4.7 s |
-| 16x16 | 144.1 x 766.1 | 0.110 | 20-29 ms | 19-31 s | 5.5-5.9 s |
+| 1x1 | 10.9 x 50.5 | 0.0006 | 7 ms | 13.8 s | 4.4 s |
+| 1x8 | 51.5 x 50.5 | 0.0026 | 2 ms (4.9 s cold: KLayout makes 2 PCells) | 13.6 s | 4.3 s |
+| 2x4 | 28.3 x 98.5 | 0.0028 | 2 ms | 13.7 s | 4.2 s |
+| 4x4 | 28.3 x 194.4 | 0.0055 | 2 ms | 15.7 s | 4.7 s |
+| 16x16 | 144.1 x 769.8 | 0.111 | 20-29 ms | 19-31 s | 5.5-5.9 s |
 | ce2 output 1x10 Nx=4, 80 ohm | 121.6 x 13.9 | 0.0017 | | 15.7 s | 4.2 s |
 | cascode2 output 1x16 Nx=4, 149 ohm | 194.5 x 18.7 | 0.0036 | | 16.4 s | 4.4 s |
 
 Also DRC clean / LVS match: 2x2 Nx=3 60 ohm, 8x16 Nx=4 150 ohm (two-stripe rails), 3x3 Nx=10.
+Sizes are those of the kit-formula ballast (issue 15: rppd l 38.19 -> 38.42 um for 10 kohm);
+the times were measured on the previous, up to 3.7 um shorter layouts (after the change 1x1
+re-checked: DRC clean 12.8 s, LVS match 4.0 s).
 
 RC ballast (this machine; compile 1-4 ms with a warm PCell cache, one more PCell cold; the
 stage arrays as of the 2026-12-16 sizing, DRC/LVS run six at a time):
 
 | array | ballast, cap | segments x l | size um | DRC | LVS |
 |---|---|---|---|---|---|
-| 1x2 Nx=1 | 40 kohm, 80 fF | 3 x 25.4 um | 19.6 x 38.1 | 16.3 s | 5.0 s |
-| 1x8 Nx=1 | same | | 54.9 x 38.1 | 16.9 s | 5.1 s |
-| 2x4 Nx=1 | same | | 31.7 x 74.6 | 17.2 s | 5.0 s |
-| 4x4 Nx=1 | same | | 32.8 x 147.8 | 17.5 s | 5.7 s |
-| 2x2 Nx=4 | 30 kohm, 200 fF | 5 x 11.3 um | 32.3 x 55.4 | 12.4 s | 3.7 s |
-| 3x3 Nx=10 | 8 kohm, 600 fF | 1 x 15.1 um (one segment) | 93.0 x 116.2 | 13.2 s | 3.7 s |
-| pa_ce2_driver 1x6 Nx=4 | 54.07 kohm, 139.7 fF | 7 | 79.1 x 27.6 | 80.8 s | 20.5 s |
+| 1x2 Nx=1 | 40 kohm, 80 fF | 3 x 25.7 um | 19.6 x 38.4 | 16.3 s | 5.0 s |
+| 1x8 Nx=1 | same | | 54.9 x 38.4 | 16.9 s | 5.1 s |
+| 2x4 Nx=1 | same | | 31.7 x 75.3 | 17.2 s | 5.0 s |
+| 4x4 Nx=1 | same | | 32.8 x 149.0 | 17.5 s | 5.7 s |
+| 2x2 Nx=4 | 30 kohm, 200 fF | 5 x 11.4 um | 32.3 x 55.4 | 12.4 s | 3.7 s |
+| 3x3 Nx=10 | 8 kohm, 600 fF | 1 x 15.3 um (one segment) | 93.0 x 116.2 | 13.2 s | 3.7 s |
+| pa_ce2_driver 1x6 Nx=4 | 54.07 kohm, 139.7 fF | 7 x 14.8 um | 79.1 x 27.6 | 80.8 s | 20.5 s |
 | pa_ce2_output 1x12 | same | 7 | 152.8 x 35.5 | 103.7 s | 23.1 s |
-| pa_cascode2_driver 1x10 | 83.14 kohm, 171.9 fF | 7 | 128.2 x 35.3 | 66.4 s | 11.5 s |
-| pa_cascode2_output 2x10 | same | 7 | 137.5 x 69.0 | 55.2 s | 12.9 s |
-| pa_diff_driver 1x3 | 54.07 kohm, 139.7 fF | 7 | 43.1 x 27.3 | 49.5 s | 9.1 s |
+| pa_cascode2_driver 1x10 | 83.14 kohm, 171.9 fF | 7 x 22.8 um | 128.2 x 35.6 | 66.4 s | 11.5 s |
+| pa_cascode2_output 2x10 | same | 7 | 137.5 x 69.6 | 55.2 s | 12.9 s |
+| pa_diff_driver 1x3 | 54.07 kohm, 139.7 fF | 7 | 43.1 x 27.5 | 49.5 s | 9.1 s |
 | pa_diff_output 1x6 | same | 7 | 79.1 x 27.6 | 40.5 s | 10.5 s |
+
+Segment lengths and sizes are those of the kit-formula ballast (issue 15; segments about 1.2 %
+longer than before); DRC/LVS times are from the previous layouts (after the change the 1x2
+Nx=1 re-checked DRC clean 13.9 s, LVS match 3.7 s; pa_ce2_driver LVS match 3.9 s).
 
 Short form with the RC set
 (`make -j2 arrays-short array-faults`, cold): 2.3 min.
@@ -190,7 +204,7 @@ Short form (`arrays-short` + `array-faults`): about 1.3 + 0.5 min; cargo tests a
 
 ## Limits and doubts
 
-- The plain 10 kohm ballast is a 38 um rppd under every HBT: it sets the y pitch (47.7 um).
+- The plain 10 kohm ballast is a 38.4 um rppd under every HBT: it sets the y pitch (48.0 um).
   The RC option folds the rppd (LVS-checked segment by segment, `--no_series_res`); the plain option is kept
   unfolded so its views stay identical.
 - RC: the cap's bottom plate (b<i>) sits over the folded rppd (a few fF of poly-to-Metal5
