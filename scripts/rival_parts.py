@@ -38,14 +38,15 @@ def cmim_geom(c_ff: float, tech: dict) -> tuple[float, float, int]:
 
 
 def rppd_geom(r_ohm: float, tech: dict, w_um: float | None = None) -> tuple[float, float]:
-    """rppd w, l (um) for r_ohm: R = sheet*l/(w+6 nm) + 2*end/w (kit model)."""
+    """rppd w, l (um) for r_ohm with the kit PCell's formula, as the compiler draws it:
+    R = sheet*l/(w + width_delta) + 2*end/w (tech [rppd])."""
     rp = tech["rppd"]
-    sheet, end = rp["sheet_ohm_sq"], rp["end_res_ohm_um"]
+    sheet, end, dw = rp["sheet_ohm_sq"], rp["end_res_ohm_um"], rp["width_delta_um"]
     if r_ohm <= 0:
         raise ValueError(f"resistance must be positive, got {r_ohm} ohm")
     w = w_um or 1.0
     while True:
-        l = (r_ohm - 2 * end / w) * (w + 0.006) / sheet
+        l = (r_ohm - 2 * end / w) * (w + dw) / sheet
         if l >= rp["l_min_um"]:
             break
         w *= 1.25  # lower the end resistance until the body is long enough
