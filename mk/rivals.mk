@@ -21,23 +21,22 @@ RIVAL_PY      := $(PY) -u
 #   drawable): the K row must fail.
 # - drop: the output array one cell short (the compiler's drop_unit fault, which LVS catches in
 #   mk/array.mk): the output-power bench must see Psat fall (scripts/rival_fault.py --drop-unit).
-# - aval (issue 7, stress item 1): the output stage's base feed made larger: the DC-avalanche
+# - aval (issue 7, stress item 1): the output stage's base feed 10x larger: the DC-avalanche
 #   ratio (Iq at 1.1 VCC over Iq at VCC) must trip the stress row where the nominal passes item
-#   1. CE rivals: the output array's DC ballast x 6 (the compiler draws at most 364 kohm per
-#   unit, so not the x 10 the issue names); their 54 kohm feeds already fail item 1 at every
-#   corner, so the verdict is inconclusive there (--allow-inconclusive). cascode2: the
-#   common-base array's ballast and feed rppd x 10; it passes item 1 and stays passing with the
-#   fault, because the lower device sets the current and the avalanche loop has no gain:
-#   report only (docs/rivals.md).
+#   1. The CE rivals as sized (54 kohm feeds) fail item 1 at every corner, which no fault can
+#   then show; so for ce2 and diff the fault runs on a test vehicle: the rival with every CE
+#   stage's DC feed at 1 kohm per unit (the low-impedance feed of issue 8), where item 1 passes
+#   (measured 0.52-0.62 on ce2), and the fault makes the output feed 10 kohm. At fast (hbt_bcs,
+#   -40 C, the corner whose base current reverses first). cascode2: the common-base array's
+#   ballast and feed rppd x 10; it passes item 1 and stays passing with the fault, because the
+#   lower device sets the current and the avalanche loop has no gain: report only.
 FAULT_STAB_ARG_ce2      := --row kmin
 FAULT_STAB_ARG_diff     := --row kmin
 FAULT_STAB_ARG_cascode2 := --row kmin
-FAULT_AVAL_ce2      := --scale ballast.output=6
-FAULT_AVAL_diff     := --scale ballast.output=6
+FAULT_AVAL_ce2      := --vehicle-feed-ohm 1000 --scale ballast.output=10
+FAULT_AVAL_diff     := --vehicle-feed-ohm 1000 --scale ballast.output=10
 FAULT_AVAL_cascode2 := --scale ballast.output_cb=10 --scale res.rt2=10
-FAULT_AVAL_CORNER   := slow
-FAULT_AVAL_ARG_ce2  := --allow-inconclusive
-FAULT_AVAL_ARG_diff := --allow-inconclusive
+FAULT_AVAL_CORNER   := fast
 FAULT_AVAL_ARG_cascode2 := --report-only
 
 .PHONY: rivals rivals-only rivals-short rivals-clean-figures rivals-rows rivals-report rivals-report-short \
@@ -72,7 +71,7 @@ rv-fault-drop-%: rv-ls-%@typ
 	  --what "output array one cell short (the compiler's dropped-unit fault)"
 rv-fault-aval-%:
 	$(RIVAL_PY) scripts/rival_fault.py $* --bench aval --tag aval $(FAULT_AVAL_$*) \
-	  --corner $(FAULT_AVAL_CORNER) --what "output-stage base feed larger ($(FAULT_AVAL_$*))" \
+	  --corner $(FAULT_AVAL_CORNER) --what "output-stage base feed 10x larger ($(FAULT_AVAL_$*))" \
 	  $(if $(filter --report-only,$(FAULT_AVAL_ARG_$*)),,--row stress) $(FAULT_AVAL_ARG_$*)
 
 RV_SP  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-sp-$(r)@$(c)))

@@ -13,6 +13,10 @@ row, to record what it does (docs/rivals.md).
 --bench aval (issue 7, stress item 1): the DC avalanche ratio alone, (Iq at 1.1 VCC / Iq at VCC -
 1) / 10 %, for the nominal and the faulted netlist at the same corner, both with the references
 trimmed for the nominal; the verdict compares that ratio with the stress row's limit.
+--vehicle-feed-ohm R runs nominal and fault on a test vehicle: the rival with every CE stage's
+DC base feed at R per unit (and its replica's base resistor scaled alike), where the rival as
+sized already fails the row, so that the fault is shown caught on a circuit that passes it. The
+vehicle's figures are reported as such, never as the rival's.
 
 --drop-unit STAGE (the compiler's planted fault seen by the output-power bench, issue 3): the
 stage array one cell short. An array of N cells then offers 10 log10(N/(N-1)) dB less device
@@ -39,6 +43,18 @@ import rival_ls
 import rival_sp
 
 
+def vehicle_sets(rival: str, feed_ohm: float) -> list[str]:
+    """--set items for the test vehicle: each CE stage array's DC feed at feed_ohm per unit,
+    its replica's base resistor scaled by the emitter ratio as the netlist does."""
+    v, _ = rb.rival_netlist.load_sizing(rival)
+    out = []
+    for k, name in enumerate(n for n in v["arrays"] if not n.endswith("_cb")):
+        nxr = v["par"][f"nxr{k + 1}"]
+        out += [f"ballast.{name}={feed_ohm:g}",
+                f"res.rref_{name}={feed_ohm * v['arrays'][name]['nx'] / nxr:g}"]
+    return out
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
@@ -53,6 +69,8 @@ def main(argv=None) -> int:
                     help="exit 0 when the nominal already fails the row (reported, not counted)")
     ap.add_argument("--drop-unit", metavar="STAGE",
                     help="the stage array one cell short; caught by the drop of Psat (see above)")
+    ap.add_argument("--vehicle-feed-ohm", type=float, metavar="R",
+                    help="test vehicle: every CE stage array's DC base feed at R ohm per unit")
     g = ap.add_mutually_exclusive_group(required=True)
     g.add_argument("--row", help="spec row the fault must fail")
     g.add_argument("--report-only", action="store_true")
@@ -73,9 +91,16 @@ def main(argv=None) -> int:
             ovtech.die(f"{a.rival} {a.drop_unit}: one cell, nothing to drop")
         a.set = a.set + [f"units.{a.drop_unit}={n - 1}"]
         min_drop = 0.25 * 10 * math.log10(n / (n - 1))
+    vehicle = []
+    if a.vehicle_feed_ohm is not None:
+        if a.vehicle_feed_ohm <= 0:
+            ovtech.die(f"--vehicle-feed-ohm must be positive, got {a.vehicle_feed_ohm}")
+        vehicle = vehicle_sets(a.rival, a.vehicle_feed_ohm)
+        a.set = vehicle + a.set
     try:
         # the nominal benches run trimmed at their corner; the fault sits on the trimmed chip
-        trim = rival_dc.trim_sets(a.rival, a.corner, tag=f"trim_fault_{a.tag}")
+        trim = rival_dc.trim_sets(a.rival, a.corner, sets=vehicle, tag=f"trim_fault_{a.tag}")
+        trim = vehicle + trim
         a.set = a.set + trim
         nominal = None
         if a.bench == "aval":
@@ -121,14 +146,15 @@ def main(argv=None) -> int:
             verdict = "not caught"
         res.append(dict(row=rid, nominal=nv, fault=fv, verdict=verdict))
     result = dict(rival=a.rival, tag=a.tag, what=a.what, bench=a.bench, corner=a.corner,
-                  expected=a.row, min_drop_db=min_drop,
+                  expected=a.row, min_drop_db=min_drop, vehicle=vehicle,
                   report_only=a.report_only, checks=res,
                   figures={k: float(v) for k, v in figs.items()})
     (out / "result.json").write_text(json.dumps(result, indent=1))
     if min_drop is not None:
         print(f"fault {a.tag} on {a.rival}: caught if Psat falls by >= {min_drop:.3f} dB")
+    on = a.rival + (f" test vehicle (CE feeds {a.vehicle_feed_ohm:g} ohm/unit)" if vehicle else "")
     for c in res:
-        print(f"fault {a.tag} on {a.rival} ({a.corner}): row {c['row']}: nominal "
+        print(f"fault {a.tag} on {on} ({a.corner}): row {c['row']}: nominal "
               f"{check_spec.fmt(c['nominal'])}, fault {check_spec.fmt(c['fault'])} -> {c['verdict']}")
     v = res[0]["verdict"] if a.row else None
     if a.row and v != "caught" and not (a.allow_inconclusive and v.startswith("inconclusive")):

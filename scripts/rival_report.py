@@ -406,6 +406,10 @@ def main(argv=None) -> int:
     w(stress_section())
     # faults
     w("## Planted faults\n")
+    w("A fault marked *on the test vehicle* runs on the rival with every CE stage's DC base feed "
+      "lowered (`--vehicle-feed-ohm`): the rival as sized already fails that row, so only a "
+      "circuit that passes it can show the fault caught. The vehicle's figures are not the "
+      "rival's.\n")
     w("| rival | fault | corner | row | nominal | with fault | verdict |")
     w("|---|---|---|---|---|---|---|")
     for r in RIVALS:
@@ -415,7 +419,8 @@ def main(argv=None) -> int:
             for c in f["checks"]:
                 if f["report_only"] and c["row"] not in ("gain", "kmin", "s11", "bw3db"):
                     continue
-                v = c["verdict"] + (" (report only)" if f["report_only"] else "")
+                v = (c["verdict"] + (" (report only)" if f["report_only"] else "")
+                     + (" on the test vehicle" if f.get("vehicle") else ""))
                 w(f"| {r} | {f['what']} | {f.get('corner', 'typ')} | {c['row']} | {fnum(c['nominal'])} | "
                   f"{fnum(c['fault'])} | {v} |")
     w("")
