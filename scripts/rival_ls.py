@@ -15,12 +15,16 @@ How a point is measured (issue 7):
 - Base-current tolerance: 1 % of the larger of the window's and the quiescent average base
   current, but not below IB_FLOOR_REL x the window's peak |ib(t)|: the average of a current
   that swings by milliamperes is known to about that from the simulator's own steps.
-- Time step: T/NS throughout (see OPTIONS). Check: the Psat drive is run twice from the
-  quiescent point to the settled state, at T/NS and at T/(2 NS), both settled to TSTEP_TIGHT
-  of the limits above; its figures must move less than TSTEP_DB (dB) and TSTEP_REL (the rest:
-  supply current, PAE, every HBT's average base current, peak junction voltages). Otherwise
-  the sweep's figures are written as invalid: shown, never passing a row. The short form runs
-  the check alone at slow and fast (--check-only, at the typ sweep's Psat drive).
+- Time step: T/NS throughout (see OPTIONS). Check, in every sweep (both forms, every corner):
+  at the first level past the Psat drive (gain compressed by PSAT_COMPRESSION_DB or more, the
+  strongest nonlinearity short of the stress range) the sweep settles to TSTEP_TIGHT of the
+  limits above; its state's DC part (node voltages averaged over a cycle, wrnodev) is written
+  and a second transient at T/(2 NS) starts
+  from it (.ic: an initial condition at the loaded bias, so it needs no slow settling of its
+  own) and settles to the same tight limits. The two must agree within TSTEP_DB (dB) and
+  TSTEP_REL (the rest: supply current, PAE, every HBT's average base current, peak junction
+  voltages). Otherwise the sweep's figures are written as invalid: shown, never passing a row.
+  The short form differs from the long one only in its drive levels.
 
 Definitions (also in docs/rivals.md):
 - Pin: available power of the 50-ohm source(s) (differential rival: both anti-phase sources
@@ -76,6 +80,10 @@ TSTEP_DB = 0.1
 TSTEP_REL = 0.01
 TSTEP_TIGHT = 0.25         # the check's runs settle to a quarter of the sweep's limits
 TSTEP_MIN_RATIO = 1.8      # the check's points per cycle over the sweep's (a halved step: 2)
+SNAP_PER_CYCLE = 16        # instants per cycle averaged for the half-step run's start
+# the bias network's state (rival_netlist's names): BB pins, ballast chain and base nodes of
+# each unit (b<i>, b<i>_<k>), thermal nodes of HBTs (t) and rppd (dt)
+SLOW_NODES = re.compile(r"^(iref\d+|.*\.b\d+(_\d+)?|.*\.d?t)$")
 PSAT_COMPRESSION_DB = 6.0
 STRESS_PAST_PSAT_DB = 3.0
 AVALANCHE_VCC_STEP = 0.10  # stress item 1: Iq at VCC x 1.10
@@ -85,7 +93,7 @@ FORMS = {
     # available input power per level (dBm, total); extended past the Psat drive as needed
     "long": [-30.0, -20.0, -16.0, -13.0, -10.0, -8.0, -6.0, -4.0, -2.0, 0.0, 2.0, 4.0, 6.0, 8.0,
              10.0],
-    "short": [-30.0, -20.0, -15.0, -10.0, -5.0, 0.0, 5.0],
+    "short": [-30.0, -18.0, -12.0, -8.0, -4.0, 0.0],
 }
 PIN_MAX_DBM = 20.0
 
@@ -116,14 +124,18 @@ class Sweep:
     (continuation: a level starts from the previous level's final state, the first from the
     quiescent point)."""
 
-    def __init__(self, rival, corner, d, devs, outs, fields, name, ns=None, options=OPTIONS):
+    def __init__(self, rival, corner, d, devs, outs, fields, name, ns=None, options=OPTIONS,
+                 ic: Path | None = None):
         self.rival, self.corner, self.d, self.devs, self.outs = rival, corner, d, devs, outs
+        self.fields = fields
         self.T, self.name, self.ns = 1 / rb.F0, name, ns or NS
         nodes = sorted({n for h in devs for n in (h["c"], h["b"], h["e"]) if n != "0"} | set(outs))
         self.vecs = ([f"v({n})" for n in nodes] + ["i(vcc)"] +
                      [_q(h["name"], k) for h in devs for k in ("ib", "ic")])
         self.col = {v: i + 1 for i, v in enumerate(self.vecs)}
         saves = ".save " + "\n+ ".join(self.vecs)
+        if ic is not None:  # start from a state ngspice wrote (wrnodev): .ic lines
+            saves += f"\n.include {ic.name}"
         deck = rb.write_deck(d, f"{name}.cir", rb.fill(
             rb.ROOT / "benches" / "ls" / "ls.cir.in", dict(fields, SAVES=saves)))
         self.s = ovtech.NgSession(deck, d / f"{name}.log", timeout=3600)
@@ -185,6 +197,34 @@ class Sweep:
                     f"{self.rival} {self.corner}: drive amplitude {amp} V did not settle in "
                     f"{MAX_LEVEL_CYCLES} cycles (last windows: Pout {hist[-2]['pout_dbm']:.3f} -> "
                     f"{hist[-1]['pout_dbm']:.3f} dBm); see {self.trace.name}")
+
+    def snapshot(self, name: str, k: int = SNAP_PER_CYCLE) -> Path:
+        """The slow part of the present state as .ic lines: the bias network's nodes (SLOW_NODES:
+        the BB pins, each unit's ballast chain and base behind it, every thermal node), each
+        averaged (ngspice's wrnodev) over k instants evenly spread over one more cycle of the
+        drive (exact for harmonics below k). Only those: ngspice holds .ic nodes in its initial
+        operating point, and a node on a line (series inductors) or on a supply held there at
+        an instant's value would start the transient with a huge inductor or source current;
+        the RF state builds up again within a few cycles. The sweep's clock moves on by that
+        cycle."""
+        sums: dict[str, float] = {}
+        for i in range(k):
+            t = self.t_now + (i + 1) * self.T / k
+            out = self.s.cmd(f"delete all\nstop when time > {t:.12g}\nresume\nwrnodev ov_snap.ic")
+            if "interrupted" not in out and i < k - 1:
+                raise ovtech.OvError(f"{self.rival} {self.corner}: transient stopped before "
+                                     f"{t * 1e9:.3f} ns while taking its state")
+            for l in (self.d / "ov_snap.ic").read_text().splitlines():
+                m = re.match(r"\.ic v\((\S+)\) = (\S+)", l)
+                if m and SLOW_NODES.match(m.group(1)):
+                    sums[m.group(1)] = sums.get(m.group(1), 0.0) + float(m.group(2)) / k
+        if not sums:
+            raise ovtech.OvError(f"{self.rival} {self.corner}: ngspice wrote no node voltages")
+        self.t_now += self.T
+        self.cycles += 1
+        p = self.d / name
+        p.write_text("".join(f".ic v({n}) = {v:.9g}\n" for n, v in sums.items()))
+        return p
 
     def close(self):
         self.trace.close()
@@ -291,10 +331,15 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     t_start = time.time()
     sw = Sweep(rival, corner, d, devs, outs, fields, "ls")
     levels, windows = [], []
+    tstep = None
     try:
         k = 0
         while k < len(pins):
             st, a, cyc = sw.level(amp_for(pins[k], rival))
+            past_sat = bool(levels) and st["pout_dbm"] - pins[k] <= (
+                levels[0]["gain_db"] - PSAT_COMPRESSION_DB)
+            if tstep_check and tstep is None and past_sat:
+                tstep, st, a, cyc = check_tstep(sw, st, a, cyc, pins[k], vcc, iref, name)
             levels.append(level_record(sw, st, pins[k], vcc, iref, cyc))
             windows.append(a)
             np.savetxt(d / f"ls_{k}.dat", a, header=" ".join(["time"] + sw.vecs))
@@ -302,9 +347,9 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
             k += 1
             if k == len(pins):  # run past the Psat drive by the stress row's margin
                 s = summarise(levels)
-                target = s["pin_sat_dbm"] + STRESS_PAST_PSAT_DB
+                target = round(min(s["pin_sat_dbm"] + STRESS_PAST_PSAT_DB, PIN_MAX_DBM), 2)
                 if s["sat_reached"] and pins[-1] < target - 1e-6:
-                    pins.append(round(min(target, PIN_MAX_DBM), 2))
+                    pins.append(target)
                 elif not s["sat_reached"] and pins[-1] < PIN_MAX_DBM:
                     pins.append(min(pins[-1] + 2.0, PIN_MAX_DBM))
             print(f"  {name} [{k}/{len(pins)}] Pin {l['pin_dbm']:6.2f} dBm: Pout {l['pout_dbm']:6.2f} "
@@ -313,10 +358,9 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     finally:
         sw.close()
     res = summarise(levels)
-    tstep = None
-    if tstep_check:
-        tstep = check_tstep(rival, corner, d, devs, outs, fields, round(res["pin_sat_dbm"], 2),
-                            vcc, iref, name)
+    if tstep_check and tstep is None:
+        raise ovtech.OvError(f"{name}: no level reached {PSAT_COMPRESSION_DB:g} dB of compression "
+                             f"up to {pins[-1]:g} dBm, so the time-step check did not run")
     res.update(stress_items(levels, sw, res, siz, tech, soa, temp_c, windows, rival))
     if avalanche:
         res.update(avalanche_item(rival, corner, tag, vcc, sets, scales))
@@ -334,51 +378,56 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     return res
 
 
-def check_tstep(rival, corner, d, devs, outs, fields, pin, vcc, iref, name) -> dict:
-    """Time-step check at the Psat drive: the drive run from the quiescent point to the
-    settled state twice, at T/NS and at T/(2 NS), both settled to TSTEP_TIGHT x the sweep's
-    limits (so that what is left of the settling cannot pass for a time-step effect); every
-    figure of the two is compared. The points per cycle of both runs are recorded."""
+def check_tstep(sw: Sweep, st: dict, a: np.ndarray, cyc: int, pin: float, vcc: float,
+                iref: float, name: str):
+    """Time-step check at this level of the sweep: the sweep (T/NS) settles on to TSTEP_TIGHT x
+    its limits, so that what is left of the settling cannot pass for a time-step effect; a
+    second transient at T/(2 NS) starts from the sweep's state (its DC part, Sweep.snapshot ->
+    .ic) and settles to
+    the same limits; every figure of the two is compared. Returns (the check, and the level's
+    tightened state, samples and cycles for the sweep's record)."""
     t0 = time.time()
-    runs = []
-    for ns, tag in ((NS, "ls_check"), (2 * NS, "ls_halfstep")):
-        sw = Sweep(rival, corner, d, devs, outs, fields, tag, ns=ns)
-        try:
-            st, _, cyc = sw.level(amp_for(pin, rival), tight=TSTEP_TIGHT)
-        finally:
-            sw.close()
-        runs.append(level_record(sw, st, pin, vcc, iref, cyc))
-    ref, fine = runs
+    st2, a2, more = sw.level(None, tight=TSTEP_TIGHT)
+    st, a, cyc = st2, a2, cyc + more
+    ref = level_record(sw, st, pin, vcc, iref, cyc)
+    ic = sw.snapshot("ls_halfstep.ic")
+    fine_sw = Sweep(sw.rival, sw.corner, sw.d, sw.devs, sw.outs, sw.fields, "ls_halfstep",
+                    ns=2 * sw.ns, ic=ic)
+    try:
+        stf, _, cycf = fine_sw.level(amp_for(pin, sw.rival), tight=TSTEP_TIGHT)
+    finally:
+        fine_sw.close()
+    fine = level_record(fine_sw, stf, pin, vcc, iref, cycf)
     moves = dict(pout_db=abs(fine["pout_dbm"] - ref["pout_dbm"]),
                  idc_rel=abs(fine["idc_ma"] / ref["idc_ma"] - 1),
                  pae_rel=abs(fine["pae_pct"] / ref["pae_pct"] - 1),
                  step_ratio=fine["points_per_cycle"] / ref["points_per_cycle"])
     worst_ib, worst_v = (0.0, ""), (0.0, "")
-    for a, b, ibq in zip(ref["devices"], fine["devices"], sw.ibq):
+    for x, y, ibq in zip(ref["devices"], fine["devices"], sw.ibq):
         # base currents: relative to the larger of the value and the quiescent base current
-        r = abs(a["ib_ua"] - b["ib_ua"]) / max(abs(a["ib_ua"]), abs(ibq) * 1e6)
-        worst_ib = max(worst_ib, (r, a["name"]))
+        r = abs(x["ib_ua"] - y["ib_ua"]) / max(abs(x["ib_ua"]), abs(ibq) * 1e6)
+        worst_ib = max(worst_ib, (r, x["name"]))
         for key in ("vcb_pk", "veb_pk", "vce_pk"):
-            rv = abs(a[key] - b[key]) / max(abs(a[key]), 0.1)
-            worst_v = max(worst_v, (rv, f"{a['name']} {key}"))
+            rv = abs(x[key] - y[key]) / max(abs(x[key]), 0.1)
+            worst_v = max(worst_v, (rv, f"{x['name']} {key}"))
     moves.update(ib_rel=worst_ib[0], ib_device=worst_ib[1], vpk_rel=worst_v[0],
                  vpk_what=worst_v[1])
     ok = (moves["pout_db"] < TSTEP_DB and max(moves["idc_rel"], moves["pae_rel"], moves["ib_rel"],
                                              moves["vpk_rel"]) < TSTEP_REL
           and moves["step_ratio"] >= TSTEP_MIN_RATIO)
-    print(f"  {name} time-step check at Pin {ref['pin_dbm']:.2f} dBm ({ref['points_per_cycle']:.0f} -> "
-          f"{fine['points_per_cycle']:.0f} points/cycle): Pout {moves['pout_db']:.3f} dB, Idc "
-          f"{100 * moves['idc_rel']:.2f} %, PAE {100 * moves['pae_rel']:.2f} %, Ib "
-          f"{100 * moves['ib_rel']:.2f} % ({moves['ib_device']}), peak V {100 * moves['vpk_rel']:.2f} %"
-          f" -> {'ok' if ok else 'FAILED'} ({ref['cycles_to_settle']} + {fine['cycles_to_settle']} "
+    print(f"  {name} time-step check at Pin {pin:.2f} dBm ({ref['points_per_cycle']:.0f} -> "
+          f"{fine['points_per_cycle']:.0f} points/cycle, half step from the sweep's state): Pout "
+          f"{moves['pout_db']:.3f} dB, Idc {100 * moves['idc_rel']:.2f} %, PAE "
+          f"{100 * moves['pae_rel']:.2f} %, Ib {100 * moves['ib_rel']:.2f} % ({moves['ib_device']}), "
+          f"peak V {100 * moves['vpk_rel']:.2f} % -> {'ok' if ok else 'FAILED'} ({more} + {cycf} "
           f"cycles, {time.time() - t0:.0f} s)", flush=True)
-    return dict(pin_dbm=pin, ok=bool(ok), ref=ref, fine=fine, **moves)
+    return dict(pin_dbm=pin, ok=bool(ok), ref=ref, fine=fine, **moves), st, a, cyc
 
 
 def stress_items(levels, sw, res, siz, tech, soa, temp_c, windows, rival) -> dict:
     """Items 2 and 3 of the stress row over every level up to the Psat drive + 3 dB, and the
     former BVCER column up to the Psat drive."""
-    lim = res["pin_sat_dbm"] + STRESS_PAST_PSAT_DB + 1e-6
+    lim = res["pin_sat_dbm"] + STRESS_PAST_PSAT_DB + 0.01  # the sweep rounds its levels to 0.01 dB
     upto = [l for l in levels if l["pin_dbm"] <= lim]
     ib_w, jn_w = (-np.inf, None), (-np.inf, None)
     for l in upto:
@@ -457,33 +506,6 @@ FIGURES = ("op1db_dbm", "psat_dbm", "pae_peak_pct", "gain_ss_db", "pin_sat_dbm",
            "stress_bvcer_ratio", "idc_max_ma", "max_cycles_to_settle")
 
 
-def check_only(a, trim) -> int:
-    """The time-step check of one corner at another sweep's Psat drive (short form): the
-    drive run from the quiescent point to the settled state at T/NS, then at T/(2 NS)."""
-    if not a.check_only.is_file():
-        raise ovtech.OvError(f"{a.check_only} not found (run that drive sweep first)")
-    pin = round(json.loads(a.check_only.read_text())["pin_sat_dbm"], 2)
-    d, siz, tech = rb.prepare(a.rival, "ls", a.corner, "check", trim, ())
-    devs = rb.hbts(a.rival, d, tech)
-    src, outs = sources(a.rival)
-    fields = rb.common_fields(a.rival, a.corner, siz, tech, a.vcc)
-    fields.update(VCC=f"{a.vcc:g}", F0=f"{rb.F0:g}", AMP0=f"{amp_for(pin, a.rival):.6g}",
-                  SOURCES=src)
-    iref = (siz["par"]["iref1_ma"] + siz["par"]["iref2_ma"]) * 1e-3
-    name = f"{a.rival} {a.corner}"
-    ts = check_tstep(a.rival, a.corner, d, devs, outs, fields, pin, a.vcc, iref, name)
-    cyc = ts["ref"]["cycles_to_settle"]
-    figs = dict(tstep_pin_dbm=pin, tstep_pout_db=ts["pout_db"], tstep_idc_rel=ts["idc_rel"],
-                tstep_pae_rel=ts["pae_rel"], tstep_ib_rel=ts["ib_rel"],
-                tstep_vpk_rel=ts["vpk_rel"], tstep_ok=float(ts["ok"]),
-                tstep_cycles_to_settle=float(cyc))
-    (d / "check.json").write_text(json.dumps(dict(ref=ts["ref"], tstep=ts), indent=1))
-    ovtech.write_figures(rb.BUILD / a.rival / "figures" / f"lscheck_{a.corner}.json", a.rival,
-                         a.corner, "ls-check", figs, f"time-step check at {pin} dBm, "
-                         f"{d.relative_to(rb.ROOT)}")
-    return 0
-
-
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
@@ -493,13 +515,9 @@ def main(argv=None) -> int:
     ap.add_argument("--tag", default="")
     ap.add_argument("--untrimmed", action="store_true", help="keep the references set at typ")
     ap.add_argument("--figures", type=Path)
-    ap.add_argument("--check-only", type=Path, metavar="LS_JSON",
-                    help="only the time-step check, at the Psat drive of that sweep (ls.json)")
     a = ap.parse_args(argv)
     try:
         trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner, tag="trim_ls")
-        if a.check_only:
-            return check_only(a, trim)
         r = run_ls(a.rival, a.corner, a.form, a.tag, a.vcc, sets=trim)
         ts = r["tstep"]
     except ovtech.OvError as e:

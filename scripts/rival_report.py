@@ -183,24 +183,27 @@ def plots(img: Path, form: str) -> list[str]:
 
 def settled_section() -> str:
     """How each drive sweep settled: levels, cycles per level, the time-step check."""
+    import rival_ls as ls_
     L = ["\n## Drive sweeps: settling and time step (issue 7)\n",
-         "Every level runs until its last two 10-cycle windows agree (0.05 dB in Pout, 1 % in "
-         "the supply current and in every HBT's average collector and base current) and the "
-         "trend of three windows says no more drift is to come (scripts/rival_ls.py). Time-step "
-         "check: the Psat drive runs twice from the quiescent point to the settled state (to a "
-         "quarter of those limits), at the sweep's step and at half of it; its figures must "
-         "move < 0.1 dB and < 1 %, or the sweep's "
-         "figures count as failed rows. In the short form slow and fast run the check alone, "
-         "at the typ sweep's Psat drive (their other large-signal rows: long form).\n",
+         f"Every level runs until its last two {ls_.WINDOW}-cycle windows agree ({ls_.SETTLE_DB:g} dB "
+         f"in Pout, {100 * ls_.SETTLE_REL:g} % in the supply current and in every HBT's average "
+         f"collector and base current) and the trend of three windows {ls_.SPAN} apart says no "
+         "more drift is to come (scripts/rival_ls.py); a level starts from the previous level's "
+         "final state (continuation), the first from the quiescent point. Step: "
+         f"T/{ls_.NS} fixed, `{ls_.OPTIONS}`. Time-step check, in every sweep at the first "
+         f"level past the Psat drive ({ls_.PSAT_COMPRESSION_DB:g} dB or more of compression): the "
+         f"sweep settles on to {ls_.TSTEP_TIGHT:g} x those limits, ngspice writes its state "
+         f"(`wrnodev`) and a second transient at T/{2 * ls_.NS} starts from it (`.ic`) and "
+         f"settles to the same limits; the two must agree within {ls_.TSTEP_DB:g} dB and "
+         f"{100 * ls_.TSTEP_REL:g} % (supply current, PAE, every HBT's average base current, peak "
+         "junction voltages), or the sweep's figures count as failed rows. Both forms run every "
+         "corner; the short form has fewer drive levels.\n",
          "| rival | corner | levels | cycles to settle per level | total cycles | time-step check "
-         "at dBm | points/cycle | dPout dB | dIdc % | dPAE % | dIb % | dVpk % | check |",
-         "|" + "---|" * 13]
+         "at dBm | points/cycle | half-step cycles | dPout dB | dIdc % | dPAE % | dIb % | dVpk % | check |",
+         "|" + "---|" * 14]
     for r in RIVALS:
         for c in CORNERS:
             ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
-            chk = load_json(rb.BUILD / r / "ls" / f"{c}_check" / "check.json")
-            if not ls and chk:  # short form: the check alone at this corner
-                ls = dict(levels=[chk["ref"]], total_cycles="-", tstep=chk["tstep"])
             if not ls:
                 continue
             t = ls.get("tstep") or {}
@@ -208,7 +211,8 @@ def settled_section() -> str:
             ppc = (f"{t['fine']['points_per_cycle'] / t['step_ratio']:.0f} -> "
                    f"{t['fine']['points_per_cycle']:.0f}") if t else "-"
             L.append(f"| {r} | {c} | {len(ls['levels'])} | {cyc} | {ls['total_cycles']} | "
-                     f"{fnum(t.get('pin_dbm'))} | {ppc} | {fnum(t.get('pout_db'), 2)} | "
+                     f"{fnum(t.get('pin_dbm'))} | {ppc} | {t['fine']['cycles_to_settle'] if t else '-'} | "
+                     f"{fnum(t.get('pout_db'), 2)} | "
                      f"{fnum(100 * t['idc_rel'], 2) if t else '-'} | "
                      f"{fnum(100 * t['pae_rel'], 2) if t else '-'} | "
                      f"{fnum(100 * t['ib_rel'], 2) if t else '-'} | "
