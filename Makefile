@@ -24,8 +24,18 @@ JOBS    ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)/scripts
 export OV_TECH := $(CURDIR)/$(TECH)
 
-.PHONY: all setup kit venv rust test cargo-test check check-report clean help
-all: setup main
+.PHONY: all main setup kit venv rust test cargo-test check check-report clean help
+# Independent benches, corners, MC chunks and sign-offs are separate targets: -j runs them side by
+# side (one ngspice thread each); -Oline keeps each printed line whole. The producers of the
+# sizing table (FIRST) run before everything that reads it.
+PAR   := -j$(JOBS) --output-sync=line
+all: ## set up, then the main job (long form)
+	$(MAKE) setup
+	rm -rf $(BUILD)/faults $(OPEN_LIST)
+	@date +%s > $(BUILD)/.main-start
+	$(MAKE) $(PAR) $(FIRST_TARGETS)
+	$(MAKE) $(PAR) main
+	@echo "make: $$(( $$(date +%s) - $$(cat $(BUILD)/.main-start) )) s wall on $(JOBS) job slots"
 
 help:
 	@grep -hE '^[a-zA-Z0-9_.-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | sort
@@ -55,22 +65,31 @@ cargo-test: ## Rust unit and golden-view tests, debug (overflow checks on) and r
 # View fragments: each owns its targets and appends to MAIN_TARGETS / TEST_TARGETS.
 MAIN_TARGETS :=
 TEST_TARGETS :=
+FIRST_TARGETS :=
 include $(sort $(wildcard mk/*.mk))
 
-main: $(MAIN_TARGETS) ## the main job: every bench in long form, then the spec table
+main: $(filter-out $(FIRST_TARGETS),$(MAIN_TARGETS)) ## the main job: every bench in long form, then the open list
 	$(MAKE) check-report
 
-check: ## strict spec check: fails when any measured figure misses its limit
-	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)
+OPEN_LIST := $(BUILD)/open-figures.txt
+CHECK_SPEC = $(PY) scripts/check_spec.py --spec $(SPEC) --blocks spec/blocks.toml \
+	  --sizing sizing/sizing.toml --figures $(BUILD) --open-list $(OPEN_LIST)
 
-check-report: ## the spec table from the figures ngspice measured in this run (misses marked FAIL)
-	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD) --report
+check: ## strict: fails while the open list (build/open-figures.txt) holds a row
+	$(CHECK_SPEC)
 
+check-report: ## blocks, test vehicles, planted faults from this run's figures, then the ONE open list
+	$(CHECK_SPEC) --report
+
+# cargo test first: it rebuilds the release binary that the benches run.
 test: ## short benches, cargo test, planted faults, spec check (what CI runs)
+	@mkdir -p $(BUILD) && date +%s > $(BUILD)/.test-start
 	$(MAKE) setup
 	$(MAKE) cargo-test
-	$(MAKE) FORM=short $(TEST_TARGETS) test-checker
+	rm -rf $(BUILD)/faults $(OPEN_LIST)
+	$(MAKE) $(PAR) FORM=short $(TEST_TARGETS) test-checker
 	$(MAKE) FORM=short check-report
+	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 
 test-checker: venv ## the checker must fail on an out-of-range figure
 	$(PY) scripts/test_check_spec.py

@@ -92,19 +92,21 @@ $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_%.gds: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds k
 	  -rd place=$(ARRAY_RFDIR)/$(ARRAY_RFCELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
 $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds scripts/signoff.py | venv
 	$(SIGNOFF) cdl-fault --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --out $@
-array-faults: $(foreach k,drop_unit short_ballast bus_spacing,$(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_$(k).gds) \
-              $(foreach k,short_cap short_ballast,$(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_$(k).gds) \
-              $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl | venv ## planted faults must be caught
-	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds \
-	  --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl --top $(ARRAY_RFCELL) \
-	  --run-dir $(ARRAY_RFDIR)/fault_moved_length
-	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_short_cap.gds \
-	  --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --top $(ARRAY_RFCELL) --run-dir $(ARRAY_RFDIR)/fault_short_cap
-	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_short_ballast.gds \
-	  --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --top $(ARRAY_RFCELL) --run-dir $(ARRAY_RFDIR)/fault_short_ballast
-	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_drop_unit.gds \
-	  --cdl $(ARRAY_FDIR)/$(ARRAY_FCELL).cdl --top $(ARRAY_FCELL) --run-dir $(ARRAY_FDIR)/fault_drop_unit
-	$(SIGNOFF) lvs --expect-fail --gds $(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_short_ballast.gds \
-	  --cdl $(ARRAY_FDIR)/$(ARRAY_FCELL).cdl --top $(ARRAY_FCELL) --run-dir $(ARRAY_FDIR)/fault_short_ballast
-	$(SIGNOFF) drc --expect-fail --gds $(ARRAY_FDIR)/$(ARRAY_FCELL)_fault_bus_spacing.gds \
-	  --top $(ARRAY_FCELL) --mp $(ARRAY_MP) --run-dir $(ARRAY_FDIR)/fault_bus_spacing
+# One target per planted fault (they run side by side): $(1) name, $(2) drc or lvs, $(3) the
+# layout, $(4) the netlist (lvs), $(5) the top cell, $(6) what was planted.
+define ARRAY_FAULT
+.PHONY: array-fault-$(1)
+array-fault-$(1): $(3) $(if $(findstring _fault_,$(4)),$(4)) | venv
+	$(SIGNOFF) $(2) --expect-fail --gds $(3) $(if $(4),--cdl $(4)) --top $(5) \
+	  $(if $(filter drc,$(2)),--mp $(ARRAY_MP)) --run-dir $(dir $(3))fault_$(1) \
+	  --record $(BUILD) --block $(5) --tag $(1) --what "$(6)"
+endef
+ARRAY_RFBASE := $(ARRAY_RFDIR)/$(ARRAY_RFCELL)
+ARRAY_FBASE  := $(ARRAY_FDIR)/$(ARRAY_FCELL)
+$(eval $(call ARRAY_FAULT,moved_length,lvs,$(ARRAY_RFBASE).gds,$(ARRAY_RFBASE)_fault_moved_length.cdl,$(ARRAY_RFCELL),1 um of rppd length moved between two ballast segments (CDL)))
+$(eval $(call ARRAY_FAULT,short_cap,lvs,$(ARRAY_RFBASE)_fault_short_cap.gds,$(ARRAY_RFBASE).cdl,$(ARRAY_RFCELL),a unit's RF cap shorted))
+$(eval $(call ARRAY_FAULT,rc_short_ballast,lvs,$(ARRAY_RFBASE)_fault_short_ballast.gds,$(ARRAY_RFBASE).cdl,$(ARRAY_RFCELL),a ballast segment shorted))
+$(eval $(call ARRAY_FAULT,drop_unit,lvs,$(ARRAY_FBASE)_fault_drop_unit.gds,$(ARRAY_FBASE).cdl,$(ARRAY_FCELL),one unit dropped))
+$(eval $(call ARRAY_FAULT,short_ballast,lvs,$(ARRAY_FBASE)_fault_short_ballast.gds,$(ARRAY_FBASE).cdl,$(ARRAY_FCELL),a unit's ballast shorted))
+$(eval $(call ARRAY_FAULT,bus_spacing,drc,$(ARRAY_FBASE)_fault_bus_spacing.gds,,$(ARRAY_FCELL),emitter-bus spacing below TM1.b))
+array-faults: $(foreach f,moved_length short_cap rc_short_ballast drop_unit short_ballast bus_spacing,array-fault-$(f)) ## planted faults must be caught

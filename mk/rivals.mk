@@ -3,8 +3,8 @@
 # the comparison report. Every bench reruns on each call (phony): its figures are what ngspice
 # measured in this run, and the form (short/long) is not part of the file names.
 #   make rivals          long form (MAIN_TARGETS), regenerates docs/rivals.md
-#   make rivals-short    short form (TEST_TARGETS): sp+dc at 3 corners, settled ls at typ and
-#                        the time-step check at slow/fast, MC x5, faults
+#   make rivals-short    short form (TEST_TARGETS): sp+dc+settled ls (fewer drive levels, the
+#                        time-step check in every sweep) at 3 corners, MC x5, faults
 RIVALS        := ce2 cascode2 diff
 RIVAL_CORNERS := typ slow fast
 RIVAL_PY      := $(PY) -u
@@ -39,7 +39,8 @@ FAULT_AVAL_cascode2 := --scale ballast.output_cb=10 --scale res.rt2=10
 FAULT_AVAL_CORNER   := fast
 FAULT_AVAL_ARG_cascode2 := --report-only
 
-.PHONY: rivals rivals-only rivals-short rivals-clean-figures rivals-rows rivals-report rivals-report-short \
+
+.PHONY: rivals rivals-short rivals-clean-figures rivals-rows rivals-report rivals-report-short \
 	rivals-faults rivals-check
 
 rv-sp-%:
@@ -48,10 +49,6 @@ rv-dc-%:
 	$(RIVAL_PY) scripts/rival_dc.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
 rv-ls-%:
 	$(RIVAL_PY) scripts/rival_ls.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --form $(FORM)
-# short form at slow/fast: the time-step check alone, at the typ sweep's Psat drive
-rv-lscheck-%:
-	$(RIVAL_PY) scripts/rival_ls.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) \
-	  --check-only build/$(word 1,$(subst @, ,$*))/ls/typ/ls.json
 # the sizing table as is (no resize.toml), for the report's comparison
 rv-base-%:
 	OV_RIVAL_BASELINE=1 $(RIVAL_PY) scripts/rival_sp.py $(word 1,$(subst @, ,$*)) \
@@ -65,7 +62,6 @@ rv-fault-basecap-%: rv-sp-%@typ
 rv-fault-stab-%: rv-sp-%@typ
 	$(RIVAL_PY) scripts/rival_fault.py $* --bench sp --tag stab --set res.stab_output=1.2 \
 	  --what "output-stage series stabilising rppd shorted" $(FAULT_STAB_ARG_$*)
-$(foreach r,$(RIVALS),$(eval rv-lscheck-$(r)@slow rv-lscheck-$(r)@fast: rv-ls-$(r)@typ))
 rv-fault-drop-%: rv-ls-%@typ
 	$(RIVAL_PY) scripts/rival_fault.py $* --bench ls --tag drop --drop-unit output --row psat \
 	  --what "output array one cell short (the compiler's dropped-unit fault)"
@@ -76,8 +72,7 @@ rv-fault-aval-%:
 
 RV_SP  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-sp-$(r)@$(c)))
 RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
-RV_LS_LONG  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
-RV_LS_SHORT := $(foreach r,$(RIVALS),rv-ls-$(r)@typ rv-lscheck-$(r)@slow rv-lscheck-$(r)@fast)
+RV_LS  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
 RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
 RV_BASE := $(foreach r,$(RIVALS),$(if $(wildcard designs/$(r)/resize.toml),rv-base-$(r)@typ rv-base-$(r)@fast))
 RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-aval-$(r))
@@ -92,37 +87,33 @@ RV_FAULTS_SHORT := $(RV_FAULTS)
 # Only the figures these benches write: build/<rival>/figures also holds the trim bench's.
 rivals-clean-figures:
 	rm -rf $(foreach r,$(RIVALS),$(BUILD)/$(r)/faults $(BUILD)/$(r)/baseline \
-	  $(foreach k,sp dc ls lscheck mc spread area,$(BUILD)/$(r)/figures/$(k)_*.json))
+	  $(foreach k,sp dc ls mc spread area,$(BUILD)/$(r)/figures/$(k)_*.json))
 
 rivals-faults: $(RV_FAULTS_LONG)
 
-# The lines come from the release binary; in the main job the sizing table is regenerated
-# first (its target exists when mk/sizing.mk is present; second expansion sees all fragments).
+RV_SHORT := $(RV_SP) $(RV_DC) $(RV_LS) $(RV_MC) $(RV_BASE) $(RV_FAULTS_SHORT)
+RV_LONG  := $(RV_SP) $(RV_DC) $(RV_LS) $(RV_MC) $(RV_BASE) $(RV_FAULTS_LONG)
+
+# Every bench runs after the old figures are gone; the lines come from the release binary.
+$(sort $(RV_SHORT) $(RV_LONG)): | venv rust rivals-clean-figures
+
+# The report waits for the benches and for the rows other benches measure: the spread row of
+# each rival comes from its stage arrays' spread bench (mk/thermal.mk), the post-trim row from
+# the trim bench (mk/trim.mk). The benches themselves start at once (make -j runs them beside
+# those): one ngspice thread each.
 .SECONDEXPANSION:
-# The spread row of each rival comes from its stage arrays' spread bench (mk/thermal.mk), the
-# post-trim row from the trim bench (mk/trim.mk): both run before the report.
-rivals: venv rust $$(filter sizing spread trim,$$(MAIN_TARGETS))
-rivals-short: venv rust $$(filter spread trim-short,$$(TEST_TARGETS))
-rivals: ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, docs/rivals.md
-	$(MAKE) rivals-only
+# One graph, no recursive make: under `make -j` the benches share the job slots with the rest.
+rivals: rivals-report ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, docs/rivals.md
+rivals-short: rivals-report-short ## short form: sp/dc/ls(+stress) x 3 corners, MC x5, planted faults, short report
 
-rivals-only: venv rust ## the long form without regenerating the sizing table first
-	$(MAKE) rivals-clean-figures
-	$(MAKE) -j$(JOBS) FORM=long $(RV_SP) $(RV_DC) $(RV_LS_LONG) $(RV_MC) $(RV_BASE) $(RV_FAULTS_LONG)
-	$(MAKE) FORM=long rivals-report
-
-rivals-short: ## short form: sp+dc x 3 corners, ls at typ, MC x5, planted faults, short report
-	$(MAKE) rivals-clean-figures
-	$(MAKE) -j$(JOBS) FORM=short $(RV_SP) $(RV_DC) $(RV_LS_SHORT) $(RV_MC) $(RV_BASE) $(RV_FAULTS_SHORT)
-	$(MAKE) FORM=short rivals-report-short
-
-rivals-rows:
+rivals-rows: $$(if $$(filter long,$$(FORM)),$$(filter spread,$$(MAIN_TARGETS)),$$(filter spread,$$(TEST_TARGETS))) \
+	| rivals-clean-figures
 	$(PY) scripts/rival_rows.py
 
-rivals-report: rivals-rows
+rivals-report: $(RV_LONG) rivals-rows $$(filter trim,$$(MAIN_TARGETS))
 	$(PY) scripts/rival_report.py --form long --out docs/rivals.md --img docs/img
 
-rivals-report-short: rivals-rows
+rivals-report-short: $(RV_SHORT) rivals-rows $$(filter trim-short,$$(TEST_TARGETS))
 	$(PY) scripts/rival_report.py --form short --out $(BUILD)/rivals/rivals-short.md
 
 rivals-check: ## spec table of the three rivals from this run's figures

@@ -16,6 +16,7 @@ TLINE_CASES := 12:500 4:150 20:1400
 
 .PHONY: sizing sizing-check tline-check sizing-bad-input sizing-ballast
 MAIN_TARGETS += sizing sizing-ballast
+FIRST_TARGETS += sizing
 TEST_TARGETS += sizing-check
 
 # In the long form the device bench runs first when its fragment is present.

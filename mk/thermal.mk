@@ -7,8 +7,10 @@
 #                  (figure)                                          build/spread/<cell>/figures/spread_mc.json
 #                  and at THERMAL_COMPARE_DENSITY (reported only)    build/spread/<cell>/array/spread.json
 #   spread-fault   the compiler's ballast-shorted GDS, extracted: the spread row must fail
-# Short form: tech [mc] runs_short MC runs, the ce2 output stage array + 1x8;
-# long form: runs_long, every stage array of the sizing table + 1x8, 2x4, 4x4.
+#   stage-signoff  DRC + LVS of every stage array (both forms), as sign-off figures of the
+#                  block pa_<rival>_<stage> (spec/blocks.toml)      build/spread/<cell>/figures/{drc,lvs}_layout.json
+# Short form: tech [mc] runs_short MC runs, every stage array of the sizing table + 1x8 (each a
+# block to be signed off: none may be left unmeasured); long form: runs_long, the same + 2x4, 4x4.
 #
 # Arrays: npa_* are the compiler's own (mk/array.mk: build/arrays/<cell>/, Nx=1, 10 kohm);
 # pa_<rival>_<stage> are compiled here from sizing/sizing.toml (as scripts/array_sizing.py
@@ -20,7 +22,7 @@ SIZING_TOML   := sizing/sizing.toml
 SPREAD_STAGES := $(shell python3 scripts/array_common.py stages $(SIZING_TOML))
 spread_stage_cells := $(foreach s,$(SPREAD_STAGES),$(word 1,$(subst :, ,$(s))))
 
-THERMAL_ARRAYS_short ?= pa_ce2_output npa_1x8_nx1
+THERMAL_ARRAYS_short ?= $(spread_stage_cells) npa_1x8_nx1
 THERMAL_ARRAYS_long  ?= $(spread_stage_cells) npa_1x8_nx1 npa_2x4_nx1 npa_4x4_nx1
 THERMAL_ARRAYS        = $(THERMAL_ARRAYS_$(FORM))
 # Bias: a stage array at its own quiescent jq; the compiler's test arrays at the ce2 output's.
@@ -34,9 +36,9 @@ PY_PEX   := $(CURDIR)/$(VENV_PEX)/bin/python
 KPEX_VERSION := 0.6.12
 PY312    ?= /root/.pyenv/versions/3.12.1/bin/python
 
-.PHONY: venv-pex thermal-views pex spread spread-fault
-MAIN_TARGETS += thermal-views spread
-TEST_TARGETS += thermal-views spread spread-fault
+.PHONY: venv-pex thermal-views pex spread spread-fault stage-signoff
+MAIN_TARGETS += thermal-views spread stage-signoff
+TEST_TARGETS += thermal-views spread spread-fault stage-signoff
 setup: venv-pex
 
 # klayout-pex needs Python >= 3.12 (the project venv may be older).
@@ -68,6 +70,19 @@ spread_f = $(word $(2),$(subst :, ,$(1)))
 $(foreach s,$(SPREAD_STAGES),$(eval $(call STAGE_ARRAY,$(call spread_f,$(s),1),$(call spread_f,$(s),2),$(call spread_f,$(s),3),$(call spread_f,$(s),4),$(call spread_f,$(s),5),$(call spread_f,$(s),6))))
 
 thermal-views: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/$(c)_th.sp)
+stage-signoff: $(foreach c,$(spread_stage_cells),signoff-drc-$(c) signoff-lvs-$(c)) ## DRC + LVS of every stage array
+
+# Sign-off of a stage array as a block: its verdicts as figures (drc_violations, lvs_mismatch).
+define STAGE_SIGNOFF
+.PHONY: signoff-drc-$(1) signoff-lvs-$(1)
+signoff-drc-$(1): $(SPREAD_OUT)/$(1)/$(1).gds | venv
+	$(PY) scripts/signoff.py drc --gds $$< --top $(1) --run-dir $(SPREAD_OUT)/$(1)/drc \
+	  --figures $(SPREAD_OUT)/$(1)/figures/drc_layout.json --design $(1)
+signoff-lvs-$(1): $(SPREAD_OUT)/$(1)/$(1).gds | venv
+	$(PY) scripts/signoff.py lvs --gds $$< --cdl $(SPREAD_OUT)/$(1)/$(1).cdl --top $(1) \
+	  --run-dir $(SPREAD_OUT)/$(1)/lvs --figures $(SPREAD_OUT)/$(1)/figures/lvs_layout.json --design $(1)
+endef
+$(foreach c,$(spread_stage_cells),$(eval $(call STAGE_SIGNOFF,$(c))))
 pex: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/pex/$(c)_pex.sp)
 spread: $(addprefix spread-,$(THERMAL_ARRAYS))
 
@@ -112,6 +127,7 @@ spread-fault: spread-$(THERMAL_FAULT_OF) $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT
 	  --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
 	  --must-exceed $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json
 	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
-	  --expect-fail spread
+	  --expect-fail spread --record $(BUILD) --block $(THERMAL_FAULT_OF) --tag short_ballast_spread \
+	  --what "a unit's ballast shorted (Metal1 across it), extracted"
 	@$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json \
 	  > /dev/null 2>&1 || echo "note: the healthy $(THERMAL_FAULT_OF) misses the spread row too; the fault is shown by the paired comparison above"

@@ -17,8 +17,8 @@ TRIM_JOBS         := 2
 TRIM_ENV          := OMP_NUM_THREADS=1
 # every DAC master length (um) the configs use, numerically sorted
 TRIM_RLS          := $(shell sed -n 's/^dac_rl_um *= *//p' $(foreach r,$(TRIM_RIVALS),$(call TRIM_CFG_OF,$(r))) | sort -gu)
-# short form: the longest (the cell differs only in the rppd length; the longest is the tallest)
-TRIM_RLS_SHORT    := $(lastword $(TRIM_RLS))
+# short form: every length too (each is a dac5 the rivals use: a block to be signed off)
+TRIM_RLS_SHORT    := $(TRIM_RLS)
 
 .PHONY: trim trim-short trim-so trim-layout trim-layout-short
 
@@ -54,7 +54,8 @@ trim-fault@%: venv rust
 	rm -rf $(BUILD)/$*/trim/fault_figures
 	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --form short --fault msb-low \
 	  --figures $(BUILD)/$*/trim/fault_figures --jobs $(TRIM_JOBS)
-	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)/$*/trim/fault_figures/*.json --expect-fail trim
+	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)/$*/trim/fault_figures/*.json --expect-fail trim \
+	  --record $(BUILD) --block $* --tag msb_low --what "every DAC's MSB tied low"
 
 # Verilator model of the register for d_cosim; built under build/, never committed.
 trim-so: $(TRIM_SO)

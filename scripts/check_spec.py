@@ -6,7 +6,16 @@ pass/fail. Exit 1 when any measured figure misses its limit.
 
 --report prints the same table but exits 0 on misses: the main job and CI report a missed row
 (it stays FAIL in the table and the reports) rather than stop; `make check` is the strict form.
---expect-fail ROW turns it around for planted faults: exit 0 only if ROW fails.
+--expect-fail ROW turns it around for planted faults: exit 0 only if ROW fails (--record
+writes the verdict to build/faults/ for the fault section).
+
+--open-list FILE (with --blocks spec/blocks.toml) prints the run's report in three sections,
+never mixed: the blocks to be signed off (rivals, their stage arrays, dac5), the test vehicles
+(any other design with figures), the planted faults (build/faults/*.json); then ONE list of open
+figures: every row of every block that misses its limit, is a bench failure, or was not
+measured in this run at a corner it must be, with block, row, corner, value, limit and why.
+The list is written to FILE (the release gate reads it); exit 1 when it holds a row unless
+--report.
 """
 from __future__ import annotations
 
@@ -24,6 +33,102 @@ def load_rows(spec_path: Path) -> list[dict]:
         if r["kind"] not in ("min", "max", "absmax"):
             raise SystemExit(f"error: spec row {r['id']}: unknown kind {r['kind']}")
     return rows
+
+
+def load_blocks(path: Path, spec_rows: list[dict], sizing: Path) -> tuple[list[dict], list[dict]]:
+    """Blocks to sign off from spec/blocks.toml: [(name, rows, {row id: corners})], and the
+    sign-off checks it defines (rows beside the brief's table)."""
+    with open(path, "rb") as f:
+        b = tomllib.load(f)
+    checks = b.get("check", [])
+    every = {r["id"]: r for r in spec_rows + checks}
+    cdef = b.get("corners", {})
+    out = []
+    for blk in b.get("block", []):
+        ids = [r["id"] for r in spec_rows] if blk["rows"] == "spec" else blk["rows"]
+        unknown = [i for i in ids if i not in every]
+        if unknown:
+            raise SystemExit(f"error: {path}: block {blk['name']}: unknown row(s) {unknown}")
+        names = [blk["name"]]
+        if blk.get("expand") == "sizing":  # pa_<rival>_<stage> for every stage of the table
+            with open(sizing, "rb") as f:
+                table = tomllib.load(f)
+            names = [f"pa_{r}_{st['name']}" for r, rv in table["rival"].items() for st in rv["stage"]]
+        for n in names:
+            corners = {i: blk.get("corners", {}).get(i, cdef.get(i, cdef.get("default", [])))
+                       for i in ids}
+            out.append(dict(name=n, rows=[every[i] for i in ids], corners=corners))
+    return out, checks
+
+
+def open_figures(blocks: list[dict], figs: dict) -> list[dict]:
+    """Every row of every block that misses, failed as a bench, or was not measured where it
+    must be: dict(block, row, corner, value, limit, why)."""
+    res = []
+    for blk in blocks:
+        corners = figs.get(blk["name"], {})
+        for row in blk["rows"]:
+            got = {c: corners[c][row["figure"]] for c in corners if row["figure"] in corners[c]}
+            need = blk["corners"][row["id"]]
+            lim = f"{ {'min': '>=', 'max': '<=', 'absmax': '|x|<='}[row['kind']]}{fmt(row['limit'])}"
+
+            def add(c, v, why):
+                res.append(dict(block=blk["name"], row=row["id"], corner=c, value=v, limit=lim,
+                                unit=row.get("unit", ""), why=why))
+            if not need and not got:
+                add("-", None, "not measured in this run")
+            for c in need:
+                if c not in got:
+                    add(c, None, "not measured in this run")
+            for c, (v, *rest) in sorted(got.items()):
+                if len(rest) > 1:
+                    add(c, v, f"bench failure: {rest[1]}")
+                elif margin(row, v) < 0:
+                    add(c, v, f"misses by {fmt(-margin(row, v))}")
+    return res
+
+
+def load_faults(build: Path) -> list[dict]:
+    return [json.loads(p.read_text()) for p in sorted((build / "faults").glob("*.json"))]
+
+
+def print_open(blocks, rows_all, figs, faults, out_path: Path, out=sys.stdout) -> list[dict]:
+    """The three sections and the one open list (also written to out_path); rows_all: the
+    spec rows and the sign-off checks, for the test vehicles' tables."""
+    names = [b["name"] for b in blocks]
+    print("\n######## Blocks to be signed off ########", file=out)
+    for b in blocks:
+        if b["name"] in figs:
+            print_table(evaluate(b["rows"], {b["name"]: figs[b["name"]]}), out)
+        else:
+            print(f"\n== {b['name']} ==\n(no figures in this run)", file=out)
+    vehicles = {d: figs[d] for d in figs if d not in names}
+    print("\n######## Test vehicles (not signed off) ########", file=out)
+    if vehicles:
+        print_table(evaluate(rows_all, vehicles), out)
+    else:
+        print("(none in this run)", file=out)
+    print("\n######## Planted faults ########", file=out)
+    if not faults:
+        print("(none in this run)", file=out)
+    for f in faults:
+        nv = "" if f["nominal"] is None else f" nominal {fmt(f['nominal'])},"
+        fv = "" if f["value"] is None else f" with fault {fmt(f['value'])},"
+        print(f"{f['block']:<22} {f['tag']:<14} {f['check'] or '-':<8} {f['corner'] or '-':<6}"
+              f"{nv}{fv} {f['verdict']}{'' if f['asserted'] else ' (reported, not asserted)'}"
+              f"  -- {f['what']}", file=out)
+    lst = open_figures(blocks, figs)
+    lines = [f"{'block':<20} {'row':<8} {'corner':<30} {'value':>10} {'limit':>9}  why"]
+    for o in lst:
+        v = "-" if o["value"] is None else f"{fmt(o['value'])} {o['unit']}".strip()
+        lines.append(f"{o['block']:<20} {o['row']:<8} {o['corner']:<30} {v:>10} {o['limit']:>9}  {o['why']}")
+    head = f"OPEN FIGURES: {len(lst)} row(s) of the blocks to be signed off miss, failed or were not measured"
+    text = "\n".join([head] + (lines if lst else ["(none: every row of every block passes)"])) + "\n"
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    print("\n######## " + head + " ########", file=out)
+    print("\n".join(lines if lst else ["(none: every row of every block passes)"]), file=out)
+    return lst
 
 
 def load_figures(paths: list[Path]) -> dict:
@@ -112,6 +217,15 @@ def main(argv=None) -> int:
     ap.add_argument("--expect-fail", metavar="ROW", help="exit 0 only if this row fails")
     ap.add_argument("--report", action="store_true",
                     help="print the table and exit 0 even when rows miss (misses stay marked FAIL)")
+    ap.add_argument("--record", type=Path, metavar="BUILD",
+                    help="with --expect-fail: write the verdict to BUILD/faults/ (--block, --tag, --what)")
+    ap.add_argument("--block", help="with --record: the block the fault was planted in")
+    ap.add_argument("--tag", help="with --record: the fault's name")
+    ap.add_argument("--what", default="", help="with --record: one line on the fault")
+    ap.add_argument("--blocks", type=Path, default=Path("spec/blocks.toml"))
+    ap.add_argument("--sizing", type=Path, default=Path("sizing/sizing.toml"))
+    ap.add_argument("--open-list", type=Path, metavar="FILE",
+                    help="sections (blocks, test vehicles, faults) and the one open list, written to FILE")
     a = ap.parse_args(argv)
     if not a.spec.is_file():
         print(f"error: spec file {a.spec} not found", file=sys.stderr)
@@ -127,6 +241,14 @@ def main(argv=None) -> int:
     if not figs:
         print("error: no figures found (run the benches first)", file=sys.stderr)
         return 2
+    if a.open_list:
+        for p in (a.blocks, a.sizing):
+            if not p.is_file():
+                print(f"error: {p} not found", file=sys.stderr)
+                return 2
+        blocks, checks = load_blocks(a.blocks, rows, a.sizing)
+        lst = print_open(blocks, rows + checks, figs, load_faults(a.figures[0]), a.open_list)
+        return 1 if lst and not a.report else 0
     results = evaluate(rows, figs)
     print_table(results)
     failed = [r for r in results if r["ok"] is False]
@@ -136,6 +258,16 @@ def main(argv=None) -> int:
             return 2
         caught = any(r["row"]["id"] == a.expect_fail for r in failed)
         print(f"\nplanted fault: row '{a.expect_fail}' {'FAILS as it must' if caught else 'did NOT fail'}")
+        if a.record:
+            if not (a.block and a.tag):
+                print("error: --record needs --block and --tag", file=sys.stderr)
+                return 2
+            worst = next((r for r in results if r["row"]["id"] == a.expect_fail and r["vals"]), None)
+            import ovtech
+            ovtech.write_fault_record(a.block, a.tag, a.what, a.expect_fail,
+                                      "caught" if caught else "not caught", True,
+                                      value=worst["vals"][worst["worst"]] if worst else None,
+                                      corner=worst["worst"] if worst else "", build=a.record)
         return 0 if caught else 1
     print(f"\n{len(failed)} row(s) fail" if failed else "\nall measured rows pass")
     return 1 if failed and not a.report else 0

@@ -111,6 +111,24 @@ def write_figures(path: Path, design: str, corner_name: str, bench: str,
     tmp.replace(path)
 
 
+def write_fault_record(block: str, tag: str, what: str, check: str, verdict: str,
+                       asserted: bool, nominal=None, value=None, corner: str = "",
+                       build: Path | None = None) -> Path:
+    """One planted-fault result for the open list's fault section (scripts/check_spec.py):
+    build/faults/<block>-<tag>[-<check>].json. verdict: caught / not caught / inconclusive /
+    report only. Fault figures never go into a figures/ folder, so no block table counts them."""
+    root = build or ROOT / "build"
+    p = root / "faults" / f"{block}-{tag}{'-' + check if check else ''}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    rec = dict(block=block, tag=tag, what=what, check=check, corner=corner, verdict=verdict,
+               asserted=asserted, nominal=None if nominal is None else float(nominal),
+               value=None if value is None else float(value))
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(json.dumps(rec, indent=1))
+    tmp.replace(p)
+    return p
+
+
 class NgSession:
     """ngspice in pipe mode, for benches that steer a transient themselves (stop, alter,
     resume) instead of running a fixed control script. One command batch at a time: each

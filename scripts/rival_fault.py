@@ -5,10 +5,9 @@ write the verdict.
 
 Verdicts: caught (nominal passes the row, the fault fails it), not caught (the fault passes
 the row), inconclusive (the nominal already fails the row, so the fault proves nothing). With
---row anything but "caught" exits 1: an asserted fault must be shown caught. A fault run where
-the nominal is known to miss the row (--allow-inconclusive) exits 0 on "inconclusive" and is
-reported, not counted. --report-only runs a fault that the design is known not to fail on any
-row, to record what it does (docs/rivals.md).
+--row anything but "caught" exits 1: an asserted fault must be shown caught. --report-only runs
+a fault that the design is known not to fail on any row, to record what it does
+(docs/rivals.md); it is listed as such in the open list's fault section.
 
 --bench aval (issue 7, stress item 1): the DC avalanche ratio alone, (Iq at 1.1 VCC / Iq at VCC -
 1) / 10 %, for the nominal and the faulted netlist at the same corner, both with the references
@@ -65,8 +64,6 @@ def main(argv=None) -> int:
     ap.add_argument("--set", action="append", default=[], metavar="SEC.KEY=V")
     ap.add_argument("--vcc", type=float, default=rb.VCC)
     ap.add_argument("--corner", default="typ")
-    ap.add_argument("--allow-inconclusive", action="store_true",
-                    help="exit 0 when the nominal already fails the row (reported, not counted)")
     ap.add_argument("--drop-unit", metavar="STAGE",
                     help="the stage array one cell short; caught by the drop of Psat (see above)")
     ap.add_argument("--vehicle-feed-ohm", type=float, metavar="R",
@@ -150,6 +147,12 @@ def main(argv=None) -> int:
                   report_only=a.report_only, checks=res,
                   figures={k: float(v) for k, v in figs.items()})
     (out / "result.json").write_text(json.dumps(result, indent=1))
+    for c in res:
+        ovtech.write_fault_record(
+            a.rival, a.tag, a.what + (f" (test vehicle: CE feeds {a.vehicle_feed_ohm:g} ohm/unit)"
+                                      if vehicle else ""),
+            c["row"], c["verdict"], bool(a.row) and c["row"] == a.row, nominal=c["nominal"],
+            value=c["fault"], corner=a.corner)
     if min_drop is not None:
         print(f"fault {a.tag} on {a.rival}: caught if Psat falls by >= {min_drop:.3f} dB")
     on = a.rival + (f" test vehicle (CE feeds {a.vehicle_feed_ohm:g} ohm/unit)" if vehicle else "")
@@ -157,7 +160,7 @@ def main(argv=None) -> int:
         print(f"fault {a.tag} on {on} ({a.corner}): row {c['row']}: nominal "
               f"{check_spec.fmt(c['nominal'])}, fault {check_spec.fmt(c['fault'])} -> {c['verdict']}")
     v = res[0]["verdict"] if a.row else None
-    if a.row and v != "caught" and not (a.allow_inconclusive and v.startswith("inconclusive")):
+    if a.row and v != "caught":
         print(f"planted fault {a.tag} on {a.rival} ({a.corner}) NOT shown caught by row {a.row}: {v}",
               file=sys.stderr)
         return 1

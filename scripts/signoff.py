@@ -3,7 +3,12 @@
 
   signoff.py drc --gds X.gds --top T [--run-dir D] [--mp 2]
   signoff.py lvs --gds X.gds --cdl X.cdl --top T [--run-dir D]
-  add --expect-fail for a planted fault: exit 0 only if the check reports a violation/mismatch.
+  add --expect-fail for a planted fault: exit 0 only if the check reports a violation/mismatch
+  (--record BUILD --block B --tag T --what W: the verdict to BUILD/faults/ for the open list's
+  fault section);
+  add --figures F.json --design D [--corner C] to write the verdict as a block's sign-off
+  figure (drc_violations, lvs_mismatch: spec/blocks.toml) for the open list; the exit code is
+  then 0 whenever a verdict was reached (a violation is an open row, not a broken run).
 
 DRC runs run_drc.py with --no_density only: the minimum-density rules (AFil.g, GFil.g,
 Mn.j, TMn.c ...) concern a finished, filled tile, not a block; every other rule, the
@@ -75,7 +80,8 @@ def count_lyrdb(path: Path) -> Counter:
     return c
 
 
-def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> int:
+def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, int]:
+    """(exit code, violations)"""
     fresh_dir(run_dir)
     cmd = [tool_python(), str(runner(tech, "drc_runner")), f"--path={gds}", f"--topcell={top}",
            f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"]
@@ -86,17 +92,17 @@ def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> int:
     dbs = sorted(run_dir.rglob("*.lyrdb"))
     if not dbs:
         print(f"DRC {top}: NO RESULT (no .lyrdb; see {run_dir}/signoff_drc.log) in {dt:.1f} s")
-        return 2
+        return 2, -1
     total: Counter = Counter()
     for db in dbs:
         total += count_lyrdb(db)
     n = sum(total.values())
     if n == 0:
         print(f"DRC {top}: CLEAN (0 violations, density not checked) in {dt:.1f} s")
-        return 0
+        return 0, 0
     worst = ", ".join(f"{k} x{v}" for k, v in total.most_common(8))
     print(f"DRC {top}: FAIL {n} violations ({worst}) in {dt:.1f} s")
-    return 1
+    return 1, n
 
 
 def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
@@ -157,6 +163,13 @@ def main() -> int:
         p.add_argument("--run-dir", type=Path)
         p.add_argument("--expect-fail", action="store_true",
                        help="planted fault: succeed only when the check finds it")
+        p.add_argument("--record", type=Path, metavar="BUILD", help="with --expect-fail: record the verdict")
+        p.add_argument("--block", help="with --record: the block the fault was planted in")
+        p.add_argument("--tag", help="with --record: the fault's name")
+        p.add_argument("--what", default="", help="with --record: one line on the fault")
+        p.add_argument("--figures", type=Path, help="write the verdict as a sign-off figure")
+        p.add_argument("--design", help="with --figures: the block name")
+        p.add_argument("--corner", default="layout", help="with --figures: the corner name")
         if name == "lvs":
             p.add_argument("--cdl", required=True, type=Path)
         else:
@@ -172,7 +185,7 @@ def main() -> int:
             raise ovtech.OvError(f"layout {gds} not found")
         run_dir = (a.run_dir or gds.parent / f"{a.cmd}_{a.top}").resolve()
         if a.cmd == "drc":
-            rc = drc(tech, gds, a.top, run_dir, a.mp)
+            rc, n = drc(tech, gds, a.top, run_dir, a.mp)
         else:
             cdl = a.cdl.resolve()
             if not cdl.is_file():
@@ -180,7 +193,21 @@ def main() -> int:
             rc = lvs(tech, gds, cdl, a.top, run_dir)
         if a.expect_fail:
             print(f"planted fault {'CAUGHT' if rc == 1 else 'MISSED'} by {a.cmd.upper()}")
+            if a.record:
+                if not (a.block and a.tag):
+                    raise ovtech.OvError("--record needs --block and --tag")
+                ovtech.write_fault_record(a.block, a.tag, a.what, a.cmd,
+                                          "caught" if rc == 1 else "not caught", True,
+                                          build=a.record)
             return 0 if rc == 1 else 1
+        if a.figures and rc in (0, 1):
+            if not a.design:
+                raise ovtech.OvError("--figures needs --design")
+            fig = ({"drc_violations": n} if a.cmd == "drc" else
+                   {"lvs_mismatch": float(rc)})
+            ovtech.write_figures(a.figures, a.design, a.corner, a.cmd, fig,
+                                 f"scripts/signoff.py {a.cmd}, {run_dir}")
+            return 0  # the verdict is now a figure: a violation stays on the open list
         return rc
     except ovtech.OvError as e:
         print(f"error: {e}", file=sys.stderr)

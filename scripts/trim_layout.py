@@ -145,7 +145,20 @@ def main(argv=None) -> int:
         rep = "\n".join(lines)
         print(rep)
         (a.out / "dac5_signoff.txt").write_text(rep + "\n")
-        return 0 if drc_ok and lvs_ok and caught else 1
+        # the block's sign-off figures (spec/blocks.toml) and the planted fault's verdict
+        build = ovtech.ROOT / "build"
+        n_rules = 0 if drc_ok else max(1, len(viol.group(1).split(",")) if viol else 1)
+        for check, fig in (("drc", {"drc_violations": n_rules}),
+                           ("lvs", {"lvs_mismatch": 0.0 if lvs_ok else 1.0})):
+            ovtech.write_figures(build / "dac5" / "figures" / f"{check}_rl{a.rl_um:g}.json", "dac5",
+                                 f"rl{a.rl_um:g}", check, fig, f"scripts/trim_layout.py, {a.out}"
+                                 + (" (DRC: violated rules counted)" if check == "drc" else ""))
+        ovtech.write_fault_record("dac5", f"lvs_gate_rl{a.rl_um:g}", "bit 0's switch gate moved to "
+                                  "bit 1's inverter in the CDL", "lvs",
+                                  "caught" if caught else "not caught", True, build=build)
+        # DRC/LVS verdicts are figures (an unclean cell is an open row); the planted fault
+        # must be caught
+        return 0 if caught else 1
     except OvError as e:
         ovtech.die(str(e))
 

@@ -16,7 +16,15 @@ make test   # short form of every bench, cargo test, planted faults and the spec
 ```
 
 `.ci/run` calls `make test` and nothing else. `make help` lists every view target. All output
-lands under `build/` (git-ignored); the Makefile sets `PDK=ihp-sg13g2` itself.
+lands under `build/` (git-ignored); the Makefile sets `PDK=ihp-sg13g2` itself. Both commands run
+their independent benches, corners and sign-offs side by side on `nproc` job slots (`JOBS=2
+make test` to set it) and print their wall time at the end.
+
+Both end with the report of this run's figures in three sections (blocks to be signed off, test
+vehicles, planted faults) and then **one list of open figures**: every row of every block in
+`spec/blocks.toml` (the rivals, their stage arrays, dac5) that misses its limit, failed as a
+bench, or was not measured in this run, with block, row, corner, value and limit. The list is
+also written to `build/open-figures.txt`; `make check` fails while it holds a row.
 
 ## Layout of the repository
 
@@ -24,6 +32,7 @@ lands under `build/` (git-ignored); the Makefile sets `PDK=ihp-sg13g2` itself.
 |---|---|
 | `tech/sg13g2.toml` | every technology fact (models, corners, BEOL, layers), read by Rust and Python |
 | `spec/spec.toml` | the specification table: brief figure, limit in force, reason, bench |
+| `spec/blocks.toml` | the blocks to be signed off, the rows and corners each must show, sign-off checks |
 | `src/` | the Rust crate `ovarray` (one module per view) |
 | `scripts/` | Python: ngspice runners, plots, S-parameter checks, the spec checker |
 | `benches/` | ngspice decks and control scripts |
