@@ -23,7 +23,9 @@ How a point is measured (issue 7):
   from it (.ic: an initial condition at the loaded bias, so it needs no slow settling of its
   own) and settles to the same tight limits. The two must agree within TSTEP_DB (dB) and
   TSTEP_REL (the rest: supply current, PAE, every HBT's average base current, peak junction
-  voltages). Otherwise the sweep's figures are written as invalid: shown, never passing a row.
+  voltages). If they do not, the sweep restarts from the quiescent point at half the step
+  (down to T/NS_MAX); a check that still fails there leaves the sweep's figures written as
+  invalid: shown, never passing a row.
   The short form differs from the long one only in its drive levels.
 
 Definitions (also in docs/rivals.md):
@@ -62,6 +64,7 @@ import rival_dc
 import rival_soa
 
 NS = 128                   # time step T/NS (the check reruns at T/(2 NS))
+NS_MAX = 256               # a sweep whose check fails restarts at half the step, down to T/NS_MAX
 # Numerics. The step is T/NS throughout: the truncation-error test is relaxed (trtol 1000) so
 # that it never shortens the step, which makes the check's halving a real halving (with
 # ngspice's default trtol 7 the error test sets 300-450 points per cycle here, and halving
@@ -329,7 +332,49 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     iref = (siz["par"]["iref1_ma"] + siz["par"]["iref2_ma"]) * 1e-3
     name = f"{rival} {corner}{' ' + tag if tag else ''}"
     t_start = time.time()
-    sw = Sweep(rival, corner, d, devs, outs, fields, "ls")
+    pins0, ns, restarts = list(pins), NS, []
+    while True:
+        try:
+            sw, pins, levels, windows, tstep = _sweep(rival, corner, d, devs, outs, fields, ns,
+                                                     list(pins0), vcc, iref, name, tstep_check,
+                                                     t_start)
+            break
+        except _StepTooLong as e:
+            restarts.append(e.check)
+            print(f"  {name}: T/{ns} not converged at Pin {e.check['pin_dbm']:.2f} dBm; the sweep "
+                  f"restarts at T/{2 * ns}", flush=True)
+            ns *= 2
+    res = summarise(levels)
+    if tstep_check and tstep is None:
+        raise ovtech.OvError(f"{name}: no level reached {PSAT_COMPRESSION_DB:g} dB of compression "
+                             f"up to {pins[-1]:g} dBm, so the time-step check did not run")
+    res.update(stress_items(levels, sw, res, siz, tech, soa, temp_c, windows, rival))
+    if avalanche:
+        res.update(avalanche_item(rival, corner, tag, vcc, sets, scales))
+    res["stress_ratio"] = max(res["stress_ib_ratio"], res["stress_junction_ratio"],
+                              res.get("stress_avalanche_ratio", 0.0))
+    res.update(iref_ma=iref * 1e3, rival=rival, corner=corner, vcc=vcc, tag=tag, levels=levels,
+               ns=ns, restarts=restarts, options=OPTIONS, window_cycles=WINDOW,
+               max_cycles_to_settle=max(l["cycles_to_settle"] for l in levels),
+               total_cycles=sw.cycles, tstep=tstep,
+               soa_warnings=rb.soa_warnings((d / "ls.log").read_text()),
+               run_dir=str(d.relative_to(rb.ROOT)), seconds=time.time() - t_start)
+    tmp = d / "ls.json.tmp"
+    tmp.write_text(json.dumps(res, indent=1))
+    tmp.replace(d / "ls.json")
+    return res
+
+
+class _StepTooLong(Exception):
+    def __init__(self, check: dict):
+        self.check = check
+
+
+def _sweep(rival, corner, d, devs, outs, fields, ns, pins, vcc, iref, name, tstep_check, t_start):
+    """The drive levels at step T/ns (continuation), extended past the Psat drive by the
+    stress row's margin, with the time-step check at the first level past the Psat drive.
+    Raises _StepTooLong when that check fails and a finer step (up to NS_MAX) is left."""
+    sw = Sweep(rival, corner, d, devs, outs, fields, "ls", ns=ns)
     levels, windows = [], []
     tstep = None
     try:
@@ -340,6 +385,8 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
                 levels[0]["gain_db"] - PSAT_COMPRESSION_DB)
             if tstep_check and tstep is None and past_sat:
                 tstep, st, a, cyc = check_tstep(sw, st, a, cyc, pins[k], vcc, iref, name)
+                if not tstep["ok"] and 2 * ns <= NS_MAX:
+                    raise _StepTooLong(tstep)
             levels.append(level_record(sw, st, pins[k], vcc, iref, cyc))
             windows.append(a)
             np.savetxt(d / f"ls_{k}.dat", a, header=" ".join(["time"] + sw.vecs))
@@ -354,28 +401,10 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
                     pins.append(min(pins[-1] + 2.0, PIN_MAX_DBM))
             print(f"  {name} [{k}/{len(pins)}] Pin {l['pin_dbm']:6.2f} dBm: Pout {l['pout_dbm']:6.2f} "
                   f"dBm, G {l['gain_db']:5.2f} dB, Idc {l['idc_ma']:6.1f} mA, PAE {l['pae_pct']:5.1f} %,"
-                  f" settled in {cyc} cycles ({time.time() - t_start:.0f} s)", flush=True)
+                  f" settled in {cyc} cycles, T/{ns} ({time.time() - t_start:.0f} s)", flush=True)
     finally:
         sw.close()
-    res = summarise(levels)
-    if tstep_check and tstep is None:
-        raise ovtech.OvError(f"{name}: no level reached {PSAT_COMPRESSION_DB:g} dB of compression "
-                             f"up to {pins[-1]:g} dBm, so the time-step check did not run")
-    res.update(stress_items(levels, sw, res, siz, tech, soa, temp_c, windows, rival))
-    if avalanche:
-        res.update(avalanche_item(rival, corner, tag, vcc, sets, scales))
-    res["stress_ratio"] = max(res["stress_ib_ratio"], res["stress_junction_ratio"],
-                              res.get("stress_avalanche_ratio", 0.0))
-    res.update(iref_ma=iref * 1e3, rival=rival, corner=corner, vcc=vcc, tag=tag, levels=levels,
-               ns=NS, options=OPTIONS, window_cycles=WINDOW,
-               max_cycles_to_settle=max(l["cycles_to_settle"] for l in levels),
-               total_cycles=sw.cycles, tstep=tstep,
-               soa_warnings=rb.soa_warnings((d / "ls.log").read_text()),
-               run_dir=str(d.relative_to(rb.ROOT)), seconds=time.time() - t_start)
-    tmp = d / "ls.json.tmp"
-    tmp.write_text(json.dumps(res, indent=1))
-    tmp.replace(d / "ls.json")
-    return res
+    return sw, pins, levels, windows, tstep
 
 
 def check_tstep(sw: Sweep, st: dict, a: np.ndarray, cyc: int, pin: float, vcc: float,

@@ -190,7 +190,8 @@ def settled_section() -> str:
          f"collector and base current) and the trend of three windows {ls_.SPAN} apart says no "
          "more drift is to come (scripts/rival_ls.py); a level starts from the previous level's "
          "final state (continuation), the first from the quiescent point. Step: "
-         f"T/{ls_.NS} fixed, `{ls_.OPTIONS}`. Time-step check, in every sweep at the first "
+         f"T/{ls_.NS} fixed, `{ls_.OPTIONS}`; a sweep whose check fails restarts at half the "
+         f"step, down to T/{ls_.NS_MAX}. Time-step check, in every sweep at the first "
          f"level past the Psat drive ({ls_.PSAT_COMPRESSION_DB:g} dB or more of compression): the "
          f"sweep settles on to {ls_.TSTEP_TIGHT:g} x those limits, ngspice writes its state "
          f"(`wrnodev`) and a second transient at T/{2 * ls_.NS} starts from it (`.ic`) and "
@@ -198,9 +199,9 @@ def settled_section() -> str:
          f"{100 * ls_.TSTEP_REL:g} % (supply current, PAE, every HBT's average base current, peak "
          "junction voltages), or the sweep's figures count as failed rows. Both forms run every "
          "corner; the short form has fewer drive levels.\n",
-         "| rival | corner | levels | cycles to settle per level | total cycles | time-step check "
+         "| rival | corner | step | levels | cycles to settle per level | total cycles | time-step check "
          "at dBm | points/cycle | half-step cycles | dPout dB | dIdc % | dPAE % | dIb % | dVpk % | check |",
-         "|" + "---|" * 14]
+         "|" + "---|" * 15]
     for r in RIVALS:
         for c in CORNERS:
             ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
@@ -210,7 +211,9 @@ def settled_section() -> str:
             cyc = " ".join(str(l["cycles_to_settle"]) for l in ls["levels"])
             ppc = (f"{t['fine']['points_per_cycle'] / t['step_ratio']:.0f} -> "
                    f"{t['fine']['points_per_cycle']:.0f}") if t else "-"
-            L.append(f"| {r} | {c} | {len(ls['levels'])} | {cyc} | {ls['total_cycles']} | "
+            step = f"T/{ls['ns']}" + "".join(f" (T/{round(x['ref']['points_per_cycle'])} failed its check: "
+                                              f"{fnum(x['pout_db'], 2)} dB)" for x in ls.get("restarts", []))
+            L.append(f"| {r} | {c} | {step} | {len(ls['levels'])} | {cyc} | {ls['total_cycles']} | "
                      f"{fnum(t.get('pin_dbm'))} | {ppc} | {t['fine']['cycles_to_settle'] if t else '-'} | "
                      f"{fnum(t.get('pout_db'), 2)} | "
                      f"{fnum(100 * t['idc_rel'], 2) if t else '-'} | "
