@@ -21,7 +21,7 @@ SPEC    := spec/spec.toml
 # Bench length: long for `make`, short for `make test` (CI, 2 cores, < 60 min).
 FORM    ?= long
 JOBS    ?= $(shell nproc)
-export PYTHONPATH := $(CURDIR)/scripts
+export PYTHONPATH := $(CURDIR)
 export OV_TECH := $(CURDIR)/$(TECH)
 
 .PHONY: all main setup kit venv rust test cargo-test check check-report clean help
@@ -72,7 +72,7 @@ main: $(filter-out $(FIRST_TARGETS),$(MAIN_TARGETS)) ## the main job: every benc
 	$(MAKE) check-report
 
 OPEN_LIST := $(BUILD)/open-figures.txt
-CHECK_SPEC = $(PY) scripts/check_spec.py --spec $(SPEC) --blocks spec/blocks.toml \
+CHECK_SPEC = $(PY) -m ovflow.report.spec --spec $(SPEC) --blocks spec/blocks.toml \
 	  --sizing sizing/sizing.toml --figures $(BUILD) --open-list $(OPEN_LIST)
 
 check: ## strict: fails while the open list (build/open-figures.txt) holds a row
@@ -92,7 +92,7 @@ test: ## short benches, cargo test, planted faults, spec check (what CI runs)
 	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 
 test-checker: venv ## the checker must fail on an out-of-range figure
-	$(PY) scripts/test_check_spec.py
+	$(PY) -m ovflow.report.test_spec
 
 clean:
 	rm -rf $(BUILD)

@@ -2,7 +2,7 @@
 # the planted faults. Output: build/arrays/<cell>/{<cell>.gds,.lef,.sp,.cdl,.place.csv},
 # sign-off verdicts and times in build/arrays/<cell>/signoff.txt.
 #   arrays        long form: the short set, 16x16 and the stage arrays of the sizing table
-#                 (scripts/array_sizing.py -> build/arrays/sizing_signoff.txt) (MAIN_TARGETS)
+#                 (ovflow/array/sizing.py -> build/arrays/sizing_signoff.txt) (MAIN_TARGETS)
 #   arrays-short  1x1 1x8 2x4 4x4: compile, DRC clean, LVS match             (TEST_TARGETS)
 #                 and the same four sizes with RC ballast (--rf-cap-ff): 1x2 1x8 2x4 4x4
 #   array-faults  on copies of the 1x8 GDS: a dropped unit and a shorted ballast (LVS must
@@ -27,7 +27,7 @@ ARRAYS_RC      := 1x2 1x8 2x4 4x4
 ARRAY_FAULT_OF ?= 1x8
 # run_drc.py --mp 1 measured 14 s on the 1x8, --mp 2 about 60 s (the split decks each reload).
 ARRAY_MP       ?= 1
-SIGNOFF        := $(PY) scripts/signoff.py
+SIGNOFF        := $(PY) -m ovflow.signoff.drclvs
 export OV_PCELL_CACHE := $(CURDIR)/$(BUILD)/pcells
 
 .PHONY: arrays arrays-short array-faults arrays-sizing
@@ -45,7 +45,7 @@ $(call array_dir,$(1))/$(call array_cell,$(1)).gds: $(OVARRAY) $(TECH) | kit
 	$(OVARRAY) array --nx $(ARRAY_NX) $(call array_rc,$(1)) --ballast-ohm $(ARRAY_RB) \
 	  --out $(call array_dir,$(1)) > $(ARRAY_OUT)/$(call array_cell,$(1)).compile.txt
 	@cat $(ARRAY_OUT)/$(call array_cell,$(1)).compile.txt
-$(call array_dir,$(1))/signoff.txt: $(call array_dir,$(1))/$(call array_cell,$(1)).gds scripts/signoff.py | venv
+$(call array_dir,$(1))/signoff.txt: $(call array_dir,$(1))/$(call array_cell,$(1)).gds ovflow/signoff/drclvs.py | venv
 	@rm -f $$@
 	$(SIGNOFF) drc --gds $$< --top $(call array_cell,$(1)) --mp $(ARRAY_MP) > $$@.tmp || { cat $$@.tmp; exit 1; }
 	$(SIGNOFF) lvs --gds $$< --cdl $$(<:.gds=.cdl) --top $(call array_cell,$(1)) >> $$@.tmp || { cat $$@.tmp; exit 1; }
@@ -63,7 +63,7 @@ $(call array_rdir,$(1))/$(call array_rcell,$(1)).gds: $(OVARRAY) $(TECH) | kit
 	$(OVARRAY) array --nx $(ARRAY_NX) $(call array_rc,$(1)) --ballast-ohm $(ARRAY_RC_RB) --rf-cap-ff $(ARRAY_RC_CF) \
 	  --name $(call array_rcell,$(1)) --out $(call array_rdir,$(1)) > $(ARRAY_OUT)/$(call array_rcell,$(1)).compile.txt
 	@cat $(ARRAY_OUT)/$(call array_rcell,$(1)).compile.txt
-$(call array_rdir,$(1))/signoff.txt: $(call array_rdir,$(1))/$(call array_rcell,$(1)).gds scripts/signoff.py | venv
+$(call array_rdir,$(1))/signoff.txt: $(call array_rdir,$(1))/$(call array_rcell,$(1)).gds ovflow/signoff/drclvs.py | venv
 	@rm -f $$@
 	$(SIGNOFF) drc --gds $$< --top $(call array_rcell,$(1)) --mp $(ARRAY_MP) > $$@.tmp || { cat $$@.tmp; exit 1; }
 	$(SIGNOFF) lvs --gds $$< --cdl $$(<:.gds=.cdl) --top $(call array_rcell,$(1)) >> $$@.tmp || { cat $$@.tmp; exit 1; }
@@ -75,7 +75,7 @@ $(foreach s,$(ARRAYS_RC),$(eval $(call ARRAY_RC_SIZE,$(s))))
 arrays: $(foreach s,$(ARRAYS_long),$(call array_dir,$(s))/signoff.txt) \
         $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) arrays-sizing ## array views, DRC + LVS (long)
 arrays-sizing: $(OVARRAY) | venv kit ## the sizing table's stage arrays, DRC + LVS
-	$(PY) scripts/array_sizing.py --sizing sizing/sizing.toml --ovarray $(OVARRAY) --out $(ARRAY_OUT)
+	$(PY) -m ovflow.array.sizing --sizing sizing/sizing.toml --ovarray $(OVARRAY) --out $(ARRAY_OUT)
 arrays-short: $(foreach s,$(ARRAYS_short),$(call array_dir,$(s))/signoff.txt) \
               $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) ## 1x1 1x8 2x4 4x4 (+ RC 1x2 1x8 2x4 4x4) views, DRC + LVS
 
@@ -90,7 +90,7 @@ ARRAY_RFDIR  := $(call array_rdir,$(ARRAY_FAULT_OF))
 $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_%.gds: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds klayout/plant_fault.py
 	klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(ARRAY_RFCELL) -rd kind=$* \
 	  -rd place=$(ARRAY_RFDIR)/$(ARRAY_RFCELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
-$(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds scripts/signoff.py | venv
+$(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds ovflow/signoff/drclvs.py | venv
 	$(SIGNOFF) cdl-fault --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --out $@
 # One target per planted fault (they run side by side): $(1) name, $(2) drc or lvs, $(3) the
 # layout, $(4) the netlist (lvs), $(5) the top cell, $(6) what was planted.

@@ -1,4 +1,4 @@
-# Device characterisation (benches/device, scripts/device_*.py): npn13G2 CE and cascode
+# Device characterisation (benches/device, ovflow/device/{bench,check}.py): npn13G2 CE and cascode
 # units over current density, Nx and corners -> build/device/<corner>/sweep_*.csv, summary.toml
 DEVICE_CORNERS := typ slow fast
 DEVICE_OUT     := $(BUILD)/device
@@ -8,16 +8,16 @@ DEVICE_SHORT   := $(DEVICE_CORNERS:%=device-short-%)
 .PHONY: device device-short $(DEVICE_LONG) $(DEVICE_SHORT)
 
 device: $(DEVICE_LONG) ## long: 3 corners, Nx 1..10, 0.1 mA steps, L/V comparison
-	$(PY) scripts/device_check.py --out $(DEVICE_OUT) --self-test
+	$(PY) -m ovflow.device.check --out $(DEVICE_OUT) --self-test
 
 device-short: $(DEVICE_SHORT) ## short (CI): 3 corners, Nx 1/4/10, 0.25 mA steps
-	$(PY) scripts/device_check.py --out $(DEVICE_OUT) --self-test
+	$(PY) -m ovflow.device.check --out $(DEVICE_OUT) --self-test
 
 $(DEVICE_LONG): device-long-%: venv kit
-	$(PY) scripts/device_bench.py --corner $* --form long --out $(DEVICE_OUT)
+	$(PY) -m ovflow.device.bench --corner $* --form long --out $(DEVICE_OUT)
 
 $(DEVICE_SHORT): device-short-%: venv kit
-	$(PY) scripts/device_bench.py --corner $* --form short --out $(DEVICE_OUT)
+	$(PY) -m ovflow.device.bench --corner $* --form short --out $(DEVICE_OUT)
 
 MAIN_TARGETS += device
 TEST_TARGETS += device-short

@@ -9,7 +9,7 @@ RIVALS        := ce2 cascode2 diff
 RIVAL_CORNERS := typ slow fast
 RIVAL_PY      := $(PY) -u
 
-# Planted faults (scripts/rival_fault.py: caught = the nominal passes the row and the fault
+# Planted faults (ovflow/rivals/fault.py: caught = the nominal passes the row and the fault
 # fails it; a fault that is not caught fails the test; a row the nominal already misses is
 # reported as inconclusive). All at typ; figures under build/<rival>/faults/, not figures/.
 # - basecap (the brief's fault): a stage's base RF short cut to a tenth. With the sizing's RC
@@ -20,7 +20,7 @@ RIVAL_PY      := $(PY) -u
 # - stab: the output stage's series stabilising rppd shorted (1.2 ohm left, the smallest rppd
 #   drawable): the K row must fail.
 # - drop: the output array one cell short (the compiler's drop_unit fault, which LVS catches in
-#   mk/array.mk): the output-power bench must see Psat fall (scripts/rival_fault.py --drop-unit).
+#   mk/array.mk): the output-power bench must see Psat fall (ovflow/rivals/fault.py --drop-unit).
 # - aval (issue 7, stress item 1): the output stage's base feed 10x larger: the DC-avalanche
 #   ratio (Iq at 1.1 VCC over Iq at VCC) must trip the stress row where the nominal passes item
 #   1. The CE rivals as sized (54 kohm feeds) fail item 1 at every corner, which no fault can
@@ -44,29 +44,29 @@ FAULT_AVAL_ARG_cascode2 := --report-only
 	rivals-faults rivals-check
 
 rv-sp-%:
-	$(RIVAL_PY) scripts/rival_sp.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
+	$(RIVAL_PY) -m ovflow.rivals.sp $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
 rv-dc-%:
-	$(RIVAL_PY) scripts/rival_dc.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
+	$(RIVAL_PY) -m ovflow.rivals.dc $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
 rv-ls-%:
-	$(RIVAL_PY) scripts/rival_ls.py $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --form $(FORM)
+	$(RIVAL_PY) -m ovflow.rivals.ls $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --form $(FORM)
 # the sizing table as is (no resize.toml), for the report's comparison
 rv-base-%:
-	OV_RIVAL_BASELINE=1 $(RIVAL_PY) scripts/rival_sp.py $(word 1,$(subst @, ,$*)) \
+	OV_RIVAL_BASELINE=1 $(RIVAL_PY) -m ovflow.rivals.sp $(word 1,$(subst @, ,$*)) \
 	  --corner $(word 2,$(subst @, ,$*)) --tag baseline \
 	  --figures $(BUILD)/$(word 1,$(subst @, ,$*))/baseline/sp_$(word 2,$(subst @, ,$*)).json
 rv-mc-%:
-	$(RIVAL_PY) scripts/rival_mc.py $* --form $(FORM)
+	$(RIVAL_PY) -m ovflow.rivals.mc $* --form $(FORM)
 rv-fault-basecap-%: rv-sp-%@typ
-	$(RIVAL_PY) scripts/rival_fault.py $* --bench sp --tag basecap $(FAULT_BASECAP_$*) \
+	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench sp --tag basecap $(FAULT_BASECAP_$*) \
 	  --what "output-stage base-side RF short cut to 1/10" --report-only
 rv-fault-stab-%: rv-sp-%@typ
-	$(RIVAL_PY) scripts/rival_fault.py $* --bench sp --tag stab --set res.stab_output=1.2 \
+	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench sp --tag stab --set res.stab_output=1.2 \
 	  --what "output-stage series stabilising rppd shorted" $(FAULT_STAB_ARG_$*)
 rv-fault-drop-%: rv-ls-%@typ
-	$(RIVAL_PY) scripts/rival_fault.py $* --bench ls --tag drop --drop-unit output --row psat \
+	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench ls --tag drop --drop-unit output --row psat \
 	  --what "output array one cell short (the compiler's dropped-unit fault)"
 rv-fault-aval-%:
-	$(RIVAL_PY) scripts/rival_fault.py $* --bench aval --tag aval $(FAULT_AVAL_$*) \
+	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench aval --tag aval $(FAULT_AVAL_$*) \
 	  --corner $(FAULT_AVAL_CORNER) --what "output-stage base feed 10x larger ($(FAULT_AVAL_$*))" \
 	  $(if $(filter --report-only,$(FAULT_AVAL_ARG_$*)),,--row stress) $(FAULT_AVAL_ARG_$*)
 
@@ -108,16 +108,16 @@ rivals-short: rivals-report-short ## short form: sp/dc/ls(+stress) x 3 corners, 
 
 rivals-rows: $$(if $$(filter long,$$(FORM)),$$(filter spread,$$(MAIN_TARGETS)),$$(filter spread,$$(TEST_TARGETS))) \
 	| rivals-clean-figures
-	$(PY) scripts/rival_rows.py
+	$(PY) -m ovflow.rivals.rows
 
 rivals-report: $(RV_LONG) rivals-rows $$(filter trim,$$(MAIN_TARGETS))
-	$(PY) scripts/rival_report.py --form long --out docs/rivals.md --img docs/img
+	$(PY) -m ovflow.report.rivals --form long --out docs/rivals.md --img docs/img
 
 rivals-report-short: $(RV_SHORT) rivals-rows $$(filter trim-short,$$(TEST_TARGETS))
-	$(PY) scripts/rival_report.py --form short --out $(BUILD)/rivals/rivals-short.md
+	$(PY) -m ovflow.report.rivals --form short --out $(BUILD)/rivals/rivals-short.md
 
 rivals-check: ## spec table of the three rivals from this run's figures
-	$(PY) scripts/check_spec.py --spec $(SPEC) $(foreach r,$(RIVALS),--design $(r)) --figures $(BUILD)
+	$(PY) -m ovflow.report.spec --spec $(SPEC) $(foreach r,$(RIVALS),--design $(r)) --figures $(BUILD)
 
 MAIN_TARGETS += rivals
 TEST_TARGETS += rivals-short

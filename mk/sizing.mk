@@ -6,7 +6,7 @@
 #                      diff against the committed table; bad-input errors; line SPICE check
 #   make sizing-ballast long: Monte Carlo unit-current spread of the sizing table's stage
 #                      arrays (RC ballast, thermal view) against the table's prediction
-#                      (sizing/check_ballast.py -> build/sizing/ballast/)
+#                      (ovflow/sizing/ballast.py -> build/sizing/ballast/)
 SIZING_IN   := sizing/inputs
 SIZING_OUT  := $(BUILD)/sizing
 DEVICE_TYP  := $(BUILD)/device/typ
@@ -57,8 +57,8 @@ tline-check: rust venv ## ngspice runs the line model's SPICE ladders against th
 	@set -e; mkdir -p $(SIZING_OUT)/tline; for c in $(TLINE_CASES); do \
 	  w=$${c%%:*}; l=$${c##*:}; base=$(SIZING_OUT)/tline/w$${w}_l$${l}; \
 	  $(OVARRAY) tline --width $$w --length $$l --spice $$base.sp --touchstone $$base.s2p > $$base.txt; \
-	  $(PY) sizing/check_tline.py $$base.sp $$base.s2p $$base.run; \
+	  $(PY) -m ovflow.sizing.tline $$base.sp $$base.s2p $$base.run; \
 	done
 
 sizing-ballast: arrays-sizing ## MC spread of the stage arrays vs the RC-ballast prediction (long)
-	$(PY) sizing/check_ballast.py --sizing sizing/sizing.toml --arrays $(ARRAY_OUT) --out $(SIZING_OUT)/ballast
+	$(PY) -m ovflow.sizing.ballast --sizing sizing/sizing.toml --arrays $(ARRAY_OUT) --out $(SIZING_OUT)/ballast

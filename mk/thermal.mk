@@ -13,13 +13,13 @@
 # block to be signed off: none may be left unmeasured); long form: runs_long, the same + 2x4, 4x4.
 #
 # Arrays: npa_* are the compiler's own (mk/array.mk: build/arrays/<cell>/, Nx=1, 10 kohm);
-# pa_<rival>_<stage> are compiled here from sizing/sizing.toml (as scripts/array_sizing.py
+# pa_<rival>_<stage> are compiled here from sizing/sizing.toml (as ovflow/array/sizing.py
 # does: per-unit ballast = r_base_stab_ohm x cells, or the table's ballast_ohm/rf_cap_ff when
 # it gives them) into build/spread/<cell>/, without the DRC/LVS that `make arrays` runs.
 SPREAD_OUT    := $(BUILD)/spread
 SIZING_TOML   := sizing/sizing.toml
 # cell:nx:rows:cols:ballast_ohm:rf_cap_ff:density per stage (system python, stdlib only).
-SPREAD_STAGES := $(shell python3 scripts/array_common.py stages $(SIZING_TOML))
+SPREAD_STAGES := $(shell python3 -m ovflow.array.common stages $(SIZING_TOML))
 spread_stage_cells := $(foreach s,$(SPREAD_STAGES),$(word 1,$(subst :, ,$(s))))
 
 THERMAL_ARRAYS_short ?= $(spread_stage_cells) npa_1x8_nx1
@@ -43,7 +43,7 @@ setup: venv-pex
 
 # klayout-pex needs Python >= 3.12 (the project venv may be older).
 # The stamp names the versions, so editing this file does not reinstall them. scipy: the
-# sparse solve of the wire-resistance extraction (scripts/pex_array.py).
+# sparse solve of the wire-resistance extraction (ovflow/array/pex.py).
 PEX_STAMP := $(VENV_PEX)/.ok-kpex$(KPEX_VERSION)-scipy
 venv-pex: $(PEX_STAMP)
 $(PEX_STAMP):
@@ -76,10 +76,10 @@ stage-signoff: $(foreach c,$(spread_stage_cells),signoff-drc-$(c) signoff-lvs-$(
 define STAGE_SIGNOFF
 .PHONY: signoff-drc-$(1) signoff-lvs-$(1)
 signoff-drc-$(1): $(SPREAD_OUT)/$(1)/$(1).gds | venv
-	$(PY) scripts/signoff.py drc --gds $$< --top $(1) --run-dir $(SPREAD_OUT)/$(1)/drc \
+	$(PY) -m ovflow.signoff.drclvs drc --gds $$< --top $(1) --run-dir $(SPREAD_OUT)/$(1)/drc \
 	  --figures $(SPREAD_OUT)/$(1)/figures/drc_layout.json --design $(1)
 signoff-lvs-$(1): $(SPREAD_OUT)/$(1)/$(1).gds | venv
-	$(PY) scripts/signoff.py lvs --gds $$< --cdl $(SPREAD_OUT)/$(1)/$(1).cdl --top $(1) \
+	$(PY) -m ovflow.signoff.drclvs lvs --gds $$< --cdl $(SPREAD_OUT)/$(1)/$(1).cdl --top $(1) \
 	  --run-dir $(SPREAD_OUT)/$(1)/lvs --figures $(SPREAD_OUT)/$(1)/figures/lvs_layout.json --design $(1)
 endef
 $(foreach c,$(spread_stage_cells),$(eval $(call STAGE_SIGNOFF,$(c))))
@@ -87,17 +87,17 @@ pex: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/pex/$(c)_pex.sp)
 spread: $(addprefix spread-,$(THERMAL_ARRAYS))
 
 # One rule set per array (a pattern rule can name its stem only once per prerequisite).
-# pex: kpex's KLayout gets a private TMPDIR (pex_array.py), so two may run side by side.
+# pex: kpex's KLayout gets a private TMPDIR (ovflow/array/pex.py), so two may run side by side.
 define ARRAY_RULES
 .PHONY: spread-$(1)
 $(SPREAD_OUT)/$(1)/$(1)_th.sp: $(call spread_src,$(1))/$(1).gds $(OVARRAY)
 	@mkdir -p $$(@D)
 	$(OVARRAY) thermal --cell $(1) --dir $(call spread_src,$(1)) --out $$@
-$(SPREAD_OUT)/$(1)/pex/$(1)_pex.sp: $(call spread_src,$(1))/$(1).gds scripts/pex_array.py | venv-pex
+$(SPREAD_OUT)/$(1)/pex/$(1)_pex.sp: $(call spread_src,$(1))/$(1).gds ovflow/array/pex.py | venv-pex
 	@mkdir -p $$(@D)
-	$(PY_PEX) scripts/pex_array.py --gds $$< --cell $(1) --place $(call spread_src,$(1))/$(1).place.csv --out $$@
+	$(PY_PEX) -m ovflow.array.pex --gds $$< --cell $(1) --place $(call spread_src,$(1))/$(1).place.csv --out $$@
 spread-$(1): $(SPREAD_OUT)/$(1)/pex/$(1)_pex.sp $(OVARRAY) | venv
-	$(PY) scripts/array_spread.py --form $(FORM) --sizing $(SIZING_TOML) --stage $(call spread_stage,$(1)) \
+	$(PY) -m ovflow.array.spread --form $(FORM) --sizing $(SIZING_TOML) --stage $(call spread_stage,$(1)) \
 	  --compare-density $(THERMAL_COMPARE_DENSITY) --cell $(1) --ovarray $(OVARRAY) \
 	  --sp $(call spread_src,$(1))/$(1).sp --pex-sp $$< --place $(call spread_src,$(1))/$(1).place.csv \
 	  --out $(SPREAD_OUT)/$(1)/array --figures $(SPREAD_OUT)/$(1)/figures/spread_mc.json
@@ -115,19 +115,19 @@ $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/$(FAULT_CELL).gds: $(SPREAD_OUT)/$(THERMAL_FAU
 	  -rd place=$(<:.gds=.place.csv) -r klayout/plant_fault.py; rc=$$?; rm -rf $$d; [ $$rc = 0 ] && mv $@.tmp.gds $@
 endif
 FAULT_SRC := $(call spread_src,$(THERMAL_FAULT_OF))
-$(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp: $(FAULT_SRC)/$(FAULT_CELL).gds scripts/pex_array.py | venv-pex
+$(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp: $(FAULT_SRC)/$(FAULT_CELL).gds ovflow/array/pex.py | venv-pex
 	@mkdir -p $(@D)
-	$(PY_PEX) scripts/pex_array.py --gds $< --cell $(THERMAL_FAULT_OF) \
+	$(PY_PEX) -m ovflow.array.pex --gds $< --cell $(THERMAL_FAULT_OF) \
 	  --place $(FAULT_SRC)/$(THERMAL_FAULT_OF).place.csv --out $@
 spread-fault: spread-$(THERMAL_FAULT_OF) $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp
-	$(PY) scripts/array_spread.py --form $(FORM) --sizing $(SIZING_TOML) --stage $(call spread_stage,$(THERMAL_FAULT_OF)) \
+	$(PY) -m ovflow.array.spread --form $(FORM) --sizing $(SIZING_TOML) --stage $(call spread_stage,$(THERMAL_FAULT_OF)) \
 	  --cell $(THERMAL_FAULT_OF) --design $(FAULT_CELL) \
 	  --ovarray $(OVARRAY) --pex-sp $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp \
 	  --place $(FAULT_SRC)/$(THERMAL_FAULT_OF).place.csv --out $(SPREAD_OUT)/$(FAULT_CELL)/array \
 	  --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
 	  --must-exceed $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json
-	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
+	$(PY) -m ovflow.report.spec --spec $(SPEC) --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
 	  --expect-fail spread --record $(BUILD) --block $(THERMAL_FAULT_OF) --tag short_ballast_spread \
 	  --what "a unit's ballast shorted (Metal1 across it), extracted"
-	@$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json \
+	@$(PY) -m ovflow.report.spec --spec $(SPEC) --figures $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json \
 	  > /dev/null 2>&1 || echo "note: the healthy $(THERMAL_FAULT_OF) misses the spread row too; the fault is shown by the paired comparison above"

@@ -1,7 +1,7 @@
 # Bias trim (issue 5): one dac5 current DAC per stage into each rival's IREF pins, trim register
 # (Verilog, d_cosim), calibration over the corners, mismatch MC, planted MSB fault, dac5 layout
 # DRC/LVS. Configs: benches/trim/<rival>.toml (the rival's netlist comes from
-# scripts/rival_netlist.py). Output: build/<rival>/trim/, build/<rival>/figures/trim_*.json,
+# ovflow/rivals/netlist.py). Output: build/<rival>/trim/, build/<rival>/figures/trim_*.json,
 # build/dac5/.
 #   make trim         long (MAIN_TARGETS): 15 model sets per rival, 30-run MC, fault on every
 #                     rival, co-simulation on every rival, layout at every master length used
@@ -36,25 +36,25 @@ trim-short: $(TRIM_SHORT_STEPS) ## trim bench, short: typ/slow/fast, 10-run MC, 
 # Old trim figures go first, so the table only shows what this run measured.
 trim-cal-long@%: venv rust
 	rm -f $(BUILD)/$*/figures/trim_*.json
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --form long --jobs $(TRIM_JOBS)
+	$(TRIM_ENV) $(PY) -m ovflow.trim.cal --config $(call TRIM_CFG_OF,$*) --form long --jobs $(TRIM_JOBS)
 
 trim-cal-short@%: venv rust
 	rm -f $(BUILD)/$*/figures/trim_*.json
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --form short --jobs $(TRIM_JOBS)
+	$(TRIM_ENV) $(PY) -m ovflow.trim.cal --config $(call TRIM_CFG_OF,$*) --form short --jobs $(TRIM_JOBS)
 
 trim-mc30@%: venv rust trim-cal-long@%
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --mc 30 --jobs $(TRIM_JOBS)
+	$(TRIM_ENV) $(PY) -m ovflow.trim.cal --config $(call TRIM_CFG_OF,$*) --mc 30 --jobs $(TRIM_JOBS)
 
 trim-mc10@%: venv rust trim-cal-short@%
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --mc 10 --jobs $(TRIM_JOBS)
+	$(TRIM_ENV) $(PY) -m ovflow.trim.cal --config $(call TRIM_CFG_OF,$*) --mc 10 --jobs $(TRIM_JOBS)
 
 # Planted fault: every DAC's MSB tied low; the post-trim error row must fail somewhere.
 # Its figures stay out of build/**/figures so `make check` does not see them.
 trim-fault@%: venv rust
 	rm -rf $(BUILD)/$*/trim/fault_figures
-	$(TRIM_ENV) $(PY) scripts/trim_cal.py --config $(call TRIM_CFG_OF,$*) --form short --fault msb-low \
+	$(TRIM_ENV) $(PY) -m ovflow.trim.cal --config $(call TRIM_CFG_OF,$*) --form short --fault msb-low \
 	  --figures $(BUILD)/$*/trim/fault_figures --jobs $(TRIM_JOBS)
-	$(PY) scripts/check_spec.py --spec $(SPEC) --figures $(BUILD)/$*/trim/fault_figures/*.json --expect-fail trim \
+	$(PY) -m ovflow.report.spec --spec $(SPEC) --figures $(BUILD)/$*/trim/fault_figures/*.json --expect-fail trim \
 	  --record $(BUILD) --block $* --tag msb_low --what "every DAC's MSB tied low"
 
 # Verilator model of the register for d_cosim; built under build/, never committed.
@@ -67,15 +67,15 @@ $(TRIM_SO): rtl/trim_reg.v
 
 # Loads the typical-corner codes the calibration chose and checks reset / shift / load.
 trim-cosim-long@%: venv rust $(TRIM_SO) trim-cal-long@%
-	$(TRIM_ENV) $(PY) scripts/trim_cosim.py --config $(call TRIM_CFG_OF,$*) --so $(TRIM_SO) \
+	$(TRIM_ENV) $(PY) -m ovflow.trim.cosim --config $(call TRIM_CFG_OF,$*) --so $(TRIM_SO) \
 	  --codes $(BUILD)/$*/trim/codes_long.json --combo hbt_typ-mos_tt-T27
 
 trim-cosim-short@%: venv rust $(TRIM_SO) trim-cal-short@%
-	$(TRIM_ENV) $(PY) scripts/trim_cosim.py --config $(call TRIM_CFG_OF,$*) --so $(TRIM_SO) \
+	$(TRIM_ENV) $(PY) -m ovflow.trim.cosim --config $(call TRIM_CFG_OF,$*) --so $(TRIM_SO) \
 	  --codes $(BUILD)/$*/trim/codes_short.json --combo typ
 
 # The cell differs between stages only in the master rppd length.
 trim-layout: $(foreach l,$(TRIM_RLS),trim-layout@$(l))
 trim-layout-short: $(foreach l,$(TRIM_RLS_SHORT),trim-layout@$(l))
 trim-layout@%: venv
-	$(PY) scripts/trim_layout.py --rl-um $* --out $(BUILD)/dac5/rl$* --jobs $(TRIM_JOBS)
+	$(PY) -m ovflow.trim.layout --rl-um $* --out $(BUILD)/dac5/rl$* --jobs $(TRIM_JOBS)

@@ -4,7 +4,7 @@
 Not the device sweep (that is the device bench's job): a coarse grid of a few Nx and
 bias points, in the format the device bench documents, so `ovarray size` can be tested
 before the real sweep exists. Run once from the repo root:
-    build/venv/bin/python tests/cases/sizing/probe/make_cases.py build/sizing/probe
+    PYTHONPATH=. build/venv/bin/python tests/cases/sizing/probe/make_cases.py build/sizing/probe
 """
 from __future__ import annotations
 
@@ -13,7 +13,7 @@ from pathlib import Path
 
 import numpy as np
 
-import ovtech
+from ovflow import common
 
 F = 30e9
 VCC = 1.5
@@ -29,7 +29,7 @@ def deck(tech: dict, topo: str, nx: int, vbe: float, geom: str = "") -> str:
     core = (f"XQ1 c b 0 0 {npn} Nx={nx}{geom}\n" if topo == "ce" else
             f"XQ1 m b 0 0 {npn} Nx={nx}{geom}\nXQ2 c cb m 0 {npn} Nx={nx}{geom}\nVCB cb 0 dc {VCAS}\n")
     return f"""* probe {topo} Nx={nx} vbe={vbe}
-{ovtech.corner_libs(tech, 'typ')}
+{common.corner_libs(tech, 'typ')}
 VB vb 0 dc {vbe}
 LB vb b 1
 CB p1 b 1
@@ -63,7 +63,7 @@ def parse(out: str) -> tuple[float, float, np.ndarray]:
             if len(t) >= 4 and t[0].lower() == name and t[1] == "=":
                 s[name] = complex(float(t[2]), float(t[3]))
     if ic is None or ib is None or len(s) != 4:
-        raise ovtech.OvError("probe output not understood")
+        raise common.OvError("probe output not understood")
     m = np.array([[s["s_1_1"], s["s_1_2"]], [s["s_2_1"], s["s_2_2"]]])
     return ic, ib, m
 
@@ -84,8 +84,8 @@ def figures(sm: np.ndarray) -> tuple[float, float, float, float]:
 
 def main() -> None:
     run = Path(sys.argv[1])
-    tech = ovtech.load_tech()
-    ovtech.prepare_rundir(tech, run)
+    tech = common.load_tech()
+    common.prepare_rundir(tech, run)
     dest = Path(__file__).resolve().parent.parent / "device" / "typ"
     dest.mkdir(parents=True, exist_ok=True)
     grid = {"ce": [(1, v) for v in (0.84, 0.87, 0.90, 0.93, 0.96)] +
@@ -96,7 +96,7 @@ def main() -> None:
         for nx, vbe in pts:
             p = run / f"{topo}_{nx}_{int(vbe*1000)}.cir"
             p.write_text(deck(tech, topo, nx, vbe))
-            ic, ib, sm = parse(ovtech.run_ngspice(p))
+            ic, ib, sm = parse(common.run_ngspice(p))
             ft, fmax, mag, k = figures(sm)
             # Isothermal slope n VT = DV / ln(IC(VBE+DV)/IC(VBE)); VBE tempco at constant IC
             # from the IC ratio at fixed VBE through that slope.
@@ -104,7 +104,7 @@ def main() -> None:
             for dv, dt in ((0.0, 0.0), (DV, 0.0), (0.0, DT)):
                 q = run / f"{topo}_{nx}_{int(vbe*1000)}_v{int(dv*1000)}_t{int(dt)}.cir"
                 q.write_text(deck(tech, topo, nx, vbe + dv, f" selft=0 dtemp={dt}"))
-                o = parse(ovtech.run_ngspice(q))
+                o = parse(common.run_ngspice(q))
                 ics.append(o[0])
                 ibs.append(o[1])
             vt_eff = DV / np.log(ics[1] / ics[0])
@@ -122,5 +122,5 @@ def main() -> None:
 if __name__ == "__main__":
     try:
         main()
-    except ovtech.OvError as e:
-        ovtech.die(str(e))
+    except common.OvError as e:
+        common.die(str(e))

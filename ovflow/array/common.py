@@ -1,0 +1,302 @@
+"""Shared pieces of the array benches (ovflow/array/spread.py).
+
+An array variant is a thermal view (`ovarray thermal`, subckt `<cell>_th C B E SUB [BB]`, one
+`XQ<i> ... t<i> npn13G2_5t` per unit) of either the pre-layout or the extracted netlist, with
+or without mutual coupling. The bench copies the view and puts a 0 V source in series with
+every unit's collector (`VM<i>`), so each unit's collector current is measured, not inferred.
+
+Pin sets: `C B E SUB` (plain base ballast: the bias goes on B) or `C B E SUB BB` (RC ballast:
+the DC bias goes on BB through the ballasts; B is the RF pin behind the cmim caps and gets
+only a 1 Gohm path to ground so the DC solution has no floating node).
+
+`python3 -m ovflow.array.common stages sizing/sizing.toml` lists the sizing table's stage arrays
+for the Makefile (stdlib only: it runs at make parse time under the system python).
+"""
+from __future__ import annotations
+
+import csv
+import math
+import re
+import subprocess
+import sys
+import tomllib
+from dataclasses import dataclass
+from pathlib import Path
+
+try:
+    import numpy as np
+except ImportError:  # only the `stages` lister runs without the venv
+    np = None
+
+from ovflow import common
+from ovflow.common import OvError
+
+# Bench-side resistor that gives the RF pin B a DC path when the bias enters on BB.
+RF_PIN_DC_OHM = 1e9
+
+VCE_V = 1.5  # VCC of the spec: the bench holds C at VCC, E and SUB at ground
+
+
+@dataclass
+class Unit:
+    index: int
+    x_nm: int
+    y_nm: int
+    nx: int
+
+
+def read_place(path: Path) -> list[Unit]:
+    if not path.is_file():
+        raise OvError(f"placement file {path} not found")
+    with open(path) as f:
+        rows = list(csv.DictReader(f))
+    if not rows:
+        raise OvError(f"placement file {path} holds no units")
+    return [Unit(int(r["index"]), int(r["x_nm"]), int(r["y_nm"]), int(r["nx"])) for r in rows]
+
+
+def thermal_views(ovarray: Path, cell: str, sp: Path, place: Path, out_dir: Path, tag: str) -> dict:
+    """Write `<tag>_cpl.sp` and `<tag>_nc.sp` thermal views of netlist `sp` through the
+    compiler; returns {variant: path}."""
+    out_dir.mkdir(parents=True, exist_ok=True)
+    views = {}
+    for suffix, extra in (("cpl", []), ("nc", ["--no-coupling"])):
+        out = out_dir / f"{tag}_{suffix}.sp"
+        cmd = [str(ovarray), "thermal", "--cell", cell, "--sp", str(sp), "--place", str(place),
+               "--out", str(out), *extra]
+        r = subprocess.run(cmd, capture_output=True, text=True)
+        if r.returncode != 0:
+            raise OvError(f"ovarray thermal failed: {r.stderr.strip()}")
+        views[f"{tag}_{suffix}"] = out
+    return views
+
+
+_XQ = re.compile(r"^xq(\d+)$", re.I)
+
+
+def probed_view(view_text: str, npn_thermal: str) -> tuple[str, list[int]]:
+    """The view with `VM<i> <collector net> cm<i> 0` in series with every unit's collector."""
+    out, units = [], []
+    for line in view_text.splitlines():
+        t = line.split()
+        m = _XQ.match(t[0]) if t else None
+        if m and any(x.lower() == npn_thermal.lower() for x in t):
+            i = int(m.group(1))
+            orig = t[1]
+            t[1] = f"cm{i}"
+            out.append(" ".join(t))
+            out.append(f"VM{i} {orig} cm{i} 0")
+            units.append(i)
+        else:
+            out.append(line)
+    if not units:
+        raise OvError(f"thermal view holds no {npn_thermal} units")
+    return "\n".join(out) + "\n", sorted(units)
+
+
+def view_pins(view_text: str, cell: str) -> list[str]:
+    """Pins of `.subckt <cell>_th` in the view, upper case."""
+    for line in view_text.splitlines():
+        t = line.split()
+        if len(t) > 2 and t[0].lower() == ".subckt" and t[1].lower() == f"{cell}_th".lower():
+            pins = [p.upper() for p in t[2:]]
+            if pins not in (["C", "B", "E", "SUB"], ["C", "B", "E", "SUB", "BB"]):
+                raise OvError(f"{cell}_th pins {' '.join(t[2:])}: expected C B E SUB [BB]")
+            return pins
+    raise OvError(f"view has no .subckt {cell}_th")
+
+
+def bench_hookup(pins: list[str]) -> tuple[str, str]:
+    """(instance nodes, extra bench lines): C at VCC, E and SUB at ground, the bias source
+    node `bb` on B (plain) or on BB (RC ballast, B then 1 Gohm to ground)."""
+    node = dict(C="cc", E="0", SUB="0", B="bb")
+    extra = ""
+    if "BB" in pins:
+        node |= dict(B="brf", BB="bb")
+        extra = f"RBRF brf 0 {RF_PIN_DC_OHM:.0e}\n"
+    return " ".join(node[p] for p in pins), extra
+
+
+def write_deck(run_dir: Path, name: str, cell: str, view: Path, libs: str, vb: float | str,
+               control: str, npn_thermal: str) -> tuple[Path, list[int]]:
+    """Deck `<name>.sp` in run_dir: probed copy of the view, VCC at C, bias bus at VB."""
+    view_text = view.read_text()
+    text, units = probed_view(view_text, npn_thermal)
+    nodes, extra = bench_hookup(view_pins(view_text, cell))
+    (run_dir / f"{name}_cell.sp").write_text(text)
+    deck = run_dir / f"{name}.sp"
+    tmp = deck.with_suffix(".tmp")
+    tmp.write_text(f"""* {name}: array bench, {cell}_th at VCE {VCE_V} V
+{libs}
+.include {name}_cell.sp
+VCC cc 0 {VCE_V}
+VBB bb 0 {vb}
+{extra}X1 {nodes} {cell}_th
+.control
+{control}
+.endc
+.end
+""")
+    tmp.replace(deck)
+    return deck, units
+
+
+def solve_vb(tech: dict, run_dir: Path, name: str, cell: str, view: Path, target_a: float,
+             ranges=((0.70, 1.10, 0.002), (1.10, 2.50, 0.005))) -> float:
+    """Bias-bus voltage at which the nominal (typ) array draws target_a in total: a DC sweep of
+    VB, interpolated in log(I). The bias source the MC then holds fixed. A large ballast drops
+    a large I_B R_B, so the sweep goes on past 1.1 V (coarser) only when the target was not
+    reached below it (a small ballast would run away up there)."""
+    libs = common.corner_libs(tech, "typ")
+    npn_t = tech["models"]["npn_thermal"]
+    best = 0.0
+    for k, (v_lo, v_hi, step) in enumerate(ranges):
+        out = f"{name}_sweep{k}.txt"
+        control = f"dc VBB {v_lo} {v_hi} {step}\nwrdata {out} -i(VCC)"
+        deck, _ = write_deck(run_dir, f"{name}_sweep{k}", cell, view, libs, v_lo, control, npn_t)
+        common.run_ngspice(deck)
+        d = np.atleast_2d(np.loadtxt(run_dir / out))
+        vb, ic = d[:, 0], d[:, 1]
+        ok = ic > 0
+        vb, ic = vb[ok], ic[ok]
+        if ic.size:
+            best = max(best, float(ic.max()))
+        if ic.size < 2 or ic.max() < target_a:
+            continue
+        i = int(np.argmax(ic >= target_a))
+        if i == 0:
+            return float(vb[0])
+        lo, hi = i - 1, i
+        f = (math.log(target_a) - math.log(ic[lo])) / (math.log(ic[hi]) - math.log(ic[lo]))
+        return float(vb[lo] + f * (vb[hi] - vb[lo]))
+    raise OvError(f"{name}: total collector current never reaches {target_a*1e3:.2f} mA "
+                  f"(max {best*1e3:.2f} mA at VB <= {ranges[-1][1]} V)")
+
+
+def measure(tech: dict, run_dir: Path, name: str, cell: str, view: Path, vb: float, runs: int,
+            seed: int | None) -> dict:
+    """Per-unit collector current (A), temperature rise (K) and dissipation (W).
+    runs=0: one nominal (typ) operating point. runs>0: that many Monte Carlo passes with the
+    per-instance mismatch sections, `setseed` once and `mc_source` before every pass (so
+    every sample is drawn after the seed is set and the runs repeat)."""
+    npn_t = tech["models"]["npn_thermal"]
+    text, units = probed_view(view.read_text(), npn_t)
+    vecs = []
+    for i in units:
+        vecs += [f"i(v.x1.vm{i})", f"v(x1.t{i})", f"@q.x1.xq{i}.q{tech['models']['npn'].lower()}[p]"]
+    prints = "\n".join(f"  print {v}" for v in vecs)
+    if runs == 0:
+        libs = common.corner_libs(tech, "typ")
+        control = f"op\necho \"RUN 0\"\n{prints}"
+        n = 1
+    else:
+        libs = common.corner_libs(tech, "mc", mc=True)
+        control = (f"setseed {seed}\nlet run = 0\ndowhile run < {runs}\n  mc_source\n  op\n"
+                   f"  echo \"RUN $&run\"\n{prints}\n  let run = run + 1\nend")
+        n = runs
+    deck, _ = write_deck(run_dir, name, cell, view, libs, f"{vb:.6f}", control, npn_t)
+    out = common.run_ngspice(deck)
+    return parse_runs(out, units, n, tech["models"]["npn"].lower())
+
+
+_VAL = re.compile(r"^(\S+)\s*=\s*([-+0-9.eE]+)\s*$")
+
+
+def parse_runs(out: str, units: list[int], n: int, npn: str) -> dict:
+    ic = np.full((n, len(units)), np.nan)
+    dt = np.full_like(ic, np.nan)
+    p = np.full_like(ic, np.nan)
+    col = {u: k for k, u in enumerate(units)}
+    run = -1
+    for line in out.splitlines():
+        line = line.strip()
+        if line.startswith("RUN "):
+            run = int(float(line.split()[1]))
+            continue
+        m = _VAL.match(line)
+        if not m or run < 0:
+            continue
+        name, val = m.group(1).lower(), float(m.group(2))
+        if (mm := re.fullmatch(r"i\(v\.x1\.vm(\d+)\)", name)):
+            ic[run, col[int(mm.group(1))]] = val
+        elif (mm := re.fullmatch(r"v\(x1\.t(\d+)\)", name)):
+            dt[run, col[int(mm.group(1))]] = val
+        elif (mm := re.fullmatch(rf"@q\.x1\.xq(\d+)\.q{npn}\[p\]", name)):
+            p[run, col[int(mm.group(1))]] = val
+    if np.isnan(ic).any() or np.isnan(dt).any() or np.isnan(p).any():
+        raise OvError(f"ngspice output incomplete: {int(np.isnan(ic).sum())} of {ic.size} unit "
+                      f"currents missing")
+    return dict(units=units, ic=ic, dt=dt, p=p)
+
+
+def spread_3sigma_pct(ic: np.ndarray) -> float:
+    """3 sigma of Ic_i / mean(Ic) of its own run, pooled over runs and units, in %."""
+    r = ic / ic.mean(axis=1, keepdims=True)
+    return float(3.0 * r.std(ddof=1) * 100.0)
+
+
+def mutual_r(tech: dict, units: list[Unit], temp_c: float) -> np.ndarray:
+    """Forward form of the coupling model of src/thermal.rs (zero diagonal), K/W: used to
+    check that the SPICE network reproduces dT = Z P."""
+    th = tech["thermal"]
+    k = th["k_si_300_w_mk"] * ((temp_c + 273.15) / 300.0) ** th["k_si_exp"]
+    xy = np.array([[u.x_nm, u.y_nm] for u in units], float) * 1e-9
+    d = np.hypot(*(xy[:, None, :] - xy[None, :, :]).transpose(2, 0, 1))
+    rm = 1.0 / (2 * math.pi * k * np.maximum(d, th["r_near_um"] * 1e-6))
+    np.fill_diagonal(rm, 0.0)
+    return rm
+
+
+def sizing_stages(path: Path) -> list[dict]:
+    """The stage arrays of the sizing table, as ovflow/array/sizing.py compiles them: cell
+    `pa_<rival>_<stage>`, `cells` units of Nx in the fewest rows of <= 16, per-unit ballast
+    `ballast_ohm` when the table gives one (RC ballast, with `rf_cap_ff`), else
+    r_base_stab_ohm x cells (the parallel units give the stage's stabilisation resistance);
+    bias density = jq_ma_per_emitter / icmax_per_emitter_ma."""
+    from ovflow.array.sizing import shape
+    if not path.is_file():
+        raise OvError(f"sizing table {path} not found")
+    table = tomllib.loads(path.read_text())
+    icmax = float(table["assumptions"]["icmax_per_emitter_ma"])
+    out = []
+    for rival, r in table.get("rival", {}).items():
+        for st in r.get("stage", []):
+            cells, nx = int(st["cells"]), int(st["nx"])
+            rows, cols = shape(cells)
+            ohm = float(st.get("ballast_ohm", float(st["r_base_stab_ohm"]) * cells))
+            out.append(dict(cell=f"pa_{rival}_{st['name']}", key=f"{rival}.{st['name']}", nx=nx,
+                            rows=rows, cols=cols, ballast_ohm=ohm,
+                            rf_cap_ff=float(st.get("rf_cap_ff", 0.0)),
+                            density=float(st["jq_ma_per_emitter"]) / icmax,
+                            vce=float(st.get("vce_v", VCE_V))))
+    return out
+
+
+def stage_vce(path: Path, key: str) -> float:
+    """VCE of the ballasted device of sizing stage `rival.stage` (the table's vce_v: VCC for
+    a CE stage, the lower device's bench VCE in the cascode)."""
+    for s in sizing_stages(path):
+        if s["key"] == key:
+            return s["vce"]
+    raise OvError(f"sizing table {path} has no stage {key}")
+
+
+def stage_density(path: Path, key: str) -> float:
+    """Quiescent bias density (fraction of Icmax per emitter) of sizing stage `rival.stage`."""
+    for s in sizing_stages(path):
+        if s["key"] == key:
+            return s["density"]
+    raise OvError(f"sizing table {path} has no stage {key}")
+
+
+if __name__ == "__main__":
+    # `stages SIZING`: one line per stage array for mk/thermal.mk:
+    # cell:nx:rows:cols:ballast_ohm:rf_cap_ff:density
+    if len(sys.argv) != 3 or sys.argv[1] != "stages":
+        common.die("usage: python3 -m ovflow.array.common stages SIZING_TOML")
+    try:
+        for s in sizing_stages(Path(sys.argv[2])):
+            print(f"{s['cell']}:{s['nx']}:{s['rows']}:{s['cols']}:{s['ballast_ohm']:.2f}:"
+                  f"{s['rf_cap_ff']:.2f}:{s['density']:.4f}")
+    except OvError as e:
+        common.die(str(e))

@@ -1,0 +1,204 @@
+"""Technology facts and the ngspice runner shared by every ovarray Python script.
+
+Everything kit-specific comes from tech/sg13g2.toml (path in $OV_TECH), the same file the
+Rust compiler reads, so no script hard-codes a model name, corner or layer.
+"""
+from __future__ import annotations
+
+import json
+import os
+import re
+import shutil
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+
+
+class OvError(Exception):
+    """A user-facing error: printed as one line, no traceback."""
+
+
+def die(msg: str) -> None:
+    print(f"error: {msg}", file=sys.stderr)
+    sys.exit(2)
+
+
+def load_tech(path: str | os.PathLike | None = None) -> dict:
+    p = Path(path or os.environ.get("OV_TECH", ROOT / "tech" / "sg13g2.toml"))
+    if not p.is_file():
+        raise OvError(f"technology file {p} not found")
+    with open(p, "rb") as f:
+        return tomllib.load(f)
+
+
+def pdk_dir(tech: dict) -> Path:
+    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    d = Path(root) / tech["kit"]["name"]
+    if not (d / "libs.tech" / "ngspice").is_dir():
+        raise OvError(f"kit {tech['kit']['name']} not found under PDK_ROOT={root}")
+    return d
+
+
+def corner(tech: dict, name: str) -> dict:
+    corners = tech["corners"]
+    if name not in corners:
+        raise OvError(f"unknown corner '{name}' (known: {', '.join(corners)})")
+    return corners[name]
+
+
+def corner_libs(tech: dict, name: str, mc: bool = False) -> str:
+    """The .lib lines and .temp for one corner (or the Monte Carlo mismatch sections)."""
+    m = tech["models"]
+    if mc:
+        sec = tech["mc"]
+        c = dict(hbt=sec["hbt"], mos=sec["mos"], res=sec["res"], cap=sec["cap"],
+                 temp_c=tech["corners"]["typ"]["temp_c"])
+    else:
+        c = corner(tech, name)
+    return "\n".join([
+        f".lib {m['hbt_lib']} {c['hbt']}",
+        f".lib {m['mos_lib']} {c['mos']}",
+        f".lib {m['res_lib']} {c['res']}",
+        f".lib {m['cap_lib']} {c['cap']}",
+        f".temp {c['temp_c']}",
+    ])
+
+
+def prepare_rundir(tech: dict, run_dir: Path) -> Path:
+    """Make run_dir and put the kit's .spiceinit beside the decks that will run there."""
+    run_dir.mkdir(parents=True, exist_ok=True)
+    src = pdk_dir(tech) / tech["kit"]["spiceinit"]
+    shutil.copyfile(src, run_dir / ".spiceinit")
+    return run_dir
+
+
+def run_ngspice(deck: Path, log: Path | None = None, timeout: int = 3600,
+                benign: tuple[str, ...] = ()) -> str:
+    """Run one deck in batch mode from its own folder; raise with the log tail on failure.
+    `benign`: substrings of error lines the caller judges itself (e.g. a non-converging point
+    whose rows it drops)."""
+    deck = Path(deck)
+    tech = load_tech()
+    env = dict(os.environ, PDK=tech["kit"]["pdk_env"])
+    env.setdefault("PDK_ROOT", "/opt/pdk")
+    log = log or deck.with_suffix(".log")
+    r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
+                       capture_output=True, text=True, timeout=timeout)
+    out = r.stdout + r.stderr
+    log.write_text(out)
+    bad = [l for l in out.splitlines()
+           if (l.lower().startswith(("error", "fatal")) or "could not find" in l.lower())
+           and not any(b in l.lower() for b in benign)]
+    if r.returncode != 0 or bad:
+        tail = "\n".join(out.splitlines()[-15:])
+        raise OvError(f"ngspice failed on {deck} (see {log}):\n{tail}")
+    return out
+
+
+def write_figures(path: Path, design: str, corner_name: str, bench: str,
+                  figures: dict, source: str, invalid: dict | None = None) -> None:
+    """One figures file per bench run; ovflow/report/spec.py reads these. `invalid` maps a
+    figure to the reason it cannot count (shown, never passes its row)."""
+    path.parent.mkdir(parents=True, exist_ok=True)
+    data = dict(design=design, corner=corner_name, bench=bench,
+                figures={k: float(v) for k, v in figures.items()}, source=source,
+                invalid=dict(invalid or {}))
+    tmp = path.with_suffix(".tmp")
+    tmp.write_text(json.dumps(data, indent=1))
+    tmp.replace(path)
+
+
+def write_fault_record(block: str, tag: str, what: str, check: str, verdict: str,
+                       asserted: bool, nominal=None, value=None, corner: str = "",
+                       build: Path | None = None) -> Path:
+    """One planted-fault result for the open list's fault section (ovflow/report/spec.py):
+    build/faults/<block>-<tag>[-<check>].json. verdict: caught / not caught / inconclusive /
+    report only. Fault figures never go into a figures/ folder, so no block table counts them."""
+    root = build or ROOT / "build"
+    p = root / "faults" / f"{block}-{tag}{'-' + check if check else ''}.json"
+    p.parent.mkdir(parents=True, exist_ok=True)
+    rec = dict(block=block, tag=tag, what=what, check=check, corner=corner, verdict=verdict,
+               asserted=asserted, nominal=None if nominal is None else float(nominal),
+               value=None if value is None else float(value))
+    tmp = p.with_suffix(".tmp")
+    tmp.write_text(json.dumps(rec, indent=1))
+    tmp.replace(p)
+    return p
+
+
+class NgSession:
+    """ngspice in pipe mode, for benches that steer a transient themselves (stop, alter,
+    resume) instead of running a fixed control script. One command batch at a time: each
+    batch ends with an echo marker, and its output is returned once the marker comes back.
+    Every line ngspice prints goes to `log`; a line that starts with "error" fails the batch."""
+
+    MARK = "@@OV_DONE@@"
+    PROMPT = re.compile(r"^ngspice \d+ -> ")
+
+    def __init__(self, deck: Path, log: Path | None = None, timeout: int = 3600):
+        import queue
+        import threading
+        deck = Path(deck)
+        tech = load_tech()
+        env = dict(os.environ, PDK=tech["kit"]["pdk_env"])
+        env.setdefault("PDK_ROOT", "/opt/pdk")
+        self.deck, self.timeout = deck, timeout
+        self.log = open(log or deck.with_suffix(".log"), "w")
+        self.p = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, env=env,
+                                  stdin=subprocess.PIPE, stdout=subprocess.PIPE,
+                                  stderr=subprocess.STDOUT, text=True, bufsize=1)
+        self.q: queue.Queue = queue.Queue()
+
+        def pump():
+            for line in self.p.stdout:
+                self.q.put(line)
+            self.q.put(None)
+        threading.Thread(target=pump, daemon=True).start()
+        self.cmd("")  # the deck's own load messages
+
+    def cmd(self, text: str, timeout: int | None = None, benign: tuple[str, ...] = ()) -> str:
+        import queue
+        self.p.stdin.write(text + f"\necho {self.MARK}\n")
+        self.p.stdin.flush()
+        out: list[str] = []
+        while True:
+            try:
+                line = self.q.get(timeout=timeout or self.timeout)
+            except queue.Empty:
+                self.close()
+                raise OvError(f"ngspice on {self.deck} did not answer in "
+                              f"{timeout or self.timeout} s (see {self.log.name})")
+            if line is None:
+                self.log.flush()
+                raise OvError(f"ngspice on {self.deck} ended (see {self.log.name}):\n"
+                              + "".join(out[-15:]))
+            self.log.write(line)
+            if line.strip() == self.MARK:
+                break
+            if not self.PROMPT.match(line):
+                out.append(line)
+        bad = [l for l in out if l.strip().lower().startswith(("error", "fatal"))
+               and not any(b in l.lower() for b in benign)]
+        if bad:
+            self.log.flush()
+            raise OvError(f"ngspice on {self.deck}: {bad[0].strip()} (see {self.log.name})")
+        return "".join(out)
+
+    def close(self) -> None:
+        if self.p.poll() is None:
+            try:
+                self.p.stdin.write("quit\n")
+                self.p.stdin.flush()
+                self.p.wait(timeout=10)
+            except (OSError, subprocess.TimeoutExpired):
+                self.p.kill()
+        self.log.close()
+
+    def __enter__(self):
+        return self
+
+    def __exit__(self, *exc):
+        self.close()

@@ -1,0 +1,452 @@
+#!/usr/bin/env python3
+"""Comparison report of the three rivals from this run's figures: docs/rivals.md (long form)
+or build/rivals/rivals-short.md (short form), with plots (PNG under build/rivals/img; small
+copies under docs/img when under 100 kB, long form only).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import math
+import shutil
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from ovflow import common
+from ovflow.report import spec as check_spec
+from ovflow.rivals import bench as rb
+from ovflow.rivals import netlist as rival_netlist
+from ovflow.rivals import sp as rival_sp
+
+RIVALS = rival_netlist.RIVALS
+CORNERS = ("typ", "slow", "fast")
+NOTES = """
+## Topologies and decisions
+
+All three take their arrays (cells of npn13G2 Nx=4 with the RC base ballast of
+`ovarray array --rf-cap-ff`: DC per unit through a large rppd from pin BB, RF through a MIM
+from pin B), match elements and lumped series base stabilising resistors from
+`sizing/sizing.toml`; the stubs are the own lossy line of `ovarray tline --spice`
+(TopMetal2 12 um over Metal1, RLGC ladder). What the sizing does not fix is each rival's
+`designs/<rival>/bias.toml`: the bias reference and its current, emitter straps (5 um), the
+cascode's common-base arrays and base network.
+
+- **ce2**: two common-emitter stages. Input and interstage high-pass pi (shunt stub, series
+  MIM, shunt stub), output shunt stub / series MIM / shunt stub; base-side stubs to ground (B
+  carries no DC), collector stubs to VCC with 5 pF bypasses. Bias per stage: a replica
+  reference (npn13G2 Nx=1 whose base is fed from BB through the unit ballast x 4, collector on
+  BB), so the arrays mirror it by emitter count; IREF flows into BB, which a 5 pF MIM
+  decouples (the stage's bias RF short).
+- **cascode2**: each CE array under a common-base array of the same cells, built as a plain
+  array (20 ohm base ballast: its current is set by the device below, and its base must be
+  stiff); the common-base base is tied to VCC through 20 ohm and RF-shorted by a 5 pF MIM at
+  the end of a 10 um base-bus strap. At VCC 1.5 V the lower device gets about 0.6 V.
+- **diff**: two half circuits per stage (the sizing's half-circuit elements per side),
+  emitters meeting at a common node through 5 um straps (a virtual ground for the
+  differential signal), returned to GND through the sizing's common-mode stubs. One replica
+  reference per stage feeds both halves' BB. **Differential test bench, no on-chip balun**: a
+  balun needs a coupled-line lossy model the own line model does not provide, would cost about
+  1-2 dB per port and a large share of the 0.5 mm^2 core (the diff's lines are already the
+  largest), and a 30 GHz driver normally feeds a differential mixer/PA/antenna on chip. The
+  benches use four 50-ohm single-ended ports (mixed-mode S-parameters with scikit-rf: 100 ohm
+  differential = 50 ohm per side) and two anti-phase 50-ohm sources/loads for the drive
+  sweep: testbench elements only.
+
+## Definitions
+
+- Gain: |S21| at 30 GHz (diff: |Sdd21|). 3-dB bandwidth: contiguous band around the
+  20-40 GHz gain peak where |S21| >= peak - 3 dB (0 if 30 GHz is outside it). K, mu: Rollett
+  K and Edwards-Sinsky mu over 1-100 GHz, 0.25 GHz steps; the diff also records the
+  common-mode K (K cm).
+- Pin: available source power. Pout: fundamental into the load, from the last 10-cycle
+  window of a level that has settled (continuation sweep in one transient, fixed step T/128,
+  ngspice reltol 1e-5; see "Drive sweeps" above). PAE = (Pout - Pin)/Pdc, Pdc = VCC x (supply + reference
+  currents). OP1dB: Pout at 1 dB below the lowest-drive gain. **Psat: Pout at 6-dB gain
+  compression**. Peak PAE: maximum over the sweep. Iq: supply current + reference currents
+  at zero drive. The sweep runs to the Psat drive + 3 dB (the stress row's range).
+- **Trim**: every bench runs with the reference currents trimmed at its corner so that each
+  stage's array current is the sizing's Iq (an ideal trim: the DAC's 5-bit residue and its
+  compliance are the trim bench's row, docs/trim.md). The untrimmed Iq (references set at
+  typ) and the BB node voltage the trim needs are listed per corner: the DAC on the 1.5 V
+  supply stays a current source up to about 1.2 V, which the sizing's ballast cap keeps BB
+  under.
+- **Spread** (row of each rival): the worst of its two stage arrays `pa_<rival>_<stage>` in
+  the spread bench (`ovflow/array/spread.py`: 30-run fixed-seed MC, pre/post extraction,
+  with/without thermal coupling, worst variant; `ovflow/rivals/rows.py` files it under the
+  rival). **Area**: the sizing's core estimate until the rivals have a layout.
+- Stress: see the stress section: the worst of the DC-avalanche ratio, the average-base-
+  current reversal ratio and the junction peak ratios; <= 1 passes.
+- Monte Carlo: the kit's per-instance mismatch sections at typ (every HBT, rppd, MIM), fixed
+  seed; the kit's HBT mismatch (area sigma 10 % per instance, whatever its size) on the single
+  reference HBT of each stage dominates the untrimmed Iq spread: that is what the trim DAC
+  removes. Corners run with the reference currents set at typ (untrimmed).
+"""
+
+NAMES = {"ce2": "two-stage CE", "cascode2": "two-stage cascode", "diff": "differential CE"}
+
+
+def load_json(p: Path):
+    return json.loads(p.read_text()) if p.is_file() else None
+
+
+def fnum(x, nd=3):
+    if x is None or (isinstance(x, float) and not math.isfinite(x)):
+        return "-"
+    return f"{x:.{nd}g}"
+
+
+def plots(img: Path, form: str) -> list[str]:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    import skrf
+    img.mkdir(parents=True, exist_ok=True)
+    soa = common.load_tech()["soa"]
+    made = []
+    # S-parameters and K/mu at typ
+    fig, ax = plt.subplots(1, 2, figsize=(10, 3.8))
+    for r in RIVALS:
+        d = rb.BUILD / r / "sp" / "typ"
+        stem = f"{r}_typ" + ("_dd" if rb.is_diff(r) else "")
+        f = d / f"{stem}.s2p"
+        if not f.is_file():
+            continue
+        n = skrf.Network(str(f))
+        fg = n.f / 1e9
+        l, = ax[0].plot(fg, 20 * np.log10(abs(n.s[:, 1, 0])), label=f"{r} S21")
+        ax[0].plot(fg, 20 * np.log10(abs(n.s[:, 0, 0])), "--", color=l.get_color(), lw=0.8)
+        ax[0].plot(fg, 20 * np.log10(abs(n.s[:, 1, 1])), ":", color=l.get_color(), lw=0.8)
+        k, mu = rival_sp.k_mu(n.s)
+        ax[1].semilogy(fg, np.clip(k, 1e-2, None), color=l.get_color(), label=f"{r} K")
+        ax[1].semilogy(fg, np.clip(mu, 1e-2, None), "--", color=l.get_color(), lw=0.8)
+    ax[0].set(xlabel="GHz", ylabel="dB", title="S21 (solid), S11 (dashed), S22 (dotted), typ",
+              ylim=(-40, 35))
+    ax[0].axvline(30, color="k", lw=0.5)
+    ax[0].legend(fontsize=7)
+    ax[0].grid(alpha=0.3)
+    ax[1].axhline(1, color="k", lw=0.5)
+    ax[1].set(xlabel="GHz", title="Rollett K (solid), mu (dashed), typ", ylim=(0.3, 1e3))
+    ax[1].legend(fontsize=7)
+    ax[1].grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(img / "rivals_sp.png", dpi=80)
+    plt.close(fig)
+    made.append("rivals_sp.png")
+    # drive sweep at typ
+    fig, ax = plt.subplots(1, 3, figsize=(12, 3.6))
+    for r in RIVALS:
+        ls = load_json(rb.BUILD / r / "ls" / "typ" / "ls.json")
+        if not ls:
+            continue
+        pin = [l["pin_dbm"] for l in ls["levels"]]
+        l, = ax[0].plot(pin, [l["pout_dbm"] for l in ls["levels"]], ".-", label=r)
+        ax[1].plot(pin, [l["gain_db"] for l in ls["levels"]], ".-", color=l.get_color())
+        ax[2].plot(pin, [l["pae_pct"] for l in ls["levels"]], ".-", color=l.get_color())
+    ax[0].axhline(9, color="k", lw=0.5, ls="--")
+    ax[0].axhline(12, color="k", lw=0.5, ls=":")
+    for a, t in zip(ax, ("Pout (dBm)", "gain (dB)", "PAE (%)")):
+        a.set(xlabel="available Pin (dBm)", title=t + ", typ")
+        a.grid(alpha=0.3)
+    ax[0].legend(fontsize=7)
+    fig.tight_layout()
+    fig.savefig(img / "rivals_ls.png", dpi=80)
+    plt.close(fig)
+    made.append("rivals_ls.png")
+    # stress items 2 and 3 vs drive, every corner that ran
+    fig, ax = plt.subplots(1, 2, figsize=(11, 3.6))
+    for r in RIVALS:
+        for c, st in zip(CORNERS, ("-", "--", ":")):
+            ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
+            if not ls:
+                continue
+            pin = [l["pin_dbm"] for l in ls["levels"]]
+            ax[0].plot(pin, [min(dv["ib_ua"] for dv in l["devices"]) for l in ls["levels"]], st,
+                       label=f"{r} {c}")
+            ax[1].plot(pin, [max(max(dv["vcb_pk"] / soa["bvcbo_v"], dv["veb_pk"] / soa["bvebo_v"])
+                                 for dv in l["devices"]) for l in ls["levels"]], st, label=f"{r} {c}")
+    ax[0].axhline(0, color="k", lw=0.7)
+    ax[0].set(xlabel="available Pin (dBm)", ylabel="uA", title="lowest average base current (any HBT)")
+    ax[1].axhline(1, color="k", lw=0.7)
+    ax[1].set(xlabel="available Pin (dBm)", ylabel="ratio",
+              title="peak Vcb/BVCBO, reverse Veb/BVEBO (worst HBT)")
+    for x in ax:
+        x.legend(fontsize=6, ncol=3)
+        x.grid(alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(img / "rivals_stress.png", dpi=80)
+    plt.close(fig)
+    made.append("rivals_stress.png")
+    return made
+
+
+def settled_section() -> str:
+    """How each drive sweep settled: levels, cycles per level, the time-step check."""
+    from ovflow.rivals import ls as ls_
+    L = ["\n## Drive sweeps: settling and time step (issue 7)\n",
+         f"Every level runs until its last two {ls_.WINDOW}-cycle windows agree ({ls_.SETTLE_DB:g} dB "
+         f"in Pout, {100 * ls_.SETTLE_REL:g} % in the supply current and in every HBT's average "
+         f"collector and base current) and the trend of three windows {ls_.SPAN} apart says no "
+         "more drift is to come (ovflow/rivals/ls.py); a level starts from the previous level's "
+         "final state (continuation), the first from the quiescent point. Step: "
+         f"T/{ls_.NS} fixed, `{ls_.OPTIONS}`; a sweep whose check fails restarts at half the "
+         f"step, down to T/{ls_.NS_MAX}. Time-step check, in every sweep at the first "
+         f"level past the Psat drive ({ls_.PSAT_COMPRESSION_DB:g} dB or more of compression): the "
+         f"sweep settles on to {ls_.TSTEP_TIGHT:g} x those limits, ngspice writes its state "
+         f"(`wrnodev`) and a second transient at T/{2 * ls_.NS} starts from it (`.ic`) and "
+         f"settles to the same limits; the two must agree within {ls_.TSTEP_DB:g} dB and "
+         f"{100 * ls_.TSTEP_REL:g} % (supply current, PAE, every HBT's average base current, peak "
+         "junction voltages), or the sweep's figures count as failed rows. Both forms run every "
+         "corner; the short form has fewer drive levels.\n",
+         "| rival | corner | step | levels | cycles to settle per level | total cycles | time-step check "
+         "at dBm | points/cycle | half-step cycles | dPout dB | dIdc % | dPAE % | dIb % | dVpk % | check |",
+         "|" + "---|" * 15]
+    for r in RIVALS:
+        for c in CORNERS:
+            ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
+            if not ls:
+                continue
+            t = ls.get("tstep") or {}
+            cyc = " ".join(str(l["cycles_to_settle"]) for l in ls["levels"])
+            ppc = (f"{t['fine']['points_per_cycle'] / t['step_ratio']:.0f} -> "
+                   f"{t['fine']['points_per_cycle']:.0f}") if t else "-"
+            step = f"T/{ls['ns']}" + "".join(f" (T/{round(x['ref']['points_per_cycle'])} failed its check: "
+                                              f"{fnum(x['pout_db'], 2)} dB)" for x in ls.get("restarts", []))
+            L.append(f"| {r} | {c} | {step} | {len(ls['levels'])} | {cyc} | {ls['total_cycles']} | "
+                     f"{fnum(t.get('pin_dbm'))} | {ppc} | {t['fine']['cycles_to_settle'] if t else '-'} | "
+                     f"{fnum(t.get('pout_db'), 2)} | "
+                     f"{fnum(100 * t['idc_rel'], 2) if t else '-'} | "
+                     f"{fnum(100 * t['pae_rel'], 2) if t else '-'} | "
+                     f"{fnum(100 * t['ib_rel'], 2) if t else '-'} | "
+                     f"{fnum(100 * t['vpk_rel'], 2) if t else '-'} | "
+                     f"{('ok' if t['ok'] else '**FAILED**') if t else 'not run'} |")
+    return "\n".join(L) + "\n"
+
+
+def stress_section() -> str:
+    """The stress row's three items per rival and corner, and the former BVCER figure."""
+    soa = common.load_tech()["soa"]
+    L = ["\n## Stress row (issue 7): DC avalanche, base-current reversal, junction peaks\n",
+         "Row figure = the worst of: (1) DC avalanche, (Iq(1.1 VCC)/Iq(VCC) - 1) / 10 %, no "
+         "drive, references as trimmed at VCC; (2) 1 - Ib_avg/|Ib_q| of the worst HBT over the "
+         "settled levels up to the Psat drive + 3 dB (> 1: the average base current reverses); "
+         f"(3) peak Vcb / {fnum(soa['bvcbo_v'])} V (BVCBO min) and peak reverse Veb / "
+         f"{fnum(soa['bvebo_v'])} V (BVEBO min), same levels. The former figure, Vce against the "
+         "BVCER of each device's DC base resistance (ovflow/rivals/soa.py), compares a DC "
+         "breakdown with an RF peak at which the collector current is near zero; it is kept as "
+         "a column, not the row.\n",
+         "| rival | corner | Iq mA | Iq at 1.1 VCC mA | (1) avalanche | worst Ib device | its Ib / Ib_q uA "
+         "| at dBm | (2) Ib | worst junction device | Vcb pk V | Veb pk V | (3) junction | "
+         "row | former BVCER ratio |",
+         "|" + "---|" * 15]
+    for r in RIVALS:
+        for c in CORNERS:
+            ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
+            if not ls:
+                continue
+            ib, jn = ls["stress_ib_worst"], ls["stress_junction_worst"]
+            L.append(f"| {r} | {c} | {fnum(ls.get('iq_vcc_ma'))} | {fnum(ls.get('iq_vcc_hi_ma'))} | "
+                     f"{fnum(ls.get('stress_avalanche_ratio'))} | {ib['name']} | "
+                     f"{fnum(ib['ib_ua'])} / {fnum(ib['ibq_ua'])} | {fnum(ib['pin_dbm'])} | "
+                     f"{fnum(ls['stress_ib_ratio'])} | {jn['name']} | {fnum(jn['vcb_pk'])} | "
+                     f"{fnum(jn['veb_pk'])} | {fnum(ls['stress_junction_ratio'])} | "
+                     f"**{fnum(ls['stress_ratio'])}** | {fnum(ls['stress_bvcer_ratio'])} |")
+    return "\n".join(L) + "\n"
+
+
+def reading(rows, results) -> str:
+    """The reading of the comparison, every figure taken from this run's results."""
+    L = ["### Reading the table (generated from the figures above)\n"]
+    fails = {r: [x for x in results if x["design"] == r and x["ok"] is False] for r in RIVALS}
+    measured = {r: [x for x in results if x["design"] == r and x["ok"] is not None] for r in RIVALS}
+    clean = [r for r in RIVALS if len(measured[r]) == len(rows) and not fails[r]]
+    order = sorted(RIVALS, key=lambda r: (len(fails[r]), sum(max(-x["margin"], 0) for x in fails[r])))
+    if clean:
+        L.append(f"- Rivals that pass every row at every corner measured: "
+                 f"{', '.join(clean)}.")
+    else:
+        L.append("- No rival passes every row. Fewest misses first: " + "; ".join(
+            f"**{r}** {len(fails[r])} ({', '.join(x['row']['id'] for x in fails[r]) or 'none'}"
+            f"{'; %d row(s) not measured' % (len(rows) - len(measured[r])) if len(measured[r]) < len(rows) else ''})"
+            for r in order) + ".")
+    for r in RIVALS:
+        ok = [x for x in results if x["design"] == r and x["ok"]]
+        if ok:
+            thin = min(ok, key=lambda x: x["margin"] / max(abs(x["row"]["limit"]), 1e-9))
+            L.append(f"- {r}: thinnest passing row {thin['row']['id']} "
+                     f"{fnum(thin['vals'][thin['worst']])} {thin['row']['unit']} at "
+                     f"{thin['worst']} (margin {fnum(thin['margin'], 2)}).")
+    L.append("- The pick is made after the bias redesign (issue 8) and extraction (issue 10); "
+             "this table is the honest schematic-level state of the present bias network.")
+    return "\n".join(L) + "\n"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--form", choices=("short", "long"), default="long")
+    ap.add_argument("--out", type=Path, required=True)
+    ap.add_argument("--img", type=Path, help="folder for small committed plot copies")
+    a = ap.parse_args(argv)
+    root = common.ROOT
+    rows = check_spec.load_rows(root / "spec" / "spec.toml")
+    paths = [rb.BUILD / r for r in RIVALS if (rb.BUILD / r / "figures").is_dir()]
+    if not paths:
+        common.die("no rival figures found (run the benches first)")
+    figs = check_spec.load_figures(paths)
+    results = check_spec.evaluate(rows, figs)
+    by = {(x["design"], x["row"]["id"]): x for x in results}
+    img_build = rb.BUILD / "rivals" / "img"
+    made = plots(img_build, a.form)
+    if a.img:
+        a.img.mkdir(parents=True, exist_ok=True)
+        for m in made:
+            if (img_build / m).stat().st_size < 100_000:
+                shutil.copyfile(img_build / m, a.img / m)
+    L = []
+    w = L.append
+    w("# The three 30 GHz driver rivals: schematic-level comparison\n")
+    w(f"Generated by `ovflow/report/rivals.py` ({a.form} form, `make {'rivals' if a.form == 'long' else 'rivals-short'}`)"
+      " from the figures ngspice measured in that run. Do not edit by hand.\n")
+    from ovflow.rivals import netlist as rn
+    arr = ("`ovarray array` views" if rn.compiler_ready() else
+           "PROVISIONAL stand-ins with the compiler's interface (no layout parasitics) until "
+           "`ovarray array` lands on main")
+    w(f"**Status:** schematic level. Sizing from `sizing/sizing.toml`, lines from "
+      f"`ovarray tline --spice`, arrays: {arr}. Ground, supply and ports are ideal testbench "
+      "elements; no layout parasitics beyond the lines and straps.\n")
+    w("## Comparison (worst corner per row)\n")
+    hdr = "| row | limit | " + " | ".join(f"{r} ({NAMES[r]})" for r in RIVALS) + " |"
+    w(hdr)
+    w("|" + "---|" * (2 + len(RIVALS)))
+    for row in rows:
+        sign = {"min": ">=", "max": "<=", "absmax": "abs <="}[row["kind"]]
+        cells = []
+        for r in RIVALS:
+            x = by.get((r, row["id"]))
+            if not x or x["ok"] is None:
+                cells.append("not measured")
+                continue
+            v = x["vals"][x["worst"]]
+            if x["invalid"]:
+                cells.append(f"{fnum(v)} ({x['worst']}) **FAIL**: not time-step converged at "
+                             + ", ".join(sorted(x["invalid"])))
+                continue
+            cells.append(f"{fnum(v)} ({x['worst']}) **{'PASS' if x['ok'] else 'FAIL'}**"
+                         + ("" if x["ok"] else f" by {fnum(-x['margin'], 2)}"))
+        name = row["text"] + (" *(added)*" if row.get("added") else "")
+        w(f"| {name} | {sign} {fnum(row['limit'])} {row['unit']} | " + " | ".join(cells) + " |")
+    w("\nSpread: worst stage array of the spread bench; area: the sizing's estimate (no layout "
+      "yet); trim: the trim bench (docs/trim.md). A row shows *not measured* when its bench "
+      "did not run.\n")
+    w("### Misses (worst corner, by how much)\n")
+    for r in RIVALS:
+        miss = [x for x in results if x["design"] == r and x["ok"] is False]
+        if not miss:
+            w(f"- **{r}**: none of the measured rows.")
+            continue
+        w(f"- **{r}**: " + "; ".join(
+            f"{x['row']['id']} {fnum(x['vals'][x['worst']])} {x['row']['unit']} at {x['worst']} "
+            + (f"(not time-step converged at {', '.join(sorted(x['invalid']))})" if x["invalid"] else
+               f"(limit {fnum(x['row']['limit'])}, short by {fnum(-x['margin'], 2)})") for x in miss))
+    w("")
+    w(reading(rows, results))
+    # re-sizing: what changed from the sizing table, why, and the sizing table as is
+    w("## Re-sizing on top of `sizing/sizing.toml`\n")
+    w("The sizing table was simulated as is first; where rows missed, the values below were "
+      "re-sized (`designs/<rival>/resize.toml`, found with `ovflow/rivals/tune.py` on the "
+      "S-parameter bench at slow/typ/fast) and the tables above use them. They are proposals "
+      "for the sizing helper, with the reason.\n")
+    import tomllib
+    for r in RIVALS:
+        p = root / "designs" / r / "resize.toml"
+        if not p.is_file():
+            w(f"- **{r}**: sizing table as is.")
+            continue
+        rs = tomllib.loads(p.read_text())
+        v, _ = rival_netlist.load_sizing(r)
+        w(f"- **{r}**: {rs.get('reason', '')}")
+        for name, old, new in v["meta"]["resized"]:
+            w(f"  - `{name}`: {fnum(old, 4)} -> {fnum(new, 4)}")
+    w("")
+    based = [r for r in RIVALS if (rb.BUILD / r / "baseline" / "sp_typ.json").is_file()]
+    if based:
+        w("Sizing table as is (`OV_RIVAL_BASELINE=1`), typ:\n")
+        w("| rival | gain dB | BW GHz | S11 dB | K min (typ) | K min (fast) |")
+        w("|---|---|---|---|---|---|")
+    for r in based:
+        b = load_json(rb.BUILD / r / "baseline" / "sp_typ.json")
+        bf = load_json(rb.BUILD / r / "baseline" / "sp_fast.json")
+        if b:
+            g = b["figures"]
+            kf = bf["figures"]["k_min"] if bf else None
+            w(f"| {r} | {fnum(g['gain_db'])} | {fnum(g['bw3db_ghz'])} | {fnum(g['s11_db'])} | "
+              f"{fnum(g['k_min'])} | {fnum(kf)} |")
+    w("")
+    # per-corner detail
+    w("## Per corner\n")
+    keys = [("gain_db", "gain dB"), ("bw3db_ghz", "BW GHz"), ("s11_db", "S11 dB"),
+            ("s22_db", "S22 dB"), ("k_min", "K min"), ("mu_min", "mu min"),
+            ("kcc_min", "K cm"), ("iq_ma", "Iq mA"), ("iq_stage1_ma", "Iq1 mA"),
+            ("iq_stage2_ma", "Iq2 mA"), ("iq_untrimmed_ma", "Iq untrim."),
+            ("iref1_trim_ma", "IREF1 mA"), ("iref2_trim_ma", "IREF2 mA"), ("bb2_v", "BB2 V"), ("op1db_dbm", "OP1dB"), ("psat_dbm", "Psat"),
+            ("pae_peak_pct", "PAE %"), ("idc_max_ma", "Idc max mA"), ("stress_ratio", "stress"),
+            ("max_cycles_to_settle", "max cycles to settle")]
+    w("| rival | corner | " + " | ".join(k[1] for k in keys) + " |")
+    w("|" + "---|" * (2 + len(keys)))
+    for r in RIVALS:
+        for c in CORNERS:
+            fc = figs.get(r, {}).get(c)
+            if not fc:
+                continue
+            w(f"| {r} | {c} | " + " | ".join(fnum(fc[k][0]) if k in fc else "-" for k, _ in keys) + " |")
+    # Monte Carlo
+    w("\n## Monte Carlo (mismatch, typ, fixed seed)\n")
+    w("| rival | runs | Iq mean mA | Iq sigma mA | Iq 3-sigma % | gain mean dB | gain sigma dB |")
+    w("|---|---|---|---|---|---|---|")
+    for r in RIVALS:
+        m = load_json(rb.BUILD / r / "mc" / "mc" / "mc.json")
+        if m:
+            w(f"| {r} | {m['runs']} | {fnum(m['iq_mean_ma'])} | {fnum(m['iq_sigma_ma'])} | "
+              f"{fnum(m['iq_3sigma_pct'])} | {fnum(m['gain_mean_db'])} | {fnum(m['gain_sigma_db'])} |")
+    w(settled_section())
+    w(stress_section())
+    # faults
+    w("## Planted faults\n")
+    w("A fault marked *on the test vehicle* runs on the rival with every CE stage's DC base feed "
+      "lowered (`--vehicle-feed-ohm`): the rival as sized already fails that row, so only a "
+      "circuit that passes it can show the fault caught. The vehicle's figures are not the "
+      "rival's.\n")
+    w("| rival | fault | corner | row | nominal | with fault | verdict |")
+    w("|---|---|---|---|---|---|---|")
+    for r in RIVALS:
+        fdir = rb.BUILD / r / "faults"
+        for p in sorted(fdir.glob("*/result.json")) if fdir.is_dir() else []:
+            f = load_json(p)
+            for c in f["checks"]:
+                if f["report_only"] and c["row"] not in ("gain", "kmin", "s11", "bw3db"):
+                    continue
+                v = (c["verdict"] + (" (report only)" if f["report_only"] else "")
+                     + (" on the test vehicle" if f.get("vehicle") else ""))
+                w(f"| {r} | {f['what']} | {f.get('corner', 'typ')} | {c['row']} | {fnum(c['nominal'])} | "
+                  f"{fnum(c['fault'])} | {v} |")
+    w("")
+    # plots
+    w("\n## Plots\n")
+    for m in made:
+        if a.img and (a.img / m).is_file():
+            rel = Path(shutil.os.path.relpath(a.img / m, a.out.parent))
+            w(f"![{m}]({rel.as_posix()})\n")
+        else:
+            w(f"- `build/rivals/img/{m}`\n")
+    w(NOTES)
+    a.out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = a.out.with_suffix(".tmp")
+    tmp.write_text("\n".join(L) + "\n")
+    tmp.replace(a.out)
+    print(f"wrote {a.out}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,277 @@
+#!/usr/bin/env python3
+"""Spec checker: reads the figures ngspice measured in this run (build/**/figures/*.json,
+written by the benches through ovflow.common.write_figures) and prints, per design, every row of
+spec/spec.toml: brief figure, limit in force, measured value per corner, worst corner, margin,
+pass/fail. Exit 1 when any measured figure misses its limit.
+
+--report prints the same table but exits 0 on misses: the main job and CI report a missed row
+(it stays FAIL in the table and the reports) rather than stop; `make check` is the strict form.
+--expect-fail ROW turns it around for planted faults: exit 0 only if ROW fails (--record
+writes the verdict to build/faults/ for the fault section).
+
+--open-list FILE (with --blocks spec/blocks.toml) prints the run's report in three sections,
+never mixed: the blocks to be signed off (rivals, their stage arrays, dac5), the test vehicles
+(any other design with figures), the planted faults (build/faults/*.json); then ONE list of open
+figures: every row of every block that misses its limit, is a bench failure, or was not
+measured in this run at a corner it must be, with block, row, corner, value, limit and why.
+The list is written to FILE (the release gate reads it); exit 1 when it holds a row unless
+--report.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+
+def load_rows(spec_path: Path) -> list[dict]:
+    with open(spec_path, "rb") as f:
+        rows = tomllib.load(f)["row"]
+    for r in rows:
+        if r["kind"] not in ("min", "max", "absmax"):
+            raise SystemExit(f"error: spec row {r['id']}: unknown kind {r['kind']}")
+    return rows
+
+
+def load_blocks(path: Path, spec_rows: list[dict], sizing: Path) -> tuple[list[dict], list[dict]]:
+    """Blocks to sign off from spec/blocks.toml: [(name, rows, {row id: corners})], and the
+    sign-off checks it defines (rows beside the brief's table)."""
+    with open(path, "rb") as f:
+        b = tomllib.load(f)
+    checks = b.get("check", [])
+    every = {r["id"]: r for r in spec_rows + checks}
+    cdef = b.get("corners", {})
+    out = []
+    for blk in b.get("block", []):
+        ids = [r["id"] for r in spec_rows] if blk["rows"] == "spec" else blk["rows"]
+        unknown = [i for i in ids if i not in every]
+        if unknown:
+            raise SystemExit(f"error: {path}: block {blk['name']}: unknown row(s) {unknown}")
+        names = [blk["name"]]
+        if blk.get("expand") == "sizing":  # pa_<rival>_<stage> for every stage of the table
+            with open(sizing, "rb") as f:
+                table = tomllib.load(f)
+            names = [f"pa_{r}_{st['name']}" for r, rv in table["rival"].items() for st in rv["stage"]]
+        for n in names:
+            corners = {i: blk.get("corners", {}).get(i, cdef.get(i, cdef.get("default", [])))
+                       for i in ids}
+            out.append(dict(name=n, rows=[every[i] for i in ids], corners=corners))
+    return out, checks
+
+
+def open_figures(blocks: list[dict], figs: dict) -> list[dict]:
+    """Every row of every block that misses, failed as a bench, or was not measured where it
+    must be: dict(block, row, corner, value, limit, why)."""
+    res = []
+    for blk in blocks:
+        corners = figs.get(blk["name"], {})
+        for row in blk["rows"]:
+            got = {c: corners[c][row["figure"]] for c in corners if row["figure"] in corners[c]}
+            need = blk["corners"][row["id"]]
+            lim = f"{ {'min': '>=', 'max': '<=', 'absmax': '|x|<='}[row['kind']]}{fmt(row['limit'])}"
+
+            def add(c, v, why):
+                res.append(dict(block=blk["name"], row=row["id"], corner=c, value=v, limit=lim,
+                                unit=row.get("unit", ""), why=why))
+            if not need and not got:
+                add("-", None, "not measured in this run")
+            for c in need:
+                if c not in got:
+                    add(c, None, "not measured in this run")
+            for c, (v, *rest) in sorted(got.items()):
+                if len(rest) > 1:
+                    add(c, v, f"bench failure: {rest[1]}")
+                elif margin(row, v) < 0:
+                    add(c, v, f"misses by {fmt(-margin(row, v))}")
+    return res
+
+
+def load_faults(build: Path) -> list[dict]:
+    return [json.loads(p.read_text()) for p in sorted((build / "faults").glob("*.json"))]
+
+
+def print_open(blocks, rows_all, figs, faults, out_path: Path, out=sys.stdout) -> list[dict]:
+    """The three sections and the one open list (also written to out_path); rows_all: the
+    spec rows and the sign-off checks, for the test vehicles' tables."""
+    names = [b["name"] for b in blocks]
+    print("\n######## Blocks to be signed off ########", file=out)
+    for b in blocks:
+        if b["name"] in figs:
+            print_table(evaluate(b["rows"], {b["name"]: figs[b["name"]]}), out)
+        else:
+            print(f"\n== {b['name']} ==\n(no figures in this run)", file=out)
+    vehicles = {d: figs[d] for d in figs if d not in names}
+    print("\n######## Test vehicles (not signed off) ########", file=out)
+    if vehicles:
+        print_table(evaluate(rows_all, vehicles), out)
+    else:
+        print("(none in this run)", file=out)
+    print("\n######## Planted faults ########", file=out)
+    if not faults:
+        print("(none in this run)", file=out)
+    for f in faults:
+        nv = "" if f["nominal"] is None else f" nominal {fmt(f['nominal'])},"
+        fv = "" if f["value"] is None else f" with fault {fmt(f['value'])},"
+        print(f"{f['block']:<22} {f['tag']:<14} {f['check'] or '-':<8} {f['corner'] or '-':<6}"
+              f"{nv}{fv} {f['verdict']}{'' if f['asserted'] else ' (reported, not asserted)'}"
+              f"  -- {f['what']}", file=out)
+    lst = open_figures(blocks, figs)
+    lines = [f"{'block':<20} {'row':<8} {'corner':<30} {'value':>10} {'limit':>9}  why"]
+    for o in lst:
+        v = "-" if o["value"] is None else f"{fmt(o['value'])} {o['unit']}".strip()
+        lines.append(f"{o['block']:<20} {o['row']:<8} {o['corner']:<30} {v:>10} {o['limit']:>9}  {o['why']}")
+    head = f"OPEN FIGURES: {len(lst)} row(s) of the blocks to be signed off miss, failed or were not measured"
+    text = "\n".join([head] + (lines if lst else ["(none: every row of every block passes)"])) + "\n"
+    out_path.parent.mkdir(parents=True, exist_ok=True)
+    out_path.write_text(text)
+    print("\n######## " + head + " ########", file=out)
+    print("\n".join(lines if lst else ["(none: every row of every block passes)"]), file=out)
+    return lst
+
+
+def load_figures(paths: list[Path]) -> dict:
+    """{design: {corner: {figure: (value, source)}}}. A figure the bench flagged invalid
+    (its "invalid" map: figure -> reason, e.g. a large-signal point that failed its time-step
+    check) is kept as (value, source, reason): it is shown but never passes a row."""
+    out: dict = {}
+    files = []
+    for p in paths:
+        files += [p] if p.is_file() else sorted(p.glob("**/figures/*.json"))
+    for fp in files:
+        d = json.loads(fp.read_text())
+        slot = out.setdefault(d["design"], {}).setdefault(d["corner"], {})
+        bad = d.get("invalid", {})
+        for k, v in d["figures"].items():
+            slot[k] = (float(v), str(fp)) + ((bad[k],) if k in bad else ())
+    return out
+
+
+def margin(row: dict, value: float) -> float:
+    """Positive = inside the limit, in the row's unit."""
+    lim = row["limit"]
+    if row["kind"] == "min":
+        return value - lim
+    if row["kind"] == "max":
+        return lim - value
+    return lim - abs(value)
+
+
+def evaluate(rows: list[dict], figs: dict) -> list[dict]:
+    results = []
+    for design in sorted(figs):
+        corners = figs[design]
+        for row in rows:
+            vals = {c: corners[c][row["figure"]][0] for c in corners if row["figure"] in corners[c]}
+            invalid = {c: corners[c][row["figure"]][2] for c in vals
+                       if len(corners[c][row["figure"]]) > 2}
+            if not vals:
+                results.append(dict(design=design, row=row, vals={}, worst=None, margin=None,
+                                    ok=None, invalid={}))
+                continue
+            worst_c = min(vals, key=lambda c: margin(row, vals[c]))
+            m = margin(row, vals[worst_c])
+            results.append(dict(design=design, row=row, vals=vals, worst=worst_c,
+                                margin=m, ok=m >= 0 and not invalid, invalid=invalid))
+    return results
+
+
+def fmt(x) -> str:
+    return "-" if x is None else f"{x:.3g}" if abs(x) < 1e4 else f"{x:.4g}"
+
+
+def print_table(results: list[dict], out=sys.stdout) -> None:
+    """Measured rows per design; each design ends with the rows it did not measure."""
+    for design in dict.fromkeys(r["design"] for r in results):
+        print(f"\n== {design} ==", file=out)
+        print(f"{'row':<40} {'brief':>8} {'limit':>8} {'measured (worst corner)':>26} "
+              f"{'margin':>8}  result", file=out)
+        mine = [r for r in results if r["design"] == design]
+        for r in mine:
+            if r["ok"] is None:
+                continue
+            row = r["row"]
+            brief = "(added)" if row.get("added") else fmt(row["brief"])
+            sign = {"min": ">=", "max": "<=", "absmax": "|x|<="}[row["kind"]]
+            lim = f"{sign}{fmt(row['limit'])}"
+            meas = f"{fmt(r['vals'][r['worst']])} {row['unit']} ({r['worst']})"
+            label = row["text"] + (" [revised]" if row["limit"] != row["brief"] else "")
+            verdict = "PASS" if r["ok"] else "FAIL"
+            if r["invalid"]:
+                verdict += " (bench failure: " + "; ".join(
+                    f"{c}: {why}" for c, why in sorted(r["invalid"].items())) + ")"
+            print(f"{label[:40]:<40} {brief:>8} {lim:>8} {meas:>26} {fmt(r['margin']):>8}  "
+                  f"{verdict}", file=out)
+        missing = [r["row"]["id"] for r in mine if r["ok"] is None]
+        if missing:
+            print(f"(not measured for {design}: {', '.join(missing)})", file=out)
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("--spec", type=Path, default=Path("spec/spec.toml"))
+    ap.add_argument("--figures", type=Path, nargs="+", default=[Path("build")],
+                    help="figures files or folders searched for **/figures/*.json")
+    ap.add_argument("--design", action="append", help="only these designs")
+    ap.add_argument("--expect-fail", metavar="ROW", help="exit 0 only if this row fails")
+    ap.add_argument("--report", action="store_true",
+                    help="print the table and exit 0 even when rows miss (misses stay marked FAIL)")
+    ap.add_argument("--record", type=Path, metavar="BUILD",
+                    help="with --expect-fail: write the verdict to BUILD/faults/ (--block, --tag, --what)")
+    ap.add_argument("--block", help="with --record: the block the fault was planted in")
+    ap.add_argument("--tag", help="with --record: the fault's name")
+    ap.add_argument("--what", default="", help="with --record: one line on the fault")
+    ap.add_argument("--blocks", type=Path, default=Path("spec/blocks.toml"))
+    ap.add_argument("--sizing", type=Path, default=Path("sizing/sizing.toml"))
+    ap.add_argument("--open-list", type=Path, metavar="FILE",
+                    help="sections (blocks, test vehicles, faults) and the one open list, written to FILE")
+    a = ap.parse_args(argv)
+    if not a.spec.is_file():
+        print(f"error: spec file {a.spec} not found", file=sys.stderr)
+        return 2
+    rows = load_rows(a.spec)
+    figs = load_figures(a.figures)
+    if a.design:
+        missing = [d for d in a.design if d not in figs]
+        if missing:
+            print(f"error: no figures for design(s) {', '.join(missing)}", file=sys.stderr)
+            return 2
+        figs = {d: figs[d] for d in a.design}
+    if not figs:
+        print("error: no figures found (run the benches first)", file=sys.stderr)
+        return 2
+    if a.open_list:
+        for p in (a.blocks, a.sizing):
+            if not p.is_file():
+                print(f"error: {p} not found", file=sys.stderr)
+                return 2
+        blocks, checks = load_blocks(a.blocks, rows, a.sizing)
+        lst = print_open(blocks, rows + checks, figs, load_faults(a.figures[0]), a.open_list)
+        return 1 if lst and not a.report else 0
+    results = evaluate(rows, figs)
+    print_table(results)
+    failed = [r for r in results if r["ok"] is False]
+    if a.expect_fail:
+        if a.expect_fail not in {r["id"] for r in rows}:
+            print(f"error: unknown row '{a.expect_fail}'", file=sys.stderr)
+            return 2
+        caught = any(r["row"]["id"] == a.expect_fail for r in failed)
+        print(f"\nplanted fault: row '{a.expect_fail}' {'FAILS as it must' if caught else 'did NOT fail'}")
+        if a.record:
+            if not (a.block and a.tag):
+                print("error: --record needs --block and --tag", file=sys.stderr)
+                return 2
+            worst = next((r for r in results if r["row"]["id"] == a.expect_fail and r["vals"]), None)
+            from ovflow import common
+            common.write_fault_record(a.block, a.tag, a.what, a.expect_fail,
+                                      "caught" if caught else "not caught", True,
+                                      value=worst["vals"][worst["worst"]] if worst else None,
+                                      corner=worst["worst"] if worst else "", build=a.record)
+        return 0 if caught else 1
+    print(f"\n{len(failed)} row(s) fail" if failed else "\nall measured rows pass")
+    return 1 if failed and not a.report else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

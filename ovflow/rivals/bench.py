@@ -1,0 +1,160 @@
+"""Shared plumbing for the rival benches (sp, ls, dc, mc): the rival's pins, its netlist for a
+run, the bench deck from a template in benches/<bench>/, and the ngspice run.
+
+Decks are templates with @TOKEN@ fields (ngspice uses $ and {} itself). Every run lives in
+build/<rival>/<bench>/<corner>[_<tag>]/ with the kit's .spiceinit beside it.
+"""
+from __future__ import annotations
+
+import os
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+from ovflow import common
+from ovflow.rivals import netlist as rival_netlist
+
+BUILD = common.ROOT / "build"
+VCC = 1.5
+Z0 = 50.0
+F0 = 30e9
+
+# Pins of each rival's subckt (the header of designs/<rival>/<rival>.sp.in documents them).
+PINS = {
+    "ce2": ["IN", "OUT", "VCC", "IREF1", "IREF2", "GND"],
+    "cascode2": ["IN", "OUT", "VCC", "IREF1", "IREF2", "GND"],
+    "diff": ["INP", "INN", "OUTP", "OUTN", "VCC", "IREF1", "IREF2", "GND"],
+}
+
+
+def is_diff(rival: str) -> bool:
+    return "INP" in PINS[rival]
+
+
+def dut_line(rival: str) -> str:
+    """The DUT instance: pins on bench nets of the same names in lower case, GND on 0."""
+    nets = ["0" if p == "GND" else p.lower() for p in PINS[rival]]
+    return f"XDUT {' '.join(nets)} {rival}"
+
+
+def supply_lines(rival: str, siz: dict, vcc: float) -> str:
+    """VCC source and the reference currents (testbench sources until the trim DAC)."""
+    p = siz["par"]
+    return "\n".join([
+        f"VCC vcc 0 dc {vcc:g}",
+        # I n+ n-: the current flows from n+ through the source into n-, i.e. into the pin.
+        f"IREF1 0 iref1 dc {p['iref1_ma']:g}m",
+        f"IREF2 0 iref2 dc {p['iref2_ma']:g}m",
+    ])
+
+
+def run_dir(rival: str, bench: str, corner: str, tag: str = "") -> Path:
+    d = BUILD / rival / bench / (corner + (f"_{tag}" if tag else ""))
+    return d
+
+
+def prepare(rival: str, bench: str, corner: str, tag: str = "", sets=(), scales=()):
+    """Fresh run folder with .spiceinit and the rival's netlist; returns (dir, sizing, tech)."""
+    tech = common.load_tech()
+    common.corner(tech, corner) if corner != "mc" else None
+    d = run_dir(rival, bench, corner, tag)
+    if d.exists():
+        shutil.rmtree(d)
+    common.prepare_rundir(tech, d)
+    rival_netlist.write_netlist(rival, d, sets, scales)
+    siz, _ = rival_netlist.load_sizing(rival)
+    rival_netlist.apply_overrides(siz, list(sets), list(scales))
+    return d, siz, tech
+
+
+def fill(template: Path, fields: dict) -> str:
+    text = template.read_text()
+    for k, v in fields.items():
+        text = text.replace(f"@{k}@", str(v))
+    left = re.findall(r"@[A-Z0-9_]+@", text)
+    if left:
+        raise common.OvError(f"{template}: unfilled fields {sorted(set(left))}")
+    return text
+
+
+def common_fields(rival: str, corner: str, siz: dict, tech: dict, vcc: float = VCC) -> dict:
+    return dict(
+        RIVAL=rival,
+        CORNER=corner,
+        LIBS=common.corner_libs(tech, "typ" if corner == "mc" else corner, mc=(corner == "mc")),
+        NETLIST=f".include parts.sp\n.include {rival}.sp",
+        DUT=dut_line(rival),
+        SUPPLY=supply_lines(rival, siz, vcc),
+    )
+
+
+def write_deck(d: Path, name: str, text: str) -> Path:
+    p = d / name
+    p.write_text(text)
+    return p
+
+
+def run(deck: Path, timeout: int = 3600) -> str:
+    return common.run_ngspice(deck, timeout=timeout)
+
+
+def read_wrdata(path: Path):
+    """ngspice wrdata columns (x, y pairs per vector) -> numpy array (rows x cols)."""
+    import numpy as np
+    return np.loadtxt(path, ndmin=2, skiprows=1)  # wr_vecnames header
+
+
+def soa_warnings(log_text: str) -> int:
+    """Count ngspice's SOA (safe operating area) warnings in a run log."""
+    return sum(1 for l in log_text.splitlines() if "has exceeded" in l)
+
+
+def _subckts(text: str) -> dict:
+    """{name: (pins, instance lines)} of the .subckt blocks in a netlist (no continuations)."""
+    out, cur = {}, None
+    for raw in text.splitlines():
+        l = raw.split(";")[0].strip()
+        if not l or l.startswith("*"):
+            continue
+        t = l.split()
+        if t[0].lower() == ".subckt":
+            cur = t[1].lower()
+            out[cur] = ([p.lower() for p in t[2:] if "=" not in p], [])
+        elif t[0].lower() == ".ends":
+            cur = None
+        elif cur and t[0][0] in "xX":
+            out[cur][1].append([x.lower() for x in t])
+    return out
+
+
+def _instances(rival: str, d: Path) -> list[tuple[str, str, list[str]]]:
+    """Every X instance of the rival, subckts expanded: (hierarchical name, model, bench-level
+    nets). ngspice names a subckt's internal node <instance path>.<net>, all lower case."""
+    subs = _subckts((d / "parts.sp").read_text() + "\n" + (d / f"{rival}.sp").read_text())
+    top_map = {p: ("0" if p == "gnd" else p) for p in subs[rival][0]}
+    found = []
+
+    def walk(sub: str, path: str, netmap: dict):
+        def net(n):
+            if n in netmap:
+                return netmap[n]
+            return "0" if n == "0" else f"{path}.{n}"
+        for t in subs[sub][1]:
+            args = [x for x in t[1:] if "=" not in x]
+            model, nets = args[-1], [net(n) for n in args[:-1]]
+            name = f"{path}.{t[0]}"
+            found.append((name, model, nets))
+            if model in subs and not model.startswith("tl_"):
+                walk(model, name, dict(zip(subs[model][0], nets)))
+
+    walk(rival, "xdut", top_map)
+    return found
+
+
+def hbts(rival: str, d: Path, tech: dict) -> list[dict]:
+    """Every HBT in the rival (arrays expanded): hierarchical name and the bench-level node
+    names of its c, b, e terminals ('0' for ground)."""
+    npn = tech["models"]["npn"].lower()
+    return [dict(name=name, c=nets[0], b=nets[1], e=nets[2])
+            for name, model, nets in _instances(rival, d) if model == npn]

@@ -1,0 +1,135 @@
+#!/usr/bin/env python3
+"""DC bench: quiescent current per stage and in total (figure iq_ma).
+
+iq_ma = supply current + both reference currents (the reference DAC draws them from the same
+supply). Per stage: the sum of the collector currents of the stage's lower (input) arrays
+(what the trim sets; the references are counted in iq_ma through IREF). Also records each HBT's Ic and gm (used by the SOA check).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+from pathlib import Path
+
+from ovflow import common
+from ovflow.rivals import bench as rb
+
+
+def loads(rival: str) -> str:
+    """50-ohm terminations on the RF pins (DC path of the output shunt inductors)."""
+    nets = ["inp", "inn", "outp", "outn"] if rb.is_diff(rival) else ["in", "out"]
+    return "\n".join(f"RT{n} {n} 0 {rb.Z0:g}" for n in nets)
+
+
+def device_id(name: str) -> str:
+    """'xdut.xq1.xq3' -> '1.xq3'; the array instance says which stage and role."""
+    return name
+
+
+def stage_of(name: str):
+    """Stage number of a lower (input) array device, else None (references, common-base)."""
+    m = re.match(r"xdut\.xq(\d)([pn]?)\.xq\d+$", name)
+    return int(m.group(1)) if m else None
+
+
+def run_dc(rival: str, corner: str, tag: str = "", vcc: float = rb.VCC, sets=(), scales=()):
+    d, siz, tech = rb.prepare(rival, "dc", corner, tag, sets, scales)
+    devs = rb.hbts(rival, d, tech)
+    prints = []
+    for h in devs:
+        q = "q." + h["name"] + ".qnpn13g2"
+        prints.append(f"print @{q}[ic] @{q}[gm] @{q}[ib]")
+    fields = rb.common_fields(rival, corner, siz, tech, vcc)
+    fields.update(VCC=f"{vcc:g}", LOADS=loads(rival), PRINTS="\n".join(prints))
+    deck = rb.write_deck(d, "dc.cir", rb.fill(common.ROOT / "benches" / "dc" / "dc.cir.in", fields))
+    out = rb.run(deck)
+    vals = {}
+    for l in out.splitlines():
+        m = re.match(r"\s*(\S+)\s*=\s*(\S+)", l)
+        if m:
+            try:
+                vals[m.group(1).lower()] = float(m.group(2))
+            except ValueError:
+                pass
+    iref = (siz["par"]["iref1_ma"] + siz["par"]["iref2_ma"]) * 1e-3
+    isup = -vals["i(vcc)"]
+    stages: dict[int, float] = {}
+    devinfo = []
+    for h in devs:
+        q = "@q." + h["name"] + ".qnpn13g2"
+        ic, gm, ib = vals[q + "[ic]"], vals[q + "[gm]"], vals[q + "[ib]"]
+        devinfo.append(dict(name=h["name"], ic_ma=ic * 1e3, gm_s=gm, ib_ua=ib * 1e6))
+        s = stage_of(h["name"])
+        if s is not None:
+            stages[s] = stages.get(s, 0.0) + ic * 1e3
+    res = dict(rival=rival, corner=corner, vcc=vcc, iq_ma=(isup + iref) * 1e3,
+               supply_ma=isup * 1e3, iref_ma=iref * 1e3, iref1_ma=siz["par"]["iref1_ma"],
+               iref2_ma=siz["par"]["iref2_ma"],
+               stage_ma={str(k): v for k, v in sorted(stages.items())},
+               v_iref1=vals["v(iref1)"], v_iref2=vals["v(iref2)"], devices=devinfo,
+               soa_warnings=rb.soa_warnings(out))
+    tmp = d / "dc.json.tmp"
+    tmp.write_text(json.dumps(res, indent=1))
+    tmp.replace(d / "dc.json")
+    return res
+
+
+def trim_sets(rival: str, corner: str, sets=(), scales=(), iters: int = 4,
+              tag: str = "trim") -> list[str]:
+    """Ideal trim: the reference currents that bring each stage's array current to the
+    sizing's Iq at this corner (what the trim DAC does, without its 5-bit steps; its residual
+    error is the trim bench's row). Returns --set items for par.iref1_ma / par.iref2_ma."""
+    siz, _ = rb.rival_netlist.load_sizing(rival)
+    rb.rival_netlist.apply_overrides(siz, list(sets), list(scales))
+    stages = {1: "driver", 2: "output"}
+    halves = 2 if rb.is_diff(rival) else 1
+    iref = {k: siz["par"][f"iref{k}_ma"] for k in stages}
+    for _ in range(iters):
+        extra = [f"par.iref{k}_ma={iref[k]:.6g}" for k in stages]
+        # each caller its own run folder (tag): benches of one rival run side by side
+        r = run_dc(rival, corner, tag, sets=list(sets) + extra, scales=scales)
+        done = True
+        for k, name in stages.items():
+            target = siz["par"][f"iq_{name}_ma"] * halves
+            got = r["stage_ma"][str(k)]
+            if abs(got / target - 1) > 0.002:
+                done = False
+            iref[k] *= target / got
+        if done:
+            break
+    return [f"par.iref{k}_ma={iref[k]:.6g}" for k in stages]
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
+    ap.add_argument("--corner", default="typ")
+    a = ap.parse_args(argv)
+    try:
+        raw = run_dc(a.rival, a.corner, "untrimmed")
+        r = run_dc(a.rival, a.corner, sets=trim_sets(a.rival, a.corner, tag="trim_dc"))
+    except common.OvError as e:
+        common.die(str(e))
+    # iq_ma after the (ideal) trim: the figure of the quiescent row, whose trim residue is the
+    # trim bench's own row; the untrimmed value (references set at typ) is recorded beside it
+    figs = dict(iq_ma=r["iq_ma"], supply_ma=r["supply_ma"], iq_untrimmed_ma=raw["iq_ma"],
+                iref1_trim_ma=float(r["iref1_ma"]),
+                iref2_trim_ma=float(r["iref2_ma"]),
+                # BB bias nodes (= IREF pins) after the trim: a current DAC on the 1.5 V supply
+                # can only drive them up to about VCC - 0.2 V
+                bb1_v=r["v_iref1"], bb2_v=r["v_iref2"], bb1_untrimmed_v=raw["v_iref1"],
+                bb2_untrimmed_v=raw["v_iref2"],
+                **{f"iq_stage{k}_ma": v for k, v in r["stage_ma"].items()},
+                **{f"iq_untrimmed_stage{k}_ma": v for k, v in raw["stage_ma"].items()})
+    common.write_figures(rb.BUILD / a.rival / "figures" / f"dc_{a.corner}.json", a.rival,
+                         a.corner, "dc", figs, f"ngspice op, build/{a.rival}/dc/{a.corner}")
+    print(f"{a.rival} {a.corner}: " + ", ".join(f"{k}={v:.3g}" for k, v in figs.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    import signal
+    signal.signal(signal.SIGPIPE, signal.SIG_DFL)  # quiet when piped into head
+    sys.exit(main())

@@ -1,0 +1,84 @@
+#!/usr/bin/env python3
+"""Monte Carlo bench: fixed-seed per-instance mismatch (mirror, ballast, every HBT/rppd/MIM:
+the kit's *_mismatch sections at typ) on quiescent current and 30 GHz gain.
+
+Long form: 30 runs; short form: 5 runs with the same seed, i.e. the first 5 of the long set
+(every pass calls mc_source after setseed, so run k is the same draw in both forms).
+Figures (not spec rows; the spread row belongs to the array bench): iq mean / sigma / 3-sigma %,
+gain mean / sigma, written as mc_typ.json.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import re
+import sys
+
+import numpy as np
+
+from ovflow import common
+from ovflow.rivals import bench as rb
+from ovflow.rivals import sp as rival_sp
+
+FORMS = {"long": 30, "short": 5}
+
+
+def run_mc(rival: str, runs: int, tag: str = "") -> dict:
+    # nominal references trimmed at typ; the mismatch then spreads around that
+    from ovflow.rivals import dc as rival_dc
+    d, siz, tech = rb.prepare(rival, "mc", "mc", tag, sets=rival_dc.trim_sets(rival, "typ", tag="trim_mc"))
+    plines, vecs = rival_sp.ports(rival)
+    fields = rb.common_fields(rival, "mc", siz, tech)
+    fields.update(SEED=tech["mc"]["seed"], RUNS=runs, PORTS=plines, SVECS=vecs)
+    deck = rb.write_deck(d, "mc.cir", rb.fill(common.ROOT / "benches" / "mc" / "mc.cir.in", fields))
+    out = rb.run(deck, timeout=7200)
+    isup = [-float(m.group(1)) for m in re.finditer(r"^i\(vcc\)\s*=\s*(\S+)", out, re.M)]
+    if len(isup) != runs:
+        raise common.OvError(f"mc: expected {runs} operating points, found {len(isup)}")
+    iref = (siz["par"]["iref1_ma"] + siz["par"]["iref2_ma"])
+    iq = np.array(isup) * 1e3 + iref
+    gains = []
+    for k in range(runs):
+        net = rival_sp.read_network(d / f"mc_{k}.dat", 4 if rb.is_diff(rival) else 2)
+        s = net.s[1]
+        if rb.is_diff(rival):
+            # Sdd21 = (S31 - S32 - S41 + S42) / 2 with ports 1..4 = inp inn outp outn
+            sdd21 = (s[2, 0] - s[2, 1] - s[3, 0] + s[3, 1]) / 2
+        else:
+            sdd21 = s[1, 0]
+        gains.append(20 * np.log10(abs(sdd21)))
+    gains = np.array(gains)
+    res = dict(rival=rival, runs=runs, seed=tech["mc"]["seed"], iq_ma=iq.tolist(),
+               gain_db=gains.tolist(), iq_mean_ma=float(iq.mean()),
+               iq_sigma_ma=float(iq.std(ddof=1)) if runs > 1 else 0.0,
+               gain_mean_db=float(gains.mean()),
+               gain_sigma_db=float(gains.std(ddof=1)) if runs > 1 else 0.0)
+    res["iq_3sigma_pct"] = 300 * res["iq_sigma_ma"] / res["iq_mean_ma"]
+    tmp = d / "mc.json.tmp"
+    tmp.write_text(json.dumps(res, indent=1))
+    tmp.replace(d / "mc.json")
+    return res
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
+    ap.add_argument("--form", choices=FORMS, default="long")
+    a = ap.parse_args(argv)
+    try:
+        r = run_mc(a.rival, FORMS[a.form])
+    except common.OvError as e:
+        common.die(str(e))
+    figs = {k: r[k] for k in ("iq_mean_ma", "iq_sigma_ma", "iq_3sigma_pct", "gain_mean_db",
+                              "gain_sigma_db")}
+    figs["mc_runs"] = r["runs"]
+    common.write_figures(rb.BUILD / a.rival / "figures" / "mc_typ.json", a.rival, "mc", "mc",
+                         figs, f"ngspice mismatch MC, seed {r['seed']}, build/{a.rival}/mc/mc")
+    print(f"{a.rival} MC x{r['runs']}: " + ", ".join(f"{k}={v:.3g}" for k, v in figs.items()))
+    return 0
+
+
+if __name__ == "__main__":
+    import signal
+    signal.signal(signal.SIGPIPE, signal.SIG_DFL)  # quiet when piped into head
+    sys.exit(main())

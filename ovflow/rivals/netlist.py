@@ -1,0 +1,295 @@
+#!/usr/bin/env python3
+"""Render a rival's SPICE template (designs/<rival>/<rival>.sp.in) into a run folder:
+<rival>.sp (the block subckt) and parts.sp (power arrays and lossy lines).
+
+Values come from two files:
+- sizing/sizing.toml (`ovarray size`, committed by the sizing helper): array cells and Nx with
+  the RC base ballast (DC rppd from BB, RF MIM from B), the match elements by role (shunt
+  stubs, series MIM caps), the series base stabilising resistors, the differential rival's
+  common-mode stubs, the bypass cap value and the line width;
+- designs/<rival>/bias.toml (this rival's own choices the sizing does not make): replica bias
+  reference (its ballast is the unit's scaled by the emitter ratio), reference currents,
+  straps, the cascode's common-base arrays and base network;
+- designs/<rival>/resize.toml, if present: the re-sizing after the benches (values that replace
+  the sizing table's, with the reason; `OV_RIVAL_BASELINE=1` ignores it to simulate the sizing
+  table as is).
+
+Template tokens: $S{key} lossy-line subckt name (stub.key, length um), $C{key} cap_cmim
+geometry (cap.key, fF), $R{key} rppd geometry (res.key, ohm), $Q{key} array subckt name
+(arrays.key), $P{key} raw value (par.key).
+Parts: lines from `ovarray tline --spice` (own lossy RLGC ladder); arrays from
+`ovarray array` when it is built, else a PROVISIONAL stand-in with the same interface.
+--set sec.key=value / --scale sec.key=factor override one value (tuning, planted faults);
+sec is cap, res, stub, par, ballast (a stage array's ohm per unit) or units (its cell count).
+"""
+from __future__ import annotations
+
+import argparse
+import hashlib
+import os
+import re
+import subprocess
+import sys
+import tomllib
+from pathlib import Path
+
+from ovflow import common
+from ovflow.array.sizing import shape
+from ovflow.rivals import parts
+
+RIVALS = ("ce2", "cascode2", "diff")
+TOKEN = re.compile(r"\$([SCRQP])\{([A-Za-z0-9_]+)\}")
+SIZING = common.ROOT / "sizing" / "sizing.toml"
+PARTS_CACHE = common.ROOT / "build" / "rivals" / "parts"
+
+
+def ovarray_bin() -> Path:
+    return Path(os.environ.get("OVARRAY", common.ROOT / "build" / "cargo" / "release" / "ovarray"))
+
+
+def load_sizing(rival: str) -> tuple[dict, str]:
+    """Flat value tables of one rival: {cap, res, stub, arrays, par, meta}, and the sources."""
+    if rival not in RIVALS:
+        raise common.OvError(f"unknown rival '{rival}' (known: {', '.join(RIVALS)})")
+    bias_p = common.ROOT / "designs" / rival / "bias.toml"
+    for p in (SIZING, bias_p):
+        if not p.is_file():
+            raise common.OvError(f"sizing file {p} not found")
+    with open(SIZING, "rb") as f:
+        sz = tomllib.load(f)
+    with open(bias_p, "rb") as f:
+        bias = tomllib.load(f)
+    if rival not in sz.get("rival", {}):
+        raise common.OvError(f"{SIZING} has no [rival.{rival}]")
+    rv = sz["rival"][rival]
+    width = sz["line"]["width_um"]
+    v = dict(cap=dict(bias.get("cap", {})), res=dict(bias.get("res", {})),
+             stub={}, arrays={}, par=dict(bias.get("par", {})),
+             meta=dict(width_um=width, metal=sz["line"]["metal"], ground=sz["line"]["ground"]))
+    # the sizing's bypass value for the VCC bypass beside each collector feed (cvcc) and the
+    # BB bias-node decoupling of each stage (cbb1, cbb2: the stage's bias RF short)
+    for k in ("cvcc", "cbb1", "cbb2"):
+        v["cap"][k] = sz["assumptions"]["bypass_pf"] * 1e3
+    for e in rv["element"]:
+        if e["kind"] == "series_c":
+            v["cap"][e["role"]] = e["value_ff"]
+        elif e["kind"] == "shunt_l":
+            v["stub"][e["role"]] = e["stub_len_um"]
+        else:
+            raise common.OvError(f"sizing element kind {e['kind']} unknown to the rivals")
+    for e in rv.get("cm_inductor", []):
+        v["stub"][f"cm_{e['stage']}"] = e["stub_len_um"]
+    cb = bias.get("cb", {})
+    for k, st in enumerate(rv["stage"], start=1):
+        name = st["name"]
+        # RC base ballast per unit (sizing): DC rppd from BB, RF cap_cmim from B
+        v["arrays"][name] = dict(units=st["cells"], nx=st["nx"], ballast_ohm=st["ballast_ohm"],
+                                 rf_cap_ff=st.get("rf_cap_ff"))
+        if cb:  # the cascode's common-base arrays: plain, small ballast (bias.toml [cb])
+            v["arrays"][f"{name}_cb"] = dict(units=st["cells"], nx=st["nx"],
+                                             ballast_ohm=cb["ballast_ohm"], rf_cap_ff=None)
+        v["res"][f"stab_{name}"] = st["r_base_stab_ohm"]
+        # replica reference: one unit's ballast scaled by the emitter ratio unit/reference
+        nxr = v["par"][f"nxr{k}"]
+        v["res"][f"rref_{name}"] = st["ballast_ohm"] * st["nx"] / nxr
+        v["par"][f"iq_{name}_ma"] = st["iq_ma"]
+    for k, length in bias.get("line", {}).items():
+        v["stub"][k] = length
+    # Re-sizing after the benches (designs/<rival>/resize.toml): values that replace the
+    # sizing table's, each with its reason; OV_RIVAL_BASELINE=1 ignores them (the sizing as is).
+    v["meta"]["resized"] = []
+    rs_p = common.ROOT / "designs" / rival / "resize.toml"
+    if rs_p.is_file() and os.environ.get("OV_RIVAL_BASELINE") != "1":
+        with open(rs_p, "rb") as f:
+            rs = tomllib.load(f)
+        for sec in ("stub", "cap", "res"):
+            for k, val in rs.get(sec, {}).items():
+                if k not in v[sec]:
+                    raise common.OvError(f"{rs_p}: {sec}.{k} is not a value of {rival}")
+                v["meta"]["resized"].append((f"{sec}.{k}", v[sec][k], val))
+                v[sec][k] = val
+        for k, val in rs.get("ballast", {}).items():
+            if k not in v["arrays"]:
+                raise common.OvError(f"{rs_p}: ballast.{k} is not a stage of {rival}")
+            v["meta"]["resized"].append((f"ballast.{k}", v["arrays"][k]["ballast_ohm"], val))
+            v["arrays"][k]["ballast_ohm"] = val
+        return v, f"sizing/sizing.toml + designs/{rival}/bias.toml + resize.toml"
+    return v, f"sizing/sizing.toml + designs/{rival}/bias.toml"
+
+
+def apply_overrides(v: dict, sets: list[str], scales: list[str]) -> None:
+    for item, scale in [(s, False) for s in sets] + [(s, True) for s in scales]:
+        try:
+            key, val = item.split("=", 1)
+            sec, name = key.split(".", 1)
+            x = float(val)
+        except ValueError:
+            raise common.OvError(f"bad override '{item}' (want sec.key=number)")
+        if sec == "ballast" and name in v["arrays"]:
+            a = v["arrays"][name]
+            a["ballast_ohm"] = a["ballast_ohm"] * x if scale else x
+            continue
+        if sec == "units" and name in v["arrays"]:
+            # cells of a stage array (planted fault: a unit dropped from the array)
+            a = v["arrays"][name]
+            n = round(a["units"] * x if scale else x)
+            if n < 1:
+                raise common.OvError(f"override '{item}': an array needs at least one unit")
+            a["units"] = n
+            continue
+        if sec not in ("cap", "res", "stub", "par") or name not in v[sec]:
+            raise common.OvError(f"override '{item}': no value {key} in the sizing")
+        v[sec][name] = v[sec][name] * x if scale else x
+
+
+def _cached(kind: str, key: str, make) -> str:
+    """Text of a generated part, cached under build/rivals/parts by its parameters."""
+    PARTS_CACHE.mkdir(parents=True, exist_ok=True)
+    p = PARTS_CACHE / f"{kind}_{hashlib.sha1(key.encode()).hexdigest()[:16]}.sp"
+    if not p.is_file():
+        text = make()
+        tmp = p.with_suffix(f".tmp{os.getpid()}")
+        tmp.write_text(text)
+        tmp.replace(p)
+    return p.read_text()
+
+
+def line_name(key: str) -> str:
+    return f"tl_{key}"
+
+
+def line_subckt(key: str, length_um: float, meta: dict) -> str:
+    """Own lossy line (ovarray tline --spice), renamed to tl_<key>; pins a b gnd."""
+    if length_um <= 0:
+        raise common.OvError(f"line {key}: length must be positive, got {length_um} um")
+    args = ["tline", "--metal", meta["metal"], "--ground", meta["ground"], "--width",
+            f"{meta['width_um']:.4f}", "--length", f"{length_um:.4f}"]
+
+    def make():
+        tmpd = PARTS_CACHE / f"tline_{os.getpid()}"
+        tmpd.mkdir(parents=True, exist_ok=True)
+        out = tmpd / "l.sp"
+        r = subprocess.run([str(ovarray_bin()), *args, "--spice", str(out), "--name", "TLNAME"],
+                           capture_output=True, text=True)
+        if r.returncode != 0:
+            raise common.OvError(f"ovarray tline failed: {r.stderr.strip()}")
+        text = out.read_text()
+        out.unlink()
+        tmpd.rmdir()
+        return text
+    text = _cached("tline", " ".join(args), make)
+    return text.replace("TLNAME", line_name(key))
+
+
+def compiler_ready() -> bool:
+    """True once `ovarray array` is the real compiler (its --help names --nx)."""
+    r = subprocess.run([str(ovarray_bin()), "array", "--help"], capture_output=True, text=True)
+    return r.returncode == 0 and "--nx" in r.stdout
+
+
+def array_name(a: dict) -> str:
+    rows, cols = shape(a["units"])
+    return f"npa_{rows}x{cols}_nx{a['nx']}" + ("_rc" if a.get("rf_cap_ff") else "")
+
+
+def array_views(a: dict, tech: dict) -> tuple[str, str]:
+    """(subckt name, SPICE text) of an array from `ovarray array` in the fewest rows of <= 16
+    units (as the stage arrays of `make arrays-sizing`; pins C B E SUB, and BB with the RC
+    ballast), else the stand-in (plain arrays only)."""
+    name = array_name(a)
+    rows, cols = shape(a["units"])
+    args = ["array", "--nx", str(a["nx"]), "--rows", str(rows), "--cols", str(cols),
+            "--ballast-ohm", f"{a['ballast_ohm']:g}"]
+    if a.get("rf_cap_ff"):
+        args += ["--rf-cap-ff", f"{a['rf_cap_ff']:g}"]
+    real = compiler_ready()
+    if not real and a.get("rf_cap_ff"):
+        raise common.OvError("the RC-ballast arrays need `ovarray array --rf-cap-ff`")
+
+    def make():
+        if not real:
+            return parts.array_subckt(rows, cols, a["nx"], a["ballast_ohm"], tech).replace(
+                parts.array_name(rows, cols, a["nx"]), name)
+        out = PARTS_CACHE / f"array_{name}_{os.getpid()}"
+        r = subprocess.run([str(ovarray_bin()), *args, "--out", str(out), "--name", name],
+                           capture_output=True, text=True)
+        if r.returncode != 0 or not (out / f"{name}.sp").is_file():
+            raise common.OvError(f"ovarray array failed: {r.stderr.strip()}")
+        text = f"* from `ovarray {' '.join(args)}`\n" + (out / f"{name}.sp").read_text()
+        import shutil
+        shutil.rmtree(out)
+        return text
+    return name, _cached("array" if real else "array_standin", " ".join(args), make)
+
+
+def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
+    """(block netlist, parts netlist)."""
+    tmpl = (common.ROOT / "designs" / rival / f"{rival}.sp.in").read_text()
+    used: dict[str, set] = {"S": set(), "Q": set()}
+    secs = dict(S="stub", C="cap", R="res", Q="arrays", P="par")
+
+    def sub(m: re.Match) -> str:
+        kind, key = m.group(1), m.group(2)
+        if key not in v[secs[kind]]:
+            raise common.OvError(f"{rival}: template needs {secs[kind]}.{key}, not in the sizing")
+        x = v[secs[kind]][key]
+        if kind == "C":
+            return parts.fmt_cap(x, tech)
+        if kind == "R":
+            return parts.fmt_res(x, tech)
+        if kind in "SQ":
+            used[kind].add(key)
+            return line_name(key) if kind == "S" else array_name(x)
+        return str(x)
+
+    try:
+        block = TOKEN.sub(sub, tmpl)
+        out = [f"* parts for {rival}: lossy lines from `ovarray tline --spice`, power arrays\n"]
+        seen: dict[str, dict] = {}
+        for key in sorted(used["Q"]):
+            a = v["arrays"][key]
+            name, text = array_views(a, tech)
+            if name in seen:
+                if a != seen[name]:
+                    raise common.OvError(f"{rival}: two different arrays named {name}")
+                continue
+            seen[name] = a
+            out.append(text)
+        for key in sorted(used["S"]):
+            out.append(line_subckt(key, v["stub"][key], v["meta"]))
+    except ValueError as e:
+        raise common.OvError(f"{rival}: {e}")
+    return block, "\n".join(out)
+
+
+def write_netlist(rival: str, out_dir: Path, sets=(), scales=()) -> Path:
+    """Write <rival>.sp and parts.sp into out_dir; return the block's path."""
+    tech = common.load_tech()
+    v, _ = load_sizing(rival)
+    apply_overrides(v, list(sets), list(scales))
+    block, prt = render(rival, v, tech)
+    out_dir.mkdir(parents=True, exist_ok=True)
+    for name, text in (("parts.sp", prt), (f"{rival}.sp", block)):
+        tmp = out_dir / (name + ".tmp")
+        tmp.write_text(text)
+        tmp.replace(out_dir / name)
+    return out_dir / f"{rival}.sp"
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("rival", choices=RIVALS)
+    ap.add_argument("--out", type=Path, help="folder (default build/<rival>/netlist)")
+    ap.add_argument("--set", action="append", default=[], metavar="SEC.KEY=V")
+    ap.add_argument("--scale", action="append", default=[], metavar="SEC.KEY=F")
+    a = ap.parse_args(argv)
+    try:
+        p = write_netlist(a.rival, a.out or common.ROOT / "build" / a.rival / "netlist", a.set, a.scale)
+    except common.OvError as e:
+        common.die(str(e))
+    print(p)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

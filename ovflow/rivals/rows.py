@@ -1,0 +1,71 @@
+#!/usr/bin/env python3
+"""The rows another bench measures, filed under each rival so that the spec checker and
+docs/rivals.md show every row per rival:
+
+- spread (unit-cell current spread, 3 sigma): the worst of the rival's stage arrays
+  (`pa_<rival>_<stage>`, the spread bench's Monte Carlo: ovflow/array/spread.py,
+  build/spread/<cell>/figures/spread_mc.json). A stage array the run did not bench (the short
+  form benches only the ce2 output) is named as missing in the source line; with none, no
+  figure is written (the row stays "not measured").
+- area (core area): the sizing's estimate of this rival (sizing/sizing.toml
+  [rival.<r>.estimate] area_core_mm2: arrays, lines with keep-out, MIM, bias allowance, x 1.3
+  packing; pads excluded) until the rivals have a layout. Labelled bench "sizing estimate".
+
+Nothing is copied without its source: each figure file names the files it came from.
+"""
+from __future__ import annotations
+
+import json
+import sys
+import tomllib
+from pathlib import Path
+
+from ovflow import common
+from ovflow.rivals import bench as rb
+from ovflow.rivals import netlist as rival_netlist
+
+SPREAD = rb.BUILD / "spread"
+
+
+def spread_row(rival: str, stages: list[str]) -> tuple[float, str] | None:
+    got, missing = {}, []
+    for st in stages:
+        cell = f"pa_{rival}_{st}"
+        p = SPREAD / cell / "figures" / "spread_mc.json"
+        if p.is_file():
+            got[cell] = (json.loads(p.read_text())["figures"]["spread_3sigma_pct"], p)
+        else:
+            missing.append(cell)
+    if not got:
+        return None
+    worst = max(got, key=lambda c: got[c][0])
+    src = ", ".join(f"{c} {v:.2f} % ({p.relative_to(common.ROOT)})" for c, (v, p) in got.items())
+    if missing:
+        src += f"; not benched in this run: {', '.join(missing)}"
+    return got[worst][0], f"worst stage array {worst}: {src}"
+
+
+def main() -> int:
+    sizing = tomllib.loads(rival_netlist.SIZING.read_text())
+    for r in rival_netlist.RIVALS:
+        rv = sizing["rival"][r]
+        figs = rb.BUILD / r / "figures"
+        stages = [st["name"] for st in rv["stage"]]
+        s = spread_row(r, stages)
+        if s:
+            common.write_figures(figs / "spread_mc.json", r, "mc", "array_spread",
+                                 {"spread_3sigma_pct": s[0]}, s[1])
+            print(f"{r}: spread {s[0]:.2f} % ({s[1]})")
+        else:
+            (figs / "spread_mc.json").unlink(missing_ok=True)
+            print(f"{r}: spread not benched in this run")
+        area = rv["estimate"]["area_core_mm2"]
+        common.write_figures(figs / "area_typ.json", r, "typ", "sizing estimate",
+                             {"area_mm2": area},
+                             f"sizing/sizing.toml [rival.{r}.estimate] area_core_mm2 (no layout yet)")
+        print(f"{r}: core area estimate {area:.3f} mm^2")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,218 @@
+#!/usr/bin/env python3
+"""DRC and LVS sign-off with the kit's KLayout runners, judged from their real output.
+
+  python -m ovflow.signoff.drclvs drc --gds X.gds --top T [--run-dir D] [--mp 2]
+  python -m ovflow.signoff.drclvs lvs --gds X.gds --cdl X.cdl --top T [--run-dir D]
+  add --expect-fail for a planted fault: exit 0 only if the check reports a violation/mismatch
+  (--record BUILD --block B --tag T --what W: the verdict to BUILD/faults/ for the open list's
+  fault section);
+  add --figures F.json --design D [--corner C] to write the verdict as a block's sign-off
+  figure (drc_violations, lvs_mismatch: spec/blocks.toml) for the open list; the exit code is
+  then 0 whenever a verdict was reached (a violation is an open row, not a broken run).
+
+DRC runs run_drc.py with --no_density only: the minimum-density rules (AFil.g, GFil.g,
+Mn.j, TMn.c ...) concern a finished, filled tile, not a block; every other rule, the
+recommended ones included, is checked. The verdict is counted from the result database
+(.lyrdb), not from the runner's exit code.
+LVS runs run_lvs.py --run_mode=deep --no_series_res: the kit's own switch that keeps series
+resistors apart, so each segment of a folded ballast is compared with its own w/l (by default
+the deck merges them into one resistor per unit and a length moved between segments passes).
+Its exit code is 0 even when the netlists differ, so the verdict is read from the comparison
+log ("Congratulations! Netlists match.").
+  python -m ovflow.signoff.drclvs cdl-fault --cdl X.cdl --out Y.cdl: a copy of X.cdl with 1 um of rppd length moved
+  from one ballast segment to the next in the first unit that has two (LVS must fail).
+Prints one result line with the time taken; exit 0 clean/match, 1 violation/mismatch,
+2 when the run itself could not be made.
+"""
+from __future__ import annotations
+
+import argparse
+import os
+import shutil
+import subprocess
+import sys
+import time
+import xml.etree.ElementTree as ET
+from collections import Counter
+from pathlib import Path
+
+from ovflow import common
+
+
+def runner(tech: dict, key: str) -> Path:
+    p = common.pdk_dir(tech) / tech["kit"][key]
+    if not p.is_file():
+        raise common.OvError(f"kit runner {p} not found")
+    return p
+
+
+def tool_python() -> str:
+    exe = os.environ.get("PYTHON_EXE", "/opt/eda/bin/python3")
+    if not shutil.which(exe) and not Path(exe).is_file():
+        raise common.OvError(f"PYTHON_EXE {exe} not found (the kit runners need it)")
+    return exe
+
+
+def fresh_dir(d: Path) -> Path:
+    if d.exists():
+        shutil.rmtree(d)
+    d.mkdir(parents=True)
+    return d
+
+
+def kit_env(tech: dict) -> dict:
+    env = dict(os.environ)
+    env["PDK"] = tech["kit"]["pdk_env"]
+    env["KLAYOUT_PATH"] = str(common.pdk_dir(tech) / tech["kit"]["klayout_path"])
+    return env
+
+
+def count_lyrdb(path: Path) -> Counter:
+    """Violations per rule name in a KLayout report database."""
+    root = ET.parse(path).getroot()
+    c: Counter = Counter()
+    items = root.find("items")
+    if items is None:
+        return c
+    for it in items.findall("item"):
+        cat = (it.findtext("category") or "?").strip().strip("'")
+        c[cat] += 1
+    return c
+
+
+def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, int]:
+    """(exit code, violations)"""
+    fresh_dir(run_dir)
+    cmd = [tool_python(), str(runner(tech, "drc_runner")), f"--path={gds}", f"--topcell={top}",
+           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"]
+    t0 = time.time()
+    with open(run_dir / "signoff_drc.log", "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech), cwd=run_dir)
+    dt = time.time() - t0
+    dbs = sorted(run_dir.rglob("*.lyrdb"))
+    if not dbs:
+        print(f"DRC {top}: NO RESULT (no .lyrdb; see {run_dir}/signoff_drc.log) in {dt:.1f} s")
+        return 2, -1
+    total: Counter = Counter()
+    for db in dbs:
+        total += count_lyrdb(db)
+    n = sum(total.values())
+    if n == 0:
+        print(f"DRC {top}: CLEAN (0 violations, density not checked) in {dt:.1f} s")
+        return 0, 0
+    worst = ", ".join(f"{k} x{v}" for k, v in total.most_common(8))
+    print(f"DRC {top}: FAIL {n} violations ({worst}) in {dt:.1f} s")
+    return 1, n
+
+
+def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
+    fresh_dir(run_dir)
+    cmd = [tool_python(), str(runner(tech, "lvs_runner")), f"--layout={gds}", f"--netlist={cdl}",
+           f"--topcell={top}", "--run_mode=deep", "--no_series_res", f"--run_dir={run_dir}"]
+    t0 = time.time()
+    with open(run_dir / "signoff_lvs.log", "w") as log:
+        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech), cwd=run_dir)
+    dt = time.time() - t0
+    log_path = run_dir / f"{gds.name.split('.')[0]}.log"
+    text = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    if "Congratulations! Netlists match." in text:
+        print(f"LVS {top}: MATCH in {dt:.1f} s")
+        return 0
+    if "Netlists don't match" in text:
+        print(f"LVS {top}: MISMATCH (see {log_path}) in {dt:.1f} s")
+        return 1
+    print(f"LVS {top}: NO RESULT (no verdict in {log_path}; see {run_dir}/signoff_lvs.log) in {dt:.1f} s")
+    return 2
+
+
+def moved_length_cdl(cdl: Path, out: Path, shift_um: float = 1.0) -> str:
+    """Copy of `cdl` with shift_um of length moved from segment 0 to segment 1 of the first
+    unit whose ballast has two segments (total length, hence the merged value, unchanged)."""
+    import re
+    lines = cdl.read_text().splitlines()
+    pat = re.compile(r"^(R(\d+)_([01]) .*\bl=)([0-9.eE+-]+)(u?)(\b.*)$")
+    found: dict = {}
+    for i, l in enumerate(lines):
+        m = pat.match(l)
+        if m:
+            found.setdefault(m.group(2), {})[m.group(3)] = (i, m)
+    unit = next((u for u, segs in found.items() if len(segs) == 2), None)
+    if unit is None:
+        raise common.OvError(f"{cdl}: no unit with two ballast segments (R<i>_0, R<i>_1)")
+    for k, sign in (("0", 1), ("1", -1)):
+        i, m = found[unit][k]
+        scale = 1.0 if m.group(5) == "u" else 1e-6
+        val = float(m.group(4)) + sign * shift_um * scale
+        lines[i] = f"{m.group(1)}{val:.6g}{m.group(5)}{m.group(6)}"
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text("\n".join(lines) + "\n")
+    tmp.replace(out)
+    return f"R{unit}_0 +{shift_um} um, R{unit}_1 -{shift_um} um"
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    sub = ap.add_subparsers(dest="cmd", required=True)
+    pf = sub.add_parser("cdl-fault")
+    pf.add_argument("--cdl", required=True, type=Path)
+    pf.add_argument("--out", required=True, type=Path)
+    for name in ("drc", "lvs"):
+        p = sub.add_parser(name)
+        p.add_argument("--gds", required=True, type=Path)
+        p.add_argument("--top", required=True)
+        p.add_argument("--run-dir", type=Path)
+        p.add_argument("--expect-fail", action="store_true",
+                       help="planted fault: succeed only when the check finds it")
+        p.add_argument("--record", type=Path, metavar="BUILD", help="with --expect-fail: record the verdict")
+        p.add_argument("--block", help="with --record: the block the fault was planted in")
+        p.add_argument("--tag", help="with --record: the fault's name")
+        p.add_argument("--what", default="", help="with --record: one line on the fault")
+        p.add_argument("--figures", type=Path, help="write the verdict as a sign-off figure")
+        p.add_argument("--design", help="with --figures: the block name")
+        p.add_argument("--corner", default="layout", help="with --figures: the corner name")
+        if name == "lvs":
+            p.add_argument("--cdl", required=True, type=Path)
+        else:
+            p.add_argument("--mp", type=int, default=1)
+    a = ap.parse_args()
+    try:
+        if a.cmd == "cdl-fault":
+            print(f"planted CDL fault {a.out.name}: {moved_length_cdl(a.cdl, a.out)}")
+            return 0
+        tech = common.load_tech()
+        gds = a.gds.resolve()
+        if not gds.is_file():
+            raise common.OvError(f"layout {gds} not found")
+        run_dir = (a.run_dir or gds.parent / f"{a.cmd}_{a.top}").resolve()
+        if a.cmd == "drc":
+            rc, n = drc(tech, gds, a.top, run_dir, a.mp)
+        else:
+            cdl = a.cdl.resolve()
+            if not cdl.is_file():
+                raise common.OvError(f"netlist {cdl} not found")
+            rc = lvs(tech, gds, cdl, a.top, run_dir)
+        if a.expect_fail:
+            print(f"planted fault {'CAUGHT' if rc == 1 else 'MISSED'} by {a.cmd.upper()}")
+            if a.record:
+                if not (a.block and a.tag):
+                    raise common.OvError("--record needs --block and --tag")
+                common.write_fault_record(a.block, a.tag, a.what, a.cmd,
+                                          "caught" if rc == 1 else "not caught", True,
+                                          build=a.record)
+            return 0 if rc == 1 else 1
+        if a.figures and rc in (0, 1):
+            if not a.design:
+                raise common.OvError("--figures needs --design")
+            fig = ({"drc_violations": n} if a.cmd == "drc" else
+                   {"lvs_mismatch": float(rc)})
+            common.write_figures(a.figures, a.design, a.corner, a.cmd, fig,
+                                 f"ovflow/signoff/drclvs.py {a.cmd}, {run_dir}")
+            return 0  # the verdict is now a figure: a violation stays on the open list
+        return rc
+    except common.OvError as e:
+        print(f"error: {e}", file=sys.stderr)
+        return 2
+
+
+if __name__ == "__main__":
+    sys.exit(main())
