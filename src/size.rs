@@ -43,7 +43,7 @@ pub struct Args {
     /// Output folder for sizing.toml and sizing.md
     #[arg(long, default_value = "build/sizing")]
     pub out: PathBuf,
-    /// Also write the area estimate here (ovtech figures JSON, bench "sizing estimate")
+    /// Also write the area estimate here (ovflow.common figures JSON, bench "sizing estimate")
     #[arg(long)]
     pub figures: Option<PathBuf>,
     /// Design frequency, GHz

@@ -21,7 +21,7 @@
 //! Predicted 3 sigma = 300 sigma_A F %. The ballast is sized for max(target, floor_margin x
 //! floor): closer to the floor each point of spread costs several times more ballast (and
 //! base-bias drop at Psat). Mutual heating between units and the rppd's own mismatch are
-//! left out (the Monte Carlo check, sizing/check_ballast.py, has both).
+//! left out (the Monte Carlo check, ovflow/sizing/ballast.py, has both).
 //!
 //! Bias compliance. The ballast's quiescent drop IB Rb = x VTc lifts the bias node BB above
 //! the unit's VBE, and BB is driven by the trim DAC from VCC, which stays a current source only

@@ -6,7 +6,7 @@ per-unit cap_cmim from pin B), into a power transistor and writes every view the
 needs. Code: `src/array.rs` (CLI, checks, ballast and cap choice, atomic write),
 `src/array/plan.rs` (floorplan, EM sizing), `src/array/rc.rs` (the RC tile),
 `src/pcell.rs` (kit PCells via KLayout + cache), `src/gds.rs`, `src/lef.rs`, `src/netlist.rs`,
-`klayout/pcell.py`, `klayout/plant_fault.py`, `scripts/signoff.py`, `mk/array.mk`.
+`klayout/pcell.py`, `klayout/plant_fault.py`, `ovflow/signoff/drclvs.py`, `mk/array.mk`.
 
 ## Usage
 
@@ -73,7 +73,7 @@ Why: the unit-cell spread row needs tens to hundreds of kohm of DC base ballast 
 - Pins `C B E SUB BB`; SPICE `XC<i> B b<i> cap_cmim w= l= m=1`, `XR<i>_<k>` segments from
   `b<i>` (k = 0) over `b<i>_<k>` to BB (one segment: `XR<i> BB b<i>`); CDL the same as
   `C<i>`/`R<i>_<k>`. The kit LVS merges series resistors by default (a length moved
-  from one segment to the next then passes, checked); `scripts/signoff.py` runs it with the
+  from one segment to the next then passes, checked); `ovflow/signoff/drclvs.py` runs it with the
   kit's own `--no_series_res` (and `combine_devices` off, its default), so each segment is
   matched with its own w/l: a length moved between segments (planted CDL fault
   `moved_length`), a wrong segment l, cap w or cap polarity in the CDL fails LVS. LEF gets pin BB (Metal2) and B
@@ -121,7 +121,7 @@ written in the netlist headers. The kit's SPICE `rppd` subcircuit puts the 6 nm 
 (w 0.5 um) less than this nominal on long bodies (9881.7 vs 9940.2 ohm at w 1 / l 38.19 um,
 ngspice 45, res_typ, 27 C).
 
-## Sign-off (scripts/signoff.py)
+## Sign-off (ovflow/signoff/drclvs.py)
 
 `drc`: kit `run_drc.py --no_density` (only the minimum-density/fill rules are off; all others
 incl. recommended are checked), verdict counted from the `.lyrdb`. `lvs`: kit `run_lvs.py
@@ -146,7 +146,7 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
   short, `rv-fault-drop-<rival>` in mk/rivals.mk): the output-power bench must see Psat fall
   by at least a quarter of 10 log(N/(N-1)) (ce2: 15.83 -> 15.52 dBm, caught).
 - `make arrays` (long): the above plus 16x16 and the six stage arrays of `sizing/sizing.toml`
-  (`scripts/array_sizing.py`: Nx=4, cells in the fewest rows of <= 16, RC ballast per unit = the table's
+  (`ovflow/array/sizing.py`: Nx=4, cells in the fewest rows of <= 16, RC ballast per unit = the table's
   `ballast_ohm` and `rf_cap_ff`; the stage's series stabilising resistor `r_base_stab_ohm` is
   a lumped element of the rival, not in the array) -> `build/arrays/sizing_signoff.txt`.
 - `cargo test` (tests/array.rs): SPICE/CDL/GDS/placement device counts (HBT and rppd instances,

@@ -1,7 +1,7 @@
 # Device characterisation: npn13G2 unit cells at VCE = 1.5 V
 
-Bench: `benches/device/*.tmpl` (ngspice decks), driven by `scripts/device_bench.py`, checked
-by `scripts/device_check.py`. Run `make device` (long) or `make device-short` (CI). Numbers
+Bench: `benches/device/*.tmpl` (ngspice decks), driven by `ovflow/device/bench.py`, checked
+by `ovflow/device/check.py`. Run `make device` (long) or `make device-short` (CI). Numbers
 below are from the long form (Nx 1..10, 0.1 mA/emitter steps, 0.1..3.0 mA/emitter).
 
 ## Method

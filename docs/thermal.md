@@ -1,7 +1,7 @@
 # Thermal view, extraction and unit-cell current spread
 
-Owner files: `src/thermal.rs`, `scripts/array_common.py`, `scripts/array_spread.py`,
-`scripts/pex_array.py`, `mk/thermal.mk`, `tests/cases/thermal/` (the golden 1x2 view only).
+Owner files: `src/thermal.rs`, `ovflow/array/common.py`, `ovflow/array/spread.py`,
+`ovflow/array/pex.py`, `mk/thermal.mk`, `tests/cases/thermal/` (the golden 1x2 view only).
 The benches run on the compiler's arrays (`ovarray array`, docs/compiler.md).
 
 ## Thermal view (`ovarray thermal`)
@@ -65,17 +65,17 @@ unit, golden 1x2 view (`tests/cases/thermal/arr1x2_th.golden.sp`), the RC-ballas
 | long (`make`) | the six stage arrays `pa_<rival>_<stage>` of sizing/sizing.toml, `npa_1x8_nx1`, `npa_2x4_nx1`, `npa_4x4_nx1` | 30 |
 
 `npa_*` are the compiler's own arrays (mk/array.mk, build/arrays/<cell>/: Nx=1, 10 kohm
-rppd per unit). `pa_*` are compiled here into build/spread/<cell>/ as scripts/array_sizing.py
+rppd per unit). `pa_*` are compiled here into build/spread/<cell>/ as ovflow/array/sizing.py
 does (cells in the fewest rows of <= 16; per-unit ballast = r_base_stab_ohm x cells, i.e. 76-149
 ohm; the table's `ballast_ohm` and `rf_cap_ff` take over, with `--rf-cap-ff`, once the sizing
 gives them), without the DRC/LVS of `make arrays`. The stage list is read from the sizing table
-at make parse time (`python3 scripts/array_common.py stages sizing/sizing.toml`, stdlib only).
+at make parse time (`python3 -m ovflow.array.common stages sizing/sizing.toml`, stdlib only).
 Bias: a stage array at its own quiescent jq_ma_per_emitter / 3 mA (ce2 0.201, cascode2 0.126,
 diff 0.251 x Icmax); the `npa_*` arrays at the ce2 output's (0.201). Every array is benched
 again at 0.8 x Icmax (`THERMAL_COMPARE_DENSITY`) for comparison: printed and in spread.json,
 not a spec figure.
 
-## Extraction (`scripts/pex_array.py`, venv `build/venv-pex`, Python 3.12)
+## Extraction (`ovflow/array/pex.py`, venv `build/venv-pex`, Python 3.12)
 **Capacitance and devices**: `kpex extract --pdk ihp-sg13g2 --gds X.gds --cell T --2.5D --mode
 CC --blackbox True` (klayout-pex 0.6.12, installed by `make setup` through `venv-pex`, with
 scipy; `--blackbox` keeps MIM caps as `cap_cmim` devices, `XC<k>`, instead of plain C). Every
@@ -90,7 +90,7 @@ ballast comes out as `XP B B` with the unit's base on B.
 
 **Wire resistance** (own, `--no-wire-r` turns it off). kpex's own `--mode R`/`RC` still stops
 on "The tech info can't model these layers ... emwind_drw (33/0)" (the HBT emitter window is in
-its LVS connectivity, not in its ihp-sg13g2 tech info). So pex_array.py takes kpex's LVS
+its LVS connectivity, not in its ihp-sg13g2 tech info). So ovflow/array/pex.py takes kpex's LVS
 database (same connectivity, same net shapes) and for each of the nets C, E, B, BB:
 rasterises the net's Metal1..TopMetal2 shapes on a 0.1 um grid (a pixel is metal if its
 centre is), joins neighbouring pixels with 1/R_sheet (tech `[beol.*].sheet_ohm_sq`), joins the
@@ -111,7 +111,7 @@ Metal1 feed along the row). Hand check, 1x8 base feed: 19.8 - 10.1 ohm over 46 u
 0.11 ohm/sq = 88 squares, i.e. a 0.5 um feed, as drawn. Not yet checked against a field
 solver; there is no automated test of the solver beyond the bench's pre/post comparison.
 
-## Benches (`scripts/array_spread.py`)
+## Benches (`ovflow/array/spread.py`)
 Per variant (`pre`/`post` x `cpl` (coupled)/`nc` (self-heating only)):
 1. bias voltage for the target total current (n_emitters x 3 mA x density) from a nominal (typ)
    DC sweep (0.70-1.10 V by 2 mV, then on to 2.5 V by 5 mV only if not reached: a large
@@ -176,7 +176,7 @@ across unit 4's rppd) is extracted (the fault comes out as `XP B B`, unit 4's ba
 benched post-layout with the same MC draws as the healthy array; `--must-exceed` requires its
 spread to exceed the healthy one's (27.4 % post-layout > the healthy worst 22.2 %, healthy post_nc 21.2 %, 10 runs;
 unit 4 draws 0.696 mA against 0.590; the shorted `XP` is kept next to its unit so the draws
-stay paired), and `check_spec.py --expect-fail spread` requires the row to fail. Its figures go to
+stay paired), and `ovflow.report.spec --expect-fail spread` requires the row to fail. Its figures go to
 build/spread/<cell>_fault_short_ballast/fault/ so `make check` does not count them.
 **Doubt**: the healthy 1x8 misses the row too (22.2 %), and so does every other array, so there
 is no passing array to plant the fault on; the expect-fail alone proves nothing and the

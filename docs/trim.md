@@ -2,9 +2,9 @@
 
 `make trim` (long, in `make`) / `make trim-short` (in `make test`). Views:
 `designs/dac5/dac5.spice` (the DAC), `benches/trim/{ce2,cascode2,diff}.toml` (one config per
-rival), `rtl/trim_reg.v` (register), `scripts/trim_cal.py` (code search, MC, planted fault),
-`scripts/trim_cosim.py` (Verilator/d_cosim co-simulation), `klayout/dac5_layout.py` +
-`scripts/trim_layout.py` (layout, DRC, LVS). Output under `build/<rival>/trim/`,
+rival), `rtl/trim_reg.v` (register), `ovflow/trim/cal.py` (code search, MC, planted fault),
+`ovflow/trim/cosim.py` (Verilator/d_cosim co-simulation), `klayout/dac5_layout.py` +
+`ovflow/trim/layout.py` (layout, DRC, LVS). Output under `build/<rival>/trim/`,
 `build/<rival>/figures/trim_*.json` and `build/dac5/`. The stand-in stages of the first
 version are gone (no target uses them any more).
 
@@ -21,14 +21,14 @@ its collector on BB, sets the voltage from which every array unit takes its DC b
 through its own ballast rppd. The trim bench drives each IREF pin with one dac5 (the
 differential rival has one IREF per stage feeding both halves: one DAC per stage).
 
-- Netlist: `scripts/rival_netlist.write_netlist(rival, build/<rival>/trim/netlist)`, the same
+- Netlist: `ovflow.rivals.netlist.write_netlist(rival, build/<rival>/trim/netlist)`, the same
   rendering the rival benches use (sizing/sizing.toml + designs/<rival>/bias.toml +
   resize.toml); nothing is copied or edited. The bench around it is the DC bench's: VCC 1.5 V,
   50-ohm terminations on the RF pins.
 - Target per stage: the sizing's `iq_ma` (ce2, cascode2: 12.06 / 24.13 mA; diff: the
   half-circuit value x 2 = 12.06 / 24.12 mA).
 - Stage current: the sum of the collector currents of the stage's lower arrays
-  (`@q.<path>.qnpn13g2[ic]`, the devices `rival_dc.stage_of` assigns to the stage), as the rival
+  (`@q.<path>.qnpn13g2[ic]`, the devices `ovflow.rivals.dc.stage_of` assigns to the stage), as the rival
   DC bench measures it.
 
 The reference current the stages need (ideal sources, probe on this sizing): 0.39-0.55 mA
@@ -65,7 +65,7 @@ above the slowest corner, against a part-to-part spread of the pre-trim current 
 
 **Centring (`dac_rl_um`).** Iu ≈ (VCC − Vsg)/(4 R), so the codes in units scale with the
 master length. The rule: the slowest and fastest set's (fractional) codes symmetric in the
-range, (K0 + c_slow)(K0 + c_fast) = 47·16. `trim_cal.py --form long` prints this advice per
+range, (K0 + c_slow)(K0 + c_fast) = 47·16. `ovflow.trim.cal --form long` prints this advice per
 stage. Both stages of a rival share one length (their optima differ by ~7 %, ~3 points of
 ±30 % headroom), so there is one dac5 cell per rival:
 
@@ -81,7 +81,7 @@ emitters at lower current density, hence the longer master.)
 Supply cost: (K0 + code + 4)·Iu per stage, the reference current plus the master's 4 units.
 Measured (both DACs of a rival, post-trim, `-i(VCC_DAC)`): ce2 1.063 mA at typ (0.935 ..
 1.202 mA over the 15 sets), cascode2 0.743 mA (0.714 .. 0.809), diff 1.129 mA (1.034 ..
-1.223). The rivals' quiescent figure (rival_dc: supply + ideal reference currents) already
+1.223). The rivals' quiescent figure (ovflow/rivals/dc.py: supply + ideal reference currents) already
 counts the reference part; the masters add about 0.1 mA to it.
 
 ## 3. Register and co-simulation
@@ -90,7 +90,7 @@ counts the reference part; the masters add about 0.1 mA to it.
 sdi, shift) into a staging register, `load` copies it to the DAC codes (double buffer);
 asynchronous `rst` sets every code to mid (16). Verilator model built by `vlnggen` under
 `build/dac5/trim_reg/`; in ngspice a `d_cosim` with adc_bridge inputs and dac_bridge outputs
-(delays 10 ps). `trim_cosim.py` renders the rival the same way, resets, shifts the typ codes in
+(delays 10 ps). `ovflow/trim/cosim.py` renders the rival the same way, resets, shifts the typ codes in
 at 50 MHz, loads, and compares the stage currents (same collector-current meter, in transient)
 with the DC code sweep after reset (mid code), mid-shift (unchanged) and after load.
 
@@ -98,7 +98,7 @@ Measured (long: every rival at hbt_typ-mos_tt-T27; short: ce2 at typ): all six c
 rival within **0.00 %** of the DC values (tolerance 0.5 %): ce2 codes 11/12 -> 11.963 /
 23.819 mA after load, cascode2 10/11 -> 12.157 / 24.038 mA, diff 11/12 -> 12.205 / 24.340 mA.
 
-## 4. Calibration (trim_cal.py)
+## 4. Calibration (ovflow/trim/cal.py)
 
 Per model set, one deck runs one operating point per code (the same code in both stages),
 from code 0 up to the first code past the reset code at which every stage is above 1.6 x
@@ -148,7 +148,7 @@ codes.
 | diff | -10.5 % .. +42.6 % | **1.99 %** | drv, hbt_bcs-mos_sf-T-40 | PASS, margin 3.0 |
 
 `trim_err_pct` (the worst stage's post-trim error) per set is written with design = the
-rival into build/<rival>/figures/trim_<set>.json; `scripts/check_spec.py` shows the trim row
+rival into build/<rival>/figures/trim_<set>.json; `ovflow/report/spec.py` shows the trim row
 per rival.
 
 The reset (mid) code leaves the typical part 11-24 % above target (pre-trim at typ: ce2
@@ -177,7 +177,7 @@ reserve of 15-27 % above covers about 5σ of the typ spread.
 
 `--fault msb-low`: every DAC's MSB input tied low, so only codes 0..15 exist; the search then
 cannot reach the slow corner. Run on every rival in the long form, on ce2 in the short form;
-`check_spec.py --expect-fail trim` on its figures (kept in build/<rival>/trim/fault_figures/,
+`ovflow.report.spec --expect-fail trim` on its figures (kept in build/<rival>/trim/fault_figures/,
 outside the tree `make check` reads) must see the row fail, or the target fails. Measured at
 slow: ce2 -10.2 / **-16.1 %** (codes 15/15), cascode2 -2.8 / -12.5 %, diff -6.9 / -12.8 %:
 the row FAILS for all three, as it must; typ and fast stay within ±2 %.
@@ -213,5 +213,5 @@ Targets: `trim` (MAIN_TARGETS), `trim-short` (TEST_TARGETS), per rival
   figures with it; in `make`/`make test` the trim targets come after the rivals' (fragments
   are included in name order and run without -j), so the spec table has both. Run in parallel
   (`make -j`), the order would not hold.
-- The rival benches still bias with an ideal trim (`rival_dc.trim_sets`); this bench is where
+- The rival benches still bias with an ideal trim (`ovflow.rivals.dc.trim_sets`); this bench is where
   the DAC's 5-bit residue and compliance are measured.
