@@ -136,7 +136,8 @@ def bench(tech, a, design, units, views, density, runs, seed, bias_src, tag) -> 
     print(f"\n{design}: {len(units)} units, {n_em} emitters, target {target*1e3:.2f} mA "
           f"({density:.3f} x {icmax} mA/emitter, {bias_src}), VCE {ac.VCE_V} V, MC {runs} runs seed {seed}")
     results = {}
-    for name, view in views.items():
+    t_bench = time.time()
+    for k_view, (name, view) in enumerate(views.items(), 1):
         t0 = time.time()
         vb = ac.solve_vb(tech, a.out, tag + name, a.cell, view, target)
         nom = ac.measure(tech, a.out, f"{tag}{name}_dc", a.cell, view, vb, 0, None)
@@ -160,6 +161,8 @@ def bench(tech, a, design, units, views, density, runs, seed, bias_src, tag) -> 
         results[name] = r
         if name.endswith("_cpl") and name.replace("_cpl", "_nc") in views:
             r["zp_check_pct"] = zp_check(tech, views, name, r, nom, by_index, a, temp_c, tag)
+        print(f"  {design} [{k_view}/{len(views)}] {tag}{name}: MC x{runs} spread {s:.2f} % "
+              f"({time.time() - t_bench:.0f} s)", flush=True)
     return results
 
 

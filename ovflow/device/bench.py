@@ -235,7 +235,8 @@ def figures(f, s):
                 h21_slope=slope, msg=10 * np.log10(tp["msg"][:, i_op]))
 
 
-def sweep_topology(tech, corner, topology, form, run: Path, npn: str) -> list[dict]:
+def sweep_topology(tech, corner, topology, form, run: Path, npn: str, tick=None) -> list[dict]:
+    """tick(label): called after each Nx's sweep (progress line)."""
     cfg = FORMS[form]
     gum = gummel(tech, corner, topology, npn, cfg["nx"], run, cfg["vb_step"])
     extra = ib_and_tc(tech, corner, topology, npn, cfg["nx"], run, cfg["vb_step"])
@@ -250,6 +251,8 @@ def sweep_topology(tech, corner, topology, form, run: Path, npn: str) -> list[di
             # 2(K|S21/S12| - Re S21/S12) a near-cancellation: U swings negative or to
             # 800+ GHz "fMAX" at 0.1 mA. Not a usable figure; nan rather than a false one.
             fig["fmax"] = np.full(len(vbes), np.nan)
+        if tick:
+            tick(f"{topology} Nx={nx}, {len(vbes)} bias points")
         ib_at, tc_at, vt_at, vtb_at, tcb_at = extra[nx]
         for i in range(len(vbes)):
             ic_ma = op[i, 1] * 1e3
@@ -546,8 +549,14 @@ def run(corner: str, form: str, out: Path, nx_override: list[int] | None = None)
     t0 = time.time()
     rows = []
     gum_ce = None
+    done, n_sweeps = [0], 2 * len(FORMS[form]["nx"])
+
+    def tick(label: str) -> None:
+        done[0] += 1
+        print(f"  device {corner} ({form}) [{done[0]}/{n_sweeps}] {label} ({time.time() - t0:.0f} s)",
+              flush=True)
     for topo in ("ce", "cascode"):
-        r = sweep_topology(tech, corner, topo, form, rundir, npn)
+        r = sweep_topology(tech, corner, topo, form, rundir, npn, tick)
         rows += r
         write_atomic(outdir / f"sweep_{topo}.csv",
                      CSV_HEADER + "\n" + "\n".join(fmt_row(x) for x in r) + "\n")

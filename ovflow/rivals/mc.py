@@ -13,6 +13,9 @@ import argparse
 import json
 import re
 import sys
+import threading
+import time
+from pathlib import Path
 
 import numpy as np
 
@@ -23,6 +26,21 @@ from ovflow.rivals import sp as rival_sp
 FORMS = {"long": 30, "short": 5}
 
 
+def watch_runs(d: Path, runs: int, label: str, stop: threading.Event) -> None:
+    """One progress line per finished run. The runs loop inside one ngspice control script
+    whose output is read when it ends; run k's last step writes mc_k.dat, so a new file in the
+    (fresh) run folder marks a finished run. Reads nothing the figures come from."""
+    t0, k = time.time(), 0
+    while k < runs:
+        last = stop.is_set()
+        while k < runs and (d / f"mc_{k}.dat").is_file():
+            k += 1
+            print(f"  {label} [{k}/{runs}] ({time.time() - t0:.0f} s)", flush=True)
+        if last:
+            break
+        stop.wait(2.0)
+
+
 def run_mc(rival: str, runs: int, tag: str = "") -> dict:
     # nominal references trimmed at typ; the mismatch then spreads around that
     from ovflow.rivals import dc as rival_dc
@@ -31,7 +49,14 @@ def run_mc(rival: str, runs: int, tag: str = "") -> dict:
     fields = rb.common_fields(rival, "mc", siz, tech)
     fields.update(SEED=tech["mc"]["seed"], RUNS=runs, PORTS=plines, SVECS=vecs)
     deck = rb.write_deck(d, "mc.cir", rb.fill(common.ROOT / "benches" / "mc" / "mc.cir.in", fields))
-    out = rb.run(deck, timeout=7200)
+    stop = threading.Event()
+    watch = threading.Thread(target=watch_runs, args=(d, runs, f"{rival} MC", stop), daemon=True)
+    watch.start()
+    try:
+        out = rb.run(deck, timeout=7200)
+    finally:
+        stop.set()
+        watch.join()
     isup = [-float(m.group(1)) for m in re.finditer(r"^i\(vcc\)\s*=\s*(\S+)", out, re.M)]
     if len(isup) != runs:
         raise common.OvError(f"mc: expected {runs} operating points, found {len(isup)}")

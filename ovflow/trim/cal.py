@@ -22,6 +22,7 @@ import json
 import re
 import sys
 import threading
+import time
 import tomllib
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -403,8 +404,18 @@ def run_corners(tech, cfg, form, fault, out_dir: Path, fig_dir: Path, jobs: int)
     cs = combos(tech, form)
     tag = f"{form}" + (f"_fault_{fault}" if fault else "")
     run_dir = out_dir / "sim" / tag
+    t0, done, lock = time.time(), [0], threading.Lock()
+
+    def one(c):
+        r = calibrate_combo(tech, cfg, c, run_dir, fault)
+        worst = max((d["post_err_pct"] for d in r["stages"].values()), key=abs)
+        with lock:
+            done[0] += 1
+            print(f"  {cfg['design']} trim {tag} [{done[0]}/{len(cs)}] {c['name']}: worst post-trim "
+                  f"{worst:+.2f} % ({time.time() - t0:.0f} s)", flush=True)
+        return r
     with ThreadPoolExecutor(max_workers=jobs) as ex:
-        results = list(ex.map(lambda c: calibrate_combo(tech, cfg, c, run_dir, fault), cs))
+        results = list(ex.map(one, cs))
     limit = spec_limit()
     table = out_dir / f"codes_{tag}.txt"
     with open(table.with_suffix(".tmp"), "w") as f:
@@ -435,11 +446,19 @@ def run_mc(tech, cfg, runs: int, out_dir: Path, fig_dir: Path, jobs: int) -> dic
     # Split the runs over jobs decks with different seeds so the draw stays fixed per job count.
     chunks = [list(range(j, runs, jobs)) for j in range(jobs) if j < runs]
     run_dir = out_dir / "sim" / f"mc{runs}"
+    t0, done, lock = time.time(), [0, 0], threading.Lock()
 
     def one(j_chunk):
         j, chunk = j_chunk
-        return run_deck(tech, run_dir, f"mc{runs}_{j}",
+        rows = run_deck(tech, run_dir, f"mc{runs}_{j}",
                         deck_text(cfg, libs, None, None, mc_runs=len(chunk), seed=seed + j))
+        # the samples of a deck run in one ngspice control loop, read when it ends
+        with lock:
+            done[0] += 1
+            done[1] += len(chunk)
+            print(f"  {cfg['design']} trim mc{runs} [{done[1]}/{runs}] samples (deck {done[0]}/"
+                  f"{len(chunks)}, {len(chunk)} samples) ({time.time() - t0:.0f} s)", flush=True)
+        return rows
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         parts = list(ex.map(one, enumerate(chunks)))
     samples = []
