@@ -26,9 +26,11 @@ export OV_TECH := $(CURDIR)/$(TECH)
 
 .PHONY: all main setup kit venv rust test cargo-test check check-report clean help
 # Independent benches, corners, MC chunks and sign-offs are separate targets: -j runs them side by
-# side (one ngspice thread each); -Oline keeps each printed line whole. The producers of the
-# sizing table (FIRST) run before everything that reads it.
-PAR   := -j$(JOBS) --output-sync=line
+# side (one ngspice thread each). No --output-sync: it holds a command's output until the
+# command ends, which would hide the long benches' progress lines (each is printed whole and
+# flushed, so lines of parallel jobs interleave but do not mix). The producers of the sizing
+# table (FIRST) run before everything that reads it.
+PAR   := -j$(JOBS)
 all: ## set up, then the main job (long form)
 	$(MAKE) setup
 	rm -rf $(BUILD)/faults $(OPEN_LIST)
