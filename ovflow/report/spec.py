@@ -192,11 +192,12 @@ def print_table(results: list[dict], out=sys.stdout) -> None:
             if r["ok"] is None:
                 continue
             row = r["row"]
-            brief = "(added)" if row.get("added") else fmt(row["brief"])
+            # sign-off checks (spec/blocks.toml) are not rows of the brief: no brief figure
+            brief = "(added)" if row.get("added") else fmt(row.get("brief"))
             sign = {"min": ">=", "max": "<=", "absmax": "|x|<="}[row["kind"]]
             lim = f"{sign}{fmt(row['limit'])}"
             meas = f"{fmt(r['vals'][r['worst']])} {row['unit']} ({r['worst']})"
-            label = row["text"] + (" [revised]" if row["limit"] != row["brief"] else "")
+            label = row["text"] + (" [revised]" if "brief" in row and row["limit"] != row["brief"] else "")
             verdict = "PASS" if r["ok"] else "FAIL"
             if r["invalid"]:
                 verdict += " (bench failure: " + "; ".join(

@@ -29,13 +29,17 @@ def open_rows(figs: list[Path]) -> list[str]:
     return [l for l in out.read_text().splitlines()[2:] if l.startswith("planted")]
 
 
-one = open_rows([cases / "in_range.json"])                     # typ only: slow not measured
-both = open_rows([cases / "in_range.json", cases / "blocks" / "in_range_slow.json"])
 errors = []
+drc_ok, drc_bad = cases / "blocks" / "drc_clean.json", cases / "blocks" / "drc_dirty.json"
+one = open_rows([cases / "in_range.json", drc_ok])             # typ only: slow not measured
+both = open_rows([cases / "in_range.json", cases / "blocks" / "in_range_slow.json", drc_ok])
+dirty = open_rows([cases / "in_range.json", cases / "blocks" / "in_range_slow.json", drc_bad])
 if not (len(one) == 1 and "slow" in one[0] and "not measured" in one[0]):
     errors.append(f"open list with gain unmeasured at slow: {one}, expected that one row")
 if both:
     errors.append(f"open list with gain measured and passing at typ and slow: {both}, expected none")
+if not (len(dirty) == 1 and "drc" in dirty[0] and "misses" in dirty[0]):
+    errors.append(f"open list with 3 DRC violations: {dirty}, expected that one row")
 if invalid != 1:
     errors.append(f"an invalid (flagged) psat inside its limit returned {invalid}, expected 1")
 if bad != 1:
