@@ -103,7 +103,7 @@ def print_open(blocks, rows_all, figs, faults, out_path: Path, out=sys.stdout) -
         else:
             print(f"\n== {b['name']} ==\n(no figures in this run)", file=out)
     vehicles = {d: figs[d] for d in figs if d not in names}
-    print("\n######## Test vehicles (not signed off) ########", file=out)
+    print("\n######## Test vehicles and tool figures (not signed off) ########", file=out)
     if vehicles:
         print_table(evaluate(rows_all, vehicles), out)
     else:
