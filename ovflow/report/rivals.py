@@ -191,7 +191,7 @@ def settled_section() -> str:
          "more drift is to come (ovflow/rivals/ls.py); a level starts from the previous level's "
          "final state (continuation), the first from the quiescent point. Step: "
          f"T/{ls_.NS} fixed, `{ls_.OPTIONS}`; a sweep whose check fails restarts at half the "
-         f"step, down to T/{ls_.NS_MAX}. Time-step check, in every sweep at the first "
+         f"step, down to T/{ls_.NS_MAX['long']} in the long form (the short form keeps T/{ls_.NS_MAX['short']}). Time-step check, in every sweep at the first "
          f"level past the Psat drive ({ls_.PSAT_COMPRESSION_DB:g} dB or more of compression): the "
          f"sweep settles on to {ls_.TSTEP_TIGHT:g} x those limits, ngspice writes its state "
          f"(`wrnodev`) and a second transient at T/{2 * ls_.NS} starts from it (`.ic`) and "

@@ -24,7 +24,8 @@ How a point is measured (issue 7):
   own) and settles to the same tight limits. The two must agree within TSTEP_DB (dB) and
   TSTEP_REL (the rest: supply current, PAE, every HBT's average base current, peak junction
   voltages). If they do not, the sweep restarts from the quiescent point at half the step
-  (down to T/NS_MAX); a check that still fails there leaves the sweep's figures written as
+  (long form, down to T/NS_MAX[form]; the short form keeps T/NS: a restart of a cascode sweep
+  at T/256 alone costs more than CI's budget); a check that still fails leaves the sweep's figures written as
   invalid: shown, never passing a row.
   The short form differs from the long one only in its drive levels.
 
@@ -64,7 +65,8 @@ from ovflow.rivals import dc as rival_dc
 from ovflow.rivals import soa as rival_soa
 
 NS = 128                   # time step T/NS (the check reruns at T/(2 NS))
-NS_MAX = 256               # a sweep whose check fails restarts at half the step, down to T/NS_MAX
+# a sweep whose check fails restarts at half the step, down to T/NS_MAX (per form)
+NS_MAX = {"long": 256, "short": 128}
 # Numerics. The step is T/NS throughout: the truncation-error test is relaxed (trtol 1000) so
 # that it never shortens the step, which makes the check's halving a real halving (with
 # ngspice's default trtol 7 the error test sets 300-450 points per cycle here, and halving
@@ -336,8 +338,8 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     while True:
         try:
             sw, pins, levels, windows, tstep = _sweep(rival, corner, d, devs, outs, fields, ns,
-                                                     list(pins0), vcc, iref, name, tstep_check,
-                                                     t_start)
+                                                     NS_MAX[form], list(pins0), vcc, iref, name,
+                                                     tstep_check, t_start)
             break
         except _StepTooLong as e:
             restarts.append(e.check)
@@ -370,10 +372,11 @@ class _StepTooLong(Exception):
         self.check = check
 
 
-def _sweep(rival, corner, d, devs, outs, fields, ns, pins, vcc, iref, name, tstep_check, t_start):
+def _sweep(rival, corner, d, devs, outs, fields, ns, ns_max, pins, vcc, iref, name, tstep_check,
+           t_start):
     """The drive levels at step T/ns (continuation), extended past the Psat drive by the
     stress row's margin, with the time-step check at the first level past the Psat drive.
-    Raises _StepTooLong when that check fails and a finer step (up to NS_MAX) is left."""
+    Raises _StepTooLong when that check fails and a finer step (up to ns_max) is left."""
     sw = Sweep(rival, corner, d, devs, outs, fields, "ls", ns=ns)
     levels, windows = [], []
     tstep = None
@@ -385,7 +388,7 @@ def _sweep(rival, corner, d, devs, outs, fields, ns, pins, vcc, iref, name, tste
                 levels[0]["gain_db"] - PSAT_COMPRESSION_DB)
             if tstep_check and tstep is None and past_sat:
                 tstep, st, a, cyc = check_tstep(sw, st, a, cyc, pins[k], vcc, iref, name)
-                if not tstep["ok"] and 2 * ns <= NS_MAX:
+                if not tstep["ok"] and 2 * ns <= ns_max:
                     raise _StepTooLong(tstep)
             levels.append(level_record(sw, st, pins[k], vcc, iref, cyc))
             windows.append(a)
