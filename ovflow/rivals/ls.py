@@ -23,11 +23,11 @@ How a point is measured (issue 7):
   from it (.ic: an initial condition at the loaded bias, so it needs no slow settling of its
   own) and settles to the same tight limits. The two must agree within TSTEP_DB (dB) and
   TSTEP_REL (the rest: supply current, PAE, every HBT's average base current, peak junction
-  voltages). If they do not, the sweep restarts from the quiescent point at half the step
-  (long form, down to T/NS_MAX[form]; the short form keeps T/NS: a restart of a cascode sweep
-  at T/256 alone costs more than CI's budget); a check that still fails leaves the sweep's figures written as
-  invalid: shown, never passing a row.
-  The short form differs from the long one only in its drive levels.
+  voltages). If they do not, the long form restarts the sweep from the quiescent point at half
+  the step (down to T/NS_MAX["long"]); the short form keeps T/NS (a cascode sweep restarted at
+  T/256 alone would run longer than CI's budget). A check that still fails leaves the sweep's
+  figures written as invalid: shown, never passing a row. Otherwise the short form differs from
+  the long one only in its drive levels.
 
 Definitions (also in docs/rivals.md):
 - Pin: available power of the 50-ohm source(s) (differential rival: both anti-phase sources
