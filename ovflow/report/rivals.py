@@ -296,6 +296,13 @@ def main(argv=None) -> int:
     figs = check_spec.load_figures(paths)
     results = check_spec.evaluate(rows, figs)
     by = {(x["design"], x["row"]["id"]): x for x in results}
+    # corners a row must show (spec/blocks.toml) that this run did not measure
+    blocks, _ = check_spec.load_blocks(root / "spec" / "blocks.toml", rows,
+                                       root / "sizing" / "sizing.toml")
+    unmeasured: dict = {}
+    for o in check_spec.open_figures([b for b in blocks if b["name"] in RIVALS], figs):
+        if o["why"].startswith("not measured") and o["corner"] != "-":
+            unmeasured.setdefault((o["block"], o["row"]), []).append(o["corner"])
     img_build = rb.BUILD / "rivals" / "img"
     made = plots(img_build, a.form)
     if a.img:
@@ -332,8 +339,13 @@ def main(argv=None) -> int:
                 cells.append(f"{fnum(v)} ({x['worst']}) **FAIL**: not time-step converged at "
                              + ", ".join(sorted(x["invalid"])))
                 continue
+            miss = unmeasured.get((r, row["id"]))
+            if x["ok"] and miss:  # passes where measured, but a corner is missing: not a pass
+                cells.append(f"{fnum(v)} ({x['worst']}) **OPEN**: not measured at {', '.join(miss)}")
+                continue
             cells.append(f"{fnum(v)} ({x['worst']}) **{'PASS' if x['ok'] else 'FAIL'}**"
-                         + ("" if x["ok"] else f" by {fnum(-x['margin'], 2)}"))
+                         + ("" if x["ok"] else f" by {fnum(-x['margin'], 2)}")
+                         + (f"; not measured at {', '.join(miss)}" if miss else ""))
         name = row["text"] + (" *(added)*" if row.get("added") else "")
         w(f"| {name} | {sign} {fnum(row['limit'])} {row['unit']} | " + " | ".join(cells) + " |")
     w("\nSpread: worst stage array of the spread bench; area: the sizing's estimate (no layout "
