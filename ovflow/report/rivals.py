@@ -144,8 +144,9 @@ def plots(img: Path, form: str) -> list[str]:
         l, = ax[0].plot(pin, [l["pout_dbm"] for l in ls["levels"]], ".-", label=r)
         ax[1].plot(pin, [l["gain_db"] for l in ls["levels"]], ".-", color=l.get_color())
         ax[2].plot(pin, [l["pae_pct"] for l in ls["levels"]], ".-", color=l.get_color())
-    ax[0].axhline(9, color="k", lw=0.5, ls="--")
-    ax[0].axhline(12, color="k", lw=0.5, ls=":")
+    lim = {r["id"]: r["limit"] for r in check_spec.load_rows(common.ROOT / "spec" / "spec.toml")}
+    ax[0].axhline(lim["op1db"], color="k", lw=0.5, ls="--")  # the spec's OP1dB and Psat limits
+    ax[0].axhline(lim["psat"], color="k", lw=0.5, ls=":")
     for a, t in zip(ax, ("Pout (dBm)", "gain (dB)", "PAE (%)")):
         a.set(xlabel="available Pin (dBm)", title=t + ", typ")
         a.grid(alpha=0.3)
