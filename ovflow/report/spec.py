@@ -70,7 +70,7 @@ def open_figures(blocks: list[dict], figs: dict) -> list[dict]:
         for row in blk["rows"]:
             got = {c: corners[c][row["figure"]] for c in corners if row["figure"] in corners[c]}
             need = blk["corners"][row["id"]]
-            lim = f"{ {'min': '>=', 'max': '<=', 'absmax': '|x|<='}[row['kind']]}{fmt(row['limit'])}"
+            lim = limit_text(row)
 
             def add(c, v, why):
                 res.append(dict(block=blk["name"], row=row["id"], corner=c, value=v, limit=lim,
@@ -177,6 +177,11 @@ def evaluate(rows: list[dict], figs: dict) -> list[dict]:
     return results
 
 
+def limit_text(row: dict) -> str:
+    """'>=15', '<=0.5', '|x|<=5': the row's kind and limit, as the tables print them."""
+    return {"min": ">=", "max": "<=", "absmax": "|x|<="}[row["kind"]] + fmt(row["limit"])
+
+
 def fmt(x) -> str:
     return "-" if x is None else f"{x:.3g}" if abs(x) < 1e4 else f"{x:.4g}"
 
@@ -194,8 +199,7 @@ def print_table(results: list[dict], out=sys.stdout) -> None:
             row = r["row"]
             # sign-off checks (spec/blocks.toml) are not rows of the brief: no brief figure
             brief = "(added)" if row.get("added") else fmt(row.get("brief"))
-            sign = {"min": ">=", "max": "<=", "absmax": "|x|<="}[row["kind"]]
-            lim = f"{sign}{fmt(row['limit'])}"
+            lim = limit_text(row)
             meas = f"{fmt(r['vals'][r['worst']])} {row['unit']} ({r['worst']})"
             label = row["text"] + (" [revised]" if "brief" in row and row["limit"] != row["brief"] else "")
             verdict = "PASS" if r["ok"] else "FAIL"

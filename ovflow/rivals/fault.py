@@ -93,12 +93,13 @@ def main(argv=None) -> int:
         if a.vehicle_feed_ohm <= 0:
             common.die(f"--vehicle-feed-ohm must be positive, got {a.vehicle_feed_ohm}")
         vehicle = vehicle_sets(a.rival, a.vehicle_feed_ohm)
-        a.set = vehicle + a.set
+    label = f" (test vehicle: CE feeds {a.vehicle_feed_ohm:g} ohm/unit)" if vehicle else ""
     try:
-        # the nominal benches run trimmed at their corner; the fault sits on the trimmed chip
+        # the nominal benches run trimmed at their corner; the fault sits on the trimmed chip.
+        # The fault's own sets come after the vehicle's, so that they take effect.
         trim = rival_dc.trim_sets(a.rival, a.corner, sets=vehicle, tag=f"trim_fault_{a.tag}")
+        a.set = vehicle + a.set + trim
         trim = vehicle + trim
-        a.set = a.set + trim
         nominal = None
         if a.bench == "aval":
             nom = rival_ls.avalanche_item(a.rival, a.corner, f"fault_{a.tag}_nom", a.vcc, trim, [])
@@ -149,13 +150,12 @@ def main(argv=None) -> int:
     (out / "result.json").write_text(json.dumps(result, indent=1))
     for c in res:
         common.write_fault_record(
-            a.rival, a.tag, a.what + (f" (test vehicle: CE feeds {a.vehicle_feed_ohm:g} ohm/unit)"
-                                      if vehicle else ""),
+            a.rival, a.tag, a.what + label,
             c["row"], c["verdict"], bool(a.row) and c["row"] == a.row, nominal=c["nominal"],
             value=c["fault"], corner=a.corner)
     if min_drop is not None:
         print(f"fault {a.tag} on {a.rival}: caught if Psat falls by >= {min_drop:.3f} dB")
-    on = a.rival + (f" test vehicle (CE feeds {a.vehicle_feed_ohm:g} ohm/unit)" if vehicle else "")
+    on = a.rival + label
     for c in res:
         print(f"fault {a.tag} on {on} ({a.corner}): row {c['row']}: nominal "
               f"{check_spec.fmt(c['nominal'])}, fault {check_spec.fmt(c['fault'])} -> {c['verdict']}")
