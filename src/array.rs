@@ -1,9 +1,12 @@
 //! `ovarray array`: tile npn13G2 unit cells with per-unit rppd base ballast into a power
-//! cell and write its views: GDS, LEF, SPICE, CDL and the placement file.
+//! cell and write its views: GDS, LEF, SPICE, CDL and the placement file. Optionally each
+//! unit gets emitter degeneration (`--emitter-ohm`, `--emitter-cap-ff`): an rppd Re and a
+//! cap_cmim Ce from its own emitter node `e<i>` to pin E (src/array/degen.rs).
 //!
 //! Everything goes into a temporary folder first and is renamed into DIR at the end, so a
 //! bad input or a failure leaves no half-written view behind.
 
+pub mod degen;
 pub mod extra;
 pub mod plan;
 pub mod rc;
@@ -27,13 +30,18 @@ pub const MAX_SIDE: u32 = 16;
 pub const RPPD_L_MAX_UM: f64 = 100.0;
 /// Preferred ballast body width (um): wider than minimum for matching (proc MATRPPD).
 pub const RPPD_W_PREF_UM: f64 = 1.0;
+/// Longest column of emitter-cap plates per unit (um): beyond it the cap does not belong in
+/// the array tile.
+pub const CE_COLUMN_MAX_UM: f64 = 1000.0;
 
 #[derive(clap::Args, Debug, Clone)]
 #[command(after_help = "Writes into --out: <cell>.gds (kit PCells via KLayout, cached), <cell>.lef, \
 <cell>.sp (.subckt <cell> C B E SUB, XQ<i>/XR<i>, base node b<i>), <cell>.cdl (LVS netlist) and \
 <cell>.place.csv (unit i = netlist unit i, emitter centre in nm) and <cell>_th.sp (thermal view, \
 ovarray thermal). With --rf-cap-ff: RC ballast, pins C B E SUB BB (B: RF through a cap_cmim per \
-unit; BB: DC bias through the folded rppd per unit). Buses are sized for 3 mA per \
+unit; BB: DC bias through the folded rppd per unit). With --emitter-ohm (either ballast): per unit \
+an rppd Re (XRE<i>) from the HBT's own emitter node e<i> to E, and with --emitter-cap-ff a \
+cap_cmim Ce (XCE<i>) across it; pins unchanged. Buses are sized for 3 mA per \
 emitter (EM rule, proc 2.15). Bad input leaves no files.\n\
 Environment: PDK_ROOT (kit), OV_PCELL_CACHE, OV_KLAYOUT (KLayout binary, default klayout).")]
 pub struct Args {
@@ -56,6 +64,14 @@ pub struct Args {
     /// comes from the bias pin BB, folded into series segments)
     #[arg(long)]
     pub rf_cap_ff: Option<f64>,
+    /// Emitter degeneration: per-unit rppd from the unit's emitter e<i> to pin E, in ohm
+    /// (body width from EM at Nx x Icmax; the drawn value is reported)
+    #[arg(long)]
+    pub emitter_ohm: Option<f64>,
+    /// Per-unit cap_cmim across the emitter rppd (RF bypass), in fF; needs --emitter-ohm.
+    /// Split into equal parallel plates when one would exceed MIM.g
+    #[arg(long)]
+    pub emitter_cap_ff: Option<f64>,
     /// Output folder for the views
     #[arg(long)]
     pub out: PathBuf,
@@ -75,9 +91,42 @@ pub struct Params {
     pub cols: u32,
     pub ballast_ohm: f64,
     pub rf_cap_ff: Option<f64>,
+    /// Emitter degeneration (checked: positive, cap only with a resistor).
+    pub degen: Option<DegenParams>,
     pub name: String,
     pub out: PathBuf,
     pub cache: PathBuf,
+}
+
+/// Checked emitter degeneration inputs: Re in ohm, optional Ce in fF.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct DegenParams {
+    pub emitter_ohm: f64,
+    pub emitter_cap_ff: Option<f64>,
+}
+
+impl DegenParams {
+    /// One-line errors for a non-positive or non-finite value and for a cap without a resistor.
+    pub fn check(ohm: Option<f64>, cap_ff: Option<f64>) -> Result<Option<DegenParams>> {
+        let Some(r) = ohm else {
+            if let Some(c) = cap_ff {
+                bail!("--emitter-cap-ff {c} needs --emitter-ohm (the cap bypasses the emitter resistor)");
+            }
+            return Ok(None);
+        };
+        if !r.is_finite() || r <= 0.0 {
+            bail!("--emitter-ohm {r} is not a positive resistance");
+        }
+        if let Some(c) = cap_ff {
+            if !c.is_finite() || c <= 0.0 {
+                bail!("--emitter-cap-ff {c} is not a positive capacitance");
+            }
+        }
+        Ok(Some(DegenParams {
+            emitter_ohm: r,
+            emitter_cap_ff: cap_ff,
+        }))
+    }
 }
 
 impl Params {
@@ -105,6 +154,7 @@ impl Params {
                 bail!("--rf-cap-ff {f} is not a positive capacitance");
             }
         }
+        let degen = DegenParams::check(a.emitter_ohm, a.emitter_cap_ff)?;
         let name = a
             .name
             .clone()
@@ -121,6 +171,7 @@ impl Params {
             cols,
             ballast_ohm: a.ballast_ohm,
             rf_cap_ff: a.rf_cap_ff,
+            degen,
             name,
             out: a.out.clone(),
             cache: a.pcell_cache.clone().unwrap_or_else(pcell::default_cache),
@@ -182,6 +233,106 @@ pub fn ballast_upto(tech: &Tech, r_ohm: f64, w_max_nm: i64, l_max_um: f64, w_pre
     })
 }
 
+/// Drawn emitter resistor: rppd w/l (nm), nominal ohm (kit PCell formula), the body's
+/// MATRPPD mismatch sigma(dR/R) = k / sqrt(w l), and the EM width it was sized from.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EmitterRe {
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub r_ohm: f64,
+    pub sigma: f64,
+    pub w_em_nm: i64,
+}
+
+/// Re for `r_ohm` in a unit of `nx` emitters: body width for Nx x Icmax at the rppd jmax
+/// (tech [rppd] jmax_ma_per_um), at least the rppd minimum; wider when the body would be
+/// shorter than the minimum length at that width. At most `w_max_nm` wide (unrotated in the
+/// unit pitch) and RPPD_L_MAX_UM long.
+pub fn emitter_re(tech: &Tech, r_ohm: f64, nx: u32, w_max_nm: i64) -> Result<EmitterRe> {
+    let rp = &tech.rppd;
+    let i_unit = nx as f64 * tech.npn.icmax_per_emitter_ma;
+    let ceil10 = |um: f64| ((um * 100.0 - 1e-9).ceil() as i64) * 10;
+    let w_em_nm = ceil10(i_unit / rp.jmax_ma_per_um).max(ceil10(rp.w_min_um));
+    let mut w_nm = w_em_nm;
+    let mut why = format!("EM: {i_unit} mA at {} mA/um", rp.jmax_ma_per_um);
+    if rp.l_um_for(r_ohm, w_nm as f64 / 1000.0) < rp.l_min_um {
+        w_nm = w_nm.max(ceil10(rp.w_um_for(r_ohm, rp.l_min_um)));
+        why = format!("{r_ohm} ohm at the {} um minimum length", rp.l_min_um);
+    }
+    if w_nm > w_max_nm {
+        bail!(
+            "--emitter-ohm {r_ohm} at Nx={nx} needs an rppd {:.2} um wide ({why}); the unit pitch holds at most {:.2} um",
+            w_nm as f64 / 1000.0,
+            w_max_nm as f64 / 1000.0
+        );
+    }
+    let w = w_nm as f64 / 1000.0;
+    let l = rp.l_um_for(r_ohm, w);
+    if l > RPPD_L_MAX_UM {
+        bail!(
+            "--emitter-ohm {r_ohm} is too large to draw: an rppd {w:.2} um wide (EM) needs {l:.1} um, at most {RPPD_L_MAX_UM} um"
+        );
+    }
+    let l_nm = ((l * 1000.0 / 5.0).round() as i64 * 5).max((rp.l_min_um * 1000.0).round() as i64);
+    let lu = l_nm as f64 / 1000.0;
+    Ok(EmitterRe {
+        w_nm,
+        l_nm,
+        r_ohm: rppd_ohm(tech, w_nm, l_nm),
+        sigma: rp.match_nm / 1000.0 / (w * lu).sqrt(),
+        w_em_nm,
+    })
+}
+
+/// Drawn emitter cap: `plates` equal MIMs of w (x) x l (y) nm in parallel, total nominal fF.
+#[derive(Debug, Clone, Copy, PartialEq)]
+pub struct EmitterCe {
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub plates: u32,
+    pub c_ff: f64,
+}
+
+/// Ce of `c_ff` in a column at most `w_max_nm` wide: square plate when it fits, else full
+/// width and longer; the fewest equal plates each within MIM.g; the column (plates + MIM
+/// gaps) at most CE_COLUMN_MAX_UM long. Sides on 10 nm.
+pub fn emitter_ce(tech: &Tech, c_ff: f64, w_max_nm: i64) -> Result<EmitterCe> {
+    let (a, p) = (tech.cmim.area_ff_um2, tech.cmim.perim_af_um * 1e-3);
+    let w_min = cmim_rule(tech, "min_w_um")?;
+    let a_min = cmim_rule(tech, "min_area_um2")?;
+    let a_max = cmim_rule(tech, "max_area_um2")?;
+    let side = (-4.0 * p + (16.0 * p * p + 4.0 * a * c_ff).sqrt()) / (2.0 * a);
+    let w = side.min(w_max_nm as f64 / 1000.0);
+    let r10 = |v: f64| ((v * 100.0).round() as i64) * 10;
+    let w_nm = r10(w);
+    let wu = w_nm as f64 / 1000.0;
+    let mut n = 1u32;
+    let l_nm = loop {
+        let l = (c_ff / n as f64 - 2.0 * p * wu) / (a * wu + 2.0 * p);
+        let l_nm = r10(l);
+        if wu * (l_nm as f64 / 1000.0) <= a_max || n >= 1000 {
+            break l_nm;
+        }
+        n += 1;
+    };
+    let lu = l_nm as f64 / 1000.0;
+    if wu < w_min || lu < w_min || wu * lu < a_min {
+        bail!("--emitter-cap-ff {c_ff} is below the smallest cap_cmim (MIM.a {w_min} um, MIM.f {a_min} um^2)");
+    }
+    let column = n as f64 * lu + (n - 1) as f64 * degen::MIM_GAP as f64 / 1000.0;
+    if column > CE_COLUMN_MAX_UM {
+        bail!(
+            "--emitter-cap-ff {c_ff} is too large to draw: {n} plate(s) {wu:.2} x {lu:.2} um in this unit pitch make a {column:.0} um column (at most {CE_COLUMN_MAX_UM} um)"
+        );
+    }
+    Ok(EmitterCe {
+        w_nm,
+        l_nm,
+        plates: n,
+        c_ff: n as f64 * cmim_ff(tech, w_nm, l_nm),
+    })
+}
+
 /// What a compile produced (for the caller's report and for tests).
 pub struct Compiled {
     pub name: String,
@@ -189,6 +340,10 @@ pub struct Compiled {
     pub ballast: Ballast,
     /// RC ballast: the per-unit cap and the number of rppd segments.
     pub rf_cap: Option<(RfCap, u32)>,
+    /// Emitter degeneration: the drawn Re and Ce.
+    pub degen: Option<(EmitterRe, Option<EmitterCe>)>,
+    /// Block size without the degeneration tile (the same array otherwise), um.
+    pub size_plain_um: Option<(f64, f64)>,
     pub pcells_generated: usize,
     pub files: Vec<PathBuf>,
     pub report: Vec<String>,
@@ -231,6 +386,41 @@ pub fn run(tech: &Tech, args: Args) -> Result<()> {
                 cap.l_nm as f64 / 1000.0,
                 cap.c_ff,
                 p.rf_cap_ff.unwrap_or(0.0)
+            );
+        }
+    }
+    if let (Some((re, ce)), Some(dp)) = (c.degen, p.degen) {
+        let i_unit = p.nx as f64 * tech.npn.icmax_per_emitter_ma;
+        println!(
+            "emitter degeneration: Re rppd w={:.3} um (EM width {:.2} um for {i_unit} mA at {} mA/um) l={:.3} um = {:.2} ohm nominal (asked {} ohm), \
+             body mismatch sigma(dR/R) {:.2} % (MATRPPD {} nm / sqrt(w l)); at Icmax {:.0} mV, {:.2} mW per unit",
+            re.w_nm as f64 / 1000.0,
+            re.w_em_nm as f64 / 1000.0,
+            tech.rppd.jmax_ma_per_um,
+            re.l_nm as f64 / 1000.0,
+            re.r_ohm,
+            dp.emitter_ohm,
+            100.0 * re.sigma,
+            tech.rppd.match_nm,
+            i_unit * re.r_ohm,
+            i_unit * i_unit * re.r_ohm * 1e-3
+        );
+        if let Some(ce) = ce {
+            println!(
+                "emitter degeneration: Ce {} x cap_cmim w={:.2} um l={:.2} um in parallel = {:.1} fF nominal (asked {} fF)",
+                ce.plates,
+                ce.w_nm as f64 / 1000.0,
+                ce.l_nm as f64 / 1000.0,
+                ce.c_ff,
+                dp.emitter_cap_ff.unwrap_or(0.0)
+            );
+        }
+        if let Some((w0, h0)) = c.size_plain_um {
+            println!(
+                "emitter degeneration: block {:.2} x {:.2} um against {w0:.2} x {h0:.2} um without it (area x{:.2})",
+                c.size_um.0,
+                c.size_um.1,
+                c.size_um.0 * c.size_um.1 / (w0 * h0)
             );
         }
     }
@@ -390,6 +580,34 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
         );
     }
     let (npn_cell, rppd_cell) = (npn_spec.name(), rppd_spec.name());
+    // Emitter degeneration: Re (unrotated, within the pitch like the ballast) and Ce.
+    let mut dg_fetched = Vec::new();
+    let mut dg = None;
+    if let Some(dp) = p.degen {
+        let re = emitter_re(tech, dp.emitter_ohm, p.nx, w_max)?;
+        let spec = Spec::rppd(tech, re.w_nm, re.l_nm);
+        let f = pcell::fetch(tech, &p.cache, &spec)?;
+        let geom = RppdGeom::measure(tech, &f.cell)?;
+        if geom.body.w() != re.w_nm || geom.body.h() != re.l_nm {
+            bail!("rppd PCell drew {}x{} nm, asked {}x{}", geom.body.w(), geom.body.h(), re.w_nm, re.l_nm);
+        }
+        let re_part = (re, spec.name(), geom);
+        dg_fetched.push((spec.name(), f));
+        let mut ce_part = None;
+        if let Some(cf) = dp.emitter_cap_ff {
+            let m5 = (cmim_rule(tech, "m5_enc_um")? * 1000.0).round() as i64;
+            let ce = emitter_ce(tech, cf, ((pitch_x - 3 * m5) / 10) * 10)?;
+            let spec = Spec::cmim(tech, ce.w_nm, ce.l_nm)?;
+            let f = pcell::fetch(tech, &p.cache, &spec)?;
+            let geom = CmimGeom::measure(tech, &f.cell)?;
+            if geom.mim.w() != ce.w_nm || geom.mim.h() != ce.l_nm {
+                bail!("cap_cmim PCell drew {}x{} nm, asked {}x{}", geom.mim.w(), geom.mim.h(), ce.w_nm, ce.l_nm);
+            }
+            ce_part = Some((ce, spec.name(), geom));
+            dg_fetched.push((spec.name(), f));
+        }
+        dg = Some((re_part, ce_part));
+    }
     let inputs = plan::Inputs {
         name: &p.name,
         nx: p.nx,
@@ -407,8 +625,20 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
             }),
             _ => None,
         },
+        degen: dg.as_ref().map(|((_, re_cell, re_geom), ce)| degen::DegenIn {
+            re: re_geom,
+            re_cell,
+            ce: ce.as_ref().map(|(c, cell, geom)| (geom, cell.as_str(), c.plates)),
+        }),
     };
     let pl = plan::plan(tech, &inputs)?;
+    // The same array without the tile, for the size report.
+    let size_plain_um = if dg.is_some() {
+        let bare = plan::plan(tech, &plan::Inputs { degen: None, ..inputs })?;
+        Some((bare.boundary.w() as f64 / 1000.0, bare.boundary.h() as f64 / 1000.0))
+    } else {
+        None
+    };
 
     // Views, in memory first.
     let mut leaves = vec![npn.cell.clone(), rppd.cell.clone()];
@@ -416,6 +646,13 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
     if let Some((name, f, _)) = &cmim {
         leaves.push(f.cell.clone());
         leaf_names.push((name.clone(), f.cell.clone()));
+    }
+    // Degeneration leaves (a variant already there, e.g. Re = ballast rppd, is not repeated).
+    for (name, f) in &dg_fetched {
+        if !leaf_names.iter().any(|(n, _)| n == name) {
+            leaves.push(f.cell.clone());
+            leaf_names.push((name.clone(), f.cell.clone()));
+        }
     }
     let lib = gds::to_library(&pl.top, &leaves)?;
     let nl = Netlist {
@@ -432,6 +669,18 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
             cap_l_nm: cap.l_nm,
             cap_ff: cap.c_ff,
             segments: n,
+        }),
+        degen: dg.as_ref().map(|((re, _, _), ce)| netlist::Degen {
+            re_w_nm: re.w_nm,
+            re_l_nm: re.l_nm,
+            re_ohm: re.r_ohm,
+            re_sigma: re.sigma,
+            ce: ce.as_ref().map(|(c, _, _)| netlist::DegenCap {
+                w_nm: c.w_nm,
+                l_nm: c.l_nm,
+                plates: c.plates,
+                c_ff: c.c_ff,
+            }),
         }),
     };
     let sp = netlist::spice(tech, &nl);
@@ -474,9 +723,12 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
         size_um: (pl.boundary.w() as f64 / 1000.0, pl.boundary.h() as f64 / 1000.0),
         ballast: b,
         rf_cap: rc_net.map(|(c, n)| (c, n)),
+        degen: dg.as_ref().map(|((re, _, _), ce)| (*re, ce.as_ref().map(|(c, _, _)| *c))),
+        size_plain_um,
         pcells_generated: npn.generated as usize
             + rppd.generated as usize
-            + cmim.as_ref().map_or(0, |(_, f, _)| f.generated as usize),
+            + cmim.as_ref().map_or(0, |(_, f, _)| f.generated as usize)
+            + dg_fetched.iter().map(|(_, f)| f.generated as usize).sum::<usize>(),
         files,
         report: pl.report,
     })

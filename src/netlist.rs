@@ -8,6 +8,13 @@
 //! `segments` equal rppd in series (folded), each stated as its own device: the kit LVS does
 //! not combine devices unless asked, so every drawn segment is matched with its own w/l.
 //! Segment k of unit i runs from `b<i>_<k>` (k = 0: `b<i>`) to `b<i>_<k+1>` (last: BB).
+//!
+//! Emitter degeneration (`degen`, either ballast): the HBT's emitter is the unit's own node
+//! `e<i>`; an rppd `RE<i>` from `e<i>` to pin E and, with a cap, cap_cmim from `e<i>` (PLUS,
+//! top plate) to E (MINUS, bottom plate). SPICE states the cap as one `XCE<i>` with
+//! `m=<plates>`; the CDL lists every drawn plate as its own device (`CE<i>`, or `CE<i>_<k>`
+//! for several), since the LVS run does not combine devices. Without `degen` both views are
+//! exactly those of the plain/RC arrays.
 
 use crate::place::UnitPlace;
 use crate::tech::Tech;
@@ -24,6 +31,25 @@ pub struct Rc {
     pub segments: u32,
 }
 
+/// Emitter degeneration per unit: Re (rppd w/l, nominal ohm, MATRPPD sigma) and the
+/// optional Ce (MIM w/l per plate, plates, total nominal fF).
+#[derive(Debug, Clone, Copy)]
+pub struct Degen {
+    pub re_w_nm: i64,
+    pub re_l_nm: i64,
+    pub re_ohm: f64,
+    pub re_sigma: f64,
+    pub ce: Option<DegenCap>,
+}
+
+#[derive(Debug, Clone, Copy)]
+pub struct DegenCap {
+    pub w_nm: i64,
+    pub l_nm: i64,
+    pub plates: u32,
+    pub c_ff: f64,
+}
+
 /// What both netlists need.
 pub struct Netlist<'a> {
     pub cell: &'a str,
@@ -35,6 +61,7 @@ pub struct Netlist<'a> {
     pub rppd_l_nm: i64,
     pub r_drawn_ohm: f64,
     pub rc: Option<Rc>,
+    pub degen: Option<Degen>,
 }
 
 /// nm -> metres in plain e-notation ("2.5e-6"), exact for grid values.
@@ -45,6 +72,34 @@ pub fn metres(nm: i64) -> String {
 }
 
 fn header(n: &Netlist, kind: &str) -> String {
+    let h = header_ballast(n, kind);
+    let Some(d) = n.degen else { return h };
+    let mut s = h.replace("its internal base node is b<i>.", "its internal base node is b<i>, its emitter node e<i>.");
+    s += &format!(
+        "* Emitter degeneration per unit: Re = rppd w={} l={} from e<i> to E (drawn {:.2} ohm nominal,\n\
+         * body mismatch MATRPPD sigma(dR/R) = {:.2} % of the drawn w x l)",
+        metres(d.re_w_nm),
+        metres(d.re_l_nm),
+        d.re_ohm,
+        100.0 * d.re_sigma
+    );
+    match d.ce {
+        Some(c) => {
+            s += &format!(
+                ",\n* Ce = {} cap_cmim plate(s) w={} l={} in parallel from e<i> (PLUS, top plate) to E\n\
+                 * ({:.1} fF nominal per unit).\n",
+                c.plates,
+                metres(c.w_nm),
+                metres(c.l_nm),
+                c.c_ff
+            );
+        }
+        None => s += ".\n",
+    }
+    s
+}
+
+fn header_ballast(n: &Netlist, kind: &str) -> String {
     if let Some(rc) = n.rc {
         return format!(
             "* {cell}: {kind} of a {r}x{c} array of npn13G2 Nx={nx} with RC base ballast: per unit\n\
@@ -85,7 +140,7 @@ pub fn spice(tech: &Tech, n: &Netlist) -> String {
         s += &format!(".subckt {} {}\n", n.cell, PINS_RC.join(" "));
         for u in n.units {
             let i = u.index;
-            s += &format!("XQ{i} C b{i} E SUB {} Nx={}\n", tech.models.npn, u.nx);
+            s += &format!("XQ{i} C b{i} {} SUB {} Nx={}\n", emitter(n, i), tech.models.npn, u.nx);
             s += &format!(
                 "XC{i} B b{i} {} w={} l={} m=1\n",
                 tech.models.cmim,
@@ -100,6 +155,7 @@ pub fn spice(tech: &Tech, n: &Netlist) -> String {
                     metres(n.rppd_l_nm)
                 );
             }
+            s += &degen_spice(tech, n, i);
         }
         s += &format!(".ends {}\n", n.cell);
         return s;
@@ -107,13 +163,14 @@ pub fn spice(tech: &Tech, n: &Netlist) -> String {
     s += &format!(".subckt {} {}\n", n.cell, PINS.join(" "));
     for u in n.units {
         let i = u.index;
-        s += &format!("XQ{i} C b{i} E SUB {} Nx={}\n", tech.models.npn, u.nx);
+        s += &format!("XQ{i} C b{i} {} SUB {} Nx={}\n", emitter(n, i), tech.models.npn, u.nx);
         s += &format!(
             "XR{i} B b{i} SUB {} w={} l={} m=1 b=0\n",
             tech.models.rppd,
             metres(n.rppd_w_nm),
             metres(n.rppd_l_nm)
         );
+        s += &degen_spice(tech, n, i);
     }
     s += &format!(".ends {}\n", n.cell);
     s
@@ -130,7 +187,8 @@ pub fn cdl(tech: &Tech, n: &Netlist) -> String {
         for u in n.units {
             let i = u.index;
             s += &format!(
-                "Q{i} C b{i} E SUB {} le={} we={} Nx={} m=1\n",
+                "Q{i} C b{i} {} SUB {} le={} we={} Nx={} m=1\n",
+                emitter(n, i),
                 tech.models.npn,
                 metres(le),
                 metres(we),
@@ -150,6 +208,7 @@ pub fn cdl(tech: &Tech, n: &Netlist) -> String {
                     metres(n.rppd_l_nm)
                 );
             }
+            s += &degen_cdl(tech, n, i);
         }
         s += &format!(".ENDS {}\n", n.cell);
         return s;
@@ -157,7 +216,8 @@ pub fn cdl(tech: &Tech, n: &Netlist) -> String {
     for u in n.units {
         let i = u.index;
         s += &format!(
-            "Q{i} C b{i} E SUB {} le={} we={} Nx={} m=1\n",
+            "Q{i} C b{i} {} SUB {} le={} we={} Nx={} m=1\n",
+            emitter(n, i),
             tech.models.npn,
             metres(le),
             metres(we),
@@ -169,8 +229,58 @@ pub fn cdl(tech: &Tech, n: &Netlist) -> String {
             metres(n.rppd_w_nm),
             metres(n.rppd_l_nm)
         );
+        s += &degen_cdl(tech, n, i);
     }
     s += &format!(".ENDS {}\n", n.cell);
+    s
+}
+
+/// The HBT emitter node of unit i: E, or its own `e<i>` with degeneration.
+fn emitter(n: &Netlist, i: usize) -> String {
+    if n.degen.is_some() { format!("e{i}") } else { "E".to_string() }
+}
+
+/// SPICE lines of unit i's Re and Ce (none without degeneration).
+fn degen_spice(tech: &Tech, n: &Netlist, i: usize) -> String {
+    let Some(d) = n.degen else { return String::new() };
+    let mut s = format!(
+        "XRE{i} e{i} E SUB {} w={} l={} m=1 b=0\n",
+        tech.models.rppd,
+        metres(d.re_w_nm),
+        metres(d.re_l_nm)
+    );
+    if let Some(c) = d.ce {
+        s += &format!(
+            "XCE{i} e{i} E {} w={} l={} m={}\n",
+            tech.models.cmim,
+            metres(c.w_nm),
+            metres(c.l_nm),
+            c.plates
+        );
+    }
+    s
+}
+
+/// CDL lines of unit i's Re and Ce: one device per drawn plate.
+fn degen_cdl(tech: &Tech, n: &Netlist, i: usize) -> String {
+    let Some(d) = n.degen else { return String::new() };
+    let mut s = format!(
+        "RE{i} e{i} E SUB {} w={} l={} b=0 m=1\n",
+        tech.models.rppd,
+        metres(d.re_w_nm),
+        metres(d.re_l_nm)
+    );
+    if let Some(c) = d.ce {
+        for k in 0..c.plates {
+            let name = if c.plates == 1 { format!("CE{i}") } else { format!("CE{i}_{k}") };
+            s += &format!(
+                "{name} e{i} E {} w={} l={} m=1\n",
+                tech.models.cmim,
+                metres(c.w_nm),
+                metres(c.l_nm)
+            );
+        }
+    }
     s
 }
 

@@ -32,6 +32,7 @@ fn params(nx: u32, rows: u32, cols: u32, ohm: f64, out: &Path) -> Params {
         cols,
         ballast_ohm: ohm,
         rf_cap_ff: None,
+        degen: None,
         name: format!("npa_{rows}x{cols}_nx{nx}"),
         out: out.to_path_buf(),
         cache: cache(),

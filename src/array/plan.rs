@@ -76,6 +76,8 @@ pub struct Inputs<'a> {
     pub rppd_cell: &'a str,
     /// RC ballast (cap_cmim from B, folded rppd from BB); None: the plain rppd ballast.
     pub rc: Option<super::rc::RcIn<'a>>,
+    /// Emitter degeneration (Re, optional Ce per unit, below everything else of the unit).
+    pub degen: Option<super::degen::DegenIn<'a>>,
 }
 
 #[derive(Debug, Clone)]
@@ -272,17 +274,17 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     }
     // RC ballast: the tile below the HBT (emitter strip just its EM height, then the MIM).
     let j_m4 = tech.metal("Metal4")?.jmax_ma_per_um;
+    let layers = super::rc::Layers {
+        m1,
+        m2,
+        m3,
+        m4,
+        m5,
+        tm1,
+        vias: [via1, via2, via3, via4, tv1],
+    };
     let rct = match &inp.rc {
         Some(rc) => {
-            let layers = super::rc::Layers {
-                m1,
-                m2,
-                m3,
-                m4,
-                m5,
-                tm1,
-                vias: [via1, via2, via3, via4, tv1],
-            };
             let mut t = super::rc::tile(g, rp, rc, pitch_x, e, e_m5, (e_top_rel - h_e_need, e_top_rel), i_unit, &layers)?;
             // Metal4 RF bus of the row: the island's Via4s and the row's RF base current.
             let h_bus = em_width(inp.cols as f64 * t.i_b_rf_ma, j_m4).max(t.bus_y.1 - t.bus_y.0);
@@ -292,7 +294,28 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
         }
         None => None,
     };
-    if let Some(t) = &rct {
+    // Emitter degeneration: its tile below the lowest shape of the unit so far.
+    let dgt = match &inp.degen {
+        Some(d) => {
+            let (y_top, tm1_top) = match &rct {
+                Some(t) => (t.y_min, t.tm1_y_min),
+                None => ((r_org_y + rp.bbox.y0).min(r_lo.y0), c_tm1.y0),
+            };
+            let t = super::degen::tile(g, d, pitch_x, e, y_top, tm1_top, h_e_need, i_unit, &layers)?;
+            if let Some(rt) = &rct {
+                // The emitter lane (Metal2/3) passes the RC base stack (Metal1..5) at Mn.f.
+                if t.lane_x.0 < rt.stack.x1 + 600 && rt.stack.x0 < t.lane_x.1 + 600 {
+                    bail!("internal: emitter lane {:?} too close to the RC base stack {:?}", t.lane_x, rt.stack);
+                }
+            }
+            Some(t)
+        }
+        None => None,
+    };
+    if let Some(d) = &dgt {
+        // Next row's HBT (and its TopMetal1 collector strip) TM1.b below the tile's lowest shape.
+        pitch_y = g.bbox.y1 - d.y_min + TM1_SPACE;
+    } else if let Some(t) = &rct {
         // Next row's HBT (and its TopMetal1 collector strip) TM1.b below the lowest shape.
         pitch_y = g.bbox.y1 - t.y_min + TM1_SPACE;
     } else {
@@ -357,8 +380,22 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
                     top.rect(l, s(v));
                 }
             }
-            for v in &e_t1 {
-                top.rect(tv1.0, s(v));
+            // With degeneration the emitter reaches E only through Re/Ce: no TopVia1 here.
+            if dgt.is_none() {
+                for v in &e_t1 {
+                    top.rect(tv1.0, s(v));
+                }
+            }
+            if let (Some(t), Some(d)) = (&dgt, &inp.degen) {
+                top.inst(d.re_cell, ox + t.re_org.0, oy + t.re_org.1);
+                if let Some((_, cell, _)) = d.ce {
+                    for &(x, y) in &t.ce_org {
+                        top.inst(cell, ox + x, oy + y);
+                    }
+                }
+                for (l, r) in &t.shapes {
+                    top.rect(*l, s(r));
+                }
             }
             let emit_x: i64 = g.emitters.iter().map(|r| r.cx()).sum::<i64>() / g.emitters.len() as i64;
             let emit_y: i64 = g.emitters.iter().map(|r| r.cy()).sum::<i64>() / g.emitters.len() as i64;
@@ -383,7 +420,7 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     // ---- core extents ----
     let (lx, _) = org(0, nc - 1);
     let (_, by) = org(nr - 1, 0);
-    let (core, pads_x) = match &rct {
+    let (mut core, mut pads_x) = match &rct {
         Some(t) => (
             Rect::new(g.bbox.x0, by + t.y_min, lx + g.bbox.x1.max(t.x_max), g.bbox.y1),
             (pad_x.0.min(t.tm1_x.0), lx + pad_x.1.max(t.tm1_x.1)),
@@ -398,6 +435,11 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
             (pad_x.0, lx + pad_x.1),
         ),
     };
+
+    if let Some(d) = &dgt {
+        core = Rect::new(core.x0.min(d.x_min), by + d.y_min, core.x1.max(lx + d.x_max), core.y1);
+        pads_x = (pads_x.0.min(d.tm1_x.0), pads_x.1.max(lx + d.tm1_x.1));
+    }
 
     // Rails at both sides: TopMetal1 (emitter) and TopMetal2 (collector) in the same zone,
     // each carrying I_total / 2, split into stripes of at most SLIT_FREE.
@@ -441,7 +483,9 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     }
     // The bottom row's emitter strip runs down to the bottom edge: room for its EM width.
     let e_bottom_top = by + e_top_rel;
-    if let Some(t) = &rct {
+    if dgt.is_some() {
+        // Degeneration: the bottom row's emitter strip runs down into the E band.
+    } else if let Some(t) = &rct {
         // RC: the bottom row's strip ends above its MIM; the E band keeps TM1.b from the
         // lowest TopMetal1 of the row (the B island pad).
         let need = by + t.tm1_y_min - TM1_SPACE - PIN_BAND;
@@ -497,6 +541,13 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     let mut h_e_min = i64::MAX;
     for r in 0..nr {
         let (_, oy) = org(r, 0);
+        if let Some(d) = &dgt {
+            // Degeneration: the row's strip is the tile's, below Re; the last row's joins the band.
+            let y0 = if r == nr - 1 { bnd.y0 } else { oy + d.e_strip.0 };
+            h_e_min = h_e_min.min(d.e_strip.1 - d.e_strip.0);
+            top.rect(tm1, Rect::new(bnd.x0, y0, bnd.x1, oy + d.e_strip.1));
+            continue;
+        }
         let top_y = oy + e_top_rel;
         // Down to the spacing limit above the next collector strip, or to the bottom edge.
         let (lim, gap_to_next) = if r == nr - 1 {
@@ -689,6 +740,21 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
             t.cuts_stack,
             t.cuts_island.0,
             t.cuts_island.1
+        ));
+    }
+    if let Some(d) = &dgt {
+        let c = d.cuts;
+        report.push(format!(
+            "degeneration: e<i> lane Metal2+Metal3 {:.2} um wide (EM needs {:.2} um total at 2 mA/um); cuts per unit: \
+             Re top Via1/Via2 {}, Re bottom Via1-4 {}, Re bottom TopVia1 {}{} (need {} lower, {} TopVia1)",
+            umf(d.lane_x.1 - d.lane_x.0),
+            i_unit / 2.0,
+            c.re_top_via1,
+            c.re_bot_via,
+            c.re_bot_tv1,
+            if c.isl_via > 0 { format!(", Ce island Via3/4 {} TopVia1 {}", c.isl_via, c.isl_tv1) } else { String::new() },
+            (i_unit / via1.3).ceil(),
+            (i_unit / tv1.3).ceil()
         ));
     }
     Ok(Plan {

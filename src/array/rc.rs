@@ -79,6 +79,8 @@ pub struct Tile {
     pub cuts_stack: usize,
     pub cuts_island: (usize, usize),
     pub i_b_rf_ma: f64,
+    /// The Metal1..5 base stack (the emitter lane of a degenerated array keeps clear of it).
+    pub stack: Rect,
 }
 
 /// Cuts of `size` at `space` filling `region` (inset by `enc`), centred.
@@ -267,6 +269,7 @@ pub fn tile(
         cuts_stack: stack_cuts.len(),
         cuts_island: (tv1_cuts.len(), v4_cuts.len()),
         i_b_rf_ma: i_b,
+        stack,
     })
 }
 
