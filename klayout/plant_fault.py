@@ -8,6 +8,8 @@
 #                  emitter-to-collector bus gap is below TM1.b (1.64 um)  -> DRC must fail
 #   short_cap      (RC arrays) a TopVia1 from unit N's cap top-plate tongue to its bottom
 #                  plate, beside the MIM (RF cap shorted: B on the base)  -> LVS must fail
+#   short_re       (degenerated arrays) Metal1 across unit N's emitter rppd Re: the lowest
+#                  rppd centred under the unit, above the next row (e<i> on E)  -> LVS must fail
 # unit defaults to the middle unit (count // 2) of the placement file.
 import sys
 import pya
@@ -106,8 +108,25 @@ elif kind == "short_cap":
     y = (mim.bottom + plate.bottom) // 2
     x = mim.center().x
     top.shapes(TV1).insert(pya.Box(x - 210, y - 210, x + 210, y + 210).transformed(c.trans))
+elif kind == "short_re":
+    # Re is centred under the emitters (like a plain ballast) and lowest in the unit's tile.
+    lower = [int(u["y_nm"]) for u in units if int(u["x_nm"]) == ux and int(u["y_nm"]) < uy]
+    floor_y = max(lower) if lower else -(10 ** 12)
+    cands = [i for i in instances("rppd")
+             if abs(i.bbox().center().x - ux) <= 5 and floor_y < i.bbox().bottom and i.bbox().top < uy]
+    if len(cands) < 2 and not any(i.cell.name.startswith("cmim") for i in top.each_inst()):
+        # A plain array has a centred ballast too: Re is only there when a second one is.
+        fail("no emitter rppd under the unit (short_re needs an array built with --emitter-ohm)")
+    if not cands:
+        fail("no emitter rppd under the unit (short_re needs an array built with --emitter-ohm)")
+    r = min(cands, key=lambda i: i.bbox().bottom)
+    terms = sorted((s.bbox() for s in r.cell.shapes(M1).each()), key=lambda b: b.bottom)
+    if len(terms) != 2:
+        fail("rppd cell has no two Metal1 terminals")
+    short = pya.Box(terms[0].left, terms[0].bottom, terms[0].right, terms[1].top).transformed(r.trans)
+    top.shapes(M1).insert(short)
 else:
-    fail(f"unknown kind '{kind}' (drop_unit, short_ballast, bus_spacing, short_cap)")
+    fail(f"unknown kind '{kind}' (drop_unit, short_ballast, bus_spacing, short_cap, short_re)")
 
 opt = pya.SaveLayoutOptions()
 opt.write_context_info = False

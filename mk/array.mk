@@ -5,11 +5,14 @@
 #                 (ovflow/array/sizing.py -> build/arrays/sizing_signoff.txt) (MAIN_TARGETS)
 #   arrays-short  1x1 1x8 2x4 4x4: compile, DRC clean, LVS match             (TEST_TARGETS)
 #                 and the same four sizes with RC ballast (--rf-cap-ff): 1x2 1x8 2x4 4x4
+#                 and two degenerated arrays (--emitter-ohm, --emitter-cap-ff): the RC
+#                 1x8 Nx=4 npa_1x8_nx4_rc_degen and the plain 1x8 Nx=1 npa_1x8_nx1_degen
 #   array-faults  on copies of the 1x8 GDS: a dropped unit and a shorted ballast (LVS must
 #                 fail), emitter-bus spacing below TM1.b (DRC must fail); on the RC 1x8:
 #                 a shorted RF cap and a shorted ballast segment (LVS must fail), and a CDL
 #                 with 1 um of length moved between two ballast segments (LVS, which keeps
-#                 series resistors apart, must fail) (TEST_TARGETS)
+#                 series resistors apart, must fail); on the degenerated RC 1x8: a unit's
+#                 emitter rppd shorted by Metal1 (LVS must fail) (TEST_TARGETS)
 # Unit cell and ballast: Nx=1 and 10 kohm per unit (rppd w 1 um, l 38 um), the values the
 # thermal/spread benches use; override with ARRAY_NX= ARRAY_RB=.
 # RC arrays (cell npa_<R>x<C>_nx<N>_rc): DC ballast ARRAY_RC_RB from pin BB, RF cap
@@ -25,6 +28,15 @@ ARRAY_RC_RB    ?= 40000
 ARRAY_RC_CF    ?= 80
 ARRAYS_RC      := 1x2 1x8 2x4 4x4
 ARRAY_FAULT_OF ?= 1x8
+# Emitter degeneration (--emitter-ohm/--emitter-cap-ff, per unit Re and Ce from e<i> to E):
+# an RC 1x8 Nx=4 with the PA's ballast/cap order of magnitude and a 2 pF bypass, and a
+# plain 1x8 Nx=1 (10 kohm ballast, Re only).
+ARRAY_DG_NX    ?= 4
+ARRAY_DG_RB    ?= 300
+ARRAY_DG_CF    ?= 140
+ARRAY_DG_RE    ?= 50
+ARRAY_DG_CE    ?= 2000
+ARRAY_DG_SIZE  ?= 1x8
 # run_drc.py --mp 1 measured 14 s on the 1x8, --mp 2 about 60 s (the split decks each reload).
 ARRAY_MP       ?= 1
 SIGNOFF        := $(PY) -m ovflow.signoff.drclvs
@@ -72,12 +84,35 @@ $(call array_rdir,$(1))/signoff.txt: $(call array_rdir,$(1))/$(call array_rcell,
 endef
 $(foreach s,$(ARRAYS_RC),$(eval $(call ARRAY_RC_SIZE,$(s))))
 
+# Degenerated arrays: $(1) cell, $(2) compile options (the same rule pair as above).
+define ARRAY_DG
+$(ARRAY_OUT)/$(1)/$(1).gds: $(OVARRAY) $(TECH) | kit
+	@mkdir -p $(ARRAY_OUT)
+	$(OVARRAY) array $(2) --name $(1) --out $(ARRAY_OUT)/$(1) > $(ARRAY_OUT)/$(1).compile.txt
+	@cat $(ARRAY_OUT)/$(1).compile.txt
+$(ARRAY_OUT)/$(1)/signoff.txt: $(ARRAY_OUT)/$(1)/$(1).gds ovflow/signoff/drclvs.py | venv
+	@rm -f $$@
+	$(SIGNOFF) drc --gds $$< --top $(1) --mp $(ARRAY_MP) > $$@.tmp || { cat $$@.tmp; exit 1; }
+	$(SIGNOFF) lvs --gds $$< --cdl $$(<:.gds=.cdl) --top $(1) >> $$@.tmp || { cat $$@.tmp; exit 1; }
+	grep '^compile time' $(ARRAY_OUT)/$(1).compile.txt >> $$@.tmp
+	@mv $$@.tmp $$@ && cat $$@
+endef
+ARRAY_DGCELL := npa_$(ARRAY_DG_SIZE)_nx$(ARRAY_DG_NX)_rc_degen
+ARRAY_DGPCELL := npa_1x8_nx1_degen
+$(eval $(call ARRAY_DG,$(ARRAY_DGCELL),--nx $(ARRAY_DG_NX) $(call array_rc,$(ARRAY_DG_SIZE)) --ballast-ohm $(ARRAY_DG_RB) \
+  --rf-cap-ff $(ARRAY_DG_CF) --emitter-ohm $(ARRAY_DG_RE) --emitter-cap-ff $(ARRAY_DG_CE)))
+$(eval $(call ARRAY_DG,$(ARRAY_DGPCELL),--nx 1 --units 8 --ballast-ohm $(ARRAY_RB) --emitter-ohm $(ARRAY_DG_RE)))
+ARRAYS_DG_SIGNOFF := $(ARRAY_OUT)/$(ARRAY_DGCELL)/signoff.txt $(ARRAY_OUT)/$(ARRAY_DGPCELL)/signoff.txt
+.PHONY: arrays-degen
+arrays-degen: $(ARRAYS_DG_SIGNOFF) ## degenerated arrays (Re, Ce per unit), DRC + LVS
+
 arrays: $(foreach s,$(ARRAYS_long),$(call array_dir,$(s))/signoff.txt) \
-        $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) arrays-sizing ## array views, DRC + LVS (long)
+        $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) $(ARRAYS_DG_SIGNOFF) arrays-sizing ## array views, DRC + LVS (long)
 arrays-sizing: $(OVARRAY) | venv kit ## the sizing table's stage arrays, DRC + LVS
 	$(PY) -m ovflow.array.sizing --sizing sizing/sizing.toml --ovarray $(OVARRAY) --out $(ARRAY_OUT)
 arrays-short: $(foreach s,$(ARRAYS_short),$(call array_dir,$(s))/signoff.txt) \
-              $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) ## 1x1 1x8 2x4 4x4 (+ RC 1x2 1x8 2x4 4x4) views, DRC + LVS
+              $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) \
+              $(ARRAYS_DG_SIGNOFF) ## 1x1 1x8 2x4 4x4 (+ RC 1x2 1x8 2x4 4x4, + degenerated RC/plain 1x8) views, DRC + LVS
 
 # Planted faults: copies named <cell>_fault_<kind>.gds beside the good views.
 ARRAY_FCELL := $(call array_cell,$(ARRAY_FAULT_OF))
@@ -90,6 +125,10 @@ ARRAY_RFDIR  := $(call array_rdir,$(ARRAY_FAULT_OF))
 $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_%.gds: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds klayout/plant_fault.py
 	klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(ARRAY_RFCELL) -rd kind=$* \
 	  -rd place=$(ARRAY_RFDIR)/$(ARRAY_RFCELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
+ARRAY_DGDIR := $(ARRAY_OUT)/$(ARRAY_DGCELL)
+$(ARRAY_DGDIR)/$(ARRAY_DGCELL)_fault_%.gds: $(ARRAY_DGDIR)/$(ARRAY_DGCELL).gds klayout/plant_fault.py
+	klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(ARRAY_DGCELL) -rd kind=$* \
+	  -rd place=$(ARRAY_DGDIR)/$(ARRAY_DGCELL).place.csv -r klayout/plant_fault.py && mv $@.tmp.gds $@
 $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds ovflow/signoff/drclvs.py | venv
 	$(SIGNOFF) cdl-fault --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --out $@
 # One target per planted fault (they run side by side): $(1) name, $(2) drc or lvs, $(3) the
@@ -108,5 +147,6 @@ $(eval $(call ARRAY_FAULT,short_cap,lvs,$(ARRAY_RFBASE)_fault_short_cap.gds,$(AR
 $(eval $(call ARRAY_FAULT,rc_short_ballast,lvs,$(ARRAY_RFBASE)_fault_short_ballast.gds,$(ARRAY_RFBASE).cdl,$(ARRAY_RFCELL),a ballast segment shorted))
 $(eval $(call ARRAY_FAULT,drop_unit,lvs,$(ARRAY_FBASE)_fault_drop_unit.gds,$(ARRAY_FBASE).cdl,$(ARRAY_FCELL),one unit dropped))
 $(eval $(call ARRAY_FAULT,short_ballast,lvs,$(ARRAY_FBASE)_fault_short_ballast.gds,$(ARRAY_FBASE).cdl,$(ARRAY_FCELL),a unit's ballast shorted))
+$(eval $(call ARRAY_FAULT,degen_short_re,lvs,$(ARRAY_DGDIR)/$(ARRAY_DGCELL)_fault_short_re.gds,$(ARRAY_DGDIR)/$(ARRAY_DGCELL).cdl,$(ARRAY_DGCELL),a unit's emitter degeneration rppd shorted by Metal1))
 $(eval $(call ARRAY_FAULT,bus_spacing,drc,$(ARRAY_FBASE)_fault_bus_spacing.gds,,$(ARRAY_FCELL),emitter-bus spacing below TM1.b))
-array-faults: $(foreach f,moved_length short_cap rc_short_ballast drop_unit short_ballast bus_spacing,array-fault-$(f)) ## planted faults must be caught
+array-faults: $(foreach f,moved_length short_cap rc_short_ballast drop_unit short_ballast bus_spacing degen_short_re,array-fault-$(f)) ## planted faults must be caught

@@ -852,6 +852,42 @@ mod tests {
         }
     }
 
+    /// Emitter Re: EM width (Nx x Icmax at jmax), kit-formula value, MATRPPD sigma, and the
+    /// widening when the body would be shorter than the minimum length.
+    #[test]
+    fn emitter_re_sizing() {
+        let t = Tech::load(&Tech::default_path()).unwrap();
+        let re = emitter_re(&t, 50.0, 4, 10350).unwrap();
+        assert_eq!((re.w_nm, re.w_em_nm), (10000, 10000));
+        assert_eq!(re.l_nm, 1655);
+        assert!((re.r_ohm - 50.0).abs() < 0.05 && re.r_ohm == rppd_ohm(&t, 10000, 1655), "{re:?}");
+        assert!((re.sigma - 0.015 / (10.0f64 * 1.655).sqrt()).abs() < 1e-12);
+        // 50 ohm at Nx=1: the EM width (2.5 um) would need a body below 0.5 um: wider.
+        let re = emitter_re(&t, 50.0, 1, 4800).unwrap();
+        assert_eq!((re.w_em_nm, re.l_nm), (2500, 500));
+        assert!(re.w_nm > 2500 && (re.r_ohm - 50.0).abs() < 0.2, "{re:?}");
+        assert!(emitter_re(&t, 12.0, 1, 4800).unwrap_err().to_string().contains("pitch holds at most"));
+        assert!(emitter_re(&t, 50.0, 6, 14050).unwrap_err().to_string().contains("EM: 18 mA"));
+        assert!(emitter_re(&t, 2e4, 4, 10350).unwrap_err().to_string().contains("too large to draw"));
+    }
+
+    /// Emitter Ce: one plate up to MIM.g, then equal parallel plates; the value holds.
+    #[test]
+    fn emitter_ce_plates() {
+        let t = Tech::load(&Tech::default_path()).unwrap();
+        let c = emitter_ce(&t, 2000.0, 9550).unwrap();
+        assert_eq!((c.w_nm, c.plates), (9550, 1));
+        assert!((c.c_ff - 2000.0).abs() < 2.0, "{c:?}");
+        let c = emitter_ce(&t, 9000.0, 9550).unwrap();
+        assert_eq!(c.plates, 2);
+        assert!(c.w_nm as f64 * c.l_nm as f64 / 1e6 <= 5625.0 && (c.c_ff - 9000.0).abs() < 5.0, "{c:?}");
+        // Small caps are square.
+        let c = emitter_ce(&t, 100.0, 9550).unwrap();
+        assert_eq!(c.w_nm, c.l_nm);
+        assert!(emitter_ce(&t, 0.5, 9550).is_err());
+        assert!(emitter_ce(&t, 7000.0, 4000).unwrap_err().to_string().contains("too large to draw"));
+    }
+
     /// Length and width for a resistance invert the formula; the chosen ballast and its
     /// folded segments come back to the asked value within the 5 nm length grid.
     #[test]

@@ -30,6 +30,19 @@
 //! model (as the current into `t`), so a source would have to re-derive it from terminal
 //! voltages and currents. Static (DC) coupling only: no thermal capacitance between units.
 //! This is a comparison model for the current-spread bench, not a signed-off block.
+//!
+//! # Emitter degeneration
+//! An array with `--emitter-ohm` has its units on their own emitter nodes `e<i>` with an rppd
+//! `XRE<i>` (and cap_cmim `XCE<i>`) to E; those lines are copied unchanged, so the view keeps
+//! the electrical feedback of Re. The resistor's own dissipation (I^2 Re, at Icmax 7.2 mW for
+//! 50 ohm at Nx=4 against ~18 mW in the HBT at VCE 1.5 V) is **not** a heat source in the
+//! network: the kit's rppd model has no thermal node (its self-heating, `sw_et`, is off and
+//! local to the resistor), and the body lies on field oxide below the unit's ballast tile
+//! (and below its Ce column when there is one), about 10 um or more from the emitter, so its
+//! heat reaches the junction through the oxide and the substrate, spread over the resistor's
+//! area, not as the point source at the emitter that the model's nodes stand for. The
+//! junction rise of a degenerated array is therefore underestimated by up to the Re share of
+//! the unit's power; the spread bench reads the view as a comparison model, as above.
 
 use crate::place::{self, UnitPlace};
 use crate::tech::Tech;

@@ -322,3 +322,167 @@ fn bad_inputs_fail_cleanly() {
     let left: Vec<_> = std::fs::read_dir(&dir).unwrap().collect();
     assert!(left.is_empty(), "left behind: {left:?}");
 }
+
+/// Views of `p` against tests/cases/array/<name>.* (OV_BLESS=1 regenerates).
+fn check_golden(t: &Tech, p: &Params) {
+    array::compile(t, p).unwrap();
+    let dir = &p.out;
+    let lib = gds::load(&dir.join(format!("{}.gds", p.name))).unwrap();
+    let summary = gds::summarize(&lib, Some(&p.name)).unwrap().to_text();
+    let golden = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/array");
+    let rd = |f: String| std::fs::read_to_string(dir.join(f)).unwrap();
+    let views = [
+        ("sp", rd(format!("{}.sp", p.name))),
+        ("cdl", rd(format!("{}.cdl", p.name))),
+        ("lef", rd(format!("{}.lef", p.name))),
+        ("place.csv", rd(format!("{}.place.csv", p.name))),
+        ("gds.txt", summary),
+    ];
+    let bless = std::env::var_os("OV_BLESS").is_some();
+    for (ext, text) in views {
+        let g = golden.join(format!("{}.{ext}", p.name));
+        if bless {
+            std::fs::write(&g, &text).unwrap();
+            continue;
+        }
+        let want = std::fs::read_to_string(&g).unwrap_or_else(|_| panic!("missing golden {}", g.display()));
+        assert!(want == text, "{} differs from the golden view (OV_BLESS=1 to accept)", g.display());
+    }
+}
+
+/// Golden views of degenerated 1x2 arrays: plain ballast with Re, RC ballast with Re and Ce.
+#[test]
+fn golden_1x2_degen_views() {
+    let t = tech();
+    let out = scratch("golden_degen");
+    let mut p = params(1, 1, 2, 500.0, &out.join("plain"));
+    p.degen = Some(array::DegenParams { emitter_ohm: 50.0, emitter_cap_ff: None });
+    p.name = "npa_1x2_nx1_degen".into();
+    check_golden(&t, &p);
+    let mut p = params(1, 1, 2, 40000.0, &out.join("rc"));
+    p.rf_cap_ff = Some(80.0);
+    p.degen = Some(array::DegenParams { emitter_ohm: 50.0, emitter_cap_ff: Some(300.0) });
+    p.name = "npa_1x2_nx1_rc_degen".into();
+    check_golden(&t, &p);
+}
+
+/// Degeneration views agree: every HBT on its own e<i>; one Re and `plates` Ce per unit in
+/// SPICE, CDL and GDS; pins unchanged in LEF; the thermal view carries Re and Ce.
+#[test]
+fn degen_views_agree() {
+    let t = tech();
+    // (nx, rows, cols, ballast, rf cap, Re, Ce): plain, plain with cap, RC with two plates.
+    let cases: [(u32, u32, u32, f64, Option<f64>, f64, Option<f64>); 3] = [
+        (1, 2, 2, 2000.0, None, 60.0, None),
+        (4, 1, 2, 150.0, None, 30.0, Some(600.0)),
+        (4, 1, 2, 30000.0, Some(200.0), 100.0, Some(9000.0)),
+    ];
+    for (k, (nx, rows, cols, rb, cf, re, ce)) in cases.into_iter().enumerate() {
+        let out = scratch(&format!("degen{k}"));
+        let mut p = params(nx, rows, cols, rb, &out.join("v"));
+        p.rf_cap_ff = cf;
+        p.degen = Some(array::DegenParams { emitter_ohm: re, emitter_cap_ff: ce });
+        p.name = format!("dg{k}");
+        let c = array::compile(&t, &p).unwrap();
+        let (dre, dce) = c.degen.expect("degen compile reports Re");
+        assert!((dre.r_ohm - re).abs() < 0.01 * re, "Re {} for {re}", dre.r_ohm);
+        // EM: the body carries Nx x Icmax at the rppd jmax.
+        let i_unit = nx as f64 * t.npn.icmax_per_emitter_ma;
+        assert!(dre.w_nm as f64 / 1000.0 * t.rppd.jmax_ma_per_um >= i_unit - 1e-9, "{dre:?}");
+        assert!(dre.sigma > 0.0 && dre.sigma < 0.02);
+        let plates = dce.map_or(0, |c| c.plates) as usize;
+        if let (Some(want), Some(got)) = (ce, dce) {
+            assert!((got.c_ff - want).abs() < 0.01 * want, "Ce {} for {want}", got.c_ff);
+            assert!(got.w_nm as f64 * got.l_nm as f64 / 1e6 <= 5625.0, "MIM.g");
+        }
+        let (w0, h0) = c.size_plain_um.unwrap();
+        assert!(c.size_um.1 > h0 && c.size_um.0 >= w0, "the tile adds rows of its own");
+        let dir = out.join("v");
+        let rd = |f: String| std::fs::read_to_string(dir.join(f)).unwrap();
+        let (sp, cdl, th) = (rd(format!("dg{k}.sp")), rd(format!("dg{k}.cdl")), rd(format!("dg{k}_th.sp")));
+        let n = (rows * cols) as usize;
+        for i in 0..n {
+            assert!(sp.contains(&format!("XQ{i} C b{i} e{i} SUB npn13G2 Nx={nx}\n")), "unit {i}");
+            assert!(cdl.contains(&format!("Q{i} C b{i} e{i} SUB npn13G2 ")), "unit {i}");
+            let re_sp = format!("XRE{i} e{i} E SUB rppd w={} l={} m=1 b=0\n", ovarray::netlist::metres(dre.w_nm), ovarray::netlist::metres(dre.l_nm));
+            assert!(sp.contains(&re_sp), "unit {i}: {re_sp}");
+            assert!(cdl.contains(&format!("RE{i} e{i} E SUB rppd w=")), "unit {i}");
+            assert!(th.contains(&format!("XQ{i} C b{i} e{i} SUB t{i} npn13G2_5t")) && th.contains(&format!("XRE{i} e{i} E SUB")));
+            if let Some(c) = dce {
+                assert!(sp.contains(&format!("XCE{i} e{i} E cap_cmim w={} l={} m={}\n", ovarray::netlist::metres(c.w_nm), ovarray::netlist::metres(c.l_nm), c.plates)));
+                assert_eq!(cdl.lines().filter(|l| l.starts_with(&format!("CE{i}")) && l.contains(&format!(" e{i} E cap_cmim "))).count(), plates);
+            }
+            // e<i> touches only the HBT, Re and Ce.
+            let on_e = sp.lines().filter(|l| l.split_whitespace().any(|w| w == format!("e{i}"))).count();
+            assert_eq!(on_e, 2 + dce.is_some() as usize, "unit {i}");
+        }
+        // No HBT on E directly.
+        assert!(!sp.lines().any(|l| l.starts_with("XQ") && l.split_whitespace().nth(3) == Some("E")));
+        assert_eq!(count_lines(&sp, "XRE"), n);
+        assert_eq!(count_lines(&sp, "XCE"), if dce.is_some() { n } else { 0 });
+        assert_eq!(count_lines(&cdl, "RE"), n);
+        assert_eq!(count_lines(&cdl, "CE"), n * plates);
+        let lib = gds::load(&dir.join(format!("dg{k}.gds"))).unwrap();
+        let sum = gds::summarize(&lib, Some(&p.name)).unwrap();
+        assert_eq!(sum.insts_of("npn13G2"), n);
+        let segs = c.rf_cap.map_or(1, |(_, s)| s as usize);
+        assert_eq!(sum.insts_of("rppd"), n * (segs + 1), "ballast segments + Re");
+        assert_eq!(sum.insts_of("cmim"), n * (plates + cf.is_some() as usize), "RF caps + Ce plates");
+        assert_eq!(sum.count(ovarray::array::extra::layer(&t, "PolyRes").unwrap()), n * (segs + 1));
+        let lef = ovarray::lef::read(&dir.join(format!("dg{k}.lef"))).unwrap();
+        let names: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
+        let want: &[&str] = if cf.is_some() { &["C", "B", "E", "SUB", "BB"] } else { &["C", "B", "E", "SUB"] };
+        assert_eq!(names, want);
+        // The placement file is the one of the same array without degeneration: one row per unit.
+        let units = ovarray::place::from_csv(&rd(format!("dg{k}.place.csv"))).unwrap();
+        assert_eq!(units.len(), n);
+    }
+}
+
+/// Bad degeneration inputs: one-line error, non-zero exit, no files.
+#[test]
+fn bad_degen_inputs_fail_cleanly() {
+    let dir = scratch("degen_errors");
+    let cases: &[(&[&str], &str)] = &[
+        (&["--emitter-ohm", "0"], "not a positive resistance"),
+        (&["--emitter-ohm=-5"], "not a positive resistance"),
+        (&["--emitter-ohm", "nan"], "not a positive resistance"),
+        (&["--emitter-cap-ff", "500"], "needs --emitter-ohm"),
+        (&["--emitter-ohm", "50", "--emitter-cap-ff", "0"], "not a positive capacitance"),
+        (&["--emitter-ohm", "50", "--emitter-cap-ff=-300"], "not a positive capacitance"),
+        (&["--emitter-ohm", "50", "--emitter-cap-ff", "0.5"], "below the smallest cap_cmim"),
+        (&["--emitter-ohm", "50", "--emitter-cap-ff", "7000"], "too large to draw"),
+        (&["--emitter-ohm", "1e6"], "too large to draw"),
+        (&["--emitter-ohm", "12"], "the unit pitch holds at most"),
+    ];
+    for (k, (extra, want)) in cases.iter().enumerate() {
+        let out_dir = dir.join(format!("case{k}"));
+        let out = Command::new(env!("CARGO_BIN_EXE_ovarray"))
+            .args(["array", "--nx", "1", "--units", "2", "--ballast-ohm", "1000"])
+            .args(*extra)
+            .arg("--out")
+            .arg(&out_dir)
+            .arg("--pcell-cache")
+            .arg(cache())
+            .output()
+            .unwrap();
+        let err = String::from_utf8_lossy(&out.stderr);
+        assert!(!out.status.success(), "case {extra:?} should fail");
+        assert_eq!(err.trim_end().lines().count(), 1, "case {extra:?}: one line, got:\n{err}");
+        assert!(err.starts_with("error: ") && err.contains(want), "case {extra:?}: {err}");
+        assert!(!out_dir.exists(), "case {extra:?} left {}", out_dir.display());
+    }
+    // Nx=6 and up: the EM width of Re exceeds what the unit pitch holds (unrotated).
+    let out = Command::new(env!("CARGO_BIN_EXE_ovarray"))
+        .args(["array", "--nx", "6", "--units", "1", "--ballast-ohm", "100", "--emitter-ohm", "50"])
+        .arg("--out")
+        .arg(dir.join("nx6"))
+        .arg("--pcell-cache")
+        .arg(cache())
+        .output()
+        .unwrap();
+    assert!(!out.status.success() && String::from_utf8_lossy(&out.stderr).contains("EM: 18 mA"));
+    assert!(!dir.join("nx6").exists());
+    let left: Vec<_> = std::fs::read_dir(&dir).unwrap().collect();
+    assert!(left.is_empty(), "left behind: {left:?}");
+}
