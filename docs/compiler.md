@@ -5,6 +5,7 @@
 per-unit cap_cmim from pin B), into a power transistor and writes every view the flow
 needs. Code: `src/array.rs` (CLI, checks, ballast and cap choice, atomic write),
 `src/array/plan.rs` (floorplan, EM sizing), `src/array/rc.rs` (the RC tile),
+`src/array/degen.rs` (the emitter degeneration tile),
 `src/pcell.rs` (kit PCells via KLayout + cache), `src/gds.rs`, `src/lef.rs`, `src/netlist.rs`,
 `klayout/pcell.py`, `klayout/plant_fault.py`, `ovflow/signoff/drclvs.py`, `mk/array.mk`.
 
@@ -22,7 +23,10 @@ input (0 units, Nx outside 1..10, more than 16x16, a ballast no rppd in the pitc
 a cap below MIM.a/MIM.f or beyond MIM.g/100 um long in the pitch, missing kit) gives one
 `error:` line, exit 2, and no files: views are written to a temporary folder and renamed at
 the end. Without `--rf-cap-ff` the GDS, SPICE, CDL, LEF and placement views are
-byte-identical to those before the RC option (golden tests).
+byte-identical to those before the RC option (golden tests). `--emitter-ohm R` and
+`--emitter-cap-ff C` add per-unit emitter degeneration (below); bad values (zero, negative,
+a cap without `--emitter-ohm`, an Re or Ce too large or too small to draw) fail the same
+way, and without them every view is byte-identical to before.
 
 stdout reports size and area, the drawn ballast (w, l, nominal R), pitch, every bus width
 next to what the EM rule needs, cuts per unit, how many PCells KLayout had to make, and the
@@ -33,7 +37,7 @@ compile time.
 | file | content |
 |---|---|
 | `<cell>.gds` | top cell + the two kit PCell variants (npn13G2 Nx, rppd w/l), 1 nm units, 5 nm grid, HBTs unrotated |
-| `<cell>.sp` | `.subckt <cell> C B E SUB`; `XQ<i> C b<i> E SUB npn13G2 Nx=<n>`, `XR<i> B b<i> SUB rppd w= l= m=1 b=0` |
+| `<cell>.sp` | `.subckt <cell> C B E SUB`; `XQ<i> C b<i> E SUB npn13G2 Nx=<n>`, `XR<i> B b<i> SUB rppd w= l= m=1 b=0` (degenerated: `XQ<i> C b<i> e<i> SUB`, `XRE<i>`, `XCE<i>`) |
 | `<cell>.cdl` | LVS netlist: `Q<i> C b<i> E SUB npn13G2 le= we= Nx= m=1`, `R<i> B b<i> SUB rppd w= l= b=0 m=1` |
 | `<cell>.lef` | MACRO (lef21, `MACRO name ;` line fixed), CLASS BLOCK, SIZE = boundary, pins on the GDS pin shapes, OBS = drawn metal minus pins |
 | `<cell>.place.csv` | `ovarray::place` CSV; row `i` is netlist unit `i` (row-major), x/y = emitter centre in nm, GDS coordinates |
@@ -82,6 +86,72 @@ Why: the unit-cell spread row needs tens to hundreds of kohm of DC base ballast 
 Pitch (RC): y = HBT + emitter strip + MIM + island, or HBT + folded rppd + feed, whichever
 is lower, + TM1.b. Sizing-table stage arrays (Nx=4): 26.0-34.0 um (the plain 10 kohm tile
 is 48.0 um at Nx=1, 67.6 um for 30 kohm at Nx=4).
+
+## Emitter degeneration (`--emitter-ohm R [--emitter-cap-ff C]`)
+
+Why: the kit's HBT area mismatch is 10 % (1 sigma, per instance) and the unit-cell current
+spread must stay <= 10 % (3 sigma); the base ballast alone cannot reach that (docs/milestone-1.md),
+local emitter feedback can. Works with the plain and the RC ballast; pins stay `C B E SUB [BB]`.
+
+    ovarray array --nx 4 --units 8 --ballast-ohm 300 --rf-cap-ff 140 --emitter-ohm 50 --emitter-cap-ff 2000 --out DIR
+
+Per unit `i` the HBT's emitter is its own node `e<i>`:
+
+- **Re** (`XRE<i> e<i> E SUB rppd w= l= m=1 b=0`; CDL `RE<i> e<i> E SUB rppd w= l= b=0 m=1`):
+  one kit rppd, unrotated, centred under the emitters. Width from EM: the body carries
+  I_unit = Nx x Icmax (3 mA/emitter) at `[rppd] jmax_ma_per_um` 1.2 mA/um, so w = 2.5 Nx um
+  (10 nm grid, at least the rppd minimum); wider when that body would be shorter than
+  0.5 um (small R); l from the kit PCell formula (as the ballast), 5 nm grid. The body's own
+  mismatch is reported, sigma(dR/R) = MATRPPD 15 nm / sqrt(w l): 0.37 % for 50 ohm at Nx=4
+  (10 x 1.655 um), 1.06 % for 50 ohm at Nx=1 (4 x 0.5 um), small against the HBT's 10 %.
+- **Ce** (with `--emitter-cap-ff`; `XCE<i> e<i> E cap_cmim w= l= m=<plates>`): kit cmim
+  PCell(s), top plate TopMetal1 = PLUS = `e<i>`, bottom plate Metal5 = MINUS = E (the
+  bottom plate's parasitic then lands on the grounded emitter bus). MIM as wide as the
+  pitch allows (pitch - 3 x MIM.c) or square, and as long as needed; when one plate would
+  exceed MIM.g (5625 um^2) it is split into equal plates stacked down the column (MIMs
+  1.2 um apart, Metal5 plates abutting, TopMetal1 straps between the top plates). The CDL
+  lists every plate (`CE<i>`, or `CE<i>_<k>`), since LVS runs without device combining.
+- stdout and the SPICE/CDL headers state the drawn values, geometry, sigma, the drop and
+  dissipation of Re at Icmax, and the block size against the same array without the tile.
+
+**Drawn tile** (below everything else of the unit, so the ballast tiles are unchanged):
+the emitter plate's Metal2, and a Metal3 strip over it, run straight down (the plate's
+width: 1.85 um at Nx=1, 7.4 um at Nx=4, EM 2 x 2 mA/um) past the ballast tile (Metal1 only;
+RC: beside the base stack, checked >= 0.6 um) to the tile: with Ce, first a Via3/Via4 island
+(Metal4/5) with TopVia1s to a TopMetal1 pad whose tongue enters the Ce top plate; then the
+Ce column; then Re: its top terminal gets a Metal1 pad with three rows of Via1/Via2 to the
+lane, its bottom terminal a Metal1..5 pad with three rows of Via1..Via4 and TopVia1s onto the
+row's TopMetal1 emitter strip (to the side rails and pin E); the Ce bottom plates' Metal5
+runs on down to that pad. Every cut level holds I_unit/jmax (Nx=4: 54 Via1/Via2, 72
+Via1..Via4, 12 TopVia1 at Re, 54 Via3/4 and 18 TopVia1 at the island; 30 and 9 needed).
+The unit's TopVia1s from the emitter Metal5 onto the old per-row emitter strip over the
+HBT are not drawn and that strip is gone: `e<i>` reaches E only through Re and Ce.
+
+**What LVS checks** (kit `run_lvs.py --run_mode=deep --no_series_res`, combine off): each
+HBT's emitter on its own net with exactly one rppd of the drawn w/l to E and `plates`
+cap_cmim of the drawn w/l from it to E (polarity: a swapped Ce line fails). A short across
+Re (planted fault `degen_short_re`: Metal1 over the middle unit's Re terminals of the RC
+1x8) puts that HBT on E and reads `RE E E`: LVS mismatch, caught.
+
+Sizes (this machine):
+
+| array | Re | Ce | size um (without tile) | area | DRC | LVS |
+|---|---|---|---|---|---|---|
+| 1x2 Nx=1, 500 ohm (golden) | 50 ohm, 4 x 0.5 um | - | 17.4 x 18.0 (16.7 x 13.8) | x1.36 | 16.1 s | 5.3 s |
+| 1x2 Nx=1 RC 40 k/80 fF (golden) | 50 ohm | 300 fF, 4.0 x 49.3 um | 19.6 x 95.2 (19.6 x 38.4) | x2.48 | 16.7 s | 5.4 s |
+| 1x8 Nx=1, 10 k (`arrays-degen`) | 50 ohm | - | 52.2 x 54.8 (51.5 x 50.5) | x1.10 | 15.0 s | 4.4 s |
+| 1x8 Nx=4 RC 300/140 fF (`arrays-degen`) | 50 ohm, 10 x 1.655 um | 2 pF, 9.55 x 138.8 um | 103.7 x 182.0 (103.7 x 30.2) | x6.0 | 17.2 s | 4.9 s |
+| 2x2 Nx=4 RC 30 k/200 fF | 200 ohm, 10 x 7.43 um | 9 pF, 2 plates 9.55 x 312.3 um | 32.3 x 1336.7 | x24 | 24.3 s | 6.3 s |
+
+The Ce dominates: 2 pF is 1325 um^2 of MIM per Nx=4 unit against its 81 um^2 HBT, so the
+column is ~139 um tall in the 11.35 um pitch; Re itself adds about 4-5 um per row.
+
+Limits: Re is drawn unrotated in the unit pitch, so its EM width (2.5 Nx um) fits only up
+to Nx=5 (Nx=6: 15 um needed, 14.05 um available) and small values need width too (Nx=1:
+>= 42 ohm, Nx=4: >= 20 ohm): beyond that a one-line error. Re longer than 100 um or a Ce
+column longer than 1 mm is refused as too large to draw. The rppd heads are the kit
+PCell's single contact bar per end (not sized by the compiler). The thermal view copies Re
+and Ce but does not add Re's dissipation as heat (src/thermal.rs, module doc).
 
 ## Tile, pitch and buses
 
@@ -136,13 +206,17 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
   values): compile, DRC clean, LVS match -> `build/arrays/<cell>/signoff.txt`.
 - `make arrays-short` also builds the RC variants `npa_<R>x<C>_nx1_rc` (1x2, 1x8, 2x4, 4x4;
   40 kohm, 80 fF: compiler test values, `ARRAY_RC_RB`, `ARRAY_RC_CF`): DRC clean, LVS match.
+- `make arrays-short` also builds the degenerated arrays (`make arrays-degen`):
+  `npa_1x8_nx4_rc_degen` (RC 300 ohm/140 fF, Re 50 ohm, Ce 2 pF; `ARRAY_DG_*`) and
+  `npa_1x8_nx1_degen` (10 kohm, Re 50 ohm): DRC clean, LVS match.
 - `make array-faults` (CI): copies of the 1x8 GDS edited by `klayout/plant_fault.py`, written as
   `build/arrays/npa_1x8_nx1/npa_1x8_nx1_fault_<kind>.gds`: `drop_unit` and `short_ballast`
   (Metal1 across the middle unit's rppd) must fail LVS, `bus_spacing` (emitter TopMetal1 1.0 um
   from the collector strip, TM1.b is 1.64) must fail DRC. On the RC 1x8: `short_cap` (a
   TopVia1 from the middle unit's top-plate tongue to its bottom plate: B on the base; the
-  extracted cap reads `C B B`) and `short_ballast` (one segment shorted) must fail LVS. All
-  five are caught. The dropped unit is also planted in the rivals' output arrays (one cell
+  extracted cap reads `C B B`) and `short_ballast` (one segment shorted) must fail LVS. On
+  the degenerated RC 1x8: `short_re` (Metal1 across the middle unit's Re) must fail LVS
+  (target `array-fault-degen_short_re`). All are caught. The dropped unit is also planted in the rivals' output arrays (one cell
   short, `rv-fault-drop-<rival>` in mk/rivals.mk): the output-power bench must see Psat fall
   by at least a quarter of 10 log(N/(N-1)) (ce2: 15.83 -> 15.52 dBm, caught).
 - `make arrays` (long): the above plus 16x16 and the six stage arrays of `sizing/sizing.toml`
@@ -156,7 +230,10 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
   bad inputs (0 units, Nx 0/11, 17x17, 1x17, impossible or negative ballast, missing kit,
   --rf-cap-ff 0 / 0.5 / 5000); RC views agree (pins C B E SUB BB in SPICE, CDL, LEF and the
   thermal view; caps and segments per unit in SPICE, CDL and GDS; the ballast chain ends on
-  b<i> and BB); golden RC 1x2 views `tests/cases/array/npa_1x2_nx1_rc.*`.
+  b<i> and BB); golden RC 1x2 views `tests/cases/array/npa_1x2_nx1_rc.*`; degenerated
+  views agree (every HBT on its own e<i>, which touches only its Re and Ce; Re/Ce per unit in
+  SPICE, CDL, GDS, also with two Ce plates; Re's EM width), bad degeneration inputs, golden
+  `npa_1x2_nx1_degen.*` and `npa_1x2_nx1_rc_degen.*`.
 
 ## Measured (this machine, ballast 10 kohm, Nx=1 unless noted)
 
