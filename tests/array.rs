@@ -472,7 +472,7 @@ fn bad_degen_inputs_fail_cleanly() {
         assert!(err.starts_with("error: ") && err.contains(want), "case {extra:?}: {err}");
         assert!(!out_dir.exists(), "case {extra:?} left {}", out_dir.display());
     }
-    // Nx=6 and up: the EM width of Re exceeds what the unit pitch holds (unrotated).
+    // Nx=5 and up (here 6): the EM width of Re exceeds what the unit pitch holds (unrotated).
     let out = Command::new(env!("CARGO_BIN_EXE_ovarray"))
         .args(["array", "--nx", "6", "--units", "1", "--ballast-ohm", "100", "--emitter-ohm", "50"])
         .arg("--out")

@@ -147,7 +147,8 @@ The Ce dominates: 2 pF is 1325 um^2 of MIM per Nx=4 unit against its 81 um^2 HBT
 column is ~139 um tall in the 11.35 um pitch; Re itself adds about 4-5 um per row.
 
 Limits: Re is drawn unrotated in the unit pitch, so its EM width (2.5 Nx um) fits only up
-to Nx=5 (Nx=6: 15 um needed, 14.05 um available) and small values need width too (Nx=1:
+to Nx=4 (Nx=5: 12.5 um needed, 12.2 um available; also checked: 2x2 Nx=3 RC with 120 ohm /
+500 fF DRC clean, LVS match) and small values need width too (Nx=1:
 >= 42 ohm, Nx=4: >= 20 ohm): beyond that a one-line error. Re longer than 100 um or a Ce
 column longer than 1 mm is refused as too large to draw. The rppd heads are the kit
 PCell's single contact bar per end (not sized by the compiler). The thermal view copies Re
