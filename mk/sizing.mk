@@ -5,7 +5,8 @@
 #   make sizing-check  short (CI): regenerate from the committed snapshot into build/ and
 #                      diff against the committed table; bad-input errors; line SPICE check
 #   make sizing-ballast long: Monte Carlo unit-current spread of the sizing table's stage
-#                      arrays (RC ballast, thermal view) against the table's prediction
+#                      arrays (thermal view) against the table's prediction (the checker
+#                      still drives the former RC-ballast topology: B grounded, BB biased)
 #                      (ovflow/sizing/ballast.py -> build/sizing/ballast/)
 SIZING_IN   := sizing/inputs
 SIZING_OUT  := $(BUILD)/sizing
@@ -45,13 +46,14 @@ sizing-bad-input: rust
 	for c in "size --device tests/cases/sizing/bad/bad_header --out $$d/o1" \
 	         "size --device tests/cases/sizing/device --corner nonesuch --out $$d/o2" \
 	         "size --device $$d/missing --out $$d/o3" \
+	         "size --device tests/cases/sizing/device --rb-over-xc 0 --out $$d/o6" \
 	         "tline --width 1 --spice $$d/o4.sp" \
 	         "tline --ground TopMetal2 --metal Metal1 --spice $$d/o5.sp"; do \
 	  if $(OVARRAY) $$c > /dev/null 2> $$d/err; then echo "FAIL: ovarray $$c accepted bad input" >&2; exit 1; fi; \
 	  test "$$(wc -l < $$d/err)" -eq 1 || { echo "FAIL: ovarray $$c: error is not one line" >&2; cat $$d/err >&2; exit 1; }; \
 	done; \
 	test -z "$$(ls $$d | grep -v '^err$$')" || { echo "FAIL: bad input left output: $$(ls $$d)" >&2; exit 1; }; \
-	echo "sizing-bad-input: 5 bad inputs refused with one-line errors, nothing written"
+	echo "sizing-bad-input: 6 bad inputs refused with one-line errors, nothing written"
 
 tline-check: rust venv ## ngspice runs the line model's SPICE ladders against the closed form
 	@set -e; mkdir -p $(SIZING_OUT)/tline; for c in $(TLINE_CASES); do \

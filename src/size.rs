@@ -59,7 +59,9 @@ pub struct Args {
     /// Peak instantaneous current per emitter as a fraction of Icmax
     #[arg(long, default_value_t = 0.9)]
     pub jmax_derate: f64,
-    /// Share of the quiescent budget kept for the bias-mirror reference branches, %
+    /// Bias-mirror references: their standing current as a share of the Iq limit, %, split over
+    /// the two stages (one reference per stage, shared by the differential halves); each
+    /// reference gets round(share x limit / 2 / jq) emitters at the units' density jq
     #[arg(long, default_value_t = 5.0)]
     pub bias_ref_pct: f64,
     /// Nx within this fraction of the best peak fMAX count as equal
@@ -68,6 +70,9 @@ pub struct Args {
     /// Unit cell: the largest Nx needing at most this fraction more emitters than the fewest
     #[arg(long, default_value_t = 0.10)]
     pub emitter_tol: f64,
+    /// Unit cell: take this Nx (one of the near-best fMAX cells) instead of the emitter rule; 0 = the rule
+    #[arg(long, default_value_t = 0)]
+    pub unit_nx: u32,
     /// Rollett K each stage gets at the design frequency (series base resistor)
     #[arg(long, default_value_t = 1.1)]
     pub k_target: f64,
@@ -83,22 +88,27 @@ pub struct Args {
     /// Ground-plane metal under the stubs
     #[arg(long, default_value = "Metal1")]
     pub ground: String,
-    /// RC base ballast: predicted 3-sigma unit-cell current spread to size the ballast for, %
-    /// (below the 10 % spec row, so the measured Monte Carlo has margin)
+    /// Emitter ballast: predicted 3-sigma unit-cell current spread (area mismatch) to size the
+    /// per-unit emitter rppd for, % (below the 10 % spec row: the margin is for mutual heating
+    /// and the rppd mismatch, which the Monte Carlo bench measures)
     #[arg(long, default_value_t = 7.0)]
     pub spread_target_pct: f64,
-    /// RC base ballast: never closer to the base ballast's spread floor (Rb -> infinity) than this factor
-    #[arg(long, default_value_t = 1.25)]
-    pub spread_floor_margin: f64,
-    /// RC base ballast: per-unit RF cap reactance over the unit's |input reactance| at f
+    /// Per-unit RF cap reactance over the unit's |input reactance| at f
     #[arg(long, default_value_t = 0.2)]
     pub rf_cap_ratio: f64,
-    /// RC base ballast: largest quiescent DC drop across a unit's ballast at typ, mV. The trim
-    /// DAC sources the bias node BB = VBE + drop from VCC and is linear up to about 1.2 V; the
-    /// slow corner has about 3x the typ drop at 0.81 V VBE (rivals' DC bench), so
-    /// (1.2 - 0.81) / 3 = 130 mV
-    #[arg(long, default_value_t = 130.0)]
-    pub ballast_drop_max_mv: f64,
+    /// Per-unit DC base rppd (parallel to the RF cap) over the cap's |reactance| at f: the DC
+    /// path then carries 1/8 of the cap's RF current in quadrature (1.6 % of the RF power)
+    #[arg(long, default_value_t = 8.0)]
+    pub rb_over_xc: f64,
+    /// Per-unit emitter network |Re || Ce| at f over the unit's 1/gm (gm = IC / VTeff)
+    #[arg(long, default_value_t = 0.2)]
+    pub ze_gm_ratio: f64,
+    /// Largest share of the swing (VCC - knee) the emitter drop at the saturated DC current per
+    /// unit may take, %: beyond it Re is capped (spread target missed, reported). At a third
+    /// the output array grows by at most 1.5x for the same Psat; without a cap the cascode's
+    /// load line has no fixed point (the drop grows as its class AB deepens)
+    #[arg(long, default_value_t = 33.0)]
+    pub emitter_drop_max_pct: f64,
 }
 
 #[derive(Debug, Clone, serde::Deserialize)]
@@ -193,10 +203,9 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     }
     pos("--spread-target-pct", a.spread_target_pct, 100.0)?;
     pos("--rf-cap-ratio", a.rf_cap_ratio, 1.0)?;
-    pos("--ballast-drop-max-mv", a.ballast_drop_max_mv, 1000.0)?;
-    if !(a.spread_floor_margin.is_finite() && a.spread_floor_margin > 1.0 && a.spread_floor_margin <= 10.0) {
-        bail!("--spread-floor-margin {} is out of range (1, 10]", a.spread_floor_margin);
-    }
+    pos("--rb-over-xc", a.rb_over_xc, 1000.0)?;
+    pos("--ze-gm-ratio", a.ze_gm_ratio, 10.0)?;
+    pos("--emitter-drop-max-pct", a.emitter_drop_max_pct, 80.0)?;
     if !(a.bias_ref_pct.is_finite() && (0.0..50.0).contains(&a.bias_ref_pct)) {
         bail!("--bias-ref-pct {} is out of range 0..50", a.bias_ref_pct);
     }
@@ -239,9 +248,10 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
         mim_min_w_um: facts.mim_min_w_um,
         mim_max_area_um2: facts.mim_max_area_um2,
         pcell: (facts.pcell_w0_um, facts.pcell_dw_um, facts.pcell_h_um),
+        nx_range: (tech.npn.nx_min, tech.npn.nx_max),
+        e_drop_max_share: a.emitter_drop_max_pct / 100.0,
         bal: ballast::BallastOpts {
             target_pct: a.spread_target_pct,
-            floor_margin: a.spread_floor_margin,
             area_sigma: tech
                 .extra
                 .get("hbt_mismatch")
@@ -254,7 +264,11 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
                 (m.rth_coef, m.rth_nx_ref, m.rth_exp)
             },
             vce_cascode: 0.0, // from the device summary below
-            drop_max_mv: a.ballast_drop_max_mv,
+            rb_over_xc: a.rb_over_xc,
+            ze_gm_ratio: a.ze_gm_ratio,
+            q_mim: facts.mim_q_30ghz,
+            icmax_ma: tech.npn.icmax_per_emitter_ma,
+            rppd: tech.rppd.clone(),
         },
     };
     let dir = a.device.join(&a.corner);
@@ -290,7 +304,17 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     let sweep_of = |t: Topo| if t == Topo::Cascode { &cas } else { &ce };
 
     // 1. Unit cell: among Nx with near-best peak fMAX, fewest emitters over the rivals.
-    let cands = unit_candidates(&ce, &o, &summary)?;
+    let mut cands = unit_candidates(&ce, &o, &summary)?;
+    if a.unit_nx != 0 {
+        if !cands.iter().any(|u| u.nx == a.unit_nx) {
+            bail!(
+                "--unit-nx {} is not among the near-best fMAX unit cells ({})",
+                a.unit_nx,
+                cands.iter().map(|u| u.nx.to_string()).collect::<Vec<_>>().join(", ")
+            );
+        }
+        cands.retain(|u| u.nx == a.unit_nx);
+    }
     let mut scored = Vec::new();
     let mut why = Vec::new();
     for u in &cands {
@@ -302,7 +326,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
                 ok = false;
                 break;
             }
-            match plan(t, u, &o, &summary, sweep_of(t), 0.5) {
+            match plan_biased(t, u, &o, &summary, sweep_of(t), 0.5) {
                 Ok(p) => tot += (p.em_out + p.em_drv) * t.halves(),
                 Err(e) => {
                     why.push(format!("Nx={}: {e}", u.nx));
@@ -328,13 +352,20 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
         .max_by_key(|(_, u)| u.nx)
         .cloned()
         .expect("the fewest is within its own tolerance");
-    unit.reason = format!(
-        "{}; the largest Nx whose emitter total over the three rivals ({tot}) is within {:.0} % of the fewest ({}): \
-         fewer cells, less wiring, for little extra array",
-        unit.reason,
-        a.emitter_tol * 100.0,
-        scored[0].0
-    );
+    unit.reason = if a.unit_nx != 0 {
+        format!(
+            "{}; pinned by --unit-nx {} (emitter total over the three rivals {tot})",
+            unit.reason, a.unit_nx
+        )
+    } else {
+        format!(
+            "{}; the largest Nx whose emitter total over the three rivals ({tot}) is within {:.0} % of the fewest ({}): \
+             fewer cells, less wiring, for little extra array",
+            unit.reason,
+            a.emitter_tol * 100.0,
+            scored[0].0
+        )
+    };
 
     // 2-4. Per rival: plan, stages, ideal match; then the unit line width; then realise.
     let mut out_loss = [0.5f64; 3];
@@ -345,9 +376,9 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
         let mut ideals = Vec::new();
         for (i, &t) in topos.iter().enumerate() {
             let sw = sweep_of(t);
-            let p = plan(t, &unit, &o, &summary, sw, out_loss[i])?;
-            let s1 = stage("driver", sw, &unit, p.em_drv, &p, &o).with_context(|| t.name())?;
-            let s2 = stage("output", sw, &unit, p.em_out, &p, &o).with_context(|| t.name())?;
+            let p = plan_biased(t, &unit, &o, &summary, sw, out_loss[i]).with_context(|| t.name())?;
+            let s1 = stage("driver", t, sw, &unit, p.em_drv, &p, &o).with_context(|| t.name())?;
+            let s2 = stage("output", t, sw, &unit, p.em_out, &p, &o).with_context(|| t.name())?;
             let ideal = ideal_match(&s1, &s2, o.f);
             ideals.push((t, p, s1, s2, ideal));
         }
@@ -446,6 +477,18 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
                 out_loss[i] = ch.net_loss_db[2];
             }
             let mut rv = finish(t, &p, vec![s1, s2], nets, &ch, &o, &rl, &unit, &summary)?;
+            if !(band.0 <= o.f && band.1 >= o.f) {
+                rv.notes.push(format!(
+                    "the estimated 3-dB band {:.1}-{:.1} GHz (peak {:.1} dB at {:.1} GHz) misses f0 = {:.0} GHz: the gain \
+                     peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger \
+                     Ce lowers it); the sp bench decides",
+                    band.0 * 1e-9,
+                    band.1 * 1e-9,
+                    band.2,
+                    band.3 * 1e-9,
+                    o.f * 1e-9
+                ));
+            }
             rv.band = band;
             rv.f_match = fm;
             rivals.push(rv);
@@ -515,13 +558,16 @@ fn finish(
     let p_drv_out = p_in2 * 10f64.powf(ch.net_loss_db[1] / 10.0);
     let i1_drv = (2.0 * p_drv_out / s1.ropt).sqrt() * 1e3;
     let idc_drv = drive_dc(s1.iq_ma, i1_drv.min(s1.i1_ma));
-    let pdc = o.vcc * h * (s2.idc_sat_ma + idc_drv) * 1e-3;
+    // The mirror references' standing current (one per stage) is drawn from VCC too.
+    let iq_ref: f64 = stages.iter().map(|s| s.bias.i_ma).sum();
+    let pdc = o.vcc * (h * (s2.idc_sat_ma + idc_drv) + iq_ref) * 1e-3;
     let g_sat_db = ch.gain_db - 3.0; // gain 3 dB below small signal at Psat (stated rule)
     let pout = dbm_to_w(psat_out_dbm);
     let pin = pout / 10f64.powf(g_sat_db / 10.0);
     let pae = (pout - pin) / pdc * 100.0;
     let drain = p_dev / (o.vcc * h * s2.idc_sat_ma * 1e-3) * 100.0;
-    let iq_total = h * (s1.iq_ma + s2.iq_ma);
+    let iq_core = h * (s1.iq_ma + s2.iq_ma);
+    let iq_total = iq_core + iq_ref;
     let mut cm = Vec::new();
     let mut notes = p.notes.clone();
     let mut tail = None;
@@ -543,7 +589,8 @@ fn finish(
         ));
     }
     let vce_peak = o.vcc + p.vp;
-    // Large-signal cost of the RC ballast: average base current up under drive, bias down.
+    // Base side under drive: the drop across Rb with beta held (the rectified base current
+    // beyond Psat is far larger: Rb mV per mA of it, reported per stage).
     let vbe_drop_mv = vec![
         ballast::vbe_drop_mv(&s1.bal, s1.iq_ma / s1.cells as f64, idc_drv / s1.cells as f64),
         ballast::vbe_drop_mv(&s2.bal, s2.iq_ma / s2.cells as f64, s2.idc_sat_ma / s2.cells as f64),
@@ -552,51 +599,65 @@ fn finish(
         let rb = stages.iter().map(|s| s.bal.rb_ohm).fold(0.0, f64::max);
         notes.push(format!(
             "peak VCE {vce_peak:.2} V > BVCEO {:.2} V (< BVCBO {:.2} V): relies on BVCER, i.e. a low DC base \
-             impedance, but with the RC ballast each unit's base is fed through its ballast (<= {:.1} kohm): near \
-             open-base breakdown, an avalanche base current reverses through it and lifts VBE by {:.0} mV per uA; \
-             the stress bench must confirm (else: less ballast, more spread, or less swing)",
+             impedance: each unit's base sees its Rb (<= {:.0} ohm) to the stage's mirror node plus the emitter rppd's \
+             degeneration, not an open base; the stress bench must confirm",
             summary.bvceo_v,
             summary.bvcbo_v,
-            rb * 1e-3,
-            rb * 1e-3
+            rb
         ));
     }
-    for (s, d) in stages.iter().zip(&vbe_drop_mv) {
+    for s in &stages {
+        let b = &s.bal;
         notes.push(format!(
-            "{} stage RC ballast: {:.1} kohm and {:.1} fF per unit (x {:.2}, g {:.2}, predicted 3-sigma spread {:.1} %, \
-             {:.1} % without ballast, {:.1} % with an unbounded one); at Psat the average base current rises and the ballast drops up to {:.0} mV \
-             ({:.1} VTeff) of base bias: self-bias toward class B, the large-signal bench decides",
+            "{} stage per unit: Rb {:.0} ohm parallel to the {:.1} fF RF cap; Re {:.1} ohm bypassed by Ce {:.0} fF \
+             (|Z_E| {:.2} ohm at f0 = {:.2}/gm, pole {:.2} GHz); predicted 3-sigma spread {:.1} % (area {:.1} %, Re \
+             mismatch {:.1} %; {:.1} % without ballast); emitter drop {:.0} mV quiescent, {:.0} mV at the saturated DC \
+             current, Rb drop {:.1} mV quiescent and {:.0} mV per mA of rectified base current",
             s.name,
-            s.bal.rb_ohm * 1e-3,
-            s.bal.c_unit_f * 1e15,
-            s.bal.x,
-            s.bal.g,
-            s.bal.spread_pct,
-            s.bal.spread_bare_pct,
-            s.bal.spread_floor_pct,
-            d,
-            d / s.bal.vt_mv
+            b.rb_ohm,
+            b.c_unit_f * 1e15,
+            b.re_ohm,
+            b.ce_f * 1e15,
+            b.ze_ohm,
+            b.ze_ohm / (b.vt_mv / b.ic_ma),
+            b.pole_hz * 1e-9,
+            b.spread_pct,
+            b.spread_area_pct,
+            b.spread_re_pct,
+            b.spread_bare_pct,
+            b.re_drop_mv,
+            s.re_drop_sat_mv,
+            b.rb_drop_mv,
+            b.rb_ohm
         ));
+        if b.spread_pct > o.spread_limit_pct {
+            notes.push(format!(
+                "{} stage: predicted 3-sigma spread {:.1} % is above the {} % spec row: a miss the spread bench will report",
+                s.name, b.spread_pct, o.spread_limit_pct
+            ));
+        }
     }
-    for s in stages.iter().filter(|s| s.bal.capped) {
-        notes.push(format!(
-            "{} stage RC ballast capped by the bias compliance: {:.0} mV quiescent drop (the spread target needs more); \
-             predicted 3-sigma spread {:.1} %{}",
-            s.name,
-            s.bal.drop_mv,
-            s.bal.spread_pct,
-            if s.bal.spread_pct > o.spread_limit_pct {
-                format!(", above the {} % spec row: a miss the spread bench will report", o.spread_limit_pct)
-            } else {
-                String::new()
-            }
-        ));
-    }
+    notes.push(format!(
+        "bias nodes: one diode-referenced mirror per stage (Nx_ref {} / {}, {:.2} / {:.2} mA, node {:.2} / {:.2} V at typ, \
+         driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its \
+         bypass MIM) and through the stub and the stabilising rppd every unit's Rb",
+        s1.bias.nx,
+        s2.bias.nx,
+        s1.bias.i_ma,
+        s2.bias.i_ma,
+        s1.bias.v_node,
+        s2.bias.v_node
+    ));
     if t == Topo::Cascode {
         notes.push(format!(
-            "cascode at 1.5 V: two knees ({:.2} V) leave {:.2} V swing, so more current and emitters for the same Psat; \
-             its breakdown advantage is unused at this VCC",
-            p.vknee_eff, p.vp
+            "cascode at 1.5 V: two knees ({:.2} V) and the emitter drop ({:.2} V) leave {:.2} V swing, so more current \
+             and emitters for the same Psat; its breakdown advantage is unused at this VCC",
+            p.vknee_eff, p.e_drop_v, p.vp
+        ));
+        notes.push(format!(
+            "cascode: the lower device's emitter sits {:.0} mV (quiescent) above the emitter bus, so the cascode base \
+             bias rises by as much to keep its bench VCE {:.2} V; its collector node then sits at {:.2} V",
+            s2.bal.re_drop_mv, s2.bal.vce_dev_v, s2.bal.vce_v
         ));
     }
     for s in &stages {
@@ -615,16 +676,22 @@ fn finish(
     for n in &nets {
         for e in &n.elements {
             if e.kind == Kind::ShuntC
-                && matches!(
-                    e.role.as_str(),
-                    "mid_shunt_a" | "out_shunt_a"
-                )
+                && design::feeds_bias(&e.role)
             {
                 notes.push(format!(
                     "{}: node needs a shunt C, so its DC feed is a separate choke",
                     e.role
                 ));
             }
+        }
+    }
+    // A base with no shunt element on its side has no stub to feed its DC.
+    for (role, st) in [("in_shunt_b", s1), ("mid_shunt_b", s2)] {
+        if !nets.iter().any(|n| n.elements.iter().any(|e| e.role == role)) {
+            notes.push(format!(
+                "{} stage base: its match has no {role} stub, so its DC feed from the bias node is a separate choke",
+                st.name
+            ));
         }
     }
     let area = area(o, unit.nx, &stages, &nets, &cm, rl.line, t.halves());
@@ -654,6 +721,9 @@ fn finish(
         drain_eff_pct: drain,
         iq_total_ma: iq_total,
         iq_core_budget_ma: p.core_budget,
+        iq_core_ma: iq_core,
+        iq_ref_ma: iq_ref,
+        e_drop_swing_v: p.e_drop_v,
         tail_psat_dbm: tail,
         vce_peak,
         area,

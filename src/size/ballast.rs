@@ -1,58 +1,92 @@
-//! RC base ballast of a stage (issue 3): per unit, the DC bias comes through a large rppd
-//! (`ballast_ohm`, pin BB of the array) and the RF through the unit's own cap_cmim
-//! (`rf_cap_ff`, pin B). Sizing from the unit-cell current spread and the unit's input.
+//! Per-unit bias network of a stage (issue 3, revised after the rivals' benches): the RF
+//! reaches each unit's base through its own cap_cmim from pin B (`rf_cap_ff`), and a small
+//! DC rppd `Rb` per unit sits in PARALLEL with that cap (the array's pin BB is tied to B at
+//! block level), so the DC base feed no longer shunts the RF to ground. Each unit's emitter
+//! goes to the emitter bus through an rppd `Re`, RF-bypassed by a per-unit cap_cmim `Ce`.
+//! The DC reaches pin B through the stage's base-side match stub (its far end is the bias
+//! node, on the bypass MIM) and the lumped series stabilising rppd; the bias node is a
+//! diode-referenced mirror (src/size/design.rs, `BiasRef`). The former large base ballast
+//! (54-83 kohm from BB into a 5 pF replica node) starved the base under drive (about 3 dB of
+//! Psat lost on the rivals' benches): the spread is now held by the emitter resistor.
 //!
 //! Spread. Each unit's emitter area has a per-instance mismatch sigma_A (kit: 10 %, any Nx);
-//! at a fixed terminal VBE and temperature both IC and IB scale exactly with the area factor
-//! (it scales IS, the base currents and the series resistances alike). Small-signal, with the
-//! ballast drop IB Rb and self-heating (dT = Rth Vce IC):
-//!     d(ln IC) = F d(ln A),
-//!     F = (1 + yb - x) / ((1 + yb)(1 - g) + x gb),
-//!     x  = IB Rb / VTc,  yb = IB Rb / VTb,
-//!     g  = phic Rth Vce IC / VTc,  gb = phib Rth Vce IC / VTb,
+//! at a fixed terminal VBE and temperature both IC and IB scale with the area factor. With
+//! the base drop IB Rb, the emitter drop IE Re (IE ~ IC: beta is several hundred) and
+//! self-heating dT = Rth P, small-signal, with a = d ln IC, b = d ln IB, s = d ln A and the
+//! common bias node held:
+//!     a = s + (dVBE + phic dT) / VTc,    b = s + (dVBE + phib dT) / VTb,
+//!     dVBE = -IB Rb b - IC Re a,         dT = Rth (dP/dIC) IC a,
 //! VTc = dVBE/dln IC and VTb = dVBE/dln IB (isothermal, with the series resistances), phic
 //! and phib = -dVBE/dT at constant IC and at constant IB, Rth the kit's self thermal
-//! resistance (npn13G2_5t card), all from the device bench at the stage's density. With a
-//! constant beta (VTb = VTc, phib = phic) this is the textbook 1 / (1 + x - g). It is not
-//! constant here: at 0.6 mA/emitter IB is steeper in VBE than IC (VTb 37 mV against VTc
-//! 49 mV: beta falls with density), so a large base ballast only holds IB, and a larger unit
-//! then runs at a lower density with a higher beta: F cannot fall below the floor
-//!     F_inf = (r - 1) / ((1 - g) r + gb),  r = VTc / VTb   (Rb -> infinity).
-//! Predicted 3 sigma = 300 sigma_A F %. The ballast is sized for max(target, floor_margin x
-//! floor): closer to the floor each point of spread costs several times more ballast (and
-//! base-bias drop at Psat). Mutual heating between units and the rppd's own mismatch are
-//! left out (the Monte Carlo check, ovflow/sizing/ballast.py, has both).
+//! resistance (npn13G2_5t card), all from the device bench at the stage's density.
+//! Eliminating b:
+//!     a = F s,   F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + xe),
+//!     x = IB Rb / VTc,  xe = IC Re / VTc,  r = VTc / VTb,
+//!     g = phic Rth (dP/dIC) IC / VTc,  gb = phib Rth (dP/dIC) IC / VTb.
+//! With xe = 0 this is the former base-ballast factor, F = (1 + yb - x) /
+//! ((1 + yb)(1 - g) + x gb) with yb = r x; with constant beta (r = 1, gb = g) it is the
+//! textbook 1 / (1 + x + xe - g).
+//! The base term has a floor as Rb grows (beta falls with density, r > 1: a base ballast only
+//! holds IB); the emitter term has none: F ~ 1/xe for large xe. The dissipation's slope is
+//! dP/dIC = VCE - IC Re: the device's VCE itself falls by the emitter drop when IC rises (CE:
+//! VCE = VCC - IC Re; the cascode's lower device under a fixed cascode base likewise), so
+//! the emitter resistor also lowers g. Predicted 3 sigma (area) = 300 sigma_A F %; Re is
+//! sized (bisection, F falls monotonically with Re) for the spread target, which leaves the
+//! margin below the 10 % spec row for mutual heating and the rppd mismatch (measured by the
+//! Monte Carlo bench).
 //!
-//! Bias compliance. The ballast's quiescent drop IB Rb = x VTc lifts the bias node BB above
-//! the unit's VBE, and BB is driven by the trim DAC from VCC, which stays a current source only
-//! up to its compliance. The slow corner (lower beta, hot) multiplies the drop, so the ballast
-//! is capped at a typ drop of `drop_max_mv`; a capped ballast predicts more spread than the
-//! target, and the table says so (a spec miss is reported, never hidden by the sizing).
+//! Re's own mismatch. A relative error d ln Re moves IC by d ln IC = -xe / D d ln Re (D the
+//! denominator above; same elimination with dVBE = ... - IC Re (a + d ln Re)). The rppd is
+//! drawn at the width electromigration needs (Nx x Icmax at the rppd's jmax per um, tech
+//! [npn] and [rppd]) and the length that gives Re (or wider at the minimum length), and its
+//! sigma(dR/R) = MATRPPD / sqrt(W L) (tech [rppd] match_nm). Its 3-sigma share is added in
+//! quadrature to the area term for the predicted total. The kit's Monte Carlo model
+//! (resistors_mod_mismatch.lib) draws a fixed 1.5 % sheet sigma whatever the area plus 10 nm
+//! on w and l, more than MATRPPD for a body this large: the Monte Carlo bench will see more.
+//! Rb's own mismatch is left out (x is below a few hundredths).
+//!
+//! Rb. Rb = rb_over_xc x |X_C| of the unit's RF cap: in parallel with the cap the DC path
+//! carries 1/rb_over_xc of the cap's RF current, in quadrature (1/8 = 12.5 %: 1.6 % of the
+//! RF power, |Z| of the pair 0.8 % below |X_C|). Its quiescent drop is IB Rb; under drive the
+//! rectified base current (0.2-1.3 mA per Nx=4 unit at and beyond Psat on the benches)
+//! drops Rb mV per mA.
+//!
+//! Ce. The emitter network Z_E = Re || (ESR + 1/(j w Ce)) must be small against the unit's
+//! 1/gm at f0: |Z_E| <= ze_gm_ratio / gm, gm = IC / VTc, ESR = X_Ce / Q (the MIM Q); closed
+//! form, the smallest Ce. Below the pole 1/(2 pi Re Ce) the stage is degenerated by Re.
 //!
 //! RF cap. Per unit, X_C = cap_ratio x |X_in|, X_in = Im(1 / y11) of one unit (output
 //! shorted) at the stage's density and f: small against the unit's input reactance; the
-//! matching networks are then designed with the caps (and the ballast's shunt) in the stage.
+//! matching networks are then designed with the caps, Rb, Re and Ce in the stage.
 
 use super::device::Sweep;
-use anyhow::{Context, Result, bail};
+use crate::tech::Rppd;
+use crate::tline::cx::{C64, c, r};
+use anyhow::{Result, bail};
 use std::f64::consts::PI;
 
 #[derive(Debug, Clone)]
 pub struct BallastOpts {
-    /// Predicted 3-sigma unit current spread the ballast is sized for, %.
+    /// Predicted 3-sigma unit current spread (area mismatch) Re is sized for, %.
     pub target_pct: f64,
-    /// ...unless the base ballast's floor is near: then floor_margin x floor.
-    pub floor_margin: f64,
     /// Per-instance emitter-area sigma (tech [hbt_mismatch]).
     pub area_sigma: f64,
     /// X_C of the per-unit RF cap over the unit's |input reactance|.
     pub cap_ratio: f64,
     /// Self thermal resistance Rth(Nx) = coef (nx_ref / Nx)^exp, K/W (kit card).
     pub rth: (f64, f64, f64),
-    /// VCE of the ballasted (lower) device of the cascode, V (device bench summary).
+    /// VCE of the cascode's lower device, V (device bench summary).
     pub vce_cascode: f64,
-    /// Largest quiescent DC drop across a unit's ballast at typ, mV (bias compliance).
-    pub drop_max_mv: f64,
+    /// Rb over the |reactance| of the unit's RF cap.
+    pub rb_over_xc: f64,
+    /// |Z_E| of the unit's emitter network over 1/gm at f0.
+    pub ze_gm_ratio: f64,
+    /// MIM quality factor at f0 (ESR of the per-unit caps).
+    pub q_mim: f64,
+    /// Largest collector current per emitter (tech [npn]), mA: the Re rppd's EM width.
+    pub icmax_ma: f64,
+    /// rppd constants (tech [rppd]).
+    pub rppd: Rppd,
 }
 
 impl BallastOpts {
@@ -63,17 +97,36 @@ impl BallastOpts {
 
 #[derive(Debug, Clone)]
 pub struct Ballast {
+    /// DC base rppd per unit (parallel to the RF cap), ohm; the RF cap, F, and its ESR, ohm.
     pub rb_ohm: f64,
     pub c_unit_f: f64,
+    pub c_esr_ohm: f64,
+    /// Emitter rppd per unit, ohm, and whether the swing's cap set it (not the target);
+    /// its bypass cap, F (0: none needed) and ESR, ohm.
+    pub re_ohm: f64,
+    pub re_capped: bool,
+    pub ce_f: f64,
+    pub ce_esr_ohm: f64,
+    /// |Z_E| at f0 and its limit ze_gm_ratio / gm, ohm; the bypass pole, Hz (0: no cap).
+    pub ze_ohm: f64,
+    pub ze_limit_ohm: f64,
+    pub pole_hz: f64,
+    /// Re's drawn body (um) and sigma(dR/R), %.
+    pub re_w_um: f64,
+    pub re_l_um: f64,
+    pub re_sigma_pct: f64,
+    /// Spread terms: x (base), xe (emitter), g and gb at the sized Re.
     pub x: f64,
+    pub xe: f64,
     pub g: f64,
+    pub gb: f64,
+    /// 3-sigma spreads, %: area mismatch (sized to the target), Re mismatch, both in
+    /// quadrature (the prediction), and without any ballast (Rb = Re = 0).
+    pub spread_area_pct: f64,
+    pub spread_re_pct: f64,
     pub spread_pct: f64,
     pub spread_bare_pct: f64,
-    /// Spread with an unbounded ballast (the floor) and the target actually used, %.
-    pub spread_floor_pct: f64,
     pub target_pct: f64,
-    pub yb: f64,
-    pub gb: f64,
     pub vtb_mv: f64,
     pub phib_mv_k: f64,
     pub beta: f64,
@@ -82,18 +135,23 @@ pub struct Ballast {
     pub vt_mv: f64,
     pub phi_mv_k: f64,
     pub rth_k_w: f64,
+    /// Collector node over the emitter bus (VCC; the cascode's lower collector node with its
+    /// cascode base raised by the drop) and the device's own quiescent VCE, V.
     pub vce_v: f64,
+    pub vce_dev_v: f64,
     /// Unit input reactance and the cap's reactance at f, ohm.
     pub x_in_ohm: f64,
     pub x_c_ohm: f64,
-    /// Quiescent DC drop across the ballast, mV, and whether the compliance cap set it.
-    pub drop_mv: f64,
-    pub capped: bool,
+    /// Quiescent drops across Rb (IB Rb) and Re (IC Re), mV.
+    pub rb_drop_mv: f64,
+    pub re_drop_mv: f64,
+    /// Design frequency (the ESRs hold there).
+    pub f0: f64,
 }
 
-/// The spread factor F = d(ln IC)/d(ln A) for ballast term x (see the module doc).
-pub fn factor(x: f64, r: f64, g: f64, gb: f64) -> f64 {
-    (1.0 + (r - 1.0) * x) / ((1.0 - g) * (1.0 + r * x) + gb * x)
+/// The spread factor F = d(ln IC)/d(ln A) for base term x and emitter term xe (module doc).
+pub fn factor(x: f64, xe: f64, r: f64, g: f64, gb: f64) -> f64 {
+    (1.0 + (r - 1.0) * x) / ((1.0 - g) * (1.0 + r * x) + gb * x + xe)
 }
 
 /// 3-sigma spread in % for area sigma `sa` and spread factor `f`.
@@ -101,16 +159,59 @@ pub fn spread_pct(sa: f64, f: f64) -> f64 {
     300.0 * sa * f
 }
 
-/// The x that gives factor `f` (None if f is at or below the floor).
-pub fn x_for(f: f64, r: f64, g: f64, gb: f64) -> Option<f64> {
-    let den = f * ((1.0 - g) * r + gb) - (r - 1.0);
-    if den <= 0.0 {
+/// Smallest bypass cap (F) with |Re || (ESR + 1/(j w C))| = z, ESR = X_C / q; None when Re
+/// alone is already <= z. From |Z|^2 = z^2 with X = 1/(w C), a = 1/q:
+/// (1 + a^2)(Re^2 - z^2) X^2 - 2 a z^2 Re X - z^2 Re^2 = 0.
+pub fn bypass_cap(re: f64, z: f64, q: f64, f: f64) -> Option<f64> {
+    if re <= z {
         return None;
     }
-    Some(((1.0 - f * (1.0 - g)) / den).max(0.0))
+    let a = 1.0 / q;
+    let qa = (1.0 + a * a) * (re * re - z * z);
+    let qb = -2.0 * a * z * z * re;
+    let qc = -z * z * re * re;
+    let x = (-qb + (qb * qb - 4.0 * qa * qc).sqrt()) / (2.0 * qa);
+    Some(1.0 / (2.0 * PI * f * x))
 }
 
-pub fn size(sweep: &Sweep, nx: u32, jq: f64, vce: f64, f: f64, o: &BallastOpts) -> Result<Ballast> {
+/// Parallel of a resistor (ohm, infinite allowed) and an impedance.
+pub fn par(rr: f64, z: C64) -> C64 {
+    if rr == 0.0 {
+        return r(0.0);
+    }
+    (r(1.0 / rr) + z.inv()).inv()
+}
+
+impl Ballast {
+    /// Per-unit series base branch at f: Rb || (ESR + 1/(j w C)), ESR held at its f0 value.
+    pub fn zb_unit(&self, f: f64) -> C64 {
+        par(self.rb_ohm, c(self.c_esr_ohm, -1.0 / (2.0 * PI * f * self.c_unit_f)))
+    }
+    /// Per-unit emitter network at f: Re || (ESR + 1/(j w Ce)) (Re alone without a cap).
+    pub fn ze_unit(&self, f: f64) -> C64 {
+        if self.ce_f > 0.0 {
+            par(self.re_ohm, c(self.ce_esr_ohm, -1.0 / (2.0 * PI * f * self.ce_f)))
+        } else {
+            r(self.re_ohm)
+        }
+    }
+}
+
+/// Size one stage's per-unit network at density `jq` (mA/emitter). `vce` is the collector
+/// node over the emitter bus; `cascode`: the lower device of a cascode, whose cascode base
+/// is raised by the drop (its VCE stays `vce`). Re is at most `re_max` (the swing's cap):
+/// a capped Re predicts more spread than the target, and says so.
+#[allow(clippy::too_many_arguments)]
+pub fn size(
+    sweep: &Sweep,
+    nx: u32,
+    jq: f64,
+    vce: f64,
+    cascode: bool,
+    f: f64,
+    re_max: f64,
+    o: &BallastOpts,
+) -> Result<Ballast> {
     let at = |get: fn(&super::device::Point) -> f64| sweep.field_at(nx, jq, get);
     let ib = at(|p| p.ib_ua)? * 1e-6;
     let vt = at(|p| p.vt_eff_mv)? * 1e-3;
@@ -119,41 +220,101 @@ pub fn size(sweep: &Sweep, nx: u32, jq: f64, vce: f64, f: f64, o: &BallastOpts) 
     let phib = -at(|p| p.vbe_tc_ib_mv_k)? * 1e-3;
     let ic = nx as f64 * jq * 1e-3;
     let rth = o.rth(nx);
-    let theta = rth * vce * ic;
-    let (g, gb, r) = (phi * theta / vt, phib * theta / vtb, vt / vtb);
-    if g >= 1.0 {
-        bail!("thermal loop gain {g:.2} >= 1 at {jq:.3} mA/emitter: the unit runs away without ballast");
+    let r_ = vt / vtb;
+    let vce_dev = |re: f64| if cascode { vce } else { vce - ic * re };
+    // Thermal terms at a given Re: dP/dIC = VCE_dev - IC Re.
+    let gg = |re: f64| {
+        let theta = rth * ic * (vce_dev(re) - ic * re);
+        (phi * theta / vt, phib * theta / vtb)
+    };
+    let (g0, gb0) = gg(0.0);
+    if g0 >= 1.0 {
+        bail!("thermal loop gain {g0:.2} >= 1 at {jq:.3} mA/emitter: the unit runs away without ballast");
     }
     let sa = o.area_sigma;
-    let f_inf = if r > 1.0 { (r - 1.0) / ((1.0 - g) * r + gb) } else { 0.0 };
-    let floor = spread_pct(sa, f_inf);
-    let target = o.target_pct.max(o.floor_margin * floor);
-    let x_spread = x_for(target / (300.0 * sa), r, g, gb)
-        .with_context(|| format!("spread target {target:.2} % at or below the base ballast's floor {floor:.2} %"))?;
-    // drop = IB Rb = x VTc: the compliance cap in the same terms
-    let x_cap = o.drop_max_mv * 1e-3 / vt;
-    let capped = x_spread > x_cap;
-    let x = x_spread.min(x_cap);
-    let rb = x * vt / ib;
-    // Unit input reactance (output shorted) at the stage's density.
+    // Unit input reactance (output shorted) at the stage's density: the RF cap, then Rb.
     let y11 = sweep.y_at(nx, jq)?[0];
     let x_in = y11.inv().im;
     if x_in >= 0.0 {
         bail!("unit input at {jq:.3} mA/emitter is not capacitive ({x_in:.1} ohm): no RF cap rule");
     }
+    let w = 2.0 * PI * f;
     let x_c = o.cap_ratio * x_in.abs();
-    let c = 1.0 / (2.0 * PI * f * x_c);
-    Ok(Ballast {
+    let cap = 1.0 / (w * x_c);
+    let rb = o.rb_over_xc * x_c;
+    let x = ib * rb / vt;
+    // Re for the target: F falls monotonically with Re (xe up, g down).
+    let ft = o.target_pct / (300.0 * sa);
+    let f_of = |re: f64| {
+        let (g, gb) = gg(re);
+        factor(x, ic * re / vt, r_, g, gb)
+    };
+    let re_hi = 0.5 * vce / ic; // emitter drop at most half the collector node
+    let lim = re_hi.min(re_max);
+    let (re, capped) = if f_of(0.0) <= ft {
+        (0.0, false)
+    } else if f_of(lim) > ft {
+        if re_max >= re_hi {
+            bail!(
+                "spread target {} % at {jq:.3} mA/emitter needs an emitter drop above half of {vce:.2} V",
+                o.target_pct
+            );
+        }
+        (re_max, true)
+    } else {
+        let (mut lo, mut hi) = (0.0, lim);
+        for _ in 0..100 {
+            let m = 0.5 * (lo + hi);
+            if f_of(m) > ft { lo = m } else { hi = m }
+        }
+        (hi, false)
+    };
+    let (g, gb) = gg(re);
+    let xe = ic * re / vt;
+    let den = (1.0 - g) * (1.0 + r_ * x) + gb * x + xe;
+    // Re's rppd: EM width, length for Re (wider at the minimum length), MATRPPD sigma.
+    let rp = &o.rppd;
+    let (re_w, re_l, re_sigma) = if re > 0.0 {
+        let w_em = (nx as f64 * o.icmax_ma / rp.jmax_ma_per_um).max(rp.w_min_um);
+        let l = rp.l_um_for(re, w_em);
+        let (w_, l_) = if l >= rp.l_min_um {
+            (w_em, l)
+        } else {
+            (rp.w_um_for(re, rp.l_min_um), rp.l_min_um)
+        };
+        (w_, l_, rp.match_nm * 1e-3 / (w_ * l_).sqrt())
+    } else {
+        (0.0, 0.0, 0.0)
+    };
+    let spread_area = spread_pct(sa, f_of(re));
+    let spread_re = 300.0 * re_sigma * xe / den;
+    // Emitter bypass: |Z_E| <= ratio / gm at f.
+    let ze_limit = o.ze_gm_ratio * vt / ic;
+    let ce = bypass_cap(re, ze_limit, o.q_mim, f).unwrap_or(0.0);
+    let ce_esr = if ce > 0.0 { 1.0 / (w * ce * o.q_mim) } else { 0.0 };
+    let mut b = Ballast {
         rb_ohm: rb,
-        c_unit_f: c,
+        c_unit_f: cap,
+        c_esr_ohm: 1.0 / (w * cap * o.q_mim),
+        re_ohm: re,
+        re_capped: capped,
+        ce_f: ce,
+        ce_esr_ohm: ce_esr,
+        ze_ohm: 0.0,
+        ze_limit_ohm: ze_limit,
+        pole_hz: if ce > 0.0 { 1.0 / (2.0 * PI * re * ce) } else { 0.0 },
+        re_w_um: re_w,
+        re_l_um: re_l,
+        re_sigma_pct: re_sigma * 100.0,
         x,
+        xe,
         g,
-        spread_pct: spread_pct(sa, factor(x, r, g, gb)),
-        spread_bare_pct: spread_pct(sa, factor(0.0, r, g, gb)),
-        spread_floor_pct: floor,
-        target_pct: target,
-        yb: x * r,
         gb,
+        spread_area_pct: spread_area,
+        spread_re_pct: spread_re,
+        spread_pct: spread_area.hypot(spread_re),
+        spread_bare_pct: spread_pct(sa, factor(0.0, 0.0, r_, g0, gb0)),
+        target_pct: o.target_pct,
         vtb_mv: vtb * 1e3,
         phib_mv_k: phib * 1e3,
         beta: ic / ib,
@@ -162,17 +323,21 @@ pub fn size(sweep: &Sweep, nx: u32, jq: f64, vce: f64, f: f64, o: &BallastOpts) 
         vt_mv: vt * 1e3,
         phi_mv_k: phi * 1e3,
         rth_k_w: rth,
-        vce_v: vce,
+        vce_v: if cascode { vce + ic * re } else { vce },
+        vce_dev_v: vce_dev(re),
         x_in_ohm: x_in,
         x_c_ohm: x_c,
-        drop_mv: x * vt * 1e3,
-        capped,
-    })
+        rb_drop_mv: ib * rb * 1e3,
+        re_drop_mv: ic * re * 1e3,
+        f0: f,
+    };
+    b.ze_ohm = b.ze_unit(f).abs();
+    Ok(b)
 }
 
-/// Large-signal cost: the base-bias drop across the ballast when a unit's average collector
-/// current rises from `iq_ma` to `idc_ma` under drive (beta held), mV. An upper bound: the
-/// drop itself lowers the average current (self-bias toward class B).
+/// Large-signal cost at the base: the drop across Rb when a unit's average collector
+/// current rises from `iq_ma` to `idc_ma` under drive with beta held, mV. A lower bound: the
+/// benches' rectified base current beyond Psat is far above IC/beta (Rb mV per mA of it).
 pub fn vbe_drop_mv(b: &Ballast, iq_ma: f64, idc_ma: f64) -> f64 {
     ((idc_ma - iq_ma).max(0.0) * 1e-3 / b.beta) * b.rb_ohm * 1e3
 }

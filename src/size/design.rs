@@ -36,7 +36,12 @@ pub struct Opts {
     pub mim_min_w_um: f64,
     pub mim_max_area_um2: f64,
     pub pcell: (f64, f64, f64),
-    /// RC base ballast sizing (per-unit rppd and cap_cmim).
+    /// npn13G2 emitter counts the kit allows (the mirror reference's Nx).
+    pub nx_range: (u32, u32),
+    /// Largest share of the swing (VCC - knee) the emitter drop at the saturated DC
+    /// current may take; Re is capped there (the spread target then missed, and said).
+    pub e_drop_max_share: f64,
+    /// Per-unit bias network sizing (Rb, RF cap, Re, Ce).
     pub bal: BallastOpts,
 }
 
@@ -92,15 +97,33 @@ pub struct Stage {
     pub k_bare: f64,
     pub k_stab: f64,
     pub msg_db: f64,
-    /// RC base ballast per unit (DC rppd from BB, RF cap_cmim from B).
+    /// Per-unit bias network (Rb || RF cap in the base, Re || Ce in the emitter).
     pub bal: Ballast,
-    /// All units' RF caps in parallel (F) and their ESR at f (ohm).
-    pub c_rf_f: f64,
-    pub c_rf_esr: f64,
-    /// Stage two-port (series base resistor + RF caps + ballast shunt + array) as Y.
+    /// The stage's bias-node mirror reference.
+    pub bias: BiasRef,
+    /// Emitter drop per unit at the stage's saturated DC current (idc_sat_ma / cells), mV.
+    pub re_drop_sat_mv: f64,
+    /// K of the embedded stage before the series base resistor.
+    pub k_embedded: f64,
+    /// Stage two-port (series base resistor + per-unit base and emitter networks + array) as Y.
     pub y: [C64; 4],
     /// The bare array's Y at the design frequency.
     pub y_bare: [C64; 4],
+}
+
+/// Bias-node reference of one stage (the diode-referenced mirror of the dissertation's
+/// section 2.6): an npn13G2 of `nx` emitters at the units' density, collector on the bias
+/// node, base from the node through `rb_ohm`, emitter to ground through `re_ohm` (the unit's
+/// Rb and Re scaled by Nx / nx, so its drops equal a unit's); the trim DAC sources `i_ma`
+/// into the node. One per stage (the differential rival's halves share it).
+#[derive(Debug, Clone)]
+pub struct BiasRef {
+    pub nx: u32,
+    pub i_ma: f64,
+    pub re_ohm: f64,
+    pub rb_ohm: f64,
+    /// Bias node at quiescence (typ): VBE + IB Rb + IC Re of a unit, V.
+    pub v_node: f64,
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -201,11 +224,16 @@ pub struct Rival {
     pub drain_eff_pct: f64,
     pub iq_total_ma: f64,
     pub iq_core_budget_ma: f64,
+    /// Quiescent current of the core (arrays) and of the stages' mirror references, mA.
+    pub iq_core_ma: f64,
+    pub iq_ref_ma: f64,
+    /// Emitter drop the load line's swing gives up (saturated DC current per unit x Re), V.
+    pub e_drop_swing_v: f64,
     pub tail_psat_dbm: Option<f64>,
     pub vce_peak: f64,
     pub area: Area,
     pub notes: Vec<String>,
-    /// Base-bias drop across each stage's ballast at Psat (driver, output), mV.
+    /// Base-bias drop across each stage's Rb at Psat with beta held (driver, output), mV.
     pub vbe_drop_mv: Vec<f64>,
     /// Centre frequency of the input and interstage matches (gain tilt), Hz.
     pub f_match: f64,
@@ -297,19 +325,43 @@ pub struct Plan {
     pub vknee_eff: f64,
     pub p_dev_w: f64,
     pub core_budget: f64,
+    /// Emitter drop (V) the swing gives up; the mirror reference's Nx per stage; the unit
+    /// cell's peak current per emitter (mA).
+    pub e_drop_v: f64,
+    pub jmax: f64,
+    pub nx_ref: u32,
     pub notes: Vec<String>,
 }
 
-pub fn plan(topo: Topo, u: &UnitCell, o: &Opts, s: &Summary, sweep: &Sweep, out_loss_db: f64) -> Result<Plan> {
+/// Emitters of each stage's mirror reference: I_ref = bias_ref_pct of the Iq limit over the
+/// two stages (one reference per stage; the differential rival's halves share it), at the
+/// units' density jq: Nx_ref = round(I_ref / jq) within the kit's Nx range.
+pub fn ref_nx(o: &Opts, jq: f64) -> u32 {
+    let i_ref = o.bias_ref_pct / 100.0 * o.iq_limit_ma / 2.0;
+    ((i_ref / jq).round().max(0.0) as u32).clamp(o.nx_range.0, o.nx_range.1)
+}
+
+/// Arrays and density of one rival for a unit cell, with `e_drop_v` of emitter drop taken
+/// off the swing. The quiescent limit over the trim range holds the arrays and the two
+/// references at one density: jq = (limit / (1 + trim)) / (emitters + 2 Nx_ref).
+pub fn plan(
+    topo: Topo,
+    u: &UnitCell,
+    o: &Opts,
+    s: &Summary,
+    sweep: &Sweep,
+    out_loss_db: f64,
+    e_drop_v: f64,
+) -> Result<Plan> {
     let vknee_eff = if topo == Topo::Cascode {
         2.0 * s.vknee_v
     } else {
         s.vknee_v
     };
-    let vp = o.vcc - vknee_eff;
+    let vp = o.vcc - vknee_eff - e_drop_v;
     if vp <= 0.1 {
         bail!(
-            "{}: no voltage swing left (VCC {} V, knee {vknee_eff:.2} V)",
+            "{}: no voltage swing left (VCC {} V, knee {vknee_eff:.2} V, emitter drop {e_drop_v:.2} V)",
             topo.name(),
             o.vcc
         );
@@ -317,10 +369,10 @@ pub fn plan(topo: Topo, u: &UnitCell, o: &Opts, s: &Summary, sweep: &Sweep, out_
     let p_dev_w = dbm_to_w(o.psat_dbm + o.margin_db + out_loss_db);
     let halves = topo.halves();
     let p_half = p_dev_w / halves as f64;
-    let core_budget = o.iq_limit_ma / (1.0 + o.trim_pct / 100.0) * (1.0 - o.bias_ref_pct / 100.0);
+    let iq_budget = o.iq_limit_ma / (1.0 + o.trim_pct / 100.0);
     let (jlo, _) = sweep.jc_range(u.nx);
     let mut jq = u.jpk;
-    let mut last = (0u64, 0.0);
+    let mut last = (0u64, 0.0, 0u32);
     for _ in 0..50 {
         let r_q = jq / u.jmax;
         let (_, i1n, _) = class_ab(r_q);
@@ -332,11 +384,12 @@ pub fn plan(topo: Topo, u: &UnitCell, o: &Opts, s: &Summary, sweep: &Sweep, out_
         let k = (em_need / (2.0 * u.nx as f64)).ceil().max(1.0) as u64; // saturating cast
         let em_out = k.saturating_mul(2 * u.nx as u64);
         let em_total = em_out.saturating_add(em_out / 2).saturating_mul(halves as u64);
-        let jq_new = u.jpk.min(core_budget / em_total as f64);
-        if (em_out, jq_new) == last {
+        let nx_ref = ref_nx(o, jq);
+        let jq_new = u.jpk.min(iq_budget / (em_total as f64 + 2.0 * nx_ref as f64));
+        if (em_out, jq_new, nx_ref) == last {
             break;
         }
-        last = (em_out, jq_new);
+        last = (em_out, jq_new, nx_ref);
         jq = jq_new;
     }
     let em_out = u32::try_from(last.0).map_err(|_| {
@@ -347,12 +400,15 @@ pub fn plan(topo: Topo, u: &UnitCell, o: &Opts, s: &Summary, sweep: &Sweep, out_
         // Cannot look the device up below the sweep: bias at its lowest density and say
         // that the quiescent budget is exceeded (a spec miss, not a silent shrink).
         notes.push(format!(
-            "the quiescent budget {core_budget:.1} mA over {} emitters would give {jq:.3} mA/emitter, below the sweep's \
-             lowest density {jlo:.3}; biased at {jlo:.3} instead, so the quiescent budget is exceeded",
+            "the quiescent budget {:.1} mA over {} emitters and two references would give {jq:.3} mA/emitter, below the \
+             sweep's lowest density {jlo:.3}; biased at {jlo:.3} instead, so the quiescent budget is exceeded",
+            iq_budget,
             (em_out + em_out / 2) * halves
         ));
         jq = jlo;
     }
+    let nx_ref = ref_nx(o, jq);
+    let core_budget = iq_budget - 2.0 * nx_ref as f64 * jq;
     let r_q = jq / u.jmax;
     let (alpha, i1n, idcn) = class_ab(r_q);
     Ok(Plan {
@@ -367,8 +423,43 @@ pub fn plan(topo: Topo, u: &UnitCell, o: &Opts, s: &Summary, sweep: &Sweep, out_
         vknee_eff,
         p_dev_w,
         core_budget,
+        e_drop_v,
+        jmax: u.jmax,
+        nx_ref,
         notes,
     })
+}
+
+/// The per-unit network of a stage of `topo` at the plan's density (the cascode's lower
+/// device at the bench's VCE), Re capped so that its drop at the saturated DC current per
+/// unit takes at most e_drop_max_share of the swing VCC - knee.
+pub fn unit_ballast(topo: Topo, sweep: &Sweep, nx: u32, p: &Plan, o: &Opts) -> Result<Ballast> {
+    let cascode = topo == Topo::Cascode;
+    let vce = if cascode { o.bal.vce_cascode } else { o.vcc };
+    let idc_unit_a = nx as f64 * p.jmax * p.idcn * 1e-3;
+    let re_max = o.e_drop_max_share * (o.vcc - p.vknee_eff) / idc_unit_a;
+    ballast::size(sweep, nx, p.jq, vce, cascode, o.f, re_max, &o.bal)
+}
+
+/// The plan with its emitter drop: the swing loses Re x the saturated DC current per unit,
+/// and Re follows the density the plan sets. Iterated from no drop; the drop only grows
+/// (less swing, more emitters, lower density, deeper class AB), so the first step that
+/// does not raise it ends the iteration, with the swing's drop at or above the final Re's.
+pub fn plan_biased(topo: Topo, u: &UnitCell, o: &Opts, s: &Summary, sweep: &Sweep, out_loss_db: f64) -> Result<Plan> {
+    let mut d = 0.0;
+    for _ in 0..60 {
+        let p = plan(topo, u, o, s, sweep, out_loss_db, d)?;
+        let b = unit_ballast(topo, sweep, u.nx, &p, o)?;
+        let dn = b.re_ohm * u.nx as f64 * u.jmax * p.idcn * 1e-3;
+        if dn <= d + 1e-4 {
+            return Ok(p);
+        }
+        d = dn;
+    }
+    bail!(
+        "{}: the emitter drop and the load line do not settle within 60 steps (drop {d:.3} V): raise --spread-target-pct",
+        topo.name()
+    )
 }
 
 /// Smallest series base resistor giving Rollett K >= k_target (closed form: K is linear in Re z11).
@@ -390,27 +481,34 @@ fn msg_db(y: [C64; 4]) -> f64 {
     10.0 * (y[2].abs() / y[1].abs()).log10()
 }
 
-/// The array seen from pin B: each unit's base shunted to BB (AC ground) by its ballast,
-/// reached through its RF cap: y11 += cells / Rb, then z11 += ESR + 1/(j w C_total).
-pub fn embed_rc(y: [C64; 4], cells: u32, rb: f64, c_tot: f64, esr: f64, f: f64) -> [C64; 4] {
-    let mut y = y;
-    y[0] = y[0] + r(cells as f64 / rb);
-    let mut z = device::inv2(y);
-    z[0] = z[0] + c(esr, -1.0 / (2.0 * PI * f * c_tot));
-    device::inv2(z)
+/// The array seen from pin B with its per-unit networks: `cells` identical units in
+/// parallel, each with `zb` in series with its base (Rb || RF cap) and `ze` from its emitter
+/// to the emitter bus (Re || Ce), are one unit of Y x cells with zb / cells and ze / cells:
+/// Z' = Z + [[zb + ze, ze], [ze, ze]] / cells.
+pub fn embed(y: [C64; 4], cells: u32, zb: C64, ze: C64) -> [C64; 4] {
+    let n = cells as f64;
+    let (zb, ze) = (zb.scale(1.0 / n), ze.scale(1.0 / n));
+    let z = device::inv2(y);
+    device::inv2([z[0] + zb + ze, z[1] + ze, z[2] + ze, z[3] + ze])
 }
 
-pub fn stage(name: &'static str, sweep: &Sweep, u: &UnitCell, em: u32, p: &Plan, o: &Opts) -> Result<Stage> {
+pub fn stage(name: &'static str, topo: Topo, sweep: &Sweep, u: &UnitCell, em: u32, p: &Plan, o: &Opts) -> Result<Stage> {
     let cells = em / u.nx;
     let y = device::scale(sweep.y_at(u.nx, p.jq)?, cells as f64);
-    // The ballasted device's VCE: the cascode's lower device sits at its bench VCE.
-    let vce = if sweep.topology == "cascode" { o.bal.vce_cascode } else { o.vcc };
-    let bal = ballast::size(sweep, u.nx, p.jq, vce, o.f, &o.bal)?;
-    let c_rf = cells as f64 * bal.c_unit_f;
-    let esr = 1.0 / (2.0 * PI * o.f * c_rf * o.q_mim);
-    let y_rc = embed_rc(y, cells, bal.rb_ohm, c_rf, esr, o.f);
-    let (r_stab, ys) = stabilise(y_rc, o.k_target)?;
+    let bal = unit_ballast(topo, sweep, u.nx, p, o)?;
+    let y_emb = embed(y, cells, bal.zb_unit(o.f), bal.ze_unit(o.f));
+    let (r_stab, ys) = stabilise(y_emb, o.k_target)?;
     let imax = em as f64 * u.jmax;
+    let scale = u.nx as f64 / p.nx_ref as f64;
+    let vbe = sweep.field_at(u.nx, p.jq, |q| q.vbe)?;
+    let bias = BiasRef {
+        nx: p.nx_ref,
+        i_ma: p.nx_ref as f64 * p.jq,
+        re_ohm: bal.re_ohm * scale,
+        rb_ohm: bal.rb_ohm * scale,
+        v_node: vbe + (bal.rb_drop_mv + bal.re_drop_mv) * 1e-3,
+    };
+    let re_drop_sat_mv = imax * p.idcn / cells as f64 * bal.re_ohm;
     Ok(Stage {
         name,
         cells,
@@ -425,9 +523,10 @@ pub fn stage(name: &'static str, sweep: &Sweep, u: &UnitCell, em: u32, p: &Plan,
         k_bare: device::k_factor(y),
         k_stab: device::k_factor(ys),
         msg_db: msg_db(y),
+        k_embedded: device::k_factor(y_emb),
         bal,
-        c_rf_f: c_rf,
-        c_rf_esr: esr,
+        bias,
+        re_drop_sat_mv,
         y: ys,
         y_bare: y,
     })
@@ -633,8 +732,9 @@ impl Realiser<'_> {
 
 /// The stage two-port near the design frequency f0, to first order: conductances held,
 /// susceptances scaled with f, the transadmittance a fixed delay (|Y21| held, phase ~ f);
-/// the RF caps, ballast shunt and series base resistor added after. Good to about +-30 %
-/// around f0 (fT ~ 12 f0).
+/// the per-unit base (Rb || RF cap) and emitter (Re || Ce) networks at f (MIM ESR held at
+/// its f0 value) and the series base resistor added after. Good to about +-30 % around f0
+/// (fT ~ 12 f0).
 pub fn stage_y_at(s: &Stage, f: f64, f0: f64) -> [C64; 4] {
     let k = f / f0;
     let yb = s.y_bare;
@@ -642,7 +742,7 @@ pub fn stage_y_at(s: &Stage, f: f64, f0: f64) -> [C64; 4] {
     let y21 = yb[2];
     let y21f = c((y21.arg() * k).cos(), (y21.arg() * k).sin()).scale(y21.abs());
     let y = [sc(yb[0]), sc(yb[1]), y21f, sc(yb[3])];
-    let y = embed_rc(y, s.cells, s.bal.rb_ohm, s.c_rf_f, s.c_rf_esr, f);
+    let y = embed(y, s.cells, s.bal.zb_unit(f), s.bal.ze_unit(f));
     let mut z = device::inv2(y);
     z[0] = z[0] + r(s.r_stab);
     device::inv2(z)
@@ -762,11 +862,12 @@ pub fn refresh_stubs(rl: &Realiser, nets: &mut [Network]) {
     }
 }
 
-/// Which shunt elements feed DC: the collector nodes go to the VCC bypass MIM. The bases
-/// are biased through their ballasts (pin BB) and reached through the units' RF caps, so
-/// the base-side stubs carry no DC and, like the port-side stubs, go straight to ground.
-fn feeds_bias(role: &str) -> bool {
-    role == "mid_shunt_a" || role == "out_shunt_a"
+/// Which shunt elements feed DC: the collector-side stubs end on the VCC bypass MIM, the
+/// base-side stubs on the stage's bias node (the mirror reference, decoupled by its own
+/// bypass MIM): the DC reaches pin B through them and the series stabilising rppd, and
+/// each unit's base through its Rb (pin BB tied to B). The port-side stubs go to ground.
+pub fn feeds_bias(role: &str) -> bool {
+    matches!(role, "mid_shunt_a" | "out_shunt_a" | "in_shunt_b" | "mid_shunt_b")
 }
 
 pub struct Chain {
@@ -865,10 +966,17 @@ pub fn area(
     let (w0, dw, h) = o.pcell;
     // Array: PCell bbox + 2 um spacing, x2 for emitter bus and wiring, plus the RF caps.
     let cell = (w0 + dw * nx as f64 + 2.0) * (h + 2.0) * 1e-6;
-    // RC ballast: each unit also carries its RF cap_cmim (the folded rppd sits under it).
+    // Each unit also carries its RF cap_cmim and its emitter bypass cap_cmim (the Rb and
+    // Re rppds sit under them).
     let unit_mim = |s: &Stage| {
-        let side = (s.bal.c_unit_f * 1e15 / o.cmim_ff_um2).sqrt();
-        (side + 2.0 * 1.6).powi(2) * 1e-6
+        let fp = |cf: f64| {
+            if cf > 0.0 {
+                ((cf * 1e15 / o.cmim_ff_um2).sqrt() + 2.0 * 1.6).powi(2) * 1e-6
+            } else {
+                0.0
+            }
+        };
+        fp(s.bal.c_unit_f) + fp(s.bal.ce_f)
     };
     let arrays = stages
         .iter()
@@ -930,9 +1038,13 @@ pub fn realise_networks(rl: &Realiser, ideal: &Ideal, s1: &Stage, s2: &Stage) ->
         let mut elements = Vec::new();
         for (role, kind, value, _) in els {
             // DC each feed stub carries at full drive (EM width).
+            // A base feed carries at most the stage's reference current (the mirror sources
+            // the base current out of it).
             let dc = match role.as_str() {
                 "mid_shunt_a" => s1.idc_sat_ma,
                 "out_shunt_a" => s2.idc_sat_ma,
+                "in_shunt_b" => s1.bias.i_ma,
+                "mid_shunt_b" => s2.bias.i_ma,
                 _ => 0.0,
             };
             let ew = em_width(rl.line, dc);

@@ -63,7 +63,11 @@ pub fn to_toml(s: &Sized) -> String {
         ("mim_q", o.q_mim),
         ("bypass_pf", o.bypass_pf),
         ("cm_reject_db", o.cm_reject_db),
-        ("ballast_drop_max_mv", o.bal.drop_max_mv),
+        ("spread_target_pct", o.bal.target_pct),
+        ("area_sigma", o.bal.area_sigma),
+        ("rf_cap_ratio", o.bal.cap_ratio),
+        ("rb_over_xc", o.bal.rb_over_xc),
+        ("ze_gm_ratio", o.bal.ze_gm_ratio),
         ("vknee_v", s.summary.vknee_v),
         ("icmax_per_emitter_ma", s.summary.icmax_per_emitter_ma),
         ("bvceo_v", s.summary.bvceo_v),
@@ -113,9 +117,20 @@ pub fn to_toml(s: &Sized) -> String {
         );
         let _ = writeln!(
             w,
-            "iq_total_ma = {}\niq_core_budget_ma = {}",
+            "# quiescent: arrays (core) plus the stages' mirror references; the core budget is the Iq limit over the trim range minus the references"
+        );
+        let _ = writeln!(
+            w,
+            "iq_total_ma = {}\niq_core_ma = {}\niq_ref_ma = {}\niq_core_budget_ma = {}",
             g4(r.iq_total_ma),
+            g4(r.iq_core_ma),
+            g4(r.iq_ref_ma),
             g4(r.iq_core_budget_ma)
+        );
+        let _ = writeln!(
+            w,
+            "# emitter drop the load line's swing gives up: the saturated DC current per unit x Re\nemitter_drop_swing_mv = {}",
+            g4(r.e_drop_swing_v * 1e3)
         );
         for (si, st) in r.stages.iter().enumerate() {
             let _ = writeln!(w, "\n[[rival.{n}.stage]]");
@@ -142,43 +157,19 @@ pub fn to_toml(s: &Sized) -> String {
             let b = &st.bal;
             let _ = writeln!(
                 w,
-                "# RC base ballast per unit: DC through ballast_ohm from pin BB, RF through rf_cap_ff from pin B"
-            );
-            let _ = writeln!(w, "ballast_ohm = {}\nrf_cap_ff = {}", g4(b.rb_ohm), g4(b.c_unit_f * 1e15));
-            let _ = writeln!(
-                w,
-                "ballast_x = {}\nballast_yb = {}\nthermal_g = {}\nthermal_gb = {}",
-                g4(b.x),
-                g4(b.yb),
-                g4(b.g),
-                g4(b.gb)
+                "# per unit: RF through rf_cap_ff from pin B with the DC rppd rb_ohm in parallel (pin BB tied to B at block \
+                 level; ballast_ohm = rb_ohm for older readers); emitter rppd re_ohm to the emitter bus, bypassed by ce_ff"
             );
             let _ = writeln!(
                 w,
-                "spread_3sigma_pred_pct = {}\nspread_3sigma_target_pct = {}\nspread_3sigma_unballasted_pct = {}\nspread_3sigma_floor_pct = {}",
-                g4(b.spread_pct),
-                g4(b.target_pct),
-                g4(b.spread_bare_pct),
-                g4(b.spread_floor_pct)
+                "rb_ohm = {}\nballast_ohm = {}\nrf_cap_ff = {}",
+                g4(b.rb_ohm),
+                g4(b.rb_ohm),
+                g4(b.c_unit_f * 1e15)
             );
             let _ = writeln!(
                 w,
-                "# quiescent DC drop across the ballast; capped = the bias-compliance cap set the ballast, not the spread target\nballast_drop_mv = {}\nballast_capped = {}",
-                g4(b.drop_mv),
-                b.capped
-            );
-            let _ = writeln!(
-                w,
-                "unit_ic_ma = {}\nunit_ib_ua = {}\nbeta = {}\nvt_eff_mv = {}\nvt_b_mv = {}\nphi_mv_per_k = {}\nphi_b_mv_per_k = {}\nrth_k_per_w = {}\nvce_v = {}",
-                g4(b.ic_ma),
-                g4(b.ib_ua),
-                g4(b.beta),
-                g4(b.vt_mv),
-                g4(b.vtb_mv),
-                g4(b.phi_mv_k),
-                g4(b.phib_mv_k),
-                g4(b.rth_k_w),
-                g4(b.vce_v)
+                "# rf_cap_x_ohm = rf_cap_ratio x |unit_x_in_ohm|; rb_ohm = rb_over_xc x rf_cap_x_ohm"
             );
             let _ = writeln!(
                 w,
@@ -186,11 +177,103 @@ pub fn to_toml(s: &Sized) -> String {
                 g4(b.x_in_ohm),
                 g4(b.x_c_ohm)
             );
+            let _ = writeln!(
+                w,
+                "# Rb's quiescent drop (IB Rb) and its drop per mA of rectified base current under drive\nrb_drop_q_mv = {}\nrb_drop_mv_per_ma = {}",
+                g4(b.rb_drop_mv),
+                g4(b.rb_ohm)
+            );
+            let _ = writeln!(
+                w,
+                "# re_ohm for the spread target; its rppd at the EM width (Nx x Icmax), sigma(dR/R) = MATRPPD / sqrt(W L)"
+            );
+            let _ = writeln!(
+                w,
+                "re_ohm = {}\nre_w_um = {}\nre_l_um = {}\nre_sigma_pct = {}",
+                g4(b.re_ohm),
+                g4(b.re_w_um),
+                g4(b.re_l_um),
+                g4(b.re_sigma_pct)
+            );
+            let _ = writeln!(
+                w,
+                "# ce_ff: smallest cap with ze_ohm = |Re || (ESR + 1/(j w Ce))| <= ze_gm_ratio / gm at f0 (ESR from the MIM Q); pole 1/(2 pi Re Ce)"
+            );
+            let _ = writeln!(
+                w,
+                "ce_ff = {}\nze_ohm = {}\nze_limit_ohm = {}\nce_pole_ghz = {}",
+                g4(b.ce_f * 1e15),
+                g4(b.ze_ohm),
+                g4(b.ze_limit_ohm),
+                g4(b.pole_hz * 1e-9)
+            );
+            let _ = writeln!(
+                w,
+                "# spread: F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + xe), x = IB Rb / VTc, xe = IC Re / VTc, r = VTc / VTb; \
+                 3 sigma = 300 area_sigma F (area), Re mismatch 300 re_sigma xe / denominator, pred = both in quadrature"
+            );
+            let _ = writeln!(
+                w,
+                "ballast_x = {}\nxe = {}\nthermal_g = {}\nthermal_gb = {}",
+                g4(b.x),
+                g4(b.xe),
+                g4(b.g),
+                g4(b.gb)
+            );
+            let _ = writeln!(
+                w,
+                "spread_3sigma_pred_pct = {}\nspread_3sigma_area_pct = {}\nspread_3sigma_re_pct = {}\nspread_3sigma_target_pct = {}\nspread_3sigma_unballasted_pct = {}",
+                g4(b.spread_pct),
+                g4(b.spread_area_pct),
+                g4(b.spread_re_pct),
+                g4(b.target_pct),
+                g4(b.spread_bare_pct)
+            );
+            let _ = writeln!(
+                w,
+                "# emitter drop per unit: quiescent, and at the stage's saturated DC current per unit (idc_sat_ma / cells)\nemitter_drop_q_mv = {}\nemitter_drop_sat_mv = {}",
+                g4(b.re_drop_mv),
+                g4(st.re_drop_sat_mv)
+            );
+            let _ = writeln!(
+                w,
+                "unit_ic_ma = {}\nunit_ib_ua = {}\nbeta = {}\nvt_eff_mv = {}\nvt_b_mv = {}\nphi_mv_per_k = {}\nphi_b_mv_per_k = {}\nrth_k_per_w = {}",
+                g4(b.ic_ma),
+                g4(b.ib_ua),
+                g4(b.beta),
+                g4(b.vt_mv),
+                g4(b.vtb_mv),
+                g4(b.phi_mv_k),
+                g4(b.phib_mv_k),
+                g4(b.rth_k_w)
+            );
+            let _ = writeln!(
+                w,
+                "# vce_v: collector node over the emitter bus; vce_dev_v: the device's own quiescent VCE\nvce_v = {}\nvce_dev_v = {}",
+                g4(b.vce_v),
+                g4(b.vce_dev_v)
+            );
+            let bi = &st.bias;
+            let _ = writeln!(
+                w,
+                "# bias-node mirror reference of the stage: npn13G2 Nx = ref_nx at the units' density, I_ref = ref_ma from the trim DAC, \
+                 re_ref_ohm and rb_ref_ohm = the unit's Re and Rb x nx / ref_nx; bias_node_v = VBE + IB Rb + IC Re (typ)"
+            );
+            let _ = writeln!(
+                w,
+                "ref_nx = {}\nref_ma = {}\nre_ref_ohm = {}\nrb_ref_ohm = {}\nbias_node_v = {}",
+                bi.nx,
+                g4(bi.i_ma),
+                g4(bi.re_ohm),
+                g4(bi.rb_ohm),
+                g4(bi.v_node)
+            );
             let _ = writeln!(w, "vbe_drop_at_psat_mv = {}", g4(r.vbe_drop_mv[si]));
             let _ = writeln!(
                 w,
-                "k_bare = {}\nk_stab = {}\nmsg_db = {}",
+                "# K of the bare array, of the stage with its per-unit networks, and with the stabilising resistor\nk_bare = {}\nk_embedded = {}\nk_stab = {}\nmsg_db = {}",
                 g4(st.k_bare),
+                g4(st.k_embedded),
                 g4(st.k_stab),
                 g4(st.msg_db)
             );
@@ -410,27 +493,34 @@ pub fn to_md(s: &Sized) -> String {
     row(w, "Iq driver / output per half (mA)", &|r| {
         format!("{} / {}", g4(r.stages[0].iq_ma), g4(r.stages[1].iq_ma))
     });
-    row(w, "Iq total (mA) / core budget", &|r| {
-        format!("{} / {}", g4(r.iq_total_ma), g4(r.iq_core_budget_ma))
+    row(w, "Iq total = core + references (mA)", &|r| {
+        format!("{} = {} + {}", g4(r.iq_total_ma), g4(r.iq_core_ma), g4(r.iq_ref_ma))
     });
+    row(w, "Iq core / core budget (mA)", &|r| {
+        format!("{} / {}", g4(r.iq_core_ma), g4(r.iq_core_budget_ma))
+    });
+    row(w, "emitter drop off the swing (mV)", &|r| g4(r.e_drop_swing_v * 1e3));
     row(w, "Ropt driver / output (ohm)", &|r| {
         format!("{} / {}", g4(r.stages[0].ropt), g4(r.stages[1].ropt))
     });
     row(w, "series base R driver / output (ohm, lumped rppd)", &|r| {
         format!("{} / {}", g4(r.stages[0].r_stab), g4(r.stages[1].r_stab))
     });
-    row(w, "ballast per unit driver / output (kohm, from BB)", &|r| {
-        format!("{} / {}", g4(r.stages[0].bal.rb_ohm * 1e-3), g4(r.stages[1].bal.rb_ohm * 1e-3))
+    let pair = |r: &Rival, f: &dyn Fn(&Stage) -> String| format!("{} / {}", f(&r.stages[0]), f(&r.stages[1]));
+    row(w, "RF cap, Rb per unit: driver / output (fF, ohm)", &|r| {
+        pair(r, &|s| format!("{}, {}", g4(s.bal.c_unit_f * 1e15), g4(s.bal.rb_ohm)))
     });
-    row(w, "RF cap per unit driver / output (fF, from B)", &|r| {
-        format!("{} / {}", g4(r.stages[0].bal.c_unit_f * 1e15), g4(r.stages[1].bal.c_unit_f * 1e15))
+    row(w, "Re, Ce per unit: driver / output (ohm, fF)", &|r| {
+        pair(r, &|s| format!("{}, {}", g4(s.bal.re_ohm), g4(s.bal.ce_f * 1e15)))
     });
-    row(w, "spread 3-sigma predicted driver / output (%)", &|r| {
-        format!("{} / {}", g4(r.stages[0].bal.spread_pct), g4(r.stages[1].bal.spread_pct))
+    row(w, "spread 3-sigma predicted driver / output (%)", &|r| pair(r, &|s| g4(s.bal.spread_pct)));
+    row(w, "emitter drop quiescent / at sat., output (mV)", &|r| {
+        format!("{} / {}", g4(r.stages[1].bal.re_drop_mv), g4(r.stages[1].re_drop_sat_mv))
     });
-    row(w, "ballast drop at Psat driver / output (mV)", &|r| {
-        format!("{} / {}", g4(r.vbe_drop_mv[0]), g4(r.vbe_drop_mv[1]))
+    row(w, "mirror reference Nx, I_ref: driver / output (-, mA)", &|r| {
+        pair(r, &|s| format!("{}, {}", s.bias.nx, g4(s.bias.i_ma)))
     });
+    row(w, "K embedded (before the stabilising R), driver / output", &|r| pair(r, &|s| g4(s.k_embedded)));
     row(w, "MSG bare output stage (dB)", &|r| g4(r.stages[1].msg_db));
     row(w, "peak VCE (V)", &|r| g4(r.vce_peak));
     row(w, "gain est. (dB)", &|r| {
@@ -481,30 +571,41 @@ pub fn to_md(s: &Sized) -> String {
     let b0 = &s.opts.bal;
     let _ = writeln!(
         w,
-        "\n## RC base ballast per unit\n\nDC bias through the ballast rppd from pin BB, RF through the unit's own cap_cmim \
-         from pin B (src/size/ballast.rs). Spread: d(ln Ic) = F d(ln A), F = (1 + yb - x) / ((1 + yb)(1 - g) + x gb), \
-         x = Ib Rb / VTc, yb = Ib Rb / VTb, g = phic Rth Vce Ic / VTc, gb = phib Rth Vce Ic / VTb (c: at constant IC, \
-         b: at constant IB); 3 sigma = 3 x {} x F. Beta falls with density (VTb < VTc), so F has a floor as Rb grows: \
-         the ballast is sized for max({} %, {} x floor), but its quiescent drop Ib Rb is capped at {} mV (the trim DAC's \
-         compliance at the slow corner); a capped stage (*) predicts more spread than the target. RF cap: X_C = {} x |X_in| of one unit at {} GHz.\n",
-        g4(b0.area_sigma),
-        g4(b0.target_pct),
-        g4(b0.floor_margin),
-        g4(b0.drop_max_mv),
+        "\n## Per-unit bias network\n\nEach unit: RF through its own cap_cmim from pin B (X_C = {} x |X_in| of one unit at {} GHz) with the \
+         DC rppd Rb = {} x |X_C| in parallel (pin BB tied to B at block level; the DC path carries 1/{} of the cap's RF \
+         current, in quadrature); emitter rppd Re to the emitter bus, bypassed by a cap_cmim Ce with |Re || Ce| <= {} / gm at \
+         {} GHz (gm = Ic / VTc, ESR from the MIM Q {}). The DC reaches pin B through the stage's base-side match stub, whose \
+         far end is the stage's bias node on its bypass MIM, and the series stabilising rppd; the bias node is a \
+         diode-referenced mirror (npn13G2 of Nx_ref emitters at the units' density, Rb and Re scaled by Nx / Nx_ref) into which \
+         the trim DAC sources I_ref; the references take {} % of the Iq limit over the two stages (src/size/ballast.rs, \
+         src/size/design.rs).\n\nSpread: d(ln Ic) = F d(ln A), F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + xe), x = Ib Rb / VTc, \
+         xe = Ic Re / VTc, r = VTc / VTb, g = phic Rth (Vce - Ic Re) Ic / VTc, gb = phib Rth (Vce - Ic Re) Ic / VTb (c: at constant IC, \
+         b: at constant IB; Vce - Ic Re = dP/dIc); 3 sigma (area) = 3 x {} x F, sized for {} % by Re. Re's own mismatch (MATRPPD / \
+         sqrt(W L), the rppd at the EM width Nx x Icmax) moves Ic by xe / denominator of it and adds in quadrature. The load \
+         line's swing gives up the emitter drop at the saturated DC current per unit.\n",
         g4(b0.cap_ratio),
-        g4(o.f * 1e-9)
+        g4(o.f * 1e-9),
+        g4(b0.rb_over_xc),
+        g4(b0.rb_over_xc),
+        g4(b0.ze_gm_ratio),
+        g4(o.f * 1e-9),
+        g4(b0.q_mim),
+        g4(o.bias_ref_pct),
+        g4(b0.area_sigma),
+        g4(b0.target_pct)
     );
     let _ = writeln!(
         w,
-        "| rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce V | g / gb | x | ballast kohm | 3-sigma % pred. (none, floor) | X_in ohm | cap fF | drop at Psat mV |"
+        "| rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce dev. V | g / gb | X_in / X_C ohm | cap fF | Rb ohm | x | Re ohm (W x L um, sigma %) | xe | Ce fF (pole GHz) | Z_E / limit ohm | 3-sigma % pred. (area, Re, none) | e. drop q / sat mV | Rb drop q mV, per mA | Nx_ref, I_ref mA, Re_ref / Rb_ref ohm, node V |"
     );
-    let _ = writeln!(w, "|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|");
+    let _ = writeln!(w, "|{}", "---|".repeat(21));
     for r in &s.rivals {
-        for (st, d) in r.stages.iter().zip(&r.vbe_drop_mv) {
+        for st in &r.stages {
             let b = &st.bal;
+            let bi = &st.bias;
             let _ = writeln!(
                 w,
-                "| {} {} | {} | {} | {} | {} / {} | {} / {} | {} | {} | {} / {} | {} | {} | {} ({}, {}) | {} | {} | {} |",
+                "| {} {} | {} | {} | {} | {} / {} | {} / {} | {} | {} | {} / {} | {} / {} | {} | {} | {} | {} ({} x {}, {}) | {} | {} ({}) | {} / {} | {} ({}, {}, {}) | {} / {} | {}, {} | {}, {}, {} / {}, {} |",
                 r.topo.name(),
                 st.name,
                 g4(b.ic_ma),
@@ -515,17 +616,36 @@ pub fn to_md(s: &Sized) -> String {
                 g4(b.phi_mv_k),
                 g4(b.phib_mv_k),
                 g4(b.rth_k_w),
-                g4(b.vce_v),
+                g4(b.vce_dev_v),
                 g4(b.g),
                 g4(b.gb),
-                g4(b.x),
-                format!("{}{}", g4(b.rb_ohm * 1e-3), if b.capped { "*" } else { "" }),
-                g4(b.spread_pct),
-                g4(b.spread_bare_pct),
-                g4(b.spread_floor_pct),
                 g4(b.x_in_ohm),
+                g4(b.x_c_ohm),
                 g4(b.c_unit_f * 1e15),
-                g4(*d)
+                g4(b.rb_ohm),
+                g4(b.x),
+                g4(b.re_ohm),
+                g4(b.re_w_um),
+                g4(b.re_l_um),
+                g4(b.re_sigma_pct),
+                g4(b.xe),
+                g4(b.ce_f * 1e15),
+                g4(b.pole_hz * 1e-9),
+                g4(b.ze_ohm),
+                g4(b.ze_limit_ohm),
+                g4(b.spread_pct),
+                g4(b.spread_area_pct),
+                g4(b.spread_re_pct),
+                g4(b.spread_bare_pct),
+                g4(b.re_drop_mv),
+                g4(st.re_drop_sat_mv),
+                g4(b.rb_drop_mv),
+                g4(b.rb_ohm),
+                bi.nx,
+                g4(bi.i_ma),
+                g4(bi.re_ohm),
+                g4(bi.rb_ohm),
+                g4(bi.v_node)
             );
         }
     }

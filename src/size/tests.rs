@@ -11,11 +11,12 @@ struct T {
 }
 
 fn args(extra: &[&str]) -> Args {
-    // The hand-probe sweep covers densities down to what the 1.5 dB Psat margin needs; the
-    // project default (2.5 dB) would bias ce2 below its lowest point.
+    // The hand-probe sweep covers densities down to what a 0.5 dB Psat margin needs once
+    // the emitter drop takes its share of the swing; the project default (2.5 dB) would bias
+    // ce2 below its lowest point.
     let mut v = vec!["t", "--device", "tests/cases/sizing/device"];
     if !extra.contains(&"--margin-db") {
-        v.extend_from_slice(&["--margin-db", "1.5"]);
+        v.extend_from_slice(&["--margin-db", "0.5"]);
     }
     v.extend_from_slice(extra);
     T::parse_from(v).a
@@ -66,17 +67,32 @@ fn sizing_invariants() {
         }
         // Matched at 30 GHz by construction, with lossy elements.
         assert!(r.s11_db <= -15.0 + 1e-9, "{name}: S11 {}", r.s11_db);
-        // The gain tilt keeps f0 inside the estimated 3-dB band.
-        assert!(r.band.0 < s.opts.f && r.band.1 > s.opts.f, "{name}: band {:?}", r.band);
+        // The gain tilt keeps f0 inside the estimated 3-dB band for the CE rivals; the
+        // cascode's emitter networks move its peak below f0 (the table says so).
+        let inside = r.band.0 < s.opts.f && r.band.1 > s.opts.f;
+        assert!(inside || r.topo == Topo::Cascode, "{name}: band {:?}", r.band);
+        assert_eq!(!inside, r.notes.iter().any(|n| n.contains("misses f0")), "{name}");
         for n in &r.networks {
             assert!(n.loss_db > 0.0 && n.loss_db < 3.0, "{name} {}: {}", n.name, n.loss_db);
         }
+        // Quiescent: arrays plus one mirror reference per stage; the core budget is what
+        // the references leave of the limit over the trim range.
+        let lim = s.opts.iq_limit_ma / (1.0 + s.opts.trim_pct / 100.0);
+        let refs: f64 = r.stages.iter().map(|st| st.bias.i_ma).sum();
+        assert!((r.iq_total_ma - r.iq_core_ma - refs).abs() < 1e-9 && (r.iq_ref_ma - refs).abs() < 1e-9);
+        assert!((r.iq_core_budget_ma + refs - lim).abs() < 1e-9, "{name}");
         if r.topo == Topo::Cascode {
-            assert!(r.iq_total_ma > r.iq_core_budget_ma);
+            assert!(r.iq_core_ma > r.iq_core_budget_ma);
             assert!(r.notes.iter().any(|n| n.contains("quiescent budget is exceeded")));
         } else {
-            assert!(r.iq_total_ma <= r.iq_core_budget_ma + 1e-9, "{name}");
+            assert!(r.iq_core_ma <= r.iq_core_budget_ma + 1e-9, "{name}");
+            assert!(r.iq_total_ma <= lim + 1e-9, "{name}");
         }
+        // The load line's swing gives up the emitter drop at the saturated DC current.
+        let knee = if r.topo == Topo::Cascode { 2.0 * s.summary.vknee_v } else { s.summary.vknee_v };
+        assert!((r.vp - (s.opts.vcc - knee - r.e_drop_swing_v)).abs() < 1e-12, "{name}");
+        let d_out = r.stages[1].re_drop_sat_mv * 1e-3;
+        assert!(d_out > 0.0 && d_out <= r.e_drop_swing_v + 1e-4, "{name}: {d_out} vs {}", r.e_drop_swing_v);
     }
     let diff = s.rivals.iter().find(|r| r.topo == Topo::Diff).unwrap();
     assert_eq!(diff.cm.len(), 2);
@@ -169,59 +185,197 @@ fn lossless_pi_network_matches() {
 }
 
 #[test]
-fn rc_ballast_meets_its_target() {
-    // Without the compliance cap (a drop far above any stage's need) the ballast meets its target.
-    let s = size(&tech(), &args(&["--ballast-drop-max-mv", "1000"])).unwrap();
-    let b0 = &s.opts.bal;
-    for r in &s.rivals {
-        for st in &r.stages {
-            let b = &st.bal;
-            assert!(!b.capped);
-            assert!((b.spread_pct - b.target_pct).abs() < 1e-9, "{}: {}", r.topo.name(), b.spread_pct);
-            assert!(b.target_pct >= b0.target_pct && b.target_pct >= b0.floor_margin * b.spread_floor_pct - 1e-9);
-            assert!(b.spread_bare_pct > b.spread_pct && b.spread_pct > b.spread_floor_pct, "ballast between none and the floor");
-            assert!((b.rb_ohm * b.ib_ua * 1e-6 / (b.vt_mv * 1e-3) - b.x).abs() < 1e-9);
-            assert!((b.x_c_ohm / b.x_in_ohm.abs() - b0.cap_ratio).abs() < 1e-12);
-            let xc = 1.0 / (2.0 * std::f64::consts::PI * s.opts.f * b.c_unit_f);
-            assert!((xc - b.x_c_ohm).abs() < 1e-9 * xc);
-            assert!(b.g > 0.0 && b.g < 1.0 && b.beta > 50.0);
-        }
+fn spread_factor_with_emitter_term() {
+    // xe = 0 is the former base-ballast factor (1 + yb - x) / ((1 + yb)(1 - g) + x gb), yb = r x.
+    for &(x, r_, g, gb) in &[(0.0, 1.3, 0.2, 0.35), (2.0, 1.28, 0.18, 0.31), (10.0, 1.06, 0.05, 0.08)] {
+        let yb = r_ * x;
+        let old = (1.0 + yb - x) / ((1.0 + yb) * (1.0 - g) + x * gb);
+        assert!((ballast::factor(x, 0.0, r_, g, gb) - old).abs() < 1e-12);
     }
-    // A looser floor margin allows more ballast; the formula inverts; constant beta gives
-    // the textbook 1 / (1 + x - g).
-    let t = size(&tech(), &args(&["--spread-floor-margin", "1.1", "--ballast-drop-max-mv", "1000"])).unwrap();
-    assert!(t.rivals[0].stages[1].bal.rb_ohm > s.rivals[0].stages[1].bal.rb_ohm);
-    assert!((ballast::spread_pct(0.1, ballast::factor(2.0, 1.0, 0.5, 0.5)) - 12.0).abs() < 1e-12);
-    let f = ballast::factor(3.0, 1.3, 0.2, 0.35);
-    assert!((ballast::x_for(f, 1.3, 0.2, 0.35).unwrap() - 3.0).abs() < 1e-9);
-    assert!(ballast::x_for(0.1, 1.3, 0.2, 0.35).is_none(), "below the floor");
+    // Constant beta: the textbook 1 / (1 + x + xe - g).
+    assert!((ballast::factor(2.0, 1.5, 1.0, 0.5, 0.5) - 1.0 / (1.0 + 2.0 + 1.5 - 0.5)).abs() < 1e-12);
+    // No floor in xe: F xe -> 1 + (r - 1) x as xe grows (F ~ 1/xe with no base term).
+    for &xe in &[1e3, 1e5] {
+        assert!((ballast::factor(0.0, xe, 1.3, 0.2, 0.35) * xe - 1.0).abs() < 2.0 / xe);
+    }
+    // The base term alone has a floor (r > 1); a modest xe goes below it.
+    let floor = (1.3 - 1.0) / ((1.0 - 0.2) * 1.3 + 0.35);
+    assert!(ballast::factor(1e6, 0.0, 1.3, 0.2, 0.35) > floor - 1e-6);
+    assert!(ballast::factor(0.0, 5.0, 1.3, 0.2, 0.35) < floor);
+    assert!((ballast::spread_pct(0.1, 0.2) - 6.0).abs() < 1e-12);
 }
 
 #[test]
-fn rc_ballast_compliance_cap() {
-    // A tight drop cap sets the ballast: drop = Ib Rb = cap, the predicted spread rises above
-    // the target, the stage says it is capped, and the table notes it.
-    let free = size(&tech(), &args(&["--ballast-drop-max-mv", "1000"])).unwrap();
-    let s = size(&tech(), &args(&["--ballast-drop-max-mv", "40"])).unwrap();
-    for (r, rf) in s.rivals.iter().zip(&free.rivals) {
-        for (st, sf) in r.stages.iter().zip(&rf.stages) {
+fn emitter_ballast_meets_its_target() {
+    let s = size(&tech(), &args(&[])).unwrap();
+    let o = &s.opts;
+    let b0 = &o.bal;
+    let mut n_free = 0;
+    for r in &s.rivals {
+        for st in &r.stages {
+            let name = format!("{} {}", r.topo.name(), st.name);
             let b = &st.bal;
-            assert!(b.capped, "{} {}", r.topo.name(), st.name);
-            assert!((b.drop_mv - 40.0).abs() < 1e-6);
-            assert!((b.rb_ohm * b.ib_ua * 1e-3 - 40.0).abs() < 1e-6, "drop = Ib Rb");
-            assert!(b.rb_ohm < sf.bal.rb_ohm && b.spread_pct > b.target_pct);
+            // Re for the target, or capped by the swing share (then more spread, said so).
+            if b.re_capped {
+                assert!(b.spread_area_pct > b0.target_pct, "{name}");
+            } else {
+                assert!((b.spread_area_pct - b0.target_pct).abs() < 1e-6, "{name}: {}", b.spread_area_pct);
+                n_free += 1;
+            }
+            assert!(b.spread_bare_pct > b.spread_area_pct);
+            assert!((b.spread_pct - b.spread_area_pct.hypot(b.spread_re_pct)).abs() < 1e-12);
+            assert!(b.spread_re_pct > 0.0 && b.spread_re_pct < b.spread_area_pct);
+            // Definitions: xe, x, drops.
+            assert!((b.xe - b.ic_ma * 1e-3 * b.re_ohm / (b.vt_mv * 1e-3)).abs() < 1e-9);
+            assert!((b.x - b.ib_ua * 1e-6 * b.rb_ohm / (b.vt_mv * 1e-3)).abs() < 1e-9);
+            assert!((b.re_drop_mv - b.ic_ma * b.re_ohm).abs() < 1e-9);
+            assert!((st.re_drop_sat_mv - st.idc_sat_ma / st.cells as f64 * b.re_ohm).abs() < 1e-9);
+            // Rb = rb_over_xc |X_C|; the RF cap rule unchanged.
+            assert!((b.rb_ohm - b0.rb_over_xc * b.x_c_ohm).abs() < 1e-9);
+            assert!((b.x_c_ohm / b.x_in_ohm.abs() - b0.cap_ratio).abs() < 1e-12);
+            // Re's rppd: at least the EM width, MATRPPD sigma, and it draws Re.
+            let rp = &tech().rppd;
+            assert!(b.re_w_um >= s.unit.nx as f64 * b0.icmax_ma / rp.jmax_ma_per_um - 1e-9);
+            assert!(b.re_l_um >= rp.l_min_um - 1e-9);
+            assert!((rp.ohm(b.re_w_um, b.re_l_um) - b.re_ohm).abs() < 1e-6 * b.re_ohm);
+            assert!((b.re_sigma_pct - 100.0 * rp.match_nm * 1e-3 / (b.re_w_um * b.re_l_um).sqrt()).abs() < 1e-12);
+            // Mirror reference: Nx_ref by the rule, its resistors scaled by Nx / Nx_ref.
+            let bi = &st.bias;
+            assert_eq!(bi.nx, design::ref_nx(o, st.jq), "{name}");
+            assert!((bi.i_ma - bi.nx as f64 * st.jq).abs() < 1e-12);
+            let k = s.unit.nx as f64 / bi.nx as f64;
+            assert!((bi.re_ohm - b.re_ohm * k).abs() < 1e-9 && (bi.rb_ohm - b.rb_ohm * k).abs() < 1e-9);
+            assert!((bi.i_ma * 1e-3 * bi.re_ohm - b.ic_ma * 1e-3 * b.re_ohm).abs() < 1e-12, "same emitter drop");
         }
     }
+    assert!(n_free > 0, "no stage met the target: the test exercises only the cap");
+    // A higher target needs less Re; a tighter swing share caps it.
+    let t = size(&tech(), &args(&["--spread-target-pct", "9"])).unwrap();
+    assert!(t.rivals[0].stages[1].bal.re_ohm < s.rivals[0].stages[1].bal.re_ohm);
+    let c = size(&tech(), &args(&["--emitter-drop-max-pct", "5"])).unwrap();
+    for r in &c.rivals {
+        let st = &r.stages[1];
+        assert!(st.bal.re_capped, "{}", r.topo.name());
+        let cap = 0.05 * (c.opts.vcc - r.vknee_eff) * 1e3;
+        assert!((st.re_drop_sat_mv - cap).abs() < 1e-6 * cap, "{}: {} vs {cap}", r.topo.name(), st.re_drop_sat_mv);
+    }
+}
+
+#[test]
+fn emitter_bypass_rule() {
+    // |Re || (ESR + 1/(j w Ce))| = z exactly, ESR = X / Q; none needed when Re <= z.
+    let (f, q) = (30e9, 20.0);
+    for &(re, z) in &[(100.0, 6.0), (50.0, 3.0), (20.0, 15.0)] {
+        let ce = ballast::bypass_cap(re, z, q, f).unwrap();
+        let x = 1.0 / (2.0 * std::f64::consts::PI * f * ce);
+        let ze = ballast::par(re, c(x / q, -x));
+        assert!((ze.abs() - z).abs() < 1e-9 * z, "{re} {z}: {}", ze.abs());
+        // The smallest such cap: 1 % less capacitance is above the limit.
+        let x2 = x / 0.99;
+        assert!(ballast::par(re, c(x2 / q, -x2)).abs() > z);
+    }
+    assert!(ballast::bypass_cap(5.0, 6.0, q, f).is_none());
+    // In the sizing: every stage at its limit, limit = ratio / gm.
+    let s = size(&tech(), &args(&[])).unwrap();
+    for r in &s.rivals {
+        for st in &r.stages {
+            let b = &st.bal;
+            assert!((b.ze_limit_ohm - s.opts.bal.ze_gm_ratio * b.vt_mv / b.ic_ma).abs() < 1e-9);
+            assert!(b.ce_f > 0.0 && (b.ze_ohm - b.ze_limit_ohm).abs() < 1e-9 * b.ze_limit_ohm);
+            assert!((b.pole_hz - 1.0 / (2.0 * std::f64::consts::PI * b.re_ohm * b.ce_f)).abs() < 1e-6 * b.pole_hz);
+        }
+    }
+}
+
+#[test]
+fn emitter_embedding() {
+    let sw = device::read_sweep(
+        std::path::Path::new("tests/cases/sizing/device/typ/sweep_ce.csv"),
+        "ce",
+        "typ",
+        (1, 10),
+    )
+    .unwrap();
+    let y = device::scale(sw.y_at(10, 1.0).unwrap(), 3.0);
+    let zb = c(4.0, -30.0);
+    let ze = c(0.5, -6.0);
+    // Ze = 0: only the base branch, in z11 (the former embedding without its ballast shunt).
+    let mut z = inv2(y);
+    z[0] = z[0] + zb.scale(1.0 / 3.0);
+    let want = inv2(z);
+    let got = embed(y, 3, zb, r(0.0));
+    for (a, b) in got.iter().zip(&want) {
+        assert!((*a - *b).abs() < 1e-12 * b.abs().max(1e-6), "{a:?} {b:?}");
+    }
+    // Ze adds Ze / cells to all four Z-parameters.
+    let z0 = inv2(embed(y, 3, zb, r(0.0)));
+    let z1 = inv2(embed(y, 3, zb, ze));
+    for i in 0..4 {
+        assert!(((z1[i] - z0[i]) - ze.scale(1.0 / 3.0)).abs() < 1e-9, "{i}");
+    }
+    // Zero networks leave the array.
+    let same = embed(y, 3, r(0.0), r(0.0));
+    for (a, b) in same.iter().zip(&y) {
+        assert!((*a - *b).abs() < 1e-12 * b.abs(), "{a:?} {b:?}");
+    }
+    // In the sizing, the stage two-port is the array with its units' networks and r_stab;
+    // stage_y_at(f0) reproduces it.
+    let s = size(&tech(), &args(&[])).unwrap();
+    for rv in &s.rivals {
+        for st in &rv.stages {
+            let yf = stage_y_at(st, s.opts.f, s.opts.f);
+            for (a, b) in yf.iter().zip(&st.y) {
+                assert!((*a - *b).abs() < 1e-9 * b.abs(), "{} {}", rv.topo.name(), st.name);
+            }
+            let e = embed(st.y_bare, st.cells, st.bal.zb_unit(s.opts.f), st.bal.ze_unit(s.opts.f));
+            assert!((k_factor(e) - st.k_embedded).abs() < 1e-9);
+        }
+    }
+}
+
+#[test]
+fn base_stubs_feed_the_bias() {
+    // The base-side stubs end on the bias node's bypass MIM, like the collector feeds.
+    let s = size(&tech(), &args(&[])).unwrap();
+    for r in &s.rivals {
+        let mut fed = 0;
+        for n in &r.networks {
+            for e in &n.elements {
+                if let Phys::Stub { bypass, .. } = &e.phys {
+                    let base = matches!(e.role.as_str(), "in_shunt_b" | "mid_shunt_b");
+                    let coll = matches!(e.role.as_str(), "mid_shunt_a" | "out_shunt_a");
+                    assert_eq!(*bypass, base || coll, "{} {}", r.topo.name(), e.role);
+                    fed += base as u32;
+                }
+            }
+        }
+        assert_eq!(fed, 2, "{}: both bases fed through a stub", r.topo.name());
+    }
     let text = report::to_toml(&s);
-    assert!(text.contains("ballast_capped = true") && text.contains("capped by the bias compliance"));
-    let msg = size(&tech(), &args(&["--ballast-drop-max-mv", "0"])).err().unwrap();
-    assert!(format!("{msg:#}").contains("--ballast-drop-max-mv"));
+    assert!(text.contains("role = \"in_shunt_b\"") && text.contains("stub_end = \"bias bypass cap_cmim\""));
+}
+
+#[test]
+fn bad_bias_options_are_refused() {
+    let t = tech();
+    for (opt, v) in [
+        ("--rb-over-xc", "0"),
+        ("--ze-gm-ratio", "-1"),
+        ("--emitter-drop-max-pct", "0"),
+        ("--spread-target-pct", "nan"),
+    ] {
+        let kv = format!("{opt}={v}");
+        let m = size(&t, &args(&[kv.as_str()])).err().map(|e| format!("{e:#}")).unwrap_or_default();
+        assert!(m.contains(opt) && m.contains("out of range") && !m.contains('\n'), "{opt}: {m}");
+    }
+    let m = size(&t, &args(&["--unit-nx", "3"])).err().map(|e| format!("{e:#}")).unwrap_or_default();
+    assert!(m.contains("--unit-nx 3") && !m.contains('\n'), "{m}");
 }
 
 #[test]
 fn lossless_series_cap_leaves_k() {
     // Rollett K depends on Re z11 only through the port resistances: a lossless series C
-    // (and no ballast shunt) must not change it.
+    // (Rb infinite, no emitter network) must not change it.
     let sw = device::read_sweep(
         std::path::Path::new("tests/cases/sizing/device/typ/sweep_ce.csv"),
         "ce",
@@ -230,6 +384,6 @@ fn lossless_series_cap_leaves_k() {
     )
     .unwrap();
     let y = sw.y_at(10, 1.0).unwrap();
-    let e = embed_rc(y, 1, f64::INFINITY, 200e-15, 0.0, 30e9);
+    let e = embed(y, 1, ballast::par(f64::INFINITY, c(0.0, -1.0 / (2.0 * std::f64::consts::PI * 30e9 * 200e-15))), r(0.0));
     assert!((k_factor(y) - k_factor(e)).abs() < 1e-9, "{} vs {}", k_factor(y), k_factor(e));
 }

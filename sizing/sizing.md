@@ -4,129 +4,136 @@ Source: `sizing/inputs` corner `typ` (device bench sweep). Method and hand analy
 
 ## Unit cell
 
-npn13G2 Nx = **4**, highest quiescent density allowed 2.700 mA/emitter (peak fMAX density, capped at the ceiling), peak-current ceiling 2.700 mA/emitter.
+npn13G2 Nx = **8**, highest quiescent density allowed 2.700 mA/emitter (peak fMAX density, capped at the ceiling), peak-current ceiling 2.700 mA/emitter.
 
-Reason: Nx=4: peak fmax_ghz 467.6 at 2.80 mA/emitter, within 3 % of the best Nx (471.9); peak-current ceiling 2.70 mA/emitter = 0.90 x Icmax 3.00 mA (the worst unit at the +10 % spread limit stays inside the model's validity); the largest Nx whose emitter total over the three rivals (240) is within 10 % of the fewest (222): fewer cells, less wiring, for little extra array.
+Reason: Nx=8: peak fmax_ghz 466.3 at 2.70 mA/emitter, within 3 % of the best Nx (471.9); peak-current ceiling 2.70 mA/emitter = 0.90 x Icmax 3.00 mA (the worst unit at the +10 % spread limit stays inside the model's validity); the largest Nx whose emitter total over the three rivals (336) is within 10 % of the fewest (321): fewer cells, less wiring, for little extra array.
 
-Candidates (Nx: emitters over the three rivals): 1: 222, 3: 234, 2: 234, 4: 240, 7: 252, 6: 252, 8: 264, 5: 270, 9: 297, 10: 330.
+Candidates (Nx: emitters over the three rivals): 1: 321, 3: 324, 5: 330, 2: 330, 8: 336, 4: 336, 6: 342, 10: 360, 9: 378, 7: 378.
 
 ## Unit line
 
-TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.3317 dB/mm and line Q 14.20 at 30.00 GHz, quarter wave 1449.0 um. 12 um: best mean shorted-stub Q (12.0) over the 17 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
+TopMetal2 over Metal1 ground, width 14.00 um: Z0 57.38 ohm, eps_eff 2.874, 0.3298 dB/mm and line Q 14.39 at 30.00 GHz, quarter wave 1437.0 um. 14 um: best mean shorted-stub Q (12.3) over the 17 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
 
 ## Rivals
 
 | | ce2 | cascode2 | diff |
 |---|---|---|---|
 | half circuits | 1 | 1 | 2 |
-| swing VCC-knee (V) | 1.111 | 0.7226 | 1.111 |
-| class | AB (Iq = 19 % of Imax) | AB (Iq = 11 % of Imax) | AB (Iq = 19 % of Imax) |
-| driver cells x Nx (per half) | 6 x 4 | 10 x 4 | 3 x 4 |
-| output cells x Nx (per half) | 12 x 4 | 20 x 4 | 6 x 4 |
-| Iq density (mA/emitter) | 0.5026 | 0.3016 | 0.5026 |
-| Iq driver / output per half (mA) | 12.06 / 24.13 | 12.06 / 24.13 | 6.032 / 12.06 |
-| Iq total (mA) / core budget | 36.19 / 36.19 | 36.19 / 36.19 | 36.19 / 36.19 |
-| Ropt driver / output (ohm) | 32.70 / 16.35 | 12.99 / 6.495 | 65.41 / 32.70 |
-| series base R driver / output (ohm, lumped rppd) | 13.57 / 6.785 | 13.59 / 6.793 | 27.14 / 13.57 |
-| ballast per unit driver / output (kohm, from BB) | 54.07 / 54.07 | 83.14 / 83.14 | 54.07 / 54.07 |
-| RF cap per unit driver / output (fF, from B) | 139.7 / 139.7 | 171.9 / 171.9 | 139.7 / 139.7 |
-| spread 3-sigma predicted driver / output (%) | 11.52 / 11.52 | 7.752 / 7.752 | 11.52 / 11.52 |
-| ballast drop at Psat driver / output (mV) | 30.04 / 120.7 | 60.03 / 266.7 | 29.62 / 120.7 |
-| MSG bare output stage (dB) | 15.19 | 32.70 | 15.19 |
-| peak VCE (V) | 2.611 | 2.223 | 2.611 |
-| gain est. (dB) | 21.27 (meets) | 24.04 (meets) | 21.76 (meets) |
-| stage gains (dB) | 12.71 / 12.06 | 13.30 / 13.67 | 12.87 / 12.17 |
-| network losses in/mid/out (dB) | 0.9910 / 1.323 / 1.065 | 0.9089 / 0.5950 / 1.309 | 1.010 / 1.393 / 0.7518 |
-| input/interstage match centre (GHz) | 33.30 | 35.40 | 34.50 |
-| S11 est. (dB) | -15.25 | -15.94 | -15.72 |
-| 3-dB band est. (GHz), peak at | 18.10-32.70 = 14.60 (meets), 22.70 dB at 23.30 | 17.00-43.60 = 26.60 (meets), 24.67 dB at 18.40 | 20.70-33.60 = 12.90 (meets), 22.68 dB at 26.20 |
-| Psat device / at output (dBm) | 15.77 / 14.71 | 16.04 / 14.73 | 15.77 / 15.02 |
-| Psat after model margin (dBm) | 12.21 (meets) | 12.23 (meets) | 12.52 (meets) |
-| OP1dB est. (dBm) | 12.71 (meets) | 12.73 (meets) | 13.02 (meets) |
-| PDC at Psat (mW) | 92.05 | 136.9 | 92.00 |
-| drain eff. / PAE at Psat (%) | 54.12 / 31.63 | 36.40 / 21.55 | 54.12 / 34.06 |
-| Psat if CM L blocks 2f0 (dBm) | - | - | 11.57 |
-| core area est. (mm^2) | 0.1912 (meets) | 0.2119 (meets) | 0.4016 (meets) |
-| with pads (mm^2) | 0.2912 | 0.3119 | 0.5616 |
+| swing VCC-knee (V) | 0.7446 | 0.4841 | 0.7446 |
+| class | AB (Iq = 11 % of Imax) | AB (Iq = 6 % of Imax) | AB (Iq = 9 % of Imax) |
+| driver cells x Nx (per half) | 5 x 8 | 9 x 8 | 3 x 8 |
+| output cells x Nx (per half) | 10 x 8 | 18 x 8 | 6 x 8 |
+| Iq density (mA/emitter) | 0.3023 | 0.1671 | 0.2506 |
+| Iq driver / output per half (mA) | 12.09 / 24.19 | 12.03 / 24.06 | 6.015 / 12.03 |
+| Iq total = core + references (mA) | 38.10 = 36.28 + 1.814 | 38.10 = 36.09 + 2.005 | 38.10 = 36.09 + 2.005 |
+| Iq core / core budget (mA) | 36.28 / 36.28 | 36.09 / 36.09 | 36.09 / 36.09 |
+| emitter drop off the swing (mV) | 366.7 | 238.5 | 366.7 |
+| Ropt driver / output (ohm) | 13.38 / 6.692 | 4.898 / 2.449 | 22.42 / 11.21 |
+| series base R driver / output (ohm, lumped rppd) | 11.04 / 5.518 | 20.17 / 10.08 | 19.06 / 9.528 |
+| RF cap, Rb per unit: driver / output (fF, ohm) | 250.0, 169.7 / 250.0, 169.7 | 310.8, 136.6 / 310.8, 136.6 | 240.8, 176.2 / 240.8, 176.2 |
+| Re, Ce per unit: driver / output (ohm, fF) | 49.80, 1688.0 / 49.80, 1688.0 | 33.43, 1061.0 / 33.43, 1061.0 | 50.43, 1472.0 / 50.43, 1472.0 |
+| spread 3-sigma predicted driver / output (%) | 7.400 / 7.400 | 12.88 / 12.88 | 8.113 / 8.113 |
+| emitter drop quiescent / at sat., output (mV) | 120.5 / 366.7 | 44.69 / 238.5 | 101.1 / 366.7 |
+| mirror reference Nx, I_ref: driver / output (-, mA) | 3, 0.9070 / 3, 0.9070 | 6, 1.003 / 6, 1.003 | 4, 1.003 / 4, 1.003 |
+| K embedded (before the stabilising R), driver / output | 0.09384 / 0.09384 | -2.872e-5 / -2.872e-5 | 0.09791 / 0.09791 |
+| MSG bare output stage (dB) | 13.78 | 30.54 | 13.17 |
+| peak VCE (V) | 2.245 | 1.984 | 2.245 |
+| gain est. (dB) | 18.14 (meets) | 6.637 (**misses**) | 17.69 (meets) |
+| stage gains (dB) | 10.95 / 10.65 | 4.514 / 5.769 | 10.49 / 10.03 |
+| network losses in/mid/out (dB) | 1.126 / 0.7743 / 1.445 | 0.7438 / 0.9724 / 1.924 | 0.7711 / 0.8468 / 1.134 |
+| input/interstage match centre (GHz) | 33.60 | 30.00 | 36.00 |
+| S11 est. (dB) | -15.60 | -28.51 | -17.52 |
+| 3-dB band est. (GHz), peak at | 19.60-34.40 = 14.80 (meets), 18.72 dB at 26.90 | 17.10-19.70 = 2.600 (**misses**), 13.97 dB at 18.10 | 22.60-35.00 = 12.40 (meets), 18.06 dB at 28.10 |
+| Psat device / at output (dBm) | 16.17 / 14.73 | 16.80 / 14.88 | 16.94 / 15.81 |
+| Psat after model margin (dBm) | 12.23 (meets) | 12.38 (meets) | 13.31 (meets) |
+| OP1dB est. (dBm) | 12.73 (meets) | 12.88 (meets) | 13.81 (meets) |
+| PDC at Psat (mW) | 149.6 | 291.9 | 180.1 |
+| drain eff. / PAE at Psat (%) | 37.50 / 19.24 | 24.85 / 5.971 | 37.78 / 20.43 |
+| Psat if CM L blocks 2f0 (dBm) | - | - | 9.436 |
+| core area est. (mm^2) | 0.2163 (meets) | 0.2647 (meets) | 0.3899 (meets) |
+| with pads (mm^2) | 0.3163 | 0.3647 | 0.5499 |
 
-## RC base ballast per unit
+## Per-unit bias network
 
-DC bias through the ballast rppd from pin BB, RF through the unit's own cap_cmim from pin B (src/size/ballast.rs). Spread: d(ln Ic) = F d(ln A), F = (1 + yb - x) / ((1 + yb)(1 - g) + x gb), x = Ib Rb / VTc, yb = Ib Rb / VTb, g = phic Rth Vce Ic / VTc, gb = phib Rth Vce Ic / VTb (c: at constant IC, b: at constant IB); 3 sigma = 3 x 0.1000 x F. Beta falls with density (VTb < VTc), so F has a floor as Rb grows: the ballast is sized for max(7.000 %, 1.250 x floor), but its quiescent drop Ib Rb is capped at 130.0 mV (the trim DAC's compliance at the slow corner); a capped stage (*) predicts more spread than the target. RF cap: X_C = 0.2000 x |X_in| of one unit at 30.00 GHz.
+Each unit: RF through its own cap_cmim from pin B (X_C = 0.2000 x |X_in| of one unit at 30.00 GHz) with the DC rppd Rb = 8.000 x |X_C| in parallel (pin BB tied to B at block level; the DC path carries 1/8.000 of the cap's RF current, in quadrature); emitter rppd Re to the emitter bus, bypassed by a cap_cmim Ce with |Re || Ce| <= 0.2000 / gm at 30.00 GHz (gm = Ic / VTc, ESR from the MIM Q 20.00). The DC reaches pin B through the stage's base-side match stub, whose far end is the stage's bias node on its bypass MIM, and the series stabilising rppd; the bias node is a diode-referenced mirror (npn13G2 of Nx_ref emitters at the units' density, Rb and Re scaled by Nx / Nx_ref) into which the trim DAC sources I_ref; the references take 5.000 % of the Iq limit over the two stages (src/size/ballast.rs, src/size/design.rs).
 
-| rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce V | g / gb | x | ballast kohm | 3-sigma % pred. (none, floor) | X_in ohm | cap fF | drop at Psat mV |
-|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ce2 driver | 2.011 | 2.404 | 836.2 | 45.12 / 35.20 | 0.8381 / 1.097 | 3260.0 | 1.500 | 0.1826 / 0.3063 | 2.881 | 54.07* | 11.52 (36.70, 6.244) | -189.8 | 139.7 | 30.04 |
-| ce2 output | 2.011 | 2.404 | 836.2 | 45.12 / 35.20 | 0.8381 / 1.097 | 3260.0 | 1.500 | 0.1826 / 0.3063 | 2.881 | 54.07* | 11.52 (36.70, 6.244) | -189.8 | 139.7 | 120.7 |
-| cascode2 driver | 1.206 | 1.564 | 771.5 | 37.85 / 35.78 | 0.8834 / 1.145 | 3260.0 | 0.6091 | 0.05591 / 0.07667 | 3.435 | 83.14* | 7.752 (31.78, 1.612) | -154.3 | 171.9 | 60.03 |
-| cascode2 output | 1.206 | 1.564 | 771.5 | 37.85 / 35.78 | 0.8834 / 1.145 | 3260.0 | 0.6091 | 0.05591 / 0.07667 | 3.435 | 83.14* | 7.752 (31.78, 1.612) | -154.3 | 171.9 | 266.7 |
-| diff driver | 2.011 | 2.404 | 836.2 | 45.12 / 35.20 | 0.8381 / 1.097 | 3260.0 | 1.500 | 0.1826 / 0.3063 | 2.881 | 54.07* | 11.52 (36.70, 6.244) | -189.8 | 139.7 | 29.62 |
-| diff output | 2.011 | 2.404 | 836.2 | 45.12 / 35.20 | 0.8381 / 1.097 | 3260.0 | 1.500 | 0.1826 / 0.3063 | 2.881 | 54.07* | 11.52 (36.70, 6.244) | -189.8 | 139.7 | 120.7 |
+Spread: d(ln Ic) = F d(ln A), F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + xe), x = Ib Rb / VTc, xe = Ic Re / VTc, r = VTc / VTb, g = phic Rth (Vce - Ic Re) Ic / VTc, gb = phib Rth (Vce - Ic Re) Ic / VTb (c: at constant IC, b: at constant IB; Vce - Ic Re = dP/dIc); 3 sigma (area) = 3 x 0.1000 x F, sized for 7.000 % by Re. Re's own mismatch (MATRPPD / sqrt(W L), the rppd at the EM width Nx x Icmax) moves Ic by xe / denominator of it and adds in quadrature. The load line's swing gives up the emitter drop at the saturated DC current per unit.
+
+| rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce dev. V | g / gb | X_in / X_C ohm | cap fF | Rb ohm | x | Re ohm (W x L um, sigma %) | xe | Ce fF (pole GHz) | Z_E / limit ohm | 3-sigma % pred. (area, Re, none) | e. drop q / sat mV | Rb drop q mV, per mA | Nx_ref, I_ref mA, Re_ref / Rb_ref ohm, node V |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| ce2 driver | 2.419 | 2.473 | 978.0 | 37.87 / 30.76 | 0.8842 / 1.103 | 1747.0 | 1.380 | 0.1242 / 0.1907 | -106.1 / 21.22 | 250.0 | 169.7 | 0.01109 | 49.80 (20.00 x 3.563, 0.1777) | 3.181 | 1688.0 (1.893) | 3.131 / 3.131 | 7.400 (7.388, 0.4166, 35.21) | 120.5 / 366.7 | 0.4198, 169.7 | 3, 0.9070, 132.8 / 452.7, 0.9433 |
+| ce2 output | 2.419 | 2.473 | 978.0 | 37.87 / 30.76 | 0.8842 / 1.103 | 1747.0 | 1.380 | 0.1242 / 0.1907 | -106.1 / 21.22 | 250.0 | 169.7 | 0.01109 | 49.80 (20.00 x 3.563, 0.1777) | 3.181 | 1688.0 (1.893) | 3.131 / 3.131 | 7.400 (7.388, 0.4166, 35.21) | 120.5 / 366.7 | 0.4198, 169.7 | 3, 0.9070, 132.8 / 452.7, 0.9433 |
+| cascode2 driver | 1.337 | 1.690 | 790.9 | 32.85 / 32.31 | 0.9422 / 1.176 | 1747.0 | 0.6091 | 0.03781 / 0.04798 | -85.36 / 17.07 | 310.8 | 136.6 | 0.007028 | 33.43 (20.00 x 2.303, 0.2210) | 1.361 | 1061.0 (4.486) | 4.914 / 4.914 | 12.88 (12.88, 0.3872, 31.28) | 44.69 / 238.5 | 0.2308, 136.6 | 6, 1.003, 44.58 / 182.1, 0.8497 |
+| cascode2 output | 1.337 | 1.690 | 790.9 | 32.85 / 32.31 | 0.9422 / 1.176 | 1747.0 | 0.6091 | 0.03781 / 0.04798 | -85.36 / 17.07 | 310.8 | 136.6 | 0.007028 | 33.43 (20.00 x 2.303, 0.2210) | 1.361 | 1061.0 (4.486) | 4.914 / 4.914 | 12.88 (12.88, 0.3872, 31.28) | 44.69 / 238.5 | 0.2308, 136.6 | 6, 1.003, 44.58 / 182.1, 0.8497 |
+| diff driver | 2.005 | 1.967 | 1019.0 | 35.95 / 29.64 | 0.9032 / 1.110 | 1747.0 | 1.399 | 0.1142 / 0.1702 | -110.2 / 22.03 | 240.8 | 176.2 | 0.009641 | 50.43 (20.00 x 3.611, 0.1765) | 2.812 | 1472.0 (2.144) | 3.586 / 3.586 | 8.113 (8.103, 0.4014, 34.56) | 101.1 / 366.7 | 0.3466, 176.2 | 4, 1.003, 100.9 / 352.5, 0.9173 |
+| diff output | 2.005 | 1.967 | 1019.0 | 35.95 / 29.64 | 0.9032 / 1.110 | 1747.0 | 1.399 | 0.1142 / 0.1702 | -110.2 / 22.03 | 240.8 | 176.2 | 0.009641 | 50.43 (20.00 x 3.611, 0.1765) | 2.812 | 1472.0 (2.144) | 3.586 / 3.586 | 8.113 (8.103, 0.4014, 34.56) | 101.1 / 366.7 | 0.3466, 176.2 | 4, 1.003, 100.9 / 352.5, 0.9173 |
 
 ### ce2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 31.93 ohm, Q 0.7523) | in_shunt_a | shunt_l | 317.6 pH | shorted stub 12.00 x 685.1 um to ground | 11.60 |
-| input (R 50.00 -> 31.93 ohm, Q 0.7523) | in_series | series_c | 199.0 fF | cap_cmim 1 x 11.46 x 11.46 um | 20.00 |
-| input (R 50.00 -> 31.93 ohm, Q 0.7523) | in_shunt_b | shunt_l | 125.8 pH | shorted stub 12.00 x 335.5 um to ground | 13.86 |
-| interstage (R 32.70 -> 15.96 ohm, Q 1.024) | mid_shunt_a | shunt_l | 78.08 pH | shorted stub 12.00 x 228.3 um to bypass MIM | 12.61 |
-| interstage (R 32.70 -> 15.96 ohm, Q 1.024) | mid_series | series_c | 292.4 fF | cap_cmim 1 x 13.91 x 13.91 um | 20.00 |
-| interstage (R 32.70 -> 15.96 ohm, Q 1.024) | mid_shunt_b | shunt_l | 62.89 pH | shorted stub 12.00 x 174.8 um to ground | 14.35 |
-| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_a | shunt_l | 96.34 pH | shorted stub 12.00 x 279.7 um to bypass MIM | 12.76 |
-| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_series | series_c | 226.2 fF | cap_cmim 1 x 12.23 x 12.23 um | 20.00 |
-| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_b | shunt_l | 184.9 pH | shorted stub 12.00 x 474.2 um to ground | 13.17 |
+| input (R 50.00 -> 26.70 ohm, Q 0.9342) | in_shunt_a | shunt_l | 253.5 pH | shorted stub 14.00 x 615.5 um to ground | 12.33 |
+| input (R 50.00 -> 26.70 ohm, Q 0.9342) | in_series | series_c | 189.9 fF | cap_cmim 1 x 11.20 x 11.20 um | 20.00 |
+| input (R 50.00 -> 26.70 ohm, Q 0.9342) | in_shunt_b | shunt_l | 98.52 pH | shorted stub 14.00 x 298.6 um to bypass MIM | 12.87 |
+| interstage (R 13.38 -> 13.35 ohm, Q 0.0) | mid_shunt_a | shunt_l | 94.61 pH | shorted stub 14.00 x 288.2 um to bypass MIM | 12.86 |
+| interstage (R 13.38 -> 13.35 ohm, Q 0.0) | mid_series | series_c | 3548.0 fF | cap_cmim 1 x 48.58 x 48.58 um | 20.00 |
+| interstage (R 13.38 -> 13.35 ohm, Q 0.0) | mid_shunt_b | shunt_l | 49.26 pH | shorted stub 14.00 x 160.5 um to bypass MIM | 12.11 |
+| output (R 6.692 -> 50.00 ohm, Q 2.544) | out_shunt_a | shunt_l | 56.65 pH | shorted stub 14.00 x 185.5 um to bypass MIM | 12.38 |
+| output (R 6.692 -> 50.00 ohm, Q 2.544) | out_series | series_c | 311.6 fF | cap_cmim 1 x 14.36 x 14.36 um | 20.00 |
+| output (R 6.692 -> 50.00 ohm, Q 2.544) | out_shunt_b | shunt_l | 104.3 pH | shorted stub 14.00 x 302.4 um to ground | 14.18 |
 
-- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 54.1 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 54 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
-- driver stage RC ballast: 54.1 kohm and 139.7 fF per unit (x 2.88, g 0.18, predicted 3-sigma spread 11.5 %, 36.7 % without ballast, 6.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 30 mV (0.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- output stage RC ballast: 54.1 kohm and 139.7 fF per unit (x 2.88, g 0.18, predicted 3-sigma spread 11.5 %, 36.7 % without ballast, 6.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 121 mV (2.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- driver stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 11.5 %, above the 10 % spec row: a miss the spread bench will report
-- output stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 11.5 %, above the 10 % spec row: a miss the spread bench will report
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 13.57 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 6.78 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- peak VCE 2.24 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 170 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
+- driver stage per unit: Rb 170 ohm parallel to the 250.0 fF RF cap; Re 49.8 ohm bypassed by Ce 1688 fF (|Z_E| 3.13 ohm at f0 = 0.20/gm, pole 1.89 GHz); predicted 3-sigma spread 7.4 % (area 7.4 %, Re mismatch 0.4 %; 35.2 % without ballast); emitter drop 120 mV quiescent, 367 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 170 mV per mA of rectified base current
+- output stage per unit: Rb 170 ohm parallel to the 250.0 fF RF cap; Re 49.8 ohm bypassed by Ce 1688 fF (|Z_E| 3.13 ohm at f0 = 0.20/gm, pole 1.89 GHz); predicted 3-sigma spread 7.4 % (area 7.4 %, Re mismatch 0.4 %; 35.2 % without ballast); emitter drop 120 mV quiescent, 367 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 170 mV per mA of rectified base current
+- bias nodes: one diode-referenced mirror per stage (Nx_ref 3 / 3, 0.91 / 0.91 mA, node 0.94 / 0.94 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 11.04 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 5.52 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 
 ### cascode2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 31.45 ohm, Q 0.7681) | in_shunt_a | shunt_l | 292.7 pH | shorted stub 12.00 x 636.9 um to ground | 12.02 |
-| input (R 50.00 -> 31.45 ohm, Q 0.7681) | in_series | series_c | 186.1 fF | cap_cmim 1 x 11.09 x 11.09 um | 20.00 |
-| input (R 50.00 -> 31.45 ohm, Q 0.7681) | in_shunt_b | shunt_l | 137.4 pH | shorted stub 12.00 x 360.4 um to ground | 13.76 |
-| interstage (R 12.99 -> 15.72 ohm, Q 0.0) | mid_shunt_a | shunt_l | 192.3 pH | shorted stub 12.00 x 486.6 um to bypass MIM | 12.41 |
-| interstage (R 12.99 -> 15.72 ohm, Q 0.0) | mid_series | series_c | 3461.0 fF | cap_cmim 1 x 47.98 x 47.98 um | 20.00 |
-| interstage (R 12.99 -> 15.72 ohm, Q 0.0) | mid_shunt_b | shunt_l | 68.71 pH | shorted stub 12.00 x 190.2 um to ground | 14.32 |
-| output (R 6.495 -> 50.00 ohm, Q 2.588) | out_shunt_a | shunt_l | 133.3 pH | shorted stub 12.00 x 372.5 um to bypass MIM | 12.75 |
-| output (R 6.495 -> 50.00 ohm, Q 2.588) | out_series | series_c | 315.6 fF | cap_cmim 1 x 14.45 x 14.45 um | 20.00 |
-| output (R 6.495 -> 50.00 ohm, Q 2.588) | out_shunt_b | shunt_l | 102.5 pH | shorted stub 12.00 x 279.7 um to ground | 14.07 |
+| input (R 50.00 -> 26.72 ohm, Q 0.9332) | in_shunt_a | shunt_l | 284.2 pH | shorted stub 14.00 x 688.8 um to ground | 11.68 |
+| input (R 50.00 -> 26.72 ohm, Q 0.9332) | in_series | series_c | 212.7 fF | cap_cmim 1 x 11.86 x 11.86 um | 20.00 |
+| input (R 50.00 -> 26.72 ohm, Q 0.9332) | in_shunt_b | shunt_l | 253.2 pH | shorted stub 14.00 x 653.1 um to bypass MIM | 11.53 |
+| interstage (R 4.898 -> 13.36 ohm, Q 1.315) | mid_shunt_a | shunt_l | 154.8 pH | shorted stub 14.00 x 448.1 um to bypass MIM | 12.66 |
+| interstage (R 4.898 -> 13.36 ohm, Q 1.315) | mid_series | series_c | 823.9 fF | cap_cmim 1 x 23.38 x 23.38 um | 20.00 |
+| interstage (R 4.898 -> 13.36 ohm, Q 1.315) | mid_shunt_b | shunt_l | 37.82 pH | shorted stub 14.00 x 130.2 um to bypass MIM | 11.63 |
+| output (R 2.449 -> 50.00 ohm, Q 4.406) | out_shunt_a | shunt_l | 77.40 pH | shorted stub 14.00 x 245.1 um to bypass MIM | 12.75 |
+| output (R 2.449 -> 50.00 ohm, Q 4.406) | out_series | series_c | 491.6 fF | cap_cmim 1 x 18.05 x 18.05 um | 20.00 |
+| output (R 2.449 -> 50.00 ohm, Q 4.406) | out_shunt_b | shunt_l | 60.20 pH | shorted stub 14.00 x 178.9 um to ground | 14.55 |
 
-- peak VCE 2.22 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 83.1 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 83 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
-- driver stage RC ballast: 83.1 kohm and 171.9 fF per unit (x 3.43, g 0.06, predicted 3-sigma spread 7.8 %, 31.8 % without ballast, 1.6 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 60 mV (1.6 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- output stage RC ballast: 83.1 kohm and 171.9 fF per unit (x 3.43, g 0.06, predicted 3-sigma spread 7.8 %, 31.8 % without ballast, 1.6 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 267 mV (7.0 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- driver stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 7.8 %
-- output stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 7.8 %
-- cascode at 1.5 V: two knees (0.78 V) leave 0.72 V swing, so more current and emitters for the same Psat; its breakdown advantage is unused at this VCC
-- driver stage: K -0.68 -> 1.10 at 30 GHz with a 13.59 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K -0.68 -> 1.10 at 30 GHz with a 6.79 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- peak VCE 1.98 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 137 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
+- driver stage per unit: Rb 137 ohm parallel to the 310.8 fF RF cap; Re 33.4 ohm bypassed by Ce 1061 fF (|Z_E| 4.91 ohm at f0 = 0.20/gm, pole 4.49 GHz); predicted 3-sigma spread 12.9 % (area 12.9 %, Re mismatch 0.4 %; 31.3 % without ballast); emitter drop 45 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.2 mV quiescent and 137 mV per mA of rectified base current
+- driver stage: predicted 3-sigma spread 12.9 % is above the 10 % spec row: a miss the spread bench will report
+- output stage per unit: Rb 137 ohm parallel to the 310.8 fF RF cap; Re 33.4 ohm bypassed by Ce 1061 fF (|Z_E| 4.91 ohm at f0 = 0.20/gm, pole 4.49 GHz); predicted 3-sigma spread 12.9 % (area 12.9 %, Re mismatch 0.4 %; 31.3 % without ballast); emitter drop 45 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.2 mV quiescent and 137 mV per mA of rectified base current
+- output stage: predicted 3-sigma spread 12.9 % is above the 10 % spec row: a miss the spread bench will report
+- bias nodes: one diode-referenced mirror per stage (Nx_ref 6 / 6, 1.00 / 1.00 mA, node 0.85 / 0.85 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
+- cascode at 1.5 V: two knees (0.78 V) and the emitter drop (0.24 V) leave 0.48 V swing, so more current and emitters for the same Psat; its breakdown advantage is unused at this VCC
+- cascode: the lower device's emitter sits 45 mV (quiescent) above the emitter bus, so the cascode base bias rises by as much to keep its bench VCE 0.61 V; its collector node then sits at 0.65 V
+- driver stage: K -0.45 -> 1.10 at 30 GHz with a 20.17 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K -0.45 -> 1.10 at 30 GHz with a 10.08 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- the estimated 3-dB band 17.1-19.7 GHz (peak 14.0 dB at 18.1 GHz) misses f0 = 30 GHz: the gain peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger Ce lowers it); the sp bench decides
 
 ### diff matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 61.34 ohm, Q 0.4761) | in_series | series_c | 193.8 fF | cap_cmim 1 x 11.31 x 11.31 um | 20.00 |
-| input (R 50.00 -> 61.34 ohm, Q 0.4761) | in_shunt_b | shunt_l | 171.7 pH | shorted stub 12.00 x 436.4 um to ground | 13.39 |
-| interstage (R 65.41 -> 30.67 ohm, Q 1.064) | mid_shunt_a | shunt_l | 145.9 pH | shorted stub 12.00 x 392.7 um to bypass MIM | 12.71 |
-| interstage (R 65.41 -> 30.67 ohm, Q 1.064) | mid_series | series_c | 141.3 fF | cap_cmim 1 x 9.654 x 9.654 um | 20.00 |
-| interstage (R 65.41 -> 30.67 ohm, Q 1.064) | mid_shunt_b | shunt_l | 120.8 pH | shorted stub 12.00 x 322.5 um to ground | 13.91 |
-| output (R 32.70 -> 50.00 ohm, Q 0.7272) | out_shunt_a | shunt_l | 192.7 pH | shorted stub 12.00 x 506.6 um to bypass MIM | 12.32 |
-| output (R 32.70 -> 50.00 ohm, Q 0.7272) | out_series | series_c | 223.1 fF | cap_cmim 1 x 12.14 x 12.14 um | 20.00 |
-| output (R 32.70 -> 50.00 ohm, Q 0.7272) | out_shunt_b | shunt_l | 364.8 pH | shorted stub 12.00 x 775.1 um to ground | 10.72 |
-| CM | driver stage | cm_inductor | 78.07 pH | shorted stub 12.00 x 215.8 um to ground (12.06 mA DC) | 10.00 dB CM rejection |
-| CM | output stage | cm_inductor | 39.05 pH | shorted stub 12.00 x 109.4 um to ground (24.13 mA DC) | 10.00 dB CM rejection |
+| input (R 50.00 -> 44.05 ohm, Q 0.0) | in_series | series_c | 1004.0 fF | cap_cmim 1 x 25.81 x 25.81 um | 20.00 |
+| input (R 50.00 -> 44.05 ohm, Q 0.0) | in_shunt_b | shunt_l | 161.4 pH | shorted stub 14.00 x 445.9 um to bypass MIM | 12.67 |
+| interstage (R 22.42 -> 22.02 ohm, Q 0.0) | mid_shunt_a | shunt_l | 152.0 pH | shorted stub 14.00 x 425.4 um to bypass MIM | 12.73 |
+| interstage (R 22.42 -> 22.02 ohm, Q 0.0) | mid_series | series_c | 2007.0 fF | cap_cmim 1 x 36.53 x 36.53 um | 20.00 |
+| interstage (R 22.42 -> 22.02 ohm, Q 0.0) | mid_shunt_b | shunt_l | 80.70 pH | shorted stub 14.00 x 247.7 um to bypass MIM | 12.76 |
+| output (R 11.21 -> 50.00 ohm, Q 1.860) | out_shunt_a | shunt_l | 101.6 pH | shorted stub 14.00 x 312.1 um to bypass MIM | 12.88 |
+| output (R 11.21 -> 50.00 ohm, Q 1.860) | out_series | series_c | 254.4 fF | cap_cmim 1 x 12.97 x 12.97 um | 20.00 |
+| output (R 11.21 -> 50.00 ohm, Q 1.860) | out_shunt_b | shunt_l | 142.6 pH | shorted stub 14.00 x 401.4 um to ground | 13.74 |
+| CM | driver stage | cm_inductor | 72.82 pH | shorted stub 14.00 x 215.2 um to ground (12.03 mA DC) | 10.00 dB CM rejection |
+| CM | output stage | cm_inductor | 36.43 pH | shorted stub 14.00 x 109.1 um to ground (24.06 mA DC) | 10.00 dB CM rejection |
 
-- CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 11.6 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
-- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance, but with the RC ballast each unit's base is fed through its ballast (<= 54.1 kohm): near open-base breakdown, an avalanche base current reverses through it and lifts VBE by 54 mV per uA; the stress bench must confirm (else: less ballast, more spread, or less swing)
-- driver stage RC ballast: 54.1 kohm and 139.7 fF per unit (x 2.88, g 0.18, predicted 3-sigma spread 11.5 %, 36.7 % without ballast, 6.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 30 mV (0.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- output stage RC ballast: 54.1 kohm and 139.7 fF per unit (x 2.88, g 0.18, predicted 3-sigma spread 11.5 %, 36.7 % without ballast, 6.2 % with an unbounded one); at Psat the average base current rises and the ballast drops up to 121 mV (2.7 VTeff) of base bias: self-bias toward class B, the large-signal bench decides
-- driver stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 11.5 %, above the 10 % spec row: a miss the spread bench will report
-- output stage RC ballast capped by the bias compliance: 130 mV quiescent drop (the spread target needs more); predicted 3-sigma spread 11.5 %, above the 10 % spec row: a miss the spread bench will report
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 27.14 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 13.57 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 9.4 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
+- peak VCE 2.24 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 176 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
+- driver stage per unit: Rb 176 ohm parallel to the 240.8 fF RF cap; Re 50.4 ohm bypassed by Ce 1472 fF (|Z_E| 3.59 ohm at f0 = 0.20/gm, pole 2.14 GHz); predicted 3-sigma spread 8.1 % (area 8.1 %, Re mismatch 0.4 %; 34.6 % without ballast); emitter drop 101 mV quiescent, 367 mV at the saturated DC current, Rb drop 0.3 mV quiescent and 176 mV per mA of rectified base current
+- output stage per unit: Rb 176 ohm parallel to the 240.8 fF RF cap; Re 50.4 ohm bypassed by Ce 1472 fF (|Z_E| 3.59 ohm at f0 = 0.20/gm, pole 2.14 GHz); predicted 3-sigma spread 8.1 % (area 8.1 %, Re mismatch 0.4 %; 34.6 % without ballast); emitter drop 101 mV quiescent, 367 mV at the saturated DC current, Rb drop 0.3 mV quiescent and 176 mV per mA of rectified base current
+- bias nodes: one diode-referenced mirror per stage (Nx_ref 4 / 4, 1.00 / 1.00 mA, node 0.92 / 0.92 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 19.06 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 9.53 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
