@@ -25,17 +25,22 @@ ifneq ($(filter device,$(MAIN_TARGETS)),)
 sizing: device
 endif
 
+# Unit cell pinned at Nx=4: the compiler draws the per-unit emitter degeneration only up to
+# Nx=4 (its Re is sized for Nx x 3 mA at the rppd jmax, 2.5 um per emitter, and at Nx=5 that
+# width no longer fits the unit pitch); the near-best-fMAX rule ties Nx=4 and Nx=8.
+SIZE_OPTS := --unit-nx 4
+
 sizing: rust venv ## sizing table from the device sweep (long form), committed under sizing/
 	@if [ -f $(DEVICE_TYP)/sweep_ce.csv ] && [ -f $(DEVICE_TYP)/sweep_cascode.csv ] && [ -f $(DEVICE_TYP)/summary.toml ]; then \
 	  mkdir -p $(SIZING_IN)/typ && cp $(DEVICE_TYP)/sweep_ce.csv $(DEVICE_TYP)/sweep_cascode.csv $(DEVICE_TYP)/summary.toml $(SIZING_IN)/typ/ && \
 	  echo "sizing: inputs refreshed from $(DEVICE_TYP)"; \
 	else echo "sizing: NOTE no device sweep in $(DEVICE_TYP); using the committed snapshot $(SIZING_IN)/typ"; fi
-	$(OVARRAY) size --device $(SIZING_IN) --corner typ --out sizing --figures $(SIZE_FIG)
+	$(OVARRAY) size --device $(SIZING_IN) --corner typ $(SIZE_OPTS) --out sizing --figures $(SIZE_FIG)
 	$(MAKE) --no-print-directory tline-check
 
 sizing-check: rust venv sizing-bad-input tline-check ## short: committed table reproduced (diff), bad input, line SPICE check
 	@mkdir -p $(SIZING_OUT)
-	$(OVARRAY) size --device $(SIZING_IN) --corner typ --out $(SIZING_OUT)/check --figures $(SIZE_FIG) > $(SIZING_OUT)/size.log
+	$(OVARRAY) size --device $(SIZING_IN) --corner typ $(SIZE_OPTS) --out $(SIZING_OUT)/check --figures $(SIZE_FIG) > $(SIZING_OUT)/size.log
 	diff -u sizing/sizing.toml $(SIZING_OUT)/check/sizing.toml
 	diff -u sizing/sizing.md $(SIZING_OUT)/check/sizing.md
 	@echo "sizing-check: committed sizing table reproduced"

@@ -89,9 +89,12 @@ pub struct Args {
     #[arg(long, default_value = "Metal1")]
     pub ground: String,
     /// Emitter ballast: predicted 3-sigma unit-cell current spread (area mismatch) to size the
-    /// per-unit emitter rppd for, % (below the 10 % spec row: the margin is for mutual heating
-    /// and the rppd mismatch, which the Monte Carlo bench measures)
-    #[arg(long, default_value_t = 7.0)]
+    /// per-unit emitter rppd for, %. The prediction runs 15-20 % above the array bench's Monte
+    /// Carlo with mutual heating and the rppd mismatch (ce2 output, 1x12 Nx=4 at 0.5 mA/emitter:
+    /// Re 50 ohm 9.8 % predicted, 8.0-8.2 % measured; Re 77 ohm 7.0 %, 5.8-5.9 %), so 9.5 % here
+    /// lands near 8 % on the bench, 2 points inside the 10 % row; every ohm more costs OP1dB
+    /// through the emitter's DC self-bias under drive (docs/bias.md)
+    #[arg(long, default_value_t = 9.5)]
     pub spread_target_pct: f64,
     /// Per-unit RF cap reactance over the unit's |input reactance| at f
     #[arg(long, default_value_t = 0.2)]
@@ -109,6 +112,10 @@ pub struct Args {
     /// load line has no fixed point (the drop grows as its class AB deepens)
     #[arg(long, default_value_t = 33.0)]
     pub emitter_drop_max_pct: f64,
+    /// Take the emitter drop at the saturated DC current off the load line's swing (more
+    /// emitters at a lower density); by default it is reported only (src/size/design.rs plan_biased)
+    #[arg(long)]
+    pub drop_in_swing: bool,
 }
 
 #[derive(Debug, Clone, serde::Deserialize)]
@@ -250,6 +257,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
         pcell: (facts.pcell_w0_um, facts.pcell_dw_um, facts.pcell_h_um),
         nx_range: (tech.npn.nx_min, tech.npn.nx_max),
         e_drop_max_share: a.emitter_drop_max_pct / 100.0,
+        drop_in_swing: a.drop_in_swing,
         bal: ballast::BallastOpts {
             target_pct: a.spread_target_pct,
             area_sigma: tech

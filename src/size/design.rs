@@ -38,6 +38,8 @@ pub struct Opts {
     pub pcell: (f64, f64, f64),
     /// npn13G2 emitter counts the kit allows (the mirror reference's Nx).
     pub nx_range: (u32, u32),
+    /// Take the emitter drop at the saturated DC current off the load line's swing.
+    pub drop_in_swing: bool,
     /// Largest share of the swing (VCC - knee) the emitter drop at the saturated DC
     /// current may take; Re is capped there (the spread target then missed, and said).
     pub e_drop_max_share: f64,
@@ -441,11 +443,17 @@ pub fn unit_ballast(topo: Topo, sweep: &Sweep, nx: u32, p: &Plan, o: &Opts) -> R
     ballast::size(sweep, nx, p.jq, vce, cascode, o.f, re_max, &o.bal)
 }
 
-/// The plan with its emitter drop: the swing loses Re x the saturated DC current per unit,
-/// and Re follows the density the plan sets. Iterated from no drop; the drop only grows
-/// (less swing, more emitters, lower density, deeper class AB), so the first step that
-/// does not raise it ends the iteration, with the swing's drop at or above the final Re's.
+/// The plan with its emitter drop. With `drop_in_swing` the swing loses Re x the saturated
+/// DC current per unit and Re follows the density the plan sets, iterated from no drop (the
+/// drop only grows: less swing, more emitters, lower density, deeper class AB). Without it
+/// (the default) the load line keeps the full swing and the drop is only reported: taking it
+/// off moves the arrays to a lower density whose gain misses the gain row at slow (ce2
+/// 13.1 dB, from 17.1 dB at the full-swing density, ngspice sp), while the drop costs less
+/// Psat than the psat margin holds; the settled large-signal bench measures what is left.
 pub fn plan_biased(topo: Topo, u: &UnitCell, o: &Opts, s: &Summary, sweep: &Sweep, out_loss_db: f64) -> Result<Plan> {
+    if !o.drop_in_swing {
+        return plan(topo, u, o, s, sweep, out_loss_db, 0.0);
+    }
     let mut d = 0.0;
     for _ in 0..60 {
         let p = plan(topo, u, o, s, sweep, out_loss_db, d)?;

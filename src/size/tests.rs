@@ -88,11 +88,19 @@ fn sizing_invariants() {
             assert!(r.iq_core_ma <= r.iq_core_budget_ma + 1e-9, "{name}");
             assert!(r.iq_total_ma <= lim + 1e-9, "{name}");
         }
-        // The load line's swing gives up the emitter drop at the saturated DC current.
+        // By default the load line keeps the full swing; the emitter drop is reported.
         let knee = if r.topo == Topo::Cascode { 2.0 * s.summary.vknee_v } else { s.summary.vknee_v };
         assert!((r.vp - (s.opts.vcc - knee - r.e_drop_swing_v)).abs() < 1e-12, "{name}");
+        assert_eq!(r.e_drop_swing_v, 0.0, "{name}");
+        assert!(r.stages[1].re_drop_sat_mv > 0.0, "{name}");
+    }
+    // With --drop-in-swing the swing gives up the emitter drop at the saturated DC current.
+    let w = size(&tech(), &args(&["--drop-in-swing"])).unwrap();
+    for r in &w.rivals {
+        let knee = if r.topo == Topo::Cascode { 2.0 * w.summary.vknee_v } else { w.summary.vknee_v };
+        assert!((r.vp - (w.opts.vcc - knee - r.e_drop_swing_v)).abs() < 1e-12);
         let d_out = r.stages[1].re_drop_sat_mv * 1e-3;
-        assert!(d_out > 0.0 && d_out <= r.e_drop_swing_v + 1e-4, "{name}: {d_out} vs {}", r.e_drop_swing_v);
+        assert!(d_out > 0.0 && d_out <= r.e_drop_swing_v + 1e-4, "{}: {d_out} vs {}", r.topo.name(), r.e_drop_swing_v);
     }
     let diff = s.rivals.iter().find(|r| r.topo == Topo::Diff).unwrap();
     assert_eq!(diff.cm.len(), 2);
@@ -250,7 +258,7 @@ fn emitter_ballast_meets_its_target() {
     }
     assert!(n_free > 0, "no stage met the target: the test exercises only the cap");
     // A higher target needs less Re; a tighter swing share caps it.
-    let t = size(&tech(), &args(&["--spread-target-pct", "9"])).unwrap();
+    let t = size(&tech(), &args(&["--spread-target-pct", "11"])).unwrap();
     assert!(t.rivals[0].stages[1].bal.re_ohm < s.rivals[0].stages[1].bal.re_ohm);
     let c = size(&tech(), &args(&["--emitter-drop-max-pct", "5"])).unwrap();
     for r in &c.rivals {

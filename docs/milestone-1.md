@@ -231,54 +231,44 @@ the architecture, and the levers left (an emitter ballast, a per-unit replica tr
 written down in docs/rivals.md.
 
 
-## 12. Bias network re-sized: emitter ballast, small Rb, mirror per stage (size-bias)
+## 12. Bias network re-sized: emitter ballast, small Rb, mirror per stage (issue 8)
 
 The RC base ballast of sections 10-11 (54-83 kohm DC from pin BB per unit, replica into a 5 pF
-node) starved the base under drive on the benches (about 3 dB of Psat lost). The new network,
-validated by hand in ngspice before it was put into `ovarray size` (src/size/ballast.rs,
-src/size/design.rs; every rule below is an option stated in the table's [assumptions]):
+node) starved the base under drive on the benches. The new network was validated by hand in
+ngspice and then put into `ovarray size` (src/size/ballast.rs, src/size/design.rs); every rule
+is an option stated in the table's [assumptions], and every value is in the generated
+sizing/sizing.md and sizing/sizing.toml (no figure is typed here).
 
-- **Base, per unit**: RF through the unit's cap_cmim from pin B (unchanged rule, X_C =
-  0.2 |X_in|) with a small DC rppd **Rb = 8 |X_C|** in parallel (`--rb-over-xc`; pin BB tied to
-  B at block level): the DC path carries 1/8 of the cap's RF current, in quadrature. The table
-  gives its quiescent drop (under 1 mV) and its drop per mA of rectified base current (Rb mV).
+- **Base, per unit**: RF through the unit's cap_cmim from pin B (unchanged rule) with a small
+  DC rppd **Rb = 8 |X_C|** in parallel (`--rb-over-xc`; pin BB tied to B at block level): the
+  DC path carries 1/8 of the cap's RF current, in quadrature. The table gives its quiescent
+  drop and its drop per mA of rectified base current.
 - **Emitter, per unit**: rppd **Re** to the emitter bus, sized for the spread target
-  (`--spread-target-pct 7`, the margin below the 10 % row left for mutual heating and the
-  rppd mismatch), bypassed by a cap_cmim **Ce**, the smallest with |Re || (ESR + 1/(j w Ce))|
-  <= 0.2 / gm at 30 GHz (`--ze-gm-ratio`; gm = Ic / VTc, ESR from the MIM Q).
+  (`--spread-target-pct`; the option's doc gives the calibration against the array bench),
+  bypassed by a cap_cmim **Ce**, the smallest with |Re || (ESR + 1/(j w Ce))| <= 0.2 / gm at
+  30 GHz (`--ze-gm-ratio`; gm = Ic / VTc, ESR from the MIM Q).
 - **Spread with emitter degeneration**: eliminating d ln IB from the small-signal equations
   of section 10 with dVBE = -IB Rb d ln IB - IC Re d ln IC gives
   F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + xe), xe = IC Re / VTc (IE ~ IC), with the
   thermal terms at dP/dIC = VCE - IC Re. xe = 0 is section 10's factor; the emitter term has
   no floor (F ~ 1/xe). Re's own mismatch (MATRPPD / sqrt(W L), the rppd at the EM width
-  Nx x 3 mA at 1.2 mA/um) moves IC by xe / D of it, added in quadrature (0.4-0.6 % 3σ). The
-  kit's Monte Carlo model draws a fixed 1.5 % sheet sigma whatever the area, more than MATRPPD
-  for these bodies: the Monte Carlo bench will see more than this term.
+  Nx x 3 mA at 1.2 mA/um) moves IC by xe / D of it, added in quadrature.
 - **Stage two-port**: per unit, Rb || RF cap in series with the base and Z_E = Re || Ce in the
   emitter (Z' = Z + Z_E [[1, 1], [1, 1]]), scaled by the cells, in `stage()` and
   `stage_y_at()` before the stabilising resistor; matches, gain, band and K follow as before.
-- **Feeds**: the base-side stubs (in_shunt_b, mid_shunt_b; per half for diff) now end on the
+- **Feeds**: the base-side stubs (in_shunt_b, mid_shunt_b; per half for diff) end on the
   stage's bias node and its bypass MIM, like the collector stubs on VCC; the DC reaches pin B
   through them and the lumped stabilising rppd.
-- **Swing**: the load line's swing is VCC - knee - Re x (saturated DC current per unit). The
-  drop grows as the class AB deepens (more emitters, lower density), so the plan and Re are
-  iterated; the drop is capped at a third of VCC - knee (`--emitter-drop-max-pct 33`: the
-  output array grows by at most 1.5x for the same Psat). Without the cap the cascode's load
-  line has no fixed point; with it the cascode's Re is capped and its spread target missed.
-  The cascode's lower device sits on the drop: its cascode base rises by the quiescent drop.
+- **Swing**: by default the load line keeps the full swing and the emitter drop (quiescent
+  and at the saturated DC current) is reported. `--drop-in-swing` takes the saturated drop off
+  the swing instead (iterated: more emitters, lower density, deeper class AB); that moves the
+  arrays to a density whose gain misses the gain row at slow (plan_biased's doc), so it is not
+  the default. Re is capped so that its saturated drop takes at most a third of VCC - knee
+  (`--emitter-drop-max-pct`); a capped Re misses its spread target and the table says so.
+- **Unit cell**: Nx = 4 is pinned in mk/sizing.mk (`--unit-nx 4`): the compiler draws the
+  per-unit Re (2.5 um wide per emitter for Nx x 3 mA) only up to Nx = 4 in the unit pitch,
+  and the near-best-fMAX rule ties Nx = 4 and Nx = 8 on the emitter total.
 - **Mirror reference per stage** (dissertation 2.6): npn13G2 of Nx_ref emitters at the units'
   density, Rb_ref = Rb Nx / Nx_ref, Re_ref = Re Nx / Nx_ref, I_ref from the trim DAC;
   Nx_ref = round(5 % x Iq limit / 2 / jq) in 1..10 (`--bias-ref-pct`; one per stage, the diff's
   halves share it). The references count in Iq: jq = (limit / 1.05) / (emitters + 2 Nx_ref).
-
-Result (typ, committed table): the unit-cell rule now picks **Nx = 8** (its emitter total ties
-Nx = 4 at 336, within 10 % of the fewest, 321; `--unit-nx 4` pins the Nx = 4 cell, with
-nearly the same figures). ce2 5/10 cells, diff 3/6 per half, cascode 9/18; Re 50 ohm (ce2,
-diff) and 33 ohm (cascode) per Nx = 8 unit, Ce 1.1-1.7 pF per unit, Rb 137-176 ohm; predicted
-spread 7.4 % (ce2), 8.1 % (diff), 12.9 % (cascode, Re capped); emitter drop 120 mV quiescent,
-367 mV at the saturated DC current (ce2, diff); gain estimate 18.1 / 6.6 / 17.7 dB (ce2 /
-cascode / diff). The capacitive emitter network at 0.2/gm lowers K before the stabilising
-resistor (0.22 -> 0.09 for the CE stages, -0.45 -> 0 for the cascode) and moves the cascode's
-gain peak below f0 (band 17-20 GHz, a miss the table notes); `--ze-gm-ratio 0.05` restores
-the cascode's band and gain (14 dB) at 4x the Ce area. Large-signal and spread benches decide.
-

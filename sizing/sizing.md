@@ -4,136 +4,133 @@ Source: `sizing/inputs` corner `typ` (device bench sweep). Method and hand analy
 
 ## Unit cell
 
-npn13G2 Nx = **8**, highest quiescent density allowed 2.700 mA/emitter (peak fMAX density, capped at the ceiling), peak-current ceiling 2.700 mA/emitter.
+npn13G2 Nx = **4**, highest quiescent density allowed 2.700 mA/emitter (peak fMAX density, capped at the ceiling), peak-current ceiling 2.700 mA/emitter.
 
-Reason: Nx=8: peak fmax_ghz 466.3 at 2.70 mA/emitter, within 3 % of the best Nx (471.9); peak-current ceiling 2.70 mA/emitter = 0.90 x Icmax 3.00 mA (the worst unit at the +10 % spread limit stays inside the model's validity); the largest Nx whose emitter total over the three rivals (336) is within 10 % of the fewest (321): fewer cells, less wiring, for little extra array.
+Reason: Nx=4: peak fmax_ghz 467.6 at 2.80 mA/emitter, within 3 % of the best Nx (471.9); peak-current ceiling 2.70 mA/emitter = 0.90 x Icmax 3.00 mA (the worst unit at the +10 % spread limit stays inside the model's validity); pinned by --unit-nx 4 (emitter total over the three rivals 240).
 
-Candidates (Nx: emitters over the three rivals): 1: 321, 3: 324, 5: 330, 2: 330, 8: 336, 4: 336, 6: 342, 10: 360, 9: 378, 7: 378.
+Candidates (Nx: emitters over the three rivals): 4: 240.
 
 ## Unit line
 
-TopMetal2 over Metal1 ground, width 14.00 um: Z0 57.38 ohm, eps_eff 2.874, 0.3298 dB/mm and line Q 14.39 at 30.00 GHz, quarter wave 1437.0 um. 14 um: best mean shorted-stub Q (12.3) over the 17 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
+TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.3317 dB/mm and line Q 14.20 at 30.00 GHz, quarter wave 1449.0 um. 12 um: best mean shorted-stub Q (11.9) over the 16 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
 
 ## Rivals
 
 | | ce2 | cascode2 | diff |
 |---|---|---|---|
 | half circuits | 1 | 1 | 2 |
-| swing VCC-knee (V) | 0.7446 | 0.4841 | 0.7446 |
-| class | AB (Iq = 11 % of Imax) | AB (Iq = 6 % of Imax) | AB (Iq = 9 % of Imax) |
-| driver cells x Nx (per half) | 5 x 8 | 9 x 8 | 3 x 8 |
-| output cells x Nx (per half) | 10 x 8 | 18 x 8 | 6 x 8 |
-| Iq density (mA/emitter) | 0.3023 | 0.1671 | 0.2506 |
-| Iq driver / output per half (mA) | 12.09 / 24.19 | 12.03 / 24.06 | 6.015 / 12.03 |
-| Iq total = core + references (mA) | 38.10 = 36.28 + 1.814 | 38.10 = 36.09 + 2.005 | 38.10 = 36.09 + 2.005 |
-| Iq core / core budget (mA) | 36.28 / 36.28 | 36.09 / 36.09 | 36.09 / 36.09 |
-| emitter drop off the swing (mV) | 366.7 | 238.5 | 366.7 |
-| Ropt driver / output (ohm) | 13.38 / 6.692 | 4.898 / 2.449 | 22.42 / 11.21 |
-| series base R driver / output (ohm, lumped rppd) | 11.04 / 5.518 | 20.17 / 10.08 | 19.06 / 9.528 |
-| RF cap, Rb per unit: driver / output (fF, ohm) | 250.0, 169.7 / 250.0, 169.7 | 310.8, 136.6 / 310.8, 136.6 | 240.8, 176.2 / 240.8, 176.2 |
-| Re, Ce per unit: driver / output (ohm, fF) | 49.80, 1688.0 / 49.80, 1688.0 | 33.43, 1061.0 / 33.43, 1061.0 | 50.43, 1472.0 / 50.43, 1472.0 |
-| spread 3-sigma predicted driver / output (%) | 7.400 / 7.400 | 12.88 / 12.88 | 8.113 / 8.113 |
-| emitter drop quiescent / at sat., output (mV) | 120.5 / 366.7 | 44.69 / 238.5 | 101.1 / 366.7 |
-| mirror reference Nx, I_ref: driver / output (-, mA) | 3, 0.9070 / 3, 0.9070 | 6, 1.003 / 6, 1.003 | 4, 1.003 / 4, 1.003 |
-| K embedded (before the stabilising R), driver / output | 0.09384 / 0.09384 | -2.872e-5 / -2.872e-5 | 0.09791 / 0.09791 |
-| MSG bare output stage (dB) | 13.78 | 30.54 | 13.17 |
-| peak VCE (V) | 2.245 | 1.984 | 2.245 |
-| gain est. (dB) | 18.14 (meets) | 6.637 (**misses**) | 17.69 (meets) |
-| stage gains (dB) | 10.95 / 10.65 | 4.514 / 5.769 | 10.49 / 10.03 |
-| network losses in/mid/out (dB) | 1.126 / 0.7743 / 1.445 | 0.7438 / 0.9724 / 1.924 | 0.7711 / 0.8468 / 1.134 |
-| input/interstage match centre (GHz) | 33.60 | 30.00 | 36.00 |
-| S11 est. (dB) | -15.60 | -28.51 | -17.52 |
-| 3-dB band est. (GHz), peak at | 19.60-34.40 = 14.80 (meets), 18.72 dB at 26.90 | 17.10-19.70 = 2.600 (**misses**), 13.97 dB at 18.10 | 22.60-35.00 = 12.40 (meets), 18.06 dB at 28.10 |
-| Psat device / at output (dBm) | 16.17 / 14.73 | 16.80 / 14.88 | 16.94 / 15.81 |
-| Psat after model margin (dBm) | 12.23 (meets) | 12.38 (meets) | 13.31 (meets) |
-| OP1dB est. (dBm) | 12.73 (meets) | 12.88 (meets) | 13.81 (meets) |
-| PDC at Psat (mW) | 149.6 | 291.9 | 180.1 |
-| drain eff. / PAE at Psat (%) | 37.50 / 19.24 | 24.85 / 5.971 | 37.78 / 20.43 |
-| Psat if CM L blocks 2f0 (dBm) | - | - | 9.436 |
-| core area est. (mm^2) | 0.2163 (meets) | 0.2647 (meets) | 0.3899 (meets) |
-| with pads (mm^2) | 0.3163 | 0.3647 | 0.5499 |
+| swing VCC-knee (V) | 1.111 | 0.7226 | 1.111 |
+| class | AB (Iq = 19 % of Imax) | AB (Iq = 11 % of Imax) | AB (Iq = 19 % of Imax) |
+| driver cells x Nx (per half) | 6 x 4 | 10 x 4 | 3 x 4 |
+| output cells x Nx (per half) | 12 x 4 | 20 x 4 | 6 x 4 |
+| Iq density (mA/emitter) | 0.5013 | 0.3023 | 0.5013 |
+| Iq driver / output per half (mA) | 12.03 / 24.06 | 12.09 / 24.19 | 6.015 / 12.03 |
+| Iq total = core + references (mA) | 38.10 = 36.09 + 2.005 | 38.10 = 36.28 + 1.814 | 38.10 = 36.09 + 2.005 |
+| Iq core / core budget (mA) | 36.09 / 36.09 | 36.28 / 36.28 | 36.09 / 36.09 |
+| emitter drop off the swing (mV) | 0.0 | 0.0 | 0.0 |
+| Ropt driver / output (ohm) | 32.71 / 16.35 | 12.99 / 6.494 | 65.42 / 32.71 |
+| series base R driver / output (ohm, lumped rppd) | 16.51 / 8.254 | 44.26 / 22.13 | 33.01 / 16.51 |
+| RF cap, Rb per unit: driver / output (fF, ohm) | 139.6, 303.9 / 139.6, 303.9 | 172.0, 246.8 / 172.0, 246.8 | 139.6, 303.9 / 139.6, 303.9 |
+| Re, Ce per unit: driver / output (ohm, fF) | 51.87, 1172.0 / 51.87, 1172.0 | 64.77, 840.0 / 64.77, 840.0 | 51.87, 1172.0 / 51.87, 1172.0 |
+| spread 3-sigma predicted driver / output (%) | 9.533 / 9.533 | 9.928 / 9.928 | 9.533 / 9.533 |
+| emitter drop quiescent / at sat., output (mV) | 104.0 / 201.0 | 78.33 / 238.5 | 104.0 / 201.0 |
+| mirror reference Nx, I_ref: driver / output (-, mA) | 2, 1.003 / 2, 1.003 | 3, 0.9070 / 3, 0.9070 | 2, 1.003 / 2, 1.003 |
+| K embedded (before the stabilising R), driver / output | 0.09575 / 0.09575 | -0.07326 / -0.07326 | 0.09575 / 0.09575 |
+| MSG bare output stage (dB) | 15.19 | 32.71 | 15.19 |
+| peak VCE (V) | 2.611 | 2.223 | 2.611 |
+| gain est. (dB) | 20.61 (meets) | 15.13 (meets) | 21.19 (meets) |
+| stage gains (dB) | 12.50 / 11.85 | 8.345 / 9.135 | 12.67 / 11.95 |
+| network losses in/mid/out (dB) | 1.032 / 1.450 / 1.139 | 0.2588 / 0.7635 / 1.316 | 1.045 / 1.488 / 0.8107 |
+| input/interstage match centre (GHz) | 33.30 | 30.00 | 34.50 |
+| S11 est. (dB) | -15.42 | -25.29 | -16.80 |
+| 3-dB band est. (GHz), peak at | 18.70-31.60 = 12.90 (meets), 22.62 dB at 22.40 | 16.10-19.00 = 2.900 (**misses**), 26.31 dB at 17.40 | 20.70-32.60 = 11.90 (meets), 22.48 dB at 25.90 |
+| Psat device / at output (dBm) | 15.77 / 14.63 | 16.04 / 14.73 | 15.77 / 14.96 |
+| Psat after model margin (dBm) | 12.13 (meets) | 12.23 (meets) | 12.46 (meets) |
+| OP1dB est. (dBm) | 12.63 (meets) | 12.73 (meets) | 12.96 (meets) |
+| PDC at Psat (mW) | 95.64 | 155.9 | 95.52 |
+| drain eff. / PAE at Psat (%) | 54.13 / 29.84 | 36.40 / 17.88 | 54.13 / 32.30 |
+| Psat if CM L blocks 2f0 (dBm) | - | - | 11.50 |
+| core area est. (mm^2) | 0.2223 (meets) | 0.2648 (meets) | 0.4383 (meets) |
+| with pads (mm^2) | 0.3223 | 0.3648 | 0.5983 |
 
 ## Per-unit bias network
 
 Each unit: RF through its own cap_cmim from pin B (X_C = 0.2000 x |X_in| of one unit at 30.00 GHz) with the DC rppd Rb = 8.000 x |X_C| in parallel (pin BB tied to B at block level; the DC path carries 1/8.000 of the cap's RF current, in quadrature); emitter rppd Re to the emitter bus, bypassed by a cap_cmim Ce with |Re || Ce| <= 0.2000 / gm at 30.00 GHz (gm = Ic / VTc, ESR from the MIM Q 20.00). The DC reaches pin B through the stage's base-side match stub, whose far end is the stage's bias node on its bypass MIM, and the series stabilising rppd; the bias node is a diode-referenced mirror (npn13G2 of Nx_ref emitters at the units' density, Rb and Re scaled by Nx / Nx_ref) into which the trim DAC sources I_ref; the references take 5.000 % of the Iq limit over the two stages (src/size/ballast.rs, src/size/design.rs).
 
-Spread: d(ln Ic) = F d(ln A), F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + xe), x = Ib Rb / VTc, xe = Ic Re / VTc, r = VTc / VTb, g = phic Rth (Vce - Ic Re) Ic / VTc, gb = phib Rth (Vce - Ic Re) Ic / VTb (c: at constant IC, b: at constant IB; Vce - Ic Re = dP/dIc); 3 sigma (area) = 3 x 0.1000 x F, sized for 7.000 % by Re. Re's own mismatch (MATRPPD / sqrt(W L), the rppd at the EM width Nx x Icmax) moves Ic by xe / denominator of it and adds in quadrature. The load line's swing gives up the emitter drop at the saturated DC current per unit.
+Spread: d(ln Ic) = F d(ln A), F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + xe), x = Ib Rb / VTc, xe = Ic Re / VTc, r = VTc / VTb, g = phic Rth (Vce - Ic Re) Ic / VTc, gb = phib Rth (Vce - Ic Re) Ic / VTb (c: at constant IC, b: at constant IB; Vce - Ic Re = dP/dIc); 3 sigma (area) = 3 x 0.1000 x F, sized for 9.500 % by Re. Re's own mismatch (MATRPPD / sqrt(W L), the rppd at the EM width Nx x Icmax) moves Ic by xe / denominator of it and adds in quadrature. The load line's swing gives up the emitter drop at the saturated DC current per unit.
 
 | rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce dev. V | g / gb | X_in / X_C ohm | cap fF | Rb ohm | x | Re ohm (W x L um, sigma %) | xe | Ce fF (pole GHz) | Z_E / limit ohm | 3-sigma % pred. (area, Re, none) | e. drop q / sat mV | Rb drop q mV, per mA | Nx_ref, I_ref mA, Re_ref / Rb_ref ohm, node V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ce2 driver | 2.419 | 2.473 | 978.0 | 37.87 / 30.76 | 0.8842 / 1.103 | 1747.0 | 1.380 | 0.1242 / 0.1907 | -106.1 / 21.22 | 250.0 | 169.7 | 0.01109 | 49.80 (20.00 x 3.563, 0.1777) | 3.181 | 1688.0 (1.893) | 3.131 / 3.131 | 7.400 (7.388, 0.4166, 35.21) | 120.5 / 366.7 | 0.4198, 169.7 | 3, 0.9070, 132.8 / 452.7, 0.9433 |
-| ce2 output | 2.419 | 2.473 | 978.0 | 37.87 / 30.76 | 0.8842 / 1.103 | 1747.0 | 1.380 | 0.1242 / 0.1907 | -106.1 / 21.22 | 250.0 | 169.7 | 0.01109 | 49.80 (20.00 x 3.563, 0.1777) | 3.181 | 1688.0 (1.893) | 3.131 / 3.131 | 7.400 (7.388, 0.4166, 35.21) | 120.5 / 366.7 | 0.4198, 169.7 | 3, 0.9070, 132.8 / 452.7, 0.9433 |
-| cascode2 driver | 1.337 | 1.690 | 790.9 | 32.85 / 32.31 | 0.9422 / 1.176 | 1747.0 | 0.6091 | 0.03781 / 0.04798 | -85.36 / 17.07 | 310.8 | 136.6 | 0.007028 | 33.43 (20.00 x 2.303, 0.2210) | 1.361 | 1061.0 (4.486) | 4.914 / 4.914 | 12.88 (12.88, 0.3872, 31.28) | 44.69 / 238.5 | 0.2308, 136.6 | 6, 1.003, 44.58 / 182.1, 0.8497 |
-| cascode2 output | 1.337 | 1.690 | 790.9 | 32.85 / 32.31 | 0.9422 / 1.176 | 1747.0 | 0.6091 | 0.03781 / 0.04798 | -85.36 / 17.07 | 310.8 | 136.6 | 0.007028 | 33.43 (20.00 x 2.303, 0.2210) | 1.361 | 1061.0 (4.486) | 4.914 / 4.914 | 12.88 (12.88, 0.3872, 31.28) | 44.69 / 238.5 | 0.2308, 136.6 | 6, 1.003, 44.58 / 182.1, 0.8497 |
-| diff driver | 2.005 | 1.967 | 1019.0 | 35.95 / 29.64 | 0.9032 / 1.110 | 1747.0 | 1.399 | 0.1142 / 0.1702 | -110.2 / 22.03 | 240.8 | 176.2 | 0.009641 | 50.43 (20.00 x 3.611, 0.1765) | 2.812 | 1472.0 (2.144) | 3.586 / 3.586 | 8.113 (8.103, 0.4014, 34.56) | 101.1 / 366.7 | 0.3466, 176.2 | 4, 1.003, 100.9 / 352.5, 0.9173 |
-| diff output | 2.005 | 1.967 | 1019.0 | 35.95 / 29.64 | 0.9032 / 1.110 | 1747.0 | 1.399 | 0.1142 / 0.1702 | -110.2 / 22.03 | 240.8 | 176.2 | 0.009641 | 50.43 (20.00 x 3.611, 0.1765) | 2.812 | 1472.0 (2.144) | 3.586 / 3.586 | 8.113 (8.103, 0.4014, 34.56) | 101.1 / 366.7 | 0.3466, 176.2 | 4, 1.003, 100.9 / 352.5, 0.9173 |
+| ce2 driver | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 1172.0 (2.618) | 4.496 / 4.496 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
+| ce2 output | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 1172.0 (2.618) | 4.496 / 4.496 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
+| cascode2 driver | 1.209 | 1.568 | 771.3 | 37.88 / 35.80 | 0.8832 / 1.145 | 3260.0 | 0.6091 | 0.04880 / 0.06694 | -154.2 / 30.85 | 172.0 | 246.8 | 0.01022 | 64.77 (10.00 x 2.223, 0.3181) | 2.068 | 840.0 (2.925) | 6.264 / 6.264 | 9.928 (9.906, 0.6514, 31.78) | 78.33 / 238.5 | 0.3869, 246.8 | 3, 0.9070, 86.36 / 329.0, 0.9048 |
+| cascode2 output | 1.209 | 1.568 | 771.3 | 37.88 / 35.80 | 0.8832 / 1.145 | 3260.0 | 0.6091 | 0.04880 / 0.06694 | -154.2 / 30.85 | 172.0 | 246.8 | 0.01022 | 64.77 (10.00 x 2.223, 0.3181) | 2.068 | 840.0 (2.925) | 6.264 / 6.264 | 9.928 (9.906, 0.6514, 31.78) | 78.33 / 238.5 | 0.3869, 246.8 | 3, 0.9070, 86.36 / 329.0, 0.9048 |
+| diff driver | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 1172.0 (2.618) | 4.496 / 4.496 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
+| diff output | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 1172.0 (2.618) | 4.496 / 4.496 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
 
 ### ce2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 26.70 ohm, Q 0.9342) | in_shunt_a | shunt_l | 253.5 pH | shorted stub 14.00 x 615.5 um to ground | 12.33 |
-| input (R 50.00 -> 26.70 ohm, Q 0.9342) | in_series | series_c | 189.9 fF | cap_cmim 1 x 11.20 x 11.20 um | 20.00 |
-| input (R 50.00 -> 26.70 ohm, Q 0.9342) | in_shunt_b | shunt_l | 98.52 pH | shorted stub 14.00 x 298.6 um to bypass MIM | 12.87 |
-| interstage (R 13.38 -> 13.35 ohm, Q 0.0) | mid_shunt_a | shunt_l | 94.61 pH | shorted stub 14.00 x 288.2 um to bypass MIM | 12.86 |
-| interstage (R 13.38 -> 13.35 ohm, Q 0.0) | mid_series | series_c | 3548.0 fF | cap_cmim 1 x 48.58 x 48.58 um | 20.00 |
-| interstage (R 13.38 -> 13.35 ohm, Q 0.0) | mid_shunt_b | shunt_l | 49.26 pH | shorted stub 14.00 x 160.5 um to bypass MIM | 12.11 |
-| output (R 6.692 -> 50.00 ohm, Q 2.544) | out_shunt_a | shunt_l | 56.65 pH | shorted stub 14.00 x 185.5 um to bypass MIM | 12.38 |
-| output (R 6.692 -> 50.00 ohm, Q 2.544) | out_series | series_c | 311.6 fF | cap_cmim 1 x 14.36 x 14.36 um | 20.00 |
-| output (R 6.692 -> 50.00 ohm, Q 2.544) | out_shunt_b | shunt_l | 104.3 pH | shorted stub 14.00 x 302.4 um to ground | 14.18 |
+| input (R 50.00 -> 31.85 ohm, Q 0.7548) | in_shunt_a | shunt_l | 316.6 pH | shorted stub 12.00 x 683.8 um to ground | 11.61 |
+| input (R 50.00 -> 31.85 ohm, Q 0.7548) | in_series | series_c | 198.8 fF | cap_cmim 1 x 11.46 x 11.46 um | 20.00 |
+| input (R 50.00 -> 31.85 ohm, Q 0.7548) | in_shunt_b | shunt_l | 132.0 pH | shorted stub 12.00 x 363.0 um to bypass MIM | 12.76 |
+| interstage (R 32.71 -> 15.93 ohm, Q 1.027) | mid_shunt_a | shunt_l | 71.05 pH | shorted stub 12.00 x 209.6 um to bypass MIM | 12.52 |
+| interstage (R 32.71 -> 15.93 ohm, Q 1.027) | mid_series | series_c | 292.4 fF | cap_cmim 1 x 13.91 x 13.91 um | 20.00 |
+| interstage (R 32.71 -> 15.93 ohm, Q 1.027) | mid_shunt_b | shunt_l | 65.98 pH | shorted stub 12.00 x 196.0 um to bypass MIM | 12.43 |
+| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_a | shunt_l | 78.60 pH | shorted stub 12.00 x 233.1 um to bypass MIM | 12.63 |
+| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_series | series_c | 226.2 fF | cap_cmim 1 x 12.23 x 12.23 um | 20.00 |
+| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_b | shunt_l | 184.9 pH | shorted stub 12.00 x 474.3 um to ground | 13.17 |
 
-- peak VCE 2.24 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 170 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
-- driver stage per unit: Rb 170 ohm parallel to the 250.0 fF RF cap; Re 49.8 ohm bypassed by Ce 1688 fF (|Z_E| 3.13 ohm at f0 = 0.20/gm, pole 1.89 GHz); predicted 3-sigma spread 7.4 % (area 7.4 %, Re mismatch 0.4 %; 35.2 % without ballast); emitter drop 120 mV quiescent, 367 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 170 mV per mA of rectified base current
-- output stage per unit: Rb 170 ohm parallel to the 250.0 fF RF cap; Re 49.8 ohm bypassed by Ce 1688 fF (|Z_E| 3.13 ohm at f0 = 0.20/gm, pole 1.89 GHz); predicted 3-sigma spread 7.4 % (area 7.4 %, Re mismatch 0.4 %; 35.2 % without ballast); emitter drop 120 mV quiescent, 367 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 170 mV per mA of rectified base current
-- bias nodes: one diode-referenced mirror per stage (Nx_ref 3 / 3, 0.91 / 0.91 mA, node 0.94 / 0.94 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 11.04 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 5.52 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 304 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
+- driver stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 1172 fF (|Z_E| 4.50 ohm at f0 = 0.20/gm, pole 2.62 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
+- output stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 1172 fF (|Z_E| 4.50 ohm at f0 = 0.20/gm, pole 2.62 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
+- bias nodes: one diode-referenced mirror per stage (Nx_ref 2 / 2, 1.00 / 1.00 mA, node 0.95 / 0.95 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 16.51 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 8.25 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 
 ### cascode2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 26.72 ohm, Q 0.9332) | in_shunt_a | shunt_l | 284.2 pH | shorted stub 14.00 x 688.8 um to ground | 11.68 |
-| input (R 50.00 -> 26.72 ohm, Q 0.9332) | in_series | series_c | 212.7 fF | cap_cmim 1 x 11.86 x 11.86 um | 20.00 |
-| input (R 50.00 -> 26.72 ohm, Q 0.9332) | in_shunt_b | shunt_l | 253.2 pH | shorted stub 14.00 x 653.1 um to bypass MIM | 11.53 |
-| interstage (R 4.898 -> 13.36 ohm, Q 1.315) | mid_shunt_a | shunt_l | 154.8 pH | shorted stub 14.00 x 448.1 um to bypass MIM | 12.66 |
-| interstage (R 4.898 -> 13.36 ohm, Q 1.315) | mid_series | series_c | 823.9 fF | cap_cmim 1 x 23.38 x 23.38 um | 20.00 |
-| interstage (R 4.898 -> 13.36 ohm, Q 1.315) | mid_shunt_b | shunt_l | 37.82 pH | shorted stub 14.00 x 130.2 um to bypass MIM | 11.63 |
-| output (R 2.449 -> 50.00 ohm, Q 4.406) | out_shunt_a | shunt_l | 77.40 pH | shorted stub 14.00 x 245.1 um to bypass MIM | 12.75 |
-| output (R 2.449 -> 50.00 ohm, Q 4.406) | out_series | series_c | 491.6 fF | cap_cmim 1 x 18.05 x 18.05 um | 20.00 |
-| output (R 2.449 -> 50.00 ohm, Q 4.406) | out_shunt_b | shunt_l | 60.20 pH | shorted stub 14.00 x 178.9 um to ground | 14.55 |
+| input (R 50.00 -> 51.38 ohm, Q 0.0) | in_series | series_c | 1061.0 fF | cap_cmim 1 x 26.54 x 26.54 um | 20.00 |
+| input (R 50.00 -> 51.38 ohm, Q 0.0) | in_shunt_b | shunt_l | 668.1 pH | shorted stub 12.00 x 1048.0 um to bypass MIM | 7.155 |
+| interstage (R 12.99 -> 25.69 ohm, Q 0.9889) | mid_shunt_a | shunt_l | 251.3 pH | shorted stub 12.00 x 620.1 um to bypass MIM | 11.67 |
+| interstage (R 12.99 -> 25.69 ohm, Q 0.9889) | mid_series | series_c | 413.0 fF | cap_cmim 1 x 16.54 x 16.54 um | 20.00 |
+| interstage (R 12.99 -> 25.69 ohm, Q 0.9889) | mid_shunt_b | shunt_l | 97.57 pH | shorted stub 12.00 x 282.9 um to bypass MIM | 12.77 |
+| output (R 6.494 -> 50.00 ohm, Q 2.588) | out_shunt_a | shunt_l | 125.7 pH | shorted stub 12.00 x 353.8 um to bypass MIM | 12.77 |
+| output (R 6.494 -> 50.00 ohm, Q 2.588) | out_series | series_c | 315.6 fF | cap_cmim 1 x 14.45 x 14.45 um | 20.00 |
+| output (R 6.494 -> 50.00 ohm, Q 2.588) | out_shunt_b | shunt_l | 102.5 pH | shorted stub 12.00 x 279.7 um to ground | 14.07 |
 
-- peak VCE 1.98 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 137 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
-- driver stage per unit: Rb 137 ohm parallel to the 310.8 fF RF cap; Re 33.4 ohm bypassed by Ce 1061 fF (|Z_E| 4.91 ohm at f0 = 0.20/gm, pole 4.49 GHz); predicted 3-sigma spread 12.9 % (area 12.9 %, Re mismatch 0.4 %; 31.3 % without ballast); emitter drop 45 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.2 mV quiescent and 137 mV per mA of rectified base current
-- driver stage: predicted 3-sigma spread 12.9 % is above the 10 % spec row: a miss the spread bench will report
-- output stage per unit: Rb 137 ohm parallel to the 310.8 fF RF cap; Re 33.4 ohm bypassed by Ce 1061 fF (|Z_E| 4.91 ohm at f0 = 0.20/gm, pole 4.49 GHz); predicted 3-sigma spread 12.9 % (area 12.9 %, Re mismatch 0.4 %; 31.3 % without ballast); emitter drop 45 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.2 mV quiescent and 137 mV per mA of rectified base current
-- output stage: predicted 3-sigma spread 12.9 % is above the 10 % spec row: a miss the spread bench will report
-- bias nodes: one diode-referenced mirror per stage (Nx_ref 6 / 6, 1.00 / 1.00 mA, node 0.85 / 0.85 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
-- cascode at 1.5 V: two knees (0.78 V) and the emitter drop (0.24 V) leave 0.48 V swing, so more current and emitters for the same Psat; its breakdown advantage is unused at this VCC
-- cascode: the lower device's emitter sits 45 mV (quiescent) above the emitter bus, so the cascode base bias rises by as much to keep its bench VCE 0.61 V; its collector node then sits at 0.65 V
-- driver stage: K -0.45 -> 1.10 at 30 GHz with a 20.17 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K -0.45 -> 1.10 at 30 GHz with a 10.08 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- the estimated 3-dB band 17.1-19.7 GHz (peak 14.0 dB at 18.1 GHz) misses f0 = 30 GHz: the gain peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger Ce lowers it); the sp bench decides
+- peak VCE 2.22 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 247 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
+- driver stage per unit: Rb 247 ohm parallel to the 172.0 fF RF cap; Re 64.8 ohm bypassed by Ce 840 fF (|Z_E| 6.26 ohm at f0 = 0.20/gm, pole 2.93 GHz); predicted 3-sigma spread 9.9 % (area 9.9 %, Re mismatch 0.7 %; 31.8 % without ballast); emitter drop 78 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 247 mV per mA of rectified base current
+- output stage per unit: Rb 247 ohm parallel to the 172.0 fF RF cap; Re 64.8 ohm bypassed by Ce 840 fF (|Z_E| 6.26 ohm at f0 = 0.20/gm, pole 2.93 GHz); predicted 3-sigma spread 9.9 % (area 9.9 %, Re mismatch 0.7 %; 31.8 % without ballast); emitter drop 78 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 247 mV per mA of rectified base current
+- bias nodes: one diode-referenced mirror per stage (Nx_ref 3 / 3, 0.91 / 0.91 mA, node 0.90 / 0.90 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
+- cascode at 1.5 V: two knees (0.78 V) and the emitter drop (0.00 V) leave 0.72 V swing, so more current and emitters for the same Psat; its breakdown advantage is unused at this VCC
+- cascode: the lower device's emitter sits 78 mV (quiescent) above the emitter bus, so the cascode base bias rises by as much to keep its bench VCE 0.61 V; its collector node then sits at 0.69 V
+- driver stage: K -0.68 -> 1.10 at 30 GHz with a 44.26 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K -0.68 -> 1.10 at 30 GHz with a 22.13 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- the estimated 3-dB band 16.1-19.0 GHz (peak 26.3 dB at 17.4 GHz) misses f0 = 30 GHz: the gain peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger Ce lowers it); the sp bench decides
 
 ### diff matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 44.05 ohm, Q 0.0) | in_series | series_c | 1004.0 fF | cap_cmim 1 x 25.81 x 25.81 um | 20.00 |
-| input (R 50.00 -> 44.05 ohm, Q 0.0) | in_shunt_b | shunt_l | 161.4 pH | shorted stub 14.00 x 445.9 um to bypass MIM | 12.67 |
-| interstage (R 22.42 -> 22.02 ohm, Q 0.0) | mid_shunt_a | shunt_l | 152.0 pH | shorted stub 14.00 x 425.4 um to bypass MIM | 12.73 |
-| interstage (R 22.42 -> 22.02 ohm, Q 0.0) | mid_series | series_c | 2007.0 fF | cap_cmim 1 x 36.53 x 36.53 um | 20.00 |
-| interstage (R 22.42 -> 22.02 ohm, Q 0.0) | mid_shunt_b | shunt_l | 80.70 pH | shorted stub 14.00 x 247.7 um to bypass MIM | 12.76 |
-| output (R 11.21 -> 50.00 ohm, Q 1.860) | out_shunt_a | shunt_l | 101.6 pH | shorted stub 14.00 x 312.1 um to bypass MIM | 12.88 |
-| output (R 11.21 -> 50.00 ohm, Q 1.860) | out_series | series_c | 254.4 fF | cap_cmim 1 x 12.97 x 12.97 um | 20.00 |
-| output (R 11.21 -> 50.00 ohm, Q 1.860) | out_shunt_b | shunt_l | 142.6 pH | shorted stub 14.00 x 401.4 um to ground | 13.74 |
-| CM | driver stage | cm_inductor | 72.82 pH | shorted stub 14.00 x 215.2 um to ground (12.03 mA DC) | 10.00 dB CM rejection |
-| CM | output stage | cm_inductor | 36.43 pH | shorted stub 14.00 x 109.1 um to ground (24.06 mA DC) | 10.00 dB CM rejection |
+| input (R 50.00 -> 61.22 ohm, Q 0.4736) | in_series | series_c | 194.8 fF | cap_cmim 1 x 11.34 x 11.34 um | 20.00 |
+| input (R 50.00 -> 61.22 ohm, Q 0.4736) | in_shunt_b | shunt_l | 179.1 pH | shorted stub 12.00 x 463.6 um to bypass MIM | 12.50 |
+| interstage (R 65.42 -> 30.61 ohm, Q 1.066) | mid_shunt_a | shunt_l | 133.3 pH | shorted stub 12.00 x 364.1 um to bypass MIM | 12.76 |
+| interstage (R 65.42 -> 30.61 ohm, Q 1.066) | mid_series | series_c | 141.3 fF | cap_cmim 1 x 9.654 x 9.654 um | 20.00 |
+| interstage (R 65.42 -> 30.61 ohm, Q 1.066) | mid_shunt_b | shunt_l | 128.0 pH | shorted stub 12.00 x 351.7 um to bypass MIM | 12.77 |
+| output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_shunt_a | shunt_l | 157.2 pH | shorted stub 12.00 x 428.7 um to bypass MIM | 12.62 |
+| output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_series | series_c | 223.1 fF | cap_cmim 1 x 12.14 x 12.14 um | 20.00 |
+| output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_shunt_b | shunt_l | 364.8 pH | shorted stub 12.00 x 775.2 um to ground | 10.72 |
+| CM | driver stage | cm_inductor | 82.92 pH | shorted stub 12.00 x 228.7 um to ground (12.03 mA DC) | 10.00 dB CM rejection |
+| CM | output stage | cm_inductor | 41.48 pH | shorted stub 12.00 x 116.2 um to ground (24.06 mA DC) | 10.00 dB CM rejection |
 
-- CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 9.4 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
-- peak VCE 2.24 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 176 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
-- driver stage per unit: Rb 176 ohm parallel to the 240.8 fF RF cap; Re 50.4 ohm bypassed by Ce 1472 fF (|Z_E| 3.59 ohm at f0 = 0.20/gm, pole 2.14 GHz); predicted 3-sigma spread 8.1 % (area 8.1 %, Re mismatch 0.4 %; 34.6 % without ballast); emitter drop 101 mV quiescent, 367 mV at the saturated DC current, Rb drop 0.3 mV quiescent and 176 mV per mA of rectified base current
-- output stage per unit: Rb 176 ohm parallel to the 240.8 fF RF cap; Re 50.4 ohm bypassed by Ce 1472 fF (|Z_E| 3.59 ohm at f0 = 0.20/gm, pole 2.14 GHz); predicted 3-sigma spread 8.1 % (area 8.1 %, Re mismatch 0.4 %; 34.6 % without ballast); emitter drop 101 mV quiescent, 367 mV at the saturated DC current, Rb drop 0.3 mV quiescent and 176 mV per mA of rectified base current
-- bias nodes: one diode-referenced mirror per stage (Nx_ref 4 / 4, 1.00 / 1.00 mA, node 0.92 / 0.92 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 19.06 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 9.53 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 11.5 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
+- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 304 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
+- driver stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 1172 fF (|Z_E| 4.50 ohm at f0 = 0.20/gm, pole 2.62 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
+- output stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 1172 fF (|Z_E| 4.50 ohm at f0 = 0.20/gm, pole 2.62 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
+- bias nodes: one diode-referenced mirror per stage (Nx_ref 2 / 2, 1.00 / 1.00 mA, node 0.95 / 0.95 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 33.01 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 16.51 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
