@@ -12,29 +12,34 @@ RIVAL_PY      := $(PY) -u
 # Planted faults (ovflow/rivals/fault.py: caught = the nominal passes the row and the fault
 # fails it; a fault that is not caught fails the test; a row the nominal already misses is
 # reported as inconclusive). All at typ; figures under build/<rival>/faults/, not figures/.
-# - basecap (the brief's fault): a stage's base RF short cut to a tenth. With the sizing's RC
-#   ballast the base-side stubs go straight to ground and B carries no DC, so the remaining
-#   base-side RF shorts are the output stage's BB bias decoupling (ce2, diff: cbb2) and the
-#   cascode's common-base base short (ccb2). Neither trips the K row (nor any row): the series
-#   stabilising resistor sets the stability. Run and reported, not asserted (docs/rivals.md).
+# - basecap (the brief's fault): a stage's base RF short cut to a tenth: the output stage's
+#   bias-node decoupling (cbb2: the end of the base-side stub, which carries the bias) and, for
+#   the cascode, its common-base base short (ccb2). The series stabilising resistor sets the
+#   stability, so no row trips: run and reported, not asserted (docs/rivals.md).
 # - stab: the output stage's series stabilising rppd shorted (1.2 ohm left, the smallest rppd
 #   drawable): the K row must fail.
 # - drop: the output array one cell short (the compiler's drop_unit fault, which LVS catches in
 #   mk/array.mk): the output-power bench must see Psat fall (ovflow/rivals/fault.py --drop-unit).
-# - aval (issue 7, stress item 1): the output stage's base feed 10x larger: the DC-avalanche
-#   ratio (Iq at 1.1 VCC over Iq at VCC) must trip the stress row where the nominal passes item
-#   1. The CE rivals as sized (54 kohm feeds) fail item 1 at every corner, which no fault can
-#   then show; so for ce2 and diff the fault runs on a test vehicle: the rival with every CE
-#   stage's DC feed at 1 kohm per unit (the low-impedance feed of issue 8), where item 1 passes
-#   (measured 0.52-0.62 on ce2), and the fault makes the output feed 10 kohm. At fast (hbt_bcs,
-#   -40 C, the corner whose base current reverses first). cascode2: the common-base array's
-#   ballast and feed rppd x 10; it passes item 1 and stays passing with the fault, because the
-#   lower device sets the current and the avalanche loop has no gain: report only.
+# - refopen (issue 8, "the bias source open"): the output stage's reference device cut off (its
+#   emitter rppd made 1e6 times larger): the trim DAC's current then drives the stage's bases
+#   alone, the bias node rises to the DAC's compliance and the Iq row must fail.
+# - aval (issue 7, stress item 1): the output stage's base feed 30x larger. The rivals as sized
+#   hold item 1 far inside its limit under any single fault of the bias network (the stiff feed
+#   and the emitter degeneration both hold the current), so the CE rivals' fault runs on a test
+#   vehicle: every CE stage's DC feed at 1 kohm per unit and no emitter degeneration, where item
+#   1 passes near its limit; the fault makes the output feed 30 kohm. At fast (hbt_bcs, -40 C,
+#   the corner whose base current reverses first). cascode2: the common-base array's ballast
+#   and feed rppd x 10; the lower device sets the current and the avalanche loop has no gain:
+#   report only.
+# (the basecap scales were never defined before: the fault ran the nominal netlist)
+FAULT_BASECAP_ce2      := --scale cap.cbb2=0.1
+FAULT_BASECAP_diff     := --scale cap.cbb2=0.1
+FAULT_BASECAP_cascode2 := --scale cap.ccb2=0.1
 FAULT_STAB_ARG_ce2      := --row kmin
 FAULT_STAB_ARG_diff     := --row kmin
 FAULT_STAB_ARG_cascode2 := --row kmin
-FAULT_AVAL_ce2      := --vehicle-feed-ohm 1000 --scale ballast.output=10
-FAULT_AVAL_diff     := --vehicle-feed-ohm 1000 --scale ballast.output=10
+FAULT_AVAL_ce2      := --vehicle-feed-ohm 1000 --scale ballast.output=30
+FAULT_AVAL_diff     := --vehicle-feed-ohm 1000 --scale ballast.output=30
 FAULT_AVAL_cascode2 := --scale ballast.output_cb=10 --scale res.rt2=10
 FAULT_AVAL_CORNER   := fast
 FAULT_AVAL_ARG_cascode2 := --report-only
@@ -65,9 +70,12 @@ rv-fault-stab-%: rv-sp-%@typ
 rv-fault-drop-%: rv-ls-%@typ
 	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench ls --tag drop --drop-unit output --row psat \
 	  --what "output array one cell short (the compiler's dropped-unit fault)"
+rv-fault-refopen-%: rv-dc-%@typ
+	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench dc --tag refopen --scale res.reref_output=1e6 \
+	  --what "output-stage bias reference cut off (its emitter rppd x 1e6)" --row iq
 rv-fault-aval-%:
 	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench aval --tag aval $(FAULT_AVAL_$*) \
-	  --corner $(FAULT_AVAL_CORNER) --what "output-stage base feed 10x larger ($(FAULT_AVAL_$*))" \
+	  --corner $(FAULT_AVAL_CORNER) --what "output-stage base feed larger ($(FAULT_AVAL_$*))" \
 	  $(if $(filter --report-only,$(FAULT_AVAL_ARG_$*)),,--row stress) $(FAULT_AVAL_ARG_$*)
 
 RV_SP  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-sp-$(r)@$(c)))
@@ -75,7 +83,8 @@ RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
 RV_LS  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
 RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
 RV_BASE := $(foreach r,$(RIVALS),$(if $(wildcard designs/$(r)/resize.toml),rv-base-$(r)@typ rv-base-$(r)@fast))
-RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-aval-$(r))
+RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-aval-$(r) \
+               rv-fault-refopen-$(r))
 # dropped unit: the cascode's 20-cell output would leave 19, which no rows x cols tiles. A
 # settled drive sweep costs ~10 CPU minutes a rival, so the short form leaves the dropped unit
 # to the array's LVS (mk/array.mk), which catches it there.
@@ -121,3 +130,22 @@ rivals-check: ## spec table of the three rivals from this run's figures
 
 MAIN_TARGETS += rivals
 TEST_TARGETS += rivals-short
+
+# Bias trade-off (issue 8, docs/bias.md): the per-unit emitter degeneration and base feed swept
+# around the sizing's point on the block (ovflow/rivals/tradeoff.py: trim with the DAC, settled
+# drive sweep with its time-step check, the in-situ unit-spread MC); one target per rival and
+# corner. Long: Re x (0, 0.5, 0.75, 1, 1.5), Rb x (0.3, 3), typ and slow; short: ce2 at typ,
+# Re x (0.5, 1).
+RV_TRADE_long  := $(foreach r,$(RIVALS),$(foreach c,typ slow,rv-trade-$(r)@$(c)))
+RV_TRADE_short := rv-trade-ce2@typ
+rv-trade-%: | venv rust
+	$(RIVAL_PY) -m ovflow.rivals.tradeoff $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --form $(FORM)
+
+.PHONY: bias-report bias-report-short
+bias-report: $(RV_TRADE_long) ## long: the bias trade-off of every rival, docs/bias.md
+	$(PY) -m ovflow.report.bias --out docs/bias.md --img docs/img
+bias-report-short: $(RV_TRADE_short) ## short: ce2 at typ, two points, build/bias/bias-short.md
+	$(PY) -m ovflow.report.bias --out $(BUILD)/bias/bias-short.md
+
+MAIN_TARGETS += bias-report
+TEST_TARGETS += bias-report-short

@@ -28,8 +28,10 @@ THERMAL_ARRAYS        = $(THERMAL_ARRAYS_$(FORM))
 # Bias: a stage array at its own quiescent jq; the compiler's test arrays at the ce2 output's.
 THERMAL_STAGE_DEFAULT ?= ce2.output
 THERMAL_COMPARE_DENSITY ?= 0.8
-THERMAL_FAULT_OF     ?= npa_1x8_nx1
-FAULT_CELL           := $(THERMAL_FAULT_OF)_fault_short_ballast
+# The spread row's planted fault sits on the ce2 output stage array: its lever is the
+# per-unit emitter degeneration (issue 8), so the fault shorts one unit's Re.
+THERMAL_FAULT_OF     ?= pa_ce2_output
+FAULT_CELL           := $(THERMAL_FAULT_OF)_fault_short_re
 
 VENV_PEX := $(BUILD)/venv-pex
 PY_PEX   := $(CURDIR)/$(VENV_PEX)/bin/python
@@ -57,17 +59,18 @@ $(PEX_STAMP):
 spread_src   = $(if $(filter npa_%,$(1)),$(BUILD)/arrays/$(1),$(SPREAD_OUT)/$(1))
 spread_stage = $(or $(patsubst pa_%,%,$(subst _driver,.driver,$(subst _output,.output,$(filter pa_%,$(1))))),$(THERMAL_STAGE_DEFAULT))
 
-# Stage arrays of the sizing table: $(1) cell, $(2) nx, $(3) rows, $(4) cols, $(5) ohm, $(6) rf cap fF.
+# Stage arrays of the sizing table: $(1) cell, $(2) the compiler's arguments
+# (ovflow/array/common.py compile_args, as ovflow/array/sizing.py compiles them).
 define STAGE_ARRAY
 $(SPREAD_OUT)/$(1)/$(1).gds: $(OVARRAY) $(TECH) $(SIZING_TOML) | kit
 	@mkdir -p $(SPREAD_OUT)
-	$(OVARRAY) array --nx $(2) --rows $(3) --cols $(4) --ballast-ohm $(5) \
-	  $(if $(filter-out 0 0.0 0.00,$(6)),--rf-cap-ff $(6)) --name $(1) --out $(SPREAD_OUT)/$(1) \
+	$(OVARRAY) array $(2) --name $(1) --out $(SPREAD_OUT)/$(1) \
 	  > $(SPREAD_OUT)/$(1).compile.txt || { cat $(SPREAD_OUT)/$(1).compile.txt; exit 1; }
-	@grep -E '^(array|ballast|compile)' $(SPREAD_OUT)/$(1).compile.txt
+	@grep -E '^(array|ballast|emitter|compile)' $(SPREAD_OUT)/$(1).compile.txt
 endef
 spread_f = $(word $(2),$(subst :, ,$(1)))
-$(foreach s,$(SPREAD_STAGES),$(eval $(call STAGE_ARRAY,$(call spread_f,$(s),1),$(call spread_f,$(s),2),$(call spread_f,$(s),3),$(call spread_f,$(s),4),$(call spread_f,$(s),5),$(call spread_f,$(s),6))))
+spread_args = $(wordlist 3,99,$(subst :, ,$(1)))
+$(foreach s,$(SPREAD_STAGES),$(eval $(call STAGE_ARRAY,$(call spread_f,$(s),1),$(call spread_args,$(s)))))
 
 thermal-views: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/$(c)_th.sp)
 stage-signoff: $(foreach c,$(spread_stage_cells),signoff-drc-$(c) signoff-lvs-$(c)) ## DRC + LVS of every stage array
@@ -104,14 +107,14 @@ spread-$(1): $(SPREAD_OUT)/$(1)/pex/$(1)_pex.sp $(OVARRAY) | venv
 endef
 $(foreach c,$(sort $(THERMAL_ARRAYS_long) $(THERMAL_ARRAYS_short)),$(eval $(call ARRAY_RULES,$(c))))
 
-# Planted fault: a copy of the array's GDS with Metal1 across the middle unit's ballast
-# (klayout/plant_fault.py). The compiler plants it on its 1x8 (mk/array.mk); for a stage array
-# it is planted here. The fault's figures live outside any figures/ folder so `make check`
+# Planted fault: a copy of the array's GDS with Metal1 across the middle unit's emitter
+# degeneration Re, the spread row's lever (klayout/plant_fault.py short_re), planted here on
+# the stage array. The fault's figures live outside any figures/ folder so `make check`
 # does not count them. The healthy array should pass the row for the fault to mean much: when
 # it does not, the paired comparison (--must-exceed, same MC draws) still has to see the fault.
 ifeq ($(filter npa_%,$(THERMAL_FAULT_OF)),)
 $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/$(FAULT_CELL).gds: $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/$(THERMAL_FAULT_OF).gds klayout/plant_fault.py
-	d=$$(mktemp -d) && TMPDIR=$$d klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(THERMAL_FAULT_OF) -rd kind=short_ballast \
+	d=$$(mktemp -d) && TMPDIR=$$d klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(THERMAL_FAULT_OF) -rd kind=short_re \
 	  -rd place=$(<:.gds=.place.csv) -r klayout/plant_fault.py; rc=$$?; rm -rf $$d; [ $$rc = 0 ] && mv $@.tmp.gds $@
 endif
 FAULT_SRC := $(call spread_src,$(THERMAL_FAULT_OF))
@@ -127,7 +130,7 @@ spread-fault: spread-$(THERMAL_FAULT_OF) $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT
 	  --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
 	  --must-exceed $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json
 	$(PY) -m ovflow.report.spec --spec $(SPEC) --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
-	  --expect-fail spread --record $(BUILD) --block $(THERMAL_FAULT_OF) --tag short_ballast_spread \
-	  --what "a unit's ballast shorted (Metal1 across it), extracted"
+	  --expect-fail spread --record $(BUILD) --block $(THERMAL_FAULT_OF) --tag short_re_spread \
+	  --what "a unit's emitter degeneration shorted (Metal1 across its Re), extracted"
 	@$(PY) -m ovflow.report.spec --spec $(SPEC) --figures $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json \
 	  > /dev/null 2>&1 || echo "note: the healthy $(THERMAL_FAULT_OF) misses the spread row too; the fault is shown by the paired comparison above"

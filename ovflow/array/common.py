@@ -251,7 +251,8 @@ def sizing_stages(path: Path) -> list[dict]:
     """The stage arrays of the sizing table, as ovflow/array/sizing.py compiles them: cell
     `pa_<rival>_<stage>`, `cells` units of Nx in the fewest rows of <= 16, per-unit ballast
     `ballast_ohm` when the table gives one (RC ballast, with `rf_cap_ff`), else
-    r_base_stab_ohm x cells (the parallel units give the stage's stabilisation resistance);
+    r_base_stab_ohm x cells (the parallel units give the stage's stabilisation resistance),
+    the per-unit emitter degeneration `re_ohm` bypassed by `ce_ff` when the table gives it;
     bias density = jq_ma_per_emitter / icmax_per_emitter_ma."""
     from ovflow.array.sizing import shape
     if not path.is_file():
@@ -267,9 +268,23 @@ def sizing_stages(path: Path) -> list[dict]:
             out.append(dict(cell=f"pa_{rival}_{st['name']}", key=f"{rival}.{st['name']}", nx=nx,
                             rows=rows, cols=cols, ballast_ohm=ohm,
                             rf_cap_ff=float(st.get("rf_cap_ff", 0.0)),
+                            re_ohm=float(st.get("re_ohm", 0.0)), ce_ff=float(st.get("ce_ff", 0.0)),
                             density=float(st["jq_ma_per_emitter"]) / icmax,
                             vce=float(st.get("vce_v", VCE_V))))
     return out
+
+
+def compile_args(s: dict) -> list[str]:
+    """`ovarray array` arguments of a stage array (sizing_stages), as every caller builds it."""
+    args = ["--nx", str(s["nx"]), "--rows", str(s["rows"]), "--cols", str(s["cols"]),
+            "--ballast-ohm", f"{s['ballast_ohm']:.2f}"]
+    if s["rf_cap_ff"]:
+        args += ["--rf-cap-ff", f"{s['rf_cap_ff']:.2f}"]
+    if s["re_ohm"]:
+        args += ["--emitter-ohm", f"{s['re_ohm']:.2f}"]
+        if s["ce_ff"]:
+            args += ["--emitter-cap-ff", f"{s['ce_ff']:.1f}"]
+    return args
 
 
 def stage_vce(path: Path, key: str) -> float:
@@ -290,13 +305,12 @@ def stage_density(path: Path, key: str) -> float:
 
 
 if __name__ == "__main__":
-    # `stages SIZING`: one line per stage array for mk/thermal.mk:
-    # cell:nx:rows:cols:ballast_ohm:rf_cap_ff:density
+    # `stages SIZING`: one line per stage array for mk/thermal.mk: cell:density:<compile args
+    # with ':' for ' '>
     if len(sys.argv) != 3 or sys.argv[1] != "stages":
         common.die("usage: python3 -m ovflow.array.common stages SIZING_TOML")
     try:
         for s in sizing_stages(Path(sys.argv[2])):
-            print(f"{s['cell']}:{s['nx']}:{s['rows']}:{s['cols']}:{s['ballast_ohm']:.2f}:"
-                  f"{s['rf_cap_ff']:.2f}:{s['density']:.4f}")
+            print(f"{s['cell']}:{s['density']:.4f}:" + ":".join(compile_args(s)))
     except OvError as e:
         common.die(str(e))

@@ -3,9 +3,9 @@
 
 For every stage of every rival in sizing/sizing.toml: `cells` unit cells of npn13G2 with the
 table's Nx, in one row when cells <= 16 (each unit then sits on the same feed), else the
-fewest rows that divide the cells into rows of at most 16, with the table's RC base ballast:
-per unit the DC ballast `ballast_ohm` from pin BB and the RF cap `rf_cap_ff` from pin B
-(`ovarray array --ballast-ohm --rf-cap-ff`). The stage's series stabilising resistor
+fewest rows that divide the cells into rows of at most 16, with the table's per-unit network
+(ovflow/array/common.py compile_args): the DC rppd `ballast_ohm` from pin BB and the RF cap
+`rf_cap_ff` from pin B, the emitter rppd `re_ohm` bypassed by `ce_ff`. The stage's series stabilising resistor
 r_base_stab_ohm is a separate lumped element of the rival, not part of the array.
 Each array is written to <out>/pa_<rival>_<stage>/ and DRC/LVS-checked with ovflow.signoff.drclvs;
 verdict lines go to <out>/sizing_signoff.txt. Exit 1 if any array fails.
@@ -15,7 +15,6 @@ from __future__ import annotations
 import argparse
 import subprocess
 import sys
-import tomllib
 from pathlib import Path
 
 
@@ -42,33 +41,29 @@ def main() -> int:
     if not a.sizing.is_file():
         print(f"error: sizing table {a.sizing} not found", file=sys.stderr)
         return 2
-    table = tomllib.loads(a.sizing.read_text())
+    from ovflow.array.common import compile_args, sizing_stages
     a.out.mkdir(parents=True, exist_ok=True)
     lines, bad = [], 0
-    for rival, r in table.get("rival", {}).items():
-        for st in r.get("stage", []):
-            cells, nx = int(st["cells"]), int(st["nx"])
-            ohm, cff = float(st["ballast_ohm"]), float(st["rf_cap_ff"])
-            rows, cols = shape(cells)
-            name = f"pa_{rival}_{st['name']}"
-            d = a.out / name
-            rc, text = run([a.ovarray, "array", "--nx", str(nx), "--rows", str(rows), "--cols", str(cols),
-                            "--ballast-ohm", f"{ohm:.1f}", "--rf-cap-ff", f"{cff:.2f}",
-                            "--name", name, "--out", str(d)])
-            if rc != 0:
-                lines.append(f"{name}: COMPILE FAILED: {text.splitlines()[-1]}")
-                bad += 1
-                continue
-            size = next(ln for ln in text.splitlines() if ln.startswith("array "))
-            pitch = next(ln for ln in text.splitlines() if ln.startswith("pitch "))
-            lines.append(f"{name}: {rows}x{cols} Nx={nx}, RC ballast {ohm / 1e3:.2f} kohm + {cff:.1f} fF per unit; "
-                         f"{size.split(', ', 1)[1]}; {pitch.split(' (')[0]}")
-            gds = d / f"{name}.gds"
-            for check in (["drc", "--gds", str(gds), "--top", name],
-                          ["lvs", "--gds", str(gds), "--cdl", str(d / f"{name}.cdl"), "--top", name]):
-                rc, text = run([sys.executable, "-m", "ovflow.signoff.drclvs", *check])
-                lines.append("  " + (text.splitlines()[-1] if text else f"{check[0]}: no output"))
-                bad += rc != 0
+    for st in sizing_stages(a.sizing):
+        name = st["cell"]
+        d = a.out / name
+        rc, text = run([a.ovarray, "array", *compile_args(st), "--name", name, "--out", str(d)])
+        if rc != 0:
+            lines.append(f"{name}: COMPILE FAILED: {text.splitlines()[-1]}")
+            bad += 1
+            continue
+        size = next(ln for ln in text.splitlines() if ln.startswith("array "))
+        pitch = next(ln for ln in text.splitlines() if ln.startswith("pitch "))
+        degen = f", emitter {st['re_ohm']:.1f} ohm || {st['ce_ff']:.0f} fF" if st["re_ohm"] else ""
+        lines.append(f"{name}: {st['rows']}x{st['cols']} Nx={st['nx']}, base {st['ballast_ohm']:.1f} ohm || "
+                     f"{st['rf_cap_ff']:.1f} fF per unit{degen}; {size.split(', ', 1)[1]}; "
+                     f"{pitch.split(' (')[0]}")
+        gds = d / f"{name}.gds"
+        for check in (["drc", "--gds", str(gds), "--top", name],
+                      ["lvs", "--gds", str(gds), "--cdl", str(d / f"{name}.cdl"), "--top", name]):
+            rc, text = run([sys.executable, "-m", "ovflow.signoff.drclvs", *check])
+            lines.append("  " + (text.splitlines()[-1] if text else f"{check[0]}: no output"))
+            bad += rc != 0
     report = "\n".join(lines) + "\n"
     (a.out / "sizing_signoff.txt").write_text(report)
     print(report, end="")

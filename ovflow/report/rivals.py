@@ -196,13 +196,17 @@ def settled_section() -> str:
          f"level past the Psat drive ({ls_.PSAT_COMPRESSION_DB:g} dB or more of compression): the "
          f"sweep settles on to {ls_.TSTEP_TIGHT:g} x those limits, ngspice writes its state "
          f"(`wrnodev`) and a second transient at T/{2 * ls_.NS} starts from it (`.ic`) and "
-         f"settles to the same limits; the two must agree within {ls_.TSTEP_DB:g} dB and "
-         f"{100 * ls_.TSTEP_REL:g} % (supply current, PAE, every HBT's average base current, peak "
-         "junction voltages), or the sweep's figures count as failed rows. Both forms run every "
+         f"settles to the same limits; the two must agree within {ls_.TSTEP_DB:g} dB, "
+         f"{100 * ls_.TSTEP_REL:g} % (supply current, PAE) and {ls_.TSTEP_IB_RATIO:g} / "
+         f"{ls_.TSTEP_JN_RATIO:g} in the stress row's items 2 / 3 (absolute), or the sweep's "
+         "figures count as failed rows. The raw moves of the worst HBT's average base current and "
+         "peak junction voltage are shown beside: with the kit's VBIC they do not converge with "
+         "the step in quasi-saturation (ovflow/rivals/ls.py explains). Both forms run every "
          "corner; the short form has fewer drive levels.\n",
          "| rival | corner | step | levels | cycles to settle per level | total cycles | time-step check "
-         "at dBm | points/cycle | half-step cycles | dPout dB | dIdc % | dPAE % | dIb % | dVpk % | check |",
-         "|" + "---|" * 15]
+         "at dBm | points/cycle | half-step cycles | dPout dB | dIdc % | dPAE % | d item 2 | d item 3 "
+         "| raw dIb % | raw dVpk % | check |",
+         "|" + "---|" * 17]
     for r in RIVALS:
         for c in CORNERS:
             ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
@@ -219,6 +223,7 @@ def settled_section() -> str:
                      f"{fnum(t.get('pout_db'), 2)} | "
                      f"{fnum(100 * t['idc_rel'], 2) if t else '-'} | "
                      f"{fnum(100 * t['pae_rel'], 2) if t else '-'} | "
+                     f"{fnum(t.get('ib_item_move'), 3)} | {fnum(t.get('jn_item_move'), 3)} | "
                      f"{fnum(100 * t['ib_rel'], 2) if t else '-'} | "
                      f"{fnum(100 * t['vpk_rel'], 2) if t else '-'} | "
                      f"{('ok' if t['ok'] else '**FAILED**') if t else 'not run'} |")
@@ -278,8 +283,9 @@ def reading(rows, results) -> str:
             L.append(f"- {r}: thinnest passing row {thin['row']['id']} "
                      f"{fnum(thin['vals'][thin['worst']])} {thin['row']['unit']} at "
                      f"{thin['worst']} (margin {fnum(thin['margin'], 2)}).")
-    L.append("- The pick is made after the bias redesign (issue 8) and extraction (issue 10); "
-             "this table is the honest schematic-level state of the present bias network.")
+    L.append("- The pick is made after extraction (issue 10); this table is the schematic-level "
+             "state with the low-impedance bias, the per-unit emitter degeneration and the trim DAC "
+             "in every bench (issue 8; the trade-off behind it: docs/bias.md).")
     return "\n".join(L) + "\n"
 
 
@@ -402,9 +408,11 @@ def main(argv=None) -> int:
             ("s22_db", "S22 dB"), ("k_min", "K min"), ("mu_min", "mu min"),
             ("kcc_min", "K cm"), ("iq_ma", "Iq mA"), ("iq_stage1_ma", "Iq1 mA"),
             ("iq_stage2_ma", "Iq2 mA"), ("iq_untrimmed_ma", "Iq untrim."),
-            ("iref1_trim_ma", "IREF1 mA"), ("iref2_trim_ma", "IREF2 mA"), ("bb2_v", "BB2 V"), ("op1db_dbm", "OP1dB"), ("psat_dbm", "Psat"),
-            ("pae_peak_pct", "PAE %"), ("idc_max_ma", "Idc max mA"), ("stress_ratio", "stress"),
-            ("max_cycles_to_settle", "max cycles to settle")]
+            ("code1", "DAC1 code"), ("code2", "DAC2 code"), ("iref1_trim_ma", "DAC1 mA"),
+            ("iref2_trim_ma", "DAC2 mA"), ("bb2_v", "bias node 2 V"), ("op1db_dbm", "OP1dB"),
+            ("psat_dbm", "Psat"), ("pae_peak_pct", "PAE %"), ("idc_max_ma", "Idc max mA"),
+            ("bias_shift_mv", "bias shift mV"), ("bias_ref_use_pct", "ref use %"),
+            ("stress_ratio", "stress"), ("max_cycles_to_settle", "max cycles to settle")]
     w("| rival | corner | " + " | ".join(k[1] for k in keys) + " |")
     w("|" + "---|" * (2 + len(keys)))
     for r in RIVALS:
@@ -415,21 +423,25 @@ def main(argv=None) -> int:
             w(f"| {r} | {c} | " + " | ".join(fnum(fc[k][0]) if k in fc else "-" for k, _ in keys) + " |")
     # Monte Carlo
     w("\n## Monte Carlo (mismatch, typ, fixed seed)\n")
-    w("| rival | runs | Iq mean mA | Iq sigma mA | Iq 3-sigma % | gain mean dB | gain sigma dB |")
-    w("|---|---|---|---|---|---|---|")
+    w("The trim DACs sit at the typ codes; unit spread: every stage array's units in the block "
+      "(self-heating, no mutual heating; the spread row comes from the array bench).\n")
+    w("| rival | runs | Iq mean mA | Iq sigma mA | Iq 3-sigma % | gain mean dB | gain sigma dB | "
+      "unit spread 3-sigma % |")
+    w("|---|---|---|---|---|---|---|---|")
     for r in RIVALS:
         m = load_json(rb.BUILD / r / "mc" / "mc" / "mc.json")
         if m:
             w(f"| {r} | {m['runs']} | {fnum(m['iq_mean_ma'])} | {fnum(m['iq_sigma_ma'])} | "
-              f"{fnum(m['iq_3sigma_pct'])} | {fnum(m['gain_mean_db'])} | {fnum(m['gain_sigma_db'])} |")
+              f"{fnum(m['iq_3sigma_pct'])} | {fnum(m['gain_mean_db'])} | {fnum(m['gain_sigma_db'])} | "
+              f"{fnum(m.get('unit_spread_3sigma_pct'))} |")
     w(settled_section())
     w(stress_section())
     # faults
     w("## Planted faults\n")
     w("A fault marked *on the test vehicle* runs on the rival with every CE stage's DC base feed "
-      "lowered (`--vehicle-feed-ohm`): the rival as sized already fails that row, so only a "
-      "circuit that passes it can show the fault caught. The vehicle's figures are not the "
-      "rival's.\n")
+      "set to `--vehicle-feed-ohm` and no emitter degeneration: the rival as sized holds that "
+      "row far inside its limit under any single fault of its bias network, so the fault is "
+      "shown caught on a circuit near the limit. The vehicle's figures are not the rival's.\n")
     w("| rival | fault | corner | row | nominal | with fault | verdict |")
     w("|---|---|---|---|---|---|---|")
     for r in RIVALS:

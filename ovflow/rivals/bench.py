@@ -38,15 +38,45 @@ def dut_line(rival: str) -> str:
     return f"XDUT {' '.join(nets)} {rival}"
 
 
+DAC = common.ROOT / "designs" / "dac5" / "dac5.spice"
+DAC_BITS = 5
+DAC_RESET = rival_netlist.DAC_RESET
+
+
+def dac_rl(rival: str) -> dict[int, float]:
+    """Master rppd length (um) of each stage's dac5, by stage number, from the rival's trim
+    config (benches/trim/<rival>.toml: pin IREF<k>)."""
+    import tomllib
+    p = common.ROOT / "benches" / "trim" / f"{rival}.toml"
+    if not p.is_file():
+        raise common.OvError(f"trim config {p} not found")
+    with open(p, "rb") as f:
+        cfg = tomllib.load(f)
+    return {int(s["pin"][-1]): float(s["dac_rl_um"]) for s in cfg["stage"]}
+
+
+def dac_code(siz: dict, k: int) -> int:
+    return int(siz["par"].get(f"code{k}", DAC_RESET))
+
+
 def supply_lines(rival: str, siz: dict, vcc: float) -> str:
-    """VCC source and the reference currents (testbench sources until the trim DAC)."""
-    p = siz["par"]
-    return "\n".join([
-        f"VCC vcc 0 dc {vcc:g}",
-        # I n+ n-: the current flows from n+ through the source into n-, i.e. into the pin.
-        f"IREF1 0 iref1 dc {p['iref1_ma']:g}m",
-        f"IREF2 0 iref2 dc {p['iref2_ma']:g}m",
-    ])
+    """The collector supply VCC and each stage's reference: the trim DAC (dac5) at the code in
+    par.code<k> (the register's static code: the reset code until a bench trims it), its
+    output through a 0 V sense source into the bias pin IREF<k>. The DACs sit on their own
+    supply VDAC at the nominal 1.5 V (the bias supply, a pin of its own): a bench that moves
+    VCC (the stress row's DC avalanche item) moves the collectors only. Its current counts in
+    the quiescent current and in the PAE's DC power."""
+    lines = [f"VCC vcc 0 dc {vcc:g}", f"VDAC vdac 0 dc {VCC:g}"]
+    for k, rl in sorted(dac_rl(rival).items()):
+        code = dac_code(siz, k)
+        if not 0 <= code < 1 << DAC_BITS:
+            raise common.OvError(f"{rival}: DAC code {code} of stage {k} outside 0..{(1 << DAC_BITS) - 1}")
+        bits = " ".join(f"dac{k}_b{i}" for i in range(DAC_BITS))
+        lines.append(f"XDAC{k} vdac 0 dac{k}_o {bits} dac5 rl={rl:g}")
+        lines.append(f"VDAC{k} dac{k}_o iref{k} dc 0")
+        lines += [f"VDAC{k}B{i} dac{k}_b{i} 0 dc {VCC if code >> i & 1 else 0:g}"
+                  for i in range(DAC_BITS)]
+    return "\n".join(lines)
 
 
 def run_dir(rival: str, bench: str, corner: str, tag: str = "") -> Path:
@@ -83,7 +113,7 @@ def common_fields(rival: str, corner: str, siz: dict, tech: dict, vcc: float = V
         RIVAL=rival,
         CORNER=corner,
         LIBS=common.corner_libs(tech, "typ" if corner == "mc" else corner, mc=(corner == "mc")),
-        NETLIST=f".include parts.sp\n.include {rival}.sp",
+        NETLIST=f".include parts.sp\n.include {rival}.sp\n.include {DAC}",
         DUT=dut_line(rival),
         SUPPLY=supply_lines(rival, siz, vcc),
     )

@@ -1,9 +1,9 @@
 #!/usr/bin/env python3
 """DC bench: quiescent current per stage and in total (figure iq_ma).
 
-iq_ma = supply current + both reference currents (the reference DAC draws them from the same
-supply). Per stage: the sum of the collector currents of the stage's lower (input) arrays
-(what the trim sets; the references are counted in iq_ma through IREF). Also records each HBT's Ic and gm (used by the SOA check).
+iq_ma = the collector supply's current plus the bias supply's (the trim DACs, VDAC).
+Per stage: the sum of the collector currents of the stage's lower (input) arrays (what the
+trim sets). trim_sets() finds the DAC codes that bring each stage to the sizing's Iq. Also records each HBT's Ic and gm (used by the SOA check).
 """
 from __future__ import annotations
 
@@ -53,8 +53,7 @@ def run_dc(rival: str, corner: str, tag: str = "", vcc: float = rb.VCC, sets=(),
                 vals[m.group(1).lower()] = float(m.group(2))
             except ValueError:
                 pass
-    iref = (siz["par"]["iref1_ma"] + siz["par"]["iref2_ma"]) * 1e-3
-    isup = -vals["i(vcc)"]
+    isup, idac = -vals["i(vcc)"], -vals["i(vdac)"]
     stages: dict[int, float] = {}
     devinfo = []
     for h in devs:
@@ -64,9 +63,10 @@ def run_dc(rival: str, corner: str, tag: str = "", vcc: float = rb.VCC, sets=(),
         s = stage_of(h["name"])
         if s is not None:
             stages[s] = stages.get(s, 0.0) + ic * 1e3
-    res = dict(rival=rival, corner=corner, vcc=vcc, iq_ma=(isup + iref) * 1e3,
-               supply_ma=isup * 1e3, iref_ma=iref * 1e3, iref1_ma=siz["par"]["iref1_ma"],
-               iref2_ma=siz["par"]["iref2_ma"],
+    res = dict(rival=rival, corner=corner, vcc=vcc, iq_ma=(isup + idac) * 1e3, supply_ma=isup * 1e3,
+               dac_supply_ma=idac * 1e3,
+               iref1_ma=vals["i(vdac1)"] * 1e3, iref2_ma=vals["i(vdac2)"] * 1e3,
+               code1=rb.dac_code(siz, 1), code2=rb.dac_code(siz, 2),
                stage_ma={str(k): v for k, v in sorted(stages.items())},
                v_iref1=vals["v(iref1)"], v_iref2=vals["v(iref2)"], devices=devinfo,
                soa_warnings=rb.soa_warnings(out))
@@ -76,30 +76,42 @@ def run_dc(rival: str, corner: str, tag: str = "", vcc: float = rb.VCC, sets=(),
     return res
 
 
-def trim_sets(rival: str, corner: str, sets=(), scales=(), iters: int = 4,
-              tag: str = "trim") -> list[str]:
-    """Ideal trim: the reference currents that bring each stage's array current to the
-    sizing's Iq at this corner (what the trim DAC does, without its 5-bit steps; its residual
-    error is the trim bench's row). Returns --set items for par.iref1_ma / par.iref2_ma."""
+def trim_sets(rival: str, corner: str, sets=(), scales=(), tag: str = "trim") -> list[str]:
+    """The trim at this corner, as the calibration does it with the DAC in the loop: per
+    stage the 5-bit code whose stage current is closest to the sizing's Iq (the stage current
+    rises with the code; both stages are searched at once, by bisection, then the two codes
+    around the target compared). Returns --set items for par.code1 / par.code2."""
     siz, _ = rb.rival_netlist.load_sizing(rival)
     rb.rival_netlist.apply_overrides(siz, list(sets), list(scales))
     stages = {1: "driver", 2: "output"}
     halves = 2 if rb.is_diff(rival) else 1
-    iref = {k: siz["par"][f"iref{k}_ma"] for k in stages}
-    for _ in range(iters):
-        extra = [f"par.iref{k}_ma={iref[k]:.6g}" for k in stages]
-        # each caller its own run folder (tag): benches of one rival run side by side
-        r = run_dc(rival, corner, tag, sets=list(sets) + extra, scales=scales)
-        done = True
-        for k, name in stages.items():
-            target = siz["par"][f"iq_{name}_ma"] * halves
-            got = r["stage_ma"][str(k)]
-            if abs(got / target - 1) > 0.002:
-                done = False
-            iref[k] *= target / got
-        if done:
-            break
-    return [f"par.iref{k}_ma={iref[k]:.6g}" for k in stages]
+    target = {k: siz["par"][f"iq_{name}_ma"] * halves for k, name in stages.items()}
+    top = (1 << rb.DAC_BITS) - 1
+    lo, hi = {k: 0 for k in stages}, {k: top for k in stages}
+    seen: dict[tuple, dict] = {}
+
+    def stage_ma(codes: dict) -> dict:
+        key = tuple(codes[k] for k in stages)
+        if key not in seen:
+            # each caller its own run folder (tag): benches of one rival run side by side
+            r = run_dc(rival, corner, tag, sets=list(sets) + [f"par.code{k}={c}" for k, c in codes.items()],
+                       scales=scales)
+            seen[key] = {k: r["stage_ma"][str(k)] for k in stages}
+        return seen[key]
+    while any(hi[k] - lo[k] > 1 for k in stages):
+        mid = {k: (lo[k] + hi[k]) // 2 for k in stages}
+        got = stage_ma(mid)
+        for k in stages:
+            if hi[k] - lo[k] > 1:
+                (lo if got[k] < target[k] else hi)[k] = mid[k]
+    best = {}
+    for k in stages:
+        cands = []
+        for c in (lo[k], hi[k]):
+            codes = {j: (c if j == k else lo[j]) for j in stages}
+            cands.append((abs(stage_ma(codes)[k] / target[k] - 1), c))
+        best[k] = min(cands)[1]
+    return [f"par.code{k}={best[k]}" for k in stages]
 
 
 def main(argv=None) -> int:
@@ -112,13 +124,14 @@ def main(argv=None) -> int:
         r = run_dc(a.rival, a.corner, sets=trim_sets(a.rival, a.corner, tag="trim_dc"))
     except common.OvError as e:
         common.die(str(e))
-    # iq_ma after the (ideal) trim: the figure of the quiescent row, whose trim residue is the
-    # trim bench's own row; the untrimmed value (references set at typ) is recorded beside it
+    # iq_ma after the trim (the DAC codes of this corner): the figure of the quiescent row; the
+    # untrimmed value (the register's reset code) is recorded beside it
     figs = dict(iq_ma=r["iq_ma"], supply_ma=r["supply_ma"], iq_untrimmed_ma=raw["iq_ma"],
                 iref1_trim_ma=float(r["iref1_ma"]),
                 iref2_trim_ma=float(r["iref2_ma"]),
-                # BB bias nodes (= IREF pins) after the trim: a current DAC on the 1.5 V supply
-                # can only drive them up to about VCC - 0.2 V
+                code1=float(r["code1"]), code2=float(r["code2"]),
+                # bias nodes (= IREF pins) after the trim: a current DAC on the 1.5 V supply
+                # can only drive them up to about VCC - 0.3 V
                 bb1_v=r["v_iref1"], bb2_v=r["v_iref2"], bb1_untrimmed_v=raw["v_iref1"],
                 bb2_untrimmed_v=raw["v_iref2"],
                 **{f"iq_stage{k}_ma": v for k, v in r["stage_ma"].items()},

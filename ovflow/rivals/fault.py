@@ -9,13 +9,16 @@ the row), inconclusive (the nominal already fails the row, so the fault proves n
 a fault that the design is known not to fail on any row, to record what it does
 (docs/rivals.md); it is listed as such in the open list's fault section.
 
+--bench dc: the quiescent current on the chip trimmed for the nominal (the Iq row).
 --bench aval (issue 7, stress item 1): the DC avalanche ratio alone, (Iq at 1.1 VCC / Iq at VCC -
 1) / 10 %, for the nominal and the faulted netlist at the same corner, both with the references
 trimmed for the nominal; the verdict compares that ratio with the stress row's limit.
 --vehicle-feed-ohm R runs nominal and fault on a test vehicle: the rival with every CE stage's
-DC base feed at R per unit (and its replica's base resistor scaled alike), where the rival as
-sized already fails the row, so that the fault is shown caught on a circuit that passes it. The
-vehicle's figures are reported as such, never as the rival's.
+DC base feed at R per unit and no emitter degeneration (the reference scaled alike). The rivals
+as sized hold item 1 far inside its limit with any single bias-network fault (the stiff feed
+and the emitter degeneration both hold the current), so the fault is shown caught on a circuit
+whose item 1 sits near the limit without being over it. The vehicle's figures are reported as
+such, never as the rival's.
 
 --drop-unit STAGE (the compiler's planted fault seen by the output-power bench, issue 3): the
 stage array one cell short. An array of N cells then offers 10 log10(N/(N-1)) dB less device
@@ -43,21 +46,19 @@ from ovflow.rivals import sp as rival_sp
 
 
 def vehicle_sets(rival: str, feed_ohm: float) -> list[str]:
-    """--set items for the test vehicle: each CE stage array's DC feed at feed_ohm per unit,
-    its replica's base resistor scaled by the emitter ratio as the netlist does."""
+    """--set items for the test vehicle: each CE stage array's DC feed at feed_ohm per unit and
+    no emitter degeneration (the reference's resistors follow, as the netlist scales them)."""
     v, _ = rb.rival_netlist.load_sizing(rival)
     out = []
-    for k, name in enumerate(n for n in v["arrays"] if not n.endswith("_cb")):
-        nxr = v["par"][f"nxr{k + 1}"]
-        out += [f"ballast.{name}={feed_ohm:g}",
-                f"res.rref_{name}={feed_ohm * v['arrays'][name]['nx'] / nxr:g}"]
+    for name in (n for n in v["arrays"] if not n.endswith("_cb")):
+        out += [f"ballast.{name}={feed_ohm:g}", f"emitter.{name}=0"]
     return out
 
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
-    ap.add_argument("--bench", choices=("sp", "ls", "aval"), required=True)
+    ap.add_argument("--bench", choices=("sp", "dc", "ls", "aval"), required=True)
     ap.add_argument("--tag", required=True, help="fault name")
     ap.add_argument("--what", required=True, help="one-line description for the report")
     ap.add_argument("--scale", action="append", default=[], metavar="SEC.KEY=F")
@@ -93,7 +94,8 @@ def main(argv=None) -> int:
         if a.vehicle_feed_ohm <= 0:
             common.die(f"--vehicle-feed-ohm must be positive, got {a.vehicle_feed_ohm}")
         vehicle = vehicle_sets(a.rival, a.vehicle_feed_ohm)
-    label = f" (test vehicle: CE feeds {a.vehicle_feed_ohm:g} ohm/unit)" if vehicle else ""
+    label = (f" (test vehicle: CE feeds {a.vehicle_feed_ohm:g} ohm/unit, no emitter degeneration)"
+             if vehicle else "")
     try:
         # the nominal benches run trimmed at their corner; the fault sits on the trimmed chip.
         # The fault's own sets come after the vehicle's, so that they take effect.
@@ -108,6 +110,10 @@ def main(argv=None) -> int:
             # the row's figure is the worst of three items; this fault is judged on item 1
             figs = {rows["stress"]["figure"]: flt["stress_avalanche_ratio"]}
             nominal = {rows["stress"]["figure"]: nom["stress_avalanche_ratio"]}
+        elif a.bench == "dc":
+            r = rival_dc.run_dc(a.rival, a.corner, f"fault_{a.tag}", vcc=a.vcc, sets=a.set,
+                                scales=a.scale)
+            figs = {"iq_ma": r["iq_ma"]}
         elif a.bench == "sp":
             figs, _, d = rival_sp.run_sp(a.rival, a.corner, f"fault_{a.tag}", sets=a.set,
                                          scales=a.scale, vcc=a.vcc)

@@ -22,8 +22,18 @@ How a point is measured (issue 7):
   and a second transient at T/(2 NS) starts
   from it (.ic: an initial condition at the loaded bias, so it needs no slow settling of its
   own) and settles to the same tight limits. The two must agree within TSTEP_DB (dB) and
-  TSTEP_REL (the rest: supply current, PAE, every HBT's average base current, peak junction
-  voltages). If they do not, the long form restarts the sweep from the quiescent point at half
+  TSTEP_REL (supply current, PAE) and in the stress row's items 2 and 3 as the level gives
+  them (worst device's base-current ratio within TSTEP_IB_RATIO, worst junction ratio within
+  TSTEP_JN_RATIO, both absolute). Those two tolerances replace (issue 8) a 1 % bound on every
+  HBT's raw average base current and peak junction voltage: with the kit's VBIC the raw
+  average base current of a device driven into quasi-saturation does not converge with the
+  step at all (the epi charge, qco 1e-18 C with gamm 2.25e-14, is near-algebraic: one Nx=4
+  device driven 0.35 V at 30 GHz moves its DC collector current by -0.12, -0.18, -0.31,
+  -0.54 % per halving from T/128 to T/2048, and by 0.01 % with gamm = 0), so a 1 % bound on
+  it fails any voltage-fed base at deep compression at every step, while the figures the rows
+  read move by a few hundredths of a dB; the bound on the items still catches a false
+  base-current reversal or a false junction peak (the errors the raw bound was for). The raw
+  moves stay in the record. If the check fails, the long form restarts the sweep from the quiescent point at half
   the step (down to T/NS_MAX["long"]); the short form keeps T/NS (a cascode sweep restarted at
   T/256 alone would run longer than CI's budget). A check that still fails leaves the sweep's
   figures written as invalid: shown, never passing a row. Otherwise the short form differs from
@@ -83,6 +93,8 @@ IB_FLOOR_REL = 2e-5
 MAX_LEVEL_CYCLES = 4000
 TSTEP_DB = 0.1
 TSTEP_REL = 0.01
+TSTEP_IB_RATIO = 0.02      # stress item 2 (1 - Ib_avg/|Ib_q|, worst device), absolute
+TSTEP_JN_RATIO = 0.01      # stress item 3 (peak junction voltage / limit, worst device), absolute
 TSTEP_TIGHT = 0.25         # the check's runs settle to a quarter of the sweep's limits
 TSTEP_MIN_RATIO = 1.8      # the check's points per cycle over the sweep's (a halved step: 2)
 SNAP_PER_CYCLE = 16        # instants per cycle averaged for the half-step run's start
@@ -135,7 +147,7 @@ class Sweep:
         self.fields = fields
         self.T, self.name, self.ns = 1 / rb.F0, name, ns or NS
         nodes = sorted({n for h in devs for n in (h["c"], h["b"], h["e"]) if n != "0"} | set(outs))
-        self.vecs = ([f"v({n})" for n in nodes] + ["i(vcc)"] +
+        self.vecs = ([f"v({n})" for n in nodes] + ["i(vcc)", "i(vdac)"] +
                      [_q(h["name"], k) for h in devs for k in ("ib", "ic")])
         self.col = {v: i + 1 for i, v in enumerate(self.vecs)}
         saves = ".save " + "\n+ ".join(self.vecs)
@@ -253,6 +265,7 @@ class Sweep:
         ic = np.array([avg(a[:, self.col[_q(h["name"], "ic")]]) for h in self.devs])
         ib_pk = np.array([np.max(np.abs(a[:, self.col[_q(h["name"], "ib")]])) for h in self.devs])
         idc = -avg(a[:, self.col["i(vcc)"]])
+        idac = -avg(a[:, self.col["i(vdac)"]])
         cur = np.concatenate([[idc], ib, ic])
         tol = np.concatenate([[SETTLE_REL * abs(idc)],
                               np.maximum(SETTLE_REL * np.maximum(abs(ib), abs(self.ibq)),
@@ -263,8 +276,10 @@ class Sweep:
             vc, vb, ve = v(h["c"]), v(h["b"]), v(h["e"])
             peaks.append(dict(vce_pk=float(np.max(vc - ve)), vcb_pk=float(np.max(vc - vb)),
                               veb_pk=float(np.max(ve - vb)), vbe_avg=avg(vb - ve)))
+        # the stages' bias nodes (the reference collectors, pins IREFk)
+        bias_v = {n: avg(v(n)) for n in ("iref1", "iref2") if f"v({n})" in self.col}
         return dict(pout_w=pout, ppc=(len(t) - 1) / WINDOW, pout_dbm=10 * np.log10(max(pout, 1e-30) / 1e-3), idc=idc,
-                    ib=ib, ic=ic, cur=cur, tol=tol, peaks=peaks)
+                    ib=ib, ic=ic, cur=cur, tol=tol, peaks=peaks, bias_v=bias_v, idac=idac)
 
 
 def _clip(a: np.ndarray, t0: float, t1: float) -> np.ndarray:
@@ -310,11 +325,13 @@ def settled(hist: list[dict], tight: float = 1.0) -> bool:
 
 def level_record(sw: Sweep, st: dict, pin: float, vcc: float, iref: float, cycles: int) -> dict:
     pin_w = 10 ** (pin / 10) * 1e-3
-    pdc = vcc * (st["idc"] + iref)
+    # DC power: the collector supply and the bias supply (the trim DACs, at the nominal VCC)
+    pdc = vcc * st["idc"] + rb.VCC * st["idac"]
     return dict(pin_dbm=pin, pout_dbm=st["pout_dbm"],
-                gain_db=st["pout_dbm"] - pin, idc_ma=st["idc"] * 1e3, pdc_mw=pdc * 1e3,
+                gain_db=st["pout_dbm"] - pin, idc_ma=st["idc"] * 1e3, idac_ma=st["idac"] * 1e3,
+                pdc_mw=pdc * 1e3,
                 pae_pct=100 * (st["pout_w"] - pin_w) / pdc, cycles_to_settle=cycles,
-                points_per_cycle=st["ppc"],
+                points_per_cycle=st["ppc"], bias_v=st["bias_v"],
                 devices=[dict(name=h["name"], ib_ua=float(st["ib"][i] * 1e6),
                               ic_ma=float(st["ic"][i] * 1e3), **st["peaks"][i])
                          for i, h in enumerate(sw.devs)])
@@ -331,7 +348,7 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
                   SOURCES=src)
     soa = tech["soa"]
     temp_c = tech["corners"][corner]["temp_c"]
-    iref = (siz["par"]["iref1_ma"] + siz["par"]["iref2_ma"]) * 1e-3
+    iref = 0.0  # the references' current comes from the bias supply, measured (i(vdac))
     name = f"{rival} {corner}{' ' + tag if tag else ''}"
     t_start = time.time()
     pins0, ns, restarts = list(pins), NS, []
@@ -351,6 +368,7 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
         raise common.OvError(f"{name}: no level reached {PSAT_COMPRESSION_DB:g} dB of compression "
                              f"up to {pins[-1]:g} dBm, so the time-step check did not run")
     res.update(stress_items(levels, sw, res, siz, tech, soa, temp_c, windows, rival))
+    res.update(bias_items(levels, res))
     if avalanche:
         res.update(avalanche_item(rival, corner, tag, vcc, sets, scales))
     res["stress_ratio"] = max(res["stress_ib_ratio"], res["stress_junction_ratio"],
@@ -436,22 +454,32 @@ def check_tstep(sw: Sweep, st: dict, a: np.ndarray, cyc: int, pin: float, vcc: f
                  step_ratio=fine["points_per_cycle"] / ref["points_per_cycle"])
     worst_ib, worst_v = (0.0, ""), (0.0, "")
     for x, y, ibq in zip(ref["devices"], fine["devices"], sw.ibq):
-        # base currents: relative to the larger of the value and the quiescent base current
+        # raw moves (recorded): base currents relative to the larger of the value and the
+        # quiescent base current, peak voltages with a 0.1 V floor
         r = abs(x["ib_ua"] - y["ib_ua"]) / max(abs(x["ib_ua"]), abs(ibq) * 1e6)
         worst_ib = max(worst_ib, (r, x["name"]))
         for key in ("vcb_pk", "veb_pk", "vce_pk"):
             rv = abs(x[key] - y[key]) / max(abs(x[key]), 0.1)
             worst_v = max(worst_v, (rv, f"{x['name']} {key}"))
+    soa = common.load_tech()["soa"]
+
+    def items(rec):
+        """The level's stress items 2 and 3 (worst device), as stress_items() reads them."""
+        ib = max(1 - d["ib_ua"] / (abs(q) * 1e6) for d, q in zip(rec["devices"], sw.ibq))
+        jn = max(max(d["vcb_pk"] / soa["bvcbo_v"], d["veb_pk"] / soa["bvebo_v"]) for d in rec["devices"])
+        return ib, jn
+    (ib0, jn0), (ib1, jn1) = items(ref), items(fine)
     moves.update(ib_rel=worst_ib[0], ib_device=worst_ib[1], vpk_rel=worst_v[0],
-                 vpk_what=worst_v[1])
-    ok = (moves["pout_db"] < TSTEP_DB and max(moves["idc_rel"], moves["pae_rel"], moves["ib_rel"],
-                                             moves["vpk_rel"]) < TSTEP_REL
+                 vpk_what=worst_v[1], ib_item_move=abs(ib1 - ib0), jn_item_move=abs(jn1 - jn0))
+    ok = (moves["pout_db"] < TSTEP_DB and max(moves["idc_rel"], moves["pae_rel"]) < TSTEP_REL
+          and moves["ib_item_move"] < TSTEP_IB_RATIO and moves["jn_item_move"] < TSTEP_JN_RATIO
           and moves["step_ratio"] >= TSTEP_MIN_RATIO)
     print(f"  {name} time-step check at Pin {pin:.2f} dBm ({ref['points_per_cycle']:.0f} -> "
           f"{fine['points_per_cycle']:.0f} points/cycle, half step from the sweep's state): Pout "
           f"{moves['pout_db']:.3f} dB, Idc {100 * moves['idc_rel']:.2f} %, PAE "
-          f"{100 * moves['pae_rel']:.2f} %, Ib {100 * moves['ib_rel']:.2f} % ({moves['ib_device']}), "
-          f"peak V {100 * moves['vpk_rel']:.2f} % -> {'ok' if ok else 'FAILED'} ({more} + {cycf} "
+          f"{100 * moves['pae_rel']:.2f} %, stress items 2/3 {moves['ib_item_move']:.3f}/"
+          f"{moves['jn_item_move']:.3f} (raw: Ib {100 * moves['ib_rel']:.2f} % {moves['ib_device']}, "
+          f"peak V {100 * moves['vpk_rel']:.2f} %) -> {'ok' if ok else 'FAILED'} ({more} + {cycf} "
           f"cycles, {time.time() - t0:.0f} s)", flush=True)
     return dict(pin_dbm=pin, ok=bool(ok), ref=ref, fine=fine, **moves), st, a, cyc
 
@@ -514,6 +542,30 @@ def _at_compression(pin, pout, g, drop):
     return None
 
 
+def bias_items(levels: list[dict], res: dict) -> dict:
+    """How stiff each stage's bias node stays up to the Psat drive + 3 dB: its largest move
+    from the quiescent level (mV, signed: negative is a droop), and the largest share of the
+    reference's quiescent current the stage's arrays take away from it for their base current
+    (%; the DAC's output is fixed, so at 100 the reference starves and the node collapses)."""
+    lim = res["pin_sat_dbm"] + STRESS_PAST_PSAT_DB + 0.01
+    upto = [l for l in levels if l["pin_dbm"] <= lim]
+    shift, use = 0.0, 0.0
+    for k in (1, 2):
+        node = f"iref{k}"
+        if node not in levels[0]["bias_v"]:
+            continue
+        def ref_ma(l):
+            r = [d for d in l["devices"] if d["name"].endswith(f".xqr{k}")]
+            return r[0]["ic_ma"] + r[0]["ib_ua"] * 1e-3 if r else None
+        q = ref_ma(levels[0])
+        for l in upto:
+            dv = 1e3 * (l["bias_v"][node] - levels[0]["bias_v"][node])
+            shift = dv if abs(dv) > abs(shift) else shift
+            if q:
+                use = max(use, 100 * (q - ref_ma(l)) / q)
+    return dict(bias_shift_mv=shift, bias_ref_use_pct=use)
+
+
 def summarise(levels: list[dict]) -> dict:
     pin = np.array([l["pin_dbm"] for l in levels])
     pout = np.array([l["pout_dbm"] for l in levels])
@@ -535,7 +587,8 @@ def summarise(levels: list[dict]) -> dict:
 
 FIGURES = ("op1db_dbm", "psat_dbm", "pae_peak_pct", "gain_ss_db", "pin_sat_dbm", "stress_ratio",
            "stress_avalanche_ratio", "stress_ib_ratio", "stress_junction_ratio",
-           "stress_bvcer_ratio", "idc_max_ma", "max_cycles_to_settle")
+           "stress_bvcer_ratio", "idc_max_ma", "max_cycles_to_settle", "bias_shift_mv",
+           "bias_ref_use_pct")
 
 
 def main(argv=None) -> int:
@@ -557,14 +610,16 @@ def main(argv=None) -> int:
     figs = {k: r[k] for k in FIGURES}
     figs.update(tstep_pout_db=ts["pout_db"], tstep_idc_rel=ts["idc_rel"],
                 tstep_pae_rel=ts["pae_rel"], tstep_ib_rel=ts["ib_rel"], tstep_vpk_rel=ts["vpk_rel"],
+                tstep_ib_item=ts["ib_item_move"], tstep_jn_item=ts["jn_item_move"],
                 tstep_ok=float(ts["ok"]))
     invalid = {}
     if not ts["ok"]:
         # the sweep's figures are not time-step converged: shown, never passing a row (the DC
         # avalanche item does not come from the transient and stays valid on its own)
         why = (f"time step not converged: at Pin {ts['pin_dbm']:.1f} dBm halving the step moved "
-               f"Pout {ts['pout_db']:.2f} dB, Idc {100 * ts['idc_rel']:.1f} %, Ib "
-               f"{100 * ts['ib_rel']:.1f} %")
+               f"Pout {ts['pout_db']:.2f} dB, Idc {100 * ts['idc_rel']:.1f} %, PAE "
+               f"{100 * ts['pae_rel']:.1f} %, stress items 2/3 {ts['ib_item_move']:.3f}/"
+               f"{ts['jn_item_move']:.3f}")
         invalid = {k: why for k in figs if k not in ("stress_avalanche_ratio",) and
                    not k.startswith("tstep_")}
     out = a.figures or rb.BUILD / a.rival / "figures" / f"ls_{a.corner}.json"

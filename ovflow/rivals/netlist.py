@@ -7,20 +7,28 @@ Values come from two files:
   the RC base ballast (DC rppd from BB, RF MIM from B), the match elements by role (shunt
   stubs, series MIM caps), the series base stabilising resistors, the differential rival's
   common-mode stubs, the bypass cap value and the line width;
-- designs/<rival>/bias.toml (this rival's own choices the sizing does not make): replica bias
-  reference (its ballast is the unit's scaled by the emitter ratio), reference currents,
-  straps, the cascode's common-base arrays and base network;
+- the bias network of each stage (sizing, issue 8): per unit a small DC rppd Rb beside the RF
+  cap (pin BB tied to B in the template) and an emitter rppd Re bypassed by Ce (`ovarray array
+  --emitter-ohm --emitter-cap-ff`); a diode-connected reference of ref_nx emitters at the
+  unit's density (standing current ref_ma, the trim DAC's nominal output) with Rb and Re
+  scaled by the emitter ratio, on the stage's bias node, which feeds the base through the
+  base-side match stub;
+- designs/<rival>/bias.toml (this rival's own choices the sizing does not make): straps, the
+  cascode's common-base arrays and base network;
 - designs/<rival>/resize.toml, if present: the re-sizing after the benches (values that replace
   the sizing table's, with the reason; `OV_RIVAL_BASELINE=1` ignores it to simulate the sizing
   table as is).
 
+Template lines starting with '?' are optional elements (a match element the sizing may drop).
 Template tokens: $S{key} lossy-line subckt name (stub.key, length um), $C{key} cap_cmim
 geometry (cap.key, fF), $R{key} rppd geometry (res.key, ohm), $Q{key} array subckt name
 (arrays.key), $P{key} raw value (par.key).
 Parts: lines from `ovarray tline --spice` (own lossy RLGC ladder); arrays from
 `ovarray array` when it is built, else a PROVISIONAL stand-in with the same interface.
 --set sec.key=value / --scale sec.key=factor override one value (tuning, planted faults);
-sec is cap, res, stub, par, ballast (a stage array's ohm per unit) or units (its cell count).
+sec is cap, res, stub, par, ballast (a stage array's base ohm per unit), emitter (its emitter
+ohm per unit, reference scaled with it; 0 draws the array without degeneration) or units (its
+cell count).
 """
 from __future__ import annotations
 
@@ -38,6 +46,7 @@ from ovflow.array.sizing import shape
 from ovflow.rivals import parts
 
 RIVALS = ("ce2", "cascode2", "diff")
+DAC_RESET = 16  # the trim register's reset code (rtl/trim_reg.v): mid-code of the 5-bit DAC
 TOKEN = re.compile(r"\$([SCRQP])\{([A-Za-z0-9_]+)\}")
 SIZING = common.ROOT / "sizing" / "sizing.toml"
 PARTS_CACHE = common.ROOT / "build" / "rivals" / "parts"
@@ -82,17 +91,26 @@ def load_sizing(rival: str) -> tuple[dict, str]:
     cb = bias.get("cb", {})
     for k, st in enumerate(rv["stage"], start=1):
         name = st["name"]
-        # RC base ballast per unit (sizing): DC rppd from BB, RF cap_cmim from B
-        v["arrays"][name] = dict(units=st["cells"], nx=st["nx"], ballast_ohm=st["ballast_ohm"],
-                                 rf_cap_ff=st.get("rf_cap_ff"))
+        missing = [key for key in ("rb_ohm", "re_ohm", "ce_ff", "ref_nx", "ref_ma") if key not in st]
+        if missing:
+            raise common.OvError(f"{SIZING}: stage {rival}.{name} has no {', '.join(missing)} "
+                                 "(bias network of the sizing; run `make sizing`)")
+        # per unit: DC rppd Rb from BB (tied to B) beside the RF cap_cmim from B; emitter Re
+        # bypassed by Ce
+        v["arrays"][name] = dict(units=st["cells"], nx=st["nx"], ballast_ohm=st["rb_ohm"],
+                                 rf_cap_ff=st.get("rf_cap_ff"), emitter_ohm=st["re_ohm"],
+                                 emitter_cap_ff=st["ce_ff"])
         if cb:  # the cascode's common-base arrays: plain, small ballast (bias.toml [cb])
             v["arrays"][f"{name}_cb"] = dict(units=st["cells"], nx=st["nx"],
                                              ballast_ohm=cb["ballast_ohm"], rf_cap_ff=None)
         v["res"][f"stab_{name}"] = st["r_base_stab_ohm"]
-        # replica reference: one unit's ballast scaled by the emitter ratio unit/reference
-        nxr = v["par"][f"nxr{k}"]
-        v["res"][f"rref_{name}"] = st["ballast_ohm"] * st["nx"] / nxr
+        # reference: ref_nx emitters at the unit's density, the unit's Rb and Re scaled by the
+        # emitter ratio (set in ref_scale() after the overrides)
+        v["par"][f"nxr{k}"] = st["ref_nx"]
+        v["par"][f"iref{k}_ma"] = st["ref_ma"]   # the DAC's nominal output (report, rl)
+        v["par"][f"code{k}"] = DAC_RESET          # until a bench trims it (ovflow.rivals.dc)
         v["par"][f"iq_{name}_ma"] = st["iq_ma"]
+        ref_scale(v, k, name)
     for k, length in bias.get("line", {}).items():
         v["stub"][k] = length
     # Re-sizing after the benches (designs/<rival>/resize.toml): values that replace the
@@ -113,8 +131,27 @@ def load_sizing(rival: str) -> tuple[dict, str]:
                 raise common.OvError(f"{rs_p}: ballast.{k} is not a stage of {rival}")
             v["meta"]["resized"].append((f"ballast.{k}", v["arrays"][k]["ballast_ohm"], val))
             v["arrays"][k]["ballast_ohm"] = val
+        _rescale_refs(v)
         return v, f"sizing/sizing.toml + designs/{rival}/bias.toml + resize.toml"
     return v, f"sizing/sizing.toml + designs/{rival}/bias.toml"
+
+
+STAGES = ("driver", "output")
+
+
+def ref_scale(v: dict, k: int, name: str) -> None:
+    """The stage's reference resistors: the unit's Rb and Re scaled by the emitter ratio
+    (same density, same drops), from the array values in force."""
+    a, nxr = v["arrays"][name], v["par"][f"nxr{k}"]
+    v["res"][f"rref_{name}"] = a["ballast_ohm"] * a["nx"] / nxr
+    if a.get("emitter_ohm"):  # 0: the array's degeneration shorted (fault), the reference kept
+        v["res"][f"reref_{name}"] = a["emitter_ohm"] * a["nx"] / nxr
+
+
+def _rescale_refs(v: dict) -> None:
+    for k, name in enumerate(STAGES, start=1):
+        if name in v["arrays"] and f"nxr{k}" in v["par"]:
+            ref_scale(v, k, name)
 
 
 def apply_overrides(v: dict, sets: list[str], scales: list[str]) -> None:
@@ -128,6 +165,17 @@ def apply_overrides(v: dict, sets: list[str], scales: list[str]) -> None:
         if sec == "ballast" and name in v["arrays"]:
             a = v["arrays"][name]
             a["ballast_ohm"] = a["ballast_ohm"] * x if scale else x
+            _rescale_refs(v)
+            continue
+        if sec == "emitter" and name in v["arrays"] and "emitter_ohm" in v["arrays"][name]:
+            # emitter degeneration per unit (trade-off sweeps; 0: planted fault, shorted)
+            a = v["arrays"][name]
+            a["emitter_ohm"] = a["emitter_ohm"] * x if scale else x
+            if a["emitter_ohm"] < 0:
+                raise common.OvError(f"override '{item}': a negative resistance")
+            if a["emitter_ohm"] == 0:
+                a["emitter_cap_ff"] = None
+            _rescale_refs(v)
             continue
         if sec == "units" and name in v["arrays"]:
             # cells of a stage array (planted fault: a unit dropped from the array)
@@ -140,6 +188,8 @@ def apply_overrides(v: dict, sets: list[str], scales: list[str]) -> None:
         if sec not in ("cap", "res", "stub", "par") or name not in v[sec]:
             raise common.OvError(f"override '{item}': no value {key} in the sizing")
         v[sec][name] = v[sec][name] * x if scale else x
+        if sec == "par" and name.startswith("nxr"):
+            _rescale_refs(v)
 
 
 def _cached(kind: str, key: str, make) -> str:
@@ -181,15 +231,25 @@ def line_subckt(key: str, length_um: float, meta: dict) -> str:
     return text.replace("TLNAME", line_name(key))
 
 
+def _array_help() -> str:
+    r = subprocess.run([str(ovarray_bin()), "array", "--help"], capture_output=True, text=True)
+    return r.stdout if r.returncode == 0 else ""
+
+
 def compiler_ready() -> bool:
     """True once `ovarray array` is the real compiler (its --help names --nx)."""
-    r = subprocess.run([str(ovarray_bin()), "array", "--help"], capture_output=True, text=True)
-    return r.returncode == 0 and "--nx" in r.stdout
+    return "--nx" in _array_help()
+
+
+def compiler_degen() -> bool:
+    """True once `ovarray array` draws the per-unit emitter degeneration."""
+    return "--emitter-ohm" in _array_help()
 
 
 def array_name(a: dict) -> str:
     rows, cols = shape(a["units"])
-    return f"npa_{rows}x{cols}_nx{a['nx']}" + ("_rc" if a.get("rf_cap_ff") else "")
+    return (f"npa_{rows}x{cols}_nx{a['nx']}" + ("_rc" if a.get("rf_cap_ff") else "") +
+            ("_re" if a.get("emitter_ohm") else ""))
 
 
 def array_views(a: dict, tech: dict) -> tuple[str, str]:
@@ -202,6 +262,14 @@ def array_views(a: dict, tech: dict) -> tuple[str, str]:
             "--ballast-ohm", f"{a['ballast_ohm']:g}"]
     if a.get("rf_cap_ff"):
         args += ["--rf-cap-ff", f"{a['rf_cap_ff']:g}"]
+    if a.get("emitter_ohm"):
+        args += ["--emitter-ohm", f"{a['emitter_ohm']:g}"]
+        if a.get("emitter_cap_ff"):
+            args += ["--emitter-cap-ff", f"{a['emitter_cap_ff']:g}"]
+        if not compiler_degen():
+            # PROVISIONAL until the compiler draws the degeneration: same pins and nets
+            return name, _cached("array_standin", " ".join(args), lambda: parts.degen_standin(
+                name, rows, cols, a, tech, " ".join(args)))
     real = compiler_ready()
     if not real and a.get("rf_cap_ff"):
         raise common.OvError("the RC-ballast arrays need `ovarray array --rf-cap-ff`")
@@ -242,6 +310,19 @@ def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
             return line_name(key) if kind == "S" else array_name(x)
         return str(x)
 
+    # a template line starting with '?' is an optional element: dropped (left as a comment)
+    # when the sizing has no value for it (a match the sizing reduced to fewer elements)
+    lines = []
+    for line in tmpl.splitlines():
+        if line.startswith("?"):
+            missing = [m.group(2) for m in TOKEN.finditer(line) if m.group(2) not in v[secs[m.group(1)]]]
+            if missing:
+                lines.append(f"* (not in this sizing: {', '.join(missing)}) "
+                             + TOKEN.sub(lambda m: m.group(2), line[1:]))
+                continue
+            line = line[1:]
+        lines.append(line)
+    tmpl = "\n".join(lines) + "\n"
     try:
         block = TOKEN.sub(sub, tmpl)
         out = [f"* parts for {rival}: lossy lines from `ovarray tline --spice`, power arrays\n"]

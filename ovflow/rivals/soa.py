@@ -68,12 +68,16 @@ def rb_ext(name: str, v: dict, temp_c: float, diff: bool, tech: dict, soa: dict)
         n_side = arr["units"]
         if cb:
             return arr["ballast_ohm"] + n_side * (v["res"][f"rt{k}"] + _line_rdc(v, "cb_strap", tech))
-        # RC ballast: each unit's DC base path is its own ballast to BB; BB is the replica
-        # reference's collector/base node: 1/gm + its base rppd / beta
+        # each unit's DC base path is its own Rb to pin B, shared with the other units through
+        # the stabilising rppd and the base-side stub from the bias node, the diode-connected
+        # reference's collector/base: 1/gm + its emitter rppd + its base rppd / beta
         n_all = n_side * (2 if diff else 1)
         iref = v["par"][f"iref{k}_ma"] * 1e-3
-        r_bb = vt(temp_c) / iref + v["res"][f"rref_{stage}"] / soa["beta"]
-        return arr["ballast_ohm"] + n_all * r_bb
+        r_bb = (vt(temp_c) / iref + v["res"].get(f"reref_{stage}", 0.0) +
+                v["res"][f"rref_{stage}"] / soa["beta"])
+        stub = "in_shunt_b" if k == "1" else "mid_shunt_b"
+        r_feed = v["res"][f"stab_{stage}"] + _line_rdc(v, stub, tech)
+        return arr["ballast_ohm"] + n_side * r_feed + n_all * r_bb
     m = re.match(r"xdut\.xqr(\d)$", name)
     if m:
         stage = STAGES[m.group(1)][0]

@@ -78,7 +78,7 @@ def main(argv=None) -> int:
             except (common.OvError, OSError, ValueError, KeyError):
                 return 1e6
             op1 = r["op1db_dbm"] if np.isfinite(r["op1db_dbm"]) else 0.0
-            iq = r["levels"][0]["idc_ma"] + r["iref_ma"]
+            iq = r["levels"][0]["idc_ma"] + r["levels"][0]["idac_ma"]
             figs0 = dict(figs0, op1db_dbm=op1, psat_dbm=r["psat_dbm"], pae_peak_pct=r["pae_peak_pct"], iq_ma=iq)
             p += 2 * max(0, a.op1db - op1) ** 2 + max(0, a.psat - r["psat_dbm"]) ** 2
             p += 0.1 * max(0, a.pae - r["pae_peak_pct"]) ** 2 + 2 * max(0, iq - a.iq) ** 2

@@ -1,0 +1,94 @@
+#!/usr/bin/env python3
+"""Bias trade-off bench of one rival: the per-unit emitter degeneration Re and base feed Rb
+swept around the sizing's point, each point measured on the block with the same benches as
+the rows (issue 8):
+- unit spread: the rival MC bench's in-situ unit spread (ovflow/rivals/mc.py: every stage
+  array's units in the block, the kit's mismatch sections, self-heating, no mutual heating);
+- DC avalanche: item (1) of the stress row (Iq at VCC + 10 % over Iq at VCC, ovflow/rivals/ls.py);
+- settled OP1dB and Psat: the settled large-signal sweep with its time-step check (ls.py).
+Every point is an override of the sizing's values (`emitter.<stage>` and `ballast.<stage>`
+scaled by the same factor in both stages, the references scaled with them); factor 1 on both is
+the sizing's own point, the chosen one. Long form: Re x (0, 0.5, 0.75, 1, 1.5) and Rb x (0.3, 3)
+at typ and slow, MC 30 runs; short form: Re x (0.5, 1) at typ, MC 5 runs. The sweeps are the
+short form's levels (the trade-off reads OP1dB and Psat, not the shape). The compiler draws no
+Re below about 20 ohm at Nx=4: factor 0 is the array without degeneration.
+Writes build/<rival>/tradeoff/<corner>.json (one record per point), one progress line per point.
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+import time
+
+from ovflow import common
+from ovflow.rivals import bench as rb
+from ovflow.rivals import dc as rival_dc
+from ovflow.rivals import ls as rival_ls
+from ovflow.rivals import mc as rival_mc
+
+FORMS = {
+    # (Re factor, Rb factor) points; MC runs; ls form
+    "long": ([(0.0, 1.0), (0.5, 1.0), (0.75, 1.0), (1.0, 1.0), (1.5, 1.0), (1.0, 0.3), (1.0, 3.0)],
+             30, "short"),
+    "short": ([(0.5, 1.0), (1.0, 1.0)], 5, "short"),
+}
+STAGES = ("driver", "output")
+
+
+def point_sets(re_f: float, rb_f: float) -> list[str]:
+    return ([f"emitter.{s}={re_f:g}" for s in STAGES] + [f"ballast.{s}={rb_f:g}" for s in STAGES])
+
+
+def run_point(rival: str, corner: str, re_f: float, rb_f: float, runs: int, ls_form: str,
+              with_mc: bool) -> dict:
+    tag = f"tr_re{re_f:g}_rb{rb_f:g}"
+    scales = point_sets(re_f, rb_f)
+    siz, _ = rb.rival_netlist.load_sizing(rival)
+    rb.rival_netlist.apply_overrides(siz, [], scales)
+    rec = dict(re_factor=re_f, rb_factor=rb_f,
+               re_ohm={s: siz["arrays"][s].get("emitter_ohm", 0.0) for s in STAGES},
+               rb_ohm={s: siz["arrays"][s]["ballast_ohm"] for s in STAGES})
+    trim = rival_dc.trim_sets(rival, corner, scales=scales, tag=f"trim_{tag}")
+    r = rival_ls.run_ls(rival, corner, ls_form, tag, sets=trim, scales=scales)
+    rec.update({k: r[k] for k in ("op1db_dbm", "psat_dbm", "pae_peak_pct", "gain_ss_db",
+                                  "stress_avalanche_ratio", "stress_ratio", "bias_shift_mv",
+                                  "bias_ref_use_pct")})
+    rec["tstep_ok"] = bool(r["tstep"]["ok"])
+    if with_mc:
+        m = rival_mc.run_mc(rival, runs, tag, scales=scales)
+        rec["unit_spread_3sigma_pct"] = m["unit_spread_3sigma_pct"]
+    return rec
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
+    ap.add_argument("--corner", default="typ")
+    ap.add_argument("--form", choices=FORMS, default="long")
+    a = ap.parse_args(argv)
+    points, runs, ls_form = FORMS[a.form]
+    out = rb.BUILD / a.rival / "tradeoff" / f"{a.corner}.json"
+    recs, t0 = [], time.time()
+    try:
+        for k, (re_f, rb_f) in enumerate(points, start=1):
+            # the spread is a typ-corner MC (mismatch sections exist at typ only)
+            rec = run_point(a.rival, a.corner, re_f, rb_f, runs, ls_form, a.corner == "typ")
+            recs.append(rec)
+            print(f"  {a.rival} {a.corner} trade-off [{k}/{len(points)}] Re x{re_f:g} Rb x{rb_f:g}: "
+                  f"OP1dB {rec['op1db_dbm']:.2f} dBm, Psat {rec['psat_dbm']:.2f} dBm, avalanche "
+                  f"{rec['stress_avalanche_ratio']:.2f}" +
+                  (f", spread {rec['unit_spread_3sigma_pct']:.1f} %" if "unit_spread_3sigma_pct" in rec
+                   else "") + f" ({time.time() - t0:.0f} s)", flush=True)
+    except common.OvError as e:
+        common.die(str(e))
+    out.parent.mkdir(parents=True, exist_ok=True)
+    tmp = out.with_suffix(".tmp")
+    tmp.write_text(json.dumps(dict(rival=a.rival, corner=a.corner, form=a.form, points=recs), indent=1))
+    tmp.replace(out)
+    print(out)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
