@@ -103,8 +103,10 @@ pub struct Args {
     /// path then carries 1/8 of the cap's RF current in quadrature (1.6 % of the RF power)
     #[arg(long, default_value_t = 8.0)]
     pub rb_over_xc: f64,
-    /// Per-unit emitter network |Re || Ce| at f over the unit's 1/gm (gm = IC / VTeff)
-    #[arg(long, default_value_t = 0.2)]
+    /// Per-unit emitter network |Re || Ce| at f over the unit's 1/gm (gm = IC / VTeff). 0.1:
+    /// the settled drive sweep measured 0.7-0.8 dB more OP1dB and Psat than at 0.2 (ce2 typ
+    /// 6.1 -> 6.8 dBm, diff typ 7.9 -> 8.7, diff slow 7.0 -> 7.8), for twice the Ce area
+    #[arg(long, default_value_t = 0.1)]
     pub ze_gm_ratio: f64,
     /// Largest share of the swing (VCC - knee) the emitter drop at the saturated DC current per
     /// unit may take, %: beyond it Re is capped (spread target missed, reported). At a third

@@ -12,7 +12,7 @@ Candidates (Nx: emitters over the three rivals): 4: 240.
 
 ## Unit line
 
-TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.3317 dB/mm and line Q 14.20 at 30.00 GHz, quarter wave 1449.0 um. 12 um: best mean shorted-stub Q (11.9) over the 16 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
+TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.3317 dB/mm and line Q 14.20 at 30.00 GHz, quarter wave 1449.0 um. 12 um: best mean shorted-stub Q (11.9) over the 17 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
 
 ## Rivals
 
@@ -29,108 +29,109 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 | Iq core / core budget (mA) | 36.09 / 36.09 | 36.28 / 36.28 | 36.09 / 36.09 |
 | emitter drop off the swing (mV) | 0.0 | 0.0 | 0.0 |
 | Ropt driver / output (ohm) | 32.71 / 16.35 | 12.99 / 6.494 | 65.42 / 32.71 |
-| series base R driver / output (ohm, lumped rppd) | 16.51 / 8.254 | 44.26 / 22.13 | 33.01 / 16.51 |
+| series base R driver / output (ohm, lumped rppd) | 14.57 / 7.283 | 25.63 / 12.81 | 29.13 / 14.57 |
 | RF cap, Rb per unit: driver / output (fF, ohm) | 139.6, 303.9 / 139.6, 303.9 | 172.0, 246.8 / 172.0, 246.8 | 139.6, 303.9 / 139.6, 303.9 |
-| Re, Ce per unit: driver / output (ohm, fF) | 51.87, 1172.0 / 51.87, 1172.0 | 64.77, 840.0 / 64.77, 840.0 | 51.87, 1172.0 / 51.87, 1172.0 |
+| Re, Ce per unit: driver / output (ohm, fF) | 51.87, 2356.0 / 51.87, 2356.0 | 64.77, 1690.0 / 64.77, 1690.0 | 51.87, 2356.0 / 51.87, 2356.0 |
 | spread 3-sigma predicted driver / output (%) | 9.533 / 9.533 | 9.928 / 9.928 | 9.533 / 9.533 |
 | emitter drop quiescent / at sat., output (mV) | 104.0 / 201.0 | 78.33 / 238.5 | 104.0 / 201.0 |
 | mirror reference Nx, I_ref: driver / output (-, mA) | 2, 1.003 / 2, 1.003 | 3, 0.9070 / 3, 0.9070 | 2, 1.003 / 2, 1.003 |
-| K embedded (before the stabilising R), driver / output | 0.09575 / 0.09575 | -0.07326 / -0.07326 | 0.09575 / 0.09575 |
+| K embedded (before the stabilising R), driver / output | 0.1896 / 0.1896 | -0.1408 / -0.1408 | 0.1896 / 0.1896 |
 | MSG bare output stage (dB) | 15.19 | 32.71 | 15.19 |
 | peak VCE (V) | 2.611 | 2.223 | 2.611 |
-| gain est. (dB) | 20.61 (meets) | 15.13 (meets) | 21.19 (meets) |
-| stage gains (dB) | 12.50 / 11.85 | 8.345 / 9.135 | 12.67 / 11.95 |
-| network losses in/mid/out (dB) | 1.032 / 1.450 / 1.139 | 0.2588 / 0.7635 / 1.316 | 1.045 / 1.488 / 0.8107 |
-| input/interstage match centre (GHz) | 33.30 | 30.00 | 34.50 |
-| S11 est. (dB) | -15.42 | -25.29 | -16.80 |
-| 3-dB band est. (GHz), peak at | 18.70-31.60 = 12.90 (meets), 22.62 dB at 22.40 | 16.10-19.00 = 2.900 (**misses**), 26.31 dB at 17.40 | 20.70-32.60 = 11.90 (meets), 22.48 dB at 25.90 |
-| Psat device / at output (dBm) | 15.77 / 14.63 | 16.04 / 14.73 | 15.77 / 14.96 |
-| Psat after model margin (dBm) | 12.13 (meets) | 12.23 (meets) | 12.46 (meets) |
-| OP1dB est. (dBm) | 12.63 (meets) | 12.73 (meets) | 12.96 (meets) |
-| PDC at Psat (mW) | 95.64 | 155.9 | 95.52 |
-| drain eff. / PAE at Psat (%) | 54.13 / 29.84 | 36.40 / 17.88 | 54.13 / 32.30 |
-| Psat if CM L blocks 2f0 (dBm) | - | - | 11.50 |
-| core area est. (mm^2) | 0.2223 (meets) | 0.2648 (meets) | 0.4383 (meets) |
-| with pads (mm^2) | 0.3223 | 0.3648 | 0.5983 |
+| gain est. (dB) | 20.93 (meets) | 19.06 (meets) | 21.49 (meets) |
+| stage gains (dB) | 12.63 / 11.99 | 10.36 / 11.34 | 12.76 / 12.09 |
+| network losses in/mid/out (dB) | 1.033 / 1.424 / 1.103 | 0.6179 / 0.7056 / 1.314 | 1.038 / 1.448 / 0.7823 |
+| input/interstage match centre (GHz) | 33.30 | 30.00 | 34.20 |
+| S11 est. (dB) | -15.39 | -28.31 | -16.70 |
+| 3-dB band est. (GHz), peak at | 19.10-32.50 = 13.40 (meets), 22.43 dB at 23.40 | 16.40-19.60 = 3.200 (**misses**), 26.10 dB at 17.60 | 20.90-33.20 = 12.30 (meets), 22.53 dB at 26.20 |
+| Psat device / at output (dBm) | 15.77 / 14.67 | 16.04 / 14.73 | 15.77 / 14.99 |
+| Psat after model margin (dBm) | 12.17 (meets) | 12.23 (meets) | 12.49 (meets) |
+| OP1dB est. (dBm) | 12.67 (meets) | 12.73 (meets) | 12.99 (meets) |
+| PDC at Psat (mW) | 95.34 | 146.9 | 95.19 |
+| drain eff. / PAE at Psat (%) | 54.13 / 30.22 | 36.40 / 19.72 | 54.13 / 32.66 |
+| Psat if CM L blocks 2f0 (dBm) | - | - | 11.53 |
+| core area est. (mm^2) | 0.2432 (meets) | 0.3241 (meets) | 0.4625 (meets) |
+| with pads (mm^2) | 0.3432 | 0.4241 | 0.6225 |
 
 ## Per-unit bias network
 
-Each unit: RF through its own cap_cmim from pin B (X_C = 0.2000 x |X_in| of one unit at 30.00 GHz) with the DC rppd Rb = 8.000 x |X_C| in parallel (pin BB tied to B at block level; the DC path carries 1/8.000 of the cap's RF current, in quadrature); emitter rppd Re to the emitter bus, bypassed by a cap_cmim Ce with |Re || Ce| <= 0.2000 / gm at 30.00 GHz (gm = Ic / VTc, ESR from the MIM Q 20.00). The DC reaches pin B through the stage's base-side match stub, whose far end is the stage's bias node on its bypass MIM, and the series stabilising rppd; the bias node is a diode-referenced mirror (npn13G2 of Nx_ref emitters at the units' density, Rb and Re scaled by Nx / Nx_ref) into which the trim DAC sources I_ref; the references take 5.000 % of the Iq limit over the two stages (src/size/ballast.rs, src/size/design.rs).
+Each unit: RF through its own cap_cmim from pin B (X_C = 0.2000 x |X_in| of one unit at 30.00 GHz) with the DC rppd Rb = 8.000 x |X_C| in parallel (pin BB tied to B at block level; the DC path carries 1/8.000 of the cap's RF current, in quadrature); emitter rppd Re to the emitter bus, bypassed by a cap_cmim Ce with |Re || Ce| <= 0.1000 / gm at 30.00 GHz (gm = Ic / VTc, ESR from the MIM Q 20.00). The DC reaches pin B through the stage's base-side match stub, whose far end is the stage's bias node on its bypass MIM, and the series stabilising rppd; the bias node is a diode-referenced mirror (npn13G2 of Nx_ref emitters at the units' density, Rb and Re scaled by Nx / Nx_ref) into which the trim DAC sources I_ref; the references take 5.000 % of the Iq limit over the two stages (src/size/ballast.rs, src/size/design.rs).
 
 Spread: d(ln Ic) = F d(ln A), F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + xe), x = Ib Rb / VTc, xe = Ic Re / VTc, r = VTc / VTb, g = phic Rth (Vce - Ic Re) Ic / VTc, gb = phib Rth (Vce - Ic Re) Ic / VTb (c: at constant IC, b: at constant IB; Vce - Ic Re = dP/dIc); 3 sigma (area) = 3 x 0.1000 x F, sized for 9.500 % by Re. Re's own mismatch (MATRPPD / sqrt(W L), the rppd at the EM width Nx x Icmax) moves Ic by xe / denominator of it and adds in quadrature. The load line's swing gives up the emitter drop at the saturated DC current per unit.
 
 | rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce dev. V | g / gb | X_in / X_C ohm | cap fF | Rb ohm | x | Re ohm (W x L um, sigma %) | xe | Ce fF (pole GHz) | Z_E / limit ohm | 3-sigma % pred. (area, Re, none) | e. drop q / sat mV | Rb drop q mV, per mA | Nx_ref, I_ref mA, Re_ref / Rb_ref ohm, node V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ce2 driver | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 1172.0 (2.618) | 4.496 / 4.496 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
-| ce2 output | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 1172.0 (2.618) | 4.496 / 4.496 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
-| cascode2 driver | 1.209 | 1.568 | 771.3 | 37.88 / 35.80 | 0.8832 / 1.145 | 3260.0 | 0.6091 | 0.04880 / 0.06694 | -154.2 / 30.85 | 172.0 | 246.8 | 0.01022 | 64.77 (10.00 x 2.223, 0.3181) | 2.068 | 840.0 (2.925) | 6.264 / 6.264 | 9.928 (9.906, 0.6514, 31.78) | 78.33 / 238.5 | 0.3869, 246.8 | 3, 0.9070, 86.36 / 329.0, 0.9048 |
-| cascode2 output | 1.209 | 1.568 | 771.3 | 37.88 / 35.80 | 0.8832 / 1.145 | 3260.0 | 0.6091 | 0.04880 / 0.06694 | -154.2 / 30.85 | 172.0 | 246.8 | 0.01022 | 64.77 (10.00 x 2.223, 0.3181) | 2.068 | 840.0 (2.925) | 6.264 / 6.264 | 9.928 (9.906, 0.6514, 31.78) | 78.33 / 238.5 | 0.3869, 246.8 | 3, 0.9070, 86.36 / 329.0, 0.9048 |
-| diff driver | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 1172.0 (2.618) | 4.496 / 4.496 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
-| diff output | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 1172.0 (2.618) | 4.496 / 4.496 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
+| ce2 driver | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 2356.0 (1.302) | 2.248 / 2.248 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
+| ce2 output | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 2356.0 (1.302) | 2.248 / 2.248 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
+| cascode2 driver | 1.209 | 1.568 | 771.3 | 37.88 / 35.80 | 0.8832 / 1.145 | 3260.0 | 0.6091 | 0.04880 / 0.06694 | -154.2 / 30.85 | 172.0 | 246.8 | 0.01022 | 64.77 (10.00 x 2.223, 0.3181) | 2.068 | 1690.0 (1.454) | 3.132 / 3.132 | 9.928 (9.906, 0.6514, 31.78) | 78.33 / 238.5 | 0.3869, 246.8 | 3, 0.9070, 86.36 / 329.0, 0.9048 |
+| cascode2 output | 1.209 | 1.568 | 771.3 | 37.88 / 35.80 | 0.8832 / 1.145 | 3260.0 | 0.6091 | 0.04880 / 0.06694 | -154.2 / 30.85 | 172.0 | 246.8 | 0.01022 | 64.77 (10.00 x 2.223, 0.3181) | 2.068 | 1690.0 (1.454) | 3.132 / 3.132 | 9.928 (9.906, 0.6514, 31.78) | 78.33 / 238.5 | 0.3869, 246.8 | 3, 0.9070, 86.36 / 329.0, 0.9048 |
+| diff driver | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 2356.0 (1.302) | 2.248 / 2.248 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
+| diff output | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 2356.0 (1.302) | 2.248 / 2.248 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
 
 ### ce2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 31.85 ohm, Q 0.7548) | in_shunt_a | shunt_l | 316.6 pH | shorted stub 12.00 x 683.8 um to ground | 11.61 |
-| input (R 50.00 -> 31.85 ohm, Q 0.7548) | in_series | series_c | 198.8 fF | cap_cmim 1 x 11.46 x 11.46 um | 20.00 |
-| input (R 50.00 -> 31.85 ohm, Q 0.7548) | in_shunt_b | shunt_l | 132.0 pH | shorted stub 12.00 x 363.0 um to bypass MIM | 12.76 |
-| interstage (R 32.71 -> 15.93 ohm, Q 1.027) | mid_shunt_a | shunt_l | 71.05 pH | shorted stub 12.00 x 209.6 um to bypass MIM | 12.52 |
-| interstage (R 32.71 -> 15.93 ohm, Q 1.027) | mid_series | series_c | 292.4 fF | cap_cmim 1 x 13.91 x 13.91 um | 20.00 |
-| interstage (R 32.71 -> 15.93 ohm, Q 1.027) | mid_shunt_b | shunt_l | 65.98 pH | shorted stub 12.00 x 196.0 um to bypass MIM | 12.43 |
-| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_a | shunt_l | 78.60 pH | shorted stub 12.00 x 233.1 um to bypass MIM | 12.63 |
+| input (R 50.00 -> 31.73 ohm, Q 0.7586) | in_shunt_a | shunt_l | 315.0 pH | shorted stub 12.00 x 681.7 um to ground | 11.63 |
+| input (R 50.00 -> 31.73 ohm, Q 0.7586) | in_series | series_c | 198.5 fF | cap_cmim 1 x 11.45 x 11.45 um | 20.00 |
+| input (R 50.00 -> 31.73 ohm, Q 0.7586) | in_shunt_b | shunt_l | 127.5 pH | shorted stub 12.00 x 352.5 um to bypass MIM | 12.77 |
+| interstage (R 32.71 -> 15.87 ohm, Q 1.030) | mid_shunt_a | shunt_l | 74.15 pH | shorted stub 12.00 x 217.9 um to bypass MIM | 12.56 |
+| interstage (R 32.71 -> 15.87 ohm, Q 1.030) | mid_series | series_c | 292.4 fF | cap_cmim 1 x 13.91 x 13.91 um | 20.00 |
+| interstage (R 32.71 -> 15.87 ohm, Q 1.030) | mid_shunt_b | shunt_l | 63.75 pH | shorted stub 12.00 x 190.0 um to bypass MIM | 12.39 |
+| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_a | shunt_l | 86.17 pH | shorted stub 12.00 x 253.1 um to bypass MIM | 12.70 |
 | output (R 16.35 -> 50.00 ohm, Q 1.434) | out_series | series_c | 226.2 fF | cap_cmim 1 x 12.23 x 12.23 um | 20.00 |
 | output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_b | shunt_l | 184.9 pH | shorted stub 12.00 x 474.3 um to ground | 13.17 |
 
 - peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 304 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
-- driver stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 1172 fF (|Z_E| 4.50 ohm at f0 = 0.20/gm, pole 2.62 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
-- output stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 1172 fF (|Z_E| 4.50 ohm at f0 = 0.20/gm, pole 2.62 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
+- driver stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 2356 fF (|Z_E| 2.25 ohm at f0 = 0.10/gm, pole 1.30 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
+- output stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 2356 fF (|Z_E| 2.25 ohm at f0 = 0.10/gm, pole 1.30 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
 - bias nodes: one diode-referenced mirror per stage (Nx_ref 2 / 2, 1.00 / 1.00 mA, node 0.95 / 0.95 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 16.51 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 8.25 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 14.57 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 7.28 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 
 ### cascode2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 51.38 ohm, Q 0.0) | in_series | series_c | 1061.0 fF | cap_cmim 1 x 26.54 x 26.54 um | 20.00 |
-| input (R 50.00 -> 51.38 ohm, Q 0.0) | in_shunt_b | shunt_l | 668.1 pH | shorted stub 12.00 x 1048.0 um to bypass MIM | 7.155 |
-| interstage (R 12.99 -> 25.69 ohm, Q 0.9889) | mid_shunt_a | shunt_l | 251.3 pH | shorted stub 12.00 x 620.1 um to bypass MIM | 11.67 |
-| interstage (R 12.99 -> 25.69 ohm, Q 0.9889) | mid_series | series_c | 413.0 fF | cap_cmim 1 x 16.54 x 16.54 um | 20.00 |
-| interstage (R 12.99 -> 25.69 ohm, Q 0.9889) | mid_shunt_b | shunt_l | 97.57 pH | shorted stub 12.00 x 282.9 um to bypass MIM | 12.77 |
-| output (R 6.494 -> 50.00 ohm, Q 2.588) | out_shunt_a | shunt_l | 125.7 pH | shorted stub 12.00 x 353.8 um to bypass MIM | 12.77 |
+| input (R 50.00 -> 39.06 ohm, Q 0.5294) | in_shunt_a | shunt_l | 501.1 pH | shorted stub 12.00 x 917.0 um to ground | 9.050 |
+| input (R 50.00 -> 39.06 ohm, Q 0.5294) | in_series | series_c | 256.6 fF | cap_cmim 1 x 13.03 x 13.03 um | 20.00 |
+| input (R 50.00 -> 39.06 ohm, Q 0.5294) | in_shunt_b | shunt_l | 307.1 pH | shorted stub 12.00 x 711.4 um to bypass MIM | 10.99 |
+| interstage (R 12.99 -> 19.53 ohm, Q 0.7095) | mid_shunt_a | shunt_l | 255.3 pH | shorted stub 12.00 x 627.1 um to bypass MIM | 11.63 |
+| interstage (R 12.99 -> 19.53 ohm, Q 0.7095) | mid_series | series_c | 575.7 fF | cap_cmim 1 x 19.54 x 19.54 um | 20.00 |
+| interstage (R 12.99 -> 19.53 ohm, Q 0.7095) | mid_shunt_b | shunt_l | 74.84 pH | shorted stub 12.00 x 223.0 um to bypass MIM | 12.59 |
+| output (R 6.494 -> 50.00 ohm, Q 2.588) | out_shunt_a | shunt_l | 127.7 pH | shorted stub 12.00 x 358.7 um to bypass MIM | 12.77 |
 | output (R 6.494 -> 50.00 ohm, Q 2.588) | out_series | series_c | 315.6 fF | cap_cmim 1 x 14.45 x 14.45 um | 20.00 |
 | output (R 6.494 -> 50.00 ohm, Q 2.588) | out_shunt_b | shunt_l | 102.5 pH | shorted stub 12.00 x 279.7 um to ground | 14.07 |
 
 - peak VCE 2.22 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 247 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
-- driver stage per unit: Rb 247 ohm parallel to the 172.0 fF RF cap; Re 64.8 ohm bypassed by Ce 840 fF (|Z_E| 6.26 ohm at f0 = 0.20/gm, pole 2.93 GHz); predicted 3-sigma spread 9.9 % (area 9.9 %, Re mismatch 0.7 %; 31.8 % without ballast); emitter drop 78 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 247 mV per mA of rectified base current
-- output stage per unit: Rb 247 ohm parallel to the 172.0 fF RF cap; Re 64.8 ohm bypassed by Ce 840 fF (|Z_E| 6.26 ohm at f0 = 0.20/gm, pole 2.93 GHz); predicted 3-sigma spread 9.9 % (area 9.9 %, Re mismatch 0.7 %; 31.8 % without ballast); emitter drop 78 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 247 mV per mA of rectified base current
+- driver stage per unit: Rb 247 ohm parallel to the 172.0 fF RF cap; Re 64.8 ohm bypassed by Ce 1690 fF (|Z_E| 3.13 ohm at f0 = 0.10/gm, pole 1.45 GHz); predicted 3-sigma spread 9.9 % (area 9.9 %, Re mismatch 0.7 %; 31.8 % without ballast); emitter drop 78 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 247 mV per mA of rectified base current
+- output stage per unit: Rb 247 ohm parallel to the 172.0 fF RF cap; Re 64.8 ohm bypassed by Ce 1690 fF (|Z_E| 3.13 ohm at f0 = 0.10/gm, pole 1.45 GHz); predicted 3-sigma spread 9.9 % (area 9.9 %, Re mismatch 0.7 %; 31.8 % without ballast); emitter drop 78 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 247 mV per mA of rectified base current
 - bias nodes: one diode-referenced mirror per stage (Nx_ref 3 / 3, 0.91 / 0.91 mA, node 0.90 / 0.90 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
 - cascode at 1.5 V: two knees (0.78 V) and the emitter drop (0.00 V) leave 0.72 V swing, so more current and emitters for the same Psat; its breakdown advantage is unused at this VCC
 - cascode: the lower device's emitter sits 78 mV (quiescent) above the emitter bus, so the cascode base bias rises by as much to keep its bench VCE 0.61 V; its collector node then sits at 0.69 V
-- driver stage: K -0.68 -> 1.10 at 30 GHz with a 44.26 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K -0.68 -> 1.10 at 30 GHz with a 22.13 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- the estimated 3-dB band 16.1-19.0 GHz (peak 26.3 dB at 17.4 GHz) misses f0 = 30 GHz: the gain peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger Ce lowers it); the sp bench decides
+- driver stage: K -0.68 -> 1.10 at 30 GHz with a 25.63 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K -0.68 -> 1.10 at 30 GHz with a 12.81 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- the estimated 3-dB band 16.4-19.6 GHz (peak 26.1 dB at 17.6 GHz) misses f0 = 30 GHz: the gain peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger Ce lowers it); the sp bench decides
 
 ### diff matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 61.22 ohm, Q 0.4736) | in_series | series_c | 194.8 fF | cap_cmim 1 x 11.34 x 11.34 um | 20.00 |
-| input (R 50.00 -> 61.22 ohm, Q 0.4736) | in_shunt_b | shunt_l | 179.1 pH | shorted stub 12.00 x 463.6 um to bypass MIM | 12.50 |
-| interstage (R 65.42 -> 30.61 ohm, Q 1.066) | mid_shunt_a | shunt_l | 133.3 pH | shorted stub 12.00 x 364.1 um to bypass MIM | 12.76 |
-| interstage (R 65.42 -> 30.61 ohm, Q 1.066) | mid_series | series_c | 141.3 fF | cap_cmim 1 x 9.654 x 9.654 um | 20.00 |
-| interstage (R 65.42 -> 30.61 ohm, Q 1.066) | mid_shunt_b | shunt_l | 128.0 pH | shorted stub 12.00 x 351.7 um to bypass MIM | 12.77 |
-| output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_shunt_a | shunt_l | 157.2 pH | shorted stub 12.00 x 428.7 um to bypass MIM | 12.62 |
+| input (R 50.00 -> 61.58 ohm, Q 0.4812) | in_series | series_c | 193.4 fF | cap_cmim 1 x 11.30 x 11.30 um | 20.00 |
+| input (R 50.00 -> 61.58 ohm, Q 0.4812) | in_shunt_b | shunt_l | 175.1 pH | shorted stub 12.00 x 456.2 um to bypass MIM | 12.53 |
+| interstage (R 65.42 -> 30.79 ohm, Q 1.061) | mid_shunt_a | shunt_l | 141.1 pH | shorted stub 12.00 x 382.6 um to bypass MIM | 12.73 |
+| interstage (R 65.42 -> 30.79 ohm, Q 1.061) | mid_series | series_c | 142.5 fF | cap_cmim 1 x 9.694 x 9.694 um | 20.00 |
+| interstage (R 65.42 -> 30.79 ohm, Q 1.061) | mid_shunt_b | shunt_l | 124.0 pH | shorted stub 12.00 x 342.7 um to bypass MIM | 12.78 |
+| output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_shunt_a | shunt_l | 172.3 pH | shorted stub 12.00 x 462.8 um to bypass MIM | 12.50 |
 | output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_series | series_c | 223.1 fF | cap_cmim 1 x 12.14 x 12.14 um | 20.00 |
 | output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_shunt_b | shunt_l | 364.8 pH | shorted stub 12.00 x 775.2 um to ground | 10.72 |
-| CM | driver stage | cm_inductor | 82.92 pH | shorted stub 12.00 x 228.7 um to ground (12.03 mA DC) | 10.00 dB CM rejection |
-| CM | output stage | cm_inductor | 41.48 pH | shorted stub 12.00 x 116.2 um to ground (24.06 mA DC) | 10.00 dB CM rejection |
+| CM | driver stage | cm_inductor | 79.85 pH | shorted stub 12.00 x 220.6 um to ground (12.03 mA DC) | 10.00 dB CM rejection |
+| CM | output stage | cm_inductor | 39.94 pH | shorted stub 12.00 x 111.9 um to ground (24.06 mA DC) | 10.00 dB CM rejection |
 
 - CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 11.5 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
 - peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 304 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
-- driver stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 1172 fF (|Z_E| 4.50 ohm at f0 = 0.20/gm, pole 2.62 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
-- output stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 1172 fF (|Z_E| 4.50 ohm at f0 = 0.20/gm, pole 2.62 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
+- driver stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 2356 fF (|Z_E| 2.25 ohm at f0 = 0.10/gm, pole 1.30 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
+- output stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 2356 fF (|Z_E| 2.25 ohm at f0 = 0.10/gm, pole 1.30 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
 - bias nodes: one diode-referenced mirror per stage (Nx_ref 2 / 2, 1.00 / 1.00 mA, node 0.95 / 0.95 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 33.01 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 16.51 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 29.13 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 14.57 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
