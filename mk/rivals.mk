@@ -81,7 +81,7 @@ rv-fault-aval-%:
 RV_SP  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-sp-$(r)@$(c)))
 RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
 RV_LS  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
-RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r))
+RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r) rv-mclsmerge-$(r))
 RV_BASE := $(foreach r,$(RIVALS),$(if $(wildcard designs/$(r)/resize.toml),rv-base-$(r)@typ rv-base-$(r)@fast))
 RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-aval-$(r) \
                rv-fault-refopen-$(r))
@@ -96,7 +96,7 @@ RV_FAULTS_SHORT := $(RV_FAULTS)
 # Only the figures these benches write: build/<rival>/figures also holds the trim bench's.
 rivals-clean-figures:
 	rm -rf $(foreach r,$(RIVALS),$(BUILD)/$(r)/faults $(BUILD)/$(r)/baseline \
-	  $(foreach k,sp dc ls mc spread area,$(BUILD)/$(r)/figures/$(k)_*.json))
+	  $(foreach k,sp dc ls mc mcls spread area,$(BUILD)/$(r)/figures/$(k)_*.json))
 
 rivals-faults: $(RV_FAULTS_LONG)
 
@@ -111,6 +111,14 @@ $(sort $(RV_SHORT) $(RV_LONG)): | venv rust rivals-clean-figures
 # the trim bench (mk/trim.mk). The benches themselves start at once (make -j runs them beside
 # those): one ngspice thread each.
 .SECONDEXPANSION:
+# Monte Carlo of the settled large-signal figures (ovflow/rivals/mcls.py): chunks of draws A_B,
+# one target each (make -j runs them side by side), after the nominal typ sweep; then a merge.
+MCLS_CHUNKS_long  := 0_5 5_10 10_15 15_20 20_25 25_30
+MCLS_CHUNKS_short := 0_2
+rv-mcls-%: rv-ls-$$(word 1,$$(subst @, ,$$*))@typ
+	$(RIVAL_PY) -m ovflow.rivals.mcls $(word 1,$(subst @, ,$*)) --draws $(subst _,:,$(word 2,$(subst @, ,$*)))
+rv-mclsmerge-%: $$(foreach c,$$(MCLS_CHUNKS_$$(FORM)),rv-mcls-$$*@$$(c))
+	$(RIVAL_PY) -m ovflow.rivals.mcls $* --merge --form $(FORM)
 # One graph, no recursive make: under `make -j` the benches share the job slots with the rest.
 rivals: rivals-report ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, docs/rivals.md
 rivals-short: rivals-report-short ## short form: sp/dc/ls(+stress) x 3 corners, MC x5, planted faults, short report

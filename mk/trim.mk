@@ -3,7 +3,7 @@
 # DRC/LVS. Configs: benches/trim/<rival>.toml (the rival's netlist comes from
 # ovflow/rivals/netlist.py). Output: build/<rival>/trim/, build/<rival>/figures/trim_*.json,
 # build/dac5/.
-#   make trim         long (MAIN_TARGETS): 15 model sets per rival, 30-run MC, fault on every
+#   make trim         long (MAIN_TARGETS): 45 model sets per rival (3 x 3 temperatures x 5 MOS), 30-run MC, fault on every
 #                     rival, co-simulation on every rival, layout at every master length used
 #   make trim-short   short (TEST_TARGETS): typ/slow/fast per rival, 10-run MC, fault on
 #                     TRIM_FAULT_RIVAL, co-simulation on TRIM_COSIM_RIVAL, layout at the
@@ -30,7 +30,7 @@ TRIM_LONG_STEPS  := $(foreach r,$(TRIM_RIVALS),trim-cal-long@$(r) trim-mc30@$(r)
 TRIM_SHORT_STEPS := $(foreach r,$(TRIM_RIVALS),trim-cal-short@$(r) trim-mc10@$(r)) \
                     trim-fault@$(TRIM_FAULT_RIVAL) trim-cosim-short@$(TRIM_COSIM_RIVAL) trim-layout-short
 
-trim: $(TRIM_LONG_STEPS) ## trim bench, long: 15 model sets + 30-run MC per rival, faults, co-sim, layouts
+trim: $(TRIM_LONG_STEPS) ## trim bench, long: 45 model sets + 30-run MC per rival, faults, co-sim, layouts
 trim-short: $(TRIM_SHORT_STEPS) ## trim bench, short: typ/slow/fast, 10-run MC, fault, co-sim, DRC/LVS
 
 # Old trim figures go first, so the table only shows what this run measured.

@@ -434,6 +434,19 @@ def main(argv=None) -> int:
             w(f"| {r} | {m['runs']} | {fnum(m['iq_mean_ma'])} | {fnum(m['iq_sigma_ma'])} | "
               f"{fnum(m['iq_3sigma_pct'])} | {fnum(m['gain_mean_db'])} | {fnum(m['gain_sigma_db'])} | "
               f"{fnum(m.get('unit_spread_3sigma_pct'))} |")
+    w("\nSettled large-signal figures at the same mismatch draws (ovflow/rivals/mcls.py: the "
+      "nominal typ sweep's step and levels around its Psat drive):\n")
+    w("| rival | draws | Psat mean dBm | Psat sigma dB | Psat min dBm | OP1dB mean dBm | OP1dB min dBm | "
+      "Iq mean mA |")
+    w("|---|---|---|---|---|---|---|---|")
+    for r in RIVALS:
+        m = load_json(rb.BUILD / r / "figures" / "mcls_typ.json")
+        if m:
+            f = m["figures"]
+            w(f"| {r} | {fnum(f['mcls_draws'])} | {fnum(f['mcls_psat_mean_dbm'])} | "
+              f"{fnum(f['mcls_psat_sigma_db'])} | {fnum(f['mcls_psat_min_dbm'])} | "
+              f"{fnum(f['mcls_op1db_mean_dbm'])} | {fnum(f['mcls_op1db_min_dbm'])} | "
+              f"{fnum(f['mcls_iq_mean_ma'])} |")
     w(settled_section())
     w(stress_section())
     # faults

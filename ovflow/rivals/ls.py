@@ -338,7 +338,10 @@ def level_record(sw: Sweep, st: dict, pin: float, vcc: float, iref: float, cycle
 
 
 def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: float = rb.VCC,
-           sets=(), scales=(), pins=None, tstep_check: bool = True, avalanche: bool = True) -> dict:
+           sets=(), scales=(), pins=None, tstep_check: bool = True, avalanche: bool = True,
+           mc_sample: int | None = None) -> dict:
+    """The settled sweep. mc_sample k (corner "mc"): the kit's mismatch sections at typ, the
+    k-th draw after `setseed` (tech [mc] seed), as the Monte Carlo bench draws run k."""
     d, siz, tech = rb.prepare(rival, "ls", corner, tag, sets, scales)
     devs = rb.hbts(rival, d, tech)
     src, outs = sources(rival)
@@ -347,7 +350,13 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     fields.update(VCC=f"{vcc:g}", F0=f"{rb.F0:g}", AMP0=f"{amp_for(pins[0], rival):.6g}",
                   SOURCES=src)
     soa = tech["soa"]
-    temp_c = tech["corners"][corner]["temp_c"]
+    temp_c = tech["corners"]["typ" if corner == "mc" else corner]["temp_c"]
+    options = OPTIONS
+    if mc_sample is not None:
+        if corner != "mc":
+            raise common.OvError("a Monte Carlo sample runs at corner 'mc'")
+        # every draw after setseed re-sources the deck (so the options come after them)
+        options = f"setseed {tech['mc']['seed']}\n" + "mc_source\n" * (mc_sample + 1) + OPTIONS
     iref = 0.0  # the references' current comes from the bias supply, measured (i(vdac))
     name = f"{rival} {corner}{' ' + tag if tag else ''}"
     t_start = time.time()
@@ -356,7 +365,7 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
         try:
             sw, pins, levels, windows, tstep = _sweep(rival, corner, d, devs, outs, fields, ns,
                                                      NS_MAX[form], list(pins0), vcc, iref, name,
-                                                     tstep_check, t_start)
+                                                     tstep_check, t_start, options)
             break
         except _StepTooLong as e:
             restarts.append(e.check)
@@ -374,7 +383,7 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     res["stress_ratio"] = max(res["stress_ib_ratio"], res["stress_junction_ratio"],
                               res.get("stress_avalanche_ratio", 0.0))
     res.update(iref_ma=iref * 1e3, rival=rival, corner=corner, vcc=vcc, tag=tag, levels=levels,
-               ns=ns, restarts=restarts, options=OPTIONS, window_cycles=WINDOW,
+               ns=ns, restarts=restarts, options=options, window_cycles=WINDOW, mc_sample=mc_sample,
                max_cycles_to_settle=max(l["cycles_to_settle"] for l in levels),
                total_cycles=sw.cycles, tstep=tstep,
                soa_warnings=rb.soa_warnings((d / "ls.log").read_text()),
@@ -391,11 +400,11 @@ class _StepTooLong(Exception):
 
 
 def _sweep(rival, corner, d, devs, outs, fields, ns, ns_max, pins, vcc, iref, name, tstep_check,
-           t_start):
+           t_start, options=OPTIONS):
     """The drive levels at step T/ns (continuation), extended past the Psat drive by the
     stress row's margin, with the time-step check at the first level past the Psat drive.
     Raises _StepTooLong when that check fails and a finer step (up to ns_max) is left."""
-    sw = Sweep(rival, corner, d, devs, outs, fields, "ls", ns=ns)
+    sw = Sweep(rival, corner, d, devs, outs, fields, "ls", ns=ns, options=options)
     levels, windows = [], []
     tstep = None
     try:

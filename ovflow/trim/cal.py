@@ -115,10 +115,10 @@ def prepare_bench(cfg: dict, out_dir: Path) -> dict:
 
 def combos(tech: dict, form: str) -> list[dict]:
     """Model sets to calibrate at. short: the tech corners as they stand (typ and the two
-    extremes). long: every tech corner's hbt/res/cap set at its temperature x every
-    cornerMOSlv section (3 x 5). (Stepping every set through all three corner temperatures as
-    well was tried: the hot hbt_typ/hbt_bcs sets with the DAC do not converge reliably in
-    ngspice, docs/trim.md.)"""
+    extremes). long: every tech corner's hbt/res/cap set at every corner temperature x every
+    cornerMOSlv section (3 x 3 x 5 = 45). The hot hbt_typ/hbt_bcs sets were dropped before
+    (issue 6): with the high-impedance bias node of that design their operating points did not
+    converge; the low-impedance reference of issue 8 holds the node, and they are back."""
     m = tech["models"]
     corners = tech["corners"]
     out = []
@@ -128,11 +128,13 @@ def combos(tech: dict, form: str) -> list[dict]:
             out.append(dict(name=cname, hbt=c["hbt"], mos=c["mos"], res=c["res"], cap=c["cap"],
                             temp_c=c["temp_c"]))
     else:
+        temps = sorted({corners[c]["temp_c"] for c in corners})
         for cname in corners:
             c = corners[cname]
-            for mos in tech["mos_lv_corners"]["sections"]:
-                out.append(dict(name=f"{c['hbt']}-{mos}-T{c['temp_c']}", hbt=c["hbt"], mos=mos,
-                                res=c["res"], cap=c["cap"], temp_c=c["temp_c"]))
+            for t in temps:
+                for mos in tech["mos_lv_corners"]["sections"]:
+                    out.append(dict(name=f"{c['hbt']}-{mos}-T{t}", hbt=c["hbt"], mos=mos,
+                                    res=c["res"], cap=c["cap"], temp_c=t))
     for c in out:
         c["libs"] = "\n".join([f".lib {m['hbt_lib']} {c['hbt']}", f".lib {m['mos_lib']} {c['mos']}",
                                f".lib {m['res_lib']} {c['res']}", f".lib {m['cap_lib']} {c['cap']}",
