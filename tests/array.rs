@@ -220,28 +220,7 @@ fn golden_1x2_rc_views() {
     p.rf_cap_ff = Some(80.0);
     p.name = "npa_1x2_nx1_rc".into();
     array::compile(&t, &p).unwrap();
-    let dir = out.join("v");
-    let lib = gds::load(&dir.join(format!("{}.gds", p.name))).unwrap();
-    let summary = gds::summarize(&lib, Some(&p.name)).unwrap().to_text();
-    let golden = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/array");
-    let rd = |f: String| std::fs::read_to_string(dir.join(f)).unwrap();
-    let views = [
-        ("sp", rd(format!("{}.sp", p.name))),
-        ("cdl", rd(format!("{}.cdl", p.name))),
-        ("lef", rd(format!("{}.lef", p.name))),
-        ("place.csv", rd(format!("{}.place.csv", p.name))),
-        ("gds.txt", summary),
-    ];
-    let bless = std::env::var_os("OV_BLESS").is_some();
-    for (ext, text) in views {
-        let g = golden.join(format!("{}.{ext}", p.name));
-        if bless {
-            std::fs::write(&g, &text).unwrap();
-            continue;
-        }
-        let want = std::fs::read_to_string(&g).unwrap_or_else(|_| panic!("missing golden {}", g.display()));
-        assert!(want == text, "{} differs from the golden view (OV_BLESS=1 to accept)", g.display());
-    }
+    compare_views(&out.join("v"), &p.name);
 }
 
 #[test]
@@ -326,28 +305,7 @@ fn bad_inputs_fail_cleanly() {
 /// Views of `p` against tests/cases/array/<name>.* (OV_BLESS=1 regenerates).
 fn check_golden(t: &Tech, p: &Params) {
     array::compile(t, p).unwrap();
-    let dir = &p.out;
-    let lib = gds::load(&dir.join(format!("{}.gds", p.name))).unwrap();
-    let summary = gds::summarize(&lib, Some(&p.name)).unwrap().to_text();
-    let golden = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/array");
-    let rd = |f: String| std::fs::read_to_string(dir.join(f)).unwrap();
-    let views = [
-        ("sp", rd(format!("{}.sp", p.name))),
-        ("cdl", rd(format!("{}.cdl", p.name))),
-        ("lef", rd(format!("{}.lef", p.name))),
-        ("place.csv", rd(format!("{}.place.csv", p.name))),
-        ("gds.txt", summary),
-    ];
-    let bless = std::env::var_os("OV_BLESS").is_some();
-    for (ext, text) in views {
-        let g = golden.join(format!("{}.{ext}", p.name));
-        if bless {
-            std::fs::write(&g, &text).unwrap();
-            continue;
-        }
-        let want = std::fs::read_to_string(&g).unwrap_or_else(|_| panic!("missing golden {}", g.display()));
-        assert!(want == text, "{} differs from the golden view (OV_BLESS=1 to accept)", g.display());
-    }
+    compare_views(&p.out, &p.name);
 }
 
 /// Golden views of degenerated 1x2 arrays: plain ballast with Re, RC ballast with Re and Ce.
@@ -485,4 +443,29 @@ fn bad_degen_inputs_fail_cleanly() {
     assert!(!dir.join("nx6").exists());
     let left: Vec<_> = std::fs::read_dir(&dir).unwrap().collect();
     assert!(left.is_empty(), "left behind: {left:?}");
+}
+
+/// Compare every view of cell `name` in `dir` with tests/cases/array (OV_BLESS=1 rewrites them).
+fn compare_views(dir: &Path, name: &str) {
+    let lib = gds::load(&dir.join(format!("{name}.gds"))).unwrap();
+    let summary = gds::summarize(&lib, Some(name)).unwrap().to_text();
+    let golden = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/array");
+    let rd = |f: String| std::fs::read_to_string(dir.join(f)).unwrap();
+    let views = [
+        ("sp", rd(format!("{name}.sp"))),
+        ("cdl", rd(format!("{name}.cdl"))),
+        ("lef", rd(format!("{name}.lef"))),
+        ("place.csv", rd(format!("{name}.place.csv"))),
+        ("gds.txt", summary),
+    ];
+    let bless = std::env::var_os("OV_BLESS").is_some();
+    for (ext, text) in views {
+        let g = golden.join(format!("{name}.{ext}"));
+        if bless {
+            std::fs::write(&g, &text).unwrap();
+            continue;
+        }
+        let want = std::fs::read_to_string(&g).unwrap_or_else(|_| panic!("missing golden {}", g.display()));
+        assert!(want == text, "{} differs from the golden view (OV_BLESS=1 to accept)", g.display());
+    }
 }

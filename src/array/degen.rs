@@ -21,7 +21,7 @@
 //! Every cut level carries I_unit = Nx x Icmax (EM rule, proc 2.15); the island and Ce
 //! connections are sized for the same current (the RF emitter current of the unit).
 
-use super::plan::{ENC_VIA, GAP_FEOL, GRID, TM1_SPACE, TM1_WMIN, snap_up};
+use super::plan::{ENC_VIA, GAP_FEOL, GRID, TM1_SPACE, TM1_WMIN, fill, snap_up};
 use super::rc::Layers;
 use crate::gds::{Layer, Rect};
 use crate::pcell::{CmimGeom, NpnGeom, RppdGeom};
@@ -76,28 +76,6 @@ pub struct Tile {
     pub cuts: Cuts,
 }
 
-/// Cuts of `size` at `space` in `region` inset by `enc`, centred, at most `max_rows` rows.
-fn cuts(region: Rect, size: i64, space: i64, enc: i64, max_rows: i64) -> Vec<Rect> {
-    let pitch = size + space;
-    let (w, h) = (region.w() - 2 * enc, region.h() - 2 * enc);
-    if w < size || h < size {
-        return vec![];
-    }
-    let cols = (w + space) / pitch;
-    let rows = ((h + space) / pitch).min(max_rows);
-    let ox = ((w - (cols * pitch - space)) / 2 / GRID) * GRID;
-    let oy = ((h - (rows * pitch - space)) / 2 / GRID) * GRID;
-    let mut v = Vec::new();
-    for r in 0..rows {
-        for c in 0..cols {
-            let x = region.x0 + enc + ox + c * pitch;
-            let y = region.y0 + enc + oy + r * pitch;
-            v.push(Rect::new(x, y, x + size, y + size));
-        }
-    }
-    v
-}
-
 fn floor_g(v: i64) -> i64 {
     v.div_euclid(GRID) * GRID
 }
@@ -141,12 +119,12 @@ pub fn tile(
         let isl = Rect::new(lane.0, isl_y1 - ISL_H, lane.1, isl_y1);
         shapes.push((ly.m4, isl));
         shapes.push((ly.m5, isl));
-        let v34 = cuts(isl, via3.1, via3.2, ENC_VIA, 3);
+        let v34 = fill(isl, via3.1, via3.2, ENC_VIA, 3);
         for v in &v34 {
             shapes.push((via3.0, *v));
             shapes.push((via4.0, *v));
         }
-        let t1 = cuts(isl, tv1.1, tv1.2, TV1_M5_ENC, 3);
+        let t1 = fill(isl, tv1.1, tv1.2, TV1_M5_ENC, 3);
         for v in &t1 {
             shapes.push((tv1.0, *v));
         }
@@ -233,7 +211,7 @@ pub fn tile(
     if cross.w() < 2 * ENC_VIA + via1.1 {
         bail!("internal: emitter lane misses Re's top terminal");
     }
-    let v12 = cuts(cross, via1.1, via1.2, ENC_VIA, 3);
+    let v12 = fill(cross, via1.1, via1.2, ENC_VIA, 3);
     for v in &v12 {
         shapes.push((via1.0, *v));
         shapes.push((via2.0, *v));
@@ -248,7 +226,7 @@ pub fn tile(
     for l in [ly.m1, ly.m2, ly.m3, ly.m4] {
         shapes.push((l, bot_pad));
     }
-    let vb = cuts(bot_pad, via1.1, via1.2, ENC_VIA, 3);
+    let vb = fill(bot_pad, via1.1, via1.2, ENC_VIA, 3);
     for l in [via1.0, via2.0, via3.0, via4.0] {
         for v in &vb {
             shapes.push((l, *v));
@@ -261,7 +239,7 @@ pub fn tile(
         bot_pad.x1 - TV1_M5_ENC,
         tl.y1 - TV1_M5_ENC,
     );
-    let tvs = cuts(tv_region, tv1.1, tv1.2, 0, 3);
+    let tvs = fill(tv_region, tv1.1, tv1.2, 0, 3);
     for v in &tvs {
         shapes.push((tv1.0, *v));
     }

@@ -109,7 +109,8 @@ fn em_width(i_ma: f64, jmax: f64) -> i64 {
 
 /// Fill `region` with square cuts of `size` at `space`, `enc` from the region edge, at most
 /// `max_rows` rows (3: more rows and columns would need the larger b1 spacing), centred.
-fn fill(region: Rect, size: i64, space: i64, enc: i64, max_rows: i64) -> Vec<Rect> {
+/// One routine for every via field the compiler draws (plan, RC tile, degeneration tile).
+pub(crate) fn fill(region: Rect, size: i64, space: i64, enc: i64, max_rows: i64) -> Vec<Rect> {
     let pitch = size + space;
     let (w, h) = (region.w() - 2 * enc, region.h() - 2 * enc);
     if w < size || h < size {

@@ -16,7 +16,7 @@
 //! drive): I_b,rms = I_unit / (RF_BETA * sqrt 2), I_unit = Nx * Icmax, RF_BETA = |h21| at
 //! 30 GHz of npn13G2 at its lowest useful fT (250 GHz / 30 GHz ~ 8).
 
-use super::plan::{ENC_VIA, GAP_FEOL, GRID, TM1_SPACE, TM1_WMIN, snap_up};
+use super::plan::{ENC_VIA, GAP_FEOL, GRID, TM1_SPACE, TM1_WMIN, fill, snap_up};
 use crate::gds::{Layer, Rect};
 use crate::pcell::{CmimGeom, NpnGeom, RppdGeom};
 use anyhow::{Result, bail};
@@ -81,28 +81,6 @@ pub struct Tile {
     pub i_b_rf_ma: f64,
     /// The Metal1..5 base stack (the emitter lane of a degenerated array keeps clear of it).
     pub stack: Rect,
-}
-
-/// Cuts of `size` at `space` filling `region` (inset by `enc`), centred.
-fn cuts(region: Rect, size: i64, space: i64, enc: i64) -> Vec<Rect> {
-    let pitch = size + space;
-    let (w, h) = (region.w() - 2 * enc, region.h() - 2 * enc);
-    if w < size || h < size {
-        return vec![];
-    }
-    let cols = (w + space) / pitch;
-    let rows = (h + space) / pitch;
-    let ox = ((w - (cols * pitch - space)) / 2 / GRID) * GRID;
-    let oy = ((h - (rows * pitch - space)) / 2 / GRID) * GRID;
-    let mut v = Vec::new();
-    for r in 0..rows {
-        for c in 0..cols {
-            let x = region.x0 + enc + ox + c * pitch;
-            let y = region.y0 + enc + oy + r * pitch;
-            v.push(Rect::new(x, y, x + size, y + size));
-        }
-    }
-    v
 }
 
 /// Lay out the RC tile. `e_m5`: the unit's Metal5 emitter extension; `e_strip`: the row's
@@ -175,7 +153,7 @@ pub fn tile(
     for l in [ly.m1, ly.m2, ly.m3, ly.m4, ly.m5] {
         shapes.push((l, stack));
     }
-    let stack_cuts = cuts(stack, via1.1, via1.2, ENC_VIA);
+    let stack_cuts = fill(stack, via1.1, via1.2, ENC_VIA, i64::MAX);
     if (stack_cuts.len() as i64) < n_cut {
         bail!("internal: base stack holds {} cuts, needs {n_cut}", stack_cuts.len());
     }
@@ -222,8 +200,8 @@ pub fn tile(
     let island = Rect::new(ix - isl_w / 2, isl_y1 - isl_h, ix + isl_w / 2, isl_y1);
     shapes.push((ly.m5, island));
     let tv1_row = Rect::new(island.x0 + TV1_M5_ENC, island.y0 + TV1_M5_ENC, island.x1 - TV1_M5_ENC, island.y1 - TV1_M5_ENC);
-    let tv1_cuts = cuts(tv1_row, tv1.1, tv1.2, 0);
-    let v4_cuts = cuts(island, via4.1, via4.2, ENC_VIA);
+    let tv1_cuts = fill(tv1_row, tv1.1, tv1.2, 0, i64::MAX);
+    let v4_cuts = fill(island, via4.1, via4.2, ENC_VIA, i64::MAX);
     if (tv1_cuts.len() as i64) < n_tv1 || (v4_cuts.len() as i64) < n_v4 {
         bail!("internal: B island holds too few cuts");
     }
