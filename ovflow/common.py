@@ -202,3 +202,13 @@ class NgSession:
 
     def __exit__(self, *exc):
         self.close()
+
+
+def save_plot(fig, path: Path) -> str:
+    """Lay out, write (80 dpi: the committed copies stay small) and close a matplotlib figure;
+    returns the file name."""
+    import matplotlib.pyplot as plt
+    fig.tight_layout()
+    fig.savefig(path, dpi=80)
+    plt.close(fig)
+    return path.name

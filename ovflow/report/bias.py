@@ -69,11 +69,7 @@ def plot(rival: str, data: dict, lim: dict, img: Path) -> str | None:
     ax[1].set(ylabel="%", title=f"{rival}: spread and DC avalanche, typ")
     for a in ax:
         a.legend(fontsize=7)
-    fig.tight_layout()
-    name = f"bias_{rival}.png"
-    fig.savefig(img / name, dpi=80)
-    plt.close(fig)
-    return name
+    return common.save_plot(fig, img / f"bias_{rival}.png")
 
 
 def fmt(x, spec=".2f") -> str:
@@ -131,15 +127,22 @@ def main(argv=None) -> int:
                      f"{fmt(lo.get('unit_spread_3sigma_pct'), '.1f')} % and OP1dB {lo['op1db_dbm']:.2f} dBm.\n")
     if not any_data:
         common.die("no trade-off figures found (run `make bias-tradeoff` first)")
+    import tomllib
+    tech = common.load_tech()
+    bare = 300 * tech["hbt_mismatch"]["area_sigma"]
+    siz = tomllib.loads((common.ROOT / "sizing" / "sizing.toml").read_text())
+    st = siz["rival"]["ce2"]["stage"][-1]
     L.append("## Why degeneration costs compression\n\n"
              "A DC feedback that holds each unit's quiescent current against its area mismatch holds "
              "the stage's average current against drive too: under drive the class-AB collector "
              "current rises, its average drop across the bypassed Re rises with it and lowers the "
              "junction's DC bias, so the stage slides toward class B and its gain falls early. The "
-             "base ballast of the earlier design did the same through its base-current drop. The "
-             "spread needs a quiescent drop of about twice the thermal voltage (xe = Ic Re / VT near "
-             "2 for 30 % bare 3-sigma down to 10 %), which is the size of the shift that compresses "
-             "the stage.\n")
+             "base ballast of the earlier design did the same through its base-current drop. To take "
+             f"the kit's {bare:g} % bare 3-sigma (per-instance area sigma {100 * tech['hbt_mismatch']['area_sigma']:g} %) "
+             f"under the {lim['spread']:g} % row, the sizing gives the ce2 output units "
+             f"xe = Ic Re / VT = {st['xe']:.2f}, a quiescent drop of {st['emitter_drop_q_mv']:.0f} mV "
+             f"({st['emitter_drop_sat_mv']:.0f} mV at the saturated DC current): the size of the "
+             "shift that compresses the stage.\n")
     text = "\n".join(L) + "\n"
     a.out.parent.mkdir(parents=True, exist_ok=True)
     tmp = a.out.with_suffix(".tmp")

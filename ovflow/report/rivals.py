@@ -130,10 +130,7 @@ def plots(img: Path, form: str) -> list[str]:
     ax[1].set(xlabel="GHz", title="Rollett K (solid), mu (dashed), typ", ylim=(0.3, 1e3))
     ax[1].legend(fontsize=7)
     ax[1].grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(img / "rivals_sp.png", dpi=80)
-    plt.close(fig)
-    made.append("rivals_sp.png")
+    made.append(common.save_plot(fig, img / "rivals_sp.png"))
     # drive sweep at typ
     fig, ax = plt.subplots(1, 3, figsize=(12, 3.6))
     for r in RIVALS:
@@ -151,10 +148,7 @@ def plots(img: Path, form: str) -> list[str]:
         a.set(xlabel="available Pin (dBm)", title=t + ", typ")
         a.grid(alpha=0.3)
     ax[0].legend(fontsize=7)
-    fig.tight_layout()
-    fig.savefig(img / "rivals_ls.png", dpi=80)
-    plt.close(fig)
-    made.append("rivals_ls.png")
+    made.append(common.save_plot(fig, img / "rivals_ls.png"))
     # stress items 2 and 3 vs drive, every corner that ran
     fig, ax = plt.subplots(1, 2, figsize=(11, 3.6))
     for r in RIVALS:
@@ -175,10 +169,7 @@ def plots(img: Path, form: str) -> list[str]:
     for x in ax:
         x.legend(fontsize=6, ncol=3)
         x.grid(alpha=0.3)
-    fig.tight_layout()
-    fig.savefig(img / "rivals_stress.png", dpi=80)
-    plt.close(fig)
-    made.append("rivals_stress.png")
+    made.append(common.save_plot(fig, img / "rivals_stress.png"))
     return made
 
 
