@@ -1,9 +1,10 @@
 #!/usr/bin/env python3
-"""Cross-check of the RC-ballast sizing: Monte Carlo unit-current spread of the sizing
-table's stage arrays against the spread the table predicts (src/size/ballast.rs).
+"""Cross-check of the ballast sizing: Monte Carlo unit-current spread of the sizing table's
+stage arrays (per unit: the DC base rppd from BB beside the RF cap, and since issue 8 the
+emitter rppd Re bypassed by Ce) against the spread the table predicts (src/size/ballast.rs).
 
 For every stage of sizing/sizing.toml whose array `make arrays-sizing` built
-(<arrays>/pa_<rival>_<stage>/, RC views and the distance-coupled thermal view
+(<arrays>/pa_<rival>_<stage>/, its views and the distance-coupled thermal view
 pa_..._th.sp): the bias pin BB is set (nominal typ DC sweep, log-interpolated) so the
 array draws the stage's quiescent current at the table's VCE of the ballasted device
 (the cascode's lower device at its bench VCE); pin B (RF, DC-isolated by the caps) is tied

@@ -1,7 +1,8 @@
 # ovarray
 
 A Rust compiler that tiles IHP SG13G2 `npn13G2` unit cells into power transistors (per-unit
-`rppd` base ballast, shared emitter ground bus, substrate ring) and writes SPICE, CDL, GDS, LEF and
+`rppd` base ballast, per-unit emitter degeneration rppd with its bypass MIM, shared emitter
+ground bus, substrate ring) and writes SPICE, CDL, GDS, LEF and
 a thermal netlist — and the design flow around it that sizes, simulates and compares three
 two-stage 30 GHz driver rivals (two-stage CE, two-stage cascode, differential CE).
 
@@ -37,12 +38,12 @@ also written to `build/open-figures.txt`; `make check` fails while it holds a ro
 | `ovflow/` | Python: the design flow, one package, run as modules from the repository root (`build/venv/bin/python -m ovflow.rivals.sp ce2 --corner typ`); one folder per flow |
 | `ovflow/common.py` | shared helpers: tech file, kit paths, ngspice runs and sessions, figures files (`common.ROOT`, the repository root) |
 | `ovflow/device/` | npn13G2 unit characterisation (`bench.py`) and its checks (`check.py`) |
-| `ovflow/sizing/` | checks of the sizing table: RC-ballast Monte Carlo (`ballast.py`), line model SPICE vs closed form (`tline.py`); the table itself is `sizing/` |
+| `ovflow/sizing/` | checks of the sizing table: ballast Monte Carlo against the spread formula (`ballast.py`), line model SPICE vs closed form (`tline.py`); the table itself is `sizing/` |
 | `ovflow/array/` | stage arrays: compile + sign off (`sizing.py`), extraction (`pex.py`), unit-current spread (`spread.py`), shared deck pieces (`common.py`) |
-| `ovflow/rivals/` | the three rivals: netlist, S-parameter/DC/drive-sweep/MC benches, stress, planted faults, rows from other benches, tuning |
+| `ovflow/rivals/` | the three rivals: netlist, S-parameter/DC/drive-sweep/MC benches (the trim DAC in each), large-signal MC (`mcls.py`), bias trade-off (`tradeoff.py`), stress, planted faults, rows from other benches, tuning |
 | `ovflow/trim/` | dac5 bias trim: calibration and MC (`cal.py`), register co-simulation (`cosim.py`), layout + DRC/LVS (`layout.py`) |
 | `ovflow/signoff/` | DRC and LVS with the kit's KLayout decks, judged from their real output (`drclvs.py`) |
-| `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`) |
+| `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`), the bias trade-off report (`bias.py`, docs/bias.md) |
 | `sizing/` | the sizing table (`sizing.toml`, `sizing.md`) and the device-sweep snapshot it is made from (`inputs/`) |
 | `benches/` | ngspice decks and control scripts |
 | `klayout/` | KLayout Python run with `klayout -zz` (kit PCells, DRC/LVS drivers) |
