@@ -19,5 +19,11 @@ $(DEVICE_LONG): device-long-%: venv kit
 $(DEVICE_SHORT): device-short-%: venv kit
 	$(PY) -m ovflow.device.bench --corner $* --form short --out $(DEVICE_OUT)
 
-MAIN_TARGETS += device
-TEST_TARGETS += device-short
+# The time-step ladder of one driven unit (ovflow/device/tstep.py, report only): why the
+# drive sweep's step check reads the figures and not raw average base currents.
+.PHONY: device-tstep
+device-tstep: venv kit ## one Nx=4 unit driven into quasi-saturation at T/128..T/2048 (short: ..T/512)
+	$(PY) -m ovflow.device.tstep --form $(FORM) --out $(DEVICE_OUT)
+
+MAIN_TARGETS += device device-tstep
+TEST_TARGETS += device-short device-tstep

@@ -25,13 +25,13 @@ How a point is measured (issue 7):
   TSTEP_REL (supply current, PAE) and in the stress row's items 2 and 3 as the level gives
   them (worst device's base-current ratio within TSTEP_IB_RATIO, worst junction ratio within
   TSTEP_JN_RATIO, both absolute). Those two tolerances replace (issue 8) a 1 % bound on every
-  HBT's raw average base current and peak junction voltage: with the kit's VBIC the raw
-  average base current of a device driven into quasi-saturation does not converge with the
-  step at all (the epi charge, qco 1e-18 C with gamm 2.25e-14, is near-algebraic: one Nx=4
-  device driven 0.35 V at 30 GHz moves its DC collector current by -0.12, -0.18, -0.31,
-  -0.54 % per halving from T/128 to T/2048, and by 0.01 % with gamm = 0), so a 1 % bound on
-  it fails any voltage-fed base at deep compression at every step, while the figures the rows
-  read move by a few hundredths of a dB; the bound on the items still catches a false
+  HBT's raw average base current and peak junction voltage: with the kit's VBIC the average
+  DC current of a device driven into quasi-saturation does not converge with the step at all:
+  its move per halving grows as the step shrinks (ovflow/device/tstep.py measures one Nx=4
+  unit, `make device-tstep`; the quasi-saturation epi charge, qco 1e-18 C with gamm 2.25e-14,
+  is near-algebraic: with gamm set to 0 in a copy of the card the same ladder converged), so a
+  1 % bound on raw base currents fails any voltage-fed base at deep compression at every step,
+  while the figures the rows read move by a few hundredths of a dB; the bound on the items still catches a false
   base-current reversal or a false junction peak (the errors the raw bound was for). The raw
   moves stay in the record. If the check fails, the long form restarts the sweep from the quiescent point at half
   the step (down to T/NS_MAX["long"]); the short form keeps T/NS (a cascode sweep restarted at
