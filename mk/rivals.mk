@@ -142,7 +142,7 @@ TEST_TARGETS += rivals-short
 # Bias trade-off (issue 8, docs/bias.md): the per-unit emitter degeneration and base feed swept
 # around the sizing's point on the block (ovflow/rivals/tradeoff.py: trim with the DAC, settled
 # drive sweep with its time-step check, the in-situ unit-spread MC); one target per rival and
-# corner. Long: Re x (0, 0.5, 0.75, 1, 1.5), Rb x (0.3, 3), typ and slow; short: ce2 at typ,
+# corner. Long: Re x (0, 0.5, 0.75, 1, 1.5), Rb x (0.7, 3), typ and slow; short: ce2 at typ,
 # Re x (0.5, 1).
 RV_TRADE_long  := $(foreach r,$(RIVALS),$(foreach c,typ slow,rv-trade-$(r)@$(c)))
 RV_TRADE_short := rv-trade-ce2@typ

@@ -8,10 +8,12 @@ the rows (issue 8):
 - settled OP1dB and Psat: the settled large-signal sweep with its time-step check (ls.py).
 Every point is an override of the sizing's values (`emitter.<stage>` and `ballast.<stage>`
 scaled by the same factor in both stages, the references scaled with them); factor 1 on both is
-the sizing's own point, the chosen one. Long form: Re x (0, 0.5, 0.75, 1, 1.5) and Rb x (0.3, 3)
+the sizing's own point, the chosen one. Long form: Re x (0, 0.5, 0.75, 1, 1.5) and Rb x (0.7, 3)
 at typ and slow, MC 30 runs; short form: Re x (0.5, 1) at typ, MC 5 runs. The sweeps are the
 short form's levels (the trade-off reads OP1dB and Psat, not the shape). The compiler draws no
-Re below about 20 ohm at Nx=4: factor 0 is the array without degeneration.
+Re below about 20 ohm at Nx=4 (factor 0 is the array without degeneration), and with the
+degeneration tile no base feed below about 200 ohm beside the sizing's RF cap (its emitter lane
+meets the RC base stack): Rb x 0.7 is the lowest point.
 Writes build/<rival>/tradeoff/<corner>.json (one record per point), one progress line per point.
 """
 from __future__ import annotations
@@ -29,7 +31,7 @@ from ovflow.rivals import mc as rival_mc
 
 FORMS = {
     # (Re factor, Rb factor) points; MC runs; ls form
-    "long": ([(0.0, 1.0), (0.5, 1.0), (0.75, 1.0), (1.0, 1.0), (1.5, 1.0), (1.0, 0.3), (1.0, 3.0)],
+    "long": ([(0.0, 1.0), (0.5, 1.0), (0.75, 1.0), (1.0, 1.0), (1.5, 1.0), (1.0, 0.7), (1.0, 3.0)],
              30, "short"),
     "short": ([(0.5, 1.0), (1.0, 1.0)], 5, "short"),
 }
