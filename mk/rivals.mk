@@ -124,7 +124,7 @@ rivals: rivals-report ## long form: every rival x corner, sp/dc/ls(+stress)/MC x
 rivals-short: rivals-report-short ## short form: sp/dc/ls(+stress) x 3 corners, MC x5, planted faults, short report
 
 rivals-rows: $$(if $$(filter long,$$(FORM)),$$(filter spread,$$(MAIN_TARGETS)),$$(filter spread,$$(TEST_TARGETS))) \
-	| rivals-clean-figures
+	$(foreach r,$(RIVALS),rv-mc-$(r)) | rivals-clean-figures
 	$(PY) -m ovflow.rivals.rows
 
 rivals-report: $(RV_LONG) rivals-rows $$(filter trim,$$(MAIN_TARGETS))

@@ -4,9 +4,11 @@ docs/rivals.md show every row per rival:
 
 - spread (unit-cell current spread, 3 sigma): the worst of the rival's stage arrays
   (`pa_<rival>_<stage>`, the spread bench's Monte Carlo: ovflow/array/spread.py,
-  build/spread/<cell>/figures/spread_mc.json). A stage array the run did not bench (the short
-  form benches only the ce2 output) is named as missing in the source line; with none, no
-  figure is written (the row stays "not measured").
+  build/spread/<cell>/figures/spread_mc.json) and of every other array of unit cells in the
+  block that bench does not cover (the cascode's common-base arrays), from the rival's own
+  Monte Carlo (ovflow/rivals/mc.py, in situ: self-heating, no mutual heating). A stage array
+  the run did not bench is named as missing in the source line; with none, no figure is
+  written (the row stays "not measured").
 - area (core area): the sizing's estimate of this rival (sizing/sizing.toml
   [rival.<r>.estimate] area_core_mm2: arrays, lines with keep-out, MIM, bias allowance, x 1.3
   packing; pads excluded) until the rivals have a layout. Labelled bench "sizing estimate".
@@ -16,6 +18,7 @@ Nothing is copied without its source: each figure file names the files it came f
 from __future__ import annotations
 
 import json
+import re
 import sys
 import tomllib
 from pathlib import Path
@@ -36,13 +39,20 @@ def spread_row(rival: str, stages: list[str]) -> tuple[float, str] | None:
             got[cell] = (json.loads(p.read_text())["figures"]["spread_3sigma_pct"], p)
         else:
             missing.append(cell)
+    # arrays of unit cells that are not stage arrays (their units share an emitter node with
+    # nothing to hold each unit's current but its own VBE): the rival's in-situ MC
+    mc = rb.BUILD / rival / "mc" / "mc" / "mc.json"
+    if mc.is_file():
+        for inst, v in json.loads(mc.read_text()).get("unit_spread_pct", {}).items():
+            if not re.fullmatch(r"xdut\.xq\d[pn]?", inst):
+                got[f"{rival} {inst} (in situ)"] = (v, mc)
     if not got:
         return None
     worst = max(got, key=lambda c: got[c][0])
     src = ", ".join(f"{c} {v:.2f} % ({p.relative_to(common.ROOT)})" for c, (v, p) in got.items())
     if missing:
         src += f"; not benched in this run: {', '.join(missing)}"
-    return got[worst][0], f"worst stage array {worst}: {src}"
+    return got[worst][0], f"worst array {worst}: {src}"
 
 
 def main() -> int:
