@@ -346,7 +346,8 @@ def main(argv=None) -> int:
                          + (f"; not measured at {', '.join(miss)}" if miss else ""))
         name = row["text"] + (" *(added)*" if row.get("added") else "")
         w(f"| {name} | {sign} {fnum(row['limit'])} {row['unit']} | " + " | ".join(cells) + " |")
-    w("\nSpread: worst stage array of the spread bench; area: the sizing's estimate (no layout "
+    w("\nSpread: worst array of unit cells (the stage arrays from the spread bench, the "
+      "cascode's common-base arrays from the rival's in-situ MC); area: the sizing's estimate (no layout "
       "yet); trim: the trim bench (docs/trim.md). A row shows *not measured* when its bench "
       "did not run.\n")
     w("### Misses (worst corner, by how much)\n")
@@ -415,7 +416,8 @@ def main(argv=None) -> int:
     # Monte Carlo
     w("\n## Monte Carlo (mismatch, typ, fixed seed)\n")
     w("The trim DACs sit at the typ codes; unit spread: every stage array's units in the block "
-      "(self-heating, no mutual heating; the spread row comes from the array bench).\n")
+      "(self-heating, no mutual heating; the spread row takes the stage arrays from the array "
+      "bench, with mutual heating, and the cascode's common-base arrays from here).\n")
     w("| rival | runs | Iq mean mA | Iq sigma mA | Iq 3-sigma % | gain mean dB | gain sigma dB | "
       "unit spread 3-sigma % |")
     w("|---|---|---|---|---|---|---|---|")
