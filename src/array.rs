@@ -297,19 +297,13 @@ pub struct EmitterCe {
 /// width and longer; the fewest equal plates each within MIM.g; the column (plates + MIM
 /// gaps) at most CE_COLUMN_MAX_UM long. Sides on 10 nm.
 pub fn emitter_ce(tech: &Tech, c_ff: f64, w_max_nm: i64) -> Result<EmitterCe> {
-    let (a, p) = (tech.cmim.area_ff_um2, tech.cmim.perim_af_um * 1e-3);
-    let w_min = cmim_rule(tech, "min_w_um")?;
-    let a_min = cmim_rule(tech, "min_area_um2")?;
-    let a_max = cmim_rule(tech, "max_area_um2")?;
-    let side = (-4.0 * p + (16.0 * p * p + 4.0 * a * c_ff).sqrt()) / (2.0 * a);
-    let w = side.min(w_max_nm as f64 / 1000.0);
-    let r10 = |v: f64| ((v * 100.0).round() as i64) * 10;
-    let w_nm = r10(w);
+    let m = Mim::new(tech)?;
+    let (w_min, a_min, a_max) = (m.w_min, m.a_min, m.a_max);
+    let w_nm = r10(m.width_um(c_ff, w_max_nm));
     let wu = w_nm as f64 / 1000.0;
     let mut n = 1u32;
     let l_nm = loop {
-        let l = (c_ff / n as f64 - 2.0 * p * wu) / (a * wu + 2.0 * p);
-        let l_nm = r10(l);
+        let l_nm = r10(m.length_um(c_ff / n as f64, wu));
         if wu * (l_nm as f64 / 1000.0) <= a_max || n >= 1000 {
             break l_nm;
         }
@@ -461,6 +455,45 @@ fn cmim_rule(tech: &Tech, key: &str) -> Result<f64> {
         .with_context(|| format!("technology file has no [cmim_layout].{key}"))
 }
 
+/// A cap_cmim's geometry rules ([cmim], [cmim_layout]) and the two steps every MIM the
+/// compiler sizes shares (the per-unit RF cap and the emitter bypass).
+struct Mim {
+    a: f64,
+    p: f64,
+    w_min: f64,
+    a_min: f64,
+    a_max: f64,
+}
+
+impl Mim {
+    fn new(tech: &Tech) -> Result<Mim> {
+        Ok(Mim {
+            a: tech.cmim.area_ff_um2,
+            p: tech.cmim.perim_af_um * 1e-3,
+            w_min: cmim_rule(tech, "min_w_um")?,
+            a_min: cmim_rule(tech, "min_area_um2")?,
+            a_max: cmim_rule(tech, "max_area_um2")?,
+        })
+    }
+
+    /// Width (um) of a plate of `c_ff`: the square's side, at most `w_max_nm`.
+    fn width_um(&self, c_ff: f64, w_max_nm: i64) -> f64 {
+        let (a, p) = (self.a, self.p);
+        let side = (-4.0 * p + (16.0 * p * p + 4.0 * a * c_ff).sqrt()) / (2.0 * a);
+        side.min(w_max_nm as f64 / 1000.0)
+    }
+
+    /// Length (um) of a plate of `c_ff` at width `w_um`.
+    fn length_um(&self, c_ff: f64, w_um: f64) -> f64 {
+        (c_ff - 2.0 * self.p * w_um) / (self.a * w_um + 2.0 * self.p)
+    }
+}
+
+/// um to nm on the 10 nm grid the MIM sides use.
+fn r10(v: f64) -> i64 {
+    ((v * 100.0).round() as i64) * 10
+}
+
 /// C = area * w * l + perimeter * 2 (w + l) ([cmim], proc 2.10), in fF for nm sizes.
 pub fn cmim_ff(tech: &Tech, w_nm: i64, l_nm: i64) -> f64 {
     let (w, l) = (w_nm as f64 / 1000.0, l_nm as f64 / 1000.0);
@@ -470,15 +503,10 @@ pub fn cmim_ff(tech: &Tech, w_nm: i64, l_nm: i64) -> f64 {
 /// MIM of `c_ff` at most `w_max_nm` wide: square when it fits, else full width and longer.
 /// Sides on 10 nm; MIM.a/f/g from [cmim_layout].
 pub fn rf_cap(tech: &Tech, c_ff: f64, w_max_nm: i64) -> Result<RfCap> {
-    let (a, p) = (tech.cmim.area_ff_um2, tech.cmim.perim_af_um * 1e-3);
-    let w_min = cmim_rule(tech, "min_w_um")?;
-    let a_min = cmim_rule(tech, "min_area_um2")?;
-    let a_max = cmim_rule(tech, "max_area_um2")?;
-    let side = (-4.0 * p + (16.0 * p * p + 4.0 * a * c_ff).sqrt()) / (2.0 * a);
-    let w = side.min(w_max_nm as f64 / 1000.0);
-    let l = (c_ff - 2.0 * p * w) / (a * w + 2.0 * p);
-    let r10 = |v: f64| ((v * 100.0).round() as i64) * 10;
-    let (w_nm, l_nm) = (r10(w), r10(l));
+    let m = Mim::new(tech)?;
+    let (w_min, a_min, a_max) = (m.w_min, m.a_min, m.a_max);
+    let w = m.width_um(c_ff, w_max_nm);
+    let (w_nm, l_nm) = (r10(w), r10(m.length_um(c_ff, w)));
     let (wu, lu) = (w_nm as f64 / 1000.0, l_nm as f64 / 1000.0);
     if wu < w_min || lu < w_min || wu * lu < a_min {
         bail!("--rf-cap-ff {c_ff} is below the smallest cap_cmim (MIM.a {w_min} um, MIM.f {a_min} um^2)");

@@ -60,8 +60,8 @@ def fmt_cap(c_ff: float, tech: dict) -> str:
     return f"w={w:.3f}e-6 l={l:.3f}e-6 m={m}"
 
 
-def fmt_res(r_ohm: float, tech: dict, w_um: float | None = None) -> str:
-    w, l = rppd_geom(r_ohm, tech, w_um)
+def fmt_res(r_ohm: float, tech: dict) -> str:
+    w, l = rppd_geom(r_ohm, tech)
     return f"w={w:.3f}e-6 l={l:.3f}e-6 m=1 b=0"
 
 
@@ -87,22 +87,3 @@ def array_subckt(rows: int, cols: int, nx: int, ballast_ohm: float, tech: dict) 
     return "\n".join(lines) + "\n"
 
 
-
-
-def degen_standin(name: str, rows: int, cols: int, a: dict, tech: dict, args: str) -> str:
-    """PROVISIONAL stand-in for `ovarray array ... --emitter-ohm R [--emitter-cap-ff C]`
-    (RC ballast with per-unit emitter degeneration) until the compiler draws it: the same
-    pins (C B E SUB BB) and nets (b<i>, e<i>), one rppd per ballast, no layout parasitics."""
-    npn, rppd, cmim = tech["models"]["npn"], tech["models"]["rppd"], tech["models"]["cmim"]
-    lines = [f"* PROVISIONAL stand-in for `ovarray {args}` (no layout parasitics)",
-             f".subckt {name} C B E SUB BB"]
-    for i in range(rows * cols):
-        lines.append(f"XQ{i} C b{i} e{i} SUB {npn} Nx={a['nx']}")
-        if a.get("rf_cap_ff"):
-            lines.append(f"XC{i} B b{i} {cmim} {fmt_cap(a['rf_cap_ff'], tech)}")
-        lines.append(f"XR{i} BB b{i} SUB {rppd} {fmt_res(a['ballast_ohm'], tech)}")
-        lines.append(f"XRE{i} e{i} E SUB {rppd} {fmt_res(a['emitter_ohm'], tech, w_um=10.0)}")
-        if a.get("emitter_cap_ff"):
-            lines.append(f"XCE{i} e{i} E {cmim} {fmt_cap(a['emitter_cap_ff'], tech)}")
-    lines.append(f".ends {name}")
-    return "\n".join(lines) + "\n"

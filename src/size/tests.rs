@@ -297,13 +297,7 @@ fn emitter_bypass_rule() {
 
 #[test]
 fn emitter_embedding() {
-    let sw = device::read_sweep(
-        std::path::Path::new("tests/cases/sizing/device/typ/sweep_ce.csv"),
-        "ce",
-        "typ",
-        (1, 10),
-    )
-    .unwrap();
+    let sw = test_sweep_ce();
     let y = device::scale(sw.y_at(10, 1.0).unwrap(), 3.0);
     let zb = c(4.0, -30.0);
     let ze = c(0.5, -6.0);
@@ -384,14 +378,19 @@ fn bad_bias_options_are_refused() {
 fn lossless_series_cap_leaves_k() {
     // Rollett K depends on Re z11 only through the port resistances: a lossless series C
     // (Rb infinite, no emitter network) must not change it.
-    let sw = device::read_sweep(
+    let sw = test_sweep_ce();
+    let y = sw.y_at(10, 1.0).unwrap();
+    let e = embed(y, 1, ballast::par(f64::INFINITY, c(0.0, -1.0 / (2.0 * std::f64::consts::PI * 30e9 * 200e-15))), r(0.0));
+    assert!((k_factor(y) - k_factor(e)).abs() < 1e-9, "{} vs {}", k_factor(y), k_factor(e));
+}
+
+/// The hand-probe test sweep's CE table (tests/cases/sizing/device).
+fn test_sweep_ce() -> device::Sweep {
+    device::read_sweep(
         std::path::Path::new("tests/cases/sizing/device/typ/sweep_ce.csv"),
         "ce",
         "typ",
         (1, 10),
     )
-    .unwrap();
-    let y = sw.y_at(10, 1.0).unwrap();
-    let e = embed(y, 1, ballast::par(f64::INFINITY, c(0.0, -1.0 / (2.0 * std::f64::consts::PI * 30e9 * 200e-15))), r(0.0));
-    assert!((k_factor(y) - k_factor(e)).abs() < 1e-9, "{} vs {}", k_factor(y), k_factor(e));
+    .unwrap()
 }
