@@ -12,6 +12,7 @@ import argparse
 import json
 import shutil
 import sys
+import tomllib
 from pathlib import Path
 
 from ovflow import common
@@ -127,7 +128,6 @@ def main(argv=None) -> int:
                      f"{fmt(lo.get('unit_spread_3sigma_pct'), '.1f')} % and OP1dB {lo['op1db_dbm']:.2f} dBm.\n")
     if not any_data:
         common.die("no trade-off figures found (run `make bias-tradeoff` first)")
-    import tomllib
     tech = common.load_tech()
     bare = 300 * tech["hbt_mismatch"]["area_sigma"]
     siz = tomllib.loads((common.ROOT / "sizing" / "sizing.toml").read_text())

@@ -33,6 +33,7 @@ cell count).
 from __future__ import annotations
 
 import argparse
+import functools
 import hashlib
 import os
 import re
@@ -231,19 +232,17 @@ def line_subckt(key: str, length_um: float, meta: dict) -> str:
     return text.replace("TLNAME", line_name(key))
 
 
-def _array_help() -> str:
-    r = subprocess.run([str(ovarray_bin()), "array", "--help"], capture_output=True, text=True)
+@functools.lru_cache(maxsize=None)
+def _array_help(binary: str) -> str:
+    """`ovarray array --help` of this binary (asked once per process: every bench run
+    renders the netlists again)."""
+    r = subprocess.run([binary, "array", "--help"], capture_output=True, text=True)
     return r.stdout if r.returncode == 0 else ""
 
 
 def compiler_ready() -> bool:
     """True once `ovarray array` is the real compiler (its --help names --nx)."""
-    return "--nx" in _array_help()
-
-
-def compiler_degen() -> bool:
-    """True once `ovarray array` draws the per-unit emitter degeneration."""
-    return "--emitter-ohm" in _array_help()
+    return "--nx" in _array_help(str(ovarray_bin()))
 
 
 def array_name(a: dict) -> str:
@@ -255,7 +254,7 @@ def array_name(a: dict) -> str:
 def array_views(a: dict, tech: dict) -> tuple[str, str]:
     """(subckt name, SPICE text) of an array from `ovarray array` in the fewest rows of <= 16
     units (as the stage arrays of `make arrays-sizing`; pins C B E SUB, and BB with the RC
-    ballast), else the stand-in (plain arrays only)."""
+    ballast), else the stand-in (plain arrays without degeneration only)."""
     name = array_name(a)
     rows, cols = shape(a["units"])
     args = ["array", "--nx", str(a["nx"]), "--rows", str(rows), "--cols", str(cols),
@@ -266,13 +265,9 @@ def array_views(a: dict, tech: dict) -> tuple[str, str]:
         args += ["--emitter-ohm", f"{a['emitter_ohm']:g}"]
         if a.get("emitter_cap_ff"):
             args += ["--emitter-cap-ff", f"{a['emitter_cap_ff']:g}"]
-        if not compiler_degen():
-            # PROVISIONAL until the compiler draws the degeneration: same pins and nets
-            return name, _cached("array_standin", " ".join(args), lambda: parts.degen_standin(
-                name, rows, cols, a, tech, " ".join(args)))
     real = compiler_ready()
-    if not real and a.get("rf_cap_ff"):
-        raise common.OvError("the RC-ballast arrays need `ovarray array --rf-cap-ff`")
+    if not real and (a.get("rf_cap_ff") or a.get("emitter_ohm")):
+        raise common.OvError("the RC-ballast and degenerated arrays need the compiler, `ovarray array`")
 
     def make():
         if not real:
