@@ -1,7 +1,10 @@
 //! `ovarray array`: tile npn13G2 unit cells with per-unit rppd base ballast into a power
 //! cell and write its views: GDS, LEF, SPICE, CDL and the placement file. Optionally each
 //! unit gets emitter degeneration (`--emitter-ohm`, `--emitter-cap-ff`): an rppd Re and a
-//! cap_cmim Ce from its own emitter node `e<i>` to pin E (src/array/degen.rs).
+//! cap_cmim Ce from its own emitter node `e<i>` to pin E (src/array/degen.rs), and with
+//! `--emitter-sense-ohm` an rppd Rs from `e<i>` to the sense pin ES: the sense bus is the
+//! average of the units' emitter voltages, which a stage's bias reference rides on so that
+//! the emitter drop's common part does not come off the bias under drive.
 //!
 //! Everything goes into a temporary folder first and is renamed into DIR at the end, so a
 //! bad input or a failure leaves no half-written view behind.
@@ -41,7 +44,8 @@ pub const CE_COLUMN_MAX_UM: f64 = 1000.0;
 ovarray thermal). With --rf-cap-ff: RC ballast, pins C B E SUB BB (B: RF through a cap_cmim per \
 unit; BB: DC bias through the folded rppd per unit). With --emitter-ohm (either ballast): per unit \
 an rppd Re (XRE<i>) from the HBT's own emitter node e<i> to E, and with --emitter-cap-ff a \
-cap_cmim Ce (XCE<i>) across it; pins unchanged. Buses are sized for 3 mA per \
+cap_cmim Ce (XCE<i>) across it; pins unchanged. With --emitter-sense-ohm also an rppd Rs \
+(XRS<i>) from e<i> to the sense pin ES (last pin). Buses are sized for 3 mA per \
 emitter (EM rule, proc 2.15). Bad input leaves no files.\n\
 Environment: PDK_ROOT (kit), OV_PCELL_CACHE, OV_KLAYOUT (KLayout binary, default klayout).")]
 pub struct Args {
@@ -72,6 +76,10 @@ pub struct Args {
     /// Split into equal parallel plates when one would exceed MIM.g
     #[arg(long)]
     pub emitter_cap_ff: Option<f64>,
+    /// Emitter sense tap: per-unit rppd from the unit's emitter e<i> to pin ES, in ohm; needs
+    /// --emitter-ohm. Pin ES is then the average of the units' emitter voltages
+    #[arg(long)]
+    pub emitter_sense_ohm: Option<f64>,
     /// Output folder for the views
     #[arg(long)]
     pub out: PathBuf,
@@ -98,19 +106,25 @@ pub struct Params {
     pub cache: PathBuf,
 }
 
-/// Checked emitter degeneration inputs: Re in ohm, optional Ce in fF.
+/// Checked emitter degeneration inputs: Re in ohm, optional Ce in fF, optional sense tap Rs
+/// in ohm.
 #[derive(Debug, Clone, Copy, PartialEq)]
 pub struct DegenParams {
     pub emitter_ohm: f64,
     pub emitter_cap_ff: Option<f64>,
+    pub sense_ohm: Option<f64>,
 }
 
 impl DegenParams {
-    /// One-line errors for a non-positive or non-finite value and for a cap without a resistor.
-    pub fn check(ohm: Option<f64>, cap_ff: Option<f64>) -> Result<Option<DegenParams>> {
+    /// One-line errors for a non-positive or non-finite value and for a cap or a sense tap
+    /// without a resistor.
+    pub fn check(ohm: Option<f64>, cap_ff: Option<f64>, sense_ohm: Option<f64>) -> Result<Option<DegenParams>> {
         let Some(r) = ohm else {
             if let Some(c) = cap_ff {
                 bail!("--emitter-cap-ff {c} needs --emitter-ohm (the cap bypasses the emitter resistor)");
+            }
+            if let Some(s) = sense_ohm {
+                bail!("--emitter-sense-ohm {s} needs --emitter-ohm (the tap senses the emitter resistor's drop)");
             }
             return Ok(None);
         };
@@ -122,9 +136,15 @@ impl DegenParams {
                 bail!("--emitter-cap-ff {c} is not a positive capacitance");
             }
         }
+        if let Some(v) = sense_ohm {
+            if !v.is_finite() || v <= 0.0 {
+                bail!("--emitter-sense-ohm {v} is not a positive resistance");
+            }
+        }
         Ok(Some(DegenParams {
             emitter_ohm: r,
             emitter_cap_ff: cap_ff,
+            sense_ohm,
         }))
     }
 }
@@ -154,7 +174,7 @@ impl Params {
                 bail!("--rf-cap-ff {f} is not a positive capacitance");
             }
         }
-        let degen = DegenParams::check(a.emitter_ohm, a.emitter_cap_ff)?;
+        let degen = DegenParams::check(a.emitter_ohm, a.emitter_cap_ff, a.emitter_sense_ohm)?;
         let name = a
             .name
             .clone()
@@ -336,6 +356,8 @@ pub struct Compiled {
     pub rf_cap: Option<(RfCap, u32)>,
     /// Emitter degeneration: the drawn Re and Ce.
     pub degen: Option<(EmitterRe, Option<EmitterCe>)>,
+    /// Emitter sense tap: the drawn Rs per unit.
+    pub sense: Option<Ballast>,
     /// Block size without the degeneration tile (the same array otherwise), um.
     pub size_plain_um: Option<(f64, f64)>,
     pub pcells_generated: usize,
@@ -407,6 +429,14 @@ pub fn run(tech: &Tech, args: Args) -> Result<()> {
                 ce.l_nm as f64 / 1000.0,
                 ce.c_ff,
                 dp.emitter_cap_ff.unwrap_or(0.0)
+            );
+        }
+        if let (Some(rs), Some(asked)) = (c.sense, dp.sense_ohm) {
+            println!(
+                "emitter sense tap: Rs rppd w={:.3} um l={:.3} um = {:.1} ohm nominal (asked {asked} ohm) from each e<i> to pin ES",
+                rs.w_nm as f64 / 1000.0,
+                rs.l_nm as f64 / 1000.0,
+                rs.r_ohm
             );
         }
         if let Some((w0, h0)) = c.size_plain_um {
@@ -634,7 +664,21 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
             ce_part = Some((ce, spec.name(), geom));
             dg_fetched.push((spec.name(), f));
         }
-        dg = Some((re_part, ce_part));
+        // Sense tap: a small rppd (it carries only the units' imbalance, no EM width needed).
+        let mut rs_part = None;
+        if let Some(rs_ohm) = dp.sense_ohm {
+            let rs = ballast(tech, rs_ohm, w_max)
+                .with_context(|| format!("--emitter-sense-ohm {rs_ohm}"))?;
+            let spec = Spec::rppd(tech, rs.w_nm, rs.l_nm);
+            let f = pcell::fetch(tech, &p.cache, &spec)?;
+            let geom = RppdGeom::measure(tech, &f.cell)?;
+            if geom.body.w() != rs.w_nm || geom.body.h() != rs.l_nm {
+                bail!("rppd PCell drew {}x{} nm, asked {}x{}", geom.body.w(), geom.body.h(), rs.w_nm, rs.l_nm);
+            }
+            rs_part = Some((rs, spec.name(), geom));
+            dg_fetched.push((spec.name(), f));
+        }
+        dg = Some((re_part, ce_part, rs_part));
     }
     let inputs = plan::Inputs {
         name: &p.name,
@@ -653,10 +697,11 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
             }),
             _ => None,
         },
-        degen: dg.as_ref().map(|((_, re_cell, re_geom), ce)| degen::DegenIn {
+        degen: dg.as_ref().map(|((_, re_cell, re_geom), ce, rs)| degen::DegenIn {
             re: re_geom,
             re_cell,
             ce: ce.as_ref().map(|(c, cell, geom)| (geom, cell.as_str(), c.plates)),
+            sense: rs.as_ref().map(|(_, cell, geom)| (geom, cell.as_str())),
         }),
     };
     let pl = plan::plan(tech, &inputs)?;
@@ -698,7 +743,7 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
             cap_ff: cap.c_ff,
             segments: n,
         }),
-        degen: dg.as_ref().map(|((re, _, _), ce)| netlist::Degen {
+        degen: dg.as_ref().map(|((re, _, _), ce, rs)| netlist::Degen {
             re_w_nm: re.w_nm,
             re_l_nm: re.l_nm,
             re_ohm: re.r_ohm,
@@ -709,6 +754,7 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
                 plates: c.plates,
                 c_ff: c.c_ff,
             }),
+            sense: rs.as_ref().map(|(b, _, _)| *b),
         }),
     };
     let sp = netlist::spice(tech, &nl);
@@ -751,7 +797,8 @@ pub fn compile(tech: &Tech, p: &Params) -> Result<Compiled> {
         size_um: (pl.boundary.w() as f64 / 1000.0, pl.boundary.h() as f64 / 1000.0),
         ballast: b,
         rf_cap: rc_net.map(|(c, n)| (c, n)),
-        degen: dg.as_ref().map(|((re, _, _), ce)| (*re, ce.as_ref().map(|(c, _, _)| *c))),
+        degen: dg.as_ref().map(|((re, _, _), ce, _)| (*re, ce.as_ref().map(|(c, _, _)| *c))),
+        sense: dg.as_ref().and_then(|(_, _, rs)| rs.as_ref().map(|(b, _, _)| *b)),
         size_plain_um,
         pcells_generated: npn.generated as usize
             + rppd.generated as usize

@@ -13,14 +13,17 @@
 //! `e<i>`; an rppd `RE<i>` from `e<i>` to pin E and, with a cap, cap_cmim from `e<i>` (PLUS,
 //! top plate) to E (MINUS, bottom plate). SPICE states the cap as one `XCE<i>` with
 //! `m=<plates>`; the CDL lists every drawn plate as its own device (`CE<i>`, or `CE<i>_<k>`
-//! for several), since the LVS run does not combine devices. Without `degen` both views are
-//! exactly those of the plain/RC arrays.
+//! for several), since the LVS run does not combine devices. With a sense tap (`sense`) an
+//! rppd `RS<i>` from `e<i>` to the last pin ES. Without `degen` both views are exactly those
+//! of the plain/RC arrays.
 
 use crate::place::UnitPlace;
 use crate::tech::Tech;
 
 pub const PINS: [&str; 4] = ["C", "B", "E", "SUB"];
 pub const PINS_RC: [&str; 5] = ["C", "B", "E", "SUB", "BB"];
+/// The sense pin, last, with an emitter sense tap.
+pub const PIN_SENSE: &str = "ES";
 
 /// RC ballast: the per-unit RF cap and the number of series rppd segments.
 #[derive(Debug, Clone, Copy)]
@@ -40,6 +43,8 @@ pub struct Degen {
     pub re_ohm: f64,
     pub re_sigma: f64,
     pub ce: Option<DegenCap>,
+    /// Sense tap Rs per unit (e<i> to pin ES).
+    pub sense: Option<crate::array::Ballast>,
 }
 
 #[derive(Debug, Clone, Copy)]
@@ -96,6 +101,15 @@ fn header(n: &Netlist, kind: &str) -> String {
         }
         None => s += ".\n",
     }
+    if let Some(rs) = d.sense {
+        s += &format!(
+            "* Emitter sense tap per unit: Rs = rppd w={} l={} from e<i> to ES (drawn {:.1} ohm nominal):\n\
+             * pin ES is the average of the units' emitter voltages.\n",
+            metres(rs.w_nm),
+            metres(rs.l_nm),
+            rs.r_ohm
+        );
+    }
     s
 }
 
@@ -137,7 +151,7 @@ fn header_ballast(n: &Netlist, kind: &str) -> String {
 pub fn spice(tech: &Tech, n: &Netlist) -> String {
     let mut s = header(n, "ngspice subcircuit");
     if let Some(rc) = n.rc {
-        s += &format!(".subckt {} {}\n", n.cell, PINS_RC.join(" "));
+        s += &format!(".subckt {} {}\n", n.cell, pins(n).join(" "));
         for u in n.units {
             let i = u.index;
             s += &format!("XQ{i} C b{i} {} SUB {} Nx={}\n", emitter(n, i), tech.models.npn, u.nx);
@@ -160,7 +174,7 @@ pub fn spice(tech: &Tech, n: &Netlist) -> String {
         s += &format!(".ends {}\n", n.cell);
         return s;
     }
-    s += &format!(".subckt {} {}\n", n.cell, PINS.join(" "));
+    s += &format!(".subckt {} {}\n", n.cell, pins(n).join(" "));
     for u in n.units {
         let i = u.index;
         s += &format!("XQ{i} C b{i} {} SUB {} Nx={}\n", emitter(n, i), tech.models.npn, u.nx);
@@ -179,8 +193,7 @@ pub fn spice(tech: &Tech, n: &Netlist) -> String {
 /// LVS netlist in the form the kit's LVS reader maps (Q with le/we/Nx, 3-terminal R).
 pub fn cdl(tech: &Tech, n: &Netlist) -> String {
     let mut s = header(n, "LVS netlist (CDL)");
-    let pins = if n.rc.is_some() { &PINS_RC[..] } else { &PINS[..] };
-    s += &format!(".SUBCKT {} {}\n", n.cell, pins.join(" "));
+    s += &format!(".SUBCKT {} {}\n", n.cell, pins(n).join(" "));
     let le = (tech.npn.le_um * 1000.0).round() as i64;
     let we = (tech.npn.we_um * 1000.0).round() as i64;
     if let Some(rc) = n.rc {
@@ -235,6 +248,15 @@ pub fn cdl(tech: &Tech, n: &Netlist) -> String {
     s
 }
 
+/// Pin order of both views: C B E SUB, then BB with the RC ballast, then ES with a sense tap.
+pub fn pins(n: &Netlist) -> Vec<&'static str> {
+    let mut p: Vec<&'static str> = if n.rc.is_some() { PINS_RC.to_vec() } else { PINS.to_vec() };
+    if n.degen.is_some_and(|d| d.sense.is_some()) {
+        p.push(PIN_SENSE);
+    }
+    p
+}
+
 /// The HBT emitter node of unit i: E, or its own `e<i>` with degeneration.
 fn emitter(n: &Netlist, i: usize) -> String {
     if n.degen.is_some() { format!("e{i}") } else { "E".to_string() }
@@ -256,6 +278,14 @@ fn degen_spice(tech: &Tech, n: &Netlist, i: usize) -> String {
             metres(c.w_nm),
             metres(c.l_nm),
             c.plates
+        );
+    }
+    if let Some(rs) = d.sense {
+        s += &format!(
+            "XRS{i} e{i} {PIN_SENSE} SUB {} w={} l={} m=1 b=0\n",
+            tech.models.rppd,
+            metres(rs.w_nm),
+            metres(rs.l_nm)
         );
     }
     s
@@ -280,6 +310,14 @@ fn degen_cdl(tech: &Tech, n: &Netlist, i: usize) -> String {
                 metres(c.l_nm)
             );
         }
+    }
+    if let Some(rs) = d.sense {
+        s += &format!(
+            "RS{i} e{i} {PIN_SENSE} SUB {} w={} l={} b=0 m=1\n",
+            tech.models.rppd,
+            metres(rs.w_nm),
+            metres(rs.l_nm)
+        );
     }
     s
 }

@@ -314,13 +314,19 @@ fn golden_1x2_degen_views() {
     let t = tech();
     let out = scratch("golden_degen");
     let mut p = params(1, 1, 2, 500.0, &out.join("plain"));
-    p.degen = Some(array::DegenParams { emitter_ohm: 50.0, emitter_cap_ff: None });
+    p.degen = Some(array::DegenParams { emitter_ohm: 50.0, emitter_cap_ff: None, sense_ohm: None });
     p.name = "npa_1x2_nx1_degen".into();
     check_golden(&t, &p);
     let mut p = params(1, 1, 2, 40000.0, &out.join("rc"));
     p.rf_cap_ff = Some(80.0);
-    p.degen = Some(array::DegenParams { emitter_ohm: 50.0, emitter_cap_ff: Some(300.0) });
+    p.degen = Some(array::DegenParams { emitter_ohm: 50.0, emitter_cap_ff: Some(300.0), sense_ohm: None });
     p.name = "npa_1x2_nx1_rc_degen".into();
+    check_golden(&t, &p);
+    // With the emitter sense tap (pin ES).
+    let mut p = params(1, 1, 2, 40000.0, &out.join("rc_sense"));
+    p.rf_cap_ff = Some(80.0);
+    p.degen = Some(array::DegenParams { emitter_ohm: 50.0, emitter_cap_ff: Some(300.0), sense_ohm: Some(150.0) });
+    p.name = "npa_1x2_nx1_rc_degen_sense".into();
     check_golden(&t, &p);
 }
 
@@ -329,17 +335,21 @@ fn golden_1x2_degen_views() {
 #[test]
 fn degen_views_agree() {
     let t = tech();
-    // (nx, rows, cols, ballast, rf cap, Re, Ce): plain, plain with cap, RC with two plates.
-    let cases: [(u32, u32, u32, f64, Option<f64>, f64, Option<f64>); 3] = [
-        (1, 2, 2, 2000.0, None, 60.0, None),
-        (4, 1, 2, 150.0, None, 30.0, Some(600.0)),
-        (4, 1, 2, 30000.0, Some(200.0), 100.0, Some(9000.0)),
+    // (nx, rows, cols, ballast, rf cap, Re, Ce, sense tap): plain, plain with cap, RC with two
+    // plates, and the sense tap on a plain 2x2 (no Ce column to sit under) and an RC 2x2.
+    type Case = (u32, u32, u32, f64, Option<f64>, f64, Option<f64>, Option<f64>);
+    let cases: [Case; 5] = [
+        (1, 2, 2, 2000.0, None, 60.0, None, None),
+        (4, 1, 2, 150.0, None, 30.0, Some(600.0), None),
+        (4, 1, 2, 30000.0, Some(200.0), 100.0, Some(9000.0), None),
+        (1, 2, 2, 2000.0, None, 60.0, None, Some(180.0)),
+        (4, 2, 2, 300.0, Some(140.0), 50.0, Some(2400.0), Some(150.0)),
     ];
-    for (k, (nx, rows, cols, rb, cf, re, ce)) in cases.into_iter().enumerate() {
+    for (k, (nx, rows, cols, rb, cf, re, ce, rs)) in cases.into_iter().enumerate() {
         let out = scratch(&format!("degen{k}"));
         let mut p = params(nx, rows, cols, rb, &out.join("v"));
         p.rf_cap_ff = cf;
-        p.degen = Some(array::DegenParams { emitter_ohm: re, emitter_cap_ff: ce });
+        p.degen = Some(array::DegenParams { emitter_ohm: re, emitter_cap_ff: ce, sense_ohm: rs });
         p.name = format!("dg{k}");
         let c = array::compile(&t, &p).unwrap();
         let (dre, dce) = c.degen.expect("degen compile reports Re");
@@ -370,9 +380,19 @@ fn degen_views_agree() {
                 assert!(sp.contains(&format!("XCE{i} e{i} E cap_cmim w={} l={} m={}\n", ovarray::netlist::metres(c.w_nm), ovarray::netlist::metres(c.l_nm), c.plates)));
                 assert_eq!(cdl.lines().filter(|l| l.starts_with(&format!("CE{i}")) && l.contains(&format!(" e{i} E cap_cmim "))).count(), plates);
             }
-            // e<i> touches only the HBT, Re and Ce.
+            if let Some(s) = c.sense {
+                let rs_sp = format!("XRS{i} e{i} ES SUB rppd w={} l={} m=1 b=0\n", ovarray::netlist::metres(s.w_nm), ovarray::netlist::metres(s.l_nm));
+                assert!(sp.contains(&rs_sp) && th.contains(&rs_sp), "unit {i}: {rs_sp}");
+                assert!(cdl.contains(&format!("RS{i} e{i} ES SUB rppd w=")), "unit {i}");
+            }
+            // e<i> touches only the HBT, Re, Ce and the sense tap.
             let on_e = sp.lines().filter(|l| l.split_whitespace().any(|w| w == format!("e{i}"))).count();
-            assert_eq!(on_e, 2 + dce.is_some() as usize, "unit {i}");
+            assert_eq!(on_e, 2 + dce.is_some() as usize + rs.is_some() as usize, "unit {i}");
+        }
+        match (rs, c.sense) {
+            (Some(want), Some(got)) => assert!((got.r_ohm - want).abs() < 0.01 * want, "Rs {} for {want}", got.r_ohm),
+            (None, None) => {}
+            other => panic!("sense tap asked/drawn: {other:?}"),
         }
         // No HBT on E directly.
         assert!(!sp.lines().any(|l| l.starts_with("XQ") && l.split_whitespace().nth(3) == Some("E")));
@@ -384,13 +404,21 @@ fn degen_views_agree() {
         let sum = gds::summarize(&lib, Some(&p.name)).unwrap();
         assert_eq!(sum.insts_of("npn13G2"), n);
         let segs = c.rf_cap.map_or(1, |(_, s)| s as usize);
-        assert_eq!(sum.insts_of("rppd"), n * (segs + 1), "ballast segments + Re");
+        let taps = rs.is_some() as usize;
+        assert_eq!(count_lines(&sp, "XRS"), n * taps);
+        assert_eq!(count_lines(&cdl, "RS"), n * taps);
+        assert_eq!(sum.insts_of("rppd"), n * (segs + 1 + taps), "ballast segments + Re + Rs");
         assert_eq!(sum.insts_of("cmim"), n * (plates + cf.is_some() as usize), "RF caps + Ce plates");
-        assert_eq!(sum.count(ovarray::array::extra::layer(&t, "PolyRes").unwrap()), n * (segs + 1));
+        assert_eq!(sum.count(ovarray::array::extra::layer(&t, "PolyRes").unwrap()), n * (segs + 1 + taps));
         let lef = ovarray::lef::read(&dir.join(format!("dg{k}.lef"))).unwrap();
         let names: Vec<&str> = lef.macros[0].pins.iter().map(|p| p.name.as_str()).collect();
-        let want: &[&str] = if cf.is_some() { &["C", "B", "E", "SUB", "BB"] } else { &["C", "B", "E", "SUB"] };
+        let mut want: Vec<&str> = if cf.is_some() { vec!["C", "B", "E", "SUB", "BB"] } else { vec!["C", "B", "E", "SUB"] };
+        if rs.is_some() {
+            want.push("ES");
+        }
         assert_eq!(names, want);
+        let subckt = sp.lines().find(|l| l.starts_with(".subckt")).unwrap();
+        assert_eq!(subckt.split_whitespace().skip(2).collect::<Vec<_>>(), want, "SPICE pins = LEF pins");
         // The placement file is the one of the same array without degeneration: one row per unit.
         let units = ovarray::place::from_csv(&rd(format!("dg{k}.place.csv"))).unwrap();
         assert_eq!(units.len(), n);
@@ -412,6 +440,10 @@ fn bad_degen_inputs_fail_cleanly() {
         (&["--emitter-ohm", "50", "--emitter-cap-ff", "7000"], "too large to draw"),
         (&["--emitter-ohm", "1e6"], "too large to draw"),
         (&["--emitter-ohm", "12"], "the unit pitch holds at most"),
+        (&["--emitter-sense-ohm", "150"], "needs --emitter-ohm"),
+        (&["--emitter-ohm", "50", "--emitter-sense-ohm", "0"], "not a positive resistance"),
+        (&["--emitter-ohm", "50", "--emitter-sense-ohm", "inf"], "not a positive resistance"),
+        (&["--emitter-ohm", "50", "--emitter-sense-ohm", "1e9"], "--emitter-sense-ohm"),
     ];
     for (k, (extra, want)) in cases.iter().enumerate() {
         let out_dir = dir.join(format!("case{k}"));

@@ -18,6 +18,12 @@
 //!   Via1/Via2 to the lane. Bottom terminal (E): Metal1 pad with Via1..Via4 to Metal2..5,
 //!   TopVia1s onto the row's TopMetal1 emitter strip (pin E through the side rails).
 //!
+//! - **Sense tap** (with `sense`): a small kit rppd Rs above Re's top terminal, under the
+//!   lane (FEOL and Metal1 only, so under the Ce column where there is one): its top terminal
+//!   takes Via1s up to the lane (`e<i>`), its bottom terminal a Metal1 strap down into the
+//!   row's Metal1 sense bus, which runs across the row between Re's top pad and Rs and is
+//!   drawn by the caller (pin ES through a Metal2 trunk on the right).
+//!
 //! Every cut level carries I_unit = Nx x Icmax (EM rule, proc 2.15); the island and Ce
 //! connections are sized for the same current (the RF emitter current of the unit).
 
@@ -45,7 +51,12 @@ pub struct DegenIn<'a> {
     pub re_cell: &'a str,
     /// Ce: its PCell geometry, cell name and number of equal plates.
     pub ce: Option<(&'a CmimGeom, &'a str, u32)>,
+    /// Sense tap Rs: its PCell geometry and cell name.
+    pub sense: Option<(&'a RppdGeom, &'a str)>,
 }
+
+/// Height of the row's Metal1 sense bus (it carries only the units' imbalance currents).
+pub const SENSE_BUS_H: i64 = 500;
 
 /// Cuts per unit in the tile (reported against the EM rule).
 #[derive(Debug, Clone, Copy, Default)]
@@ -60,6 +71,9 @@ pub struct Cuts {
 /// The drawn tile of one unit (HBT-relative).
 pub struct Tile {
     pub re_org: (i64, i64),
+    /// Sense tap: Rs origin and the row's sense bus (y0, y1), HBT-relative.
+    pub rs_org: Option<(i64, i64)>,
+    pub sense_bus: Option<(i64, i64)>,
     pub ce_org: Vec<(i64, i64)>,
     pub shapes: Vec<(Layer, Rect)>,
     /// The row's TopMetal1 emitter strip (y0, y1), drawn by the caller across the block.
@@ -198,7 +212,24 @@ pub fn tile(
         ry = ry.min(m5_y0 - (th.y0 + PAD_H));
     }
     ry = ry.min(tm1_lim - strip_top_rel);
-    let ry = floor_g(ry);
+    let mut ry = floor_g(ry);
+    // Sense tap above Re's top pad: the bus M_WIDE_SPACE over the pad, Rs over the bus and
+    // GAP_FEOL over Re's FEOL; all of it below the unit above (FEOL halo, Metal1 spacing).
+    // Where that does not fit (no Ce column to sit under) Re moves down.
+    let rs_place = |ry: i64| -> Option<(i64, i64, i64)> {
+        let (sg, _) = d.sense?;
+        let bus_y0 = ry + th.y0 + PAD_H + M_WIDE_SPACE;
+        let bus_y1 = bus_y0 + SENSE_BUS_H;
+        let rsy = snap_up((ry + rp.bbox.y1 + GAP_FEOL - sg.bbox.y0).max(bus_y1 - sg.term_lo.y0), GRID);
+        Some((bus_y0, bus_y1, rsy))
+    };
+    if let (Some((sg, _)), Some((_, _, rsy))) = (d.sense, rs_place(ry)) {
+        let over = (rsy + sg.bbox.y1 - (y_top - GAP_FEOL)).max(rsy + sg.term_hi.y1 - (y_top - M_WIDE_SPACE));
+        if over > 0 {
+            ry = floor_g(ry - over);
+        }
+    }
+    let ry = ry;
     let re_org = (rx, ry);
     let th = th.shift(rx, ry);
     let tl = tl.shift(rx, ry);
@@ -218,6 +249,28 @@ pub fn tile(
     }
     c.re_top_via1 = v12.len();
     let lane_y0 = top_pad.y0;
+
+    // Sense tap: Rs centred under the lane, Via1s from its top terminal up to the lane, a
+    // Metal1 strap from its bottom terminal down into the row's bus.
+    let (mut rs_org, mut sense_bus) = (None, None);
+    if let (Some((sg, _)), Some((bus_y0, bus_y1, rsy))) = (d.sense, rs_place(ry)) {
+        let rsx = xc - sg.body.w() / 2 - sg.body.x0;
+        let rsx = rsx.div_euclid(GRID) * GRID;
+        let hi = sg.term_hi.shift(rsx, rsy);
+        let lo = sg.term_lo.shift(rsx, rsy);
+        let over_lane = Rect::new(hi.x0.max(lane.0), hi.y0, hi.x1.min(lane.1), hi.y1);
+        let vs = fill(over_lane, via1.1, via1.2, ENC_VIA, 2);
+        if vs.is_empty() {
+            bail!("internal: the sense tap's top terminal holds no Via1 under the emitter lane");
+        }
+        for v in vs {
+            shapes.push((via1.0, v));
+        }
+        shapes.push((ly.m1, Rect::new(lo.x0, bus_y0, lo.x1, lo.y1)));
+        grow(sg.bbox.shift(rsx, rsy), &mut ext);
+        rs_org = Some((rsx, rsy));
+        sense_bus = Some((bus_y0, bus_y1));
+    }
     shapes.push((ly.m2, Rect::new(lane.0, lane_y0, lane.1, e_plate.y1)));
     shapes.push((ly.m3, Rect::new(lane.0, lane_y0, lane.1, e_plate.y1)));
 
@@ -270,6 +323,8 @@ pub fn tile(
     tm1_x = (tm1_x.0.min(bot_pad.x0), tm1_x.1.max(bot_pad.x1));
     Ok(Tile {
         re_org,
+        rs_org,
+        sense_bus,
         ce_org,
         shapes,
         e_strip,

@@ -389,6 +389,9 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
             }
             if let (Some(t), Some(d)) = (&dgt, &inp.degen) {
                 top.inst(d.re_cell, ox + t.re_org.0, oy + t.re_org.1);
+                if let (Some((_, cell)), Some((x, y))) = (d.sense, t.rs_org) {
+                    top.inst(cell, ox + x, oy + y);
+                }
                 if let Some((_, cell, _)) = d.ce {
                     for &(x, y) in &t.ce_org {
                         top.inst(cell, ox + x, oy + y);
@@ -470,10 +473,24 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
     };
     let trunk = Rect::new(core.x0 - M1_GAP - TRUNK_W, by + feed_band.0, core.x0 - M1_GAP, feed_band.1);
     let left_x0 = b_trunk.map_or(trunk.x0, |b| b.x0);
+    // Sense tap: every row's Metal1 bus runs right into a Metal2 trunk beside the core (pin ES).
+    let sense = match (&dgt, inp.degen.as_ref().and_then(|d| d.sense)) {
+        (Some(t), Some((sg, _))) => match (t.sense_bus, t.rs_org) {
+            (Some(bus), Some(rs)) => Some((bus, rs.0 + sg.term_lo.x0)),
+            _ => bail!("internal: the degeneration tile drew no sense tap"),
+        },
+        _ => None,
+    };
+    let es_trunk = sense.map(|(bus, _)| {
+        let (_, oy_top) = org(0, 0);
+        let x0 = core.x1 + M1_GAP;
+        Rect::new(x0, by + bus.0, x0 + TRUNK_W, oy_top + bus.1)
+    });
+    let right_x1 = es_trunk.map_or(core.x1 + GAP_FEOL, |t| t.x1 + M1_GAP);
     let mut bnd = Rect::new(
         (left_x0 - M1_GAP - RING_W - RING_PSD).min(pads_x.0 - TM1_SPACE - zone_w),
         core.y0 - GAP_FEOL - 2 * RING_PSD - RING_W,
-        (core.x1 + GAP_FEOL + 2 * RING_PSD + RING_W).max(pads_x.1 + TM1_SPACE + zone_w),
+        (right_x1 + 2 * RING_PSD + RING_W).max(pads_x.1 + TM1_SPACE + zone_w),
         core.y1 + GAP_FEOL + 2 * RING_PSD + RING_W,
     );
     // The pin bands (E at the bottom, C at the top) carry I_total across the block width.
@@ -534,6 +551,25 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
         let p = Rect::new(bnd.x0, y - B_PIN_H / 2, bt.x1, y + B_PIN_H / 2);
         top.rect(m4, p);
         rf_pin = Some(p);
+    }
+
+    // ---- sense tap: row buses (Metal1), the trunk (Metal2), pin ES ----
+    let mut es_pin = None;
+    if let (Some((bus, strap_x0)), Some(tr)) = (sense, es_trunk) {
+        for r in 0..nr {
+            let (ox, oy) = org(r, 0);
+            let row_bus = Rect::new(ox + strap_x0, oy + bus.0, tr.x1, oy + bus.1);
+            top.rect(m1, row_bus);
+            for v in fill(Rect::new(tr.x0, row_bus.y0, tr.x1, row_bus.y1), via1.1, via1.2, ENC_VIA, 2) {
+                top.rect(via1.0, v);
+            }
+        }
+        top.rect(m2, tr);
+        let (_, oy) = org(0, 0);
+        let y = oy + (bus.0 + bus.1) / 2;
+        let p = Rect::new(tr.x0, y - B_PIN_H / 2, bnd.x1, y + B_PIN_H / 2);
+        top.rect(m2, p);
+        es_pin = Some(p);
     }
 
     // ---- emitter (TopMetal1): strips below the collector strips, rails, bottom band ----
@@ -650,6 +686,10 @@ pub fn plan(tech: &Tech, inp: &Inputs) -> Result<Plan> {
             ("SUB", "Metal1", sub_pin),
         ],
     };
+    let mut pin_list = pin_list;
+    if let Some(p) = es_pin {
+        pin_list.push((crate::netlist::PIN_SENSE, "Metal2", p));
+    }
     for (name, metal, rect) in pin_list {
         let mt = tech.metal(metal)?;
         top.rect(mt.pin, rect);
