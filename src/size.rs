@@ -118,6 +118,14 @@ pub struct Args {
     /// emitters at a lower density); by default it is reported only (src/size/design.rs plan_biased)
     #[arg(long)]
     pub drop_in_swing: bool,
+    /// Emitter sense tap per unit (`ovarray array --emitter-sense-ohm`): Rs = this x Re from
+    /// each unit's emitter to the stage's sense bus, on which the bias reference's emitter
+    /// rides, so the common part of the emitter drop comes back on the bias under drive while
+    /// each unit keeps Re || (Rs + the bus) against its mismatch; 0 draws no tap. 3 measured
+    /// OP1dB 8.0 dBm at slow on ce2 against 6.0 without (2: 8.3, 4: 7.8) with the in-block
+    /// unit spread 9.5 % (2: 10.1, 4: 9.0), docs/bias.md
+    #[arg(long, default_value_t = 3.0)]
+    pub sense_ratio: f64,
 }
 
 #[derive(Debug, Clone, serde::Deserialize)]
@@ -215,6 +223,9 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     pos("--rb-over-xc", a.rb_over_xc, 1000.0)?;
     pos("--ze-gm-ratio", a.ze_gm_ratio, 10.0)?;
     pos("--emitter-drop-max-pct", a.emitter_drop_max_pct, 80.0)?;
+    if !(a.sense_ratio.is_finite() && (0.0..=100.0).contains(&a.sense_ratio)) {
+        bail!("--sense-ratio {} is out of range 0..100", a.sense_ratio);
+    }
     if !(a.bias_ref_pct.is_finite() && (0.0..50.0).contains(&a.bias_ref_pct)) {
         bail!("--bias-ref-pct {} is out of range 0..50", a.bias_ref_pct);
     }
@@ -260,6 +271,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
         nx_range: (tech.npn.nx_min, tech.npn.nx_max),
         e_drop_max_share: a.emitter_drop_max_pct / 100.0,
         drop_in_swing: a.drop_in_swing,
+        sense_ratio: a.sense_ratio,
         bal: ballast::BallastOpts {
             target_pct: a.spread_target_pct,
             area_sigma: tech

@@ -43,6 +43,8 @@ pub struct Opts {
     /// Largest share of the swing (VCC - knee) the emitter drop at the saturated DC
     /// current may take; Re is capped there (the spread target then missed, and said).
     pub e_drop_max_share: f64,
+    /// Emitter sense tap Rs per unit over Re (0: none).
+    pub sense_ratio: f64,
     /// Per-unit bias network sizing (Rb, RF cap, Re, Ce).
     pub bal: BallastOpts,
 }
@@ -126,6 +128,35 @@ pub struct BiasRef {
     pub rb_ohm: f64,
     /// Bias node at quiescence (typ): VBE + IB Rb + IC Re of a unit, V.
     pub v_node: f64,
+    /// The sense tap (none with sense_ratio 0): Rs per unit from each emitter to the stage's
+    /// sense bus, which is the reference's emitter node (re_ohm from there to ground).
+    pub sense: Option<Sense>,
+}
+
+/// Emitter sense bus of a stage: `n` units (both halves of a differential stage) each tied
+/// through `rs_ohm` to the bus, the reference's `re_ref_ohm` from the bus to ground.
+#[derive(Debug, Clone, Copy)]
+pub struct Sense {
+    pub rs_ohm: f64,
+    /// Share of the units' common emitter-drop rise that reaches the bias node:
+    /// Re_ref / (Re_ref + Rs / n) (the reference's current is fixed by the DAC).
+    pub comp: f64,
+    /// Degeneration a unit's own deviation sees: Re || (Rs + Z_bus), Z_bus = Re_ref ||
+    /// (Rs + Re) / (n - 1).
+    pub re_diff_ohm: f64,
+}
+
+impl Sense {
+    pub fn new(re: f64, re_ref: f64, rs: f64, n: u32) -> Sense {
+        let n = n as f64;
+        let par = |a: f64, b: f64| a * b / (a + b);
+        let z_bus = if n > 1.0 { par(re_ref, (rs + re) / (n - 1.0)) } else { re_ref };
+        Sense {
+            rs_ohm: rs,
+            comp: re_ref / (re_ref + rs / n),
+            re_diff_ohm: par(re, rs + z_bus),
+        }
+    }
 }
 
 #[derive(Debug, Clone, Copy, PartialEq)]
@@ -509,12 +540,16 @@ pub fn stage(name: &'static str, topo: Topo, sweep: &Sweep, u: &UnitCell, em: u3
     let imax = em as f64 * u.jmax;
     let scale = u.nx as f64 / p.nx_ref as f64;
     let vbe = sweep.field_at(u.nx, p.jq, |q| q.vbe)?;
+    let re_ref = bal.re_ohm * scale;
+    let sense = (o.sense_ratio > 0.0)
+        .then(|| Sense::new(bal.re_ohm, re_ref, o.sense_ratio * bal.re_ohm, cells * topo.halves()));
     let bias = BiasRef {
         nx: p.nx_ref,
         i_ma: p.nx_ref as f64 * p.jq,
-        re_ohm: bal.re_ohm * scale,
+        re_ohm: re_ref,
         rb_ohm: bal.rb_ohm * scale,
         v_node: vbe + (bal.rb_drop_mv + bal.re_drop_mv) * 1e-3,
+        sense,
     };
     let re_drop_sat_mv = imax * p.idcn / cells as f64 * bal.re_ohm;
     Ok(Stage {

@@ -268,6 +268,18 @@ pub fn to_toml(s: &Sized) -> String {
                 g4(bi.rb_ohm),
                 g4(bi.v_node)
             );
+            if let Some(sn) = bi.sense {
+                let _ = writeln!(
+                    w,
+                    "# emitter sense tap: rs_ohm per unit from each emitter to the sense bus (the reference's emitter node); \
+                     sense_comp = share of the units' common emitter-drop rise the bias node follows, Re_ref / (Re_ref + Rs / n); \
+                     re_diff_ohm = degeneration of one unit's own deviation, Re || (Rs + the bus)\n\
+                     rs_ohm = {}\nsense_comp = {}\nre_diff_ohm = {}",
+                    g4(sn.rs_ohm),
+                    g4(sn.comp),
+                    g4(sn.re_diff_ohm)
+                );
+            }
             let _ = writeln!(w, "vbe_drop_at_psat_mv = {}", g4(r.vbe_drop_mv[si]));
             let _ = writeln!(
                 w,

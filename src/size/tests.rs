@@ -254,8 +254,24 @@ fn emitter_ballast_meets_its_target() {
             let k = s.unit.nx as f64 / bi.nx as f64;
             assert!((bi.re_ohm - b.re_ohm * k).abs() < 1e-9 && (bi.rb_ohm - b.rb_ohm * k).abs() < 1e-9);
             assert!((bi.i_ma * 1e-3 * bi.re_ohm - b.ic_ma * 1e-3 * b.re_ohm).abs() < 1e-12, "same emitter drop");
+            // Sense tap: Rs = ratio x Re; the bias follows Re_ref / (Re_ref + Rs / n) of the
+            // common drop (n units on the bus, both halves of a differential stage); one unit's
+            // deviation sees Re || (Rs + Re_ref || (Rs + Re) / (n - 1)), less than Re.
+            let sn = bi.sense.expect("default sense ratio draws a tap");
+            let n = (st.cells * r.topo.halves()) as f64;
+            assert!((sn.rs_ohm - o.sense_ratio * b.re_ohm).abs() < 1e-9, "{name}");
+            assert!((sn.comp - bi.re_ohm / (bi.re_ohm + sn.rs_ohm / n)).abs() < 1e-12, "{name}");
+            let zb = 1.0 / (1.0 / bi.re_ohm + (n - 1.0) / (sn.rs_ohm + b.re_ohm));
+            let rd = 1.0 / (1.0 / b.re_ohm + 1.0 / (sn.rs_ohm + zb));
+            assert!((sn.re_diff_ohm - rd).abs() < 1e-9 && rd < b.re_ohm && sn.comp < 1.0, "{name}");
         }
     }
+    // No tap at ratio 0; a smaller ratio follows more of the drop and degenerates less.
+    let z = size(&tech(), &args(&["--sense-ratio", "0"])).unwrap();
+    assert!(z.rivals.iter().all(|r| r.stages.iter().all(|st| st.bias.sense.is_none())));
+    let h = size(&tech(), &args(&["--sense-ratio", "1.5"])).unwrap();
+    let (a0, a1) = (s.rivals[0].stages[1].bias.sense.unwrap(), h.rivals[0].stages[1].bias.sense.unwrap());
+    assert!(a1.comp > a0.comp && a1.re_diff_ohm < a0.re_diff_ohm);
     assert!(n_free > 0, "no stage met the target: the test exercises only the cap");
     // A higher target needs less Re; a tighter swing share caps it.
     let t = size(&tech(), &args(&["--spread-target-pct", "11"])).unwrap();
@@ -365,6 +381,8 @@ fn bad_bias_options_are_refused() {
         ("--ze-gm-ratio", "-1"),
         ("--emitter-drop-max-pct", "0"),
         ("--spread-target-pct", "nan"),
+        ("--sense-ratio", "-1"),
+        ("--sense-ratio", "inf"),
     ] {
         let kv = format!("{opt}={v}");
         let m = size(&t, &args(&[kv.as_str()])).err().map(|e| format!("{e:#}")).unwrap_or_default();
