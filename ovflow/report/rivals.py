@@ -183,21 +183,23 @@ def settled_section() -> str:
          "more drift is to come (ovflow/rivals/ls.py); a level starts from the previous level's "
          "final state (continuation), the first from the quiescent point. Step: "
          f"T/{ls_.NS} fixed, `{ls_.OPTIONS}`; a sweep whose check fails restarts at half the "
-         f"step, down to T/{ls_.NS_MAX['long']} in the long form (the short form keeps T/{ls_.NS_MAX['short']}). Time-step check, in every sweep at the first "
-         f"level past the Psat drive ({ls_.PSAT_COMPRESSION_DB:g} dB or more of compression): the "
+         f"step, down to T/{ls_.NS_MAX['long']} in the long form (the short form keeps T/{ls_.NS_MAX['short']}). Time-step checks, in every sweep, each figure "
+         "judged by its own move at its own level: at the first level compressed by 1 dB (OP1dB) "
+         f"and at the first level past the Psat drive ({ls_.PSAT_COMPRESSION_DB:g} dB or more of "
+         "compression: Psat, peak PAE and the supply current, the stress row's items 2 and 3): the "
          f"sweep settles on to {ls_.TSTEP_TIGHT:g} x those limits, ngspice writes its state "
          f"(`wrnodev`) and a second transient at T/{2 * ls_.NS} starts from it (`.ic`) and "
-         f"settles to the same limits; the two must agree within {ls_.TSTEP_DB:g} dB, "
-         f"{100 * ls_.TSTEP_REL:g} % (supply current, PAE) and {ls_.TSTEP_IB_RATIO:g} / "
-         f"{ls_.TSTEP_JN_RATIO:g} in the stress row's items 2 / 3 (absolute), or the sweep's "
-         "figures count as failed rows. The raw moves of the worst HBT's average base current and "
+         f"settles to the same limits; Pout must agree within {ls_.TSTEP_DB:g} dB (OP1dB, Psat), "
+         f"the supply current and PAE within {100 * ls_.TSTEP_REL:g} % (PAE), the stress items 2 / 3 "
+         f"within {ls_.TSTEP_IB_RATIO:g} / {ls_.TSTEP_JN_RATIO:g} (absolute; the stress row), or "
+         "those figures count as failed rows. The raw moves of the worst HBT's average base current and "
          "peak junction voltage are shown beside: with the kit's VBIC they do not converge with "
          "the step in quasi-saturation (ovflow/rivals/ls.py explains). Both forms run every "
          "corner; the short form has fewer drive levels.\n",
-         "| rival | corner | step | levels | cycles to settle per level | total cycles | time-step check "
-         "at dBm | points/cycle | half-step cycles | dPout dB | dIdc % | dPAE % | d item 2 | d item 3 "
-         "| raw dIb % | raw dVpk % | check |",
-         "|" + "---|" * 17]
+         "| rival | corner | step | levels | cycles to settle per level | total cycles | OP1dB check at "
+         "dBm: dPout dB | Psat check at dBm | points/cycle | half-step cycles | dPout dB | dIdc % | "
+         "dPAE % | d item 2 | d item 3 | raw dIb % | raw dVpk % | failed terms |",
+         "|" + "---|" * 18]
     for r in RIVALS:
         for c in CORNERS:
             ls = load_json(rb.BUILD / r / "ls" / c / "ls.json")
@@ -209,15 +211,20 @@ def settled_section() -> str:
                    f"{t['fine']['points_per_cycle']:.0f}") if t else "-"
             step = f"T/{ls['ns']}" + "".join(f" (T/{round(x['ref']['points_per_cycle'])} failed its check: "
                                               f"{fnum(x['pout_db'], 2)} dB)" for x in ls.get("restarts", []))
+            t1 = ls.get("tstep_op1") or {}
+            op1 = (f"{fnum(t1.get('pin_dbm'))}: {fnum(t1.get('pout_db'), 3)}"
+                   f"{'' if t1.get('ok', True) or t1.get('verdict', {}).get('pout') else ' **FAILED**'}"
+                   if t1 else "not run")
+            bad = [k for k, v in (t.get("verdict") or {}).items() if not v]
             L.append(f"| {r} | {c} | {step} | {len(ls['levels'])} | {cyc} | {ls['total_cycles']} | "
-                     f"{fnum(t.get('pin_dbm'))} | {ppc} | {t['fine']['cycles_to_settle'] if t else '-'} | "
+                     f"{op1} | {fnum(t.get('pin_dbm'))} | {ppc} | {t['fine']['cycles_to_settle'] if t else '-'} | "
                      f"{fnum(t.get('pout_db'), 2)} | "
                      f"{fnum(100 * t['idc_rel'], 2) if t else '-'} | "
                      f"{fnum(100 * t['pae_rel'], 2) if t else '-'} | "
                      f"{fnum(t.get('ib_item_move'), 3)} | {fnum(t.get('jn_item_move'), 3)} | "
                      f"{fnum(100 * t['ib_rel'], 2) if t else '-'} | "
                      f"{fnum(100 * t['vpk_rel'], 2) if t else '-'} | "
-                     f"{('ok' if t['ok'] else '**FAILED**') if t else 'not run'} |")
+                     f"{('none' if not bad else '**' + ', '.join(bad) + '**') if t else 'not run'} |")
     return "\n".join(L) + "\n"
 
 
@@ -275,8 +282,10 @@ def reading(rows, results) -> str:
                      f"{fnum(thin['vals'][thin['worst']])} {thin['row']['unit']} at "
                      f"{thin['worst']} (margin {fnum(thin['margin'], 2)}).")
     L.append("- The pick is made after extraction (issue 10); this table is the schematic-level "
-             "state with the low-impedance bias, the per-unit emitter degeneration and the trim DAC "
-             "in every bench (issue 8; the trade-off behind it: docs/bias.md).")
+             "state with the low-impedance bias, the per-unit emitter degeneration with its "
+             "adaptation (the emitter sense bus under each stage's reference) and the trim DAC in "
+             "every bench (issues 8 and 19; the trade-off and ce2's recorded attempts at OP1dB and "
+             "Psat: docs/bias.md).")
     return "\n".join(L) + "\n"
 
 

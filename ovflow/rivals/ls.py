@@ -15,9 +15,12 @@ How a point is measured (issue 7):
 - Base-current tolerance: 1 % of the larger of the window's and the quiescent average base
   current, but not below IB_FLOOR_REL x the window's peak |ib(t)|: the average of a current
   that swings by milliamperes is known to about that from the simulator's own steps.
-- Time step: T/NS throughout (see OPTIONS). Check, in every sweep (both forms, every corner):
-  at the first level past the Psat drive (gain compressed by PSAT_COMPRESSION_DB or more, the
-  strongest nonlinearity short of the stress range) the sweep settles to TSTEP_TIGHT of the
+- Time step: T/NS throughout (see OPTIONS). Checks, in every sweep (both forms, every corner),
+  each figure judged by its own move at its own level (issue 19): at the first level compressed
+  by 1 dB or more (OP1dB, by its Pout move) and at the first level past the Psat drive (gain
+  compressed by PSAT_COMPRESSION_DB or more, the strongest nonlinearity short of the stress
+  range: Psat by its Pout move, peak PAE and the supply current by theirs, the stress row by its
+  items 2 and 3; JUDGED lists them), the sweep settles to TSTEP_TIGHT of the
   limits above; its state's DC part (node voltages averaged over a cycle, wrnodev) is written
   and a second transient at T/(2 NS) starts
   from it (.ic: an initial condition at the loaded bias, so it needs no slow settling of its
@@ -35,9 +38,10 @@ How a point is measured (issue 7):
   base-current reversal or a false junction peak (the errors the raw bound was for). The raw
   moves stay in the record. If the check fails, the long form restarts the sweep from the quiescent point at half
   the step (down to T/NS_MAX["long"]); the short form keeps T/NS (a cascode sweep restarted at
-  T/256 alone would run longer than CI's budget). A check that still fails leaves the sweep's
-  figures written as invalid: shown, never passing a row. Otherwise the short form differs from
-  the long one only in its drive levels.
+  T/256 alone would run longer than CI's budget). A failed term leaves the figures it judges
+  written as invalid (shown with the finest step's Pout at that level, never passing a row);
+  the others count. Otherwise the short form differs from the long one only in its drive
+  levels.
 
 Definitions (also in docs/rivals.md):
 - Pin: available power of the 50-ohm source(s) (differential rival: both anti-phase sources
@@ -363,7 +367,7 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     pins0, ns, restarts = list(pins), NS, []
     while True:
         try:
-            sw, pins, levels, windows, tstep = _sweep(rival, corner, d, devs, outs, fields, ns,
+            sw, pins, levels, windows, tstep, tstep_op1 = _sweep(rival, corner, d, devs, outs, fields, ns,
                                                      NS_MAX[form], list(pins0), vcc, iref, name,
                                                      tstep_check, t_start, options)
             break
@@ -385,7 +389,7 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     res.update(iref_ma=iref * 1e3, rival=rival, corner=corner, vcc=vcc, tag=tag, levels=levels,
                ns=ns, restarts=restarts, options=options, window_cycles=WINDOW, mc_sample=mc_sample,
                max_cycles_to_settle=max(l["cycles_to_settle"] for l in levels),
-               total_cycles=sw.cycles, tstep=tstep,
+               total_cycles=sw.cycles, tstep=tstep, tstep_op1=tstep_op1,
                soa_warnings=rb.soa_warnings((d / "ls.log").read_text()),
                run_dir=str(d.relative_to(common.ROOT)), seconds=time.time() - t_start)
     tmp = d / "ls.json.tmp"
@@ -406,13 +410,23 @@ def _sweep(rival, corner, d, devs, outs, fields, ns, ns_max, pins, vcc, iref, na
     Raises _StepTooLong when that check fails and a finer step (up to ns_max) is left."""
     sw = Sweep(rival, corner, d, devs, outs, fields, "ls", ns=ns, options=options)
     levels, windows = [], []
-    tstep = None
+    tstep = tstep_op1 = None
     try:
         k = 0
         while k < len(pins):
             st, a, cyc = sw.level(amp_for(pins[k], rival))
-            past_sat = bool(levels) and st["pout_dbm"] - pins[k] <= (
-                levels[0]["gain_db"] - PSAT_COMPRESSION_DB)
+            gain = st["pout_dbm"] - pins[k]
+            past_op1 = bool(levels) and gain <= levels[0]["gain_db"] - 1.0
+            past_sat = bool(levels) and gain <= levels[0]["gain_db"] - PSAT_COMPRESSION_DB
+            # Each figure is judged at its own level (issue 19): OP1dB at the first level
+            # compressed by 1 dB, Psat/PAE/stress at the first past the Psat drive (one check
+            # serves both when that is the same level).
+            if tstep_check and tstep_op1 is None and past_op1:
+                tstep_op1, st, a, cyc = check_tstep(sw, st, a, cyc, pins[k], vcc, iref, name)
+                if not tstep_op1["ok"] and 2 * ns <= ns_max:
+                    raise _StepTooLong(tstep_op1)
+                if past_sat:
+                    tstep = tstep_op1
             if tstep_check and tstep is None and past_sat:
                 tstep, st, a, cyc = check_tstep(sw, st, a, cyc, pins[k], vcc, iref, name)
                 if not tstep["ok"] and 2 * ns <= ns_max:
@@ -434,7 +448,7 @@ def _sweep(rival, corner, d, devs, outs, fields, ns, ns_max, pins, vcc, iref, na
                   f" settled in {cyc} cycles, T/{ns} ({time.time() - t_start:.0f} s)", flush=True)
     finally:
         sw.close()
-    return sw, pins, levels, windows, tstep
+    return sw, pins, levels, windows, tstep, tstep_op1
 
 
 def check_tstep(sw: Sweep, st: dict, a: np.ndarray, cyc: int, pin: float, vcc: float,
@@ -480,17 +494,62 @@ def check_tstep(sw: Sweep, st: dict, a: np.ndarray, cyc: int, pin: float, vcc: f
     (ib0, jn0), (ib1, jn1) = items(ref), items(fine)
     moves.update(ib_rel=worst_ib[0], ib_device=worst_ib[1], vpk_rel=worst_v[0],
                  vpk_what=worst_v[1], ib_item_move=abs(ib1 - ib0), jn_item_move=abs(jn1 - jn0))
-    ok = (moves["pout_db"] < TSTEP_DB and max(moves["idc_rel"], moves["pae_rel"]) < TSTEP_REL
-          and moves["ib_item_move"] < TSTEP_IB_RATIO and moves["jn_item_move"] < TSTEP_JN_RATIO
-          and moves["step_ratio"] >= TSTEP_MIN_RATIO)
+    verdict = check_verdict(moves)
+    ok = all(verdict.values())
     print(f"  {name} time-step check at Pin {pin:.2f} dBm ({ref['points_per_cycle']:.0f} -> "
           f"{fine['points_per_cycle']:.0f} points/cycle, half step from the sweep's state): Pout "
           f"{moves['pout_db']:.3f} dB, Idc {100 * moves['idc_rel']:.2f} %, PAE "
           f"{100 * moves['pae_rel']:.2f} %, stress items 2/3 {moves['ib_item_move']:.3f}/"
           f"{moves['jn_item_move']:.3f} (raw: Ib {100 * moves['ib_rel']:.2f} % {moves['ib_device']}, "
-          f"peak V {100 * moves['vpk_rel']:.2f} %) -> {'ok' if ok else 'FAILED'} ({more} + {cycf} "
-          f"cycles, {time.time() - t0:.0f} s)", flush=True)
-    return dict(pin_dbm=pin, ok=bool(ok), ref=ref, fine=fine, **moves), st, a, cyc
+          f"peak V {100 * moves['vpk_rel']:.2f} %) -> {'ok' if ok else 'FAILED'}"
+          + ("" if ok else f" ({', '.join(k for k, v in verdict.items() if not v)})") +
+          f" ({more} + {cycf} cycles, {time.time() - t0:.0f} s)", flush=True)
+    return dict(pin_dbm=pin, ok=bool(ok), verdict=verdict, ref=ref, fine=fine, **moves), st, a, cyc
+
+
+def check_verdict(moves: dict) -> dict:
+    """Which figures a time-step check lets count: each by its own move (issue 19). Pout
+    (OP1dB, Psat) by the fundamental power, PAE and the supply current by their own relative
+    moves, the stress row by its items 2 and 3; none counts if the second run's step was not
+    about half the first's."""
+    halved = bool(moves["step_ratio"] >= TSTEP_MIN_RATIO)
+    return dict(pout=halved and bool(moves["pout_db"] < TSTEP_DB),
+                pae=halved and bool(max(moves["idc_rel"], moves["pae_rel"]) < TSTEP_REL),
+                stress=halved and bool(moves["ib_item_move"] < TSTEP_IB_RATIO)
+                and bool(moves["jn_item_move"] < TSTEP_JN_RATIO))
+
+
+# Figures each check judges, by the verdict term that decides them: the OP1dB check (at the
+# first level compressed by 1 dB or more) decides OP1dB, the Psat check (first level past
+# PSAT_COMPRESSION_DB) decides Psat, the peak PAE and the largest supply current, and the
+# stress row's transient items.
+JUDGED = {
+    "op1": {"pout": ("op1db_dbm",)},
+    "psat": {"pout": ("psat_dbm", "pin_sat_dbm"), "pae": ("pae_peak_pct", "idc_max_ma"),
+             "stress": ("stress_ratio", "stress_ib_ratio", "stress_junction_ratio",
+                        "stress_bvcer_ratio", "bias_shift_mv", "bias_ref_use_pct")},
+}
+
+
+def invalid_figures(checks: dict) -> dict:
+    """{figure: why} for every figure a failed term of its own check leaves uncounted; a check
+    that did not run leaves its figures uncounted too."""
+    out = {}
+    for name, terms in JUDGED.items():
+        t = checks.get(name)
+        for term, figs in terms.items():
+            if t is None:
+                why = f"time-step check at the {name} level did not run"
+            elif t["verdict"][term]:
+                continue
+            else:
+                why = (f"time step not converged ({term}): at Pin {t['pin_dbm']:.1f} dBm halving the "
+                       f"step moved Pout {t['pout_db']:.2f} dB, Idc {100 * t['idc_rel']:.1f} %, PAE "
+                       f"{100 * t['pae_rel']:.1f} %, stress items 2/3 {t['ib_item_move']:.3f}/"
+                       f"{t['jn_item_move']:.3f}; finest step's Pout there {t['fine']['pout_dbm']:.2f} dBm")
+            for f in figs:
+                out[f] = why
+    return out
 
 
 def stress_items(levels, sw, res, siz, tech, soa, temp_c, windows, rival) -> dict:
@@ -621,25 +680,21 @@ def main(argv=None) -> int:
                 tstep_pae_rel=ts["pae_rel"], tstep_ib_rel=ts["ib_rel"], tstep_vpk_rel=ts["vpk_rel"],
                 tstep_ib_item=ts["ib_item_move"], tstep_jn_item=ts["jn_item_move"],
                 tstep_ok=float(ts["ok"]))
-    invalid = {}
-    if not ts["ok"]:
-        # the sweep's figures are not time-step converged: shown, never passing a row (the DC
-        # avalanche item does not come from the transient and stays valid on its own)
-        why = (f"time step not converged: at Pin {ts['pin_dbm']:.1f} dBm halving the step moved "
-               f"Pout {ts['pout_db']:.2f} dB, Idc {100 * ts['idc_rel']:.1f} %, PAE "
-               f"{100 * ts['pae_rel']:.1f} %, stress items 2/3 {ts['ib_item_move']:.3f}/"
-               f"{ts['jn_item_move']:.3f}")
-        invalid = {k: why for k in figs if k not in ("stress_avalanche_ratio",) and
-                   not k.startswith("tstep_")}
+    t1 = r.get("tstep_op1")
+    if t1:
+        figs.update(tstep_op1_pout_db=t1["pout_db"], tstep_op1_ok=float(t1["ok"]))
+    # a figure whose own check failed is shown, never passing a row (the DC avalanche item
+    # does not come from the transient and stays valid on its own; the stress row then
+    # stands on it only if its transient items converged)
+    invalid = invalid_figures({"op1": t1, "psat": ts})
     out = a.figures or rb.BUILD / a.rival / "figures" / f"ls_{a.corner}.json"
     common.write_figures(out, a.rival, a.corner, "ls", figs,
                          f"ngspice tran to the settled state (continuation), {r['run_dir']}",
                          invalid=invalid)
     print(f"{a.rival} {a.corner}: " + ", ".join(f"{k}={v:.3g}" for k, v in figs.items()) +
           f", sat_reached={r['sat_reached']}, {r['total_cycles']} cycles in {r['seconds']:.0f} s")
-    if invalid:
-        print(f"{a.rival} {a.corner}: time-step check FAILED: {why}; the large-signal rows "
-              "count as failed", file=sys.stderr)
+    for k, why in sorted(invalid.items()):
+        print(f"{a.rival} {a.corner}: {k} does not count: {why}", file=sys.stderr)
     return 0
 
 
