@@ -28,7 +28,13 @@ endif
 # Unit cell pinned at Nx=4: the compiler draws the per-unit emitter degeneration only up to
 # Nx=4 (its Re is sized for Nx x 3 mA at the rppd jmax, 2.5 um per emitter, and at Nx=5 that
 # width no longer fits the unit pitch); the near-best-fMAX rule ties Nx=4 and Nx=8.
-SIZE_OPTS := --unit-nx 4
+# Load line for the adaptive bias (issue 19): with the emitter sense tap (--sense-ratio, default
+# 3) the stages keep their class-AB current rise under drive, so the Psat margin at the device
+# drops from the tool's 2.5 dB to 1.0 dB: the output load line rises from 16 to 24 ohm at the
+# same quiescent budget (8 output units at the peak-fT density instead of 12), which the
+# settled drive sweep at slow measured as OP1dB 9.1 dBm against 8.0 (Psat 12.7 against 13.6,
+# neither converged with the step at 6 dB compression): docs/bias.md.
+SIZE_OPTS := --unit-nx 4 --margin-db 1.0
 
 sizing: rust venv ## sizing table from the device sweep (long form), committed under sizing/
 	@if [ -f $(DEVICE_TYP)/sweep_ce.csv ] && [ -f $(DEVICE_TYP)/sweep_cascode.csv ] && [ -f $(DEVICE_TYP)/summary.toml ]; then \

@@ -7,7 +7,10 @@ every unit's collector (`VM<i>`), so each unit's collector current is measured, 
 
 Pin sets: `C B E SUB` (plain base ballast: the bias goes on B) or `C B E SUB BB` (RC ballast:
 the DC bias goes on BB through the ballasts; B is the RF pin behind the cmim caps and gets
-only a 1 Gohm path to ground so the DC solution has no floating node).
+only a 1 Gohm path to ground so the DC solution has no floating node), either followed by ES
+with the emitter sense tap: the bench gives the sense bus what it sees in the block, the
+stage reference's emitter resistor to ground and the reference's current into the bus (the
+DAC fixes that current), from the sizing table.
 
 `python3 -m ovflow.array.common stages sizing/sizing.toml` lists the sizing table's stage arrays
 for the Makefile (stdlib only: it runs at make parse time under the system python).
@@ -100,29 +103,38 @@ def view_pins(view_text: str, cell: str) -> list[str]:
         t = line.split()
         if len(t) > 2 and t[0].lower() == ".subckt" and t[1].lower() == f"{cell}_th".lower():
             pins = [p.upper() for p in t[2:]]
-            if pins not in (["C", "B", "E", "SUB"], ["C", "B", "E", "SUB", "BB"]):
-                raise OvError(f"{cell}_th pins {' '.join(t[2:])}: expected C B E SUB [BB]")
+            core = pins[:-1] if pins and pins[-1] == "ES" else pins
+            if core not in (["C", "B", "E", "SUB"], ["C", "B", "E", "SUB", "BB"]):
+                raise OvError(f"{cell}_th pins {' '.join(t[2:])}: expected C B E SUB [BB] [ES]")
             return pins
     raise OvError(f"view has no .subckt {cell}_th")
 
 
-def bench_hookup(pins: list[str]) -> tuple[str, str]:
+def bench_hookup(pins: list[str], sense: tuple[float, float] | None = None) -> tuple[str, str]:
     """(instance nodes, extra bench lines): C at VCC, E and SUB at ground, the bias source
-    node `bb` on B (plain) or on BB (RC ballast, B then 1 Gohm to ground)."""
-    node = dict(C="cc", E="0", SUB="0", B="bb")
+    node `bb` on B (plain) or on BB (RC ballast, B then 1 Gohm to ground); with pin ES the
+    sense bus `es`, loaded as in the block: sense = (reference emitter ohm to ground,
+    reference current A into the bus)."""
+    node = dict(C="cc", E="0", SUB="0", B="bb", ES="es")
     extra = ""
     if "BB" in pins:
         node |= dict(B="brf", BB="bb")
         extra = f"RBRF brf 0 {RF_PIN_DC_OHM:.0e}\n"
+    if "ES" in pins:
+        if sense is None:
+            raise OvError("the array has a sense pin ES but the bench was given no sense load")
+        extra += f"RES es 0 {sense[0]:.6g}\nIES 0 es {sense[1]:.6g}\n"
     return " ".join(node[p] for p in pins), extra
 
 
 def write_deck(run_dir: Path, name: str, cell: str, view: Path, libs: str, vb: float | str,
-               control: str, npn_thermal: str) -> tuple[Path, list[int]]:
-    """Deck `<name>.sp` in run_dir: probed copy of the view, VCC at C, bias bus at VB."""
+               control: str, npn_thermal: str, sense: tuple[float, float] | None = None
+               ) -> tuple[Path, list[int]]:
+    """Deck `<name>.sp` in run_dir: probed copy of the view, VCC at C, bias bus at VB (and the
+    sense bus's load, bench_hookup)."""
     view_text = view.read_text()
     text, units = probed_view(view_text, npn_thermal)
-    nodes, extra = bench_hookup(view_pins(view_text, cell))
+    nodes, extra = bench_hookup(view_pins(view_text, cell), sense)
     (run_dir / f"{name}_cell.sp").write_text(text)
     deck = run_dir / f"{name}.sp"
     tmp = deck.with_suffix(".tmp")
@@ -142,7 +154,7 @@ VBB bb 0 {vb}
 
 
 def solve_vb(tech: dict, run_dir: Path, name: str, cell: str, view: Path, target_a: float,
-             ranges=((0.70, 1.10, 0.002), (1.10, 2.50, 0.005))) -> float:
+             ranges=((0.70, 1.10, 0.002), (1.10, 2.50, 0.005)), sense=None) -> float:
     """Bias-bus voltage at which the nominal (typ) array draws target_a in total: a DC sweep of
     VB, interpolated in log(I). The bias source the MC then holds fixed. A large ballast drops
     a large I_B R_B, so the sweep goes on past 1.1 V (coarser) only when the target was not
@@ -153,7 +165,7 @@ def solve_vb(tech: dict, run_dir: Path, name: str, cell: str, view: Path, target
     for k, (v_lo, v_hi, step) in enumerate(ranges):
         out = f"{name}_sweep{k}.txt"
         control = f"dc VBB {v_lo} {v_hi} {step}\nwrdata {out} -i(VCC)"
-        deck, _ = write_deck(run_dir, f"{name}_sweep{k}", cell, view, libs, v_lo, control, npn_t)
+        deck, _ = write_deck(run_dir, f"{name}_sweep{k}", cell, view, libs, v_lo, control, npn_t, sense)
         common.run_ngspice(deck)
         d = np.atleast_2d(np.loadtxt(run_dir / out))
         vb, ic = d[:, 0], d[:, 1]
@@ -174,7 +186,7 @@ def solve_vb(tech: dict, run_dir: Path, name: str, cell: str, view: Path, target
 
 
 def measure(tech: dict, run_dir: Path, name: str, cell: str, view: Path, vb: float, runs: int,
-            seed: int | None) -> dict:
+            seed: int | None, sense=None) -> dict:
     """Per-unit collector current (A), temperature rise (K) and dissipation (W).
     runs=0: one nominal (typ) operating point. runs>0: that many Monte Carlo passes with the
     per-instance mismatch sections, `setseed` once and `mc_source` before every pass (so
@@ -194,7 +206,7 @@ def measure(tech: dict, run_dir: Path, name: str, cell: str, view: Path, vb: flo
         control = (f"setseed {seed}\nlet run = 0\ndowhile run < {runs}\n  mc_source\n  op\n"
                    f"  echo \"RUN $&run\"\n{prints}\n  let run = run + 1\nend")
         n = runs
-    deck, _ = write_deck(run_dir, name, cell, view, libs, f"{vb:.6f}", control, npn_t)
+    deck, _ = write_deck(run_dir, name, cell, view, libs, f"{vb:.6f}", control, npn_t, sense)
     out = common.run_ngspice(deck)
     return parse_runs(out, units, n, tech["models"]["npn"].lower())
 
@@ -269,6 +281,9 @@ def sizing_stages(path: Path) -> list[dict]:
                             rows=rows, cols=cols, ballast_ohm=ohm,
                             rf_cap_ff=float(st.get("rf_cap_ff", 0.0)),
                             re_ohm=float(st.get("re_ohm", 0.0)), ce_ff=float(st.get("ce_ff", 0.0)),
+                            rs_ohm=float(st.get("rs_ohm", 0.0)),
+                            sense=((float(st["re_ref_ohm"]), float(st["ref_ma"]) * 1e-3)
+                                   if st.get("rs_ohm") else None),
                             density=float(st["jq_ma_per_emitter"]) / icmax,
                             vce=float(st.get("vce_v", VCE_V))))
     return out
@@ -284,6 +299,8 @@ def compile_args(s: dict) -> list[str]:
         args += ["--emitter-ohm", f"{s['re_ohm']:.2f}"]
         if s["ce_ff"]:
             args += ["--emitter-cap-ff", f"{s['ce_ff']:.1f}"]
+        if s["rs_ohm"]:
+            args += ["--emitter-sense-ohm", f"{s['rs_ohm']:.2f}"]
     return args
 
 

@@ -2,7 +2,8 @@
 """Post-layout netlist of a tiled npn13G2 array: klayout-pex (KPEX/2.5D, CC mode) on the GDS,
 then the extracted netlist rewritten into the form every array bench reads:
 
-  .subckt <cell> C B E SUB [BB]            (BB: the RC-ballast arrays' DC bias pin)
+  .subckt <cell> C B E SUB [BB] [ES]       (BB: the RC-ballast arrays' DC bias pin; ES: the
+                                         emitter sense bus)
   XQ<i> <c> <b> <e> SUB npn13G2 Nx=..   (i = placement unit whose emitter centre is nearest
                                          to the extracted device, from the LVS database)
   XP<k> ... rppd w=.. l=.. b=0 m=1      (ballasts as extracted from the layout)
@@ -107,12 +108,13 @@ def rewrite(netlist: str, cell: str, centres: dict, units: list, npn: str,
     if head is None:
         raise OvError("extracted netlist has no .subckt")
     pins = head.split()[2:]
-    named = [p.upper() for p in pins if p.upper() in ("C", "B", "E", "BB")]
-    others = [p for p in pins if p.upper() not in ("C", "B", "E", "BB")]
-    if len(others) != 1 or sorted(named) not in (["B", "C", "E"], ["B", "BB", "C", "E"]):
-        raise OvError(f"extracted top pins {pins}: expected C, B, E, [BB] and the substrate")
-    sub_pin = others[0]  # kpex names it sub!; pins are reordered to C B E SUB [BB] below
-    top_pins = "C B E SUB" + (" BB" if "BB" in named else "")
+    named = [p.upper() for p in pins if p.upper() in ("C", "B", "E", "BB", "ES")]
+    others = [p for p in pins if p.upper() not in ("C", "B", "E", "BB", "ES")]
+    core = sorted(x for x in named if x != "ES")
+    if len(others) != 1 or core not in (["B", "C", "E"], ["B", "BB", "C", "E"]):
+        raise OvError(f"extracted top pins {pins}: expected C, B, E, [BB], [ES] and the substrate")
+    sub_pin = others[0]  # kpex names it sub!; pins are reordered to C B E SUB [BB] [ES] below
+    top_pins = "C B E SUB" + (" BB" if "BB" in named else "") + (" ES" if "ES" in named else "")
     pitch = min((math.hypot(a["x_nm"] - b["x_nm"], a["y_nm"] - b["y_nm"])
                  for i, a in enumerate(units) for b in units[i + 1:]), default=1e6)
     tol = max(pitch / 2, 500.0)
@@ -165,7 +167,7 @@ def rewrite(netlist: str, cell: str, centres: dict, units: list, npn: str,
     return "\n".join([out[0], *pre_layout_order(out[1:], near), *wires, f".ends {cell}"]) + "\n", mapping
 
 
-_PIN_NODE = re.compile(r"^(C|B|E|BB|SUB)(_w\d+)?$")
+_PIN_NODE = re.compile(r"^(C|B|E|BB|ES|SUB)(_w\d+)?$")
 
 
 def pre_layout_order(body: list[str], near: dict | None = None) -> list[str]:

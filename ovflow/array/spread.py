@@ -61,6 +61,9 @@ def main(argv=None) -> int:
     seed = a.seed if a.seed is not None else tech["mc"]["seed"]
     if runs < 2:
         raise OvError("--runs must be at least 2 for a spread")
+    # an array with the emitter sense tap: its bus loaded as in the block (the stage's
+    # reference, from the sizing table)
+    a.sense = next((st["sense"] for st in ac.sizing_stages(a.sizing) if st["key"] == a.stage), None)
     if a.density is None:
         a.density = ac.stage_density(a.sizing, a.stage)
         bias_src = f"sizing {a.stage} jq"
@@ -139,8 +142,8 @@ def bench(tech, a, design, units, views, density, runs, seed, bias_src, tag) -> 
     t_bench = time.time()
     for k_view, (name, view) in enumerate(views.items(), 1):
         t0 = time.time()
-        vb = ac.solve_vb(tech, a.out, tag + name, a.cell, view, target)
-        nom = ac.measure(tech, a.out, f"{tag}{name}_dc", a.cell, view, vb, 0, None)
+        vb = ac.solve_vb(tech, a.out, tag + name, a.cell, view, target, sense=a.sense)
+        nom = ac.measure(tech, a.out, f"{tag}{name}_dc", a.cell, view, vb, 0, None, a.sense)
         ic0, dt0, p0 = nom["ic"][0], nom["dt"][0], nom["p"][0]
         print(f"\n[{tag}{name}] VB {vb:.4f} V, nominal total {ic0.sum()*1e3:.3f} mA")
         print(f"  {'unit':>4} {'x_um':>7} {'y_um':>7} {'Ic_mA':>8} {'dT_K':>7} {'P_mW':>7}")
@@ -150,7 +153,7 @@ def bench(tech, a, design, units, views, density, runs, seed, bias_src, tag) -> 
                   f"{dt0[k]:>7.2f} {p0[k]*1e3:>7.3f}")
         r = dict(vb=vb, target_ma=target * 1e3, ic_nom_ma=(ic0 * 1e3).tolist(),
                  dt_nom_k=dt0.tolist(), dt_peak_nom_k=float(dt0.max()))
-        mc = ac.measure(tech, a.out, f"{tag}{name}_mc", a.cell, view, vb, runs, seed)
+        mc = ac.measure(tech, a.out, f"{tag}{name}_mc", a.cell, view, vb, runs, seed, a.sense)
         s = ac.spread_3sigma_pct(mc["ic"])
         r |= dict(spread_3sigma_pct=s, dt_peak_mc_k=float(mc["dt"].max()),
                   ic_total_mc_ma=(mc["ic"].sum(axis=1) * 1e3).tolist(), seconds=time.time() - t0)
@@ -171,7 +174,7 @@ def zp_check(tech, views, name, res, nom, by_index, a, temp_c, tag) -> float:
     (measured here as dT/P of the uncoupled view at its own operating point) and R_m the
     stated model computed independently in Python. Raises above 1 %."""
     nc = name.replace("_cpl", "_nc")
-    ncm = ac.measure(tech, a.out, f"{tag}{nc}_rth", a.cell, views[nc], res["vb"], 0, None)
+    ncm = ac.measure(tech, a.out, f"{tag}{nc}_rth", a.cell, views[nc], res["vb"], 0, None, a.sense)
     rth = ncm["dt"][0] / ncm["p"][0]
     order = [by_index[i] for i in nom["units"]]
     rm = ac.mutual_r(tech, order, temp_c)

@@ -22,13 +22,15 @@ Values come from two files:
 Template lines starting with '?' are optional elements (a match element the sizing may drop).
 Template tokens: $S{key} lossy-line subckt name (stub.key, length um), $C{key} cap_cmim
 geometry (cap.key, fF), $R{key} rppd geometry (res.key, ohm), $Q{key} array subckt name
-(arrays.key), $P{key} raw value (par.key).
+(arrays.key), $P{key} raw value (par.key), $N{es<k>} the net on stage k's array sense pin ES:
+the reference's emitter node z<k> while par.sense_tie<k> is 1, a net of its own when it is 0
+(planted fault: the sense bus cut from the reference), nothing when the array has no tap.
 Parts: lines from `ovarray tline --spice` (own lossy RLGC ladder); arrays from
 `ovarray array` when it is built, else a PROVISIONAL stand-in with the same interface.
 --set sec.key=value / --scale sec.key=factor override one value (tuning, planted faults);
 sec is cap, res, stub, par, ballast (a stage array's base ohm per unit), emitter (its emitter
-ohm per unit, reference scaled with it; 0 draws the array without degeneration) or units (its
-cell count).
+ohm per unit, reference scaled with it; 0 draws the array without degeneration), sense (its
+emitter sense tap per unit) or units (its cell count).
 """
 from __future__ import annotations
 
@@ -48,7 +50,7 @@ from ovflow.rivals import parts
 
 RIVALS = ("ce2", "cascode2", "diff")
 DAC_RESET = 16  # the trim register's reset code (rtl/trim_reg.v): mid-code of the 5-bit DAC
-TOKEN = re.compile(r"\$([SCRQP])\{([A-Za-z0-9_]+)\}")
+TOKEN = re.compile(r"\$([SCRQPN])\{([A-Za-z0-9_]+)\}")
 SIZING = common.ROOT / "sizing" / "sizing.toml"
 PARTS_CACHE = common.ROOT / "build" / "rivals" / "parts"
 
@@ -100,7 +102,9 @@ def load_sizing(rival: str) -> tuple[dict, str]:
         # bypassed by Ce
         v["arrays"][name] = dict(units=st["cells"], nx=st["nx"], ballast_ohm=st["rb_ohm"],
                                  rf_cap_ff=st.get("rf_cap_ff"), emitter_ohm=st["re_ohm"],
-                                 emitter_cap_ff=st["ce_ff"])
+                                 emitter_cap_ff=st["ce_ff"], sense_ohm=st.get("rs_ohm"))
+        # the emitter sense bus rides on the reference's emitter node (sizing: sense tap)
+        v["par"][f"sense_tie{k}"] = 1
         if cb:  # the cascode's common-base arrays: plain, small ballast (bias.toml [cb])
             v["arrays"][f"{name}_cb"] = dict(units=st["cells"], nx=st["nx"],
                                              ballast_ohm=cb["ballast_ohm"], rf_cap_ff=None)
@@ -178,6 +182,13 @@ def apply_overrides(v: dict, sets: list[str], scales: list[str]) -> None:
                 a["emitter_cap_ff"] = None
             _rescale_refs(v)
             continue
+        if sec == "sense" and name in v["arrays"] and v["arrays"][name].get("sense_ohm"):
+            # the sense tap per unit (trade-off sweeps: Rs over the sizing's)
+            a = v["arrays"][name]
+            a["sense_ohm"] = a["sense_ohm"] * x if scale else x
+            if a["sense_ohm"] <= 0:
+                raise common.OvError(f"override '{item}': the sense tap needs a positive resistance")
+            continue
         if sec == "units" and name in v["arrays"]:
             # cells of a stage array (planted fault: a unit dropped from the array)
             a = v["arrays"][name]
@@ -248,7 +259,12 @@ def compiler_ready() -> bool:
 def array_name(a: dict) -> str:
     rows, cols = shape(a["units"])
     return (f"npa_{rows}x{cols}_nx{a['nx']}" + ("_rc" if a.get("rf_cap_ff") else "") +
-            ("_re" if a.get("emitter_ohm") else ""))
+            ("_re" if a.get("emitter_ohm") else "") + ("_es" if has_sense(a) else ""))
+
+
+def has_sense(a: dict) -> bool:
+    """The array is drawn with the emitter sense tap (pin ES): only with degeneration."""
+    return bool(a.get("emitter_ohm") and a.get("sense_ohm"))
 
 
 def array_views(a: dict, tech: dict) -> tuple[str, str]:
@@ -265,6 +281,8 @@ def array_views(a: dict, tech: dict) -> tuple[str, str]:
         args += ["--emitter-ohm", f"{a['emitter_ohm']:g}"]
         if a.get("emitter_cap_ff"):
             args += ["--emitter-cap-ff", f"{a['emitter_cap_ff']:g}"]
+        if has_sense(a):
+            args += ["--emitter-sense-ohm", f"{a['sense_ohm']:g}"]
     real = compiler_ready()
     if not real and (a.get("rf_cap_ff") or a.get("emitter_ohm")):
         raise common.OvError("the RC-ballast and degenerated arrays need the compiler, `ovarray array`")
@@ -289,10 +307,12 @@ def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
     """(block netlist, parts netlist)."""
     tmpl = (common.ROOT / "designs" / rival / f"{rival}.sp.in").read_text()
     used: dict[str, set] = {"S": set(), "Q": set()}
-    secs = dict(S="stub", C="cap", R="res", Q="arrays", P="par")
+    secs = dict(S="stub", C="cap", R="res", Q="arrays", P="par", N="par")
 
     def sub(m: re.Match) -> str:
         kind, key = m.group(1), m.group(2)
+        if kind == "N":
+            return sense_net(v, key)
         if key not in v[secs[kind]]:
             raise common.OvError(f"{rival}: template needs {secs[kind]}.{key}, not in the sizing")
         x = v[secs[kind]][key]
@@ -305,12 +325,15 @@ def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
             return line_name(key) if kind == "S" else array_name(x)
         return str(x)
 
+    def known(kind: str, key: str) -> bool:
+        return kind == "N" or key in v[secs[kind]]
+
     # a template line starting with '?' is an optional element: dropped (left as a comment)
     # when the sizing has no value for it (a match the sizing reduced to fewer elements)
     lines = []
     for line in tmpl.splitlines():
         if line.startswith("?"):
-            missing = [m.group(2) for m in TOKEN.finditer(line) if m.group(2) not in v[secs[m.group(1)]]]
+            missing = [m.group(2) for m in TOKEN.finditer(line) if not known(m.group(1), m.group(2))]
             if missing:
                 lines.append(f"* (not in this sizing: {', '.join(missing)}) "
                              + TOKEN.sub(lambda m: m.group(2), line[1:]))
@@ -336,6 +359,19 @@ def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
     except ValueError as e:
         raise common.OvError(f"{rival}: {e}")
     return block, "\n".join(out)
+
+
+def sense_net(v: dict, key: str) -> str:
+    """Net of token $N{es<k>}: the stage's reference emitter z<k> (tie intact), es<k>_cut (tie
+    cut: the bus floats on the units alone), or '' (the stage's array has no sense pin)."""
+    m = re.fullmatch(r"es(\d)", key)
+    if not m:
+        raise common.OvError(f"template token $N{{{key}}}: only es<stage> is known")
+    k = int(m.group(1))
+    name = STAGES[k - 1]
+    if name not in v["arrays"] or not has_sense(v["arrays"][name]):
+        return ""
+    return f"z{k}" if v["par"].get(f"sense_tie{k}", 1) else f"es{k}_cut"
 
 
 def write_netlist(rival: str, out_dir: Path, sets=(), scales=()) -> Path:

@@ -748,7 +748,7 @@ pub fn summary_text(s: &Sized) -> String {
     for r in &s.rivals {
         let _ = writeln!(
             t,
-            "{:9} driver {}x{} output {}x{} (per half), Iq {} mA, Ropt {} ohm, gain {} dB, S11 {} dB, Psat {} dBm, PAE {} %, area {} mm^2",
+            "{:9} driver {}x{} output {}x{} (per half), Iq {} mA, Ropt {} ohm, output network loss {} dB, gain {} dB, S11 {} dB, Psat {} dBm, PAE {} %, area {} mm^2",
             r.topo.name(),
             r.stages[0].cells,
             s.unit.nx,
@@ -756,6 +756,7 @@ pub fn summary_text(s: &Sized) -> String {
             s.unit.nx,
             g4(r.iq_total_ma),
             g4(r.stages[1].ropt),
+            g4(r.networks[2].loss_db),
             g4(r.gain_db),
             g4(r.s11_db),
             g4(r.psat_out_dbm),

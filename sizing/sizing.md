@@ -6,13 +6,13 @@ Source: `sizing/inputs` corner `typ` (device bench sweep). Method and hand analy
 
 npn13G2 Nx = **4**, highest quiescent density allowed 2.700 mA/emitter (peak fMAX density, capped at the ceiling), peak-current ceiling 2.700 mA/emitter.
 
-Reason: Nx=4: peak fmax_ghz 467.6 at 2.80 mA/emitter, within 3 % of the best Nx (471.9); peak-current ceiling 2.70 mA/emitter = 0.90 x Icmax 3.00 mA (the worst unit at the +10 % spread limit stays inside the model's validity); pinned by --unit-nx 4 (emitter total over the three rivals 240).
+Reason: Nx=4: peak fmax_ghz 467.6 at 2.80 mA/emitter, within 3 % of the best Nx (471.9); peak-current ceiling 2.70 mA/emitter = 0.90 x Icmax 3.00 mA (the worst unit at the +10 % spread limit stays inside the model's validity); pinned by --unit-nx 4 (emitter total over the three rivals 168).
 
-Candidates (Nx: emitters over the three rivals): 4: 240.
+Candidates (Nx: emitters over the three rivals): 4: 168.
 
 ## Unit line
 
-TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.3317 dB/mm and line Q 14.20 at 30.00 GHz, quarter wave 1449.0 um. 12 um: best mean shorted-stub Q (11.9) over the 17 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
+TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.3317 dB/mm and line Q 14.20 at 30.00 GHz, quarter wave 1449.0 um. 12 um: best mean shorted-stub Q (12.0) over the 14 shunt inductors of all rivals among 4..30 um (wider only where a feed's DC needs it for electromigration).
 
 ## Rivals
 
@@ -20,38 +20,38 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 |---|---|---|---|
 | half circuits | 1 | 1 | 2 |
 | swing VCC-knee (V) | 1.111 | 0.7226 | 1.111 |
-| class | AB (Iq = 19 % of Imax) | AB (Iq = 11 % of Imax) | AB (Iq = 19 % of Imax) |
-| driver cells x Nx (per half) | 6 x 4 | 10 x 4 | 3 x 4 |
-| output cells x Nx (per half) | 12 x 4 | 20 x 4 | 6 x 4 |
-| Iq density (mA/emitter) | 0.5013 | 0.3023 | 0.5013 |
-| Iq driver / output per half (mA) | 12.03 / 24.06 | 12.09 / 24.19 | 6.015 / 12.03 |
-| Iq total = core + references (mA) | 38.10 = 36.09 + 2.005 | 38.10 = 36.28 + 1.814 | 38.10 = 36.09 + 2.005 |
-| Iq core / core budget (mA) | 36.09 / 36.09 | 36.28 / 36.28 | 36.09 / 36.09 |
+| class | AB (Iq = 28 % of Imax) | AB (Iq = 16 % of Imax) | AB (Iq = 28 % of Imax) |
+| driver cells x Nx (per half) | 4 x 4 | 7 x 4 | 2 x 4 |
+| output cells x Nx (per half) | 8 x 4 | 14 x 4 | 4 x 4 |
+| Iq density (mA/emitter) | 0.7619 | 0.4329 | 0.7619 |
+| Iq driver / output per half (mA) | 12.19 / 24.38 | 12.12 / 24.24 | 6.095 / 12.19 |
+| Iq total = core + references (mA) | 38.10 = 36.57 + 1.524 | 38.10 = 36.36 + 1.732 | 38.10 = 36.57 + 1.524 |
+| Iq core / core budget (mA) | 36.57 / 36.57 | 36.36 / 36.36 | 36.57 / 36.57 |
 | emitter drop off the swing (mV) | 0.0 | 0.0 | 0.0 |
-| Ropt driver / output (ohm) | 32.71 / 16.35 | 12.99 / 6.494 | 65.42 / 32.71 |
-| series base R driver / output (ohm, lumped rppd) | 14.57 / 7.283 | 25.63 / 12.81 | 29.13 / 14.57 |
-| RF cap, Rb per unit: driver / output (fF, ohm) | 139.6, 303.9 / 139.6, 303.9 | 172.0, 246.8 / 172.0, 246.8 | 139.6, 303.9 / 139.6, 303.9 |
-| Re, Ce per unit: driver / output (ohm, fF) | 51.87, 2356.0 / 51.87, 2356.0 | 64.77, 1690.0 / 64.77, 1690.0 | 51.87, 2356.0 / 51.87, 2356.0 |
-| spread 3-sigma predicted driver / output (%) | 9.533 / 9.533 | 9.928 / 9.928 | 9.533 / 9.533 |
-| emitter drop quiescent / at sat., output (mV) | 104.0 / 201.0 | 78.33 / 238.5 | 104.0 / 201.0 |
-| mirror reference Nx, I_ref: driver / output (-, mA) | 2, 1.003 / 2, 1.003 | 3, 0.9070 / 3, 0.9070 | 2, 1.003 / 2, 1.003 |
-| K embedded (before the stabilising R), driver / output | 0.1896 / 0.1896 | -0.1408 / -0.1408 | 0.1896 / 0.1896 |
-| MSG bare output stage (dB) | 15.19 | 32.71 | 15.19 |
+| Ropt driver / output (ohm) | 48.19 / 24.10 | 18.34 / 9.168 | 96.38 / 48.19 |
+| series base R driver / output (ohm, lumped rppd) | 19.92 / 9.959 | 37.45 / 18.73 | 39.84 / 19.92 |
+| RF cap, Rb per unit: driver / output (fF, ohm) | 152.3, 278.7 / 152.3, 278.7 | 182.8, 232.2 / 182.8, 232.2 | 152.3, 278.7 / 152.3, 278.7 |
+| Re, Ce per unit: driver / output (ohm, fF) | 41.51, 2976.0 / 41.51, 2976.0 | 54.29, 2151.0 / 54.29, 2151.0 | 41.51, 2976.0 / 41.51, 2976.0 |
+| spread 3-sigma predicted driver / output (%) | 9.543 / 9.543 | 9.528 / 9.528 | 9.543 / 9.543 |
+| emitter drop quiescent / at sat., output (mV) | 126.5 / 173.7 | 94.01 / 206.6 | 126.5 / 173.7 |
+| mirror reference Nx, I_ref: driver / output (-, mA) | 1, 0.7619 / 1, 0.7619 | 2, 0.8658 / 2, 0.8658 | 1, 0.7619 / 1, 0.7619 |
+| K embedded (before the stabilising R), driver / output | 0.1942 / 0.1942 | -0.2272 / -0.2272 | 0.1942 / 0.1942 |
+| MSG bare output stage (dB) | 16.16 | 33.76 | 16.16 |
 | peak VCE (V) | 2.611 | 2.223 | 2.611 |
-| gain est. (dB) | 20.93 (meets) | 19.06 (meets) | 21.49 (meets) |
-| stage gains (dB) | 12.63 / 11.99 | 10.36 / 11.34 | 12.76 / 12.09 |
-| network losses in/mid/out (dB) | 1.033 / 1.424 / 1.103 | 0.6179 / 0.7056 / 1.314 | 1.038 / 1.448 / 0.7823 |
-| input/interstage match centre (GHz) | 33.30 | 30.00 | 34.20 |
-| S11 est. (dB) | -15.39 | -28.31 | -16.70 |
-| 3-dB band est. (GHz), peak at | 19.10-32.50 = 13.40 (meets), 22.43 dB at 23.40 | 16.40-19.60 = 3.200 (**misses**), 26.10 dB at 17.60 | 20.90-33.20 = 12.30 (meets), 22.53 dB at 26.20 |
-| Psat device / at output (dBm) | 15.77 / 14.67 | 16.04 / 14.73 | 15.77 / 14.99 |
-| Psat after model margin (dBm) | 12.17 (meets) | 12.23 (meets) | 12.49 (meets) |
-| OP1dB est. (dBm) | 12.67 (meets) | 12.73 (meets) | 12.99 (meets) |
-| PDC at Psat (mW) | 95.34 | 146.9 | 95.19 |
-| drain eff. / PAE at Psat (%) | 54.13 / 30.22 | 36.40 / 19.72 | 54.13 / 32.66 |
-| Psat if CM L blocks 2f0 (dBm) | - | - | 11.53 |
-| core area est. (mm^2) | 0.2432 (meets) | 0.3241 (meets) | 0.4625 (meets) |
-| with pads (mm^2) | 0.3432 | 0.4241 | 0.6225 |
+| gain est. (dB) | 23.46 (meets) | 22.22 (meets) | 23.19 (meets) |
+| stage gains (dB) | 13.63 / 12.92 | 11.78 / 12.56 | 13.76 / 12.91 |
+| network losses in/mid/out (dB) | 0.6301 / 1.503 / 0.9446 | 0.3053 / 0.6859 / 1.124 | 1.350 / 1.584 / 0.4187 |
+| input/interstage match centre (GHz) | 33.60 | 30.00 | 34.50 |
+| S11 est. (dB) | -25.46 | -25.48 | -15.42 |
+| 3-dB band est. (GHz), peak at | 20.60-31.80 = 11.20 (meets), 25.19 dB at 24.90 | 15.50-18.60 = 3.100 (**misses**), 30.45 dB at 16.70 | 21.50-34.00 = 12.50 (meets), 23.96 dB at 27.00 |
+| Psat device / at output (dBm) | 14.09 / 13.14 | 14.54 / 13.42 | 14.09 / 13.67 |
+| Psat after model margin (dBm) | 12.14 (meets) | 12.42 (meets) | 12.67 (meets) |
+| OP1dB est. (dBm) | 11.14 (meets) | 11.42 (meets) | 11.67 (meets) |
+| PDC at Psat (mW) | 70.80 | 105.1 | 70.81 |
+| drain eff. / PAE at Psat (%) | 51.03 / 28.86 | 35.64 / 20.67 | 51.03 / 32.55 |
+| Psat if CM L blocks 2f0 (dBm) | - | - | 11.95 |
+| core area est. (mm^2) | 0.2167 (meets) | 0.2929 (meets) | 0.4007 (meets) |
+| with pads (mm^2) | 0.3167 | 0.3929 | 0.5607 |
 
 ## Per-unit bias network
 
@@ -61,77 +61,74 @@ Spread: d(ln Ic) = F d(ln A), F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + x
 
 | rival stage | Ic/unit mA | Ib uA | beta | VTc / VTb mV | phic / phib mV/K | Rth K/W | Vce dev. V | g / gb | X_in / X_C ohm | cap fF | Rb ohm | x | Re ohm (W x L um, sigma %) | xe | Ce fF (pole GHz) | Z_E / limit ohm | 3-sigma % pred. (area, Re, none) | e. drop q / sat mV | Rb drop q mV, per mA | Nx_ref, I_ref mA, Re_ref / Rb_ref ohm, node V |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
-| ce2 driver | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 2356.0 (1.302) | 2.248 / 2.248 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
-| ce2 output | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 2356.0 (1.302) | 2.248 / 2.248 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
-| cascode2 driver | 1.209 | 1.568 | 771.3 | 37.88 / 35.80 | 0.8832 / 1.145 | 3260.0 | 0.6091 | 0.04880 / 0.06694 | -154.2 / 30.85 | 172.0 | 246.8 | 0.01022 | 64.77 (10.00 x 2.223, 0.3181) | 2.068 | 1690.0 (1.454) | 3.132 / 3.132 | 9.928 (9.906, 0.6514, 31.78) | 78.33 / 238.5 | 0.3869, 246.8 | 3, 0.9070, 86.36 / 329.0, 0.9048 |
-| cascode2 output | 1.209 | 1.568 | 771.3 | 37.88 / 35.80 | 0.8832 / 1.145 | 3260.0 | 0.6091 | 0.04880 / 0.06694 | -154.2 / 30.85 | 172.0 | 246.8 | 0.01022 | 64.77 (10.00 x 2.223, 0.3181) | 2.068 | 1690.0 (1.454) | 3.132 / 3.132 | 9.928 (9.906, 0.6514, 31.78) | 78.33 / 238.5 | 0.3869, 246.8 | 3, 0.9070, 86.36 / 329.0, 0.9048 |
-| diff driver | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 2356.0 (1.302) | 2.248 / 2.248 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
-| diff output | 2.005 | 2.395 | 837.2 | 45.07 / 35.17 | 0.8384 / 1.097 | 3260.0 | 1.396 | 0.1571 / 0.2633 | -189.9 / 37.99 | 139.6 | 303.9 | 0.01615 | 51.87 (10.00 x 1.727, 0.3610) | 2.308 | 2356.0 (1.302) | 2.248 / 2.248 | 9.533 (9.500, 0.7877, 36.69) | 104.0 / 201.0 | 0.7279, 303.9 | 2, 1.003, 103.7 / 607.8, 0.9453 |
+| ce2 driver | 3.048 | 4.296 | 709.4 | 54.24 / 41.01 | 0.8018 / 1.108 | 3260.0 | 1.373 | 0.1832 / 0.3348 | -174.2 / 34.83 | 152.3 | 278.7 | 0.02207 | 41.51 (10.00 x 1.328, 0.4116) | 2.332 | 2976.0 (1.289) | 1.780 / 1.780 | 9.543 (9.500, 0.9056, 38.48) | 126.5 / 173.7 | 1.197, 278.7 | 1, 0.7619, 166.0 / 1115.0, 0.9852 |
+| ce2 output | 3.048 | 4.296 | 709.4 | 54.24 / 41.01 | 0.8018 / 1.108 | 3260.0 | 1.373 | 0.1832 / 0.3348 | -174.2 / 34.83 | 152.3 | 278.7 | 0.02207 | 41.51 (10.00 x 1.328, 0.4116) | 2.332 | 2976.0 (1.289) | 1.780 / 1.780 | 9.543 (9.500, 0.9056, 38.48) | 126.5 / 173.7 | 1.197, 278.7 | 1, 0.7619, 166.0 / 1115.0, 0.9852 |
+| cascode2 driver | 1.732 | 2.328 | 743.9 | 42.62 / 38.94 | 0.8510 / 1.137 | 3260.0 | 0.6091 | 0.05805 / 0.08494 | -145.1 / 29.03 | 182.8 | 232.2 | 0.01268 | 54.29 (10.00 x 1.820, 0.3516) | 2.206 | 2151.0 (1.363) | 2.462 / 2.462 | 9.528 (9.500, 0.7358, 32.21) | 94.01 / 206.6 | 0.5406, 232.2 | 2, 0.8658, 108.6 / 464.4, 0.9341 |
+| cascode2 output | 1.732 | 2.328 | 743.9 | 42.62 / 38.94 | 0.8510 / 1.137 | 3260.0 | 0.6091 | 0.05805 / 0.08494 | -145.1 / 29.03 | 182.8 | 232.2 | 0.01268 | 54.29 (10.00 x 1.820, 0.3516) | 2.206 | 2151.0 (1.363) | 2.462 / 2.462 | 9.528 (9.500, 0.7358, 32.21) | 94.01 / 206.6 | 0.5406, 232.2 | 2, 0.8658, 108.6 / 464.4, 0.9341 |
+| diff driver | 3.048 | 4.296 | 709.4 | 54.24 / 41.01 | 0.8018 / 1.108 | 3260.0 | 1.373 | 0.1832 / 0.3348 | -174.2 / 34.83 | 152.3 | 278.7 | 0.02207 | 41.51 (10.00 x 1.328, 0.4116) | 2.332 | 2976.0 (1.289) | 1.780 / 1.780 | 9.543 (9.500, 0.9056, 38.48) | 126.5 / 173.7 | 1.197, 278.7 | 1, 0.7619, 166.0 / 1115.0, 0.9852 |
+| diff output | 3.048 | 4.296 | 709.4 | 54.24 / 41.01 | 0.8018 / 1.108 | 3260.0 | 1.373 | 0.1832 / 0.3348 | -174.2 / 34.83 | 152.3 | 278.7 | 0.02207 | 41.51 (10.00 x 1.328, 0.4116) | 2.332 | 2976.0 (1.289) | 1.780 / 1.780 | 9.543 (9.500, 0.9056, 38.48) | 126.5 / 173.7 | 1.197, 278.7 | 1, 0.7619, 166.0 / 1115.0, 0.9852 |
 
 ### ce2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 31.73 ohm, Q 0.7586) | in_shunt_a | shunt_l | 315.0 pH | shorted stub 12.00 x 681.7 um to ground | 11.63 |
-| input (R 50.00 -> 31.73 ohm, Q 0.7586) | in_series | series_c | 198.5 fF | cap_cmim 1 x 11.45 x 11.45 um | 20.00 |
-| input (R 50.00 -> 31.73 ohm, Q 0.7586) | in_shunt_b | shunt_l | 127.5 pH | shorted stub 12.00 x 352.5 um to bypass MIM | 12.77 |
-| interstage (R 32.71 -> 15.87 ohm, Q 1.030) | mid_shunt_a | shunt_l | 74.15 pH | shorted stub 12.00 x 217.9 um to bypass MIM | 12.56 |
-| interstage (R 32.71 -> 15.87 ohm, Q 1.030) | mid_series | series_c | 292.4 fF | cap_cmim 1 x 13.91 x 13.91 um | 20.00 |
-| interstage (R 32.71 -> 15.87 ohm, Q 1.030) | mid_shunt_b | shunt_l | 63.75 pH | shorted stub 12.00 x 190.0 um to bypass MIM | 12.39 |
-| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_a | shunt_l | 86.17 pH | shorted stub 12.00 x 253.1 um to bypass MIM | 12.70 |
-| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_series | series_c | 226.2 fF | cap_cmim 1 x 12.23 x 12.23 um | 20.00 |
-| output (R 16.35 -> 50.00 ohm, Q 1.434) | out_shunt_b | shunt_l | 184.9 pH | shorted stub 12.00 x 474.3 um to ground | 13.17 |
+| input (R 50.00 -> 41.31 ohm, Q 0.0) | in_series | series_c | 1147.0 fF | cap_cmim 1 x 27.60 x 27.60 um | 20.00 |
+| input (R 50.00 -> 41.31 ohm, Q 0.0) | in_shunt_b | shunt_l | 169.1 pH | shorted stub 12.00 x 445.5 um to bypass MIM | 12.56 |
+| interstage (R 48.19 -> 20.65 ohm, Q 1.155) | mid_shunt_a | shunt_l | 98.10 pH | shorted stub 12.00 x 279.8 um to bypass MIM | 12.76 |
+| interstage (R 48.19 -> 20.65 ohm, Q 1.155) | mid_series | series_c | 198.6 fF | cap_cmim 1 x 11.45 x 11.45 um | 20.00 |
+| interstage (R 48.19 -> 20.65 ohm, Q 1.155) | mid_shunt_b | shunt_l | 84.57 pH | shorted stub 12.00 x 245.0 um to bypass MIM | 12.68 |
+| output (R 24.10 -> 50.00 ohm, Q 1.037) | out_shunt_a | shunt_l | 117.3 pH | shorted stub 12.00 x 333.0 um to bypass MIM | 12.79 |
+| output (R 24.10 -> 50.00 ohm, Q 1.037) | out_series | series_c | 212.3 fF | cap_cmim 1 x 11.84 x 11.84 um | 20.00 |
+| output (R 24.10 -> 50.00 ohm, Q 1.037) | out_shunt_b | shunt_l | 255.8 pH | shorted stub 12.00 x 612.1 um to ground | 12.22 |
 
-- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 304 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
-- driver stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 2356 fF (|Z_E| 2.25 ohm at f0 = 0.10/gm, pole 1.30 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
-- output stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 2356 fF (|Z_E| 2.25 ohm at f0 = 0.10/gm, pole 1.30 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
-- bias nodes: one diode-referenced mirror per stage (Nx_ref 2 / 2, 1.00 / 1.00 mA, node 0.95 / 0.95 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 14.57 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 7.28 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 279 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
+- driver stage per unit: Rb 279 ohm parallel to the 152.3 fF RF cap; Re 41.5 ohm bypassed by Ce 2976 fF (|Z_E| 1.78 ohm at f0 = 0.10/gm, pole 1.29 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.9 %; 38.5 % without ballast); emitter drop 127 mV quiescent, 174 mV at the saturated DC current, Rb drop 1.2 mV quiescent and 279 mV per mA of rectified base current
+- output stage per unit: Rb 279 ohm parallel to the 152.3 fF RF cap; Re 41.5 ohm bypassed by Ce 2976 fF (|Z_E| 1.78 ohm at f0 = 0.10/gm, pole 1.29 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.9 %; 38.5 % without ballast); emitter drop 127 mV quiescent, 174 mV at the saturated DC current, Rb drop 1.2 mV quiescent and 279 mV per mA of rectified base current
+- bias nodes: one diode-referenced mirror per stage (Nx_ref 1 / 1, 0.76 / 0.76 mA, node 0.99 / 0.99 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 19.92 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 9.96 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 
 ### cascode2 matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 39.06 ohm, Q 0.5294) | in_shunt_a | shunt_l | 501.1 pH | shorted stub 12.00 x 917.0 um to ground | 9.050 |
-| input (R 50.00 -> 39.06 ohm, Q 0.5294) | in_series | series_c | 256.6 fF | cap_cmim 1 x 13.03 x 13.03 um | 20.00 |
-| input (R 50.00 -> 39.06 ohm, Q 0.5294) | in_shunt_b | shunt_l | 307.1 pH | shorted stub 12.00 x 711.4 um to bypass MIM | 10.99 |
-| interstage (R 12.99 -> 19.53 ohm, Q 0.7095) | mid_shunt_a | shunt_l | 255.3 pH | shorted stub 12.00 x 627.1 um to bypass MIM | 11.63 |
-| interstage (R 12.99 -> 19.53 ohm, Q 0.7095) | mid_series | series_c | 575.7 fF | cap_cmim 1 x 19.54 x 19.54 um | 20.00 |
-| interstage (R 12.99 -> 19.53 ohm, Q 0.7095) | mid_shunt_b | shunt_l | 74.84 pH | shorted stub 12.00 x 223.0 um to bypass MIM | 12.59 |
-| output (R 6.494 -> 50.00 ohm, Q 2.588) | out_shunt_a | shunt_l | 127.7 pH | shorted stub 12.00 x 358.7 um to bypass MIM | 12.77 |
-| output (R 6.494 -> 50.00 ohm, Q 2.588) | out_series | series_c | 315.6 fF | cap_cmim 1 x 14.45 x 14.45 um | 20.00 |
-| output (R 6.494 -> 50.00 ohm, Q 2.588) | out_shunt_b | shunt_l | 102.5 pH | shorted stub 12.00 x 279.7 um to ground | 14.07 |
+| input (R 50.00 -> 54.15 ohm, Q 0.0) | in_series | series_c | 1061.0 fF | cap_cmim 1 x 26.54 x 26.54 um | 20.00 |
+| input (R 50.00 -> 54.15 ohm, Q 0.0) | in_shunt_b | shunt_l | 460.2 pH | shorted stub 12.00 x 896.2 um to bypass MIM | 9.135 |
+| interstage (R 18.34 -> 27.08 ohm, Q 0.6904) | mid_shunt_a | shunt_l | 361.5 pH | shorted stub 12.00 x 786.9 um to bypass MIM | 10.30 |
+| interstage (R 18.34 -> 27.08 ohm, Q 0.6904) | mid_series | series_c | 419.1 fF | cap_cmim 1 x 16.66 x 16.66 um | 20.00 |
+| interstage (R 18.34 -> 27.08 ohm, Q 0.6904) | mid_shunt_b | shunt_l | 109.3 pH | shorted stub 12.00 x 312.9 um to bypass MIM | 12.79 |
+| output (R 9.168 -> 50.00 ohm, Q 2.110) | out_shunt_a | shunt_l | 180.7 pH | shorted stub 12.00 x 481.1 um to bypass MIM | 12.43 |
+| output (R 9.168 -> 50.00 ohm, Q 2.110) | out_series | series_c | 274.2 fF | cap_cmim 1 x 13.47 x 13.47 um | 20.00 |
+| output (R 9.168 -> 50.00 ohm, Q 2.110) | out_shunt_b | shunt_l | 125.7 pH | shorted stub 12.00 x 338.0 um to ground | 13.85 |
 
-- peak VCE 2.22 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 247 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
-- driver stage per unit: Rb 247 ohm parallel to the 172.0 fF RF cap; Re 64.8 ohm bypassed by Ce 1690 fF (|Z_E| 3.13 ohm at f0 = 0.10/gm, pole 1.45 GHz); predicted 3-sigma spread 9.9 % (area 9.9 %, Re mismatch 0.7 %; 31.8 % without ballast); emitter drop 78 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 247 mV per mA of rectified base current
-- output stage per unit: Rb 247 ohm parallel to the 172.0 fF RF cap; Re 64.8 ohm bypassed by Ce 1690 fF (|Z_E| 3.13 ohm at f0 = 0.10/gm, pole 1.45 GHz); predicted 3-sigma spread 9.9 % (area 9.9 %, Re mismatch 0.7 %; 31.8 % without ballast); emitter drop 78 mV quiescent, 238 mV at the saturated DC current, Rb drop 0.4 mV quiescent and 247 mV per mA of rectified base current
-- bias nodes: one diode-referenced mirror per stage (Nx_ref 3 / 3, 0.91 / 0.91 mA, node 0.90 / 0.90 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
+- peak VCE 2.22 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 232 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
+- driver stage per unit: Rb 232 ohm parallel to the 182.8 fF RF cap; Re 54.3 ohm bypassed by Ce 2151 fF (|Z_E| 2.46 ohm at f0 = 0.10/gm, pole 1.36 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.7 %; 32.2 % without ballast); emitter drop 94 mV quiescent, 207 mV at the saturated DC current, Rb drop 0.5 mV quiescent and 232 mV per mA of rectified base current
+- output stage per unit: Rb 232 ohm parallel to the 182.8 fF RF cap; Re 54.3 ohm bypassed by Ce 2151 fF (|Z_E| 2.46 ohm at f0 = 0.10/gm, pole 1.36 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.7 %; 32.2 % without ballast); emitter drop 94 mV quiescent, 207 mV at the saturated DC current, Rb drop 0.5 mV quiescent and 232 mV per mA of rectified base current
+- bias nodes: one diode-referenced mirror per stage (Nx_ref 2 / 2, 0.87 / 0.87 mA, node 0.93 / 0.93 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
 - cascode at 1.5 V: two knees (0.78 V) and the emitter drop (0.00 V) leave 0.72 V swing, so more current and emitters for the same Psat; its breakdown advantage is unused at this VCC
-- cascode: the lower device's emitter sits 78 mV (quiescent) above the emitter bus, so the cascode base bias rises by as much to keep its bench VCE 0.61 V; its collector node then sits at 0.69 V
-- driver stage: K -0.68 -> 1.10 at 30 GHz with a 25.63 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K -0.68 -> 1.10 at 30 GHz with a 12.81 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- the estimated 3-dB band 16.4-19.6 GHz (peak 26.1 dB at 17.6 GHz) misses f0 = 30 GHz: the gain peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger Ce lowers it); the sp bench decides
+- cascode: the lower device's emitter sits 94 mV (quiescent) above the emitter bus, so the cascode base bias rises by as much to keep its bench VCE 0.61 V; its collector node then sits at 0.70 V
+- driver stage: K -0.73 -> 1.10 at 30 GHz with a 37.45 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K -0.73 -> 1.10 at 30 GHz with a 18.73 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- the estimated 3-dB band 15.5-18.6 GHz (peak 30.5 dB at 16.7 GHz) misses f0 = 30 GHz: the gain peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger Ce lowers it); the sp bench decides
 
 ### diff matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 61.58 ohm, Q 0.4812) | in_series | series_c | 193.4 fF | cap_cmim 1 x 11.30 x 11.30 um | 20.00 |
-| input (R 50.00 -> 61.58 ohm, Q 0.4812) | in_shunt_b | shunt_l | 175.1 pH | shorted stub 12.00 x 456.2 um to bypass MIM | 12.53 |
-| interstage (R 65.42 -> 30.79 ohm, Q 1.061) | mid_shunt_a | shunt_l | 141.1 pH | shorted stub 12.00 x 382.6 um to bypass MIM | 12.73 |
-| interstage (R 65.42 -> 30.79 ohm, Q 1.061) | mid_series | series_c | 142.5 fF | cap_cmim 1 x 9.694 x 9.694 um | 20.00 |
-| interstage (R 65.42 -> 30.79 ohm, Q 1.061) | mid_shunt_b | shunt_l | 124.0 pH | shorted stub 12.00 x 342.7 um to bypass MIM | 12.78 |
-| output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_shunt_a | shunt_l | 172.3 pH | shorted stub 12.00 x 462.8 um to bypass MIM | 12.50 |
-| output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_series | series_c | 223.1 fF | cap_cmim 1 x 12.14 x 12.14 um | 20.00 |
-| output (R 32.71 -> 50.00 ohm, Q 0.7271) | out_shunt_b | shunt_l | 364.8 pH | shorted stub 12.00 x 775.2 um to ground | 10.72 |
-| CM | driver stage | cm_inductor | 79.85 pH | shorted stub 12.00 x 220.6 um to ground (12.03 mA DC) | 10.00 dB CM rejection |
-| CM | output stage | cm_inductor | 39.94 pH | shorted stub 12.00 x 111.9 um to ground (24.06 mA DC) | 10.00 dB CM rejection |
+| input (R 50.00 -> 80.25 ohm, Q 0.7778) | in_series | series_c | 118.6 fF | cap_cmim 1 x 8.839 x 8.839 um | 20.00 |
+| input (R 50.00 -> 80.25 ohm, Q 0.7778) | in_shunt_b | shunt_l | 194.7 pH | shorted stub 12.00 x 494.3 um to bypass MIM | 12.37 |
+| interstage (R 96.38 -> 40.13 ohm, Q 1.184) | mid_shunt_a | shunt_l | 187.2 pH | shorted stub 12.00 x 479.7 um to bypass MIM | 12.44 |
+| interstage (R 96.38 -> 40.13 ohm, Q 1.184) | mid_series | series_c | 97.10 fF | cap_cmim 1 x 7.992 x 7.992 um | 20.00 |
+| interstage (R 96.38 -> 40.13 ohm, Q 1.184) | mid_shunt_b | shunt_l | 164.7 pH | shorted stub 12.00 x 433.7 um to bypass MIM | 12.60 |
+| output (R 48.19 -> 50.00 ohm, Q 0.0) | out_shunt_a | shunt_l | 234.5 pH | shorted stub 12.00 x 589.5 um to bypass MIM | 11.87 |
+| output (R 48.19 -> 50.00 ohm, Q 0.0) | out_series | series_c | 1101.0 fF | cap_cmim 1 x 27.04 x 27.04 um | 20.00 |
+| CM | driver stage | cm_inductor | 92.48 pH | shorted stub 12.00 x 253.8 um to ground (12.19 mA DC) | 10.00 dB CM rejection |
+| CM | output stage | cm_inductor | 46.27 pH | shorted stub 12.00 x 129.4 um to ground (24.38 mA DC) | 10.00 dB CM rejection |
 
-- CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 11.5 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
-- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 304 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
-- driver stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 2356 fF (|Z_E| 2.25 ohm at f0 = 0.10/gm, pole 1.30 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
-- output stage per unit: Rb 304 ohm parallel to the 139.6 fF RF cap; Re 51.9 ohm bypassed by Ce 2356 fF (|Z_E| 2.25 ohm at f0 = 0.10/gm, pole 1.30 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.8 %; 36.7 % without ballast); emitter drop 104 mV quiescent, 201 mV at the saturated DC current, Rb drop 0.7 mV quiescent and 304 mV per mA of rectified base current
-- bias nodes: one diode-referenced mirror per stage (Nx_ref 2 / 2, 1.00 / 1.00 mA, node 0.95 / 0.95 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
-- driver stage: K 0.22 -> 1.10 at 30 GHz with a 29.13 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- output stage: K 0.22 -> 1.10 at 30 GHz with a 14.57 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- CM inductor also loads the even harmonics (|Z| doubles at 2f0): if it blocks 2f0 the output pair steers its fixed quiescent current, Psat <= 11.9 dBm (2/pi x 2 Iq per side); the class-AB sizing needs the 2f0 current, so the CM inductor must stay small or carry a 2f0 trap
+- peak VCE 2.61 V > BVCEO 1.60 V (< BVCBO 4.80 V): relies on BVCER, i.e. a low DC base impedance: each unit's base sees its Rb (<= 279 ohm) to the stage's mirror node plus the emitter rppd's degeneration, not an open base; the stress bench must confirm
+- driver stage per unit: Rb 279 ohm parallel to the 152.3 fF RF cap; Re 41.5 ohm bypassed by Ce 2976 fF (|Z_E| 1.78 ohm at f0 = 0.10/gm, pole 1.29 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.9 %; 38.5 % without ballast); emitter drop 127 mV quiescent, 174 mV at the saturated DC current, Rb drop 1.2 mV quiescent and 279 mV per mA of rectified base current
+- output stage per unit: Rb 279 ohm parallel to the 152.3 fF RF cap; Re 41.5 ohm bypassed by Ce 2976 fF (|Z_E| 1.78 ohm at f0 = 0.10/gm, pole 1.29 GHz); predicted 3-sigma spread 9.5 % (area 9.5 %, Re mismatch 0.9 %; 38.5 % without ballast); emitter drop 127 mV quiescent, 174 mV at the saturated DC current, Rb drop 1.2 mV quiescent and 279 mV per mA of rectified base current
+- bias nodes: one diode-referenced mirror per stage (Nx_ref 1 / 1, 0.76 / 0.76 mA, node 0.99 / 0.99 V at typ, driver / output): the trim DAC sources I_ref into the node, which feeds the base-side stub's far end (on its bypass MIM) and through the stub and the stabilising rppd every unit's Rb
+- driver stage: K 0.22 -> 1.10 at 30 GHz with a 39.84 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
+- output stage: K 0.22 -> 1.10 at 30 GHz with a 19.92 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
