@@ -21,8 +21,12 @@ RIVAL_PY      := $(PY) -u
 # - drop: the output array one cell short (the compiler's drop_unit fault, which LVS catches in
 #   mk/array.mk): the output-power bench must see Psat fall (ovflow/rivals/fault.py --drop-unit).
 # - refopen (issue 8, "the bias source open"): the output stage's reference device cut off (its
-#   emitter rppd made 1e6 times larger): the trim DAC's current then drives the stage's bases
-#   alone, the bias node rises to the DAC's compliance and the Iq row must fail.
+#   emitter rppd made 1e6 times larger and its emitter cut from the sense bus): the trim DAC's
+#   current then drives the stage's bases alone, the bias node rises to the DAC's compliance
+#   and the Iq row must fail.
+# - adapt (issue 19, "the adaptive path open"): both stages' emitter sense buses cut from their
+#   references (par.sense_tie<k> = 0): the bias no longer follows the emitter drop under
+#   drive and the OP1dB row must fail (ce2; diff's run is reported).
 # - aval (issue 7, stress item 1): the output stage's base feed 30x larger. The rivals as sized
 #   hold item 1 far inside its limit under any single fault of the bias network (the stiff feed
 #   and the emitter degeneration both hold the current), so the CE rivals' fault runs on a test
@@ -43,6 +47,8 @@ FAULT_AVAL_diff     := --vehicle-feed-ohm 1000 --scale ballast.output=30
 FAULT_AVAL_cascode2 := --scale ballast.output_cb=10 --scale res.rt2=10
 FAULT_AVAL_CORNER   := fast
 FAULT_AVAL_ARG_cascode2 := --report-only
+FAULT_ADAPT_ARG_ce2  := --row op1db
+FAULT_ADAPT_ARG_diff := --report-only
 
 
 .PHONY: rivals rivals-short rivals-clean-figures rivals-rows rivals-report rivals-report-short \
@@ -72,7 +78,12 @@ rv-fault-drop-%: rv-ls-%@typ
 	  --what "output array one cell short (the compiler's dropped-unit fault)"
 rv-fault-refopen-%: rv-dc-%@typ
 	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench dc --tag refopen --scale res.reref_output=1e6 \
-	  --what "output-stage bias reference cut off (its emitter rppd x 1e6)" --row iq
+	  --set par.sense_tie2=0 \
+	  --what "output-stage bias reference cut off (its emitter rppd x 1e6, cut from the sense bus)" --row iq
+rv-fault-adapt-%: rv-ls-%@typ
+	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench ls --tag adapt --set par.sense_tie1=0 \
+	  --set par.sense_tie2=0 $(FAULT_ADAPT_ARG_$*) \
+	  --what "adaptive bias path open: both emitter sense buses cut from their references"
 rv-fault-aval-%:
 	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench aval --tag aval $(FAULT_AVAL_$*) \
 	  --corner $(FAULT_AVAL_CORNER) --what "output-stage base feed larger ($(FAULT_AVAL_$*))" \
@@ -84,7 +95,7 @@ RV_LS  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
 RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r) rv-mclsmerge-$(r))
 RV_BASE := $(foreach r,$(RIVALS),$(if $(wildcard designs/$(r)/resize.toml),rv-base-$(r)@typ rv-base-$(r)@fast))
 RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-aval-$(r) \
-               rv-fault-refopen-$(r))
+               rv-fault-refopen-$(r)) rv-fault-adapt-ce2 rv-fault-adapt-diff
 # dropped unit: the cascode's 20-cell output would leave 19, which no rows x cols tiles. A
 # settled drive sweep costs ~10 CPU minutes a rival, so the short form leaves the dropped unit
 # to the array's LVS (mk/array.mk), which catches it there.
@@ -139,20 +150,26 @@ rivals-check: ## spec table of the three rivals from this run's figures
 MAIN_TARGETS += rivals
 TEST_TARGETS += rivals-short
 
-# Bias trade-off (issue 8, docs/bias.md): the per-unit emitter degeneration and base feed swept
-# around the sizing's point on the block (ovflow/rivals/tradeoff.py: trim with the DAC, settled
-# drive sweep with its time-step check, the in-situ unit-spread MC); one target per rival and
-# corner. Long: Re x (0, 0.5, 0.75, 1, 1.5), Rb x (0.7, 3), typ and slow; short: ce2 at typ,
-# Re x (0.5, 1).
+# Bias trade-off (issues 8 and 19, docs/bias.md): the per-unit emitter degeneration Re and the
+# adaptation (the emitter sense tap Rs; x 0: the sense bus cut) swept around the sizing's point
+# on the block (ovflow/rivals/tradeoff.py: trim with the DAC, settled drive sweep with its
+# time-step checks, the in-situ unit-spread MC); one target per rival and corner. Long: Re x
+# (0.75, 1.25) at Rs x 1, Rs x (0, 0.5, 2) at Re x 1, and the sizing's point, typ and slow;
+# short: ce2 at typ, the sizing's point and the bus cut.
 RV_TRADE_long  := $(foreach r,$(RIVALS),$(foreach c,typ slow,rv-trade-$(r)@$(c)))
 RV_TRADE_short := rv-trade-ce2@typ
 rv-trade-%: | venv rust
 	$(RIVAL_PY) -m ovflow.rivals.tradeoff $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*)) --form $(FORM)
+# The sense loop's return ratio per stage (ovflow/rivals/loop.py, Middlebrook injection at the
+# sense tie, ac 1 kHz - 100 GHz): fails unless |G| < 1 at every frequency. Both forms.
+RV_LOOP := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-loop-$(r)@$(c)))
+rv-loop-%: | venv rust
+	$(RIVAL_PY) -m ovflow.rivals.loop $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
 
 .PHONY: bias-report bias-report-short
-bias-report: $(RV_TRADE_long) ## long: the bias trade-off of every rival, docs/bias.md
+bias-report: $(RV_TRADE_long) $(RV_LOOP) ## long: the bias trade-off of every rival, docs/bias.md
 	$(PY) -m ovflow.report.bias --out docs/bias.md --img docs/img
-bias-report-short: $(RV_TRADE_short) ## short: ce2 at typ, two points, build/bias/bias-short.md
+bias-report-short: $(RV_TRADE_short) $(RV_LOOP) ## short: ce2 at typ, two points, build/bias/bias-short.md
 	$(PY) -m ovflow.report.bias --out $(BUILD)/bias/bias-short.md
 
 MAIN_TARGETS += bias-report

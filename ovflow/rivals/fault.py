@@ -45,13 +45,21 @@ from ovflow.rivals import ls as rival_ls
 from ovflow.rivals import sp as rival_sp
 
 
+# The vehicle's references lose their emitter rppd with the arrays (down to the smallest rppd
+# drawn): with the reference's drop kept and the units' gone, the units would run at exp(drop/VT)
+# times the mirror ratio, beyond what the trim range can pull back.
+VEHICLE_REF_RE_OHM = 1.2
+
+
 def vehicle_sets(rival: str, feed_ohm: float) -> list[str]:
-    """--set items for the test vehicle: each CE stage array's DC feed at feed_ohm per unit and
-    no emitter degeneration (the reference's resistors follow, as the netlist scales them)."""
+    """--set items for the test vehicle: each CE stage array's DC feed at feed_ohm per unit, no
+    emitter degeneration (and so no sense tap), the stage reference without its emitter rppd."""
     v, _ = rb.rival_netlist.load_sizing(rival)
     out = []
     for name in (n for n in v["arrays"] if not n.endswith("_cb")):
         out += [f"ballast.{name}={feed_ohm:g}", f"emitter.{name}=0"]
+        if f"reref_{name}" in v["res"]:
+            out.append(f"res.reref_{name}={VEHICLE_REF_RE_OHM:g}")
     return out
 
 
@@ -127,7 +135,10 @@ def main(argv=None) -> int:
                          f"planted fault {a.tag}")
     if nominal is None:
         nominal_p = rb.BUILD / a.rival / "figures" / f"{a.bench}_{a.corner}.json"
-        nominal = json.loads(nominal_p.read_text())["figures"] if nominal_p.is_file() else {}
+        nom_file = json.loads(nominal_p.read_text()) if nominal_p.is_file() else {}
+        # a nominal figure that does not count (its own time-step check failed) passes nothing
+        nominal = {k: (float("nan") if k in nom_file.get("invalid", {}) else v)
+                   for k, v in nom_file.get("figures", {}).items()}
     check = [a.row] if a.row else [k for k, r in rows.items() if r["figure"] in figs]
     res = []
     for rid in check:
