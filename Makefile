@@ -11,6 +11,10 @@ export PDK := ihp-sg13g2
 export KLAYOUT_PATH := $(PDK_ROOT)/$(PDK)/libs.tech/klayout
 export PYTHON_EXE ?= /opt/eda/bin/python3
 export CARGO_TARGET_DIR := $(CURDIR)/build/cargo
+# rustup finds its toolchains through RUSTUP_HOME (else $HOME/.rustup, empty in CI); cargo's own
+# home (registry cache) stays under build/ unless the caller has one.
+export RUSTUP_HOME ?= /root/.rustup
+export CARGO_HOME ?= $(CURDIR)/build/cargo-home
 
 BUILD   := build
 VENV    := $(BUILD)/venv

@@ -1,8 +1,9 @@
 # ovarray
 
 A Rust compiler that tiles IHP SG13G2 `npn13G2` unit cells into power transistors (per-unit
-`rppd` base ballast, per-unit emitter degeneration rppd with its bypass MIM, shared emitter
-ground bus, substrate ring) and writes SPICE, CDL, GDS, LEF and
+`rppd` base ballast, per-unit emitter degeneration rppd with its bypass MIM and an emitter sense
+tap to a bus the stage's bias reference rides on, shared emitter ground bus, substrate ring)
+and writes SPICE, CDL, GDS, LEF and
 a thermal netlist — and the design flow around it that sizes, simulates and compares three
 two-stage 30 GHz driver rivals (two-stage CE, two-stage cascode, differential CE).
 
@@ -40,7 +41,7 @@ also written to `build/open-figures.txt`; `make check` fails while it holds a ro
 | `ovflow/device/` | npn13G2 unit characterisation (`bench.py`) and its checks (`check.py`) |
 | `ovflow/sizing/` | checks of the sizing table: ballast Monte Carlo against the spread formula (`ballast.py`), line model SPICE vs closed form (`tline.py`); the table itself is `sizing/` |
 | `ovflow/array/` | stage arrays: compile + sign off (`sizing.py`), extraction (`pex.py`), unit-current spread (`spread.py`), shared deck pieces (`common.py`) |
-| `ovflow/rivals/` | the three rivals: netlist, S-parameter/DC/drive-sweep/MC benches (the trim DAC in each), large-signal MC (`mcls.py`), bias trade-off (`tradeoff.py`), stress, planted faults, rows from other benches, tuning |
+| `ovflow/rivals/` | the three rivals: netlist, S-parameter/DC/drive-sweep/MC benches (the trim DAC in each), large-signal MC (`mcls.py`), bias trade-off (`tradeoff.py`), the adaptive bias's loop gain (`loop.py`), stress, planted faults, rows from other benches, tuning |
 | `ovflow/trim/` | dac5 bias trim: calibration and MC (`cal.py`), register co-simulation (`cosim.py`), layout + DRC/LVS (`layout.py`) |
 | `ovflow/signoff/` | DRC and LVS with the kit's KLayout decks, judged from their real output (`drclvs.py`) |
 | `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`), the bias trade-off report (`bias.py`, docs/bias.md) |

@@ -24,9 +24,10 @@ a cap below MIM.a/MIM.f or beyond MIM.g/100 um long in the pitch, missing kit) g
 `error:` line, exit 2, and no files: views are written to a temporary folder and renamed at
 the end. Without `--rf-cap-ff` the GDS, SPICE, CDL, LEF and placement views are
 byte-identical to those before the RC option (golden tests). `--emitter-ohm R` and
-`--emitter-cap-ff C` add per-unit emitter degeneration (below); bad values (zero, negative,
-a cap without `--emitter-ohm`, an Re or Ce too large or too small to draw) fail the same
-way, and without them every view is byte-identical to before.
+`--emitter-cap-ff C` add per-unit emitter degeneration, `--emitter-sense-ohm S` its sense tap
+(below); bad values (zero, negative, a cap or tap without `--emitter-ohm`, an Re, Ce or Rs too
+large or too small to draw) fail the same way, and without them every view is byte-identical
+to before.
 
 stdout reports size and area, the drawn ballast (w, l, nominal R), pitch, every bus width
 next to what the EM rule needs, cuts per unit, how many PCells KLayout had to make, and the
@@ -153,6 +154,31 @@ to Nx=4 (Nx=5: 12.5 um needed, 12.2 um available; also checked: 2x2 Nx=3 RC with
 column longer than 1 mm is refused as too large to draw. The rppd heads are the kit
 PCell's single contact bar per end (not sized by the compiler). The thermal view copies Re
 and Ce but does not add Re's dissipation as heat (src/thermal.rs, module doc).
+
+## Emitter sense tap (`--emitter-sense-ohm S`, with `--emitter-ohm`)
+
+Why: the degeneration that holds each unit's quiescent current against its mismatch also
+holds the stage's average current against drive, and the stage compresses early (docs/bias.md).
+The sense tap gives the stage a node that is the average of its units' emitter voltages; the
+rival netlists put the stage's bias reference on it, so the bias follows the common part of the
+emitter drop under drive while each unit keeps Re || (S + the bus) against its own deviation.
+
+    ovarray array --nx 4 --units 8 --ballast-ohm 279 --rf-cap-ff 152 --emitter-ohm 41.5 --emitter-cap-ff 2976 --emitter-sense-ohm 124.5 --out DIR
+
+- **Rs** per unit (`XRS<i> e<i> ES SUB rppd w= l= m=1 b=0`; CDL `RS<i> e<i> ES SUB rppd w= l=
+  b=0 m=1`): one small kit rppd (it carries only the units' imbalance), sized like a ballast
+  (w = 1 um preferred, wider for a short body). Pin order `C B E SUB [BB] ES`; LEF pin ES.
+- **Drawn**: Rs sits under the unit's emitter lane just above Re's top pad (FEOL and Metal1
+  only, so under the Ce column when there is one, else Re moves down to make room); Via1s
+  join its top terminal to the lane (`e<i>`); its bottom terminal drops on Metal1 into the
+  row's Metal1 sense bus, which crosses every unit between Re's top pad and Rs and ends in a
+  Metal2 trunk right of the core; pin ES is a Metal2 stub from the trunk to the right edge.
+- **What LVS checks**: one rppd of the drawn w/l from each `e<i>` to ES (a missing tap, or a
+  tap on the wrong net, is a device or net mismatch). Checked here: 1x2 Nx=4 RC, 2x2 Nx=4 RC
+  and 1x2 Nx=1 plain with the tap, DRC clean and LVS match; the stage arrays of every rival
+  carry it (`make stage-signoff`).
+- The array benches (ovflow/array/spread.py) load ES as the block does: the stage reference's
+  emitter resistor to ground and its current into the bus.
 
 ## Tile, pitch and buses
 
