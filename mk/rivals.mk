@@ -47,6 +47,10 @@ FAULT_AVAL_diff     := --vehicle-feed-ohm 1000 --scale ballast.output=30
 FAULT_AVAL_cascode2 := --scale ballast.output_cb=10 --scale res.rt2=10
 FAULT_AVAL_CORNER   := fast
 FAULT_AVAL_ARG_cascode2 := --report-only
+# diff with its output reference cut: the DAC current drives the units' bases alone and the
+# operating point ngspice finds is not physical (VCC sinks amperes; the units' self-heating runs
+# away), so the Iq row cannot judge it: reported, the other two rivals asserted.
+FAULT_REFOPEN_ARG_diff := --report-only
 FAULT_ADAPT_ARG_ce2  := --row op1db
 FAULT_ADAPT_ARG_diff := --report-only
 
@@ -78,8 +82,8 @@ rv-fault-drop-%: rv-ls-%@typ
 	  --what "output array one cell short (the compiler's dropped-unit fault)"
 rv-fault-refopen-%: rv-dc-%@typ
 	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench dc --tag refopen --scale res.reref_output=1e6 \
-	  --set par.sense_tie2=0 \
-	  --what "output-stage bias reference cut off (its emitter rppd x 1e6, cut from the sense bus)" --row iq
+	  --set par.sense_tie2=0 $(or $(FAULT_REFOPEN_ARG_$*),--row iq) \
+	  --what "output-stage bias reference cut off (its emitter rppd x 1e6, cut from the sense bus)"
 rv-fault-adapt-%: rv-ls-%@typ
 	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench ls --tag adapt --set par.sense_tie1=0 \
 	  --set par.sense_tie2=0 $(FAULT_ADAPT_ARG_$*) \
