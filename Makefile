@@ -97,8 +97,11 @@ test: ## short benches, cargo test, planted faults, spec check (what CI runs)
 	$(MAKE) FORM=short check-report
 	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 
-test-checker: venv ## the checker must fail on an out-of-range figure
+test-checker: venv ## the checker's gates bite, and the specification is pinned
 	$(PY) -m ovflow.report.test_spec
+	$(PY) -m ovflow.report.test_gates > $(BUILD)/test-checker-gates.txt || { cat $(BUILD)/test-checker-gates.txt; exit 1; }
+	@tail -n 1 $(BUILD)/test-checker-gates.txt
+	$(PY) -m ovflow.report.test_pin
 
 clean:
 	rm -rf $(BUILD)

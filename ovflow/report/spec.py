@@ -21,6 +21,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 import tomllib
 from pathlib import Path
@@ -83,6 +84,8 @@ def open_figures(blocks: list[dict], figs: dict) -> list[dict]:
             for c, (v, *rest) in sorted(got.items()):
                 if len(rest) > 1:
                     add(c, v, f"bench failure: {rest[1]}")
+                elif not math.isfinite(v):
+                    add(c, v, "not a finite figure")
                 elif margin(row, v) < 0:
                     add(c, v, f"misses by {fmt(-margin(row, v))}")
     return res
@@ -149,7 +152,10 @@ def load_figures(paths: list[Path]) -> dict:
 
 
 def margin(row: dict, value: float) -> float:
-    """Positive = inside the limit, in the row's unit."""
+    """Positive = inside the limit, in the row's unit. A figure that is not a finite number
+    (NaN, an infinity, a missing value) is outside every limit: -inf."""
+    if value is None or not math.isfinite(value):
+        return -math.inf
     lim = row["limit"]
     if row["kind"] == "min":
         return value - lim
@@ -183,7 +189,11 @@ def limit_text(row: dict) -> str:
 
 
 def fmt(x) -> str:
-    return "-" if x is None else f"{x:.3g}" if abs(x) < 1e4 else f"{x:.4g}"
+    if x is None:
+        return "-"
+    if not math.isfinite(x):
+        return str(x)
+    return f"{x:.3g}" if abs(x) < 1e4 else f"{x:.4g}"
 
 
 def print_table(results: list[dict], out=sys.stdout) -> None:
@@ -261,7 +271,11 @@ def main(argv=None) -> int:
         if a.expect_fail not in {r["id"] for r in rows}:
             print(f"error: unknown row '{a.expect_fail}'", file=sys.stderr)
             return 2
-        caught = any(r["row"]["id"] == a.expect_fail for r in failed)
+        # caught only by a real miss: a finite figure outside the limit, not a figure the bench
+        # flagged invalid, and not a non-finite one (a broken bench proves nothing)
+        caught = any(r["row"]["id"] == a.expect_fail and not r["invalid"]
+                     and all(math.isfinite(v) for v in r["vals"].values()) and r["margin"] < 0
+                     for r in failed)
         print(f"\nplanted fault: row '{a.expect_fail}' {'FAILS as it must' if caught else 'did NOT fail'}")
         if a.record:
             if not (a.block and a.tag):

@@ -153,6 +153,8 @@ def main(argv=None) -> int:
             n_ok = True
         if f_ok is None:
             verdict = "not measured"
+        elif not math.isfinite(fv):
+            verdict = "bench failure (no finite figure with the fault)"
         elif a.bench == "dc" and row["figure"] == "iq_ma" and fv <= 0:
             # a supply that sinks current: ngspice's operating point is not a physical one
             verdict = "no physical operating point"

@@ -1,0 +1,61 @@
+#!/usr/bin/env python3
+"""Gate cases of the checker (tests/cases/checker/gates.toml): every row of the specification
+just past (one part in 10^3) and just inside its limit, on each side, at one corner and with
+one corner of three past; the sign-off checks' counts; NaN and the infinities. Each case runs
+through the strict table (evaluate) and the open list (open_figures) of ovflow/report/spec.py,
+which must both give the case's verdict. Then the planted-fault gate: --expect-fail counts a
+fault caught only on a finite figure outside the limit, not on one inside it that its bench
+flagged invalid. Prints one line per disagreement and 'N passed, N failed'."""
+import json
+import sys
+import tomllib
+
+from ovflow import common
+from ovflow.report import spec as check_spec
+
+ROOT = common.ROOT
+spec_path = ROOT / "spec" / "spec.toml"
+rows = {r["id"]: r for r in check_spec.load_rows(spec_path)}
+_, checks = check_spec.load_blocks(ROOT / "spec" / "blocks.toml", list(rows.values()),
+                                   ROOT / "sizing" / "sizing.toml")
+rows |= {c["id"]: c for c in checks}
+cases = tomllib.loads((ROOT / "tests" / "cases" / "checker" / "gates.toml").read_text())["case"]
+
+passed, failed = 0, []
+for c in cases:
+    row = rows[c["row"]]
+    if row["figure"] != c["figure"]:
+        failed.append(f"{c['name']}: the row's figure is {row['figure']}, the case names {c['figure']}")
+        continue
+    figs = {"gate": {corner: {row["figure"]: (float(v), "gate case")} for corner, v in c["values"].items()}}
+    table_ok = check_spec.evaluate([row], figs)[0]["ok"]
+    block = dict(name="gate", rows=[row], corners={row["id"]: list(c["values"])})
+    open_ok = not check_spec.open_figures([block], figs)
+    want = c["expect"] == "pass"
+    if table_ok is not want or open_ok is not want:
+        failed.append(f"{c['name']}: table {'PASS' if table_ok else 'FAIL'}, open list "
+                      f"{'empty' if open_ok else 'holds it'}, expected {c['expect']}")
+    else:
+        passed += 1
+
+# Planted-fault gate: caught by a real miss only.
+tmp = ROOT / "build" / "test-checker" / "gates"
+tmp.mkdir(parents=True, exist_ok=True)
+lim = rows["psat"]["limit"]
+for name, value, invalid, want in (("a finite Psat just past its limit", lim * 0.999, None, 0),
+                                   ("a Psat inside its limit flagged invalid", lim * 1.05,
+                                    "time step not converged", 1),
+                                   ("a NaN Psat", float("nan"), None, 1)):
+    f = tmp / "psat.json"
+    f.write_text(json.dumps(dict(design="gate", corner="typ", bench="gate",
+                                 figures={"psat_dbm": value}, source="gate case",
+                                 invalid={"psat_dbm": invalid} if invalid else {})))
+    got = check_spec.main(["--spec", str(spec_path), "--figures", str(f), "--expect-fail", "psat"])
+    if got != want:
+        failed.append(f"--expect-fail psat with {name}: exit {got}, expected {want} "
+                      f"({'caught' if want == 0 else 'not caught'})")
+    else:
+        passed += 1
+print("\n".join(failed))
+print(f"gates: {passed} passed, {len(failed)} failed")
+sys.exit(1 if failed else 0)
