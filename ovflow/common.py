@@ -98,6 +98,14 @@ def run_ngspice(deck: Path, log: Path | None = None, timeout: int = 3600,
     return out
 
 
+def conditions() -> dict:
+    """The specification's measurement conditions (spec/spec.toml [conditions]): f0 in Hz, Z0
+    in ohm, VCC in V."""
+    import tomllib
+    c = tomllib.loads((ROOT / "spec" / "spec.toml").read_text())["conditions"]
+    return dict(f0=float(c["f0_ghz"]) * 1e9, z0=float(c["z0_ohm"]), vcc=float(c["vcc_v"]))
+
+
 def write_figures(path: Path, design: str, corner_name: str, bench: str,
                   figures: dict, source: str, invalid: dict | None = None) -> None:
     """One figures file per bench run; ovflow/report/spec.py reads these. `invalid` maps a

@@ -37,7 +37,7 @@ from ovflow.common import OvError
 # Bench-side resistor that gives the RF pin B a DC path when the bias enters on BB.
 RF_PIN_DC_OHM = 1e9
 
-VCE_V = 1.5  # VCC of the spec: the bench holds C at VCC, E and SUB at ground
+VCE_V = common.conditions()["vcc"]  # the bench holds C at VCC, E and SUB at ground
 
 
 @dataclass

@@ -30,7 +30,7 @@ from ovflow import common
 from ovflow.common import OvError
 
 BENCH = common.ROOT / "benches" / "device"
-VCC = 1.5                 # supply of the driver (spec)
+VCC = common.conditions()["vcc"]  # supply of the driver (spec/spec.toml [conditions])
 VCE1_CASCODE = 0.6        # CE device's VCE inside the cascode; see docs/device.md
 F_EXT = 40e9              # extrapolation frequency of fT/fMAX (process spec A.s)
 F_OP = 30e9               # operating frequency

@@ -27,16 +27,17 @@ WINDOWS = 3
 
 
 def deck(tech: dict, ns: int) -> str:
-    t = 1 / 30e9
+    cond = common.conditions()
+    t = 1 / cond["f0"]
     meas = "\n".join(f"meas tran ic{k} avg i(VCC) from={20 * k * t:.6g} to={20 * (k + 1) * t:.6g}"
                      for k in range(WINDOWS))
     return f"""* npn13G2 Nx=4 driven into quasi-saturation, fixed step T/{ns}
 {common.corner_libs(tech, "typ")}
-VB s 0 dc 0.83 sin(0.83 0.35 30e9)
+VB s 0 dc 0.83 sin(0.83 0.35 {cond["f0"]:g})
 RS s b 10
 XQ c b 0 0 {tech["models"]["npn"]} Nx=4 selft=0
 RL vcc c 60
-VCC vcc 0 1.5
+VCC vcc 0 {cond["vcc"]:g}
 .option trtol=1000 reltol=1e-7 vntol=1e-9
 .control
 set num_threads=1

@@ -16,9 +16,11 @@ from ovflow import common
 from ovflow.rivals import netlist as rival_netlist
 
 BUILD = common.ROOT / "build"
-VCC = 1.5
-Z0 = 50.0
-F0 = 30e9
+# the specification's conditions (spec/spec.toml [conditions])
+_C = common.conditions()
+VCC = _C["vcc"]
+Z0 = _C["z0"]
+F0 = _C["f0"]
 
 # Pins of each rival's subckt (the header of designs/<rival>/<rival>.sp.in documents them).
 PINS = {

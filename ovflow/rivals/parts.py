@@ -14,7 +14,6 @@ from __future__ import annotations
 
 import math
 
-F0 = 30e9
 
 
 def cmim_geom(c_ff: float, tech: dict) -> tuple[float, float, int]:
