@@ -107,13 +107,18 @@ def conditions() -> dict:
 
 
 def write_figures(path: Path, design: str, corner_name: str, bench: str,
-                  figures: dict, source: str, invalid: dict | None = None) -> None:
+                  figures: dict, source: str, invalid: dict | None = None,
+                  draws: int | None = None) -> None:
     """One figures file per bench run; ovflow/report/spec.py reads these. `invalid` maps a
-    figure to the reason it cannot count (shown, never passes its row)."""
+    figure to the reason it cannot count (shown, never passes its row); `draws`: the Monte
+    Carlo draws behind a corner-"mc" figure (the open list holds it while fewer than the
+    specification's)."""
     path.parent.mkdir(parents=True, exist_ok=True)
     data = dict(design=design, corner=corner_name, bench=bench,
                 figures={k: float(v) for k, v in figures.items()}, source=source,
                 invalid=dict(invalid or {}))
+    if draws is not None:
+        data["draws"] = int(draws)
     tmp = path.with_suffix(".tmp")
     tmp.write_text(json.dumps(data, indent=1))
     tmp.replace(path)

@@ -119,7 +119,7 @@ def main(argv=None) -> int:
     common.write_figures(figures, design, "mc", "array_spread",
                          {"spread_3sigma_pct": results[worst]["spread_3sigma_pct"]},
                          f"ovflow/array/spread.py {runs}-run MC at density {a.density:.3f}, VCE {ac.VCE_V:g} V "
-                         f"({bias_src}), worst of {', '.join(results)}: {rep}")
+                         f"({bias_src}), worst of {', '.join(results)}: {rep}", draws=runs)
     if a.must_exceed:
         good = json.loads(a.must_exceed.read_text())["figures"]["spread_3sigma_pct"]
         bad = results[worst]["spread_3sigma_pct"]

@@ -36,6 +36,33 @@ def load_rows(spec_path: Path) -> list[dict]:
     return rows
 
 
+DRAWS = "__draws__"  # key of a corner's Monte Carlo draw count in load_figures' result
+
+
+def mc_draws_required() -> int:
+    """Draws the specification asks of a Monte Carlo row (tech [mc] runs_long, which the pin
+    test holds to the specification's 30)."""
+    from ovflow import common
+    return int(common.load_tech()["mc"]["runs_long"])
+
+
+def load_unbuilt(path: Path) -> list[dict]:
+    """What spec/blocks.toml says is not built yet and the specification's planted faults
+    still open, as open-list entries: dict(block, row, corner, value, limit, unit, why)."""
+    with open(path, "rb") as f:
+        b = tomllib.load(f)
+    out = []
+    for nb in b.get("not_built", []):
+        for blk in nb["blocks"]:
+            for item in nb["items"]:
+                out.append(dict(block=blk, row="-", corner=item, value=None, limit="-", unit="",
+                                why="not built"))
+    for fr in b.get("fault_row", []):
+        out.append(dict(block="faults", row=",".join(fr["rows"]), corner=f"{fr['id']}: {fr['what']}",
+                        value=None, limit="-", unit="", why=f"fault not caught: {fr['open_because']}"))
+    return out
+
+
 def load_blocks(path: Path, spec_rows: list[dict], sizing: Path) -> tuple[list[dict], list[dict]]:
     """Blocks to sign off from spec/blocks.toml: [(name, rows, {row id: corners})], and the
     sign-off checks it defines (rows beside the brief's table)."""
@@ -82,7 +109,10 @@ def open_figures(blocks: list[dict], figs: dict) -> list[dict]:
                 if c not in got:
                     add(c, None, "not measured in this run")
             for c, (v, *rest) in sorted(got.items()):
-                if len(rest) > 1:
+                n = corners[c].get(DRAWS)
+                if n is not None and n < mc_draws_required():
+                    add(c, v, f"measured over {n} of the {mc_draws_required()} Monte Carlo draws")
+                elif len(rest) > 1:
                     add(c, v, f"bench failure: {rest[1]}")
                 elif not math.isfinite(v):
                     add(c, v, "not a finite figure")
@@ -95,9 +125,11 @@ def load_faults(build: Path) -> list[dict]:
     return [json.loads(p.read_text()) for p in sorted((build / "faults").glob("*.json"))]
 
 
-def print_open(blocks, rows_all, figs, faults, out_path: Path, out=sys.stdout) -> list[dict]:
+def print_open(blocks, rows_all, figs, faults, out_path: Path, out=sys.stdout,
+               unbuilt: list[dict] | None = None) -> list[dict]:
     """The three sections and the one open list (also written to out_path); rows_all: the
-    spec rows and the sign-off checks, for the test vehicles' tables."""
+    spec rows and the sign-off checks, for the test vehicles' tables; unbuilt: what is not
+    built yet and the open planted faults (load_unbuilt), listed after the measured rows."""
     names = [b["name"] for b in blocks]
     print("\n######## Blocks to be signed off ########", file=out)
     for b in blocks:
@@ -120,12 +152,20 @@ def print_open(blocks, rows_all, figs, faults, out_path: Path, out=sys.stdout) -
         print(f"{f['block']:<22} {f['tag']:<14} {f['check'] or '-':<8} {f['corner'] or '-':<6}"
               f"{nv}{fv} {f['verdict']}{'' if f['asserted'] else ' (reported, not asserted)'}"
               f"  -- {f['what']}", file=out)
-    lst = open_figures(blocks, figs)
+    lst = open_figures(blocks, figs) + list(unbuilt or [])
     lines = [f"{'block':<20} {'row':<8} {'corner':<30} {'value':>10} {'limit':>9}  why"]
     for o in lst:
         v = "-" if o["value"] is None else f"{fmt(o['value'])} {o['unit']}".strip()
         lines.append(f"{o['block']:<20} {o['row']:<8} {o['corner']:<30} {v:>10} {o['limit']:>9}  {o['why']}")
-    head = f"OPEN FIGURES: {len(lst)} row(s) of the blocks to be signed off miss, failed or were not measured"
+    kinds = {}
+    for o in lst:
+        k = ("not built" if o["why"] == "not built" else "fault not caught" if o["why"].startswith("fault")
+             else "bench failure" if o["why"].startswith("bench failure") else
+             "not measured" if o["why"].startswith("not measured") else "miss")
+        kinds[k] = kinds.get(k, 0) + 1
+    head = (f"OPEN FIGURES: {len(lst)} row(s) of the blocks to be signed off miss, failed, were not "
+            f"measured or are not built" + (" (" + ", ".join(f"{k} {n}" for k, n in kinds.items()) + ")"
+                                            if kinds else ""))
     text = "\n".join([head] + (lines if lst else ["(none: every row of every block passes)"])) + "\n"
     out_path.parent.mkdir(parents=True, exist_ok=True)
     out_path.write_text(text)
@@ -145,6 +185,8 @@ def load_figures(paths: list[Path]) -> dict:
     for fp in files:
         d = json.loads(fp.read_text())
         slot = out.setdefault(d["design"], {}).setdefault(d["corner"], {})
+        if "draws" in d:  # Monte Carlo draws behind this corner's figures (not a figure)
+            slot[DRAWS] = min(d["draws"], slot.get(DRAWS, d["draws"]))
         bad = d.get("invalid", {})
         for k, v in d["figures"].items():
             slot[k] = (float(v), str(fp)) + ((bad[k],) if k in bad else ())
@@ -262,7 +304,8 @@ def main(argv=None) -> int:
                 print(f"error: {p} not found", file=sys.stderr)
                 return 2
         blocks, checks = load_blocks(a.blocks, rows, a.sizing)
-        lst = print_open(blocks, rows + checks, figs, load_faults(a.figures[0]), a.open_list)
+        lst = print_open(blocks, rows + checks, figs, load_faults(a.figures[0]), a.open_list,
+                         unbuilt=load_unbuilt(a.blocks))
         return 1 if lst and not a.report else 0
     results = evaluate(rows, figs)
     print_table(results)

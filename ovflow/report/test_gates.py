@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Gate cases of the checker (tests/cases/checker/gates.toml): every row of the specification
 just past (one part in 10^3) and just inside its limit, on each side, at one corner and with
-one corner of three past; the sign-off checks' counts; NaN and the infinities. Each case runs
+one corner of three past; the sign-off checks' counts; NaN and the infinities; a Monte Carlo row
+over fewer draws than the specification's. Each case runs
 through the strict table (evaluate) and the open list (open_figures) of ovflow/report/spec.py,
 which must both give the case's verdict. Then the planted-fault gate: --expect-fail counts a
 fault caught only on a finite figure outside the limit, not on one inside it that its bench
@@ -35,6 +36,19 @@ for c in cases:
     if table_ok is not want or open_ok is not want:
         failed.append(f"{c['name']}: table {'PASS' if table_ok else 'FAIL'}, open list "
                       f"{'empty' if open_ok else 'holds it'}, expected {c['expect']}")
+    else:
+        passed += 1
+
+# Monte Carlo draws: a spread inside its limit over fewer draws than the specification's stays
+# on the open list; over all of them it leaves it.
+need = check_spec.mc_draws_required()
+row = rows["spread"]
+for n, want_open in ((need - 1, True), (need, False)):
+    figs = {"gate": {"mc": {row["figure"]: (row["limit"] * 0.5, "gate case"), check_spec.DRAWS: n}}}
+    got = bool(check_spec.open_figures([dict(name="gate", rows=[row], corners={"spread": ["mc"]})], figs))
+    if got is not want_open:
+        failed.append(f"spread over {n} of {need} draws: open list {'holds' if got else 'empty'}, "
+                      f"expected {'held' if want_open else 'empty'}")
     else:
         passed += 1
 

@@ -30,29 +30,36 @@ from ovflow.rivals import netlist as rival_netlist
 SPREAD = rb.BUILD / "spread"
 
 
-def spread_row(rival: str, stages: list[str]) -> tuple[float, str] | None:
-    got, missing = {}, []
+def spread_row(rival: str, stages: list[str]) -> tuple[float, str, int | None] | None:
+    """(worst spread, source text, fewest Monte Carlo draws behind it) or None."""
+    got, missing, draws = {}, [], []
     for st in stages:
         cell = f"pa_{rival}_{st}"
         p = SPREAD / cell / "figures" / "spread_mc.json"
         if p.is_file():
-            got[cell] = (json.loads(p.read_text())["figures"]["spread_3sigma_pct"], p)
+            d = json.loads(p.read_text())
+            got[cell] = (d["figures"]["spread_3sigma_pct"], p)
+            if "draws" in d:
+                draws.append(d["draws"])
         else:
             missing.append(cell)
     # arrays of unit cells that are not stage arrays (their units share an emitter node with
     # nothing to hold each unit's current but its own VBE): the rival's in-situ MC
     mc = rb.BUILD / rival / "mc" / "mc" / "mc.json"
     if mc.is_file():
-        for inst, v in json.loads(mc.read_text()).get("unit_spread_pct", {}).items():
+        m = json.loads(mc.read_text())
+        for inst, v in m.get("unit_spread_pct", {}).items():
             if not re.fullmatch(r"xdut\.xq\d[pn]?", inst):
                 got[f"{rival} {inst} (in situ)"] = (v, mc)
+                if "runs" in m:
+                    draws.append(int(m["runs"]))
     if not got:
         return None
     worst = max(got, key=lambda c: got[c][0])
     src = ", ".join(f"{c} {v:.2f} % ({p.relative_to(common.ROOT)})" for c, (v, p) in got.items())
     if missing:
         src += f"; not benched in this run: {', '.join(missing)}"
-    return got[worst][0], f"worst array {worst}: {src}"
+    return got[worst][0], f"worst array {worst}: {src}", min(draws) if draws else None
 
 
 def main() -> int:
@@ -64,7 +71,7 @@ def main() -> int:
         s = spread_row(r, stages)
         if s:
             common.write_figures(figs / "spread_mc.json", r, "mc", "array_spread",
-                                 {"spread_3sigma_pct": s[0]}, s[1])
+                                 {"spread_3sigma_pct": s[0]}, s[1], draws=s[2])
             print(f"{r}: spread {s[0]:.2f} % ({s[1]})")
         else:
             (figs / "spread_mc.json").unlink(missing_ok=True)
