@@ -13,12 +13,14 @@
 DRC runs run_drc.py with --no_density only: the minimum-density rules (AFil.g, GFil.g,
 Mn.j, TMn.c ...) concern a finished, filled tile, not a block; every other rule, the
 recommended ones included, is checked. The verdict is counted from the result database
-(.lyrdb), not from the runner's exit code.
+(.lyrdb), and only from a complete run: the runner's exit 0, every rule table's completion
+line in its log and no exception (judge_drc); anything less is NO RESULT, with its cause.
 LVS runs run_lvs.py --run_mode=deep --no_series_res: the kit's own switch that keeps series
 resistors apart, so each segment of a folded ballast is compared with its own w/l (by default
 the deck merges them into one resistor per unit and a length moved between segments passes).
 Its exit code is 0 even when the netlists differ, so the verdict is read from the comparison
-log ("Congratulations! Netlists match.").
+log ("Congratulations! Netlists match."), counted a match only with devices extracted on both
+sides (judge_lvs); a MISMATCH names what the cross-reference leaves unmatched.
   python -m ovflow.signoff.drclvs cdl-fault --cdl X.cdl --out Y.cdl: a copy of X.cdl with 1 um of rppd length moved
   from one ballast segment to the next in the first unit that has two (LVS must fail).
 Prints one result line with the time taken; exit 0 clean/match, 1 violation/mismatch,
@@ -28,6 +30,7 @@ from __future__ import annotations
 
 import argparse
 import os
+import re
 import shutil
 import subprocess
 import sys
@@ -80,6 +83,48 @@ def count_lyrdb(path: Path) -> Counter:
     return c
 
 
+# What a complete run of the kit's DRC runner writes to its log: for every rule table it
+# selects ("tables selected: main" with --mp 1, one per table with more) its completion line,
+# the maximal rule set's (the recommended rules) completion line, and the closing time line,
+# which the runner writes only after every table's process has ended. A run missing any of
+# them, or reporting an exception, did not check every rule.
+DRC_SELECTED = re.compile(r"tables selected: (.+?)\s*$")
+DRC_TABLE_DONE = "KLayout DRC run for tables '{}' completed"
+DRC_DONE = {"maximal rule set": "KLayout DRC run for maximum ruleSet completed",
+            "runner": "Total DRC Run time"}
+DRC_BROKEN = ("generated an exception", "Traceback (most recent call last)")
+
+
+def judge_drc(run_dir: Path, rc: int) -> tuple[int, int, str]:
+    """(verdict 0 clean / 1 violations / 2 no result, violations, one-line reason) of a DRC run
+    from what it left in run_dir: the runner's exit code, its log (signoff_drc.log) and the
+    report databases. Anything short of a complete run is NO RESULT, which fails."""
+    log = run_dir / "signoff_drc.log"
+    text = log.read_text(errors="replace") if log.is_file() else ""
+    if rc != 0:
+        return 2, -1, f"the runner exited {rc}"
+    broken = next((l.strip() for l in text.splitlines() if any(b in l for b in DRC_BROKEN)), None)
+    if broken:
+        return 2, -1, f"the runner reported: {broken[-160:]}"
+    tables = [m.group(1) for l in text.splitlines() if (m := DRC_SELECTED.search(l))]
+    missing = [f"table {t}" for t in tables if DRC_TABLE_DONE.format(t) not in text]
+    missing += [k for k, line in DRC_DONE.items() if line not in text]
+    if not tables:
+        missing.insert(0, "any rule table (none selected)")
+    if missing:
+        return 2, -1, f"no completion line for the {', '.join(missing)} in {log.name}"
+    dbs = sorted(run_dir.rglob("*.lyrdb"))
+    if not dbs:
+        return 2, -1, "no report database (.lyrdb)"
+    total: Counter = Counter()
+    for db in dbs:
+        total += count_lyrdb(db)
+    n = sum(total.values())
+    if n == 0:
+        return 0, 0, "0 violations, density not checked"
+    return 1, n, ", ".join(f"{k} x{v}" for k, v in total.most_common(8))
+
+
 def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, int]:
     """(exit code, violations)"""
     fresh_dir(run_dir)
@@ -87,22 +132,68 @@ def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, i
            f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"]
     t0 = time.time()
     with open(run_dir / "signoff_drc.log", "w") as log:
-        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech), cwd=run_dir)
+        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech),
+                            cwd=run_dir).returncode
     dt = time.time() - t0
-    dbs = sorted(run_dir.rglob("*.lyrdb"))
-    if not dbs:
-        print(f"DRC {top}: NO RESULT (no .lyrdb; see {run_dir}/signoff_drc.log) in {dt:.1f} s")
-        return 2, -1
-    total: Counter = Counter()
-    for db in dbs:
-        total += count_lyrdb(db)
-    n = sum(total.values())
-    if n == 0:
-        print(f"DRC {top}: CLEAN (0 violations, density not checked) in {dt:.1f} s")
-        return 0, 0
-    worst = ", ".join(f"{k} x{v}" for k, v in total.most_common(8))
-    print(f"DRC {top}: FAIL {n} violations ({worst}) in {dt:.1f} s")
-    return 1, n
+    code, n, why = judge_drc(run_dir, rc)
+    verdict = {0: "CLEAN", 1: f"FAIL {n} violations", 2: "NO RESULT"}[code]
+    print(f"DRC {top}: {verdict} ({why}) in {dt:.1f} s")
+    return code, n
+
+
+LVS_MATCH = "Congratulations! Netlists match."
+LVS_MISMATCH = "Netlists don't match"
+# Causes the kit's LVS writes to its logs when it gives up before comparing.
+LVS_CAUSES = ("should have", "Can't find", "can't find", "ERROR", "Error", "mismatch")
+
+
+def device_count(netlist: str) -> int:
+    """Device lines (Q, R, C, M, D, X calls) of a SPICE/CDL netlist, subckt lines and comments
+    left out."""
+    return sum(1 for l in netlist.splitlines()
+               if l[:1].upper() in "QRCMDX" and not l.lstrip().startswith(("*", ".")))
+
+
+def xref_mismatches(lvsdb: Path) -> str:
+    """One line on what the cross-reference of a KLayout LVS database marks unmatched."""
+    if not lvsdb.is_file():
+        return "no LVS database"
+    kinds = Counter()
+    inside = False
+    for l in lvsdb.read_text(errors="replace").splitlines():
+        if l.startswith("Z("):
+            inside = True
+        m = re.match(r"\s*([NDPC])\((\S+) (\S+) (\S+)\)\s*$", l) if inside else None
+        if m and m.group(4) not in ("1", "match"):
+            kinds[{"N": "net", "D": "device", "P": "pin", "C": "circuit"}[m.group(1)]] += 1
+    return ("cross-reference: " + ", ".join(f"{n} {k}(s) unmatched" for k, n in kinds.items())
+            if kinds else "the cross-reference marks nothing unmatched")
+
+
+def judge_lvs(run_dir: Path, rc: int, gds: Path, cdl: Path) -> tuple[int, str]:
+    """(verdict 0 match / 1 mismatch / 2 no result, one-line reason) of an LVS run from what it
+    left in run_dir. A match counts only with the comparison line and devices on both sides
+    (the deck has no guard against an empty extraction)."""
+    stem = gds.name.split(".")[0]
+    log_path = run_dir / f"{stem}.log"
+    text = log_path.read_text(errors="replace") if log_path.is_file() else ""
+    runner_log = run_dir / "signoff_lvs.log"
+    rtext = runner_log.read_text(errors="replace") if runner_log.is_file() else ""
+    extracted = run_dir / f"{stem}_extracted.cir"
+    n_lay = device_count(extracted.read_text(errors="replace")) if extracted.is_file() else 0
+    n_sch = device_count(cdl.read_text(errors="replace")) if cdl.is_file() else 0
+    if LVS_MATCH in text:
+        if rc != 0:
+            return 2, f"a match line but the runner exited {rc}"
+        if n_lay == 0 or n_sch == 0:
+            return 2, f"empty extraction: {n_lay} devices in the layout netlist, {n_sch} in the schematic"
+        return 0, f"{n_lay} devices in the layout netlist, {n_sch} in the schematic"
+    if LVS_MISMATCH in text:
+        return 1, xref_mismatches(run_dir / f"{stem}.lvsdb")
+    cause = next((l.strip() for l in (text + "\n" + rtext).splitlines()
+                  if any(c in l for c in LVS_CAUSES)), None)
+    return 2, (f"runner exited {rc}; " if rc else "") + (
+        cause[-160:] if cause else f"no comparison line in {log_path.name}")
 
 
 def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
@@ -111,18 +202,12 @@ def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
            f"--topcell={top}", "--run_mode=deep", "--no_series_res", f"--run_dir={run_dir}"]
     t0 = time.time()
     with open(run_dir / "signoff_lvs.log", "w") as log:
-        subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech), cwd=run_dir)
+        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech),
+                            cwd=run_dir).returncode
     dt = time.time() - t0
-    log_path = run_dir / f"{gds.name.split('.')[0]}.log"
-    text = log_path.read_text(errors="replace") if log_path.is_file() else ""
-    if "Congratulations! Netlists match." in text:
-        print(f"LVS {top}: MATCH in {dt:.1f} s")
-        return 0
-    if "Netlists don't match" in text:
-        print(f"LVS {top}: MISMATCH (see {log_path}) in {dt:.1f} s")
-        return 1
-    print(f"LVS {top}: NO RESULT (no verdict in {log_path}; see {run_dir}/signoff_lvs.log) in {dt:.1f} s")
-    return 2
+    code, why = judge_lvs(run_dir, rc, gds, cdl)
+    print(f"LVS {top}: {['MATCH', 'MISMATCH', 'NO RESULT'][code]} ({why}) in {dt:.1f} s")
+    return code
 
 
 def moved_length_cdl(cdl: Path, out: Path, shift_um: float = 1.0) -> str:

@@ -111,19 +111,12 @@ def main(argv=None) -> int:
         cdl.with_suffix(".tmp").write_text(spice_to_cdl(SPICE.read_text(), a.rl_um, tech, taps))
         cdl.with_suffix(".tmp").replace(cdl)
         t1 = time.time()
-        drc_dir = a.out / "drc"
-        text = run([py, str(kit / tech["kit"]["drc_runner"]), f"--path={gds}", "--topcell=dac5",
-                    f"--run_dir={drc_dir}", f"--mp={a.jobs}", "--no_density"],
-                   a.out / "drc.log", env)
-        drc_ok = "No DRC violations" in text
-        viol = re.search(r"Violated rules are : (.*)", text)
+        # DRC and LVS through the project's sign-off driver, which judges the runs' real output
+        # (a crashed or incomplete run is NO RESULT, never clean)
+        from ovflow.signoff import drclvs
+        code_d, n_viol = drclvs.drc(tech, gds, "dac5", a.out / "drc", a.jobs)
         t2 = time.time()
-        lvs_dir = a.out / "lvs"
-        text = run([py, str(kit / tech["kit"]["lvs_runner"]), f"--layout={gds}", f"--netlist={cdl}",
-                    "--topcell=dac5", "--run_mode=deep", f"--run_dir={lvs_dir}"],
-                   a.out / "lvs.log", env)
-        # The runner's exit code says nothing: read its verdict.
-        lvs_ok = "Comparison mode: PASS (netlists match)" in text
+        code_l = drclvs.lvs(tech, gds, cdl, "dac5", a.out / "lvs")
         t3 = time.time()
         # The LVS verdict must be able to fail: a netlist with bit 0's switch gate moved to
         # bit 1's inverter has to be reported as a mismatch.
@@ -133,26 +126,26 @@ def main(argv=None) -> int:
         if bad_text == good_text:
             raise OvError("planted LVS fault could not be written (MS0 line not found)")
         bad.write_text(bad_text)
-        text = run([py, str(kit / tech["kit"]["lvs_runner"]), f"--layout={gds}", f"--netlist={bad}",
-                    "--topcell=dac5", "--run_mode=deep", f"--run_dir={a.out / 'lvs_planted'}"],
-                   a.out / "lvs_planted.log", env)
-        caught = "Comparison mode: FAIL" in text
+        caught = drclvs.lvs(tech, gds, bad, "dac5", a.out / "lvs_planted") == 1
+        verdict = {0: "CLEAN", 1: f"{n_viol} violations", 2: "NO RESULT"}
         lines = [f"dac5 layout (rl = {a.rl_um} um): {gds}",
-                 f"DRC (kit run_drc.py --no_density): {'CLEAN' if drc_ok else 'VIOLATIONS ' + (viol.group(1) if viol else '?')}"
-                 f"  ({t2 - t1:.0f} s)",
-                 f"LVS (kit run_lvs.py deep) against {cdl}: {'MATCH' if lvs_ok else 'MISMATCH'}  ({t3 - t2:.0f} s)",
+                 f"DRC (kit run_drc.py --no_density): {verdict[code_d]}  ({t2 - t1:.0f} s)",
+                 f"LVS (kit run_lvs.py deep) against {cdl}: {['MATCH', 'MISMATCH', 'NO RESULT'][code_l]}  "
+                 f"({t3 - t2:.0f} s)",
                  f"planted LVS fault (MS0 gate on bn1): {'caught (mismatch)' if caught else 'NOT caught'}"]
         rep = "\n".join(lines)
         print(rep)
         (a.out / "dac5_signoff.txt").write_text(rep + "\n")
         # the block's sign-off figures (spec/blocks.toml) and the planted fault's verdict
         build = common.ROOT / "build"
-        n_rules = 0 if drc_ok else max(1, len(viol.group(1).split(",")) if viol else 1)
-        for check, fig in (("drc", {"drc_violations": n_rules}),
-                           ("lvs", {"lvs_mismatch": 0.0 if lvs_ok else 1.0})):
+        for check, code, fig in (("drc", code_d, {"drc_violations": n_viol}),
+                                 ("lvs", code_l, {"lvs_mismatch": float(code_l)})):
+            # a run that reached no verdict is a bench failure on its row
+            invalid = {k: f"{check.upper()} reached no verdict (see {a.out / check})"
+                       for k in fig} if code == 2 else None
             common.write_figures(build / "dac5" / "figures" / f"{check}_rl{a.rl_um:g}.json", "dac5",
-                                 f"rl{a.rl_um:g}", check, fig, f"ovflow/trim/layout.py, {a.out}"
-                                 + (" (DRC: violated rules counted)" if check == "drc" else ""))
+                                 f"rl{a.rl_um:g}", check, fig, f"ovflow/trim/layout.py, {a.out}",
+                                 invalid=invalid)
         common.write_fault_record("dac5", f"lvs_gate_rl{a.rl_um:g}", "bit 0's switch gate moved to "
                                   "bit 1's inverter in the CDL", "lvs",
                                   "caught" if caught else "not caught", True, build=build)
