@@ -127,6 +127,7 @@ def judge_drc(run_dir: Path, rc: int) -> tuple[int, int, str]:
 
 def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, int]:
     """(exit code, violations)"""
+    gds, run_dir = gds.resolve(), run_dir.resolve()  # the runner works inside run_dir
     fresh_dir(run_dir)
     cmd = [tool_python(), str(runner(tech, "drc_runner")), f"--path={gds}", f"--topcell={top}",
            f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"]
@@ -197,6 +198,7 @@ def judge_lvs(run_dir: Path, rc: int, gds: Path, cdl: Path) -> tuple[int, str]:
 
 
 def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
+    gds, cdl, run_dir = gds.resolve(), cdl.resolve(), run_dir.resolve()  # runner works in run_dir
     fresh_dir(run_dir)
     cmd = [tool_python(), str(runner(tech, "lvs_runner")), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={top}", "--run_mode=deep", "--no_series_res", f"--run_dir={run_dir}"]
