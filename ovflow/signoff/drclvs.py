@@ -13,8 +13,9 @@
 DRC runs run_drc.py with --no_density only: the minimum-density rules (AFil.g, GFil.g,
 Mn.j, TMn.c ...) concern a finished, filled tile, not a block; every other rule, the
 recommended ones included, is checked. The verdict is counted from the result database
-(.lyrdb), and only from a complete run: the runner's exit 0, every rule table's completion
-line in its log and no exception (judge_drc); anything less is NO RESULT, with its cause.
+(.lyrdb), and only from a complete run: the runner's exit 0 (clean) or 1 (violations) with its
+own verdict line, every rule table's completion line in its log, no exception, and report
+databases that agree with the verdict (judge_drc); anything less is NO RESULT, with its cause.
 LVS runs run_lvs.py --run_mode=deep --no_series_res: the kit's own switch that keeps series
 resistors apart, so each segment of a folded ballast is compared with its own w/l (by default
 the deck merges them into one resistor per unit and a length moved between segments passes).
@@ -93,6 +94,9 @@ DRC_TABLE_DONE = "KLayout DRC run for tables '{}' completed"
 DRC_DONE = {"maximal rule set": "KLayout DRC run for maximum ruleSet completed",
             "runner": "Total DRC Run time"}
 DRC_BROKEN = ("generated an exception", "Traceback (most recent call last)")
+# The runner's own verdict line for each of its two exit codes (run_drc.py: 0 passed, 1
+# violations; any other exit, or a code without its line, is a run that did not finish).
+DRC_VERDICT = {0: "No DRC violations detected", 1: "Violations were detected"}
 
 
 def judge_drc(run_dir: Path, rc: int) -> tuple[int, int, str]:
@@ -101,8 +105,10 @@ def judge_drc(run_dir: Path, rc: int) -> tuple[int, int, str]:
     report databases. Anything short of a complete run is NO RESULT, which fails."""
     log = run_dir / "signoff_drc.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
-    if rc != 0:
+    if rc not in DRC_VERDICT:
         return 2, -1, f"the runner exited {rc}"
+    if DRC_VERDICT[rc] not in text:
+        return 2, -1, f"the runner exited {rc} without its verdict line ('{DRC_VERDICT[rc]}')"
     broken = next((l.strip() for l in text.splitlines() if any(b in l for b in DRC_BROKEN)), None)
     if broken:
         return 2, -1, f"the runner reported: {broken[-160:]}"
@@ -120,6 +126,8 @@ def judge_drc(run_dir: Path, rc: int) -> tuple[int, int, str]:
     for db in dbs:
         total += count_lyrdb(db)
     n = sum(total.values())
+    if (n > 0) != (rc == 1):
+        return 2, -1, f"the runner's verdict (exit {rc}) and its report databases ({n} violations) disagree"
     if n == 0:
         return 0, 0, "0 violations, density not checked"
     return 1, n, ", ".join(f"{k} x{v}" for k, v in total.most_common(8))
