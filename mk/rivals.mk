@@ -12,7 +12,7 @@ RIVAL_PY      := $(PY) -u
 # Planted faults (ovflow/rivals/fault.py: caught = the nominal passes the row and the fault
 # fails it; a fault that is not caught fails the test; a row the nominal already misses is
 # reported as inconclusive). All at typ; figures under build/<rival>/faults/, not figures/.
-# - basecap (the brief's fault): a stage's base RF short cut to a tenth: the output stage's
+# - basecap (the specification's fault): a stage's base RF short cut to a tenth: the output stage's
 #   bias-node decoupling (cbb2: the end of the base-side stub, which carries the bias) and, for
 #   the cascode, its common-base base short (ccb2). The series stabilising resistor sets the
 #   stability, so no row trips: run and reported, not asserted (docs/rivals.md).

@@ -65,7 +65,7 @@ def load_unbuilt(path: Path) -> list[dict]:
 
 def load_blocks(path: Path, spec_rows: list[dict], sizing: Path) -> tuple[list[dict], list[dict]]:
     """Blocks to sign off from spec/blocks.toml: [(name, rows, {row id: corners})], and the
-    sign-off checks it defines (rows beside the brief's table)."""
+    sign-off checks it defines (rows beside the specification's table)."""
     with open(path, "rb") as f:
         b = tomllib.load(f)
     checks = b.get("check", [])
@@ -249,7 +249,7 @@ def print_table(results: list[dict], out=sys.stdout) -> None:
             if r["ok"] is None:
                 continue
             row = r["row"]
-            # sign-off checks (spec/blocks.toml) are not rows of the brief: no brief figure
+            # sign-off checks (spec/blocks.toml) are not rows of the specification: no specification figure
             brief = "(added)" if row.get("added") else fmt(row.get("brief"))
             lim = limit_text(row)
             meas = f"{fmt(r['vals'][r['worst']])} {row['unit']} ({r['worst']})"

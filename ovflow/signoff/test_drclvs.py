@@ -29,16 +29,33 @@ LVS = [("lvs_match", 0, 0, "1 devices in the layout netlist"),
        ("lvs_mismatch", 0, 1, "1 net(s) unmatched, 1 device(s) unmatched"),
        ("lvs_no_result", 0, 2, "should have 3 nodes")]
 
+# The cases' report databases are stored as *.lyrdb.xml (the project commits no tool output);
+# each case is laid out as a run folder under build/ with them under their runner's name.
+RUNS = common.ROOT / "build" / "test-signoff"
+
+
+def run_folder(case: str) -> Path:
+    import shutil
+    d = RUNS / case
+    if d.exists():
+        shutil.rmtree(d)
+    shutil.copytree(CASES / case, d)
+    for x in d.glob("*.lyrdb.xml"):
+        x.rename(x.with_name(x.name.removesuffix(".xml")))
+    return d
+
+
 passed, failed = 0, []
 for case, rc, want, n_want, words in DRC:
-    got, n, why = drclvs.judge_drc(CASES / case, rc)
+    got, n, why = drclvs.judge_drc(run_folder(case), rc)
     if (got, n) == (want, n_want) and words in why:
         passed += 1
     else:
         failed.append(f"DRC {case} (exit {rc}): verdict {got}, {n} violations, '{why}'; expected "
                       f"{want}, {n_want}, '{words}'")
 for case, rc, want, words in LVS:
-    got, why = drclvs.judge_lvs(CASES / case, rc, Path("T.gds"), CASES / case / "T.cdl")
+    d = run_folder(case)
+    got, why = drclvs.judge_lvs(d, rc, Path("T.gds"), d / "T.cdl")
     if got == want and words in why:
         passed += 1
     else:

@@ -54,5 +54,5 @@ also written to `build/open-figures.txt`; `make check` fails while it holds a ro
 
 ## Python packages
 
-The venv (`build/venv`) installs `numpy`, `scikit-rf` and `matplotlib` from PyPI, as the brief
+The venv (`build/venv`) installs `numpy`, `scikit-rf` and `matplotlib` from PyPI, as the specification
 names them.
