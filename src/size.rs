@@ -16,8 +16,9 @@ use anyhow::{Context, Result, bail};
 use design::*;
 use std::path::{Path, PathBuf};
 
-/// S11 the gain tilt may spend down to: 5 dB inside the -10 dB spec for process and model.
-const S11_TILT_DB: f64 = -15.0;
+/// S11 the gain tilt may spend down to: 12 dB inside the -10 dB limit for process and model
+/// (the sp bench measured the estimate's -25.5 dB as -19.4 at typ and -14.2 at slow).
+const S11_TILT_DB: f64 = -22.0;
 
 #[derive(clap::Args, Debug)]
 #[command(
@@ -453,41 +454,67 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
         rivals.clear();
         let mut changed = false;
         for (i, (t, p, s1, s2, _)) in ideals.into_iter().enumerate() {
-            // Gain tilt: try input/interstage match centres from f0 up; keep the one that puts
-            // f0 furthest inside the 3-dB band with S11(f0) <= S11_TILT_DB.
-            let mut best: Option<(f64, f64, Vec<Network>, Chain, (f64, f64, f64, f64))> = None;
-            for k in 0..=20 {
-                let fm = o.f * (1.0 + 0.01 * k as f64);
-                let ideal = ideal_match_tilt(&s1, &s2, o.f, fm);
-                let mut om = o.clone();
-                om.f = fm;
-                let rlm = Realiser {
+            // Centre the band on f0. The device gain falls ~6 dB/octave per stage, so matches
+            // centred on f0 put the gain peak well below it (the interstage's high-pass stubs
+            // set the lower edge). The interstage is centred up to 1.6 f0 to tilt the gain up;
+            // the input is then matched at f1 in f0..1.2 f0 against the driver's input as the
+            // realised chain loads it, so S11 at f0 holds. The output network stays at f0,
+            // where the load line must hold. Kept: the pair that puts f0 furthest inside the
+            // estimated 3-dB band with S11(f0) <= S11_TILT_DB (the least tilt among equals).
+            let out = realise_networks(&rl, &ideal_match(&s1, &s2, o.f), &s1, &s2)?;
+            let mut best: Option<(f64, (f64, f64), Vec<Network>, Chain, (f64, f64, f64, f64))> = None;
+            for k2 in 0..=12 {
+                let f2 = o.f * (1.0 + 0.05 * k2 as f64);
+                let mut o2 = o.clone();
+                o2.f = f2;
+                let rl2 = Realiser {
                     line: &line,
-                    o: &om,
+                    o: &o2,
                     width_um: best_w,
                 };
-                let Ok(mut nets) = realise_networks(&rlm, &ideal, &s1, &s2) else {
+                let Ok(mid) = realise_networks(&rl2, &ideal_match_tilt(&s1, &s2, o.f, f2), &s1, &s2) else {
                     continue;
                 };
-                let Ok(out) = realise_networks(&rl, &ideal_match(&s1, &s2, o.f), &s1, &s2) else {
-                    continue;
-                };
-                nets[2] = out[2].clone();
-                refresh_stubs(&rl, &mut nets);
-                let ch = chain(&rl, &nets, &s1, &s2);
-                let band = band_3db(&rl, &nets, &s1, &s2);
-                if ch.s11_db > S11_TILT_DB {
-                    continue;
-                }
-                // Distance from f0 to the nearer band edge (negative when f0 is outside).
-                let off = -(o.f - band.0).min(band.1 - o.f);
-                if best.as_ref().is_none_or(|b| off < b.0 - 1e6) {
-                    best = Some((off, fm, nets, ch, band));
+                for k1 in 0..=10 {
+                    let f1 = o.f * (1.0 + 0.02 * k1 as f64);
+                    let mut o1 = o.clone();
+                    o1.f = f1;
+                    let rl1 = Realiser {
+                        line: &line,
+                        o: &o1,
+                        width_um: best_w,
+                    };
+                    // Screen with the ideal input values; refine only a candidate that may win.
+                    let eval = |refine: bool| -> Option<(f64, Vec<Network>, Chain, (f64, f64, f64, f64))> {
+                        let inp = input_loaded(&rl, &rl1, &mid[1], &out[2], &s1, &s2, refine).ok()?;
+                        let mut nets = vec![inp, mid[1].clone(), out[2].clone()];
+                        refresh_stubs(&rl, &mut nets);
+                        let ch = chain(&rl, &nets, &s1, &s2);
+                        let band = band_3db(&rl, &nets, &s1, &s2);
+                        // Distance from f0 to the nearer band edge (negative when f0 is outside).
+                        let off = -(o.f - band.0).min(band.1 - o.f);
+                        Some((off, nets, ch, band))
+                    };
+                    let Some((off, ..)) = eval(false) else {
+                        continue;
+                    };
+                    if best.as_ref().is_some_and(|b| off > b.0 + 0.5e9) {
+                        continue;
+                    }
+                    let Some((off, nets, ch, band)) = eval(true) else {
+                        continue;
+                    };
+                    if ch.s11_db > S11_TILT_DB {
+                        continue;
+                    }
+                    if best.as_ref().is_none_or(|b| off < b.0 - 1e6) {
+                        best = Some((off, (f1, f2), nets, ch, band));
+                    }
                 }
             }
             let Some((_, fm, mut nets, ch, band)) = best else {
                 bail!(
-                    "{}: no match centre within f0..1.2 f0 keeps S11 <= {S11_TILT_DB} dB",
+                    "{}: no input match centre within f0..1.2 f0 keeps S11 <= {S11_TILT_DB} dB",
                     t.name()
                 );
             };
@@ -752,7 +779,7 @@ fn finish(
         notes,
         vbe_drop_mv,
         band: (0.0, 0.0, 0.0, 0.0),
-        f_match: o.f,
+        f_match: (o.f, o.f),
     })
 }
 

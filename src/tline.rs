@@ -346,28 +346,34 @@ impl Line {
             bail!("stub inductance {} pH is not a positive number", l_h * 1e12);
         }
         let x = 2.0 * std::f64::consts::PI * f * l_h;
-        let qw = self.at(f).wavelength() / 4.0;
+        let a = self.at(f);
+        let zin = |len: f64| {
+            let t = a.gamma.scale(len).tanh();
+            a.z0 * (z_end + a.z0 * t) / (a.z0 + z_end * t)
+        };
+        let qw = a.wavelength() / 4.0;
         let (mut lo, mut hi) = (0.0, 0.95 * qw);
-        if self.stub_zin_term(f, lo, z_end).im > x {
+        if zin(lo).im > x {
             bail!("the stub termination alone is more inductive than {:.0} pH", l_h * 1e12);
         }
-        if self.stub_zin_term(f, hi, z_end).im < x {
+        if zin(hi).im < x {
             bail!(
                 "a shorted stub cannot present {:.0} pH at {:.1} GHz on this line (needs > 0.95 quarter wave)",
                 l_h * 1e12,
                 f * 1e-9
             );
         }
-        for _ in 0..100 {
+        // 60 halvings: the length to 1e-18 of a quarter wave, far below any drawing grid.
+        for _ in 0..60 {
             let mid = 0.5 * (lo + hi);
-            if self.stub_zin_term(f, mid, z_end).im < x {
+            if zin(mid).im < x {
                 lo = mid;
             } else {
                 hi = mid;
             }
         }
         let len = 0.5 * (lo + hi);
-        let z = self.stub_zin_term(f, len, z_end);
+        let z = zin(len);
         Ok(Stub {
             len,
             zin: z,

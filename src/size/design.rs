@@ -268,8 +268,8 @@ pub struct Rival {
     pub notes: Vec<String>,
     /// Base-bias drop across each stage's Rb at Psat with beta held (driver, output), mV.
     pub vbe_drop_mv: Vec<f64>,
-    /// Centre frequency of the input and interstage matches (gain tilt), Hz.
-    pub f_match: f64,
+    /// Centre frequencies of the input and the interstage match (gain tilt), Hz.
+    pub f_match: (f64, f64),
     /// Estimated 3-dB band (Hz, Hz), its peak gain (dB) and where it peaks (Hz).
     pub band: (f64, f64, f64, f64),
 }
@@ -662,6 +662,9 @@ impl Realiser<'_> {
     /// Square cap_cmim side for a capacitance, split into m parallel devices when large.
     pub fn mim(&self, cap: f64) -> Result<(f64, u32)> {
         let cff = cap * 1e15;
+        if !(cff.is_finite() && cff > 0.0) {
+            bail!("capacitance {cff} fF is not a positive number");
+        }
         let (a_coef, p_coef) = (self.o.cmim_ff_um2, 4.0 * self.o.cmim_af_um * 1e-3);
         let mut m = 1u32;
         loop {
@@ -677,6 +680,9 @@ impl Realiser<'_> {
                 return Ok((side, m));
             }
             m += 1;
+            if m > 64 {
+                bail!("{cff:.0} fF needs more than 64 cap_cmim in parallel");
+            }
         }
     }
     fn realise(&self, role: &str, kind: Kind, value: f64, feed: bool, em_width_um: f64) -> Result<Element> {
@@ -876,6 +882,82 @@ pub fn ideal_match_tilt(s1: &Stage, s2: &Stage, f0: f64, fm: f64) -> Ideal {
     Ideal {
         nets: vec![tilt.nets[0].clone(), tilt.nets[1].clone(), base.nets[2].clone()],
     }
+}
+
+/// Input match at rl1's frequency against the driver's input admittance as the realised chain
+/// loads it (interstage, output stage, output network, 50 ohm): the driver's feedback Y12
+/// makes its input follow its load, so once the interstage is centred elsewhere than the
+/// input, a match made for the ideal load line would leave S11 off. The ideal values are then
+/// refined on the realised network (stub and MIM losses) for the least |S11| there.
+pub fn input_loaded(
+    rl: &Realiser,
+    rl1: &Realiser,
+    mid: &Network,
+    out: &Network,
+    s1: &Stage,
+    s2: &Stage,
+    refine: bool,
+) -> Result<Network> {
+    let (f0, fm) = (rl.o.f, rl1.o.f);
+    let y2 = stage_y_at(s2, fm, f0);
+    let m = rl
+        .network_abcd_at(mid, fm)
+        .then(Abcd::from_y(y2[0], y2[1], y2[2], y2[3]))
+        .then(rl.network_abcd_at(out, fm));
+    let zl = (m.a.scale(50.0) + m.b) / (m.c.scale(50.0) + m.d);
+    let yin1 = y_in(stage_y_at(s1, fm, f0), zl.inv());
+    let (q, els) = ideal_network("in", 50.0, 0.0, 1.0 / yin1.re, -yin1.im, 2.0 * PI * fm);
+    let zload = yin1.inv();
+    let build = |scale: &[f64]| -> Result<Network> {
+        let e: Vec<_> = els
+            .iter()
+            .zip(scale)
+            .map(|((role, kind, v, b), k)| (role.clone(), *kind, v * k, *b))
+            .collect();
+        let ideal = Ideal {
+            nets: vec![("input", 50.0, 1.0 / yin1.re, q, e)],
+        };
+        Ok(realise_networks(rl1, &ideal, s1, s2)?.remove(0))
+    };
+    let cost = |scale: &[f64]| -> f64 {
+        match build(scale) {
+            Ok(n) => {
+                let a = rl.network_abcd_at(&n, fm);
+                let zin = (a.a * zload + a.b) / (a.c * zload + a.d);
+                ((zin - r(50.0)) / (zin + r(50.0))).abs()
+            }
+            Err(_) => f64::INFINITY,
+        }
+    };
+    let mut k = vec![1.0; els.len()];
+    if !refine {
+        return build(&k);
+    }
+    // Coordinate search on the element values (log steps halving from 20 % to 0.5 %).
+    let mut best = cost(&k);
+    let mut step = 0.2;
+    for _ in 0..200 {
+        let mut moved = false;
+        for i in 0..k.len() {
+            for dir in [1.0 + step, 1.0 / (1.0 + step)] {
+                let mut t = k.clone();
+                t[i] *= dir;
+                let ct = cost(&t);
+                if ct < best {
+                    best = ct;
+                    k = t;
+                    moved = true;
+                }
+            }
+        }
+        if !moved {
+            step *= 0.5;
+            if step < 5e-3 {
+                break;
+            }
+        }
+    }
+    build(&k)
 }
 
 /// Stub impedances and Q at the realiser's frequency (after realising at another one).

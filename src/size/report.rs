@@ -368,7 +368,8 @@ pub fn to_toml(s: &Sized) -> String {
             "# hand estimate at {} GHz from the sweep two-ports and our lossy elements, not a simulation",
             g4(o.f * 1e-9)
         );
-        let _ = writeln!(w, "match_centre_in_mid_ghz = {}", g4(r.f_match * 1e-9));
+        let _ = writeln!(w, "match_centre_input_ghz = {}", g4(r.f_match.0 * 1e-9));
+        let _ = writeln!(w, "match_centre_interstage_ghz = {}", g4(r.f_match.1 * 1e-9));
         let _ = writeln!(w, "gain_db = {}\ns11_db = {}", g4(r.gain_db), g4(r.s11_db));
         let _ = writeln!(
             w,
@@ -544,7 +545,8 @@ pub fn to_md(s: &Sized) -> String {
     row(w, "network losses in/mid/out (dB)", &|r| {
         r.networks.iter().map(|x| g4(x.loss_db)).collect::<Vec<_>>().join(" / ")
     });
-    row(w, "input/interstage match centre (GHz)", &|r| g4(r.f_match * 1e-9));
+    row(w, "input match centre (GHz)", &|r| g4(r.f_match.0 * 1e-9));
+    row(w, "interstage match centre (GHz)", &|r| g4(r.f_match.1 * 1e-9));
     row(w, "S11 est. (dB)", &|r| g4(r.s11_db));
     row(w, "3-dB band est. (GHz), peak at", &|r| {
         let bw = (r.band.1 - r.band.0) * 1e-9;

@@ -66,10 +66,15 @@ fn sizing_invariants() {
             );
         }
         // Matched at 30 GHz by construction, with lossy elements.
-        assert!(r.s11_db <= -15.0 + 1e-9, "{name}: S11 {}", r.s11_db);
-        // The gain tilt keeps f0 inside the estimated 3-dB band for the CE rivals; the
-        // cascode's emitter networks move its peak below f0 (the table says so).
+        assert!(r.s11_db <= -22.0 + 1e-9, "{name}: S11 {}", r.s11_db);
+        // The centred matches keep f0 inside the estimated 3-dB band with 3 GHz to spare on
+        // each side for the CE rivals; the cascode's emitter networks move its peak below f0
+        // (the table says so).
         let inside = r.band.0 < s.opts.f && r.band.1 > s.opts.f;
+        if r.topo != Topo::Cascode {
+            let margin = (s.opts.f - r.band.0).min(r.band.1 - s.opts.f);
+            assert!(margin >= 3e9, "{name}: band {:?}", r.band);
+        }
         assert!(inside || r.topo == Topo::Cascode, "{name}: band {:?}", r.band);
         assert_eq!(!inside, r.notes.iter().any(|n| n.contains("misses f0")), "{name}");
         for n in &r.networks {

@@ -38,20 +38,21 @@ TopMetal2 over Metal1 ground, width 12.00 um: Z0 61.81 ohm, eps_eff 2.826, 0.331
 | K embedded (before the stabilising R), driver / output | 0.1942 / 0.1942 | -0.2272 / -0.2272 | 0.1942 / 0.1942 |
 | MSG bare output stage (dB) | 16.16 | 33.76 | 16.16 |
 | peak VCE (V) | 2.611 | 2.223 | 2.611 |
-| gain est. (dB) | 23.46 (meets) | 22.22 (meets) | 23.19 (meets) |
-| stage gains (dB) | 13.63 / 12.92 | 11.78 / 12.56 | 13.76 / 12.91 |
-| network losses in/mid/out (dB) | 0.6301 / 1.503 / 0.9446 | 0.3053 / 0.6859 / 1.124 | 1.350 / 1.584 / 0.4187 |
-| input/interstage match centre (GHz) | 33.60 | 30.00 | 34.50 |
-| S11 est. (dB) | -25.46 | -25.48 | -15.42 |
-| 3-dB band est. (GHz), peak at | 20.60-31.80 = 11.20 (meets), 25.19 dB at 24.90 | 15.50-18.60 = 3.100 (**misses**), 30.45 dB at 16.70 | 21.50-34.00 = 12.50 (meets), 23.96 dB at 27.00 |
+| gain est. (dB) | 22.60 (meets) | 21.84 (meets) | 22.88 (meets) |
+| stage gains (dB) | 14.13 / 12.92 | 11.36 / 12.56 | 14.12 / 12.91 |
+| network losses in/mid/out (dB) | 1.340 / 2.149 / 0.9446 | 0.3290 / 0.6109 / 1.124 | 1.715 / 2.000 / 0.4187 |
+| input match centre (GHz) | 30.60 | 34.80 | 30.60 |
+| interstage match centre (GHz) | 42.00 | 46.50 | 40.50 |
+| S11 est. (dB) | -25.32 | -23.29 | -25.15 |
+| 3-dB band est. (GHz), peak at | 24.80-34.80 = 10.00 (meets), 22.89 dB at 28.40 | 15.80-20.20 = 4.400 (**misses**), 25.67 dB at 17.00 | 24.40-35.30 = 10.90 (meets), 23.16 dB at 28.50 |
 | Psat device / at output (dBm) | 14.09 / 13.14 | 14.54 / 13.42 | 14.09 / 13.67 |
 | Psat after model margin (dBm) | 12.14 (meets) | 12.42 (meets) | 12.67 (meets) |
 | OP1dB est. (dBm) | 11.14 (meets) | 11.42 (meets) | 11.67 (meets) |
-| PDC at Psat (mW) | 70.80 | 105.1 | 70.81 |
-| drain eff. / PAE at Psat (%) | 51.03 / 28.86 | 35.64 / 20.67 | 51.03 / 32.55 |
+| PDC at Psat (mW) | 70.99 | 105.0 | 70.93 |
+| drain eff. / PAE at Psat (%) | 51.03 / 28.72 | 35.64 / 20.67 | 51.03 / 32.47 |
 | Psat if CM L blocks 2f0 (dBm) | - | - | 11.95 |
-| core area est. (mm^2) | 0.2167 (meets) | 0.2929 (meets) | 0.4007 (meets) |
-| with pads (mm^2) | 0.3167 | 0.3929 | 0.5607 |
+| core area est. (mm^2) | 0.2021 (meets) | 0.2715 (meets) | 0.3846 (meets) |
+| with pads (mm^2) | 0.3021 | 0.3715 | 0.5446 |
 
 ## Per-unit bias network
 
@@ -72,11 +73,11 @@ Spread: d(ln Ic) = F d(ln A), F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + x
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 41.31 ohm, Q 0.0) | in_series | series_c | 1147.0 fF | cap_cmim 1 x 27.60 x 27.60 um | 20.00 |
-| input (R 50.00 -> 41.31 ohm, Q 0.0) | in_shunt_b | shunt_l | 169.1 pH | shorted stub 12.00 x 445.5 um to bypass MIM | 12.56 |
-| interstage (R 48.19 -> 20.65 ohm, Q 1.155) | mid_shunt_a | shunt_l | 98.10 pH | shorted stub 12.00 x 279.8 um to bypass MIM | 12.76 |
-| interstage (R 48.19 -> 20.65 ohm, Q 1.155) | mid_series | series_c | 198.6 fF | cap_cmim 1 x 11.45 x 11.45 um | 20.00 |
-| interstage (R 48.19 -> 20.65 ohm, Q 1.155) | mid_shunt_b | shunt_l | 84.57 pH | shorted stub 12.00 x 245.0 um to bypass MIM | 12.68 |
+| input (R 50.00 -> 92.21 ohm, Q 0.9188) | in_series | series_c | 152.8 fF | cap_cmim 1 x 10.04 x 10.04 um | 20.00 |
+| input (R 50.00 -> 92.21 ohm, Q 0.9188) | in_shunt_b | shunt_l | 134.3 pH | shorted stub 12.00 x 373.6 um to bypass MIM | 12.74 |
+| interstage (R 48.19 -> 16.56 ohm, Q 1.382) | mid_shunt_a | shunt_l | 67.29 pH | shorted stub 12.00 x 193.7 um to bypass MIM | 12.41 |
+| interstage (R 48.19 -> 16.56 ohm, Q 1.382) | mid_series | series_c | 165.6 fF | cap_cmim 1 x 10.45 x 10.45 um | 20.00 |
+| interstage (R 48.19 -> 16.56 ohm, Q 1.382) | mid_shunt_b | shunt_l | 69.68 pH | shorted stub 12.00 x 200.0 um to bypass MIM | 12.46 |
 | output (R 24.10 -> 50.00 ohm, Q 1.037) | out_shunt_a | shunt_l | 117.3 pH | shorted stub 12.00 x 333.0 um to bypass MIM | 12.79 |
 | output (R 24.10 -> 50.00 ohm, Q 1.037) | out_series | series_c | 212.3 fF | cap_cmim 1 x 11.84 x 11.84 um | 20.00 |
 | output (R 24.10 -> 50.00 ohm, Q 1.037) | out_shunt_b | shunt_l | 255.8 pH | shorted stub 12.00 x 612.1 um to ground | 12.22 |
@@ -92,11 +93,11 @@ Spread: d(ln Ic) = F d(ln A), F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + x
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 54.15 ohm, Q 0.0) | in_series | series_c | 1061.0 fF | cap_cmim 1 x 26.54 x 26.54 um | 20.00 |
-| input (R 50.00 -> 54.15 ohm, Q 0.0) | in_shunt_b | shunt_l | 460.2 pH | shorted stub 12.00 x 896.2 um to bypass MIM | 9.135 |
-| interstage (R 18.34 -> 27.08 ohm, Q 0.6904) | mid_shunt_a | shunt_l | 361.5 pH | shorted stub 12.00 x 786.9 um to bypass MIM | 10.30 |
-| interstage (R 18.34 -> 27.08 ohm, Q 0.6904) | mid_series | series_c | 419.1 fF | cap_cmim 1 x 16.66 x 16.66 um | 20.00 |
-| interstage (R 18.34 -> 27.08 ohm, Q 0.6904) | mid_shunt_b | shunt_l | 109.3 pH | shorted stub 12.00 x 312.9 um to bypass MIM | 12.79 |
+| input (R 50.00 -> 49.94 ohm, Q 0.0) | in_series | series_c | 4419.0 fF | cap_cmim 1 x 54.22 x 54.22 um | 20.00 |
+| input (R 50.00 -> 49.94 ohm, Q 0.0) | in_shunt_b | shunt_l | 400.4 pH | shorted stub 12.00 x 775.5 um to bypass MIM | 10.41 |
+| interstage (R 18.34 -> 22.41 ohm, Q 0.0) | mid_shunt_a | shunt_l | 156.6 pH | shorted stub 12.00 x 388.9 um to bypass MIM | 12.72 |
+| interstage (R 18.34 -> 22.41 ohm, Q 0.0) | mid_series | series_c | 1867.0 fF | cap_cmim 1 x 35.22 x 35.22 um | 20.00 |
+| interstage (R 18.34 -> 22.41 ohm, Q 0.0) | mid_shunt_b | shunt_l | 187.0 pH | shorted stub 12.00 x 440.8 um to bypass MIM | 12.58 |
 | output (R 9.168 -> 50.00 ohm, Q 2.110) | out_shunt_a | shunt_l | 180.7 pH | shorted stub 12.00 x 481.1 um to bypass MIM | 12.43 |
 | output (R 9.168 -> 50.00 ohm, Q 2.110) | out_series | series_c | 274.2 fF | cap_cmim 1 x 13.47 x 13.47 um | 20.00 |
 | output (R 9.168 -> 50.00 ohm, Q 2.110) | out_shunt_b | shunt_l | 125.7 pH | shorted stub 12.00 x 338.0 um to ground | 13.85 |
@@ -109,17 +110,17 @@ Spread: d(ln Ic) = F d(ln A), F = (1 + (r - 1) x) / ((1 - g)(1 + r x) + gb x + x
 - cascode: the lower device's emitter sits 94 mV (quiescent) above the emitter bus, so the cascode base bias rises by as much to keep its bench VCE 0.61 V; its collector node then sits at 0.70 V
 - driver stage: K -0.73 -> 1.10 at 30 GHz with a 37.45 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
 - output stage: K -0.73 -> 1.10 at 30 GHz with a 18.73 ohm series base resistor, one lumped rppd in the RF path before pin B (30 GHz only; the sp bench checks 1-100 GHz)
-- the estimated 3-dB band 15.5-18.6 GHz (peak 30.5 dB at 16.7 GHz) misses f0 = 30 GHz: the gain peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger Ce lowers it); the sp bench decides
+- the estimated 3-dB band 15.8-20.2 GHz (peak 25.7 dB at 17.0 GHz) misses f0 = 30 GHz: the gain peaks off f0 (K is set at f0 only; a capacitive emitter network raises the gain below f0, a larger Ce lowers it); the sp bench decides
 
 ### diff matching and feeds (per half circuit)
 
 | network | role | element | value | realised as | Q |
 |---|---|---|---|---|---|
-| input (R 50.00 -> 80.25 ohm, Q 0.7778) | in_series | series_c | 118.6 fF | cap_cmim 1 x 8.839 x 8.839 um | 20.00 |
-| input (R 50.00 -> 80.25 ohm, Q 0.7778) | in_shunt_b | shunt_l | 194.7 pH | shorted stub 12.00 x 494.3 um to bypass MIM | 12.37 |
-| interstage (R 96.38 -> 40.13 ohm, Q 1.184) | mid_shunt_a | shunt_l | 187.2 pH | shorted stub 12.00 x 479.7 um to bypass MIM | 12.44 |
-| interstage (R 96.38 -> 40.13 ohm, Q 1.184) | mid_series | series_c | 97.10 fF | cap_cmim 1 x 7.992 x 7.992 um | 20.00 |
-| interstage (R 96.38 -> 40.13 ohm, Q 1.184) | mid_shunt_b | shunt_l | 164.7 pH | shorted stub 12.00 x 433.7 um to bypass MIM | 12.60 |
+| input (R 50.00 -> 168.6 ohm, Q 1.540) | in_series | series_c | 85.43 fF | cap_cmim 1 x 7.494 x 7.494 um | 20.00 |
+| input (R 50.00 -> 168.6 ohm, Q 1.540) | in_shunt_b | shunt_l | 209.4 pH | shorted stub 12.00 x 538.4 um to bypass MIM | 12.16 |
+| interstage (R 96.38 -> 34.20 ohm, Q 1.348) | mid_shunt_a | shunt_l | 142.7 pH | shorted stub 12.00 x 373.8 um to bypass MIM | 12.74 |
+| interstage (R 96.38 -> 34.20 ohm, Q 1.348) | mid_series | series_c | 85.22 fF | cap_cmim 1 x 7.484 x 7.484 um | 20.00 |
+| interstage (R 96.38 -> 34.20 ohm, Q 1.348) | mid_shunt_b | shunt_l | 143.1 pH | shorted stub 12.00 x 374.8 um to bypass MIM | 12.74 |
 | output (R 48.19 -> 50.00 ohm, Q 0.0) | out_shunt_a | shunt_l | 234.5 pH | shorted stub 12.00 x 589.5 um to bypass MIM | 11.87 |
 | output (R 48.19 -> 50.00 ohm, Q 0.0) | out_series | series_c | 1101.0 fF | cap_cmim 1 x 27.04 x 27.04 um | 20.00 |
 | CM | driver stage | cm_inductor | 92.48 pH | shorted stub 12.00 x 253.8 um to ground (12.19 mA DC) | 10.00 dB CM rejection |
