@@ -71,6 +71,10 @@ rv-base-%:
 	  --figures $(BUILD)/$(word 1,$(subst @, ,$*))/baseline/sp_$(word 2,$(subst @, ,$*)).json
 rv-mc-%:
 	$(RIVAL_PY) -m ovflow.rivals.mc $* --form $(FORM)
+# Which capacitor sets K: each cap_cmim of the netlist at a tenth in turn (long form; the
+# basecap fault row in spec/blocks.toml cites it).
+rv-ksens-%:
+	$(RIVAL_PY) -m ovflow.rivals.ksens $* --jobs 1
 rv-fault-basecap-%: rv-sp-%@typ
 	$(RIVAL_PY) -m ovflow.rivals.fault $* --bench sp --tag basecap $(FAULT_BASECAP_$*) \
 	  --what "output-stage base-side RF short cut to 1/10" --report-only
@@ -116,7 +120,7 @@ rivals-clean-figures:
 rivals-faults: $(RV_FAULTS_LONG)
 
 RV_SHORT := $(RV_SP) $(RV_DC) $(RV_LS) $(RV_MC) $(RV_BASE) $(RV_FAULTS_SHORT)
-RV_LONG  := $(RV_SP) $(RV_DC) $(RV_LS) $(RV_MC) $(RV_BASE) $(RV_FAULTS_LONG)
+RV_LONG  := $(RV_SP) $(RV_DC) $(RV_LS) $(RV_MC) $(RV_BASE) $(RV_FAULTS_LONG) $(foreach r,$(RIVALS),rv-ksens-$(r))
 
 # Every bench runs after the old figures are gone; the lines come from the release binary.
 $(sort $(RV_SHORT) $(RV_LONG)): | venv rust rivals-clean-figures

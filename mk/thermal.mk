@@ -117,6 +117,27 @@ $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/$(FAULT_CELL).gds: $(SPREAD_OUT)/$(THERMAL_FAU
 	d=$$(mktemp -d) && TMPDIR=$$d klayout -zz -rd gds=$< -rd out=$@.tmp.gds -rd cell=$(THERMAL_FAULT_OF) -rd kind=short_re \
 	  -rd place=$(<:.gds=.place.csv) -r klayout/plant_fault.py; rc=$$?; rm -rf $$d; [ $$rc = 0 ] && mv $@.tmp.gds $@
 endif
+# The specification's planted faults on every rival's output stage array, caught by LVS
+# against the array's own CDL (records pa_<rival>_output-<tag>-lvs, read by the open list's
+# fault rows in spec/blocks.toml): one unit dropped, one unit's base ballast Rb shorted
+# (klayout/plant_fault.py short_ballast: the rppd straight under the unit's HBT).
+STAGE_FAULT_CELLS := $(filter %_output,$(spread_stage_cells))
+define STAGE_FAULT
+$(SPREAD_OUT)/$(1)/$(1)_fault_$(2).gds: $(SPREAD_OUT)/$(1)/$(1).gds klayout/plant_fault.py
+	d=$$$$(mktemp -d) && TMPDIR=$$$$d klayout -zz -rd gds=$$< -rd out=$$@.tmp.gds -rd cell=$(1) -rd kind=$(2) \
+	  -rd place=$$(<:.gds=.place.csv) -r klayout/plant_fault.py; rc=$$$$?; rm -rf $$$$d; [ $$$$rc = 0 ] && mv $$@.tmp.gds $$@
+.PHONY: stage-fault-$(3)-$(1)
+stage-fault-$(3)-$(1): $(SPREAD_OUT)/$(1)/$(1)_fault_$(2).gds | venv kit
+	$(SIGNOFF) lvs --expect-fail --gds $$< --cdl $(SPREAD_OUT)/$(1)/$(1).cdl --top $(1) \
+	  --run-dir $(SPREAD_OUT)/$(1)/fault_$(3) --record $(BUILD) --block $(1) --tag $(3) --what "$(4)"
+endef
+$(foreach c,$(STAGE_FAULT_CELLS),$(eval $(call STAGE_FAULT,$(c),drop_unit,drop_unit,one unit dropped))\
+  $(eval $(call STAGE_FAULT,$(c),short_ballast,short_rb,one unit's base ballast Rb shorted by Metal1)))
+.PHONY: stage-faults
+stage-faults: $(foreach c,$(STAGE_FAULT_CELLS),stage-fault-drop_unit-$(c) stage-fault-short_rb-$(c)) ## rivals' output arrays: dropped unit, shorted base ballast (LVS must fail)
+MAIN_TARGETS += stage-faults
+TEST_TARGETS += stage-faults
+
 FAULT_SRC := $(call spread_src,$(THERMAL_FAULT_OF))
 $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp: $(FAULT_SRC)/$(FAULT_CELL).gds ovflow/array/pex.py | venv-pex
 	@mkdir -p $(@D)

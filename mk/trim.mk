@@ -28,7 +28,7 @@ TEST_TARGETS += trim-short
 TRIM_LONG_STEPS  := $(foreach r,$(TRIM_RIVALS),trim-cal-long@$(r) trim-mc30@$(r) trim-fault@$(r) \
                       trim-cosim-long@$(r)) trim-layout
 TRIM_SHORT_STEPS := $(foreach r,$(TRIM_RIVALS),trim-cal-short@$(r) trim-mc10@$(r)) \
-                    trim-fault@$(TRIM_FAULT_RIVAL) trim-cosim-short@$(TRIM_COSIM_RIVAL) trim-layout-short
+                    $(foreach r,$(TRIM_RIVALS),trim-fault@$(r)) trim-cosim-short@$(TRIM_COSIM_RIVAL) trim-layout-short
 
 trim: $(TRIM_LONG_STEPS) ## trim bench, long: 45 model sets + 30-run MC per rival, faults, co-sim, layouts
 trim-short: $(TRIM_SHORT_STEPS) ## trim bench, short: typ/slow/fast, 10-run MC, fault, co-sim, DRC/LVS
@@ -48,13 +48,17 @@ trim-mc30@%: venv rust trim-cal-long@%
 trim-mc10@%: venv rust trim-cal-short@%
 	$(TRIM_ENV) $(PY) -m ovflow.trim.cal --config $(call TRIM_CFG_OF,$*) --mc 10 --jobs $(TRIM_JOBS)
 
-# Planted fault: every DAC's MSB tied low; the post-trim error row must fail somewhere.
-# Its figures stay out of build/**/figures so `make check` does not see them.
+# Planted fault: every DAC's MSB stuck low in the register's output, the codes calibrated on
+# the sound circuit; the post-trim error row must fail at every corner whose calibrated code
+# needs the MSB (ovflow/trim/cal.py names them in needs_msb_short_fault_msb-low.txt; none
+# named = the fault cannot show = not caught). Its figures stay out of build/**/figures so
+# `make check` does not see them.
 trim-fault@%: venv rust
-	rm -rf $(BUILD)/$*/trim/fault_figures
+	rm -rf $(BUILD)/$*/trim/fault_figures $(BUILD)/$*/trim/needs_msb_short_fault_msb-low.txt
 	$(TRIM_ENV) $(PY) -m ovflow.trim.cal --config $(call TRIM_CFG_OF,$*) --form short --fault msb-low \
 	  --figures $(BUILD)/$*/trim/fault_figures --jobs $(TRIM_JOBS)
 	$(PY) -m ovflow.report.spec --spec $(SPEC) --figures $(BUILD)/$*/trim/fault_figures/*.json --expect-fail trim \
+	  --expect-fail-at "$$(cat $(BUILD)/$*/trim/needs_msb_short_fault_msb-low.txt)" \
 	  --record $(BUILD) --block $* --tag msb_low --what "every DAC's MSB tied low"
 
 # Verilator model of the register for d_cosim; built under build/, never committed.

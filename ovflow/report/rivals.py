@@ -471,6 +471,29 @@ def main(argv=None) -> int:
                 w(f"| {r} | {f['what']} | {f.get('corner', 'typ')} | {c['row']} | {fnum(c['nominal'])} | "
                   f"{fnum(c['fault'])} | {v} |")
     w("")
+    # which element sets K (the specification's base RF-short fault: ovflow/rivals/ksens.py)
+    ks = [(r, load_json(rb.BUILD / r / "ksens" / "ksens.json")) for r in RIVALS
+          if (rb.BUILD / r / "ksens" / "ksens.json").is_file()]
+    if ks:
+        w("### Which capacitor sets K\n")
+        w("Each capacitor of the rival's netlist at a tenth of its value in turn (S-parameter bench, "
+          "references trimmed for the nominal): the minimum K over 1-100 GHz and where it sits. "
+          "The specification's base RF-short fault needs the capacitor whose cut takes K below 1.\n")
+        w("| rival | corner | capacitor at x0.1 | K min | at GHz | gain dB |")
+        w("|---|---|---|---|---|---|")
+        for r, k in ks:
+            n = k["nominal"]
+            w(f"| {r} | {k['corner']} | (nominal) | {fnum(n['k_min'])} | {fnum(n['f_kmin_ghz'])} | "
+              f"{fnum(n['gain_db'])} |")
+            for e in k["elements"]:
+                w(f"| {r} | {k['corner']} | {e['element']} | {fnum(e['k_min'])} | {fnum(e['f_kmin_ghz'])} | "
+                  f"{fnum(e['gain_db'])} |")
+            low = k["elements"][0] if k["elements"] else None
+            if low:
+                below = low["k_min"] < 1
+                w(f"\n{r}: the lowest K with one capacitor at a tenth is {fnum(low['k_min'])} "
+                  f"({low['element']}), {'below' if below else 'not below'} 1"
+                  f"{'' if below else ' (nominal ' + fnum(n['k_min']) + ')'}.\n")
     # plots
     w("\n## Plots\n")
     for m in made:

@@ -46,9 +46,31 @@ def mc_draws_required() -> int:
     return int(common.load_tech()["mc"]["runs_long"])
 
 
-def load_unbuilt(path: Path) -> list[dict]:
+def fault_row_open(fr: dict, faults: list[dict]) -> str | None:
+    """Why a planted fault of the specification is still open, or None when it is closed: every
+    fault record it names (build/faults/<block>-<tag>-<check>.json) exists from this run with
+    the verdict 'caught', and no part of it stays open (open_because: a named row the fault
+    cannot fail, with the analysis in the text)."""
+    have = {f"{f['block']}-{f['tag']}" + (f"-{f['check']}" if f["check"] else ""): f for f in faults}
+    why = []
+    missing = [r for r in fr.get("records", []) if r not in have]
+    if missing:
+        why.append(f"not run: {', '.join(missing)}")
+    bad = [f"{r} ({have[r]['verdict']})" for r in fr.get("records", [])
+           if r in have and have[r]["verdict"] != "caught"]
+    if bad:
+        why.append(f"not caught: {', '.join(bad)}")
+    if fr.get("open_because"):
+        why.append(fr["open_because"])
+    if not fr.get("records") and not fr.get("open_because"):
+        why.append("no fault record named")
+    return "; ".join(why) or None
+
+
+def load_unbuilt(path: Path, faults: list[dict] | None = None) -> list[dict]:
     """What spec/blocks.toml says is not built yet and the specification's planted faults
-    still open, as open-list entries: dict(block, row, corner, value, limit, unit, why)."""
+    still open (fault_row_open, against this run's fault records), as open-list entries:
+    dict(block, row, corner, value, limit, unit, why)."""
     with open(path, "rb") as f:
         b = tomllib.load(f)
     out = []
@@ -58,8 +80,10 @@ def load_unbuilt(path: Path) -> list[dict]:
                 out.append(dict(block=blk, row="-", corner=item, value=None, limit="-", unit="",
                                 why="not built"))
     for fr in b.get("fault_row", []):
-        out.append(dict(block="faults", row=",".join(fr["rows"]), corner=f"{fr['id']}: {fr['what']}",
-                        value=None, limit="-", unit="", why=f"fault not caught: {fr['open_because']}"))
+        why = fault_row_open(fr, faults or [])
+        if why:
+            out.append(dict(block="faults", row=",".join(fr["rows"]), corner=f"{fr['id']}: {fr['what']}",
+                            value=None, limit="-", unit="", why=f"fault not caught: {why}"))
     return out
 
 
@@ -272,6 +296,9 @@ def main(argv=None) -> int:
                     help="figures files or folders searched for **/figures/*.json")
     ap.add_argument("--design", action="append", help="only these designs")
     ap.add_argument("--expect-fail", metavar="ROW", help="exit 0 only if this row fails")
+    ap.add_argument("--expect-fail-at", metavar="CORNERS", type=lambda s: [c for c in s.split(",") if c],
+                    help="with --expect-fail: the row must fail at each of these corners (comma list); "
+                         "an empty list means the fault cannot show at any corner: not caught")
     ap.add_argument("--report", action="store_true",
                     help="print the table and exit 0 even when rows miss (misses stay marked FAIL)")
     ap.add_argument("--record", type=Path, metavar="BUILD",
@@ -304,8 +331,9 @@ def main(argv=None) -> int:
                 print(f"error: {p} not found", file=sys.stderr)
                 return 2
         blocks, checks = load_blocks(a.blocks, rows, a.sizing)
-        lst = print_open(blocks, rows + checks, figs, load_faults(a.figures[0]), a.open_list,
-                         unbuilt=load_unbuilt(a.blocks))
+        faults = load_faults(a.figures[0])
+        lst = print_open(blocks, rows + checks, figs, faults, a.open_list,
+                         unbuilt=load_unbuilt(a.blocks, faults))
         return 1 if lst and not a.report else 0
     results = evaluate(rows, figs)
     print_table(results)
@@ -316,9 +344,19 @@ def main(argv=None) -> int:
             return 2
         # caught only by a real miss: a finite figure outside the limit, not a figure the bench
         # flagged invalid, and not a non-finite one (a broken bench proves nothing)
-        caught = any(r["row"]["id"] == a.expect_fail and not r["invalid"]
-                     and all(math.isfinite(v) for v in r["vals"].values()) and r["margin"] < 0
-                     for r in failed)
+        if a.expect_fail_at is not None:
+            # each named corner: a valid, finite figure outside the limit
+            mine = [r for r in results if r["row"]["id"] == a.expect_fail and r["vals"]]
+            at = {c: any(c in r["vals"] and c not in r["invalid"] and math.isfinite(r["vals"][c])
+                         and margin(r["row"], r["vals"][c]) < 0 for r in mine)
+                  for c in a.expect_fail_at}
+            caught = bool(at) and all(at.values())
+            for c, hit in at.items():
+                print(f"planted fault at {c}: row '{a.expect_fail}' {'fails' if hit else 'does NOT fail'}")
+        else:
+            caught = any(r["row"]["id"] == a.expect_fail and not r["invalid"]
+                         and all(math.isfinite(v) for v in r["vals"].values()) and r["margin"] < 0
+                         for r in failed)
         print(f"\nplanted fault: row '{a.expect_fail}' {'FAILS as it must' if caught else 'did NOT fail'}")
         if a.record:
             if not (a.block and a.tag):

@@ -6,10 +6,11 @@ over fewer draws than the specification's. Each case runs
 through the strict table (evaluate) and the open list (open_figures) of ovflow/report/spec.py,
 which must both give the case's verdict. Then the planted-fault gate: --expect-fail counts a
 fault caught only on a finite figure outside the limit, not on one inside it that its bench
-flagged invalid. Prints one line per disagreement and 'N passed, N failed'."""
+flagged invalid; with --expect-fail-at, only when the row fails at every corner named. Prints one line per disagreement and 'N passed, N failed'."""
 import json
 import sys
 import tomllib
+from pathlib import Path
 
 from ovflow import common
 from ovflow.report import spec as check_spec
@@ -68,6 +69,50 @@ for name, value, invalid, want in (("a finite Psat just past its limit", lim * 0
     if got != want:
         failed.append(f"--expect-fail psat with {name}: exit {got}, expected {want} "
                       f"({'caught' if want == 0 else 'not caught'})")
+    else:
+        passed += 1
+# Per-corner planted-fault gate (--expect-fail-at): every named corner must fail on its own.
+tl = rows["trim"]["limit"]
+for name, vals, at, want in (
+        ("trim just past at typ and slow, both named", {"typ": tl * 1.001, "slow": -tl * 1.001, "fast": 0.0},
+         "typ,slow", 0),
+        ("trim just past at typ only, typ and slow named", {"typ": tl * 1.001, "slow": tl * 0.999, "fast": 0.0},
+         "typ,slow", 1),
+        ("trim just past at fast, typ named", {"typ": tl * 0.999, "slow": 0.0, "fast": tl * 1.001}, "typ", 1),
+        ("trim just past everywhere, no corner named", {"typ": tl * 1.001}, "", 1)):
+    files = []
+    for corner, v in vals.items():
+        f = tmp / f"trim_{corner}.json"
+        f.write_text(json.dumps(dict(design="gate", corner=corner, bench="gate",
+                                     figures={"trim_err_pct": v}, source="gate case")))
+        files.append(str(f))
+    got = check_spec.main(["--spec", str(spec_path), "--figures", *files, "--expect-fail", "trim",
+                           "--expect-fail-at", at])
+    for f in files:
+        Path(f).unlink()
+    if got != want:
+        failed.append(f"--expect-fail trim --expect-fail-at '{at}' with {name}: exit {got}, expected {want}")
+    else:
+        passed += 1
+# Fault rows of the specification (spec/blocks.toml): closed only when every record named is
+# 'caught' and nothing keeps them open.
+def rec(name, verdict):
+    block, tag, check = name.split("-")
+    return dict(block=block, tag=tag, check=check, verdict=verdict)
+for name, fr, recs, want_open in (
+        ("all records caught", dict(records=["a-x-lvs", "b-x-lvs"]),
+         [rec("a-x-lvs", "caught"), rec("b-x-lvs", "caught")], False),
+        ("one record not caught", dict(records=["a-x-lvs", "b-x-lvs"]),
+         [rec("a-x-lvs", "caught"), rec("b-x-lvs", "not caught")], True),
+        ("one record inconclusive", dict(records=["a-x-lvs"]), [rec("a-x-lvs", "inconclusive")], True),
+        ("one record missing", dict(records=["a-x-lvs", "b-x-lvs"]), [rec("a-x-lvs", "caught")], True),
+        ("records caught, a part open", dict(records=["a-x-lvs"], open_because="psat keeps margin"),
+         [rec("a-x-lvs", "caught")], True),
+        ("no record named", dict(records=[]), [], True)):
+    got = check_spec.fault_row_open(fr, recs) is not None
+    if got is not want_open:
+        failed.append(f"fault row with {name}: {'open' if got else 'closed'}, expected "
+                      f"{'open' if want_open else 'closed'}")
     else:
         passed += 1
 print("\n".join(failed))

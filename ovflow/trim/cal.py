@@ -301,9 +301,13 @@ def err_pct(i: float, target: float) -> float:
 
 
 def calibrate_combo(tech: dict, cfg: dict, combo: dict, run_dir: Path, fault: str | None) -> dict:
+    """Sweep the code, pick it, re-simulate at the picked codes. A planted fault sits in the
+    register's output after the calibration: the codes are picked on the sound circuit and then
+    applied through the fault (the MSB stuck low turns code k into k mod 16), so it shows at
+    every combination whose code needs the MSB and nowhere else."""
     stages = cfg["stage"]
     rows = run_deck(tech, run_dir, f"sweep_{combo['name']}",
-                    deck_text(cfg, combo["libs"], None, fault))
+                    deck_text(cfg, combo["libs"], None, None))
     res = dict(combo=combo["name"], libs=combo["libs"], stages={})
     codes = {}
     for s in stages:
@@ -313,7 +317,7 @@ def calibrate_combo(tech: dict, cfg: dict, combo: dict, run_dir: Path, fault: st
         # headroom: the most the DAC can give (code 31) against the target, at the node
         # voltage it drives there (compliance)
         top = max(c for c in range(NCODES) if curve[c] is not None)
-        res["stages"][n] = dict(target_ma=s["target_ma"],
+        res["stages"][n] = dict(target_ma=s["target_ma"], needs_msb=codes[n] >= NCODES // 2,
                                 curve_ma=[None if x is None else x * 1e3 for x in curve],
                                 code=codes[n], pre_err_pct=err_pct(curve[RESET_CODE], tgt),
                                 top_code=top, top_ratio=curve[top] / tgt,
@@ -431,6 +435,16 @@ def run_corners(tech, cfg, form, fault, out_dir: Path, fig_dir: Path, jobs: int)
     js = out_dir / f"codes_{tag}.json"
     js.with_suffix(".jtmp").write_text(json.dumps(results, indent=1))
     js.with_suffix(".jtmp").replace(js)
+    if fault == "msb-low":
+        # the corners where the fault must show: a stage's calibrated code needs the MSB
+        need = [r["combo"] for r in results if any(d["needs_msb"] for d in r["stages"].values())]
+        for r in results:
+            names = [n for n, d in r["stages"].items() if d["needs_msb"]]
+            print(f"  {r['combo']}: " + (f"the code of {', '.join(names)} needs the MSB"
+                                        if names else "no calibrated code needs the MSB: the fault cannot show"))
+        p = out_dir / f"needs_msb_{tag}.txt"
+        p.with_suffix(".tmp").write_text(",".join(need) + "\n")
+        p.with_suffix(".tmp").replace(p)
     for r in results:
         worst = max((d["post_err_pct"] for d in r["stages"].values()), key=abs)
         common.write_figures(fig_dir / f"trim_{r['combo']}.json", cfg["design"], r["combo"],
