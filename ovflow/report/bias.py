@@ -11,6 +11,7 @@ marked in the table.
 from __future__ import annotations
 
 import argparse
+import functools
 import json
 import shutil
 import sys
@@ -164,12 +165,17 @@ def fmt(x, spec=".2f") -> str:
     return "-" if x is None else format(x, spec)
 
 
+@functools.cache
+def sizing_table() -> dict:
+    return tomllib.loads((common.ROOT / "sizing" / "sizing.toml").read_text())
+
+
 def comp_of(rival: str, p: dict) -> float:
     """Adaptation of a point: Re_ref / (Re_ref + Rs / n) of the output stage (0: bus cut),
     with Re_ref and n from the sizing table and Re, Rs as the point scales them."""
     if not p["rs_factor"]:
         return 0.0
-    siz = tomllib.loads((common.ROOT / "sizing" / "sizing.toml").read_text())
+    siz = sizing_table()
     st = next(s for s in siz["rival"][rival]["stage"] if s["name"] == "output")
     n = st["cells"] * siz["rival"][rival].get("half_circuits", 1)
     re_ref = st["re_ref_ohm"] * p["re_factor"]

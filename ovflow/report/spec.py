@@ -20,6 +20,7 @@ The list is written to FILE (the release gate reads it); exit 1 when it holds a 
 from __future__ import annotations
 
 import argparse
+import functools
 import json
 import math
 import sys
@@ -39,9 +40,10 @@ def load_rows(spec_path: Path) -> list[dict]:
 DRAWS = "__draws__"  # key of a corner's Monte Carlo draw count in load_figures' result
 
 
+@functools.cache
 def mc_draws_required() -> int:
     """Draws the specification asks of a Monte Carlo row (tech [mc] runs_long, which the pin
-    test holds to the specification's 30)."""
+    test holds to the specification's 30); read once."""
     from ovflow import common
     return int(common.load_tech()["mc"]["runs_long"])
 
@@ -134,8 +136,9 @@ def open_figures(blocks: list[dict], figs: dict) -> list[dict]:
                     add(c, None, "not measured in this run")
             for c, (v, *rest) in sorted(got.items()):
                 n = corners[c].get(DRAWS)
-                if n is not None and n < mc_draws_required():
-                    add(c, v, f"measured over {n} of the {mc_draws_required()} Monte Carlo draws")
+                need_n = mc_draws_required() if n is not None else 0
+                if n is not None and n < need_n:
+                    add(c, v, f"measured over {n} of the {need_n} Monte Carlo draws")
                 elif len(rest) > 1:
                     add(c, v, f"bench failure: {rest[1]}")
                 elif not math.isfinite(v):

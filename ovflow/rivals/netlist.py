@@ -307,7 +307,7 @@ def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
     """(block netlist, parts netlist)."""
     tmpl = (common.ROOT / "designs" / rival / f"{rival}.sp.in").read_text()
     used: dict[str, set] = {"S": set(), "Q": set()}
-    secs = dict(S="stub", C="cap", R="res", Q="arrays", P="par", N="par")
+    secs = dict(S="stub", C="cap", R="res", Q="arrays", P="par")  # N: sense_net below
 
     def sub(m: re.Match) -> str:
         kind, key = m.group(1), m.group(2)
