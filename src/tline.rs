@@ -20,6 +20,7 @@
 //! least-squares fit of R(f) and L(f) over 1-100 GHz (error printed and written).
 
 pub mod cx;
+pub mod draw;
 
 use crate::tech::Tech;
 use anyhow::{Context, Result, bail};
@@ -82,6 +83,13 @@ pub struct Args {
     /// Write the closed-form S-parameters (50 ohm, 1-100 GHz) of the --length line here
     #[arg(long, value_name = "FILE")]
     pub touchstone: Option<PathBuf>,
+    /// Draw the --length line (meander over a slotted ground) as GDS here, with its LVS
+    /// netlist beside it (.cdl)
+    #[arg(long, value_name = "FILE")]
+    pub gds: Option<PathBuf>,
+    /// Longest straight run of the drawn meander, um
+    #[arg(long, default_value_t = 150.0)]
+    pub max_run: f64,
 }
 
 /// Facts of tech [tline] (appended table, sources there).
@@ -784,6 +792,40 @@ pub fn run(tech: &Tech, args: Args) -> Result<()> {
     if let Some(path) = &args.touchstone {
         write_atomic(path, &touchstone(&line, len))?;
         println!("  closed-form S-parameters -> {}", path.display());
+    }
+    if let Some(path) = &args.gds {
+        let name = args.name.clone().unwrap_or_else(|| default_name(&line, len));
+        let d = draw::meander(tech, &line, &name, args.length, args.max_run)?;
+        let lib = crate::gds::to_library(&d.cell, &[])?;
+        let cdl_path = path.with_extension("cdl");
+        let dev = format!("res_{}", line.metal.to_lowercase());
+        // both views or neither: the CDL first, the GDS last
+        write_atomic(&cdl_path, &draw::cdl(&d, &name, &dev))?;
+        crate::gds::write(path, &lib)?;
+        println!(
+            "  drawn {name}: centreline {:.3} um (model {:.3} um) in {} run(s) of {:.2} um at a {:.0} um pitch \
+             (coupling {:.3} <= {}), ports A ({:.2}, {:.2}) B ({:.2}, {:.2}) um -> {}, {}",
+            d.drawn_nm as f64 * 1e-3,
+            d.model_um,
+            d.sections,
+            d.run_nm as f64 * 1e-3,
+            d.pitch_nm as f64 * 1e-3,
+            d.coupling,
+            draw::K_MAX,
+            d.port_a.0 as f64 * 1e-3,
+            d.port_a.1 as f64 * 1e-3,
+            d.port_b.0 as f64 * 1e-3,
+            d.port_b.1 as f64 * 1e-3,
+            path.display(),
+            cdl_path.display()
+        );
+        println!(
+            "  its {} square bend(s) add about {:.2} fF each: worth {:.1} um more line ({:.1} % of it) at the model's C",
+            2 * (d.sections - 1),
+            d.bend_c * 1e15,
+            d.bend_len_m * 1e6,
+            100.0 * d.bend_len_m / (d.drawn_nm as f64 * 1e-9)
+        );
     }
     Ok(())
 }

@@ -157,10 +157,10 @@ LVS_CAUSES = ("should have", "Can't find", "can't find", "ERROR", "Error", "mism
 
 
 def device_count(netlist: str) -> int:
-    """Device lines (Q, R, C, M, D, X calls) of a SPICE/CDL netlist, subckt lines and comments
-    left out."""
+    """Element lines of a SPICE/CDL netlist: every line that is not blank, a comment, a dot
+    card or a continuation (KLayout names extracted metal resistors '1$1', not R...)."""
     return sum(1 for l in netlist.splitlines()
-               if l[:1].upper() in "QRCMDX" and not l.lstrip().startswith(("*", ".")))
+               if l.strip() and not l.lstrip().startswith(("*", ".", "+")))
 
 
 def xref_mismatches(lvsdb: Path) -> str:
