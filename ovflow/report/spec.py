@@ -99,7 +99,8 @@ def load_blocks(path: Path, spec_rows: list[dict], sizing: Path) -> tuple[list[d
     cdef = b.get("corners", {})
     out = []
     for blk in b.get("block", []):
-        ids = [r["id"] for r in spec_rows] if blk["rows"] == "spec" else blk["rows"]
+        ids = [r["id"] for r in spec_rows] if blk["rows"] == "spec" else list(blk["rows"])
+        ids += blk.get("checks", [])   # sign-off checks beside the specification's rows
         unknown = [i for i in ids if i not in every]
         if unknown:
             raise SystemExit(f"error: {path}: block {blk['name']}: unknown row(s) {unknown}")

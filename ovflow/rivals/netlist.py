@@ -267,10 +267,9 @@ def has_sense(a: dict) -> bool:
     return bool(a.get("emitter_ohm") and a.get("sense_ohm"))
 
 
-def array_views(a: dict, tech: dict) -> tuple[str, str]:
-    """(subckt name, SPICE text) of an array from `ovarray array` in the fewest rows of <= 16
-    units (as the stage arrays of `make arrays-sizing`; pins C B E SUB, and BB with the RC
-    ballast), else the stand-in (plain arrays without degeneration only)."""
+def array_args(a: dict) -> tuple[str, list[str]]:
+    """(cell name, `ovarray` arguments) of a stage array, as the netlist and the block
+    layout both compile it."""
     name = array_name(a)
     rows, cols = shape(a["units"])
     args = ["array", "--nx", str(a["nx"]), "--rows", str(rows), "--cols", str(cols),
@@ -283,6 +282,15 @@ def array_views(a: dict, tech: dict) -> tuple[str, str]:
             args += ["--emitter-cap-ff", f"{a['emitter_cap_ff']:g}"]
         if has_sense(a):
             args += ["--emitter-sense-ohm", f"{a['sense_ohm']:g}"]
+    return name, args
+
+
+def array_views(a: dict, tech: dict) -> tuple[str, str]:
+    """(subckt name, SPICE text) of an array from `ovarray array` in the fewest rows of <= 16
+    units (as the stage arrays of `make arrays-sizing`; pins C B E SUB, and BB with the RC
+    ballast), else the stand-in (plain arrays without degeneration only)."""
+    name, args = array_args(a)
+    rows, cols = shape(a["units"])
     real = compiler_ready()
     if not real and (a.get("rf_cap_ff") or a.get("emitter_ohm")):
         raise common.OvError("the RC-ballast and degenerated arrays need the compiler, `ovarray array`")

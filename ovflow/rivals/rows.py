@@ -11,7 +11,9 @@ docs/rivals.md show every row per rival:
   written (the row stays "not measured").
 - area (core area): the sizing's estimate of this rival (sizing/sizing.toml
   [rival.<r>.estimate] area_core_mm2: arrays, lines with keep-out, MIM, bias allowance, x 1.3
-  packing; pads excluded) until the rivals have a layout. Labelled bench "sizing estimate".
+  packing; pads excluded) for a rival without its block layout, labelled bench "sizing
+  estimate"; a rival marked `layout = true` in spec/blocks.toml takes its area from its layout
+  (ovflow/layout/block.py, build/<rival>/layout/figures/area_typ.json).
 
 Nothing is copied without its source: each figure file names the files it came from.
 """
@@ -64,6 +66,8 @@ def spread_row(rival: str, stages: list[str]) -> tuple[float, str, int | None] |
 
 def main() -> int:
     sizing = tomllib.loads(rival_netlist.SIZING.read_text())
+    blocks = tomllib.loads((common.ROOT / "spec" / "blocks.toml").read_text())
+    laid_out = {b["name"] for b in blocks.get("block", []) if b.get("layout")}
     for r in rival_netlist.RIVALS:
         rv = sizing["rival"][r]
         figs = rb.BUILD / r / "figures"
@@ -76,6 +80,10 @@ def main() -> int:
         else:
             (figs / "spread_mc.json").unlink(missing_ok=True)
             print(f"{r}: spread not benched in this run")
+        if r in laid_out:
+            # its area row comes from its block layout (ovflow/layout/block.py)
+            (figs / "area_typ.json").unlink(missing_ok=True)
+            continue
         area = rv["estimate"]["area_core_mm2"]
         common.write_figures(figs / "area_typ.json", r, "typ", "sizing estimate",
                              {"area_mm2": area},

@@ -64,8 +64,13 @@ def fresh_dir(d: Path) -> Path:
     return d
 
 
-def kit_env(tech: dict) -> dict:
+def kit_env(tech: dict, run_dir: Path | None = None) -> dict:
+    """The kit's environment; with run_dir, a TMPDIR of the run's own (the kit's autorun macro
+    writes fixed file names there, so runs side by side would collide)."""
     env = dict(os.environ)
+    if run_dir is not None:
+        (run_dir / "tmp").mkdir(parents=True, exist_ok=True)
+        env["TMPDIR"] = str(run_dir / "tmp")
     env["PDK"] = tech["kit"]["pdk_env"]
     env["KLAYOUT_PATH"] = str(common.pdk_dir(tech) / tech["kit"]["klayout_path"])
     return env
@@ -141,7 +146,7 @@ def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, i
            f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"]
     t0 = time.time()
     with open(run_dir / "signoff_drc.log", "w") as log:
-        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech),
+        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech, run_dir),
                             cwd=run_dir).returncode
     dt = time.time() - t0
     code, n, why = judge_drc(run_dir, rc)
@@ -212,7 +217,7 @@ def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
            f"--topcell={top}", "--run_mode=deep", "--no_series_res", f"--run_dir={run_dir}"]
     t0 = time.time()
     with open(run_dir / "signoff_lvs.log", "w") as log:
-        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech),
+        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech, run_dir),
                             cwd=run_dir).returncode
     dt = time.time() - t0
     code, why = judge_lvs(run_dir, rc, gds, cdl)

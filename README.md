@@ -43,6 +43,7 @@ also written to `build/open-figures.txt`; `make check` fails while it holds a ro
 | `ovflow/array/` | stage arrays: compile + sign off (`sizing.py`), extraction (`pex.py`), unit-current spread (`spread.py`), shared deck pieces (`common.py`) |
 | `ovflow/rivals/` | the three rivals: netlist, S-parameter/DC/drive-sweep/MC benches (the trim DAC in each), large-signal MC (`mcls.py`), bias trade-off (`tradeoff.py`), the adaptive bias's loop gain (`loop.py`), stress, planted faults, rows from other benches, tuning |
 | `ovflow/trim/` | dac5 bias trim: calibration and MC (`cal.py`), register co-simulation (`cosim.py`), layout + DRC/LVS (`layout.py`) |
+| `ovflow/layout/` | block layouts: ce2 whole from its netlist (`block.py` driving `klayout/block_layout.py`), every line of a rival drawn alone (`lines.py`); docs/layout.md (`ovflow/report/layout.py`) |
 | `ovflow/signoff/` | DRC and LVS with the kit's KLayout decks, judged from their real output (`drclvs.py`) |
 | `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`), the bias trade-off report (`bias.py`, docs/bias.md) |
 | `sizing/` | the sizing table (`sizing.toml`, `sizing.md`) and the device-sweep snapshot it is made from (`inputs/`) |
