@@ -133,7 +133,7 @@ $(sort $(RV_SHORT) $(RV_LONG)): | venv rust rivals-clean-figures
 # Monte Carlo of the settled large-signal figures (ovflow/rivals/mcls.py): chunks of draws A_B,
 # one target each (make -j runs them side by side), after the nominal typ sweep; then a merge.
 MCLS_CHUNKS_long  := 0_5 5_10 10_15 15_20 20_25 25_30
-MCLS_CHUNKS_short := 0_2
+MCLS_CHUNKS_short := 0_1
 rv-mcls-%: rv-ls-$$(word 1,$$(subst @, ,$$*))@typ
 	$(RIVAL_PY) -m ovflow.rivals.mcls $(word 1,$(subst @, ,$*)) --draws $(subst _,:,$(word 2,$(subst @, ,$*)))
 rv-mclsmerge-%: $$(foreach c,$$(MCLS_CHUNKS_$$(FORM)),rv-mcls-$$*@$$(c))

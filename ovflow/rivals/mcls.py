@@ -27,7 +27,7 @@ from ovflow.rivals import bench as rb
 from ovflow.rivals import dc as rival_dc
 from ovflow.rivals import ls as rival_ls
 
-FORMS = {"long": 30, "short": 2}
+FORMS = {"long": 30, "short": 1}   # the short form exercises one draw per rival (CPU budget)
 CHUNK = 5
 
 
