@@ -155,8 +155,18 @@ rivals-report-short: $(RV_SHORT) rivals-rows $$(filter trim-short,$$(TEST_TARGET
 rivals-check: ## spec table of the three rivals from this run's figures
 	$(PY) -m ovflow.report.spec --spec $(SPEC) $(foreach r,$(RIVALS),--design $(r)) --figures $(BUILD)
 
-MAIN_TARGETS += rivals
-TEST_TARGETS += rivals-short
+MAIN_TARGETS += rivals twins
+TEST_TARGETS += rivals-short twins
+
+# Independent twins of the reported figures (ovflow/rivals/twins.py): gain, S11, min K and the
+# 3-dB band from an AC deck with explicit terminations, Iq from a transient without drive, each
+# row's worst corner checked as the smallest margin; at typ and each row's worst corner, after
+# this run's sp and dc benches at every corner. Fails on a pair beyond its tolerance.
+.PHONY: twins
+twins: $(foreach r,$(RIVALS),twins-$(r)) ## independent twins of the reported figures (fails on a difference)
+twins-%: $$(foreach c,$$(RIVAL_CORNERS),rv-sp-$$*@$$(c) rv-dc-$$*@$$(c))
+	$(RIVAL_PY) -m ovflow.rivals.twins $* --selftest
+	$(RIVAL_PY) -m ovflow.rivals.twins $*
 
 # Bias trade-off (issues 8 and 19, docs/bias.md): the per-unit emitter degeneration Re and the
 # adaptation (the emitter sense tap Rs; x 0: the sense bus cut) swept around the sizing's point

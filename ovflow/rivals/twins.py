@@ -1,0 +1,241 @@
+#!/usr/bin/env python3
+"""Independent twins of the rivals' reported figures: each figure recomputed by a second route
+and compared with the bench's figure within a stated tolerance (a factor of 2, a swapped sense
+or min for max must not pass).
+
+- gain, S11, min K, 3-dB band (bench: ngspice `sp` with port sources, scikit-rf): an `ac`
+  analysis of a deck with explicit 50-ohm terminations, one port driven at a time through its
+  50-ohm source resistor (the differential rival: both sides driven in anti-phase), the
+  S-parameters formed from the node voltages (S11 = 2 v(in)/Vs - 1, S21 = 2 v(out)/Vs) and the
+  figures computed here by their own code. Within 0.05 dB, 0.5 % in K, one frequency step
+  (0.25 GHz) in the band.
+- Iq (bench: `op`, VCC plus VDAC supply current after the trim): a transient without drive
+  from the same codes, the supply currents averaged over its last half; within 0.5 %, and the
+  current drawn from each supply must be positive.
+- worst corner: the corner a row reports as its worst must be the one with the smallest margin
+  among the corners benched (min for max).
+
+Runs at typ and at the worst corner of each row (this run's figures); writes build/twins/<rival>.json
+and prints one line per pair. Exits 1 when a pair differs beyond its tolerance or a twin
+cannot run. `--selftest` plants a factor of 2 (a power taken as milliwatts), a flipped sign
+and a best corner labelled worst into the comparison and requires each to fail.
+
+  python -m ovflow.rivals.twins ce2 [--selftest]
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import sys
+
+import numpy as np
+
+from ovflow import common
+from ovflow.report import spec as check_spec
+from ovflow.rivals import bench as rb
+
+FSTART, FSTOP, NPTS = 1e9, 100e9, 397          # the sp bench's grid (0.25 GHz steps)
+TOL = dict(gain_db=("abs", 0.05), s11_db=("abs", 0.05), k_min=("rel", 0.005),
+           bw3db_ghz=("abs", 0.25 + 1e-9), iq_ma=("rel", 0.005))
+ROW_OF = dict(gain_db="gain", s11_db="s11", k_min="kmin", bw3db_ghz="bw3db", iq_ma="iq")
+
+
+def ac_deck(rival: str, corner: str, sets: list[str], fwd: bool, tag: str) -> np.ndarray:
+    """One AC run, one port driven through 50 ohm (fwd: the input), the other terminated in
+    50 ohm; returns rows of f, then (re, im) of v at the driven and the other port (per side
+    for the differential rival: p then n)."""
+    d, siz, tech = rb.prepare(rival, "twin_ac", corner, f"{tag}_{'fwd' if fwd else 'rev'}", sets)
+    fields = rb.common_fields(rival, corner, siz, tech)
+    z = f"{rb.Z0:g}"
+    if rb.is_diff(rival):
+        a, b = (("inp", "inn"), ("outp", "outn")) if fwd else (("outp", "outn"), ("inp", "inn"))
+        ports = (f"VSP sp 0 dc 0 ac 1\nRSP sp {a[0]} {z}\nVSN sn 0 dc 0 ac 1 180\nRSN sn {a[1]} {z}\n"
+                 f"RTP {b[0]} 0 {z}\nRTN {b[1]} 0 {z}")
+        vecs = f"v({a[0]}) v({a[1]}) v({b[0]}) v({b[1]})"
+    else:
+        a, b = ("in", "out") if fwd else ("out", "in")
+        ports = f"VS s 0 dc 0 ac 1\nRS s {a} {z}\nRT {b} 0 {z}"
+        vecs = f"v({a}) v({b})"
+    text = "\n".join([f"* AC twin of the sp bench: {rival} {corner}, {'input' if fwd else 'output'} driven",
+                      fields["LIBS"], fields["NETLIST"], fields["SUPPLY"], ports, fields["DUT"],
+                      ".control", "set num_threads=1", "set wr_singlescale", "set wr_vecnames",
+                      f"ac lin {NPTS} {FSTART:g} {FSTOP:g}", f"wrdata ac.dat {vecs}", ".endc", ".end"])
+    deck = rb.write_deck(d, "ac.cir", text)
+    rb.run(deck)
+    if not (d / "ac.dat").is_file():
+        raise common.OvError(f"AC twin wrote no data (see {d})")
+    return rb.read_wrdata(d / "ac.dat")
+
+
+def s_from_ac(rival: str, fw: np.ndarray, rv: np.ndarray):
+    """f and S11, S21, S12, S22 (differential rival: the differential-mode ones) from the two
+    AC runs (source 1 V per side, 50 ohm per side)."""
+    cx = lambda a, k: a[:, 1 + 2 * k] + 1j * a[:, 2 + 2 * k]
+    f = fw[:, 0]
+    if rb.is_diff(rival):
+        d_in = cx(fw, 0) - cx(fw, 1)       # driven pair: v(p) - v(n); matched gives 1
+        d_out = cx(fw, 2) - cx(fw, 3)
+        s11, s21 = d_in - 1, d_out
+        d_in_r, d_out_r = cx(rv, 0) - cx(rv, 1), cx(rv, 2) - cx(rv, 3)
+        s22, s12 = d_in_r - 1, d_out_r
+    else:
+        s11, s21 = 2 * cx(fw, 0) - 1, 2 * cx(fw, 1)
+        s22, s12 = 2 * cx(rv, 0) - 1, 2 * cx(rv, 1)
+    return f, s11, s21, s12, s22
+
+
+def figures(f, s11, s21, s12, s22) -> dict:
+    """The small-signal figures by this module's own code (definitions as in docs/rivals.md)."""
+    db = lambda x: 20 * np.log10(np.abs(x))
+    i0 = int(np.argmin(np.abs(f - rb.F0)))
+    g = db(s21)
+    delta = s11 * s22 - s12 * s21
+    k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
+    inwin = np.flatnonzero((f >= 20e9) & (f <= 40e9))
+    ip = inwin[int(np.argmax(g[inwin]))]
+    band = g >= g[ip] - 3
+    lo = ip
+    while lo > 0 and band[lo - 1]:
+        lo -= 1
+    hi = ip
+    while hi < len(f) - 1 and band[hi + 1]:
+        hi += 1
+    bw = (f[hi] - f[lo]) / 1e9 if f[lo] <= rb.F0 <= f[hi] else 0.0
+    return dict(gain_db=float(g[i0]), s11_db=float(db(s11)[i0]), k_min=float(np.min(k)), bw3db_ghz=float(bw))
+
+
+def iq_twin(rival: str, corner: str, sets: list[str], tag: str) -> tuple[float, float, float]:
+    """(Iq mA, VCC supply mA, VDAC supply mA): transient without drive, averaged over its
+    second half, the RF pins terminated as in the DC bench."""
+    from ovflow.rivals import dc as rival_dc
+    d, siz, tech = rb.prepare(rival, "twin_tran", corner, tag, sets)
+    fields = rb.common_fields(rival, corner, siz, tech)
+    t_end, step = 4e-9, 1 / rb.F0 / 64
+    text = "\n".join([f"* Iq twin of the dc bench: {rival} {corner}, transient without drive",
+                      fields["LIBS"], fields["NETLIST"], fields["SUPPLY"], rival_dc.loads(rival),
+                      fields["DUT"], ".control", "set num_threads=1",
+                      f"tran {step:.6g} {t_end:g} 0 {step:.6g}",
+                      f"meas tran isup avg i(vcc) from={t_end / 2:g} to={t_end:g}",
+                      f"meas tran idac avg i(vdac) from={t_end / 2:g} to={t_end:g}", ".endc", ".end"])
+    deck = rb.write_deck(d, "tran.cir", text)
+    out = rb.run(deck)
+    vals = {}
+    for l in out.splitlines():
+        p = l.split("=")
+        if len(p) >= 2 and p[0].strip() in ("isup", "idac"):
+            vals[p[0].strip()] = float(p[1].split()[0])
+    if set(vals) != {"isup", "idac"}:
+        raise common.OvError(f"Iq twin: no supply averages (see {d})")
+    isup, idac = -vals["isup"] * 1e3, -vals["idac"] * 1e3   # drawn from the supplies: positive
+    return isup + idac, isup, idac
+
+
+def differ(fig: str, bench: float, twin: float) -> tuple[float, float, bool]:
+    """(difference, tolerance, within): absolute or relative as TOL states."""
+    kind, tol = TOL[fig]
+    if not (np.isfinite(bench) and np.isfinite(twin)):
+        return float("inf"), tol, False
+    dlt = abs(bench - twin) if kind == "abs" else abs(bench - twin) / max(abs(twin), 1e-30)
+    return float(dlt), tol, dlt <= tol
+
+
+def worst_corner_ok(row: dict, by_corner: dict, claimed: str) -> bool:
+    """The corner claimed as the row's worst has the smallest margin (min for max)."""
+    m = {c: check_spec.margin(row, v) for c, v in by_corner.items()}
+    return m[claimed] <= min(m.values()) + 1e-12
+
+
+def load_figs(rival: str, bench: str) -> dict:
+    out = {}
+    for p in sorted((rb.BUILD / rival / "figures").glob(f"{bench}_*.json")):
+        d = json.loads(p.read_text())
+        out[d["corner"]] = d["figures"]
+    return out
+
+
+def selftest(rows: dict) -> list[str]:
+    """Planted cases the comparison must reject."""
+    bad = []
+    g = 20.0
+    if differ("gain_db", g + 10 * np.log10(2) * 2, g)[2]:   # a voltage gain off by 2
+        bad.append("a gain off by a factor of 2 passed")
+    if differ("iq_ma", 38.0 * 1e3, 38.0)[2]:                # a current in A taken as mA
+        bad.append("an Iq in the wrong unit passed")
+    if differ("iq_ma", -38.0, 38.0)[2]:                     # sign flipped
+        bad.append("an Iq with its sign flipped passed")
+    if differ("s11_db", 15.0, -15.0)[2]:                    # swapped sense
+        bad.append("an S11 with its sign flipped passed")
+    if differ("k_min", 3.0, 1.5)[2]:                        # max for min
+        bad.append("a K max reported as the minimum passed")
+    if worst_corner_ok(rows["gain"], {"typ": 22.0, "slow": 18.0, "fast": 27.0}, "fast"):
+        bad.append("the best gain corner labelled worst passed")
+    if not worst_corner_ok(rows["gain"], {"typ": 22.0, "slow": 18.0, "fast": 27.0}, "slow"):
+        bad.append("the worst gain corner was refused")
+    return bad
+
+
+def main(argv=None) -> int:
+    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
+    ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
+    ap.add_argument("--selftest", action="store_true", help="only the planted comparison cases")
+    a = ap.parse_args(argv)
+    rows = {r["id"]: r for r in check_spec.load_rows(common.ROOT / "spec" / "spec.toml")}
+    bad = selftest(rows)
+    if a.selftest:
+        print("\n".join(bad) or "twins selftest: 7 planted cases caught")
+        return 1 if bad else 0
+    if bad:
+        print("\n".join(bad))
+        return 1
+    sp, dc = load_figs(a.rival, "sp"), load_figs(a.rival, "dc")
+    if "typ" not in sp or "typ" not in dc:
+        common.die(f"{a.rival}: no sp/dc figures at typ in this run (run the benches first)")
+    # typ and the worst corner of each row, as this run's figures give them
+    corners = {"typ"}
+    for fig, row in ROW_OF.items():
+        src = dc if fig == "iq_ma" else sp
+        vals = {c: f[fig] for c, f in src.items() if fig in f}
+        if vals:
+            corners.add(min(vals, key=lambda c: check_spec.margin(rows[row], vals[c])))
+    pairs, fails = [], []
+    try:
+        for c in sorted(corners):
+            if c not in sp or c not in dc:
+                fails.append(f"{c}: no sp/dc figures to twin")
+                continue
+            codes = [f"par.code1={int(dc[c]['code1'])}", f"par.code2={int(dc[c]['code2'])}"]
+            fw = ac_deck(a.rival, c, codes, True, c)
+            rv = ac_deck(a.rival, c, codes, False, c)
+            tw = figures(*s_from_ac(a.rival, fw, rv))
+            iq, isup, idac = iq_twin(a.rival, c, codes, c)
+            if not (isup > 0 and idac > 0):
+                fails.append(f"{c}: current drawn from a supply is not positive (VCC {isup:.3f}, VDAC {idac:.3f} mA)")
+            tw["iq_ma"] = iq
+            for fig, twin in tw.items():
+                bench = (dc if fig == "iq_ma" else sp)[c][fig]
+                dlt, tol, ok = differ(fig, bench, twin)
+                pairs.append(dict(corner=c, figure=fig, bench=bench, twin=twin, diff=dlt, tol=tol,
+                                  kind=TOL[fig][0], ok=ok))
+                if not ok:
+                    fails.append(f"{c} {fig}: bench {bench:.6g}, twin {twin:.6g} ({TOL[fig][0]} diff {dlt:.3g} > {tol:g})")
+    except common.OvError as e:
+        fails.append(f"a twin could not run: {e}")
+    for fig, row in ROW_OF.items():
+        src = dc if fig == "iq_ma" else sp
+        vals = {c: f[fig] for c, f in src.items() if fig in f}
+        w = min(vals, key=lambda c: check_spec.margin(rows[row], vals[c]))
+        if not worst_corner_ok(rows[row], vals, w):
+            fails.append(f"{fig}: worst corner {w} is not the smallest margin")
+    out = common.ROOT / "build" / "twins"
+    out.mkdir(parents=True, exist_ok=True)
+    (out / f"{a.rival}.json").write_text(json.dumps(dict(rival=a.rival, pairs=pairs, fails=fails), indent=1))
+    for p in pairs:
+        print(f"{a.rival} {p['corner']:<5} {p['figure']:<10} bench {p['bench']:>10.5g}  twin {p['twin']:>10.5g}  "
+              f"{p['kind']} diff {p['diff']:.3g} (tol {p['tol']:g})  {'ok' if p['ok'] else 'DIFFERS'}")
+    for f in fails:
+        print(f"{a.rival}: TWIN FAIL {f}")
+    return 1 if fails else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
