@@ -103,6 +103,7 @@ test-checker: venv ## the checker's gates bite, the specification is pinned, sig
 	@tail -n 1 $(BUILD)/test-checker-gates.txt
 	$(PY) -m ovflow.report.test_pin
 	$(PY) -m ovflow.signoff.test_drclvs
+	$(PY) -m ovflow.test_paths
 
 clean:
 	rm -rf $(BUILD)

@@ -67,6 +67,29 @@ def corner_libs(tech: dict, name: str, mc: bool = False) -> str:
     ])
 
 
+RUN_MARK = ".ovflow-run"
+
+
+def fresh_run_dir(d: Path) -> Path:
+    """Empty (or make) a run folder. Only a folder inside the repository's build/ is touched,
+    and an existing one only when this flow made it (its RUN_MARK file): a name from an option
+    (--tag, --run-dir) can neither leave build/ nor empty a folder of the user's."""
+    build = (ROOT / "build").resolve()
+    r = Path(d).resolve()
+    if r == build or build not in r.parents:
+        raise OvError(f"run folder {d} is outside {build}: refusing to write there")
+    if r.exists():
+        if not r.is_dir():
+            raise OvError(f"run folder {d} is a file: refusing to replace it")
+        if any(r.iterdir()) and not (r / RUN_MARK).is_file():
+            raise OvError(f"{d} holds files this flow did not make (no {RUN_MARK}): refusing to empty "
+                          "it (a run folder of an older flow: remove it yourself)")
+        shutil.rmtree(r)
+    r.mkdir(parents=True)
+    (r / RUN_MARK).write_text("a run folder of the ovarray flow; emptied on the next run\n")
+    return r
+
+
 def prepare_rundir(tech: dict, run_dir: Path) -> Path:
     """Make run_dir and put the kit's .spiceinit beside the decks that will run there."""
     run_dir.mkdir(parents=True, exist_ok=True)

@@ -37,8 +37,8 @@ from ovflow.common import OvError
 
 
 def run_kpex(kpex: Path, gds: Path, cell: str, run_dir: Path, schematic: Path | None) -> Path:
-    if run_dir.exists():
-        shutil.rmtree(run_dir)
+    common.fresh_run_dir(run_dir)
+    shutil.rmtree(run_dir)   # kpex makes its --out-dir itself
     # --blackbox: MIM caps stay cap_cmim devices (their model, and their mismatch draw, as in
     # the pre-layout netlist) instead of becoming plain parasitic capacitors.
     cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,

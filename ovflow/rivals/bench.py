@@ -82,17 +82,18 @@ def supply_lines(rival: str, siz: dict, vcc: float) -> str:
 
 
 def run_dir(rival: str, bench: str, corner: str, tag: str = "") -> Path:
-    d = BUILD / rival / bench / (corner + (f"_{tag}" if tag else ""))
-    return d
+    """build/<rival>/<bench>/<corner>[_<tag>]; a tag is a plain name (letters, digits, '_',
+    '-', '.'), never a path."""
+    if tag and not re.fullmatch(r"[A-Za-z0-9_.-]+", tag) or tag in (".", ".."):
+        raise common.OvError(f"--tag {tag!r} is not a plain name (letters, digits, _ - .)")
+    return BUILD / rival / bench / (corner + (f"_{tag}" if tag else ""))
 
 
 def prepare(rival: str, bench: str, corner: str, tag: str = "", sets=(), scales=()):
     """Fresh run folder with .spiceinit and the rival's netlist; returns (dir, sizing, tech)."""
     tech = common.load_tech()
     common.corner(tech, corner) if corner != "mc" else None
-    d = run_dir(rival, bench, corner, tag)
-    if d.exists():
-        shutil.rmtree(d)
+    d = common.fresh_run_dir(run_dir(rival, bench, corner, tag))
     common.prepare_rundir(tech, d)
     rival_netlist.write_netlist(rival, d, sets, scales)
     siz, _ = rival_netlist.load_sizing(rival)

@@ -58,10 +58,9 @@ def tool_python() -> str:
 
 
 def fresh_dir(d: Path) -> Path:
-    if d.exists():
-        shutil.rmtree(d)
-    d.mkdir(parents=True)
-    return d
+    """The run folder, emptied: only inside build/ and only one this flow made
+    (common.fresh_run_dir), so --run-dir cannot empty a folder of the user's."""
+    return common.fresh_run_dir(d)
 
 
 def kit_env(tech: dict, run_dir: Path | None = None) -> dict:
@@ -283,7 +282,8 @@ def main() -> int:
         gds = a.gds.resolve()
         if not gds.is_file():
             raise common.OvError(f"layout {gds} not found")
-        run_dir = (a.run_dir or gds.parent / f"{a.cmd}_{a.top}").resolve()
+        # the run folder: inside build/ (common.fresh_run_dir refuses anything else)
+        run_dir = (a.run_dir or common.ROOT / "build" / "signoff" / f"{a.cmd}_{a.top}").resolve()
         if a.cmd == "drc":
             rc, n = drc(tech, gds, a.top, run_dir, a.mp)
         else:

@@ -1,0 +1,53 @@
+#!/usr/bin/env python3
+"""Bad paths never harm a user's files: a run-folder name from an option (--tag, --run-dir)
+can neither leave build/ nor empty a folder this flow did not make. Each case: one-line error,
+exit 2, and the victim folder and its file untouched. Prints 'paths: N passed, N failed'."""
+import subprocess
+import sys
+import tempfile
+from pathlib import Path
+
+from ovflow import common
+
+ROOT = common.ROOT
+PY = sys.executable
+failed, passed = [], 0
+
+
+def victim(parent: Path) -> Path:
+    v = parent / "victim"
+    v.mkdir(parents=True, exist_ok=True)
+    (v / "notes.txt").write_text("a user's file\n")
+    return v
+
+
+def case(name: str, cmd: list[str], v: Path):
+    global passed
+    r = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT)
+    err = r.stderr.strip().splitlines()
+    ok = (r.returncode == 2 and len(err) == 1 and (v / "notes.txt").is_file()
+          and sorted(p.name for p in v.iterdir()) == ["notes.txt"])
+    if ok:
+        passed += 1
+    else:
+        failed.append(f"{name}: exit {r.returncode}, stderr {err[-3:]}, victim now "
+                      f"{sorted(p.name for p in v.iterdir()) if v.is_dir() else 'gone'}")
+
+
+with tempfile.TemporaryDirectory() as t:
+    outside = victim(Path(t))
+    rel = Path("../" * 12) / str(outside).lstrip("/")
+    case("rivals.sp --tag escaping build/", [PY, "-m", "ovflow.rivals.sp", "ce2", "--tag", str(rel)], outside)
+    case("drclvs drc --run-dir outside build/",
+         [PY, "-m", "ovflow.signoff.drclvs", "drc", "--gds", str(ROOT / "README.md"), "--top", "x",
+          "--run-dir", str(outside)], outside)
+inside = victim(ROOT / "build" / "test-paths")
+(inside / common.RUN_MARK).unlink(missing_ok=True)
+fake_gds = ROOT / "build" / "test-paths" / "x.gds"
+fake_gds.write_text("not a gds\n")
+case("drclvs lvs --run-dir on a folder in build/ this flow did not make",
+     [PY, "-m", "ovflow.signoff.drclvs", "lvs", "--gds", str(fake_gds), "--cdl", str(fake_gds), "--top", "x",
+      "--run-dir", str(inside)], inside)
+print("\n".join(failed))
+print(f"paths: {passed} passed, {len(failed)} failed")
+sys.exit(1 if failed else 0)
