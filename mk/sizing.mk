@@ -59,12 +59,16 @@ sizing-bad-input: rust
 	         "size --device $$d/missing --out $$d/o3" \
 	         "size --device tests/cases/sizing/device --rb-over-xc 0 --out $$d/o6" \
 	         "tline --width 1 --spice $$d/o4.sp" \
-	         "tline --ground TopMetal2 --metal Metal1 --spice $$d/o5.sp"; do \
+	         "tline --ground TopMetal2 --metal Metal1 --spice $$d/o5.sp" \
+	         "tline --spice $$d/o7.sp --name a.b" \
+	         "tline --length 100 --gds $$d/o9.gds --max-run 5" \
+	         "array --nx 1 --rows 1 --cols 2 --ballast-ohm 1000 --out $$d/err" \
+	         "size --device tests/cases/sizing/device --out $$d/o8 --figures $$d/err/f.json"; do \
 	  if $(OVARRAY) $$c > /dev/null 2> $$d/err; then echo "FAIL: ovarray $$c accepted bad input" >&2; exit 1; fi; \
 	  test "$$(wc -l < $$d/err)" -eq 1 || { echo "FAIL: ovarray $$c: error is not one line" >&2; cat $$d/err >&2; exit 1; }; \
 	done; \
 	test -z "$$(ls $$d | grep -v '^err$$')" || { echo "FAIL: bad input left output: $$(ls $$d)" >&2; exit 1; }; \
-	echo "sizing-bad-input: 6 bad inputs refused with one-line errors, nothing written"
+	echo "sizing-bad-input: 10 bad inputs refused with one-line errors, nothing written"
 
 tline-check: rust venv ## ngspice runs the line model's SPICE ladders against the closed form
 	@set -e; mkdir -p $(SIZING_OUT)/tline; for c in $(TLINE_CASES); do \

@@ -854,6 +854,11 @@ fn obstructions(
 /// Write files into a temporary folder beside/inside `out` and move them into `out` only
 /// when all are complete.
 fn write_atomically(out: &Path, names: &[String], f: impl FnOnce(&Path) -> Result<()>) -> Result<Vec<PathBuf>> {
+    // refused before anything is written: the views would otherwise be made and then left
+    // behind in the temporary folder when the final rename fails
+    if out.exists() && !out.is_dir() {
+        bail!("--out {} is a file, not a folder", out.display());
+    }
     let existed = out.is_dir();
     let tmp = if existed {
         out.join(format!(".ovarray-tmp-{}", std::process::id()))
@@ -876,13 +881,17 @@ fn write_atomically(out: &Path, names: &[String], f: impl FnOnce(&Path) -> Resul
         let _ = std::fs::remove_dir_all(&tmp);
         return Err(e);
     }
-    if existed {
-        for n in names {
-            std::fs::rename(tmp.join(n), out.join(n))?;
-        }
-        std::fs::remove_dir_all(&tmp)?;
+    let moved = if existed {
+        names
+            .iter()
+            .try_for_each(|n| std::fs::rename(tmp.join(n), out.join(n)).with_context(|| format!("cannot write {}", out.join(n).display())))
+            .and_then(|_| std::fs::remove_dir_all(&tmp).map_err(Into::into))
     } else {
-        std::fs::rename(&tmp, out).with_context(|| format!("cannot create {}", out.display()))?;
+        std::fs::rename(&tmp, out).with_context(|| format!("cannot create {}", out.display()))
+    };
+    if let Err(e) = moved {
+        let _ = std::fs::remove_dir_all(&tmp);
+        return Err(e);
     }
     Ok(names.iter().map(|n| out.join(n)).collect())
 }

@@ -11,7 +11,7 @@ pub mod device;
 pub mod report;
 
 use crate::tech::Tech;
-use crate::tline::{Line, write_atomic};
+use crate::tline::{Line, write_all_atomic};
 use anyhow::{Context, Result, bail};
 use design::*;
 use std::path::{Path, PathBuf};
@@ -191,11 +191,12 @@ pub fn run(tech: &Tech, a: Args) -> Result<()> {
     let s = size(tech, &a)?;
     let toml_text = report::to_toml(&s);
     let md_text = report::to_md(&s);
-    write_atomic(&a.out.join("sizing.toml"), &toml_text)?;
-    write_atomic(&a.out.join("sizing.md"), &md_text)?;
+    // the table, its page and the figures file: all or none
+    let mut files = vec![(a.out.join("sizing.toml"), toml_text), (a.out.join("sizing.md"), md_text)];
     if let Some(f) = &a.figures {
-        write_atomic(f, &report::figures_json(&s, &a.corner))?;
+        files.push((f.clone(), report::figures_json(&s, &a.corner)));
     }
+    write_all_atomic(&files)?;
     print!("{}", report::summary_text(&s));
     println!(
         "wrote {} and {}",

@@ -108,6 +108,10 @@ impl Model {
 
     /// Model from the technology file and the kit's model card.
     pub fn from_kit(tech: &Tech, temp_c: f64) -> Result<Model> {
+        // the kit's corners span -40..85 C; a little beyond is allowed, not NaN or below 0 K
+        if !(temp_c.is_finite() && (-60.0..=200.0).contains(&temp_c)) {
+            bail!("--temp-c {temp_c} is out of range (-60..200 C)");
+        }
         let file = tech.pdk_dir()?.join(&tech.thermal.model_file);
         // The card holds Latin-1 comments (micro sign, degree sign): read bytes, not UTF-8.
         let bytes = std::fs::read(&file).with_context(|| format!("cannot read kit model card {}", file.display()))?;

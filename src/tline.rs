@@ -664,11 +664,52 @@ impl Ladder {
 }
 
 /// Write a file through a temporary name, so a failure leaves nothing half-written.
+/// Several files, all or none: every one is written beside its target first; only when all
+/// are written are they renamed into place (a failure removes what was staged).
+pub fn write_all_atomic(files: &[(PathBuf, String)]) -> Result<()> {
+    let mut staged: Vec<PathBuf> = Vec::new();
+    let mut made: Vec<PathBuf> = Vec::new();
+    let stage = |staged: &mut Vec<PathBuf>, made: &mut Vec<PathBuf>| -> Result<()> {
+        for (path, text) in files {
+            if let Some(dir) = path.parent().filter(|d| !d.as_os_str().is_empty()) {
+                if !dir.exists() {
+                    made.push(dir.to_path_buf());
+                }
+                std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
+            }
+            let tmp = tmp_beside(path);
+            std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", path.display()))?;
+            staged.push(tmp);
+        }
+        Ok(())
+    };
+    if let Err(e) = stage(&mut staged, &mut made) {
+        for t in &staged {
+            let _ = std::fs::remove_file(t);
+        }
+        for d in made.iter().rev() {
+            let _ = std::fs::remove_dir(d); // only if left empty
+        }
+        return Err(e);
+    }
+    for ((path, _), tmp) in files.iter().zip(&staged) {
+        std::fs::rename(tmp, path).with_context(|| format!("cannot rename to {}", path.display()))?;
+    }
+    Ok(())
+}
+
+/// `<path>.tmp~`: the staging name beside a target (appended, so a.toml and a.md differ).
+fn tmp_beside(path: &Path) -> PathBuf {
+    let mut s = path.as_os_str().to_owned();
+    s.push(".tmp~");
+    PathBuf::from(s)
+}
+
 pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
     if let Some(dir) = path.parent().filter(|d| !d.as_os_str().is_empty()) {
         std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     }
-    let tmp = path.with_extension("tmp~");
+    let tmp = tmp_beside(path);
     std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
     std::fs::rename(&tmp, path).with_context(|| format!("cannot rename to {}", path.display()))?;
     Ok(())
@@ -696,6 +737,12 @@ fn check_num(name: &str, v: f64, lo: f64, hi: f64) -> Result<()> {
 }
 
 pub fn run(tech: &Tech, args: Args) -> Result<()> {
+    if let Some(n) = &args.name {
+        // a SPICE subcircuit and GDS cell name: one word
+        if n.is_empty() || !n.chars().all(|c| c.is_ascii_alphanumeric() || c == '_') || n.starts_with(|c: char| c.is_ascii_digit()) {
+            bail!("--name {n:?} is not a plain name (letters, digits and _, not starting with a digit)");
+        }
+    }
     check_num("--freq (GHz)", args.freq, 0.0, 1000.0)?;
     check_num("--length (um)", args.length, 0.0, 1e5)?;
     let line = Line::new(tech, &args.metal, &args.ground, args.width)?;
