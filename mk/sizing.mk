@@ -54,6 +54,7 @@ sizing-check: rust venv sizing-bad-input tline-check ## short: committed table r
 # Bad input: exit code 2, one line on stderr, no output left behind.
 sizing-bad-input: rust
 	@set -e; d=$(SIZING_OUT)/bad; rm -rf $$d; mkdir -p $$d; \
+	sed 's/^grid_nm = .*/grid_nm = 0/' $(TECH) > $(SIZING_OUT)/bad-tech-grid0.toml; \
 	for c in "size --device tests/cases/sizing/bad/bad_header --out $$d/o1" \
 	         "size --device tests/cases/sizing/device --corner nonesuch --out $$d/o2" \
 	         "size --device $$d/missing --out $$d/o3" \
@@ -63,12 +64,13 @@ sizing-bad-input: rust
 	         "tline --spice $$d/o7.sp --name a.b" \
 	         "tline --length 100 --gds $$d/o9.gds --max-run 5" \
 	         "array --nx 1 --rows 1 --cols 2 --ballast-ohm 1000 --out $$d/err" \
-	         "size --device tests/cases/sizing/device --out $$d/o8 --figures $$d/err/f.json"; do \
+	         "size --device tests/cases/sizing/device --out $$d/o8 --figures $$d/err/f.json" \
+	         "tline --tech $(SIZING_OUT)/bad-tech-grid0.toml --spice $$d/o10.sp"; do \
 	  if $(OVARRAY) $$c > /dev/null 2> $$d/err; then echo "FAIL: ovarray $$c accepted bad input" >&2; exit 1; fi; \
 	  test "$$(wc -l < $$d/err)" -eq 1 || { echo "FAIL: ovarray $$c: error is not one line" >&2; cat $$d/err >&2; exit 1; }; \
 	done; \
 	test -z "$$(ls $$d | grep -v '^err$$')" || { echo "FAIL: bad input left output: $$(ls $$d)" >&2; exit 1; }; \
-	echo "sizing-bad-input: 10 bad inputs refused with one-line errors, nothing written"
+	echo "sizing-bad-input: 11 bad inputs refused with one-line errors, nothing written"
 
 tline-check: rust venv ## ngspice runs the line model's SPICE ladders against the closed form
 	@set -e; mkdir -p $(SIZING_OUT)/tline; for c in $(TLINE_CASES); do \

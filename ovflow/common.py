@@ -31,7 +31,10 @@ def load_tech(path: str | os.PathLike | None = None) -> dict:
     if not p.is_file():
         raise OvError(f"technology file {p} not found")
     with open(p, "rb") as f:
-        return tomllib.load(f)
+        try:
+            return tomllib.load(f)
+        except tomllib.TOMLDecodeError as e:
+            raise OvError(f"technology file {p}: {e}")
 
 
 def pdk_dir(tech: dict) -> Path:

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Bad paths never harm a user's files: a run-folder name from an option (--tag, --run-dir)
-can neither leave build/ nor empty a folder this flow did not make. Each case: one-line error,
-exit 2, and the victim folder and its file untouched. Prints 'paths: N passed, N failed'."""
+can neither leave build/ nor empty a folder this flow did not make; an impossible --vcc is
+refused before anything runs. Each case: one-line error, exit 2, and the victim folder and its
+file untouched. Prints 'paths: N passed, N failed'."""
 import subprocess
 import sys
 import tempfile
@@ -25,13 +26,13 @@ def case(name: str, cmd: list[str], v: Path):
     global passed
     r = subprocess.run(cmd, capture_output=True, text=True, cwd=ROOT)
     err = r.stderr.strip().splitlines()
-    ok = (r.returncode == 2 and len(err) == 1 and (v / "notes.txt").is_file()
-          and sorted(p.name for p in v.iterdir()) == ["notes.txt"])
+    ok = (r.returncode == 2 and len(err) == 1 and (v is None or (v / "notes.txt").is_file()
+          and sorted(p.name for p in v.iterdir()) == ["notes.txt"]))
     if ok:
         passed += 1
     else:
         failed.append(f"{name}: exit {r.returncode}, stderr {err[-3:]}, victim now "
-                      f"{sorted(p.name for p in v.iterdir()) if v.is_dir() else 'gone'}")
+                      f"{sorted(p.name for p in v.iterdir()) if v and v.is_dir() else 'gone or none'}")
 
 
 with tempfile.TemporaryDirectory() as t:
@@ -48,6 +49,8 @@ fake_gds.write_text("not a gds\n")
 case("drclvs lvs --run-dir on a folder in build/ this flow did not make",
      [PY, "-m", "ovflow.signoff.drclvs", "lvs", "--gds", str(fake_gds), "--cdl", str(fake_gds), "--top", "x",
       "--run-dir", str(inside)], inside)
+# a bench refuses an impossible supply before it runs anything
+case("rivals.ls --vcc 0", [PY, "-m", "ovflow.rivals.ls", "ce2", "--vcc", "0"], None)
 print("\n".join(failed))
 print(f"paths: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

@@ -50,7 +50,11 @@ fn run(cli: Cli) -> Result<()> {
 fn main() {
     if let Err(e) = run(Cli::parse()) {
         // One line: the chain of causes joined, no backtrace.
-        let msg: Vec<String> = e.chain().map(|c| c.to_string()).collect();
+        // (a cause may span lines itself, e.g. a TOML parse error with its source excerpt)
+        let msg: Vec<String> = e
+            .chain()
+            .map(|c| c.to_string().split_whitespace().collect::<Vec<_>>().join(" "))
+            .collect();
         eprintln!("error: {}", msg.join(": "));
         std::process::exit(2);
     }

@@ -169,7 +169,43 @@ impl Tech {
             .with_context(|| format!("technology file {} not readable", path.display()))?;
         let t: Tech = toml::from_str(&text)
             .with_context(|| format!("technology file {} malformed", path.display()))?;
+        t.check().with_context(|| format!("technology file {}", path.display()))?;
         Ok(t)
+    }
+
+    /// The facts every generator divides by or sizes with must be positive numbers (a zero
+    /// grid or current density would otherwise give views that look like the real ones).
+    fn check(&self) -> Result<()> {
+        let pos = |name: &str, v: f64| -> Result<()> {
+            if !(v.is_finite() && v > 0.0) {
+                bail!("{name} = {v} must be a positive number");
+            }
+            Ok(())
+        };
+        pos("[kit] dbu_nm", self.kit.dbu_nm as f64)?;
+        pos("[kit] grid_nm", self.kit.grid_nm as f64)?;
+        if self.kit.grid_nm % self.kit.dbu_nm != 0 {
+            bail!("[kit] grid_nm {} is not a multiple of dbu_nm {}", self.kit.grid_nm, self.kit.dbu_nm);
+        }
+        pos("[npn13G2] icmax_per_emitter_ma", self.npn.icmax_per_emitter_ma)?;
+        pos("[npn13G2] le_um", self.npn.le_um)?;
+        pos("[npn13G2] we_um", self.npn.we_um)?;
+        if self.npn.nx_min == 0 || self.npn.nx_min > self.npn.nx_max {
+            bail!("[npn13G2] nx_min {} .. nx_max {} is not a range", self.npn.nx_min, self.npn.nx_max);
+        }
+        pos("[rppd] sheet_ohm_sq", self.rppd.sheet_ohm_sq)?;
+        pos("[beol] er_ox", self.beol.er_ox)?;
+        for (name, m) in &self.beol.metals {
+            pos(&format!("[beol.{name}] thickness_um"), m.thickness_um)?;
+            pos(&format!("[beol.{name}] sheet_ohm_sq"), m.sheet_ohm_sq)?;
+            pos(&format!("[beol.{name}] wmin_um"), m.wmin_um)?;
+            pos(&format!("[beol.{name}] smin_um"), m.smin_um)?;
+            pos(&format!("[beol.{name}] jmax_ma_per_um"), m.jmax_ma_per_um)?;
+        }
+        if self.corners.is_empty() {
+            bail!("no [corners]");
+        }
+        Ok(())
     }
 
     /// Default location: $OV_TECH, else tech/sg13g2.toml beside the crate.

@@ -6,6 +6,7 @@ build/<rival>/<bench>/<corner>[_<tag>]/ with the kit's .spiceinit beside it.
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 import shutil
@@ -93,12 +94,20 @@ def prepare(rival: str, bench: str, corner: str, tag: str = "", sets=(), scales=
     """Fresh run folder with .spiceinit and the rival's netlist; returns (dir, sizing, tech)."""
     tech = common.load_tech()
     common.corner(tech, corner) if corner != "mc" else None
+    # everything that can refuse the inputs before the run folder is made
+    siz, _ = rival_netlist.load_sizing(rival)
+    rival_netlist.apply_overrides(siz, list(sets), list(scales))
     d = common.fresh_run_dir(run_dir(rival, bench, corner, tag))
     common.prepare_rundir(tech, d)
     rival_netlist.write_netlist(rival, d, sets, scales)
-    siz, _ = rival_netlist.load_sizing(rival)
-    rival_netlist.apply_overrides(siz, list(sets), list(scales))
     return d, siz, tech
+
+
+def check_vcc(vcc: float) -> float:
+    """A supply a bench can mean: above 0 and at most twice the specification's."""
+    if not (math.isfinite(vcc) and 0 < vcc <= 2 * VCC):
+        raise common.OvError(f"--vcc {vcc} V is out of range (0 < VCC <= {2 * VCC:g} V)")
+    return vcc
 
 
 def fill(template: Path, fields: dict) -> str:

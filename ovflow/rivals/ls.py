@@ -670,6 +670,7 @@ def main(argv=None) -> int:
     ap.add_argument("--figures", type=Path)
     a = ap.parse_args(argv)
     try:
+        rb.check_vcc(a.vcc)
         trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner, tag="trim_ls")
         r = run_ls(a.rival, a.corner, a.form, a.tag, a.vcc, sets=trim)
         ts = r["tstep"]

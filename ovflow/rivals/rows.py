@@ -64,7 +64,9 @@ def spread_row(rival: str, stages: list[str]) -> tuple[float, str, int | None] |
     return got[worst][0], f"worst array {worst}: {src}", min(draws) if draws else None
 
 
-def main() -> int:
+def main(argv=None) -> int:
+    import argparse
+    argparse.ArgumentParser(description=__doc__.splitlines()[0]).parse_args(argv)
     sizing = tomllib.loads(rival_netlist.SIZING.read_text())
     blocks = tomllib.loads((common.ROOT / "spec" / "blocks.toml").read_text())
     laid_out = {b["name"] for b in blocks.get("block", []) if b.get("layout")}

@@ -100,3 +100,13 @@ def stress(vc, vb, ve, icq: float, vbeq: float, rb: float, temp_c: float, soa: d
                 bvcer_at_worst=float(lim[i]), vce_at_worst=float(vce[i]),
                 bvcer_static=static, rb_ext=rb, ratio=ratio,
                 ratio_static=max(float(np.max(vce)) / static, ratio))
+
+
+if __name__ == "__main__":
+    import argparse
+    import sys
+    argparse.ArgumentParser(description=__doc__.splitlines()[0],
+                            epilog="A library module: ovflow/rivals/ls.py applies these limits to "
+                                   "its drive sweeps; it has nothing to run on its own.").parse_args()
+    print("ovflow.rivals.soa is a library module (see --help)", file=sys.stderr)
+    sys.exit(2)
