@@ -1,4 +1,4 @@
-# Block layout (issue 21): ce2 laid out whole from its netlist (ovflow/layout/block.py driving
+# Block layout: ce2 laid out whole from its netlist (ovflow/layout/block.py driving
 # klayout/block_layout.py): the stage arrays, every line of the own line model at the model's
 # length (riser + drawn line + tail), the match and bypass MIMs, the stabilising rppd, both bias
 # references, both dac5 cells, the ground, VCC and the pins; its LVS netlist from the rendered

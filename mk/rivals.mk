@@ -1,4 +1,4 @@
-# The three two-stage 30 GHz driver rivals at schematic level (issues 4 and 6):
+# The three two-stage 30 GHz driver rivals at schematic level:
 # S-parameters, DC, drive sweep with junction stress, mismatch Monte Carlo, planted faults and
 # the comparison report. Every bench reruns on each call (phony): its figures are what ngspice
 # measured in this run, and the form (short/long) is not part of the file names.
@@ -20,14 +20,14 @@ RIVAL_PY      := $(PY) -u
 #   drawable): the K row must fail.
 # - drop: the output array one cell short (the compiler's drop_unit fault, which LVS catches in
 #   mk/array.mk): the output-power bench must see Psat fall (ovflow/rivals/fault.py --drop-unit).
-# - refopen (issue 8, "the bias source open"): the output stage's reference device cut off (its
+# - refopen ("the bias source open"): the output stage's reference device cut off (its
 #   emitter rppd made 1e6 times larger and its emitter cut from the sense bus): the trim DAC's
 #   current then drives the stage's bases alone, the bias node rises to the DAC's compliance
 #   and the Iq row must fail.
-# - adapt (issue 19, "the adaptive path open"): both stages' emitter sense buses cut from their
+# - adapt ("the adaptive path open"): both stages' emitter sense buses cut from their
 #   references (par.sense_tie<k> = 0): the bias no longer follows the emitter drop under
 #   drive and the OP1dB row must fail (ce2; diff's run is reported).
-# - aval (issue 7, stress item 1): the output stage's base feed 30x larger. The rivals as sized
+# - aval (stress item 1): the output stage's base feed 30x larger. The rivals as sized
 #   hold item 1 far inside its limit under any single fault of the bias network (the stiff feed
 #   and the emitter degeneration both hold the current), so the CE rivals' fault runs on a test
 #   vehicle: every CE stage's DC feed at 1 kohm per unit and no emitter degeneration, where item
@@ -168,7 +168,7 @@ twins-%: $$(foreach c,$$(RIVAL_CORNERS),rv-sp-$$*@$$(c) rv-dc-$$*@$$(c))
 	$(RIVAL_PY) -m ovflow.rivals.twins $* --selftest
 	$(RIVAL_PY) -m ovflow.rivals.twins $*
 
-# Bias trade-off (issues 8 and 19, docs/bias.md): the per-unit emitter degeneration Re and the
+# Bias trade-off (docs/bias.md): the per-unit emitter degeneration Re and the
 # adaptation (the emitter sense tap Rs; x 0: the sense bus cut) swept around the sizing's point
 # on the block (ovflow/rivals/tradeoff.py: trim with the DAC, settled drive sweep with its
 # time-step checks, the in-situ unit-spread MC); one target per rival and corner. Long: Re x

@@ -28,7 +28,7 @@ endif
 # Unit cell pinned at Nx=4: the compiler draws the per-unit emitter degeneration only up to
 # Nx=4 (its Re is sized for Nx x 3 mA at the rppd jmax, 2.5 um per emitter, and at Nx=5 that
 # width no longer fits the unit pitch); the near-best-fMAX rule ties Nx=4 and Nx=8.
-# Load line for the adaptive bias (issue 19): with the emitter sense tap (--sense-ratio, default
+# Load line for the adaptive bias: with the emitter sense tap (--sense-ratio, default
 # 3) the stages keep their class-AB current rise under drive, so the Psat margin at the device
 # drops from the tool's 2.5 dB to 1.0 dB: the output load line rises from 16 to 24 ohm at the
 # same quiescent budget (8 output units at the peak-fT density instead of 12), which the

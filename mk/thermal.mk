@@ -1,4 +1,4 @@
-# Thermal view, extraction and unit-cell current spread of the compiler's arrays (issue 3).
+# Thermal view, extraction and unit-cell current spread of the compiler's arrays.
 #   thermal-views  <cell>_th.sp (coupled) of every benched array     build/spread/<cell>/<cell>_th.sp
 #   pex            klayout-pex CC extraction + wire R of C/E/B/BB (own rasterised solve on
 #                  kpex's net shapes) -> bench netlist               build/spread/<cell>/pex/<cell>_pex.sp
@@ -29,7 +29,7 @@ THERMAL_ARRAYS        = $(THERMAL_ARRAYS_$(FORM))
 THERMAL_STAGE_DEFAULT ?= ce2.output
 THERMAL_COMPARE_DENSITY ?= 0.8
 # The spread row's planted fault sits on the ce2 output stage array: its lever is the
-# per-unit emitter degeneration (issue 8), so the fault shorts one unit's Re.
+# per-unit emitter degeneration, so the fault shorts one unit's Re.
 THERMAL_FAULT_OF     ?= pa_ce2_output
 FAULT_CELL           := $(THERMAL_FAULT_OF)_fault_short_re
 

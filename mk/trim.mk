@@ -1,4 +1,4 @@
-# Bias trim (issue 5): one dac5 current DAC per stage into each rival's IREF pins, trim register
+# Bias trim: one dac5 current DAC per stage into each rival's IREF pins, trim register
 # (Verilog, d_cosim), calibration over the corners, mismatch MC, planted MSB fault, dac5 layout
 # DRC/LVS. Configs: benches/trim/<rival>.toml (the rival's netlist comes from
 # ovflow/rivals/netlist.py). Output: build/<rival>/trim/, build/<rival>/figures/trim_*.json,

@@ -110,6 +110,7 @@ def run_ngspice(deck: Path, log: Path | None = None, timeout: int = 3600,
     tech = load_tech()
     env = dict(os.environ, PDK=tech["kit"]["pdk_env"])
     env.setdefault("PDK_ROOT", "/opt/pdk")
+    env["OMP_NUM_THREADS"] = "1"   # one thread per ngspice run, whatever its deck sets
     log = log or deck.with_suffix(".log")
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
                        capture_output=True, text=True, timeout=timeout)
@@ -184,6 +185,7 @@ class NgSession:
         tech = load_tech()
         env = dict(os.environ, PDK=tech["kit"]["pdk_env"])
         env.setdefault("PDK_ROOT", "/opt/pdk")
+        env["OMP_NUM_THREADS"] = "1"   # one thread per ngspice run, whatever its deck sets
         self.deck, self.timeout = deck, timeout
         self.log = open(log or deck.with_suffix(".log"), "w")
         self.p = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, env=env,

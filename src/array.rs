@@ -914,7 +914,7 @@ mod tests {
     }
 
     /// The kit rppd PCell's own values (the `rppd r=` label KLayout draws from CbResCalc,
-    /// b = 0), issue 15: the compiler's value must agree to < 0.05 %.
+    /// b = 0), the compiler's value must agree to < 0.05 %.
     #[test]
     fn rppd_matches_kit_pcell() {
         let t = Tech::load(&Tech::default_path()).unwrap();

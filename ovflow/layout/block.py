@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Block layout of a rival (issue 21; ce2 first): from the same inputs as its netlist (the
+"""Block layout of a rival (ce2 first): from the same inputs as its netlist (the
 sizing table, designs/<rival>/, the rendered netlist), compile the stage arrays, hand the
 elements and values to klayout/block_layout.py (which places, draws the lines at the model's
 length and routes), write the LVS netlist from the rendered netlist, and sign off with the

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Every line of a rival's own line model drawn (issue 21, the block's first views): each
+"""Every line of a rival's own line model drawn (the block's first views): each
 shunt stub of the sizing as `ovarray tline --gds` draws it (a meander of the model's
 centreline length over a slotted ground, the resistor-marked piece at end B), all of them
 side by side in one flat cell <rival>_lines with its LVS netlist, signed off with the kit's

@@ -113,7 +113,7 @@ def attempts_section(lim: dict) -> list[str]:
     they show; every figure quoted comes from the record."""
     from ovflow.rivals import ls as rival_ls
     rec = tomllib.loads((common.ROOT / "designs" / "ce2" / "attempts.toml").read_text())
-    L = ["## ce2 at slow: the recorded attempts at OP1dB and Psat (issue 19)\n",
+    L = ["## ce2 at slow: the recorded attempts at OP1dB and Psat\n",
          "Each run: the settled drive sweep at slow (short-form levels, T/128), trimmed with the DAC "
          "in the loop; Psat move = how far Pout moved at half the step at the Psat check (a figure "
          f"counts only below {rival_ls.TSTEP_DB:g} dB); item 2 move = the stress row's item 2 there "
@@ -145,7 +145,7 @@ def attempts_section(lim: dict) -> list[str]:
                  f"{max(r['psat_move_db'] for r in good):.2f} dB at half the step. The best OP1dB is "
                  f"{best['op1db']:.2f} dBm (attempt {best['attempt']}: {best['label']}), "
                  f"{best['op1db'] - lim['op1db']:.2f} dB above the row's limit, short of the 0.5 dB "
-                 "issue 19 asks.\n")
+                 "margin asked of it.\n")
     L.append("Why: a stage holds OP1dB only if its average current is free to rise under drive, which is "
              "what the adaptation restores; the same freedom carries the output array into deep "
              "quasi-saturation at the 6-dB compression that defines Psat, where the kit's VBIC does "

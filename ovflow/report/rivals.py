@@ -176,7 +176,7 @@ def plots(img: Path, form: str) -> list[str]:
 def settled_section() -> str:
     """How each drive sweep settled: levels, cycles per level, the time-step check."""
     from ovflow.rivals import ls as ls_
-    L = ["\n## Drive sweeps: settling and time step (issue 7)\n",
+    L = ["\n## Drive sweeps: settling and time step\n",
          f"Every level runs until its last two {ls_.WINDOW}-cycle windows agree ({ls_.SETTLE_DB:g} dB "
          f"in Pout, {100 * ls_.SETTLE_REL:g} % in the supply current and in every HBT's average "
          f"collector and base current) and the trend of three windows {ls_.SPAN} apart says no "
@@ -231,7 +231,7 @@ def settled_section() -> str:
 def stress_section() -> str:
     """The stress row's three items per rival and corner, and the former BVCER figure."""
     soa = common.load_tech()["soa"]
-    L = ["\n## Stress row (issue 7): DC avalanche, base-current reversal, junction peaks\n",
+    L = ["\n## Stress row: DC avalanche, base-current reversal, junction peaks\n",
          "Row figure = the worst of: (1) DC avalanche, (Iq(1.1 VCC)/Iq(VCC) - 1) / 10 %, no "
          "drive, references as trimmed at VCC; (2) 1 - Ib_avg/|Ib_q| of the worst HBT over the "
          "settled levels up to the Psat drive + 3 dB (> 1: the average base current reverses); "
@@ -281,10 +281,10 @@ def reading(rows, results) -> str:
             L.append(f"- {r}: thinnest passing row {thin['row']['id']} "
                      f"{fnum(thin['vals'][thin['worst']])} {thin['row']['unit']} at "
                      f"{thin['worst']} (margin {fnum(thin['margin'], 2)}).")
-    L.append("- The pick is made after extraction (issue 10); this table is the schematic-level "
+    L.append("- The pick is made after extraction; this table is the schematic-level "
              "state with the low-impedance bias, the per-unit emitter degeneration with its "
              "adaptation (the emitter sense bus under each stage's reference) and the trim DAC in "
-             "every bench (issues 8 and 19; the trade-off and ce2's recorded attempts at OP1dB and "
+             "every bench (the trade-off and ce2's recorded attempts at OP1dB and "
              "Psat: docs/bias.md).")
     return "\n".join(L) + "\n"
 

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Spec checker: reads the figures ngspice measured in this run (build/**/figures/*.json,
 written by the benches through ovflow.common.write_figures) and prints, per design, every row of
-spec/spec.toml: brief figure, limit in force, measured value per corner, worst corner, margin,
+spec/spec.toml: the specification's figure, limit in force, measured value per corner, worst corner, margin,
 pass/fail. Exit 1 when any measured figure misses its limit.
 
 --report prints the same table but exits 0 on misses: the main job and CI report a missed row
@@ -270,7 +270,7 @@ def print_table(results: list[dict], out=sys.stdout) -> None:
     """Measured rows per design; each design ends with the rows it did not measure."""
     for design in dict.fromkeys(r["design"] for r in results):
         print(f"\n== {design} ==", file=out)
-        print(f"{'row':<40} {'brief':>8} {'limit':>8} {'measured (worst corner)':>26} "
+        print(f"{'row':<40} {'spec':>8} {'limit':>8} {'measured (worst corner)':>26} "
               f"{'margin':>8}  result", file=out)
         mine = [r for r in results if r["design"] == design]
         for r in mine:
@@ -278,15 +278,15 @@ def print_table(results: list[dict], out=sys.stdout) -> None:
                 continue
             row = r["row"]
             # sign-off checks (spec/blocks.toml) are not rows of the specification: no specification figure
-            brief = "(added)" if row.get("added") else fmt(row.get("brief"))
+            specified = "(added)" if row.get("added") else fmt(row.get("specified"))
             lim = limit_text(row)
             meas = f"{fmt(r['vals'][r['worst']])} {row['unit']} ({r['worst']})"
-            label = row["text"] + (" [revised]" if "brief" in row and row["limit"] != row["brief"] else "")
+            label = row["text"] + (" [revised]" if "specified" in row and row["limit"] != row["specified"] else "")
             verdict = "PASS" if r["ok"] else "FAIL"
             if r["invalid"]:
                 verdict += " (bench failure: " + "; ".join(
                     f"{c}: {why}" for c, why in sorted(r["invalid"].items())) + ")"
-            print(f"{label[:40]:<40} {brief:>8} {lim:>8} {meas:>26} {fmt(r['margin']):>8}  "
+            print(f"{label[:40]:<40} {specified:>8} {lim:>8} {meas:>26} {fmt(r['margin']):>8}  "
                   f"{verdict}", file=out)
         missing = [r["row"]["id"] for r in mine if r["ok"] is None]
         if missing:

@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Large-signal bench: 30 GHz drive sweep measured in the settled steady state.
 
-How a point is measured (issue 7):
+How a point is measured:
 - One transient per sweep, steered through ngspice's pipe mode (ovflow.common.NgSession). The drive
   is a sine whose amplitude is the DC value of VAMP; a level starts from the previous level's
   final state (continuation: `alter VAMP`, `resume`), the first from the quiescent point.
@@ -16,7 +16,7 @@ How a point is measured (issue 7):
   current, but not below IB_FLOOR_REL x the window's peak |ib(t)|: the average of a current
   that swings by milliamperes is known to about that from the simulator's own steps.
 - Time step: T/NS throughout (see OPTIONS). Checks, in every sweep (both forms, every corner),
-  each figure judged by its own move at its own level (issue 19): at the first level compressed
+  each figure judged by its own move at its own level: at the first level compressed
   by 1 dB or more (OP1dB, by its Pout move) and at the first level past the Psat drive (gain
   compressed by PSAT_COMPRESSION_DB or more, the strongest nonlinearity short of the stress
   range: Psat by its Pout move, peak PAE and the supply current by theirs, the stress row by its
@@ -27,7 +27,7 @@ How a point is measured (issue 7):
   own) and settles to the same tight limits. The two must agree within TSTEP_DB (dB) and
   TSTEP_REL (supply current, PAE) and in the stress row's items 2 and 3 as the level gives
   them (worst device's base-current ratio within TSTEP_IB_RATIO, worst junction ratio within
-  TSTEP_JN_RATIO, both absolute). Those two tolerances replace (issue 8) a 1 % bound on every
+  TSTEP_JN_RATIO, both absolute). Those two tolerances replace a 1 % bound on every
   HBT's raw average base current and peak junction voltage: with the kit's VBIC the average
   DC current of a device driven into quasi-saturation does not converge with the step at all:
   its move per halving grows as the step shrinks (ovflow/device/tstep.py measures one Nx=4
@@ -53,7 +53,7 @@ Definitions (also in docs/rivals.md):
   sweep ends before 6 dB the largest Pout seen is used and flagged (sat_reached = false).
   Peak PAE: maximum over the sweep. The sweep runs at least 3 dB past the Psat drive (the
   stress row's range).
-- Stress (issue 7), every HBT, every level up to the Psat drive + 3 dB:
+- Stress, every HBT, every level up to the Psat drive + 3 dB:
   2. average base current >= 0: ratio 1 - Ib_avg / |Ib_q| (worst device and level; > 1 when
      the average base current reverses);
   3. peak Vcb / BVCBO min and peak reverse Veb / BVEBO min;
@@ -418,7 +418,7 @@ def _sweep(rival, corner, d, devs, outs, fields, ns, ns_max, pins, vcc, iref, na
             gain = st["pout_dbm"] - pins[k]
             past_op1 = bool(levels) and gain <= levels[0]["gain_db"] - 1.0
             past_sat = bool(levels) and gain <= levels[0]["gain_db"] - PSAT_COMPRESSION_DB
-            # Each figure is judged at its own level (issue 19): OP1dB at the first level
+            # Each figure is judged at its own level: OP1dB at the first level
             # compressed by 1 dB, Psat/PAE/stress at the first past the Psat drive (one check
             # serves both when that is the same level).
             if tstep_check and tstep_op1 is None and past_op1:
@@ -508,7 +508,7 @@ def check_tstep(sw: Sweep, st: dict, a: np.ndarray, cyc: int, pin: float, vcc: f
 
 
 def check_verdict(moves: dict) -> dict:
-    """Which figures a time-step check lets count: each by its own move (issue 19). Pout
+    """Which figures a time-step check lets count: each by its own move. Pout
     (OP1dB, Psat) by the fundamental power, PAE and the supply current by their own relative
     moves, the stress row by its items 2 and 3; none counts if the second run's step was not
     about half the first's."""

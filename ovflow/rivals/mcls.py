@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Monte Carlo of the settled large-signal figures (issue 8): the rival at the kit's mismatch
+"""Monte Carlo of the settled large-signal figures: the rival at the kit's mismatch
 sections (typ), draw k as the Monte Carlo bench draws run k (ovflow/rivals/mc.py), the trim
 DACs at the typ codes, each draw a settled drive sweep (ovflow/rivals/ls.py, the same step)
 over the nominal typ sweep's levels up to 2 dB past its Psat drive (OP1dB and Psat are

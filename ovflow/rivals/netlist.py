@@ -7,7 +7,7 @@ Values come from two files:
   the RC base ballast (DC rppd from BB, RF MIM from B), the match elements by role (shunt
   stubs, series MIM caps), the series base stabilising resistors, the differential rival's
   common-mode stubs, the bypass cap value and the line width;
-- the bias network of each stage (sizing, issue 8): per unit a small DC rppd Rb beside the RF
+- the bias network of each stage (sizing): per unit a small DC rppd Rb beside the RF
   cap (pin BB tied to B in the template) and an emitter rppd Re bypassed by Ce (`ovarray array
   --emitter-ohm --emitter-cap-ff`); a diode-connected reference of ref_nx emitters at the
   unit's density (standing current ref_ma, the trim DAC's nominal output) with Rb and Re

@@ -116,9 +116,9 @@ def prepare_bench(cfg: dict, out_dir: Path) -> dict:
 def combos(tech: dict, form: str) -> list[dict]:
     """Model sets to calibrate at. short: the tech corners as they stand (typ and the two
     extremes). long: every tech corner's hbt/res/cap set at every corner temperature x every
-    cornerMOSlv section (3 x 3 x 5 = 45). The hot hbt_typ/hbt_bcs sets were dropped before
-    (issue 6): with the high-impedance bias node of that design their operating points did not
-    converge; the low-impedance reference of issue 8 holds the node, and they are back."""
+    cornerMOSlv section (3 x 3 x 5 = 45). The hot hbt_typ/hbt_bcs sets were dropped in an earlier design,
+    whose high-impedance bias node kept their operating points from converging; the
+    low-impedance reference holds the node now, and they are back."""
     m = tech["models"]
     corners = tech["corners"]
     out = []
@@ -157,11 +157,11 @@ def bit_table(i: int, vcc: float) -> str:
 
 
 def deck_text(cfg: dict, libs: str, codes: dict | None, fault: str | None,
-              mc_runs: int = 0, seed: int = 0) -> str:
+              mc_draws: list[int] | None = None, seed: int = 0) -> str:
     """One deck. codes None: the code sweep, all stages at the same code, one op per code
     from 0 up to where every stage is above CAP_SWEEP x target (at least to the reset code);
     it echoes 'ROW <code> <stage> <current A>' and 'VROW <code> <stage> <IREF node V>'.
-    codes {stage: code}: one op with every stage at its code, tag 0. With mc_runs, the sweep
+    codes {stage: code}: one op with every stage at its code, tag 0. With mc_draws (global draw indices), the sweep
     repeats per mismatch sample (tags '<run>:<code>').
     The code reaches the DAC bits through testbench sources: node code_<stage> carries the
     code as a voltage (VCODE + the stage's offset VCO_<stage>) and B sources decode its bits."""
@@ -182,11 +182,12 @@ def deck_text(cfg: dict, libs: str, codes: dict | None, fault: str | None,
                 expr = f"pwl(v(code_{n}), {bit_table(i, vcc)})"
             lines.append(f"BB_{n}_{i} b_{n}_{i} 0 V={expr}")
     ctl = [".control", "set num_threads=1"]
-    if mc_runs:
-        ctl.append(f"setseed {seed}")
+    mc_runs = len(mc_draws or [])
     for r in (range(mc_runs) if mc_runs else [None]):
-        if r:  # every pass after the first draws a new mismatch sample
-            ctl.append("mc_source")
+        if mc_runs:
+            # draw i is the first draw after setseed(seed + i), whichever deck runs it and
+            # however the draws are split over jobs
+            ctl += [f"setseed {seed + mc_draws[r]}", "mc_source"]
         if codes is None:  # (again after mc_source, which drops the saves)
             ctl.append("save " + " ".join(v for s in cfg["stage"] for v in s["meter_vecs"])
                        + " " + " ".join(f"v(iref_{s['name']})" for s in cfg["stage"]))
@@ -459,7 +460,8 @@ def run_mc(tech, cfg, runs: int, out_dir: Path, fig_dir: Path, jobs: int) -> dic
     stages = cfg["stage"]
     libs = common.corner_libs(tech, "typ", mc=True)
     seed = tech["mc"]["seed"]
-    # Split the runs over jobs decks with different seeds so the draw stays fixed per job count.
+    # The runs split over jobs decks; each draw seeds itself (deck_text), so draw i is the same
+    # whatever the split.
     chunks = [list(range(j, runs, jobs)) for j in range(jobs) if j < runs]
     run_dir = out_dir / "sim" / f"mc{runs}"
     t0, done, lock = time.time(), [0, 0], threading.Lock()
@@ -467,7 +469,7 @@ def run_mc(tech, cfg, runs: int, out_dir: Path, fig_dir: Path, jobs: int) -> dic
     def one(j_chunk):
         j, chunk = j_chunk
         rows = run_deck(tech, run_dir, f"mc{runs}_{j}",
-                        deck_text(cfg, libs, None, None, mc_runs=len(chunk), seed=seed + j))
+                        deck_text(cfg, libs, None, None, mc_draws=chunk, seed=seed))
         # the samples of a deck run in one ngspice control loop, read when it ends
         with lock:
             done[0] += 1
@@ -477,15 +479,16 @@ def run_mc(tech, cfg, runs: int, out_dir: Path, fig_dir: Path, jobs: int) -> dic
         return rows
     with ThreadPoolExecutor(max_workers=jobs) as ex:
         parts = list(ex.map(one, enumerate(chunks)))
-    samples = []
+    by_draw = {}
     for j, rows in enumerate(parts):
-        for r in range(len(chunks[j])):
-            samples.append({s["name"]: curve_of(rows, s["name"], s["target_ma"] * 1e-3,
-                                                f"mc deck {j} run {r}", f"{r}:")
-                            for s in stages})
+        for r, i in enumerate(chunks[j]):
+            by_draw[i] = {s["name"]: curve_of(rows, s["name"], s["target_ma"] * 1e-3,
+                                              f"mc draw {i} (deck {j} run {r})", f"{r}:")
+                          for s in stages}
+    samples = [by_draw[i] for i in range(runs)]
     import numpy as np
     res = dict(runs=runs, seed=seed, stages={})
-    lines = [f"mismatch MC at typ, {runs} runs, seed {seed} (+job index)"]
+    lines = [f"mismatch MC at typ, {runs} runs, draw i seeded with {seed} + i"]
     worst_post = 0.0
     for s in stages:
         n, tgt = s["name"], s["target_ma"] * 1e-3

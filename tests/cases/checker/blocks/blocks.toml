@@ -1,5 +1,5 @@
 # A block list for the checker's own test: block "planted" must show gain at typ and slow, and
-# a clean DRC (a sign-off check, which has no brief figure) at "layout".
+# a clean DRC (a sign-off check, which the specification's table does not list) at "layout".
 [corners]
 default = ["typ", "slow"]
 drc = ["layout"]

@@ -33,7 +33,7 @@ also written to `build/open-figures.txt`; `make check` fails while it holds a ro
 | path | what |
 |---|---|
 | `tech/sg13g2.toml` | every technology fact (models, corners, BEOL, layers), read by Rust and Python |
-| `spec/spec.toml` | the specification table: brief figure, limit in force, reason, bench |
+| `spec/spec.toml` | the specification table: the specification's figure, limit in force, reason, bench |
 | `spec/blocks.toml` | the blocks to be signed off, the rows and corners each must show, sign-off checks |
 | `src/` | the Rust crate `ovarray` (one module per view) |
 | `ovflow/` | Python: the design flow, one package, run as modules from the repository root (`build/venv/bin/python -m ovflow.rivals.sp ce2 --corner typ`); one folder per flow |

@@ -83,7 +83,7 @@ mA/emitter** (fT >= 93 % of peak; MSG30 0.9 dB (at 1.5) to 0.5 dB (at 2.0) below
 at 3 mA; knee 0.23-0.28 V typ) and let the RF peak reach 3 mA/emitter.
 
 ## Outputs and plots (under build/device/<corner>/)
-`sweep_ce.csv`, `sweep_cascode.csv` (format in docs/brief), `summary.toml`;
+`sweep_ce.csv`, `sweep_cascode.csv`, `summary.toml`;
 `sweep_ce.png`, `sweep_cascode.png` (fT/fMAX and MAG/MSG vs density per Nx),
 `knee.png` (isothermal output curves, knees marked), `lv_compare.png` (long form).
 Decks and logs: `build/device/<corner>/run/`.
