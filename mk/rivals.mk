@@ -100,14 +100,19 @@ rv-fault-aval-%:
 RV_SP  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-sp-$(r)@$(c)))
 RV_DC  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-dc-$(r)@$(c)))
 RV_LS  := $(foreach r,$(RIVALS),$(foreach c,$(RIVAL_CORNERS),rv-ls-$(r)@$(c)))
-RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r) rv-mclsmerge-$(r))
+# the settled large-signal Monte Carlo (a drive sweep per draw): every rival in the long form;
+# the short form runs its one draw on ce2 alone (the bench's code path is the same per rival)
+MCLS_RIVALS_long  := $(RIVALS)
+MCLS_RIVALS_short := ce2
+RV_MC  := $(foreach r,$(RIVALS),rv-mc-$(r)) $(foreach r,$(MCLS_RIVALS_$(FORM)),rv-mclsmerge-$(r))
 RV_BASE := $(foreach r,$(RIVALS),$(if $(wildcard designs/$(r)/resize.toml),rv-base-$(r)@typ rv-base-$(r)@fast))
 RV_FAULTS := $(foreach r,$(RIVALS),rv-fault-basecap-$(r) rv-fault-stab-$(r) rv-fault-aval-$(r) \
-               rv-fault-refopen-$(r)) rv-fault-adapt-ce2 rv-fault-adapt-diff
+               rv-fault-refopen-$(r)) rv-fault-adapt-ce2
 # dropped unit: the cascode's 20-cell output would leave 19, which no rows x cols tiles. A
 # settled drive sweep costs ~10 CPU minutes a rival, so the short form leaves the dropped unit
 # to the array's LVS (mk/array.mk), which catches it there.
-RV_FAULTS_LONG  := $(RV_FAULTS) rv-fault-drop-ce2 rv-fault-drop-diff
+# diff's adaptive-path fault is report-only (asserts nothing): long form only
+RV_FAULTS_LONG  := $(RV_FAULTS) rv-fault-drop-ce2 rv-fault-drop-diff rv-fault-adapt-diff
 RV_FAULTS_SHORT := $(RV_FAULTS)
 # (not .PHONY: make skips pattern rules for phony targets; no such files exist, so they
 # always run)

@@ -90,8 +90,9 @@ def run_dir(rival: str, bench: str, corner: str, tag: str = "") -> Path:
     return BUILD / rival / bench / (corner + (f"_{tag}" if tag else ""))
 
 
-def prepare(rival: str, bench: str, corner: str, tag: str = "", sets=(), scales=()):
-    """Fresh run folder with .spiceinit and the rival's netlist; returns (dir, sizing, tech)."""
+def prepare(rival: str, bench: str, corner: str, tag: str = "", sets=(), scales=(), lump: bool = False):
+    """Fresh run folder with .spiceinit and the rival's netlist; returns (dir, sizing, tech).
+    lump: the arrays' identical units folded into one (netlist.lump_array; nominal corners)."""
     tech = common.load_tech()
     common.corner(tech, corner) if corner != "mc" else None
     # everything that can refuse the inputs before the run folder is made
@@ -99,7 +100,7 @@ def prepare(rival: str, bench: str, corner: str, tag: str = "", sets=(), scales=
     rival_netlist.apply_overrides(siz, list(sets), list(scales))
     d = common.fresh_run_dir(run_dir(rival, bench, corner, tag))
     common.prepare_rundir(tech, d)
-    rival_netlist.write_netlist(rival, d, sets, scales)
+    rival_netlist.write_netlist(rival, d, sets, scales, lump=lump)
     return d, siz, tech
 
 

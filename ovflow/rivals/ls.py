@@ -343,10 +343,14 @@ def level_record(sw: Sweep, st: dict, pin: float, vcc: float, iref: float, cycle
 
 def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: float = rb.VCC,
            sets=(), scales=(), pins=None, tstep_check: bool = True, avalanche: bool = True,
-           mc_sample: int | None = None) -> dict:
+           mc_sample: int | None = None, lump: bool | None = None) -> dict:
     """The settled sweep. mc_sample k (corner "mc"): the kit's mismatch sections at typ, the
     k-th draw after `setseed` (tech [mc] seed), as the Monte Carlo bench draws run k."""
-    d, siz, tech = rb.prepare(rival, "ls", corner, tag, sets, scales)
+    # the short form folds each array's identical units into one (netlist.lump_array): exact
+    # at a nominal corner; a mismatch draw keeps every unit
+    if lump is None:
+        lump = form == "short" and mc_sample is None
+    d, siz, tech = rb.prepare(rival, "ls", corner, tag, sets, scales, lump=lump)
     devs = rb.hbts(rival, d, tech)
     src, outs = sources(rival)
     pins = list(pins if pins is not None else FORMS[form])

@@ -311,8 +311,36 @@ def array_views(a: dict, tech: dict) -> tuple[str, str]:
     return name, _cached("array" if real else "array_standin", " ".join(args), make)
 
 
-def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
-    """(block netlist, parts netlist)."""
+UNIT_LINE = re.compile(r"^X(Q|C|R|RE|CE|RS)(\d+)(_\d+)?\s", re.I)
+
+
+def lump_array(text: str) -> str:
+    """The array's SPICE view with its N identical units folded into unit 0 at m = N (every
+    element of unit 0 multiplied by N; the other units' lines dropped). Exact at a nominal
+    corner, where all units are alike; never for a mismatch draw. A transient of the block
+    costs about a third less (one set of unit nodes instead of N)."""
+    lines = text.splitlines()
+    n = sum(1 for l in lines if re.match(r"^XQ\d+\s", l, re.I))
+    if n < 2:
+        return text
+    out = []
+    for l in lines:
+        m = UNIT_LINE.match(l)
+        if not m:
+            out.append(l)
+            continue
+        if m.group(2) != "0":
+            continue
+        if re.search(r"\bm=\d+", l):
+            l = re.sub(r"\bm=(\d+)", lambda x: f"m={int(x.group(1)) * n}", l)
+        else:
+            l = f"{l} m={n}"
+        out.append(l)
+    return "\n".join(out) + ("\n" if text.endswith("\n") else "")
+
+
+def render(rival: str, v: dict, tech: dict, lump: bool = False) -> tuple[str, str]:
+    """(block netlist, parts netlist). lump: the arrays' units folded into one (lump_array)."""
     tmpl = (common.ROOT / "designs" / rival / f"{rival}.sp.in").read_text()
     used: dict[str, set] = {"S": set(), "Q": set()}
     secs = dict(S="stub", C="cap", R="res", Q="arrays", P="par")  # N: sense_net below
@@ -356,6 +384,8 @@ def render(rival: str, v: dict, tech: dict) -> tuple[str, str]:
         for key in sorted(used["Q"]):
             a = v["arrays"][key]
             name, text = array_views(a, tech)
+            if lump:
+                text = lump_array(text)
             if name in seen:
                 if a != seen[name]:
                     raise common.OvError(f"{rival}: two different arrays named {name}")
@@ -382,12 +412,12 @@ def sense_net(v: dict, key: str) -> str:
     return f"z{k}" if v["par"].get(f"sense_tie{k}", 1) else f"es{k}_cut"
 
 
-def write_netlist(rival: str, out_dir: Path, sets=(), scales=()) -> Path:
+def write_netlist(rival: str, out_dir: Path, sets=(), scales=(), lump: bool = False) -> Path:
     """Write <rival>.sp and parts.sp into out_dir; return the block's path."""
     tech = common.load_tech()
     v, _ = load_sizing(rival)
     apply_overrides(v, list(sets), list(scales))
-    block, prt = render(rival, v, tech)
+    block, prt = render(rival, v, tech, lump=lump)
     out_dir.mkdir(parents=True, exist_ok=True)
     for name, text in (("parts.sp", prt), (f"{rival}.sp", block)):
         tmp = out_dir / (name + ".tmp")
