@@ -43,8 +43,9 @@ all: ## set up, then the main job (long form)
 	$(MAKE) $(PAR) main
 	@echo "make: $$(( $$(date +%s) - $$(cat $(BUILD)/.main-start) )) s wall on $(JOBS) job slots"
 
-help:
-	@grep -hE '^[a-zA-Z0-9_.-]+:.*## ' $(MAKEFILE_LIST) | sed 's/:.*## /\t/' | sort
+help: ## this list: every target with a description (continued prerequisite lines joined)
+	@awk '/\\$$/ { sub(/\\$$/, ""); printf "%s", $$0; next } { print }' $(MAKEFILE_LIST) \
+	  | grep -hE '^[a-zA-Z0-9_.-]+:.*## ' | sed 's/:.*## /\t/' | sort
 
 setup: kit venv rust ## venv with numpy/scikit-rf/matplotlib, cargo fetch + release build
 
@@ -105,5 +106,5 @@ test-checker: venv ## the checker's gates bite, the specification is pinned, sig
 	$(PY) -m ovflow.signoff.test_drclvs
 	$(PY) -m ovflow.test_paths
 
-clean:
+clean: ## remove build/ (every output of the flow)
 	rm -rf $(BUILD)

@@ -151,10 +151,10 @@ rivals-rows: $$(if $$(filter long,$$(FORM)),$$(filter spread,$$(MAIN_TARGETS)),$
 	$(foreach r,$(RIVALS),rv-mc-$(r)) | rivals-clean-figures
 	$(PY) -m ovflow.rivals.rows
 
-rivals-report: $(RV_LONG) rivals-rows $$(filter trim,$$(MAIN_TARGETS))
+rivals-report: $(RV_LONG) rivals-rows $$(filter trim,$$(MAIN_TARGETS)) ## long: every rival's benches, then docs/rivals.md
 	$(PY) -m ovflow.report.rivals --form long --out docs/rivals.md --img docs/img
 
-rivals-report-short: $(RV_SHORT) rivals-rows $$(filter trim-short,$$(TEST_TARGETS))
+rivals-report-short: $(RV_SHORT) rivals-rows $$(filter trim-short,$$(TEST_TARGETS)) ## short: every rival's benches, then build/rivals/rivals-short.md
 	$(PY) -m ovflow.report.rivals --form short --out $(BUILD)/rivals/rivals-short.md
 
 rivals-check: ## spec table of the three rivals from this run's figures

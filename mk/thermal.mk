@@ -72,7 +72,7 @@ spread_f = $(word $(2),$(subst :, ,$(1)))
 spread_args = $(wordlist 3,99,$(subst :, ,$(1)))
 $(foreach s,$(SPREAD_STAGES),$(eval $(call STAGE_ARRAY,$(call spread_f,$(s),1),$(call spread_args,$(s)))))
 
-thermal-views: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/$(c)_th.sp)
+thermal-views: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/$(c)_th.sp) ## thermal netlist (coupled) of every benched array
 stage-signoff: $(foreach c,$(spread_stage_cells),signoff-drc-$(c) signoff-lvs-$(c)) ## DRC + LVS of every stage array
 
 # Sign-off of a stage array as a block: its verdicts as figures (drc_violations, lvs_mismatch).
@@ -86,8 +86,8 @@ signoff-lvs-$(1): $(SPREAD_OUT)/$(1)/$(1).gds | venv
 	  --run-dir $(SPREAD_OUT)/$(1)/lvs --figures $(SPREAD_OUT)/$(1)/figures/lvs_layout.json --design $(1)
 endef
 $(foreach c,$(spread_stage_cells),$(eval $(call STAGE_SIGNOFF,$(c))))
-pex: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/pex/$(c)_pex.sp)
-spread: $(addprefix spread-,$(THERMAL_ARRAYS))
+pex: $(foreach c,$(THERMAL_ARRAYS),$(SPREAD_OUT)/$(c)/pex/$(c)_pex.sp) ## klayout-pex extraction (+ wire R) of every benched array
+spread: $(addprefix spread-,$(THERMAL_ARRAYS)) ## unit-cell current spread MC, pre and post extraction
 
 # One rule set per array (a pattern rule can name its stem only once per prerequisite).
 # pex: kpex's KLayout gets a private TMPDIR (ovflow/array/pex.py), so two may run side by side.
@@ -143,7 +143,7 @@ $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp: $(FAULT_SRC)/$(FAULT_CELL)
 	@mkdir -p $(@D)
 	$(PY_PEX) -m ovflow.array.pex --gds $< --cell $(THERMAL_FAULT_OF) \
 	  --place $(FAULT_SRC)/$(THERMAL_FAULT_OF).place.csv --out $@
-spread-fault: spread-$(THERMAL_FAULT_OF) $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp
+spread-fault: spread-$(THERMAL_FAULT_OF) $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp ## planted fault: one unit's Re shorted, extracted; the spread row must fail
 	$(PY) -m ovflow.array.spread --form $(FORM) --sizing $(SIZING_TOML) --stage $(call spread_stage,$(THERMAL_FAULT_OF)) \
 	  --cell $(THERMAL_FAULT_OF) --design $(FAULT_CELL) \
 	  --ovarray $(OVARRAY) --pex-sp $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp \

@@ -28,6 +28,21 @@ vehicles, planted faults) and then **one list of open figures**: every row of ev
 bench, or was not measured in this run, with block, row, corner, value and limit. The list is
 also written to `build/open-figures.txt`; `make check` fails while it holds a row.
 
+## One array by hand
+
+After `make setup` the compiler is `build/cargo/release/ovarray` (`ovarray --help`, and
+`--help` after each subcommand). A 1 x 8 array of Nx = 4 units with a 280-ohm base ballast,
+its views written into a folder of its own, then looked at in KLayout with the kit's layers:
+
+```sh
+build/cargo/release/ovarray array --nx 4 --rows 1 --cols 8 --ballast-ohm 280 --name my_array --out build/my_array
+ls build/my_array          # my_array.gds .lef .sp .cdl .place.csv _th.sp (thermal view)
+KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout klayout -e build/my_array/my_array.gds
+```
+
+The whole ce2 block (`make layout-ce2`) lands in `build/ce2/layout/ce2.gds`; `make help` lists
+every target.
+
 ## Layout of the repository
 
 | path | what |
