@@ -137,16 +137,30 @@ def judge_drc(run_dir: Path, rc: int) -> tuple[int, int, str]:
     return 1, n, ", ".join(f"{k} x{v}" for k, v in total.most_common(8))
 
 
+# A KLayout that dies on a signal (its crash log) reached no verdict; the run is repeated once,
+# in a fresh folder, before it counts as NO RESULT (seen: a segmentation fault while tearing
+# down the deep-mode shape store after a block's maximal deck had run).
+CRASH = ("Crash log written", "returned non-zero exit status -11", "returned non-zero exit status 11")
+
+
 def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, int]:
     """(exit code, violations)"""
     gds, run_dir = gds.resolve(), run_dir.resolve()  # the runner works inside run_dir
-    fresh_dir(run_dir)
+    # one thread per rule table (--density_thr sets the deep mode's threads too): the flow
+    # runs its sign-offs side by side, one job slot each
     cmd = [tool_python(), str(runner(tech, "drc_runner")), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density"]
+           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density", "--density_thr=1"]
     t0 = time.time()
-    with open(run_dir / "signoff_drc.log", "w") as log:
-        rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech, run_dir),
-                            cwd=run_dir).returncode
+    for attempt in (1, 2):
+        fresh_dir(run_dir)
+        with open(run_dir / "signoff_drc.log", "w") as log:
+            rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech, run_dir),
+                                cwd=run_dir).returncode
+        text = (run_dir / "signoff_drc.log").read_text(errors="replace")
+        if attempt == 1 and not any(c in text for c in CRASH):
+            break
+        if attempt == 1:
+            print(f"DRC {top}: the kit's KLayout crashed; running it once more")
     dt = time.time() - t0
     code, n, why = judge_drc(run_dir, rc)
     verdict = {0: "CLEAN", 1: f"FAIL {n} violations", 2: "NO RESULT"}[code]
