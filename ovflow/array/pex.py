@@ -37,8 +37,7 @@ from ovflow.common import OvError
 
 
 def run_kpex(kpex: Path, gds: Path, cell: str, run_dir: Path, schematic: Path | None) -> Path:
-    common.fresh_run_dir(run_dir)
-    shutil.rmtree(run_dir)   # kpex makes its --out-dir itself
+    common.fresh_run_dir(run_dir)   # kpex writes into the existing folder (its mark stays)
     # --blackbox: MIM caps stay cap_cmim devices (their model, and their mismatch draw, as in
     # the pre-layout netlist) instead of becoming plain parasitic capacitors.
     cmd = [str(kpex), "extract", "--pdk", "ihp-sg13g2", "--gds", str(gds), "--cell", cell,
