@@ -95,9 +95,8 @@ def label(metal, text, x0, y0, x1, y1):
 _copied = {}
 
 
-def place_gds(path, cell, x, y, rot=0):
-    """Copy a cell (with its hierarchy) from a GDS file once and place it; returns (cell,
-    transformation)."""
+def cell_from(path, cell):
+    """A cell (with its hierarchy) copied from a GDS file into the block, once per file."""
     if (path, cell) not in _copied:
         src = pya.Layout()
         src.read(path)
@@ -107,7 +106,12 @@ def place_gds(path, cell, x, y, rot=0):
         new = ly.create_cell(cell)
         new.copy_tree(c)
         _copied[(path, cell)] = new
-    new = _copied[(path, cell)]
+    return _copied[(path, cell)]
+
+
+def place_gds(path, cell, x, y, rot=0):
+    """Place a cell from a GDS file (cell_from); returns (cell, transformation)."""
+    new = cell_from(path, cell)
     t = pya.Trans(rot, False, g5(x), g5(y))
     top.insert(pya.CellInstArray(new.cell_index(), t))
     return new, t
@@ -189,10 +193,10 @@ def series_mim(role, x, yc):
 # landing on the far node (cap plate or ground); riser and tail count to the model's length.
 TAIL = um(10)
 
-def draw_stub(key, x, y_node, riser_from_y):
-    """The stub `key` rising at x from y_node: a TopMetal2 riser (its centreline counts to the
-    model's length) up to Y_STUB, where the drawn line starts (port A). Returns the drawn
-    line's far-end centre (x, y) and its width."""
+def draw_stub(key, x, riser_from_y):
+    """The stub `key` rising at x from its node at riser_from_y: a TopMetal2 riser (its
+    centreline counts to the model's length) up to Y_STUB, where the drawn line starts (port
+    A). Returns the tail's end (x, y, direction +1 up / -1 down) and the line cell's bbox."""
     model = F["lines"][key]["length_um"]
     riser = (Y_STUB - riser_from_y) / NM
     length = model - riser - TAIL / NM
@@ -208,16 +212,9 @@ def draw_stub(key, x, y_node, riser_from_y):
     src = pya.Layout()
     src.read(gds)
     c = src.top_cell()
-    # port A of the drawn line is at (0, its y_a); find it from the pin label
-    pa = pb = None
+    # end B from its pin label; port A is the lower end of the strip at x = 0
     lt = src.layer(*LBL[F["line_metal"]])
-    for s in c.shapes(lt).each():
-        if s.is_text():
-            if s.text.string == "A":
-                pa = (s.text.x, s.text.y)
-            elif s.text.string == "B":
-                pb = (s.text.x, s.text.y)
-    # the pin label sits 0.5 um into the line; the port is the strip's end
+    pb = next((s.text.x, s.text.y) for s in c.shapes(lt).each() if s.is_text() and s.text.string == "B")
     ya_port = min(b.bbox().bottom for b in pya.Region(c.begin_shapes_rec(src.layer(*GDS["TopMetal2"]))).each()
                   if b.bbox().left <= 0 <= b.bbox().right)
     new = ly.create_cell(f"tl_{key}")
@@ -321,7 +318,7 @@ lo, hi = rppd_at("stab_driver", X_S[0] + HW + um(20), yb_d)
 tm2(xr, yb_d - HW, lo[2], yb_d + HW)                          # n1 over Rs1's lower tongue
 stack(lo[0], lo[1], lo[2], lo[3], "Metal1", "TopMetal2")
 stack(hi[0], hi[1], hi[2], hi[3], "Metal1", "Metal4")
-far1, bb1 = draw_stub("in_shunt_b", X_S[0], yb_d, yb_d)
+far1, bb1 = draw_stub("in_shunt_b", X_S[0], yb_d)
 
 
 def base_feed(hi, pins, x_arr):
@@ -339,7 +336,7 @@ def base_feed(hi, pins, x_arr):
 
 base_feed(hi, pd, X_D)
 # driver C (c1): riser for stub 2 from its top edge; TopMetal2 right to Cis
-far2, bb2 = draw_stub("mid_shunt_a", X_S[1], yc_d, pd["C"][1].top)
+far2, bb2 = draw_stub("mid_shunt_a", X_S[1], pd["C"][1].top)
 x_cis = X_D + drv.bbox().width() + um(10)
 xl, xr = series_mim("mid_series", x_cis, yc_d)
 tm2(pd["C"][1].right - um(10), yc_d - HW, xl + um(6), yc_d + HW)
@@ -349,14 +346,14 @@ tm2(xr, yc_d - HW, max(hi[2], X_S[2] + HW), yc_d + HW)
 tm2(hi[0], hi[1], hi[2], yc_d)
 stack(hi[0], hi[1], hi[2], hi[3], "Metal1", "TopMetal2")
 stack(lo[0], lo[1], lo[2], lo[3], "Metal1", "Metal4")
-far3, bb3 = draw_stub("mid_shunt_b", X_S[2], yc_d, yc_d + HW)
+far3, bb3 = draw_stub("mid_shunt_b", X_S[2], yc_d + HW)
 base_feed((lo[0], lo[1], lo[2], lo[3]), po, X_O)
 # output C (c2): stub 4, Co, OUT with stub 5
-far4, bb4 = draw_stub("out_shunt_a", X_S[3], yc_o, po["C"][1].top)
+far4, bb4 = draw_stub("out_shunt_a", X_S[3], po["C"][1].top)
 x_co = X_O + out_c.bbox().width() + um(10)
 xl, xr = series_mim("out_series", x_co, yc_o)
 tm2(po["C"][1].right - um(10), yc_o - HW, xl + um(6), yc_o + HW)
-far5, bb5 = draw_stub("out_shunt_b", X_S[4], yc_o, yc_o + HW)
+far5, bb5 = draw_stub("out_shunt_b", X_S[4], yc_o + HW)
 X_END = max(bb5.right, X_S[4] + um(60))
 tm2(xr, yc_o - HW, X_END, yc_o + HW)
 label("TopMetal2", "OUT", X_END - um(2), yc_o - HW, X_END, yc_o + HW)
@@ -481,9 +478,7 @@ def dac(k, x, y_top, node_x, node_y, y_vdac):
     """dac5 below the ground band, its top edge at y_top; output (Metal2) to a Metal3 wire up
     to the reference's collector stack column node_x; bits as block pins; ground (Metal1) up
     into the ground band; supply (Metal1 -> Metal4) down to the VDAC rail at y_vdac."""
-    probe = pya.Layout()
-    probe.read(F["dac"]["gds"])
-    bb = probe.cell(F["dac"]["cell"]).bbox()
+    bb = cell_from(F["dac"]["gds"], F["dac"]["cell"]).bbox()
     dy = g5(y_top - bb.top)
     d, t = place_gds(F["dac"]["gds"], F["dac"]["cell"], x, dy)
     pins = {k2: (m, b2.transformed(t)) for k2, (m, b2) in pins_of(d).items()}

@@ -466,8 +466,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
             let mut best: Option<(f64, (f64, f64), Vec<Network>, Chain, (f64, f64, f64, f64))> = None;
             for k2 in 0..=12 {
                 let f2 = o.f * (1.0 + 0.05 * k2 as f64);
-                let mut o2 = o.clone();
-                o2.f = f2;
+                let o2 = Opts { f: f2, ..o.clone() };
                 let rl2 = Realiser {
                     line: &line,
                     o: &o2,
@@ -478,8 +477,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
                 };
                 for k1 in 0..=10 {
                     let f1 = o.f * (1.0 + 0.02 * k1 as f64);
-                    let mut o1 = o.clone();
-                    o1.f = f1;
+                    let o1 = Opts { f: f1, ..o.clone() };
                     let rl1 = Realiser {
                         line: &line,
                         o: &o1,

@@ -204,11 +204,8 @@ def main(argv=None) -> int:
                    seconds=dict(generate=t_gen, drc=t2 - t1, lvs=t3 - t2))
         Path(facts["report"]).write_text(json.dumps(rep, indent=1))
         figs = out / "figures"
-        for check, code, fig in (("drc", code_d, {"drc_violations": n_viol}),
-                                 ("lvs", code_l, {"lvs_mismatch": float(code_l)})):
-            invalid = {k: f"{check.upper()} reached no verdict (see {out / check})" for k in fig} if code == 2 else None
-            common.write_figures(figs / f"{check}_layout.json", a.rival, "layout", check, fig,
-                                 f"ovflow/layout/block.py, {out}", invalid=invalid)
+        drclvs.write_signoff_figures(figs, "layout", a.rival, "layout", code_d, n_viol, code_l, out,
+                                     "ovflow/layout/block.py")
         # the core area from the layout's bounding box (no pads in this block yet)
         common.write_figures(figs / "area_typ.json", a.rival, "typ", "layout", {"area_mm2": area},
                              f"bounding box of {gds.name} ({bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um, "

@@ -103,11 +103,8 @@ def main(argv=None) -> int:
                    lvs=code_l, seconds=dict(draw=t1 - t0, drc=t2 - t1, lvs=t3 - t2))
         (out / "lines.json").write_text(json.dumps(rec, indent=1))
         build = common.ROOT / "build"
-        for check, code, fig in (("drc", code_d, {"drc_violations": n_viol}),
-                                 ("lvs", code_l, {"lvs_mismatch": float(code_l)})):
-            invalid = {k: f"{check.upper()} reached no verdict (see {out / check})" for k in fig} if code == 2 else None
-            common.write_figures(build / a.rival / "layout" / "figures" / f"{check}_lines.json", name,
-                                 "layout", check, fig, f"ovflow/layout/lines.py, {out}", invalid=invalid)
+        drclvs.write_signoff_figures(build / a.rival / "layout" / "figures", "lines", name, "layout",
+                                     code_d, n_viol, code_l, out, "ovflow/layout/lines.py")
         # every drawn centreline equals the model's length (10 nm grid)
         bad = [x["key"] for x in lines if abs(x["drawn_um"] - x["model_um"]) > 0.011]
         if bad:

@@ -12,8 +12,8 @@ or min for max must not pass).
 - Iq (bench: `op`, VCC plus VDAC supply current after the trim): a transient without drive
   from the same codes, the supply currents averaged over its last half; within 0.5 %, and the
   current drawn from each supply must be positive.
-- worst corner: the corner a row reports as its worst must be the one with the smallest margin
-  among the corners benched (min for max).
+- worst corner: the corner the spec checker reports as a row's worst must be the one with the
+  smallest margin among the corners benched (min for max).
 
 Runs at typ and at the worst corner of each row (this run's figures); writes build/twins/<rival>.json
 and prints one line per pair. Exits 1 when a pair differs beyond its tolerance or a twin
@@ -220,12 +220,13 @@ def main(argv=None) -> int:
                     fails.append(f"{c} {fig}: bench {bench:.6g}, twin {twin:.6g} ({TOL[fig][0]} diff {dlt:.3g} > {tol:g})")
     except common.OvError as e:
         fails.append(f"a twin could not run: {e}")
+    # the corner the spec checker reports as each row's worst must have the smallest margin
     for fig, row in ROW_OF.items():
         src = dc if fig == "iq_ma" else sp
         vals = {c: f[fig] for c, f in src.items() if fig in f}
-        w = min(vals, key=lambda c: check_spec.margin(rows[row], vals[c]))
+        w = check_spec.evaluate([rows[row]], {a.rival: {c: {fig: (v, "twin")} for c, v in vals.items()}})[0]["worst"]
         if not worst_corner_ok(rows[row], vals, w):
-            fails.append(f"{fig}: worst corner {w} is not the smallest margin")
+            fails.append(f"{fig}: the checker's worst corner {w} is not the smallest margin")
     out = common.ROOT / "build" / "twins"
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{a.rival}.json").write_text(json.dumps(dict(rival=a.rival, pairs=pairs, fails=fails), indent=1))

@@ -57,12 +57,6 @@ def tool_python() -> str:
     return exe
 
 
-def fresh_dir(d: Path) -> Path:
-    """The run folder, emptied: only inside build/ and only one this flow made
-    (common.fresh_run_dir), so --run-dir cannot empty a folder of the user's."""
-    return common.fresh_run_dir(d)
-
-
 def kit_env(tech: dict, run_dir: Path | None = None) -> dict:
     """The kit's environment; with run_dir, a TMPDIR of the run's own (the kit's autorun macro
     writes fixed file names there, so runs side by side would collide)."""
@@ -152,7 +146,7 @@ def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, i
            f"--run_dir={run_dir}", f"--mp={mp}", "--no_density", "--density_thr=1"]
     t0 = time.time()
     for attempt in (1, 2):
-        fresh_dir(run_dir)
+        common.fresh_run_dir(run_dir)   # inside build/, and only a folder this flow made
         with open(run_dir / "signoff_drc.log", "w") as log:
             rc = subprocess.run(cmd, stdout=log, stderr=subprocess.STDOUT, env=kit_env(tech, run_dir),
                                 cwd=run_dir).returncode
@@ -166,6 +160,19 @@ def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, i
     verdict = {0: "CLEAN", 1: f"FAIL {n} violations", 2: "NO RESULT"}[code]
     print(f"DRC {top}: {verdict} ({why}) in {dt:.1f} s")
     return code, n
+
+
+def write_signoff_figures(fig_dir: Path, stem: str, design: str, corner: str, code_d: int, n_viol: int,
+                          code_l: int, run_root: Path, source: str) -> None:
+    """A block's DRC and LVS verdicts as sign-off figures (fig_dir/drc_<stem>.json and
+    lvs_<stem>.json): violations and mismatch; a run that reached no verdict is a bench
+    failure on its row."""
+    for check, code, fig in (("drc", code_d, {"drc_violations": n_viol}),
+                             ("lvs", code_l, {"lvs_mismatch": float(code_l)})):
+        invalid = ({k: f"{check.upper()} reached no verdict (see {run_root / check})" for k in fig}
+                   if code == 2 else None)
+        common.write_figures(fig_dir / f"{check}_{stem}.json", design, corner, check, fig,
+                             f"{source}, {run_root}", invalid=invalid)
 
 
 LVS_MATCH = "Congratulations! Netlists match."
@@ -225,7 +232,7 @@ def judge_lvs(run_dir: Path, rc: int, gds: Path, cdl: Path) -> tuple[int, str]:
 
 def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
     gds, cdl, run_dir = gds.resolve(), cdl.resolve(), run_dir.resolve()  # runner works in run_dir
-    fresh_dir(run_dir)
+    common.fresh_run_dir(run_dir)
     cmd = [tool_python(), str(runner(tech, "lvs_runner")), f"--layout={gds}", f"--netlist={cdl}",
            f"--topcell={top}", "--run_mode=deep", "--no_series_res", f"--run_dir={run_dir}"]
     t0 = time.time()

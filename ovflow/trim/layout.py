@@ -138,14 +138,8 @@ def main(argv=None) -> int:
         (a.out / "dac5_signoff.txt").write_text(rep + "\n")
         # the block's sign-off figures (spec/blocks.toml) and the planted fault's verdict
         build = common.ROOT / "build"
-        for check, code, fig in (("drc", code_d, {"drc_violations": n_viol}),
-                                 ("lvs", code_l, {"lvs_mismatch": float(code_l)})):
-            # a run that reached no verdict is a bench failure on its row
-            invalid = {k: f"{check.upper()} reached no verdict (see {a.out / check})"
-                       for k in fig} if code == 2 else None
-            common.write_figures(build / "dac5" / "figures" / f"{check}_rl{a.rl_um:g}.json", "dac5",
-                                 f"rl{a.rl_um:g}", check, fig, f"ovflow/trim/layout.py, {a.out}",
-                                 invalid=invalid)
+        drclvs.write_signoff_figures(build / "dac5" / "figures", f"rl{a.rl_um:g}", "dac5", f"rl{a.rl_um:g}",
+                                     code_d, n_viol, code_l, a.out, "ovflow/trim/layout.py")
         common.write_fault_record("dac5", f"lvs_gate_rl{a.rl_um:g}", "bit 0's switch gate moved to "
                                   "bit 1's inverter in the CDL", "lvs",
                                   "caught" if caught else "not caught", True, build=build)

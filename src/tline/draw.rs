@@ -87,12 +87,9 @@ pub fn meander(tech: &Tech, line: &Line, name: &str, len_um: f64, max_run_um: f6
     if (w as f64 - line.w * 1e9).abs() > 1.0 {
         bail!("strip width {} um is not on the 10 nm grid", line.w * 1e6);
     }
-    let strip: Layer = tech.metal(&line.metal)?.gds;
-    let pin: Layer = tech.metal(&line.metal)?.pin;
-    let lbl: Layer = tech.metal(&line.metal)?.label;
-    let gnd: Layer = tech.metal(&line.ground)?.gds;
-    let gpin: Layer = tech.metal(&line.ground)?.pin;
-    let glbl: Layer = tech.metal(&line.ground)?.label;
+    let (m, g) = (tech.metal(&line.metal)?, tech.metal(&line.ground)?);
+    let (strip, pin, lbl): (Layer, Layer, Layer) = (m.gds, m.pin, m.label);
+    let (gnd, gpin, glbl): (Layer, Layer, Layer) = (g.gds, g.pin, g.label);
     let res: Layer = tech.layer(&format!("{}_res", line.metal))?;
     // Ground lattice pitch (a bar plus a slit) and the section pitch on it.
     let q = GROUND_BAR_NM + SLIT_NM;
@@ -173,11 +170,8 @@ pub fn meander(tech: &Tech, line: &Line, name: &str, len_um: f64, max_run_um: f6
     let xs: Vec<i64> = (k0..=k1).map(|k| k * q).collect();
     let (bx0, bx1) = (xs[0] - hb, xs[xs.len() - 1] + hb);
     // cross bars (full width) at the bend rows and the two margins; vertical bars between
-    let mut rows = if n == 1 {
-        cross_rows(gy0, gy1, &[y_a, y_hi], hb, SLIT_NM)
-    } else {
-        cross_rows(gy0, gy1, &[y_lo, y_hi], hb, SLIT_NM)
-    };
+    // (a straight line starts at y_lo: its one run is the whole length)
+    let mut rows = cross_rows(gy0, gy1, &[y_lo, y_hi], hb, SLIT_NM);
     // bands that touch or overlap (a short run) merge; none may exceed one bar
     rows.sort();
     let mut merged: Vec<(i64, i64)> = Vec::new();
