@@ -92,9 +92,8 @@ check-report: ## blocks, test vehicles, planted faults from this run's figures, 
 test: ## short benches, cargo test, planted faults, spec check (what CI runs)
 	@mkdir -p $(BUILD) && date +%s > $(BUILD)/.test-start
 	$(MAKE) setup
-	$(MAKE) cargo-test
 	rm -rf $(BUILD)/faults $(OPEN_LIST)
-	$(MAKE) $(PAR) FORM=short $(TEST_TARGETS) test-checker
+	$(MAKE) $(PAR) FORM=short cargo-test $(TEST_TARGETS) test-checker
 	$(MAKE) FORM=short check-report
 	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 

@@ -151,25 +151,34 @@ rivals-rows: $$(if $$(filter long,$$(FORM)),$$(filter spread,$$(MAIN_TARGETS)),$
 	$(foreach r,$(RIVALS),rv-mc-$(r)) | rivals-clean-figures
 	$(PY) -m ovflow.rivals.rows
 
-rivals-report: $(RV_LONG) rivals-rows $$(filter trim,$$(MAIN_TARGETS)) ## long: every rival's benches, then docs/rivals.md
+rivals-report: $(RV_LONG) rivals-rows twins $$(filter trim,$$(MAIN_TARGETS)) ## long: every rival's benches, then docs/rivals.md
 	$(PY) -m ovflow.report.rivals --form long --out docs/rivals.md --img docs/img
 
-rivals-report-short: $(RV_SHORT) rivals-rows $$(filter trim-short,$$(TEST_TARGETS)) ## short: every rival's benches, then build/rivals/rivals-short.md
+rivals-report-short: $(RV_SHORT) rivals-rows twins $$(filter trim-short,$$(TEST_TARGETS)) ## short: every rival's benches, then build/rivals/rivals-short.md
 	$(PY) -m ovflow.report.rivals --form short --out $(BUILD)/rivals/rivals-short.md
 
 rivals-check: ## spec table of the three rivals from this run's figures
 	$(PY) -m ovflow.report.spec --spec $(SPEC) $(foreach r,$(RIVALS),--design $(r)) --figures $(BUILD)
 
 MAIN_TARGETS += rivals twins
-TEST_TARGETS += rivals-short twins
+TEST_TARGETS += rivals-short twins dacfold
+
+# The short form's nominal drive sweeps simulate each trim DAC folded at its code
+# (designs/dac5/dac5_fold.spice): both views side by side at every corner and code must agree,
+# and a fold at the wrong count must be caught (ovflow/rivals/dacfold.py).
+.PHONY: dacfold
+dacfold: | venv ## the folded trim DAC of the short-form sweeps against dac5 (every corner and code)
+	$(RIVAL_PY) -m ovflow.rivals.dacfold
 
 # Independent twins of the reported figures (ovflow/rivals/twins.py): gain, S11, min K and the
-# 3-dB band from an AC deck with explicit terminations, Iq from a transient without drive, each
-# row's worst corner checked as the smallest margin; at typ and each row's worst corner, after
-# this run's sp and dc benches at every corner. Fails on a pair beyond its tolerance.
+# 3-dB band from an AC deck with explicit terminations, Iq from a transient without drive,
+# OP1dB, Psat and PAE from batch transients that start from the quiescent point at the sweep's
+# two check levels, each row's worst corner checked as the smallest margin; at typ and each
+# row's worst corner, after this run's sp, dc and drive-sweep benches at every corner. Fails on
+# a pair beyond its tolerance.
 .PHONY: twins
 twins: $(foreach r,$(RIVALS),twins-$(r)) ## independent twins of the reported figures (fails on a difference)
-twins-%: $$(foreach c,$$(RIVAL_CORNERS),rv-sp-$$*@$$(c) rv-dc-$$*@$$(c))
+twins-%: $$(foreach c,$$(RIVAL_CORNERS),rv-sp-$$*@$$(c) rv-dc-$$*@$$(c) rv-ls-$$*@$$(c))
 	$(RIVAL_PY) -m ovflow.rivals.twins $* --selftest
 	$(RIVAL_PY) -m ovflow.rivals.twins $*
 

@@ -101,11 +101,11 @@ def prepare_rundir(tech: dict, run_dir: Path) -> Path:
     return run_dir
 
 
-def run_ngspice(deck: Path, log: Path | None = None, timeout: int = 3600,
-                benign: tuple[str, ...] = ()) -> str:
+def run_ngspice(deck: Path, log: Path | None = None, benign: tuple[str, ...] = ()) -> str:
     """Run one deck in batch mode from its own folder; raise with the log tail on failure.
     `benign`: substrings of error lines the caller judges itself (e.g. a non-converging point
-    whose rows it drops)."""
+    whose rows it drops). No time limit: a deck's work is bounded by its own counts (points,
+    cycles, iterations), never by seconds."""
     deck = Path(deck)
     tech = load_tech()
     env = dict(os.environ, PDK=tech["kit"]["pdk_env"])
@@ -113,7 +113,7 @@ def run_ngspice(deck: Path, log: Path | None = None, timeout: int = 3600,
     env["OMP_NUM_THREADS"] = "1"   # one thread per ngspice run, whatever its deck sets
     log = log or deck.with_suffix(".log")
     r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
-                       capture_output=True, text=True, timeout=timeout)
+                       capture_output=True, text=True)
     out = r.stdout + r.stderr
     log.write_text(out)
     bad = [l for l in out.splitlines()
@@ -173,12 +173,13 @@ class NgSession:
     """ngspice in pipe mode, for benches that steer a transient themselves (stop, alter,
     resume) instead of running a fixed control script. One command batch at a time: each
     batch ends with an echo marker, and its output is returned once the marker comes back.
-    Every line ngspice prints goes to `log`; a line that starts with "error" fails the batch."""
+    Every line ngspice prints goes to `log`; a line that starts with "error" fails the batch.
+    No time limit: a batch ends when ngspice answers or ends (its work is bounded by counts)."""
 
     MARK = "@@OV_DONE@@"
     PROMPT = re.compile(r"^ngspice \d+ -> ")
 
-    def __init__(self, deck: Path, log: Path | None = None, timeout: int = 3600):
+    def __init__(self, deck: Path, log: Path | None = None):
         import queue
         import threading
         deck = Path(deck)
@@ -186,7 +187,7 @@ class NgSession:
         env = dict(os.environ, PDK=tech["kit"]["pdk_env"])
         env.setdefault("PDK_ROOT", "/opt/pdk")
         env["OMP_NUM_THREADS"] = "1"   # one thread per ngspice run, whatever its deck sets
-        self.deck, self.timeout = deck, timeout
+        self.deck = deck
         self.log = open(log or deck.with_suffix(".log"), "w")
         self.p = subprocess.Popen(["ngspice", "-p", deck.name], cwd=deck.parent, env=env,
                                   stdin=subprocess.PIPE, stdout=subprocess.PIPE,
@@ -200,18 +201,12 @@ class NgSession:
         threading.Thread(target=pump, daemon=True).start()
         self.cmd("")  # the deck's own load messages
 
-    def cmd(self, text: str, timeout: int | None = None, benign: tuple[str, ...] = ()) -> str:
-        import queue
+    def cmd(self, text: str, benign: tuple[str, ...] = ()) -> str:
         self.p.stdin.write(text + f"\necho {self.MARK}\n")
         self.p.stdin.flush()
         out: list[str] = []
         while True:
-            try:
-                line = self.q.get(timeout=timeout or self.timeout)
-            except queue.Empty:
-                self.close()
-                raise OvError(f"ngspice on {self.deck} did not answer in "
-                              f"{timeout or self.timeout} s (see {self.log.name})")
+            line = self.q.get()
             if line is None:
                 self.log.flush()
                 raise OvError(f"ngspice on {self.deck} ended (see {self.log.name}):\n"
@@ -228,21 +223,26 @@ class NgSession:
             raise OvError(f"ngspice on {self.deck}: {bad[0].strip()} (see {self.log.name})")
         return "".join(out)
 
-    def close(self) -> None:
+    def close(self, kill: bool = False) -> None:
+        """quit (ngspice ends once its batch is done; end of input ends it too), or kill it
+        when the bench is failing or interrupted."""
         if self.p.poll() is None:
-            try:
-                self.p.stdin.write("quit\n")
-                self.p.stdin.flush()
-                self.p.wait(timeout=10)
-            except (OSError, subprocess.TimeoutExpired):
+            if kill:
                 self.p.kill()
+            else:
+                try:
+                    self.p.stdin.write("quit\n")
+                    self.p.stdin.close()
+                except OSError:
+                    self.p.kill()
+            self.p.wait()
         self.log.close()
 
     def __enter__(self):
         return self
 
-    def __exit__(self, *exc):
-        self.close()
+    def __exit__(self, exc_type, *exc):
+        self.close(kill=exc_type is not None)
 
 
 def save_plot(fig, path: Path) -> str:

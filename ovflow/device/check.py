@@ -156,7 +156,7 @@ def self_test(out: Path, tech: dict) -> list[str]:
         for name, (args, env) in cases.items():
             o = Path(t) / "bad"
             r = subprocess.run(bench + args + ["--out", str(o)], capture_output=True, text=True,
-                               env=dict(os.environ, **env), timeout=120)
+                               env=dict(os.environ, **env))
             lines_err = [l for l in r.stderr.splitlines() if l.strip()]
             if r.returncode != 2 or len(lines_err) != 1 or not lines_err[0].startswith("error:"):
                 errs.append(f"self-test: {name}: rc {r.returncode}, stderr {r.stderr!r}")

@@ -195,7 +195,10 @@ def settled_section() -> str:
          "those figures count as failed rows. The raw moves of the worst HBT's average base current and "
          "peak junction voltage are shown beside: with the kit's VBIC they do not converge with "
          "the step in quasi-saturation (ovflow/rivals/ls.py explains). Both forms run every "
-         "corner; the short form has fewer drive levels.\n",
+         "corner; the short form has fewer drive levels and, at the nominal corners, folds each "
+         "array's identical units into one (m = N) and each trim DAC's conducting fingers into one "
+         "leg (designs/dac5/dac5_fold.spice, checked against dac5 at every corner and code by "
+         "`make dacfold`); Monte Carlo draws keep every unit and the whole DAC.\n",
          "| rival | corner | step | levels | cycles to settle per level | total cycles | OP1dB check at "
          "dBm: dPout dB | Psat check at dBm | points/cycle | half-step cycles | dPout dB | dIdc % | "
          "dPAE % | d item 2 | d item 3 | raw dIb % | raw dVpk % | failed terms |",
@@ -257,6 +260,36 @@ def stress_section() -> str:
                      f"{fnum(jn['veb_pk'])} | {fnum(ls['stress_junction_ratio'])} | "
                      f"**{fnum(ls['stress_ratio'])}** | {fnum(ls['stress_bvcer_ratio'])} |")
     return "\n".join(L) + "\n"
+
+
+def twins_section() -> str:
+    """The independent twins of this run (make twins, build/twins/<rival>.json)."""
+    out = ["## Independent twins
+",
+           "Each figure recomputed by a second route (ovflow/rivals/twins.py): the small-signal rows "
+           "from an AC deck with explicit terminations, Iq from a transient without drive, and the "
+           "drive sweep's levels at its OP1dB and Psat checks from batch transients that start from "
+           "the quiescent point (Pout as the fundamental of v x i in the load). The largest "
+           "difference per figure and rival:\n",
+           "| rival | figure | corner | bench | twin | difference | tolerance | verdict |",
+           "|---|---|---|---|---|---|---|---|"]
+    for r in RIVALS:
+        t = load_json(rb.BUILD / "twins" / f"{r}.json")
+        if not t:
+            out.append(f"| {r} | (no twin run) | | | | | | FAIL |")
+            continue
+        worst = {}
+        for p in t["pairs"]:
+            key = p["figure"].split("@")[0]
+            if key not in worst or p["diff"] / p["tol"] > worst[key]["diff"] / worst[key]["tol"]:
+                worst[key] = p
+        for key, p in worst.items():
+            out.append(f"| {r} | {p['figure']} | {p['corner']} | {fnum(p['bench'], 4)} | "
+                       f"{fnum(p['twin'], 4)} | {p['diff']:.2g} {'dB' if p['kind'] == 'abs' and 'db' in key else ('' if p['kind'] == 'abs' else '(rel)')} | "
+                       f"{p['tol']:g} | {'ok' if p['ok'] else 'DIFFERS'} |")
+        for f in t["fails"]:
+            out.append(f"| {r} | {f} | | | | | | FAIL |")
+    return "\n".join(out) + "\n"
 
 
 def reading(rows, results) -> str:
@@ -451,6 +484,7 @@ def main(argv=None) -> int:
               f"{fnum(f['mcls_iq_mean_ma'])} |")
     w(settled_section())
     w(stress_section())
+    w(twins_section())
     # faults
     w("## Planted faults\n")
     w("A fault marked *on the test vehicle* runs on the rival with every CE stage's DC base feed "

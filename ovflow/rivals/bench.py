@@ -42,6 +42,8 @@ def dut_line(rival: str) -> str:
 
 
 DAC = common.ROOT / "designs" / "dac5" / "dac5.spice"
+# dac5 at one static code with its conducting fingers merged (nominal corners only)
+DAC_FOLD = common.ROOT / "designs" / "dac5" / "dac5_fold.spice"
 DAC_BITS = 5
 DAC_RESET = rival_netlist.DAC_RESET
 
@@ -62,18 +64,23 @@ def dac_code(siz: dict, k: int) -> int:
     return int(siz["par"].get(f"code{k}", DAC_RESET))
 
 
-def supply_lines(rival: str, siz: dict, vcc: float) -> str:
+def supply_lines(rival: str, siz: dict, vcc: float, fold_dac: bool = False) -> str:
     """The collector supply VCC and each stage's reference: the trim DAC (dac5) at the code in
     par.code<k> (the register's static code: the reset code until a bench trims it), its
     output through a 0 V sense source into the bias pin IREF<k>. The DACs sit on their own
     supply VDAC at the nominal 1.5 V (the bias supply, a pin of its own): a bench that moves
     VCC (the stress row's DC avalanche item) moves the collectors only. Its current counts in
-    the quiescent current and in the PAE's DC power."""
+    the quiescent current and in the PAE's DC power. fold_dac: each DAC as dac5_fold at its
+    code (nominal corners only: equal to dac5 to its off legs' leakage)."""
     lines = [f"VCC vcc 0 dc {vcc:g}", f"VDAC vdac 0 dc {VCC:g}"]
     for k, rl in sorted(dac_rl(rival).items()):
         code = dac_code(siz, k)
         if not 0 <= code < 1 << DAC_BITS:
             raise common.OvError(f"{rival}: DAC code {code} of stage {k} outside 0..{(1 << DAC_BITS) - 1}")
+        if fold_dac:
+            lines.append(f"XDAC{k} vdac 0 dac{k}_o dac5_fold n={16 + code} rl={rl:g}")
+            lines.append(f"VDAC{k} dac{k}_o iref{k} dc 0")
+            continue
         bits = " ".join(f"dac{k}_b{i}" for i in range(DAC_BITS))
         lines.append(f"XDAC{k} vdac 0 dac{k}_o {bits} dac5 rl={rl:g}")
         lines.append(f"VDAC{k} dac{k}_o iref{k} dc 0")
@@ -121,14 +128,18 @@ def fill(template: Path, fields: dict) -> str:
     return text
 
 
-def common_fields(rival: str, corner: str, siz: dict, tech: dict, vcc: float = VCC) -> dict:
+def common_fields(rival: str, corner: str, siz: dict, tech: dict, vcc: float = VCC,
+                  fold_dac: bool = False) -> dict:
+    """fold_dac: the DACs as dac5_fold (a nominal corner's short-form view; never at 'mc')."""
+    if fold_dac and corner == "mc":
+        raise common.OvError("the folded DAC is a nominal view: a mismatch draw keeps dac5")
     return dict(
         RIVAL=rival,
         CORNER=corner,
         LIBS=common.corner_libs(tech, "typ" if corner == "mc" else corner, mc=(corner == "mc")),
-        NETLIST=f".include parts.sp\n.include {rival}.sp\n.include {DAC}",
+        NETLIST=f".include parts.sp\n.include {rival}.sp\n.include {DAC_FOLD if fold_dac else DAC}",
         DUT=dut_line(rival),
-        SUPPLY=supply_lines(rival, siz, vcc),
+        SUPPLY=supply_lines(rival, siz, vcc, fold_dac),
     )
 
 
@@ -138,8 +149,8 @@ def write_deck(d: Path, name: str, text: str) -> Path:
     return p
 
 
-def run(deck: Path, timeout: int = 3600) -> str:
-    return common.run_ngspice(deck, timeout=timeout)
+def run(deck: Path) -> str:
+    return common.run_ngspice(deck)
 
 
 def read_wrdata(path: Path):

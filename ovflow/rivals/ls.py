@@ -159,7 +159,7 @@ class Sweep:
             saves += f"\n.include {ic.name}"
         deck = rb.write_deck(d, f"{name}.cir", rb.fill(
             common.ROOT / "benches" / "ls" / "ls.cir.in", dict(fields, SAVES=saves)))
-        self.s = common.NgSession(deck, d / f"{name}.log", timeout=3600)
+        self.s = common.NgSession(deck, d / f"{name}.log")
         self.s.cmd("set num_threads=1\nset wr_singlescale\nset wr_vecnames\n" + options)
         out = self.s.cmd("op\n" + "\n".join(f"print {_q(h['name'], 'ib')} {_q(h['name'], 'ic')}"
                                            for h in devs))
@@ -346,15 +346,16 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
            mc_sample: int | None = None, lump: bool | None = None) -> dict:
     """The settled sweep. mc_sample k (corner "mc"): the kit's mismatch sections at typ, the
     k-th draw after `setseed` (tech [mc] seed), as the Monte Carlo bench draws run k."""
-    # the short form folds each array's identical units into one (netlist.lump_array): exact
-    # at a nominal corner; a mismatch draw keeps every unit
+    # the short form folds each array's identical units into one (netlist.lump_array) and each
+    # trim DAC's conducting fingers into one leg (dac5_fold): exact at a nominal corner (the DAC
+    # to its off legs' leakage); a mismatch draw keeps every unit and the whole DAC
     if lump is None:
         lump = form == "short" and mc_sample is None
     d, siz, tech = rb.prepare(rival, "ls", corner, tag, sets, scales, lump=lump)
     devs = rb.hbts(rival, d, tech)
     src, outs = sources(rival)
     pins = list(pins if pins is not None else FORMS[form])
-    fields = rb.common_fields(rival, corner, siz, tech, vcc)
+    fields = rb.common_fields(rival, corner, siz, tech, vcc, fold_dac=lump)
     fields.update(VCC=f"{vcc:g}", F0=f"{rb.F0:g}", AMP0=f"{amp_for(pins[0], rival):.6g}",
                   SOURCES=src)
     soa = tech["soa"]
@@ -391,6 +392,7 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     res["stress_ratio"] = max(res["stress_ib_ratio"], res["stress_junction_ratio"],
                               res.get("stress_avalanche_ratio", 0.0))
     res.update(iref_ma=iref * 1e3, rival=rival, corner=corner, vcc=vcc, tag=tag, levels=levels,
+               sets=list(sets), scales=list(scales), lump=lump,
                ns=ns, restarts=restarts, options=options, window_cycles=WINDOW, mc_sample=mc_sample,
                max_cycles_to_settle=max(l["cycles_to_settle"] for l in levels),
                total_cycles=sw.cycles, tstep=tstep, tstep_op1=tstep_op1,

@@ -89,7 +89,7 @@ def run_mc(rival: str, runs: int, tag: str = "", sets=(), scales=()) -> dict:
     watch = threading.Thread(target=watch_runs, args=(d, runs, f"{rival} MC", stop), daemon=True)
     watch.start()
     try:
-        out = rb.run(deck, timeout=7200)
+        out = rb.run(deck)
     finally:
         stop.set()
         watch.join()

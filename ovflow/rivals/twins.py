@@ -12,6 +12,17 @@ or min for max must not pass).
 - Iq (bench: `op`, VCC plus VDAC supply current after the trim): a transient without drive
   from the same codes, the supply currents averaged over its last half; within 0.5 %, and the
   current drawn from each supply must be positive.
+- OP1dB, Psat, peak PAE (bench: one steered transient per corner, a drive level at a time from
+  the previous level's state, Pout from the FFT of v(out), ovflow/rivals/ls.py): at the sweep's
+  OP1dB check level and its Psat check level, a separate batch transient from the quiescent
+  point at that drive alone (its own sine source and a current sense in the load), run for a
+  fixed count of cycles and judged settled by its last windows; Pout as the fundamental of
+  v(out) x i(load) (each projected on the drive's frequency by this module's code; the
+  cycle-average of v x i, which holds the harmonics too, is printed beside), Pdc as the
+  cycle-average power of each supply, PAE from those. Within 0.1 dB in Pout and 2 % (relative)
+  in Pdc and PAE. Asserted with them: OP1dB <= Psat <= the sweep's largest Pout, each figure
+  inside its level bracket (Pout of the level before and the twin's Pout at its check level),
+  the compression the twin sees at each check level, and the peak PAE not below either twin's.
 - worst corner: the corner the spec checker reports as a row's worst must be the one with the
   smallest margin among the corners benched (min for max).
 
@@ -36,8 +47,16 @@ from ovflow.rivals import bench as rb
 
 FSTART, FSTOP, NPTS = 1e9, 100e9, 397          # the sp bench's grid (0.25 GHz steps)
 TOL = dict(gain_db=("abs", 0.05), s11_db=("abs", 0.05), k_min=("rel", 0.005),
-           bw3db_ghz=("abs", 0.25 + 1e-9), iq_ma=("rel", 0.005))
+           bw3db_ghz=("abs", 0.25 + 1e-9), iq_ma=("rel", 0.005),
+           pout_dbm=("abs", 0.1), pdc_mw=("rel", 0.02), pae_pct=("rel", 0.02))
 ROW_OF = dict(gain_db="gain", s11_db="s11", k_min="kmin", bw3db_ghz="bw3db", iq_ma="iq")
+LS_ROW_OF = dict(op1db_dbm="op1db", psat_dbm="psat", pae_peak_pct="pae")
+# A large-signal twin runs LS_CYCLES[0] cycles from the quiescent point, LS_CYCLES[1] if that
+# has not settled; settled: the last two windows of LS_WINDOW cycles agree within the sweep's
+# limits and the last window is within them of the one LS_TREND windows before (a slow drift
+# left would show there). Only the last LS_KEEP cycles are saved.
+LS_CYCLES = (300, 600)
+LS_WINDOW, LS_TREND, LS_KEEP = 10, 10, 110
 
 
 def ac_deck(rival: str, corner: str, sets: list[str], fwd: bool, tag: str) -> np.ndarray:
@@ -130,13 +149,146 @@ def iq_twin(rival: str, corner: str, sets: list[str], tag: str) -> tuple[float, 
     return isup + idac, isup, idac
 
 
+def ls_twin(rival: str, corner: str, rec: dict, pin: float, tag: str) -> dict:
+    """A batch transient from the quiescent point at one drive level (the sweep's netlist view,
+    trim codes and numerics; its own sources and load sense). Returns Pout (fundamental and
+    total), Pdc, PAE, Idc and the cycles run."""
+    from ovflow.rivals import ls as rival_ls
+    lump = bool(rec.get("lump", False))
+    ns = int(rec["ns"])
+    T = 1 / rb.F0
+    diff = rb.is_diff(rival)
+    n_src = 2 if diff else 1
+    amp = float(np.sqrt(8 * rb.Z0 * 10 ** (pin / 10) * 1e-3 / n_src))  # open-circuit peak, per source
+    for ncyc in LS_CYCLES:
+        d, siz, tech = rb.prepare(rival, "twin_ls", corner, f"{tag}_{ncyc}", rec["sets"],
+                                  rec["scales"], lump=lump)
+        fields = rb.common_fields(rival, corner, siz, tech, fold_dac=lump)
+        z = f"{rb.Z0:g}"
+        if diff:
+            ports = [f"VSP sp 0 dc 0 sin(0 {amp:.9g} {rb.F0:g})", f"RSP sp inp {z}",
+                     f"VSN sn 0 dc 0 sin(0 {-amp:.9g} {rb.F0:g})", f"RSN sn inn {z}",
+                     "VILP outp olp 0", f"RLP olp 0 {z}", "VILN outn oln 0", f"RLN oln 0 {z}"]
+            vecs = "v(outp) i(vilp) v(outn) i(viln) i(vcc) i(vdac)"
+        else:
+            ports = [f"VS s 0 dc 0 sin(0 {amp:.9g} {rb.F0:g})", f"RS s in {z}",
+                     "VIL out ol 0", f"RL ol 0 {z}"]
+            vecs = "v(out) i(vil) i(vcc) i(vdac)"
+        step = T / ns
+        text = "\n".join([f"* Large-signal twin of the drive sweep: {rival} {corner}, Pin {pin:g} dBm "
+                          f"from the quiescent point, {ncyc} cycles", ".option warn=1",
+                          fields["LIBS"], fields["NETLIST"], fields["SUPPLY"], *ports, fields["DUT"],
+                          f".save {vecs}", ".control", "set num_threads=1", "set wr_singlescale",
+                          "set wr_vecnames", rival_ls.OPTIONS,
+                          f"tran {step:.6g} {ncyc * T:.9g} {(ncyc - LS_KEEP) * T:.9g} {step:.6g}",
+                          "linearize", f"wrdata twin.dat {vecs}", ".endc", ".end"])
+        deck = rb.write_deck(d, "twin.cir", text)
+        rb.run(deck)
+        if not (d / "twin.dat").is_file():
+            raise common.OvError(f"large-signal twin wrote no data (see {d})")
+        a = rb.read_wrdata(d / "twin.dat")
+        t = a[:, 0]
+        wins = []
+        w = 2 * np.pi * rb.F0
+        for k in range(LS_TREND + 1):
+            t1 = (ncyc - k * LS_WINDOW) * T
+            m = (t >= t1 - LS_WINDOW * T - step / 2) & (t < t1 - step / 2)
+            tt = t[m]
+            pf = pt = 0.0
+            for j in range(n_src):
+                v, i = a[m, 1 + 2 * j], a[m, 2 + 2 * j]
+                v1 = 2 * np.mean(v * np.exp(-1j * w * tt))
+                i1 = 2 * np.mean(i * np.exp(-1j * w * tt))
+                pf += 0.5 * float(np.real(v1 * np.conj(i1)))
+                pt += float(np.mean(v * i))
+            ivcc, idac = -float(np.mean(a[m, -2])), -float(np.mean(a[m, -1]))
+            # the supplies are DC: the cycle-average power is V x the average current
+            pdc = float(rec["vcc"]) * ivcc + rb.VCC * idac
+            wins.append(dict(pf=pf, pt=pt, pdc=pdc, idc=ivcc))
+        db = lambda p: 10 * np.log10(max(p, 1e-30) / 1e-3)
+        last, prev, old = wins[0], wins[1], wins[LS_TREND]
+        ok = (abs(db(last["pf"]) - db(prev["pf"])) <= rival_ls.SETTLE_DB
+              and abs(last["idc"] / prev["idc"] - 1) <= rival_ls.SETTLE_REL
+              and abs(db(last["pf"]) - db(old["pf"])) <= rival_ls.SETTLE_DB
+              and abs(last["idc"] / old["idc"] - 1) <= rival_ls.SETTLE_REL)
+        if ok:
+            pin_w = 10 ** (pin / 10) * 1e-3
+            return dict(pout_dbm=db(last["pf"]), pout_total_dbm=db(last["pt"]),
+                        pdc_mw=last["pdc"] * 1e3, idc_ma=last["idc"] * 1e3,
+                        pae_pct=100 * (last["pf"] - pin_w) / last["pdc"], cycles=ncyc)
+    raise common.OvError(f"large-signal twin {rival} {corner} at {pin:g} dBm did not settle in "
+                         f"{LS_CYCLES[-1]} cycles")
+
+
+def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]:
+    """The twin at the sweep's OP1dB and Psat check levels: level pairs and figure assertions."""
+    pairs, fails = [], []
+    levels = rec["levels"]
+    checks = {}
+    for what, key in (("op1", "tstep_op1"), ("psat", "tstep")):
+        c = rec.get(key)
+        if not c:
+            fails.append(f"{corner}: the sweep has no {what} check level to twin")
+            continue
+        checks[what] = float(c["pin_dbm"])
+    twins = {}
+    for pin in sorted(set(checks.values())):
+        lv = [l for l in levels if abs(l["pin_dbm"] - pin) < 1e-9]
+        if not lv:
+            fails.append(f"{corner}: no sweep level at {pin:g} dBm")
+            continue
+        tw = ls_twin(rival, corner, rec, pin, f"{corner}_{pin:g}")
+        twins[pin] = tw
+        for fig in ("pout_dbm", "pdc_mw", "pae_pct"):
+            dlt, tol, ok = differ(fig, lv[0][fig], tw[fig])
+            pairs.append(dict(corner=corner, figure=f"{fig}@{pin:g}dBm", bench=float(lv[0][fig]),
+                              twin=float(tw[fig]), diff=dlt, tol=tol, kind=TOL[fig][0], ok=bool(ok),
+                              note=f"twin total v x i {tw['pout_total_dbm']:.3f} dBm, {tw['cycles']} cycles"
+                              if fig == "pout_dbm" else ""))
+            if not ok:
+                fails.append(f"{corner} {fig} at {pin:g} dBm: sweep {lv[0][fig]:.6g}, twin "
+                             f"{tw[fig]:.6g} ({TOL[fig][0]} diff {dlt:.3g} > {tol:g})")
+    fails += ls_assertions(corner, rec, checks, twins)
+    return pairs, fails
+
+
+def ls_assertions(corner: str, rec: dict, checks: dict, twins: dict) -> list[str]:
+    """Figure-level checks of the sweep's OP1dB, Psat and peak PAE against the twins."""
+    bad = []
+    tol = TOL["pout_dbm"][1]
+    op1, psat, pmax = rec["op1db_dbm"], rec["psat_dbm"], rec["pout_max_dbm"]
+    if not (op1 <= psat + 1e-9 <= pmax + 2e-9):
+        bad.append(f"{corner}: OP1dB {op1:.3f} <= Psat {psat:.3f} <= largest Pout {pmax:.3f} fails")
+    pins = [l["pin_dbm"] for l in rec["levels"]]
+    from ovflow.rivals import ls as rival_ls
+    for what, fig, comp in (("op1", op1, 1.0), ("psat", psat, rival_ls.PSAT_COMPRESSION_DB)):
+        if what not in checks or checks[what] not in twins:
+            continue
+        pin = checks[what]
+        tw = twins[pin]
+        k = pins.index(pin)
+        below = rec["levels"][k - 1]["pout_dbm"] if k > 0 else -np.inf
+        if not (below - 1e-9 <= fig <= tw["pout_dbm"] + tol):
+            bad.append(f"{corner}: {what} {fig:.3f} dBm outside its bracket ({below:.3f} .. twin "
+                       f"{tw['pout_dbm']:.3f} dBm at {pin:g} dBm)")
+        g_twin = tw["pout_dbm"] - pin
+        if g_twin > rec["gain_ss_db"] - comp + tol:
+            bad.append(f"{corner}: at the {what} check level the twin's gain {g_twin:.2f} dB is not "
+                       f"compressed by {comp:g} dB from {rec['gain_ss_db']:.2f} dB")
+    for pin, tw in twins.items():
+        if rec["pae_peak_pct"] < tw["pae_pct"] * (1 - TOL["pae_pct"][1]):
+            bad.append(f"{corner}: peak PAE {rec['pae_peak_pct']:.2f} % below the twin's "
+                       f"{tw['pae_pct']:.2f} % at {pin:g} dBm")
+    return bad
+
+
 def differ(fig: str, bench: float, twin: float) -> tuple[float, float, bool]:
     """(difference, tolerance, within): absolute or relative as TOL states."""
     kind, tol = TOL[fig]
     if not (np.isfinite(bench) and np.isfinite(twin)):
         return float("inf"), tol, False
     dlt = abs(bench - twin) if kind == "abs" else abs(bench - twin) / max(abs(twin), 1e-30)
-    return float(dlt), tol, dlt <= tol
+    return float(dlt), tol, bool(dlt <= tol)
 
 
 def worst_corner_ok(row: dict, by_corner: dict, claimed: str) -> bool:
@@ -171,6 +323,31 @@ def selftest(rows: dict) -> list[str]:
         bad.append("the best gain corner labelled worst passed")
     if not worst_corner_ok(rows["gain"], {"typ": 22.0, "slow": 18.0, "fast": 27.0}, "slow"):
         bad.append("the worst gain corner was refused")
+    # large signal: a Pout in watts taken as milliwatts, a Pdc off by 2, a PAE with its sign
+    # flipped, a Psat below OP1dB (min for max), a peak PAE below a level's, and one figure just
+    # past its tolerance while the rest are inside it
+    if differ("pout_dbm", 14.0 - 30.0, 14.0)[2]:
+        bad.append("a Pout in W taken as mW passed")
+    if differ("pdc_mw", 2 * 120.0, 120.0)[2]:
+        bad.append("a Pdc off by a factor of 2 passed")
+    if differ("pae_pct", -20.0, 20.0)[2]:
+        bad.append("a PAE with its sign flipped passed")
+    if differ("pout_dbm", 14.0 + 0.101, 14.0)[2] or not differ("pout_dbm", 14.0 + 0.099, 14.0)[2]:
+        bad.append("the Pout tolerance does not cut at 0.1 dB")
+    lv = [dict(pin_dbm=-30.0, pout_dbm=-8.0), dict(pin_dbm=-10.0, pout_dbm=11.0),
+          dict(pin_dbm=-6.0, pout_dbm=13.0), dict(pin_dbm=0.0, pout_dbm=14.0)]
+    rec = dict(levels=lv, op1db_dbm=12.5, psat_dbm=14.0, pout_max_dbm=14.0, gain_ss_db=22.0,
+               pae_peak_pct=20.0)
+    tw = {-6.0: dict(pout_dbm=13.0, pae_pct=18.0), 0.0: dict(pout_dbm=14.0, pae_pct=19.0)}
+    checks = dict(op1=-6.0, psat=0.0)
+    if ls_assertions("selftest", rec, checks, tw):
+        bad.append("a consistent sweep failed the large-signal assertions")
+    if not ls_assertions("selftest", dict(rec, op1db_dbm=14.5, psat_dbm=12.5), checks, tw):
+        bad.append("a Psat below OP1dB passed")
+    if not ls_assertions("selftest", dict(rec, pae_peak_pct=17.0), checks, tw):
+        bad.append("a peak PAE below a twin's level passed")
+    if not ls_assertions("selftest", rec, checks, {**tw, -6.0: dict(pout_dbm=16.5, pae_pct=18.0)}):
+        bad.append("a check level without 1 dB of compression passed")
     return bad
 
 
@@ -178,11 +355,13 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
     ap.add_argument("--selftest", action="store_true", help="only the planted comparison cases")
+    ap.add_argument("--small-signal-only", action="store_true",
+                    help="leave the drive sweeps' twins out (a run without drive sweeps)")
     a = ap.parse_args(argv)
     rows = {r["id"]: r for r in check_spec.load_rows(common.ROOT / "spec" / "spec.toml")}
     bad = selftest(rows)
     if a.selftest:
-        print("\n".join(bad) or "twins selftest: 7 planted cases caught")
+        print("\n".join(bad) or "twins selftest: every planted case caught, every consistent case passed")
         return 1 if bad else 0
     if bad:
         print("\n".join(bad))
@@ -220,10 +399,32 @@ def main(argv=None) -> int:
                     fails.append(f"{c} {fig}: bench {bench:.6g}, twin {twin:.6g} ({TOL[fig][0]} diff {dlt:.3g} > {tol:g})")
     except common.OvError as e:
         fails.append(f"a twin could not run: {e}")
+    # large signal: typ and the worst corner of OP1dB, Psat and peak PAE
+    ls = {} if a.small_signal_only else load_figs(a.rival, "ls")
+    if not a.small_signal_only:
+        ls_corners = {"typ"}
+        for fig, row in LS_ROW_OF.items():
+            vals = {c: f[fig] for c, f in ls.items() if fig in f}
+            if vals:
+                ls_corners.add(min(vals, key=lambda c: check_spec.margin(rows[row], vals[c])))
+        for c in sorted(ls_corners):
+            p = rb.run_dir(a.rival, "ls", c) / "ls.json"
+            if c not in ls or not p.is_file():
+                fails.append(f"{c}: no drive sweep in this run to twin")
+                continue
+            try:
+                pr, fl = ls_pairs(a.rival, c, json.loads(p.read_text()))
+            except common.OvError as e:
+                fails.append(f"a large-signal twin could not run: {e}")
+                continue
+            pairs += pr
+            fails += fl
     # the corner the spec checker reports as each row's worst must have the smallest margin
-    for fig, row in ROW_OF.items():
-        src = dc if fig == "iq_ma" else sp
+    for fig, row in list(ROW_OF.items()) + list(LS_ROW_OF.items()):
+        src = dc if fig == "iq_ma" else ls if fig in LS_ROW_OF else sp
         vals = {c: f[fig] for c, f in src.items() if fig in f}
+        if not vals:
+            continue
         w = check_spec.evaluate([rows[row]], {a.rival: {c: {fig: (v, "twin")} for c, v in vals.items()}})[0]["worst"]
         if not worst_corner_ok(rows[row], vals, w):
             fails.append(f"{fig}: the checker's worst corner {w} is not the smallest margin")
@@ -231,8 +432,9 @@ def main(argv=None) -> int:
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{a.rival}.json").write_text(json.dumps(dict(rival=a.rival, pairs=pairs, fails=fails), indent=1))
     for p in pairs:
-        print(f"{a.rival} {p['corner']:<5} {p['figure']:<10} bench {p['bench']:>10.5g}  twin {p['twin']:>10.5g}  "
-              f"{p['kind']} diff {p['diff']:.3g} (tol {p['tol']:g})  {'ok' if p['ok'] else 'DIFFERS'}")
+        print(f"{a.rival} {p['corner']:<5} {p['figure']:<18} bench {p['bench']:>10.5g}  twin {p['twin']:>10.5g}  "
+              f"{p['kind']} diff {p['diff']:.3g} (tol {p['tol']:g})  {'ok' if p['ok'] else 'DIFFERS'}"
+              + (f"  ({p['note']})" if p.get("note") else ""))
     for f in fails:
         print(f"{a.rival}: TWIN FAIL {f}")
     return 1 if fails else 0

@@ -226,12 +226,12 @@ def deck_text(cfg: dict, libs: str, codes: dict | None, fault: str | None,
 ROW = re.compile(r"^(V?)ROW (\S+) (\S+) (\S+)\s*$")
 
 
-def run_ngspice(tech: dict, deck: Path, timeout: int = 3600) -> str:
+def run_ngspice(tech: dict, deck: Path) -> str:
     """common.run_ngspice, except that an analysis error is not fatal here: run_deck drops the
     rows of an operating point that failed and curve_of judges what is left (every code needed
     must be there). A non-zero exit, any other error line, a missing library, a fatal message
     or no rows at all still fail."""
-    out = common.run_ngspice(deck, timeout=timeout, benign=(
+    out = common.run_ngspice(deck, benign=(
         "operating point could not", "transient op failed", "timestep too small"))
     if "fatal" in out.lower():
         raise OvError(f"ngspice failed on {deck} (see {deck.with_suffix('.log')})")

@@ -74,8 +74,8 @@ def spice_to_cdl(spice: str, rl_um: float, tech: dict, taps: dict) -> str:
     return "\n".join(out) + "\n"
 
 
-def run(cmd: list[str], log: Path, env: dict, timeout: int = 1800) -> str:
-    r = subprocess.run(cmd, capture_output=True, text=True, env=env, timeout=timeout)
+def run(cmd: list[str], log: Path, env: dict) -> str:
+    r = subprocess.run(cmd, capture_output=True, text=True, env=env)
     text = r.stdout + r.stderr
     log.write_text(text)
     if r.returncode != 0 and "Violat" not in text:
