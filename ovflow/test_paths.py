@@ -2,7 +2,8 @@
 """Bad paths never harm a user's files: a run-folder name from an option (--tag, --run-dir)
 can neither leave build/ nor empty a folder this flow did not make; an impossible --vcc is
 refused before anything runs. Each case: one-line error, exit 2, and the victim folder and its
-file untouched. Prints 'paths: N passed, N failed'."""
+file untouched. And a bench that gets SIGTERM while ngspice runs ends its child and says so in
+one line. Prints 'paths: N passed, N failed'."""
 import subprocess
 import sys
 import tempfile
@@ -51,6 +52,49 @@ case("drclvs lvs --run-dir on a folder in build/ this flow did not make",
       "--run-dir", str(inside)], inside)
 # a bench refuses an impossible supply before it runs anything
 case("rivals.ls --vcc 0", [PY, "-m", "ovflow.rivals.ls", "ce2", "--vcc", "0"], None)
+
+
+def sigterm_case():
+    """SIGTERM to a bench while its ngspice runs: the bench ends its child, says so in one
+    line and exits non-zero (the folded-DAC check: one ngspice run per corner)."""
+    import os
+    import signal
+    import time
+    global passed
+    p = subprocess.Popen([PY, "-m", "ovflow.rivals.dacfold"], cwd=ROOT, stdout=subprocess.DEVNULL,
+                         stderr=subprocess.PIPE, text=True)
+    kids = []
+    for _ in range(20000):     # a bounded number of polls for the ngspice child
+        kids = subprocess.run(["pgrep", "-P", str(p.pid), "ngspice"], capture_output=True,
+                              text=True).stdout.split()
+        if kids or p.poll() is not None:
+            break
+        time.sleep(0.005)
+    if not kids:
+        p.kill()
+        failed.append("SIGTERM: the bench's ngspice child never appeared")
+        return
+    p.send_signal(signal.SIGTERM)
+    err = p.communicate()[1].strip().splitlines()
+    gone = True
+    for _ in range(20000):     # the child is ended (bounded polls)
+        gone = not any(Path(f"/proc/{k}").exists() for k in kids)
+        if gone:
+            break
+        time.sleep(0.005)
+    if p.returncode != 0 and len(err) == 1 and err[0].startswith("interrupted") and gone:
+        passed += 1
+    else:
+        failed.append(f"SIGTERM during a bench: exit {p.returncode}, stderr {err[-3:]}, "
+                      f"child {'ended' if gone else 'still running'}")
+        for k in kids:
+            try:
+                os.kill(int(k), signal.SIGKILL)
+            except OSError:
+                pass
+
+
+sigterm_case()
 print("\n".join(failed))
 print(f"paths: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

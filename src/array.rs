@@ -876,6 +876,8 @@ fn write_atomically(out: &Path, names: &[String], f: impl FnOnce(&Path) -> Resul
         parent.join(format!(".{base}.ovarray-tmp-{}", std::process::id()))
     };
     let _ = std::fs::remove_dir_all(&tmp);
+    // removed on SIGINT/SIGTERM too (src/cleanup.rs)
+    let _guard = crate::cleanup::Temp::new(&tmp);
     std::fs::create_dir_all(&tmp).with_context(|| format!("cannot create {}", tmp.display()))?;
     if let Err(e) = f(&tmp) {
         let _ = std::fs::remove_dir_all(&tmp);

@@ -1,5 +1,6 @@
 //! ovarray library: one module per view. The binary (main.rs) is a thin CLI over it.
 pub mod array;
+pub mod cleanup;
 pub mod gds;
 pub mod lef;
 pub mod netlist;

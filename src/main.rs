@@ -5,7 +5,7 @@ use anyhow::Result;
 use clap::{Parser, Subcommand};
 use std::path::PathBuf;
 
-use ovarray::{array, size, tech, thermal, tline};
+use ovarray::{array, cleanup, size, tech, thermal, tline};
 
 #[derive(Parser)]
 #[command(name = "ovarray", version, about = "SG13G2 npn13G2 power-cell compiler and PA sizing")]
@@ -48,6 +48,8 @@ fn run(cli: Cli) -> Result<()> {
 }
 
 fn main() {
+    // SIGINT/SIGTERM end children and remove temporaries (src/cleanup.rs)
+    cleanup::install();
     if let Err(e) = run(Cli::parse()) {
         // One line: the chain of causes joined, no backtrace.
         // (a cause may span lines itself, e.g. a TOML parse error with its source excerpt)

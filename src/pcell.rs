@@ -127,22 +127,25 @@ fn generate(tech: &Tech, cache: &Path, spec: &Spec, name: &str, file: &Path) -> 
     std::fs::create_dir_all(cache).with_context(|| format!("cannot create PCell cache {}", cache.display()))?;
     let script = cache.join(format!("pcell_{:08x}.py", fnv(SCRIPT)));
     if !script.is_file() {
-        let tmp = cache.join(format!(".pcell.py.{}.{:?}", std::process::id(), std::thread::current().id()));
-        std::fs::write(&tmp, SCRIPT)?;
-        std::fs::rename(&tmp, &script)?;
+        let tmp = crate::cleanup::Temp::new(&cache.join(format!(".pcell.py.{}.{:?}", std::process::id(), std::thread::current().id())));
+        std::fs::write(tmp.path(), SCRIPT)?;
+        std::fs::rename(tmp.path(), &script)?;
     }
     // Write to a temporary name; rename only a complete file (parallel runs and threads share
     // the cache).
     static SEQ: std::sync::atomic::AtomicUsize = std::sync::atomic::AtomicUsize::new(0);
     let seq = SEQ.fetch_add(1, std::sync::atomic::Ordering::Relaxed);
-    let tmp = cache.join(format!(".{name}.{}.{seq}.gds", std::process::id()));
+    let tmp_guard = crate::cleanup::Temp::new(&cache.join(format!(".{name}.{}.{seq}.gds", std::process::id())));
+    let tmp = tmp_guard.path().to_path_buf();
     let klayout = std::env::var("OV_KLAYOUT").unwrap_or_else(|_| "klayout".into());
     // The kit's PCell library preprocesses its modules into $TMPDIR under fixed names and
     // deletes them after import, so two KLayouts sharing a TMPDIR break each other
     // ("PCell library SG13_dev not found"). Give every run its own.
-    let tmpdir = cache.join(format!(".tmp.{}.{seq}", std::process::id()));
+    let tmpdir_guard = crate::cleanup::Temp::new(&cache.join(format!(".tmp.{}.{seq}", std::process::id())));
+    let tmpdir = tmpdir_guard.path().to_path_buf();
     std::fs::create_dir_all(&tmpdir)?;
-    let out = Command::new(&klayout)
+    // its own process group, ended with this process on SIGINT/SIGTERM (src/cleanup.rs)
+    let out = crate::cleanup::output(Command::new(&klayout)
         .env("TMPDIR", &tmpdir)
         .env("KLAYOUT_PATH", kit.join(&tech.kit.klayout_path))
         .args(["-zz", "-rd", &format!("lib={}", tech.kit.pcell_lib)])
@@ -152,8 +155,7 @@ fn generate(tech: &Tech, cache: &Path, spec: &Spec, name: &str, file: &Path) -> 
         .args(["-rd", &format!("name={name}")])
         .args(["-rd", &format!("out={}", tmp.display())])
         .arg("-r")
-        .arg(&script)
-        .output()
+        .arg(&script))
         .with_context(|| format!("cannot run '{klayout}' to make PCell {name}"));
     let _ = std::fs::remove_dir_all(&tmpdir);
     let out = out?;

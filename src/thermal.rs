@@ -400,9 +400,12 @@ pub fn thermal_view(tech: &Tech, model: &Model, cell: &str, units: &[UnitPlace],
 pub fn write_thermal(tech: &Tech, cell: &str, units: &[UnitPlace], netlist: &str, opts: &Options, temp_c: f64, out: &Path) -> Result<()> {
     let model = Model::from_kit(tech, temp_c)?;
     let text = thermal_view(tech, &model, cell, units, netlist, opts)?;
-    let tmp = out.with_extension("sp.tmp");
-    std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
-    std::fs::rename(&tmp, out).with_context(|| format!("cannot write {}", out.display()))?;
+    let guard = crate::cleanup::Temp::new(&out.with_extension("sp.tmp"));
+    let tmp = guard.path();
+    if let Err(e) = std::fs::write(tmp, text).and_then(|_| std::fs::rename(tmp, out)) {
+        let _ = std::fs::remove_file(tmp);
+        return Err(e).with_context(|| format!("cannot write {}", out.display()));
+    }
     Ok(())
 }
 

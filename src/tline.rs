@@ -669,6 +669,8 @@ impl Ladder {
 pub fn write_all_atomic(files: &[(PathBuf, String)]) -> Result<()> {
     let mut staged: Vec<PathBuf> = Vec::new();
     let mut made: Vec<PathBuf> = Vec::new();
+    // every staging name is removed on SIGINT/SIGTERM too (src/cleanup.rs)
+    let _guards: Vec<crate::cleanup::Temp> = files.iter().map(|(p, _)| crate::cleanup::Temp::new(&tmp_beside(p))).collect();
     let stage = |staged: &mut Vec<PathBuf>, made: &mut Vec<PathBuf>| -> Result<()> {
         for (path, text) in files {
             if let Some(dir) = path.parent().filter(|d| !d.as_os_str().is_empty()) {
@@ -692,8 +694,13 @@ pub fn write_all_atomic(files: &[(PathBuf, String)]) -> Result<()> {
         }
         return Err(e);
     }
-    for ((path, _), tmp) in files.iter().zip(&staged) {
-        std::fs::rename(tmp, path).with_context(|| format!("cannot rename to {}", path.display()))?;
+    for (i, ((path, _), tmp)) in files.iter().zip(&staged).enumerate() {
+        if let Err(e) = std::fs::rename(tmp, path) {
+            for t in &staged[i..] {
+                let _ = std::fs::remove_file(t);
+            }
+            return Err(e).with_context(|| format!("cannot rename to {}", path.display()));
+        }
     }
     Ok(())
 }
@@ -709,9 +716,16 @@ pub fn write_atomic(path: &Path, text: &str) -> Result<()> {
     if let Some(dir) = path.parent().filter(|d| !d.as_os_str().is_empty()) {
         std::fs::create_dir_all(dir).with_context(|| format!("cannot create {}", dir.display()))?;
     }
-    let tmp = tmp_beside(path);
-    std::fs::write(&tmp, text).with_context(|| format!("cannot write {}", tmp.display()))?;
-    std::fs::rename(&tmp, path).with_context(|| format!("cannot rename to {}", path.display()))?;
+    let guard = crate::cleanup::Temp::new(&tmp_beside(path));
+    let tmp = guard.path();
+    if let Err(e) = std::fs::write(tmp, text) {
+        let _ = std::fs::remove_file(tmp);
+        return Err(e).with_context(|| format!("cannot write {}", tmp.display()));
+    }
+    if let Err(e) = std::fs::rename(tmp, path) {
+        let _ = std::fs::remove_file(tmp);
+        return Err(e).with_context(|| format!("cannot rename to {}", path.display()));
+    }
     Ok(())
 }
 

@@ -501,3 +501,59 @@ fn compare_views(dir: &Path, name: &str) {
         assert!(want == text, "{} differs from the golden view (OV_BLESS=1 to accept)", g.display());
     }
 }
+
+/// SIGTERM while KLayout makes a PCell: the compiler ends KLayout (its own process group),
+/// removes the cache's temporaries and the output's staging folder, and exits with 128 + 15.
+/// The stand-in KLayout records its pid and waits until it is ended.
+#[test]
+fn sigterm_during_pcell_generation_leaves_nothing() {
+    use std::os::unix::fs::PermissionsExt;
+    let dir = scratch("sigterm");
+    let cache = dir.join("pcells");
+    let mark = dir.join("klayout.pid");
+    let fake = dir.join("klayout");
+    std::fs::write(&fake, format!("#!/bin/sh\necho $$ > {}.tmp\nmv {}.tmp {}\nexec tail -f /dev/null\n",
+        mark.display(), mark.display(), mark.display())).unwrap();
+    std::fs::set_permissions(&fake, std::fs::Permissions::from_mode(0o755)).unwrap();
+    let mut child = Command::new(env!("CARGO_BIN_EXE_ovarray"))
+        .env("OV_KLAYOUT", &fake)
+        .args(["array", "--nx", "4", "--units", "2", "--ballast-ohm", "300"])
+        .arg("--out")
+        .arg(dir.join("out"))
+        .arg("--pcell-cache")
+        .arg(&cache)
+        .stdout(std::process::Stdio::null())
+        .stderr(std::process::Stdio::null())
+        .spawn()
+        .unwrap();
+    // the stand-in has started (a bounded number of polls)
+    let mut polls = 0;
+    while !mark.is_file() {
+        polls += 1;
+        assert!(polls < 20_000, "the stand-in KLayout never started");
+        std::thread::sleep(std::time::Duration::from_millis(5));
+    }
+    let kpid: i32 = std::fs::read_to_string(&mark).unwrap().trim().parse().unwrap();
+    unsafe { libc::kill(child.id() as i32, libc::SIGTERM) };
+    let status = child.wait().unwrap();
+    assert_eq!(status.code(), Some(128 + libc::SIGTERM), "exit status {status:?}");
+    // the stand-in is ended (reparented once the compiler exits; a bounded number of polls)
+    let mut polls = 0;
+    while unsafe { libc::kill(kpid, 0) } == 0 {
+        polls += 1;
+        assert!(polls < 20_000, "KLayout (pid {kpid}) still runs after the compiler ended");
+        std::thread::sleep(std::time::Duration::from_millis(5));
+    }
+    let left: Vec<String> = std::fs::read_dir(&cache)
+        .map(|r| r.filter_map(|e| e.ok()).map(|e| e.file_name().to_string_lossy().into_owned()).collect())
+        .unwrap_or_default();
+    assert!(left.iter().all(|n| !n.starts_with('.')), "temporaries left in the cache: {left:?}");
+    assert!(!dir.join("out").exists(), "an output folder was left");
+    let staged: Vec<String> = std::fs::read_dir(&dir)
+        .unwrap()
+        .filter_map(|e| e.ok())
+        .map(|e| e.file_name().to_string_lossy().into_owned())
+        .filter(|n| n.contains("ovarray-tmp"))
+        .collect();
+    assert!(staged.is_empty(), "staging folders left: {staged:?}");
+}
