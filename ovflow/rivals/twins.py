@@ -23,6 +23,11 @@ or min for max must not pass).
   in Pdc and PAE. Asserted with them: OP1dB <= Psat <= the sweep's largest Pout, each figure
   inside its level bracket (Pout of the level before and the twin's Pout at its check level),
   the compression the twin sees at each check level, and the peak PAE not below either twin's.
+- the stress row: item 3 (bench: each HBT's peak Vcb and reverse Veb from the sweep's saved
+  window, ovflow/rivals/ls.py) against ngspice's own `meas MAX` of the same differences in the
+  twin transients, for the sweep's worst device at each twin level (within 0.01 of the ratio),
+  and the row's item 3 not below any twin's; item 1 (bench: two operating points, VCC and
+  VCC + 10 %) against one DC sweep of VCC (within 0.02 of the ratio).
 - worst corner: the corner the spec checker reports as a row's worst must be the one with the
   smallest margin among the corners benched (min for max).
 
@@ -37,6 +42,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import re
 import sys
 
 import numpy as np
@@ -48,9 +54,12 @@ from ovflow.rivals import bench as rb
 FSTART, FSTOP, NPTS = 1e9, 100e9, 397          # the sp bench's grid (0.25 GHz steps)
 TOL = dict(gain_db=("abs", 0.05), s11_db=("abs", 0.05), k_min=("rel", 0.005),
            bw3db_ghz=("abs", 0.25 + 1e-9), iq_ma=("rel", 0.005),
-           pout_dbm=("abs", 0.1), pdc_mw=("rel", 0.02), pae_pct=("rel", 0.02))
+           pout_dbm=("abs", 0.1), pdc_mw=("rel", 0.02), pae_pct=("rel", 0.02),
+           # stress row: item 3 (peak junction voltage over its limit, worst device of a level)
+           # and item 1 (Iq rise at VCC + 10 % over its 10 % limit), both absolute
+           junction_ratio=("abs", 0.01), avalanche_ratio=("abs", 0.02))
 ROW_OF = dict(gain_db="gain", s11_db="s11", k_min="kmin", bw3db_ghz="bw3db", iq_ma="iq")
-LS_ROW_OF = dict(op1db_dbm="op1db", psat_dbm="psat", pae_peak_pct="pae")
+LS_ROW_OF = dict(op1db_dbm="op1db", psat_dbm="psat", pae_peak_pct="pae", stress_ratio="stress")
 # A large-signal twin runs LS_CYCLES[0] cycles from the quiescent point, LS_CYCLES[1] if that
 # has not settled; settled: the last two windows of LS_WINDOW cycles agree within the sweep's
 # limits and the last window is within them of the one LS_TREND windows before (a slow drift
@@ -164,6 +173,18 @@ def ls_twin(rival: str, corner: str, rec: dict, pin: float, tag: str) -> dict:
         d, siz, tech = rb.prepare(rival, "twin_ls", corner, f"{tag}_{ncyc}", rec["sets"],
                                   rec["scales"], lump=lump)
         fields = rb.common_fields(rival, corner, siz, tech, fold_dac=lump)
+        devs = rb.hbts(rival, d, tech)
+        soa = tech["soa"]
+        # every HBT's peak Vcb and reverse Veb over the last window, by ngspice's own meas
+        node = lambda n: "0" if n == "0" else f"v({n})"
+        t_a, t_b = (ncyc - LS_WINDOW) * T, ncyc * T
+        meas = []
+        for i, h in enumerate(devs):
+            meas += [f"let ovcb{i} = {node(h['c'])} - {node(h['b'])}",
+                     f"let oveb{i} = {node(h['e'])} - {node(h['b'])}",
+                     f"meas tran vcbpk{i} MAX ovcb{i} from={t_a:.9g} to={t_b:.9g}",
+                     f"meas tran vebpk{i} MAX oveb{i} from={t_a:.9g} to={t_b:.9g}"]
+        dev_nodes = sorted({f"v({n})" for h in devs for n in (h["c"], h["b"], h["e"]) if n != "0"})
         z = f"{rb.Z0:g}"
         if diff:
             ports = [f"VSP sp 0 dc 0 sin(0 {amp:.9g} {rb.F0:g})", f"RSP sp inp {z}",
@@ -178,12 +199,22 @@ def ls_twin(rival: str, corner: str, rec: dict, pin: float, tag: str) -> dict:
         text = "\n".join([f"* Large-signal twin of the drive sweep: {rival} {corner}, Pin {pin:g} dBm "
                           f"from the quiescent point, {ncyc} cycles", ".option warn=1",
                           fields["LIBS"], fields["NETLIST"], fields["SUPPLY"], *ports, fields["DUT"],
-                          f".save {vecs}", ".control", "set num_threads=1", "set wr_singlescale",
-                          "set wr_vecnames", rival_ls.OPTIONS,
+                          f".save {vecs} {' '.join(dev_nodes)}", ".control", "set num_threads=1",
+                          "set wr_singlescale", "set wr_vecnames", rival_ls.OPTIONS,
                           f"tran {step:.6g} {ncyc * T:.9g} {(ncyc - LS_KEEP) * T:.9g} {step:.6g}",
-                          "linearize", f"wrdata twin.dat {vecs}", ".endc", ".end"])
+                          *meas, "linearize", f"wrdata twin.dat {vecs}", ".endc", ".end"])
         deck = rb.write_deck(d, "twin.cir", text)
-        rb.run(deck)
+        out = rb.run(deck)
+        pk = {}
+        for l in out.splitlines():
+            m = re.match(r"^\s*(vcbpk|vebpk)(\d+)\s*=\s*(\S+)", l)
+            if m:
+                pk[(m.group(1), int(m.group(2)))] = float(m.group(3))
+        if len(pk) != 2 * len(devs):
+            raise common.OvError(f"large-signal twin: {len(pk)} junction peaks measured for "
+                                 f"{len(devs)} HBTs (see {d})")
+        junction = {h["name"]: max(pk[("vcbpk", i)] / soa["bvcbo_v"], pk[("vebpk", i)] / soa["bvebo_v"])
+                    for i, h in enumerate(devs)}
         if not (d / "twin.dat").is_file():
             raise common.OvError(f"large-signal twin wrote no data (see {d})")
         a = rb.read_wrdata(d / "twin.dat")
@@ -215,7 +246,8 @@ def ls_twin(rival: str, corner: str, rec: dict, pin: float, tag: str) -> dict:
             pin_w = 10 ** (pin / 10) * 1e-3
             return dict(pout_dbm=db(last["pf"]), pout_total_dbm=db(last["pt"]),
                         pdc_mw=last["pdc"] * 1e3, idc_ma=last["idc"] * 1e3,
-                        pae_pct=100 * (last["pf"] - pin_w) / last["pdc"], cycles=ncyc)
+                        pae_pct=100 * (last["pf"] - pin_w) / last["pdc"], cycles=ncyc,
+                        junction=junction)
     raise common.OvError(f"large-signal twin {rival} {corner} at {pin:g} dBm did not settle in "
                          f"{LS_CYCLES[-1]} cycles")
 
@@ -248,8 +280,59 @@ def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]
             if not ok:
                 fails.append(f"{corner} {fig} at {pin:g} dBm: sweep {lv[0][fig]:.6g}, twin "
                              f"{tw[fig]:.6g} ({TOL[fig][0]} diff {dlt:.3g} > {tol:g})")
+        # stress item 3 at this level: the sweep's worst device there against the twin's meas
+        soa = common.load_tech()["soa"]
+        jn = {dv["name"]: max(dv["vcb_pk"] / soa["bvcbo_v"], dv["veb_pk"] / soa["bvebo_v"])
+              for dv in lv[0]["devices"]}
+        worst = max(jn, key=jn.get)
+        if worst not in tw["junction"]:
+            fails.append(f"{corner}: the sweep's device {worst} is not in the twin's netlist")
+        else:
+            dlt, tol, ok = differ("junction_ratio", jn[worst], tw["junction"][worst])
+            pairs.append(dict(corner=corner, figure=f"junction_ratio@{pin:g}dBm", bench=jn[worst],
+                              twin=tw["junction"][worst], diff=dlt, tol=tol, kind="abs", ok=ok,
+                              note=worst))
+            if not ok:
+                fails.append(f"{corner} junction ratio of {worst} at {pin:g} dBm: sweep {jn[worst]:.4g}, "
+                             f"twin {tw['junction'][worst]:.4g} (abs diff {dlt:.3g} > {tol:g})")
+            tw_worst = max(tw["junction"].values())
+            if rec["stress_junction_ratio"] < tw_worst - tol:
+                fails.append(f"{corner}: stress item 3 {rec['stress_junction_ratio']:.4g} below the "
+                             f"twin's {tw_worst:.4g} at {pin:g} dBm (min for max)")
     fails += ls_assertions(corner, rec, checks, twins)
+    # stress item 1: two operating points (the sweep) against one DC sweep of VCC (the twin)
+    if "stress_avalanche_ratio" not in rec:
+        fails.append(f"{corner}: the sweep has no stress item 1 to twin")
+    else:
+        tw_a = avalanche_twin(rival, corner, rec, corner)
+        dlt, tol, ok = differ("avalanche_ratio", rec["stress_avalanche_ratio"], tw_a)
+        pairs.append(dict(corner=corner, figure="avalanche_ratio", bench=float(rec["stress_avalanche_ratio"]),
+                          twin=float(tw_a), diff=dlt, tol=tol, kind="abs", ok=ok, note=""))
+        if not ok:
+            fails.append(f"{corner} stress item 1: sweep {rec['stress_avalanche_ratio']:.4g}, twin "
+                         f"{tw_a:.4g} (abs diff {dlt:.3g} > {tol:g})")
     return pairs, fails
+
+
+def avalanche_twin(rival: str, corner: str, rec: dict, tag: str) -> float:
+    """Stress item 1 from one DC sweep of VCC (1.5 V to + 10 %, 3 points): the supply current
+    drawn from VCC and VDAC at its two ends, their rise over the 10 % limit."""
+    from ovflow.rivals import dc as rival_dc
+    from ovflow.rivals import ls as rival_ls
+    d, siz, tech = rb.prepare(rival, "twin_aval", corner, tag, rec["sets"], rec["scales"])
+    fields = rb.common_fields(rival, corner, siz, tech)
+    v0 = float(rec["vcc"])
+    v1 = v0 * (1 + rival_ls.AVALANCHE_VCC_STEP)
+    text = "\n".join([f"* Avalanche twin: {rival} {corner}, DC sweep of VCC", ".option warn=1",
+                      ".option gmin=1e-15", fields["LIBS"], fields["NETLIST"], fields["SUPPLY"],
+                      rival_dc.loads(rival), fields["DUT"], ".control", "set num_threads=1",
+                      f"dc VCC {v0:g} {v1:.6g} {(v1 - v0) / 2:.6g}",
+                      "let isup = -(i(vcc) + i(vdac))", "print isup", ".endc", ".end"])
+    out = rb.run(rb.write_deck(d, "aval.cir", text))
+    vals = [float(m.group(2)) for m in re.finditer(r"^\s*(\d+)\s+\S+\s+(\S+)\s*$", out, re.M)]
+    if len(vals) != 3 or vals[0] <= 0:
+        raise common.OvError(f"avalanche twin: expected 3 supply currents (see {d})")
+    return (vals[-1] / vals[0] - 1) / rival_ls.AVALANCHE_LIMIT
 
 
 def ls_assertions(corner: str, rec: dict, checks: dict, twins: dict) -> list[str]:
@@ -334,6 +417,12 @@ def selftest(rows: dict) -> list[str]:
         bad.append("a PAE with its sign flipped passed")
     if differ("pout_dbm", 14.0 + 0.101, 14.0)[2] or not differ("pout_dbm", 14.0 + 0.099, 14.0)[2]:
         bad.append("the Pout tolerance does not cut at 0.1 dB")
+    if differ("junction_ratio", 2 * 0.45, 0.45)[2]:          # a peak off by 2 (Vce for Vcb...)
+        bad.append("a junction ratio off by a factor of 2 passed")
+    if differ("junction_ratio", 0.45 + 0.0101, 0.45)[2] or not differ("junction_ratio", 0.45 + 0.0099, 0.45)[2]:
+        bad.append("the junction tolerance does not cut at 0.01")
+    if differ("avalanche_ratio", -0.3, 0.3)[2]:              # a fall taken as a rise
+        bad.append("an avalanche item with its sign flipped passed")
     lv = [dict(pin_dbm=-30.0, pout_dbm=-8.0), dict(pin_dbm=-10.0, pout_dbm=11.0),
           dict(pin_dbm=-6.0, pout_dbm=13.0), dict(pin_dbm=0.0, pout_dbm=14.0)]
     rec = dict(levels=lv, op1db_dbm=12.5, psat_dbm=14.0, pout_max_dbm=14.0, gain_ss_db=22.0,
