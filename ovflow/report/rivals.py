@@ -264,8 +264,7 @@ def stress_section() -> str:
 
 def twins_section() -> str:
     """The independent twins of this run (make twins, build/twins/<rival>.json)."""
-    out = ["## Independent twins
-",
+    out = ["## Independent twins\n",
            "Each figure recomputed by a second route (ovflow/rivals/twins.py): the small-signal rows "
            "from an AC deck with explicit terminations, Iq from a transient without drive, and the "
            "drive sweep's levels at its OP1dB and Psat checks from batch transients that start from "
