@@ -26,6 +26,13 @@ def die(msg: str) -> None:
     sys.exit(2)
 
 
+def no_args(doc: str) -> None:
+    """A command without options (the flow's self-tests): --help prints its description and
+    exits before anything runs; any argument is refused in one line."""
+    import argparse
+    argparse.ArgumentParser(description=doc.strip().splitlines()[0]).parse_args()
+
+
 def load_tech(path: str | os.PathLike | None = None) -> dict:
     p = Path(path or os.environ.get("OV_TECH", ROOT / "tech" / "sg13g2.toml"))
     if not p.is_file():

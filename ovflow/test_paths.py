@@ -11,6 +11,7 @@ from pathlib import Path
 
 from ovflow import common
 
+common.no_args(__doc__)
 ROOT = common.ROOT
 PY = sys.executable
 failed, passed = [], 0

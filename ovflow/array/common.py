@@ -324,10 +324,14 @@ def stage_density(path: Path, key: str) -> float:
 if __name__ == "__main__":
     # `stages SIZING`: one line per stage array for mk/thermal.mk: cell:density:<compile args
     # with ':' for ' '>
-    if len(sys.argv) != 3 or sys.argv[1] != "stages":
-        common.die("usage: python3 -m ovflow.array.common stages SIZING_TOML")
+    import argparse
+    ap = argparse.ArgumentParser(description="The sizing table's stage arrays, one line each "
+                                 "for mk/thermal.mk: cell:density:<compile args, ':' for ' '>")
+    ap.add_argument("what", choices=["stages"])
+    ap.add_argument("sizing", type=Path, help="sizing table (sizing/sizing.toml)")
+    a = ap.parse_args()
     try:
-        for s in sizing_stages(Path(sys.argv[2])):
+        for s in sizing_stages(a.sizing):
             print(f"{s['cell']}:{s['density']:.4f}:" + ":".join(compile_args(s)))
     except OvError as e:
         common.die(str(e))

@@ -15,6 +15,8 @@ from pathlib import Path
 from ovflow import common
 from ovflow.report import spec as check_spec
 
+common.no_args(__doc__)
+
 ROOT = common.ROOT
 spec_path = ROOT / "spec" / "spec.toml"
 rows = {r["id"]: r for r in check_spec.load_rows(spec_path)}

@@ -57,6 +57,7 @@ def differences(ref: dict, spec: dict, tech: dict, benches: dict) -> list[str]:
 
 
 def main() -> int:
+    common.no_args(__doc__)
     ref = tomllib.loads(FIXTURE.read_text())
     spec = tomllib.loads((ROOT / "spec" / "spec.toml").read_text())
     tech = common.load_tech()

@@ -9,6 +9,8 @@ from pathlib import Path
 from ovflow import common
 from ovflow.report import spec as check_spec
 
+common.no_args(__doc__)
+
 spec = str(common.ROOT / "spec" / "spec.toml")
 cases = common.ROOT / "tests" / "cases" / "checker"
 bad = check_spec.main(["--spec", spec, "--figures", str(cases / "out_of_range.json")])

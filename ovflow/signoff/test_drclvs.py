@@ -10,6 +10,8 @@ from pathlib import Path
 from ovflow import common
 from ovflow.signoff import drclvs
 
+common.no_args(__doc__)
+
 CASES = common.ROOT / "tests" / "cases" / "signoff"
 # (case, runner exit code, verdict, violations, words the one-line reason must hold)
 DRC = [("drc_clean", 0, 0, 0, "0 violations"),
