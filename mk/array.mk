@@ -1,4 +1,4 @@
-# Array compiler (issue 3): `ovarray array` views of each array size, DRC/LVS sign-off and
+# Array compiler: `ovarray array` views of each array size, DRC/LVS sign-off and
 # the planted faults. Output: build/arrays/<cell>/{<cell>.gds,.lef,.sp,.cdl,.place.csv},
 # sign-off verdicts and times in build/arrays/<cell>/signoff.txt.
 #   arrays        long form: the short set, 16x16 and the stage arrays of the sizing table

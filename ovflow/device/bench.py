@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""npn13G2 unit-cell characterisation for the PA sizing (issue 2).
+"""npn13G2 unit-cell characterisation for the PA sizing.
 
 For one corner: CE and cascode units, Nx emitters, swept over collector current density
 at VCC = 1.5 V. Per bias point ngspice gives the 50-ohm S-parameters from 10 to 60 GHz;

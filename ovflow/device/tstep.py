@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Time-step ladder of one driven npn13G2 (issue 8): how the settled DC collector current of an
+"""Time-step ladder of one driven npn13G2: how the settled DC collector current of an
 Nx=4 unit driven hard at 30 GHz moves as the fixed step halves.
 
 The unit (typ, self-heating off so that only the step varies) sits on a 10-ohm source with

@@ -408,7 +408,7 @@ def main(argv=None) -> int:
     w("The sizing table was simulated as is first; where rows missed, the values below were "
       "re-sized (`designs/<rival>/resize.toml`, found with `ovflow/rivals/tune.py` on the "
       "S-parameter bench at slow/typ/fast) and the tables above use them. They are proposals "
-      "for the sizing helper, with the reason.\n")
+      "for the sizing (`ovarray size`), with the reason.\n")
     import tomllib
     for r in RIVALS:
         p = root / "designs" / r / "resize.toml"

@@ -10,7 +10,7 @@ a fault that the design is known not to fail on any row, to record what it does
 (docs/rivals.md); it is listed as such in the open list's fault section.
 
 --bench dc: the quiescent current on the chip trimmed for the nominal (the Iq row).
---bench aval (issue 7, stress item 1): the DC avalanche ratio alone, (Iq at 1.1 VCC / Iq at VCC -
+--bench aval (stress item 1): the DC avalanche ratio alone, (Iq at 1.1 VCC / Iq at VCC -
 1) / 10 %, for the nominal and the faulted netlist at the same corner, both with the references
 trimmed for the nominal; the verdict compares that ratio with the stress row's limit.
 --vehicle-feed-ohm R runs nominal and fault on a test vehicle: the rival with every CE stage's
@@ -20,7 +20,7 @@ and the emitter degeneration both hold the current), so the fault is shown caugh
 whose item 1 sits near the limit without being over it. The vehicle's figures are reported as
 such, never as the rival's.
 
---drop-unit STAGE (the compiler's planted fault seen by the output-power bench, issue 3): the
+--drop-unit STAGE (the compiler's planted fault seen by the output-power bench): the
 stage array one cell short. An array of N cells then offers 10 log10(N/(N-1)) dB less device
 power; the untouched output network and the compression shape pass on only part of it
 (measured 40-85 %), so the fault counts as caught when Psat falls by at least a quarter of that

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Loop bench of the adaptive bias (issue 19): the small-signal return ratio of each stage's
+"""Loop bench of the adaptive bias (its loop must be stable: no low-frequency bias oscillation): the small-signal return ratio of each stage's
 sense loop at the quiescent point, trimmed at the corner with the DAC in the loop.
 
 The loop: the stage's units' emitter voltages -> their sense taps -> the sense bus -> the

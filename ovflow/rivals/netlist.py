@@ -3,7 +3,7 @@
 <rival>.sp (the block subckt) and parts.sp (power arrays and lossy lines).
 
 Values come from two files:
-- sizing/sizing.toml (`ovarray size`, committed by the sizing helper): array cells and Nx with
+- sizing/sizing.toml (`ovarray size`, committed with its inputs): array cells and Nx with
   the RC base ballast (DC rppd from BB, RF MIM from B), the match elements by role (shunt
   stubs, series MIM caps), the series base stabilising resistors, the differential rival's
   common-mode stubs, the bypass cap value and the line width;

@@ -1,4 +1,4 @@
-"""Junction-stress (SOA) limits of every HBT in a rival, for the issue-6 stress row.
+"""Junction-stress (SOA) limits of every HBT in a rival, for the stress row.
 
 Limits (tech [soa], proc section 3.1 minimum values): Vcb <= BVCBO, Veb <= BVEBO, and
 Vce <= BVCER, the collector-emitter breakdown that applies to the device's external base

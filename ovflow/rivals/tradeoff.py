@@ -1,8 +1,7 @@
 #!/usr/bin/env python3
 """Bias trade-off bench of one rival: the per-unit emitter degeneration Re and the strength of
 the adaptation (the emitter sense tap Rs, whose bus the stage's reference rides on) swept
-around the sizing's point, each point measured on the block with the same benches as the rows
-(issues 8 and 19):
+around the sizing's point, each point measured on the block with the same benches as the rows:
 - unit spread: the rival MC bench's in-situ unit spread (ovflow/rivals/mc.py: every stage
   array's units in the block, the kit's mismatch sections, self-heating, no mutual heating);
 - DC avalanche: item (1) of the stress row (Iq at VCC + 10 % over Iq at VCC, ovflow/rivals/ls.py);

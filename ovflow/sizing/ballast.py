@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 """Cross-check of the ballast sizing: Monte Carlo unit-current spread of the sizing table's
-stage arrays (per unit: the DC base rppd from BB beside the RF cap, and since issue 8 the
+stage arrays (per unit: the DC base rppd from BB beside the RF cap, and the
 emitter rppd Re bypassed by Ce) against the spread the table predicts (src/size/ballast.rs).
 
 For every stage of sizing/sizing.toml whose array `make arrays-sizing` built

@@ -1,4 +1,4 @@
-//! Per-unit bias network of a stage (issue 3, revised after the rivals' benches): the RF
+//! Per-unit bias network of a stage (revised after the rivals' benches): the RF
 //! reaches each unit's base through its own cap_cmim from pin B (`rf_cap_ff`), and a small
 //! DC rppd `Rb` per unit sits in PARALLEL with that cap (the array's pin BB is tied to B at
 //! block level), so the DC base feed no longer shunts the RF to ground. Each unit's emitter

@@ -31,7 +31,7 @@ const GOLDEN: &str = "tests/cases/sizing/expected/sizing.toml";
 #[test]
 fn golden_table_is_reproduced() {
     // The committed expected table of the hand-probe test sweep; OV_BLESS=1 rewrites it
-    // after a deliberate change (review the diff).
+    // after a deliberate change (then check the diff).
     let s = size(&tech(), &args(&[])).unwrap();
     let got = report::to_toml(&s);
     if std::env::var_os("OV_BLESS").is_some() {

@@ -1,4 +1,4 @@
-# ovarray array: the npn13G2 power-cell compiler (issue 3)
+# ovarray array: the npn13G2 power-cell compiler
 
 `ovarray array` tiles IHP SG13G2 `npn13G2` unit cells, each with its own rppd base ballast
 (or, with `--rf-cap-ff`, an RC ballast: DC through the rppd from pin BB, RF through a
@@ -275,7 +275,7 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
 | cascode2 output 1x16 Nx=4, 149 ohm | 194.5 x 18.7 | 0.0036 | | 16.4 s | 4.4 s |
 
 Also DRC clean / LVS match: 2x2 Nx=3 60 ohm, 8x16 Nx=4 150 ohm (two-stripe rails), 3x3 Nx=10.
-Sizes are those of the kit-formula ballast (issue 15: rppd l 38.19 -> 38.42 um for 10 kohm);
+Sizes are those of the kit-formula ballast (rppd l 38.19 -> 38.42 um for 10 kohm);
 the times were measured on the previous, up to 3.7 um shorter layouts (after the change 1x1
 re-checked: DRC clean 12.8 s, LVS match 4.0 s).
 
@@ -297,7 +297,7 @@ stage arrays as of the 2026-12-16 sizing, DRC/LVS run six at a time):
 | pa_diff_driver 1x3 | 54.07 kohm, 139.7 fF | 7 | 43.1 x 27.5 | 49.5 s | 9.1 s |
 | pa_diff_output 1x6 | same | 7 | 79.1 x 27.6 | 40.5 s | 10.5 s |
 
-Segment lengths and sizes are those of the kit-formula ballast (issue 15; segments about 1.2 %
+Segment lengths and sizes are those of the kit-formula ballast (segments about 1.2 %
 longer than before); DRC/LVS times are from the previous layouts (after the change the 1x2
 Nx=1 re-checked DRC clean 13.9 s, LVS match 3.7 s; pa_ce2_driver LVS match 3.9 s).
 

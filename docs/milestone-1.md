@@ -58,7 +58,7 @@ spread limit stays inside the model's 3 mA validity.
   ~1 dBm the output stage needs at saturation.
 - Breakdown: the collector peaks at VCC + Vp = 2.6 V > BVCEO 1.6 V, < BVCBO 4.8 V. This works
   only in the BVCER regime: low DC base impedance. The base sees the stabilising resistor
-  (8-38 ohm) plus a feed stub (< 1 ohm) from the bias; the stress bench (issue 6) must confirm.
+  (8-38 ohm) plus a feed stub (< 1 ohm) from the bias; the stress bench must confirm.
   The cascode halves the stress but at 1.5 V cannot use it.
 
 ## 3. Gain budget per stage (ce2, 30 GHz)
@@ -143,7 +143,7 @@ design needs its 2f0 current, so the CM inductor must stay small (as sized) or g
 
 ## 9. Spec table, row by row
 
-| row | brief | hand analysis | verdict |
+| row | specification | hand analysis | verdict |
 |---|---|---|---|
 | gain ≥ 15 dB | 15 | 22-25 dB at 30 GHz | confirmed |
 | 3-dB BW ≥ 6 GHz | 6 | 12-22 GHz with gain tilt | confirmed |
@@ -220,7 +220,7 @@ Changes (`ovarray size`, both stated in the table's [assumptions]):
   split 16-52 %, +4 % Iq, larger driver or output alone) found the split already optimal and
   only larger devices moving OP1dB at slow.
 
-Result (long form): the diff passes every brief RF row and Iq at all three corners (OP1dB at
+Result (long form): the diff passes every specified RF row and Iq at all three corners (OP1dB at
 slow 9.4 dBm, Psat 13.2 dBm); ce2 misses the 3-dB band at slow and OP1dB at slow; the cascode
 misses OP1dB everywhere. **The spread row now misses for ce2 and diff (11.9 %)** and passes
 for the cascode (8.3 %, its lower device at 0.6 V): with the kit's 10 % per-instance area
@@ -231,7 +231,7 @@ the architecture, and the levers left (an emitter ballast, a per-unit replica tr
 written down in docs/rivals.md.
 
 
-## 12. Bias network re-sized: emitter ballast, small Rb, mirror per stage (issue 8)
+## 12. Bias network re-sized: emitter ballast, small Rb, mirror per stage
 
 The RC base ballast of sections 10-11 (54-83 kohm DC from pin BB per unit, replica into a 5 pF
 node) starved the base under drive on the benches. The new network was validated by hand in
