@@ -148,6 +148,8 @@ fn generate(tech: &Tech, cache: &Path, spec: &Spec, name: &str, file: &Path) -> 
     let out = crate::cleanup::output(Command::new(&klayout)
         .env("TMPDIR", &tmpdir)
         .env("KLAYOUT_PATH", kit.join(&tech.kit.klayout_path))
+        // the kit is the technology file's, whatever the shell's $PDK says
+        .env("PDK", &tech.kit.pdk_env)
         .args(["-zz", "-rd", &format!("lib={}", tech.kit.pcell_lib)])
         .args(["-rd", &format!("tech={}", tech.kit.klayout_tech)])
         .args(["-rd", &format!("cell={}", spec.cell)])

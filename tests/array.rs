@@ -557,3 +557,38 @@ fn sigterm_during_pcell_generation_leaves_nothing() {
         .collect();
     assert!(staged.is_empty(), "staging folders left: {staged:?}");
 }
+
+/// The kit is the technology file's: a shell's $PDK naming another kit (`nokit`) changes
+/// nothing (the compiler sets $PDK for KLayout itself), while a technology file naming a kit
+/// that is not installed is refused in one line with nothing written.
+#[test]
+fn the_kit_comes_from_the_technology_file() {
+    let dir = scratch("nokit");
+    let run = |tech: Option<&Path>, pdk: &str, out: &Path| {
+        let mut cmd = Command::new(env!("CARGO_BIN_EXE_ovarray"));
+        if let Some(t) = tech {
+            cmd.arg("--tech").arg(t);
+        }
+        cmd.env("PDK", pdk)
+            .args(["array", "--nx", "4", "--units", "1", "--ballast-ohm", "300", "--out"])
+            .arg(out)
+            .arg("--pcell-cache")
+            .arg(dir.join("pcells"))
+            .output()
+            .unwrap()
+    };
+    let ok = run(None, "nokit", &dir.join("a"));
+    assert!(ok.status.success(), "PDK=nokit: {}", String::from_utf8_lossy(&ok.stderr));
+    assert!(dir.join("a/npa_1x1_nx4.gds").is_file());
+    let text = std::fs::read_to_string(Tech::default_path()).unwrap();
+    let bad = dir.join("nokit.toml");
+    std::fs::write(&bad, text.replacen("name = \"ihp-sg13g2\"", "name = \"nokit\"", 1)).unwrap();
+    let before: Vec<_> = std::fs::read_dir(&dir).unwrap().filter_map(|e| e.ok()).map(|e| e.file_name()).collect();
+    let out = run(Some(&bad), "ihp-sg13g2", &dir.join("b"));
+    let err = String::from_utf8_lossy(&out.stderr);
+    assert_eq!(out.status.code(), Some(2), "{err}");
+    assert_eq!(err.trim_end().lines().count(), 1, "{err}");
+    assert!(err.starts_with("error: ") && err.contains("kit nokit not found"), "{err}");
+    let after: Vec<_> = std::fs::read_dir(&dir).unwrap().filter_map(|e| e.ok()).map(|e| e.file_name()).collect();
+    assert_eq!(before.len(), after.len(), "files written: {after:?}");
+}

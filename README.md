@@ -18,7 +18,10 @@ make test   # short form of every bench, cargo test, planted faults and the spec
 ```
 
 `.ci/run` calls `make test` and nothing else. `make help` lists every view target. All output
-lands under `build/` (git-ignored); the Makefile sets `PDK=ihp-sg13g2` itself. Both commands run
+lands under `build/` (git-ignored). The kit is the one the technology file names (`tech/sg13g2.toml`,
+`[kit]`): `ovarray`, the flow and the Makefile set `PDK` to it for every tool they start, whatever
+the shell's `PDK` says (this machine's shell says `sky130A`); `PDK_ROOT` says only where kits are
+installed, and a technology file naming a kit that is not there is refused. Both commands run
 their independent benches, corners and sign-offs side by side on `nproc` job slots (`JOBS=2
 make test` to set it) and print their wall time at the end.
 
