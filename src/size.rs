@@ -298,7 +298,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     let dir = a.device.join(&a.corner);
     if !dir.is_dir() {
         bail!(
-            "no device data for corner '{}' in {} (run the device bench first)",
+            "no device data for corner '{}' in {} (run the device bench first, or pass --device sizing/inputs: the committed snapshot)",
             a.corner,
             a.device.display()
         );

@@ -677,7 +677,8 @@ def main(argv=None) -> int:
     a = ap.parse_args(argv)
     try:
         rb.check_vcc(a.vcc)
-        trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner, tag="trim_ls")
+        trim = [] if a.untrimmed else rival_dc.trim_sets(a.rival, a.corner,
+                                                          tag="trim_ls" + (f"_{a.tag}" if a.tag else ""))
         r = run_ls(a.rival, a.corner, a.form, a.tag, a.vcc, sets=trim)
         ts = r["tstep"]
     except common.OvError as e:

@@ -163,6 +163,8 @@ fn bad_arguments_are_refused() {
     let msg = |x: &[&str]| size(&t, &args(x)).err().map(|e| format!("{e:#}")).unwrap_or_default();
     assert!(msg(&["--corner", "nonesuch"]).contains("unknown corner"));
     assert!(msg(&["--corner", "slow"]).contains("no device data for corner 'slow'"));
+    // a missing device folder names the committed snapshot
+    assert!(msg(&["--corner", "slow"]).contains("--device sizing/inputs"));
     assert!(msg(&["--jmax-derate", "1.5"]).contains("out of range"));
     assert!(msg(&["--freq=-3"]).contains("out of range"));
     let m = size(
