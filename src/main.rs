@@ -50,7 +50,22 @@ fn run(cli: Cli) -> Result<()> {
 fn main() {
     // SIGINT/SIGTERM end children and remove temporaries (src/cleanup.rs)
     cleanup::install();
-    if let Err(e) = run(Cli::parse()) {
+    // a command-line error is one line too (clap prints a usage block): its first line and the
+    // argument it names; --help and --version print as usual
+    let cli = match Cli::try_parse() {
+        Ok(c) => c,
+        Err(e) => {
+            use clap::error::ErrorKind::*;
+            if matches!(e.kind(), DisplayHelp | DisplayVersion | DisplayHelpOnMissingArgumentOrSubcommand) {
+                e.exit();
+            }
+            let text = e.to_string();
+            let head: Vec<&str> = text.lines().take_while(|l| !l.starts_with("Usage:")).map(str::trim).filter(|l| !l.is_empty()).collect();
+            eprintln!("{}", head.join(" "));
+            std::process::exit(2);
+        }
+    };
+    if let Err(e) = run(cli) {
         // One line: the chain of causes joined, no backtrace.
         // (a cause may span lines itself, e.g. a TOML parse error with its source excerpt)
         let msg: Vec<String> = e

@@ -242,7 +242,7 @@ pub fn size(tech: &Tech, a: &Args) -> Result<Sized> {
     let spec_text =
         std::fs::read_to_string(&a.spec).with_context(|| format!("spec {} not readable", a.spec.display()))?;
     let spec: toml::Table =
-        toml::from_str(&spec_text).with_context(|| format!("spec {} malformed", a.spec.display()))?;
+        crate::tech::from_toml(&spec_text, &a.spec)?;
     let o = Opts {
         f: a.freq * 1e9,
         vcc: a.vcc,

@@ -163,12 +163,27 @@ pub struct Metal {
     pub jmax_ma_per_um: f64,
 }
 
+/// Parse a TOML file; an error is one line, `file:line:column: message`.
+pub fn from_toml<T: serde::de::DeserializeOwned>(text: &str, path: &Path) -> Result<T> {
+    toml::from_str(text).map_err(|e| {
+        let msg = e.message().split_whitespace().collect::<Vec<_>>().join(" ");
+        match e.span() {
+            Some(s) => {
+                let before = &text[..s.start.min(text.len())];
+                let line = before.matches('\n').count() + 1;
+                let col = before.len() - before.rfind('\n').map(|i| i + 1).unwrap_or(0) + 1;
+                anyhow::anyhow!("{}:{line}:{col}: malformed TOML: {msg}", path.display())
+            }
+            None => anyhow::anyhow!("{}: malformed TOML: {msg}", path.display()),
+        }
+    })
+}
+
 impl Tech {
     pub fn load(path: &Path) -> Result<Tech> {
         let text = std::fs::read_to_string(path)
             .with_context(|| format!("technology file {} not readable", path.display()))?;
-        let t: Tech = toml::from_str(&text)
-            .with_context(|| format!("technology file {} malformed", path.display()))?;
+        let t: Tech = from_toml(&text, path)?;
         t.check().with_context(|| format!("technology file {}", path.display()))?;
         Ok(t)
     }
@@ -193,7 +208,24 @@ impl Tech {
         if self.npn.nx_min == 0 || self.npn.nx_min > self.npn.nx_max {
             bail!("[npn13G2] nx_min {} .. nx_max {} is not a range", self.npn.nx_min, self.npn.nx_max);
         }
+        pos("[npn13G2] bvceo_v", self.npn.bvceo_v)?;
+        pos("[npn13G2] bvcbo_v", self.npn.bvcbo_v)?;
+        pos("[npn13G2] bvebo_v", self.npn.bvebo_v)?;
         pos("[rppd] sheet_ohm_sq", self.rppd.sheet_ohm_sq)?;
+        pos("[rppd] sheet_min_ohm_sq", self.rppd.sheet_min_ohm_sq)?;
+        pos("[rppd] sheet_max_ohm_sq", self.rppd.sheet_max_ohm_sq)?;
+        pos("[rppd] match_nm", self.rppd.match_nm)?;
+        pos("[rppd] jmax_ma_per_um", self.rppd.jmax_ma_per_um)?;
+        pos("[rppd] w_min_um", self.rppd.w_min_um)?;
+        pos("[rppd] l_min_um", self.rppd.l_min_um)?;
+        if !(self.rppd.end_res_ohm_um.is_finite() && self.rppd.end_res_ohm_um >= 0.0) {
+            bail!("[rppd] end_res_ohm_um = {} must be zero or positive", self.rppd.end_res_ohm_um);
+        }
+        pos("[cmim] area_ff_um2", self.cmim.area_ff_um2)?;
+        pos("[thermal] k_si_300_w_mk", self.thermal.k_si_300_w_mk)?;
+        pos("[thermal] r_near_um", self.thermal.r_near_um)?;
+        pos("[beol] sub_er", self.beol.sub_er)?;
+        pos("[beol] sub_rho_ohm_cm", self.beol.sub_rho_ohm_cm)?;
         pos("[beol] er_ox", self.beol.er_ox)?;
         for (name, m) in &self.beol.metals {
             pos(&format!("[beol.{name}] thickness_um"), m.thickness_um)?;

@@ -417,6 +417,8 @@ pub fn run(tech: &Tech, args: Args) -> Result<()> {
         Some(t) => t,
         None => tech.corner("typ")?.temp_c,
     };
+    // the ambient is checked before any file is read
+    Model::from_kit(tech, temp_c)?;
     let units = place::read(&place_path)?;
     let netlist = std::fs::read_to_string(&sp).with_context(|| format!("cannot read {}", sp.display()))?;
     write_thermal(tech, &args.cell, &units, &netlist, &Options { coupling: !args.no_coupling }, temp_c, &out)

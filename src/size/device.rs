@@ -203,7 +203,7 @@ pub fn read_summary(path: &Path) -> Result<Summary> {
     let text =
         std::fs::read_to_string(path).with_context(|| format!("device summary {} not readable", path.display()))?;
     let v: toml::Table =
-        toml::from_str(&text).with_context(|| format!("device summary {} malformed", path.display()))?;
+        crate::tech::from_toml(&text, path)?;
     let get = |k: &str| -> Result<f64> {
         let x = v
             .get(k)
