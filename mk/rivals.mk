@@ -173,14 +173,16 @@ dacfold: | venv ## the folded trim DAC of the short-form sweeps against dac5 (ev
 # Independent twins of the reported figures (ovflow/rivals/twins.py): gain, S11, min K and the
 # 3-dB band from an AC deck with explicit terminations, Iq from a transient without drive,
 # OP1dB, Psat and PAE from batch transients that start from the quiescent point at the sweep's
-# two check levels, each row's worst corner checked as the smallest margin; at typ and each
-# row's worst corner, after this run's sp, dc and drive-sweep benches at every corner. Fails on
-# a pair beyond its tolerance.
+# two check levels (with the stress row's junction peaks by meas, and its avalanche item from a
+# DC sweep of VCC), the post-trim error from the rival's DC bench at the calibration's codes,
+# each row's worst corner checked as the smallest margin; at typ and each row's worst corner,
+# after this run's sp, dc and drive-sweep benches at every corner and the trim calibration.
+# Fails on a pair beyond its tolerance.
 .PHONY: twins
 twins: $(foreach r,$(RIVALS),twins-$(r)) ## independent twins of the reported figures (fails on a difference)
-twins-%: $$(foreach c,$$(RIVAL_CORNERS),rv-sp-$$*@$$(c) rv-dc-$$*@$$(c) rv-ls-$$*@$$(c))
+twins-%: $$(foreach c,$$(RIVAL_CORNERS),rv-sp-$$*@$$(c) rv-dc-$$*@$$(c) rv-ls-$$*@$$(c)) trim-cal-$$(FORM)@$$*
 	$(RIVAL_PY) -m ovflow.rivals.twins $* --selftest
-	$(RIVAL_PY) -m ovflow.rivals.twins $*
+	$(RIVAL_PY) -m ovflow.rivals.twins $* --form $(FORM)
 
 # Bias trade-off (docs/bias.md): the per-unit emitter degeneration Re and the
 # adaptation (the emitter sense tap Rs; x 0: the sense bus cut) swept around the sizing's point

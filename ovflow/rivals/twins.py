@@ -28,6 +28,11 @@ or min for max must not pass).
   twin transients, for the sweep's worst device at each twin level (within 0.01 of the ratio),
   and the row's item 3 not below any twin's; item 1 (bench: two operating points, VCC and
   VCC + 10 %) against one DC sweep of VCC (within 0.02 of the ratio).
+- post-trim error (bench: ovflow/trim/cal.py, its own deck of the rival with a dac5 per stage
+  driven by bit sources, the stage current summed over the stage's lower arrays): at each of
+  the rivals' corners, the calibration's codes applied to the rival's DC bench
+  (ovflow/rivals/dc.py: the bench's own DAC lines and stage sums) and the worst stage error
+  against the same targets recomputed here; within 0.1 percentage point.
 - worst corner: the corner the spec checker reports as a row's worst must be the one with the
   smallest margin among the corners benched (min for max).
 
@@ -57,7 +62,9 @@ TOL = dict(gain_db=("abs", 0.05), s11_db=("abs", 0.05), k_min=("rel", 0.005),
            pout_dbm=("abs", 0.1), pdc_mw=("rel", 0.02), pae_pct=("rel", 0.02),
            # stress row: item 3 (peak junction voltage over its limit, worst device of a level)
            # and item 1 (Iq rise at VCC + 10 % over its 10 % limit), both absolute
-           junction_ratio=("abs", 0.01), avalanche_ratio=("abs", 0.02))
+           junction_ratio=("abs", 0.01), avalanche_ratio=("abs", 0.02),
+           # post-trim error, percentage points (the row's unit)
+           trim_err_pct=("abs", 0.1))
 ROW_OF = dict(gain_db="gain", s11_db="s11", k_min="kmin", bw3db_ghz="bw3db", iq_ma="iq")
 LS_ROW_OF = dict(op1db_dbm="op1db", psat_dbm="psat", pae_peak_pct="pae", stress_ratio="stress")
 # A large-signal twin runs LS_CYCLES[0] cycles from the quiescent point, LS_CYCLES[1] if that
@@ -365,6 +372,46 @@ def ls_assertions(corner: str, rec: dict, checks: dict, twins: dict) -> list[str
     return bad
 
 
+def trim_pairs(rival: str, form: str) -> tuple[list[dict], list[str]]:
+    """The calibration's post-trim error at each rival corner against the rival DC bench at the
+    calibration's codes."""
+    from ovflow.rivals import dc as rival_dc
+    from ovflow.trim import cal as trim_cal
+    tech = common.load_tech()
+    cfg = trim_cal.load_config(common.ROOT / "benches" / "trim" / f"{rival}.toml")
+    p = rb.BUILD / cfg["design"] / "trim" / f"codes_{form}.json"
+    if not p.is_file():
+        return [], [f"no trim calibration ({form}) in this run to twin"]
+    results = json.loads(p.read_text())
+    pairs, fails = [], []
+    for cname in ("typ", "slow", "fast"):
+        c = tech["corners"][cname]
+        want = [f".lib {tech['models']['hbt_lib']} {c['hbt']}", f".lib {tech['models']['mos_lib']} {c['mos']}",
+                f".temp {c['temp_c']}"]
+        match = [r for r in results if all(w in r["libs"].splitlines() for w in want)]
+        if not match:
+            fails.append(f"{cname}: no calibrated model set matches the corner")
+            continue
+        r = match[0]
+        sets, targets = [], {}
+        for st in cfg["stage"]:
+            k = int(st["pin"][-1])
+            sets.append(f"par.code{k}={r['stages'][st['name']]['code']}")
+            targets[str(k)] = r["stages"][st["name"]]["target_ma"]
+        d = rival_dc.run_dc(rival, cname, "twin_trim", sets=sets)
+        errs = [100 * (d["stage_ma"][k] / t - 1) for k, t in targets.items()]
+        twin = max(errs, key=abs)
+        bench = max((x["post_err_pct"] for x in r["stages"].values()), key=abs)
+        dlt, tol, ok = differ("trim_err_pct", bench, twin)
+        pairs.append(dict(corner=cname, figure="trim_err_pct", bench=float(bench), twin=float(twin),
+                          diff=dlt, tol=tol, kind="abs", ok=ok,
+                          note=", ".join(sets) + f" ({r['combo']})"))
+        if not ok:
+            fails.append(f"{cname} post-trim error: calibration {bench:.4g} %, DC bench at its codes "
+                         f"{twin:.4g} % (abs diff {dlt:.3g} > {tol:g})")
+    return pairs, fails
+
+
 def differ(fig: str, bench: float, twin: float) -> tuple[float, float, bool]:
     """(difference, tolerance, within): absolute or relative as TOL states."""
     kind, tol = TOL[fig]
@@ -423,6 +470,10 @@ def selftest(rows: dict) -> list[str]:
         bad.append("the junction tolerance does not cut at 0.01")
     if differ("avalanche_ratio", -0.3, 0.3)[2]:              # a fall taken as a rise
         bad.append("an avalanche item with its sign flipped passed")
+    if differ("trim_err_pct", 0.8, -0.8)[2]:                  # an error with its sign flipped
+        bad.append("a post-trim error with its sign flipped passed")
+    if differ("trim_err_pct", 0.5 + 0.101, 0.5)[2] or not differ("trim_err_pct", 0.5 + 0.099, 0.5)[2]:
+        bad.append("the post-trim tolerance does not cut at 0.1 point")
     lv = [dict(pin_dbm=-30.0, pout_dbm=-8.0), dict(pin_dbm=-10.0, pout_dbm=11.0),
           dict(pin_dbm=-6.0, pout_dbm=13.0), dict(pin_dbm=0.0, pout_dbm=14.0)]
     rec = dict(levels=lv, op1db_dbm=12.5, psat_dbm=14.0, pout_max_dbm=14.0, gain_ss_db=22.0,
@@ -444,6 +495,8 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
     ap.add_argument("--selftest", action="store_true", help="only the planted comparison cases")
+    ap.add_argument("--form", choices=("short", "long"), default="short",
+                    help="which trim calibration to twin (codes_<form>.json)")
     ap.add_argument("--small-signal-only", action="store_true",
                     help="leave the drive sweeps' twins out (a run without drive sweeps)")
     a = ap.parse_args(argv)
@@ -508,6 +561,14 @@ def main(argv=None) -> int:
                 continue
             pairs += pr
             fails += fl
+    # post-trim error at each corner
+    if not a.small_signal_only:
+        try:
+            pr, fl = trim_pairs(a.rival, a.form)
+            pairs += pr
+            fails += fl
+        except common.OvError as e:
+            fails.append(f"the post-trim twin could not run: {e}")
     # the corner the spec checker reports as each row's worst must have the smallest margin
     for fig, row in list(ROW_OF.items()) + list(LS_ROW_OF.items()):
         src = dc if fig == "iq_ma" else ls if fig in LS_ROW_OF else sp
