@@ -82,4 +82,4 @@ trim-cosim-short@%: venv rust $(TRIM_SO) trim-cal-short@%
 trim-layout: $(foreach l,$(TRIM_RLS),trim-layout@$(l))
 trim-layout-short: $(foreach l,$(TRIM_RLS_SHORT),trim-layout@$(l))
 trim-layout@%: venv
-	$(PY) -m ovflow.trim.layout --rl-um $* --out $(BUILD)/dac5/rl$* --jobs $(TRIM_JOBS)
+	$(PY) -m ovflow.trim.layout --rl-um $* --out $(BUILD)/dac5/rl$*

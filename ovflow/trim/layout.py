@@ -4,7 +4,7 @@ LVS netlist from the simulated netlist designs/dac5/dac5.spice (so the two canno
 the kit DRC (--no_density: a block, not a finished tile) and LVS (deep), and parse both
 outcomes (the LVS runner exits 0 even on a mismatch).
 
-  python -m ovflow.trim.layout --rl-um 24.8 --out build/dac5/rl24.8 [--jobs 2]
+  python -m ovflow.trim.layout --rl-um 24.8 --out build/dac5/rl24.8
 """
 from __future__ import annotations
 
@@ -88,7 +88,6 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--rl-um", type=float, required=True, help="master rppd length (um)")
     ap.add_argument("--out", type=Path, required=True)
-    ap.add_argument("--jobs", type=int, default=2)
     a = ap.parse_args(argv)
     try:
         tech = common.load_tech()
@@ -114,7 +113,9 @@ def main(argv=None) -> int:
         # DRC and LVS through the project's sign-off driver, which judges the runs' real output
         # (a crashed or incomplete run is NO RESULT, never clean)
         from ovflow.signoff import drclvs
-        code_d, n_viol = drclvs.drc(tech, gds, "dac5", a.out / "drc", a.jobs)
+        # the kit's runner in one process (all rule tables in one KLayout run): 19 CPU-s against
+        # 109 with --mp 2, whose split decks each reload the layout; make -j gives the parallelism
+        code_d, n_viol = drclvs.drc(tech, gds, "dac5", a.out / "drc", 1)
         t2 = time.time()
         code_l = drclvs.lvs(tech, gds, cdl, "dac5", a.out / "lvs")
         t3 = time.time()
