@@ -53,6 +53,11 @@ case("drclvs lvs --run-dir on a folder in build/ this flow did not make",
       "--run-dir", str(inside)], inside)
 # a bench refuses an impossible supply before it runs anything
 case("rivals.ls --vcc 0", [PY, "-m", "ovflow.rivals.ls", "ce2", "--vcc", "0"], None)
+# an override that is not a finite number, or not in the sizing
+for bad in ("res.stab_output=nan", "res.stab_output=1e400", "nosuch.x=1", "res.stab_output=abc"):
+    case(f"rivals.sp --set {bad}", [PY, "-m", "ovflow.rivals.sp", "ce2", "--set", bad, "--tag", "badset"], None)
+if (ROOT / "build" / "ce2" / "sp" / "typ_badset").exists():
+    failed.append("a refused override left its run folder build/ce2/sp/typ_badset")
 
 
 def sigterm_case():

@@ -38,6 +38,7 @@ import argparse
 import functools
 import hashlib
 import os
+import math
 import re
 import subprocess
 import sys
@@ -167,6 +168,8 @@ def apply_overrides(v: dict, sets: list[str], scales: list[str]) -> None:
             x = float(val)
         except ValueError:
             raise common.OvError(f"bad override '{item}' (want sec.key=number)")
+        if not math.isfinite(x):
+            raise common.OvError(f"override '{item}': not a finite number")
         if sec == "ballast" and name in v["arrays"]:
             a = v["arrays"][name]
             a["ballast_ohm"] = a["ballast_ohm"] * x if scale else x
