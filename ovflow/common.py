@@ -33,15 +33,23 @@ def no_args(doc: str) -> None:
     argparse.ArgumentParser(description=doc.strip().splitlines()[0]).parse_args()
 
 
-def load_tech(path: str | os.PathLike | None = None) -> dict:
-    p = Path(path or os.environ.get("OV_TECH", ROOT / "tech" / "sg13g2.toml"))
-    if not p.is_file():
-        raise OvError(f"technology file {p} not found")
+def load_toml(p: Path) -> dict:
+    """A TOML file; a missing or malformed one is a one-line error (tomllib's message already
+    names the line and column)."""
+    if not Path(p).is_file():
+        raise OvError(f"{p} not found")
     with open(p, "rb") as f:
         try:
             return tomllib.load(f)
         except tomllib.TOMLDecodeError as e:
-            raise OvError(f"technology file {p}: {e}")
+            raise OvError(f"{p}: malformed TOML: {e}")
+
+
+def load_tech(path: str | os.PathLike | None = None) -> dict:
+    p = Path(path or os.environ.get("OV_TECH", ROOT / "tech" / "sg13g2.toml"))
+    if not p.is_file():
+        raise OvError(f"technology file {p} not found")
+    return load_toml(p)
 
 
 def pdk_dir(tech: dict) -> Path:

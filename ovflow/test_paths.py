@@ -101,6 +101,16 @@ def sigterm_case():
 
 
 sigterm_case()
+# a sizing table or bias file holding nan or inf is refused by key (TOML allows both)
+from ovflow.rivals import netlist as _nl
+for table, want in (({"rival": {"ce2": {"stage": [{"re_ohm": 1.0}, {"re_ohm": float("nan")}]}}},
+                     "rival.ce2.stage[1].re_ohm"), ({"par": {"x": float("inf")}}, "par.x"),
+                    ({"par": {"x": 1.0, "y": [2, 3]}}, "")):
+    got = _nl._non_finite(table)
+    if got == want:
+        passed += 1
+    else:
+        failed.append(f"non-finite sizing value: found {got!r}, expected {want!r}")
 print("\n".join(failed))
 print(f"paths: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

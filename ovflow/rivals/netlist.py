@@ -60,6 +60,23 @@ def ovarray_bin() -> Path:
     return Path(os.environ.get("OVARRAY", common.ROOT / "build" / "cargo" / "release" / "ovarray"))
 
 
+def _non_finite(t, path: str = "") -> str:
+    """The dotted key of the first number in a TOML table that is nan or infinite, else ''."""
+    if isinstance(t, dict):
+        for k, x in t.items():
+            bad = _non_finite(x, f"{path}.{k}" if path else k)
+            if bad:
+                return bad
+    elif isinstance(t, list):
+        for i, x in enumerate(t):
+            bad = _non_finite(x, f"{path}[{i}]")
+            if bad:
+                return bad
+    elif isinstance(t, float) and not math.isfinite(t):
+        return path
+    return ""
+
+
 def load_sizing(rival: str) -> tuple[dict, str]:
     """Flat value tables of one rival: {cap, res, stub, arrays, par, meta}, and the sources."""
     if rival not in RIVALS:
@@ -68,10 +85,11 @@ def load_sizing(rival: str) -> tuple[dict, str]:
     for p in (SIZING, bias_p):
         if not p.is_file():
             raise common.OvError(f"sizing file {p} not found")
-    with open(SIZING, "rb") as f:
-        sz = tomllib.load(f)
-    with open(bias_p, "rb") as f:
-        bias = tomllib.load(f)
+    sz, bias = common.load_toml(SIZING), common.load_toml(bias_p)
+    for p, t in ((SIZING, sz), (bias_p, bias)):
+        bad = _non_finite(t)
+        if bad:
+            raise common.OvError(f"{p}: {bad} is not a finite number")
     if rival not in sz.get("rival", {}):
         raise common.OvError(f"{SIZING} has no [rival.{rival}]")
     rv = sz["rival"][rival]
