@@ -148,6 +148,21 @@ def conditions() -> dict:
     return dict(f0=float(c["f0_ghz"]) * 1e9, z0=float(c["z0_ohm"]), vcc=float(c["vcc_v"]))
 
 
+def write_atomic(path: Path, text: str) -> None:
+    """Write through a temporary beside the target and rename it into place; the temporary is
+    removed on every error and on an interrupt (SIGINT, or SIGTERM through ovflow/__init__.py),
+    so a reader sees the old file or the whole new one, never a half-written one."""
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    tmp = path.with_name(f".{path.name}.tmp{os.getpid()}")
+    try:
+        tmp.write_text(text)
+        tmp.replace(path)
+    except BaseException:
+        tmp.unlink(missing_ok=True)
+        raise
+
+
 def write_figures(path: Path, design: str, corner_name: str, bench: str,
                   figures: dict, source: str, invalid: dict | None = None,
                   draws: int | None = None) -> None:
@@ -161,9 +176,7 @@ def write_figures(path: Path, design: str, corner_name: str, bench: str,
                 invalid=dict(invalid or {}))
     if draws is not None:
         data["draws"] = int(draws)
-    tmp = path.with_suffix(".tmp")
-    tmp.write_text(json.dumps(data, indent=1))
-    tmp.replace(path)
+    write_atomic(path, json.dumps(data, indent=1))
 
 
 def write_fault_record(block: str, tag: str, what: str, check: str, verdict: str,
@@ -178,9 +191,7 @@ def write_fault_record(block: str, tag: str, what: str, check: str, verdict: str
     rec = dict(block=block, tag=tag, what=what, check=check, corner=corner, verdict=verdict,
                asserted=asserted, nominal=None if nominal is None else float(nominal),
                value=None if value is None else float(value))
-    tmp = p.with_suffix(".tmp")
-    tmp.write_text(json.dumps(rec, indent=1))
-    tmp.replace(p)
+    write_atomic(p, json.dumps(rec, indent=1))
     return p
 
 

@@ -265,9 +265,7 @@ def main(argv=None) -> int:
              "shift that compresses the stage.\n")
     text = "\n".join(L) + "\n"
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = a.out.with_suffix(".tmp")
-    tmp.write_text(text)
-    tmp.replace(a.out)
+    common.write_atomic(a.out, text)
     if a.img:
         a.img.mkdir(parents=True, exist_ok=True)
         for f in img_build.glob("bias_*.png"):

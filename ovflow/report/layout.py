@@ -117,9 +117,7 @@ def main(argv=None) -> int:
     if a.img:
         a.img.mkdir(parents=True, exist_ok=True)
         shutil.copy(png, a.img / f"layout_{a.rival}.png")
-    tmp = args.with_suffix(".tmp")
-    tmp.write_text("\n".join(L) + "\n")
-    tmp.replace(args)
+    common.write_atomic(args, "\n".join(L) + "\n")
     print(f"wrote {args}")
     return 0
 

@@ -537,9 +537,7 @@ def main(argv=None) -> int:
             w(f"- `build/rivals/img/{m}`\n")
     w(NOTES)
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    tmp = a.out.with_suffix(".tmp")
-    tmp.write_text("\n".join(L) + "\n")
-    tmp.replace(a.out)
+    common.write_atomic(a.out, "\n".join(L) + "\n")
     print(f"wrote {a.out}")
     return 0
 
