@@ -76,6 +76,25 @@ def run_dc(rival: str, corner: str, tag: str = "", vcc: float = rb.VCC, sets=(),
     return res
 
 
+def supply_sweep(rival: str, corner: str, tag: str, v0: float, v1: float, sets=(), scales=()) -> tuple[float, float]:
+    """Iq (VCC plus VDAC supply current, mA) at VCC = v0 and v1 from one DC sweep of VCC from v0
+    (3 points: each operating point starts from the one before). Two separate `op` runs are not
+    used for this: at slow, ce2's `op` at 1.65 V reports a VCC current of 12.5 mA while its
+    HBTs carry 37 mA (and a transient from that point draws 37.1 mA), where the sweep gives 37.1."""
+    d, siz, tech = rb.prepare(rival, "dc", corner, tag, sets, scales)
+    fields = rb.common_fields(rival, corner, siz, tech, v0)
+    text = "\n".join([f"* Supply sweep: {rival} {corner}, VCC {v0:g} -> {v1:g} V", ".option warn=1",
+                      ".option gmin=1e-15", fields["LIBS"], fields["NETLIST"], fields["SUPPLY"],
+                      loads(rival), fields["DUT"], ".control", "set num_threads=1",
+                      f"dc VCC {v0:.6g} {v1:.6g} {(v1 - v0) / 2:.6g}",
+                      "let iq = -(i(vcc) + i(vdac))", "print iq", ".endc", ".end"])
+    out = rb.run(rb.write_deck(d, "sweep.cir", text))
+    vals = [float(m.group(1)) for m in re.finditer(r"^\s*\d+\s+\S+\s+(\S+)\s*$", out, re.M)]
+    if len(vals) != 3 or min(vals) <= 0:
+        raise common.OvError(f"{rival} {corner}: the supply sweep gave {vals} (see {d})")
+    return vals[0] * 1e3, vals[-1] * 1e3
+
+
 def trim_sets(rival: str, corner: str, sets=(), scales=(), tag: str = "trim") -> list[str]:
     """The trim at this corner, as the calibration does it with the DAC in the loop: per
     stage the 5-bit code whose stage current is closest to the sizing's Iq (the stage current

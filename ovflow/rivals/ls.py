@@ -58,7 +58,7 @@ Definitions (also in docs/rivals.md):
      the average base current reverses);
   3. peak Vcb / BVCBO min and peak reverse Veb / BVEBO min;
   1. (DC avalanche) Iq(VCC + 10 %) / Iq(VCC) - 1, no drive, references as trimmed at VCC,
-     over 10 %: two operating points (ovflow/rivals/dc.py).
+     over 10 %: one DC sweep of VCC (ovflow/rivals/dc.py supply_sweep).
   The row is the worst of the three. The former figure (Vce against the BVCER of each
   device's base resistance, ovflow/rivals/soa.py) is kept as a reported column.
 """
@@ -596,14 +596,14 @@ def stress_items(levels, sw, res, siz, tech, soa, temp_c, windows, rival) -> dic
 
 
 def avalanche_item(rival, corner, tag, vcc, sets, scales) -> dict:
-    """Item 1: Iq at VCC x 1.10 over Iq at VCC, no drive, same reference currents."""
-    lo = rival_dc.run_dc(rival, corner, f"{tag}aval_lo" if tag else "aval_lo", vcc=vcc,
-                         sets=sets, scales=scales)
-    hi = rival_dc.run_dc(rival, corner, f"{tag}aval_hi" if tag else "aval_hi",
-                         vcc=vcc * (1 + AVALANCHE_VCC_STEP), sets=sets, scales=scales)
-    rise = hi["iq_ma"] / lo["iq_ma"] - 1
-    return dict(stress_avalanche_ratio=rise / AVALANCHE_LIMIT, iq_vcc_ma=lo["iq_ma"],
-                iq_vcc_hi_ma=hi["iq_ma"], vcc_hi=vcc * (1 + AVALANCHE_VCC_STEP))
+    """Item 1: Iq at VCC x 1.10 over Iq at VCC, no drive, same reference currents, from one DC
+    sweep of VCC (rival_dc.supply_sweep: each point continues from the one before)."""
+    v1 = vcc * (1 + AVALANCHE_VCC_STEP)
+    lo, hi = rival_dc.supply_sweep(rival, corner, f"{tag}aval" if tag else "aval", vcc, v1,
+                                   sets=sets, scales=scales)
+    rise = hi / lo - 1
+    return dict(stress_avalanche_ratio=rise / AVALANCHE_LIMIT, iq_vcc_ma=lo,
+                iq_vcc_hi_ma=hi, vcc_hi=v1)
 
 
 def _at_compression(pin, pout, g, drop):

@@ -26,8 +26,8 @@ or min for max must not pass).
 - the stress row: item 3 (bench: each HBT's peak Vcb and reverse Veb from the sweep's saved
   window, ovflow/rivals/ls.py) against ngspice's own `meas MAX` of the same differences in the
   twin transients, for the sweep's worst device at each twin level (within 0.01 of the ratio),
-  and the row's item 3 not below any twin's; item 1 (bench: two operating points, VCC and
-  VCC + 10 %) against one DC sweep of VCC (within 0.02 of the ratio).
+  and the row's item 3 not below any twin's; item 1 (bench: Iq at VCC and
+  VCC + 10 %, one DC sweep) against two transients without drive (within 0.02 of the ratio).
 - post-trim error (bench: ovflow/trim/cal.py, its own deck of the rival with a dac5 per stage
   driven by bit sources, the stage current summed over the stage's lower arrays): at each of
   the rivals' corners, the calibration's codes applied to the rival's DC bench
@@ -139,12 +139,13 @@ def figures(f, s11, s21, s12, s22) -> dict:
     return dict(gain_db=float(g[i0]), s11_db=float(db(s11)[i0]), k_min=float(np.min(k)), bw3db_ghz=float(bw))
 
 
-def iq_twin(rival: str, corner: str, sets: list[str], tag: str) -> tuple[float, float, float]:
+def iq_twin(rival: str, corner: str, sets: list[str], tag: str, vcc: float = rb.VCC,
+            scales=()) -> tuple[float, float, float]:
     """(Iq mA, VCC supply mA, VDAC supply mA): transient without drive, averaged over its
     second half, the RF pins terminated as in the DC bench."""
     from ovflow.rivals import dc as rival_dc
-    d, siz, tech = rb.prepare(rival, "twin_tran", corner, tag, sets)
-    fields = rb.common_fields(rival, corner, siz, tech)
+    d, siz, tech = rb.prepare(rival, "twin_tran", corner, tag, sets, scales)
+    fields = rb.common_fields(rival, corner, siz, tech, vcc)
     t_end, step = 4e-9, 1 / rb.F0 / 64
     text = "\n".join([f"* Iq twin of the dc bench: {rival} {corner}, transient without drive",
                       fields["LIBS"], fields["NETLIST"], fields["SUPPLY"], rival_dc.loads(rival),
@@ -307,7 +308,7 @@ def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]
                 fails.append(f"{corner}: stress item 3 {rec['stress_junction_ratio']:.4g} below the "
                              f"twin's {tw_worst:.4g} at {pin:g} dBm (min for max)")
     fails += ls_assertions(corner, rec, checks, twins)
-    # stress item 1: two operating points (the sweep) against one DC sweep of VCC (the twin)
+    # stress item 1: one DC sweep of VCC (the sweep's bench) against two transients (the twin)
     if "stress_avalanche_ratio" not in rec:
         fails.append(f"{corner}: the sweep has no stress item 1 to twin")
     else:
@@ -322,24 +323,14 @@ def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]
 
 
 def avalanche_twin(rival: str, corner: str, rec: dict, tag: str) -> float:
-    """Stress item 1 from one DC sweep of VCC (1.5 V to + 10 %, 3 points): the supply current
-    drawn from VCC and VDAC at its two ends, their rise over the 10 % limit."""
-    from ovflow.rivals import dc as rival_dc
+    """Stress item 1 from two transients without drive (the Iq twin's deck) at VCC and at
+    VCC + 10 %: their average supply currents, the rise over the 10 % limit."""
     from ovflow.rivals import ls as rival_ls
-    d, siz, tech = rb.prepare(rival, "twin_aval", corner, tag, rec["sets"], rec["scales"])
-    fields = rb.common_fields(rival, corner, siz, tech)
     v0 = float(rec["vcc"])
     v1 = v0 * (1 + rival_ls.AVALANCHE_VCC_STEP)
-    text = "\n".join([f"* Avalanche twin: {rival} {corner}, DC sweep of VCC", ".option warn=1",
-                      ".option gmin=1e-15", fields["LIBS"], fields["NETLIST"], fields["SUPPLY"],
-                      rival_dc.loads(rival), fields["DUT"], ".control", "set num_threads=1",
-                      f"dc VCC {v0:g} {v1:.6g} {(v1 - v0) / 2:.6g}",
-                      "let isup = -(i(vcc) + i(vdac))", "print isup", ".endc", ".end"])
-    out = rb.run(rb.write_deck(d, "aval.cir", text))
-    vals = [float(m.group(2)) for m in re.finditer(r"^\s*(\d+)\s+\S+\s+(\S+)\s*$", out, re.M)]
-    if len(vals) != 3 or vals[0] <= 0:
-        raise common.OvError(f"avalanche twin: expected 3 supply currents (see {d})")
-    return (vals[-1] / vals[0] - 1) / rival_ls.AVALANCHE_LIMIT
+    lo = iq_twin(rival, corner, rec["sets"], f"{tag}_aval_lo", v0, rec["scales"])[0]
+    hi = iq_twin(rival, corner, rec["sets"], f"{tag}_aval_hi", v1, rec["scales"])[0]
+    return (hi / lo - 1) / rival_ls.AVALANCHE_LIMIT
 
 
 def ls_assertions(corner: str, rec: dict, checks: dict, twins: dict) -> list[str]:
