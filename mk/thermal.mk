@@ -104,6 +104,9 @@ spread-$(1): $(SPREAD_OUT)/$(1)/pex/$(1)_pex.sp $(OVARRAY) | venv
 	  --compare-density $(THERMAL_COMPARE_DENSITY) --cell $(1) --ovarray $(OVARRAY) \
 	  --sp $(call spread_src,$(1))/$(1).sp --pex-sp $$< --place $(call spread_src,$(1))/$(1).place.csv \
 	  --out $(SPREAD_OUT)/$(1)/array --figures $(SPREAD_OUT)/$(1)/figures/spread_mc.json
+	$(PY) -m ovflow.array.spread_twin --selftest
+	$(PY) -m ovflow.array.spread_twin --cell $(1) --out $(SPREAD_OUT)/$(1)/array --sizing $(SIZING_TOML) \
+	  --stage $(call spread_stage,$(1))
 endef
 $(foreach c,$(sort $(THERMAL_ARRAYS_long) $(THERMAL_ARRAYS_short)),$(eval $(call ARRAY_RULES,$(c))))
 

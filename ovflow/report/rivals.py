@@ -266,10 +266,13 @@ def twins_section() -> str:
     """The independent twins of this run (make twins, build/twins/<rival>.json)."""
     out = ["## Independent twins\n",
            "Each figure recomputed by a second route (ovflow/rivals/twins.py): the small-signal rows "
-           "from an AC deck with explicit terminations, Iq from a transient without drive, and the "
+           "from an AC deck with explicit terminations, Iq from a transient without drive, the "
            "drive sweep's levels at its OP1dB and Psat checks from batch transients that start from "
-           "the quiescent point (Pout as the fundamental of v x i in the load). The largest "
-           "difference per figure and rival:\n",
+           "the quiescent point (Pout as the fundamental of v x i in the load, the stress row's "
+           "junction peaks by ngspice's meas), the stress row's avalanche item from two "
+           "transients, the post-trim error from the rival's DC bench at the calibration's codes; "
+           "and each stage array's unit-cell spread from the array rebuilt as separate unit cells "
+           "(ovflow/array/spread_twin.py). The largest difference per figure and rival:\n",
            "| rival | figure | corner | bench | twin | difference | tolerance | verdict |",
            "|---|---|---|---|---|---|---|---|"]
     for r in RIVALS:
@@ -288,6 +291,12 @@ def twins_section() -> str:
                        f"{p['tol']:g} | {'ok' if p['ok'] else 'DIFFERS'} |")
         for f in t["fails"]:
             out.append(f"| {r} | {f} | | | | | | FAIL |")
+    # the unit-cell spread: the array as N separate unit cells (ovflow/array/spread_twin.py)
+    for p in sorted((rb.BUILD / "twins").glob("spread_*.json")):
+        t = load_json(p)
+        out.append(f"| {t['cell']} | spread_3sigma_pct ({t['variant']}) | mc | {fnum(t['bench'], 4)} | "
+                   f"{fnum(t['twin'], 4)} | {t['rel_diff']:.2g} (rel) | {t['tol']:g} | "
+                   f"{'ok' if not t['fails'] else 'DIFFERS'} |")
     return "\n".join(out) + "\n"
 
 
