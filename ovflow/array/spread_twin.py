@@ -126,8 +126,8 @@ def judge(twin: float, bench_variant: float, figure: float) -> tuple[float, list
 
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    ap.add_argument("--cell", required=True)
-    ap.add_argument("--out", type=Path, required=True, help="the spread bench's folder (spread.json)")
+    ap.add_argument("--cell")
+    ap.add_argument("--out", type=Path, help="the spread bench's folder (spread.json)")
     ap.add_argument("--sizing", type=Path, default=Path("sizing/sizing.toml"))
     ap.add_argument("--stage", default="ce2.output")
     ap.add_argument("--selftest", action="store_true")
@@ -136,6 +136,8 @@ def main(argv=None) -> int:
     if bad or a.selftest:
         print("\n".join(bad) or "spread twin selftest: planted cases caught")
         return 1 if bad else 0
+    if not (a.cell and a.out):
+        ap.error("--cell and --out are required (except with --selftest)")
     rep = a.out / "spread.json"
     if not rep.is_file():
         raise common.OvError(f"{rep} not found (run the spread bench first)")
