@@ -304,7 +304,9 @@ def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]
                 fails.append(f"{corner} junction ratio of {worst} at {pin:g} dBm: sweep {jn[worst]:.4g}, "
                              f"twin {tw['junction'][worst]:.4g} (abs diff {dlt:.3g} > {tol:g})")
             tw_worst = max(tw["junction"].values())
-            if rec["stress_junction_ratio"] < tw_worst - tol:
+            # the row reads the levels up to the Psat drive + 3 dB only (stress_pin_max_dbm)
+            in_range = pin <= rec.get("stress_pin_max_dbm", float("inf")) + 1e-6
+            if in_range and rec["stress_junction_ratio"] < tw_worst - tol:
                 fails.append(f"{corner}: stress item 3 {rec['stress_junction_ratio']:.4g} below the "
                              f"twin's {tw_worst:.4g} at {pin:g} dBm (min for max)")
     fails += ls_assertions(corner, rec, checks, twins)
