@@ -27,6 +27,12 @@ FORM    ?= long
 JOBS    ?= $(shell nproc)
 export PYTHONPATH := $(CURDIR)
 export OV_TECH := $(CURDIR)/$(TECH)
+# One thread per job: make -j runs the jobs side by side. numpy/scipy's BLAS would otherwise
+# start a thread per core in every job (the extraction's sparse solve of one array took 232
+# CPU-s on 8 threads against 53 on one, for the same 60 s of wall time).
+export OMP_NUM_THREADS := 1
+export OPENBLAS_NUM_THREADS := 1
+export MKL_NUM_THREADS := 1
 
 .PHONY: all main setup kit venv rust test cargo-test check check-report clean help
 # Independent benches, corners, MC chunks and sign-offs are separate targets: -j runs them side by
