@@ -10,6 +10,12 @@ import threading as _threading
 
 
 def _terminate(signum, frame):
+    # ngspice runs on worker threads too: end them all, then unwind the main thread
+    try:
+        from ovflow import common
+        common.kill_children()
+    except Exception:
+        pass
     raise KeyboardInterrupt(f"signal {signum}")
 
 
@@ -23,4 +29,5 @@ def _one_line(kind, value, tb, _default=_sys.excepthook):
 
 if _threading.current_thread() is _threading.main_thread():
     _signal.signal(_signal.SIGTERM, _terminate)
+    _signal.signal(_signal.SIGINT, _terminate)
     _sys.excepthook = _one_line

@@ -10,6 +10,7 @@ import os
 import re
 import shutil
 import subprocess
+import threading
 import sys
 import tomllib
 from pathlib import Path
@@ -38,11 +39,13 @@ def load_toml(p: Path) -> dict:
     names the line and column)."""
     if not Path(p).is_file():
         raise OvError(f"{p} not found")
-    with open(p, "rb") as f:
-        try:
+    try:
+        with open(p, "rb") as f:
             return tomllib.load(f)
-        except tomllib.TOMLDecodeError as e:
-            raise OvError(f"{p}: malformed TOML: {e}")
+    except tomllib.TOMLDecodeError as e:
+        raise OvError(f"{p}: malformed TOML: {e}")
+    except (OSError, UnicodeDecodeError) as e:
+        raise OvError(f"{p}: not readable: {e}")
 
 
 def load_tech(path: str | os.PathLike | None = None) -> dict:
@@ -116,6 +119,36 @@ def prepare_rundir(tech: dict, run_dir: Path) -> Path:
     return run_dir
 
 
+# ngspice runs in flight (any thread): an interrupt kills them all (ovflow/__init__.py), so a
+# bench that runs decks on worker threads does not wait for them to finish
+_LIVE: set = set()
+_LIVE_LOCK = threading.Lock()
+
+
+def kill_children() -> None:
+    with _LIVE_LOCK:
+        for p in list(_LIVE):
+            try:
+                p.kill()
+            except OSError:
+                pass
+
+
+def thread_map(fn, items, jobs: int) -> list:
+    """list(map(fn, items)) on `jobs` worker threads; on an error or interrupt the runs not yet
+    started are cancelled and the running decks killed instead of waited for."""
+    from concurrent.futures import ThreadPoolExecutor
+    ex = ThreadPoolExecutor(max_workers=jobs)
+    try:
+        return list(ex.map(fn, items))
+    except BaseException:
+        ex.shutdown(wait=False, cancel_futures=True)
+        kill_children()
+        raise
+    finally:
+        ex.shutdown(wait=True)
+
+
 def run_ngspice(deck: Path, log: Path | None = None, benign: tuple[str, ...] = ()) -> str:
     """Run one deck in batch mode from its own folder; raise with the log tail on failure.
     `benign`: substrings of error lines the caller judges itself (e.g. a non-converging point
@@ -127,8 +160,20 @@ def run_ngspice(deck: Path, log: Path | None = None, benign: tuple[str, ...] = (
     env.setdefault("PDK_ROOT", "/opt/pdk")
     env["OMP_NUM_THREADS"] = "1"   # one thread per ngspice run, whatever its deck sets
     log = log or deck.with_suffix(".log")
-    r = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
-                       capture_output=True, text=True)
+    p = subprocess.Popen(["ngspice", "-b", deck.name], cwd=deck.parent, env=env,
+                         stdout=subprocess.PIPE, stderr=subprocess.PIPE, text=True)
+    with _LIVE_LOCK:
+        _LIVE.add(p)
+    try:
+        so, se = p.communicate()
+    except BaseException:
+        p.kill()
+        p.wait()
+        raise
+    finally:
+        with _LIVE_LOCK:
+            _LIVE.discard(p)
+    r = subprocess.CompletedProcess(p.args, p.returncode, so, se)
     out = r.stdout + r.stderr
     log.write_text(out)
     bad = [l for l in out.splitlines()

@@ -62,13 +62,14 @@ if (ROOT / "build" / "ce2" / "sp" / "typ_badset").exists():
 
 def sigterm_case():
     """SIGTERM to a bench while its ngspice runs: the bench ends its child, says so in one
-    line and exits non-zero (the folded-DAC check: one ngspice run per corner)."""
+    line and exits non-zero (an S-parameter run under its own tag: no other target of make
+    test shares its run folder)."""
     import os
     import signal
     import time
     global passed
-    p = subprocess.Popen([PY, "-m", "ovflow.rivals.dacfold"], cwd=ROOT, stdout=subprocess.DEVNULL,
-                         stderr=subprocess.PIPE, text=True)
+    p = subprocess.Popen([PY, "-m", "ovflow.rivals.sp", "ce2", "--tag", "test_sigterm"], cwd=ROOT,
+                         stdout=subprocess.DEVNULL, stderr=subprocess.PIPE, text=True)
     kids = []
     for _ in range(20000):     # a bounded number of polls for the ngspice child
         kids = subprocess.run(["pgrep", "-P", str(p.pid), "ngspice"], capture_output=True,

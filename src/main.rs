@@ -65,7 +65,10 @@ fn main() {
             std::process::exit(2);
         }
     };
-    if let Err(e) = run(cli) {
+    let result = run(cli);
+    // a failure the interrupt caused is not reported: the watcher ends the process
+    cleanup::park_if_interrupted();
+    if let Err(e) = result {
         // One line: the chain of causes joined, no backtrace.
         // (a cause may span lines itself, e.g. a TOML parse error with its source excerpt)
         let msg: Vec<String> = e

@@ -128,8 +128,10 @@ fn generate(tech: &Tech, cache: &Path, spec: &Spec, name: &str, file: &Path) -> 
     let script = cache.join(format!("pcell_{:08x}.py", fnv(SCRIPT)));
     if !script.is_file() {
         let tmp = crate::cleanup::Temp::new(&cache.join(format!(".pcell.py.{}.{:?}", std::process::id(), std::thread::current().id())));
-        std::fs::write(tmp.path(), SCRIPT)?;
-        std::fs::rename(tmp.path(), &script)?;
+        if let Err(e) = std::fs::write(tmp.path(), SCRIPT).and_then(|_| std::fs::rename(tmp.path(), &script)) {
+            let _ = std::fs::remove_file(tmp.path());
+            return Err(e).with_context(|| format!("cannot write {}", script.display()));
+        }
     }
     // Write to a temporary name; rename only a complete file (parallel runs and threads share
     // the cache).
@@ -167,7 +169,10 @@ fn generate(tech: &Tech, cache: &Path, spec: &Spec, name: &str, file: &Path) -> 
         let last = err.lines().rev().find(|l| !l.trim().is_empty()).unwrap_or("no message");
         bail!("KLayout failed to make PCell {name}: {last}");
     }
-    std::fs::rename(&tmp, file)?;
+    if let Err(e) = std::fs::rename(&tmp, file) {
+        let _ = std::fs::remove_file(&tmp);
+        return Err(e).with_context(|| format!("cannot write {}", file.display()));
+    }
     Ok(())
 }
 

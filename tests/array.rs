@@ -503,7 +503,7 @@ fn compare_views(dir: &Path, name: &str) {
 }
 
 /// SIGTERM while KLayout makes a PCell: the compiler ends KLayout (its own process group),
-/// removes the cache's temporaries and the output's staging folder, and exits with 128 + 15.
+/// removes the cache's temporaries and the output's staging folder, and ends by SIGTERM.
 /// The stand-in KLayout records its pid and waits until it is ended.
 #[test]
 fn sigterm_during_pcell_generation_leaves_nothing() {
@@ -536,7 +536,8 @@ fn sigterm_during_pcell_generation_leaves_nothing() {
     let kpid: i32 = std::fs::read_to_string(&mark).unwrap().trim().parse().unwrap();
     unsafe { libc::kill(child.id() as i32, libc::SIGTERM) };
     let status = child.wait().unwrap();
-    assert_eq!(status.code(), Some(128 + libc::SIGTERM), "exit status {status:?}");
+    use std::os::unix::process::ExitStatusExt;
+    assert_eq!(status.signal(), Some(libc::SIGTERM), "ended by SIGTERM itself: {status:?}");
     // the stand-in is ended (reparented once the compiler exits; a bounded number of polls)
     let mut polls = 0;
     while unsafe { libc::kill(kpid, 0) } == 0 {

@@ -114,7 +114,7 @@ fn every_bad_input_is_one_line_and_writes_nothing() {
     c.args = arr(&["--out", &format!("{d}/o")]);
     c.env = vec![("PDK_ROOT", format!("{d}/no-kits"))];
     cases.push(c);
-    let mut c = case("array: --out inside a read-only folder", &[], "ro");
+    let mut c = case("array: --out inside a read-only folder", &[], "ro/o");
     c.args = arr(&["--out", &format!("{d}/ro/o")]);
     cases.push(c);
     // a read-only folder (root ignores the mode: the case then stays a write into ro/, which

@@ -3,9 +3,9 @@
 * are one mirror leg of n fingers behind one switch of n fingers with its gate at ground, as
 * the bit inverters hold it; the legs that are off and the inverters are left out. The DAC's
 * devices and per-finger geometry are unchanged, so at a nominal corner (all fingers alike) the
-* output current equals dac5's to the off legs' leakage: 2e-5 relative or better over codes
-* 0..31, the three corners and 0.4-1.3 V at the output (checked in every run of make test,
-* ovflow/rivals/dacfold.py). The short form's nominal drive sweeps use it (48 PSP transistors
+* output current equals dac5's to the off legs' leakage: measured 2e-5 relative at worst over
+* codes 0..31, the three corners and 0.4-1.3 V at the output; every run of make test checks
+* it to 1e-4 (ovflow/rivals/dacfold.py). The short form's nominal drive sweeps use it (48 PSP transistors
 * become 6: the transient runs several times faster); a mismatch draw, the long form and
 * every signed-off figure use dac5.
 * pins: vcc gnd iout

@@ -104,12 +104,14 @@ def selftest() -> list[str]:
     rng = np.random.default_rng(1)
     ic = 1e-3 * (1 + 0.03 * rng.standard_normal((30, 8)))
     s = spread_pct(ic)
-    if abs(s / 3 - s) / s <= TOL_REL:
+    if not 7.0 < s < 10.0:                       # 3 x 3 % drawn (less the per-run mean)
+        bad.append(f"the spread of a 3 % (1 sigma) draw is {s:.2f} %, not about 9 %")
+    if not judge(s / 3, s, s)[1]:                # the bench reporting 1 sigma
         bad.append("a 1-sigma spread passed for 3 sigma")
-    if not abs(spread_pct(ic) - s) / s <= TOL_REL:
-        bad.append("the same spread failed")
-    if judge(s, s * 0.8, 5.0)[1] == []:
-        bad.append("a figure below its own variant's twin passed (min for max)")
+    if judge(s, s, s)[1]:                        # consistent
+        bad.append("a consistent spread failed")
+    if len(judge(s, s, 0.5 * s)[1]) != 1:        # the row's figure below its variant's twin
+        bad.append("a row figure below its own variant's twin passed (min for max)")
     return bad
 
 

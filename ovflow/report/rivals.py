@@ -262,6 +262,11 @@ def stress_section() -> str:
     return "\n".join(L) + "\n"
 
 
+# the unit of an absolute twin difference, by figure
+TWIN_UNIT = dict(gain_db="dB", s11_db="dB", pout_dbm="dB", bw3db_ghz="GHz", trim_err_pct="points",
+                 junction_ratio="(ratio)", avalanche_ratio="(ratio)")
+
+
 def twins_section() -> str:
     """The independent twins of this run (make twins, build/twins/<rival>.json)."""
     out = ["## Independent twins\n",
@@ -286,8 +291,9 @@ def twins_section() -> str:
             if key not in worst or p["diff"] / p["tol"] > worst[key]["diff"] / worst[key]["tol"]:
                 worst[key] = p
         for key, p in worst.items():
+            unit = "(rel)" if p["kind"] == "rel" else TWIN_UNIT.get(key, "")
             out.append(f"| {r} | {p['figure']} | {p['corner']} | {fnum(p['bench'], 4)} | "
-                       f"{fnum(p['twin'], 4)} | {p['diff']:.2g} {'dB' if p['kind'] == 'abs' and 'db' in key else ('' if p['kind'] == 'abs' else '(rel)')} | "
+                       f"{fnum(p['twin'], 4)} | {p['diff']:.2g} {unit} | "
                        f"{p['tol']:g} | {'ok' if p['ok'] else 'DIFFERS'} |")
         for f in t["fails"]:
             out.append(f"| {r} | {f} | | | | | | FAIL |")

@@ -14,7 +14,6 @@ from __future__ import annotations
 import argparse
 import json
 import sys
-from concurrent.futures import ThreadPoolExecutor
 
 from ovflow import common
 from ovflow.rivals import bench as rb
@@ -51,8 +50,7 @@ def main(argv=None) -> int:
             figs, _, _ = rival_sp.run_sp(a.rival, a.corner, tag, sets=trim, scales=scales)
             return el, figs
 
-        with ThreadPoolExecutor(max_workers=a.jobs) as ex:
-            res = list(ex.map(one, [None] + els))
+        res = common.thread_map(one, [None] + els, a.jobs)
     except common.OvError as e:
         common.die(str(e))
     nom = res[0][1]

@@ -247,9 +247,11 @@ class Sweep:
         p.write_text("".join(f".ic v({n}) = {v:.9g}\n" for n, v in sums.items()))
         return p
 
-    def close(self):
+    def close(self, kill: bool = False):
+        """End the session; kill: the bench is failing or interrupted (ngspice is killed
+        instead of finishing its batch)."""
         self.trace.close()
-        self.s.close()
+        self.s.close(kill=kill)
 
     def window_stats(self, a: np.ndarray) -> dict:
         t = a[:, 0]
@@ -452,8 +454,10 @@ def _sweep(rival, corner, d, devs, outs, fields, ns, ns_max, pins, vcc, iref, na
             print(f"  {name} [{k}/{len(pins)}] Pin {l['pin_dbm']:6.2f} dBm: Pout {l['pout_dbm']:6.2f} "
                   f"dBm, G {l['gain_db']:5.2f} dB, Idc {l['idc_ma']:6.1f} mA, PAE {l['pae_pct']:5.1f} %,"
                   f" settled in {cyc} cycles, T/{ns} ({time.time() - t_start:.0f} s)", flush=True)
-    finally:
-        sw.close()
+    except BaseException:
+        sw.close(kill=True)
+        raise
+    sw.close()
     return sw, pins, levels, windows, tstep, tstep_op1
 
 
@@ -474,8 +478,10 @@ def check_tstep(sw: Sweep, st: dict, a: np.ndarray, cyc: int, pin: float, vcc: f
                     ns=2 * sw.ns, ic=ic)
     try:
         stf, _, cycf = fine_sw.level(amp_for(pin, sw.rival), tight=TSTEP_TIGHT)
-    finally:
-        fine_sw.close()
+    except BaseException:
+        fine_sw.close(kill=True)
+        raise
+    fine_sw.close()
     fine = level_record(fine_sw, stf, pin, vcc, iref, cycf)
     moves = dict(pout_db=abs(fine["pout_dbm"] - ref["pout_dbm"]),
                  idc_rel=abs(fine["idc_ma"] / ref["idc_ma"] - 1),

@@ -26,7 +26,7 @@ or min for max must not pass).
 - the stress row: item 3 (bench: each HBT's peak Vcb and reverse Veb from the sweep's saved
   window, ovflow/rivals/ls.py) against ngspice's own `meas MAX` of the same differences in the
   twin transients, for the sweep's worst device at each twin level (within 0.01 of the ratio),
-  and the row's item 3 not below any twin's; item 1 (bench: Iq at VCC and
+  and the row's item 3 not below any twin level inside its range (up to the Psat drive + 3 dB); item 1 (bench: Iq at VCC and
   VCC + 10 %, one DC sweep) against two transients without drive (within 0.02 of the ratio).
 - post-trim error (bench: ovflow/trim/cal.py, its own deck of the rival with a dac5 per stage
   driven by bit sources, the stage current summed over the stage's lower arrays): at each of
@@ -180,7 +180,8 @@ def ls_twin(rival: str, corner: str, rec: dict, pin: float, tag: str) -> dict:
     for ncyc in LS_CYCLES:
         d, siz, tech = rb.prepare(rival, "twin_ls", corner, f"{tag}_{ncyc}", rec["sets"],
                                   rec["scales"], lump=lump)
-        fields = rb.common_fields(rival, corner, siz, tech, fold_dac=lump)
+        # the sweep's supply and numerics (its record), its netlist view
+        fields = rb.common_fields(rival, corner, siz, tech, float(rec["vcc"]), fold_dac=lump)
         devs = rb.hbts(rival, d, tech)
         soa = tech["soa"]
         # every HBT's peak Vcb and reverse Veb over the last window, by ngspice's own meas
@@ -208,7 +209,8 @@ def ls_twin(rival: str, corner: str, rec: dict, pin: float, tag: str) -> dict:
                           f"from the quiescent point, {ncyc} cycles", ".option warn=1",
                           fields["LIBS"], fields["NETLIST"], fields["SUPPLY"], *ports, fields["DUT"],
                           f".save {vecs} {' '.join(dev_nodes)}", ".control", "set num_threads=1",
-                          "set wr_singlescale", "set wr_vecnames", rival_ls.OPTIONS,
+                          "set wr_singlescale", "set wr_vecnames",
+                          rec.get("options", rival_ls.OPTIONS).strip().splitlines()[-1],
                           f"tran {step:.6g} {ncyc * T:.9g} {(ncyc - LS_KEEP) * T:.9g} {step:.6g}",
                           *meas, "linearize", f"wrdata twin.dat {vecs}", ".endc", ".end"])
         deck = rb.write_deck(d, "twin.cir", text)
@@ -573,7 +575,7 @@ def main(argv=None) -> int:
             fails.append(f"{fig}: the checker's worst corner {w} is not the smallest margin")
     out = common.ROOT / "build" / "twins"
     out.mkdir(parents=True, exist_ok=True)
-    (out / f"{a.rival}.json").write_text(json.dumps(dict(rival=a.rival, pairs=pairs, fails=fails), indent=1))
+    common.write_atomic(out / f"{a.rival}.json", json.dumps(dict(rival=a.rival, pairs=pairs, fails=fails), indent=1))
     for p in pairs:
         print(f"{a.rival} {p['corner']:<5} {p['figure']:<18} bench {p['bench']:>10.5g}  twin {p['twin']:>10.5g}  "
               f"{p['kind']} diff {p['diff']:.3g} (tol {p['tol']:g})  {'ok' if p['ok'] else 'DIFFERS'}"

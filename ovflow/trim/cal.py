@@ -24,7 +24,6 @@ import sys
 import threading
 import time
 import tomllib
-from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 from ovflow import common
@@ -421,8 +420,7 @@ def run_corners(tech, cfg, form, fault, out_dir: Path, fig_dir: Path, jobs: int)
             print(f"  {cfg['design']} trim {tag} [{done[0]}/{len(cs)}] {c['name']}: worst post-trim "
                   f"{worst:+.2f} % ({time.time() - t0:.0f} s)", flush=True)
         return r
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        results = list(ex.map(one, cs))
+    results = common.thread_map(one, cs, jobs)
     limit = spec_limit()
     table = out_dir / f"codes_{tag}.txt"
     with open(table.with_suffix(".tmp"), "w") as f:
@@ -477,8 +475,7 @@ def run_mc(tech, cfg, runs: int, out_dir: Path, fig_dir: Path, jobs: int) -> dic
             print(f"  {cfg['design']} trim mc{runs} [{done[1]}/{runs}] samples (deck {done[0]}/"
                   f"{len(chunks)}, {len(chunk)} samples) ({time.time() - t0:.0f} s)", flush=True)
         return rows
-    with ThreadPoolExecutor(max_workers=jobs) as ex:
-        parts = list(ex.map(one, enumerate(chunks)))
+    parts = common.thread_map(one, list(enumerate(chunks)), jobs)
     by_draw = {}
     for j, rows in enumerate(parts):
         for r, i in enumerate(chunks[j]):

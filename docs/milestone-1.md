@@ -92,7 +92,7 @@ not in this estimate (interconnect, ballast, bias) would have to take more than 
 
 40 mA limit → ÷1.05 for the ±5 % post-trim error → 38.1 mA → 5 % kept for the bias-mirror
 reference branches → **36.2 mA in the arrays**. This, not the device, sets the bias:
-0.38-0.75 mA/emitter against the device helper's recommended 1.5-2.0 mA/emitter for a class-A
+0.38-0.75 mA/emitter against the device bench's recommended 1.5-2.0 mA/emitter for a class-A
 unit (docs/device.md), so every rival is class AB (Iq 14-28 % of Imax) and the stages pay
 ~2.7 dB of MSG each. The cascode needs 96 emitters for the same power (0.72 V swing) and sits at
 0.38 mA/emitter, close to the bottom of useful gain.
