@@ -7,8 +7,9 @@ For every stage of sizing/sizing.toml whose array `make arrays-sizing` built
 (<arrays>/pa_<rival>_<stage>/, its views and the distance-coupled thermal view
 pa_..._th.sp): the bias pin BB is set (nominal typ DC sweep, log-interpolated) so the
 array draws the stage's quiescent current at the table's VCE of the ballasted device
-(the cascode's lower device at its bench VCE); pin B (RF, DC-isolated by the caps) is tied
-to ground. Then `runs` Monte Carlo passes with the per-instance mismatch sections (tech [mc],
+(the cascode's lower device at its bench VCE); pin B (RF, DC-isolated by the caps) sits on
+1 Gohm to ground and the emitter sense bus ES carries the stage reference's load, as the spread
+bench wires them (ovflow/array/common.py bench_hookup). Then `runs` Monte Carlo passes with the per-instance mismatch sections (tech [mc],
 fixed seed, `mc_source` before every pass): 3 sigma of Ic_i / run mean, pooled.
 Writes <out>/ballast_check.json and a table; exit 1 if a measured spread exceeds the
 prediction by more than the formula's known omissions allow (x 1.5 + 2 sampling sigma):
@@ -30,6 +31,7 @@ from pathlib import Path
 import numpy as np
 
 from ovflow import common
+from ovflow.array import common as ac
 from ovflow.array.common import parse_runs, probed_view, spread_3sigma_pct
 from ovflow.common import OvError
 
@@ -37,16 +39,19 @@ SPEC_PCT = 10.0
 
 
 def deck(run: Path, name: str, cell: str, view: Path, libs: str, vcc: float, vbb: str,
-         control: str, npn_t: str) -> tuple[Path, list[int]]:
+         control: str, npn_t: str, sense=None) -> tuple[Path, list[int]]:
     text, units = probed_view(view.read_text(), npn_t)
     (run / f"{name}_cell.sp").write_text(text)
+    # the array's pins as the spread bench wires them (B DC-isolated, BB biased, the emitter
+    # sense bus ES loaded as in the block)
+    nodes, extra = ac.bench_hookup(ac.view_pins(view.read_text(), cell), sense)
     d = run / f"{name}.sp"
-    d.write_text(f"""* {name}: RC-ballast check of {cell}_th, C at {vcc} V, B grounded, BB biased
+    d.write_text(f"""* {name}: RC-ballast check of {cell}_th, C at {vcc} V, BB biased
 {libs}
 .include {name}_cell.sp
 VCC cc 0 {vcc}
 VBB bb 0 {vbb}
-X1 cc 0 0 0 bb {cell}_th
+{extra}X1 {nodes} {cell}_th
 .control
 {control}
 .endc
@@ -56,11 +61,11 @@ X1 cc 0 0 0 bb {cell}_th
 
 
 def check_stage(tech: dict, run: Path, cell: str, view: Path, iq_a: float, vcc: float,
-                runs: int, seed: int) -> dict:
+                runs: int, seed: int, sense=None) -> dict:
     npn_t = tech["models"]["npn_thermal"]
     out = f"{cell}_sweep.txt"
     d, _ = deck(run, f"{cell}_sweep", cell, view, common.corner_libs(tech, "typ"), vcc, "0.8",
-                f"dc VBB 0.75 2.5 0.002\nwrdata {out} -i(VCC)", npn_t)
+                f"dc VBB 0.75 2.5 0.002\nwrdata {out} -i(VCC)", npn_t, sense)
     common.run_ngspice(d)
     a = np.loadtxt(run / out)
     vb, ic = a[:, 0], a[:, 1]
@@ -77,7 +82,7 @@ def check_stage(tech: dict, run: Path, cell: str, view: Path, iq_a: float, vcc: 
     control = (f"setseed {seed}\nlet run = 0\ndowhile run < {runs}\n  mc_source\n  op\n"
                f"  echo \"RUN $&run\"\n{prints}\n  let run = run + 1\nend")
     d, _ = deck(run, f"{cell}_mc", cell, view, common.corner_libs(tech, "mc", mc=True), vcc,
-                f"{vbb:.6f}", control, npn_t)
+                f"{vbb:.6f}", control, npn_t, sense)
     r = parse_runs(common.run_ngspice(d), units, runs, tech["models"]["npn"].lower())
     return dict(vbb_v=vbb, spread_pct=spread_3sigma_pct(r["ic"]), samples=int(r["ic"].size),
                 mean_ic_ma=float(r["ic"].mean() * 1e3), mean_dt_k=float(r["dt"].mean()))
@@ -106,8 +111,10 @@ def main() -> int:
                 view = a.arrays / cell / f"{cell}_th.sp"
                 if not view.is_file():
                     raise OvError(f"{view} missing (run `make arrays-sizing` first)")
+                sense = next((s["sense"] for s in ac.sizing_stages(a.sizing)
+                              if s["key"] == f"{rival}.{st['name']}"), None)
                 m = check_stage(tech, run, cell, view, st["iq_ma"] * 1e-3, st["vce_v"], runs,
-                                tech["mc"]["seed"])
+                                tech["mc"]["seed"], sense)
                 # 1-sigma sampling error of a 3-sigma estimate from n samples: s / sqrt(2(n-1)).
                 err = m["spread_pct"] / math.sqrt(2 * (m["samples"] - 1))
                 m.update(predicted_pct=st["spread_3sigma_pred_pct"], sampling_err_pct=err,
