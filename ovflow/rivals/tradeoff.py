@@ -11,7 +11,7 @@ Every point is an override of the sizing's values, the same factor in both stage
 `emitter.<stage>` scales Re (the references with it), `sense.<stage>` scales Rs (a larger Rs is
 a weaker adaptation: the bias follows Re_ref / (Re_ref + Rs / n) of the units' common
 emitter-drop rise); Rs factor 0 cuts the sense bus from the reference (no adaptation, the
-bias of stop 17). Factor 1 on both is the sizing's own point, the chosen one. Long form: Re x
+earlier bias). Factor 1 on both is the sizing's own point, the chosen one. Long form: Re x
 (0.75, 1, 1.25) at Rs x 1, Rs x (0, 0.5, 2) at Re x 1, at typ and slow, MC 30 runs; short
 form: (1, 1) and (1, 0) at typ, MC 5 runs. The sweeps are the short form's levels (the
 trade-off reads OP1dB, Psat and PAE, not the shape). The compiler draws no Re below about 20
