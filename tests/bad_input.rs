@@ -66,7 +66,6 @@ fn every_bad_input_is_one_line_and_writes_nothing() {
     // the user's files the cases must leave alone
     std::fs::write(dir.join("notes.txt"), "a user's file\n").unwrap();
     std::fs::write(dir.join("a_file"), "not a folder\n").unwrap();
-    std::fs::create_dir_all(dir.join("ro")).unwrap();
     let grid0 = tech_with(&dir, "grid0.toml", "grid_nm", "grid_nm = 0");
     let dbu0 = tech_with(&dir, "dbu0.toml", "dbu_nm", "dbu_nm = 0");
     let jmax0 = tech_with(&dir, "jmax0.toml", "jmax_ma_per_um", "jmax_ma_per_um = 0");
@@ -114,27 +113,17 @@ fn every_bad_input_is_one_line_and_writes_nothing() {
     c.args = arr(&["--out", &format!("{d}/o")]);
     c.env = vec![("PDK_ROOT", format!("{d}/no-kits"))];
     cases.push(c);
-    let mut c = case("array: --out inside a read-only folder", &[], "ro/o");
-    c.args = arr(&["--out", &format!("{d}/ro/o")]);
+    // a destination nothing can be written to, whoever runs the test (a read-only folder
+    // does not bind root): under /proc
+    let mut c = case("array: --out where nothing can be written (/proc)", &[], "/proc/ovarray-bad-input");
+    c.args = arr(&["--out", "/proc/ovarray-bad-input/o"]);
     cases.push(c);
-    // a read-only folder (root ignores the mode: the case then stays a write into ro/, which
-    // the tree check would see)
-    let mut perm = std::fs::metadata(dir.join("ro")).unwrap().permissions();
-    use std::os::unix::fs::PermissionsExt;
-    perm.set_mode(0o555);
-    std::fs::set_permissions(dir.join("ro"), perm).unwrap();
-    let root_user = std::fs::write(dir.join("ro/probe"), "x").is_ok();
-    let _ = std::fs::remove_file(dir.join("ro/probe"));
 
     let before = tree(&dir);
     let mut bad = Vec::new();
     println!("| case | exit | message | file tree |");
     println!("|---|---|---|---|");
     for c in &cases {
-        if root_user && c.what.contains("read-only") {
-            println!("| {} | - | (skipped as root: modes do not bind) | - |", c.what);
-            continue;
-        }
         let mut cmd = Command::new(env!("CARGO_BIN_EXE_ovarray"));
         cmd.current_dir(&dir).args(&c.args).env("OV_PCELL_CACHE", repo("build/pcells"));
         for (k, v) in &c.env {
