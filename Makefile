@@ -24,7 +24,8 @@ TECH    := tech/sg13g2.toml
 SPEC    := spec/spec.toml
 # Bench length: long for `make`, short for `make test` (CI, 2 cores, < 60 min).
 FORM    ?= long
-JOBS    ?= $(shell nproc)
+# (nproc honours OMP_NUM_THREADS, which this Makefile sets to 1 for the jobs: ask without it)
+JOBS    ?= $(shell env -u OMP_NUM_THREADS nproc)
 export PYTHONPATH := $(CURDIR)
 export OV_TECH := $(CURDIR)/$(TECH)
 # One thread per job: make -j runs the jobs side by side. numpy/scipy's BLAS would otherwise
