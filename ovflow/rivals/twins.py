@@ -55,6 +55,9 @@ import numpy as np
 from ovflow import common
 from ovflow.report import spec as check_spec
 from ovflow.rivals import bench as rb
+from ovflow.rivals import dc as rival_dc
+from ovflow.rivals import ls as rival_ls
+from ovflow.trim import cal as trim_cal
 
 FSTART, FSTOP, NPTS = 1e9, 100e9, 397          # the sp bench's grid (0.25 GHz steps)
 TOL = dict(gain_db=("abs", 0.05), s11_db=("abs", 0.05), k_min=("rel", 0.005),
@@ -143,7 +146,6 @@ def iq_twin(rival: str, corner: str, sets: list[str], tag: str, vcc: float = rb.
             scales=()) -> tuple[float, float, float]:
     """(Iq mA, VCC supply mA, VDAC supply mA): transient without drive, averaged over its
     second half, the RF pins terminated as in the DC bench."""
-    from ovflow.rivals import dc as rival_dc
     d, siz, tech = rb.prepare(rival, "twin_tran", corner, tag, sets, scales)
     fields = rb.common_fields(rival, corner, siz, tech, vcc)
     t_end, step = 4e-9, 1 / rb.F0 / 64
@@ -170,7 +172,6 @@ def ls_twin(rival: str, corner: str, rec: dict, pin: float, tag: str) -> dict:
     """A batch transient from the quiescent point at one drive level (the sweep's netlist view,
     trim codes and numerics; its own sources and load sense). Returns Pout (fundamental and
     total), Pdc, PAE, Idc and the cycles run."""
-    from ovflow.rivals import ls as rival_ls
     lump = bool(rec.get("lump", False))
     ns = int(rec["ns"])
     T = 1 / rb.F0
@@ -265,6 +266,7 @@ def ls_twin(rival: str, corner: str, rec: dict, pin: float, tag: str) -> dict:
 def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]:
     """The twin at the sweep's OP1dB and Psat check levels: level pairs and figure assertions."""
     pairs, fails = [], []
+    soa = common.load_tech()["soa"]
     levels = rec["levels"]
     checks = {}
     for what, key in (("op1", "tstep_op1"), ("psat", "tstep")):
@@ -291,7 +293,6 @@ def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]
                 fails.append(f"{corner} {fig} at {pin:g} dBm: sweep {lv[0][fig]:.6g}, twin "
                              f"{tw[fig]:.6g} ({TOL[fig][0]} diff {dlt:.3g} > {tol:g})")
         # stress item 3 at this level: the sweep's worst device there against the twin's meas
-        soa = common.load_tech()["soa"]
         jn = {dv["name"]: max(dv["vcb_pk"] / soa["bvcbo_v"], dv["veb_pk"] / soa["bvebo_v"])
               for dv in lv[0]["devices"]}
         worst = max(jn, key=jn.get)
@@ -329,7 +330,6 @@ def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]
 def avalanche_twin(rival: str, corner: str, rec: dict, tag: str) -> float:
     """Stress item 1 from two transients without drive (the Iq twin's deck) at VCC and at
     VCC + 10 %: their average supply currents, the rise over the 10 % limit."""
-    from ovflow.rivals import ls as rival_ls
     v0 = float(rec["vcc"])
     v1 = v0 * (1 + rival_ls.AVALANCHE_VCC_STEP)
     lo = iq_twin(rival, corner, rec["sets"], f"{tag}_aval_lo", v0, rec["scales"])[0]
@@ -345,7 +345,6 @@ def ls_assertions(corner: str, rec: dict, checks: dict, twins: dict) -> list[str
     if not (op1 <= psat + 1e-9 <= pmax + 2e-9):
         bad.append(f"{corner}: OP1dB {op1:.3f} <= Psat {psat:.3f} <= largest Pout {pmax:.3f} fails")
     pins = [l["pin_dbm"] for l in rec["levels"]]
-    from ovflow.rivals import ls as rival_ls
     for what, fig, comp in (("op1", op1, 1.0), ("psat", psat, rival_ls.PSAT_COMPRESSION_DB)):
         if what not in checks or checks[what] not in twins:
             continue
@@ -370,8 +369,6 @@ def ls_assertions(corner: str, rec: dict, checks: dict, twins: dict) -> list[str
 def trim_pairs(rival: str, form: str) -> tuple[list[dict], list[str]]:
     """The calibration's post-trim error at each rival corner against the rival DC bench at the
     calibration's codes."""
-    from ovflow.rivals import dc as rival_dc
-    from ovflow.trim import cal as trim_cal
     tech = common.load_tech()
     cfg = trim_cal.load_config(common.ROOT / "benches" / "trim" / f"{rival}.toml")
     p = rb.BUILD / cfg["design"] / "trim" / f"codes_{form}.json"
