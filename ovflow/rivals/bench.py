@@ -45,6 +45,7 @@ DAC = common.ROOT / "designs" / "dac5" / "dac5.spice"
 # dac5 at one static code with its conducting fingers merged (nominal corners only)
 DAC_FOLD = common.ROOT / "designs" / "dac5" / "dac5_fold.spice"
 DAC_BITS = 5
+DAC_FIXED_UNITS = 16   # dac5's always-on part: I(iout) = Iu (16 + code)
 DAC_RESET = rival_netlist.DAC_RESET
 
 
@@ -77,15 +78,13 @@ def supply_lines(rival: str, siz: dict, vcc: float, fold_dac: bool = False) -> s
         code = dac_code(siz, k)
         if not 0 <= code < 1 << DAC_BITS:
             raise common.OvError(f"{rival}: DAC code {code} of stage {k} outside 0..{(1 << DAC_BITS) - 1}")
-        if fold_dac:
-            lines.append(f"XDAC{k} vdac 0 dac{k}_o dac5_fold n={16 + code} rl={rl:g}")
-            lines.append(f"VDAC{k} dac{k}_o iref{k} dc 0")
-            continue
         bits = " ".join(f"dac{k}_b{i}" for i in range(DAC_BITS))
-        lines.append(f"XDAC{k} vdac 0 dac{k}_o {bits} dac5 rl={rl:g}")
+        lines.append(f"XDAC{k} vdac 0 dac{k}_o dac5_fold n={DAC_FIXED_UNITS + code} rl={rl:g}"
+                     if fold_dac else f"XDAC{k} vdac 0 dac{k}_o {bits} dac5 rl={rl:g}")
         lines.append(f"VDAC{k} dac{k}_o iref{k} dc 0")
-        lines += [f"VDAC{k}B{i} dac{k}_b{i} 0 dc {VCC if code >> i & 1 else 0:g}"
-                  for i in range(DAC_BITS)]
+        if not fold_dac:
+            lines += [f"VDAC{k}B{i} dac{k}_b{i} 0 dc {VCC if code >> i & 1 else 0:g}"
+                      for i in range(DAC_BITS)]
     return "\n".join(lines)
 
 

@@ -36,7 +36,7 @@ def deck(corner: str, tech: dict, n_offset: int = 0) -> str:
         lines += [f"VB{c}_{i} c{c}b{i} 0 {rb.VCC if c >> i & 1 else 0:g}"
                   for i in range(rb.DAC_BITS)]
         lines += [f"XA{c} vdd 0 a{c} {bits} dac5 rl={RL_UM:g}", f"VA{c} a{c} x 0",
-                  f"XB{c} vdd 0 b{c} dac5_fold n={16 + c + n_offset} rl={RL_UM:g}",
+                  f"XB{c} vdd 0 b{c} dac5_fold n={rb.DAC_FIXED_UNITS + c + n_offset} rl={RL_UM:g}",
                   f"VF{c} b{c} x 0"]
     vecs = " ".join(f"i(VA{c}) i(VF{c})" for c in CODES)
     lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
