@@ -173,13 +173,12 @@ def run_ngspice(deck: Path, log: Path | None = None, benign: tuple[str, ...] = (
     finally:
         with _LIVE_LOCK:
             _LIVE.discard(p)
-    r = subprocess.CompletedProcess(p.args, p.returncode, so, se)
-    out = r.stdout + r.stderr
+    out = so + se
     log.write_text(out)
     bad = [l for l in out.splitlines()
            if (l.lower().startswith(("error", "fatal")) or "could not find" in l.lower())
            and not any(b in l.lower() for b in benign)]
-    if r.returncode != 0 or bad:
+    if p.returncode != 0 or bad:
         tail = "\n".join(out.splitlines()[-15:])
         raise OvError(f"ngspice failed on {deck} (see {log}):\n{tail}")
     return out
