@@ -86,13 +86,18 @@ main: $(filter-out $(FIRST_TARGETS),$(MAIN_TARGETS)) ## the main job: every benc
 	$(MAKE) check-report
 
 OPEN_LIST := $(BUILD)/open-figures.txt
+# The rows once met (spec/met.toml) and every block's DRC and LVS fail the run when missed,
+# failed as a bench or not measured; make test also fails when it meets a row the record does
+# not hold yet (MET_FLAGS), so that the record keeps up and a later miss of it fails.
+MET       := spec/met.toml
+MET_FLAGS ?=
 CHECK_SPEC = $(PY) -m ovflow.report.spec --spec $(SPEC) --blocks spec/blocks.toml \
-	  --sizing sizing/sizing.toml --figures $(BUILD) --open-list $(OPEN_LIST)
+	  --sizing sizing/sizing.toml --figures $(BUILD) --open-list $(OPEN_LIST) --met $(MET) $(MET_FLAGS)
 
 check: ## strict: fails while the open list (build/open-figures.txt) holds a row
 	$(CHECK_SPEC)
 
-check-report: ## blocks, test vehicles, planted faults from this run's figures, then the ONE open list
+check-report: ## blocks, test vehicles, planted faults, the ONE open list; fails on a row once met (spec/met.toml) or a block's DRC/LVS missed
 	$(CHECK_SPEC) --report
 
 # cargo test first: it rebuilds the release binary that the benches run.
@@ -101,14 +106,15 @@ test: ## short benches, cargo test, planted faults, spec check (what CI runs)
 	$(MAKE) setup
 	rm -rf $(BUILD)/faults $(OPEN_LIST)
 	$(MAKE) $(PAR) FORM=short cargo-test $(TEST_TARGETS) test-checker
-	$(MAKE) FORM=short check-report
+	$(MAKE) FORM=short MET_FLAGS=--met-complete check-report
 	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 
-test-checker: venv ## the checker's gates bite, the specification is pinned, sign-off verdicts need complete runs, bad paths and --help harm nothing
+test-checker: venv ## the checker's gates bite, the specification is pinned, the planted figure cases get their verdicts, sign-off verdicts need complete runs, bad paths and --help harm nothing
 	$(PY) -m ovflow.report.test_spec
 	$(PY) -m ovflow.report.test_gates > $(BUILD)/test-checker-gates.txt || { cat $(BUILD)/test-checker-gates.txt; exit 1; }
 	@tail -n 1 $(BUILD)/test-checker-gates.txt
 	$(PY) -m ovflow.report.test_pin
+	$(PY) -m ovflow.report.test_cases
 	$(PY) -m ovflow.signoff.test_drclvs
 	$(PY) -m ovflow.test_paths
 	$(PY) -m ovflow.test_help

@@ -132,12 +132,14 @@ $(ARRAY_DGDIR)/$(ARRAY_DGCELL)_fault_%.gds: $(ARRAY_DGDIR)/$(ARRAY_DGCELL).gds k
 $(ARRAY_RFDIR)/$(ARRAY_RFCELL)_fault_moved_length.cdl: $(ARRAY_RFDIR)/$(ARRAY_RFCELL).gds ovflow/signoff/drclvs.py | venv
 	$(SIGNOFF) cdl-fault --cdl $(ARRAY_RFDIR)/$(ARRAY_RFCELL).cdl --out $@
 # One target per planted fault (they run side by side): $(1) name, $(2) drc or lvs, $(3) the
-# layout, $(4) the netlist (lvs), $(5) the top cell, $(6) what was planted.
+# layout, $(4) the netlist (lvs), $(5) the top cell, $(6) what was planted. Each runs after the
+# unfaulted cell's sign-off and counts only when that was clean and matched.
 define ARRAY_FAULT
 .PHONY: array-fault-$(1)
-array-fault-$(1): $(3) $(if $(findstring _fault_,$(4)),$(4)) | venv
+array-fault-$(1): $(3) $(if $(findstring _fault_,$(4)),$(4)) $(ARRAY_OUT)/$(5)/signoff.txt | venv
 	$(SIGNOFF) $(2) --expect-fail --gds $(3) $(if $(4),--cdl $(4)) --top $(5) \
 	  $(if $(filter drc,$(2)),--mp $(ARRAY_MP)) --run-dir $(dir $(3))fault_$(1) \
+	  --nominal $(BUILD)/signoff/drc_$(5) $(BUILD)/signoff/lvs_$(5) \
 	  --record $(BUILD) --block $(5) --tag $(1) --what "$(6)"
 endef
 ARRAY_RFBASE := $(ARRAY_RFDIR)/$(ARRAY_RFCELL)

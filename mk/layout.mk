@@ -5,7 +5,8 @@
 # netlist; the kit's DRC (--no_density) and LVS (deep) through the project's driver. Figures:
 # drc and lvs of block ce2 at "layout", its area row from the layout's bounding box
 # (build/ce2/layout/figures/). docs/layout.md is generated from the run (layout-doc).
-# Planted faults, each must be caught (build/faults/ce2-layout_<kind>-<check>.json):
+# Planted faults, each must be caught (build/faults/ce2-layout_<kind>-<check>.json), and
+# each counts only against the unfaulted layout's clean DRC and matching LVS of this run:
 #   stub_open     out_shunt_b's grounded end left open            (LVS)
 #   mim_missing   the interstage match MIM not placed             (LVS)
 #   small_output  the output array swapped for the driver's one   (LVS)
@@ -46,7 +47,8 @@ layout-line-fault-$(1)-%: layout-lines-%
 	  -rd cell=$$*_lines -rd key=$(LAYOUT_FAULT_LINE) -rd kind=$(1) -r klayout/plant_line_fault.py
 	$(SIGNOFF) $(2) --expect-fail --gds $(BUILD)/$$*/layout/lines/$$*_lines_fault_$(1).gds \
 	  $(if $(filter lvs,$(2)),--cdl $(BUILD)/$$*/layout/lines/$$*_lines.cdl) --top $$*_lines \
-	  --run-dir $(BUILD)/$$*/layout/lines/fault_$(1) --record $(BUILD) --block $$*_lines --tag line_$(1) --what "$(3)"
+	  --run-dir $(BUILD)/$$*/layout/lines/fault_$(1) --nominal $(BUILD)/$$*/layout/lines/drc $(BUILD)/$$*/layout/lines/lvs \
+	  --record $(BUILD) --block $$*_lines --tag line_$(1) --what "$(3)"
 endef
 $(eval $(call LINE_FAULT,short_gnd,lvs,a line shorted to its ground plane))
 $(eval $(call LINE_FAULT,open,lvs,a line cut open past end A))

@@ -130,9 +130,10 @@ $(SPREAD_OUT)/$(1)/$(1)_fault_$(2).gds: $(SPREAD_OUT)/$(1)/$(1).gds klayout/plan
 	d=$$$$(mktemp -d) && TMPDIR=$$$$d klayout -zz -rd gds=$$< -rd out=$$@.tmp.gds -rd cell=$(1) -rd kind=$(2) \
 	  -rd place=$$(<:.gds=.place.csv) -r klayout/plant_fault.py; rc=$$$$?; rm -rf $$$$d; [ $$$$rc = 0 ] && mv $$@.tmp.gds $$@
 .PHONY: stage-fault-$(3)-$(1)
-stage-fault-$(3)-$(1): $(SPREAD_OUT)/$(1)/$(1)_fault_$(2).gds | venv kit
+stage-fault-$(3)-$(1): $(SPREAD_OUT)/$(1)/$(1)_fault_$(2).gds signoff-drc-$(1) signoff-lvs-$(1) | venv kit
 	$(SIGNOFF) lvs --expect-fail --gds $$< --cdl $(SPREAD_OUT)/$(1)/$(1).cdl --top $(1) \
-	  --run-dir $(SPREAD_OUT)/$(1)/fault_$(3) --record $(BUILD) --block $(1) --tag $(3) --what "$(4)"
+	  --run-dir $(SPREAD_OUT)/$(1)/fault_$(3) --nominal $(SPREAD_OUT)/$(1)/drc $(SPREAD_OUT)/$(1)/lvs \
+	  --record $(BUILD) --block $(1) --tag $(3) --what "$(4)"
 endef
 $(foreach c,$(STAGE_FAULT_CELLS),$(eval $(call STAGE_FAULT,$(c),drop_unit,drop_unit,one unit dropped))\
   $(eval $(call STAGE_FAULT,$(c),short_ballast,short_rb,one unit's base ballast Rb shorted by Metal1)))
@@ -154,7 +155,8 @@ spread-fault: spread-$(THERMAL_FAULT_OF) $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT
 	  --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
 	  --must-exceed $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json
 	$(PY) -m ovflow.report.spec --spec $(SPEC) --figures $(SPREAD_OUT)/$(FAULT_CELL)/fault/spread_mc.json \
-	  --expect-fail spread --record $(BUILD) --block $(THERMAL_FAULT_OF) --tag short_re_spread \
+	  --expect-fail spread --nominal $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json \
+	  --record $(BUILD) --block $(THERMAL_FAULT_OF) --tag short_re_spread \
 	  --what "a unit's emitter degeneration shorted (Metal1 across its Re), extracted"
 	@$(PY) -m ovflow.report.spec --spec $(SPEC) --figures $(SPREAD_OUT)/$(THERMAL_FAULT_OF)/figures/spread_mc.json \
 	  > /dev/null 2>&1 || echo "note: the healthy $(THERMAL_FAULT_OF) misses the spread row too; the fault is shown by the paired comparison above"

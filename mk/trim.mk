@@ -51,7 +51,8 @@ trim-mc10@%: venv rust trim-cal-short@%
 # Planted fault: every DAC's MSB stuck low in the register's output, the codes calibrated on
 # the sound circuit; the post-trim error row must fail at every corner whose calibrated code
 # needs the MSB (ovflow/trim/cal.py names them in needs_msb_short_fault_msb-low.txt; none
-# named = the fault cannot show = not caught). Its figures stay out of build/**/figures so
+# named = the fault cannot show = not caught), and only where the sound circuit at the same
+# codes (simulated in the same run) passes the row there. Its figures stay out of build/**/figures so
 # `make check` does not see them.
 trim-fault@%: venv rust
 	rm -rf $(BUILD)/$*/trim/fault_figures $(BUILD)/$*/trim/needs_msb_short_fault_msb-low.txt
@@ -59,6 +60,7 @@ trim-fault@%: venv rust
 	  --figures $(BUILD)/$*/trim/fault_figures --jobs $(TRIM_JOBS)
 	$(PY) -m ovflow.report.spec --spec $(SPEC) --figures $(BUILD)/$*/trim/fault_figures/*.json --expect-fail trim \
 	  --expect-fail-at "$$(cat $(BUILD)/$*/trim/needs_msb_short_fault_msb-low.txt)" \
+	  --nominal $(BUILD)/$*/trim/fault_figures/nominal/trim_*.json \
 	  --record $(BUILD) --block $* --tag msb_low --what "every DAC's MSB tied low"
 
 # Verilator model of the register for d_cosim; built under build/, never committed.

@@ -223,6 +223,23 @@ def write_figures(path: Path, design: str, corner_name: str, bench: str,
     write_atomic(path, json.dumps(data, indent=1))
 
 
+def fault_verdict(nominal_passes: bool | None, fault_fails: bool | None,
+                  nominal_why: str = "") -> str:
+    """The one verdict rule of every planted fault: it counts as caught only against an
+    unfaulted design that passes the same check in the same run.
+    nominal_passes: True the unfaulted design passes, False it fails, None undecided (not run in
+    this run, flagged invalid, not a finite figure, a sign-off without a verdict);
+    fault_fails: True the check fails with the fault, False it passes, None undecided.
+    A check whose reference is undecided or failing reaches no verdict on the fault."""
+    if nominal_passes is None:
+        return "inconclusive (nominal undecided" + (f": {nominal_why}" if nominal_why else "") + ")"
+    if nominal_passes is False:
+        return "inconclusive (nominal already fails" + (f": {nominal_why}" if nominal_why else "") + ")"
+    if fault_fails is None:
+        return "bench failure (no verdict with the fault)"
+    return "caught" if fault_fails else "not caught"
+
+
 def write_fault_record(block: str, tag: str, what: str, check: str, verdict: str,
                        asserted: bool, nominal=None, value=None, corner: str = "",
                        build: Path | None = None) -> Path:

@@ -183,11 +183,14 @@ def main(argv=None) -> int:
                 code = drclvs.lvs(tech, gds, cdl, a.rival, out / "lvs")
             else:
                 code, _ = drclvs.drc(tech, gds, a.rival, out / "drc", 1)
-            caught = code == 1
-            print(f"planted fault {a.fault} ({what}): {'CAUGHT' if caught else 'NOT caught'} by {check.upper()}")
-            common.write_fault_record(a.rival, f"layout_{a.fault}", what, check,
-                                      "caught" if caught else "not caught", True, build=build)
-            return 0 if caught else 1
+            # judged against the unfaulted layout's own DRC and LVS of this run (make runs
+            # layout-<rival> first): a fault on a layout that is not clean proves nothing
+            nom_ok, nom_why = drclvs.nominal_verdict([base / "drc", base / "lvs"], a.rival)
+            verdict = common.fault_verdict(nom_ok, None if code == 2 else code == 1, nom_why)
+            print(f"planted fault {a.fault} ({what}), {check.upper()}: {verdict}")
+            common.write_fault_record(a.rival, f"layout_{a.fault}", what, check, verdict, True,
+                                      build=build)
+            return 0 if verdict == "caught" else 1
         t1 = time.time()
         code_d, n_viol = drclvs.drc(tech, gds, a.rival, out / "drc", 1)
         t2 = time.time()

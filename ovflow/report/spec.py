@@ -6,8 +6,10 @@ pass/fail. Exit 1 when any measured figure misses its limit.
 
 --report prints the same table but exits 0 on misses: the main job and CI report a missed row
 (it stays FAIL in the table and the reports) rather than stop; `make check` is the strict form.
---expect-fail ROW turns it around for planted faults: exit 0 only if ROW fails (--record
-writes the verdict to build/faults/ for the fault section).
+--expect-fail ROW turns it around for planted faults: exit 0 only if ROW fails, and only
+against --nominal, the unfaulted design's figures of this run, passing ROW at every corner the
+fault is judged at (a failing or undecided nominal: inconclusive; --record writes the verdict to
+build/faults/ for the fault section).
 
 --open-list FILE (with --blocks spec/blocks.toml) prints the run's report in three sections,
 never mixed: the blocks to be signed off (rivals, their stage arrays, dac5), the test vehicles
@@ -16,6 +18,10 @@ figures: every row of every block that misses its limit, is a bench failure, or 
 measured in this run at a corner it must be, with block, row, corner, value, limit and why.
 The list is written to FILE (the release gate reads it); exit 1 when it holds a row unless
 --report.
+
+--met spec/met.toml (with --open-list): the rows once met. Exit 1, --report or not, when one of
+them, or any block's DRC or LVS, misses, failed as a bench or was not measured at a corner the
+record names; --met-complete also exits 1 when this run meets a row the record does not hold.
 """
 from __future__ import annotations
 
@@ -116,15 +122,18 @@ def load_blocks(path: Path, spec_rows: list[dict], sizing: Path) -> tuple[list[d
     return out, checks
 
 
-def open_figures(blocks: list[dict], figs: dict) -> list[dict]:
+def open_figures(blocks: list[dict], figs: dict, named_only: bool = False) -> list[dict]:
     """Every row of every block that misses, failed as a bench, or was not measured where it
-    must be: dict(block, row, corner, value, limit, why)."""
+    must be: dict(block, row, corner, value, limit, why). A row is judged at every corner it
+    was measured at; with named_only, only at the corners its block names (an empty list: at
+    every corner measured)."""
     res = []
     for blk in blocks:
         corners = figs.get(blk["name"], {})
         for row in blk["rows"]:
-            got = {c: corners[c][row["figure"]] for c in corners if row["figure"] in corners[c]}
             need = blk["corners"][row["id"]]
+            got = {c: corners[c][row["figure"]] for c in corners if row["figure"] in corners[c]
+                   and (not named_only or not need or c in need)}
             lim = limit_text(row)
 
             def add(c, v, why):
@@ -147,6 +156,92 @@ def open_figures(blocks: list[dict], figs: dict) -> list[dict]:
                 elif margin(row, v) < 0:
                     add(c, v, f"misses by {fmt(-margin(row, v))}")
     return res
+
+
+def load_met(path: Path, blocks: list[dict]) -> list[dict]:
+    """The rows once met (spec/met.toml: [<block>] <row> = [corners]) as blocks of the open
+    list's shape (name, rows, corners). Every block, row and corner must be one that
+    spec/blocks.toml asks of that block; an empty corner list is the row's own "at least one
+    corner, every measured corner passes" (blocks.toml [corners] = [])."""
+    from ovflow import common
+    led = common.load_toml(path)
+    have = {b["name"]: b for b in blocks}
+    out = []
+    for name, rows in led.items():
+        b = have.get(name)
+        if b is None or not isinstance(rows, dict):
+            raise common.OvError(f"{path}: [{name}] is not a block of spec/blocks.toml")
+        byid = {r["id"]: r for r in b["rows"]}
+        sel, corners = [], {}
+        for rid, cs in rows.items():
+            if rid not in byid:
+                raise common.OvError(f"{path}: [{name}] {rid} is not a row of that block")
+            need = b["corners"][rid]
+            if not isinstance(cs, list) or (need and not set(cs) <= set(need)) or (not need and cs):
+                raise common.OvError(f"{path}: [{name}] {rid} = {cs!r}: the block's corners for it are {need!r}")
+            sel.append(byid[rid])
+            corners[rid] = list(cs)
+        out.append(dict(name=name, rows=sel, corners=corners))
+    return out
+
+
+SIGNOFF_CHECKS = ("drc", "lvs")
+
+
+def met_gate(blocks: list[dict], met: list[dict], figs: dict) -> tuple[list[dict], list[dict]]:
+    """(misses, unrecorded). misses: every row once met (met, from load_met) and every block's
+    DRC and LVS, at each corner named, that this run misses, failed as a bench or did not
+    measure (the open list's entries of those rows alone). unrecorded: rows this run meets that
+    the record does not hold yet (block, row, corner), so that a later miss of them would pass."""
+    gate = {b["name"]: dict(name=b["name"], rows=[], corners={}) for b in blocks}
+    for b in blocks:   # a block's DRC and LVS: always, at the block's own corners
+        for r in b["rows"]:
+            if r["id"] in SIGNOFF_CHECKS:
+                gate[b["name"]]["rows"].append(r)
+                gate[b["name"]]["corners"][r["id"]] = b["corners"][r["id"]]
+    for m in met:
+        g = gate[m["name"]]
+        for r in m["rows"]:
+            if r["id"] not in g["corners"]:
+                g["rows"].append(r)
+            g["corners"][r["id"]] = m["corners"][r["id"]]
+    gated = [g for g in gate.values() if g["rows"]]
+    misses = open_figures(gated, figs, named_only=True)
+    # met in this run: measured, and no open entry for that row and corner
+    open_all = {(o["block"], o["row"], o["corner"]) for o in open_figures(blocks, figs)}
+    unrecorded = []
+    for b in blocks:
+        corners = figs.get(b["name"], {})
+        for r in b["rows"]:
+            rec = gate[b["name"]]["corners"].get(r["id"])   # None: not recorded
+            need = b["corners"][r["id"]]
+            got = [c for c in corners if r["figure"] in corners[c]]
+            if not need:   # an "at least one corner" row is met as a whole
+                if got and rec is None and not any((b["name"], r["id"], c) in open_all for c in got):
+                    unrecorded.append(dict(block=b["name"], row=r["id"], corner="(any)"))
+                continue
+            for c in sorted(set(got) & set(need)):
+                if (b["name"], r["id"], c) not in open_all and (rec is None or c not in rec):
+                    unrecorded.append(dict(block=b["name"], row=r["id"], corner=c))
+    return misses, unrecorded
+
+
+def print_met(misses: list[dict], unrecorded: list[dict], met_path: Path, out=sys.stdout) -> None:
+    print(f"\n######## Rows once met ({met_path}) and every block's DRC and LVS ########", file=out)
+    if misses:
+        print(f"MET ROWS MISSED: {len(misses)} row(s) once met, or a block's DRC or LVS, "
+              "missed, failed or not measured in this run", file=out)
+        for o in misses:
+            v = "-" if o["value"] is None else f"{fmt(o['value'])} {o['unit']}".strip()
+            print(f"  {o['block']:<20} {o['row']:<8} {o['corner']:<10} {v:>10} {o['limit']:>9}  {o['why']}",
+                  file=out)
+    else:
+        print("every row once met, and every block's DRC and LVS, passes in this run", file=out)
+    if unrecorded:
+        print(f"MET IN THIS RUN, NOT RECORDED in {met_path} ({len(unrecorded)}): record them so that "
+              "a later miss fails", file=out)
+        for u in unrecorded:
+            print(f"  {u['block']:<20} {u['row']:<8} {u['corner']}", file=out)
 
 
 def load_faults(build: Path) -> list[dict]:
@@ -253,6 +348,29 @@ def evaluate(rows: list[dict], figs: dict) -> list[dict]:
     return results
 
 
+def nominal_passes(row: dict, figs: dict, corners: list[str]) -> tuple[bool | None, str]:
+    """Whether the unfaulted design's figures (load_figures, one design) pass `row` at every
+    corner named: (True, ''), (False, why) on a miss, (None, why) where a figure is missing,
+    flagged invalid or not finite, or the figures hold other than one design."""
+    if len(figs) != 1:
+        return None, f"the nominal figures hold {len(figs)} designs, not one"
+    design, corners_have = next(iter(figs.items()))
+    undecided, bad = [], []
+    for c in corners:
+        got = corners_have.get(c, {}).get(row["figure"])
+        if got is None:
+            undecided.append(f"{design} {row['id']} not measured at {c}")
+        elif len(got) > 2 or not math.isfinite(got[0]):
+            undecided.append(f"{design} {row['id']} at {c}: " + (got[2] if len(got) > 2 else "not finite"))
+        elif margin(row, got[0]) < 0:
+            bad.append(f"{design} {row['id']} {fmt(got[0])} at {c}")
+    if undecided:
+        return None, "; ".join(undecided + bad)
+    if bad:
+        return False, "; ".join(bad)
+    return True, ""
+
+
 def limit_text(row: dict) -> str:
     """'>=15', '<=0.5', '|x|<=5': the row's kind and limit, as the tables print them."""
     return {"min": ">=", "max": "<=", "absmax": "|x|<="}[row["kind"]] + fmt(row["limit"])
@@ -314,6 +432,18 @@ def main(argv=None) -> int:
     ap.add_argument("--sizing", type=Path, default=Path("sizing/sizing.toml"))
     ap.add_argument("--open-list", type=Path, metavar="FILE",
                     help="sections (blocks, test vehicles, faults) and the one open list, written to FILE")
+    ap.add_argument("--met", type=Path, metavar="FILE",
+                    help="with --open-list: the rows once met (spec/met.toml); exit 1 when one of them, "
+                         "or any block's DRC or LVS, misses, failed or was not measured, even with --report")
+    ap.add_argument("--met-complete", action="store_true",
+                    help="with --met: exit 1 too when this run meets a row the record does not hold")
+    ap.add_argument("--only-blocks", type=lambda s: [x for x in s.split(",") if x], metavar="NAMES",
+                    help="with --met: judge only these blocks (a figure set of some blocks only)")
+    ap.add_argument("--only-rows", type=lambda s: [x for x in s.split(",") if x], metavar="IDS",
+                    help="with --met: judge only these rows (a figure set of some benches only)")
+    ap.add_argument("--nominal", type=Path, nargs="+", metavar="FIGURES",
+                    help="with --expect-fail: the unfaulted design's figures of this run; the fault counts "
+                         "as caught only where the row passes there at every corner it is judged at")
     a = ap.parse_args(argv)
     if not a.spec.is_file():
         print(f"error: spec file {a.spec} not found", file=sys.stderr)
@@ -338,7 +468,31 @@ def main(argv=None) -> int:
         faults = load_faults(a.figures[0])
         lst = print_open(blocks, rows + checks, figs, faults, a.open_list,
                          unbuilt=load_unbuilt(a.blocks, faults))
-        return 1 if lst and not a.report else 0
+        rc = 1 if lst and not a.report else 0
+        if a.met:
+            from ovflow import common
+            try:
+                met = load_met(a.met, blocks)
+            except common.OvError as e:
+                print(f"error: {e}", file=sys.stderr)
+                return 2
+            for opt, have in (("--only-blocks", {b["name"] for b in blocks}),
+                              ("--only-rows", {r["id"] for b in blocks for r in b["rows"]})):
+                want = getattr(a, opt[2:].replace("-", "_"))
+                if want and set(want) - have:
+                    print(f"error: {opt}: unknown {', '.join(sorted(set(want) - have))}", file=sys.stderr)
+                    return 2
+            if a.only_blocks:
+                blocks = [b for b in blocks if b["name"] in a.only_blocks]
+                met = [m for m in met if m["name"] in a.only_blocks]
+            if a.only_rows:
+                blocks = [dict(b, rows=[r for r in b["rows"] if r["id"] in a.only_rows]) for b in blocks]
+                met = [dict(m, rows=[r for r in m["rows"] if r["id"] in a.only_rows]) for m in met]
+            misses, unrecorded = met_gate(blocks, met, figs)
+            print_met(misses, unrecorded, a.met)
+            if misses or (a.met_complete and unrecorded):
+                rc = 1
+        return rc
     results = evaluate(rows, figs)
     print_table(results)
     failed = [r for r in results if r["ok"] is False]
@@ -346,33 +500,36 @@ def main(argv=None) -> int:
         if a.expect_fail not in {r["id"] for r in rows}:
             print(f"error: unknown row '{a.expect_fail}'", file=sys.stderr)
             return 2
+        if not a.nominal:
+            print("error: --expect-fail needs --nominal: a planted fault counts only against the "
+                  "unfaulted design's passing figures of this run", file=sys.stderr)
+            return 2
+        if a.record and not (a.block and a.tag):
+            print("error: --record needs --block and --tag", file=sys.stderr)
+            return 2
+        row = next(r for r in rows if r["id"] == a.expect_fail)
+        mine = [r for r in results if r["row"]["id"] == a.expect_fail and r["vals"]]
+        # the corners the fault is judged at: those named, else every corner it was measured at
+        at_corners = (a.expect_fail_at if a.expect_fail_at is not None
+                      else sorted({c for r in mine for c in r["vals"]}))
         # caught only by a real miss: a finite figure outside the limit, not a figure the bench
         # flagged invalid, and not a non-finite one (a broken bench proves nothing)
-        if a.expect_fail_at is not None:
-            # each named corner: a valid, finite figure outside the limit
-            mine = [r for r in results if r["row"]["id"] == a.expect_fail and r["vals"]]
-            at = {c: any(c in r["vals"] and c not in r["invalid"] and math.isfinite(r["vals"][c])
-                         and margin(r["row"], r["vals"][c]) < 0 for r in mine)
-                  for c in a.expect_fail_at}
-            caught = bool(at) and all(at.values())
-            for c, hit in at.items():
-                print(f"planted fault at {c}: row '{a.expect_fail}' {'fails' if hit else 'does NOT fail'}")
-        else:
-            caught = any(r["row"]["id"] == a.expect_fail and not r["invalid"]
-                         and all(math.isfinite(v) for v in r["vals"].values()) and r["margin"] < 0
-                         for r in failed)
-        print(f"\nplanted fault: row '{a.expect_fail}' {'FAILS as it must' if caught else 'did NOT fail'}")
+        at = {c: any(c in r["vals"] and c not in r["invalid"] and math.isfinite(r["vals"][c])
+                     and margin(r["row"], r["vals"][c]) < 0 for r in mine)
+              for c in at_corners}
+        for c, hit in at.items():
+            print(f"planted fault at {c}: row '{a.expect_fail}' {'fails' if hit else 'does NOT fail'}")
+        nom_ok, nom_why = nominal_passes(row, load_figures(a.nominal), at_corners)
+        from ovflow import common
+        # an empty corner list means the fault cannot show at any corner: not caught
+        verdict = common.fault_verdict(nom_ok, bool(at) and all(at.values()), nom_why)
+        print(f"\nplanted fault: row '{a.expect_fail}': {verdict}")
         if a.record:
-            if not (a.block and a.tag):
-                print("error: --record needs --block and --tag", file=sys.stderr)
-                return 2
             worst = next((r for r in results if r["row"]["id"] == a.expect_fail and r["vals"]), None)
-            from ovflow import common
-            common.write_fault_record(a.block, a.tag, a.what, a.expect_fail,
-                                      "caught" if caught else "not caught", True,
+            common.write_fault_record(a.block, a.tag, a.what, a.expect_fail, verdict, True,
                                       value=worst["vals"][worst["worst"]] if worst else None,
                                       corner=worst["worst"] if worst else "", build=a.record)
-        return 0 if caught else 1
+        return 0 if verdict == "caught" else 1
     print(f"\n{len(failed)} row(s) fail" if failed else "\nall measured rows pass")
     return 1 if failed and not a.report else 0
 

@@ -59,15 +59,32 @@ for n, want_open in ((need - 1, True), (need, False)):
 tmp = ROOT / "build" / "test-checker" / "gates"
 tmp.mkdir(parents=True, exist_ok=True)
 lim = rows["psat"]["limit"]
-for name, value, invalid, want in (("a finite Psat just past its limit", lim * 0.999, None, 0),
-                                   ("a Psat inside its limit flagged invalid", lim * 1.05,
-                                    "time step not converged", 1),
-                                   ("a NaN Psat", float("nan"), None, 1)):
-    f = tmp / "psat.json"
-    f.write_text(json.dumps(dict(design="gate", corner="typ", bench="gate",
-                                 figures={"psat_dbm": value}, source="gate case",
-                                 invalid={"psat_dbm": invalid} if invalid else {})))
-    got = check_spec.main(["--spec", str(spec_path), "--figures", str(f), "--expect-fail", "psat"])
+
+
+def psat_file(path: Path, value: float, invalid: str | None = None, corner: str = "typ") -> Path:
+    path.write_text(json.dumps(dict(design="gate", corner=corner, bench="gate",
+                                    figures={"psat_dbm": value}, source="gate case",
+                                    invalid={"psat_dbm": invalid} if invalid else {})))
+    return path
+
+
+nom_good = psat_file(tmp / "psat_nominal.json", lim * 1.05)
+for name, value, invalid, nominal, want in (
+        ("a finite Psat just past its limit", lim * 0.999, None, nom_good, 0),
+        ("a Psat inside its limit flagged invalid", lim * 1.05, "time step not converged", nom_good, 1),
+        ("a NaN Psat", float("nan"), None, nom_good, 1),
+        # a planted fault counts only against a clean, passing nominal
+        ("a Psat past its limit, the nominal past it too", lim * 0.999, None,
+         psat_file(tmp / "psat_nominal_bad.json", lim * 0.999), 1),
+        ("a Psat past its limit, the nominal flagged invalid", lim * 0.999, None,
+         psat_file(tmp / "psat_nominal_invalid.json", lim * 1.05, "time step not converged"), 1),
+        ("a Psat past its limit, the nominal NaN", lim * 0.999, None,
+         psat_file(tmp / "psat_nominal_nan.json", float("nan")), 1),
+        ("a Psat past its limit, the nominal at another corner", lim * 0.999, None,
+         psat_file(tmp / "psat_nominal_slow.json", lim * 1.05, corner="slow"), 1)):
+    f = psat_file(tmp / "psat.json", value, invalid)
+    got = check_spec.main(["--spec", str(spec_path), "--figures", str(f), "--expect-fail", "psat",
+                           "--nominal", str(nominal)])
     if got != want:
         failed.append(f"--expect-fail psat with {name}: exit {got}, expected {want} "
                       f"({'caught' if want == 0 else 'not caught'})")
@@ -82,15 +99,16 @@ for name, vals, at, want in (
          "typ,slow", 1),
         ("trim just past at fast, typ named", {"typ": tl * 0.999, "slow": 0.0, "fast": tl * 1.001}, "typ", 1),
         ("trim just past everywhere, no corner named", {"typ": tl * 1.001}, "", 1)):
-    files = []
+    files, noms = [], []
     for corner, v in vals.items():
-        f = tmp / f"trim_{corner}.json"
-        f.write_text(json.dumps(dict(design="gate", corner=corner, bench="gate",
-                                     figures={"trim_err_pct": v}, source="gate case")))
-        files.append(str(f))
+        for kind, val, lst in (("fault", v, files), ("nominal", 0.0, noms)):
+            f = tmp / f"trim_{kind}_{corner}.json"
+            f.write_text(json.dumps(dict(design="gate", corner=corner, bench="gate",
+                                         figures={"trim_err_pct": val}, source="gate case")))
+            lst.append(str(f))
     got = check_spec.main(["--spec", str(spec_path), "--figures", *files, "--expect-fail", "trim",
-                           "--expect-fail-at", at])
-    for f in files:
+                           "--expect-fail-at", at, "--nominal", *noms])
+    for f in files + noms:
         Path(f).unlink()
     if got != want:
         failed.append(f"--expect-fail trim --expect-fail-at '{at}' with {name}: exit {got}, expected {want}")

@@ -16,7 +16,12 @@ cases = common.ROOT / "tests" / "cases" / "checker"
 bad = check_spec.main(["--spec", spec, "--figures", str(cases / "out_of_range.json")])
 good = check_spec.main(["--spec", spec, "--figures", str(cases / "in_range.json")])
 caught = check_spec.main(["--spec", spec, "--figures", str(cases / "out_of_range.json"),
-                          "--expect-fail", "gain"])
+                          "--expect-fail", "gain", "--nominal", str(cases / "in_range.json")])
+# the same fault judged against a nominal that misses the row too (or names none) proves nothing
+against_bad = check_spec.main(["--spec", spec, "--figures", str(cases / "out_of_range.json"),
+                               "--expect-fail", "gain", "--nominal", str(cases / "out_of_range.json")])
+no_nominal = check_spec.main(["--spec", spec, "--figures", str(cases / "out_of_range.json"),
+                              "--expect-fail", "gain"])
 invalid = check_spec.main(["--spec", spec, "--figures", str(cases / "invalid.json")])
 blocks = str(cases / "blocks" / "blocks.toml")
 sizing = str(common.ROOT / "sizing" / "sizing.toml")
@@ -50,5 +55,9 @@ if good != 0:
     errors.append(f"in-range figures returned {good}, expected 0")
 if caught != 0:
     errors.append(f"--expect-fail gain returned {caught}, expected 0")
+if against_bad != 1:
+    errors.append(f"--expect-fail gain against a failing nominal returned {against_bad}, expected 1")
+if no_nominal != 2:
+    errors.append(f"--expect-fail gain without --nominal returned {no_nominal}, expected 2")
 print("\n".join(errors) or "checker test: PASS")
 sys.exit(1 if errors else 0)

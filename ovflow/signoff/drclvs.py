@@ -30,6 +30,7 @@ Prints one result line with the time taken; exit 0 clean/match, 1 violation/mism
 from __future__ import annotations
 
 import argparse
+import json
 import os
 import re
 import shutil
@@ -159,7 +160,51 @@ def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, i
     code, n, why = judge_drc(run_dir, rc)
     verdict = {0: "CLEAN", 1: f"FAIL {n} violations", 2: "NO RESULT"}[code]
     print(f"DRC {top}: {verdict} ({why}) in {dt:.1f} s")
+    write_verdict(run_dir, "drc", code, gds, top, why, violations=n)
     return code, n
+
+
+VERDICT = "verdict.json"
+
+
+def write_verdict(run_dir: Path, check: str, code: int, gds: Path, top: str, why: str, **extra) -> None:
+    """The run's verdict beside its output (run_dir/verdict.json), for the planted faults that
+    must be judged against it (nominal_verdict). The run folder is emptied when a run starts, so
+    a verdict there is the last complete run's."""
+    common.write_atomic(run_dir / VERDICT, json.dumps(dict(check=check, code=code, gds=str(gds), top=top,
+                                                          why=why, **extra), indent=1))
+
+
+def nominal_verdict(run_dirs: list[Path], top: str) -> tuple[bool | None, str]:
+    """Whether the unfaulted cell `top` passed every sign-off run named (each folder's
+    verdict.json, written by drc() or lvs()): (True, '') when each is clean or a match;
+    (False, why) when one found a fault; (None, why) when one is missing, of another cell,
+    older than its layout, or reached no verdict. A planted layout fault counts only against
+    (True, '')."""
+    if not run_dirs:
+        return None, "no nominal sign-off named"
+    bad, undecided = [], []
+    for d in run_dirs:
+        p = Path(d) / VERDICT
+        if not p.is_file():
+            undecided.append(f"no verdict in {d}")
+            continue
+        v = json.loads(p.read_text())
+        name = f"{v['check'].upper()} {v['top']}"
+        lay = Path(v["gds"])
+        if v["top"] != top:
+            undecided.append(f"{d} signed off {v['top']}, not {top}")
+        elif not lay.is_file() or lay.stat().st_mtime > p.stat().st_mtime:
+            undecided.append(f"{name}: its layout changed after that run")
+        elif v["code"] == 2:
+            undecided.append(f"{name} reached no verdict ({v['why']})")
+        elif v["code"] != 0:
+            bad.append(f"{name} {'violations' if v['check'] == 'drc' else 'mismatch'} ({v['why']})")
+    if undecided:
+        return None, "; ".join(undecided + bad)
+    if bad:
+        return False, "; ".join(bad)
+    return True, ""
 
 
 def write_signoff_figures(fig_dir: Path, stem: str, design: str, corner: str, code_d: int, n_viol: int,
@@ -242,6 +287,7 @@ def lvs(tech: dict, gds: Path, cdl: Path, top: str, run_dir: Path) -> int:
     dt = time.time() - t0
     code, why = judge_lvs(run_dir, rc, gds, cdl)
     print(f"LVS {top}: {['MATCH', 'MISMATCH', 'NO RESULT'][code]} ({why}) in {dt:.1f} s")
+    write_verdict(run_dir, "lvs", code, gds, top, why, cdl=str(cdl))
     return code
 
 
@@ -283,6 +329,9 @@ def main() -> int:
         p.add_argument("--run-dir", type=Path)
         p.add_argument("--expect-fail", action="store_true",
                        help="planted fault: succeed only when the check finds it")
+        p.add_argument("--nominal", type=Path, nargs="+", metavar="RUN_DIR",
+                       help="with --expect-fail: the unfaulted design's DRC and LVS run folders of "
+                            "this run; the fault counts as caught only when each is clean / a match")
         p.add_argument("--record", type=Path, metavar="BUILD", help="with --expect-fail: record the verdict")
         p.add_argument("--block", help="with --record: the block the fault was planted in")
         p.add_argument("--tag", help="with --record: the fault's name")
@@ -299,6 +348,11 @@ def main() -> int:
         if a.cmd == "cdl-fault":
             print(f"planted CDL fault {a.out.name}: {moved_length_cdl(a.cdl, a.out)}")
             return 0
+        if a.expect_fail and not a.nominal:
+            raise common.OvError("--expect-fail needs --nominal: a planted fault counts only against "
+                                 "the unfaulted design's clean sign-off")
+        if a.record and not (a.block and a.tag):
+            raise common.OvError("--record needs --block and --tag")
         tech = common.load_tech()
         gds = a.gds.resolve()
         if not gds.is_file():
@@ -313,14 +367,14 @@ def main() -> int:
                 raise common.OvError(f"netlist {cdl} not found")
             rc = lvs(tech, gds, cdl, a.top, run_dir)
         if a.expect_fail:
-            print(f"planted fault {'CAUGHT' if rc == 1 else 'MISSED'} by {a.cmd.upper()}")
+            nom_ok, nom_why = nominal_verdict(a.nominal, a.top)
+            verdict = common.fault_verdict(nom_ok, None if rc == 2 else rc == 1, nom_why)
+            print(f"planted fault: {verdict} ({a.cmd.upper()} "
+                  f"{['MATCH' if a.cmd == 'lvs' else 'CLEAN', 'finds it', 'NO RESULT'][rc]})")
             if a.record:
-                if not (a.block and a.tag):
-                    raise common.OvError("--record needs --block and --tag")
-                common.write_fault_record(a.block, a.tag, a.what, a.cmd,
-                                          "caught" if rc == 1 else "not caught", True,
+                common.write_fault_record(a.block, a.tag, a.what, a.cmd, verdict, True,
                                           build=a.record)
-            return 0 if rc == 1 else 1
+            return 0 if verdict == "caught" else 1
         if a.figures and rc in (0, 1):
             if not a.design:
                 raise common.OvError("--figures needs --design")

@@ -62,6 +62,54 @@ for case, rc, want, words in LVS:
         passed += 1
     else:
         failed.append(f"LVS {case} (exit {rc}): verdict {got}, '{why}'; expected {want}, '{words}'")
+# A planted layout fault counts only against the unfaulted cell's clean DRC and matching LVS
+# of this run (nominal_verdict over the two runs' verdict files), and is judged by one rule
+# (common.fault_verdict): caught, not caught, inconclusive, bench failure.
+import os
+import time
+nom = RUNS / "nominal"
+gds = nom / "T.gds"
+
+
+def verdicts(drc_code: int, lvs_code: int, top: str = "T") -> list[Path]:
+    import shutil
+    if nom.exists():
+        shutil.rmtree(nom)
+    nom.mkdir(parents=True)
+    gds.write_text("layout")
+    old = time.time() - 10
+    os.utime(gds, (old, old))     # the layout is older than both runs
+    for check, code in (("drc", drc_code), ("lvs", lvs_code)):
+        drclvs.write_verdict(nom / check, check, code, gds, top, "test case")
+    return [nom / "drc", nom / "lvs"]
+
+
+# (each case writes its nominal runs when it is judged: the cases share one folder)
+for name, dirs, fault_rc, want in (
+        ("clean nominal, fault found", lambda: verdicts(0, 0), 1, "caught"),
+        ("clean nominal, fault not found", lambda: verdicts(0, 0), 0, "not caught"),
+        ("clean nominal, fault run without a verdict", lambda: verdicts(0, 0), 2, "bench failure"),
+        ("nominal with DRC violations", lambda: verdicts(1, 0), 1, "inconclusive (nominal already fails"),
+        ("nominal with an LVS mismatch", lambda: verdicts(0, 1), 1, "inconclusive (nominal already fails"),
+        ("nominal DRC without a verdict", lambda: verdicts(2, 0), 1, "inconclusive (nominal undecided"),
+        ("nominal of another cell", lambda: verdicts(0, 0, top="U"), 1, "inconclusive (nominal undecided"),
+        ("nominal LVS not run", lambda: verdicts(0, 0)[:1] + [nom / "absent"], 1,
+         "inconclusive (nominal undecided"),
+        ("no nominal named", lambda: [], 1, "inconclusive (nominal undecided")):
+    ok, why = drclvs.nominal_verdict(dirs(), "T")
+    got = common.fault_verdict(ok, None if fault_rc == 2 else fault_rc == 1, why)
+    if got.startswith(want):
+        passed += 1
+    else:
+        failed.append(f"planted fault with {name}: '{got}', expected '{want}'")
+# a layout changed after its nominal runs: their verdicts no longer speak for it
+dirs = verdicts(0, 0)
+gds.write_text("layout, changed")
+ok, why = drclvs.nominal_verdict(dirs, "T")
+if ok is None and "changed" in why:
+    passed += 1
+else:
+    failed.append(f"nominal verdicts older than the layout: {ok}, '{why}', expected undecided")
 print("\n".join(failed))
 print(f"signoff: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

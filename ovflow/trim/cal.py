@@ -323,15 +323,19 @@ def calibrate_combo(tech: dict, cfg: dict, combo: dict, run_dir: Path, fault: st
                                 top_code=top, top_ratio=curve[top] / tgt,
                                 bb_top_v=rows[str(top)][f"v_{n}"])
     # Post-trim: all stages at their chosen codes at once (also checks they do not interact).
-    rows = run_deck(tech, run_dir, f"post_{combo['name']}",
-                    deck_text(cfg, combo["libs"], codes, fault))
-    for s in stages:
-        n, tgt = s["name"], s["target_ma"] * 1e-3
-        i = rows.get("0", {}).get(n)
-        if i is None or i != i:
-            raise OvError(f"post-trim op at {combo['name']} did not converge ({run_dir})")
-        res["stages"][n].update(post_ma=i * 1e3, post_err_pct=err_pct(i, tgt),
-                                bb_v=rows["0"][f"v_{n}"])
+    # With a planted fault the sound circuit's post-trim point is simulated too: the fault is
+    # judged against it, at the same corner and codes.
+    for pre, flt in (("sound_", None), ("", fault)) if fault else (("", None),):
+        rows = run_deck(tech, run_dir, f"post_{pre}{combo['name']}",
+                        deck_text(cfg, combo["libs"], codes, flt))
+        for s in stages:
+            n, tgt = s["name"], s["target_ma"] * 1e-3
+            i = rows.get("0", {}).get(n)
+            if i is None or i != i:
+                raise OvError(f"post-trim op at {combo['name']} did not converge ({run_dir})")
+            res["stages"][n].update({f"{pre}post_ma": i * 1e3, f"{pre}post_err_pct": err_pct(i, tgt)})
+            if not pre:
+                res["stages"][n]["bb_v"] = rows["0"][f"v_{n}"]
     res["dac_supply_ma"] = rows["0"]["_idac"] * 1e3
     return res
 
@@ -449,6 +453,11 @@ def run_corners(tech, cfg, form, fault, out_dir: Path, fig_dir: Path, jobs: int)
         common.write_figures(fig_dir / f"trim_{r['combo']}.json", cfg["design"], r["combo"],
                              "trim", {"trim_err_pct": worst},
                              f"ovflow/trim/cal.py {tag}: {table}")
+        if fault:   # the sound circuit at the same codes: the fault's nominal
+            sound = max((d["sound_post_err_pct"] for d in r["stages"].values()), key=abs)
+            common.write_figures(fig_dir / "nominal" / f"trim_{r['combo']}.json", cfg["design"], r["combo"],
+                                 "trim", {"trim_err_pct": sound},
+                                 f"ovflow/trim/cal.py {tag}, the sound circuit at the same codes: {table}")
     return results
 
 

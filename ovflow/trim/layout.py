@@ -127,13 +127,17 @@ def main(argv=None) -> int:
         if bad_text == good_text:
             raise OvError("planted LVS fault could not be written (MS0 line not found)")
         bad.write_text(bad_text)
-        caught = drclvs.lvs(tech, gds, bad, "dac5", a.out / "lvs_planted") == 1
+        code_p = drclvs.lvs(tech, gds, bad, "dac5", a.out / "lvs_planted")
+        # counted only against this cell's clean DRC and matching LVS just above
+        nom_ok, nom_why = drclvs.nominal_verdict([a.out / "drc", a.out / "lvs"], "dac5")
+        fverdict = common.fault_verdict(nom_ok, None if code_p == 2 else code_p == 1, nom_why)
+        caught = fverdict == "caught"
         verdict = {0: "CLEAN", 1: f"{n_viol} violations", 2: "NO RESULT"}
         lines = [f"dac5 layout (rl = {a.rl_um} um): {gds}",
                  f"DRC (kit run_drc.py --no_density): {verdict[code_d]}  ({t2 - t1:.0f} s)",
                  f"LVS (kit run_lvs.py deep) against {cdl}: {['MATCH', 'MISMATCH', 'NO RESULT'][code_l]}  "
                  f"({t3 - t2:.0f} s)",
-                 f"planted LVS fault (MS0 gate on bn1): {'caught (mismatch)' if caught else 'NOT caught'}"]
+                 f"planted LVS fault (MS0 gate on bn1): {fverdict}"]
         rep = "\n".join(lines)
         print(rep)
         (a.out / "dac5_signoff.txt").write_text(rep + "\n")
@@ -142,8 +146,7 @@ def main(argv=None) -> int:
         drclvs.write_signoff_figures(build / "dac5" / "figures", f"rl{a.rl_um:g}", "dac5", f"rl{a.rl_um:g}",
                                      code_d, n_viol, code_l, a.out, "ovflow/trim/layout.py")
         common.write_fault_record("dac5", f"lvs_gate_rl{a.rl_um:g}", "bit 0's switch gate moved to "
-                                  "bit 1's inverter in the CDL", "lvs",
-                                  "caught" if caught else "not caught", True, build=build)
+                                  "bit 1's inverter in the CDL", "lvs", fverdict, True, build=build)
         # DRC/LVS verdicts are figures (an unclean cell is an open row); the planted fault
         # must be caught
         return 0 if caught else 1

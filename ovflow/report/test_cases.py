@@ -1,0 +1,92 @@
+#!/usr/bin/env python3
+"""Planted figure cases (tests/fixtures/cases/c-*/, each with a README giving the verdict it must
+get), run through the flow's own code: the gate on rows once met (c-1). Prints one line per case
+and 'N passed, N failed'; exit 1 on any disagreement."""
+import subprocess
+import sys
+
+from ovflow import common
+from ovflow.report import spec as check_spec
+
+common.no_args(__doc__)
+
+ROOT = common.ROOT
+CASES = ROOT / "tests" / "fixtures" / "cases"
+TMP = ROOT / "build" / "test-cases"
+TMP.mkdir(parents=True, exist_ok=True)
+passed, failed = 0, []
+
+
+def verdict(name: str, ok: bool, text: str) -> None:
+    global passed
+    print(f"{name}: {'ok' if ok else 'WRONG'}: {text}")
+    if ok:
+        passed += 1
+    else:
+        failed.append(name)
+
+
+def gate(folder, *extra) -> tuple[int, str]:
+    """The gate CI applies to its own run's figures (make check-report's command), on a case
+    folder: (exit code, the gate's section of the output)."""
+    r = subprocess.run([sys.executable, "-m", "ovflow.report.spec", "--spec", str(ROOT / "spec" / "spec.toml"),
+                        "--blocks", str(ROOT / "spec" / "blocks.toml"), "--sizing", str(ROOT / "sizing" / "sizing.toml"),
+                        "--figures", str(folder), "--open-list", str(TMP / "open.txt"), "--report",
+                        "--met", str(ROOT / "spec" / "met.toml"), *extra],
+                       capture_output=True, text=True, cwd=ROOT)
+    text = r.stdout + r.stderr
+    return r.returncode, text[text.find("######## Rows once met"):]
+
+
+def missed(text: str) -> dict[tuple[str, str, str], str]:
+    """{(block, row, corner): line} of the gate's MET ROWS MISSED list."""
+    if "MET ROWS MISSED" not in text:
+        return {}
+    body = text.split("MET ROWS MISSED", 1)[1].split("MET IN THIS RUN", 1)[0]
+    return {tuple(l.split()[:3]): l for l in body.splitlines()[1:] if l.startswith("  ")}
+
+
+# c-1: rows once met fail when missed. The case's figure files hold some benches' figures of
+# ce2 only: the gate judges the rows they hold (and would fail every other row of the record as
+# not measured, checked last).
+c1 = CASES / "c-1"
+rows = {r["id"]: r for r in check_spec.load_rows(ROOT / "spec" / "spec.toml")}
+_, checks = check_spec.load_blocks(ROOT / "spec" / "blocks.toml", list(rows.values()), ROOT / "sizing" / "sizing.toml")
+by_fig = {r["figure"]: r["id"] for r in list(rows.values()) + checks}
+held = check_spec.load_figures([c1 / "base"])["ce2"]
+case_rows = sorted({by_fig[f] for c in held.values() for f in c if f in by_fig})
+want_rows = sorted(["gain", "bw3db", "s11", "kmin", "iq", "area", "drc", "lvs"])
+verdict("c-1 rows held by base", case_rows == want_rows, f"{case_rows}")
+scope = ["--only-blocks", "ce2", "--only-rows", ",".join(case_rows)]
+C1 = {"base": None,
+      "gain_slow_just_under": ("ce2", "gain", "slow"),
+      "iq_fast_just_over": ("ce2", "iq", "fast"),
+      "s11_typ_just_over": ("ce2", "s11", "typ"),
+      "area_just_over": ("ce2", "area", "typ"),
+      "drc_one_violation": ("ce2", "drc", "layout"),
+      "lvs_mismatch": ("ce2", "lvs", "layout")}
+for folder, want in C1.items():
+    rc, text = gate(c1 / folder, *scope)
+    got = missed(text)
+    ok = (rc == 0 and not got) if want is None else (rc == 1 and set(got) == {want})
+    verdict(f"c-1 {folder}", ok, f"exit {rc}, missed {sorted(got) or 'nothing'}"
+            + ("" if want is None else f", expected {want}"))
+# the record itself: base passes the scoped gate only if the record holds those rows of ce2
+# (a record without them would pass every folder); and the whole record fails base, whose
+# files lack the other rows ce2 has met: a row met before and not measured fails too
+met = {m["name"]: m for m in check_spec.load_met(ROOT / "spec" / "met.toml",
+                                                 check_spec.load_blocks(ROOT / "spec" / "blocks.toml",
+                                                                        list(rows.values()),
+                                                                        ROOT / "sizing" / "sizing.toml")[0])}
+recorded = sorted(r["id"] for r in met.get("ce2", {}).get("rows", []))
+verdict("c-1 record holds the case's rows of ce2", set(want_rows) - {"drc", "lvs"} <= set(recorded),
+        f"{recorded}")
+rc, text = gate(c1 / "base", "--only-blocks", "ce2")
+got = missed(text)
+unmeasured = {k: l for k, l in got.items() if k[1] not in want_rows}
+verdict("c-1 base against the whole record of ce2", rc == 1 and set(got) == set(unmeasured) and
+        bool(unmeasured) and all("not measured" in l for l in unmeasured.values()),
+        f"exit {rc}, {len(unmeasured)} recorded row(s) not measured in the case")
+
+print(f"cases: {passed} passed, {len(failed)} failed")
+sys.exit(1 if failed else 0)
