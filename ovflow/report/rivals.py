@@ -56,8 +56,9 @@ cascode's common-base arrays and base network.
 
 ## Definitions
 
-- Gain: |S21| at 30 GHz (diff: |Sdd21|). 3-dB bandwidth: contiguous band around the
-  20-40 GHz gain peak where |S21| >= peak - 3 dB (0 if 30 GHz is outside it). K, mu: Rollett
+- Gain: |S21| at 30 GHz (diff: |Sdd21|). 3-dB bandwidth: contiguous band around the gain's
+  maximum over the whole 1-100 GHz sweep where |S21| >= maximum - 3 dB (0 if 30 GHz is outside
+  it). K, mu: Rollett
   K and Edwards-Sinsky mu over 1-100 GHz, 0.25 GHz steps; the diff also records the
   common-mode K (K cm).
 - Pin: available source power. Pout: fundamental into the load, from the last 10-cycle

@@ -1,6 +1,7 @@
 #!/usr/bin/env python3
 """Planted figure cases (tests/fixtures/cases/c-*/, each with a README giving the verdict it must
-get), run through the flow's own code: the gate on rows once met (c-1). Prints one line per case
+get), run through the flow's own code: the gate on rows once met (c-1), the 3-dB band of the
+S-parameter bench (c-6). Prints one line per case
 and 'N passed, N failed'; exit 1 on any disagreement."""
 import subprocess
 import sys
@@ -87,6 +88,25 @@ unmeasured = {k: l for k, l in got.items() if k[1] not in want_rows}
 verdict("c-1 base against the whole record of ce2", rc == 1 and set(got) == set(unmeasured) and
         bool(unmeasured) and all("not measured" in l for l in unmeasured.values()),
         f"exit {rc}, {len(unmeasured)} recorded row(s) not measured in the case")
+
+# c-6: the 3-dB band from the gain's maximum over the sweep, through the S-parameter bench's
+# own figure code (rivals/sp.py figures_from) on the Touchstone files it wrote; the band's edges
+# within one frequency step of the case's, and the bw3db row's verdict
+import skrf
+from ovflow.rivals import sp as rival_sp
+C6 = {"cascode2_typ": (15.00, 17.50, False), "cascode2_slow": (14.25, 17.00, False),
+      "cascode2_fast": (16.00, 18.25, False), "ce2_typ": (24.25, 33.50, True)}
+bw_row = rows["bw3db"]
+for name, (lo, hi, ok_want) in C6.items():
+    net = skrf.Network(str(CASES / "c-6" / f"{name}.s2p"))
+    figs = rival_sp.figures_from(net, net.f)
+    step = (net.f[1] - net.f[0]) / 1e9
+    ok = bool(check_spec.margin(bw_row, figs["bw3db_ghz"]) >= 0)
+    edges = abs(figs["band_lo_ghz"] - lo) <= step + 1e-9 and abs(figs["band_hi_ghz"] - hi) <= step + 1e-9
+    verdict(f"c-6 {name}", edges and ok is ok_want,
+            f"band {figs['band_lo_ghz']:.2f}-{figs['band_hi_ghz']:.2f} GHz around {figs['f_peak_ghz']:.2f} GHz, "
+            f"bw3db {figs['bw3db_ghz']:.2f} GHz {'PASS' if ok else 'FAIL'} (expected {lo:.2f}-{hi:.2f}, "
+            f"{'PASS' if ok_want else 'FAIL'})")
 
 print(f"cases: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

@@ -4,8 +4,12 @@ Rollett K and mu over the band (scikit-rf reads the Touchstone file for the chec
 
 Definitions (also in docs/rivals.md):
 - gain_db: |S21| at 30 GHz (differential rival: |Sdd21|, 100-ohm differential = 50 ohm/side).
-- bw3db_ghz: Gpk = max |S21| over 20-40 GHz; the band is the contiguous run of frequencies
-  around Gpk's frequency with |S21| >= Gpk - 3 dB; 0 if 30 GHz is outside that band.
+- bw3db_ghz: Gpk = max |S21| over the whole sweep (1-100 GHz); the 3-dB band is the contiguous
+  run of frequencies around Gpk's frequency with |S21| >= Gpk - 3 dB (band_lo_ghz ..
+  band_hi_ghz, on the sweep's grid); bw3db_ghz is its width when it holds 30 GHz, and 0 when
+  30 GHz lies outside it (a 30 GHz driver whose gain peaks elsewhere has no 3-dB band at 30 GHz).
+  A window narrower than the sweep could take a local peak for the maximum and report a band
+  that holds more gain than its "peak".
 - k_min: minimum Rollett K over 1-100 GHz (mu_min, the Edwards-Sinsky mu, is recorded too).
   The differential rival also records the common-mode K (kcc_min), not a spec figure.
 """
@@ -59,23 +63,29 @@ def k_mu(s: np.ndarray) -> tuple[np.ndarray, np.ndarray]:
     return k, mu
 
 
+def band_3db(f: np.ndarray, g_db: np.ndarray) -> dict:
+    """The 3-dB band of a gain curve on its grid: the maximum over the whole curve, the
+    contiguous run of points around it within 3 dB, its width if it holds F0 (else 0)."""
+    ipk = int(np.argmax(g_db))
+    lo = hi = ipk
+    while lo > 0 and g_db[lo - 1] >= g_db[ipk] - 3:
+        lo -= 1
+    while hi < len(f) - 1 and g_db[hi + 1] >= g_db[ipk] - 3:
+        hi += 1
+    bw = (f[hi] - f[lo]) / 1e9 if f[lo] <= rb.F0 <= f[hi] else 0.0
+    return dict(bw3db_ghz=bw, band_lo_ghz=f[lo] / 1e9, band_hi_ghz=f[hi] / 1e9,
+                gain_peak_db=g_db[ipk], f_peak_ghz=f[ipk] / 1e9)
+
+
 def figures_from(net2, f: np.ndarray) -> dict:
     s = net2.s
     db = lambda x: 20 * np.log10(np.abs(x))
     i0 = int(np.argmin(abs(f - rb.F0)))
     g = db(s[:, 1, 0])
-    win = np.where((f >= 20e9) & (f <= 40e9))[0]
-    ipk = win[np.argmax(g[win])]
-    lo = hi = ipk
-    while lo > 0 and g[lo - 1] >= g[ipk] - 3:
-        lo -= 1
-    while hi < len(f) - 1 and g[hi + 1] >= g[ipk] - 3:
-        hi += 1
-    bw = (f[hi] - f[lo]) / 1e9 if f[lo] <= rb.F0 <= f[hi] else 0.0
     k, mu = k_mu(s)
-    return dict(gain_db=g[i0], bw3db_ghz=bw, s11_db=db(s[i0, 0, 0]), s22_db=db(s[i0, 1, 1]),
+    return dict(gain_db=g[i0], s11_db=db(s[i0, 0, 0]), s22_db=db(s[i0, 1, 1]),
                 k_min=float(np.min(k)), f_kmin_ghz=f[int(np.argmin(k))] / 1e9,
-                mu_min=float(np.min(mu)), gain_peak_db=g[ipk], f_peak_ghz=f[ipk] / 1e9)
+                mu_min=float(np.min(mu)), **band_3db(f, g))
 
 
 def run_sp(rival: str, corner: str, tag: str = "", sets=(), scales=(), vcc: float = rb.VCC):

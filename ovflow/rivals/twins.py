@@ -7,8 +7,9 @@ or min for max must not pass).
   analysis of a deck with explicit 50-ohm terminations, one port driven at a time through its
   50-ohm source resistor (the differential rival: both sides driven in anti-phase), the
   S-parameters formed from the node voltages (S11 = 2 v(in)/Vs - 1, S21 = 2 v(out)/Vs) and the
-  figures computed here by their own code. Within 0.05 dB, 0.5 % in K, one frequency step
-  (0.25 GHz) in the band.
+  figures computed here by their own code (the band's edges interpolated where the gain crosses
+  its maximum over the sweep less 3 dB, not walked on the grid). Within 0.05 dB, 0.5 % in K,
+  one frequency step (0.25 GHz) per edge of the band.
 - Iq (bench: `op`, VCC plus VDAC supply current after the trim): a transient without drive
   from the same codes, the supply currents averaged over its last half; within 0.5 %, and the
   current drawn from each supply must be positive.
@@ -61,7 +62,9 @@ from ovflow.trim import cal as trim_cal
 
 FSTART, FSTOP, NPTS = 1e9, 100e9, 397          # the sp bench's grid (0.25 GHz steps)
 TOL = dict(gain_db=("abs", 0.05), s11_db=("abs", 0.05), k_min=("rel", 0.005),
-           bw3db_ghz=("abs", 0.25 + 1e-9), iq_ma=("rel", 0.005),
+           # the band: the twin interpolates each edge between grid points, the bench keeps
+           # the last grid point inside: up to one 0.25 GHz step per edge
+           bw3db_ghz=("abs", 0.5 + 1e-9), iq_ma=("rel", 0.005),
            pout_dbm=("abs", 0.1), pdc_mw=("rel", 0.02), pae_pct=("rel", 0.02),
            # stress row: item 3 (peak junction voltage over its limit, worst device of a level)
            # and item 1 (Iq rise at VCC + 10 % over its 10 % limit), both absolute
@@ -129,17 +132,24 @@ def figures(f, s11, s21, s12, s22) -> dict:
     g = db(s21)
     delta = s11 * s22 - s12 * s21
     k = (1 - np.abs(s11) ** 2 - np.abs(s22) ** 2 + np.abs(delta) ** 2) / (2 * np.abs(s12 * s21))
-    inwin = np.flatnonzero((f >= 20e9) & (f <= 40e9))
-    ip = inwin[int(np.argmax(g[inwin]))]
-    band = g >= g[ip] - 3
-    lo = ip
-    while lo > 0 and band[lo - 1]:
-        lo -= 1
-    hi = ip
-    while hi < len(f) - 1 and band[hi + 1]:
-        hi += 1
-    bw = (f[hi] - f[lo]) / 1e9 if f[lo] <= rb.F0 <= f[hi] else 0.0
-    return dict(gain_db=float(g[i0]), s11_db=float(db(s11)[i0]), k_min=float(np.min(k)), bw3db_ghz=float(bw))
+    return dict(gain_db=float(g[i0]), s11_db=float(db(s11)[i0]), k_min=float(np.min(k)),
+                bw3db_ghz=band_width(f, g))
+
+
+def band_width(f: np.ndarray, g: np.ndarray) -> float:
+    """The 3-dB bandwidth by this module's own route: the edges are where the gain crosses
+    its maximum over the whole sweep less 3 dB, interpolated linearly in dB between grid
+    points, on each side of the maximum; the band counts only when it holds F0 (else 0)."""
+    ip = int(np.argmax(g))
+    floor = g[ip] - 3
+    below = np.flatnonzero(g < floor)
+    left, right = below[below < ip], below[below > ip]
+
+    def cross(i, j):   # f where the gain passes the floor between points i and j
+        return f[i] + (f[j] - f[i]) * (floor - g[i]) / (g[j] - g[i])
+    f_lo = cross(left[-1], left[-1] + 1) if left.size else f[0]
+    f_hi = cross(right[0] - 1, right[0]) if right.size else f[-1]
+    return float((f_hi - f_lo) / 1e9) if f_lo <= rb.F0 <= f_hi else 0.0
 
 
 def iq_twin(rival: str, corner: str, sets: list[str], tag: str, vcc: float = rb.VCC,
@@ -441,6 +451,17 @@ def selftest(rows: dict) -> list[str]:
         bad.append("an S11 with its sign flipped passed")
     if differ("k_min", 3.0, 1.5)[2]:                        # max for min
         bad.append("a K max reported as the minimum passed")
+    # the band from the gain's maximum over the whole sweep: a 28 dB resonance at 16 GHz on a
+    # broad 22 dB shoulder (21.5 dB at 30 GHz) has no 3-dB band at 30 GHz, though the band
+    # around the largest gain inside 20-40 GHz would span 10-34 GHz; a curve that peaks at
+    # 27.5 GHz with 3-dB points at 23 and 32 GHz has 9 GHz
+    fg = np.linspace(FSTART, FSTOP, NPTS)
+    peak16 = 22.0 - 2.0 * ((fg - 22e9) / 10e9) ** 2 + 6.0 * np.exp(-((fg - 16e9) / 1e9) ** 2)
+    peak27 = 23.0 - 3.0 * ((fg - 27.5e9) / 4.5e9) ** 2
+    if band_width(fg, peak16) != 0.0:
+        bad.append("a band measured from a local maximum instead of the sweep's passed")
+    if abs(band_width(fg, peak27) - 9.0) > 0.05:
+        bad.append(f"a 9 GHz band came out {band_width(fg, peak27):.2f} GHz")
     if worst_corner_ok(rows["gain"], {"typ": 22.0, "slow": 18.0, "fast": 27.0}, "fast"):
         bad.append("the best gain corner labelled worst passed")
     if not worst_corner_ok(rows["gain"], {"typ": 22.0, "slow": 18.0, "fast": 27.0}, "slow"):
