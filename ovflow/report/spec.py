@@ -40,7 +40,39 @@ def load_rows(spec_path: Path) -> list[dict]:
     for r in rows:
         if r["kind"] not in ("min", "max", "absmax"):
             raise SystemExit(f"error: spec row {r['id']}: unknown kind {r['kind']}")
+        if not isinstance(r.get("strict", False), bool):
+            raise SystemExit(f"error: spec row {r['id']}: strict must be true or false")
+        if not (isinstance(r.get("terms", []), list) and all(isinstance(t, str) for t in r.get("terms", []))):
+            raise SystemExit(f"error: spec row {r['id']}: terms must be a list of figure names")
     return rows
+
+
+def row_figures(row: dict) -> list[str]:
+    """The figures one row judges: its own and the terms the row adds (e.g. the common-mode K
+    of a differential block beside its differential K); the row's value is the worst of them."""
+    return [row["figure"]] + list(row.get("terms", []))
+
+
+def row_value(row: dict, corner: dict) -> tuple[str, tuple] | None:
+    """(figure, (value, source[, reason])) of a row at one corner of load_figures' result: of
+    the row's figures measured there, the one with the least margin (the row's own on a tie);
+    a term its bench flagged invalid makes the row's figure there invalid. None: not measured."""
+    have = [(f, corner[f]) for f in row_figures(row) if f in corner]
+    if not have:
+        return None
+    f, v = min(have, key=lambda x: margin(row, x[1][0]))
+    bad = [(g, w[2]) for g, w in have if len(w) > 2]
+    if bad and len(v) < 3:
+        v = v + (f"{bad[0][0]}: {bad[0][1]}",)
+    return f, v
+
+
+def passes(row: dict, value: float) -> bool:
+    """Inside the row's limit: min value >= limit, max value <= limit, absmax |value| <= limit;
+    a strict row (the specification's K > 1) must lie beyond its limit, not on it. A figure
+    that is not finite passes nothing."""
+    m = margin(row, value)
+    return m > 0 if row.get("strict") else m >= 0
 
 
 DRAWS = "__draws__"  # key of a corner's Monte Carlo draw count in load_figures' result
@@ -132,8 +164,8 @@ def open_figures(blocks: list[dict], figs: dict, named_only: bool = False) -> li
         corners = figs.get(blk["name"], {})
         for row in blk["rows"]:
             need = blk["corners"][row["id"]]
-            got = {c: corners[c][row["figure"]] for c in corners if row["figure"] in corners[c]
-                   and (not named_only or not need or c in need)}
+            at = {c: row_value(row, corners[c]) for c in corners if not named_only or not need or c in need}
+            got = {c: fv[1] for c, fv in at.items() if fv}
             lim = limit_text(row)
 
             def add(c, v, why):
@@ -153,8 +185,9 @@ def open_figures(blocks: list[dict], figs: dict, named_only: bool = False) -> li
                     add(c, v, f"bench failure: {rest[1]}")
                 elif not math.isfinite(v):
                     add(c, v, "not a finite figure")
-                elif margin(row, v) < 0:
-                    add(c, v, f"misses by {fmt(-margin(row, v))}")
+                elif not passes(row, v):
+                    add(c, v, f"misses by {fmt(-margin(row, v))}" if margin(row, v) < 0
+                        else f"on its limit, which it must pass strictly ({limit_text(row)})")
     return res
 
 
@@ -215,7 +248,7 @@ def met_gate(blocks: list[dict], met: list[dict], figs: dict) -> tuple[list[dict
         for r in b["rows"]:
             rec = gate[b["name"]]["corners"].get(r["id"])   # None: not recorded
             need = b["corners"][r["id"]]
-            got = [c for c in corners if r["figure"] in corners[c]]
+            got = [c for c in corners if row_value(r, corners[c])]
             if not need:   # an "at least one corner" row is met as a whole
                 if got and rec is None and not any((b["name"], r["id"], c) in open_all for c in got):
                     unrecorded.append(dict(block=b["name"], row=r["id"], corner="(any)"))
@@ -334,17 +367,18 @@ def evaluate(rows: list[dict], figs: dict) -> list[dict]:
     for design in sorted(figs):
         corners = figs[design]
         for row in rows:
-            vals = {c: corners[c][row["figure"]][0] for c in corners if row["figure"] in corners[c]}
-            invalid = {c: corners[c][row["figure"]][2] for c in vals
-                       if len(corners[c][row["figure"]]) > 2}
+            at = {c: row_value(row, corners[c]) for c in corners if row_value(row, corners[c])}
+            vals = {c: fv[1][0] for c, fv in at.items()}
+            invalid = {c: fv[1][2] for c, fv in at.items() if len(fv[1]) > 2}
             if not vals:
                 results.append(dict(design=design, row=row, vals={}, worst=None, margin=None,
-                                    ok=None, invalid={}))
+                                    ok=None, invalid={}, term={}))
                 continue
             worst_c = min(vals, key=lambda c: margin(row, vals[c]))
             m = margin(row, vals[worst_c])
-            results.append(dict(design=design, row=row, vals=vals, worst=worst_c,
-                                margin=m, ok=m >= 0 and not invalid, invalid=invalid))
+            results.append(dict(design=design, row=row, vals=vals, worst=worst_c, margin=m,
+                                ok=passes(row, vals[worst_c]) and not invalid, invalid=invalid,
+                                term={c: fv[0] for c, fv in at.items()}))
     return results
 
 
@@ -357,12 +391,13 @@ def nominal_passes(row: dict, figs: dict, corners: list[str]) -> tuple[bool | No
     design, corners_have = next(iter(figs.items()))
     undecided, bad = [], []
     for c in corners:
-        got = corners_have.get(c, {}).get(row["figure"])
+        got = row_value(row, corners_have.get(c, {}))
+        got = got and got[1]
         if got is None:
             undecided.append(f"{design} {row['id']} not measured at {c}")
         elif len(got) > 2 or not math.isfinite(got[0]):
             undecided.append(f"{design} {row['id']} at {c}: " + (got[2] if len(got) > 2 else "not finite"))
-        elif margin(row, got[0]) < 0:
+        elif not passes(row, got[0]):
             bad.append(f"{design} {row['id']} {fmt(got[0])} at {c}")
     if undecided:
         return None, "; ".join(undecided + bad)
@@ -372,8 +407,10 @@ def nominal_passes(row: dict, figs: dict, corners: list[str]) -> tuple[bool | No
 
 
 def limit_text(row: dict) -> str:
-    """'>=15', '<=0.5', '|x|<=5': the row's kind and limit, as the tables print them."""
-    return {"min": ">=", "max": "<=", "absmax": "|x|<="}[row["kind"]] + fmt(row["limit"])
+    """'>=15', '<=0.5', '|x|<=5', '>1' (strict): the row's kind and limit, as the tables print
+    them."""
+    op = {"min": ">=", "max": "<=", "absmax": "|x|<="}[row["kind"]]
+    return (op.replace("=", "") if row.get("strict") else op) + fmt(row["limit"])
 
 
 def fmt(x) -> str:
@@ -398,7 +435,9 @@ def print_table(results: list[dict], out=sys.stdout) -> None:
             # sign-off checks (spec/blocks.toml) are not rows of the specification: no specification figure
             specified = "(added)" if row.get("added") else fmt(row.get("specified"))
             lim = limit_text(row)
-            meas = f"{fmt(r['vals'][r['worst']])} {row['unit']} ({r['worst']})"
+            term = r["term"].get(r["worst"], row["figure"])
+            meas = (f"{fmt(r['vals'][r['worst']])} {row['unit']} ({r['worst']}"
+                    + ("" if term == row["figure"] else f", {term}") + ")")
             label = row["text"] + (" [revised]" if "specified" in row and row["limit"] != row["specified"] else "")
             verdict = "PASS" if r["ok"] else "FAIL"
             if r["invalid"]:
@@ -515,7 +554,7 @@ def main(argv=None) -> int:
         # caught only by a real miss: a finite figure outside the limit, not a figure the bench
         # flagged invalid, and not a non-finite one (a broken bench proves nothing)
         at = {c: any(c in r["vals"] and c not in r["invalid"] and math.isfinite(r["vals"][c])
-                     and margin(r["row"], r["vals"][c]) < 0 for r in mine)
+                     and not passes(r["row"], r["vals"][c]) for r in mine)
               for c in at_corners}
         for c, hit in at.items():
             print(f"planted fault at {c}: row '{a.expect_fail}' {'fails' if hit else 'does NOT fail'}")

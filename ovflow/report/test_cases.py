@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 """Planted figure cases (tests/fixtures/cases/c-*/, each with a README giving the verdict it must
-get), run through the flow's own code: the gate on rows once met (c-1), the 3-dB band of the
-S-parameter bench (c-6). Prints one line per case
+get), run through the flow's own code: the gate on rows once met (c-1), the stability row
+(c-3), the 3-dB band of the S-parameter bench (c-6). Prints one line per case
 and 'N passed, N failed'; exit 1 on any disagreement."""
 import subprocess
 import sys
@@ -107,6 +107,17 @@ for name, (lo, hi, ok_want) in C6.items():
             f"band {figs['band_lo_ghz']:.2f}-{figs['band_hi_ghz']:.2f} GHz around {figs['f_peak_ghz']:.2f} GHz, "
             f"bw3db {figs['bw3db_ghz']:.2f} GHz {'PASS' if ok else 'FAIL'} (expected {lo:.2f}-{hi:.2f}, "
             f"{'PASS' if ok_want else 'FAIL'})")
+
+# c-3: the stability row, K > 1 (strict), judged on the differential and the common-mode K,
+# by the checker's own command on each folder
+C3 = {"k_equal_1_slow": (1, "slow", "FAIL"), "k_just_over_1": (0, None, "PASS"),
+      "diff_cm_unstable_fast": (1, "fast", "FAIL")}
+for folder, (rc_want, corner, word) in C3.items():
+    r = subprocess.run([sys.executable, "-m", "ovflow.report.spec", "--spec", str(ROOT / "spec" / "spec.toml"),
+                        "--figures", str(CASES / "c-3" / folder)], capture_output=True, text=True, cwd=ROOT)
+    line = next((l for l in r.stdout.splitlines() if l.startswith("Rollett K")), "")
+    ok = r.returncode == rc_want and line.rstrip().endswith(word) and (corner is None or f"({corner}" in line)
+    verdict(f"c-3 {folder}", ok, f"exit {r.returncode}: {' '.join(line.split())}")
 
 print(f"cases: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

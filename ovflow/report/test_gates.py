@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Gate cases of the checker (tests/cases/checker/gates.toml): every row of the specification
 just past (one part in 10^3) and just inside its limit, on each side, at one corner and with
-one corner of three past; the sign-off checks' counts; NaN and the infinities; a Monte Carlo row
+one corner of three past; every row on its limit (passes, but for the strict K > 1); the K
+row's common-mode term past its limit at one corner while the differential K passes; the sign-off checks' counts; NaN and the infinities; a Monte Carlo row
 over fewer draws than the specification's. Each case runs
 through the strict table (evaluate) and the open list (open_figures) of ovflow/report/spec.py,
 which must both give the case's verdict. Then the planted-fault gate: --expect-fail counts a
@@ -22,16 +23,34 @@ spec_path = ROOT / "spec" / "spec.toml"
 rows = {r["id"]: r for r in check_spec.load_rows(spec_path)}
 _, checks = check_spec.load_blocks(ROOT / "spec" / "blocks.toml", list(rows.values()),
                                    ROOT / "sizing" / "sizing.toml")
+spec_ids = set(rows)
 rows |= {c["id"]: c for c in checks}
 cases = tomllib.loads((ROOT / "tests" / "cases" / "checker" / "gates.toml").read_text())["case"]
 
 passed, failed = 0, []
+# Every row on its limit, at one corner of three (the rest well inside): passes, but for a
+# strict row (K > 1), which must lie beyond its limit.
+for rid, row in list(rows.items()):
+    if rid not in spec_ids:
+        continue
+    inside = row["limit"] + (1 if row["kind"] == "min" else -1) * max(1.0, abs(row["limit"]))
+    for corner in ("typ", "slow", "fast"):
+        vals = {c: (row["limit"] if c == corner else inside) for c in ("typ", "slow", "fast")}
+        cases.append(dict(name=f"{rid} {row['kind']} on its limit at {corner}", row=rid, figure=row["figure"],
+                          values=vals, expect="fail" if row.get("strict") else "pass"))
+
 for c in cases:
     row = rows[c["row"]]
-    if row["figure"] != c["figure"]:
-        failed.append(f"{c['name']}: the row's figure is {row['figure']}, the case names {c['figure']}")
+    if c["figure"] not in check_spec.row_figures(row):
+        failed.append(f"{c['name']}: the row judges {check_spec.row_figures(row)}, the case names {c['figure']}")
         continue
-    figs = {"gate": {corner: {row["figure"]: (float(v), "gate case")} for corner, v in c["values"].items()}}
+    unknown = set(c.get("others", {})) - set(check_spec.row_figures(row))
+    if unknown:
+        failed.append(f"{c['name']}: the row does not judge {sorted(unknown)}")
+        continue
+    figs = {"gate": {corner: {c["figure"]: (float(v), "gate case"),
+                              **{f: (float(o), "gate case") for f, o in c.get("others", {}).items()}}
+                     for corner, v in c["values"].items()}}
     table_ok = check_spec.evaluate([row], figs)[0]["ok"]
     block = dict(name="gate", rows=[row], corners={row["id"]: list(c["values"])})
     open_ok = not check_spec.open_figures([block], figs)

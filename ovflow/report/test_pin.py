@@ -4,7 +4,7 @@ project's own tables must hold its rows (id, kind, limit, unit), its conditions 
 VCC 1.5 V) as the benches read them, its Monte Carlo (30 draws, a fixed seed) and its corners'
 model sections and temperatures. The test then shows that it bites: each of the mutations that
 once left the checker's own test passing (Psat 12 -> 6, Iq 40 -> 400, trim 5 -> 50, the K row's
-kind min -> max, S11's max -> min) and a corner moved to another model section or temperature
+kind min -> max, K > 1 made K >= 1, the K row without its common-mode term, S11's max -> min) and a corner moved to another model section or temperature
 must fail it. Prints each difference and 'N passed, N failed'."""
 import copy
 import sys
@@ -29,6 +29,12 @@ def differences(ref: dict, spec: dict, tech: dict, benches: dict) -> list[str]:
         for k in ("kind", "limit", "unit"):
             if got.get(k) != r[k]:
                 out.append(f"row {r['id']}: {k} {got.get(k)!r}, the specification says {r[k]!r}")
+        if bool(got.get("strict", False)) != bool(r.get("strict", False)):
+            out.append(f"row {r['id']}: strict {bool(got.get('strict', False))}, the specification "
+                       f"says {'beyond' if r.get('strict') else 'at or beyond'} its limit")
+        missing = sorted(set(r.get("terms", [])) - set(got.get("terms", [])))
+        if missing:
+            out.append(f"row {r['id']}: does not judge {missing}, which the specification's row covers")
     extra = sorted(set(rows) - {r["id"] for r in ref["row"]})
     if extra:
         out.append(f"rows not in the specification: {extra}")
@@ -79,6 +85,9 @@ def main() -> int:
         ("Iq limit 40 -> 400", lambda s, t, b: row_set(s, "iq", "limit", 400.0)),
         ("trim limit 5 -> 50", lambda s, t, b: row_set(s, "trim", "limit", 50.0)),
         ("K row min -> max", lambda s, t, b: row_set(s, "kmin", "kind", "max")),
+        ("K > 1 -> K >= 1", lambda s, t, b: row_set(s, "kmin", "strict", False)),
+        ("K row without the common-mode K", lambda s, t, b: row_set(s, "kmin", "terms", [])),
+        ("gain >= 15 -> gain > 15", lambda s, t, b: row_set(s, "gain", "strict", True)),
         ("S11 row max -> min", lambda s, t, b: row_set(s, "s11", "kind", "min")),
         ("slow corner on hbt_typ", lambda s, t, b: corner_set(t, "slow", "hbt", "hbt_typ")),
         ("fast corner at 27 C", lambda s, t, b: corner_set(t, "fast", "temp_c", 27)),

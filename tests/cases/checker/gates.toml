@@ -661,3 +661,76 @@ row = "trim"
 figure = "trim_err_pct"
 values = { typ = "nan", slow = 1.0, fast = 1.0 }
 expect = "fail"
+
+# The K row's terms: the common-mode K of a differential block (kcc_min) beside its
+# differential K (k_min); the row fails when either fails, at any corner, and a K on its limit
+# fails (K > 1). `others` gives the other term's value at every corner of the case.
+[[case]]
+name = "kmin on its limit (K > 1 is strict)"
+row = "kmin"
+figure = "k_min"
+values = { typ = 1.0 }
+expect = "fail"
+
+[[case]]
+name = "kmin on its limit at slow, the rest inside"
+row = "kmin"
+figure = "k_min"
+values = { typ = 2.0, slow = 1.0, fast = 2.0 }
+expect = "fail"
+
+[[case]]
+name = "kcc_min just past at typ, k_min inside"
+row = "kmin"
+figure = "kcc_min"
+values = { typ = 0.999, slow = 1.001, fast = 1.001 }
+others = { k_min = 2.0 }
+expect = "fail"
+
+[[case]]
+name = "kcc_min just past at slow, k_min inside"
+row = "kmin"
+figure = "kcc_min"
+values = { typ = 1.001, slow = 0.999, fast = 1.001 }
+others = { k_min = 2.0 }
+expect = "fail"
+
+[[case]]
+name = "kcc_min just past at fast, k_min inside"
+row = "kmin"
+figure = "kcc_min"
+values = { typ = 1.001, slow = 1.001, fast = 0.999 }
+others = { k_min = 2.0 }
+expect = "fail"
+
+[[case]]
+name = "kcc_min on its limit at fast, k_min inside"
+row = "kmin"
+figure = "kcc_min"
+values = { typ = 2.0, slow = 2.0, fast = 1.0 }
+others = { k_min = 2.0 }
+expect = "fail"
+
+[[case]]
+name = "kcc_min just inside everywhere, k_min inside"
+row = "kmin"
+figure = "kcc_min"
+values = { typ = 1.001, slow = 1.001, fast = 1.001 }
+others = { k_min = 2.0 }
+expect = "pass"
+
+[[case]]
+name = "k_min just past at fast, kcc_min inside"
+row = "kmin"
+figure = "k_min"
+values = { typ = 1.001, slow = 1.001, fast = 0.999 }
+others = { kcc_min = 2.0 }
+expect = "fail"
+
+[[case]]
+name = "kcc_min nan at slow, k_min inside"
+row = "kmin"
+figure = "kcc_min"
+values = { typ = 2.0, slow = "nan", fast = 2.0 }
+others = { k_min = 2.0 }
+expect = "fail"
