@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
 """Planted figure cases (tests/fixtures/cases/c-*/, each with a README giving the verdict it must
 get), run through the flow's own code: the gate on rows once met (c-1), the stability row
-(c-3), the 3-dB band of the S-parameter bench (c-6). Prints one line per case
+(c-3), a planted fault against a voided nominal (c-5), the 3-dB band of the S-parameter bench
+(c-6). Prints one line per case
 and 'N passed, N failed'; exit 1 on any disagreement."""
 import subprocess
 import sys
@@ -118,6 +119,26 @@ for folder, (rc_want, corner, word) in C3.items():
     line = next((l for l in r.stdout.splitlines() if l.startswith("Rollett K")), "")
     ok = r.returncode == rc_want and line.rstrip().endswith(word) and (corner is None or f"({corner}" in line)
     verdict(f"c-3 {folder}", ok, f"exit {r.returncode}: {' '.join(line.split())}")
+
+# c-5: a planted fault judged against a nominal Psat that its own time-step check voided, through
+# the planted faults' verdict code (rivals/fault.py judge, the dropped unit's Psat-fall rule of the
+# diff rival's output array): never caught
+import json
+from ovflow.rivals import fault as rival_fault
+from ovflow.rivals import netlist as rival_netlist
+c5 = CASES / "c-5"
+units = rival_netlist.load_sizing("diff")[0]["arrays"]["output"]["units"]
+drop = rival_fault.drop_min_db(units)
+nominal = json.loads((c5 / "nominal_ls_typ.json").read_text())
+verdict("c-5 the diff rival's Psat-fall threshold", abs(drop - 0.312) < 0.0005, f"{drop:.3f} dB ({units} cells)")
+for name in ("fault_no_fall_ls_typ.json", "fault_fall_ls_typ.json"):
+    res = rival_fault.judge(rows["psat"], nominal, json.loads((c5 / name).read_text()), drop, "ls")
+    verdict(f"c-5 {name}", res["verdict"].startswith("inconclusive"), res["verdict"])
+# ...and the same two against that nominal with its Psat counted: the rule itself still bites
+counted = dict(nominal, invalid={})
+for name, want in (("fault_no_fall_ls_typ.json", "not caught"), ("fault_fall_ls_typ.json", "caught")):
+    res = rival_fault.judge(rows["psat"], counted, json.loads((c5 / name).read_text()), drop, "ls")
+    verdict(f"c-5 {name} against a counted nominal", res["verdict"] == want, res["verdict"])
 
 print(f"cases: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

@@ -3,9 +3,11 @@
 or raised VCC), compare the spec row against this run's nominal figure at the same corner, and
 write the verdict.
 
-Verdicts: caught (nominal passes the row, the fault fails it), not caught (the fault passes
-the row), inconclusive (the nominal already fails the row, so the fault proves nothing). With
---row anything but "caught" exits 1: an asserted fault must be shown caught. --report-only runs
+Verdicts (judge(), common.fault_verdict): caught (the nominal passes the row, the fault fails
+it), not caught (the fault passes the row), inconclusive (the nominal already fails the row, or
+its figure is undecided: not run, flagged invalid by its own check, or not finite; a check whose
+reference is undecided reaches no verdict), bench failure (the fault's own figure is undecided).
+With --row anything but "caught" exits 1: an asserted fault must be shown caught. --report-only runs
 a fault that the design is known not to fail on any row, to record what it does
 (docs/rivals.md); it is listed as such in the open list's fault section.
 
@@ -24,7 +26,8 @@ such, never as the rival's.
 stage array one cell short. An array of N cells then offers 10 log10(N/(N-1)) dB less device
 power; the untouched output network and the compression shape pass on only part of it
 (measured 40-85 %), so the fault counts as caught when Psat falls by at least a quarter of that
-below this run's nominal (the benches are deterministic: the nominal repeats to < 0.01 dB). The
+below this run's nominal (the benches are deterministic: the nominal repeats to < 0.01 dB), and
+only when that nominal Psat counts (its own time-step check passed) and passes its row. The
 Psat row itself keeps margin after one lost cell, which is the sizing's intent.
 Figures go to build/<rival>/faults/<tag>/, outside any figures/ folder, so `make check` never
 counts them.
@@ -63,6 +66,51 @@ def vehicle_sets(rival: str, feed_ohm: float) -> list[str]:
     return out
 
 
+def drop_min_db(units: int) -> float:
+    """The Psat fall that shows one of `units` cells dropped: a quarter of the device power the
+    cell takes away, 10 log10(N/(N-1))."""
+    return 0.25 * 10 * math.log10(units / (units - 1))
+
+
+def judge(row: dict, nominal: dict | None, fault: dict, min_drop: float | None = None,
+          bench: str = "") -> dict:
+    """The verdict of one row: nominal and fault are figure sets as the benches write them
+    ({"figures": {...}, "invalid": {figure: why}}); nominal None when the unfaulted design did
+    not run. min_drop: judged by how far the figure falls below the nominal, not by the limit.
+    Returns dict(row, nominal, fault, verdict)."""
+    def value(files):
+        """(value, why it does not count or None) of the row in a figure set: the worst of the
+        row's figures (check_spec.row_value), void when its bench flagged it or not finite."""
+        if files is None:
+            return None, "not run in this run"
+        corner = {k: (float(v), "") + ((files["invalid"][k],) if k in files.get("invalid", {}) else ())
+                  for k, v in files.get("figures", {}).items()}
+        got = check_spec.row_value(row, corner)
+        if got is None:
+            return None, "not measured"
+        v = got[1]
+        return v[0], (v[2] if len(v) > 2 else None if math.isfinite(v[0]) else "not a finite figure")
+    nv, n_why = value(nominal)
+    fv, f_why = value(fault)
+    out = dict(row=row["id"], nominal=nv, fault=fv)
+    if fv is None:
+        return dict(out, verdict="not measured")
+    nom_ok = None if n_why else check_spec.passes(row, nv)
+    if nom_ok is False:
+        n_why = f"{check_spec.fmt(nv)} misses {check_spec.limit_text(row)}"
+    if f_why:
+        flt = None
+    elif bench == "dc" and row["figure"] == "iq_ma" and fv <= 0:
+        # a supply that sinks current: ngspice's operating point is not a physical one
+        return dict(out, verdict="no physical operating point")
+    elif min_drop is not None:
+        # caught by the power the missing cell takes away, not by the row's limit
+        flt = None if nom_ok is None else fv <= nv - min_drop
+    else:
+        flt = not check_spec.passes(row, fv)
+    return dict(out, verdict=common.fault_verdict(nom_ok, flt, "" if nom_ok else n_why or ""))
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
@@ -85,7 +133,7 @@ def main(argv=None) -> int:
     if a.row and a.row not in rows:
         common.die(f"unknown row '{a.row}'")
     out = rb.BUILD / a.rival / "faults" / a.tag
-    min_drop = None
+    min_drop, invalid = None, {}
     if a.drop_unit:
         if a.bench != "ls" or a.row != "psat":
             common.die("--drop-unit needs --bench ls --row psat")
@@ -96,7 +144,7 @@ def main(argv=None) -> int:
         if n < 2:
             common.die(f"{a.rival} {a.drop_unit}: one cell, nothing to drop")
         a.set = a.set + [f"units.{a.drop_unit}={n - 1}"]
-        min_drop = 0.25 * 10 * math.log10(n / (n - 1))
+        min_drop = drop_min_db(n)
     vehicle = []
     if a.vehicle_feed_ohm is not None:
         if a.vehicle_feed_ohm <= 0:
@@ -129,42 +177,22 @@ def main(argv=None) -> int:
             r = rival_ls.run_ls(a.rival, a.corner, "short", f"fault_{a.tag}", vcc=a.vcc,
                                 sets=a.set, scales=a.scale)
             figs = {k: r[k] for k in ("op1db_dbm", "psat_dbm", "pae_peak_pct", "stress_ratio")}
+            # the fault's figures count only where their own time-step checks passed
+            invalid = {k: v for k, v in rival_ls.invalid_figures(
+                {"op1": r.get("tstep_op1"), "psat": r["tstep"]}).items() if k in figs}
     except common.OvError as e:
         common.die(str(e))
     common.write_figures(out / f"{a.bench}_{a.corner}.json", a.rival, a.corner, a.bench, figs,
-                         f"planted fault {a.tag}")
+                         f"planted fault {a.tag}", invalid=invalid or None)
+    fault = dict(figures=figs, invalid=invalid)
     if nominal is None:
         nominal_p = rb.BUILD / a.rival / "figures" / f"{a.bench}_{a.corner}.json"
-        nom_file = json.loads(nominal_p.read_text()) if nominal_p.is_file() else {}
-        # a nominal figure that does not count (its own time-step check failed) passes nothing
-        nominal = {k: (float("nan") if k in nom_file.get("invalid", {}) else v)
-                   for k, v in nom_file.get("figures", {}).items()}
-    check = [a.row] if a.row else [k for k, r in rows.items() if r["figure"] in figs]
-    res = []
-    for rid in check:
-        row = rows[rid]
-        fv = figs.get(row["figure"])
-        nv = nominal.get(row["figure"])
-        f_ok = check_spec.margin(row, fv) >= 0 if fv is not None else None
-        n_ok = check_spec.margin(row, nv) >= 0 if nv is not None else None
-        if min_drop is not None and fv is not None and nv is not None:
-            # caught by the power the missing cell takes away, not by the row's limit
-            f_ok = fv > nv - min_drop
-            n_ok = True
-        if f_ok is None:
-            verdict = "not measured"
-        elif not math.isfinite(fv):
-            verdict = "bench failure (no finite figure with the fault)"
-        elif a.bench == "dc" and row["figure"] == "iq_ma" and fv <= 0:
-            # a supply that sinks current: ngspice's operating point is not a physical one
-            verdict = "no physical operating point"
-        elif n_ok is False:
-            verdict = "inconclusive (nominal already fails)"
-        elif not f_ok:
-            verdict = "caught" if n_ok else "fails (no nominal figure in this run)"
-        else:
-            verdict = "not caught"
-        res.append(dict(row=rid, nominal=nv, fault=fv, verdict=verdict))
+        # this run's nominal figures with their own invalid flags (None: not run)
+        nominal = json.loads(nominal_p.read_text()) if nominal_p.is_file() else None
+    else:
+        nominal = dict(figures=nominal, invalid={})
+    check = [a.row] if a.row else [k for k, r in rows.items() if set(check_spec.row_figures(r)) & set(figs)]
+    res = [judge(rows[rid], nominal, fault, min_drop, a.bench) for rid in check]
     result = dict(rival=a.rival, tag=a.tag, what=a.what, bench=a.bench, corner=a.corner,
                   expected=a.row, min_drop_db=min_drop, vehicle=vehicle,
                   report_only=a.report_only, checks=res,
