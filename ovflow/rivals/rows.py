@@ -29,15 +29,20 @@ from ovflow import common
 from ovflow.rivals import bench as rb
 from ovflow.rivals import netlist as rival_netlist
 
-SPREAD = rb.BUILD / "spread"
+
+def _shown(p: Path) -> Path:
+    """A source file as the figures name it: relative to the work tree when inside it."""
+    return p.relative_to(common.ROOT) if p.is_relative_to(common.ROOT) else p
 
 
-def spread_row(rival: str, stages: list[str]) -> tuple[float, str, int | None] | None:
-    """(worst spread, source text, fewest Monte Carlo draws behind it) or None."""
+def spread_row(rival: str, stages: list[str],
+               build: Path = rb.BUILD) -> tuple[float, str, int | None] | None:
+    """(worst spread, source text, fewest Monte Carlo draws behind it) or None. build: the
+    folder holding the spread bench's spread/<cell>/figures and the rival's <rival>/mc."""
     got, missing, draws = {}, [], []
     for st in stages:
         cell = f"pa_{rival}_{st}"
-        p = SPREAD / cell / "figures" / "spread_mc.json"
+        p = build / "spread" / cell / "figures" / "spread_mc.json"
         if p.is_file():
             d = json.loads(p.read_text())
             got[cell] = (d["figures"]["spread_3sigma_pct"], p)
@@ -47,7 +52,7 @@ def spread_row(rival: str, stages: list[str]) -> tuple[float, str, int | None] |
             missing.append(cell)
     # arrays of unit cells that are not stage arrays (their units share an emitter node with
     # nothing to hold each unit's current but its own VBE): the rival's in-situ MC
-    mc = rb.BUILD / rival / "mc" / "mc" / "mc.json"
+    mc = build / rival / "mc" / "mc" / "mc.json"
     if mc.is_file():
         m = json.loads(mc.read_text())
         for inst, v in m.get("unit_spread_pct", {}).items():
@@ -58,10 +63,24 @@ def spread_row(rival: str, stages: list[str]) -> tuple[float, str, int | None] |
     if not got:
         return None
     worst = max(got, key=lambda c: got[c][0])
-    src = ", ".join(f"{c} {v:.2f} % ({p.relative_to(common.ROOT)})" for c, (v, p) in got.items())
+    src = ", ".join(f"{c} {v:.2f} % ({_shown(p)})" for c, (v, p) in got.items())
     if missing:
         src += f"; not benched in this run: {', '.join(missing)}"
     return got[worst][0], f"worst array {worst}: {src}", min(draws) if draws else None
+
+
+def file_spread(rival: str, stages: list[str], figs: Path, build: Path = rb.BUILD):
+    """The rival's spread row into figs/spread_mc.json (removed when no array was benched);
+    returns spread_row's result."""
+    s = spread_row(rival, stages, build)
+    if s:
+        common.write_figures(figs / "spread_mc.json", rival, "mc", "array_spread",
+                             {"spread_3sigma_pct": s[0]}, s[1], draws=s[2])
+        print(f"{rival}: spread {s[0]:.2f} % ({s[1]})")
+    else:
+        (figs / "spread_mc.json").unlink(missing_ok=True)
+        print(f"{rival}: spread not benched in this run")
+    return s
 
 
 def main(argv=None) -> int:
@@ -74,14 +93,7 @@ def main(argv=None) -> int:
         rv = sizing["rival"][r]
         figs = rb.BUILD / r / "figures"
         stages = [st["name"] for st in rv["stage"]]
-        s = spread_row(r, stages)
-        if s:
-            common.write_figures(figs / "spread_mc.json", r, "mc", "array_spread",
-                                 {"spread_3sigma_pct": s[0]}, s[1], draws=s[2])
-            print(f"{r}: spread {s[0]:.2f} % ({s[1]})")
-        else:
-            (figs / "spread_mc.json").unlink(missing_ok=True)
-            print(f"{r}: spread not benched in this run")
+        file_spread(r, stages, figs)
         if r in laid_out:
             # its area row comes from its block layout (ovflow/layout/block.py)
             (figs / "area_typ.json").unlink(missing_ok=True)
