@@ -161,14 +161,24 @@ def solve_vb(tech: dict, run_dir: Path, name: str, cell: str, view: Path, target
     reached below it (a small ballast would run away up there)."""
     libs = common.corner_libs(tech, "typ")
     npn_t = tech["models"]["npn_thermal"]
+
+    def sweeps():  # one range at a time: the next runs only if the target was not reached
+        for k, (v_lo, v_hi, step) in enumerate(ranges):
+            out = f"{name}_sweep{k}.txt"
+            control = f"dc VBB {v_lo} {v_hi} {step}\nwrdata {out} -i(VCC)"
+            deck, _ = write_deck(run_dir, f"{name}_sweep{k}", cell, view, libs, v_lo, control, npn_t, sense)
+            common.run_ngspice(deck)
+            d = np.atleast_2d(np.loadtxt(run_dir / out))
+            yield d[:, 0], d[:, 1]
+    return vb_at_target(sweeps(), target_a, name, ranges[-1][1])
+
+
+def vb_at_target(sweeps, target_a: float, name: str, v_top: float) -> float:
+    """The VB at which the total current reaches target_a, from the (vb, ic) sweeps in order:
+    in the first that reaches it, interpolated in log(I). None reaching it: an error naming the
+    largest current any of them drew."""
     best = 0.0
-    for k, (v_lo, v_hi, step) in enumerate(ranges):
-        out = f"{name}_sweep{k}.txt"
-        control = f"dc VBB {v_lo} {v_hi} {step}\nwrdata {out} -i(VCC)"
-        deck, _ = write_deck(run_dir, f"{name}_sweep{k}", cell, view, libs, v_lo, control, npn_t, sense)
-        common.run_ngspice(deck)
-        d = np.atleast_2d(np.loadtxt(run_dir / out))
-        vb, ic = d[:, 0], d[:, 1]
+    for vb, ic in sweeps:
         ok = ic > 0
         vb, ic = vb[ok], ic[ok]
         if ic.size:
@@ -182,7 +192,7 @@ def solve_vb(tech: dict, run_dir: Path, name: str, cell: str, view: Path, target
         f = (math.log(target_a) - math.log(ic[lo])) / (math.log(ic[hi]) - math.log(ic[lo]))
         return float(vb[lo] + f * (vb[hi] - vb[lo]))
     raise OvError(f"{name}: total collector current never reaches {target_a*1e3:.2f} mA "
-                  f"(max {best*1e3:.2f} mA at VB <= {ranges[-1][1]} V)")
+                  f"(max {best*1e3:.2f} mA at VB <= {v_top} V)")
 
 
 def measure(tech: dict, run_dir: Path, name: str, cell: str, view: Path, vb: float, runs: int,

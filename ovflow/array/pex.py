@@ -431,6 +431,17 @@ def read_place(path: Path) -> list:
                      nx=int(r["nx"])) for r in csv.DictReader(f)]
 
 
+def wire_info(wire: dict) -> str:
+    """Per extracted net: its ports and the range (least-greatest) of port-to-pin resistance."""
+    return "; ".join(f"{k}: {len(p)} ports, R port-pin {min(i['r_port_ohm'])*1e3:.1f}-"
+                     f"{max(i['r_port_ohm'])*1e3:.1f} mohm" for k, (p, _, i) in wire.items())
+
+
+def worst_offset_nm(mapping: dict) -> float:
+    """The largest distance between an extracted device and the placed unit it was matched to."""
+    return max(m["offset_nm"] for m in mapping.values())
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--gds", type=Path, required=True)
@@ -461,15 +472,14 @@ def main(argv=None) -> int:
     c_tot = sum(float(l.split()[3].rstrip("f")) for l in text.splitlines() if l.startswith("Cext"))
     n_r = sum(1 for l in text.splitlines() if l.startswith("RW"))
     if wire:
-        rinfo = "; ".join(f"{k}: {len(p)} ports, R port-pin {min(i['r_port_ohm'])*1e3:.1f}-"
-                          f"{max(i['r_port_ohm'])*1e3:.1f} mohm" for k, (p, _, i) in wire.items())
+        rinfo = wire_info(wire)
         wdesc = f"wire R of {', '.join(wire)} ({n_r} resistors, {t_wire:.1f} s; {rinfo})"
     else:
         wdesc = "wire R not extracted"
     header = (f"* {a.cell}: post-layout netlist from {a.gds.name} (klayout-pex KPEX/2.5D CC, "
               f"{n_c} capacitors, {c_tot:.2f} fF total; {wdesc})\n"
               f"* units matched to placement by emitter centre, worst offset "
-              f"{max(m['offset_nm'] for m in mapping.values()):.0f} nm\n")
+              f"{worst_offset_nm(mapping):.0f} nm\n")
     tmp = a.out.with_suffix(".tmp")
     tmp.write_text(header + text)
     tmp.replace(a.out)

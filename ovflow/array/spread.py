@@ -101,7 +101,7 @@ def main(argv=None) -> int:
             print(f"comparison at density {d:.2f}: not measured: {e}")
             compare[f"{d:.2f}"] = dict(error=str(e))
 
-    worst = max(results, key=lambda k: results[k]["spread_3sigma_pct"])
+    worst = worst_variant(results)
     print(f"\n{design}: spread_3sigma_pct per variant (MC {runs} runs, seed {seed})")
     print(f"{'density':<8} {'variant':<10} {'spread_3s_%':>11} {'dT_peak_nom_K':>14} {'dT_peak_mc_K':>13} {'s':>6}")
     for dens, res in [(f"{a.density:.3f}", results), *[(k, v) for k, v in compare.items() if "error" not in v]]:
@@ -129,6 +129,16 @@ def main(argv=None) -> int:
     return 0
 
 
+def worst_variant(results: dict) -> str:
+    """The variant with the greatest spread: its figure is the array's spread row."""
+    return max(results, key=lambda k: results[k]["spread_3sigma_pct"])
+
+
+def peak_k(dt: np.ndarray) -> float:
+    """The hottest unit's temperature rise (K) over every unit (and run)."""
+    return float(np.max(dt))
+
+
 def bench(tech, a, design, units, views, density, runs, seed, bias_src, tag) -> dict:
     """Every variant at one bias density: VB for the target, nominal DC, MC spread."""
     by_index = {u.index: u for u in units}
@@ -152,13 +162,13 @@ def bench(tech, a, design, units, views, density, runs, seed, bias_src, tag) -> 
             print(f"  {i:>4} {u.x_nm/1e3:>7.2f} {u.y_nm/1e3:>7.2f} {ic0[k]*1e3:>8.4f} "
                   f"{dt0[k]:>7.2f} {p0[k]*1e3:>7.3f}")
         r = dict(vb=vb, target_ma=target * 1e3, ic_nom_ma=(ic0 * 1e3).tolist(),
-                 dt_nom_k=dt0.tolist(), dt_peak_nom_k=float(dt0.max()))
+                 dt_nom_k=dt0.tolist(), dt_peak_nom_k=peak_k(dt0))
         mc = ac.measure(tech, a.out, f"{tag}{name}_mc", a.cell, view, vb, runs, seed, a.sense)
         s = ac.spread_3sigma_pct(mc["ic"])
-        r |= dict(spread_3sigma_pct=s, dt_peak_mc_k=float(mc["dt"].max()),
+        r |= dict(spread_3sigma_pct=s, dt_peak_mc_k=peak_k(mc["dt"]),
                   ic_total_mc_ma=(mc["ic"].sum(axis=1) * 1e3).tolist(), seconds=time.time() - t0)
         np.savez(a.out / f"{tag}{name}_mc.npz", units=mc["units"], ic=mc["ic"], dt=mc["dt"], p=mc["p"])
-        print(f"  MC: spread {s:.2f} % (3 sigma), peak dT {mc['dt'].max():.2f} K, "
+        print(f"  MC: spread {s:.2f} % (3 sigma), peak dT {r['dt_peak_mc_k']:.2f} K, "
               f"{time.time()-t0:.1f} s")
         r["zp_check_pct"] = None
         results[name] = r
@@ -178,15 +188,21 @@ def zp_check(tech, views, name, res, nom, by_index, a, temp_c, tag) -> float:
     rth = ncm["dt"][0] / ncm["p"][0]
     order = [by_index[i] for i in nom["units"]]
     rm = ac.mutual_r(tech, order, temp_c)
-    p = nom["p"][0]
-    pred = rth * p + rm @ p
-    err = float(np.max(np.abs(nom["dt"][0] - pred) / pred) * 100)
-    print(f"  coupling check: dT = Rth P + Rm P within {err:.3f} % "
-          f"(Rth {rth.min():.0f}-{rth.max():.0f} K/W, mutual share of peak dT "
-          f"{float(np.max((rm @ p) / pred))*100:.1f} %)")
+    err, line = coupling_error(nom["dt"][0], rth, rm, nom["p"][0])
+    print(line)
     if err > 1.0:
         raise OvError(f"{name}: thermal network does not reproduce the coupling model ({err:.2f} %)")
     return err
+
+
+def coupling_error(dt, rth, rm, p) -> tuple[float, str]:
+    """(the largest relative error of dT = Rth P + Rm P over the units, in %, and the line
+    that reports it with the Rth range and the largest mutual share of a unit's dT)."""
+    pred = rth * p + rm @ p
+    err = float(np.max(np.abs(dt - pred) / pred) * 100)
+    return err, (f"  coupling check: dT = Rth P + Rm P within {err:.3f} % "
+                 f"(Rth {rth.min():.0f}-{rth.max():.0f} K/W, mutual share of peak dT "
+                 f"{float(np.max((rm @ p) / pred))*100:.1f} %)")
 
 
 if __name__ == "__main__":

@@ -344,6 +344,11 @@ def le_we_probe(tech, corner, npn, run: Path, gum) -> float:
     _, _, s0 = sp_sweep(tech, corner, "ce", npn, 1, vbes, run, tag="_geom0")
     _, _, s1 = sp_sweep(tech, corner, "ce", npn, 1, vbes, run,
                         geom=" le=2.5e-6 we=0.2e-6", tag="_geom1")
+    return largest_change(s0, s1)
+
+
+def largest_change(s0: np.ndarray, s1: np.ndarray) -> float:
+    """The largest |S1 - S0| over every bias point, frequency and S-parameter."""
     return float(np.max(abs(s1 - s0)))
 
 
@@ -366,7 +371,7 @@ def lv_compare(tech, corner, run: Path) -> list[dict]:
         op, f, s = sp_sweep(tech, corner, "ce", dv["model"], 1, vbes, run, geom=dv["geom"],
                             tag=f"_{dv['model']}")
         fig = figures(f, s)
-        i_ft, i_fm = int(np.nanargmax(fig["ft"])), int(np.nanargmax(fig["fmax"]))
+        i_ft, i_fm = peak_points(fig)
         area = dv["le_um"] * dv["we_um"]
         out.append(dict(model=dv["model"], le_um=dv["le_um"], we_um=dv["we_um"],
                         icmax_ma=dv["icmax_ma"], bvceo_v=dv["bvceo_v"], bvcbo_v=dv["bvcbo_v"],
@@ -376,6 +381,11 @@ def lv_compare(tech, corner, run: Path) -> list[dict]:
                         ma_per_um2_at_peak_fmax=op[i_fm, 1] * 1e3 / area,
                         ic_ma=op[:, 1] * 1e3, ft=fig["ft"], fmax=fig["fmax"]))
     return out
+
+
+def peak_points(fig: dict) -> tuple[int, int]:
+    """The bias points of the peak fT and of the peak fMAX (NaN, an undefined fMAX, left out)."""
+    return int(np.nanargmax(fig["ft"])), int(np.nanargmax(fig["fmax"]))
 
 
 def gummel_geom(tech, corner, dv, run: Path):

@@ -108,11 +108,11 @@ def loop_section() -> list[str]:
     return L + [""]
 
 
-def attempts_section(lim: dict) -> list[str]:
-    """ce2's recorded attempts at OP1dB and Psat at slow (designs/ce2/attempts.toml) and what
-    they show; every figure quoted comes from the record."""
+def attempts_section(lim: dict, record: Path | None = None) -> list[str]:
+    """ce2's recorded attempts at OP1dB and Psat at slow (record: designs/ce2/attempts.toml)
+    and what they show; every figure quoted comes from the record."""
     from ovflow.rivals import ls as rival_ls
-    rec = tomllib.loads((common.ROOT / "designs" / "ce2" / "attempts.toml").read_text())
+    rec = tomllib.loads((record or common.ROOT / "designs" / "ce2" / "attempts.toml").read_text())
     L = ["## ce2 at slow: the recorded attempts at OP1dB and Psat\n",
          "Each run: the settled drive sweep at slow (short-form levels, T/128), trimmed with the DAC "
          "in the loop; Psat move = how far Pout moved at half the step at the Psat check (a figure "

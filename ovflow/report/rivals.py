@@ -157,10 +157,8 @@ def plots(img: Path, form: str) -> list[str]:
             if not ls:
                 continue
             pin = [l["pin_dbm"] for l in ls["levels"]]
-            ax[0].plot(pin, [min(dv["ib_ua"] for dv in l["devices"]) for l in ls["levels"]], st,
-                       label=f"{r} {c}")
-            ax[1].plot(pin, [max(max(dv["vcb_pk"] / soa["bvcbo_v"], dv["veb_pk"] / soa["bvebo_v"])
-                                 for dv in l["devices"]) for l in ls["levels"]], st, label=f"{r} {c}")
+            ax[0].plot(pin, [lowest_ib_ua(l) for l in ls["levels"]], st, label=f"{r} {c}")
+            ax[1].plot(pin, [worst_junction(l, soa) for l in ls["levels"]], st, label=f"{r} {c}")
     ax[0].axhline(0, color="k", lw=0.7)
     ax[0].set(xlabel="available Pin (dBm)", ylabel="uA", title="lowest average base current (any HBT)")
     ax[1].axhline(1, color="k", lw=0.7)
@@ -171,6 +169,22 @@ def plots(img: Path, form: str) -> list[str]:
         x.grid(alpha=0.3)
     made.append(common.save_plot(fig, img / "rivals_stress.png"))
     return made
+
+
+def lowest_ib_ua(level: dict) -> float:
+    """The lowest average base current (uA) of any HBT at one drive level."""
+    return min(dv["ib_ua"] for dv in level["devices"])
+
+
+def worst_junction(level: dict, soa: dict) -> float:
+    """The largest of peak Vcb / BVCBO and peak reverse Veb / BVEBO over the HBTs of a level."""
+    return max(max(dv["vcb_pk"] / soa["bvcbo_v"], dv["veb_pk"] / soa["bvebo_v"])
+               for dv in level["devices"])
+
+
+def lowest_k(elements: list[dict]) -> dict | None:
+    """The capacitor whose cut leaves the lowest K (ovflow/rivals/ksens.py), or None."""
+    return min(elements, key=lambda e: e["k_min"]) if elements else None
 
 
 def settled_section() -> str:
@@ -267,6 +281,17 @@ TWIN_UNIT = dict(gain_db="dB", s11_db="dB", pout_dbm="dB", bw3db_ghz="GHz", trim
                  junction_ratio="(ratio)", avalanche_ratio="(ratio)")
 
 
+def worst_pairs(pairs: list[dict]) -> dict:
+    """Per figure (its name before '@'), the twin pair with the largest difference over its
+    tolerance (the first of equals)."""
+    worst = {}
+    for p in pairs:
+        key = p["figure"].split("@")[0]
+        if key not in worst or p["diff"] / p["tol"] > worst[key]["diff"] / worst[key]["tol"]:
+            worst[key] = p
+    return worst
+
+
 def twins_section() -> str:
     """The independent twins of this run (make twins, build/twins/<rival>.json)."""
     out = ["## Independent twins\n",
@@ -285,12 +310,7 @@ def twins_section() -> str:
         if not t:
             out.append(f"| {r} | (no twin run) | | | | | | FAIL |")
             continue
-        worst = {}
-        for p in t["pairs"]:
-            key = p["figure"].split("@")[0]
-            if key not in worst or p["diff"] / p["tol"] > worst[key]["diff"] / worst[key]["tol"]:
-                worst[key] = p
-        for key, p in worst.items():
+        for key, p in worst_pairs(t["pairs"]).items():
             unit = "(rel)" if p["kind"] == "rel" else TWIN_UNIT.get(key, "")
             out.append(f"| {r} | {p['figure']} | {p['corner']} | {fnum(p['bench'], 4)} | "
                        f"{fnum(p['twin'], 4)} | {p['diff']:.2g} {unit} | "
@@ -536,7 +556,7 @@ def main(argv=None) -> int:
             for e in k["elements"]:
                 w(f"| {r} | {k['corner']} | {e['element']} | {fnum(e['k_min'])} | {fnum(e['f_kmin_ghz'])} | "
                   f"{fnum(e['gain_db'])} |")
-            low = k["elements"][0] if k["elements"] else None
+            low = lowest_k(k["elements"])
             if low:
                 below = low["k_min"] < 1
                 w(f"\n{r}: the lowest K with one capacitor at a tenth is {fnum(low['k_min'])} "

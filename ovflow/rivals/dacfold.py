@@ -56,6 +56,12 @@ def worst(corner: str, tech: dict, n_offset: int = 0, tag: str = "") -> tuple[fl
     full, fold = a[:, 0::2], a[:, 1::2]
     if full.shape[1] != len(CODES) or not np.all(np.abs(full) > 0):
         raise common.OvError(f"{p}: expected {len(CODES)} codes of nonzero current")
+    return worst_code(full, fold)
+
+
+def worst_code(full: np.ndarray, fold: np.ndarray) -> tuple[float, int]:
+    """(largest relative difference of the fold from the full DAC over the output sweep and
+    the codes, the code index where it is): rows are sweep points, columns codes."""
     rel = np.max(np.abs(fold - full) / np.abs(full), axis=0)
     k = int(np.argmax(rel))
     return float(rel[k]), k

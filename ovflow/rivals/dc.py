@@ -90,9 +90,20 @@ def supply_sweep(rival: str, corner: str, tag: str, v0: float, v1: float, sets=(
                       "let iq = -(i(vcc) + i(vdac))", "print iq", ".endc", ".end"])
     out = rb.run(rb.write_deck(d, "sweep.cir", text))
     vals = [float(m.group(1)) for m in re.finditer(r"^\s*\d+\s+\S+\s+(\S+)\s*$", out, re.M)]
-    if len(vals) != 3 or min(vals) <= 0:
+    if not sweep_ok(vals):
         raise common.OvError(f"{rival} {corner}: the supply sweep gave {vals} (see {d})")
     return vals[0] * 1e3, vals[-1] * 1e3
+
+
+def sweep_ok(vals: list[float]) -> bool:
+    """The supply sweep gave its three points, each drawing current (the least above 0)."""
+    return len(vals) == 3 and min(vals) > 0
+
+
+def closest_code(cands: list[tuple[float, int]]) -> int:
+    """The code of the (|I / target - 1|, code) candidate nearest its target (the lower code
+    of equals)."""
+    return min(cands)[1]
 
 
 def trim_sets(rival: str, corner: str, sets=(), scales=(), tag: str = "trim") -> list[str]:
@@ -129,7 +140,7 @@ def trim_sets(rival: str, corner: str, sets=(), scales=(), tag: str = "trim") ->
         for c in (lo[k], hi[k]):
             codes = {j: (c if j == k else lo[j]) for j in stages}
             cands.append((abs(stage_ma(codes)[k] / target[k] - 1), c))
-        best[k] = min(cands)[1]
+        best[k] = closest_code(cands)
     return [f"par.code{k}={best[k]}" for k in stages]
 
 

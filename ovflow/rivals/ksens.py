@@ -32,6 +32,12 @@ def candidates(rival: str) -> list[str]:
     return out
 
 
+def lowest_first(res: list[tuple[str, dict]]) -> list[dict]:
+    """The (element, figures) results as rows, lowest K first."""
+    return sorted(({"element": el, "k_min": f["k_min"], "f_kmin_ghz": f["f_kmin_ghz"],
+                    "gain_db": f["gain_db"]} for el, f in res), key=lambda r: r["k_min"])
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("rival", choices=rb.rival_netlist.RIVALS)
@@ -54,8 +60,7 @@ def main(argv=None) -> int:
     except common.OvError as e:
         common.die(str(e))
     nom = res[0][1]
-    rows = sorted(({"element": el, "k_min": f["k_min"], "f_kmin_ghz": f["f_kmin_ghz"],
-                    "gain_db": f["gain_db"]} for el, f in res[1:]), key=lambda r: r["k_min"])
+    rows = lowest_first(res[1:])
     out = rb.BUILD / a.rival / "ksens"
     out.mkdir(parents=True, exist_ok=True)
     rec = dict(rival=a.rival, corner=a.corner, factor=FACTOR,

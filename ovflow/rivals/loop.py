@@ -66,11 +66,21 @@ def run_stage(rival: str, corner: str, k: int, trim: list[str]) -> dict:
     i_y = -runs["i"]["iinj_v"]        # from the bus side into the joint (i_x = i_y + i_inj)
     ti = -i_y / i_x
     t = (tv * ti - 1) / (tv + ti + 2)
-    g = -t
+    return dict(stage=STAGES[k], **loop_figures(f, -t))
+
+
+def loop_figures(f: np.ndarray, g: np.ndarray) -> dict:
+    """The return ratio G over frequency f: at DC, at its largest magnitude (where, and its
+    phase there), and the whole curve."""
     imax = int(np.argmax(np.abs(g)))
-    return dict(stage=STAGES[k], g_dc=float(g[0].real), g_max=float(abs(g[imax])),
+    return dict(g_dc=float(g[0].real), g_max=float(abs(g[imax])),
                 f_max_hz=float(f[imax]), g_phase_at_max_deg=float(np.degrees(np.angle(g[imax]))),
                 freq_hz=f.tolist(), g_mag=np.abs(g).tolist(), g_deg=np.degrees(np.angle(g)).tolist())
+
+
+def worst_loop_gain(stages: list[dict]) -> float:
+    """The largest |G| over the stages: the figure the stability limit judges."""
+    return max(r["g_max"] for r in stages)
 
 
 def main(argv=None) -> int:
@@ -88,7 +98,7 @@ def main(argv=None) -> int:
     tmp = out.with_suffix(".tmp")
     tmp.write_text(json.dumps(dict(rival=a.rival, corner=a.corner, trim=trim, stages=res), indent=1))
     tmp.replace(out)
-    worst = max(r["g_max"] for r in res)
+    worst = worst_loop_gain(res)
     common.write_figures(rb.BUILD / a.rival / "loop" / f"figures_{a.corner}.json", a.rival, a.corner,
                          "loop", {"loop_gain_max": worst},
                          f"ovflow/rivals/loop.py, Middlebrook injection at each sense tie, {out}")

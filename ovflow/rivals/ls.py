@@ -391,12 +391,11 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     res.update(bias_items(levels, res))
     if avalanche:
         res.update(avalanche_item(rival, corner, tag, vcc, sets, scales))
-    res["stress_ratio"] = max(res["stress_ib_ratio"], res["stress_junction_ratio"],
-                              res.get("stress_avalanche_ratio", 0.0))
+    res["stress_ratio"] = stress_ratio(res)
     res.update(iref_ma=iref * 1e3, rival=rival, corner=corner, vcc=vcc, tag=tag, levels=levels,
                sets=list(sets), scales=list(scales), lump=lump,
                ns=ns, restarts=restarts, options=options, window_cycles=WINDOW, mc_sample=mc_sample,
-               max_cycles_to_settle=max(l["cycles_to_settle"] for l in levels),
+               max_cycles_to_settle=max_cycles(levels),
                total_cycles=sw.cycles, tstep=tstep, tstep_op1=tstep_op1,
                soa_warnings=rb.soa_warnings((d / "ls.log").read_text()),
                run_dir=str(d.relative_to(common.ROOT)), seconds=time.time() - t_start)
@@ -404,6 +403,17 @@ def run_ls(rival: str, corner: str, form: str = "long", tag: str = "", vcc: floa
     tmp.write_text(json.dumps(res, indent=1))
     tmp.replace(d / "ls.json")
     return res
+
+
+def stress_ratio(res: dict) -> float:
+    """The stress row: the worst (largest) of its items 2 and 3 and, when run, item 1."""
+    return max(res["stress_ib_ratio"], res["stress_junction_ratio"],
+               res.get("stress_avalanche_ratio", 0.0))
+
+
+def max_cycles(levels: list[dict]) -> int:
+    """The most cycles any level of the sweep took to settle."""
+    return max(l["cycles_to_settle"] for l in levels)
 
 
 class _StepTooLong(Exception):
@@ -487,23 +497,9 @@ def check_tstep(sw: Sweep, st: dict, a: np.ndarray, cyc: int, pin: float, vcc: f
                  idc_rel=abs(fine["idc_ma"] / ref["idc_ma"] - 1),
                  pae_rel=abs(fine["pae_pct"] / ref["pae_pct"] - 1),
                  step_ratio=fine["points_per_cycle"] / ref["points_per_cycle"])
-    worst_ib, worst_v = (0.0, ""), (0.0, "")
-    for x, y, ibq in zip(ref["devices"], fine["devices"], sw.ibq):
-        # raw moves (recorded): base currents relative to the larger of the value and the
-        # quiescent base current, peak voltages with a 0.1 V floor
-        r = abs(x["ib_ua"] - y["ib_ua"]) / max(abs(x["ib_ua"]), abs(ibq) * 1e6)
-        worst_ib = max(worst_ib, (r, x["name"]))
-        for key in ("vcb_pk", "veb_pk", "vce_pk"):
-            rv = abs(x[key] - y[key]) / max(abs(x[key]), 0.1)
-            worst_v = max(worst_v, (rv, f"{x['name']} {key}"))
+    worst_ib, worst_v = raw_moves(ref, fine, sw.ibq)
     soa = common.load_tech()["soa"]
-
-    def items(rec):
-        """The level's stress items 2 and 3 (worst device), as stress_items() reads them."""
-        ib = max(1 - d["ib_ua"] / (abs(q) * 1e6) for d, q in zip(rec["devices"], sw.ibq))
-        jn = max(max(d["vcb_pk"] / soa["bvcbo_v"], d["veb_pk"] / soa["bvebo_v"]) for d in rec["devices"])
-        return ib, jn
-    (ib0, jn0), (ib1, jn1) = items(ref), items(fine)
+    (ib0, jn0), (ib1, jn1) = level_items(ref, sw.ibq, soa), level_items(fine, sw.ibq, soa)
     moves.update(ib_rel=worst_ib[0], ib_device=worst_ib[1], vpk_rel=worst_v[0],
                  vpk_what=worst_v[1], ib_item_move=abs(ib1 - ib0), jn_item_move=abs(jn1 - jn0))
     verdict = check_verdict(moves)
@@ -517,6 +513,27 @@ def check_tstep(sw: Sweep, st: dict, a: np.ndarray, cyc: int, pin: float, vcc: f
           + ("" if ok else f" ({', '.join(k for k, v in verdict.items() if not v)})") +
           f" ({more} + {cycf} cycles, {time.time() - t0:.0f} s)", flush=True)
     return dict(pin_dbm=pin, ok=bool(ok), verdict=verdict, ref=ref, fine=fine, **moves), st, a, cyc
+
+
+def raw_moves(ref: dict, fine: dict, ibq) -> tuple[tuple[float, str], tuple[float, str]]:
+    """The largest raw moves between the two runs' level records, each with what moved:
+    (base current, its HBT) relative to the larger of the value and the quiescent base
+    current, (peak voltage, its HBT and which) with a 0.1 V floor."""
+    worst_ib, worst_v = (0.0, ""), (0.0, "")
+    for x, y, q in zip(ref["devices"], fine["devices"], ibq):
+        r = abs(x["ib_ua"] - y["ib_ua"]) / max(abs(x["ib_ua"]), abs(q) * 1e6)
+        worst_ib = max(worst_ib, (r, x["name"]))
+        for key in ("vcb_pk", "veb_pk", "vce_pk"):
+            rv = abs(x[key] - y[key]) / max(abs(x[key]), 0.1)
+            worst_v = max(worst_v, (rv, f"{x['name']} {key}"))
+    return worst_ib, worst_v
+
+
+def level_items(rec: dict, ibq, soa: dict) -> tuple[float, float]:
+    """A level's stress items 2 and 3 (worst device of each), as stress_items() reads them."""
+    ib = max(1 - d["ib_ua"] / (abs(q) * 1e6) for d, q in zip(rec["devices"], ibq))
+    jn = max(max(d["vcb_pk"] / soa["bvcbo_v"], d["veb_pk"] / soa["bvebo_v"]) for d in rec["devices"])
+    return ib, jn
 
 
 def check_verdict(moves: dict) -> dict:

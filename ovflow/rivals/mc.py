@@ -73,6 +73,11 @@ def unit_spread(out: str, groups: dict[str, list[str]], runs: int) -> dict[str, 
     return res
 
 
+def worst_unit_spread(spread: dict[str, float]) -> float:
+    """The greatest of the arrays' unit spreads (NaN with none)."""
+    return max(spread.values()) if spread else float("nan")
+
+
 def run_mc(rival: str, runs: int, tag: str = "", sets=(), scales=()) -> dict:
     # nominal references trimmed at typ; the mismatch then spreads around that
     from ovflow.rivals import dc as rival_dc
@@ -112,7 +117,7 @@ def run_mc(rival: str, runs: int, tag: str = "", sets=(), scales=()) -> dict:
     spread = unit_spread(out, groups, runs) if runs > 1 else {}
     res = dict(rival=rival, runs=runs, seed=tech["mc"]["seed"], iq_ma=iq.tolist(),
                unit_spread_pct=spread,
-               unit_spread_3sigma_pct=max(spread.values()) if spread else float("nan"),
+               unit_spread_3sigma_pct=worst_unit_spread(spread),
                gain_db=gains.tolist(), iq_mean_ma=float(iq.mean()),
                iq_sigma_ma=float(iq.std(ddof=1)) if runs > 1 else 0.0,
                gain_mean_db=float(gains.mean()),

@@ -74,6 +74,15 @@ def merge(rival: str, form: str) -> dict:
         if not p.is_file():
             raise common.OvError(f"{p} missing: run every chunk first")
         draws += json.loads(p.read_text())["draws"]
+    figs = draw_figures(draws)
+    common.write_figures(rb.BUILD / rival / "figures" / "mcls_typ.json", rival, "mc", "mcls", figs,
+                         f"settled sweeps at mismatch draws 0..{len(draws) - 1}, build/{rival}/mcls")
+    return figs
+
+
+def draw_figures(draws: list[dict]) -> dict:
+    """The figures of the draws' settled sweeps: Psat and OP1dB mean and least (an OP1dB a
+    draw did not reach, NaN, left out), Psat sigma, Iq mean, whether every draw saturated."""
     ps = np.array([d["psat_dbm"] for d in draws])
     op = np.array([d["op1db_dbm"] for d in draws])
     iq = np.array([d["iq_ma"] for d in draws])
@@ -82,8 +91,6 @@ def merge(rival: str, form: str) -> dict:
                 mcls_psat_min_dbm=float(ps.min()), mcls_op1db_mean_dbm=float(np.nanmean(op)),
                 mcls_op1db_min_dbm=float(np.nanmin(op)), mcls_iq_mean_ma=float(iq.mean()),
                 mcls_sat_reached_all=float(all(d["sat_reached"] for d in draws)))
-    common.write_figures(rb.BUILD / rival / "figures" / "mcls_typ.json", rival, "mc", "mcls", figs,
-                         f"settled sweeps at mismatch draws 0..{len(draws) - 1}, build/{rival}/mcls")
     return figs
 
 

@@ -60,6 +60,16 @@ VBB bb 0 {vbb}
     return d, units
 
 
+def vbb_at(vb, ic, iq_a: float, cell: str):
+    """The bias-bus voltage at which the sweep's current reaches iq_a (log-interpolated at its
+    first crossing); an error naming the largest current drawn when it never does."""
+    if ic.max() < iq_a:
+        raise OvError(f"{cell}: {iq_a * 1e3:.2f} mA not reached (max {ic.max() * 1e3:.2f} mA)")
+    k = int(np.argmax(ic >= iq_a))
+    f = (math.log(iq_a) - math.log(ic[k - 1])) / (math.log(ic[k]) - math.log(ic[k - 1]))
+    return vb[k - 1] + f * (vb[k] - vb[k - 1])
+
+
 def check_stage(tech: dict, run: Path, cell: str, view: Path, iq_a: float, vcc: float,
                 runs: int, seed: int, sense=None) -> dict:
     npn_t = tech["models"]["npn_thermal"]
@@ -68,12 +78,7 @@ def check_stage(tech: dict, run: Path, cell: str, view: Path, iq_a: float, vcc: 
                 f"dc VBB 0.75 2.5 0.002\nwrdata {out} -i(VCC)", npn_t, sense)
     common.run_ngspice(d)
     a = np.loadtxt(run / out)
-    vb, ic = a[:, 0], a[:, 1]
-    if ic.max() < iq_a:
-        raise OvError(f"{cell}: {iq_a * 1e3:.2f} mA not reached (max {ic.max() * 1e3:.2f} mA)")
-    k = int(np.argmax(ic >= iq_a))
-    f = (math.log(iq_a) - math.log(ic[k - 1])) / (math.log(ic[k]) - math.log(ic[k - 1]))
-    vbb = vb[k - 1] + f * (vb[k] - vb[k - 1])
+    vbb = vbb_at(a[:, 0], a[:, 1], iq_a, cell)
     _, units = probed_view(view.read_text(), npn_t)
     vecs = []
     for i in units:

@@ -30,6 +30,17 @@ def read_s2p(path: Path) -> tuple[np.ndarray, np.ndarray]:
     return a[:, 0] * 1e9, s
 
 
+def ladder_error(f, fs, s11, s21, s_cf) -> tuple[float, float, float]:
+    """(largest |dS11|, largest |dS21|, the larger of the two) of the ladder's S-parameters on
+    grid fs against the closed form's on grid f; grids more than 1 Hz apart anywhere are an
+    error."""
+    if len(fs) != len(f) or np.max(np.abs(fs - f)) > 1.0:
+        raise common.OvError("ngspice frequency grid differs from the touchstone grid")
+    e11 = np.abs(s11 - s_cf[:, 0, 0]).max()
+    e21 = np.abs(s21 - s_cf[:, 1, 0]).max()
+    return e11, e21, max(e11, e21)
+
+
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("subckt", type=Path)
@@ -65,15 +76,12 @@ wrdata {out.name} real(S_1_1) imag(S_1_1) real(S_2_1) imag(S_2_1)
     fs = d[:, 0]
     s11 = d[:, 1] + 1j * d[:, 2]
     s21 = d[:, 3] + 1j * d[:, 4]
-    if len(fs) != len(f) or np.max(np.abs(fs - f)) > 1.0:
-        raise common.OvError("ngspice frequency grid differs from the touchstone grid")
-    e11 = np.abs(s11 - s_cf[:, 0, 0])
-    e21 = np.abs(s21 - s_cf[:, 1, 0])
+    e11, e21, worst = ladder_error(f, fs, s11, s21, s_cf)
     i30 = int(np.argmin(np.abs(f - 30e9)))
-    print(f"{name}: max |dS11| = {e11.max():.4f}, max |dS21| = {e21.max():.4f} over 1-100 GHz; "
+    print(f"{name}: max |dS11| = {e11:.4f}, max |dS21| = {e21:.4f} over 1-100 GHz; "
           f"at 30 GHz |S21| ngspice {20*np.log10(abs(s21[i30])):.3f} dB, closed form "
           f"{20*np.log10(abs(s_cf[i30,1,0])):.3f} dB")
-    if max(e11.max(), e21.max()) > a.tol:
+    if worst > a.tol:
         print(f"FAIL: ladder differs from closed form by more than {a.tol}", file=sys.stderr)
         return 1
     return 0

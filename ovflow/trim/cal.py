@@ -296,6 +296,16 @@ def pick(curve: list, target: float) -> int:
                key=lambda c: abs(curve[c] - target))
 
 
+def top_code(curve: list) -> int:
+    """The highest code the sweep simulated (codes above CAP_SWEEP x target are left out)."""
+    return max(c for c in range(NCODES) if curve[c] is not None)
+
+
+def worst_post_err(r: dict) -> float:
+    """A combination's post-trim error of largest magnitude over its stages, with its sign."""
+    return max((d["post_err_pct"] for d in r["stages"].values()), key=abs)
+
+
 def err_pct(i: float, target: float) -> float:
     return 100.0 * (i - target) / target
 
@@ -316,7 +326,7 @@ def calibrate_combo(tech: dict, cfg: dict, combo: dict, run_dir: Path, fault: st
         codes[n] = pick(curve, tgt)
         # headroom: the most the DAC can give (code 31) against the target, at the node
         # voltage it drives there (compliance)
-        top = max(c for c in range(NCODES) if curve[c] is not None)
+        top = top_code(curve)
         res["stages"][n] = dict(target_ma=s["target_ma"], needs_msb=codes[n] >= NCODES // 2,
                                 curve_ma=[None if x is None else x * 1e3 for x in curve],
                                 code=codes[n], pre_err_pct=err_pct(curve[RESET_CODE], tgt),
@@ -414,7 +424,7 @@ def run_corners(tech, cfg, form, fault, out_dir: Path, fig_dir: Path, jobs: int)
 
     def one(c):
         r = calibrate_combo(tech, cfg, c, run_dir, fault)
-        worst = max((d["post_err_pct"] for d in r["stages"].values()), key=abs)
+        worst = worst_post_err(r)
         with lock:
             done[0] += 1
             print(f"  {cfg['design']} trim {tag} [{done[0]}/{len(cs)}] {c['name']}: worst post-trim "
@@ -445,7 +455,7 @@ def run_corners(tech, cfg, form, fault, out_dir: Path, fig_dir: Path, jobs: int)
         p.with_suffix(".tmp").write_text(",".join(need) + "\n")
         p.with_suffix(".tmp").replace(p)
     for r in results:
-        worst = max((d["post_err_pct"] for d in r["stages"].values()), key=abs)
+        worst = worst_post_err(r)
         common.write_figures(fig_dir / f"trim_{r['combo']}.json", cfg["design"], r["combo"],
                              "trim", {"trim_err_pct": worst},
                              f"ovflow/trim/cal.py {tag}: {table}")
@@ -483,6 +493,20 @@ def run_mc(tech, cfg, runs: int, out_dir: Path, fig_dir: Path, jobs: int) -> dic
                                               f"mc draw {i} (deck {j} run {r})", f"{r}:")
                           for s in stages}
     samples = [by_draw[i] for i in range(runs)]
+    res, lines, worst_post = mc_summary(samples, stages, runs, seed)
+    text = "\n".join(lines)
+    print(text)
+    rep = out_dir / f"mc{runs}.txt"
+    rep.with_suffix(".tmp").write_text(text + "\n")
+    rep.with_suffix(".tmp").replace(rep)
+    common.write_figures(fig_dir / f"trim_mc{runs}.json", cfg["design"], f"mc{runs}_typ", "trim",
+                         {"trim_err_pct": worst_post}, f"ovflow/trim/cal.py --mc {runs}: {rep}")
+    return res
+
+
+def mc_summary(samples: list[dict], stages: list[dict], runs: int, seed: int):
+    """The Monte Carlo's record, report lines and worst post-trim error (magnitude, %) from each
+    draw's code sweep of every stage (samples[i][stage name] = curve)."""
     import numpy as np
     res = dict(runs=runs, seed=seed, stages={})
     lines = [f"mismatch MC at typ, {runs} runs, draw i seeded with {seed} + i"]
@@ -507,14 +531,7 @@ def run_mc(tech, cfg, runs: int, out_dir: Path, fig_dir: Path, jobs: int) -> dic
                      f" post-trim worst {np.abs(post).max():.2f} % sigma {post.std(ddof=1):.2f} %;"
                      f" worst DNL {np.abs(dnl).max():.2f} LSB, monotonic {mono}")
     lines.append(f"worst post-trim error over {runs} samples: {worst_post:.2f} %")
-    text = "\n".join(lines)
-    print(text)
-    rep = out_dir / f"mc{runs}.txt"
-    rep.with_suffix(".tmp").write_text(text + "\n")
-    rep.with_suffix(".tmp").replace(rep)
-    common.write_figures(fig_dir / f"trim_mc{runs}.json", cfg["design"], f"mc{runs}_typ", "trim",
-                         {"trim_err_pct": worst_post}, f"ovflow/trim/cal.py --mc {runs}: {rep}")
-    return res
+    return res, lines, worst_post
 
 
 def main(argv=None) -> int:
