@@ -104,12 +104,13 @@ test: ## short benches, cargo test, planted faults, spec check (what CI runs)
 	$(MAKE) FORM=short check-report
 	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 
-test-checker: venv ## the checker's gates bite, the specification is pinned, sign-off verdicts need complete runs, bad paths and --help harm nothing
+test-checker: venv ## the checker's gates bite, the specification is pinned, sign-off verdicts need complete runs, LVS-netlist plants change exactly what they say, bad paths and --help harm nothing
 	$(PY) -m ovflow.report.test_spec
 	$(PY) -m ovflow.report.test_gates > $(BUILD)/test-checker-gates.txt || { cat $(BUILD)/test-checker-gates.txt; exit 1; }
 	@tail -n 1 $(BUILD)/test-checker-gates.txt
 	$(PY) -m ovflow.report.test_pin
 	$(PY) -m ovflow.signoff.test_drclvs
+	$(PY) -m ovflow.signoff.test_plant_cdl
 	$(PY) -m ovflow.test_paths
 	$(PY) -m ovflow.test_help
 
