@@ -12,7 +12,14 @@
 #                 a shorted RF cap and a shorted ballast segment (LVS must fail), and a CDL
 #                 with 1 um of length moved between two ballast segments (LVS, which keeps
 #                 series resistors apart, must fail); on the degenerated RC 1x8: a unit's
-#                 emitter rppd shorted by Metal1 (LVS must fail) (TEST_TARGETS)
+#                 emitter rppd shorted by Metal1 (LVS must fail); on the RC 1x8, after its
+#                 own sign-off matched, copies of its CDL with the first rppd's l or the
+#                 first cap_cmim's w one manufacturing-grid step longer (just past the LVS's
+#                 size tolerance: the kit's deck gives one only to inductors and diodes), or
+#                 the first HBT one finger more (Nx) (LVS must fail each) (TEST_TARGETS)
+#                 No port swap here: the array is the top cell, whose pins the kit's LVS
+#                 matches by name; the swap is planted where the block calls an array by
+#                 position (mk/layout.mk).
 # Unit cell and ballast: Nx=1 and 10 kohm per unit (rppd w 1 um, l 38 um), the values the
 # thermal/spread benches use; override with ARRAY_NX= ARRAY_RB=.
 # RC arrays (cell npa_<R>x<C>_nx<N>_rc): DC ballast ARRAY_RC_RB from pin BB, RF cap
@@ -40,6 +47,7 @@ ARRAY_DG_SIZE  ?= 1x8
 # run_drc.py --mp 1 measured 14 s on the 1x8, --mp 2 about 60 s (the split decks each reload).
 ARRAY_MP       ?= 1
 SIGNOFF        := $(PY) -m ovflow.signoff.drclvs
+PLANT_CDL      := $(PY) -m ovflow.signoff.plant_cdl
 export OV_PCELL_CACHE := $(CURDIR)/$(BUILD)/pcells
 
 .PHONY: arrays arrays-short array-faults arrays-sizing
@@ -149,4 +157,22 @@ $(eval $(call ARRAY_FAULT,drop_unit,lvs,$(ARRAY_FBASE)_fault_drop_unit.gds,$(ARR
 $(eval $(call ARRAY_FAULT,short_ballast,lvs,$(ARRAY_FBASE)_fault_short_ballast.gds,$(ARRAY_FBASE).cdl,$(ARRAY_FCELL),a unit's ballast shorted))
 $(eval $(call ARRAY_FAULT,degen_short_re,lvs,$(ARRAY_DGDIR)/$(ARRAY_DGCELL)_fault_short_re.gds,$(ARRAY_DGDIR)/$(ARRAY_DGCELL).cdl,$(ARRAY_DGCELL),a unit's emitter degeneration rppd shorted by Metal1))
 $(eval $(call ARRAY_FAULT,bus_spacing,drc,$(ARRAY_FBASE)_fault_bus_spacing.gds,,$(ARRAY_FCELL),emitter-bus spacing below TM1.b))
-array-faults: $(foreach f,moved_length short_cap rc_short_ballast drop_unit short_ballast bus_spacing degen_short_re,array-fault-$(f)) ## planted faults must be caught
+# Damaged copies of a signed-off array's CDL (ovflow/signoff/plant_cdl.py), the GDS as built:
+# $(1) name, $(2) the views' path without suffix, $(3) the top cell, $(4) the plant's arguments.
+# After the array's own sign-off (signoff.txt exists only when its LVS matched), so each
+# mismatch is the plant's. The record says the edit the plant printed.
+define ARRAY_CDL_FAULT
+.PHONY: array-fault-$(1)
+array-fault-$(1): $(dir $(2))signoff.txt ovflow/signoff/plant_cdl.py | venv
+	what="$$$$($(PLANT_CDL) $(4) --cdl $(2).cdl --out $(2)_fault_$(1).cdl)" && echo "planted: $$$$what" && \
+	$(SIGNOFF) lvs --expect-fail --gds $(2).gds --cdl $(2)_fault_$(1).cdl --top $(3) \
+	  --run-dir $(dir $(2))fault_$(1) --record $(BUILD) --block $(3) --tag $(1) --what "$$$$what (CDL copy)"
+endef
+ARRAY_CDL_FAULTS := cdl_rppd_l cdl_cmim_w cdl_nx
+# (TEST_TARGETS through array-faults; the main job runs these too: they need only the RC
+# 1x8 that `arrays` signs off, about 7 CPU-s each)
+MAIN_TARGETS += $(ARRAY_CDL_FAULTS:%=array-fault-%)
+$(eval $(call ARRAY_CDL_FAULT,cdl_rppd_l,$(ARRAY_RFBASE),$(ARRAY_RFCELL),size --kind rppd --param l --steps 1))
+$(eval $(call ARRAY_CDL_FAULT,cdl_cmim_w,$(ARRAY_RFBASE),$(ARRAY_RFCELL),size --kind cap_cmim --param w --steps 1))
+$(eval $(call ARRAY_CDL_FAULT,cdl_nx,$(ARRAY_RFBASE),$(ARRAY_RFCELL),size --kind npn13G2 --param Nx --steps 1))
+array-faults: $(foreach f,moved_length short_cap rc_short_ballast drop_unit short_ballast bus_spacing degen_short_re $(ARRAY_CDL_FAULTS),array-fault-$(f)) ## planted faults must be caught

@@ -11,14 +11,28 @@
 #   small_output  the output array swapped for the driver's one   (LVS)
 #   line_short    a line shorted to its ground plane              (LVS)
 #   spacing       TopMetal2 1 um beside a line (TM2.b)            (DRC)
+# and, after the block's own sign-off (layout-<rival>), on copies of its LVS netlist with the
+# GDS as built (ovflow/signoff/plant_cdl.py; the record names the edit made):
+#   cdl_rppd_l    the top cell's first rppd one grid step longer  (LVS)
+#   cdl_cmim_w    the top cell's first cap_cmim one grid step wider (LVS)
+#   cdl_swap_cb   ports C and B swapped in the .SUBCKT line of the largest array the top
+#                 cell calls by position                          (LVS)
+#   cdl_swap_dac  ports b0 and b4 swapped in the .SUBCKT line of the trim DAC (LVS)
+# One grid step (tech grid_nm) is just past the LVS's size tolerance: the kit's deck gives one
+# only to inductors and diodes. A swap in the top cell's own line would be no fault: the kit
+# matches top-level pins by name. On ce2 as built today the plants are the LVS-damage case
+# c-2's edits: RRs1 l 0.625e-6 -> 0.630e-6, CCin w 10.040e-6 -> 10.045e-6, and C and B of
+# .SUBCKT npa_1x8_nx4_rc_re_es (the output array); the element is found by its kind, so a
+# block built otherwise gets the same kinds of damage.
 # layout-lines: every line of a rival drawn alone in one cell and signed off (a tool target).
 LAYOUT_RIVALS := ce2
 LAYOUT_FAULTS := stub_open mim_missing small_output line_short spacing
 LAYOUT_FAULT_LINE := in_shunt_b
+LAYOUT_CDL_FAULTS := cdl_rppd_l cdl_cmim_w cdl_swap_cb cdl_swap_dac
 
 # (the pattern targets are not .PHONY: make skips pattern rules for phony targets)
 .PHONY: layout layout-doc layout-lines
-layout: $(foreach r,$(LAYOUT_RIVALS),layout-$(r) $(foreach f,$(LAYOUT_FAULTS),layout-fault-$(f)-$(r))) ## block layouts, DRC + LVS, planted layout faults
+layout: $(foreach r,$(LAYOUT_RIVALS),layout-$(r) $(foreach f,$(LAYOUT_FAULTS) $(LAYOUT_CDL_FAULTS),layout-fault-$(f)-$(r))) ## block layouts, DRC + LVS, planted layout and LVS-netlist faults
 MAIN_TARGETS += layout layout-doc
 TEST_TARGETS += layout
 
@@ -33,6 +47,21 @@ layout-fault-$(1)-%: layout-%
 	$$(PY) -m ovflow.layout.block $$* --fault $(1)
 endef
 $(foreach f,$(LAYOUT_FAULTS),$(eval $(call LAYOUT_FAULT,$(f))))
+# $(1) kind, $(2) the plant's arguments. Static pattern rules: a target named alone (make
+# layout-fault-cdl_rppd_l-ce2) cannot fall to layout-% with the stem fault-...-ce2.
+define LAYOUT_CDL_FAULT
+.PHONY: $(LAYOUT_RIVALS:%=layout-fault-$(1)-%)
+$(LAYOUT_RIVALS:%=layout-fault-$(1)-%): layout-fault-$(1)-%: layout-% ovflow/signoff/plant_cdl.py | venv
+	what="$$$$($$(PLANT_CDL) $(2) --cdl $$(BUILD)/$$*/layout/$$*.cdl --out $$(BUILD)/$$*/layout/$$*_fault_$(1).cdl)" \
+	  && echo "planted: $$$$what" && \
+	$$(SIGNOFF) lvs --expect-fail --gds $$(BUILD)/$$*/layout/$$*.gds --cdl $$(BUILD)/$$*/layout/$$*_fault_$(1).cdl \
+	  --top $$* --run-dir $$(BUILD)/$$*/layout/fault_$(1) --record $$(BUILD) --block $$* --tag layout_$(1) \
+	  --what "$$$$what (copy of the LVS netlist)"
+endef
+$(eval $(call LAYOUT_CDL_FAULT,cdl_rppd_l,size --kind rppd --param l --steps 1))
+$(eval $(call LAYOUT_CDL_FAULT,cdl_cmim_w,size --kind cap_cmim --param w --steps 1))
+$(eval $(call LAYOUT_CDL_FAULT,cdl_swap_cb,swap --ports C B))
+$(eval $(call LAYOUT_CDL_FAULT,cdl_swap_dac,swap --ports b0 b4 --subckt dac5))
 layout-doc: layout ## docs/layout.md from this run (picture, counts, lines, area, times)
 	$(PY) -m ovflow.report.layout --rival ce2 --out docs/layout.md --img docs/img
 

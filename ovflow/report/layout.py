@@ -22,6 +22,24 @@ LINE = re.compile(r"in (\d+) run\(s\) of ([\d.]+) um at a ([\d.]+) um pitch \(co
 BEND = re.compile(r"its (\d+) square bend\(s\) add about ([\d.]+) fF each: worth ([\d.]+) um more line")
 
 
+def planted_faults(rival: str) -> list[str]:
+    """The block's planted faults from their records (build/faults/<rival>-layout_*.json):
+    what was planted on a copy (layout or LVS netlist), the check that must fail, its verdict."""
+    recs = [json.loads(p.read_text()) for p in sorted((common.ROOT / "build" / "faults").glob(f"{rival}-layout_*.json"))]
+    L = ["### Planted faults", ""]
+    if not recs:
+        return L + ["No planted-fault record in this run (`make layout` plants them).", ""]
+    L += ["Each is planted on a copy of the layout or of its LVS netlist and must be caught by the "
+          "check named. A size one manufacturing-grid step off is past the LVS's tolerance (the "
+          "kit's deck gives one only to inductors and diodes); a port swap is planted in the line "
+          "of a subcircuit the block calls by position, since the kit matches the block's own "
+          "pins by name.", "",
+          "| fault | planted | check | verdict |", "|---|---|---|---|"]
+    for r in recs:
+        L.append(f"| {r['tag'].removeprefix('layout_')} | {r['what']} | {r['check'].upper()} | {r['verdict']} |")
+    return L + [""]
+
+
 def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--rival", default="ce2")
@@ -89,7 +107,9 @@ def main(argv=None) -> int:
          "| placed by the generator | count |", "|---|---|"]
     for k, n in sorted(kinds.items()):
         L.append(f"| {k} | {n} |")
-    L += ["| stage arrays (ovarray) | 2 |", "",
+    L += ["| stage arrays (ovarray) | 2 |", ""]
+    L += planted_faults(a.rival)
+    L += [
           "## Lines: drawn against the model", "",
           "| line | model um | riser um | drawn um | tail um | sum um | runs | run um | pitch um | coupling | bends | bends worth um |",
           "|---|---|---|---|---|---|---|---|---|---|---|---|"]

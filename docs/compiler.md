@@ -227,6 +227,25 @@ with the time; exit 1 on violation/mismatch, 2 if no verdict; `--expect-fail` fo
 LVS compares pins (C B E SUB), device counts, Nx of each HBT and w/l of each rppd (checked: a
 CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
 
+The kit's deck gives a size tolerance only to inductors and diodes, so one manufacturing-grid
+step (tech `grid_nm`, 5 nm) on an rppd or cap_cmim w/l is past it. `ovflow/signoff/plant_cdl.py`
+writes damaged copies of a CDL (the GDS stays as built), each checked to change exactly the value
+or the two ports it names:
+- `size`: one device's w or l one grid step longer (or its Nx one finger more), in the value's
+  own notation (`l=0.625e-6` -> `l=0.630e-6`); the device by name or as the first of its model
+  in the top cell;
+- `swap`: two ports exchanged in the `.SUBCKT` line of a subcircuit the top cell calls by
+  position. The kit matches the top cell's own pins by name, so a swap in an array's own line
+  (the array as top cell) is no fault and is refused; it is planted where the block calls the
+  compiled arrays by position.
+
+Planted in CI after the undamaged netlist matched, each must fail LVS (build/faults/):
+`array-fault-cdl_rppd_l`, `-cdl_cmim_w`, `-cdl_nx` on the RC 1x8 (R0_0 l, C0 w, Q0 Nx), and
+`layout-fault-cdl_rppd_l-ce2`, `-cdl_cmim_w-ce2`, `-cdl_swap_cb-ce2` (C and B of the output
+array's line in the block), `-cdl_swap_dac-ce2` (b0 and b4 of dac5's line) on the block
+(mk/layout.mk). All are caught; each LVS run takes about 6-8 CPU-s on the 1x8 and 11-13 on the
+block.
+
 ## Make targets
 
 - `make arrays-short` (CI): 1x1, 1x8, 2x4, 4x4 at Nx=1, 10 kohm ballast (the thermal benches'
@@ -243,7 +262,10 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
   TopVia1 from the middle unit's top-plate tongue to its bottom plate: B on the base; the
   extracted cap reads `C B B`) and `short_ballast` (one segment shorted) must fail LVS. On
   the degenerated RC 1x8: `short_re` (Metal1 across the middle unit's Re) must fail LVS
-  (target `array-fault-degen_short_re`). All are caught. The dropped unit is also planted in the rivals' output arrays (one cell
+  (target `array-fault-degen_short_re`). On the RC 1x8, after its own sign-off, copies of
+  its CDL with the first rppd's l or the first cap_cmim's w one grid step longer, or the first
+  HBT one finger more, must fail LVS (`array-fault-cdl_rppd_l`, `-cdl_cmim_w`, `-cdl_nx`;
+  Sign-off above). All are caught. The dropped unit is also planted in the rivals' output arrays (one cell
   short, `rv-fault-drop-<rival>` in mk/rivals.mk): the output-power bench must see Psat fall
   by at least a quarter of 10 log(N/(N-1)) (ce2: 15.83 -> 15.52 dBm, caught).
 - `make arrays` (long): the above plus 16x16 and the six stage arrays of `sizing/sizing.toml`
