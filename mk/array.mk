@@ -37,8 +37,6 @@ ARRAY_DG_CF    ?= 140
 ARRAY_DG_RE    ?= 50
 ARRAY_DG_CE    ?= 2000
 ARRAY_DG_SIZE  ?= 1x8
-# run_drc.py --mp 1 measured 14 s on the 1x8, --mp 2 about 60 s (the split decks each reload).
-ARRAY_MP       ?= 1
 SIGNOFF        := $(PY) -m ovflow.signoff.drclvs
 export OV_PCELL_CACHE := $(CURDIR)/$(BUILD)/pcells
 
@@ -59,7 +57,7 @@ $(call array_dir,$(1))/$(call array_cell,$(1)).gds: $(OVARRAY) $(TECH) | kit
 	@cat $(ARRAY_OUT)/$(call array_cell,$(1)).compile.txt
 $(call array_dir,$(1))/signoff.txt: $(call array_dir,$(1))/$(call array_cell,$(1)).gds ovflow/signoff/drclvs.py | venv
 	@rm -f $$@
-	$(SIGNOFF) drc --gds $$< --top $(call array_cell,$(1)) --mp $(ARRAY_MP) > $$@.tmp || { cat $$@.tmp; exit 1; }
+	$(SIGNOFF) drc --gds $$< --top $(call array_cell,$(1)) > $$@.tmp || { cat $$@.tmp; exit 1; }
 	$(SIGNOFF) lvs --gds $$< --cdl $$(<:.gds=.cdl) --top $(call array_cell,$(1)) >> $$@.tmp || { cat $$@.tmp; exit 1; }
 	grep '^compile time' $(ARRAY_OUT)/$(call array_cell,$(1)).compile.txt >> $$@.tmp
 	@mv $$@.tmp $$@ && cat $$@
@@ -77,7 +75,7 @@ $(call array_rdir,$(1))/$(call array_rcell,$(1)).gds: $(OVARRAY) $(TECH) | kit
 	@cat $(ARRAY_OUT)/$(call array_rcell,$(1)).compile.txt
 $(call array_rdir,$(1))/signoff.txt: $(call array_rdir,$(1))/$(call array_rcell,$(1)).gds ovflow/signoff/drclvs.py | venv
 	@rm -f $$@
-	$(SIGNOFF) drc --gds $$< --top $(call array_rcell,$(1)) --mp $(ARRAY_MP) > $$@.tmp || { cat $$@.tmp; exit 1; }
+	$(SIGNOFF) drc --gds $$< --top $(call array_rcell,$(1)) > $$@.tmp || { cat $$@.tmp; exit 1; }
 	$(SIGNOFF) lvs --gds $$< --cdl $$(<:.gds=.cdl) --top $(call array_rcell,$(1)) >> $$@.tmp || { cat $$@.tmp; exit 1; }
 	grep '^compile time' $(ARRAY_OUT)/$(call array_rcell,$(1)).compile.txt >> $$@.tmp
 	@mv $$@.tmp $$@ && cat $$@
@@ -92,7 +90,7 @@ $(ARRAY_OUT)/$(1)/$(1).gds: $(OVARRAY) $(TECH) | kit
 	@cat $(ARRAY_OUT)/$(1).compile.txt
 $(ARRAY_OUT)/$(1)/signoff.txt: $(ARRAY_OUT)/$(1)/$(1).gds ovflow/signoff/drclvs.py | venv
 	@rm -f $$@
-	$(SIGNOFF) drc --gds $$< --top $(1) --mp $(ARRAY_MP) > $$@.tmp || { cat $$@.tmp; exit 1; }
+	$(SIGNOFF) drc --gds $$< --top $(1) > $$@.tmp || { cat $$@.tmp; exit 1; }
 	$(SIGNOFF) lvs --gds $$< --cdl $$(<:.gds=.cdl) --top $(1) >> $$@.tmp || { cat $$@.tmp; exit 1; }
 	grep '^compile time' $(ARRAY_OUT)/$(1).compile.txt >> $$@.tmp
 	@mv $$@.tmp $$@ && cat $$@
@@ -137,7 +135,7 @@ define ARRAY_FAULT
 .PHONY: array-fault-$(1)
 array-fault-$(1): $(3) $(if $(findstring _fault_,$(4)),$(4)) | venv
 	$(SIGNOFF) $(2) --expect-fail --gds $(3) $(if $(4),--cdl $(4)) --top $(5) \
-	  $(if $(filter drc,$(2)),--mp $(ARRAY_MP)) --run-dir $(dir $(3))fault_$(1) \
+	  --run-dir $(dir $(3))fault_$(1) \
 	  --record $(BUILD) --block $(5) --tag $(1) --what "$(6)"
 endef
 ARRAY_RFBASE := $(ARRAY_RFDIR)/$(ARRAY_RFCELL)

@@ -2,9 +2,10 @@
 # klayout/block_layout.py): the stage arrays, every line of the own line model at the model's
 # length (riser + drawn line + tail), the match and bypass MIMs, the stabilising rppd, both bias
 # references, both dac5 cells, the ground, VCC and the pins; its LVS netlist from the rendered
-# netlist; the kit's DRC (--no_density) and LVS (deep) through the project's driver. Figures:
-# drc and lvs of block ce2 at "layout", its area row from the layout's bounding box
-# (build/ce2/layout/figures/). docs/layout.md is generated from the run (layout-doc).
+# netlist; the kit's DRC (every deck but density, antenna rules included) and LVS (deep) through
+# the project's driver. Figures: drc and lvs of block ce2 at "layout", its area row from the
+# layout's bounding box (build/ce2/layout/figures/). docs/layout.md is generated from the run
+# (layout-doc).
 # Planted faults, each must be caught (build/faults/ce2-layout_<kind>-<check>.json):
 #   stub_open     out_shunt_b's grounded end left open            (LVS)
 #   mim_missing   the interstage match MIM not placed             (LVS)

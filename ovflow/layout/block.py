@@ -182,14 +182,14 @@ def main(argv=None) -> int:
             if check == "lvs":
                 code = drclvs.lvs(tech, gds, cdl, a.rival, out / "lvs")
             else:
-                code, _ = drclvs.drc(tech, gds, a.rival, out / "drc", 1)
+                code, _ = drclvs.drc(tech, gds, a.rival, out / "drc")
             caught = code == 1
             print(f"planted fault {a.fault} ({what}): {'CAUGHT' if caught else 'NOT caught'} by {check.upper()}")
             common.write_fault_record(a.rival, f"layout_{a.fault}", what, check,
                                       "caught" if caught else "not caught", True, build=build)
             return 0 if caught else 1
         t1 = time.time()
-        code_d, n_viol = drclvs.drc(tech, gds, a.rival, out / "drc", 1)
+        code_d, n_viol = drclvs.drc(tech, gds, a.rival, out / "drc")
         t2 = time.time()
         code_l = drclvs.lvs(tech, gds, cdl, a.rival, out / "lvs")
         t3 = time.time()

@@ -3,10 +3,11 @@
 shunt stub of the sizing as `ovarray tline --gds` draws it (a meander of the model's
 centreline length over a slotted ground, the resistor-marked piece at end B), all of them
 side by side in one flat cell <rival>_lines with its LVS netlist, signed off with the kit's
-DRC (--no_density) and LVS (deep) through the project's driver. Prints per line the drawn and
-the modelled centreline, runs, pitch, coupling of neighbouring runs and the bends' estimated
-excess, and writes build/<rival>/layout/lines/lines.json; the verdicts are sign-off figures
-of the test vehicle <rival>_lines.
+DRC (every deck but density, antenna rules included) and LVS (deep) through the project's
+driver. Prints per line the drawn and the modelled centreline, runs, pitch, coupling of
+neighbouring runs and the bends' estimated excess, and writes
+build/<rival>/layout/lines/lines.json; the verdicts are sign-off figures of the test vehicle
+<rival>_lines.
 
   python -m ovflow.layout.lines ce2 [--max-run 300]
 """
@@ -86,7 +87,7 @@ def main(argv=None) -> int:
                        f".SUBCKT {name} {' '.join(pins)}\n" + "\n".join(body) + f"\n.ENDS {name}\n")
         t1 = time.time()
         from ovflow.signoff import drclvs
-        code_d, n_viol = drclvs.drc(tech, gds, name, out / "drc", 1)
+        code_d, n_viol = drclvs.drc(tech, gds, name, out / "drc")
         t2 = time.time()
         code_l = drclvs.lvs(tech, gds, cdl, name, out / "lvs")
         t3 = time.time()

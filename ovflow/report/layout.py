@@ -78,7 +78,7 @@ def main(argv=None) -> int:
          f"![{a.rival} layout](img/layout_{a.rival}.png)" if a.img else f"(picture: `{png}`)", "",
          "## Sign-off", "",
          "| check | verdict | time s |", "|---|---|---|",
-         f"| DRC (kit deck, no rule waived, density left to a finished tile) | "
+         f"| DRC (kit decks: every rule incl. recommended and antenna; density left to a finished tile) | "
          f"{['clean', str(r['drc_violations']) + ' violations', 'no result'][r['drc']]} | {r['seconds']['drc']:.0f} |",
          f"| LVS (kit deck, deep, device sizes compared) | {['match', 'mismatch', 'no result'][r['lvs']]} | "
          f"{r['seconds']['lvs']:.0f} |",

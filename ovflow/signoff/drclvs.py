@@ -1,21 +1,25 @@
 #!/usr/bin/env python3
 """DRC and LVS sign-off with the kit's KLayout runners, judged from their real output.
 
-  python -m ovflow.signoff.drclvs drc --gds X.gds --top T [--run-dir D] [--mp 2]
+  python -m ovflow.signoff.drclvs drc --gds X.gds --top T [--run-dir D]
   python -m ovflow.signoff.drclvs lvs --gds X.gds --cdl X.cdl --top T [--run-dir D]
   add --expect-fail for a planted fault: exit 0 only if the check reports a violation/mismatch
-  (--record BUILD --block B --tag T --what W: the verdict to BUILD/faults/ for the open list's
+  (drc --expect-rule P: and one of the violations is of a rule whose name starts with P;
+  --record BUILD --block B --tag T --what W: the verdict to BUILD/faults/ for the open list's
   fault section);
   add --figures F.json --design D [--corner C] to write the verdict as a block's sign-off
   figure (drc_violations, lvs_mismatch: spec/blocks.toml) for the open list; the exit code is
   then 0 whenever a verdict was reached (a violation is an open row, not a broken run).
 
-DRC runs run_drc.py with --no_density only: the minimum-density rules (AFil.g, GFil.g,
-Mn.j, TMn.c ...) concern a finished, filled tile, not a block; every other rule, the
-recommended ones included, is checked. The verdict is counted from the result database
-(.lyrdb), and only from a complete run: the runner's exit 0 (clean) or 1 (violations) with its
-own verdict line, every rule table's completion line in its log, no exception, and report
-databases that agree with the verdict (judge_drc); anything less is NO RESULT, with its cause.
+DRC runs run_drc.py with --no_density --antenna (DRC_OPTIONS): every rule deck of the kit but
+density. Checked: the main deck's tables (recommended rules included), the maximal rule set and
+the antenna rules (table 7.1, Ant.a-Ant.i: the runner leaves them out unless asked). Not
+checked: the minimum-density rules (AFil.g, GFil.g, Mn.j, TMn.c ...), which concern a finished,
+filled tile, not a block. The verdict is counted from the result database (.lyrdb), and only
+from a complete run: the runner's exit 0 (clean) or 1 (violations) with its own verdict line,
+the completion line of every rule deck the options select in its log (drc_completion_lines),
+no exception, and report databases that hold the antenna rules and agree with the verdict
+(judge_drc); anything less is NO RESULT, with its cause.
 LVS runs run_lvs.py --run_mode=deep --no_series_res: the kit's own switch that keeps series
 resistors apart, so each segment of a folded ballast is compared with its own w/l (by default
 the deck merges them into one resistor per unit and a length moved between segments passes).
@@ -82,25 +86,68 @@ def count_lyrdb(path: Path) -> Counter:
     return c
 
 
-# What a complete run of the kit's DRC runner writes to its log: for every rule table it
-# selects ("tables selected: main" with --mp 1, one per table with more) its completion line,
-# the maximal rule set's (the recommended rules) completion line, and the closing time line,
-# which the runner writes only after every table's process has ended. A run missing any of
-# them, or reporting an exception, did not check every rule.
+def lyrdb_rules(path: Path) -> set:
+    """The rule names a KLayout report database lists as categories (with or without items)."""
+    cats = ET.parse(path).getroot().find("categories")
+    return set() if cats is None else {(c.findtext("name") or "").strip().strip("'")
+                                       for c in cats.iter("category")}
+
+
+# The kit runner's options for the sign-off. --antenna: the runner runs its antenna deck (7.1
+# Antenna Rules) only when asked. One process (--mp=1): the runner then runs its decks one after
+# another and logs the completion of each; split (--mp > 1) it logs none for the antenna deck,
+# and each split deck reloads the layout (several times the CPU time). One thread
+# (--density_thr sets the deep mode's threads too): the flow runs its sign-offs side by side,
+# one job slot each.
+DRC_OPTIONS = ("--mp=1", "--no_density", "--antenna", "--density_thr=1")
+
+# What the runner writes to its log: "tables selected: X" when a table run of the main deck
+# starts and DRC_TABLE_DONE when it ends; the maximal and density decks their own completion
+# line; the antenna deck none of its own, so its line is the runner's, written once that deck's
+# KLayout process has exited 0 (run_drc.py run_single_processor); the closing time line last.
 DRC_SELECTED = re.compile(r"tables selected: (.+?)\s*$")
 DRC_TABLE_DONE = "KLayout DRC run for tables '{}' completed"
-DRC_DONE = {"maximal rule set": "KLayout DRC run for maximum ruleSet completed",
-            "runner": "Total DRC Run time"}
-DRC_BROKEN = ("generated an exception", "Traceback (most recent call last)")
+DRC_DECK_DONE = {"antenna": "Completed running Antenna checks.",
+                 "density": "KLayout DRC run for density table completed",
+                 "maximal": "KLayout DRC run for maximum ruleSet completed"}
+DRC_RUNNER_DONE = "Total DRC Run time"
+# An exception in a deck, or a report database the runner could not merge (it logs the error
+# and goes on without that deck's results).
+DRC_BROKEN = ("generated an exception", "Traceback (most recent call last)", "Error parsing")
 # The runner's own verdict line for each of its two exit codes (run_drc.py: 0 passed, 1
 # violations; any other exit, or a code without its line, is a run that did not finish).
 DRC_VERDICT = {0: "No DRC violations detected", 1: "Violations were detected"}
+# The antenna deck's first and last rules: a report database without them lacks its results.
+DRC_ANTENNA_RULES = ("Ant.a", "Ant.i")
 
 
-def judge_drc(run_dir: Path, rc: int) -> tuple[int, int, str]:
+def drc_completion_lines(options=DRC_OPTIONS) -> dict[str, str]:
+    """{what: line} that a complete single-process run with these runner options writes to its
+    log: the main deck over every table ('main'), the antenna deck with --antenna, the density
+    deck unless --no_density, the maximal rule set unless --disable_extra_rules, and the
+    runner's closing line. Only the single-process, all-table run is known here."""
+    opts = set(options)
+    if "--mp=1" not in opts or any(o.startswith(("--table", "--antenna_only", "--density_only"))
+                                   for o in opts):
+        raise common.OvError(f"DRC options {' '.join(options)}: only a single-process run over every "
+                             "table (--mp=1, no --table/--*_only) can be judged")
+    done = {"table main": DRC_TABLE_DONE.format("main")}
+    if "--antenna" in opts:
+        done["antenna table (7.1 Antenna Rules)"] = DRC_DECK_DONE["antenna"]
+    if "--no_density" not in opts:
+        done["density table"] = DRC_DECK_DONE["density"]
+    if "--disable_extra_rules" not in opts:
+        done["maximal rule set"] = DRC_DECK_DONE["maximal"]
+    done["runner"] = DRC_RUNNER_DONE
+    return done
+
+
+def judge_drc(run_dir: Path, rc: int, options=DRC_OPTIONS) -> tuple[int, int, str]:
     """(verdict 0 clean / 1 violations / 2 no result, violations, one-line reason) of a DRC run
-    from what it left in run_dir: the runner's exit code, its log (signoff_drc.log) and the
-    report databases. Anything short of a complete run is NO RESULT, which fails."""
+    with these runner options from what it left in run_dir: the runner's exit code, its log
+    (signoff_drc.log) and the report databases. Anything short of a complete run is NO RESULT,
+    which fails."""
+    expected = drc_completion_lines(options)
     log = run_dir / "signoff_drc.log"
     text = log.read_text(errors="replace") if log.is_file() else ""
     if rc not in DRC_VERDICT:
@@ -110,19 +157,23 @@ def judge_drc(run_dir: Path, rc: int) -> tuple[int, int, str]:
     broken = next((l.strip() for l in text.splitlines() if any(b in l for b in DRC_BROKEN)), None)
     if broken:
         return 2, -1, f"the runner reported: {broken[-160:]}"
+    # every table a deck said it selected, and every deck the options select, completed
     tables = [m.group(1) for l in text.splitlines() if (m := DRC_SELECTED.search(l))]
     missing = [f"table {t}" for t in tables if DRC_TABLE_DONE.format(t) not in text]
-    missing += [k for k, line in DRC_DONE.items() if line not in text]
-    if not tables:
-        missing.insert(0, "any rule table (none selected)")
+    missing += [k for k, line in expected.items() if line not in text and k not in missing]
     if missing:
         return 2, -1, f"no completion line for the {', '.join(missing)} in {log.name}"
     dbs = sorted(run_dir.rglob("*.lyrdb"))
     if not dbs:
         return 2, -1, "no report database (.lyrdb)"
     total: Counter = Counter()
+    rules: set = set()
     for db in dbs:
         total += count_lyrdb(db)
+        rules |= lyrdb_rules(db)
+    if "--antenna" in options and not set(DRC_ANTENNA_RULES) <= rules:
+        return 2, -1, (f"the report databases lack the antenna rules ({', '.join(DRC_ANTENNA_RULES)} "
+                       "not among their categories)")
     n = sum(total.values())
     if (n > 0) != (rc == 1):
         return 2, -1, f"the runner's verdict (exit {rc}) and its report databases ({n} violations) disagree"
@@ -137,13 +188,11 @@ def judge_drc(run_dir: Path, rc: int) -> tuple[int, int, str]:
 CRASH = ("Crash log written", "returned non-zero exit status -11", "returned non-zero exit status 11")
 
 
-def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, int]:
+def drc(tech: dict, gds: Path, top: str, run_dir: Path) -> tuple[int, int]:
     """(exit code, violations)"""
     gds, run_dir = gds.resolve(), run_dir.resolve()  # the runner works inside run_dir
-    # one thread per rule table (--density_thr sets the deep mode's threads too): the flow
-    # runs its sign-offs side by side, one job slot each
     cmd = [tool_python(), str(runner(tech, "drc_runner")), f"--path={gds}", f"--topcell={top}",
-           f"--run_dir={run_dir}", f"--mp={mp}", "--no_density", "--density_thr=1"]
+           f"--run_dir={run_dir}", *DRC_OPTIONS]
     t0 = time.time()
     for attempt in (1, 2):
         common.fresh_run_dir(run_dir)   # inside build/, and only a folder this flow made
@@ -156,7 +205,7 @@ def drc(tech: dict, gds: Path, top: str, run_dir: Path, mp: int) -> tuple[int, i
         if attempt == 1:
             print(f"DRC {top}: the kit's KLayout crashed; running it once more")
     dt = time.time() - t0
-    code, n, why = judge_drc(run_dir, rc)
+    code, n, why = judge_drc(run_dir, rc, DRC_OPTIONS)
     verdict = {0: "CLEAN", 1: f"FAIL {n} violations", 2: "NO RESULT"}[code]
     print(f"DRC {top}: {verdict} ({why}) in {dt:.1f} s")
     return code, n
@@ -293,12 +342,15 @@ def main() -> int:
         if name == "lvs":
             p.add_argument("--cdl", required=True, type=Path)
         else:
-            p.add_argument("--mp", type=int, default=1)
+            p.add_argument("--expect-rule", metavar="P",
+                           help="with --expect-fail: caught only if a violation's rule name starts with P")
     a = ap.parse_args()
     try:
         if a.cmd == "cdl-fault":
             print(f"planted CDL fault {a.out.name}: {moved_length_cdl(a.cdl, a.out)}")
             return 0
+        if getattr(a, "expect_rule", None) and not a.expect_fail:
+            raise common.OvError("--expect-rule needs --expect-fail")
         tech = common.load_tech()
         gds = a.gds.resolve()
         if not gds.is_file():
@@ -306,21 +358,28 @@ def main() -> int:
         # the run folder: inside build/ (common.fresh_run_dir refuses anything else)
         run_dir = (a.run_dir or common.ROOT / "build" / "signoff" / f"{a.cmd}_{a.top}").resolve()
         if a.cmd == "drc":
-            rc, n = drc(tech, gds, a.top, run_dir, a.mp)
+            rc, n = drc(tech, gds, a.top, run_dir)
         else:
             cdl = a.cdl.resolve()
             if not cdl.is_file():
                 raise common.OvError(f"netlist {cdl} not found")
             rc = lvs(tech, gds, cdl, a.top, run_dir)
         if a.expect_fail:
-            print(f"planted fault {'CAUGHT' if rc == 1 else 'MISSED'} by {a.cmd.upper()}")
+            caught = rc == 1
+            if caught and a.cmd == "drc" and a.expect_rule:
+                # the fault must be caught by the rule it was planted for, not by another
+                rules = sum((count_lyrdb(db) for db in run_dir.rglob("*.lyrdb")), Counter())
+                hit = sorted(k for k in rules if k.startswith(a.expect_rule))
+                caught = bool(hit)
+                print(f"violations of {a.expect_rule}*: {', '.join(f'{k} x{rules[k]}' for k in hit) or 'none'}")
+            print(f"planted fault {'CAUGHT' if caught else 'MISSED'} by {a.cmd.upper()}")
             if a.record:
                 if not (a.block and a.tag):
                     raise common.OvError("--record needs --block and --tag")
                 common.write_fault_record(a.block, a.tag, a.what, a.cmd,
-                                          "caught" if rc == 1 else "not caught", True,
+                                          "caught" if caught else "not caught", True,
                                           build=a.record)
-            return 0 if rc == 1 else 1
+            return 0 if caught else 1
         if a.figures and rc in (0, 1):
             if not a.design:
                 raise common.OvError("--figures needs --design")

@@ -1,8 +1,8 @@
 #!/usr/bin/env python3
 """dac5 layout views: draw the cell (klayout/dac5_layout.py through klayout -zz), write the
 LVS netlist from the simulated netlist designs/dac5/dac5.spice (so the two cannot drift), run
-the kit DRC (--no_density: a block, not a finished tile) and LVS (deep), and parse both
-outcomes (the LVS runner exits 0 even on a mismatch).
+the kit DRC (every deck but density, antenna rules included: a block, not a finished tile) and
+LVS (deep), and parse both outcomes (the LVS runner exits 0 even on a mismatch).
 
   python -m ovflow.trim.layout --rl-um 24.8 --out build/dac5/rl24.8
 """
@@ -113,9 +113,9 @@ def main(argv=None) -> int:
         # DRC and LVS through the project's sign-off driver, which judges the runs' real output
         # (a crashed or incomplete run is NO RESULT, never clean)
         from ovflow.signoff import drclvs
-        # the kit's runner in one process (all rule tables in one KLayout run): 19 CPU-s against
-        # 109 with --mp 2, whose split decks each reload the layout; make -j gives the parallelism
-        code_d, n_viol = drclvs.drc(tech, gds, "dac5", a.out / "drc", 1)
+        # the driver runs the kit's runner in one process (drclvs.DRC_OPTIONS); make -j gives the
+        # parallelism
+        code_d, n_viol = drclvs.drc(tech, gds, "dac5", a.out / "drc")
         t2 = time.time()
         code_l = drclvs.lvs(tech, gds, cdl, "dac5", a.out / "lvs")
         t3 = time.time()
@@ -130,7 +130,7 @@ def main(argv=None) -> int:
         caught = drclvs.lvs(tech, gds, bad, "dac5", a.out / "lvs_planted") == 1
         verdict = {0: "CLEAN", 1: f"{n_viol} violations", 2: "NO RESULT"}
         lines = [f"dac5 layout (rl = {a.rl_um} um): {gds}",
-                 f"DRC (kit run_drc.py --no_density): {verdict[code_d]}  ({t2 - t1:.0f} s)",
+                 f"DRC (kit run_drc.py --no_density --antenna): {verdict[code_d]}  ({t2 - t1:.0f} s)",
                  f"LVS (kit run_lvs.py deep) against {cdl}: {['MATCH', 'MISMATCH', 'NO RESULT'][code_l]}  "
                  f"({t3 - t2:.0f} s)",
                  f"planted LVS fault (MS0 gate on bn1): {'caught (mismatch)' if caught else 'NOT caught'}"]

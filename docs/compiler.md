@@ -220,10 +220,15 @@ ngspice 45, res_typ, 27 C).
 
 ## Sign-off (ovflow/signoff/drclvs.py)
 
-`drc`: kit `run_drc.py --no_density` (only the minimum-density/fill rules are off; all others
-incl. recommended are checked), verdict counted from the `.lyrdb`. `lvs`: kit `run_lvs.py
+`drc`: kit `run_drc.py --mp=1 --no_density --antenna`: the main deck's tables (recommended rules
+included), the maximal rule set and the antenna rules (table 7.1, Ant.a-Ant.i, which the runner
+runs only with `--antenna`) are checked; only the minimum-density/fill rules are off. The verdict
+is counted from the `.lyrdb`, and only from a complete run: every deck these options select must
+log its completion (the antenna deck's is the runner's `Completed running Antenna checks.`)
+and the report database must hold the antenna rules, else NO RESULT. `lvs`: kit `run_lvs.py
 --run_mode=deep`, verdict read from the log (the runner exits 0 on mismatch). One result line
-with the time; exit 1 on violation/mismatch, 2 if no verdict; `--expect-fail` for planted faults.
+with the time; exit 1 on violation/mismatch, 2 if no verdict; `--expect-fail` for planted faults
+(with `--expect-rule P`, a DRC fault counts as caught only by a rule whose name starts with P).
 LVS compares pins (C B E SUB), device counts, Nx of each HBT and w/l of each rppd (checked: a
 CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
 
@@ -304,6 +309,9 @@ Nx=1 re-checked DRC clean 13.9 s, LVS match 3.7 s; pa_ce2_driver LVS match 3.9 s
 Short form with the RC set
 (`make -j2 arrays-short array-faults`, cold): 2.3 min.
 run_drc.py `--mp 1` takes about 14 s on small arrays; `--mp 2` took about 60 s (split decks).
+The antenna deck (`--antenna`) adds about 3-4 CPU-s per array: the ce2 output stage array
+(1x8 Nx=4, RC, degenerated) took 33 CPU-s without it and 37 with it (two runs each, on a
+loaded machine).
 Short form (`arrays-short` + `array-faults`): about 1.3 + 0.5 min; cargo tests about 6 s.
 
 ## Limits and doubts
