@@ -1,13 +1,14 @@
 # Bias trim: one dac5 current DAC per stage into each rival's IREF pins, trim register
 # (Verilog, d_cosim), calibration over the corners, mismatch MC, planted MSB fault, dac5 layout
-# DRC/LVS. Configs: benches/trim/<rival>.toml (the rival's netlist comes from
-# ovflow/rivals/netlist.py). Output: build/<rival>/trim/, build/<rival>/figures/trim_*.json,
-# build/dac5/.
+# DRC/LVS and a planted antenna fault. Configs: benches/trim/<rival>.toml (the rival's netlist
+# comes from ovflow/rivals/netlist.py). Output: build/<rival>/trim/,
+# build/<rival>/figures/trim_*.json, build/dac5/.
 #   make trim         long (MAIN_TARGETS): 45 model sets per rival (3 x 3 temperatures x 5 MOS), 30-run MC, fault on every
-#                     rival, co-simulation on every rival, layout at every master length used
+#                     rival, co-simulation on every rival, layout at every master length used,
+#                     the planted antenna fault (trim-fault-antenna)
 #   make trim-short   short (TEST_TARGETS): typ/slow/fast per rival, 10-run MC, fault on
-#                     TRIM_FAULT_RIVAL, co-simulation on TRIM_COSIM_RIVAL, layout at the
-#                     longest master length
+#                     TRIM_FAULT_RIVAL, co-simulation on TRIM_COSIM_RIVAL, layout at every
+#                     master length used (TRIM_RLS_SHORT), the planted antenna fault
 TRIM_RIVALS       := ce2 cascode2 diff
 TRIM_FAULT_RIVAL  := ce2
 TRIM_COSIM_RIVAL  := ce2
@@ -20,15 +21,16 @@ TRIM_RLS          := $(shell sed -n 's/^dac_rl_um *= *//p' $(foreach r,$(TRIM_RI
 # short form: every length too (each is a dac5 the rivals use: a block to be signed off)
 TRIM_RLS_SHORT    := $(TRIM_RLS)
 
-.PHONY: trim trim-short trim-so trim-layout trim-layout-short
+.PHONY: trim trim-short trim-so trim-layout trim-layout-short trim-fault-antenna
 
 MAIN_TARGETS += trim
 TEST_TARGETS += trim-short
 
 TRIM_LONG_STEPS  := $(foreach r,$(TRIM_RIVALS),trim-cal-long@$(r) trim-mc30@$(r) trim-fault@$(r) \
-                      trim-cosim-long@$(r)) trim-layout
+                      trim-cosim-long@$(r)) trim-layout trim-fault-antenna
 TRIM_SHORT_STEPS := $(foreach r,$(TRIM_RIVALS),trim-cal-short@$(r) trim-mc10@$(r)) \
-                    $(foreach r,$(TRIM_RIVALS),trim-fault@$(r)) trim-cosim-short@$(TRIM_COSIM_RIVAL) trim-layout-short
+                    $(foreach r,$(TRIM_RIVALS),trim-fault@$(r)) trim-cosim-short@$(TRIM_COSIM_RIVAL) trim-layout-short \
+                    trim-fault-antenna
 
 trim: $(TRIM_LONG_STEPS) ## trim bench, long: 45 model sets + 30-run MC per rival, faults, co-sim, layouts
 trim-short: $(TRIM_SHORT_STEPS) ## trim bench, short: typ/slow/fast, 10-run MC, fault, co-sim, DRC/LVS
@@ -83,3 +85,15 @@ trim-layout: $(foreach l,$(TRIM_RLS),trim-layout@$(l))
 trim-layout-short: $(foreach l,$(TRIM_RLS_SHORT),trim-layout@$(l))
 trim-layout@%: venv
 	$(PY) -m ovflow.trim.layout --rl-um $* --out $(BUILD)/dac5/rl$*
+
+# Planted antenna fault, on a copy of the dac5 layout (the longest master): a 90 um Metal4 line
+# on bit 0's input, whose net reaches only the inverter's gates (no diffusion, so no diode). The
+# DRC must fail on an antenna rule (Ant.*), which it checks only with the runner's --antenna.
+TRIM_ANT_DIR := $(BUILD)/dac5/rl$(lastword $(TRIM_RLS))
+trim-fault-antenna: trim-layout@$(lastword $(TRIM_RLS)) | venv ## planted antenna fault on a dac5 copy: DRC must fail on Ant.*
+	klayout -zz -rd gds=$(TRIM_ANT_DIR)/dac5.gds -rd out=$(TRIM_ANT_DIR)/dac5_fault_antenna.tmp.gds \
+	  -rd cell=dac5 -rd key=b0 -r klayout/plant_antenna_fault.py
+	mv $(TRIM_ANT_DIR)/dac5_fault_antenna.tmp.gds $(TRIM_ANT_DIR)/dac5_fault_antenna.gds
+	$(PY) -m ovflow.signoff.drclvs drc --expect-fail --expect-rule Ant. --gds $(TRIM_ANT_DIR)/dac5_fault_antenna.gds \
+	  --top dac5 --run-dir $(TRIM_ANT_DIR)/fault_antenna --record $(BUILD) --block dac5 --tag antenna \
+	  --what "a 90 um Metal4 line on bit 0's input (inverter gates only, no diode): Ant.*"

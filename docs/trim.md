@@ -199,10 +199,20 @@ one NWell tied by ntap1 on the VCC rail; ptap1 on the GND rail; master rppd at t
 outside the well. Rows now 8 um (sources) and 4 um (switches) high. One cell per master
 length: 93.5 × 26.9 um (rl 24.8, diff), × 28.7 (26.6, ce2), × 40.7 (38.6, cascode2: the
 vertical master resistor sets the height; a folded resistor would bring it back to ~27 um).
-DRC (kit run_drc.py --no_density): **clean** at all three lengths. LVS (run_lvs.py deep)
-against a CDL generated from dac5.spice: **match** at all three, and a planted mismatch (MS0
-gate moved to bn1) is reported as a mismatch. The long form checks every length the configs
-use, the short form the longest.
+DRC: **clean** at all three lengths with the kit's run_drc.py --no_density; with --no_density
+--antenna (every rule but density, the antenna rules Ant.a-Ant.i included: what the sign-off runs
+now) **clean** at the master lengths the configs use now, 14.0 and 15.5 um. LVS (run_lvs.py
+deep) against a CDL generated from dac5.spice: **match** at all three, and a planted mismatch
+(MS0 gate moved to bn1) is reported as a mismatch. Both forms check every length the configs
+use.
+
+Planted antenna fault (`make trim-fault-antenna`, in both forms): on a copy of the cell at the
+longest master, a 1 um wide, 90 um long Metal4 line joined by a via stack to bit 0's input pad,
+whose net reaches only the inverter's two gates (0.195 um² of gate, no diffusion, so no
+protection diode). The DRC must fail on an antenna rule: it reports Ant.b_Metal4,
+Ant.b_Metal5, Ant.b_TopMetal1 and Ant.b_TopMetal2 (the ratio is cumulative up the stack; two
+items each, one per gate: 8 violations, no other rule); without `--antenna` the same copy is
+clean. It costs one DRC of the cell, about 38 CPU-s.
 
 ## 6. Times and targets
 
@@ -214,7 +224,7 @@ build/dac5 and build/<rival>/trim: `make trim` 9 min 40 s (three layouts with DR
 Targets: `trim` (MAIN_TARGETS), `trim-short` (TEST_TARGETS), per rival
 `trim-cal-long@<rival>`, `trim-cal-short@<rival>`, `trim-mc30@<rival>`, `trim-mc10@<rival>`,
 `trim-fault@<rival>`, `trim-cosim-long@<rival>`, `trim-cosim-short@<rival>`; `trim-layout`,
-`trim-layout-short`, `trim-layout@<rl>`, `trim-so`.
+`trim-layout-short`, `trim-layout@<rl>`, `trim-fault-antenna`, `trim-so`.
 
 ## 7. Notes
 
