@@ -182,7 +182,7 @@ def main(argv=None) -> int:
             if check == "lvs":
                 code = drclvs.lvs(tech, gds, cdl, a.rival, out / "lvs")
             else:
-                code, _ = drclvs.drc(tech, gds, a.rival, out / "drc", 1)
+                code, _ = drclvs.drc(tech, gds, a.rival, out / "drc")
             # judged against the unfaulted layout's own DRC and LVS of this run (make runs
             # layout-<rival> first): a fault on a layout that is not clean proves nothing
             nom_ok, nom_why = drclvs.nominal_verdict([base / "drc", base / "lvs"], a.rival)
@@ -192,7 +192,7 @@ def main(argv=None) -> int:
                                       build=build)
             return 0 if verdict == "caught" else 1
         t1 = time.time()
-        code_d, n_viol = drclvs.drc(tech, gds, a.rival, out / "drc", 1)
+        code_d, n_viol = drclvs.drc(tech, gds, a.rival, out / "drc")
         t2 = time.time()
         code_l = drclvs.lvs(tech, gds, cdl, a.rival, out / "lvs")
         t3 = time.time()
