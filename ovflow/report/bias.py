@@ -19,6 +19,8 @@ import tomllib
 from pathlib import Path
 
 from ovflow import common
+from ovflow.report import docs
+from ovflow.report import rivals as rival_report
 from ovflow.report import spec as check_spec
 from ovflow.rivals import bench as rb
 
@@ -92,6 +94,7 @@ def loop_section() -> list[str]:
          "| rival | corner | stage | G at DC | max abs(G) | at MHz | phase there (deg) | verdict |",
          "|---|---|---|---|---|---|---|---|"]
     n = 0
+    stale = rival_report.Stale()
     for r in RIVALS:
         for c in ("typ", "slow", "fast"):
             p = rb.BUILD / r / "loop" / f"{c}.json"
@@ -100,12 +103,12 @@ def loop_section() -> list[str]:
             for st in json.loads(p.read_text())["stages"]:
                 n += 1
                 ok = st["g_max"] < rival_loop.LOOP_GAIN_LIMIT
-                L.append(f"| {r} | {c} | {st['stage']} | {st['g_dc']:.3f} | {st['g_max']:.3f} | "
+                L.append(f"| {r} | {c}{stale(p)} | {st['stage']} | {st['g_dc']:.3f} | {st['g_max']:.3f} | "
                          f"{st['f_max_hz'] / 1e6:.3g} | {st['g_phase_at_max_deg']:.0f} | "
                          f"{'stable' if ok else '**not shown stable**'} |")
     if not n:
         L.append("| - | - | - | - | - | - | - | not run in this build |")
-    return L + [""]
+    return L[:2] + stale.line() + L[2:] + [""]
 
 
 def attempts_section(lim: dict) -> list[str]:
@@ -119,24 +122,33 @@ def attempts_section(lim: dict) -> list[str]:
          f"counts only below {rival_ls.TSTEP_DB:g} dB); item 2 move = the stress row's item 2 there "
          f"(limit {rival_ls.TSTEP_IB_RATIO:g}). The record is designs/ce2/attempts.toml (what was "
          "changed, the sizing and overrides of each run).\n"]
+    # The record is of runs by the code of their day, not remade by make: each attempt is marked
+    # where it stands; the last attempt's chosen run is this design, remade by `make rivals`.
     cand = []
+    last = rec["attempt"][-1]["id"]
     for a in rec["attempt"]:
         L.append(f"### Attempt {a['id']}: {a['what']}\n")
-        L.append(f"Sizing: {a['sizing']}.\n")
-        L.append("| run | OP1dB dBm | Psat dBm | Psat move dB | item 2 move | PAE % | gain dB | note |")
-        L.append("|---|---|---|---|---|---|---|---|")
+        T = [f"Sizing: {a['sizing']}.\n",
+             "| run | OP1dB dBm | Psat dBm | Psat move dB | item 2 move | PAE % | gain dB | note |",
+             "|---|---|---|---|---|---|---|---|"]
         for r in a["runs"]:
             note = r.get("outside", "")
             if not note:
                 cand.append(dict(r, attempt=a["id"]))
-            L.append(f"| {r['label']} | {r['op1db']:.2f} | {r['psat']:.2f} | {r['psat_move_db']:.3f} | "
+            T.append(f"| {r['label']} | {r['op1db']:.2f} | {r['psat']:.2f} | {r['psat_move_db']:.3f} | "
                      f"{r['item2_move']:.3f} | {r['pae']:.1f} | {r['gain']:.2f} | {note or '-'} |")
-        L.append("")
+        rec_of = f"attempt {a['id']} of ce2's record designs/ce2/attempts.toml, typed from its runs"
+        L.append(docs.earlier(rec_of, "\n".join(T)) if a["id"] != last else
+                 docs.earlier(rec_of, "\n".join(T), run="`make rivals` remakes this design's "
+                              "figures at every corner in docs/rivals.md"))
     conv = [r for r in cand if r["psat_move_db"] < rival_ls.TSTEP_DB]
     good = [r for r in cand if r["op1db"] >= lim["op1db"]]
     best = max(cand, key=lambda r: r["op1db"])
     L.append("### What the attempts show\n")
     if conv and good:
+        L.append(docs.EARLY_OPEN)
+        L.append(f"{docs.EARLY_LINES[1]}the record designs/ce2/attempts.toml): not remade by `make`; "
+                 "`make rivals` remakes this design's figures in docs/rivals.md.*\n")
         L.append(f"Of the {len(cand)} runs that keep the spread and the quiescent budget, the "
                  f"{len(conv)} whose Psat converges with the step (move below {rival_ls.TSTEP_DB:g} dB) "
                  f"reach at most OP1dB {max(r['op1db'] for r in conv):.2f} dBm and Psat "
@@ -145,7 +157,8 @@ def attempts_section(lim: dict) -> list[str]:
                  f"{max(r['psat_move_db'] for r in good):.2f} dB at half the step. The best OP1dB is "
                  f"{best['op1db']:.2f} dBm (attempt {best['attempt']}: {best['label']}), "
                  f"{best['op1db'] - lim['op1db']:.2f} dB above the row's limit, short of the 0.5 dB "
-                 "margin asked of it.\n")
+                 "margin asked of it.")
+        L.append(docs.EARLY_CLOSE + "\n")
     L.append("Why: a stage holds OP1dB only if its average current is free to rise under drive, which is "
              "what the adaptation restores; the same freedom carries the output array into deep "
              "quasi-saturation at the 6-dB compression that defines Psat, where the kit's VBIC does "
@@ -188,10 +201,12 @@ def main(argv=None) -> int:
     ap.add_argument("--img", type=Path, help="folder for small committed plot copies")
     a = ap.parse_args(argv)
     lim = limits()
+    stale = rival_report.Stale()
     img_build = rb.BUILD / "bias" / "img"
     img_build.mkdir(parents=True, exist_ok=True)
+    target = "bias-report" if a.out.resolve().is_relative_to(common.ROOT / "docs") else "bias-report-short"
     L = ["# Bias network trade-off: emitter degeneration and its adaptation\n",
-         "Generated by `make bias-report` (ovflow/report/bias.py) from the trade-off bench "
+         f"Generated by `make {target}` (ovflow/report/bias.py) from the trade-off bench "
          "(ovflow/rivals/tradeoff.py). Each point is the block with the sizing's per-unit emitter "
          "rppd Re and emitter sense tap Rs scaled by the factors shown (both stages, the "
          "references scaled with Re); Rs x 0 cuts the sense bus from the reference (no "
@@ -222,15 +237,18 @@ def main(argv=None) -> int:
 
         def val(p, k, spec=".2f"):
             return fmt(p[k], spec) + ("*" if k in p.get("invalid", []) else "")
+        at_table = len(L) - 2
         for c, pts in data.items():
+            old = stale(rb.BUILD / r / "tradeoff" / f"{c}.json")
             for p in pts:
-                mark = " (chosen)" if p["re_factor"] == 1.0 and p["rs_factor"] == 1.0 else ""
+                mark = (" (chosen)" if p["re_factor"] == 1.0 and p["rs_factor"] == 1.0 else "") + old
                 L.append(f"| {c}{mark} | {p['re_factor']:g} | {p['rs_factor']:g} | "
                          f"{p['re_ohm']['output']:.1f} | {p['rs_ohm']['output']:.0f} | {p['comp']:.2f} | "
                          f"{fmt(p.get('unit_spread_3sigma_pct'), '.1f')} | "
                          f"{p['stress_avalanche_ratio']:.2f} | {val(p, 'op1db_dbm')} | {val(p, 'psat_dbm')} | "
                          f"{val(p, 'pae_peak_pct', '.1f')} | {val(p, 'bias_shift_mv', '.1f')} | "
                          f"{val(p, 'bias_ref_use_pct', '.0f')} |")
+        L[at_table:at_table] = stale.line()
         L.append("")
         # the reading, from the figures
         for c in CORNERS:
@@ -263,7 +281,7 @@ def main(argv=None) -> int:
              f"xe = Ic Re / VT = {st['xe']:.2f}, a quiescent drop of {st['emitter_drop_q_mv']:.0f} mV "
              f"({st['emitter_drop_sat_mv']:.0f} mV at the saturated DC current): the size of the "
              "shift that compresses the stage.\n")
-    text = "\n".join(L) + "\n"
+    text = docs.wrap(target, "ovflow/report/bias.py", "bias", "\n".join(L))
     a.out.parent.mkdir(parents=True, exist_ok=True)
     common.write_atomic(a.out, text)
     if a.img:

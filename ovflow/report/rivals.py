@@ -15,6 +15,7 @@ from pathlib import Path
 import numpy as np
 
 from ovflow import common
+from ovflow.report import docs
 from ovflow.report import spec as check_spec
 from ovflow.rivals import bench as rb
 from ovflow.rivals import netlist as rival_netlist
@@ -25,34 +26,37 @@ CORNERS = ("typ", "slow", "fast")
 NOTES = """
 ## Topologies and decisions
 
-All three take their arrays (cells of npn13G2 Nx=4 with the RC base ballast of
-`ovarray array --rf-cap-ff`: DC per unit through a large rppd from pin BB, RF through a MIM
-from pin B), match elements and lumped series base stabilising resistors from
-`sizing/sizing.toml`; the stubs are the own lossy line of `ovarray tline --spice`
-(TopMetal2 12 um over Metal1, RLGC ladder). What the sizing does not fix is each rival's
-`designs/<rival>/bias.toml`: the bias reference and its current, emitter straps (5 um), the
-cascode's common-base arrays and base network.
+All three take their arrays (cells of npn13G2 Nx=4 from `ovarray array --rf-cap-ff
+--emitter-ohm --emitter-cap-ff --emitter-sense-ohm`: per unit RF through a MIM from pin B and
+DC through a small rppd from pin BB, tied to B in the block; per unit an emitter rppd
+RF-bypassed by a MIM, and a sense tap from each emitter to the bus ES), match elements, lumped
+series base stabilising resistors and each stage's bias reference from `sizing/sizing.toml`;
+the stubs are the own lossy line of `ovarray tline --spice` (TopMetal2 over Metal1 at the
+sizing's width, RLGC ladder). What the sizing does not fix is each rival's
+`designs/<rival>/bias.toml`: the emitter straps, the cascode's common-base arrays and their
+base network.
 
 - **ce2**: two common-emitter stages. Input and interstage high-pass pi (shunt stub, series
-  MIM, shunt stub), output shunt stub / series MIM / shunt stub; base-side stubs to ground (B
-  carries no DC), collector stubs to VCC with 5 pF bypasses. Bias per stage: a replica
-  reference (npn13G2 Nx=1 whose base is fed from BB through the unit ballast x 4, collector on
-  BB), so the arrays mirror it by emitter count; IREF flows into BB, which a 5 pF MIM
-  decouples (the stage's bias RF short).
+  MIM, shunt stub), output shunt stub / series MIM / shunt stub; the base-side stubs end on
+  the stage's bias node and carry its DC base current, the collector stubs end on VCC with
+  their bypass MIMs. Bias per stage: a diode-connected reference HBT at the units' density
+  on the bias node (pin IREFk, which the trim DAC sources; a MIM decouples it), its emitter
+  on the array's sense bus, so the bias follows the units' common emitter-drop rise under
+  drive (the adaptation: docs/bias.md).
 - **cascode2**: each CE array under a common-base array of the same cells, built as a plain
-  array (20 ohm base ballast: its current is set by the device below, and its base must be
-  stiff); the common-base base is tied to VCC through 20 ohm and RF-shorted by a 5 pF MIM at
-  the end of a 10 um base-bus strap. At VCC 1.5 V the lower device gets about 0.6 V.
+  array with a small base ballast (its current is set by the device below, and its base must
+  be stiff); the common-base base is tied to VCC through a small rppd and RF-shorted by a MIM
+  at the end of a base-bus strap. The lower device runs at the sizing's `vce_v`.
 - **diff**: two half circuits per stage (the sizing's half-circuit elements per side),
-  emitters meeting at a common node through 5 um straps (a virtual ground for the
-  differential signal), returned to GND through the sizing's common-mode stubs. One replica
-  reference per stage feeds both halves' BB. **Differential test bench, no on-chip balun**: a
-  balun needs a coupled-line lossy model the own line model does not provide, would cost about
-  1-2 dB per port and a large share of the 0.5 mm^2 core (the diff's lines are already the
-  largest), and a 30 GHz driver normally feeds a differential mixer/PA/antenna on chip. The
-  benches use four 50-ohm single-ended ports (mixed-mode S-parameters with scikit-rf: 100 ohm
-  differential = 50 ohm per side) and two anti-phase 50-ohm sources/loads for the drive
-  sweep: testbench elements only.
+  emitters meeting at a common node through straps (a virtual ground for the differential
+  signal), returned to GND through the sizing's common-mode stubs. One reference per stage
+  feeds both halves' bias node. **Differential test bench, no on-chip balun**: a balun needs a
+  coupled-line lossy model the own line model does not provide, would cost loss at each port
+  and a large share of the core area (the diff's lines are already the largest), and a 30 GHz
+  driver normally feeds a differential mixer/PA/antenna on chip. The benches use four 50-ohm
+  single-ended ports (mixed-mode S-parameters with scikit-rf: 100 ohm differential = 50 ohm
+  per side) and two anti-phase 50-ohm sources/loads for the drive sweep: testbench elements
+  only.
 
 ## Definitions
 
@@ -61,30 +65,64 @@ cascode's common-base arrays and base network.
   K and Edwards-Sinsky mu over 1-100 GHz, 0.25 GHz steps; the diff also records the
   common-mode K (K cm).
 - Pin: available source power. Pout: fundamental into the load, from the last 10-cycle
-  window of a level that has settled (continuation sweep in one transient, fixed step T/128,
-  ngspice reltol 1e-5; see "Drive sweeps" above). PAE = (Pout - Pin)/Pdc, Pdc = VCC x (supply + reference
-  currents). OP1dB: Pout at 1 dB below the lowest-drive gain. **Psat: Pout at 6-dB gain
-  compression**. Peak PAE: maximum over the sweep. Iq: supply current + reference currents
-  at zero drive. The sweep runs to the Psat drive + 3 dB (the stress row's range).
-- **Trim**: every bench runs with the reference currents trimmed at its corner so that each
-  stage's array current is the sizing's Iq (an ideal trim: the DAC's 5-bit residue and its
-  compliance are the trim bench's row, docs/trim.md). The untrimmed Iq (references set at
-  typ) and the BB node voltage the trim needs are listed per corner: the DAC on the 1.5 V
-  supply stays a current source up to about 1.2 V, which the sizing's ballast cap keeps BB
-  under.
+  window of a level that has settled (continuation sweep in one transient; see "Drive
+  sweeps" above). PAE = (Pout - Pin)/Pdc, Pdc = VCC x (supply + reference currents). OP1dB:
+  Pout at 1 dB below the lowest-drive gain. **Psat: Pout at 6-dB gain compression**. Peak
+  PAE: maximum over the sweep. Iq: supply current + reference currents at zero drive. The
+  sweep runs to the Psat drive + 3 dB (the stress row's range).
+- **Trim**: every bench runs with the trim DAC in the loop, at the codes that put each
+  stage's array current nearest the sizing's Iq at its corner (ovflow/rivals/dc.py
+  trim_sets). The untrimmed Iq (the typ codes) and the bias node voltage are listed per
+  corner; the DAC's residue and compliance over every model set are the trim bench's row
+  (docs/trim.md).
 - **Spread** (row of each rival): the worst of its two stage arrays `pa_<rival>_<stage>` in
-  the spread bench (`ovflow/array/spread.py`: 30-run fixed-seed MC, pre/post extraction,
+  the spread bench (`ovflow/array/spread.py`: fixed-seed MC, pre/post extraction,
   with/without thermal coupling, worst variant; `ovflow/rivals/rows.py` files it under the
-  rival). **Area**: the sizing's core estimate until the rivals have a layout.
+  rival); the cascode's common-base arrays from the rival's in-situ MC. **Area**: the block
+  layout's bounding box where the rival has one (docs/layout.md), else the sizing's core
+  estimate.
 - Stress: see the stress section: the worst of the DC-avalanche ratio, the average-base-
   current reversal ratio and the junction peak ratios; <= 1 passes.
 - Monte Carlo: the kit's per-instance mismatch sections at typ (every HBT, rppd, MIM), fixed
-  seed; the kit's HBT mismatch (area sigma 10 % per instance, whatever its size) on the single
-  reference HBT of each stage dominates the untrimmed Iq spread: that is what the trim DAC
-  removes. Corners run with the reference currents set at typ (untrimmed).
+  seed; the kit's HBT mismatch on the single reference HBT of each stage dominates the
+  untrimmed Iq spread: that is what the trim DAC removes. Corners run with the codes set at
+  typ (untrimmed).
 """
 
 NAMES = {"ce2": "two-stage CE", "cascode2": "two-stage cascode", "diff": "differential CE"}
+
+# What computes a rival's figures: the benches, the trim and array flows they call, the
+# compiler, and the design inputs. A figures file older than the last change of any of them
+# came from earlier code (or an earlier design): its figures are marked where they stand.
+CODE = ("ovflow/rivals/*.py", "ovflow/trim/*.py", "ovflow/array/*.py", "ovflow/common.py",
+        "src/**/*.rs", "tech/sg13g2.toml", *docs.DESIGN_INPUTS)
+
+
+class Stale:
+    """Marks (a dagger) on the figures of files older than the code that computes them."""
+    MARK = " †"
+
+    def __init__(self, code=CODE):
+        self.t, self.what = docs.last_change(code)
+        self.note = None
+
+    def __call__(self, *paths) -> str:
+        """The mark for figures read from `paths` ('' when every one is as new as the code)."""
+        old = [p for p in paths if p and Path(p).is_file() and Path(p).stat().st_mtime < self.t]
+        if not old:
+            return ""
+        self.note = docs.stale_note(old, CODE)
+        return self.MARK
+
+    def line(self) -> list[str]:
+        """The explanation, put directly above a table whose rows carry the mark."""
+        if not self.note:
+            return []
+        n, self.note = self.note, None
+        return [f"**†** marks a figure {n}.\n"]
+
+
+STALE: Stale  # set in main(): git is asked once per report
 
 
 def load_json(p: Path):
@@ -219,7 +257,8 @@ def settled_section() -> str:
                    f"{'' if t1.get('ok', True) or t1.get('verdict', {}).get('pout') else ' **FAILED**'}"
                    if t1 else "not run")
             bad = [k for k, v in (t.get("verdict") or {}).items() if not v]
-            L.append(f"| {r} | {c} | {step} | {len(ls['levels'])} | {cyc} | {ls['total_cycles']} | "
+            mark = STALE(rb.BUILD / r / "ls" / c / "ls.json")
+            L.append(f"| {r} | {c}{mark} | {step} | {len(ls['levels'])} | {cyc} | {ls['total_cycles']} | "
                      f"{op1} | {fnum(t.get('pin_dbm'))} | {ppc} | {t['fine']['cycles_to_settle'] if t else '-'} | "
                      f"{fnum(t.get('pout_db'), 2)} | "
                      f"{fnum(100 * t['idc_rel'], 2) if t else '-'} | "
@@ -228,7 +267,7 @@ def settled_section() -> str:
                      f"{fnum(100 * t['ib_rel'], 2) if t else '-'} | "
                      f"{fnum(100 * t['vpk_rel'], 2) if t else '-'} | "
                      f"{('none' if not bad else '**' + ', '.join(bad) + '**') if t else 'not run'} |")
-    return "\n".join(L) + "\n"
+    return "\n".join(L[:2] + STALE.line() + L[2:]) + "\n"
 
 
 def stress_section() -> str:
@@ -253,13 +292,14 @@ def stress_section() -> str:
             if not ls:
                 continue
             ib, jn = ls["stress_ib_worst"], ls["stress_junction_worst"]
-            L.append(f"| {r} | {c} | {fnum(ls.get('iq_vcc_ma'))} | {fnum(ls.get('iq_vcc_hi_ma'))} | "
+            mark = STALE(rb.BUILD / r / "ls" / c / "ls.json")
+            L.append(f"| {r} | {c}{mark} | {fnum(ls.get('iq_vcc_ma'))} | {fnum(ls.get('iq_vcc_hi_ma'))} | "
                      f"{fnum(ls.get('stress_avalanche_ratio'))} | {ib['name']} | "
                      f"{fnum(ib['ib_ua'])} / {fnum(ib['ibq_ua'])} | {fnum(ib['pin_dbm'])} | "
                      f"{fnum(ls['stress_ib_ratio'])} | {jn['name']} | {fnum(jn['vcb_pk'])} | "
                      f"{fnum(jn['veb_pk'])} | {fnum(ls['stress_junction_ratio'])} | "
                      f"**{fnum(ls['stress_ratio'])}** | {fnum(ls['stress_bvcer_ratio'])} |")
-    return "\n".join(L) + "\n"
+    return "\n".join(L[:2] + STALE.line() + L[2:]) + "\n"
 
 
 # the unit of an absolute twin difference, by figure
@@ -267,8 +307,10 @@ TWIN_UNIT = dict(gain_db="dB", s11_db="dB", pout_dbm="dB", bw3db_ghz="GHz", trim
                  junction_ratio="(ratio)", avalanche_ratio="(ratio)")
 
 
-def twins_section() -> str:
-    """The independent twins of this run (make twins, build/twins/<rival>.json)."""
+def twins_section(figs: dict) -> str:
+    """The independent twins of this run (make twins, build/twins/<rival>.json). A pair whose
+    bench figures come from a run older than the code is marked: its verdict compares earlier
+    code with the present twin."""
     out = ["## Independent twins\n",
            "Each figure recomputed by a second route (ovflow/rivals/twins.py): the small-signal rows "
            "from an AC deck with explicit terminations, Iq from a transient without drive, the "
@@ -292,18 +334,23 @@ def twins_section() -> str:
                 worst[key] = p
         for key, p in worst.items():
             unit = "(rel)" if p["kind"] == "rel" else TWIN_UNIT.get(key, "")
-            out.append(f"| {r} | {p['figure']} | {p['corner']} | {fnum(p['bench'], 4)} | "
+            bench_files = {v[1] for v in figs.get(r, {}).get(p["corner"], {}).values()
+                           if isinstance(v, tuple)}
+            mark = STALE(rb.BUILD / "twins" / f"{r}.json", rb.BUILD / r / "ls" / p["corner"] / "ls.json",
+                         *bench_files)
+            out.append(f"| {r} | {p['figure']}{mark} | {p['corner']} | {fnum(p['bench'], 4)} | "
                        f"{fnum(p['twin'], 4)} | {p['diff']:.2g} {unit} | "
                        f"{p['tol']:g} | {'ok' if p['ok'] else 'DIFFERS'} |")
         for f in t["fails"]:
-            out.append(f"| {r} | {f} | | | | | | FAIL |")
+            out.append(f"| {r} | {f}{STALE(rb.BUILD / 'twins' / f'{r}.json', *sorted((rb.BUILD / r / 'ls').glob('*/ls.json')))}"
+                       " | | | | | | FAIL |")
     # the unit-cell spread: the array as N separate unit cells (ovflow/array/spread_twin.py)
     for p in sorted((rb.BUILD / "twins").glob("spread_*.json")):
         t = load_json(p)
-        out.append(f"| {t['cell']} | spread_3sigma_pct ({t['variant']}) | mc | {fnum(t['bench'], 4)} | "
+        out.append(f"| {t['cell']}{STALE(p)} | spread_3sigma_pct ({t['variant']}) | mc | {fnum(t['bench'], 4)} | "
                    f"{fnum(t['twin'], 4)} | {t['rel_diff']:.2g} (rel) | {t['tol']:g} | "
                    f"{'ok' if not t['fails'] else 'DIFFERS'} |")
-    return "\n".join(out) + "\n"
+    return "\n".join(out[:2] + STALE.line() + out[2:]) + "\n"
 
 
 def reading(rows, results) -> str:
@@ -337,11 +384,13 @@ def reading(rows, results) -> str:
 
 
 def main(argv=None) -> int:
+    global STALE
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--form", choices=("short", "long"), default="long")
     ap.add_argument("--out", type=Path, required=True)
     ap.add_argument("--img", type=Path, help="folder for small committed plot copies")
     a = ap.parse_args(argv)
+    STALE = Stale()
     root = common.ROOT
     rows = check_spec.load_rows(root / "spec" / "spec.toml")
     paths = [rb.BUILD / r for r in RIVALS if (rb.BUILD / r / "figures").is_dir()]
@@ -377,6 +426,7 @@ def main(argv=None) -> int:
       f"`ovarray tline --spice`, arrays: {arr}. Ground, supply and ports are ideal testbench "
       "elements; no layout parasitics beyond the lines and straps.\n")
     w("## Comparison (worst corner per row)\n")
+    at_table = len(L)
     hdr = "| row | limit | " + " | ".join(f"{r} ({NAMES[r]})" for r in RIVALS) + " |"
     w(hdr)
     w("|" + "---|" * (2 + len(RIVALS)))
@@ -389,33 +439,40 @@ def main(argv=None) -> int:
                 cells.append("not measured")
                 continue
             v = x["vals"][x["worst"]]
+            src = figs.get(r, {}).get(x["worst"], {}).get(row["figure"])
+            mark = STALE(src[1]) if src else ""
             if x["invalid"]:
-                cells.append(f"{fnum(v)} ({x['worst']}) **FAIL**: not time-step converged at "
+                cells.append(f"{fnum(v)}{mark} ({x['worst']}) **FAIL**: not time-step converged at "
                              + ", ".join(sorted(x["invalid"])))
                 continue
             miss = unmeasured.get((r, row["id"]))
             if x["ok"] and miss:  # passes where measured, but a corner is missing: not a pass
-                cells.append(f"{fnum(v)} ({x['worst']}) **OPEN**: not measured at {', '.join(miss)}")
+                cells.append(f"{fnum(v)}{mark} ({x['worst']}) **OPEN**: not measured at {', '.join(miss)}")
                 continue
-            cells.append(f"{fnum(v)} ({x['worst']}) **{'PASS' if x['ok'] else 'FAIL'}**"
+            cells.append(f"{fnum(v)}{mark} ({x['worst']}) **{'PASS' if x['ok'] else 'FAIL'}**"
                          + ("" if x["ok"] else f" by {fnum(-x['margin'], 2)}")
                          + (f"; not measured at {', '.join(miss)}" if miss else ""))
         name = row["text"] + (" *(added)*" if row.get("added") else "")
         w(f"| {name} | {sign} {fnum(row['limit'])} {row['unit']} | " + " | ".join(cells) + " |")
+    L[at_table:at_table] = STALE.line()
     w("\nSpread: worst array of unit cells (the stage arrays from the spread bench, the "
-      "cascode's common-base arrays from the rival's in-situ MC); area: the sizing's estimate (no layout "
-      "yet); trim: the trim bench (docs/trim.md). A row shows *not measured* when its bench "
-      "did not run.\n")
+      "cascode's common-base arrays from the rival's in-situ MC); area: the block layout's bounding "
+      "box where the rival has one, else the sizing's estimate; trim: the trim bench (docs/trim.md). "
+      "A row shows *not measured* when its bench did not run.\n")
     w("### Misses (worst corner, by how much)\n")
+    at_list = len(L)
     for r in RIVALS:
         miss = [x for x in results if x["design"] == r and x["ok"] is False]
         if not miss:
             w(f"- **{r}**: none of the measured rows.")
             continue
         w(f"- **{r}**: " + "; ".join(
-            f"{x['row']['id']} {fnum(x['vals'][x['worst']])} {x['row']['unit']} at {x['worst']} "
+            f"{x['row']['id']} {fnum(x['vals'][x['worst']])}"
+            f"{STALE(figs.get(r, {}).get(x['worst'], {}).get(x['row']['figure'], (None, None))[1])}"
+            f" {x['row']['unit']} at {x['worst']} "
             + (f"(not time-step converged at {', '.join(sorted(x['invalid']))})" if x["invalid"] else
                f"(limit {fnum(x['row']['limit'])}, short by {fnum(-x['margin'], 2)})") for x in miss))
+    L[at_list:at_list] = STALE.line()
     w("")
     w(reading(rows, results))
     # re-sizing: what changed from the sizing table, why, and the sizing table as is
@@ -461,6 +518,7 @@ def main(argv=None) -> int:
             ("psat_dbm", "Psat"), ("pae_peak_pct", "PAE %"), ("idc_max_ma", "Idc max mA"),
             ("bias_shift_mv", "bias shift mV"), ("bias_ref_use_pct", "ref use %"),
             ("stress_ratio", "stress"), ("max_cycles_to_settle", "max cycles to settle")]
+    at_table = len(L)
     w("| rival | corner | " + " | ".join(k[1] for k in keys) + " |")
     w("|" + "---|" * (2 + len(keys)))
     for r in RIVALS:
@@ -468,7 +526,9 @@ def main(argv=None) -> int:
             fc = figs.get(r, {}).get(c)
             if not fc:
                 continue
-            w(f"| {r} | {c} | " + " | ".join(fnum(fc[k][0]) if k in fc else "-" for k, _ in keys) + " |")
+            w(f"| {r} | {c} | " + " | ".join(fnum(fc[k][0]) + STALE(fc[k][1]) if k in fc else "-"
+                                             for k, _ in keys) + " |")
+    L[at_table:at_table] = STALE.line()
     # Monte Carlo
     w("\n## Monte Carlo (mismatch, typ, fixed seed)\n")
     w("The trim DACs sit at the typ codes; unit spread: every stage array's units in the block "
@@ -477,34 +537,39 @@ def main(argv=None) -> int:
     w("| rival | runs | Iq mean mA | Iq sigma mA | Iq 3-sigma % | gain mean dB | gain sigma dB | "
       "unit spread 3-sigma % |")
     w("|---|---|---|---|---|---|---|---|")
+    at_table = len(L) - 2
     for r in RIVALS:
         m = load_json(rb.BUILD / r / "mc" / "mc" / "mc.json")
         if m:
-            w(f"| {r} | {m['runs']} | {fnum(m['iq_mean_ma'])} | {fnum(m['iq_sigma_ma'])} | "
+            w(f"| {r}{STALE(rb.BUILD / r / 'mc' / 'mc' / 'mc.json')} | {m['runs']} | {fnum(m['iq_mean_ma'])} | {fnum(m['iq_sigma_ma'])} | "
               f"{fnum(m['iq_3sigma_pct'])} | {fnum(m['gain_mean_db'])} | {fnum(m['gain_sigma_db'])} | "
               f"{fnum(m.get('unit_spread_3sigma_pct'))} |")
+    L[at_table:at_table] = STALE.line()
     w("\nSettled large-signal figures at the same mismatch draws (ovflow/rivals/mcls.py: the "
       "nominal typ sweep's step and levels around its Psat drive):\n")
     w("| rival | draws | Psat mean dBm | Psat sigma dB | Psat min dBm | OP1dB mean dBm | OP1dB min dBm | "
       "Iq mean mA |")
     w("|---|---|---|---|---|---|---|---|")
+    at_table = len(L) - 2
     for r in RIVALS:
         m = load_json(rb.BUILD / r / "figures" / "mcls_typ.json")
         if m:
             f = m["figures"]
-            w(f"| {r} | {fnum(f['mcls_draws'])} | {fnum(f['mcls_psat_mean_dbm'])} | "
+            w(f"| {r}{STALE(rb.BUILD / r / 'figures' / 'mcls_typ.json')} | {fnum(f['mcls_draws'])} | {fnum(f['mcls_psat_mean_dbm'])} | "
               f"{fnum(f['mcls_psat_sigma_db'])} | {fnum(f['mcls_psat_min_dbm'])} | "
               f"{fnum(f['mcls_op1db_mean_dbm'])} | {fnum(f['mcls_op1db_min_dbm'])} | "
               f"{fnum(f['mcls_iq_mean_ma'])} |")
+    L[at_table:at_table] = STALE.line()
     w(settled_section())
     w(stress_section())
-    w(twins_section())
+    w(twins_section(figs))
     # faults
     w("## Planted faults\n")
     w("A fault marked *on the test vehicle* runs on the rival with every CE stage's DC base feed "
       "set to `--vehicle-feed-ohm` and no emitter degeneration: the rival as sized holds that "
       "row far inside its limit under any single fault of its bias network, so the fault is "
       "shown caught on a circuit near the limit. The vehicle's figures are not the rival's.\n")
+    at_table = len(L)
     w("| rival | fault | corner | row | nominal | with fault | verdict |")
     w("|---|---|---|---|---|---|---|")
     for r in RIVALS:
@@ -516,8 +581,9 @@ def main(argv=None) -> int:
                     continue
                 v = (c["verdict"] + (" (report only)" if f["report_only"] else "")
                      + (" on the test vehicle" if f.get("vehicle") else ""))
-                w(f"| {r} | {f['what']} | {f.get('corner', 'typ')} | {c['row']} | {fnum(c['nominal'])} | "
+                w(f"| {r} | {f['what']}{STALE(p)} | {f.get('corner', 'typ')} | {c['row']} | {fnum(c['nominal'])} | "
                   f"{fnum(c['fault'])} | {v} |")
+    L[at_table:at_table] = STALE.line()
     w("")
     # which element sets K (the specification's base RF-short fault: ovflow/rivals/ksens.py)
     ks = [(r, load_json(rb.BUILD / r / "ksens" / "ksens.json")) for r in RIVALS
@@ -527,11 +593,13 @@ def main(argv=None) -> int:
         w("Each capacitor of the rival's netlist at a tenth of its value in turn (S-parameter bench, "
           "references trimmed for the nominal): the minimum K over 1-100 GHz and where it sits. "
           "The specification's base RF-short fault needs the capacitor whose cut takes K below 1.\n")
+        marks = {r: STALE(rb.BUILD / r / "ksens" / "ksens.json") for r, _ in ks}
+        L.extend(STALE.line())
         w("| rival | corner | capacitor at x0.1 | K min | at GHz | gain dB |")
         w("|---|---|---|---|---|---|")
         for r, k in ks:
             n = k["nominal"]
-            w(f"| {r} | {k['corner']} | (nominal) | {fnum(n['k_min'])} | {fnum(n['f_kmin_ghz'])} | "
+            w(f"| {r}{marks[r]} | {k['corner']} | (nominal) | {fnum(n['k_min'])} | {fnum(n['f_kmin_ghz'])} | "
               f"{fnum(n['gain_db'])} |")
             for e in k["elements"]:
                 w(f"| {r} | {k['corner']} | {e['element']} | {fnum(e['k_min'])} | {fnum(e['f_kmin_ghz'])} | "
@@ -551,8 +619,10 @@ def main(argv=None) -> int:
         else:
             w(f"- `build/rivals/img/{m}`\n")
     w(NOTES)
+    text = docs.wrap("rivals" if a.form == "long" else "rivals-short", "ovflow/report/rivals.py",
+                     "rivals", "\n".join(L))
     a.out.parent.mkdir(parents=True, exist_ok=True)
-    common.write_atomic(a.out, "\n".join(L) + "\n")
+    common.write_atomic(a.out, text)
     print(f"wrote {a.out}")
     return 0
 
