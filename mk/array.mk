@@ -42,9 +42,9 @@ ARRAY_MP       ?= 1
 SIGNOFF        := $(PY) -m ovflow.signoff.drclvs
 export OV_PCELL_CACHE := $(CURDIR)/$(BUILD)/pcells
 
-.PHONY: arrays arrays-short array-faults arrays-sizing
-MAIN_TARGETS += arrays
-TEST_TARGETS += arrays-short array-faults
+.PHONY: arrays arrays-short array-faults arrays-sizing arrays-doc arrays-doc-short
+MAIN_TARGETS += arrays arrays-doc
+TEST_TARGETS += arrays-short array-faults arrays-doc-short
 
 array_cell = npa_$(1)_nx$(ARRAY_NX)
 array_dir  = $(ARRAY_OUT)/$(call array_cell,$(1))
@@ -113,6 +113,13 @@ arrays-sizing: $(OVARRAY) | venv kit ## the sizing table's stage arrays, DRC + L
 arrays-short: $(foreach s,$(ARRAYS_short),$(call array_dir,$(s))/signoff.txt) \
               $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) \
               $(ARRAYS_DG_SIGNOFF) ## 1x1 1x8 2x4 4x4 (+ RC 1x2 1x8 2x4 4x4, + degenerated RC/plain 1x8) views, DRC + LVS
+
+# docs/compiler.md's measured section from this run (ovflow/report/arrays.py); the short form
+# renders the same region into build/ so that make test runs the generator.
+arrays-doc: arrays | venv ## docs/compiler.md's measured array table from this run
+	$(PY) -m ovflow.report.arrays --doc docs/compiler.md
+arrays-doc-short: arrays-short | venv ## the same table from the short run, into build/arrays/
+	$(PY) -m ovflow.report.arrays --out $(ARRAY_OUT)/arrays-short.md
 
 # Planted faults: copies named <cell>_fault_<kind>.gds beside the good views.
 ARRAY_FCELL := $(call array_cell,$(ARRAY_FAULT_OF))

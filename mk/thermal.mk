@@ -38,9 +38,9 @@ PY_PEX   := $(CURDIR)/$(VENV_PEX)/bin/python
 KPEX_VERSION := 0.6.12
 PY312    ?= /root/.pyenv/versions/3.12.1/bin/python
 
-.PHONY: venv-pex thermal-views pex spread spread-fault stage-signoff
-MAIN_TARGETS += thermal-views spread stage-signoff
-TEST_TARGETS += thermal-views spread spread-fault stage-signoff
+.PHONY: venv-pex thermal-views pex spread spread-fault stage-signoff thermal-doc thermal-doc-short
+MAIN_TARGETS += thermal-views spread stage-signoff thermal-doc
+TEST_TARGETS += thermal-views spread spread-fault stage-signoff thermal-doc-short
 setup: venv-pex
 
 # klayout-pex needs Python >= 3.12 (the project venv may be older).
@@ -140,6 +140,13 @@ $(foreach c,$(STAGE_FAULT_CELLS),$(eval $(call STAGE_FAULT,$(c),drop_unit,drop_u
 stage-faults: $(foreach c,$(STAGE_FAULT_CELLS),stage-fault-drop_unit-$(c) stage-fault-short_rb-$(c)) ## rivals' output arrays: dropped unit, shorted base ballast (LVS must fail)
 MAIN_TARGETS += stage-faults
 TEST_TARGETS += stage-faults
+
+# docs/thermal.md's measured section from this run (ovflow/report/thermal.py); the short form
+# renders the same region into build/ so that make test runs the generator.
+thermal-doc: spread | venv ## docs/thermal.md's measured spread table from this run
+	$(PY) -m ovflow.report.thermal --doc docs/thermal.md
+thermal-doc-short: spread spread-fault | venv ## the same table from the short run, into build/spread/
+	$(PY) -m ovflow.report.thermal --out $(SPREAD_OUT)/spread-short.md
 
 FAULT_SRC := $(call spread_src,$(THERMAL_FAULT_OF))
 $(SPREAD_OUT)/$(FAULT_CELL)/pex/$(FAULT_CELL)_pex.sp: $(FAULT_SRC)/$(FAULT_CELL).gds ovflow/array/pex.py | venv-pex
