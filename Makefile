@@ -35,7 +35,7 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 export MKL_NUM_THREADS := 1
 
-.PHONY: all main setup kit venv rust test cargo-test check check-report clean help
+.PHONY: all main setup kit venv rust test cargo-test check check-report clean help docs-refresh
 # Independent benches, corners, MC chunks and sign-offs are separate targets: -j runs them side by
 # side (one ngspice thread each). No --output-sync: it holds a command's output until the
 # command ends, which would hide the long benches' progress lines (each is printed whole and
@@ -104,7 +104,8 @@ test: ## short benches, cargo test, planted faults, spec check (what CI runs)
 	$(MAKE) FORM=short check-report
 	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 
-test-checker: venv ## the checker's gates bite, the specification is pinned, sign-off verdicts need complete runs, bad paths and --help harm nothing
+test-checker: venv ## the checker's gates bite, the specification is pinned, sign-off verdicts need complete runs, bad paths and --help harm nothing, docs state no figure no run remakes
+	$(PY) -m ovflow.test_docs
 	$(PY) -m ovflow.report.test_spec
 	$(PY) -m ovflow.report.test_gates > $(BUILD)/test-checker-gates.txt || { cat $(BUILD)/test-checker-gates.txt; exit 1; }
 	@tail -n 1 $(BUILD)/test-checker-gates.txt
@@ -112,6 +113,11 @@ test-checker: venv ## the checker's gates bite, the specification is pinned, sig
 	$(PY) -m ovflow.signoff.test_drclvs
 	$(PY) -m ovflow.test_paths
 	$(PY) -m ovflow.test_help
+
+# The docs' regions made from committed inputs alone (ovflow/report/docs.py); the regions made
+# from a run have their own targets (rivals, bias-report, layout-doc, thermal-doc, arrays-doc).
+docs-refresh: venv ## re-render the docs' regions made from committed inputs (sizing, trim configs)
+	$(PY) -m ovflow.report.docs refresh
 
 clean: ## remove build/ (every output of the flow)
 	rm -rf $(BUILD)

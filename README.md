@@ -63,15 +63,30 @@ every target.
 | `ovflow/trim/` | dac5 bias trim: calibration and MC (`cal.py`), register co-simulation (`cosim.py`), layout + DRC/LVS (`layout.py`) |
 | `ovflow/layout/` | block layouts: ce2 whole from its netlist (`block.py` driving `klayout/block_layout.py`), every line of a rival drawn alone (`lines.py`); docs/layout.md (`ovflow/report/layout.py`) |
 | `ovflow/signoff/` | DRC and LVS with the kit's KLayout decks, judged from their real output (`drclvs.py`) |
-| `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`), the bias trade-off report (`bias.py`, docs/bias.md) |
+| `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`), the bias trade-off report (`bias.py`, docs/bias.md), the measured sections of docs/thermal.md, docs/compiler.md and docs/device.md (`thermal.py`, `arrays.py`, `device.py`), the marks of the docs' figures and the regions made from committed inputs (`docs.py`) |
 | `sizing/` | the sizing table (`sizing.toml`, `sizing.md`) and the device-sweep snapshot it is made from (`inputs/`) |
 | `benches/` | ngspice decks and control scripts |
 | `klayout/` | KLayout Python run with `klayout -zz` (kit PCells, DRC/LVS drivers) |
 | `mk/` | Makefile fragments, one per view, included by the root Makefile |
 | `tests/cases/` | test inputs the project writes itself (golden views, planted figures) |
-| `docs/` | milestone reports and datasheets |
+| `docs/` | milestone reports and datasheets (where their figures come from: below) |
 
 ## Python packages
 
 The venv (`build/venv`) installs `numpy`, `scikit-rf` and `matplotlib` from PyPI, as the specification
 names them.
+
+## Figures in the docs
+
+A figure of the product in `docs/` stands in a region that names the make target and the
+generator that write it (`make rivals`, `make bias-report`, `make layout-doc`, `make
+thermal-doc`, `make arrays-doc`, `make device-doc` from a run; `make docs-refresh` from the
+committed sizing and trim configs), or under a mark that says it is an earlier design's (or an
+earlier run's) where it stands. A generator marks a figure whose run is older than the code
+or design that computes it. `make test` rejects a figure typed by hand outside such a region,
+a region whose design inputs changed since its run (`python -m ovflow.report.docs
+mark-earlier FILE --why ...` marks it until the run is repeated), and a stage array quoted at
+a size the sizing table no longer has (`ovflow/test_docs.py`, with planted cases in
+`tests/cases/docs/`). What it cannot see: a figure in prose without a word that reports a
+result, and a description (not a figure) that outlived its design: whoever changes the design
+keeps those true.

@@ -13,14 +13,14 @@ needs. Code: `src/array.rs` (CLI, checks, ballast and cap choice, atomic write),
 
     ovarray array --nx 1 --rows 2 --cols 4 --ballast-ohm 10000 --out build/arrays/npa_2x4_nx1
     ovarray array --nx 4 --units 10 --ballast-ohm 80 --name pa_out --out DIR
-    ovarray array --nx 4 --units 12 --ballast-ohm 54067 --rf-cap-ff 139.7 --name pa_ce2_output --out DIR
+    ovarray array --nx 4 --units 8 --ballast-ohm 30000 --rf-cap-ff 140 --name my_rc_array --out DIR
 
 `--nx` 1..10 emitters per unit (the VBIC model scales with Nx only; le/we stay at the PCell's
 0.9 x 0.07 um), `--units N` (one row) or `--rows R --cols C` (at most 16 x 16),
 `--ballast-ohm` per unit, `--rf-cap-ff` (RC ballast, below), `--name` (default
 `npa_<R>x<C>_nx<N>`), `--pcell-cache` (default `$OV_PCELL_CACHE` or `build/pcells`). Bad
 input (0 units, Nx outside 1..10, more than 16x16, a ballast no rppd in the pitch can draw,
-a cap below MIM.a/MIM.f or beyond MIM.g/100 um long in the pitch, missing kit) gives one
+a cap below MIM.a/MIM.f or beyond MIM.g/100 um long in the pitch, missing kit): one
 `error:` line, exit 2, and no files: views are written to a temporary folder and renamed at
 the end. Without `--rf-cap-ff` the GDS, SPICE, CDL, LEF and placement views are
 byte-identical to those before the RC option (golden tests). `--emitter-ohm R` and
@@ -37,7 +37,7 @@ compile time.
 
 | file | content |
 |---|---|
-| `<cell>.gds` | top cell + the two kit PCell variants (npn13G2 Nx, rppd w/l), 1 nm units, 5 nm grid, HBTs unrotated |
+| `<cell>.gds` | top cell + the two kit PCell variants (npn13G2 Nx, rppd w/l), the technology file's database unit (`dbu_nm`) and grid (`grid_nm`), HBTs unrotated |
 | `<cell>.sp` | `.subckt <cell> C B E SUB`; `XQ<i> C b<i> E SUB npn13G2 Nx=<n>`, `XR<i> B b<i> SUB rppd w= l= m=1 b=0` (degenerated: `XQ<i> C b<i> e<i> SUB`, `XRE<i>`, `XCE<i>`) |
 | `<cell>.cdl` | LVS netlist: `Q<i> C b<i> E SUB npn13G2 le= we= Nx= m=1`, `R<i> B b<i> SUB rppd w= l= b=0 m=1` |
 | `<cell>.lef` | MACRO (lef21, `MACRO name ;` line fixed), CLASS BLOCK, SIZE = boundary, pins on the GDS pin shapes, OBS = drawn metal minus pins |
@@ -85,8 +85,8 @@ Why: the unit-cell spread row needs tens to hundreds of kohm of DC base ballast 
   (Metal4). The thermal view keeps the five pins.
 
 Pitch (RC): y = HBT + emitter strip + MIM + island, or HBT + folded rppd + feed, whichever
-is lower, + TM1.b. Sizing-table stage arrays (Nx=4): 26.0-34.0 um (the plain 10 kohm tile
-is 48.0 um at Nx=1, 67.6 um for 30 kohm at Nx=4).
+is lower, + TM1.b. Each compile prints its pitch; the measured table below gives every array's
+size as the last run drew it.
 
 ## Emitter degeneration (`--emitter-ohm R [--emitter-cap-ff C]`)
 
@@ -134,7 +134,11 @@ cap_cmim of the drawn w/l from it to E (polarity: a swapped Ce line fails). A sh
 Re (planted fault `degen_short_re`: Metal1 over the middle unit's Re terminals of the RC
 1x8) puts that HBT on E and reads `RE E E`: LVS mismatch, caught.
 
-Sizes (this machine):
+The two `arrays-degen` arrays (mk/array.mk) are compiled and signed off by every `make test`;
+the measured table below gives their sizes. Further arrays, checked by hand:
+
+<!-- earlier design -->
+*Earlier run (compiled and signed off by hand on this machine; the golden 1x2 views are cargo test's, the 2x2 Nx=4 RC array no target builds): not remade by `make`; the measured table below gives the `arrays-degen` arrays as the last run drew them.*
 
 | array | Re | Ce | size um (without tile) | area | DRC | LVS |
 |---|---|---|---|---|---|---|
@@ -146,6 +150,7 @@ Sizes (this machine):
 
 The Ce dominates: 2 pF is 1325 um^2 of MIM per Nx=4 unit against its 81 um^2 HBT, so the
 column is ~139 um tall in the 11.35 um pitch; Re itself adds about 4-5 um per row.
+<!-- end earlier design -->
 
 Limits: Re is drawn unrotated in the unit pitch, so its EM width (2.5 Nx um) fits only up
 to Nx=4 (Nx=5: 12.5 um needed, 12.2 um available; also checked: 2x2 Nx=3 RC with 120 ohm /
@@ -245,11 +250,15 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
   the degenerated RC 1x8: `short_re` (Metal1 across the middle unit's Re) must fail LVS
   (target `array-fault-degen_short_re`). All are caught. The dropped unit is also planted in the rivals' output arrays (one cell
   short, `rv-fault-drop-<rival>` in mk/rivals.mk): the output-power bench must see Psat fall
-  by at least a quarter of 10 log(N/(N-1)) (ce2: 15.83 -> 15.52 dBm, caught).
+  by at least a quarter of 10 log(N/(N-1)) (docs/rivals.md, planted faults, states the run's
+  figures).
 - `make arrays` (long): the above plus 16x16 and the six stage arrays of `sizing/sizing.toml`
   (`ovflow/array/sizing.py`: Nx=4, cells in the fewest rows of <= 16, RC ballast per unit = the table's
   `ballast_ohm` and `rf_cap_ff`; the stage's series stabilising resistor `r_base_stab_ohm` is
   a lumped element of the rival, not in the array) -> `build/arrays/sizing_signoff.txt`.
+- `make arrays-doc` (long, in `make`): the measured table below from that run
+  (`ovflow/report/arrays.py`); `make test` renders the same table from its short run into
+  `build/arrays/arrays-short.md`.
 - `cargo test` (tests/array.rs): SPICE/CDL/GDS/placement device counts (HBT and rppd instances,
   EmWind shapes = units x Nx), LEF pins = GDS pin shapes with their labels, on grid, inside the
   boundary; golden 1x2 views in `tests/cases/array/` (SPICE, CDL, LEF, placement, GDS summary;
@@ -262,49 +271,60 @@ CDL with a wrong Nx, a wrong rppd w or a renamed pin label fails).
   SPICE, CDL, GDS, also with two Ce plates; Re's EM width), bad degeneration inputs, golden
   `npa_1x2_nx1_degen.*` and `npa_1x2_nx1_rc_degen.*`.
 
-## Measured (this machine, ballast 10 kohm, Nx=1 unless noted)
+## Measured
 
-| array | size um | area mm^2 | compile | DRC | LVS |
-|---|---|---|---|---|---|
-| 1x1 | 10.9 x 50.5 | 0.0006 | 7 ms | 13.8 s | 4.4 s |
-| 1x8 | 51.5 x 50.5 | 0.0026 | 2 ms (4.9 s cold: KLayout makes 2 PCells) | 13.6 s | 4.3 s |
-| 2x4 | 28.3 x 98.5 | 0.0028 | 2 ms | 13.7 s | 4.2 s |
-| 4x4 | 28.3 x 194.4 | 0.0055 | 2 ms | 15.7 s | 4.7 s |
-| 16x16 | 144.1 x 769.8 | 0.111 | 20-29 ms | 19-31 s | 5.5-5.9 s |
-| ce2 output 1x10 Nx=4, 80 ohm | 121.6 x 13.9 | 0.0017 | | 15.7 s | 4.2 s |
-| cascode2 output 1x16 Nx=4, 149 ohm | 194.5 x 18.7 | 0.0036 | | 16.4 s | 4.4 s |
+<!-- generated: make arrays-doc, ovflow/report/arrays.py, region arrays, design d71c5704f7ee of sizing/sizing.toml -->
+Generated by `make arrays-doc` (ovflow/report/arrays.py) from the array compiler's last run under build/arrays/ (`make arrays`; `make arrays-short` builds the test arrays alone): the compile logs (`<cell>.compile.txt`), the sign-off files (`<cell>/signoff.txt`) and the stage arrays' sign-off (`sizing_signoff.txt`, ovflow/array/sizing.py). Drawn values are the compiler's nominal ones; DRC is the kit deck without the density rules, LVS the kit deck in deep mode with series resistors kept apart.
 
-Also DRC clean / LVS match: 2x2 Nx=3 60 ohm, 8x16 Nx=4 150 ohm (two-stripe rails), 3x3 Nx=10.
-Sizes are those of the kit-formula ballast (rppd l 38.19 -> 38.42 um for 10 kohm);
-the times were measured on the previous, up to 3.7 um shorter layouts (after the change 1x1
-re-checked: DRC clean 12.8 s, LVS match 4.0 s).
+| array | units | base ballast | emitter | size um | area mm^2 | compile | DRC | LVS |
+|---|---|---|---|---|---|---|---|---|
+| npa_16x16_nx1 | 16x16 Nx=1 | 10 kohm | - | 144.1 x 769.8 | 0.1109 | 236 ms | clean, 50 s | match, 12 s |
+| npa_1x1_nx1 | 1x1 Nx=1 | 10 kohm | - | 10.9 x 50.5 | 0.0006 | 9.0 s | clean, 27 s | match, 8 s |
+| npa_1x2_nx1_rc | 1x2 Nx=1 | 40 kohm DC / 80 fF RF | - | 19.6 x 38.4 | 0.0008 | 9.4 s | clean, 35 s | match, 10 s |
+| npa_1x8_nx1 | 1x8 Nx=1 | 10 kohm | - | 51.5 x 50.5 | 0.0026 | 9.0 s | clean, 29 s | match, 9 s |
+| npa_1x8_nx1_degen | 1x8 Nx=1 | 10 kohm | Re 50.0 ohm | 52.2 x 54.8 | 0.0029 | 4.0 s | clean, 40 s | match, 10 s |
+| npa_1x8_nx1_rc | 1x8 Nx=1 | 40 kohm DC / 80 fF RF | - | 54.9 x 38.4 | 0.0021 | 10.0 s | clean, 32 s | match, 10 s |
+| npa_1x8_nx4_rc_degen | 1x8 Nx=4 | 300.6 ohm DC / 140 fF RF | Re 50.0 ohm / Ce 2000 fF | 103.7 x 182.0 | 0.0189 | 23.4 s | clean, 47 s | match, 13 s |
+| npa_2x4_nx1 | 2x4 Nx=1 | 10 kohm | - | 28.3 x 98.5 | 0.0028 | 13 ms | clean, 28 s | match, 9 s |
+| npa_2x4_nx1_rc | 2x4 Nx=1 | 40 kohm DC / 80 fF RF | - | 31.7 x 75.2 | 0.0024 | 5 ms | clean, 41 s | match, 11 s |
+| npa_4x4_nx1 | 4x4 Nx=1 | 10 kohm | - | 28.3 x 194.4 | 0.0055 | 4 ms | clean, 30 s | match, 8 s |
+| npa_4x4_nx1_rc | 4x4 Nx=1 | 40 kohm DC / 80 fF RF | - | 32.8 x 149.0 | 0.0049 | 5 ms | clean, 40 s | match, 12 s |
+| pa_ce2_driver | 1x4 Nx=4 | 278.7 ohm DC / 152.3 fF RF | Re 41.5 ohm / Ce 2976 fF | 55.0 x 242.3 | 0.0133 | - | clean, 30 s | match, 9 s |
+| pa_ce2_output | 1x8 Nx=4 | 278.7 ohm DC / 152.3 fF RF | Re 41.5 ohm / Ce 2976 fF | 103.7 x 250.4 | 0.0260 | - | clean, 33 s | match, 8 s |
+| pa_cascode2_driver | 1x7 Nx=4 | 232.2 ohm DC / 182.8 fF RF | Re 54.3 ohm / Ce 2151 fF | 91.4 x 193.8 | 0.0177 | - | clean, 34 s | match, 10 s |
+| pa_cascode2_output | 1x14 Nx=4 | 232.2 ohm DC / 182.8 fF RF | Re 54.3 ohm / Ce 2151 fF | 177.3 x 208.8 | 0.0370 | - | clean, 44 s | match, 11 s |
+| pa_diff_driver | 1x2 Nx=4 | 278.7 ohm DC / 152.3 fF RF | Re 41.5 ohm / Ce 2976 fF | 31.2 x 240.2 | 0.0075 | - | clean, 36 s | match, 12 s |
+| pa_diff_output | 1x4 Nx=4 | 278.7 ohm DC / 152.3 fF RF | Re 41.5 ohm / Ce 2976 fF | 55.0 x 242.3 | 0.0133 | - | clean, 40 s | match, 13 s |
+<!-- end generated: arrays -->
 
-RC ballast (this machine; compile 1-4 ms with a warm PCell cache, one more PCell cold; the
-stage arrays as of the 2026-12-16 sizing, DRC/LVS run six at a time):
+The sizing table's stage arrays as `make arrays` compiles them (the sign-off above reads their
+sizes back from the compiler):
 
-| array | ballast, cap | segments x l | size um | DRC | LVS |
-|---|---|---|---|---|---|
-| 1x2 Nx=1 | 40 kohm, 80 fF | 3 x 25.7 um | 19.6 x 38.4 | 16.3 s | 5.0 s |
-| 1x8 Nx=1 | same | | 54.9 x 38.4 | 16.9 s | 5.1 s |
-| 2x4 Nx=1 | same | | 31.7 x 75.3 | 17.2 s | 5.0 s |
-| 4x4 Nx=1 | same | | 32.8 x 149.0 | 17.5 s | 5.7 s |
-| 2x2 Nx=4 | 30 kohm, 200 fF | 5 x 11.4 um | 32.3 x 55.4 | 12.4 s | 3.7 s |
-| 3x3 Nx=10 | 8 kohm, 600 fF | 1 x 15.3 um (one segment) | 93.0 x 116.2 | 13.2 s | 3.7 s |
-| pa_ce2_driver 1x6 Nx=4 | 54.07 kohm, 139.7 fF | 7 x 14.8 um | 79.1 x 27.6 | 80.8 s | 20.5 s |
-| pa_ce2_output 1x12 | same | 7 | 152.8 x 35.5 | 103.7 s | 23.1 s |
-| pa_cascode2_driver 1x10 | 83.14 kohm, 171.9 fF | 7 x 22.8 um | 128.2 x 35.6 | 66.4 s | 11.5 s |
-| pa_cascode2_output 2x10 | same | 7 | 137.5 x 69.6 | 55.2 s | 12.9 s |
-| pa_diff_driver 1x3 | 54.07 kohm, 139.7 fF | 7 | 43.1 x 27.5 | 49.5 s | 9.1 s |
-| pa_diff_output 1x6 | same | 7 | 79.1 x 27.6 | 40.5 s | 10.5 s |
+<!-- generated: make docs-refresh, ovflow/report/docs.py, region stage-arrays -->
+Generated by `make docs-refresh` (ovflow/report/docs.py) from `sizing/sizing.toml`, as ovflow/array/common.py compiles the stage arrays (`ovarray array` arguments) and biases them:
 
-Segment lengths and sizes are those of the kit-formula ballast (segments about 1.2 %
-longer than before); DRC/LVS times are from the previous layouts (after the change the 1x2
-Nx=1 re-checked DRC clean 13.9 s, LVS match 3.7 s; pa_ce2_driver LVS match 3.9 s).
+| array | rows x cols | Nx | Rb ohm | RF cap fF | Re ohm | Ce fF | Rs ohm | bias x Icmax | VCE V |
+|---|---|---|---|---|---|---|---|---|---|
+| pa_ce2_driver | 1x4 | 4 | 278.7 | 152.3 | 41.51 | 2976 | 124.5 | 0.254 | 1.50 |
+| pa_ce2_output | 1x8 | 4 | 278.7 | 152.3 | 41.51 | 2976 | 124.5 | 0.254 | 1.50 |
+| pa_cascode2_driver | 1x7 | 4 | 232.2 | 182.8 | 54.29 | 2151 | 162.9 | 0.144 | 0.70 |
+| pa_cascode2_output | 1x14 | 4 | 232.2 | 182.8 | 54.29 | 2151 | 162.9 | 0.144 | 0.70 |
+| pa_diff_driver | 1x2 | 4 | 278.7 | 152.3 | 41.51 | 2976 | 124.5 | 0.254 | 1.50 |
+| pa_diff_output | 1x4 | 4 | 278.7 | 152.3 | 41.51 | 2976 | 124.5 | 0.254 | 1.50 |
+<!-- end generated: stage-arrays -->
 
-Short form with the RC set
-(`make -j2 arrays-short array-faults`, cold): 2.3 min.
-run_drc.py `--mp 1` takes about 14 s on small arrays; `--mp 2` took about 60 s (split decks).
-Short form (`arrays-short` + `array-faults`): about 1.3 + 0.5 min; cargo tests about 6 s.
+### Checked by hand
+
+<!-- earlier design -->
+*Earlier run (arrays compiled and signed off by hand on this machine, no target builds them; times from the layouts before the kit-formula ballast): not remade by `make`; the measured table above is the last run's.*
+
+Also DRC clean / LVS match: 2x2 Nx=3 60 ohm, 8x16 Nx=4 150 ohm (two-stripe rails), 3x3 Nx=10;
+RC ballast 2x2 Nx=4 30 kohm / 200 fF (5 segments of 11.4 um, 32.3 x 55.4 um, DRC 12.4 s,
+LVS 3.7 s) and 3x3 Nx=10 8 kohm / 600 fF (one segment of 15.3 um, 93.0 x 116.2 um, DRC
+13.2 s, LVS 3.7 s). run_drc.py `--mp 1` took about 14 s on small arrays; `--mp 2` took
+about 60 s (split decks). The short form (`make -j2 arrays-short array-faults`, cold) took
+2.3 min; cargo tests about 6 s.
+<!-- end earlier design -->
 
 ## Limits and doubts
 
@@ -315,7 +335,7 @@ Short form (`arrays-short` + `array-faults`): about 1.3 + 0.5 min; cargo tests a
   coupling at the base node), and the Metal4 B bus and trunk run under the TopMetal1/2 side
   rails (B-to-E/C overlap capacitance); to be seen in extraction (kpex).
 - RC EM sizing of the B side assumes |h21| >= 8 at 30 GHz and the DC jmax for the RF RMS
-  current (the kit gives no AC limits).
+  current (the kit has no AC limits).
 - TopMetal2 collector rails run over the TopMetal1 emitter rails (and wide collector strips over
   emitter metal): C-E overlap capacitance of about 12 aF/um^2 (2.8 um oxide), a few fF on the
   small arrays, to be seen in extraction.

@@ -6,11 +6,15 @@ by `make sizing`; `make sizing-check` (CI) regenerates it from the committed inp
 `sizing/inputs/typ/` and diffs. Inputs: the device bench's long typ sweep (docs/device.md;
 plots `build/device/typ/sweep_ce.png`, `sweep_cascode.png`, `knee.png`), snapshotted by
 `make sizing`. Method: the reference dissertation's, sections 2.5.4, 2.8, 2.9, 3.2.
-All numbers below are typ, 30 GHz, VCC 1.5 V, from the committed table. They are hand
-estimates at 30 GHz (sweep two-ports and our lossy elements), not simulations; the rivals'
-benches measure.
+Sections 1-6 and 8-11 are the hand analysis of earlier sizings (typ, 30 GHz, VCC 1.5 V: hand
+estimates from sweep two-ports and our lossy elements, not simulations), each marked where it
+stands; section 7's line figures are what `ovarray tline` computes, section 12 is the present
+method (its values: sizing/sizing.md; the rivals' benches measure: docs/rivals.md).
 
 ## 1. Sizing table (summary; full table in sizing/sizing.md)
+
+<!-- earlier design -->
+*Earlier design (the section-11 sizing of 2026-12-16 (RC base ballast), superseded by section 12's bias network; sizing/sizing.md holds this design's table): not remade by `make`, not this design's figures.*
 
 As re-sized on 2026-12-16 after the rivals' benches (section 11: ballast drop capped for the
 bias compliance, 1 dB more Psat margin for the slow corner). The first sizing's figures are
@@ -40,8 +44,12 @@ only) and then the largest Nx whose emitter total over the three rivals is withi
 fewest (Nx=1: 171, Nx=4: 180, Nx=10: 210): fewer cells and less wiring for 5 % more array.
 Peak instantaneous current 2.7 mA/emitter = 0.9 x Icmax, so the hottest unit at the +10 %
 spread limit stays inside the model's 3 mA validity.
+<!-- end earlier design -->
 
 ## 2. Load line and output device (ce2; the others alike)
+
+<!-- earlier design -->
+*Earlier design (the first sizing's hand analysis, before the re-sizes of sections 11 and 12; sizing/sizing.md holds this design's table, docs/rivals.md its figures): not remade by `make`, not this design's figures.*
 
 - Swing: Vp = VCC - Vknee = 1.5 - 0.39 = 1.11 V (knee at 3 mA/em, typ; 0.44 slow → 1.06 V,
   -0.4 dB Psat). Cascode: two knees, Vp = 0.72 V.
@@ -60,8 +68,12 @@ spread limit stays inside the model's 3 mA validity.
   only in the BVCER regime: low DC base impedance. The base sees the stabilising resistor
   (8-38 ohm) plus a feed stub (< 1 ohm) from the bias; the stress bench must confirm.
   The cascode halves the stress but at 1.5 V cannot use it.
+<!-- end earlier design -->
 
 ## 3. Gain budget per stage (ce2, 30 GHz)
+
+<!-- earlier design -->
+*Earlier design (the first sizing's hand analysis, before the re-sizes of sections 11 and 12; sizing/sizing.md holds this design's table, docs/rivals.md its figures): not remade by `make`, not this design's figures.*
 
 | item | dB |
 |---|---|
@@ -79,16 +91,24 @@ the gain as the dissertation does (3.2.8): input and interstage matched at 32.7-
 kept at 30 GHz where the load line must hold, S11(30 GHz) ≤ -15 dB. Estimated 3-dB bands
 (first-order frequency scaling of the 30 GHz two-ports, ±30 %): ce2 18.9-32.5 GHz, cascode
 16.4-38.4, diff 19.9-32.0: 12-22 GHz wide, 30 GHz inside by 2 GHz or more.
+<!-- end earlier design -->
 
 ## 4. Efficiency bound at 1.5 V
+
+<!-- earlier design -->
+*Earlier design (the first sizing's hand analysis, before the re-sizes of sections 11 and 12; sizing/sizing.md holds this design's table, docs/rivals.md its figures): not remade by `make`, not this design's figures.*
 
 At full swing Vp/VCC = 0.74: ideal class A η = Vp/(2 VCC) = 37 %, class B = (π/4)(Vp/VCC) = 58 %;
 our 213° class AB gives 53 % drain efficiency for the output stage. With the driver's DC at its
 drive level and the gain 3 dB compressed: PAE at Psat ≈ 31 % (ce2), 34 % (diff), 22 % (cascode,
 smaller swing, more current). The 12 % limit is reachable with a large margin; the loss that is
 not in this estimate (interconnect, ballast, bias) would have to take more than half of it.
+<!-- end earlier design -->
 
 ## 5. Quiescent budget
+
+<!-- earlier design -->
+*Earlier design (the first sizing's hand analysis, before the re-sizes of sections 11 and 12; sizing/sizing.md holds this design's table, docs/rivals.md its figures): not remade by `make`, not this design's figures.*
 
 40 mA limit → ÷1.05 for the ±5 % post-trim error → 38.1 mA → 5 % kept for the bias-mirror
 reference branches → **36.2 mA in the arrays**. This, not the device, sets the bias:
@@ -96,8 +116,12 @@ reference branches → **36.2 mA in the arrays**. This, not the device, sets the
 unit (docs/device.md), so every rival is class AB (Iq 14-28 % of Imax) and the stages pay
 ~2.7 dB of MSG each. The cascode needs 96 emitters for the same power (0.72 V swing) and sits at
 0.38 mA/emitter, close to the bottom of useful gain.
+<!-- end earlier design -->
 
 ## 6. Area budget (core, pads excluded)
+
+<!-- earlier design -->
+*Earlier design (the first sizing's hand analysis, before the re-sizes of sections 11 and 12; sizing/sizing.md holds this design's table, docs/rivals.md its figures): not remade by `make`, not this design's figures.*
 
 | mm² | ce2 | cascode2 | diff |
 |---|---|---|---|
@@ -117,6 +141,7 @@ feeds are the matching networks' own shunt stubs (80-300 pH, 190-680 um), shorte
 end by a 5 pF cap_cmim bypass (X = 1 ohm at 30 GHz) to the bias: the dissertation's Ka-band
 choice (3.2.8), which also shunts the HBT terminals below the band (low-frequency stability)
 and, for the pad-side stubs that go straight to ground, gives the pads an ESD path.
+<!-- end earlier design -->
 
 ## 7. Own lossy line model (`ovarray tline`, src/tline.rs)
 
@@ -134,14 +159,21 @@ series branch R0 + L0 + Σ R_k‖L_k least-squares fitted to R(f), L(f) over 1-1
 
 ## 8. Differential rival specifics
 
+<!-- earlier design -->
+*Earlier design (the first sizing's hand analysis, before the re-sizes of sections 11 and 12; sizing/sizing.md holds this design's table, docs/rivals.md its figures): not remade by `make`, not this design's figures.*
+
 Half-circuit per side into 50 ohm (100 ohm differential; a testbench balun is the rivals'
 decision). CM degeneration stubs 80 pH (driver) and 40 pH (output), sized for 10 dB less CM
 transadmittance at 30 GHz; they carry 12 / 24 mA quiescent (33 mA for the output pair at Psat; 12 um line, EM limit 192 mA). Caution: the
 even harmonics are common mode. If the CM inductor blocks 2f0, the output pair steers a fixed
 current and Psat ≤ 2 × ½ Vp (2/π)(2 Iq) = 11.9 dBm at the pad, below 12 dBm: the class-AB
 design needs its 2f0 current, so the CM inductor must stay small (as sized) or get a 2f0 trap.
+<!-- end earlier design -->
 
 ## 9. Spec table, row by row
+
+<!-- earlier design -->
+*Earlier design (the first sizing's hand analysis, before the re-sizes of sections 11 and 12; sizing/sizing.md holds this design's table, docs/rivals.md its figures): not remade by `make`, not this design's figures.*
 
 | row | specification | hand analysis | verdict |
 |---|---|---|---|
@@ -160,8 +192,12 @@ design needs its 2f0 current, so the CM inductor must stay small (as sized) or g
 No row is physically unreachable at 1.5 V, so **no revision is proposed**. The rows to watch:
 Psat (12.1-12.4 dBm after the model margin), K over 1-100 GHz (cascode), Iq (it sets the class),
 diff area if pads count as core, and the diff 2f0 caution.
+<!-- end earlier design -->
 
 ## 10. Unit-cell current spread and the RC base ballast
+
+<!-- earlier design -->
+*Earlier design (the first sizing's hand analysis, before the re-sizes of sections 11 and 12; sizing/sizing.md holds this design's table, docs/rivals.md its figures): not remade by `make`, not this design's figures.*
 
 The kit gives every npn13G2 instance a 10 % emitter-area sigma whatever its Nx
 (`qarea = agauss(1, 0.1, 1)`), so without ballast the units of an array spread by 30 % (3σ)
@@ -197,9 +233,12 @@ gain and Psat. This upper bound says the large-signal bench decides, and that an
 which also puts the 2.6 V collector peak near open-base breakdown (BVCEO 1.6 V): the stress
 bench must confirm BVCER with this feed. Levers if either fails: lower density (the floor
 falls with it), a wider rppd (half the w mismatch), or accepting more spread.
-
+<!-- end earlier design -->
 
 ## 11. Re-size after the rivals' benches (2026-12-16)
+
+<!-- earlier design -->
+*Earlier design (the re-size of 2026-12-16 and what the rivals' benches measured on it, before section 12's bias network): not remade by `make`, not this design's figures.*
 
 The rivals' benches (docs/rivals.md) on the first sizing showed two things the typ sweep could
 not: (1) with 124-165 kohm of DC ballast per unit the bias node BB sits at 1.36-1.39 V at typ
@@ -229,7 +268,7 @@ which the 1.5 V supply cannot bias. The limit is not revised (the
 revision window was this milestone, and a miss is reported, not hidden): the row is a miss of
 the architecture, and the levers left (an emitter ballast, a per-unit replica trim) are
 written down in docs/rivals.md.
-
+<!-- end earlier design -->
 
 ## 12. Bias network re-sized: emitter ballast, small Rb, mirror per stage
 
@@ -244,7 +283,7 @@ sizing/sizing.md and sizing/sizing.toml (no figure is typed here).
   DC path carries 1/8 of the cap's RF current, in quadrature. The table gives its quiescent
   drop and its drop per mA of rectified base current.
 - **Emitter, per unit**: rppd **Re** to the emitter bus, sized for the spread target
-  (`--spread-target-pct`; the option's doc gives the calibration against the array bench),
+  (`--spread-target-pct`; the option's doc states the calibration against the array bench),
   bypassed by a cap_cmim **Ce**, the smallest with |Re || (ESR + 1/(j w Ce))| <= 0.2 / gm at
   30 GHz (`--ze-gm-ratio`; gm = Ic / VTc, ESR from the MIM Q).
 - **Spread with emitter degeneration**: eliminating d ln IB from the small-signal equations
