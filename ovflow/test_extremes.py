@@ -647,13 +647,44 @@ def report_cases(tmp: Path) -> None:
             "The best OP1dB is 9.30 dBm (attempt 1: R2), 0.30 dB above")
 
 
+def twin_cases() -> None:
+    """The twins' own selections: each HBT's junction ratio (the larger of its two), the worst
+    device, the worst corner of a row over every figure it judges, the common-mode K's least."""
+    soa = {"bvcbo_v": 4.0, "bvebo_v": 1.0}
+    for vcb, veb, want in ((2.0, 0.25, 0.5), (1.0, 0.75, 0.75)):   # Vcb's term, then Veb's larger
+        same(f"twins.junction_ratio: Vcb {vcb}, Veb {veb}", twins.junction_ratio(vcb, veb, soa), want)
+    ratios = {"xq1": 0.4, "xq2": 0.9, "xq3": 0.6}
+    for order in (list(ratios), list(ratios)[::-1]):
+        same("twins.worst_device: the greatest ratio", twins.worst_device({k: ratios[k] for k in order}), "xq2")
+    rows = {r["id"]: r for r in check_spec.load_rows(common.ROOT / "spec" / "spec.toml")}
+    for rid, fig, vals, want in (("gain", "gain_db", {"typ": 22.0, "slow": 18.0, "fast": 27.0}, "slow"),
+                                 ("iq", "iq_ma", {"typ": 38.0, "slow": 36.0, "fast": 39.0}, "fast"),
+                                 ("op1db", "op1db_dbm", {"typ": 10.0, "slow": 9.2, "fast": 11.0}, "slow")):
+        for order in (list(vals), list(vals)[::-1]):
+            same(f"twins.worst_corner: {rid}", twins.worst_corner(rows[rid], {c: {fig: vals[c]} for c in order}), want)
+    # the K row: the common-mode K is the least at fast while the differential K is least at slow
+    ks = {"typ": {"k_min": 2.6, "kcc_min": 2.7}, "slow": {"k_min": 1.5, "kcc_min": 2.9},
+          "fast": {"k_min": 2.0, "kcc_min": 1.2}}
+    for order in (list(ks), list(ks)[::-1]):
+        same("twins.worst_corner: the K row over both its terms",
+             twins.worst_corner(rows["kmin"], {c: ks[c] for c in order}), "fast")
+    # sp.k_min: the least K of a two-port over the sweep, whichever end it sits at
+    fg = np.arange(1.0, 100.01, 0.25)
+    for x_pk in (10.0, 80.0):
+        x = 0.1 + 0.5 * np.exp(-((fg - x_pk) / 5.0) ** 2)
+        s = np.full((len(fg), 2, 2), 1e-3, complex)
+        s[:, 1, 0], s[:, 0, 1] = 10.0, x / 10.0
+        k, _ = sp.k_mu(s)
+        same(f"sp.k_min: least K at {x_pk} GHz", sp.k_min(s), float(sorted(k)[0]), rel=1e-12)
+
+
 def main() -> int:
     with tempfile.TemporaryDirectory() as t:
         tmp = Path(t)
         for fn, args in ((spread_row_cases, (tmp,)), (case_c4, (tmp,)), (spec_cases, (tmp,)), (array_cases, ()),
                          (sizing_device_cases, ()), (trim_cases, ()), (rival_cases, ()), (soa_cases, ()),
                          (ls_cases, ()), (stress_item_cases, ()), (bias_summary_cases, ()),
-                         (report_cases, (tmp,))):
+                         (report_cases, (tmp,)), (twin_cases, ())):
             try:
                 fn(*args)
             except Exception as e:  # a selection that breaks on its input fails here, not the module

@@ -11,7 +11,8 @@ Definitions (also in docs/rivals.md):
   A window narrower than the sweep could take a local peak for the maximum and report a band
   that holds more gain than its "peak".
 - k_min: minimum Rollett K over 1-100 GHz (mu_min, the Edwards-Sinsky mu, is recorded too).
-  The differential rival also records the common-mode K (kcc_min), not a spec figure.
+  The differential rival also records the common-mode K (kcc_min), which the K row judges
+  beside its differential K (a term of the row, spec/spec.toml).
 """
 from __future__ import annotations
 
@@ -77,6 +78,11 @@ def band_3db(f: np.ndarray, g_db: np.ndarray) -> dict:
                 gain_peak_db=g_db[ipk], f_peak_ghz=f[ipk] / 1e9)
 
 
+def k_min(s: np.ndarray) -> float:
+    """The least Rollett K over the sweep of a two-port's S-parameters."""
+    return float(np.min(k_mu(s)[0]))
+
+
 def figures_from(net2, f: np.ndarray) -> dict:
     s = net2.s
     db = lambda x: 20 * np.log10(np.abs(x))
@@ -110,8 +116,7 @@ def run_sp(rival: str, corner: str, tag: str = "", sets=(), scales=(), vcc: floa
         import skrf
         dd = skrf.Network(frequency=mm.frequency, s=mm.s[:, :2, :2], z0=mm.z0[:, :2])
         cc = skrf.Network(frequency=mm.frequency, s=mm.s[:, 2:, 2:], z0=mm.z0[:, 2:])
-        kcc, _ = k_mu(cc.s)
-        extra = dict(kcc_min=float(np.min(kcc)), cm_gain_db=float(20 * np.log10(
+        extra = dict(kcc_min=k_min(cc.s), cm_gain_db=float(20 * np.log10(
             abs(cc.s[int(np.argmin(abs(f - rb.F0))), 1, 0]))))
         dd.write_touchstone(str(d / (stem + "_dd")))
         net2 = dd

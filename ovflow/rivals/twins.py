@@ -5,7 +5,8 @@ or min for max must not pass).
 
 - gain, S11, min K, 3-dB band (bench: ngspice `sp` with port sources, scikit-rf): an `ac`
   analysis of a deck with explicit 50-ohm terminations, one port driven at a time through its
-  50-ohm source resistor (the differential rival: both sides driven in anti-phase), the
+  50-ohm source resistor (the differential rival: both sides driven in anti-phase, and for its
+  common-mode K, the K row's second term, in phase against the bench's mixed-mode kcc_min), the
   S-parameters formed from the node voltages (S11 = 2 v(in)/Vs - 1, S21 = 2 v(out)/Vs) and the
   figures computed here by their own code (the band's edges interpolated where the gain crosses
   its maximum over the sweep less 3 dB, not walked on the grid). Within 0.05 dB, 0.5 % in K,
@@ -62,6 +63,7 @@ from ovflow.trim import cal as trim_cal
 
 FSTART, FSTOP, NPTS = 1e9, 100e9, 397          # the sp bench's grid (0.25 GHz steps)
 TOL = dict(gain_db=("abs", 0.05), s11_db=("abs", 0.05), k_min=("rel", 0.005),
+           kcc_min=("rel", 0.005),    # the differential rival's common-mode K (the K row's term)
            # the band: the twin interpolates each edge between grid points, the bench keeps
            # the last grid point inside: up to one 0.25 GHz step per edge
            bw3db_ghz=("abs", 0.5 + 1e-9), iq_ma=("rel", 0.005),
@@ -81,17 +83,20 @@ LS_CYCLES = (300, 600)
 LS_WINDOW, LS_TREND, LS_KEEP = 10, 10, 110
 
 
-def ac_deck(rival: str, corner: str, sets: list[str], fwd: bool, tag: str) -> np.ndarray:
+def ac_deck(rival: str, corner: str, sets: list[str], fwd: bool, tag: str,
+           common_mode: bool = False) -> np.ndarray:
     """One AC run, one port driven through 50 ohm (fwd: the input), the other terminated in
     50 ohm; returns rows of f, then (re, im) of v at the driven and the other port (per side
-    for the differential rival: p then n)."""
-    d, siz, tech = rb.prepare(rival, "twin_ac", corner, f"{tag}_{'fwd' if fwd else 'rev'}", sets)
+    for the differential rival: p then n; its sides driven in anti-phase, or in phase with
+    common_mode)."""
+    mode = "_cm" if common_mode else ""
+    d, siz, tech = rb.prepare(rival, "twin_ac", corner, f"{tag}_{'fwd' if fwd else 'rev'}{mode}", sets)
     fields = rb.common_fields(rival, corner, siz, tech)
     z = f"{rb.Z0:g}"
     if rb.is_diff(rival):
         a, b = (("inp", "inn"), ("outp", "outn")) if fwd else (("outp", "outn"), ("inp", "inn"))
-        ports = (f"VSP sp 0 dc 0 ac 1\nRSP sp {a[0]} {z}\nVSN sn 0 dc 0 ac 1 180\nRSN sn {a[1]} {z}\n"
-                 f"RTP {b[0]} 0 {z}\nRTN {b[1]} 0 {z}")
+        ports = (f"VSP sp 0 dc 0 ac 1\nRSP sp {a[0]} {z}\nVSN sn 0 dc 0 ac 1 {0 if common_mode else 180}\n"
+                 f"RSN sn {a[1]} {z}\nRTP {b[0]} 0 {z}\nRTN {b[1]} 0 {z}")
         vecs = f"v({a[0]}) v({a[1]}) v({b[0]}) v({b[1]})"
     else:
         a, b = ("in", "out") if fwd else ("out", "in")
@@ -108,12 +113,19 @@ def ac_deck(rival: str, corner: str, sets: list[str], fwd: bool, tag: str) -> np
     return rb.read_wrdata(d / "ac.dat")
 
 
-def s_from_ac(rival: str, fw: np.ndarray, rv: np.ndarray):
-    """f and S11, S21, S12, S22 (differential rival: the differential-mode ones) from the two
-    AC runs (source 1 V per side, 50 ohm per side)."""
+def s_from_ac(rival: str, fw: np.ndarray, rv: np.ndarray, common_mode: bool = False):
+    """f and S11, S21, S12, S22 (differential rival: the differential-mode ones, or with
+    common_mode the common-mode ones) from the two AC runs (source 1 V per side, 50 ohm per
+    side)."""
     cx = lambda a, k: a[:, 1 + 2 * k] + 1j * a[:, 2 + 2 * k]
     f = fw[:, 0]
-    if rb.is_diff(rival):
+    if common_mode:
+        # both sides in phase, 1 V behind 50 ohm each: 1 V behind 25 ohm, the common mode's
+        # reference; matched gives v(p) + v(n) = 1
+        c_in, c_out = cx(fw, 0) + cx(fw, 1), cx(fw, 2) + cx(fw, 3)
+        s11, s21 = c_in - 1, c_out
+        s22, s12 = cx(rv, 0) + cx(rv, 1) - 1, cx(rv, 2) + cx(rv, 3)
+    elif rb.is_diff(rival):
         d_in = cx(fw, 0) - cx(fw, 1)       # driven pair: v(p) - v(n); matched gives 1
         d_out = cx(fw, 2) - cx(fw, 3)
         s11, s21 = d_in - 1, d_out
@@ -123,6 +135,25 @@ def s_from_ac(rival: str, fw: np.ndarray, rv: np.ndarray):
         s11, s21 = 2 * cx(fw, 0) - 1, 2 * cx(fw, 1)
         s22, s12 = 2 * cx(rv, 0) - 1, 2 * cx(rv, 1)
     return f, s11, s21, s12, s22
+
+
+def junction_ratio(vcb_pk: float, veb_pk: float, soa: dict) -> float:
+    """Stress item 3 of one HBT: the larger of its peak Vcb over BVCBO and its peak reverse Veb
+    over BVEBO."""
+    return max(vcb_pk / soa["bvcbo_v"], veb_pk / soa["bvebo_v"])
+
+
+def worst_device(ratios: dict) -> str:
+    """The HBT with the greatest stress ratio (the first of equals)."""
+    return max(ratios, key=ratios.get)
+
+
+def worst_corner(row: dict, by_corner: dict) -> str:
+    """The corner where a row's figures ({corner: {figure: value}}) leave the least margin,
+    every figure the row judges counted (check_spec.row_value: the K row's common mode too)."""
+    m = {c: check_spec.margin(row, v[1][0]) for c, f in by_corner.items()
+         if (v := check_spec.row_value(row, {k: (x, "") for k, x in f.items()}))}
+    return min(m, key=m.get)
 
 
 def figures(f, s11, s21, s12, s22) -> dict:
@@ -234,7 +265,7 @@ def ls_twin(rival: str, corner: str, rec: dict, pin: float, tag: str) -> dict:
         if len(pk) != 2 * len(devs):
             raise common.OvError(f"large-signal twin: {len(pk)} junction peaks measured for "
                                  f"{len(devs)} HBTs (see {d})")
-        junction = {h["name"]: max(pk[("vcbpk", i)] / soa["bvcbo_v"], pk[("vebpk", i)] / soa["bvebo_v"])
+        junction = {h["name"]: junction_ratio(pk[("vcbpk", i)], pk[("vebpk", i)], soa)
                     for i, h in enumerate(devs)}
         if not (d / "twin.dat").is_file():
             raise common.OvError(f"large-signal twin wrote no data (see {d})")
@@ -303,9 +334,8 @@ def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]
                 fails.append(f"{corner} {fig} at {pin:g} dBm: sweep {lv[0][fig]:.6g}, twin "
                              f"{tw[fig]:.6g} ({TOL[fig][0]} diff {dlt:.3g} > {tol:g})")
         # stress item 3 at this level: the sweep's worst device there against the twin's meas
-        jn = {dv["name"]: max(dv["vcb_pk"] / soa["bvcbo_v"], dv["veb_pk"] / soa["bvebo_v"])
-              for dv in lv[0]["devices"]}
-        worst = max(jn, key=jn.get)
+        jn = {dv["name"]: junction_ratio(dv["vcb_pk"], dv["veb_pk"], soa) for dv in lv[0]["devices"]}
+        worst = worst_device(jn)
         if worst not in tw["junction"]:
             fails.append(f"{corner}: the sweep's device {worst} is not in the twin's netlist")
         else:
@@ -316,7 +346,7 @@ def ls_pairs(rival: str, corner: str, rec: dict) -> tuple[list[dict], list[str]]
             if not ok:
                 fails.append(f"{corner} junction ratio of {worst} at {pin:g} dBm: sweep {jn[worst]:.4g}, "
                              f"twin {tw['junction'][worst]:.4g} (abs diff {dlt:.3g} > {tol:g})")
-            tw_worst = max(tw["junction"].values())
+            tw_worst = tw["junction"][worst_device(tw["junction"])]
             # the row reads the levels up to the Psat drive + 3 dB only (stress_pin_max_dbm)
             in_range = pin <= rec.get("stress_pin_max_dbm", float("inf")) + 1e-6
             if in_range and rec["stress_junction_ratio"] < tw_worst - tol:
@@ -402,8 +432,8 @@ def trim_pairs(rival: str, form: str) -> tuple[list[dict], list[str]]:
             targets[str(k)] = r["stages"][st["name"]]["target_ma"]
         d = rival_dc.run_dc(rival, cname, "twin_trim", sets=sets)
         errs = [100 * (d["stage_ma"][k] / t - 1) for k, t in targets.items()]
-        twin = max(errs, key=abs)
-        bench = max((x["post_err_pct"] for x in r["stages"].values()), key=abs)
+        twin = trim_cal.worst_post_err(dict(stages={k: dict(post_err_pct=e) for k, e in zip(targets, errs)}))
+        bench = trim_cal.worst_post_err(r)
         dlt, tol, ok = differ("trim_err_pct", bench, twin)
         pairs.append(dict(corner=cname, figure="trim_err_pct", bench=float(bench), twin=float(twin),
                           diff=dlt, tol=tol, kind="abs", ok=ok,
@@ -528,9 +558,8 @@ def main(argv=None) -> int:
     corners = {"typ"}
     for fig, row in ROW_OF.items():
         src = dc if fig == "iq_ma" else sp
-        vals = {c: f[fig] for c, f in src.items() if fig in f}
-        if vals:
-            corners.add(min(vals, key=lambda c: check_spec.margin(rows[row], vals[c])))
+        if any(set(check_spec.row_figures(rows[row])) & set(f) for f in src.values()):
+            corners.add(worst_corner(rows[row], src))
     pairs, fails = [], []
     try:
         for c in sorted(corners):
@@ -541,6 +570,11 @@ def main(argv=None) -> int:
             fw = ac_deck(a.rival, c, codes, True, c)
             rv = ac_deck(a.rival, c, codes, False, c)
             tw = figures(*s_from_ac(a.rival, fw, rv))
+            if rb.is_diff(a.rival):
+                # the K row judges the common mode too: its K from the sides driven in phase
+                cm = figures(*s_from_ac(a.rival, ac_deck(a.rival, c, codes, True, c, True),
+                                        ac_deck(a.rival, c, codes, False, c, True), common_mode=True))
+                tw["kcc_min"] = cm["k_min"]
             iq, isup, idac = iq_twin(a.rival, c, codes, c)
             if not (isup > 0 and idac > 0):
                 fails.append(f"{c}: current drawn from a supply is not positive (VCC {isup:.3f}, VDAC {idac:.3f} mA)")
@@ -559,9 +593,8 @@ def main(argv=None) -> int:
     if not a.small_signal_only:
         ls_corners = {"typ"}
         for fig, row in LS_ROW_OF.items():
-            vals = {c: f[fig] for c, f in ls.items() if fig in f}
-            if vals:
-                ls_corners.add(min(vals, key=lambda c: check_spec.margin(rows[row], vals[c])))
+            if any(fig in f for f in ls.values()):
+                ls_corners.add(worst_corner(rows[row], ls))
         for c in sorted(ls_corners):
             p = rb.run_dir(a.rival, "ls", c) / "ls.json"
             if c not in ls or not p.is_file():
