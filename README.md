@@ -78,6 +78,8 @@ every target.
 | `klayout/` | KLayout Python run with `klayout -zz` (kit PCells, DRC/LVS drivers) |
 | `mk/` | Makefile fragments, one per view, included by the root Makefile |
 | `tests/cases/` | test inputs the project writes itself (golden views, planted figures) |
+| `tests/fixtures/` | files from elsewhere the tests hold the project to: the specification as written, and planted cases (`cases/c-*`, each README giving the verdict it must get: run by `make test`) |
+| `spec/met.toml` | the rows once met, by block and corner: a later miss of one fails `make test` |
 | `docs/` | milestone reports and datasheets (where their figures come from: below) |
 
 ## Python packages
