@@ -44,8 +44,11 @@ layout_rl = $(shell sed -n 's/^dac_rl_um *= *//p' benches/trim/$(1).toml | sort 
 layout-%: $$(addprefix trim-layout@,$$(call layout_rl,$$*)) | venv rust kit
 	$(PY) -m ovflow.layout.block $*
 # one pattern rule per fault (several pattern targets in one rule would be one recipe run)
+# Static pattern rules: as a plain pattern rule, a fault target named alone (make
+# layout-fault-stub_open-ce2) fell to layout-% with the stem fault-stub_open-ce2.
 define LAYOUT_FAULT
-layout-fault-$(1)-%: layout-%
+.PHONY: $(LAYOUT_RIVALS:%=layout-fault-$(1)-%)
+$(LAYOUT_RIVALS:%=layout-fault-$(1)-%): layout-fault-$(1)-%: layout-%
 	$$(PY) -m ovflow.layout.block $$* --fault $(1)
 endef
 $(foreach f,$(LAYOUT_FAULTS),$(eval $(call LAYOUT_FAULT,$(f))))
