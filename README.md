@@ -31,11 +31,12 @@ vehicles, planted faults) and then **one list of open figures**: every row of ev
 bench, or was not measured in this run, with block, row, corner, value and limit. The list is
 also written to `build/open-figures.txt`; `make check` fails while it holds a row.
 
-A row once met fails both commands when a later run misses it, fails it as a bench or does not
-measure it: `spec/met.toml` records every row, block and corner `make test` has met, and the end
-of both commands checks this run's figures against it, and against every block's DRC and LVS
-(recorded or not), naming block, row, corner, value and why. `make test` fails, too, when it
-meets a row the record does not hold yet, so the record keeps up. A planted fault counts as
+A row once met fails `make test` (CI) when a later run misses it, fails it as a bench or does
+not measure it: `spec/met.toml` records every row, block and corner `make test` has met, and the
+end of `make test` checks this run's figures against it, and against every block's DRC and LVS
+(recorded or not), naming block, row, corner, value and why. It fails, too, when it meets a row
+the record does not hold yet, so the record keeps up. The record is of the short form; `make`
+(the long form, other drive levels and Monte Carlo counts) leaves its misses on the open list. A planted fault counts as
 caught only against its unfaulted design passing the same check in the same run (the layout
 faults: a DRC-clean, LVS-matched layout); against a failing or undecided one it is
 inconclusive, and an asserted fault that is not caught fails the run.
