@@ -9,7 +9,6 @@ from a run older than the code that computes it is marked where it stands.
 """
 from __future__ import annotations
 
-import argparse
 import sys
 import tomllib
 from pathlib import Path
@@ -87,22 +86,7 @@ def render(build: Path) -> str:
 
 
 def main(argv=None) -> int:
-    ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
-    gr = ap.add_mutually_exclusive_group(required=True)
-    gr.add_argument("--doc", type=Path, help="the doc whose region '" + REGION + "' is rewritten")
-    gr.add_argument("--out", type=Path, help="write the region alone to this file")
-    ap.add_argument("--build", type=Path, default=common.ROOT / "build")
-    a = ap.parse_args(argv)
-    try:
-        text = docs.wrap(TARGET, GEN, REGION, render(a.build), design=DESIGN)
-        if a.doc:
-            docs.replace_region(a.doc, REGION, text)
-        else:
-            common.write_atomic(a.out, text)
-    except common.OvError as e:
-        common.die(str(e))
-    print(f"wrote {a.doc or a.out}")
-    return 0
+    return docs.region_main(__doc__, TARGET, GEN, REGION, DESIGN, render, argv)
 
 
 if __name__ == "__main__":

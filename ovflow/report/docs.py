@@ -135,6 +135,29 @@ def wrap(target: str, gen: str, region: str, body: str, design=DESIGN_INPUTS) ->
     return f"{open_marker(target, gen, region, design)}\n{body.rstrip()}\n<!-- end generated: {region} -->\n"
 
 
+def region_main(doc: str, target: str, gen: str, region: str, design: tuple[str, ...], render,
+                argv=None) -> int:
+    """The command line of a generator of one run region: --doc FILE rewrites the region in
+    that doc, --out FILE writes the region alone (the short form's, under build/); render(build)
+    gives the region's body from the run's output under --build."""
+    ap = argparse.ArgumentParser(description=doc.splitlines()[0])
+    g = ap.add_mutually_exclusive_group(required=True)
+    g.add_argument("--doc", type=Path, help=f"the doc whose region '{region}' is rewritten")
+    g.add_argument("--out", type=Path, help="write the region alone to this file")
+    ap.add_argument("--build", type=Path, default=common.ROOT / "build")
+    a = ap.parse_args(argv)
+    try:
+        text = wrap(target, gen, region, render(a.build), design=design)
+        if a.doc:
+            replace_region(a.doc, region, text)
+        else:
+            common.write_atomic(a.out, text)
+    except common.OvError as e:
+        common.die(str(e))
+    print(f"wrote {a.doc or a.out}")
+    return 0
+
+
 def earlier(why: str, body: str, run: str | None = None) -> str:
     """An earlier-design region: the mark directly above `body` (no heading in it). `run`:
     a recorded run of this design by earlier code, and where `make` remakes its figures."""
