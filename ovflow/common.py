@@ -223,6 +223,16 @@ def write_figures(path: Path, design: str, corner_name: str, bench: str,
     write_atomic(path, json.dumps(data, indent=1))
 
 
+def nominal_standing(undecided: list[str], failed: list[str]) -> tuple[bool | None, str]:
+    """An unfaulted design's standing for fault_verdict from what left it undecided and what it
+    failed: (None, why) while anything is undecided, (False, why) on a failure, (True, '')."""
+    if undecided:
+        return None, "; ".join(undecided + failed)
+    if failed:
+        return False, "; ".join(failed)
+    return True, ""
+
+
 def fault_verdict(nominal_passes: bool | None, fault_fails: bool | None,
                   nominal_why: str = "") -> str:
     """The one verdict rule of every planted fault: it counts as caught only against an

@@ -33,6 +33,8 @@ import sys
 import tomllib
 from pathlib import Path
 
+from ovflow import common
+
 
 def load_rows(spec_path: Path) -> list[dict]:
     with open(spec_path, "rb") as f:
@@ -82,7 +84,6 @@ DRAWS = "__draws__"  # key of a corner's Monte Carlo draw count in load_figures'
 def mc_draws_required() -> int:
     """Draws the specification asks of a Monte Carlo row (tech [mc] runs_long, which the pin
     test holds to the specification's 30); read once."""
-    from ovflow import common
     return int(common.load_tech()["mc"]["runs_long"])
 
 
@@ -196,7 +197,6 @@ def load_met(path: Path, blocks: list[dict]) -> list[dict]:
     list's shape (name, rows, corners). Every block, row and corner must be one that
     spec/blocks.toml asks of that block; an empty corner list is the row's own "at least one
     corner, every measured corner passes" (blocks.toml [corners] = [])."""
-    from ovflow import common
     led = common.load_toml(path)
     have = {b["name"]: b for b in blocks}
     out = []
@@ -367,7 +367,7 @@ def evaluate(rows: list[dict], figs: dict) -> list[dict]:
     for design in sorted(figs):
         corners = figs[design]
         for row in rows:
-            at = {c: row_value(row, corners[c]) for c in corners if row_value(row, corners[c])}
+            at = {c: fv for c in corners if (fv := row_value(row, corners[c]))}
             vals = {c: fv[1][0] for c, fv in at.items()}
             invalid = {c: fv[1][2] for c, fv in at.items() if len(fv[1]) > 2}
             if not vals:
@@ -399,11 +399,7 @@ def nominal_passes(row: dict, figs: dict, corners: list[str]) -> tuple[bool | No
             undecided.append(f"{design} {row['id']} at {c}: " + (got[2] if len(got) > 2 else "not finite"))
         elif not passes(row, got[0]):
             bad.append(f"{design} {row['id']} {fmt(got[0])} at {c}")
-    if undecided:
-        return None, "; ".join(undecided + bad)
-    if bad:
-        return False, "; ".join(bad)
-    return True, ""
+    return common.nominal_standing(undecided, bad)
 
 
 def limit_text(row: dict) -> str:
@@ -509,7 +505,6 @@ def main(argv=None) -> int:
                          unbuilt=load_unbuilt(a.blocks, faults))
         rc = 1 if lst and not a.report else 0
         if a.met:
-            from ovflow import common
             try:
                 met = load_met(a.met, blocks)
             except common.OvError as e:
@@ -559,7 +554,6 @@ def main(argv=None) -> int:
         for c, hit in at.items():
             print(f"planted fault at {c}: row '{a.expect_fail}' {'fails' if hit else 'does NOT fail'}")
         nom_ok, nom_why = nominal_passes(row, load_figures(a.nominal), at_corners)
-        from ovflow import common
         # an empty corner list means the fault cannot show at any corner: not caught
         verdict = common.fault_verdict(nom_ok, bool(at) and all(at.values()), nom_why)
         print(f"\nplanted fault: row '{a.expect_fail}': {verdict}")

@@ -249,11 +249,7 @@ def nominal_verdict(run_dirs: list[Path], top: str) -> tuple[bool | None, str]:
             undecided.append(f"{name} reached no verdict ({v['why']})")
         elif v["code"] != 0:
             bad.append(f"{name} {'violations' if v['check'] == 'drc' else 'mismatch'} ({v['why']})")
-    if undecided:
-        return None, "; ".join(undecided + bad)
-    if bad:
-        return False, "; ".join(bad)
-    return True, ""
+    return common.nominal_standing(undecided, bad)
 
 
 def write_signoff_figures(fig_dir: Path, stem: str, design: str, corner: str, code_d: int, n_viol: int,
