@@ -90,16 +90,17 @@ OPEN_LIST := $(BUILD)/open-figures.txt
 # fail the run when missed, failed as a bench or not measured, and so does a row this run meets
 # that the record does not hold yet, so that the record keeps up and a later miss of it fails.
 # The record is of the short form: the long form (make) judges some rows over other corners
-# and drive levels, and its misses stay on the open list.
+# and drive levels, and its misses stay on the open list. make test fails, too, on an asserted
+# planted fault not shown caught (--asserted-faults); in make both stand on the open list.
 MET       := spec/met.toml
 MET_FLAGS ?=
 CHECK_SPEC = $(PY) -m ovflow.report.spec --spec $(SPEC) --blocks spec/blocks.toml \
-	  --sizing sizing/sizing.toml --figures $(BUILD) --open-list $(OPEN_LIST) $(MET_FLAGS)
+	  --sizing sizing/sizing.toml --form $(FORM) --figures $(BUILD) --open-list $(OPEN_LIST) $(MET_FLAGS)
 
 check: ## strict: fails while the open list (build/open-figures.txt) holds a row
 	$(CHECK_SPEC)
 
-check-report: ## blocks, test vehicles, planted faults, the ONE open list; in make test, fails on a row once met (spec/met.toml) or a block's DRC/LVS missed
+check-report: ## blocks, test vehicles, planted faults, the ONE open list; in make test, fails on a row once met (spec/met.toml) or a block's DRC/LVS missed, or an asserted fault not caught
 	$(CHECK_SPEC) --report
 
 # cargo test first: it rebuilds the release binary that the benches run.
@@ -108,7 +109,7 @@ test: ## short benches, cargo test, planted faults, spec check (what CI runs)
 	$(MAKE) setup
 	rm -rf $(BUILD)/faults $(OPEN_LIST)
 	$(MAKE) $(PAR) FORM=short cargo-test $(TEST_TARGETS) test-checker
-	$(MAKE) FORM=short MET_FLAGS="--met $(MET) --met-complete" check-report
+	$(MAKE) FORM=short MET_FLAGS="--met $(MET) --met-complete --asserted-faults" check-report
 	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 
 test-checker: venv ## the checker's gates bite, the specification is pinned, the planted figure cases get their verdicts, every worst/least/greatest is taken the right way round, sign-off verdicts need complete runs, LVS-netlist plants change exactly what they say, docs state no figure no run remakes, bad paths and --help harm nothing

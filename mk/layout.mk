@@ -88,4 +88,4 @@ $(eval $(call LINE_FAULT,short_gnd,lvs,a line shorted to its ground plane))
 $(eval $(call LINE_FAULT,open,lvs,a line cut open past end A))
 $(eval $(call LINE_FAULT,spacing,drc,TopMetal2 1 um beside a line (TM2.b)))
 layout-line-faults-%: layout-line-fault-short_gnd-% layout-line-fault-open-% layout-line-fault-spacing-%
-	@echo "layout-line-faults-$*: three planted faults caught"
+	@echo "layout-line-faults-$*: three planted faults judged (verdicts in the report's fault section)"

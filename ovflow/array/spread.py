@@ -17,6 +17,7 @@ from __future__ import annotations
 
 import argparse
 import json
+import math
 import sys
 import time
 from pathlib import Path
@@ -51,7 +52,7 @@ def main(argv=None) -> int:
     ap.add_argument("--compare-density", type=float, action="append", default=[],
                     help="also bench at this density (reported, not the spec figure); repeatable")
     ap.add_argument("--must-exceed", type=Path,
-                    help="figures file of the healthy array: fail unless this spread is larger "
+                    help="figures file of the healthy array: an asserted fault record, caught only if this spread is larger "
                          "(planted-fault runs)")
     a = ap.parse_args(argv)
 
@@ -121,11 +122,18 @@ def main(argv=None) -> int:
                          f"ovflow/array/spread.py {runs}-run MC at density {a.density:.3f}, VCE {ac.VCE_V:g} V "
                          f"({bias_src}), worst of {', '.join(results)}: {rep}", draws=runs)
     if a.must_exceed:
+        # the paired comparison (same draws) as an asserted fault record of the healthy cell:
+        # the run's report and make test's gate judge it, so a miss does not stop the long form
         good = json.loads(a.must_exceed.read_text())["figures"]["spread_3sigma_pct"]
         bad = results[worst]["spread_3sigma_pct"]
-        if not bad > good:
-            raise OvError(f"planted fault not seen: spread {bad:.2f} % <= healthy {good:.2f} %")
-        print(f"planted fault seen: spread {bad:.2f} % > healthy {good:.2f} %")
+        verdict = common.fault_verdict(True if math.isfinite(good) else None,
+                                       bad > good if math.isfinite(bad) else None,
+                                       "" if math.isfinite(good) else "healthy spread not finite")
+        common.write_fault_record(a.cell, "short_re_paired", f"{design}: spread above the healthy "
+                                  "array's over the same draws", "spread", verdict, True,
+                                  nominal=good, value=bad, corner="mc")
+        print(f"planted fault {'seen' if verdict == 'caught' else 'NOT seen'}: spread {bad:.2f} % "
+              f"against healthy {good:.2f} % ({verdict})")
     return 0
 
 

@@ -422,10 +422,10 @@ def main(argv=None) -> int:
     by = {(x["design"], x["row"]["id"]): x for x in results}
     # corners a row must show (spec/blocks.toml) that this run did not measure
     blocks, _ = check_spec.load_blocks(root / "spec" / "blocks.toml", rows,
-                                       root / "sizing" / "sizing.toml")
+                                       root / "sizing" / "sizing.toml", a.form)
     unmeasured: dict = {}
     for o in check_spec.open_figures([b for b in blocks if b["name"] in RIVALS], figs):
-        if o["why"].startswith("not measured") and o["corner"] != "-":
+        if o["why"].startswith("not measured"):
             unmeasured.setdefault((o["block"], o["row"]), []).append(o["corner"])
     img_build = rb.BUILD / "rivals" / "img"
     made = plots(img_build, a.form)
@@ -479,7 +479,7 @@ def main(argv=None) -> int:
     L[at_table:at_table] = STALE.line()
     w("\nSpread: worst array of unit cells (the stage arrays from the spread bench, the "
       "cascode's common-base arrays from the rival's in-situ MC); area: the block layout's bounding "
-      "box where the rival has one, else the sizing's estimate; trim: the trim bench (docs/trim.md). "
+      "box (a rival without a layout has none: the sizing's estimate is not a measurement); trim: the trim bench (docs/trim.md). "
       "A row shows *not measured* when its bench did not run.\n")
     w("### Misses (worst corner, by how much)\n")
     at_list = len(L)

@@ -9,7 +9,7 @@ pass/fail. Exit 1 when any measured figure misses its limit.
 --expect-fail ROW turns it around for planted faults: exit 0 only if ROW fails, and only
 against --nominal, the unfaulted design's figures of this run, passing ROW at every corner the
 fault is judged at (a failing or undecided nominal: inconclusive; --record writes the verdict to
-build/faults/ for the fault section).
+build/faults/ for the fault section and exits 0 once written: the run's report judges it).
 
 --open-list FILE (with --blocks spec/blocks.toml) prints the run's report in three sections,
 never mixed: the blocks to be signed off (rivals, their stage arrays, dac5), the test vehicles
@@ -22,6 +22,16 @@ The list is written to FILE (the release gate reads it); exit 1 when it holds a 
 --met spec/met.toml (with --open-list): the rows once met. Exit 1, --report or not, when one of
 them, or any block's DRC or LVS, misses, failed as a bench or was not measured at a corner the
 record names; --met-complete also exits 1 when this run meets a row the record does not hold.
+--asserted-faults (with --open-list): exit 1, --report or not, when an asserted planted fault of
+this run's records (build/faults/) was not shown caught; the open list holds each such fault
+in every run, so the long form ends with its report and lists them instead of stopping.
+The record is of the short form: a Monte Carlo figure is held there over the short form's
+fixed-seed draws (its open-list entry stays until the specification's draws are run).
+
+--form short|long (default short): the bench form of the figures; spec/blocks.toml's named
+corner sets (the trim bench's model sets, the DAC master lengths) are resolved for it, so every
+corner a bench of that form runs must be shown. A row that names the benches that measure it
+(spec/spec.toml measured_by: the core area, a layout) takes its figure from no other bench.
 """
 from __future__ import annotations
 
@@ -55,11 +65,30 @@ def row_figures(row: dict) -> list[str]:
     return [row["figure"]] + list(row.get("terms", []))
 
 
+def measures(row: dict, corner: dict, figure: str) -> bool:
+    """Whether the figure at this corner (of load_figures' result) measures the row: a row that
+    names the benches that measure it (spec/spec.toml measured_by, e.g. the core area: the
+    layout's bounding box) takes the figure from no other bench (the sizing's area estimate is
+    not a measurement: ce2's layout came out 2.47 x it)."""
+    allowed = row.get("measured_by")
+    return figure in corner and (not allowed or corner.get(BENCHES, {}).get(figure) in allowed)
+
+
+def unmeasured_note(row: dict, corner: dict) -> str:
+    """Why a row has no figure at a corner that does hold one of its figures: from a bench
+    that does not measure it (measures). '' when there is none."""
+    refused = [f for f in row_figures(row) if f in corner and not measures(row, corner, f)]
+    return "".join(f" (only an estimate: {fmt(corner[f][0])} {row.get('unit', '')} from bench "
+                   f"'{corner.get(BENCHES, {}).get(f, '?')}'; the row is measured by "
+                   f"{', '.join(row['measured_by'])})" for f in refused[:1])
+
+
 def row_value(row: dict, corner: dict) -> tuple[str, tuple] | None:
     """(figure, (value, source[, reason])) of a row at one corner of load_figures' result: of
-    the row's figures measured there, the one with the least margin (the row's own on a tie);
-    a term its bench flagged invalid makes the row's figure there invalid. None: not measured."""
-    have = [(f, corner[f]) for f in row_figures(row) if f in corner]
+    the row's figures measured there (measures), the one with the least margin (the row's own
+    on a tie); a term its bench flagged invalid makes the row's figure there invalid. None:
+    not measured."""
+    have = [(f, corner[f]) for f in row_figures(row) if measures(row, corner, f)]
     if not have:
         return None
     f, v = min(have, key=lambda x: margin(row, x[1][0]))
@@ -78,6 +107,7 @@ def passes(row: dict, value: float) -> bool:
 
 
 DRAWS = "__draws__"  # key of a corner's Monte Carlo draw count in load_figures' result
+BENCHES = "__benches__"  # key of a corner's {figure: the bench that wrote it}
 
 
 @functools.cache
@@ -92,7 +122,7 @@ def fault_row_open(fr: dict, faults: list[dict]) -> str | None:
     fault record it names (build/faults/<block>-<tag>-<check>.json) exists from this run with
     the verdict 'caught', and no part of it stays open (open_because: a named row the fault
     cannot fail, with the analysis in the text)."""
-    have = {f"{f['block']}-{f['tag']}" + (f"-{f['check']}" if f["check"] else ""): f for f in faults}
+    have = {record_name(f): f for f in faults}
     why = []
     missing = [r for r in fr.get("records", []) if r not in have]
     if missing:
@@ -120,22 +150,64 @@ def load_unbuilt(path: Path, faults: list[dict] | None = None) -> list[dict]:
             for item in nb["items"]:
                 out.append(dict(block=blk, row="-", corner=item, value=None, limit="-", unit="",
                                 why="not built"))
+    named = set()
     for fr in b.get("fault_row", []):
+        named |= set(fr.get("records", []))
         why = fault_row_open(fr, faults or [])
         if why:
             out.append(dict(block="faults", row=",".join(fr["rows"]), corner=f"{fr['id']}: {fr['what']}",
                             value=None, limit="-", unit="", why=f"fault not caught: {why}"))
+    for f in asserted_not_caught(faults or []):   # the project's own asserted faults
+        if record_name(f) not in named:
+            out.append(dict(block="faults", row=f["check"] or "-", corner=f"{record_name(f)}: {f['what']}",
+                            value=None, limit="-", unit="", why=f"fault not caught: {f['verdict']}"))
     return out
 
 
-def load_blocks(path: Path, spec_rows: list[dict], sizing: Path) -> tuple[list[dict], list[dict]]:
+def record_name(f: dict) -> str:
+    """A fault record's name, <block>-<tag>[-<check>] (its file under build/faults/)."""
+    return f"{f['block']}-{f['tag']}" + (f"-{f['check']}" if f["check"] else "")
+
+
+def asserted_not_caught(faults: list[dict]) -> list[dict]:
+    """The asserted planted faults of this run's records whose verdict is not 'caught' (not
+    caught, inconclusive, bench failure)."""
+    return [f for f in faults if f.get("asserted") and f["verdict"] != "caught"]
+
+
+# Named corner sets of spec/blocks.toml: corners a bench derives from its own configuration,
+# so that the list a row must show is as definite as a typed one ("at least one corner" let any
+# subset pass).
+def corner_set(name: str, form: str, rivals) -> list[str]:
+    """The corners of a named set: "trim-sets", every model set and the Monte Carlo of the trim
+    bench of this form (ovflow/trim/cal.py figure_corners); "dac-lengths", rl<length> of every
+    DAC master length the rivals' trim configs use (ovflow/trim/cal.py dac_corners)."""
+    from ovflow.trim import cal as trim_cal
+    if name == "trim-sets":
+        return trim_cal.figure_corners(common.load_tech(), form)
+    if name == "dac-lengths":
+        return trim_cal.dac_corners(rivals)
+    raise SystemExit(f"error: unknown corner set {name!r} (trim-sets, dac-lengths)")
+
+
+FORMS = ("short", "long")
+
+
+def load_blocks(path: Path, spec_rows: list[dict], sizing: Path,
+                form: str = "short") -> tuple[list[dict], list[dict]]:
     """Blocks to sign off from spec/blocks.toml: [(name, rows, {row id: corners})], and the
-    sign-off checks it defines (rows beside the specification's table)."""
+    sign-off checks it defines (rows beside the specification's table). A row's corners are a
+    list, or the name of a set (corner_set) resolved for the bench form `form`; never empty."""
+    if form not in FORMS:
+        raise SystemExit(f"error: form {form!r}: short or long")
     with open(path, "rb") as f:
         b = tomllib.load(f)
     checks = b.get("check", [])
     every = {r["id"]: r for r in spec_rows + checks}
     cdef = b.get("corners", {})
+    with open(sizing, "rb") as f:
+        table = tomllib.load(f)
+    rivals = list(table.get("rival", {}))
     out = []
     for blk in b.get("block", []):
         ids = [r["id"] for r in spec_rows] if blk["rows"] == "spec" else list(blk["rows"])
@@ -145,41 +217,43 @@ def load_blocks(path: Path, spec_rows: list[dict], sizing: Path) -> tuple[list[d
             raise SystemExit(f"error: {path}: block {blk['name']}: unknown row(s) {unknown}")
         names = [blk["name"]]
         if blk.get("expand") == "sizing":  # pa_<rival>_<stage> for every stage of the table
-            with open(sizing, "rb") as f:
-                table = tomllib.load(f)
             names = [f"pa_{r}_{st['name']}" for r, rv in table["rival"].items() for st in rv["stage"]]
+        corners = {}
+        for i in ids:
+            c = blk.get("corners", {}).get(i, cdef.get(i, cdef.get("default", [])))
+            c = corner_set(c, form, rivals) if isinstance(c, str) else list(c)
+            if not c:
+                raise SystemExit(f"error: {path}: block {blk['name']}: row {i} has no corners")
+            corners[i] = c
         for n in names:
-            corners = {i: blk.get("corners", {}).get(i, cdef.get(i, cdef.get("default", [])))
-                       for i in ids}
-            out.append(dict(name=n, rows=[every[i] for i in ids], corners=corners))
+            out.append(dict(name=n, rows=[every[i] for i in ids], corners=dict(corners)))
     return out, checks
 
 
-def open_figures(blocks: list[dict], figs: dict, named_only: bool = False) -> list[dict]:
+def open_figures(blocks: list[dict], figs: dict, named_only: bool = False,
+                 draws: int | None = None) -> list[dict]:
     """Every row of every block that misses, failed as a bench, or was not measured where it
     must be: dict(block, row, corner, value, limit, why). A row is judged at every corner it
-    was measured at; with named_only, only at the corners its block names (an empty list: at
-    every corner measured)."""
+    was measured at; with named_only, only at the corners its block names. A Monte Carlo
+    figure counts over `draws` draws or more (None: the specification's, mc_draws_required)."""
     res = []
     for blk in blocks:
         corners = figs.get(blk["name"], {})
         for row in blk["rows"]:
             need = blk["corners"][row["id"]]
-            at = {c: row_value(row, corners[c]) for c in corners if not named_only or not need or c in need}
+            at = {c: row_value(row, corners[c]) for c in corners if not named_only or c in need}
             got = {c: fv[1] for c, fv in at.items() if fv}
             lim = limit_text(row)
 
             def add(c, v, why):
                 res.append(dict(block=blk["name"], row=row["id"], corner=c, value=v, limit=lim,
                                 unit=row.get("unit", ""), why=why))
-            if not need and not got:
-                add("-", None, "not measured in this run")
             for c in need:
                 if c not in got:
-                    add(c, None, "not measured in this run")
+                    add(c, None, "not measured in this run" + unmeasured_note(row, corners.get(c, {})))
             for c, (v, *rest) in sorted(got.items()):
                 n = corners[c].get(DRAWS)
-                need_n = mc_draws_required() if n is not None else 0
+                need_n = (mc_draws_required() if draws is None else draws) if n is not None else 0
                 if n is not None and n < need_n:
                     add(c, v, f"measured over {n} of the {need_n} Monte Carlo draws")
                 elif len(rest) > 1:
@@ -195,8 +269,7 @@ def open_figures(blocks: list[dict], figs: dict, named_only: bool = False) -> li
 def load_met(path: Path, blocks: list[dict]) -> list[dict]:
     """The rows once met (spec/met.toml: [<block>] <row> = [corners]) as blocks of the open
     list's shape (name, rows, corners). Every block, row and corner must be one that
-    spec/blocks.toml asks of that block; an empty corner list is the row's own "at least one
-    corner, every measured corner passes" (blocks.toml [corners] = [])."""
+    spec/blocks.toml asks of that block, and a row names at least one corner."""
     led = common.load_toml(path)
     have = {b["name"]: b for b in blocks}
     out = []
@@ -210,8 +283,9 @@ def load_met(path: Path, blocks: list[dict]) -> list[dict]:
             if rid not in byid:
                 raise common.OvError(f"{path}: [{name}] {rid} is not a row of that block")
             need = b["corners"][rid]
-            if not isinstance(cs, list) or (need and not set(cs) <= set(need)) or (not need and cs):
-                raise common.OvError(f"{path}: [{name}] {rid} = {cs!r}: the block's corners for it are {need!r}")
+            if not isinstance(cs, list) or not cs or not set(cs) <= set(need):
+                raise common.OvError(f"{path}: [{name}] {rid} = {cs!r}: name one or more of the block's "
+                                     f"corners for it, {need!r}")
             sel.append(byid[rid])
             corners[rid] = list(cs)
         out.append(dict(name=name, rows=sel, corners=corners))
@@ -221,11 +295,14 @@ def load_met(path: Path, blocks: list[dict]) -> list[dict]:
 SIGNOFF_CHECKS = ("drc", "lvs")
 
 
-def met_gate(blocks: list[dict], met: list[dict], figs: dict) -> tuple[list[dict], list[dict]]:
+def met_gate(blocks: list[dict], met: list[dict], figs: dict,
+             draws: int | None = None) -> tuple[list[dict], list[dict]]:
     """(misses, unrecorded). misses: every row once met (met, from load_met) and every block's
     DRC and LVS, at each corner named, that this run misses, failed as a bench or did not
     measure (the open list's entries of those rows alone). unrecorded: rows this run meets that
-    the record does not hold yet (block, row, corner), so that a later miss of them would pass."""
+    the record does not hold yet (block, row, corner), so that a later miss of them would pass.
+    draws: the Monte Carlo draws a figure counts over here (the record's form, e.g. the short
+    form's fixed-seed Monte Carlo: its figures are held against the limit like any other)."""
     gate = {b["name"]: dict(name=b["name"], rows=[], corners={}) for b in blocks}
     for b in blocks:   # a block's DRC and LVS: always, at the block's own corners
         for r in b["rows"]:
@@ -239,22 +316,17 @@ def met_gate(blocks: list[dict], met: list[dict], figs: dict) -> tuple[list[dict
                 g["rows"].append(r)
             g["corners"][r["id"]] = m["corners"][r["id"]]
     gated = [g for g in gate.values() if g["rows"]]
-    misses = open_figures(gated, figs, named_only=True)
+    misses = open_figures(gated, figs, named_only=True, draws=draws)
     # met in this run: measured, and no open entry for that row and corner
-    open_all = {(o["block"], o["row"], o["corner"]) for o in open_figures(blocks, figs)}
+    open_all = {(o["block"], o["row"], o["corner"]) for o in open_figures(blocks, figs, draws=draws)}
     unrecorded = []
     for b in blocks:
         corners = figs.get(b["name"], {})
         for r in b["rows"]:
-            rec = gate[b["name"]]["corners"].get(r["id"])   # None: not recorded
-            need = b["corners"][r["id"]]
+            rec = gate[b["name"]]["corners"].get(r["id"]) or []
             got = [c for c in corners if row_value(r, corners[c])]
-            if not need:   # an "at least one corner" row is met as a whole
-                if got and rec is None and not any((b["name"], r["id"], c) in open_all for c in got):
-                    unrecorded.append(dict(block=b["name"], row=r["id"], corner="(any)"))
-                continue
-            for c in sorted(set(got) & set(need)):
-                if (b["name"], r["id"], c) not in open_all and (rec is None or c not in rec):
+            for c in sorted(set(got) & set(b["corners"][r["id"]])):
+                if (b["name"], r["id"], c) not in open_all and c not in rec:
                     unrecorded.append(dict(block=b["name"], row=r["id"], corner=c))
     return misses, unrecorded
 
@@ -346,6 +418,7 @@ def load_figures(paths: list[Path]) -> dict:
         bad = d.get("invalid", {})
         for k, v in d["figures"].items():
             slot[k] = (float(v), str(fp)) + ((bad[k],) if k in bad else ())
+            slot.setdefault(BENCHES, {})[k] = str(d.get("bench", ""))
     return out
 
 
@@ -472,10 +545,17 @@ def main(argv=None) -> int:
                          "or any block's DRC or LVS, misses, failed or was not measured, even with --report")
     ap.add_argument("--met-complete", action="store_true",
                     help="with --met: exit 1 too when this run meets a row the record does not hold")
+    ap.add_argument("--asserted-faults", action="store_true",
+                    help="with --open-list: exit 1, even with --report, when an asserted planted fault "
+                         "of this run's records was not shown caught")
     ap.add_argument("--only-blocks", type=lambda s: [x for x in s.split(",") if x], metavar="NAMES",
                     help="with --met: judge only these blocks (a figure set of some blocks only)")
     ap.add_argument("--only-rows", type=lambda s: [x for x in s.split(",") if x], metavar="IDS",
                     help="with --met: judge only these rows (a figure set of some benches only)")
+    ap.add_argument("--form", choices=FORMS, default="short",
+                    help="the bench form the figures come from (make test: short, make: long): the "
+                         "corners a named corner set stands for (spec/blocks.toml), and with --met the "
+                         "Monte Carlo draws a figure counts over (tech [mc] runs_<form>)")
     ap.add_argument("--nominal", type=Path, nargs="+", metavar="FIGURES",
                     help="with --expect-fail: the unfaulted design's figures of this run; the fault counts "
                          "as caught only where the row passes there at every corner it is judged at")
@@ -499,11 +579,20 @@ def main(argv=None) -> int:
             if not p.is_file():
                 print(f"error: {p} not found", file=sys.stderr)
                 return 2
-        blocks, checks = load_blocks(a.blocks, rows, a.sizing)
+        blocks, checks = load_blocks(a.blocks, rows, a.sizing, a.form)
         faults = load_faults(a.figures[0])
         lst = print_open(blocks, rows + checks, figs, faults, a.open_list,
                          unbuilt=load_unbuilt(a.blocks, faults))
         rc = 1 if lst and not a.report else 0
+        if a.asserted_faults:
+            bad = asserted_not_caught(faults)
+            print(f"\n######## Asserted planted faults ########\n" + (
+                f"NOT SHOWN CAUGHT: {len(bad)} asserted fault(s)\n" + "\n".join(
+                    f"  {record_name(f)}: {f['verdict']}" for f in bad) if bad else
+                f"every asserted planted fault of this run ({sum(1 for f in faults if f.get('asserted'))}) "
+                "is caught"))
+            if bad:
+                rc = 1
         if a.met:
             try:
                 met = load_met(a.met, blocks)
@@ -522,7 +611,8 @@ def main(argv=None) -> int:
             if a.only_rows:
                 blocks = [dict(b, rows=[r for r in b["rows"] if r["id"] in a.only_rows]) for b in blocks]
                 met = [dict(m, rows=[r for r in m["rows"] if r["id"] in a.only_rows]) for m in met]
-            misses, unrecorded = met_gate(blocks, met, figs)
+            misses, unrecorded = met_gate(blocks, met, figs,
+                                          draws=int(common.load_tech()["mc"][f"runs_{a.form}"]))
             print_met(misses, unrecorded, a.met)
             if misses or (a.met_complete and unrecorded):
                 rc = 1
@@ -562,7 +652,9 @@ def main(argv=None) -> int:
             common.write_fault_record(a.block, a.tag, a.what, a.expect_fail, verdict, True,
                                       value=worst["vals"][worst["worst"]] if worst else None,
                                       corner=worst["worst"] if worst else "", build=a.record)
-        return 0 if verdict == "caught" else 1
+        # recorded: the run's report lists it open unless caught, and make test's gate
+        # (--asserted-faults) fails on it after the report; unrecorded: the exit says it
+        return 0 if verdict == "caught" or a.record else 1
     print(f"\n{len(failed)} row(s) fail" if failed else "\nall measured rows pass")
     return 1 if failed and not a.report else 0
 

@@ -2,10 +2,14 @@
 """Planted figure cases (tests/fixtures/cases/c-*/, each with a README giving the verdict it must
 get), run through the flow's own code: the gate on rows once met (c-1), the stability row
 (c-3), a planted fault against a voided nominal (c-5), the 3-dB band of the S-parameter bench
-(c-6). Prints one line per case
-and 'N passed, N failed'; exit 1 on any disagreement."""
+(c-6), a corner or master length not measured (c-7), the unit-cell spread held at the short
+form's draws (c-8), an area estimate that is not a measurement (c-11). Prints one line per
+case and 'N passed, N failed'; exit 1 on any disagreement."""
+import json
+import shutil
 import subprocess
 import sys
+from pathlib import Path
 
 from ovflow import common
 from ovflow.report import spec as check_spec
@@ -123,7 +127,6 @@ for folder, (rc_want, corner, word) in C3.items():
 # c-5: a planted fault judged against a nominal Psat that its own time-step check voided, through
 # the planted faults' verdict code (rivals/fault.py judge, the dropped unit's Psat-fall rule of the
 # diff rival's output array): never caught
-import json
 from ovflow.rivals import fault as rival_fault
 from ovflow.rivals import netlist as rival_netlist
 c5 = CASES / "c-5"
@@ -139,6 +142,144 @@ counted = dict(nominal, invalid={})
 for name, want in (("fault_no_fall_ls_typ.json", "not caught"), ("fault_fall_ls_typ.json", "caught")):
     res = rival_fault.judge(rows["psat"], counted, json.loads((c5 / name).read_text()), drop, "ls")
     verdict(f"c-5 {name} against a counted nominal", res["verdict"] == want, res["verdict"])
+
+# c-7: a corner or a master length that was not measured fails the gate. base/ is one make
+# test run's figure files; each case removes ONE file. Then every file of base/ in turn: the
+# gate must fail exactly when the file held a figure of a row the record (or a block's DRC or
+# LVS) names at that file's corner, and name just those rows.
+c7 = CASES / "c-7"
+
+
+def case_copy(name: str, base: Path) -> Path:
+    """A fresh copy of a case's base/ under build/test-cases/<name>."""
+    dst = TMP / name
+    shutil.rmtree(dst, ignore_errors=True)
+    shutil.copytree(base, dst)
+    return dst
+
+
+C7 = {"base": (None, None),
+      "trim_slow_ce2": ("ce2/figures/trim_slow.json", {("ce2", "trim", "slow")}),
+      "trim_fast_diff": ("diff/figures/trim_fast.json", {("diff", "trim", "fast")}),
+      "dac5_drc_rl14": ("dac5/figures/drc_rl14.json", {("dac5", "drc", "rl14")}),
+      "dac5_lvs_rl15.5": ("dac5/figures/lvs_rl15.5.json", {("dac5", "lvs", "rl15.5")}),
+      "ce2_drc": ("ce2/layout/figures/drc_layout.json", {("ce2", "drc", "layout")}),
+      "pa_ce2_output_lvs": ("spread/pa_ce2_output/figures/lvs_layout.json", {("pa_ce2_output", "lvs", "layout")})}
+for name, (rm, want) in C7.items():
+    folder = case_copy(f"c-7-{name}", c7 / "base")
+    if rm:
+        (folder / rm).unlink()
+    rc, text = gate(folder, "--met-complete")
+    got = missed(text)
+    ok = (rc == 0 and not got) if want is None else (rc == 1 and set(got) == want
+                                                    and all("not measured" in l for l in got.values()))
+    verdict(f"c-7 {name}", ok, f"exit {rc}, missed {sorted(got) or 'nothing'}"
+            + ("" if want is None else f", expected {sorted(want)} not measured"))
+
+blocks_all = check_spec.load_blocks(ROOT / "spec" / "blocks.toml", list(rows.values()), ROOT / "sizing" / "sizing.toml")[0]
+met_all = check_spec.load_met(ROOT / "spec" / "met.toml", blocks_all)
+draws_short = int(common.load_tech()["mc"]["runs_short"])
+named = {}   # (block, row) -> corners the gate holds: the record's, and every block's DRC/LVS
+for b in blocks_all:
+    for r in b["rows"]:
+        if r["id"] in check_spec.SIGNOFF_CHECKS:
+            named[(b["name"], r["id"])] = set(b["corners"][r["id"]])
+for m in met_all:
+    for r in m["rows"]:
+        named.setdefault((m["name"], r["id"]), set()).update(m["corners"][r["id"]])
+fig_rows = {}   # figure -> row ids judging it (a row's own figure and its terms)
+for r in list(rows.values()) + checks:
+    for f in check_spec.row_figures(r):
+        fig_rows.setdefault(f, set()).add(r["id"])
+base_files = sorted((c7 / "base").glob("**/figures/*.json"))
+wrong = []
+for fp in base_files:
+    d = json.loads(fp.read_text())
+    want = {(d["design"], rid, d["corner"]) for f in d["figures"] for rid in fig_rows.get(f, ())
+            if d["corner"] in named.get((d["design"], rid), ())}
+    figs = check_spec.load_figures([f for f in base_files if f != fp])
+    misses, _ = check_spec.met_gate(blocks_all, met_all, figs, draws=draws_short)
+    got = {(o["block"], o["row"], o["corner"]) for o in misses}
+    if got != want:
+        wrong.append(f"{fp.relative_to(c7 / 'base')}: missed {sorted(got)}, expected {sorted(want)}")
+verdict(f"c-7 each of the {len(base_files)} files of base/ removed in turn", not wrong,
+        "; ".join(wrong) or "the gate names exactly the recorded rows, DRC and LVS each file held")
+
+# c-8: the unit-cell spread row is held in CI at the short form's draws: a spread just past
+# its limit on any one array (or a rival's in-situ figure) fails the gate; just inside passes.
+c8 = CASES / "c-8"
+DIFF_OUT = ["spread/pa_diff_output/figures/spread_mc.json", "diff/figures/spread_mc.json"]
+CE2_OUT = ["spread/pa_ce2_output/figures/spread_mc.json", "ce2/figures/spread_mc.json"]
+C8 = {"base": ([], None, None),
+      "diff_output_just_over": (DIFF_OUT, 10.01, {("pa_diff_output", "spread", "mc"), ("diff", "spread", "mc")}),
+      "ce2_driver_just_over": (["spread/pa_ce2_driver/figures/spread_mc.json"], 10.01,
+                               {("pa_ce2_driver", "spread", "mc")}),
+      "ce2_output_far_over": (CE2_OUT, 15.0, {("pa_ce2_output", "spread", "mc"), ("ce2", "spread", "mc")}),
+      "diff_output_far_over": (DIFF_OUT, 40.0, {("pa_diff_output", "spread", "mc"), ("diff", "spread", "mc")}),
+      "ce2_just_under": (CE2_OUT, 9.99, None),
+      # not in the case's table: the draw count one short of the short form's fails as a bench
+      "pa_diff_driver_one_draw_short": (["spread/pa_diff_driver/figures/spread_mc.json"], "draws",
+                                        {("pa_diff_driver", "spread", "mc")})}
+for name, (files, value, want) in C8.items():
+    folder = case_copy(f"c-8-{name}", c8 / "base")
+    for rel in files:
+        d = json.loads((folder / rel).read_text())
+        if value == "draws":
+            d["draws"] = draws_short - 1
+        else:
+            d["figures"]["spread_3sigma_pct"] = value
+        (folder / rel).write_text(json.dumps(d))
+    rc, text = gate(folder, "--met-complete")
+    got = missed(text)
+    ok = (rc == 0 and not got) if want is None else (rc == 1 and set(got) == want)
+    verdict(f"c-8 {name}", ok, f"exit {rc}, missed {sorted(got) or 'nothing'}"
+            + ("" if want is None else f", expected {sorted(want)}"))
+
+# c-11: an area estimate is not a measured area. The checker's report and open list on base/,
+# then the gate on its area row; beside it, the same files with cascode2's area from a layout
+# just past and just inside the limit.
+c11 = CASES / "c-11"
+
+
+def area_report(folder: Path) -> tuple[int, dict, dict]:
+    """(exit, {block: its 'Core area' table line}, {block: its open-list area line}) of the
+    checker's --report run."""
+    r = subprocess.run([sys.executable, "-m", "ovflow.report.spec", "--spec", str(ROOT / "spec" / "spec.toml"),
+                        "--blocks", str(ROOT / "spec" / "blocks.toml"), "--sizing", str(ROOT / "sizing" / "sizing.toml"),
+                        "--figures", str(folder), "--open-list", str(TMP / "open.txt"), "--report"],
+                       capture_output=True, text=True, cwd=ROOT)
+    table, block = {}, None
+    for l in r.stdout.split("######## Test vehicles")[0].splitlines():
+        if l.startswith("== "):
+            block = l.strip("= ")
+        elif l.startswith("Core area"):
+            table[block] = l
+    opened = {l.split()[0]: l for l in (TMP / "open.txt").read_text().splitlines()
+              if len(l.split()) > 2 and l.split()[1] == "area"}
+    return r.returncode, table, opened
+
+
+rc, table, opened = area_report(c11 / "base")
+verdict("c-11 ce2's area from its layout passes", rc == 0 and table.get("ce2", "").rstrip().endswith("PASS")
+        and "ce2" not in opened, f"{' '.join(table.get('ce2', 'no Core area line').split())}")
+for blk in ("cascode2", "diff"):
+    line = opened.get(blk, "")
+    verdict(f"c-11 {blk}'s sizing estimate is not measured", blk not in table and "not measured" in line
+            and "estimate" in line, f"table: {table.get(blk, 'no Core area line')}; open list: {' '.join(line.split())}")
+recorded = {m["name"] for m in met_all if any(r["id"] == "area" for r in m["rows"])}
+verdict("c-11 the record holds no estimated area", recorded == {"ce2"}, f"area recorded for {sorted(recorded)}")
+rc, text = gate(c11 / "base", "--met-complete", "--only-rows", "area")
+verdict("c-11 gate on the area row", rc == 0 and "NOT RECORDED" not in text and not missed(text),
+        f"exit {rc}, missed {sorted(missed(text)) or 'nothing'}")
+for name, value, want in (("cascode2 layout just over", 0.5005, "FAIL"), ("cascode2 layout just under", 0.4995, "PASS")):
+    folder = case_copy(f"c-11-{name.replace(' ', '_')}", c11 / "base")
+    f = folder / "cascode2" / "figures" / "area_typ.json"
+    d = json.loads(f.read_text())
+    d.update(bench="layout", figures={"area_mm2": value}, source="gate case: a layout's bounding box")
+    f.write_text(json.dumps(d))
+    rc, table, opened = area_report(folder)
+    verdict(f"c-11 {name}", table.get("cascode2", "").rstrip().endswith(want) and ((want == "FAIL") == ("cascode2" in opened)),
+            f"{' '.join(table.get('cascode2', 'no Core area line').split())}")
 
 print(f"cases: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

@@ -7,8 +7,12 @@ over fewer draws than the specification's. Each case runs
 through the strict table (evaluate) and the open list (open_figures) of ovflow/report/spec.py,
 which must both give the case's verdict. Then the planted-fault gate: --expect-fail counts a
 fault caught only on a finite figure outside the limit, not on one inside it that its bench
-flagged invalid; with --expect-fail-at, only when the row fails at every corner named. Prints one line per disagreement and 'N passed, N failed'."""
+flagged invalid; with --expect-fail-at, only when the row fails at every corner named; a
+recorded verdict exits 0 and an asserted fault not caught stands on the open list and fails
+--asserted-faults. Corner lists are never empty and resolve per form. Prints one line per
+disagreement and 'N passed, N failed'."""
 import json
+import shutil
 import sys
 import tomllib
 from pathlib import Path
@@ -48,14 +52,18 @@ for c in cases:
     if unknown:
         failed.append(f"{c['name']}: the row does not judge {sorted(unknown)}")
         continue
+    # written by a bench that measures the row (a row naming its benches: the first of them)
+    bench = c.get("bench", row.get("measured_by", ["gate"])[0])
     figs = {"gate": {corner: {c["figure"]: (float(v), "gate case"),
-                              **{f: (float(o), "gate case") for f, o in c.get("others", {}).items()}}
+                              **{f: (float(o), "gate case") for f, o in c.get("others", {}).items()},
+                              check_spec.BENCHES: {f: bench for f in [c["figure"], *c.get("others", {})]}}
                      for corner, v in c["values"].items()}}
     table_ok = check_spec.evaluate([row], figs)[0]["ok"]
     block = dict(name="gate", rows=[row], corners={row["id"]: list(c["values"])})
     open_ok = not check_spec.open_figures([block], figs)
     want = c["expect"] == "pass"
-    if table_ok is not want or open_ok is not want:
+    # a row not measured (ok None) passes nothing
+    if (table_ok is True) is not want or open_ok is not want:
         failed.append(f"{c['name']}: table {'PASS' if table_ok else 'FAIL'}, open list "
                       f"{'empty' if open_ok else 'holds it'}, expected {c['expect']}")
     else:
@@ -152,6 +160,90 @@ for name, fr, recs, want_open in (
     if got is not want_open:
         failed.append(f"fault row with {name}: {'open' if got else 'closed'}, expected "
                       f"{'open' if want_open else 'closed'}")
+    else:
+        passed += 1
+# An asserted planted fault not shown caught never stops a run: --expect-fail --record writes
+# its verdict and exits 0; the report's open list holds it, and --asserted-faults (make test's
+# gate) exits 1 on it after the report, --report alone does not. A caught one, or one reported
+# and not asserted, leaves the gate passing.
+run = tmp / "faults_run"
+shutil.rmtree(run, ignore_errors=True)
+nominal = psat_file(tmp / "psat_nominal_ok.json", lim * 1.05)
+(run / "gate" / "figures").mkdir(parents=True)
+psat_file(run / "gate" / "figures" / "ls_typ.json", lim * 1.05)
+for tag, value, nom in (("fall", lim * 0.999, nominal), ("nofall", lim * 1.05, nominal),
+                        ("undecided", lim * 0.999, psat_file(tmp / "psat_nom_inv.json", lim * 1.05, "time step not converged"))):
+    f = psat_file(tmp / f"psat_{tag}.json", value)
+    got = check_spec.main(["--spec", str(spec_path), "--figures", str(f), "--expect-fail", "psat",
+                           "--nominal", str(nom), "--record", str(run), "--block", "gate", "--tag", tag])
+    if got != 0 or not (run / "faults" / f"gate-{tag}-psat.json").is_file():
+        failed.append(f"--expect-fail --record with the {tag} fault: exit {got} "
+                      f"(expected 0 once its verdict is recorded)")
+    else:
+        passed += 1
+common.write_fault_record("gate", "reportonly", "a fault run to record what it does", "psat",
+                          "not caught", False, build=run)
+gblocks = tmp / "blocks_faults.toml"
+gblocks.write_text('[corners]\ndefault = ["typ"]\n[[block]]\nname = "gate"\nrows = ["psat"]\n')
+for name, keep, extra, want_rc, want_open in (
+        ("two asserted faults not caught, --asserted-faults", None, ["--asserted-faults"], 1,
+         {"gate-nofall-psat", "gate-undecided-psat"}),
+        ("two asserted faults not caught, --report alone", None, [], 0, {"gate-nofall-psat", "gate-undecided-psat"}),
+        ("only the caught and the reported fault, --asserted-faults", ("gate-fall-psat", "gate-reportonly-psat"),
+         ["--asserted-faults"], 0, set())):
+    if keep:
+        for f in (run / "faults").glob("*.json"):
+            if f.stem not in keep:
+                f.unlink()
+    out = tmp / "faults_open.txt"
+    got = check_spec.main(["--spec", str(spec_path), "--blocks", str(gblocks), "--sizing",
+                           str(ROOT / "sizing" / "sizing.toml"), "--figures", str(run), "--open-list",
+                           str(out), "--report", *extra])
+    listed = {l.split()[2].rstrip(":") for l in out.read_text().splitlines() if l.startswith("faults ")}
+    if got != want_rc or listed != want_open:
+        failed.append(f"{name}: exit {got}, open list {sorted(listed)}, expected exit {want_rc}, "
+                      f"{sorted(want_open)}")
+    else:
+        passed += 1
+
+# Corners a row must show are never "at least one": an empty corner list in spec/blocks.toml or
+# spec/met.toml is refused; the named sets resolve to the bench's own corners of each form.
+blocks_text = (ROOT / "spec" / "blocks.toml").read_text()
+for name, text in (("trim = [] in [corners]", blocks_text.replace('trim = "trim-sets"', "trim = []")),
+                   ("dac5's drc = []", blocks_text.replace('drc = "dac-lengths"', "drc = []"))):
+    bt = tmp / "blocks_empty.toml"
+    bt.write_text(text)
+    try:
+        check_spec.load_blocks(bt, list(r for r in rows.values() if r["id"] in spec_ids),
+                               ROOT / "sizing" / "sizing.toml")
+        failed.append(f"spec/blocks.toml with {name}: accepted, expected refused")
+    except SystemExit:
+        passed += 1
+spec_rows = [r for r in rows.values() if r["id"] in spec_ids]
+blocks_short = check_spec.load_blocks(ROOT / "spec" / "blocks.toml", spec_rows, ROOT / "sizing" / "sizing.toml")[0]
+for name, text, ok in (("ce2 trim = []", "[ce2]\ntrim = []\n", False),
+                       ("ce2 trim at a corner the short form has not", "[ce2]\ntrim = [\"hbt_typ-mos_tt-T27\"]\n", False),
+                       ("ce2 trim at typ", "[ce2]\ntrim = [\"typ\"]\n", True)):
+    mt = tmp / "met_case.toml"
+    mt.write_text(text)
+    try:
+        check_spec.load_met(mt, blocks_short)
+        got = True
+    except common.OvError:
+        got = False
+    if got is not ok:
+        failed.append(f"spec/met.toml with {name}: {'accepted' if got else 'refused'}, expected "
+                      f"{'accepted' if ok else 'refused'}")
+    else:
+        passed += 1
+tech = common.load_tech()
+for form, n in (("short", 3 + 1), ("long", 45 + 1)):
+    trim = next(b for b in check_spec.load_blocks(ROOT / "spec" / "blocks.toml", spec_rows,
+                                                  ROOT / "sizing" / "sizing.toml", form)[0]
+                if b["name"] == "ce2")["corners"]["trim"]
+    mc = f"mc{tech['mc'][f'runs_{form}']}_typ"
+    if len(trim) != n or mc not in trim:
+        failed.append(f"trim corners of the {form} form: {trim}, expected {n - 1} model sets and {mc}")
     else:
         passed += 1
 print("\n".join(failed))

@@ -7,7 +7,10 @@ Verdicts (judge(), common.fault_verdict): caught (the nominal passes the row, th
 it), not caught (the fault passes the row), inconclusive (the nominal already fails the row, or
 its figure is undecided: not run, flagged invalid by its own check, or not finite; a check whose
 reference is undecided reaches no verdict), bench failure (the fault's own figure is undecided).
-With --row anything but "caught" exits 1: an asserted fault must be shown caught. --report-only runs
+With --row the row's verdict is asserted: an asserted fault must be shown caught. The verdict is
+recorded (build/faults/) and the bench exits 0 whatever it is: the run's report lists an
+asserted fault that is not caught on the open list, and make test's gate (ovflow/report/spec.py
+--asserted-faults) fails on it after the report. --report-only runs
 a fault that the design is known not to fail on any row, to record what it does
 (docs/rivals.md); it is listed as such in the open list's fault section.
 
@@ -211,9 +214,10 @@ def main(argv=None) -> int:
               f"{check_spec.fmt(c['nominal'])}, fault {check_spec.fmt(c['fault'])} -> {c['verdict']}")
     v = res[0]["verdict"] if a.row else None
     if a.row and v != "caught":
-        print(f"planted fault {a.tag} on {a.rival} ({a.corner}) NOT shown caught by row {a.row}: {v}",
-              file=sys.stderr)
-        return 1
+        # recorded: the run's report lists it open, and make test's gate fails on it after the
+        # report (a verdict is a result of the run, not an error of this bench)
+        print(f"planted fault {a.tag} on {a.rival} ({a.corner}) NOT shown caught by row {a.row}: {v} "
+              "(recorded; the report's open list holds it)", file=sys.stderr)
     return 0
 
 

@@ -6,7 +6,7 @@
   add --expect-fail for a planted fault: exit 0 only if the check reports a violation/mismatch
   (drc --expect-rule P: and one of the violations is of a rule whose name starts with P;
   --record BUILD --block B --tag T --what W: the verdict to BUILD/faults/ for the open list's
-  fault section);
+  fault section, and exit 0 once recorded: the run's report and make test's gate judge it);
   add --figures F.json --design D [--corner C] to write the verdict as a block's sign-off
   figure (drc_violations, lvs_mismatch: spec/blocks.toml) for the open list; the exit code is
   then 0 whenever a verdict was reached (a violation is an open row, not a broken run).
@@ -429,7 +429,8 @@ def main() -> int:
             if a.record:
                 common.write_fault_record(a.block, a.tag, a.what, a.cmd, verdict, True,
                                           build=a.record)
-            return 0 if verdict == "caught" else 1
+            # recorded: judged by the run's report and make test's gate, not by this exit
+            return 0 if verdict == "caught" or a.record else 1
         if a.figures and rc in (0, 1):
             if not a.design:
                 raise common.OvError("--figures needs --design")

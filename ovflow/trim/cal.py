@@ -141,6 +141,28 @@ def combos(tech: dict, form: str) -> list[dict]:
     return out
 
 
+def mc_corner(runs: int) -> str:
+    """The corner name of the trim Monte Carlo's figure over `runs` draws (at typ)."""
+    return f"mc{runs}_typ"
+
+
+def figure_corners(tech: dict, form: str) -> list[str]:
+    """Every corner the trim bench of a form writes a figure at: its model sets (combos) and its
+    Monte Carlo (tech [mc] runs_short / runs_long). The post-trim error row must show each."""
+    return [c["name"] for c in combos(tech, form)] + [mc_corner(int(tech["mc"][f"runs_{form}"]))]
+
+
+def dac_corners(rivals) -> list[str]:
+    """The dac5 block's corners (rl<length>, ovflow/trim/layout.py): every master length the
+    rivals' trim configs (benches/trim/<rival>.toml) give a stage's DAC, numerically sorted."""
+    from ovflow.trim import layout as trim_layout
+    lengths = set()
+    for r in rivals:
+        cfg = common.load_toml(common.ROOT / "benches" / "trim" / f"{r}.toml")
+        lengths |= {float(st["dac_rl_um"]) for st in cfg["stage"]}
+    return [trim_layout.corner(l) for l in sorted(lengths)]
+
+
 def bits(code: int) -> list[int]:
     return [(code >> i) & 1 for i in range(NBITS)]
 
@@ -508,7 +530,7 @@ def run_mc(tech, cfg, runs: int, out_dir: Path, fig_dir: Path, jobs: int) -> dic
     rep = out_dir / f"mc{runs}.txt"
     rep.with_suffix(".tmp").write_text(text + "\n")
     rep.with_suffix(".tmp").replace(rep)
-    common.write_figures(fig_dir / f"trim_mc{runs}.json", cfg["design"], f"mc{runs}_typ", "trim",
+    common.write_figures(fig_dir / f"trim_mc{runs}.json", cfg["design"], mc_corner(runs), "trim",
                          {"trim_err_pct": worst_post}, f"ovflow/trim/cal.py --mc {runs}: {rep}")
     return res
 

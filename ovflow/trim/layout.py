@@ -26,6 +26,11 @@ LAYOUT = common.ROOT / "klayout" / "dac5_layout.py"
 TAP_UM = 0.78      # ntap1/ptap1 PCell default: 0.78 x 0.78 um active
 
 
+def corner(rl_um: float) -> str:
+    """The dac5 block's corner at one master length (its sign-off figures' corner)."""
+    return f"rl{rl_um:g}"
+
+
 def spice_to_cdl(spice: str, rl_um: float, tech: dict, taps: dict) -> str:
     """X-subcircuit calls of kit devices -> LVS-style M/R elements, subckt parameter rl
     substituted. Only the devices dac5 uses are accepted. The kit LVS extracts well and
@@ -131,7 +136,6 @@ def main(argv=None) -> int:
         # counted only against this cell's clean DRC and matching LVS just above
         nom_ok, nom_why = drclvs.nominal_verdict([a.out / "drc", a.out / "lvs"], "dac5")
         fverdict = common.fault_verdict(nom_ok, None if code_p == 2 else code_p == 1, nom_why)
-        caught = fverdict == "caught"
         verdict = {0: "CLEAN", 1: f"{n_viol} violations", 2: "NO RESULT"}
         lines = [f"dac5 layout (rl = {a.rl_um} um): {gds}",
                  f"DRC (kit run_drc.py --no_density --antenna): {verdict[code_d]}  ({t2 - t1:.0f} s)",
@@ -143,13 +147,13 @@ def main(argv=None) -> int:
         (a.out / "dac5_signoff.txt").write_text(rep + "\n")
         # the block's sign-off figures (spec/blocks.toml) and the planted fault's verdict
         build = common.ROOT / "build"
-        drclvs.write_signoff_figures(build / "dac5" / "figures", f"rl{a.rl_um:g}", "dac5", f"rl{a.rl_um:g}",
+        drclvs.write_signoff_figures(build / "dac5" / "figures", corner(a.rl_um), "dac5", corner(a.rl_um),
                                      code_d, n_viol, code_l, a.out, "ovflow/trim/layout.py")
         common.write_fault_record("dac5", f"lvs_gate_rl{a.rl_um:g}", "bit 0's switch gate moved to "
                                   "bit 1's inverter in the CDL", "lvs", fverdict, True, build=build)
-        # DRC/LVS verdicts are figures (an unclean cell is an open row); the planted fault
-        # must be caught
-        return 0 if caught else 1
+        # DRC/LVS verdicts are figures (an unclean cell is an open row); the planted fault's
+        # verdict is recorded: the report lists it open unless caught, make test's gate fails on it
+        return 0
     except OvError as e:
         common.die(str(e))
 

@@ -2,7 +2,8 @@
 # the specification and each side of its limit, a figure one part in 10^3 past the limit (must
 # fail) and one as far inside (must pass); over the three corners, one corner past while the
 # other two pass, for each corner and side; the sign-off checks' counts (DRC violations, LVS
-# mismatch) at 0 and 1; NaN and the infinities. expect: pass or fail.
+# mismatch) at 0 and 1; NaN and the infinities; a figure from a bench that does not measure its
+# row (bench, where given: the bench that wrote the figure). expect: pass or fail.
 
 [[case]]
 name = "gain min just past"
@@ -733,4 +734,22 @@ row = "kmin"
 figure = "kcc_min"
 values = { typ = 2.0, slow = "nan", fast = 2.0 }
 others = { k_min = 2.0 }
+expect = "fail"
+
+# The area row is measured by a layout only (spec/spec.toml measured_by): an area well inside
+# its limit from the sizing's estimate, or from a bench that names none, does not pass.
+[[case]]
+name = "area well inside, from the sizing's estimate"
+row = "area"
+figure = "area_mm2"
+bench = "sizing estimate"
+values = { typ = 0.25 }
+expect = "fail"
+
+[[case]]
+name = "area well inside, from an unnamed bench"
+row = "area"
+figure = "area_mm2"
+bench = ""
+values = { typ = 0.25 }
 expect = "fail"

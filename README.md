@@ -34,12 +34,22 @@ also written to `build/open-figures.txt`; `make check` fails while it holds a ro
 A row once met fails `make test` (CI) when a later run misses it, fails it as a bench or does
 not measure it: `spec/met.toml` records every row, block and corner `make test` has met, and the
 end of `make test` checks this run's figures against it, and against every block's DRC and LVS
-(recorded or not), naming block, row, corner, value and why. It fails, too, when it meets a row
+(recorded or not), naming block, row, corner, value and why. Every row names its corners: the
+post-trim error's are the trim bench's model sets and its Monte Carlo (short form: typ, slow,
+fast, mc10_typ), the trim DAC's DRC and LVS every master length the rivals use, each resolved
+for the run's form (`spec/blocks.toml`). The unit-cell spread is held there over the short
+form's fixed-seed Monte Carlo (10 draws): a spread past 10 % on any stage array or rival fails
+CI, while the open list keeps the row until the specification's 30 draws are run. The core area
+counts only from a block layout: a rival without one (cascode2, diff today) has its area row
+not measured, whatever the sizing's estimate says. It fails, too, when it meets a row
 the record does not hold yet, so the record keeps up. The record is of the short form; `make`
 (the long form, other drive levels and Monte Carlo counts) leaves its misses on the open list. A planted fault counts as
 caught only against its unfaulted design passing the same check in the same run (the layout
 faults: a DRC-clean, LVS-matched layout); against a failing or undecided one it is
-inconclusive, and an asserted fault that is not caught fails the run.
+inconclusive. Every fault's verdict is recorded (`build/faults/`) and never stops the run: an
+asserted fault that is not shown caught (not caught, inconclusive, or a bench failure) stands
+on the open list in both forms, `make` still ends with its report and list, and `make test`
+fails on it after printing them.
 
 ## One array by hand
 
