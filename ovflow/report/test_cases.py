@@ -2,7 +2,8 @@
 """Planted figure cases (tests/fixtures/cases/c-*/, each with a README giving the verdict it must
 get), run through the flow's own code: the gate on rows once met (c-1), the stability row
 (c-3), a planted fault against a voided nominal (c-5), the 3-dB band of the S-parameter bench
-(c-6). Prints one line per case
+(c-6), the serial words of the trim register's case table (c-10: the co-simulation and the
+register alone run its rows in make test's trim targets). Prints one line per case
 and 'N passed, N failed'; exit 1 on any disagreement."""
 import subprocess
 import sys
@@ -139,6 +140,20 @@ counted = dict(nominal, invalid={})
 for name, want in (("fault_no_fall_ls_typ.json", "not caught"), ("fault_fall_ls_typ.json", "caught")):
     res = rival_fault.judge(rows["psat"], counted, json.loads((c5 / name).read_text()), drop, "ls")
     verdict(f"c-5 {name} against a counted nominal", res["verdict"] == want, res["verdict"])
+
+# c-10: the serial word the co-simulation shifts in for each row's codes, through its own code
+# (trim/cosim.py serial_word) and every rival's stage order, is the table's word; each row's
+# expected q is the codes it loads, stage k's in field k
+from ovflow.trim import cal as trim_cal
+from ovflow.trim import cosim as trim_cosim
+c10 = trim_cosim.load_case(CASES / "c-10" / "rows.toml")
+for cfg_path in sorted((ROOT / "benches" / "trim").glob("*.toml")):
+    stages = trim_cal.load_config(cfg_path)["stage"]
+    for r in c10[1:]:
+        word = trim_cosim.serial_word(stages, r["codes"])
+        q = [r["codes"][s["name"]] for s in stages]
+        verdict(f"c-10 {cfg_path.stem} {r['name']}", word == r["word"] and q == r["q"],
+                f"word {word} (table {r['word']}), q {q} (table {r['q']})")
 
 print(f"cases: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)

@@ -70,7 +70,7 @@ every target.
 | `ovflow/sizing/` | checks of the sizing table: ballast Monte Carlo against the spread formula (`ballast.py`), line model SPICE vs closed form (`tline.py`); the table itself is `sizing/` |
 | `ovflow/array/` | stage arrays: compile + sign off (`sizing.py`), extraction (`pex.py`), unit-current spread (`spread.py`), shared deck pieces (`common.py`) |
 | `ovflow/rivals/` | the three rivals: netlist, S-parameter/DC/drive-sweep/MC benches (the trim DAC in each), large-signal MC (`mcls.py`), bias trade-off (`tradeoff.py`), the adaptive bias's loop gain (`loop.py`), stress, planted faults, rows from other benches, tuning |
-| `ovflow/trim/` | dac5 bias trim: calibration and MC (`cal.py`), register co-simulation (`cosim.py`), layout + DRC/LVS (`layout.py`) |
+| `ovflow/trim/` | dac5 bias trim: calibration and MC (`cal.py`), register co-simulation (`cosim.py`), the register alone against a case table (`rtlcheck.py`), layout + DRC/LVS (`layout.py`) |
 | `ovflow/layout/` | block layouts: ce2 whole from its netlist (`block.py` driving `klayout/block_layout.py`), every line of a rival drawn alone (`lines.py`); docs/layout.md (`ovflow/report/layout.py`) |
 | `ovflow/signoff/` | DRC and LVS with the kit's KLayout decks, judged from their real output (`drclvs.py`) |
 | `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`), the bias trade-off report (`bias.py`, docs/bias.md), the measured sections of docs/thermal.md, docs/compiler.md and docs/device.md (`thermal.py`, `arrays.py`, `device.py`), the marks of the docs' figures and the regions made from committed inputs (`docs.py`) |

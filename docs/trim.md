@@ -128,9 +128,31 @@ counts the reference part; the masters add about 0.1 mA to it.
 sdi, shift) into a staging register, `load` copies it to the DAC codes (double buffer);
 asynchronous `rst` sets every code to mid (16). Verilator model built by `vlnggen` under
 `build/dac5/trim_reg/`; in ngspice a `d_cosim` with adc_bridge inputs and dac_bridge outputs
-(delays 10 ps). `ovflow/trim/cosim.py` renders the rival the same way, resets, shifts the typ codes in
-at 50 MHz, loads, and compares the stage currents (same collector-current meter, in transient)
-with the DC code sweep after reset (mid code), mid-shift (unchanged) and after load.
+(delays 10 ps). `ovflow/trim/cosim.py` renders the rival the same way and runs one transient:
+reset, then at 50 MHz it shifts in and loads, one after the other, the codes the calibration
+chose at the combination simulated (typ in `make test`, hbt_typ-mos_tt-T27 in `make`), the rows
+of the planted case c-10 (`tests/fixtures/cases/c-10/rows.toml`: drv 18 / out 19, drv 7 /
+out 24, drv 31 / out 0) and every other code set the calibration chose with the two stages at
+unequal codes. The calibration's codes at one combination are often equal on both stages, and
+equal codes cannot show a register that puts a stage's code on the other stage's DAC: the
+unequal sets can. After reset, after each whole word is shifted in (not loaded: the codes
+loaded before must hold) and after each load it reads each stage's code back from its DAC's
+input bits (a bit between the logic levels is no code) and checks it is the code meant for that
+stage (the case table's q for its rows), and checks each stage's current (same
+collector-current meter, in transient) against the DC operating point of the same circuit with
+each stage at exactly its code: within 0.5 %, the bench's tolerance. The serial word it builds
+for each case row must be the table's word.
+
+The register is also checked alone, in a simulator other than the Verilator model the
+co-simulation loads: `ovflow/trim/rtlcheck.py` (`make trim-rtl-check`) runs it in Icarus Verilog
+with a testbench that shifts in and loads the case table's serial words one after the other and
+compares q per stage with the table (whose expected q follow the register's header comment).
+Planted fault `reg_swap`: a copy of the register that loads the two stages' fields of q
+exchanged (built under `build/dac5/` from `rtl/trim_reg.v` by sed) must fail both the
+co-simulation (`trim-fault-swap-short@<rival>` in `make test`, `trim-fault-swap-long@<rival>` in
+`make`; `make trim-fault-swap` for ce2) and the register-alone check (`make
+trim-rtl-fault-swap`), each counted only against the sound register passing the same check in
+the same run.
 
 <!-- earlier design -->
 *Earlier design (the first bias network: 54-83 kohm DC feeds from the BB node, a replica reference at about 0.5 mA, the sizing of commit 593bfc9; measured then): not remade by `make`, not this design's figures.*
@@ -281,8 +303,10 @@ build/dac5 and build/<rival>/trim: `make trim` took 9 min 40 s (three layouts wi
 
 Targets: `trim` (MAIN_TARGETS), `trim-short` (TEST_TARGETS), per rival
 `trim-cal-long@<rival>`, `trim-cal-short@<rival>`, `trim-mc30@<rival>`, `trim-mc10@<rival>`,
-`trim-fault@<rival>`, `trim-cosim-long@<rival>`, `trim-cosim-short@<rival>`; `trim-layout`,
-`trim-layout-short`, `trim-layout@<rl>`, `trim-fault-antenna`, `trim-so`.
+`trim-fault@<rival>`, `trim-cosim-long@<rival>`, `trim-cosim-short@<rival>`,
+`trim-fault-swap-long@<rival>`, `trim-fault-swap-short@<rival>`; `trim-fault-swap`,
+`trim-rtl-check`, `trim-rtl-fault-swap`, `trim-layout`, `trim-layout-short`, `trim-layout@<rl>`, `trim-fault-antenna`,
+`trim-so`.
 
 ## 7. Notes
 
