@@ -3,8 +3,10 @@
 get), run through the flow's own code: the gate on rows once met (c-1), the stability row
 (c-3), a planted fault against a voided nominal (c-5), the 3-dB band of the S-parameter bench
 (c-6), a corner or master length not measured (c-7), the unit-cell spread held at the short
-form's draws (c-8), an area estimate that is not a measurement (c-11). Prints one line per
-case and 'N passed, N failed'; exit 1 on any disagreement."""
+form's draws (c-8), the serial words of the trim register's case table (c-10: the
+co-simulation and the register alone run its rows in make test's trim targets), an area
+estimate that is not a measurement (c-11). Prints one line per case and 'N passed, N
+failed'; exit 1 on any disagreement."""
 import json
 import shutil
 import subprocess
@@ -280,6 +282,20 @@ for name, value, want in (("cascode2 layout just over", 0.5005, "FAIL"), ("casco
     rc, table, opened = area_report(folder)
     verdict(f"c-11 {name}", table.get("cascode2", "").rstrip().endswith(want) and ((want == "FAIL") == ("cascode2" in opened)),
             f"{' '.join(table.get('cascode2', 'no Core area line').split())}")
+
+# c-10: the serial word the co-simulation shifts in for each row's codes, through its own code
+# (trim/cosim.py serial_word) and every rival's stage order, is the table's word; each row's
+# expected q is the codes it loads, stage k's in field k
+from ovflow.trim import cal as trim_cal
+from ovflow.trim import cosim as trim_cosim
+c10 = trim_cosim.load_case(CASES / "c-10" / "rows.toml")
+for cfg_path in sorted((ROOT / "benches" / "trim").glob("*.toml")):
+    stages = trim_cal.load_config(cfg_path)["stage"]
+    for r in c10[1:]:
+        word = trim_cosim.serial_word(stages, r["codes"])
+        q = [r["codes"][s["name"]] for s in stages]
+        verdict(f"c-10 {cfg_path.stem} {r['name']}", word == r["word"] and q == r["q"],
+                f"word {word} (table {r['word']}), q {q} (table {r['q']})")
 
 print(f"cases: {passed} passed, {len(failed)} failed")
 sys.exit(1 if failed else 0)
