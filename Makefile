@@ -1,4 +1,7 @@
-# ovarray: the map of every view. All output lands under build/<design>/.
+# ovarray: the map of every view. All output lands under build/<design>/; the pages of docs/
+# that a run remakes land under build/docs/ (DOCS_OUT), and `make docs-update` takes them into
+# docs/. Of the tracked files, `make` rewrites only the sizing table from its own device sweep
+# (mk/sizing.mk, TRACKED_WRITES); `make test` none (ovflow/tracked.py checks both at their end).
 #   make        set up (venv, Rust build) and run the main job (long benches, all views)
 #   make test   short form of every bench, cargo test, planted faults, spec check
 SHELL := /bin/bash
@@ -22,6 +25,10 @@ PY      := $(CURDIR)/$(VENV)/bin/python
 OVARRAY := $(CARGO_TARGET_DIR)/release/ovarray
 TECH    := tech/sg13g2.toml
 SPEC    := spec/spec.toml
+# The pages (and their images, img/) the doc targets remake from a run: never docs/ itself.
+DOCS_OUT := $(BUILD)/docs
+# What this run found tracked (ovflow/tracked.py): checked unchanged at the end of all and test.
+TRACKED := $(BUILD)/.tracked-start
 # Bench length: long for `make`, short for `make test` (CI, 2 cores, < 60 min).
 FORM    ?= long
 # (nproc honours OMP_NUM_THREADS, which this Makefile sets to 1 for the jobs: ask without it)
@@ -35,7 +42,8 @@ export OMP_NUM_THREADS := 1
 export OPENBLAS_NUM_THREADS := 1
 export MKL_NUM_THREADS := 1
 
-.PHONY: all main setup kit venv rust test cargo-test check check-report clean help docs-refresh
+.PHONY: all main setup kit venv rust test cargo-test check check-report clean help docs-refresh \
+	docs-update
 # Independent benches, corners, MC chunks and sign-offs are separate targets: -j runs them side by
 # side (one ngspice thread each). No --output-sync: it holds a command's output until the
 # command ends, which would hide the long benches' progress lines (each is printed whole and
@@ -44,10 +52,13 @@ export MKL_NUM_THREADS := 1
 PAR   := -j$(JOBS)
 all: ## set up, then the main job (long form)
 	$(MAKE) setup
+	$(PY) -m ovflow.tracked snapshot $(TRACKED)
 	rm -rf $(BUILD)/faults $(OPEN_LIST)
 	@date +%s > $(BUILD)/.main-start
 	$(MAKE) $(PAR) $(FIRST_TARGETS)
 	$(MAKE) $(PAR) main
+	$(PY) -m ovflow.tracked unchanged $(TRACKED) $(TRACKED_WRITES:%=--allow '%')
+	@echo "make: the pages this run remade are under $(DOCS_OUT)/ (make docs-update takes them in)"
 	@echo "make: $$(( $$(date +%s) - $$(cat $(BUILD)/.main-start) )) s wall on $(JOBS) job slots"
 
 help: ## this list: every target with a description (continued prerequisite lines joined)
@@ -76,10 +87,12 @@ cargo-test: ## Rust unit and golden-view tests, debug (overflow checks on) and r
 	cargo test --locked
 	cargo test --release --locked
 
-# View fragments: each owns its targets and appends to MAIN_TARGETS / TEST_TARGETS.
+# View fragments: each owns its targets and appends to MAIN_TARGETS / TEST_TARGETS, and names
+# in TRACKED_WRITES a tracked file its main-job targets rewrite (none may in make test).
 MAIN_TARGETS :=
 TEST_TARGETS :=
 FIRST_TARGETS :=
+TRACKED_WRITES :=
 include $(sort $(wildcard mk/*.mk))
 
 main: $(filter-out $(FIRST_TARGETS),$(MAIN_TARGETS)) ## the main job: every bench in long form, then the open list
@@ -106,9 +119,11 @@ check-report: ## blocks, test vehicles, planted faults, the ONE open list; in ma
 test: ## short benches, cargo test, planted faults, spec check (what CI runs)
 	@mkdir -p $(BUILD) && date +%s > $(BUILD)/.test-start
 	$(MAKE) setup
+	$(PY) -m ovflow.tracked snapshot $(TRACKED)
 	rm -rf $(BUILD)/faults $(OPEN_LIST)
 	$(MAKE) $(PAR) FORM=short cargo-test $(TEST_TARGETS) test-checker
 	$(MAKE) FORM=short MET_FLAGS="--met $(MET) --met-complete" check-report
+	$(PY) -m ovflow.tracked unchanged $(TRACKED)
 	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 
 test-checker: venv ## the checker's gates bite, the specification is pinned, the planted figure cases get their verdicts, every worst/least/greatest is taken the right way round, sign-off verdicts need complete runs, LVS-netlist plants change exactly what they say, docs state no figure no run remakes, bad paths and --help harm nothing
@@ -123,11 +138,17 @@ test-checker: venv ## the checker's gates bite, the specification is pinned, the
 	$(PY) -m ovflow.signoff.test_plant_cdl
 	$(PY) -m ovflow.test_paths
 	$(PY) -m ovflow.test_help
+	$(PY) -m ovflow.test_outputs
 
-# The docs' regions made from committed inputs alone (ovflow/report/docs.py); the regions made
-# from a run have their own targets (rivals, bias-report, layout-doc, thermal-doc, arrays-doc).
-docs-refresh: venv ## re-render the docs' regions made from committed inputs (sizing, trim configs)
+# The two steps that write into docs/, each named by hand and a prerequisite of nothing (make
+# and make test write only under build/: ovflow/test_outputs.py holds them to it).
+# The docs' regions made from committed inputs alone (ovflow/report/docs.py).
+docs-refresh: venv ## writes docs/: re-render the docs' regions made from committed inputs (sizing, trim configs)
 	$(PY) -m ovflow.report.docs refresh
+# The regions made from a run (rivals, bias-report, layout-doc, thermal-doc, arrays-doc,
+# device-doc: pages under build/docs/) into the docs of the same name; images into docs/img/.
+docs-update: venv ## writes docs/: take the pages the doc targets remade (build/docs/) into docs/
+	$(PY) -m ovflow.report.docs update --from $(DOCS_OUT) --to docs
 
 clean: ## remove build/ (every output of the flow)
 	rm -rf $(BUILD)

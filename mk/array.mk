@@ -120,10 +120,11 @@ arrays-short: $(foreach s,$(ARRAYS_short),$(call array_dir,$(s))/signoff.txt) \
               $(foreach s,$(ARRAYS_RC),$(call array_rdir,$(s))/signoff.txt) \
               $(ARRAYS_DG_SIGNOFF) ## 1x1 1x8 2x4 4x4 (+ RC 1x2 1x8 2x4 4x4, + degenerated RC/plain 1x8) views, DRC + LVS
 
-# docs/compiler.md's measured section from this run (ovflow/report/arrays.py); the short form
-# renders the same region into build/ so that make test runs the generator.
-arrays-doc: arrays | venv ## docs/compiler.md's measured array table from this run
-	$(PY) -m ovflow.report.arrays --doc docs/compiler.md
+# docs/compiler.md's measured section from this run (ovflow/report/arrays.py): the doc is read
+# and the page written into build/docs/ (`make docs-update` takes it into docs/); the short
+# form renders the same region into build/arrays/ so that make test runs the generator.
+arrays-doc: arrays | venv ## docs/compiler.md's measured array table from this run, into build/docs/
+	$(PY) -m ovflow.report.arrays --doc docs/compiler.md --out $(DOCS_OUT)/compiler.md
 arrays-doc-short: arrays-short | venv ## the same table from the short run, into build/arrays/
 	$(PY) -m ovflow.report.arrays --out $(ARRAY_OUT)/arrays-short.md
 

@@ -25,11 +25,12 @@ $(DEVICE_SHORT): device-short-%: venv kit
 device-tstep: venv kit ## one Nx=4 unit driven into quasi-saturation at T/128..T/2048 (short: ..T/512)
 	$(PY) -m ovflow.device.tstep --form $(FORM) --out $(DEVICE_OUT)
 
-# docs/device.md's measured tables from this run (ovflow/report/device.py); the short form
-# renders the same region into build/ so that make test runs the generator.
+# docs/device.md's measured tables from this run (ovflow/report/device.py): the doc is read and
+# the page written into build/docs/ (`make docs-update` takes it into docs/); the short form
+# renders the same region into build/device/ so that make test runs the generator.
 .PHONY: device-doc device-doc-short
-device-doc: device | venv ## docs/device.md's measured tables from this run
-	$(PY) -m ovflow.report.device --doc docs/device.md
+device-doc: device | venv ## docs/device.md's measured tables from this run, into build/docs/
+	$(PY) -m ovflow.report.device --doc docs/device.md --out $(DOCS_OUT)/device.md
 device-doc-short: device-short | venv ## the same tables from the short run, into build/device/
 	$(PY) -m ovflow.report.device --out $(DEVICE_OUT)/device-short.md
 

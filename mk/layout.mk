@@ -4,8 +4,8 @@
 # references, both dac5 cells, the ground, VCC and the pins; its LVS netlist from the rendered
 # netlist; the kit's DRC (every deck but density, antenna rules included) and LVS (deep) through
 # the project's driver. Figures: drc and lvs of block ce2 at "layout", its area row from the
-# layout's bounding box (build/ce2/layout/figures/). docs/layout.md is generated from the run
-# (layout-doc).
+# layout's bounding box (build/ce2/layout/figures/). The page docs/layout.md is generated from
+# the run (layout-doc) into build/docs/; `make docs-update` takes it into docs/.
 # Planted faults, each must be caught (build/faults/ce2-layout_<kind>-<check>.json), and
 # each counts only against the unfaulted layout's clean DRC and matching LVS of this run:
 #   stub_open     out_shunt_b's grounded end left open            (LVS)
@@ -68,8 +68,8 @@ $(eval $(call LAYOUT_CDL_FAULT,cdl_rppd_l,size --kind rppd --param l --steps 1))
 $(eval $(call LAYOUT_CDL_FAULT,cdl_cmim_w,size --kind cap_cmim --param w --steps 1))
 $(eval $(call LAYOUT_CDL_FAULT,cdl_swap_cb,swap --ports C B))
 $(eval $(call LAYOUT_CDL_FAULT,cdl_swap_dac,swap --ports b0 b4 --subckt dac5))
-layout-doc: layout ## docs/layout.md from this run (picture, counts, lines, area, times)
-	$(PY) -m ovflow.report.layout --rival ce2 --out docs/layout.md --img docs/img
+layout-doc: layout ## the page docs/layout.md from this run (picture, counts, lines, area, times), into build/docs/
+	$(PY) -m ovflow.report.layout --rival ce2 --out $(DOCS_OUT)/layout.md --img $(DOCS_OUT)/img
 
 layout-lines: $(foreach r,$(LAYOUT_RIVALS),layout-lines-$(r) layout-line-faults-$(r)) ## lines of the rivals drawn alone, DRC + LVS, planted faults
 layout-lines-%: | venv rust kit

@@ -2,7 +2,8 @@
 # S-parameters, DC, drive sweep with junction stress, mismatch Monte Carlo, planted faults and
 # the comparison report. Every bench reruns on each call (phony): its figures are what ngspice
 # measured in this run, and the form (short/long) is not part of the file names.
-#   make rivals          long form (MAIN_TARGETS), regenerates docs/rivals.md
+#   make rivals          long form (MAIN_TARGETS), regenerates the page docs/rivals.md into
+#                        build/docs/ (`make docs-update` takes it into docs/)
 #   make rivals-short    short form (TEST_TARGETS): sp+dc+settled ls (fewer drive levels, the
 #                        time-step check in every sweep) at 3 corners, MC x5, faults
 RIVALS        := ce2 cascode2 diff
@@ -144,15 +145,15 @@ rv-mcls-%: rv-ls-$$(word 1,$$(subst @, ,$$*))@typ
 rv-mclsmerge-%: $$(foreach c,$$(MCLS_CHUNKS_$$(FORM)),rv-mcls-$$*@$$(c))
 	$(RIVAL_PY) -m ovflow.rivals.mcls $* --merge --form $(FORM)
 # One graph, no recursive make: under `make -j` the benches share the job slots with the rest.
-rivals: rivals-report ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, docs/rivals.md
+rivals: rivals-report ## long form: every rival x corner, sp/dc/ls(+stress)/MC x30, faults, the page docs/rivals.md into build/docs/
 rivals-short: rivals-report-short ## short form: sp/dc/ls(+stress) x 3 corners, MC x5, planted faults, short report
 
 rivals-rows: $$(if $$(filter long,$$(FORM)),$$(filter spread,$$(MAIN_TARGETS)),$$(filter spread,$$(TEST_TARGETS))) \
 	$(foreach r,$(RIVALS),rv-mc-$(r)) | rivals-clean-figures
 	$(PY) -m ovflow.rivals.rows
 
-rivals-report: $(RV_LONG) rivals-rows twins $$(filter trim,$$(MAIN_TARGETS)) ## long: every rival's benches, then docs/rivals.md
-	$(PY) -m ovflow.report.rivals --form long --out docs/rivals.md --img docs/img
+rivals-report: $(RV_LONG) rivals-rows twins $$(filter trim,$$(MAIN_TARGETS)) ## long: every rival's benches, then the page docs/rivals.md into build/docs/
+	$(PY) -m ovflow.report.rivals --form long --out $(DOCS_OUT)/rivals.md --img $(DOCS_OUT)/img
 
 rivals-report-short: $(RV_SHORT) rivals-rows twins $$(filter trim-short,$$(TEST_TARGETS)) ## short: every rival's benches, then build/rivals/rivals-short.md
 	$(PY) -m ovflow.report.rivals --form short --out $(BUILD)/rivals/rivals-short.md
@@ -184,12 +185,12 @@ twins-%: $$(foreach c,$$(RIVAL_CORNERS),rv-sp-$$*@$$(c) rv-dc-$$*@$$(c) rv-ls-$$
 	$(RIVAL_PY) -m ovflow.rivals.twins $* --selftest
 	$(RIVAL_PY) -m ovflow.rivals.twins $* --form $(FORM)
 
-# Bias trade-off (docs/bias.md): the per-unit emitter degeneration Re and the
-# adaptation (the emitter sense tap Rs; x 0: the sense bus cut) swept around the sizing's point
-# on the block (ovflow/rivals/tradeoff.py: trim with the DAC, settled drive sweep with its
-# time-step checks, the in-situ unit-spread MC); one target per rival and corner. Long: Re x
-# (0.75, 1.25) at Rs x 1, Rs x (0, 0.5, 2) at Re x 1, and the sizing's point, typ and slow;
-# short: ce2 at typ, the sizing's point and the bus cut.
+# Bias trade-off (the page docs/bias.md, written into build/docs/): the per-unit emitter
+# degeneration Re and the adaptation (the emitter sense tap Rs; x 0: the sense bus cut) swept
+# around the sizing's point on the block (ovflow/rivals/tradeoff.py: trim with the DAC, settled
+# drive sweep with its time-step checks, the in-situ unit-spread MC); one target per rival and
+# corner. Long: Re x (0.75, 1.25) at Rs x 1, Rs x (0, 0.5, 2) at Re x 1, and the sizing's
+# point, typ and slow; short: ce2 at typ, the sizing's point and the bus cut.
 RV_TRADE_long  := $(foreach r,$(RIVALS),$(foreach c,typ slow,rv-trade-$(r)@$(c)))
 RV_TRADE_short := rv-trade-ce2@typ
 rv-trade-%: | venv rust
@@ -201,10 +202,10 @@ rv-loop-%: | venv rust
 	$(RIVAL_PY) -m ovflow.rivals.loop $(word 1,$(subst @, ,$*)) --corner $(word 2,$(subst @, ,$*))
 
 .PHONY: bias-report bias-report-short
-bias-report: $(RV_TRADE_long) $(RV_LOOP) ## long: the bias trade-off of every rival, docs/bias.md
-	$(PY) -m ovflow.report.bias --out docs/bias.md --img docs/img
+bias-report: $(RV_TRADE_long) $(RV_LOOP) ## long: the bias trade-off of every rival, the page docs/bias.md into build/docs/
+	$(PY) -m ovflow.report.bias --form long --out $(DOCS_OUT)/bias.md --img $(DOCS_OUT)/img
 bias-report-short: $(RV_TRADE_short) $(RV_LOOP) ## short: ce2 at typ, two points, build/bias/bias-short.md
-	$(PY) -m ovflow.report.bias --out $(BUILD)/bias/bias-short.md
+	$(PY) -m ovflow.report.bias --form short --out $(BUILD)/bias/bias-short.md
 
 MAIN_TARGETS += bias-report
 TEST_TARGETS += bias-report-short

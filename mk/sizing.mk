@@ -19,6 +19,9 @@ TLINE_CASES := 12:500 4:150 20:1400
 MAIN_TARGETS += sizing sizing-ballast
 FIRST_TARGETS += sizing
 TEST_TARGETS += sizing-check
+# The main job re-sizes from its own device sweep, and the rest of the run uses that table:
+# these tracked files are the one output of `make` outside build/ (make test writes none).
+TRACKED_WRITES += sizing/sizing.toml sizing/sizing.md sizing/inputs/typ/*
 
 # In the long form the device bench runs first when its fragment is present.
 ifneq ($(filter device,$(MAIN_TARGETS)),)

@@ -142,10 +142,11 @@ stage-faults: $(foreach c,$(STAGE_FAULT_CELLS),stage-fault-drop_unit-$(c) stage-
 MAIN_TARGETS += stage-faults
 TEST_TARGETS += stage-faults
 
-# docs/thermal.md's measured section from this run (ovflow/report/thermal.py); the short form
-# renders the same region into build/ so that make test runs the generator.
-thermal-doc: spread | venv ## docs/thermal.md's measured spread table from this run
-	$(PY) -m ovflow.report.thermal --doc docs/thermal.md
+# docs/thermal.md's measured section from this run (ovflow/report/thermal.py): the doc is read
+# and the page written into build/docs/ (`make docs-update` takes it into docs/); the short
+# form renders the same region into build/spread/ so that make test runs the generator.
+thermal-doc: spread | venv ## docs/thermal.md's measured spread table from this run, into build/docs/
+	$(PY) -m ovflow.report.thermal --doc docs/thermal.md --out $(DOCS_OUT)/thermal.md
 thermal-doc-short: spread spread-fault | venv ## the same table from the short run, into build/spread/
 	$(PY) -m ovflow.report.thermal --out $(SPREAD_OUT)/spread-short.md
 

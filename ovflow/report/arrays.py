@@ -6,7 +6,9 @@ compile time and DRC/LVS verdicts and times, read from the compile logs
 stage arrays' sign-off (build/arrays/sizing_signoff.txt). A figure from a run older than the
 code or design that computes it is marked where it stands.
 
-  python -m ovflow.report.arrays --doc docs/compiler.md      (make arrays-doc)
+  python -m ovflow.report.arrays --doc docs/compiler.md --out build/docs/compiler.md
+        (make arrays-doc: the doc is read, the page written under build/docs/; `make
+        docs-update` takes its region into docs/)
   python -m ovflow.report.arrays --out build/arrays/arrays-short.md
 """
 from __future__ import annotations

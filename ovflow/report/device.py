@@ -4,7 +4,9 @@ build/device/<corner>/summary.toml): the CE unit's peaks per corner, the cascode
 knee, and (long form) the npn13G2L/V comparison. Every figure is read from there; a figure
 from a run older than the code that computes it is marked where it stands.
 
-  python -m ovflow.report.device --doc docs/device.md      (make device-doc, long form)
+  python -m ovflow.report.device --doc docs/device.md --out build/docs/device.md
+        (make device-doc, long form: the doc is read, the page written under build/docs/;
+        `make docs-update` takes its region into docs/)
   python -m ovflow.report.device --out build/device/device-short.md
 """
 from __future__ import annotations

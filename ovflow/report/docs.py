@@ -25,10 +25,18 @@ A figure of the product in docs/*.md or README.md stands in one of two kinds of 
     a record. The mark stands directly above what it marks and holds no heading: one section
     at most.
 
+The run regions' generators (`make rivals`, `make layout-doc`, ...) write their pages under
+build/docs/ (images under build/docs/img/), never into docs/: `update` takes them into docs/.
+The commands that write into docs/ (each named by hand, none a step of `make` or `make test`):
+
   python -m ovflow.report.docs refresh                 re-render every committed-input region
+  python -m ovflow.report.docs update [--from DIR] [--to DOCS]
+        take the run regions of the pages under DIR (build/docs/) into the pages of the same
+        name under DOCS (docs/), and the images under DIR/img/ into DOCS/img/ (make docs-update)
   python -m ovflow.report.docs mark-earlier FILE --why TEXT
         mark every figure section of FILE's run regions as an earlier design's (for a design
-        change whose run is not repeated yet); the next run of the region's target removes it
+        change whose run is not repeated yet); the next run of the region's target and
+        `update` remove it
 """
 from __future__ import annotations
 
@@ -137,24 +145,28 @@ def wrap(target: str, gen: str, region: str, body: str, design=DESIGN_INPUTS) ->
 
 def region_main(doc: str, target: str, gen: str, region: str, design: tuple[str, ...], render,
                 argv=None) -> int:
-    """The command line of a generator of one run region: --doc FILE rewrites the region in
-    that doc, --out FILE writes the region alone (the short form's, under build/); render(build)
-    gives the region's body from the run's output under --build."""
+    """The command line of a generator of one run region: --doc FILE --out PAGE writes PAGE as
+    the doc with its region rewritten (make's form: the doc is read, PAGE under build/docs/);
+    --out FILE alone writes the region alone (the short form's, under build/); --doc FILE alone
+    rewrites the region in that doc itself. render(build) gives the region's body from the
+    run's output under --build."""
     ap = argparse.ArgumentParser(description=doc.splitlines()[0])
-    g = ap.add_mutually_exclusive_group(required=True)
-    g.add_argument("--doc", type=Path, help=f"the doc whose region '{region}' is rewritten")
-    g.add_argument("--out", type=Path, help="write the region alone to this file")
+    ap.add_argument("--doc", type=Path, help=f"the doc whose region '{region}' is rewritten "
+                    "(read only, when --out names where the page goes)")
+    ap.add_argument("--out", type=Path, help="where the page goes (with --doc), or the region alone")
     ap.add_argument("--build", type=Path, default=common.ROOT / "build")
     a = ap.parse_args(argv)
+    if not (a.doc or a.out):
+        ap.error("one of --doc, --out is required")
     try:
         text = wrap(target, gen, region, render(a.build), design=design)
         if a.doc:
-            replace_region(a.doc, region, text)
+            replace_region(a.doc, region, text, out=a.out)
         else:
             common.write_atomic(a.out, text)
     except common.OvError as e:
         common.die(str(e))
-    print(f"wrote {a.doc or a.out}")
+    print(f"wrote {a.out or a.doc}")
     return 0
 
 
@@ -175,9 +187,9 @@ def find_region(lines: list[str], region: str) -> tuple[int, int]:
     return start, end
 
 
-def replace_region(path: Path, region: str, text: str) -> None:
-    """Put `text` (a whole region from wrap()) in place of `region` in `path`; the file is
-    written whole or not at all."""
+def replace_region(path: Path, region: str, text: str, out: Path | None = None) -> None:
+    """Put `text` (a whole region from wrap()) in place of `region` in `path`, and write the
+    page to `out` (default: `path` itself); the file is written whole or not at all."""
     path = Path(path)
     if not path.is_file():
         raise common.OvError(f"{path} not found")
@@ -187,7 +199,17 @@ def replace_region(path: Path, region: str, text: str) -> None:
     except common.OvError as e:
         raise common.OvError(f"{path}: {e}") from None
     new = lines[:a] + text.rstrip("\n").splitlines() + lines[b + 1:]
-    common.write_atomic(path, "\n".join(new) + "\n")
+    common.write_atomic(Path(out) if out else path, "\n".join(new) + "\n")
+
+
+def regions_of(text: str) -> dict[str, str]:
+    """Every generated region of a page, by name: its whole text, marks included."""
+    lines, out = text.splitlines(), {}
+    for i, l in enumerate(lines):
+        if m := GEN_OPEN.match(l):
+            _, b = find_region(lines, m["region"])
+            out[m["region"]] = "\n".join(lines[i:b + 1]) + "\n"
+    return out
 
 
 # ---- regions rendered from committed inputs alone (re-rendered and compared by the check)
@@ -258,6 +280,43 @@ def refresh(root: Path = ROOT) -> list[str]:
     return changed
 
 
+def update(src: Path, dest: Path, root: Path = ROOT) -> list[str]:
+    """Take the pages the run regions' generators wrote under `src` (build/docs/) into `dest`
+    (docs/): each run region into the doc of the same name (the rest of the doc stays as
+    committed: its prose, and its committed-input regions, which `refresh` renders), a page
+    `dest` does not have yet whole; the images under src/img/ into dest/img/. Returns the
+    files changed."""
+    import shutil
+    src, dest, changed = Path(src), Path(dest).resolve(), []
+
+    def name(f: Path) -> str:
+        return str(f.relative_to(root)) if f.is_relative_to(root) else str(f)
+
+    pages = sorted(src.glob("*.md"))
+    imgs = sorted((src / "img").glob("*.png"))
+    if not pages and not imgs:
+        raise common.OvError(f"no generated page under {src} (run the doc targets first: make help)")
+    for p in pages:
+        d = dest / p.name
+        if not d.is_file():
+            common.write_atomic(d, p.read_text())
+            changed.append(name(d))
+            continue
+        before = d.read_text()
+        for region, text in regions_of(p.read_text()).items():
+            if GEN_OPEN.match(text.splitlines()[0])["gen"] != THIS:
+                replace_region(d, region, text)
+        if d.read_text() != before:
+            changed.append(name(d))
+    for f in imgs:
+        d = dest / "img" / f.name
+        if not d.is_file() or d.read_bytes() != f.read_bytes():
+            d.parent.mkdir(parents=True, exist_ok=True)
+            shutil.copyfile(f, d)
+            changed.append(name(d))
+    return changed
+
+
 def doc_paths(root: Path = ROOT) -> list[Path]:
     return sorted({Path(p) for pat in DOC_FILES for p in glob.glob(str(root / pat))})
 
@@ -314,11 +373,17 @@ def main(argv=None) -> int:
     me = sub.add_parser("mark-earlier", help="mark a doc's stale run regions as an earlier design's")
     me.add_argument("file", type=Path)
     me.add_argument("--why", required=True, help="what changed since the run (one line)")
+    up = sub.add_parser("update", help="take the generated pages under build/docs/ into docs/")
+    up.add_argument("--from", dest="src", type=Path, default=ROOT / "build" / "docs")
+    up.add_argument("--to", dest="dest", type=Path, default=ROOT / "docs")
     a = ap.parse_args(argv)
     try:
         if a.cmd == "refresh":
             ch = refresh()
             print("docs-refresh: " + (", ".join(ch) + " re-rendered" if ch else "every region as rendered"))
+        elif a.cmd == "update":
+            ch = update(a.src, a.dest)
+            print("docs-update: " + (", ".join(ch) + " taken in" if ch else f"{a.dest} already holds every page"))
         else:
             if not a.file.is_file():
                 raise common.OvError(f"{a.file} not found")

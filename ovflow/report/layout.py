@@ -1,14 +1,16 @@
 #!/usr/bin/env python3
-"""docs/layout.md from this run's block layout (ovflow/layout/block.py): a picture made by the
-flow, the devices, every line drawn against its model, the area against the sizing's estimate,
-the sign-off verdicts and times. Every figure comes from build/<rival>/layout/.
+"""The page docs/layout.md from this run's block layout (ovflow/layout/block.py): a picture
+made by the flow, the devices, every line drawn against its model, the area against the sizing's
+estimate, the sign-off verdicts and times. Every figure comes from build/<rival>/layout/.
 
-  python -m ovflow.report.layout --rival ce2 --out docs/layout.md --img docs/img
+  python -m ovflow.report.layout --rival ce2 --out build/docs/layout.md --img build/docs/img
+        (make layout-doc; `make docs-update` takes the page and its picture into docs/)
 """
 from __future__ import annotations
 
 import argparse
 import json
+import os
 import re
 import shutil
 import subprocess
@@ -49,7 +51,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--rival", default="ce2")
     ap.add_argument("--out", type=Path, required=True)
-    ap.add_argument("--img", type=Path, help="folder for the committed picture")
+    ap.add_argument("--img", type=Path, help="folder for the picture the page links to")
     a = ap.parse_args(argv)
     d = common.ROOT / "build" / a.rival / "layout"
     rp = d / "layout.json"
@@ -100,7 +102,8 @@ def main(argv=None) -> int:
          "- **Pads:** none yet. The area row is the block's bounding box.",
          "- **Known deviation from the model:** the first part of each riser, from its node up "
          "to the stub field's ground band, has no ground of its own below it.", "",
-         f"![{a.rival} layout](img/layout_{a.rival}.png)" if a.img else f"(picture: `{png}`)", "",
+         (f"![{a.rival} layout]({Path(os.path.relpath(a.img / png.name, a.out.parent)).as_posix()})"
+          if a.img else f"(picture: `{png}`)"), "",
          "## Sign-off", "",
          "| check | verdict | time s |", "|---|---|---|",
          f"| DRC (kit decks: every rule incl. recommended and antenna; density left to a finished tile) | "

@@ -1,7 +1,8 @@
 #!/usr/bin/env python3
-"""Comparison report of the three rivals from this run's figures: docs/rivals.md (long form)
+"""Comparison report of the three rivals from this run's figures: the page docs/rivals.md (long
+form, `make rivals` writes it to build/docs/rivals.md and `make docs-update` takes it into docs/)
 or build/rivals/rivals-short.md (short form), with plots (PNG under build/rivals/img; small
-copies under docs/img when under 100 kB, long form only).
+copies beside the page, under --img, when under 100 kB, long form only).
 """
 from __future__ import annotations
 
@@ -409,7 +410,7 @@ def main(argv=None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     ap.add_argument("--form", choices=("short", "long"), default="long")
     ap.add_argument("--out", type=Path, required=True)
-    ap.add_argument("--img", type=Path, help="folder for small committed plot copies")
+    ap.add_argument("--img", type=Path, help="folder for small plot copies the page links to")
     a = ap.parse_args(argv)
     STALE = Stale()
     root = common.ROOT

@@ -5,7 +5,9 @@ array's unit-cell spread per variant and its peak temperature rise, the row's ve
 planted fault. Every figure is read from there; a figure from a run older than the code or
 design that computes it is marked where it stands.
 
-  python -m ovflow.report.thermal --doc docs/thermal.md     (make thermal-doc, long form)
+  python -m ovflow.report.thermal --doc docs/thermal.md --out build/docs/thermal.md
+        (make thermal-doc, long form: the doc is read, the page written under build/docs/;
+        `make docs-update` takes its region into docs/)
   python -m ovflow.report.thermal --out build/spread/spread-short.md   (short form)
 """
 from __future__ import annotations

@@ -17,13 +17,19 @@ make        # set up (Python venv under build/, cargo fetch + build) and run the
 make test   # short form of every bench, cargo test, planted faults and the spec check (CI)
 ```
 
-`.ci/run` calls `make test` and nothing else. `make help` lists every view target. All output
-lands under `build/` (git-ignored). The kit is the one the technology file names (`tech/sg13g2.toml`,
-`[kit]`): `ovarray`, the flow and the Makefile set `PDK` to it for every tool they start, whatever
-the shell's `PDK` says (this machine's shell says `sky130A`); `PDK_ROOT` says only where kits are
-installed, and a technology file naming a kit that is not there is refused. Both commands run
-their independent benches, corners and sign-offs side by side on `nproc` job slots (`JOBS=2
-make test` to set it) and print their wall time at the end.
+`.ci/run` calls `make test` and nothing else. `make help` lists every view target. `make test`
+writes only under `build/` (git-ignored). So does `make`, except for the sizing table, which it
+regenerates from its own device sweep and then uses: `sizing/sizing.toml`, `sizing/sizing.md`
+and the snapshot `sizing/inputs/typ/`. The pages of `docs/` that a run remakes land under
+`build/docs/`; only two targets write into `docs/`, `make docs-update` and `make docs-refresh`,
+and neither command runs them (see Figures in the docs). Both commands end by failing when a
+tracked file other than those changed during the run (`ovflow/tracked.py`). The kit is the one
+the technology file names (`tech/sg13g2.toml`, `[kit]`): `ovarray`, the flow and the Makefile
+set `PDK` to it for every tool they start, whatever the shell's `PDK` says (this machine's shell
+says `sky130A`); `PDK_ROOT` says only where kits are installed, and a technology file naming a
+kit that is not there is refused. Both commands run their independent benches, corners and
+sign-offs side by side on `nproc` job slots (`JOBS=2 make test` to set it) and print their wall
+time at the end.
 
 Both end with the report of this run's figures in three sections (blocks to be signed off, test
 vehicles, planted faults) and then **one list of open figures**: every row of every block in
@@ -65,6 +71,7 @@ every target.
 | `spec/blocks.toml` | the blocks to be signed off, the rows and corners each must show, sign-off checks |
 | `src/` | the Rust crate `ovarray` (one module per view) |
 | `ovflow/` | Python: the design flow, one package, run as modules from the repository root (`build/venv/bin/python -m ovflow.rivals.sp ce2 --corner typ`); one folder per flow |
+| `ovflow/tracked.py` | the check at the end of `make` and `make test` that no tracked file changed but the sizing table `make` rewrites |
 | `ovflow/common.py` | shared helpers: tech file, kit paths, ngspice runs and sessions, figures files (`common.ROOT`, the repository root) |
 | `ovflow/device/` | npn13G2 unit characterisation (`bench.py`) and its checks (`check.py`) |
 | `ovflow/sizing/` | checks of the sizing table: ballast Monte Carlo against the spread formula (`ballast.py`), line model SPICE vs closed form (`tline.py`); the table itself is `sizing/` |
@@ -73,8 +80,8 @@ every target.
 | `ovflow/trim/` | dac5 bias trim: calibration and MC (`cal.py`), register co-simulation (`cosim.py`), layout + DRC/LVS (`layout.py`) |
 | `ovflow/layout/` | block layouts: ce2 whole from its netlist (`block.py` driving `klayout/block_layout.py`), every line of a rival drawn alone (`lines.py`); docs/layout.md (`ovflow/report/layout.py`) |
 | `ovflow/signoff/` | DRC and LVS with the kit's KLayout decks, judged from their real output (`drclvs.py`) |
-| `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`), the bias trade-off report (`bias.py`, docs/bias.md), the measured sections of docs/thermal.md, docs/compiler.md and docs/device.md (`thermal.py`, `arrays.py`, `device.py`), the marks of the docs' figures and the regions made from committed inputs (`docs.py`) |
-| `sizing/` | the sizing table (`sizing.toml`, `sizing.md`) and the device-sweep snapshot it is made from (`inputs/`) |
+| `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`), the bias trade-off report (`bias.py`, docs/bias.md), the measured sections of docs/thermal.md, docs/compiler.md and docs/device.md (`thermal.py`, `arrays.py`, `device.py`), the marks of the docs' figures, the regions made from committed inputs and the step that takes the pages of `build/docs/` into `docs/` (`docs.py`) |
+| `sizing/` | the sizing table (`sizing.toml`, `sizing.md`) and the device-sweep snapshot it is made from (`inputs/`); `make` rewrites them from its own device sweep |
 | `benches/` | ngspice decks and control scripts |
 | `klayout/` | KLayout Python run with `klayout -zz` (kit PCells, DRC/LVS drivers) |
 | `mk/` | Makefile fragments, one per view, included by the root Makefile |
@@ -91,14 +98,26 @@ names them.
 ## Figures in the docs
 
 A figure of the product in `docs/` stands in a region that names the make target and the
-generator that write it (`make rivals`, `make bias-report`, `make layout-doc`, `make
-thermal-doc`, `make arrays-doc`, `make device-doc` from a run; `make docs-refresh` from the
-committed sizing and trim configs), or under a mark that says it is an earlier design's (or an
-earlier run's) where it stands. A generator marks a figure whose run is older than the code
-or design that computes it. `make test` rejects a figure typed by hand outside such a region,
-a region whose design inputs changed since its run (`python -m ovflow.report.docs
-mark-earlier FILE --why ...` marks it until the run is repeated), and a stage array quoted at
-a size the sizing table no longer has (`ovflow/test_docs.py`, with planted cases in
-`tests/cases/docs/`). What it cannot see: a figure in prose without a word that reports a
-result, and a description (not a figure) that outlived its design: whoever changes the design
-keeps those true.
+generator that make it, or under a mark that says it is an earlier design's (or an earlier
+run's) where it stands.
+
+- A region made from a run (`make rivals`, `make bias-report`, `make layout-doc`, `make
+  thermal-doc`, `make arrays-doc`, `make device-doc`; `make` runs them all) is written with
+  its page under `build/docs/`, its images under `build/docs/img/` (the page's links are the
+  same there as in `docs/`). `make docs-update` takes those regions into the pages of the same
+  name in `docs/`, leaving the rest of each page as committed, and the images into
+  `docs/img/`. Look at `build/docs/` first; then commit what it took in.
+- A region made from the committed sizing and trim configs is re-rendered in place by `make
+  docs-refresh`.
+
+Those two targets are the only ones that write into `docs/`, and neither `make` nor `make
+test` runs them: `make test` fails when a recipe of any other target `make help` lists (and of
+every target those run) names a path under `docs/` or runs one of them
+(`ovflow/test_outputs.py`). A generator marks a figure whose run is older than the code or
+design that computes it. `make test` rejects a figure typed by hand outside such a region, a
+region whose design inputs changed since its run (`python -m ovflow.report.docs mark-earlier
+FILE --why ...`, run by hand, marks it until the run is repeated and taken in), and a stage
+array quoted at a size the sizing table no longer has (`ovflow/test_docs.py`, with planted
+cases in `tests/cases/docs/`). What it cannot see: a figure in prose without a word that
+reports a result, and a description (not a figure) that outlived its design: whoever changes
+the design keeps those true.

@@ -287,8 +287,8 @@ block.
   `ballast_ohm` and `rf_cap_ff`; the stage's series stabilising resistor `r_base_stab_ohm` is
   a lumped element of the rival, not in the array) -> `build/arrays/sizing_signoff.txt`.
 - `make arrays-doc` (long, in `make`): the measured table below from that run
-  (`ovflow/report/arrays.py`); `make test` renders the same table from its short run into
-  `build/arrays/arrays-short.md`.
+  (`ovflow/report/arrays.py`), into `build/docs/compiler.md`; `make docs-update` takes it here.
+  `make test` renders the same table from its short run into `build/arrays/arrays-short.md`.
 - `cargo test` (tests/array.rs): SPICE/CDL/GDS/placement device counts (HBT and rppd instances,
   EmWind shapes = units x Nx), LEF pins = GDS pin shapes with their labels, on grid, inside the
   boundary; golden 1x2 views in `tests/cases/array/` (SPICE, CDL, LEF, placement, GDS summary;
