@@ -111,7 +111,7 @@ test: ## short benches, cargo test, planted faults, spec check (what CI runs)
 	$(MAKE) FORM=short MET_FLAGS="--met $(MET) --met-complete" check-report
 	@echo "make test: $$(( $$(date +%s) - $$(cat $(BUILD)/.test-start) )) s wall on $(JOBS) job slots"
 
-test-checker: venv ## the checker's gates bite, the specification is pinned, the planted figure cases get their verdicts, every worst/least/greatest is taken the right way round, sign-off verdicts need complete runs, LVS-netlist plants change exactly what they say, docs state no figure no run remakes, bad paths and --help harm nothing
+test-checker: venv ## the checker's gates bite, the specification is pinned, the planted figure cases get their verdicts, every worst/least/greatest is taken the right way round, sign-off verdicts need complete runs, LVS-netlist plants change exactly what they say, a block's LVS netlist is compared with the netlist its benches simulate (case c-9, planted differences), docs state no figure no run remakes, bad paths and --help harm nothing
 	$(PY) -m ovflow.test_docs
 	$(PY) -m ovflow.report.test_spec
 	$(PY) -m ovflow.report.test_gates > $(BUILD)/test-checker-gates.txt || { cat $(BUILD)/test-checker-gates.txt; exit 1; }
@@ -121,6 +121,8 @@ test-checker: venv ## the checker's gates bite, the specification is pinned, the
 	$(PY) -m ovflow.signoff.test_drclvs
 	$(PY) -m ovflow.test_extremes
 	$(PY) -m ovflow.signoff.test_plant_cdl
+	$(PY) -m ovflow.signoff.test_netcmp > $(BUILD)/test-checker-netcmp.txt || { cat $(BUILD)/test-checker-netcmp.txt; exit 1; }
+	@tail -n 1 $(BUILD)/test-checker-netcmp.txt
 	$(PY) -m ovflow.test_paths
 	$(PY) -m ovflow.test_help
 

@@ -3,9 +3,11 @@
 # length (riser + drawn line + tail), the match and bypass MIMs, the stabilising rppd, both bias
 # references, both dac5 cells, the ground, VCC and the pins; its LVS netlist from the rendered
 # netlist; the kit's DRC (every deck but density, antenna rules included) and LVS (deep) through
-# the project's driver. Figures: drc and lvs of block ce2 at "layout", its area row from the
-# layout's bounding box (build/ce2/layout/figures/). docs/layout.md is generated from the run
-# (layout-doc).
+# the project's driver. The LVS netlist is then compared, device by device, with the netlist the
+# S-parameter bench simulates, rendered afresh (ovflow/signoff/netcmp.py): a difference makes the
+# block's LVS figure a mismatch, named in its miss line. Figures: drc and lvs of block ce2 at
+# "layout", its area row from the layout's bounding box (build/ce2/layout/figures/).
+# docs/layout.md is generated from the run (layout-doc).
 # Planted faults, each must be caught (build/faults/ce2-layout_<kind>-<check>.json), and
 # each counts only against the unfaulted layout's clean DRC and matching LVS of this run:
 #   stub_open     out_shunt_b's grounded end left open            (LVS)

@@ -209,15 +209,18 @@ def write_atomic(path: Path, text: str) -> None:
 
 def write_figures(path: Path, design: str, corner_name: str, bench: str,
                   figures: dict, source: str, invalid: dict | None = None,
-                  draws: int | None = None) -> None:
+                  draws: int | None = None, why: dict | None = None) -> None:
     """One figures file per bench run; ovflow/report/spec.py reads these. `invalid` maps a
     figure to the reason it cannot count (shown, never passes its row); `draws`: the Monte
     Carlo draws behind a corner-"mc" figure (the open list holds it while fewer than the
-    specification's)."""
+    specification's); `why` maps a figure to one line on what it measured (the open list
+    prints it beside a miss)."""
     path.parent.mkdir(parents=True, exist_ok=True)
     data = dict(design=design, corner=corner_name, bench=bench,
                 figures={k: float(v) for k, v in figures.items()}, source=source,
                 invalid=dict(invalid or {}))
+    if why:
+        data["why"] = {k: str(v) for k, v in why.items()}
     if draws is not None:
         data["draws"] = int(draws)
     write_atomic(path, json.dumps(data, indent=1))

@@ -3,7 +3,9 @@
 sizing table, designs/<rival>/, the rendered netlist), compile the stage arrays, hand the
 elements and values to klayout/block_layout.py (which places, draws the lines at the model's
 length and routes), write the LVS netlist from the rendered netlist, and sign off with the
-kit's DRC and LVS through the project's driver.
+kit's DRC and LVS through the project's driver. The LVS netlist is then compared, device by
+device, with the netlist the S-parameter bench simulates (ovflow/signoff/netcmp.py): a
+difference counts as an LVS mismatch.
 
   python -m ovflow.layout.block ce2 [--out build/ce2/layout]
 """
@@ -53,6 +55,11 @@ def si_um(v: str) -> float:
 
 
 DAC_PINS = ["VDAC", "GND", "IREF{k}"] + [f"D{{k}}_{i}" for i in range(5)]
+# How block_cdl writes the rendered netlist's lines (ovflow/signoff/netcmp.py reads the same
+# rules to compare the two netlists): an emitter strap as its first node joined to its second,
+# every other line of the own model as its resistor-marked piece between its first two nodes.
+STRAP = "tl_strap"
+LINE = "tl_"
 
 
 def block_cdl(rival: str, el: dict, arrays: dict, facts: dict, work: Path) -> str:
@@ -62,7 +69,7 @@ def block_cdl(rival: str, el: dict, arrays: dict, facts: dict, work: Path) -> st
     emitter bus's stack into the ground band)."""
     merged = {}
     for inst, (nodes, model, p) in el.items():
-        if model == "tl_strap":
+        if model == STRAP:
             merged[nodes[0]] = nodes[1]
     def n(x):
         return merged.get(x, x)
@@ -70,7 +77,7 @@ def block_cdl(rival: str, el: dict, arrays: dict, facts: dict, work: Path) -> st
     for inst, (nodes, model, p) in el.items():
         nd = [n(x) for x in nodes]
         name = inst[1:]
-        if model == "tl_strap":
+        if model == STRAP:
             continue
         if model == "cap_cmim":
             body.append(f"C{name} {nd[0]} {nd[1]} cap_cmim w={p['w']} l={p['l']} m={p.get('m', 1)}")
@@ -78,9 +85,8 @@ def block_cdl(rival: str, el: dict, arrays: dict, facts: dict, work: Path) -> st
             body.append(f"R{name} {nd[0]} {nd[1]} {nd[2]} rppd w={p['w']} l={p['l']} b={p.get('b', 0)} m={p.get('m', 1)}")
         elif model == "npn13G2":
             body.append(f"Q{name} {' '.join(nd)} npn13G2 le=0.9e-6 we=0.07e-6 Nx={p['Nx']} m=1")
-        elif model.startswith("tl_"):
-            key = model[3:]
-            line = Path(facts["work"]) / f"tl_{key}.cdl"
+        elif model.startswith(LINE):
+            line = Path(facts["work"]) / f"{model}.cdl"
             dev = next(l for l in line.read_text().splitlines() if l.startswith("R"))
             body.append(f"R{name} {nd[0]} {nd[1]} {' '.join(dev.split()[3:])}")
         elif model in {a["cell"] for a in arrays.values()}:
@@ -196,6 +202,14 @@ def main(argv=None) -> int:
         t2 = time.time()
         code_l = drclvs.lvs(tech, gds, cdl, a.rival, out / "lvs")
         t3 = time.time()
+        # The schematic LVS matched must be the one whose figures are reported: the LVS
+        # netlist against the S-parameter bench's netlist rendered afresh (not the objects it
+        # was written from), device by device. A difference is an LVS mismatch.
+        from ovflow.signoff import netcmp
+        code_n, why_n, cmp_n = netcmp.verdict(cdl, a.rival, out / "netcmp")
+        print(f"LVS netlist {a.rival}: {['AGREE', 'DIFFER', 'NOT COMPARED'][code_n]}: {why_n}")
+        code_lvs = 1 if 1 in (code_l, code_n) else max(code_l, code_n)
+        t4 = time.time()
         rep = json.loads(Path(facts["report"]).read_text())
         bb = rep["bbox_um"]
         area = (bb[2] - bb[0]) * (bb[3] - bb[1]) * 1e-6
@@ -204,18 +218,21 @@ def main(argv=None) -> int:
                    devices_layout=drclvs.device_count((out / "lvs" / f"{a.rival}_extracted.cir").read_text())
                    if (out / "lvs" / f"{a.rival}_extracted.cir").is_file() else None,
                    devices_schematic=drclvs.device_count(text),
-                   seconds=dict(generate=t_gen, drc=t2 - t1, lvs=t3 - t2))
+                   netcmp=dict(code=code_n, why=why_n, pairs=len(cmp_n.pairs) if cmp_n else 0,
+                               differences=cmp_n.diffs if cmp_n else []),
+                   seconds=dict(generate=t_gen, drc=t2 - t1, lvs=t3 - t2, netcmp=t4 - t3))
         Path(facts["report"]).write_text(json.dumps(rep, indent=1))
         figs = out / "figures"
-        drclvs.write_signoff_figures(figs, "layout", a.rival, "layout", code_d, n_viol, code_l, out,
-                                     "ovflow/layout/block.py")
+        drclvs.write_signoff_figures(figs, "layout", a.rival, "layout", code_d, n_viol, code_lvs, out,
+                                     "ovflow/layout/block.py", lvs_why=why_n if code_n else "")
         # the core area from the layout's bounding box (no pads in this block yet)
         common.write_figures(figs / "area_typ.json", a.rival, "typ", "layout", {"area_mm2": area},
                              f"bounding box of {gds.name} ({bb[2] - bb[0]:.1f} x {bb[3] - bb[1]:.1f} um, "
                              "pads excluded: the block has none yet)")
         print(f"{a.rival}: area {area:.4f} mm^2 (estimate {rep['estimate_mm2']:.4f}), "
               f"DRC {['CLEAN', f'{n_viol} violations', 'NO RESULT'][code_d]}, "
-              f"LVS {['MATCH', 'MISMATCH', 'NO RESULT'][code_l]}")
+              f"LVS {['MATCH', 'MISMATCH', 'NO RESULT'][code_l]}, LVS netlist "
+              f"{['= simulated netlist', 'DIFFERS from the simulated netlist', 'NOT COMPARED'][code_n]}")
         print(f"{'line':<14} {'model um':>9} {'riser um':>9} {'drawn um':>9} {'tail um':>8} {'sum um':>9}")
         for k, x in rep["lines"].items():
             tot = x["riser_um"] + x["drawn_um"] + x["tail_um"]

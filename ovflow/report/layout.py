@@ -27,6 +27,17 @@ LINE = re.compile(r"in (\d+) run\(s\) of ([\d.]+) um at a ([\d.]+) um pitch \(co
 BEND = re.compile(r"its (\d+) square bend\(s\) add about ([\d.]+) fF each: worth ([\d.]+) um more line")
 
 
+def netcmp_row(r: dict) -> str:
+    """The sign-off table's row of the LVS netlist against the simulated netlist."""
+    nc = r.get("netcmp")
+    what = ("| LVS netlist against the netlist the S-parameter bench simulates (device by device: "
+            "model, sizes, connections) | ")
+    if nc is None:
+        return what + "not run | - |"
+    verdict = ["agree", f"differ ({len(nc['differences'])})", "not compared"][nc["code"]]
+    return what + f"{verdict}, {nc['pairs']} device pairs | {r['seconds']['netcmp']:.1f} |"
+
+
 def planted_faults(rival: str) -> list[str]:
     """The block's planted faults from their records (build/faults/<rival>-layout_*.json):
     what was planted on a copy (layout or LVS netlist), the check that must fail, its verdict."""
@@ -74,7 +85,9 @@ def main(argv=None) -> int:
          "`ovflow/layout/block.py`. The driver reads the same inputs as the netlist: "
          "`sizing/sizing.toml`, `designs/" + a.rival + "/` and the rendered netlist. It compiles "
          "the stage arrays with `ovarray array`, using the arguments the netlist uses, and writes "
-         "the LVS netlist from the rendered netlist.",
+         "the LVS netlist from the rendered netlist. That LVS netlist is then compared, device "
+         "by device, with the netlist the S-parameter bench simulates, rendered afresh "
+         "(`ovflow/signoff/netcmp.py`): a difference is an LVS mismatch.",
          "- **Devices:** kit PCells (SG13_dev `cmim`, `rppd`, `npn13G2`), instantiated.",
          "- **Arrays and DACs:** the `ovarray` arrays and the dac5 layout, placed as cells.",
          "- **Lines:** every line of the own line model is drawn by `ovarray tline --gds` (Rust, "
@@ -107,6 +120,7 @@ def main(argv=None) -> int:
          f"{['clean', str(r['drc_violations']) + ' violations', 'no result'][r['drc']]} | {r['seconds']['drc']:.0f} |",
          f"| LVS (kit deck, deep, device sizes compared) | {['match', 'mismatch', 'no result'][r['lvs']]} | "
          f"{r['seconds']['lvs']:.0f} |",
+         netcmp_row(r),
          f"| generation | - | {r['seconds']['generate']:.1f} |", "",
          f"Device lines: {r['devices_layout']} extracted from the layout, {r['devices_schematic']} in the "
          "LVS netlist (including the arrays' and DAC's own subcircuits; the two VCC bypass caps "

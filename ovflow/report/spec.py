@@ -78,6 +78,7 @@ def passes(row: dict, value: float) -> bool:
 
 
 DRAWS = "__draws__"  # key of a corner's Monte Carlo draw count in load_figures' result
+WHY = "__why__"      # key of a corner's {figure: what it measured} (a figures file's "why")
 
 
 @functools.cache
@@ -187,8 +188,10 @@ def open_figures(blocks: list[dict], figs: dict, named_only: bool = False) -> li
                 elif not math.isfinite(v):
                     add(c, v, "not a finite figure")
                 elif not passes(row, v):
-                    add(c, v, f"misses by {fmt(-margin(row, v))}" if margin(row, v) < 0
-                        else f"on its limit, which it must pass strictly ({limit_text(row)})")
+                    why = corners[c].get(WHY, {}).get(at[c][0])
+                    add(c, v, (f"misses by {fmt(-margin(row, v))}" if margin(row, v) < 0
+                               else f"on its limit, which it must pass strictly ({limit_text(row)})")
+                        + (f": {why}" if why else ""))
     return res
 
 
@@ -333,7 +336,8 @@ def print_open(blocks, rows_all, figs, faults, out_path: Path, out=sys.stdout,
 def load_figures(paths: list[Path]) -> dict:
     """{design: {corner: {figure: (value, source)}}}. A figure the bench flagged invalid
     (its "invalid" map: figure -> reason, e.g. a large-signal point that failed its time-step
-    check) is kept as (value, source, reason): it is shown but never passes a row."""
+    check) is kept as (value, source, reason): it is shown but never passes a row. A file's
+    "why" (figure -> what it measured) is kept under the corner's WHY key for the open list."""
     out: dict = {}
     files = []
     for p in paths:
@@ -346,6 +350,8 @@ def load_figures(paths: list[Path]) -> dict:
         bad = d.get("invalid", {})
         for k, v in d["figures"].items():
             slot[k] = (float(v), str(fp)) + ((bad[k],) if k in bad else ())
+        for k, v in d.get("why", {}).items():
+            slot.setdefault(WHY, {})[k] = str(v)
     return out
 
 

@@ -94,13 +94,19 @@ def figures_from(net2, f: np.ndarray) -> dict:
                 mu_min=float(np.min(mu)), **band_3db(f, g))
 
 
-def run_sp(rival: str, corner: str, tag: str = "", sets=(), scales=(), vcc: float = rb.VCC):
-    """Simulate; return (figures, 2-port network, run folder)."""
-    d, siz, tech = rb.prepare(rival, "sp", corner, tag, sets, scales)
+def deck_text(rival: str, corner: str, siz: dict, tech: dict, vcc: float = rb.VCC) -> str:
+    """The bench's deck; it includes the rival's netlist (<rival>.sp, parts.sp) from its own
+    folder. Also what the block's LVS netlist is compared with (ovflow/signoff/netcmp.py)."""
     fields = rb.common_fields(rival, corner, siz, tech, vcc)
     plines, vecs = ports(rival)
     fields.update(PORTS=plines, NPTS=NPTS, FSTART=f"{FSTART:g}", FSTOP=f"{FSTOP:g}", SVECS=vecs)
-    deck = rb.write_deck(d, "sp.cir", rb.fill(common.ROOT / "benches" / "sp" / "sp.cir.in", fields))
+    return rb.fill(common.ROOT / "benches" / "sp" / "sp.cir.in", fields)
+
+
+def run_sp(rival: str, corner: str, tag: str = "", sets=(), scales=(), vcc: float = rb.VCC):
+    """Simulate; return (figures, 2-port network, run folder)."""
+    d, siz, tech = rb.prepare(rival, "sp", corner, tag, sets, scales)
+    deck = rb.write_deck(d, "sp.cir", deck_text(rival, corner, siz, tech, vcc))
     rb.run(deck)
     if not (d / "sp.dat").is_file():
         raise common.OvError(f"sp analysis wrote no data (see {d / 'sp.log'})")

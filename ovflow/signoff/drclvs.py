@@ -253,16 +253,19 @@ def nominal_verdict(run_dirs: list[Path], top: str) -> tuple[bool | None, str]:
 
 
 def write_signoff_figures(fig_dir: Path, stem: str, design: str, corner: str, code_d: int, n_viol: int,
-                          code_l: int, run_root: Path, source: str) -> None:
+                          code_l: int, run_root: Path, source: str, lvs_why: str = "") -> None:
     """A block's DRC and LVS verdicts as sign-off figures (fig_dir/drc_<stem>.json and
     lvs_<stem>.json): violations and mismatch; a run that reached no verdict is a bench
-    failure on its row."""
-    for check, code, fig in (("drc", code_d, {"drc_violations": n_viol}),
-                             ("lvs", code_l, {"lvs_mismatch": float(code_l)})):
-        invalid = ({k: f"{check.upper()} reached no verdict (see {run_root / check})" for k in fig}
+    failure on its row. lvs_why: one line on the LVS verdict beyond the kit's run (a block's
+    LVS netlist against the netlist its benches simulate), shown beside a miss or as the
+    reason there is no verdict."""
+    for check, code, fig, note in (("drc", code_d, {"drc_violations": n_viol}, ""),
+                                   ("lvs", code_l, {"lvs_mismatch": float(code_l)}, lvs_why)):
+        invalid = ({k: note or f"{check.upper()} reached no verdict (see {run_root / check})" for k in fig}
                    if code == 2 else None)
         common.write_figures(fig_dir / f"{check}_{stem}.json", design, corner, check, fig,
-                             f"{source}, {run_root}", invalid=invalid)
+                             f"{source}, {run_root}", invalid=invalid,
+                             why={k: note for k in fig} if note and code == 1 else None)
 
 
 LVS_MATCH = "Congratulations! Netlists match."

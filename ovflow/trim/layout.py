@@ -24,6 +24,10 @@ LAYOUT = common.ROOT / "klayout" / "dac5_layout.py"
 
 
 TAP_UM = 0.78      # ntap1/ptap1 PCell default: 0.78 x 0.78 um active
+# The well and substrate ties the layout places, each written as an element between its rail
+# and the well node it ties (the simulated netlist has the bulks on the rails directly; the
+# comparison of the two netlists, ovflow/signoff/netcmp.py, joins the nodes of each tie).
+TIES = {"ntap1": ("vcc", "nwell"), "ptap1": ("gnd", "sub")}
 
 
 def spice_to_cdl(spice: str, rl_um: float, tech: dict, taps: dict) -> str:
@@ -33,7 +37,7 @@ def spice_to_cdl(spice: str, rl_um: float, tech: dict, taps: dict) -> str:
     tied to vcc/gnd through the ntap1/ptap1 devices the layout placed (counts in taps)."""
     m = tech["models"]
     mos = {m["nmos_lv"], m["pmos_lv"]}
-    bulk = {m["pmos_lv"]: ("vcc", "nwell"), m["nmos_lv"]: ("gnd", "sub"), m["rppd"]: ("gnd", "sub")}
+    bulk = {m["pmos_lv"]: TIES["ntap1"], m["nmos_lv"]: TIES["ptap1"], m["rppd"]: TIES["ptap1"]}
     out = []
     for line in spice.splitlines():
         s = line.strip()
@@ -44,7 +48,7 @@ def spice_to_cdl(spice: str, rl_um: float, tech: dict, taps: dict) -> str:
             out.append(" ".join(t for t in tok if "=" not in t))   # drop default params
         elif tok[0].lower() == ".ends":
             a, p = TAP_UM * TAP_UM, 4 * TAP_UM
-            for name, tie, well in (("ntap1", "vcc", "nwell"), ("ptap1", "gnd", "sub")):
+            for name, (tie, well) in TIES.items():
                 n = taps[name]
                 out.append(f"R{name} {tie} {well} {name} A={n * a:.6g}p P={n * p:.6g}u")
             out.append(s)

@@ -34,7 +34,9 @@ also written to `build/open-figures.txt`; `make check` fails while it holds a ro
 A row once met fails `make test` (CI) when a later run misses it, fails it as a bench or does
 not measure it: `spec/met.toml` records every row, block and corner `make test` has met, and the
 end of `make test` checks this run's figures against it, and against every block's DRC and LVS
-(recorded or not), naming block, row, corner, value and why. It fails, too, when it meets a row
+(recorded or not), naming block, row, corner, value and why; the LVS of a rival's block layout
+passes only when the kit's LVS matches and the LVS netlist it matched is, device by device, the
+netlist the rival's benches simulate (a difference is named in the why). It fails, too, when it meets a row
 the record does not hold yet, so the record keeps up. The record is of the short form; `make`
 (the long form, other drive levels and Monte Carlo counts) leaves its misses on the open list. A planted fault counts as
 caught only against its unfaulted design passing the same check in the same run (the layout
@@ -72,7 +74,7 @@ every target.
 | `ovflow/rivals/` | the three rivals: netlist, S-parameter/DC/drive-sweep/MC benches (the trim DAC in each), large-signal MC (`mcls.py`), bias trade-off (`tradeoff.py`), the adaptive bias's loop gain (`loop.py`), stress, planted faults, rows from other benches, tuning |
 | `ovflow/trim/` | dac5 bias trim: calibration and MC (`cal.py`), register co-simulation (`cosim.py`), layout + DRC/LVS (`layout.py`) |
 | `ovflow/layout/` | block layouts: ce2 whole from its netlist (`block.py` driving `klayout/block_layout.py`), every line of a rival drawn alone (`lines.py`); docs/layout.md (`ovflow/report/layout.py`) |
-| `ovflow/signoff/` | DRC and LVS with the kit's KLayout decks, judged from their real output (`drclvs.py`) |
+| `ovflow/signoff/` | DRC and LVS with the kit's KLayout decks, judged from their real output (`drclvs.py`); a block's LVS netlist compared device by device with the netlist its benches simulate (`netcmp.py`); damaged copies of an LVS netlist for planted faults (`plant_cdl.py`) |
 | `ovflow/report/` | the spec checker and open list (`spec.py`, its self-test `test_spec.py`), the rivals' report (`rivals.py`), the bias trade-off report (`bias.py`, docs/bias.md), the measured sections of docs/thermal.md, docs/compiler.md and docs/device.md (`thermal.py`, `arrays.py`, `device.py`), the marks of the docs' figures and the regions made from committed inputs (`docs.py`) |
 | `sizing/` | the sizing table (`sizing.toml`, `sizing.md`) and the device-sweep snapshot it is made from (`inputs/`) |
 | `benches/` | ngspice decks and control scripts |
