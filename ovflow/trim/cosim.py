@@ -21,9 +21,10 @@ table's word. Prints a line per probe and stage, a line per case row, 'N passed,
                 [--codes build/<design>/trim/codes_short.json] [--combo typ] [--case rows.toml]
                 [--tag T --expect-fail --nominal cosim_typ.json --block B --what TEXT]
 
---expect-fail (a planted register fault, --so built from a faulted copy): exit 0 only if the
+--expect-fail (a planted register fault, --so built from a faulted copy): caught only if the
 check fails, counted only against the sound register's result of the same checks in this run
-(--nominal, the JSON the sound run wrote); the verdict goes to build/faults/<block>-<tag>-cosim.json.
+(--nominal, the JSON the sound run wrote); the verdict goes to build/faults/<block>-<tag>-cosim.json
+and the run exits 0 once it is written (the run's report and make test's gate judge it).
 """
 from __future__ import annotations
 
@@ -281,7 +282,7 @@ def main(argv=None) -> int:
     ap.add_argument("--combo", default="typ", help="calibration combination whose models and codes to use")
     ap.add_argument("--case", type=Path, help="case table of codes, serial words and expected q to load as well")
     ap.add_argument("--tag", default="", help="a name for this run's files (a planted fault's run)")
-    ap.add_argument("--expect-fail", action="store_true", help="a planted fault: exit 0 only if the check fails")
+    ap.add_argument("--expect-fail", action="store_true", help="a planted fault: caught only if the check fails (the verdict is recorded)")
     ap.add_argument("--nominal", type=Path, help="with --expect-fail: the sound register's result of this run")
     ap.add_argument("--block", help="with --expect-fail: the block the fault record names")
     ap.add_argument("--what", default="", help="with --expect-fail: what the fault is")

@@ -12,8 +12,8 @@ and 'N passed, N failed'; exit 1 on any disagreement.
 
 --fault-rtl: a planted fault, a faulted copy of the register checked the same way after the
 sound one; it must disagree with the table, and counts as caught only when the sound register
-agrees in the same run. The verdict goes to build/faults/trim_reg-<tag>-rtl.json; exit 0 only
-if the sound register passes and the fault is caught.
+agrees in the same run. The verdict goes to build/faults/trim_reg-<tag>-rtl.json (judged by the
+run's report and make test's gate); exit 0 when the sound register passes.
 """
 from __future__ import annotations
 
