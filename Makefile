@@ -142,6 +142,10 @@ test-checker: venv ## the checker's gates bite, the specification is pinned, the
 	$(PY) -m ovflow.test_paths
 	$(PY) -m ovflow.test_help
 	$(PY) -m ovflow.test_outputs
+	@# the run's own check reads every build/**/figures/*.json: a test's planted figures there
+	@# would stand in for the benches' (they go to temporary folders)
+	@planted=$$(find $(BUILD) -path '$(BUILD)/test-*' -path '*/figures/*.json' | head -n 3); \
+	  [ -z "$$planted" ] || { echo "error: test figure files under $(BUILD)/, read as the run's: $$planted" >&2; exit 1; }
 
 # The two steps that write into docs/, each named by hand and a prerequisite of nothing (make
 # and make test write only under build/: ovflow/test_outputs.py holds them to it).

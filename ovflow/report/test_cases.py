@@ -11,6 +11,7 @@ import json
 import shutil
 import subprocess
 import sys
+import tempfile
 from pathlib import Path
 
 from ovflow import common
@@ -152,9 +153,14 @@ for name, want in (("fault_no_fall_ls_typ.json", "not caught"), ("fault_fall_ls_
 c7 = CASES / "c-7"
 
 
+# Case copies live in a temporary folder: under build/ the run's own check, which reads every
+# build/**/figures/*.json, would take their planted figures for the run's.
+COPIES = tempfile.TemporaryDirectory(prefix="ovflow-test-cases-")
+
+
 def case_copy(name: str, base: Path) -> Path:
-    """A fresh copy of a case's base/ under build/test-cases/<name>."""
-    dst = TMP / name
+    """A fresh copy of a case's base/ in the temporary folder, as <name>."""
+    dst = Path(COPIES.name) / name
     shutil.rmtree(dst, ignore_errors=True)
     shutil.copytree(base, dst)
     return dst

@@ -12,8 +12,8 @@ recorded verdict exits 0 and an asserted fault not caught stands on the open lis
 --asserted-faults. Corner lists are never empty and resolve per form. Prints one line per
 disagreement and 'N passed, N failed'."""
 import json
-import shutil
 import sys
+import tempfile
 import tomllib
 from pathlib import Path
 
@@ -166,8 +166,9 @@ for name, fr, recs, want_open in (
 # its verdict and exits 0; the report's open list holds it, and --asserted-faults (make test's
 # gate) exits 1 on it after the report, --report alone does not. A caught one, or one reported
 # and not asserted, leaves the gate passing.
-run = tmp / "faults_run"
-shutil.rmtree(run, ignore_errors=True)
+# (a temporary folder: under build/ the run's own check would read its figures and faults)
+run_tmp = tempfile.TemporaryDirectory(prefix="ovflow-test-gates-")
+run = Path(run_tmp.name) / "faults_run"
 nominal = psat_file(tmp / "psat_nominal_ok.json", lim * 1.05)
 (run / "gate" / "figures").mkdir(parents=True)
 psat_file(run / "gate" / "figures" / "ls_typ.json", lim * 1.05)

@@ -9,6 +9,8 @@ as a one-line error. No LVS run. Prints 'N passed, N failed'."""
 import re
 import subprocess
 import sys
+import tempfile
+from pathlib import Path
 
 from ovflow import common
 from ovflow.common import OvError
@@ -112,8 +114,11 @@ _, checks = check_spec.load_blocks(ROOT / "spec" / "blocks.toml", rows, ROOT / "
 lvs_row = next(r for r in checks if r["id"] == "lvs")
 c = run((CASE / "lvs_ce2_cin_0p8.cdl").read_text(), tag="gate")
 note = f"the LVS netlist is not the netlist the benches simulate: {netcmp.summary(c)}"
+# the figure files go to a temporary folder: under build/ the run's own check (which reads
+# every build/**/figures/*.json) would take them for ce2's sign-off
+gate_tmp = tempfile.TemporaryDirectory(prefix="ovflow-test-netcmp-")
 for code_l, why, want_miss in ((1, note, True), (0, "", False)):
-    figs_dir = RUNS / "gate" / f"figures_{code_l}" / "ce2" / "figures"
+    figs_dir = Path(gate_tmp.name) / f"figures_{code_l}" / "ce2" / "figures"
     drclvs.write_signoff_figures(figs_dir, "layout", "ce2", "layout", 0, 0, code_l, RUNS, "test", lvs_why=why)
     figs = check_spec.load_figures([figs_dir / "lvs_layout.json"])
     opened = check_spec.open_figures([dict(name="ce2", rows=[lvs_row], corners={"lvs": ["layout"]})], figs)
