@@ -77,10 +77,12 @@ def measures(row: dict, corner: dict, figure: str) -> bool:
 def unmeasured_note(row: dict, corner: dict) -> str:
     """Why a row has no figure at a corner that does hold one of its figures: from a bench
     that does not measure it (measures). '' when there is none."""
-    refused = [f for f in row_figures(row) if f in corner and not measures(row, corner, f)]
-    return "".join(f" (only an estimate: {fmt(corner[f][0])} {row.get('unit', '')} from bench "
-                   f"'{corner.get(BENCHES, {}).get(f, '?')}'; the row is measured by "
-                   f"{', '.join(row['measured_by'])})" for f in refused[:1])
+    f = next((f for f in row_figures(row) if f in corner and not measures(row, corner, f)), None)
+    if f is None:
+        return ""
+    return (f" (only an estimate: {fmt(corner[f][0])} {row.get('unit', '')} from bench "
+            f"'{corner.get(BENCHES, {}).get(f, '?')}'; the row is measured by "
+            f"{', '.join(row['measured_by'])})")
 
 
 def row_value(row: dict, corner: dict) -> tuple[str, tuple] | None:
@@ -112,10 +114,11 @@ WHY = "__why__"      # key of a corner's {figure: what it measured} (a figures f
 
 
 @functools.cache
-def mc_draws_required() -> int:
-    """Draws the specification asks of a Monte Carlo row (tech [mc] runs_long, which the pin
-    test holds to the specification's 30); read once."""
-    return int(common.load_tech()["mc"]["runs_long"])
+def mc_draws_required(form: str = "long") -> int:
+    """Draws a Monte Carlo row asks in a bench form (tech [mc] runs_<form>): the long form's are
+    the specification's (the pin test holds them to its 30), the short form's are what make
+    test's record holds a figure over; read once per form."""
+    return int(common.load_tech()["mc"][f"runs_{form}"])
 
 
 def fault_row_open(fr: dict, faults: list[dict]) -> str | None:
@@ -617,8 +620,7 @@ def main(argv=None) -> int:
             if a.only_rows:
                 blocks = [dict(b, rows=[r for r in b["rows"] if r["id"] in a.only_rows]) for b in blocks]
                 met = [dict(m, rows=[r for r in m["rows"] if r["id"] in a.only_rows]) for m in met]
-            misses, unrecorded = met_gate(blocks, met, figs,
-                                          draws=int(common.load_tech()["mc"][f"runs_{a.form}"]))
+            misses, unrecorded = met_gate(blocks, met, figs, draws=mc_draws_required(a.form))
             print_met(misses, unrecorded, a.met)
             if misses or (a.met_complete and unrecorded):
                 rc = 1

@@ -47,6 +47,17 @@ def gate(folder, *extra) -> tuple[int, str]:
     return r.returncode, text[text.find("######## Rows once met"):]
 
 
+def gate_verdict(label: str, folder: Path, want: set | None, *extra, why: str = "") -> None:
+    """The gate on a case folder must exit 0 naming nothing (want None), or exit 1 naming
+    exactly the (block, row, corner) of want, each line saying `why` where given."""
+    rc, text = gate(folder, *extra)
+    got = missed(text)
+    ok = (rc == 0 and not got) if want is None else (
+        rc == 1 and set(got) == want and all(why in l for l in got.values()))
+    verdict(label, ok, f"exit {rc}, missed {sorted(got) or 'nothing'}"
+            + ("" if want is None else f", expected {sorted(want)}" + (f" {why}" if why else "")))
+
+
 def missed(text: str) -> dict[tuple[str, str, str], str]:
     """{(block, row, corner): line} of the gate's MET ROWS MISSED list."""
     if "MET ROWS MISSED" not in text:
@@ -60,7 +71,9 @@ def missed(text: str) -> dict[tuple[str, str, str], str]:
 # not measured, checked last).
 c1 = CASES / "c-1"
 rows = {r["id"]: r for r in check_spec.load_rows(ROOT / "spec" / "spec.toml")}
-_, checks = check_spec.load_blocks(ROOT / "spec" / "blocks.toml", list(rows.values()), ROOT / "sizing" / "sizing.toml")
+blocks_all, checks = check_spec.load_blocks(ROOT / "spec" / "blocks.toml", list(rows.values()),
+                                            ROOT / "sizing" / "sizing.toml")
+met_all = check_spec.load_met(ROOT / "spec" / "met.toml", blocks_all)
 by_fig = {r["figure"]: r["id"] for r in list(rows.values()) + checks}
 held = check_spec.load_figures([c1 / "base"])["ce2"]
 case_rows = sorted({by_fig[f] for c in held.values() for f in c if f in by_fig})
@@ -75,18 +88,11 @@ C1 = {"base": None,
       "drc_one_violation": ("ce2", "drc", "layout"),
       "lvs_mismatch": ("ce2", "lvs", "layout")}
 for folder, want in C1.items():
-    rc, text = gate(c1 / folder, *scope)
-    got = missed(text)
-    ok = (rc == 0 and not got) if want is None else (rc == 1 and set(got) == {want})
-    verdict(f"c-1 {folder}", ok, f"exit {rc}, missed {sorted(got) or 'nothing'}"
-            + ("" if want is None else f", expected {want}"))
+    gate_verdict(f"c-1 {folder}", c1 / folder, None if want is None else {want}, *scope)
 # the record itself: base passes the scoped gate only if the record holds those rows of ce2
 # (a record without them would pass every folder); and the whole record fails base, whose
 # files lack the other rows ce2 has met: a row met before and not measured fails too
-met = {m["name"]: m for m in check_spec.load_met(ROOT / "spec" / "met.toml",
-                                                 check_spec.load_blocks(ROOT / "spec" / "blocks.toml",
-                                                                        list(rows.values()),
-                                                                        ROOT / "sizing" / "sizing.toml")[0])}
+met = {m["name"]: m for m in met_all}
 recorded = sorted(r["id"] for r in met.get("ce2", {}).get("rows", []))
 verdict("c-1 record holds the case's rows of ce2", set(want_rows) - {"drc", "lvs"} <= set(recorded),
         f"{recorded}")
@@ -177,16 +183,9 @@ for name, (rm, want) in C7.items():
     folder = case_copy(f"c-7-{name}", c7 / "base")
     if rm:
         (folder / rm).unlink()
-    rc, text = gate(folder, "--met-complete")
-    got = missed(text)
-    ok = (rc == 0 and not got) if want is None else (rc == 1 and set(got) == want
-                                                    and all("not measured" in l for l in got.values()))
-    verdict(f"c-7 {name}", ok, f"exit {rc}, missed {sorted(got) or 'nothing'}"
-            + ("" if want is None else f", expected {sorted(want)} not measured"))
+    gate_verdict(f"c-7 {name}", folder, want, "--met-complete", why="not measured")
 
-blocks_all = check_spec.load_blocks(ROOT / "spec" / "blocks.toml", list(rows.values()), ROOT / "sizing" / "sizing.toml")[0]
-met_all = check_spec.load_met(ROOT / "spec" / "met.toml", blocks_all)
-draws_short = int(common.load_tech()["mc"]["runs_short"])
+draws_short = check_spec.mc_draws_required("short")
 named = {}   # (block, row) -> corners the gate holds: the record's, and every block's DRC/LVS
 for b in blocks_all:
     for r in b["rows"]:
@@ -237,11 +236,7 @@ for name, (files, value, want) in C8.items():
         else:
             d["figures"]["spread_3sigma_pct"] = value
         (folder / rel).write_text(json.dumps(d))
-    rc, text = gate(folder, "--met-complete")
-    got = missed(text)
-    ok = (rc == 0 and not got) if want is None else (rc == 1 and set(got) == want)
-    verdict(f"c-8 {name}", ok, f"exit {rc}, missed {sorted(got) or 'nothing'}"
-            + ("" if want is None else f", expected {sorted(want)}"))
+    gate_verdict(f"c-8 {name}", folder, want, "--met-complete")
 
 # c-11: an area estimate is not a measured area. The checker's report and open list on base/,
 # then the gate on its area row; beside it, the same files with cascode2's area from a layout

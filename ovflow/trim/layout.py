@@ -153,7 +153,7 @@ def main(argv=None) -> int:
         build = common.ROOT / "build"
         drclvs.write_signoff_figures(build / "dac5" / "figures", corner(a.rl_um), "dac5", corner(a.rl_um),
                                      code_d, n_viol, code_l, a.out, "ovflow/trim/layout.py")
-        common.write_fault_record("dac5", f"lvs_gate_rl{a.rl_um:g}", "bit 0's switch gate moved to "
+        common.write_fault_record("dac5", f"lvs_gate_{corner(a.rl_um)}", "bit 0's switch gate moved to "
                                   "bit 1's inverter in the CDL", "lvs", fverdict, True, build=build)
         # DRC/LVS verdicts are figures (an unclean cell is an open row); the planted fault's
         # verdict is recorded: the report lists it open unless caught, make test's gate fails on it
